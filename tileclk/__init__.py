@@ -1,0 +1,1 @@
+"""Bothmode tile clock: bench and model code."""

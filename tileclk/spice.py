@@ -1,0 +1,125 @@
+"""Deck writing and ngspice runs for the command benches."""
+
+import os
+import re
+import subprocess
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Lines that void a run, as signoff reads its own logs
+ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                   r"interrupted due to error|Timestep too small|no such command|"
+                   r"is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|"
+                   r"^Too (few|many) parameters for subcircuit", re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner():
+    """The corner signoff hands a command bench, as a dict of floats and names."""
+    try:
+        return {
+            "name": os.environ["SIGNOFF_CORNER"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "dir": Path(os.environ["SIGNOFF_DIR"]),
+            "seed": os.environ.get("SIGNOFF_SEED") or "",
+        }
+    except KeyError as missing:
+        raise SimulationError(f"not started by signoff: {missing} is unset") from None
+
+
+def preamble(where, top=False):
+    """The include lines every deck starts with, after its title line."""
+    lines = [f".include {where['header']}", f".include {where['netlist']}"]
+    if top:
+        lines.append(f".include {ROOT / 'spice' / 'tileclk.sp'}")
+    return "\n".join(lines) + "\n"
+
+
+def run(deck, name, folder, outputs=(), tstop=None):
+    """Run one deck in batch mode and return (log text, CPU seconds).
+
+    Raises SimulationError on a non-zero exit, an error line in the log, a missing
+    output file, or a waveform that stops short of tstop (ASAP7 runs can abort with
+    exit code 0).
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    path.write_text(deck)
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
+
+    before = os.times()
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    after = os.times()
+    cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    text = result.stdout.decode(errors="replace")
+    log.write_text(text)
+
+    if result.returncode != 0:
+        raise SimulationError(f"{path}: ngspice exit {result.returncode}; see {log}")
+    found = ERROR.search(text)
+    if found:
+        raise SimulationError(f"{path}: '{found.group(0).strip()}'; see {log}")
+    for output in outputs:
+        data = folder / output
+        if not data.exists() or data.stat().st_size == 0:
+            raise SimulationError(f"{path}: no {output} was written; see {log}")
+        if tstop is not None:
+            last = read_wrdata(data)[0][-1]
+            if last < tstop * (1 - 1e-6):
+                raise SimulationError(f"{path}: {output} ends at {last:.4g} s, short of {tstop:.4g} s; see {log}")
+    return text, cpu
+
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file as arrays: time, then one array a vector.
+
+    wrdata writes a scale column before every vector; the first is kept as time.
+    """
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise SimulationError(f"{path}: unreadable wrdata file ({error})") from None
+    if table.shape[0] < 2 or table.shape[1] < 2 or table.shape[1] % 2:
+        raise SimulationError(f"{path}: wrdata table of shape {table.shape}")
+    if not np.all(np.isfinite(table)):
+        raise SimulationError(f"{path}: wrdata table holds NaN or Inf")
+    return [table[:, 0]] + [table[:, column] for column in range(1, table.shape[1], 2)]
+
+
+def measures(text, names):
+    """Values of .meas results named in names, from a log. A failed or missing measure raises."""
+    values = {}
+    for name in names:
+        found = re.search(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text, re.M | re.I)
+        if not found or re.search(rf"^\s*{re.escape(name)}\b.*failed", text, re.M | re.I):
+            raise SimulationError(f"measure {name} found nothing")
+        values[name] = float(found.group(1))
+    return values
+
+
+class CpuLog:
+    """Sums the CPU time of every ngspice run of a bench."""
+
+    def __init__(self):
+        self.seconds = 0.0
+        self.started = time.time()
+
+    def add(self, seconds):
+        self.seconds += seconds
+
+    def line(self):
+        return f"cpu_s = {self.seconds:.1f}"
