@@ -1,0 +1,32 @@
+# Bothmode tile clock
+
+CONFIG := signoff/tileclk.toml
+CORNER ?= tt
+
+.PHONY: all test loop osc bench signoff plots clean
+
+all: test
+
+test:
+	python3 -m pytest -q tests
+
+# the closed transistor loop at one corner (the main job)
+loop:
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+osc:
+	signoff sim $(CONFIG) osc --corner $(CORNER)
+
+# any other bench: make bench BENCH=thcp CORNER=ss
+bench:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+signoff:
+	signoff run $(CONFIG)
+
+plots:
+	python3 tools/plot_tuning.py
+	python3 tools/plot_loop.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,258 @@
+"""Tests of tileclk.measure on signals with known answers."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from tileclk.measure import (MeasureError, crossings, dj_pp, lock_time, phase_errors,
+                             read_wave, spur_dbc, tie)
+
+F_CARRIER = 4e9
+F_REF = 250e6
+T_REF = 1 / F_REF
+PS = 1e-12
+NS = 1e-9
+
+
+def time_grid(stop, uniform):
+    if uniform:
+        return np.arange(0, stop, 0.5 * PS)
+    steps = np.random.default_rng(7).uniform(0.2 * PS, 1.0 * PS, int(stop / (0.6 * PS)))
+    return np.cumsum(steps)
+
+
+def last_100ns(t):
+    return (t[-1] - 100 * NS, t[-1])
+
+
+# Crossings
+
+def test_crossings_triangle_rising_and_falling():
+    t = np.array([0, 1, 2, 3, 4]) * NS
+    v = np.array([0.0, 1.0, 0.0, 1.0, 0.0])
+    assert np.allclose(crossings(t, v, 0.3), [0.3 * NS, 2.3 * NS], rtol=0, atol=1e-21)
+    assert np.allclose(crossings(t, v, 0.3, rising=False), [1.7 * NS, 3.7 * NS], rtol=0, atol=1e-21)
+
+
+@pytest.mark.parametrize("uniform", [True, False])
+def test_crossings_sine(uniform):
+    t = time_grid(10 * NS, uniform)
+    v = np.sin(2 * np.pi * 1e9 * t)
+    rising = crossings(t, v, 0.5)
+    falling = crossings(t, v, 0.5, rising=False)
+    cycles = np.arange(10)
+    assert np.allclose(rising, (cycles + 1 / 12) * NS, rtol=0, atol=0.01 * PS)
+    assert np.allclose(falling, (cycles + 5 / 12) * NS, rtol=0, atol=0.01 * PS)
+
+
+def test_crossings_reject_bad_time():
+    with pytest.raises(MeasureError):
+        crossings([0, 2e-12, 1e-12], [0, 1, 0], 0.5)
+    with pytest.raises(MeasureError):
+        crossings([0, 1e-12, 1e-12], [0, 1, 0], 0.5)
+    with pytest.raises(MeasureError):
+        crossings([0, 1e-12, 2e-12], [0, np.nan, 0], 0.5)
+    with pytest.raises(MeasureError):
+        crossings([0, 1e-12, 2e-12], [0, 1], 0.5)
+
+
+# Phase errors
+
+REF_EDGES = np.arange(100) * T_REF + 3 * NS
+
+
+@pytest.mark.parametrize("offset", [30 * PS, -30 * PS])
+def test_phase_error_sign(offset):
+    t_ref, errors = phase_errors(REF_EDGES, REF_EDGES + offset)
+    assert np.array_equal(t_ref, REF_EDGES)
+    assert np.allclose(errors, offset, rtol=0, atol=1e-18)
+
+
+def test_phase_error_drops_unpaired_ends():
+    div = REF_EDGES[5:95] + 100 * PS
+    t_ref, errors = phase_errors(REF_EDGES, div)
+    assert np.array_equal(t_ref, REF_EDGES[5:95])
+    assert np.allclose(errors, 100 * PS, rtol=0, atol=1e-18)
+
+
+def test_phase_error_cycle_slip_raises():
+    with pytest.raises(MeasureError, match="slip"):
+        phase_errors(REF_EDGES, np.delete(REF_EDGES, 50) + 20 * PS)
+    with pytest.raises(MeasureError, match="slip"):
+        phase_errors(REF_EDGES, np.sort(np.append(REF_EDGES, REF_EDGES[50] + T_REF / 2)))
+
+    # DIV 1% slow drifts through half a REF cycle by edge 50
+    slow = 3 * NS + np.arange(100) * T_REF * 1.01
+    with pytest.raises(MeasureError, match="slip"):
+        phase_errors(REF_EDGES, slow)
+
+
+def test_phase_error_without_pairs_raises():
+    with pytest.raises(MeasureError):
+        phase_errors(REF_EDGES, [])
+
+
+# Lock time
+
+def settling(count=100):
+    t_ref = np.arange(count) * T_REF
+    errors = 100 * PS * (-0.8) ** np.arange(count)
+    return t_ref, errors
+
+
+def test_lock_time_of_decay():
+    # 100 ps * 0.8**k first falls within 10 ps at k = 11
+    t_ref, errors = settling()
+    assert lock_time(t_ref, errors, t_ref[-1] + T_REF) == pytest.approx(11 * T_REF, abs=1e-15)
+
+
+def test_lock_time_hold():
+    # Lock at 44 ns, last edge at 192 ns
+    t_ref, errors = settling(49)
+    assert lock_time(t_ref, errors, 195 * NS) == pytest.approx(44 * NS, abs=1e-15)
+    with pytest.raises(MeasureError, match="holds only"):
+        lock_time(t_ref, errors, 193 * NS)
+
+
+@pytest.mark.parametrize("kick", [12 * PS, -12 * PS])
+def test_lock_time_relock(kick):
+    t_ref, errors = settling()
+    errors[60] = kick
+    assert lock_time(t_ref, errors, t_ref[-1] + T_REF) == pytest.approx(61 * T_REF, abs=1e-15)
+
+
+def test_lock_time_never_locks():
+    t_ref, errors = settling()
+    with pytest.raises(MeasureError, match="never locks"):
+        lock_time(t_ref, np.full(100, 20 * PS), t_ref[-1] + T_REF)
+    errors[-1] = -11 * PS
+    with pytest.raises(MeasureError, match="never locks"):
+        lock_time(t_ref, errors, t_ref[-1] + T_REF)
+
+
+def test_lock_time_edges_stop_early():
+    t_ref, errors = settling()
+    with pytest.raises(MeasureError):
+        lock_time(t_ref, errors, t_ref[-1] + 10 * T_REF)
+    with pytest.raises(MeasureError):
+        lock_time(np.delete(t_ref, 70), np.delete(errors, 70), t_ref[-1] + T_REF)
+
+
+def test_lock_time_with_stopped_divider():
+    t_ref = np.arange(88) * T_REF
+    t_div, errors = phase_errors(t_ref, t_ref[:50] + 2 * PS)
+    with pytest.raises(MeasureError, match="paired edges end"):
+        lock_time(t_div, errors, t_ref[-1] + T_REF)
+
+
+# Edge time error
+
+def test_dj_of_sinusoidal_displacement():
+    index = np.arange(400)
+    displacement = 3 * PS * np.sin(2 * np.pi * index / 16)
+    edges = 50 * NS + index / F_CARRIER + displacement
+
+    # Over 25 periods the fitted line takes up about 0.1 ps of the sine, so DJ reads a little high
+    assert np.allclose(tie(edges), displacement, rtol=0, atol=0.15 * PS)
+    assert dj_pp(edges) == pytest.approx(6 * PS, abs=0.3 * PS)
+
+
+def test_dj_of_frequency_offset():
+    edges = 50 * NS + np.arange(400) / (F_CARRIER * 1.001)
+    assert dj_pp(edges) < 1e-3 * PS
+
+
+def test_tie_rejects_short_train():
+    with pytest.raises(MeasureError):
+        tie([0.0, 1e-10])
+
+
+# Spurs
+
+def phase_modulated(t, level_dbc, sharpness=None, f_carrier=F_CARRIER):
+    beta = 2 * 10 ** (level_dbc / 20)
+    phase = 2 * np.pi * f_carrier * t + beta * np.sin(2 * np.pi * F_REF * t)
+    if sharpness is None:
+        return np.sin(phase)
+    return np.tanh(sharpness * np.sin(phase))
+
+
+# Sharpness 50 gives edges of about 2 ps, where point sampling at 64 a cycle is off by several dB
+@pytest.mark.parametrize("level", [-35, -45])
+@pytest.mark.parametrize("uniform", [True, False])
+@pytest.mark.parametrize("sharpness", [None, 8, 50])
+def test_spur_of_phase_modulation(level, uniform, sharpness):
+    t = time_grid(150 * NS, uniform)
+    v = phase_modulated(t, level, sharpness)
+    assert spur_dbc(t, v, F_CARRIER, F_REF, last_100ns(t)) == pytest.approx(level, abs=0.5)
+
+
+@pytest.mark.parametrize("uniform", [True, False])
+def test_spur_carrier_half_bin_off(uniform):
+    t = time_grid(150 * NS, uniform)
+    f_carrier = F_CARRIER + 5e6
+    v = phase_modulated(t, -40, 8, f_carrier)
+    assert spur_dbc(t, v, f_carrier, F_REF, last_100ns(t)) == pytest.approx(-40, abs=0.5)
+
+
+@pytest.mark.parametrize("upper, lower", [(-30, -40), (-40, -30)])
+def test_spur_picks_worse_sideband(upper, lower):
+    t = time_grid(120 * NS, False)
+    v = (np.cos(2 * np.pi * F_CARRIER * t)
+         + 10 ** (upper / 20) * np.cos(2 * np.pi * (F_CARRIER + F_REF) * t)
+         + 10 ** (lower / 20) * np.cos(2 * np.pi * (F_CARRIER - F_REF) * t))
+    assert spur_dbc(t, v, F_CARRIER, F_REF, last_100ns(t)) == pytest.approx(-30, abs=0.5)
+
+
+def test_spur_rejects_bad_input():
+    t = time_grid(120 * NS, True)
+    v = phase_modulated(t, -40)
+    with pytest.raises(MeasureError, match="no carrier"):
+        spur_dbc(t, np.zeros_like(t), F_CARRIER, F_REF, last_100ns(t))
+    with pytest.raises(MeasureError, match="no carrier"):
+        spur_dbc(t, v, 3e9, F_REF, last_100ns(t))
+    with pytest.raises(MeasureError, match="outside"):
+        spur_dbc(t, v, F_CARRIER, F_REF, (50 * NS, 150 * NS))
+    with pytest.raises(MeasureError, match="too short"):
+        spur_dbc(t, v, F_CARRIER, F_REF, (100 * NS, 110 * NS))
+    with pytest.raises(MeasureError):
+        spur_dbc(t[::-1], v, F_CARRIER, F_REF)
+
+
+# Waveform files
+
+def test_read_wave(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" 0.0e+00 1.0e-01 0.0e+00 2.0e-01\n"
+                    " 1.0e-12 3.0e-01 1.0e-12 4.0e-01\n"
+                    " 2.0e-12 5.0e-01 2.0e-12 6.0e-01\n")
+    t, waves = read_wave(path, ["out", "div"])
+    assert np.array_equal(t, [0, 1e-12, 2e-12])
+    assert np.array_equal(waves["out"], [0.1, 0.3, 0.5])
+    assert np.array_equal(waves["div"], [0.2, 0.4, 0.6])
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "0.0 0.1\n1e-12 0.2\n2e-12 x\n",
+    "0.0 0.1 0.0\n1e-12 0.2 1e-12\n",
+    "0.0 0.1\n1e-12 0.2 1e-12 0.3\n",
+    "0.0 0.1\n1e-12 nan\n",
+    "0.0 0.1\n",
+    "0.0 0.1\n0.0 0.2\n",
+    "0.0 0.1 0.0 0.2\n1e-12 0.2 1e-12 0.3\n",
+])
+def test_read_wave_rejects_bad_file(tmp_path, text):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        read_wave(path, ["out"])
+
+
+def test_read_wave_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        read_wave(tmp_path / "absent.txt", ["out"])

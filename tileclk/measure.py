@@ -1,0 +1,177 @@
+"""Edge, lock, jitter and spur measurements on closed-loop waveforms."""
+
+from pathlib import Path
+
+import numpy as np
+
+from .spice import SimulationError, read_wrdata
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _series(name, values, minimum=1):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < minimum:
+        raise MeasureError(f"{name}: need a 1-D array of at least {minimum} values, got shape {values.shape}")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{name}: holds NaN or Inf")
+    return values
+
+
+def _increasing(name, values, minimum=1):
+    values = _series(name, values, minimum)
+    if np.any(np.diff(values) <= 0):
+        first = int(np.argmax(np.diff(values) <= 0))
+        raise MeasureError(f"{name}: not strictly increasing at index {first} ({values[first]:.6g} s)")
+    return values
+
+
+def read_wave(path, names):
+    """Time and a dict of named vectors from an ngspice wrdata file."""
+    path = Path(path)
+    if not path.is_file() or path.stat().st_size == 0:
+        raise MeasureError(f"{path}: missing or empty")
+    try:
+        columns = read_wrdata(path)
+    except SimulationError as error:
+        raise MeasureError(str(error)) from None
+    t, vectors = columns[0], columns[1:]
+    if len(vectors) != len(names):
+        raise MeasureError(f"{path}: {len(vectors)} vectors, expected {len(names)} ({', '.join(names)})")
+    _increasing(f"{path} time", t, 2)
+    return t, dict(zip(names, vectors))
+
+
+def crossings(t, v, level, rising=True):
+    """Times where v crosses level in one direction, interpolated linearly between samples."""
+    t = _increasing("t", t, 2)
+    v = _series("v", v, 2)
+    if v.shape != t.shape:
+        raise MeasureError(f"t and v differ in length ({t.size} and {v.size})")
+
+    below = v < level
+    if rising:
+        index = np.flatnonzero(below[:-1] & ~below[1:])
+    else:
+        index = np.flatnonzero(~below[:-1] & below[1:])
+    t0, t1, v0, v1 = t[index], t[index + 1], v[index], v[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def _nearest(edges, times):
+    after = np.clip(np.searchsorted(edges, times), 0, edges.size - 1)
+    before = np.maximum(after - 1, 0)
+    return np.where(np.abs(edges[before] - times) <= np.abs(edges[after] - times), before, after)
+
+
+def phase_errors(ref_edges, div_edges):
+    """REF edge times and e = tDIV - tREF for each REF edge paired with its DIV edge.
+
+    Edges pair when each is the other's nearest. Unpaired edges before the first pair
+    and after the last are dropped. A gap inside the paired run is a cycle slip and
+    raises, because a pairing across it would hide a whole cycle of error.
+    """
+    ref = _increasing("REF edges", ref_edges)
+    div = _increasing("DIV edges", div_edges)
+
+    div_of_ref = _nearest(div, ref)
+    ref_of_div = _nearest(ref, div)
+    paired = np.flatnonzero(ref_of_div[div_of_ref] == np.arange(ref.size))
+    if paired.size == 0:
+        raise MeasureError("no REF edge pairs with a DIV edge")
+
+    ref_index, div_index = paired, div_of_ref[paired]
+    for name, index, edges in (("REF", ref_index, ref), ("DIV", div_index, div)):
+        step = np.diff(index)
+        if np.any(step != 1):
+            where = edges[index[int(np.argmax(step != 1))]]
+            raise MeasureError(f"cycle slip after {where * 1e9:.3f} ns: a {name} edge has no partner")
+
+    return ref[ref_index], div[div_index] - ref[ref_index]
+
+
+def lock_time(t_ref, errors, t_end, tolerance=10e-12, hold=150e-9):
+    """Earliest REF edge time from which every later |e| stays within tolerance."""
+    t_ref = _increasing("REF edge times", t_ref, 2)
+    errors = _series("phase errors", errors, 2)
+    if errors.shape != t_ref.shape:
+        raise MeasureError(f"{t_ref.size} edge times but {errors.size} errors")
+
+    # A divider that stops leaves the last REF edges unpaired, so check the pairs reach the end
+    period = np.median(np.diff(t_ref))
+    if np.max(np.diff(t_ref)) > 1.5 * period:
+        raise MeasureError(f"REF edges have a gap after {t_ref[np.argmax(np.diff(t_ref))] * 1e9:.3f} ns")
+    if t_end < t_ref[-1] or t_end - t_ref[-1] > 2 * period:
+        raise MeasureError(f"paired edges end at {t_ref[-1] * 1e9:.3f} ns, run ends at {t_end * 1e9:.3f} ns")
+
+    outside = np.flatnonzero(np.abs(errors) > tolerance)
+    if outside.size and outside[-1] == errors.size - 1:
+        raise MeasureError(f"never locks: last error {errors[-1] * 1e12:.2f} ps is outside {tolerance * 1e12:.1f} ps")
+    locked = t_ref[outside[-1] + 1] if outside.size else t_ref[0]
+    if t_end - locked < hold:
+        raise MeasureError(f"locked at {locked * 1e9:.3f} ns but the run holds only "
+                           f"{(t_end - locked) * 1e9:.3f} ns of the {hold * 1e9:.0f} ns needed")
+    return float(locked)
+
+
+def tie(edges):
+    """Time interval error of an edge train against its least-squares ideal train."""
+    edges = _increasing("edges", edges, 3)
+    index = np.arange(edges.size)
+    slope, offset = np.polyfit(index, edges - edges[0], 1)
+    return edges - edges[0] - (offset + slope * index)
+
+
+def dj_pp(edges):
+    return float(np.ptp(tie(edges)))
+
+
+def spur_dbc(t, v, f_carrier, f_offset, window=None, lobe=3):
+    """Worse sideband at f_carrier +- f_offset against the carrier, in dBc.
+
+    The power of each line is summed over lobe bins either side of it, so a line
+    between bins reads the same as one on a bin.
+    """
+    t = _increasing("t", t, 2)
+    v = _series("v", v, 2)
+    if v.shape != t.shape:
+        raise MeasureError(f"t and v differ in length ({t.size} and {v.size})")
+    t0, t1 = window if window is not None else (t[0], t[-1])
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise MeasureError(f"window {t0:.6g} to {t1:.6g} s is outside the record {t[0]:.6g} to {t[-1]:.6g} s")
+    length = t1 - t0
+    if f_offset * length < 2 * lobe + 2:
+        raise MeasureError(f"window of {length * 1e9:.1f} ns is too short to part lines {f_offset / 1e6:.1f} MHz apart")
+
+    # Uniform samples at 64 per carrier cycle
+    count = int(round(64 * f_carrier * length))
+    bounds = np.linspace(t0, t1, count + 1)
+
+    # We average the interpolant over each sample interval instead of picking points.
+    # The boxcar attenuates carrier harmonics above half the sample rate, whose own
+    # sidebands would otherwise fold onto the ones we measure.
+    area = np.concatenate(([0.0], np.cumsum(np.diff(t) * (v[1:] + v[:-1]) / 2)))
+    segment = np.clip(np.searchsorted(t, bounds, side="right") - 1, 0, t.size - 2)
+    integral = area[segment] + (bounds - t[segment]) * (v[segment] + np.interp(bounds, t, v)) / 2
+    samples = np.diff(integral) / np.diff(bounds)
+
+    # Hann window and power spectrum
+    hann = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
+    power = np.abs(np.fft.rfft((samples - samples.mean()) * hann)) ** 2
+
+    def line(frequency):
+        center = int(round(frequency * length))
+        if center - lobe < 1 or center + lobe >= power.size:
+            raise MeasureError(f"{frequency / 1e9:.4g} GHz is outside the spectrum")
+        return power[center - lobe:center + lobe + 1].sum()
+
+    carrier = line(f_carrier)
+    strongest = int(np.argmax(power[lobe + 1:])) + lobe + 1
+    if abs(strongest - f_carrier * length) > lobe:
+        raise MeasureError(f"no carrier at {f_carrier / 1e9:.4g} GHz: "
+                           f"the strongest line is at {strongest / length / 1e9:.4g} GHz")
+
+    worst = max(line(f_carrier - f_offset), line(f_carrier + f_offset))
+    return float(10 * np.log10(worst / carrier))
