@@ -97,6 +97,13 @@ def read_wrdata(path):
         raise SimulationError(f"{path}: wrdata table of shape {table.shape}")
     if not np.all(np.isfinite(table)):
         raise SimulationError(f"{path}: wrdata table holds NaN or Inf")
+
+    # wrdata prints time to about nine digits, so two steps just after a breakpoint can print the
+    # same time. Keep the later of each such pair; a time that goes backwards is an error.
+    step = np.diff(table[:, 0])
+    if np.any(step < 0):
+        raise SimulationError(f"{path}: time goes backwards")
+    table = table[np.append(step > 0, True)]
     return [table[:, 0]] + [table[:, column] for column in range(1, table.shape[1], 2)]
 
 
