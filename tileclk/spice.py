@@ -89,6 +89,8 @@ def read_wrdata(path):
 
     wrdata writes a scale column before every vector; the first is kept as time.
     """
+    if not Path(path).is_file() or Path(path).stat().st_size == 0:
+        raise SimulationError(f"{path}: missing or empty wrdata file")
     try:
         table = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
