@@ -1,0 +1,139 @@
+* cp: integral charge pump with CINT and VINT preset
+.subckt cp UP UPB DN DNB ICP3 ICP2 ICP1 ICP0 VBN VBP PRE VPRE VINT VDD VSS
+
+* Every source is a self-cascode (l=40n bottom device under a 4x wider top device)
+* because a single l=40n device loses 10% of its current over the VINT window and
+* a longer l does not help in this kit. Up and down both follow VBN, so VBP is
+* left unconnected and the two directions never depend on two bias lines.
+
+* reference leg, 10 uA from VBN into the local PMOS diode
+nref pbias VBN VSS VSS nmos_lvt l=40n nfin=4 $ same as the bias diode, 10 uA
+nrpt pbias pbias pref_mid VDD pmos_lvt l=40n nfin=40
+nrpb pref_mid pbias pref_sw VDD pmos_lvt l=40n nfin=10 $ five units, 2 uA a unit
+nrps pref_sw VSS pref_code VDD pmos_lvt l=20n nfin=10 $ stands in for the UP switch
+nrpc pref_code VSS VDD VDD pmos_lvt l=20n nfin=10 $ stands in for the code switch
+
+* mirror leg, 10 uA into the local NMOS diode
+nmpt nbias pbias pmir_mid VDD pmos_lvt l=40n nfin=40
+nmpb pmir_mid pbias pmir_sw VDD pmos_lvt l=40n nfin=10
+nmps pmir_sw VSS pmir_code VDD pmos_lvt l=20n nfin=10
+nmpc pmir_code VSS VDD VDD pmos_lvt l=20n nfin=10
+nrnt nbias nbias nref_mid VSS nmos_lvt l=40n nfin=40
+nrnb nref_mid nbias nref_sw VSS nmos_lvt l=40n nfin=10 $ five units, 2 uA a unit
+nrns nref_sw VDD nref_code VSS nmos_lvt l=20n nfin=10 $ stands in for the DN switch
+nrnc nref_code VDD VSS VSS nmos_lvt l=20n nfin=10 $ stands in for the code switch
+
+* code inverters for the PMOS switches
+ncp0 icp0_bar ICP0 VDD VDD pmos_lvt l=20n nfin=1
+ncn0 icp0_bar ICP0 VSS VSS nmos_lvt l=20n nfin=1
+ncp1 icp1_bar ICP1 VDD VDD pmos_lvt l=20n nfin=1
+ncn1 icp1_bar ICP1 VSS VSS nmos_lvt l=20n nfin=1
+ncp2 icp2_bar ICP2 VDD VDD pmos_lvt l=20n nfin=1
+ncn2 icp2_bar ICP2 VSS VSS nmos_lvt l=20n nfin=1
+ncp3 icp3_bar ICP3 VDD VDD pmos_lvt l=20n nfin=1
+ncn3 icp3_bar ICP3 VSS VSS nmos_lvt l=20n nfin=1
+
+* bit 0 source, one unit
+nu0t VINT pbias up0_mid VDD pmos_lvt l=40n nfin=8
+nu0b up0_mid pbias up0_sw VDD pmos_lvt l=40n nfin=2
+nu0s up0_sw UPB up0_code VDD pmos_lvt l=20n nfin=2
+nu0c up0_code icp0_bar VDD VDD pmos_lvt l=20n nfin=2
+
+* bit 0 sink, one unit
+nd0t VINT nbias dn0_mid VSS nmos_lvt l=40n nfin=8
+nd0b dn0_mid nbias dn0_sw VSS nmos_lvt l=40n nfin=2
+nd0s dn0_sw DN dn0_code VSS nmos_lvt l=20n nfin=2
+nd0c dn0_code ICP0 VSS VSS nmos_lvt l=20n nfin=2
+
+* bit 1 source, two units
+nu1t VINT pbias up1_mid VDD pmos_lvt l=40n nfin=16
+nu1b up1_mid pbias up1_sw VDD pmos_lvt l=40n nfin=4
+nu1s up1_sw UPB up1_code VDD pmos_lvt l=20n nfin=4
+nu1c up1_code icp1_bar VDD VDD pmos_lvt l=20n nfin=4
+
+* bit 1 sink, two units
+nd1t VINT nbias dn1_mid VSS nmos_lvt l=40n nfin=16
+nd1b dn1_mid nbias dn1_sw VSS nmos_lvt l=40n nfin=4
+nd1s dn1_sw DN dn1_code VSS nmos_lvt l=20n nfin=4
+nd1c dn1_code ICP1 VSS VSS nmos_lvt l=20n nfin=4
+
+* bit 2 source, four units
+nu2t VINT pbias up2_mid VDD pmos_lvt l=40n nfin=32
+nu2b up2_mid pbias up2_sw VDD pmos_lvt l=40n nfin=8
+nu2s up2_sw UPB up2_code VDD pmos_lvt l=20n nfin=8
+nu2c up2_code icp2_bar VDD VDD pmos_lvt l=20n nfin=8
+
+* bit 2 sink, four units
+nd2t VINT nbias dn2_mid VSS nmos_lvt l=40n nfin=32
+nd2b dn2_mid nbias dn2_sw VSS nmos_lvt l=40n nfin=8
+nd2s dn2_sw DN dn2_code VSS nmos_lvt l=20n nfin=8
+nd2c dn2_code ICP2 VSS VSS nmos_lvt l=20n nfin=8
+
+* bit 3 source, eight units
+nu3t VINT pbias up3_mid VDD pmos_lvt l=40n nfin=64
+nu3b up3_mid pbias up3_sw VDD pmos_lvt l=40n nfin=16
+nu3s up3_sw UPB up3_code VDD pmos_lvt l=20n nfin=16
+nu3c up3_code icp3_bar VDD VDD pmos_lvt l=20n nfin=16
+
+* bit 3 sink, eight units
+nd3t VINT nbias dn3_mid VSS nmos_lvt l=40n nfin=64
+nd3b dn3_mid nbias dn3_sw VSS nmos_lvt l=40n nfin=16
+nd3s dn3_sw DN dn3_code VSS nmos_lvt l=20n nfin=16
+nd3c dn3_code ICP3 VSS VSS nmos_lvt l=20n nfin=16
+
+* integrating capacitor and bias line decoupling
+* The switched sources kick their shared gate lines through Cgs by 30 to 40 mV,
+* which slowed the up current by tens of ps, so both lines carry a local cap.
+cint VINT VSS {10p*cap_scale}
+cpbias pbias VDD {200f*cap_scale}
+cnbias nbias VSS {200f*cap_scale}
+
+* preset switch
+npre_bp pre_bar PRE VDD VDD pmos_lvt l=20n nfin=2
+npre_bn pre_bar PRE VSS VSS nmos_lvt l=20n nfin=2
+npre_n VINT PRE VPRE VSS nmos_lvt l=20n nfin=32 $ under 500 ohm at ss across the window
+npre_p VINT pre_bar VPRE VDD pmos_lvt l=20n nfin=32
+
+* wire loads
+cw_pbias pbias VSS {0.15f*wire_scale}
+cw_pref_mid pref_mid VSS {0.15f*wire_scale}
+cw_pref_sw pref_sw VSS {0.15f*wire_scale}
+cw_pref_code pref_code VSS {0.15f*wire_scale}
+cw_pmir_mid pmir_mid VSS {0.15f*wire_scale}
+cw_pmir_sw pmir_sw VSS {0.15f*wire_scale}
+cw_pmir_code pmir_code VSS {0.15f*wire_scale}
+cw_nbias nbias VSS {0.15f*wire_scale}
+cw_nref_mid nref_mid VSS {0.15f*wire_scale}
+cw_nref_sw nref_sw VSS {0.15f*wire_scale}
+cw_nref_code nref_code VSS {0.15f*wire_scale}
+cw_icp0_bar icp0_bar VSS {0.15f*wire_scale}
+cw_icp1_bar icp1_bar VSS {0.15f*wire_scale}
+cw_icp2_bar icp2_bar VSS {0.15f*wire_scale}
+cw_icp3_bar icp3_bar VSS {0.15f*wire_scale}
+cw_up0_mid up0_mid VSS {0.15f*wire_scale}
+cw_up0_sw up0_sw VSS {0.15f*wire_scale}
+cw_up0_code up0_code VSS {0.15f*wire_scale}
+cw_dn0_mid dn0_mid VSS {0.15f*wire_scale}
+cw_dn0_sw dn0_sw VSS {0.15f*wire_scale}
+cw_dn0_code dn0_code VSS {0.15f*wire_scale}
+cw_up1_mid up1_mid VSS {0.15f*wire_scale}
+cw_up1_sw up1_sw VSS {0.15f*wire_scale}
+cw_up1_code up1_code VSS {0.15f*wire_scale}
+cw_dn1_mid dn1_mid VSS {0.15f*wire_scale}
+cw_dn1_sw dn1_sw VSS {0.15f*wire_scale}
+cw_dn1_code dn1_code VSS {0.15f*wire_scale}
+cw_up2_mid up2_mid VSS {0.15f*wire_scale}
+cw_up2_sw up2_sw VSS {0.15f*wire_scale}
+cw_up2_code up2_code VSS {0.15f*wire_scale}
+cw_dn2_mid dn2_mid VSS {0.15f*wire_scale}
+cw_dn2_sw dn2_sw VSS {0.15f*wire_scale}
+cw_dn2_code dn2_code VSS {0.15f*wire_scale}
+cw_up3_mid up3_mid VSS {0.15f*wire_scale}
+cw_up3_sw up3_sw VSS {0.15f*wire_scale}
+cw_up3_code up3_code VSS {0.15f*wire_scale}
+cw_dn3_mid dn3_mid VSS {0.15f*wire_scale}
+cw_dn3_sw dn3_sw VSS {0.15f*wire_scale}
+cw_dn3_code dn3_code VSS {0.15f*wire_scale}
+cw_pre_bar pre_bar VSS {0.15f*wire_scale}
+cw_VINT VINT VSS {0.15f*wire_scale}
+.ends cp
