@@ -44,10 +44,6 @@ def bits(value, width):
     return [(value >> bit) & 1 for bit in reversed(range(width))]
 
 
-def has_refbuf(where):
-    return ".subckt refbuf" in Path(where["netlist"]).read_text().lower()
-
-
 def front_end(where, div_edges, t_stop):
     """Sources, bias diodes, REF and DIV paths and the PFD, shared by the transient decks."""
     vdd = where["vdd"]
@@ -63,16 +59,7 @@ def front_end(where, div_edges, t_stop):
         "rrefin refsrc refin 200",
         "cw_refin refin 0 {0.15f*wire_scale}",
     ]
-    if has_refbuf(where):
-        lines.append("xrefbuf refin ref refb vdd 0 refbuf")
-    else:
-        lines += [
-            "nrefp1 refb refin vdd vdd pmos_lvt l=20n nfin=3",
-            "nrefn1 refb refin 0 0 nmos_lvt l=20n nfin=3",
-            "nrefp2 ref refb vdd vdd pmos_lvt l=20n nfin=8",
-            "nrefn2 ref refb 0 0 nmos_lvt l=20n nfin=8",
-            "cw_refb refb 0 {0.15f*wire_scale}",
-        ]
+    lines.append("xrefbuf refin ref refb vdd 0 refbuf")
     lines += [
         "* THCP and bias switches on REF and DIV, THCP on RST",
         "cref_load ref 0 {8f*cap_scale}",
