@@ -1,0 +1,256 @@
+#!/usr/bin/env python3
+"""Closed transistor loop at 4 GHz: presets from the corner's own characterisation, then 350 ns from a 100 ps phase error."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from tileclk import measure, spice  # noqa: E402
+
+TARGET = 4e9
+TREF = 4e-9
+N = 16
+M_CODE = N // 2 - 4
+PHASE_STEP = 100e-12
+RUN = 350e-9
+KI_TARGET = 0.006
+CINT = 10e-12
+IUNIT_CP = 2e-6
+VINT_WINDOW = (0.2, 0.45)
+BIAS_SETTLE = 1e-6
+
+# timeline of the start, seconds
+T_ENABLE = 0.2e-9
+T_COUNT = 3e-9
+
+
+def bits(value, width):
+    return [(value >> bit) & 1 for bit in reversed(range(width))]
+
+
+def tile_deck(where, title, band, vint, icp, t_loop, t_stop, ref_delay, ics, saves, output, max_step):
+    vdd = where["vdd"]
+    level = lambda bit: f"{vdd * bit:g}"
+    lines = [f"* {title}", spice.preamble(where, top=True)]
+    lines += [
+        "vdd vdd 0 {vdd}",
+        f"vrefin refsrc 0 pulse(0 {vdd:g} {ref_delay:.6g} 20p 20p {TREF / 2 - 20e-12:.6g} {TREF:g})",
+        "rrefin refsrc refin 200",
+        "xtile refin clk b3 b2 b1 b0 m2 m1 m0 icp3 icp2 icp1 icp0 vpre pre en_bias en_ring en_loop pfd_clr div_rst"
+        " vint ref div vdd 0 tileclk",
+        "* clock tree load",
+        "cload clk 0 30f",
+    ]
+
+    # static codes from the control logic
+    codes = dict(zip(["b3", "b2", "b1", "b0"], bits(band, 4)))
+    codes |= dict(zip(["m2", "m1", "m0"], bits(M_CODE, 3)))
+    codes |= dict(zip(["icp3", "icp2", "icp1", "icp0"], bits(icp, 4)))
+    codes["en_bias"] = 1
+    for name, bit in codes.items():
+        lines.append(f"v{name} {name}_s 0 {level(bit)}")
+        lines.append(f"r{name} {name}_s {name} 1k")
+
+    # start sequence: ring enable, counter release, loop close with preset release
+    def step(name, start, t_edge):
+        end = start ^ 1
+        lines.append(f"v{name} {name}_s 0 pwl(0 {level(start)} {t_edge:.6g} {level(start)} "
+                     f"{t_edge + 20e-12:.6g} {level(end)})")
+        lines.append(f"r{name} {name}_s {name} 1k")
+
+    step("en_ring", 0, T_ENABLE)
+    step("div_rst", 1, T_COUNT)
+    step("pre", 1, t_loop)
+    step("pfd_clr", 1, t_loop)
+    step("en_loop", 0, t_loop)
+
+    # preset DAC stand-in: the string tap through its own resistance
+    lines.append(f"vvpre vpre_s 0 {vint:.6f}")
+    lines.append("rvpre vpre_s vpre {300*res_scale}")
+
+    lines.append(f".ic v(vint)={vint:.6f} " + " ".join(f"v({node})={value:.6f}" for node, value in ics.items()))
+    lines.append(".options method=trap")
+    lines.append(f".tran 0.5p {t_stop:.6g} 0 {max_step:g}")
+    lines.append(".control")
+    lines.append("run")
+    lines.append(f"wrdata {output} {' '.join(saves)}")
+    lines.append(".endc")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def bias_deck(where, output):
+    """refbuf and bias alone, long enough to settle, so the loop can start from settled bias nodes."""
+    lines = [f"* bias settling for the loop presets, {where['name']}", spice.preamble(where)]
+    lines += [
+        "vdd vdd 0 {vdd}",
+        f"vrefin refsrc 0 pulse(0 {where['vdd']:g} 1n 20p 20p {TREF / 2 - 20e-12:.6g} {TREF:g})",
+        "rrefin refsrc refin 200",
+        "cw_refin refin 0 {0.15f*wire_scale}",
+        "xrefbuf refin ref refb vdd 0 refbuf",
+        "xbias ref refb vdd vbn vbp vdd 0 bias",
+        ".options method=trap",
+        f".tran 10p {BIAS_SETTLE:g} {BIAS_SETTLE - 2e-9:g} 5p",
+        ".control",
+        "run",
+        "set filetype=ascii",
+        f"write {output}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def settled_nodes(raw_path):
+    """Final values of the bias nodes that are steady, from an ASCII raw file.
+
+    Nodes that still swing with REF over the saved stretch (the clock phases) are left
+    out, because an .ic on them would fight REF at time zero.
+    """
+    text = Path(raw_path).read_text().splitlines()
+    count = int(next(line.split(":")[1] for line in text if line.startswith("No. Variables")))
+    start = text.index("Variables:") + 1
+    names = [line.split()[1] for line in text[start:start + count]]
+    numbers = np.array(" ".join(text[text.index("Values:") + 1:]).split(), dtype=float)
+    points = len(numbers) // (count + 1)
+    if points < 2:
+        raise spice.SimulationError(f"{raw_path}: no points")
+    table = numbers[:points * (count + 1)].reshape(points, count + 1)[:, 1:]
+    nodes = {}
+    for name, column in zip(names, table.T):
+        node = name[2:-1] if name.startswith("v(") else name
+        steady = np.ptp(column) < 0.05
+        if steady and "#" not in node and (node.startswith("xbias.") or node in ("vbn", "vbp")):
+            nodes["xtile." + node] = column[-1]
+    return nodes
+
+
+def main():
+    where = spice.corner()
+    folder = where["dir"]
+    cpu = spice.CpuLog()
+
+    # settled bias nodes
+    text, seconds = spice.run(bias_deck(where, "bias.raw"), "bias", folder, outputs=["bias.raw"])
+    cpu.add(seconds)
+    ics = settled_nodes(folder / "bias.raw")
+    if not ics:
+        raise spice.SimulationError("the bias run gave no bias nodes")
+
+    def frequency(band, vint, icp=8):
+        deck = tile_deck(where, f"ring characterisation band {band} vint {vint:.4f}", band, vint, icp,
+                         t_loop=1, t_stop=4e-9, ref_delay=1e-9, ics=ics, saves=["v(xtile.p0)"],
+                         output="char.txt", max_step=1e-12)
+        _, seconds = spice.run(deck, "char", folder, outputs=["char.txt"], tstop=4e-9)
+        cpu.add(seconds)
+        t, p0 = spice.read_wrdata(folder / "char.txt")
+        edges = measure.crossings(t, p0, where["vdd"] / 2)
+        edges = edges[edges > 1.5e-9]
+        if len(edges) < 4:
+            raise spice.SimulationError(f"band {band}, vint {vint}: the ring did not run ({len(edges)} edges)")
+        return (len(edges) - 1) / (edges[-1] - edges[0])
+
+    # band whose window centre lies nearest the target
+    middle = sum(VINT_WINDOW) / 2
+    low, high = 0, 15
+    while low < high:
+        band = (low + high + 1) // 2
+        if frequency(band, middle) >= TARGET:
+            low = band
+        else:
+            high = band - 1
+    candidates = {low: frequency(low, middle)}
+    if low < 15:
+        candidates[low + 1] = frequency(low + 1, middle)
+    band = min(candidates, key=lambda b: abs(np.log(candidates[b] / TARGET)))
+
+    # VINT for the target by secant steps
+    points = [(middle, candidates[band]), (middle + 0.03, frequency(band, middle + 0.03))]
+    for _ in range(8):
+        (v0, f0), (v1, f1) = points[-2:]
+        if abs(f1 / TARGET - 1) < 1e-3:
+            break
+        if f1 == f0:
+            raise spice.SimulationError("flat tuning curve in the secant search")
+        vint = v1 + (TARGET - f1) * (v1 - v0) / (f1 - f0)
+        if not VINT_WINDOW[0] - 0.05 < vint < VINT_WINDOW[1] + 0.05:
+            raise spice.SimulationError(f"band {band}: 4 GHz needs VINT = {vint:.3f} V, outside the window")
+        points.append((vint, frequency(band, vint)))
+    vint, f_preset = points[-1]
+    if abs(f_preset / TARGET - 1) >= 1e-3:
+        raise spice.SimulationError(f"no VINT within 0.1% of 4 GHz in band {band} after {len(points)} runs")
+    (v0, f0), (v1, f1) = points[-2:]
+    kvco = (f1 - f0) / (v1 - v0)
+
+    # integral pump code for the target Ki
+    cint = CINT * float(__import__("os").environ.get("SIGNOFF_CAP_SCALE", "1"))
+    icp = int(np.clip(round(KI_TARGET * cint * TARGET / (TREF * kvco * IUNIT_CP)), 1, 15))
+    ki = TREF * icp * IUNIT_CP * kvco / (cint * TARGET)
+
+    # first DIV edges with the loop open, to place the phase step
+    t_pre = T_COUNT + 3 * TREF
+    ref_delay = 1e-9
+    deck = tile_deck(where, "divider timing with the loop open", band, vint, icp, t_loop=1, t_stop=t_pre,
+                     ref_delay=ref_delay, ics=ics, saves=["v(ref)", "v(div)"], output="pre.txt", max_step=2e-12)
+    _, seconds = spice.run(deck, "pre", folder, outputs=["pre.txt"], tstop=t_pre)
+    cpu.add(seconds)
+    t, ref, div = spice.read_wrdata(folder / "pre.txt")
+    div_edges = measure.crossings(t, div, where["vdd"] / 2)
+    div_edges = div_edges[div_edges > T_COUNT]
+    ref_edges = measure.crossings(t, ref, where["vdd"] / 2)
+    if len(div_edges) < 2 or len(ref_edges) < 1:
+        raise spice.SimulationError("the divider gave no second DIV edge after release")
+    t_div = div_edges[1]
+    ref_delay = (ref_delay + (t_div - PHASE_STEP) - ref_edges[0]) % TREF
+    t_ref = t_div - PHASE_STEP
+    t_loop = t_ref - TREF / 4
+    t_stop = t_loop + RUN
+
+    # closed loop
+    saves = ["v(clk)", "v(ref)", "v(div)", "v(vint)", "i(vdd)"]
+    deck = tile_deck(where, f"closed loop at 4 GHz, band {band}, icp {icp}", band, vint, icp, t_loop=t_loop,
+                     t_stop=t_stop, ref_delay=ref_delay, ics=ics, saves=saves, output="loop.txt", max_step=2e-12)
+    _, seconds = spice.run(deck, "loop", folder, outputs=["loop.txt"], tstop=t_stop)
+    cpu.add(seconds)
+    t, clk, ref, div, vint_wave, supply = spice.read_wrdata(folder / "loop.txt")
+
+    ref_edges = measure.crossings(t, ref, where["vdd"] / 2)
+    div_edges = measure.crossings(t, div, where["vdd"] / 2)
+    ref_edges = ref_edges[ref_edges > t_loop]
+    div_edges = div_edges[div_edges > t_loop - TREF / 2]
+    t_ref_edges, errors = measure.phase_errors(ref_edges, div_edges)
+    np.savetxt(folder / "loop_errors.csv", np.column_stack([(t_ref_edges - t_loop) * 1e9, errors * 1e12]),
+               delimiter=",", header="t_ns,error_ps", comments="", fmt="%.6g")
+
+    tail = (t_stop - 100e-9, t_stop)
+    clk_edges = measure.crossings(t, clk, where["vdd"] / 2)
+    clk_edges = clk_edges[(clk_edges >= tail[0]) & (clk_edges <= tail[1])]
+    keep = t >= tail[0]
+    power = -np.trapezoid(supply[keep], t[keep]) / (t[keep][-1] - t[keep][0]) * where["vdd"]
+
+    print(f"band = {band}")
+    print(f"vint_preset_v = {vint:.4f}")
+    print(f"f_preset_ghz = {f_preset / 1e9:.5f}")
+    print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
+    print(f"icp_code = {icp}")
+    print(f"ki_estimate = {ki:.4f}")
+    print(f"e0_ps = {errors[0] * 1e12:.2f}")
+    print(f"power_mw = {power * 1e3:.4f}")
+    print(f"spur_dbc = {measure.spur_dbc(t, clk, TARGET, 1 / TREF, window=tail):.2f}")
+    print(f"dj_pp_ps = {measure.dj_pp(clk_edges) * 1e12:.3f}")
+    print(cpu.line())
+
+    # a loop that never locks prints no lock_ns, so the row reads unmeasured rather than met
+    try:
+        lock = measure.lock_time(t_ref_edges, errors, t_stop)
+    except measure.MeasureError as error:
+        print(f"no lock: {error}")
+        return
+    print(f"lock_ns = {(lock - t_loop) * 1e9:.2f}")
+
+
+if __name__ == "__main__":
+    main()
