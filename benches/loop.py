@@ -22,9 +22,11 @@ IUNIT_CP = 2e-6
 VINT_WINDOW = (0.2, 0.45)
 BIAS_SETTLE = 1e-6
 
-# timeline of the start, seconds
-T_ENABLE = 0.2e-9
-T_COUNT = 3e-9
+# Timeline of the start, seconds. The TSPC dividers have no DC operating point, so every
+# transistor deck starts from zero with a short supply ramp and .ic on VINT and the bias.
+T_SUPPLY = 100e-12
+T_ENABLE = 0.3e-9
+T_COUNT = 4e-9
 
 
 def bits(value, width):
@@ -36,7 +38,7 @@ def tile_deck(where, title, band, vint, icp, t_loop, t_stop, ref_delay, ics, sav
     level = lambda bit: f"{vdd * bit:g}"
     lines = [f"* {title}", spice.preamble(where, top=True)]
     lines += [
-        "vdd vdd 0 {vdd}",
+        f"vdd vdd 0 pwl(0 0 {T_SUPPLY:g} {vdd:g})",
         f"vrefin refsrc 0 pulse(0 {vdd:g} {ref_delay:.6g} 20p 20p {TREF / 2 - 20e-12:.6g} {TREF:g})",
         "rrefin refsrc refin 200",
         "xtile refin clk b3 b2 b1 b0 m2 m1 m0 icp3 icp2 icp1 icp0 vpre pre en_bias en_ring en_loop pfd_clr div_rst"
@@ -73,7 +75,7 @@ def tile_deck(where, title, band, vint, icp, t_loop, t_stop, ref_delay, ics, sav
 
     lines.append(f".ic v(vint)={vint:.6f} " + " ".join(f"v({node})={value:.6f}" for node, value in ics.items()))
     lines.append(".options method=trap")
-    lines.append(f".tran 0.5p {t_stop:.6g} 0 {max_step:g}")
+    lines.append(f".tran 0.5p {t_stop:.6g} 0 {max_step:g} uic")
     lines.append(".control")
     lines.append("run")
     lines.append(f"wrdata {output} {' '.join(saves)}")
@@ -86,7 +88,7 @@ def bias_deck(where, output):
     """refbuf and bias alone, long enough to settle, so the loop can start from settled bias nodes."""
     lines = [f"* bias settling for the loop presets, {where['name']}", spice.preamble(where)]
     lines += [
-        "vdd vdd 0 {vdd}",
+        f"vdd vdd 0 pwl(0 0 {T_SUPPLY:g} {vdd:g})",
         f"vrefin refsrc 0 pulse(0 {where['vdd']:g} 1n 20p 20p {TREF / 2 - 20e-12:.6g} {TREF:g})",
         "rrefin refsrc refin 200",
         "cw_refin refin 0 {0.15f*wire_scale}",
