@@ -86,6 +86,7 @@ def tile_deck(where, title, band, vint, icp, t_loop, t_stop, ref_delay, ics, sav
 
 def bias_deck(where, output):
     """refbuf and bias alone, long enough to settle, so the loop can start from settled bias nodes."""
+    vdd = where["vdd"]
     lines = [f"* bias settling for the loop presets, {where['name']}", spice.preamble(where)]
     lines += [
         f"vdd vdd 0 pwl(0 0 {T_SUPPLY:g} {vdd:g})",

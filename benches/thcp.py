@@ -1,0 +1,217 @@
+"""Track-and-hold charge pump: held slope, charge gain, zero offset and output limit."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from tileclk.spice import CpuLog, SimulationError, corner, preamble, read_wrdata, run  # noqa: E402
+
+PERIOD = 4e-9
+START = 2e-9
+EDGE = 20e-12
+CYCLES_EACH = 2
+RST_DELAY = 15e-12
+RST_WIDTH = 25e-12
+ERRORS_PS = [-600, -300, -100, 0, 100, 300, 600]
+GAIN_SPAN_PS = 100
+SLOPE_SPAN_PS = 300
+LIMIT_FROM_PS = 300
+POINTS = {16: 0.5e-9, 8: 1.0e-9}
+
+
+def pwl(edges, vdd):
+    """PWL text for a logic wave from (time, level) switching points, 20 ps edges."""
+    points = [(0.0, 0.0)]
+    for time, level in edges:
+        points.append((time, points[-1][1]))
+        points.append((time + EDGE, level * vdd))
+    return " ".join(f"{t:.5e} {v:.4g}" for t, v in points)
+
+
+def schedule(half):
+    """Switching points of REF, DIVE, DIV and RST for every cycle, and the error of each cycle."""
+    ref, dive, div, rst, errors = [], [], [], [], []
+    for error_ps in ERRORS_PS:
+        for _ in range(CYCLES_EACH):
+            k = len(errors)
+            t_ref = START + k * PERIOD
+            t_div = t_ref + error_ps * 1e-12
+            ref += [(t_ref, 1), (t_ref + PERIOD / 2, 0)]
+            dive += [(t_div - half, 1), (t_div, 0)]
+            div += [(t_div, 1), (t_div + half, 0)]
+            t_rst = max(t_ref, t_div) + RST_DELAY
+            rst += [(t_rst, 1), (t_rst + RST_WIDTH, 0)]
+            errors.append(error_ps)
+    return ref, dive, div, rst, errors
+
+
+def deck(where, half):
+    vdd = where["vdd"]
+    ref, dive, div, rst, errors = schedule(half)
+    tstop = START + len(errors) * PERIOD
+    buffers = []
+    for name in ("dive", "div", "rst"):
+        buffers.append(f"nbuf_{name}_p1 {name}_b {name}_src VDD VDD pmos_lvt l=20n nfin=2\n"
+                       f"nbuf_{name}_n1 {name}_b {name}_src 0 0 nmos_lvt l=20n nfin=2\n"
+                       f"nbuf_{name}_p2 {name} {name}_b VDD VDD pmos_lvt l=20n nfin=4\n"
+                       f"nbuf_{name}_n2 {name} {name}_b 0 0 nmos_lvt l=20n nfin=4\n"
+                       f"cw_{name}_b {name}_b 0 {{0.15f*wire_scale}}\n"
+                       f"cw_{name} {name} 0 {{0.15f*wire_scale}}")
+    text = f"""* thcp bench, DIV2 period {half * 1e9:g} ns
+{preamble(where)}
+.options method=trap
+vdd VDD 0 {vdd}
+ven en 0 {vdd}
+cw_en en 0 {{0.15f*wire_scale}}
+
+* reference through refbuf from 200 ohm
+vrefin refin_src 0 pwl({pwl(ref, vdd)})
+rrefin refin_src refin 200
+cw_refin refin 0 {{0.15f*wire_scale}}
+xrefbuf refin ref refb VDD 0 refbuf
+
+* divider edges and PFD reset through kit inverters
+vdive dive_src 0 pwl({pwl(dive, vdd)})
+vdiv div_src 0 pwl({pwl(div, vdd)})
+vrst rst_src 0 pwl({pwl(rst, vdd)})
+{chr(10).join(buffers)}
+
+* VBN from 10 uA
+ibn VDD vbn 10u
+nbn vbn vbn 0 0 nmos_lvt l=40n nfin=4
+cw_vbn vbn 0 {{0.15f*wire_scale}}
+
+* ramp current from a PMOS mirror
+iramp_ref ramp_gate 0 40u
+nramp_ref ramp_gate ramp_gate VDD VDD pmos_lvt l=40n nfin=8
+nramp iramp ramp_gate VDD VDD pmos_lvt l=40n nfin=8
+cw_ramp_gate ramp_gate 0 {{0.15f*wire_scale}}
+cw_iramp iramp 0 {{0.15f*wire_scale}}
+
+* V2I master stand-in on IPROP
+vprop iprop master 0
+nmaster master master VDD VDD pmos_lvt l=40n nfin=200
+imaster master 0 1m
+cw_master master 0 {{0.15f*wire_scale}}
+
+xthcp dive div ref rst en iramp vbn iprop VDD 0 thcp
+
+.control
+tran 1p {tstop:.5e} 0 1p
+wrdata thcp.dat v(ref) v(div) i(vprop) v(xthcp.hm) v(xthcp.hr) v(xthcp.steer) v(iramp)
+.endc
+.end
+"""
+    return text, errors, tstop
+
+
+def crossings(time, wave, level, rising=True):
+    """Times where wave crosses level in one direction, linearly interpolated."""
+    above = wave > level
+    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    return time[index] + (level - wave[index]) * (time[index + 1] - time[index]) / (wave[index + 1] - wave[index])
+
+
+def at(time, wave, when):
+    return float(np.interp(when, time, wave))
+
+
+def cycles(path, errors, vdd):
+    """Per measured cycle: error at the pins, charge out of IPROP, held difference, droop, pulse current."""
+    time, ref, div, current, main, replica, steer, _ = read_wrdata(path)
+    ref_rise = crossings(time, ref, vdd / 2)
+    ref_fall = crossings(time, ref, vdd / 2, rising=False)
+    div_rise = crossings(time, div, vdd / 2)
+    steer_rise = crossings(time, steer, vdd / 2)
+    if len(ref_rise) != len(errors) or len(div_rise) != len(errors):
+        raise SimulationError(f"{path}: {len(ref_rise)} REF and {len(div_rise)} DIV edges for {len(errors)} cycles")
+    if len(steer_rise) != len(errors):
+        raise SimulationError(f"{path}: the output gate opened {len(steer_rise)} times in {len(errors)} cycles")
+
+    rows = []
+    for k in range(len(errors)):
+        if k % CYCLES_EACH == 0:
+            continue
+        start = ref_rise[k] - PERIOD / 4
+        window = (time >= start) & (time <= start + PERIOD)
+        charge = -np.trapezoid(current[window], time[window])
+        fall = ref_fall[ref_fall > ref_rise[k]][0]
+        opened = steer_rise[k]
+        difference = main - replica
+        first = at(time, difference, opened + 50e-12)
+        last = at(time, difference, fall - 10e-12)
+        middle = (time > opened + 0.3 * (fall - opened)) & (time < fall - 0.3 * (fall - opened))
+        rows.append({
+            "error_ps": (div_rise[k] - ref_rise[k]) * 1e12,
+            "set_ps": errors[k],
+            "charge_fc": charge * 1e15,
+            "held_mv": first * 1e3,
+            "droop_mv": (last - first) * 1e3,
+            "pulse_ua": float(np.median(-current[middle])) * 1e6 if middle.any() else 0.0,
+            "level_v": at(time, main, opened + 50e-12),
+        })
+    return rows
+
+
+def zero_crossing(rows):
+    """Error at which the charge changes sign, interpolated between the two points around it."""
+    ordered = sorted(rows, key=lambda r: r["error_ps"])
+    for low, high in zip(ordered, ordered[1:]):
+        if low["charge_fc"] <= 0 <= high["charge_fc"]:
+            share = -low["charge_fc"] / (high["charge_fc"] - low["charge_fc"])
+            return low["error_ps"] + share * (high["error_ps"] - low["error_ps"])
+    raise SimulationError("the charge never changes sign from negative to positive over the sweep")
+
+
+def fit(rows, x, y, span):
+    chosen = [r for r in rows if abs(r["set_ps"]) <= span]
+    if len(chosen) < 3:
+        raise SimulationError(f"only {len(chosen)} points within {span} ps")
+    slope, intercept = np.polyfit([r[x] for r in chosen], [r[y] for r in chosen], 1)
+    return slope, intercept
+
+
+def main():
+    where = corner()
+    cpu = CpuLog()
+    figures = {}
+    limit = 0.0
+    droop = 0.0
+    for n, half in POINTS.items():
+        text, errors, tstop = deck(where, half)
+        folder = where["dir"] / f"n{n}"
+        _, seconds = run(text, f"thcp_n{n}", folder, outputs=["thcp.dat"], tstop=tstop)
+        cpu.add(seconds)
+        rows = cycles(folder / "thcp.dat", errors, where["vdd"])
+        for r in rows:
+            print(f"# N={n} set {r['set_ps']:5d} ps  error {r['error_ps']:7.1f} ps  charge {r['charge_fc']:8.3f} fC  "
+                  f"held {r['held_mv']:7.2f} mV  droop {r['droop_mv']:6.3f} mV  pulse {r['pulse_ua']:7.2f} uA  "
+                  f"level {r['level_v']:.3f} V")
+        gain, _ = fit(rows, "error_ps", "charge_fc", GAIN_SPAN_PS)
+        slope, _ = fit(rows, "error_ps", "held_mv", SLOPE_SPAN_PS)
+        figures[f"slope_n{n}"] = -slope
+        figures[f"gain_n{n}"] = gain
+        figures[f"offset_n{n}"] = zero_crossing(rows)
+        limit = max([limit] + [abs(r["pulse_ua"]) for r in rows if abs(r["set_ps"]) >= LIMIT_FROM_PS])
+        droop = max([droop] + [abs(r["droop_mv"]) for r in rows])
+
+    print(f"slope_v_per_ns = {figures['slope_n16']:.4f}")
+    print(f"slope_n8_v_per_ns = {figures['slope_n8']:.4f}")
+    print(f"gain_n16_fc_per_ps = {figures['gain_n16']:.4f}")
+    print(f"gain_n8_fc_per_ps = {figures['gain_n8']:.4f}")
+    print(f"offset_n16_ps = {figures['offset_n16']:.2f}")
+    print(f"offset_n8_ps = {figures['offset_n8']:.2f}")
+    print(f"limit_ua = {limit:.2f}")
+    print(f"held_droop_mv = {droop:.3f}")
+    print(cpu.line())
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except SimulationError as error:
+        print(f"thcp bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,198 @@
+* thcp: track-and-hold charge pump, proportional path
+.subckt thcp DIVE DIV REF RST EN IRAMP VBN IPROP VDD VSS
+
+* ramp capacitor and reset
+* The two holds add about 22 fF each to the ramp node while they track, so
+* CRAMP is trimmed to give 0.3 V/ns with one hold open.
+cramp IRAMP VSS {110f*cap_scale}
+nreset IRAMP runb VSS VSS nmos_lvt l=20n nfin=8 $ empties CRAMP well inside the reset phase
+
+* REF and DIV delays
+* The holds sample one matched delay after REF and DIV, so the common-mode
+* switches are already open when the first hold samples.
+nrefn_p refn REF VDD VDD pmos_lvt l=20n nfin=2
+nrefn_n refn REF VSS VSS nmos_lvt l=20n nfin=2
+nrefd_p refd refn VDD VDD pmos_lvt l=20n nfin=2
+nrefd_n refd refn VSS VSS nmos_lvt l=20n nfin=2
+ndivn_p divn DIV VDD VDD pmos_lvt l=20n nfin=2 $ same as the REF delay
+ndivn_n divn DIV VSS VSS nmos_lvt l=20n nfin=2
+ndivd_p divd divn VDD VDD pmos_lvt l=20n nfin=2
+ndivd_n divd divn VSS VSS nmos_lvt l=20n nfin=2
+
+* REF seen since the ramp started
+nseen_p1 seen_mid REF VDD VDD pmos_lvt l=20n nfin=2
+nseen_p2 seenb seen seen_mid VDD pmos_lvt l=20n nfin=2
+nseen_p3 seenb run VDD VDD pmos_lvt l=20n nfin=2
+nseen_n1 seenb REF seen_low VSS nmos_lvt l=20n nfin=2
+nseen_n2 seenb seen seen_low VSS nmos_lvt l=20n nfin=2
+nseen_n3 seen_low run VSS VSS nmos_lvt l=20n nfin=2
+nseen_p4 seen seenb VDD VDD pmos_lvt l=20n nfin=2
+nseen_n4 seen seenb VSS VSS nmos_lvt l=20n nfin=2
+
+* replica held since DIV
+nhold_p1 hold_mid divd VDD VDD pmos_lvt l=20n nfin=2
+nhold_p2 holdb hold hold_mid VDD pmos_lvt l=20n nfin=2
+nhold_p3 holdb run VDD VDD pmos_lvt l=20n nfin=2
+nhold_n1 holdb divd hold_low VSS nmos_lvt l=20n nfin=2
+nhold_n2 holdb hold hold_low VSS nmos_lvt l=20n nfin=2
+nhold_n3 hold_low run VSS VSS nmos_lvt l=20n nfin=2
+nhold_p4 hold holdb VDD VDD pmos_lvt l=20n nfin=2
+nhold_n4 hold holdb VSS VSS nmos_lvt l=20n nfin=2
+
+* cycle done: REF low again, both holds taken, pulse over
+ndone_p1 doneb refn VDD VDD pmos_lvt l=20n nfin=1
+ndone_p2 doneb seen VDD VDD pmos_lvt l=20n nfin=1
+ndone_p3 doneb hold VDD VDD pmos_lvt l=20n nfin=1
+ndone_p4 doneb steerb VDD VDD pmos_lvt l=20n nfin=1
+ndone_n1 doneb refn done_1 VSS nmos_lvt l=20n nfin=3 $ four in series
+ndone_n2 done_1 seen done_2 VSS nmos_lvt l=20n nfin=3
+ndone_n3 done_2 hold done_3 VSS nmos_lvt l=20n nfin=3
+ndone_n4 done_3 steerb VSS VSS nmos_lvt l=20n nfin=3
+
+* ramp run latch
+* Reset wins over DIVE, so a DIVE that rises before the pulse has ended
+* restarts the ramp at once instead of keeping the old one.
+nrun_p1 run_mid DIVE VDD VDD pmos_lvt l=20n nfin=2
+nrun_p2 runb run run_mid VDD pmos_lvt l=20n nfin=2
+nrun_p3 runb doneb VDD VDD pmos_lvt l=20n nfin=2
+nrun_n1 runb DIVE run_low VSS nmos_lvt l=20n nfin=2
+nrun_n2 runb run run_low VSS nmos_lvt l=20n nfin=2
+nrun_n3 run_low doneb VSS VSS nmos_lvt l=20n nfin=2
+nrun_p4 run runb VDD VDD pmos_lvt l=20n nfin=2
+nrun_n4 run runb VSS VSS nmos_lvt l=20n nfin=2
+
+* output gate latch, RST to REF fall
+ngate_p1 gate_mid RST VDD VDD pmos_lvt l=20n nfin=2
+ngate_p2 gateb gate gate_mid VDD pmos_lvt l=20n nfin=2
+ngate_p3 gateb REF VDD VDD pmos_lvt l=20n nfin=2
+ngate_n1 gateb RST gate_low VSS nmos_lvt l=20n nfin=2
+ngate_n2 gateb gate gate_low VSS nmos_lvt l=20n nfin=2
+ngate_n3 gate_low REF VSS VSS nmos_lvt l=20n nfin=2
+ngate_p4 gate gateb VDD VDD pmos_lvt l=20n nfin=2
+ngate_n4 gate gateb VSS VSS nmos_lvt l=20n nfin=2
+
+* steering drive with enable
+nsteerb_p1 steerb gate VDD VDD pmos_lvt l=20n nfin=2
+nsteerb_p2 steerb EN VDD VDD pmos_lvt l=20n nfin=2
+nsteerb_n1 steerb gate steer_low VSS nmos_lvt l=20n nfin=2
+nsteerb_n2 steer_low EN VSS VSS nmos_lvt l=20n nfin=2
+nsteer_p steer steerb VDD VDD pmos_lvt l=20n nfin=4 $ four switch gates
+nsteer_n steer steerb VSS VSS nmos_lvt l=20n nfin=4
+
+* main hold control, tracks while REF is low and the pulse is off
+ntm_p1 tm_mid refd VDD VDD pmos_lvt l=20n nfin=2
+ntm_p2 tm steer tm_mid VDD pmos_lvt l=20n nfin=2
+ntm_n1 tm refd VSS VSS nmos_lvt l=20n nfin=2
+ntm_n2 tm steer VSS VSS nmos_lvt l=20n nfin=2
+ntmb_p tmb tm VDD VDD pmos_lvt l=20n nfin=2
+ntmb_n tmb tm VSS VSS nmos_lvt l=20n nfin=2
+
+* replica hold control, tracks from ramp reset until DIV
+ntr_p1 tr_mid divd VDD VDD pmos_lvt l=20n nfin=2 $ same as the main control
+ntr_p2 tr hold tr_mid VDD pmos_lvt l=20n nfin=2
+ntr_n1 tr divd VSS VSS nmos_lvt l=20n nfin=2
+ntr_n2 tr hold VSS VSS nmos_lvt l=20n nfin=2
+ntrb_p trb tr VDD VDD pmos_lvt l=20n nfin=2
+ntrb_n trb tr VSS VSS nmos_lvt l=20n nfin=2
+
+* common-mode switch control, on until the first of REF and DIV
+ncmz_p1 cmz_1 REF VDD VDD pmos_lvt l=20n nfin=2
+ncmz_p2 cmz_2 DIV cmz_1 VDD pmos_lvt l=20n nfin=2
+ncmz_p3 cmz hold cmz_2 VDD pmos_lvt l=20n nfin=2
+ncmz_n1 cmz REF VSS VSS nmos_lvt l=20n nfin=2
+ncmz_n2 cmz DIV VSS VSS nmos_lvt l=20n nfin=2
+ncmz_n3 cmz hold VSS VSS nmos_lvt l=20n nfin=2
+
+* sampling switches and holds
+nsm_n IRAMP tm hm VSS nmos_lvt l=20n nfin=4
+nsm_p IRAMP tmb hm VDD pmos_lvt l=20n nfin=4
+nsr_n IRAMP tr hr VSS nmos_lvt l=20n nfin=4 $ same as the main switch
+nsr_p IRAMP trb hr VDD pmos_lvt l=20n nfin=4
+chm hm VSS {20f*cap_scale}
+chr hr VSS {20f*cap_scale}
+
+* input coupling and common mode
+ccm hm gm {20f*cap_scale}
+ccr hr gr {20f*cap_scale}
+ncmzb_p cmzb cmz VDD VDD pmos_lvt l=20n nfin=2
+ncmzb_n cmzb cmz VSS VSS nmos_lvt l=20n nfin=2
+ncm_mn gm cmz vcm VSS nmos_lvt l=20n nfin=4
+ncm_mp gm cmzb vcm VDD pmos_lvt l=20n nfin=4
+ncm_rn gr cmz vcm VSS nmos_lvt l=20n nfin=4
+ncm_rp gr cmzb vcm VDD pmos_lvt l=20n nfin=4
+ncm_en gm cmz gr VSS nmos_lvt l=20n nfin=2 $ clears the last difference
+ncm_ep gm cmzb gr VDD pmos_lvt l=20n nfin=2
+
+* bias lines from VBN
+nvcm_p vcm vcm VDD VDD pmos_lvt l=40n nfin=3 $ sets the tail 0.1 to 0.2 V below VDD
+nvcm_n vcm VBN VSS VSS nmos_lvt l=40n nfin=8 $ 20 uA
+npb_p pb pb VDD VDD pmos_lvt l=40n nfin=8
+npb_n pb VBN VSS VSS nmos_lvt l=40n nfin=4 $ 10 uA
+
+* OTA, PMOS pair on a 30 uA tail
+ntail tail pb VDD VDD pmos_lvt l=40n nfin=24 $ tail sets the 30 uA limit
+npair_r ota gr tail VDD pmos_lvt l=40n nfin=20 $ weak inversion for G
+npair_m mirror gm tail VDD pmos_lvt l=40n nfin=20
+nload_m mirror mirror VSS VSS nmos_lvt l=80n nfin=16 $ long, the output sits at the IPROP level and not at the diode's
+nload_r ota mirror VSS VSS nmos_lvt l=80n nfin=16
+
+* dump node
+ndump_p dump dump VDD VDD pmos_lvt l=40n nfin=12 $ same density as the V2I master
+ndump_n dump VBN VSS VSS nmos_lvt l=40n nfin=24 $ 60 uA, above the OTA limit
+
+* output steering
+nout_n ota steer IPROP VSS nmos_lvt l=20n nfin=4
+nout_p ota steerb IPROP VDD pmos_lvt l=20n nfin=4
+ndmp_n ota steerb dump VSS nmos_lvt l=20n nfin=4
+ndmp_p ota steer dump VDD pmos_lvt l=20n nfin=4
+
+* wire loads
+cw_runb runb VSS {0.15f*wire_scale}
+cw_run run VSS {0.15f*wire_scale}
+cw_run_mid run_mid VSS {0.15f*wire_scale}
+cw_run_low run_low VSS {0.15f*wire_scale}
+cw_refn refn VSS {0.15f*wire_scale}
+cw_refd refd VSS {0.15f*wire_scale}
+cw_divn divn VSS {0.15f*wire_scale}
+cw_divd divd VSS {0.15f*wire_scale}
+cw_seen seen VSS {0.15f*wire_scale}
+cw_seenb seenb VSS {0.15f*wire_scale}
+cw_seen_mid seen_mid VSS {0.15f*wire_scale}
+cw_seen_low seen_low VSS {0.15f*wire_scale}
+cw_hold hold VSS {0.15f*wire_scale}
+cw_holdb holdb VSS {0.15f*wire_scale}
+cw_hold_mid hold_mid VSS {0.15f*wire_scale}
+cw_hold_low hold_low VSS {0.15f*wire_scale}
+cw_doneb doneb VSS {0.15f*wire_scale}
+cw_done_1 done_1 VSS {0.15f*wire_scale}
+cw_done_2 done_2 VSS {0.15f*wire_scale}
+cw_done_3 done_3 VSS {0.15f*wire_scale}
+cw_gate gate VSS {0.15f*wire_scale}
+cw_gateb gateb VSS {0.15f*wire_scale}
+cw_gate_mid gate_mid VSS {0.15f*wire_scale}
+cw_gate_low gate_low VSS {0.15f*wire_scale}
+cw_steer steer VSS {0.15f*wire_scale}
+cw_steerb steerb VSS {0.15f*wire_scale}
+cw_steer_low steer_low VSS {0.15f*wire_scale}
+cw_tm tm VSS {0.15f*wire_scale}
+cw_tmb tmb VSS {0.15f*wire_scale}
+cw_tm_mid tm_mid VSS {0.15f*wire_scale}
+cw_tr tr VSS {0.15f*wire_scale}
+cw_trb trb VSS {0.15f*wire_scale}
+cw_tr_mid tr_mid VSS {0.15f*wire_scale}
+cw_cmz cmz VSS {0.15f*wire_scale}
+cw_cmz_1 cmz_1 VSS {0.15f*wire_scale}
+cw_cmz_2 cmz_2 VSS {0.15f*wire_scale}
+cw_cmzb cmzb VSS {0.15f*wire_scale}
+cw_hm hm VSS {0.15f*wire_scale}
+cw_hr hr VSS {0.15f*wire_scale}
+cw_gm gm VSS {0.15f*wire_scale}
+cw_gr gr VSS {0.15f*wire_scale}
+cw_vcm vcm VSS {0.15f*wire_scale}
+cw_pb pb VSS {0.15f*wire_scale}
+cw_tail tail VSS {0.15f*wire_scale}
+cw_ota ota VSS {0.15f*wire_scale}
+cw_mirror mirror VSS {0.15f*wire_scale}
+cw_dump dump VSS {0.15f*wire_scale}
+cw_IPROP IPROP VSS {0.15f*wire_scale}
+.ends thcp
