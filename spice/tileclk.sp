@@ -18,9 +18,9 @@ xv2i VINT IPROP IRAMP VBN EN_RING VCP VCN VDD VSS v2i
 xring VCP VCN B3 B2 B1 B0 EN_RING P0 P1 P2 P3 N0 N1 N2 N3 VDD VSS ring
 
 * dividers and output
-xdiv2 P0 Q2 Q2B VDD VSS div2
+xdiv2 P3 Q2 Q2B VDD VSS div2
 xdivm Q2 M2 M1 M0 DIV_RST DIV DIVE VDD VSS divm
-xoutbuf N0 CLK VDD VSS outbuf
+xoutbuf N3 CLK VDD VSS outbuf
 
 * wire loads on the nets that the control logic drives
 cw_b3 B3 VSS {0.15f*wire_scale}

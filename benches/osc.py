@@ -1,0 +1,316 @@
+"""Oscillator bench: ring, V2I and div2 over every band at both ends of the VINT window."""
+
+import csv
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from tileclk.spice import CpuLog, SimulationError, corner, measures, preamble, run  # noqa: E402
+
+VINT_LOW = 0.2
+VINT_HIGH = 0.45
+BANDS = range(16)
+EN_RISE = 50e-12
+SETTLE = 0.8e-9
+DIV2_TOLERANCE = 0.005
+SETTLED_TOLERANCE = 0.005
+TARGET_HZ = 4e9
+SECANT_STEPS = 6
+SECANT_TOLERANCE = 0.001
+VINT_STEP = 0.01
+LATCH_PULSE = (1.0e-9, 1.2e-9)
+IPROP_STEP = 10e-6
+
+# A low estimate of the ring frequency (ss, window bottom at the fast end),
+# used only to size each run. A run too short for its edges is repeated with
+# twice the time, so a low guess costs less than a high one.
+GUESS_FAST_HZ = 3.6e9
+GUESS_CAP_STEP = 0.14
+
+NAMES = ["ring1", "ring2", "ring3", "div1", "div2", "iring", "iv2i", "iramp", "vprop"]
+
+
+def guess(band, vint):
+    bottom = GUESS_FAST_HZ / (1 + GUESS_CAP_STEP * band)
+    return bottom * (1 + 0.2 * (vint - VINT_LOW) / (VINT_HIGH - VINT_LOW))
+
+
+def band_sources(band, vdd):
+    return "\n".join(f"vb{bit} b{bit} 0 {vdd if band >> bit & 1 else 0}" for bit in range(3, -1, -1))
+
+
+def deck(where, band, vint, tstop, settle=SETTLE, pull=0.0):
+    vdd = where["vdd"]
+    half = vdd / 2
+    after = EN_RISE + settle
+    return f"""* osc bench, band {band}, vint {vint:.6g}
+{preamble(where)}
+* supplies and bias
+vdd vdd 0 {vdd}
+vring vdd_ring 0 {vdd}
+vv2i vdd_v2i 0 {vdd}
+ibias vdd vbn 10u
+nbias vbn vbn 0 0 nmos_lvt l=40n nfin=4
+vvint vint 0 {vint:.6g}
+vramp iramp 0 0.2
+ipull iprop 0 {pull:.6g}
+ven en_source 0 pulse(0 {vdd} {EN_RISE} 20p 20p 1 2)
+ren en_source en 200
+{band_sources(band, vdd)}
+
+* blocks
+xv2i vint iprop iramp vbn en vcp vcn vdd_v2i 0 v2i
+xring vcp vcn b3 b2 b1 b0 en p0 p1 p2 p3 n0 n1 n2 n3 vdd_ring 0 ring
+xdiv2 p3 q qb vdd 0 div2
+
+* next-stage loads
+nbuf_p buf n3 vdd vdd pmos_lvt l=20n nfin=2
+nbuf_n buf n3 0 0 nmos_lvt l=20n nfin=2
+nq_p qload q vdd vdd pmos_lvt l=20n nfin=2
+nq_n qload q 0 0 nmos_lvt l=20n nfin=2
+cw_en en 0 {{0.15f*wire_scale}}
+cw_iprop iprop 0 {{0.15f*wire_scale}}
+cw_buf buf 0 {{1f*wire_scale}}
+cw_qload qload 0 {{1f*wire_scale}}
+
+.options method=trap
+.tran 1p {tstop:.4g} 0 1p
+
+.control
+run
+meas tran ring1 when v(p3)={half} rise=1 td={after:.4g}
+meas tran ring2 when v(p3)={half} rise=2 td={after:.4g}
+meas tran ring3 when v(p3)={half} rise=3 td={after:.4g}
+meas tran div1 when v(q)={half} rise=1 td={after:.4g}
+meas tran div2 when v(q)={half} rise=2 td={after:.4g}
+meas tran iring avg i(vring) from=$&ring1 to=$&ring3
+meas tran iv2i avg i(vv2i) from=$&ring1 to=$&ring3
+meas tran iramp avg i(vramp) from=$&ring1 to=$&ring3
+meas tran vprop avg v(iprop) from=$&ring1 to=$&ring3
+.endc
+.end
+"""
+
+
+def latch_deck(where, tstop):
+    vdd = where["vdd"]
+    full = 0.8 * vdd
+    levels = [vdd, 0, vdd, 0]
+    start = " ".join(f"v(p{i})={level} v(n{i})={level}" for i, level in enumerate(levels))
+    body = deck(where, 15, VINT_LOW, tstop).split("\n.control")[0]
+    low, release = LATCH_PULSE
+    pulse = f"pwl(0 {vdd} {low:.4g} {vdd} {low + 20e-12:.4g} 0 {release - 20e-12:.4g} 0 {release:.4g} {vdd})"
+    body = body.replace(f"pulse(0 {vdd} {EN_RISE} 20p 20p 1 2)", pulse)
+    return f"""{body}
+* Both rails start in the common-mode latch with the enable high. The latch
+* holds until the enable pulse parts the stages.
+.ic {start}
+
+.control
+run
+let split = v(p3) - v(n3)
+meas tran apart when split=-{full:.4g} cross=1
+meas tran recover when split={full:.4g} rise=1 td=$&apart
+.endc
+.end
+"""
+
+
+def children_cpu():
+    times = os.times()
+    return times.children_user + times.children_system
+
+
+def measure_point(where, folder, band, vint, f_guess=None, pull=0.0):
+    """Ring and div2 frequencies, supply currents and IPROP voltage at one band and VINT."""
+    f_guess = f_guess or guess(band, vint)
+    name = f"osc_b{band:02d}_v{round(vint * 1e5):05d}" + (f"_i{round(pull * 1e7):+04d}" if pull else "")
+    log = Path(folder) / f"{name}.log"
+    cpu = 0.0
+    settle = SETTLE
+    for attempt in range(3):
+        tstop = EN_RISE + settle + 4.5 / f_guess * (1 + attempt)
+        before = children_cpu()
+        try:
+            text, _ = run(deck(where, band, vint, tstop, settle, pull), name, folder)
+        except SimulationError:
+            cpu += children_cpu() - before
+            # too short a run leaves a measure without its edge, anything else is fatal
+            if attempt < 2 and log.exists() and "Error: measure" in log.read_text() and "Timestep" not in log.read_text():
+                continue
+            raise
+        cpu += children_cpu() - before
+        m = measures(text, NAMES)
+        periods = (m["ring2"] - m["ring1"], m["ring3"] - m["ring2"])
+        if abs(periods[1] - periods[0]) / periods[1] < SETTLED_TOLERANCE:
+            break
+        settle *= 2
+    else:
+        raise SimulationError(f"{name}: the ring did not reach a steady frequency")
+    return {
+        "band": band,
+        "vint": vint,
+        "pull": pull,
+        "f_ring": 2 / (m["ring3"] - m["ring1"]),
+        "f_div2": 2 / (m["div2"] - m["div1"]),
+        "iring": -m["iring"],
+        "iv2i": -m["iv2i"],
+        "iramp": m["iramp"],
+        "vprop": m["vprop"],
+        "cpu": cpu,
+    }
+
+
+def ring_frequency(where, folder, band, vint, f_guess=None):
+    """Ring frequency in Hz at one band and VINT, and the CPU seconds it took."""
+    point = measure_point(where, folder, band, vint, f_guess)
+    return point["f_ring"], point["cpu"]
+
+
+def find_setting(where, folder, target_hz, table=None):
+    """Band and VINT that give target_hz, as (band, vint, point, cpu_s).
+
+    Takes the fastest band whose bottom is below the target, or one or two
+    slower bands when that puts the target nearer the middle of the window,
+    then a few secant steps on VINT. table maps (band, vint) to Hz for the
+    window ends already measured.
+    """
+    ends = dict(table or {})
+    cpu = 0.0
+
+    def frequency(band, vint):
+        nonlocal cpu
+        if (band, vint) not in ends:
+            f, seconds = ring_frequency(where, folder, band, vint)
+            ends[band, vint] = f
+            cpu += seconds
+        return ends[band, vint]
+
+    if frequency(15, VINT_LOW) >= target_hz or frequency(0, VINT_HIGH) <= target_hz:
+        raise SimulationError(f"{target_hz / 1e9:g} GHz is outside the oscillator's range")
+
+    # fastest band whose bottom is below the target
+    fast, slow = 0, 15
+    if frequency(0, VINT_LOW) < target_hz:
+        slow = 0
+    while slow - fast > 1:
+        middle = (fast + slow) // 2
+        if frequency(middle, VINT_LOW) < target_hz:
+            slow = middle
+        else:
+            fast = middle
+
+    middle_vint = (VINT_LOW + VINT_HIGH) / 2
+    best = None
+    for band in range(slow, min(slow + 3, 16)):
+        bottom, top = frequency(band, VINT_LOW), frequency(band, VINT_HIGH)
+        if not bottom < target_hz < top:
+            continue
+        estimate = VINT_LOW + (target_hz - bottom) / (top - bottom) * (VINT_HIGH - VINT_LOW)
+        if best is None or abs(estimate - middle_vint) < abs(best[1] - middle_vint):
+            best = (band, estimate)
+    if best is None:
+        raise SimulationError(f"no band holds {target_hz / 1e9:g} GHz inside the VINT window")
+
+    band = best[0]
+    v0, f0 = VINT_LOW, frequency(band, VINT_LOW)
+    v1, f1 = VINT_HIGH, frequency(band, VINT_HIGH)
+    for _ in range(SECANT_STEPS):
+        vint = v1 + (target_hz - f1) * (v1 - v0) / (f1 - f0)
+        vint = min(max(vint, VINT_LOW), VINT_HIGH)
+        point = measure_point(where, folder, band, vint, target_hz)
+        cpu += point["cpu"]
+        f = point["f_ring"]
+        if abs(f / target_hz - 1) < SECANT_TOLERANCE:
+            return band, vint, point, cpu
+        v0, f0, v1, f1 = v1, f1, vint, f
+    raise SimulationError(f"VINT for {target_hz / 1e9:g} GHz in band {band} did not converge")
+
+
+def overlap_pct(ends):
+    """Least overlap of adjacent bands as a share of the narrower band's span, in %."""
+    spans = []
+    for band in BANDS:
+        pair = (ends[band, VINT_LOW], ends[band, VINT_HIGH])
+        spans.append((min(pair), max(pair)))
+    least = None
+    for band in BANDS[:-1]:
+        (bottom_a, top_a), (bottom_b, top_b) = spans[band], spans[band + 1]
+        narrower = min(top_a - bottom_a, top_b - bottom_b)
+        if narrower <= 0:
+            raise SimulationError(f"band {band} or {band + 1} does not tune with VINT")
+        share = 100 * (min(top_a, top_b) - max(bottom_a, bottom_b)) / narrower
+        least = share if least is None else min(least, share)
+    return least
+
+
+def main():
+    where = corner()
+    folder = where["dir"]
+    cpu = CpuLog()
+
+    # every band at both window ends
+    points = []
+    for band in BANDS:
+        for vint in (VINT_LOW, VINT_HIGH):
+            point = measure_point(where, folder, band, vint)
+            cpu.add(point["cpu"])
+            points.append(point)
+
+    with open(folder / f"osc_{where['name']}.csv", "w", newline="") as handle:
+        table = csv.writer(handle)
+        table.writerow(["band", "vint", "f_ghz", "iring_ma"])
+        for point in points:
+            table.writerow([point["band"], point["vint"], f"{point['f_ring'] / 1e9:.5f}", f"{point['iring'] * 1e3:.4f}"])
+
+    ends = {(point["band"], point["vint"]): point["f_ring"] for point in points}
+    frequencies = [point["f_ring"] for point in points]
+    div2_error = max(abs(point["f_div2"] / point["f_ring"] - 1) for point in points)
+
+    # the 4 GHz setting and the gains around it
+    band, vint, centre, seconds = find_setting(where, folder, TARGET_HZ, ends)
+    cpu.add(seconds)
+    above = measure_point(where, folder, band, vint + VINT_STEP, TARGET_HZ)
+    pulled = measure_point(where, folder, band, vint, TARGET_HZ, IPROP_STEP)
+    cpu.add(above["cpu"] + pulled["cpu"])
+
+    # recovery from the common-mode latch
+    tstop = LATCH_PULSE[1] + 2.5e-9
+    text, seconds = run(latch_deck(where, tstop), "osc_latch", folder)
+    cpu.add(seconds)
+    recover = measures(text, ["recover"])["recover"] - LATCH_PULSE[1]
+
+    print(f"f_low_ghz = {min(frequencies) / 1e9:.4f}")
+    print(f"f_high_ghz = {max(frequencies) / 1e9:.4f}")
+    print(f"overlap_min_pct = {overlap_pct(ends):.2f}")
+    print(f"div2_error_pct = {100 * div2_error:.3f}")
+    print(f"band_4g = {band}")
+    print(f"vint_4g_v = {vint:.5f}")
+    print(f"f_4g_ghz = {centre['f_ring'] / 1e9:.5f}")
+    print(f"kvco_ghz_per_v = {(above['f_ring'] - centre['f_ring']) / VINT_STEP / 1e9:.4f}")
+    print(f"kvi_ring_ghz_per_ma = {(above['f_ring'] - centre['f_ring']) / (above['iring'] - centre['iring']) / 1e12:.4f}")
+    print(f"kvi_iprop_ghz_per_ma = {(pulled['f_ring'] - centre['f_ring']) / IPROP_STEP / 1e12:.4f}")
+    print(f"k_iprop = {(pulled['iring'] - centre['iring']) / IPROP_STEP:.3f}")
+    print(f"iring_4g_ma = {centre['iring'] * 1e3:.4f}")
+    print(f"iv2i_4g_ma = {centre['iv2i'] * 1e3:.4f}")
+    print(f"power_4g_mw = {where['vdd'] * (centre['iring'] + centre['iv2i']) * 1e3:.4f}")
+    print(f"iprop_4g_v = {centre['vprop']:.4f}")
+    print(f"iramp_4g_ua = {centre['iramp'] * 1e6:.3f}")
+    print(f"iramp_ratio_4g = {centre['iring'] / centre['iramp']:.2f}")
+    print(f"latch_recover_ns = {recover * 1e9:.4f}")
+    print(cpu.line())
+
+    if div2_error > DIV2_TOLERANCE:
+        print(f"div2 disagrees with the ring by {100 * div2_error:.2f}%", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except SimulationError as error:
+        print(f"osc: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,38 @@
+* v2i: VINT to ring current, with the IPROP summing node and the ramp mirror
+.subckt v2i VINT IPROP IRAMP VBN EN VCP VCN VDD VSS
+
+* enable
+nen_p ENB EN VDD VDD pmos_lvt l=20n nfin=2
+nen_n ENB EN VSS VSS nmos_lvt l=20n nfin=2
+nsw sum EN IPROP VSS nmos_lvt l=20n nfin=64 $ small drop at full current
+noff_prop IPROP EN VDD VDD pmos_lvt l=20n nfin=4 $ off state only, no current to carry
+noff_cp VCP EN VDD VDD pmos_lvt l=20n nfin=4
+noff_cn VCN ENB VSS VSS nmos_lvt l=20n nfin=4
+
+* base current
+nbase sum VBN VSS VSS nmos_lvt l=40n nfin=208 $ 52 times the VBN diode, about 0.5 mA
+
+* VINT part
+nvint sum VINT deg VSS nmos_lvt l=40n nfin=77 $ near off at the bottom of the window
+rdeg deg VSS {509*res_scale}
+
+* master and gate lines
+* The master is sized for dIRING/dI(IPROP) = 4. The ring is not fully
+* starved, so it carries about IRING/5.5 rather than IRING/4.
+nmaster IPROP IPROP VDD VDD pmos_lvt l=40n nfin=139
+rcp IPROP VCP {100*res_scale} $ keeps ring edges on VCP off IPROP
+ncn_p VCN VCP VDD VDD pmos_lvt l=40n nfin=39 $ about 0.2 mA so VCN settles in 0.5 ns
+ncn_n VCN VCN VSS VSS nmos_lvt l=40n nfin=26 $ sets VCN near 0.4 V
+
+* ramp mirror
+nramp IRAMP VCP VDD VDD pmos_lvt l=40n nfin=7 $ about IRING/100
+
+* wire loads
+cw_ENB ENB VSS {0.15f*wire_scale}
+cw_sum sum VSS {0.15f*wire_scale}
+cw_deg deg VSS {0.15f*wire_scale}
+cw_IPROP IPROP VSS {0.15f*wire_scale}
+cw_VCP VCP VSS {0.15f*wire_scale}
+cw_VCN VCN VSS {0.15f*wire_scale}
+cw_IRAMP IRAMP VSS {0.15f*wire_scale}
+.ends v2i
