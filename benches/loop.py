@@ -23,8 +23,8 @@ VINT_WINDOW = (0.2, 0.45)
 BIAS_SETTLE = 1e-6
 
 # Timeline of the start, seconds. The TSPC dividers have no DC operating point, so every
-# transistor deck starts from zero with a short supply ramp and .ic on VINT and the bias.
-T_SUPPLY = 100e-12
+# tile deck starts with uic from .ic on VINT and the bias nodes. VDD needs its own .ic too,
+# or every capacitor to VDD starts with the wrong charge.
 T_ENABLE = 0.3e-9
 T_COUNT = 4e-9
 
@@ -38,7 +38,7 @@ def tile_deck(where, title, band, vint, icp, t_loop, t_stop, ref_delay, ics, sav
     level = lambda bit: f"{vdd * bit:g}"
     lines = [f"* {title}", spice.preamble(where, top=True)]
     lines += [
-        f"vdd vdd 0 pwl(0 0 {T_SUPPLY:g} {vdd:g})",
+        "vdd vdd 0 {vdd}",
         f"vrefin refsrc 0 pulse(0 {vdd:g} {ref_delay:.6g} 20p 20p {TREF / 2 - 20e-12:.6g} {TREF:g})",
         "rrefin refsrc refin 200",
         "xtile refin clk b3 b2 b1 b0 m2 m1 m0 icp3 icp2 icp1 icp0 vpre pre en_bias en_ring en_loop pfd_clr div_rst"
@@ -73,7 +73,7 @@ def tile_deck(where, title, band, vint, icp, t_loop, t_stop, ref_delay, ics, sav
     lines.append(f"vvpre vpre_s 0 {vint:.6f}")
     lines.append("rvpre vpre_s vpre {300*res_scale}")
 
-    lines.append(f".ic v(vint)={vint:.6f} " + " ".join(f"v({node})={value:.6f}" for node, value in ics.items()))
+    lines.append(f".ic v(vdd)={vdd:g} v(vint)={vint:.6f} " + " ".join(f"v({node})={value:.6f}" for node, value in ics.items()))
     lines.append(".options method=trap")
     lines.append(f".tran 0.5p {t_stop:.6g} 0 {max_step:g} uic")
     lines.append(".control")
@@ -89,7 +89,7 @@ def bias_deck(where, output):
     vdd = where["vdd"]
     lines = [f"* bias settling for the loop presets, {where['name']}", spice.preamble(where)]
     lines += [
-        f"vdd vdd 0 pwl(0 0 {T_SUPPLY:g} {vdd:g})",
+        "vdd vdd 0 {vdd}",
         f"vrefin refsrc 0 pulse(0 {where['vdd']:g} 1n 20p 20p {TREF / 2 - 20e-12:.6g} {TREF:g})",
         "rrefin refsrc refin 200",
         "cw_refin refin 0 {0.15f*wire_scale}",
@@ -108,10 +108,11 @@ def bias_deck(where, output):
 
 
 def settled_nodes(raw_path):
-    """Final values of the bias nodes that are steady, from an ASCII raw file.
+    """Final values of the reference buffer and bias nodes, from an ASCII raw file.
 
-    Nodes that still swing with REF over the saved stretch (the clock phases) are left
-    out, because an .ic on them would fight REF at time zero.
+    The bias run ends 1 ns after a REF fall, and the tile decks start with REF low, so
+    the clock phases of the switched-capacitor resistor are set too. Leaving them at
+    zero shorts the resistor for a moment and knocks the bias off for hundreds of ns.
     """
     text = Path(raw_path).read_text().splitlines()
     count = int(next(line.split(":")[1] for line in text if line.startswith("No. Variables")))
@@ -121,13 +122,16 @@ def settled_nodes(raw_path):
     points = len(numbers) // (count + 1)
     if points < 2:
         raise spice.SimulationError(f"{raw_path}: no points")
-    table = numbers[:points * (count + 1)].reshape(points, count + 1)[:, 1:]
+    last = numbers[(points - 1) * (count + 1):points * (count + 1)]
     nodes = {}
-    for name, column in zip(names, table.T):
+    for name, value in zip(names, last[1:]):
         node = name[2:-1] if name.startswith("v(") else name
-        steady = np.ptp(column) < 0.05
-        if steady and "#" not in node and (node.startswith("xbias.") or node in ("vbn", "vbp")):
-            nodes["xtile." + node] = column[-1]
+        if "#" in node or "(" in node:
+            continue
+        if node.startswith(("xbias.", "xrefbuf.")) or node in ("vbn", "vbp", "refb"):
+            nodes["xtile." + node] = value
+        elif node == "ref":
+            nodes["ref"] = value
     return nodes
 
 
@@ -145,7 +149,7 @@ def main():
 
     def frequency(band, vint, icp=8):
         deck = tile_deck(where, f"ring characterisation band {band} vint {vint:.4f}", band, vint, icp,
-                         t_loop=1, t_stop=4e-9, ref_delay=1e-9, ics=ics, saves=["v(xtile.p0)"],
+                         t_loop=1e-6, t_stop=4e-9, ref_delay=1e-9, ics=ics, saves=["v(xtile.p0)"],
                          output="char.txt", max_step=1e-12)
         _, seconds = spice.run(deck, "char", folder, outputs=["char.txt"], tstop=4e-9)
         cpu.add(seconds)
@@ -196,7 +200,7 @@ def main():
     # first DIV edges with the loop open, to place the phase step
     t_pre = T_COUNT + 3 * TREF
     ref_delay = 1e-9
-    deck = tile_deck(where, "divider timing with the loop open", band, vint, icp, t_loop=1, t_stop=t_pre,
+    deck = tile_deck(where, "divider timing with the loop open", band, vint, icp, t_loop=1e-6, t_stop=t_pre,
                      ref_delay=ref_delay, ics=ics, saves=["v(ref)", "v(div)"], output="pre.txt", max_step=2e-12)
     _, seconds = spice.run(deck, "pre", folder, outputs=["pre.txt"], tstop=t_pre)
     cpu.add(seconds)
