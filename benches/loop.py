@@ -28,19 +28,27 @@ BIAS_SETTLE = 1e-6
 T_ENABLE = 0.3e-9
 T_COUNT = 4e-9
 
+# Every deck runs REF with its first rise at 1 ns, as the bias settling run does at the end of
+# its last period, so the switched-capacitor bias starts exactly where that run left it. A REF
+# held low for longer at time zero upsets the bias for hundreds of ns. The phase step is set by
+# delaying the ring start and the counter release instead.
+REF_DELAY = 1e-9
+STEP = 3e-12
+
 
 def bits(value, width):
     return [(value >> bit) & 1 for bit in reversed(range(width))]
 
 
-def tile_deck(where, title, band, vint, icp, t_loop, t_stop, ref_delay, ics, saves, output, max_step):
+def tile_deck(where, title, band, vint, icp, shift, t_loop, t_stop, ics, saves, output):
     vdd = where["vdd"]
     level = lambda bit: f"{vdd * bit:g}"
     lines = [f"* {title}", spice.preamble(where, top=True)]
     lines += [
         "vdd vdd 0 {vdd}",
-        f"vrefin refsrc 0 pulse(0 {vdd:g} {ref_delay:.6g} 20p 20p {TREF / 2 - 20e-12:.6g} {TREF:g})",
+        f"vrefin refsrc 0 pulse(0 {vdd:g} {REF_DELAY:g} 20p 20p {TREF / 2 - 20e-12:.6g} {TREF:g})",
         "rrefin refsrc refin 200",
+        "cpad_refin refin 0 5f",
         "xtile refin clk b3 b2 b1 b0 m2 m1 m0 icp3 icp2 icp1 icp0 vpre pre en_bias en_ring en_loop pfd_clr div_rst"
         " vint ref div vdd 0 tileclk",
         "* clock tree load",
@@ -52,9 +60,11 @@ def tile_deck(where, title, band, vint, icp, t_loop, t_stop, ref_delay, ics, sav
     codes |= dict(zip(["m2", "m1", "m0"], bits(M_CODE, 3)))
     codes |= dict(zip(["icp3", "icp2", "icp1", "icp0"], bits(icp, 4)))
     codes["en_bias"] = 1
+    starts = {}
     for name, bit in codes.items():
         lines.append(f"v{name} {name}_s 0 {level(bit)}")
         lines.append(f"r{name} {name}_s {name} 1k")
+        starts[name] = vdd * bit
 
     # start sequence: ring enable, counter release, loop close with preset release
     def step(name, start, t_edge):
@@ -62,9 +72,10 @@ def tile_deck(where, title, band, vint, icp, t_loop, t_stop, ref_delay, ics, sav
         lines.append(f"v{name} {name}_s 0 pwl(0 {level(start)} {t_edge:.6g} {level(start)} "
                      f"{t_edge + 20e-12:.6g} {level(end)})")
         lines.append(f"r{name} {name}_s {name} 1k")
+        starts[name] = vdd * start
 
-    step("en_ring", 0, T_ENABLE)
-    step("div_rst", 1, T_COUNT)
+    step("en_ring", 0, T_ENABLE + shift)
+    step("div_rst", 1, T_COUNT + shift)
     step("pre", 1, t_loop)
     step("pfd_clr", 1, t_loop)
     step("en_loop", 0, t_loop)
@@ -73,9 +84,16 @@ def tile_deck(where, title, band, vint, icp, t_loop, t_stop, ref_delay, ics, sav
     lines.append(f"vvpre vpre_s 0 {vint:.6f}")
     lines.append("rvpre vpre_s vpre {300*res_scale}")
 
-    lines.append(f".ic v(vdd)={vdd:g} v(vint)={vint:.6f} " + " ".join(f"v({node})={value:.6f}" for node, value in ics.items()))
+    # With uic every node without an .ic starts at 0 V, so the control inputs start at their
+    # sources' values. An EN_BIAS at 0 V for the first picoseconds knocks the bias off for
+    # hundreds of ns.
+    initial = {"vdd": vdd, "vint": vint, "vpre": vint, "vpre_s": vint}
+    for name, value in starts.items():
+        initial[name] = initial[f"{name}_s"] = value
+    initial |= ics
+    lines.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in initial.items()))
     lines.append(".options method=trap")
-    lines.append(f".tran 0.5p {t_stop:.6g} 0 {max_step:g} uic")
+    lines.append(f".tran 0.5p {t_stop:.9g} 0 {STEP:g} uic")
     lines.append(".control")
     lines.append("run")
     lines.append(f"wrdata {output} {' '.join(saves)}")
@@ -90,9 +108,10 @@ def bias_deck(where, output):
     lines = [f"* bias settling for the loop presets, {where['name']}", spice.preamble(where)]
     lines += [
         "vdd vdd 0 {vdd}",
-        f"vrefin refsrc 0 pulse(0 {where['vdd']:g} 1n 20p 20p {TREF / 2 - 20e-12:.6g} {TREF:g})",
+        f"vrefin refsrc 0 pulse(0 {where['vdd']:g} {REF_DELAY:g} 20p 20p {TREF / 2 - 20e-12:.6g} {TREF:g})",
         "rrefin refsrc refin 200",
         "cw_refin refin 0 {0.15f*wire_scale}",
+        "cpad_refin refin 0 5f",
         "xrefbuf refin ref refb vdd 0 refbuf",
         "xbias ref refb vdd vbn vbp vdd 0 bias",
         ".options method=trap",
@@ -110,9 +129,9 @@ def bias_deck(where, output):
 def settled_nodes(raw_path):
     """Final values of the reference buffer and bias nodes, from an ASCII raw file.
 
-    The bias run ends 1 ns after a REF fall, and the tile decks start with REF low, so
-    the clock phases of the switched-capacitor resistor are set too. Leaving them at
-    zero shorts the resistor for a moment and knocks the bias off for hundreds of ns.
+    The bias run ends a whole number of REF periods after its start, so its last point
+    has the REF phase of time zero in the tile decks, and the clock phases of the
+    switched-capacitor resistor are set from it too.
     """
     text = Path(raw_path).read_text().splitlines()
     count = int(next(line.split(":")[1] for line in text if line.startswith("No. Variables")))
@@ -147,10 +166,13 @@ def main():
     if not ics:
         raise spice.SimulationError("the bias run gave no bias nodes")
 
+    measured = {}
+
     def frequency(band, vint, icp=8):
-        deck = tile_deck(where, f"ring characterisation band {band} vint {vint:.4f}", band, vint, icp,
-                         t_loop=1e-6, t_stop=4e-9, ref_delay=1e-9, ics=ics, saves=["v(xtile.p0)"],
-                         output="char.txt", max_step=1e-12)
+        if (band, vint) in measured:
+            return measured[band, vint]
+        deck = tile_deck(where, f"ring characterisation band {band} vint {vint:.4f}", band, vint, icp, shift=0,
+                         t_loop=1e-6, t_stop=4e-9, ics=ics, saves=["v(xtile.p0)"], output="char.txt")
         _, seconds = spice.run(deck, "char", folder, outputs=["char.txt"], tstop=4e-9)
         cpu.add(seconds)
         t, p0 = spice.read_wrdata(folder / "char.txt")
@@ -158,9 +180,12 @@ def main():
         edges = edges[edges > 1.5e-9]
         if len(edges) < 4:
             raise spice.SimulationError(f"band {band}, vint {vint}: the ring did not run ({len(edges)} edges)")
-        return (len(edges) - 1) / (edges[-1] - edges[0])
+        measured[band, vint] = (len(edges) - 1) / (edges[-1] - edges[0])
+        return measured[band, vint]
 
-    # band whose window centre lies nearest the target
+    # The V2I gain falls towards the bottom of the window, so take the band just slower than
+    # the slowest one that reaches the target at the window centre, which puts VINT in the
+    # upper half, unless that band cannot reach the target with 1% to spare.
     middle = sum(VINT_WINDOW) / 2
     low, high = 0, 15
     while low < high:
@@ -169,13 +194,12 @@ def main():
             low = band
         else:
             high = band - 1
-    candidates = {low: frequency(low, middle)}
-    if low < 15:
-        candidates[low + 1] = frequency(low + 1, middle)
-    band = min(candidates, key=lambda b: abs(np.log(candidates[b] / TARGET)))
+    band = low
+    if low < 15 and frequency(low + 1, VINT_WINDOW[1]) >= 1.01 * TARGET:
+        band = low + 1
 
     # VINT for the target by secant steps
-    points = [(middle, candidates[band]), (middle + 0.03, frequency(band, middle + 0.03))]
+    points = [(middle, frequency(band, middle)), (middle + 0.03, frequency(band, middle + 0.03))]
     for _ in range(8):
         (v0, f0), (v1, f1) = points[-2:]
         if abs(f1 / TARGET - 1) < 1e-3:
@@ -198,10 +222,9 @@ def main():
     ki = TREF * icp * IUNIT_CP * kvco / (cint * TARGET)
 
     # first DIV edges with the loop open, to place the phase step
-    t_pre = T_COUNT + 3 * TREF
-    ref_delay = 1e-9
-    deck = tile_deck(where, "divider timing with the loop open", band, vint, icp, t_loop=1e-6, t_stop=t_pre,
-                     ref_delay=ref_delay, ics=ics, saves=["v(ref)", "v(div)"], output="pre.txt", max_step=2e-12)
+    t_pre = T_COUNT + 2.25 * TREF
+    deck = tile_deck(where, "divider timing with the loop open", band, vint, icp, shift=0, t_loop=1e-6,
+                     t_stop=t_pre, ics=ics, saves=["v(ref)", "v(div)"], output="pre.txt")
     _, seconds = spice.run(deck, "pre", folder, outputs=["pre.txt"], tstop=t_pre)
     cpu.add(seconds)
     t, ref, div = spice.read_wrdata(folder / "pre.txt")
@@ -210,27 +233,21 @@ def main():
     ref_edges = measure.crossings(t, ref, where["vdd"] / 2)
     if len(div_edges) < 2 or len(ref_edges) < 1:
         raise spice.SimulationError("the divider gave no second DIV edge after release")
+
+    # the ring start moves by shift, so the second DIV edge lands PHASE_STEP after a REF edge
     t_div = div_edges[1]
-    ref_delay = (ref_delay + (t_div - PHASE_STEP) - ref_edges[0]) % TREF
-    t_ref = t_div - PHASE_STEP
+    shift = (ref_edges[0] + PHASE_STEP - t_div) % TREF
+    t_ref = t_div + shift - PHASE_STEP
     t_loop = t_ref - TREF / 4
     t_stop = t_loop + RUN
 
     # closed loop
     saves = ["v(clk)", "v(ref)", "v(div)", "v(vint)", "i(vdd)"]
-    deck = tile_deck(where, f"closed loop at 4 GHz, band {band}, icp {icp}", band, vint, icp, t_loop=t_loop,
-                     t_stop=t_stop, ref_delay=ref_delay, ics=ics, saves=saves, output="loop.txt", max_step=2e-12)
+    deck = tile_deck(where, f"closed loop at 4 GHz, band {band}, icp {icp}", band, vint, icp, shift=shift,
+                     t_loop=t_loop, t_stop=t_stop, ics=ics, saves=saves, output="loop.txt")
     _, seconds = spice.run(deck, "loop", folder, outputs=["loop.txt"], tstop=t_stop)
     cpu.add(seconds)
     t, clk, ref, div, vint_wave, supply = spice.read_wrdata(folder / "loop.txt")
-
-    ref_edges = measure.crossings(t, ref, where["vdd"] / 2)
-    div_edges = measure.crossings(t, div, where["vdd"] / 2)
-    ref_edges = ref_edges[ref_edges > t_loop]
-    div_edges = div_edges[div_edges > t_loop - TREF / 2]
-    t_ref_edges, errors = measure.phase_errors(ref_edges, div_edges)
-    np.savetxt(folder / "loop_errors.csv", np.column_stack([(t_ref_edges - t_loop) * 1e9, errors * 1e12]),
-               delimiter=",", header="t_ns,error_ps", comments="", fmt="%.6g")
 
     tail = (t_stop - 100e-9, t_stop)
     clk_edges = measure.crossings(t, clk, where["vdd"] / 2)
@@ -244,14 +261,21 @@ def main():
     print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
     print(f"icp_code = {icp}")
     print(f"ki_estimate = {ki:.4f}")
-    print(f"e0_ps = {errors[0] * 1e12:.2f}")
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"spur_dbc = {measure.spur_dbc(t, clk, TARGET, 1 / TREF, window=tail):.2f}")
     print(f"dj_pp_ps = {measure.dj_pp(clk_edges) * 1e12:.3f}")
     print(cpu.line())
 
-    # a loop that never locks prints no lock_ns, so the row reads unmeasured rather than met
+    # A loop that slips or never locks prints no lock_ns, so the row reads unmeasured, not met.
+    ref_edges = measure.crossings(t, ref, where["vdd"] / 2)
+    div_edges = measure.crossings(t, div, where["vdd"] / 2)
+    ref_edges = ref_edges[ref_edges > t_loop]
+    div_edges = div_edges[div_edges > t_loop - TREF / 2]
     try:
+        t_ref_edges, errors = measure.phase_errors(ref_edges, div_edges)
+        np.savetxt(folder / "loop_errors.csv", np.column_stack([(t_ref_edges - t_loop) * 1e9, errors * 1e12]),
+                   delimiter=",", header="t_ns,error_ps", comments="", fmt="%.6g")
+        print(f"e0_ps = {errors[0] * 1e12:.2f}")
         lock = measure.lock_time(t_ref_edges, errors, t_stop)
     except measure.MeasureError as error:
         print(f"no lock: {error}")

@@ -10,7 +10,14 @@ noff_cp VCP EN VDD VDD pmos_lvt l=20n nfin=4
 noff_cn VCN ENB VSS VSS nmos_lvt l=20n nfin=4
 
 * base current
-nbase sum VBN VSS VSS nmos_lvt l=40n nfin=208 $ 52 times the VBN diode, about 0.5 mA
+* The 208-fin base device hangs on a local diode, not on VBN. Its gate-drain charge kicked
+* the filtered VBN line by about 1 mV at enable, and the ring then drifted 0.7% over 40 ns
+* while the bias filter recovered.
+nloc_n loc_p VBN VSS VSS nmos_lvt l=40n nfin=4 $ same as the VBN diode, 10 uA
+nloc_p loc_p loc_p VDD VDD pmos_lvt l=40n nfin=4
+nloc_m loc_n loc_p VDD VDD pmos_lvt l=40n nfin=4 $ 1:1 back down
+nloc_d loc_n loc_n VSS VSS nmos_lvt l=40n nfin=4 $ local copy of the VBN diode
+nbase sum loc_n VSS VSS nmos_lvt l=40n nfin=208 $ 52 times the diode, about 0.5 mA
 
 * VINT part
 nvint sum VINT deg VSS nmos_lvt l=40n nfin=77 $ near off at the bottom of the window
@@ -30,6 +37,8 @@ nramp IRAMP VCP VDD VDD pmos_lvt l=40n nfin=7 $ about IRING/100
 * wire loads
 cw_ENB ENB VSS {0.15f*wire_scale}
 cw_sum sum VSS {0.15f*wire_scale}
+cw_loc_p loc_p VSS {0.15f*wire_scale}
+cw_loc_n loc_n VSS {0.15f*wire_scale}
 cw_deg deg VSS {0.15f*wire_scale}
 cw_IPROP IPROP VSS {0.15f*wire_scale}
 cw_VCP VCP VSS {0.15f*wire_scale}

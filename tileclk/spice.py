@@ -79,7 +79,7 @@ def run(deck, name, folder, outputs=(), tstop=None):
             raise SimulationError(f"{path}: no {output} was written; see {log}")
         if tstop is not None:
             last = read_wrdata(data)[0][-1]
-            if last < tstop * (1 - 1e-6):
+            if last < tstop * (1 - 1e-5):
                 raise SimulationError(f"{path}: {output} ends at {last:.4g} s, short of {tstop:.4g} s; see {log}")
     return text, cpu
 
