@@ -33,7 +33,7 @@ T_COUNT = 4e-9
 # held low for longer at time zero upsets the bias for hundreds of ns. The phase step is set by
 # delaying the ring start and the counter release instead.
 REF_DELAY = 1e-9
-STEP = 3e-12
+STEP = 2e-12
 
 
 def bits(value, width):
