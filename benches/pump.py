@@ -40,6 +40,14 @@ SENSE_RESISTOR = 2
 PRESET_TOLERANCE = 5e-3
 
 
+# bias lines from 10 uA into the contract diodes
+BIAS_DIODES = [
+    "ibn vdd vbn 10u",
+    "nbn vbn vbn 0 0 nmos_lvt l=40n nfin=4",
+    "ibp vbp 0 10u",
+    "nbp vbp vbp vdd vdd pmos_lvt l=40n nfin=4",
+]
+
 def bits(value, width):
     return [(value >> bit) & 1 for bit in reversed(range(width))]
 
@@ -50,10 +58,7 @@ def front_end(where, div_edges, t_stop):
     lines = [
         "vdd vdd 0 {vdd}",
         "* bias lines from 10 uA diodes",
-        "ibn vdd vbn 10u",
-        "nbn vbn vbn 0 0 nmos_lvt l=40n nfin=4",
-        "ibp vbp 0 10u",
-        "nbp vbp vbp vdd vdd pmos_lvt l=40n nfin=4",
+        *BIAS_DIODES,
         "* REF through a 200 ohm source",
         f"vrefin refsrc 0 pulse(0 {vdd:g} {T_FIRST - EDGE / 2:.6g} {EDGE:g} {EDGE:g} {TREF / 2 - EDGE:.6g} {TREF:g})",
         "rrefin refsrc refin 200",
@@ -108,10 +113,7 @@ def static_deck(where, output_names):
     lines = [f"* pump currents into a forced VINT, {where['name']}", spice.preamble(where)]
     lines += [
         "vdd vdd 0 {vdd}",
-        "ibn vdd vbn 10u",
-        "nbn vbn vbn 0 0 nmos_lvt l=40n nfin=4",
-        "ibp vbp 0 10u",
-        "nbp vbp vbp vdd vdd pmos_lvt l=40n nfin=4",
+        *BIAS_DIODES,
         "vup up 0 0",
         f"vupb upb 0 {vdd:g}",
         "vdn dn 0 0",
@@ -203,10 +205,7 @@ def preset_deck(where, output):
     lines = [f"* VINT preset, {where['name']}", spice.preamble(where)]
     lines += [
         "vdd vdd 0 {vdd}",
-        "ibn vdd vbn 10u",
-        "nbn vbn vbn 0 0 nmos_lvt l=40n nfin=4",
-        "ibp vbp 0 10u",
-        "nbp vbp vbp vdd vdd pmos_lvt l=40n nfin=4",
+        *BIAS_DIODES,
         "vup up 0 0",
         f"vupb upb 0 {vdd:g}",
         "vdn dn 0 0",
