@@ -33,7 +33,34 @@ Every figure below comes from the schematic (transistors, nominal wire loads of 
 corners are tt (0.7 V, 25 °C, passives nominal), ss (0.665 V, 100 °C, R and C +20%) and ff
 (0.735 V, 0 °C, R and C −20%). Doubled wire loads have not been run yet.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| lowest band at VINT 0.2 V | ≤ 2.0 GHz | 1.510 | 1.271 | 1.726 | osc, schematic |
+| highest band at VINT 0.45 V | ≥ 4.0 GHz | 5.756 | 4.666 | 6.504 | osc, schematic |
+| least band overlap | ≥ 10% | 74.4 | 52.5 | 83.3 | osc, schematic |
+| lock from a 100 ps phase step, tt row | ≤ 300 ns | 197 | | | loop, schematic |
+| lock from a 100 ps phase step, every corner | ≤ 300 ns | 197 | not measured | not locked | loop, schematic |
+| reference spur at 4 GHz | ≤ −35 dBc | −54.6 | −39.2 | −36.6 | loop, schematic |
+| deterministic jitter at 4 GHz | ≤ 6 ps | 0.89 | 2.80 | 3.66 | loop, schematic |
+| supply power at 4 GHz | ≤ 12 mW | 3.16 | | | loop, schematic |
+| bias start-up after a supply ramp | ≤ 3000 ns | 373 | 511 | 256 | bias, schematic |
+| bandwidth, phase margin, hop, random jitter, model agreement | | | | | model not built |
+| spur and DJ over ten mismatch seeds | | | | | mismatch bench not built |
+
+The loop figures come from the closed transistor loop at 4 GHz (N = 16), started from the
+corner's own band and VINT preset with a phase step of about 100 ps, and run for 350 ns. Lock
+means every REF edge within 10 ps of its DIV edge from that time to the end of a run that goes
+on at least 150 ns past it. Spur and DJ are read from the last 100 ns of the output (Hann
+windowed FFT of CLK, and the peak-to-peak edge time error of CLK).
+
+![Tuning curves](doc/img/tuning.png)
+
+At ss every REF edge is within 10 ps of its DIV edge from 253 ns on, but the 350 ns run holds
+that for only 97 of the 150 ns that the lock definition needs, so the figure is not measured.
+At ff the error falls from 56 ps to 12.8 ps by the end of the run. Both stand in
+`signoff/pending`. The stretch limit for the spur (−40 dBc) is met at tt only.
+
+![Phase error of the closed transistor loop at tt](doc/img/lock_tt.png)
 
 The datasheet (`doc/datasheet.md`) gives every row of the specification with its corner,
 source and wire-load condition.
@@ -79,4 +106,20 @@ preset DAC, the THCP autozero and three of the four planted faults.
 
 ## Bench CPU time
 
-CPU_TABLE
+Every command bench prints its ngspice CPU time as `cpu_s`. These figures were measured on this
+machine with the three corners of a bench running at once.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| loop | 2364 s | 2365 s | 2540 s |
+| osc | 349 s | 321 s | 300 s |
+| bias | 127 s | 130 s | 133 s |
+| thcp | 246 s | 212 s | 213 s |
+| pump | 188 s | 183 s | 175 s |
+| divider | 111 s | 131 s | 125 s |
+| buffers | 5 s | 4 s | 3 s |
+
+The loop's budget is 25 minutes a corner on one core, and it takes about 40. Its 449
+transistors cost about 9 µs each a Newton iteration, and the run needs a maximum step of 2 ps,
+because at 3 ps ngspice aborts at ff with "Timestep too small". This miss stands in
+`signoff/pending`.
