@@ -53,8 +53,12 @@ REF edge is within 10 ps of its DIV edge from 253 ns on, but the 350 ns run hold
 | preset frequency | 3.9994 GHz | 3.9965 GHz | 3.9998 GHz |
 | Kvco on VINT at the preset | 6.22 GHz/V | 1.81 GHz/V | 11.05 GHz/V |
 | ICP code | 5 | 15 | 2 |
-| Ki from the measured Kvco | 0.0062 | 0.0045 | 0.0055 |
+| Ki from the measured Kvco and a 2 µA pump unit | 0.0062 | 0.0045 | 0.0055 |
 | phase step at the first edge | 95.6 ps | 100.6 ps | 86.8 ps |
+
+The bench sets the ICP code from the pump's unit current at tt (2 µA). The unit current follows
+the bias, which gives 14.9 µA at ss and 6.7 µA at ff against 10 µA at tt, so the real Ki is
+about 0.0067 at ss and 0.0037 at ff.
 
 ## Oscillator at 4 GHz
 
