@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Closed transistor loop at 4 GHz: presets from the corner's own characterisation, then 350 ns from a 100 ps phase error."""
 
+import os
 import sys
 from pathlib import Path
 
@@ -40,14 +41,21 @@ def bits(value, width):
     return [(value >> bit) & 1 for bit in reversed(range(width))]
 
 
+def ref_source(vdd):
+    """REFIN from a pulse source with 20 ps edges through 200 ohm, first rise at REF_DELAY."""
+    return [
+        f"vrefin refsrc 0 pulse(0 {vdd:g} {REF_DELAY:g} 20p 20p {TREF / 2 - 20e-12:.6g} {TREF:g})",
+        "rrefin refsrc refin 200",
+    ]
+
+
 def tile_deck(where, title, band, vint, icp, shift, t_loop, t_stop, ics, saves, output):
     vdd = where["vdd"]
     level = lambda bit: f"{vdd * bit:g}"
     lines = [f"* {title}", spice.preamble(where, top=True)]
     lines += [
         "vdd vdd 0 {vdd}",
-        f"vrefin refsrc 0 pulse(0 {vdd:g} {REF_DELAY:g} 20p 20p {TREF / 2 - 20e-12:.6g} {TREF:g})",
-        "rrefin refsrc refin 200",
+        *ref_source(vdd),
         "cpad_refin refin 0 5f",
         "xtile refin clk b3 b2 b1 b0 m2 m1 m0 icp3 icp2 icp1 icp0 vpre pre en_bias en_ring en_loop pfd_clr div_rst"
         " vint ref div vdd 0 tileclk",
@@ -104,12 +112,10 @@ def tile_deck(where, title, band, vint, icp, shift, t_loop, t_stop, ics, saves, 
 
 def bias_deck(where, output):
     """refbuf and bias alone, long enough to settle, so the loop can start from settled bias nodes."""
-    vdd = where["vdd"]
     lines = [f"* bias settling for the loop presets, {where['name']}", spice.preamble(where)]
     lines += [
         "vdd vdd 0 {vdd}",
-        f"vrefin refsrc 0 pulse(0 {where['vdd']:g} {REF_DELAY:g} 20p 20p {TREF / 2 - 20e-12:.6g} {TREF:g})",
-        "rrefin refsrc refin 200",
+        *ref_source(where["vdd"]),
         "cw_refin refin 0 {0.15f*wire_scale}",
         "cpad_refin refin 0 5f",
         "xrefbuf refin ref refb vdd 0 refbuf",
@@ -160,7 +166,7 @@ def main():
     cpu = spice.CpuLog()
 
     # settled bias nodes
-    text, seconds = spice.run(bias_deck(where, "bias.raw"), "bias", folder, outputs=["bias.raw"])
+    _, seconds = spice.run(bias_deck(where, "bias.raw"), "bias", folder, outputs=["bias.raw"])
     cpu.add(seconds)
     ics = settled_nodes(folder / "bias.raw")
     if not ics:
@@ -217,7 +223,7 @@ def main():
     kvco = (f1 - f0) / (v1 - v0)
 
     # integral pump code for the target Ki
-    cint = CINT * float(__import__("os").environ.get("SIGNOFF_CAP_SCALE", "1"))
+    cint = CINT * float(os.environ.get("SIGNOFF_CAP_SCALE", "1"))
     icp = int(np.clip(round(KI_TARGET * cint * TARGET / (TREF * kvco * IUNIT_CP)), 1, 15))
     ki = TREF * icp * IUNIT_CP * kvco / (cint * TARGET)
 
