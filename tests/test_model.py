@@ -1,0 +1,110 @@
+"""Tests of the sampled loop model."""
+
+import math
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from tileclk import model
+
+BLOCKS = model.Blocks.nominal()
+N = 16
+
+
+@pytest.fixture(scope="module")
+def setting():
+    return model.calibrate(BLOCKS, N)
+
+
+def test_proportional_only_decays_as_one_minus_kp(setting):
+    alone = replace(setting, icp=0)
+    kp, _ = model.gains(BLOCKS, N, setting)
+    error = model.phase_step(BLOCKS, N, alone, 20e-12, cycles=12)
+    expected = 20e-12 * (1 - kp) ** np.arange(12)
+    assert np.allclose(error, expected, rtol=0.01, atol=0.02e-12)
+
+
+def test_bandwidth_and_margin_match_the_closed_form(setting):
+    kp, ki = model.gains(BLOCKS, N, setting)
+    step = 0.2e-12
+    bandwidth, margin = model.bandwidth_and_margin(model.phase_step(BLOCKS, N, setting, step, 3000), step)
+
+    frequencies = np.geomspace(1e4, 0.5 / model.TREF, 20000)
+    closed, open_loop = model.closed_form(kp, ki, frequencies)
+    expected_bandwidth = frequencies[np.nonzero(np.abs(closed) < 1 / math.sqrt(2))[0][0]]
+    crossing = np.nonzero(np.abs(open_loop) < 1)[0][0]
+    expected_margin = 180 + math.degrees(np.angle(open_loop[crossing]))
+    assert bandwidth == pytest.approx(expected_bandwidth, rel=0.02)
+    assert margin == pytest.approx(expected_margin, rel=0.02)
+
+
+def test_wider_gains_give_a_wider_loop(setting):
+    step = 0.2e-12
+    narrow = model.bandwidth_and_margin(model.phase_step(BLOCKS, N, setting, step, 3000), step)[0]
+    faster = replace(BLOCKS, thcp_gain={n: 2 * g for n, g in BLOCKS.thcp_gain.items()})
+    wide = model.bandwidth_and_margin(model.phase_step(faster, N, setting, step, 3000), step)[0]
+    assert wide > 1.5 * narrow
+
+
+def test_frequency_step_sees_a_factor_of_two_in_ki(setting):
+    reference = model.frequency_step(BLOCKS, N, setting, 0.005)
+    doubled = model.frequency_step(BLOCKS, N, replace(setting, icp=2 * setting.icp), 0.005)
+    halved = model.frequency_step(BLOCKS, N, replace(setting, icp=setting.icp // 2), 0.005)
+    final = reference[-1]
+    assert final < 0, "a faster ring must pull VINT down"
+    assert model.agreement(doubled, reference, final) > 20
+    assert model.agreement(halved, reference, final) > 20
+    assert model.agreement(reference, reference, final) == 0
+
+
+def test_icp_rule():
+    assert model.icp_code(1024, 1024 + 33) == 10
+    assert model.icp_code(1024, 1024 + 3) == model.ICP_MAX
+    assert model.icp_code(1024, 1024 + 600) == 1
+    assert model.icp_code(1024, 1024) is None
+    assert model.icp_code(1024, 1000) is None
+
+
+def test_calibration_sets_ki_near_target_at_every_point():
+    for n in model.POINTS:
+        setting = model.calibrate(BLOCKS, n)
+        _, ki = model.gains(BLOCKS, n, setting)
+        assert 0.008 <= ki <= 0.012
+        assert abs(model.ring_frequency(BLOCKS, setting.band, BLOCKS.dac[setting.vpre]) * model.TREF / n - 1) < 0.01
+
+
+def test_calibration_fails_where_no_band_reaches():
+    assert model.calibrate(model.scaled(BLOCKS, 0.5), 16) is None
+
+
+def test_hop_settles_and_keeps_its_period():
+    settings = [model.calibrate(BLOCKS, n) for n in model.POINTS]
+    settle, shortest, _ = model.hop(BLOCKS, settings, 1, 3)
+    assert 0 < settle < 2e-6
+    assert 95 < shortest <= 100.5
+
+
+def test_missing_or_garbled_figures_fail():
+    with pytest.raises(model.ModelError):
+        replace(BLOCKS, thcp_gain={8: 1e4})
+    with pytest.raises(model.ModelError):
+        replace(BLOCKS, pump_up=float("nan"))
+    with pytest.raises(model.ModelError):
+        replace(BLOCKS, cint=0.0)
+    with pytest.raises(model.ModelError):
+        replace(BLOCKS, bands=BLOCKS.bands[:15])
+    bad = model.Band(np.array([0.2, 0.3]), np.array([3e-3, 2e-3]), np.array([3e9, 4e9]))
+    with pytest.raises(model.ModelError):
+        replace(BLOCKS, bands=(bad,) + BLOCKS.bands[1:])
+    with pytest.raises(model.ModelError):
+        replace(BLOCKS, dac=BLOCKS.dac[::-1])
+
+
+def test_response_rejects_short_or_unsettled_input():
+    with pytest.raises(model.ModelError):
+        model.bandwidth_and_margin(np.ones(10), 1.0)
+    with pytest.raises(model.ModelError):
+        model.bandwidth_and_margin(np.ones(400), 1.0)
+    with pytest.raises(model.ModelError):
+        model.agreement([1.0, 2.0], [1.0], 1.0)

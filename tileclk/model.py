@@ -1,0 +1,561 @@
+"""Sampled model of the tile clock loop, one REF cycle at a time."""
+
+import math
+from dataclasses import dataclass, field, replace
+
+import numpy as np
+
+TREF = 4e-9
+POINTS = (8, 10, 12, 14, 16)
+BANDS = 16
+DAC_CODES = 64
+
+# calibration rule shared with the control logic
+KI_TARGET = 0.010
+ICP_CAL = 8
+M_CAL = 4
+ICP_MAX = 15
+BAND_WINDOW = 256
+FINE_WINDOW = 1024
+PRESET_WAIT = 8
+INNER_MARGIN = 4
+
+# lock detection and settling
+SETTLE_PPM = 100
+
+
+class ModelError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Band:
+    """Ring of one band: the V2I current and the frequency at a few VINT points."""
+
+    vint: np.ndarray
+    iring: np.ndarray
+    freq: np.ndarray
+
+
+@dataclass(frozen=True)
+class Blocks:
+    """Block figures at one corner, as the block benches measure them."""
+
+    bands: tuple
+    k_prop: float                 # dIRING/dIPROP
+    thcp_gain: dict               # N -> OTA output current per second of REF to DIV error (A/s)
+    thcp_limit: float             # A, OTA output limit
+    thcp_offset: float            # s, error at which the OTA output is zero
+    t_reset: float                # s, PFD reset delay after the later edge
+    ref_high: float               # s, REF high time, the end of the THCP pulse
+    pump_up: float                # A per ICP code unit
+    pump_dn: float
+    cint: float                   # F
+    dac: np.ndarray               # V for each VPRE code
+    dac_tau: float                # s, VINT settling through the preset switch
+    corner: str = "nominal"
+
+    def __post_init__(self):
+        check(self)
+
+    @staticmethod
+    def nominal():
+        """Figures near the plan's budget, for tests and first runs."""
+        vint = np.array([0.2, 0.325, 0.45])
+        iring = np.array([3.4e-3, 4.0e-3, 4.6e-3])
+        bands = []
+        for band in range(BANDS):
+            top = 5.9e9 / (1 + 0.14 * band)
+            bands.append(Band(vint, iring, top * (iring - 0.7e-3) / (iring[-1] - 0.7e-3)))
+        return Blocks(
+            bands=tuple(bands),
+            k_prop=4.0,
+            thcp_gain={n: 6.85e4 for n in POINTS},
+            thcp_limit=30e-6,
+            thcp_offset=0.0,
+            t_reset=25e-12,
+            ref_high=TREF / 2,
+            pump_up=2e-6,
+            pump_dn=2e-6,
+            cint=10e-12,
+            dac=0.2 + np.arange(DAC_CODES) * 0.25 / (DAC_CODES - 1),
+            dac_tau=5e-9,
+        )
+
+
+def check(blocks):
+    """Raise ModelError for a missing, garbled or implausible block figure."""
+    if len(blocks.bands) != BANDS:
+        raise ModelError(f"{len(blocks.bands)} bands, not {BANDS}")
+    for number, band in enumerate(blocks.bands):
+        arrays = [np.asarray(a, dtype=float) for a in (band.vint, band.iring, band.freq)]
+        if len({a.shape for a in arrays}) != 1 or arrays[0].ndim != 1 or arrays[0].size < 2:
+            raise ModelError(f"band {number}: VINT, IRING and frequency tables differ in shape")
+        if not all(np.all(np.isfinite(a)) for a in arrays):
+            raise ModelError(f"band {number}: table holds NaN or Inf")
+        if np.any(np.diff(arrays[0]) <= 0) or np.any(np.diff(arrays[1]) <= 0) or np.any(np.diff(arrays[2]) <= 0):
+            raise ModelError(f"band {number}: VINT, IRING and frequency must all rise together")
+        if np.any(arrays[2] <= 0) or np.any(arrays[1] <= 0):
+            raise ModelError(f"band {number}: non-positive current or frequency")
+    scalars = {name: getattr(blocks, name) for name in
+               ("k_prop", "thcp_limit", "t_reset", "ref_high", "pump_up", "pump_dn", "cint", "dac_tau")}
+    for name, value in scalars.items():
+        if value is None or not math.isfinite(value) or value <= 0:
+            raise ModelError(f"{name} = {value!r} is missing or not positive")
+    if not math.isfinite(blocks.thcp_offset):
+        raise ModelError("thcp_offset is not finite")
+    if not blocks.ref_high < TREF:
+        raise ModelError("REF high time must be shorter than its period")
+    for n in POINTS:
+        gain = blocks.thcp_gain.get(n)
+        if gain is None or not math.isfinite(gain) or gain <= 0:
+            raise ModelError(f"THCP gain at N = {n} is missing or not positive")
+    dac = np.asarray(blocks.dac, dtype=float)
+    if dac.shape != (DAC_CODES,) or not np.all(np.isfinite(dac)) or np.any(np.diff(dac) <= 0):
+        raise ModelError("the DAC table must hold 64 rising voltages")
+
+
+def scaled(blocks, factor):
+    """The same blocks with every ring frequency times factor (a supply or temperature move)."""
+    bands = tuple(Band(b.vint, b.iring, b.freq * factor) for b in blocks.bands)
+    return replace(blocks, bands=bands)
+
+
+# ring and V2I
+
+def ring_current(blocks, band, vint, iprop=0.0):
+    table = blocks.bands[band]
+    return _linear(vint, table.vint, table.iring) + blocks.k_prop * iprop
+
+
+def ring_frequency(blocks, band, vint, iprop=0.0):
+    """f = f0 + Kvi*(IRING - I(f0)) on the band's measured table, extended by its end slopes."""
+    table = blocks.bands[band]
+    return _linear(ring_current(blocks, band, vint, iprop), table.iring, table.freq)
+
+
+def ring_slopes(blocks, band, vint):
+    """Local df/dIRING and df/dVINT at vint."""
+    table = blocks.bands[band]
+    iring = ring_current(blocks, band, vint)
+    return _slope(iring, table.iring, table.freq), _slope(vint, table.vint, table.freq)
+
+
+def _segment(x, xs):
+    return int(np.clip(np.searchsorted(xs, x) - 1, 0, len(xs) - 2))
+
+
+def _linear(x, xs, ys):
+    j = _segment(x, xs)
+    return ys[j] + (ys[j + 1] - ys[j]) * (x - xs[j]) / (xs[j + 1] - xs[j])
+
+
+def _slope(x, xs, ys):
+    j = _segment(x, xs)
+    return (ys[j + 1] - ys[j]) / (xs[j + 1] - xs[j])
+
+
+def vint_for(blocks, band, frequency):
+    """VINT at which the band runs at frequency, by bisection on the table."""
+    low, high = blocks.bands[band].vint[0] - 0.2, blocks.bands[band].vint[-1] + 0.2
+    if not ring_frequency(blocks, band, low) < frequency < ring_frequency(blocks, band, high):
+        raise ModelError(f"band {band} cannot run at {frequency / 1e9:.3f} GHz")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if ring_frequency(blocks, band, middle) < frequency:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+# tile, one REF cycle at a time
+
+@dataclass
+class Controls:
+    band: int = 0
+    m_sel: int = 4
+    icp: int = ICP_CAL
+    vpre: int = 0
+    en_bias: int = 1
+    en_ring: int = 0
+    en_loop: int = 0
+    preset: int = 1
+    div_rst: int = 1
+    pfd_clr: int = 1
+
+
+@dataclass
+class Tile:
+    """The analog tile seen by the logic: ring, dividers, PFD, pumps, THCP and DAC.
+
+    Each REF period runs as a few segments of constant ring frequency. VINT moves by the
+    pump charge when a PFD pulse ends, and the THCP adds its kick from the PFD reset to
+    the REF fall.
+    """
+
+    blocks: Blocks
+    vint: float = 0.0
+    freq_scale: float = 1.0       # multiplies the ring frequency (slip and drift cases)
+    stuck: bool = False           # ring enabled but not running
+    band: int = 0
+    n: int = 16
+    icp: int = ICP_CAL
+    count: float = 0.0            # ring cycles since the last DIV edge
+    held: bool = True
+    pfd: int = 0                  # +1 UP on, -1 DN on
+    pulse_start: float = 0.0      # where the running PFD pulse started, in this cycle's time
+    pulse_age: int = 0            # REF periods the running UP pulse has crossed
+    clear: bool = True            # PFD clear as the last REF edge saw it
+    early_error: float = 0.0      # DIV minus REF of a DIV edge that came before its REF edge
+    freq: float = 0.0
+    min_period: float = math.inf
+    carried: list = field(default_factory=list)
+
+    def frequency(self, iprop=0.0):
+        if self.stuck:
+            return 0.0
+        return max(self.freq_scale * ring_frequency(self.blocks, self.band, self.vint, iprop), 0.0)
+
+    def lock(self, band, n, icp, vint, error):
+        """Closed-loop state with the next DIV edge at error after the next REF edge."""
+        self.band, self.n, self.icp, self.vint = band, n, icp, vint
+        self.held, self.stuck, self.carried, self.clear, self.pulse_age = False, False, [], False, 0
+        frequency = self.frequency()
+        if error >= 0:
+            self.count, self.pfd = n - frequency * error, 0
+        else:
+            self.count, self.pfd = -frequency * error, -1
+            self.pulse_start = self.early_error = error
+        self.freq = frequency
+
+    def _charge(self, start, end, current):
+        self.vint += self.icp * current * (end - start) / self.blocks.cint
+
+    def cycle(self, ctrl):
+        """One REF period from its rising edge. Returns the DIV rising edges, seconds after it."""
+        blocks = self.blocks
+        self.band, self.icp = ctrl.band, ctrl.icp
+        if ctrl.div_rst:
+            self.held, self.count = True, 0.0
+            self.n = 2 * (ctrl.m_sel + 4)
+        elif self.held:
+            self.held, self.count = False, 0.0
+        running = bool(ctrl.en_ring and ctrl.en_bias) and not self.stuck
+        pumping = not ctrl.pfd_clr
+        if ctrl.preset:
+            target = blocks.dac[ctrl.vpre]
+            self.vint = target + (self.vint - target) * math.exp(-TREF / blocks.dac_tau)
+
+        # events in this period: (time, kind, value)
+        events = [(t - TREF, kind, value) for t, kind, value in self.carried]
+        self.carried = []
+        iprop = 0.0
+
+        def pair(error, t_reset_end):
+            if ctrl.en_loop and t_reset_end < blocks.ref_high:
+                gain = blocks.thcp_gain[self.n]
+                current = float(np.clip(gain * (error - blocks.thcp_offset), -blocks.thcp_limit, blocks.thcp_limit))
+                events.append((t_reset_end, "pulse", current))
+                events.append((blocks.ref_high, "pulse", 0.0))
+
+        # REF edge, which still sees the clear of the last period because the logic
+        # changes its outputs just after the edge
+        seen_clear, self.clear = self.clear, not pumping
+        if seen_clear:
+            if self.pfd == 1:
+                self._charge(self.pulse_start, 0.0, blocks.pump_up)
+            elif self.pfd == -1:
+                self._charge(self.pulse_start, 0.0, -blocks.pump_dn)
+            self.pfd = 0
+        elif self.pfd == -1:
+            end = blocks.t_reset
+            events.append((end, "charge", self.icp * (blocks.pump_up * end - blocks.pump_dn * (end - self.pulse_start))))
+            pair(self.early_error, end)
+            self.pfd = 0
+        elif self.pfd == 0:
+            self.pfd, self.pulse_start, self.pulse_age = 1, 0.0, 0
+        if not pumping and self.pfd:
+            self._charge(self.pulse_start, 0.0, blocks.pump_up if self.pfd == 1 else -blocks.pump_dn)
+            self.pfd = 0
+
+        edges = []
+        time = 0.0
+        top = 0.0
+        while True:
+            events.sort(key=lambda event: event[0])
+            fixed = events[0][0] if events and events[0][0] < TREF else TREF
+            frequency = self.frequency(iprop) if running else 0.0
+            top = max(top, frequency)
+            if frequency > 0 and not self.held:
+                t_div = time + (self.n - self.count) / frequency
+            else:
+                t_div = math.inf
+            if t_div < fixed:
+                time, self.count = t_div, 0.0
+                edges.append(time)
+                self.n = 2 * (ctrl.m_sel + 4)
+                if pumping:
+                    if self.pfd == 1:
+                        end = time + blocks.t_reset
+                        charge = self.icp * (blocks.pump_up * (end - self.pulse_start) - blocks.pump_dn * blocks.t_reset)
+                        events.append((end, "charge", charge))
+                        pair(time - self.pulse_start + self.pulse_age * TREF, end)
+                        self.pfd = 0
+                    elif self.pfd == 0:
+                        self.pfd, self.pulse_start, self.early_error = -1, time, time - TREF
+                continue
+            if frequency > 0 and not self.held:
+                self.count += frequency * (fixed - time)
+            time = fixed
+            if time >= TREF:
+                break
+            _, kind, value = events.pop(0)
+            if kind == "charge":
+                self.vint += value / blocks.cint
+            else:
+                iprop = value
+
+        # pulses that run on into the next period
+        if self.pfd == 1:
+            self._charge(self.pulse_start, TREF, blocks.pump_up)
+            self.pulse_start, self.pulse_age = 0.0, self.pulse_age + 1
+        elif self.pfd == -1:
+            self._charge(self.pulse_start, TREF, -blocks.pump_dn)
+            self.pulse_start = 0.0
+        self.carried = [event for event in events if event[0] >= TREF]
+        self.freq = self.frequency() if running else 0.0
+        self.min_period = 1 / top if top > 0 else math.inf
+        return edges
+
+
+# counting and calibration, as the control logic does them
+
+def run(tile, ctrl, cycles):
+    """Run cycles REF periods with fixed controls and return the DIV edge count."""
+    return sum(len(tile.cycle(ctrl)) for _ in range(cycles))
+
+
+def icp_code(c0, c1):
+    """ICP code from the counts before and after the calibration pulse, or None if implausible."""
+    step = c1 - c0
+    if c0 <= 0 or step <= 0:
+        return None
+    code = math.floor(KI_TARGET * ICP_CAL * M_CAL * c0 / step + 0.5)
+    return min(max(code, 1), ICP_MAX)
+
+
+@dataclass(frozen=True)
+class Setting:
+    band: int
+    vpre: int
+    icp: int
+
+
+def calibrate(blocks, n, freq_scale=1.0):
+    """Band, VPRE and ICP codes for point N, found by counting as the logic does.
+
+    The band is the slowest one that reaches the target at the upper inner VPRE code. The VPRE
+    search brackets the target between two neighbouring codes on 256-cycle counts and keeps
+    the nearer of the two on 1024-cycle counts. Returns None where no band reaches the target.
+    """
+    tile = Tile(blocks, freq_scale=freq_scale)
+    m_sel = n // 2 - 4
+    low, high = INNER_MARGIN, DAC_CODES - 1 - INNER_MARGIN
+
+    def count(band, vpre, cycles):
+        ctrl = Controls(band=band, m_sel=m_sel, vpre=vpre, en_ring=1, preset=1, div_rst=1)
+        run(tile, ctrl, PRESET_WAIT)
+        ctrl.div_rst = 0
+        return run(tile, ctrl, cycles)
+
+    band = next((b for b in reversed(range(BANDS)) if count(b, high, BAND_WINDOW) >= BAND_WINDOW), None)
+    if band is None:
+        return None
+
+    # smallest code at or above the target
+    below, above = low, high
+    if count(band, low, BAND_WINDOW) >= BAND_WINDOW:
+        above = low
+    else:
+        while above - below > 1:
+            middle = (below + above) // 2
+            if count(band, middle, BAND_WINDOW) >= BAND_WINDOW:
+                above = middle
+            else:
+                below = middle
+    candidates = [above] if above == low else [above - 1, above]
+    vpre = min(candidates, key=lambda code: abs(count(band, code, FINE_WINDOW) - FINE_WINDOW))
+
+    # integral gain: UP for M_CAL periods with the divider held
+    c0 = count(band, vpre, FINE_WINDOW)
+    ctrl = Controls(band=band, m_sel=m_sel, icp=ICP_CAL, vpre=vpre, en_ring=1, preset=0, div_rst=1)
+    ctrl.pfd_clr = 0
+    run(tile, ctrl, M_CAL + 1)
+    ctrl.pfd_clr = 1
+    run(tile, ctrl, 1)
+    ctrl.div_rst = 0
+    run(tile, ctrl, PRESET_WAIT)
+    c1 = run(tile, ctrl, FINE_WINDOW)
+    icp = icp_code(c0, c1)
+    if icp is None:
+        return None
+    return Setting(band, vpre, icp)
+
+
+# loop figures
+
+def gains(blocks, n, setting):
+    """Kp and Ki at lock from the block figures, with the ICP code of the setting."""
+    target = n / TREF
+    vint = vint_for(blocks, setting.band, target)
+    df_di, df_dv = ring_slopes(blocks, setting.band, vint)
+    pulse = blocks.ref_high - blocks.t_reset
+    kp = blocks.k_prop * df_di * blocks.thcp_gain[n] * pulse / target
+    ki = TREF * setting.icp * blocks.pump_up * df_dv / (blocks.cint * target)
+    return kp, ki
+
+
+def locked_tile(blocks, n, setting, error=0.0):
+    tile = Tile(blocks)
+    vint = vint_for(blocks, setting.band, n / TREF)
+    tile.lock(setting.band, n, setting.icp, vint, error)
+    return tile
+
+
+def closed_loop(n, setting):
+    return Controls(band=setting.band, m_sel=n // 2 - 4, icp=setting.icp, vpre=setting.vpre, en_ring=1,
+                    en_loop=1, preset=0, div_rst=0, pfd_clr=0)
+
+
+def errors(tile, ctrl, cycles):
+    """e[k] = tDIV - tREF for each REF edge, pairing each with its nearest DIV edge."""
+    ref, div = [], []
+    for k in range(cycles + 1):
+        ref.append(k * TREF)
+        div += [k * TREF + t for t in tile.cycle(ctrl)]
+    div = np.array(div)
+    if div.size < cycles:
+        raise ModelError("the loop lost DIV edges")
+    ref = np.array(ref[:cycles])
+    nearest = np.abs(div[None, :] - ref[:, None]).argmin(axis=1)
+    return div[nearest] - ref
+
+
+def phase_step(blocks, n, setting, step, cycles=120):
+    """e[k] after the loop is started in lock with its DIV edge step late."""
+    tile = locked_tile(blocks, n, setting, step)
+    return errors(tile, closed_loop(n, setting), cycles)
+
+
+def frequency_step(blocks, n, setting, fraction, cycles=60):
+    """VINT correction, per REF cycle, after every ring frequency moves by fraction in lock."""
+    tile = locked_tile(blocks, n, setting)
+    start = tile.vint
+    tile.freq_scale = 1 + fraction
+    ctrl = closed_loop(n, setting)
+    trace = []
+    for _ in range(cycles):
+        tile.cycle(ctrl)
+        trace.append(tile.vint - start)
+    return np.array(trace)
+
+
+def response(error, step, frequencies):
+    """Closed-loop and open-loop responses from a small phase-step response.
+
+    The error transfer of the sampled loop is E(z) = (1 - 1/z) * sum e[k] z^-k / step, so
+    H = 1 - E is the closed loop and L = 1/E - 1 the open loop.
+    """
+    error = np.asarray(error, dtype=float)
+    if error.ndim != 1 or error.size < 50 or not np.all(np.isfinite(error)) or step == 0:
+        raise ModelError("phase-step response too short or garbled")
+    if abs(error[-1]) > 1e-3 * abs(step):
+        raise ModelError("phase-step response has not settled")
+    omega = 2 * np.pi * np.asarray(frequencies) * TREF
+    z = np.exp(1j * omega)
+    k = np.arange(error.size)
+    transform = (z[:, None] ** -k[None, :] * error[None, :]).sum(axis=1)
+    error_transfer = (1 - 1 / z) * transform / step
+    return 1 - error_transfer, 1 / error_transfer - 1
+
+
+def bandwidth_and_margin(error, step):
+    """Closed-loop -3 dB bandwidth (Hz) and phase margin (degrees) from e[k] of a phase step."""
+    frequencies = np.geomspace(1e4, 0.5 / TREF, 4000)
+    closed, open_loop = response(error, step, frequencies)
+    magnitude = np.abs(closed)
+    below = np.nonzero(magnitude < 1 / math.sqrt(2))[0]
+    if below.size == 0 or below[0] == 0:
+        raise ModelError("no -3 dB point in the closed-loop response")
+    j = below[0]
+    bandwidth = np.interp(1 / math.sqrt(2), [magnitude[j], magnitude[j - 1]], [frequencies[j], frequencies[j - 1]])
+    gain = np.abs(open_loop)
+    crossing = np.nonzero(gain < 1)[0]
+    if crossing.size == 0 or crossing[0] == 0:
+        raise ModelError("no unity-gain crossing in the open-loop response")
+    j = crossing[0]
+    phase = np.unwrap(np.angle(open_loop))
+    at = np.interp(0.0, [np.log(gain[j]), np.log(gain[j - 1])], [phase[j], phase[j - 1]])
+    return bandwidth, 180 + math.degrees(at)
+
+
+def closed_form(kp, ki, frequencies):
+    """L(z) = (Kp + Ki z/(z - 1))/(z - 1) of the textbook dual-path sampled loop."""
+    z = np.exp(2j * np.pi * np.asarray(frequencies) * TREF)
+    open_loop = (kp + ki * z / (z - 1)) / (z - 1)
+    return open_loop / (1 + open_loop), open_loop
+
+
+def agreement(model, measured, scale):
+    """Largest difference of two responses as a percentage of scale."""
+    model, measured = np.asarray(model, dtype=float), np.asarray(measured, dtype=float)
+    if model.shape != measured.shape or model.size == 0 or scale == 0:
+        raise ModelError("responses of different length, empty, or a zero scale")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(measured))):
+        raise ModelError("response holds NaN or Inf")
+    return float(np.max(np.abs(model - measured)) / abs(scale) * 100)
+
+
+# hops
+
+def hop(blocks, settings, start, end, cycles=1000):
+    """Hop from point start to point end (indices of POINTS) with the logic's sequence.
+
+    Returns the settling time to 100 ppm from the hop request (s), the shortest ring period
+    against the faster point's period (percent), and the per-cycle DIV frequency trace.
+    """
+    n_from, n_to = POINTS[start], POINTS[end]
+    old, new = settings[start], settings[end]
+    tile = locked_tile(blocks, n_from, old)
+    ctrl = closed_loop(n_from, old)
+    for _ in range(200):
+        tile.cycle(ctrl)
+    faster = max(n_from, n_to) / TREF
+
+    # freeze the pump, slower band first on a downward hop, then preset for 8 cycles
+    shortest = math.inf
+    sequence = []
+    frozen = replace(ctrl, pfd_clr=1, en_loop=0)
+    if n_to < n_from:
+        frozen = replace(frozen, band=new.band)
+    sequence += [replace(frozen, preset=1, vpre=new.vpre)] * PRESET_WAIT
+    sequence += [replace(frozen, preset=1, vpre=new.vpre, band=new.band, m_sel=n_to // 2 - 4, icp=new.icp,
+                         div_rst=1)]
+    sequence += [closed_loop(n_to, new)] * cycles
+
+    edges = []
+    for k, step in enumerate(sequence):
+        edges += [k * TREF + t for t in tile.cycle(step)]
+        shortest = min(shortest, tile.min_period)
+    release = (PRESET_WAIT + 1) * TREF
+    edges = np.array([t for t in edges if t > release])
+    if edges.size < 10:
+        raise ModelError("no DIV edges after the hop")
+    frequency = n_to / np.diff(edges)
+    error = np.abs(frequency * TREF / n_to - 1)
+    outside = np.nonzero(error > SETTLE_PPM * 1e-6)[0]
+    if outside.size and outside[-1] == error.size - 1:
+        raise ModelError("the hop has not settled by the end of the run")
+    settle = edges[outside[-1] + 1] if outside.size else edges[0]
+    return settle, 100 * shortest * faster, frequency
