@@ -39,6 +39,15 @@ def test_bandwidth_and_margin_match_the_closed_form(setting):
     assert margin == pytest.approx(expected_margin, rel=0.02)
 
 
+def test_static_offset_leaves_the_response_alone(setting):
+    shifted = replace(BLOCKS, thcp_offset=5e-12, pump_dn=1.05 * BLOCKS.pump_up)
+    assert model.phase_step(shifted, N, setting, 0.0, 3000)[-1] != pytest.approx(0.0, abs=1e-12)
+    clean = model.small_signal(BLOCKS, N, setting)
+    offset = model.small_signal(shifted, N, setting)
+    assert offset[0] == pytest.approx(clean[0], rel=0.02)
+    assert offset[1] == pytest.approx(clean[1], abs=1.0)
+
+
 def test_wider_gains_give_a_wider_loop(setting):
     step = 0.2e-12
     narrow = model.bandwidth_and_margin(model.phase_step(BLOCKS, N, setting, step, 3000), step)[0]

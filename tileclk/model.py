@@ -42,7 +42,7 @@ class Blocks:
     """Block figures at one corner, as the block benches measure them."""
 
     bands: tuple
-    k_prop: float                 # dIRING/dIPROP
+    k_prop: object                # dIRING/dIPROP, one figure or one for each band
     thcp_gain: dict               # N -> OTA output current per second of REF to DIV error (A/s)
     thcp_limit: float             # A, OTA output limit
     thcp_offset: float            # s, error at which the OTA output is zero
@@ -87,7 +87,11 @@ def check(blocks):
     """Raise ModelError for a missing, garbled or implausible block figure."""
     if len(blocks.bands) != BANDS:
         raise ModelError(f"{len(blocks.bands)} bands, not {BANDS}")
+    if all(band is None for band in blocks.bands):
+        raise ModelError("no band was characterised")
     for number, band in enumerate(blocks.bands):
+        if band is None:
+            continue
         arrays = [np.asarray(a, dtype=float) for a in (band.vint, band.iring, band.freq)]
         if len({a.shape for a in arrays}) != 1 or arrays[0].ndim != 1 or arrays[0].size < 2:
             raise ModelError(f"band {number}: VINT, IRING and frequency tables differ in shape")
@@ -97,8 +101,11 @@ def check(blocks):
             raise ModelError(f"band {number}: VINT, IRING and frequency must all rise together")
         if np.any(arrays[2] <= 0) or np.any(arrays[1] <= 0):
             raise ModelError(f"band {number}: non-positive current or frequency")
+    shares = blocks.k_prop.values() if isinstance(blocks.k_prop, dict) else [blocks.k_prop]
+    if not all(isinstance(k, (int, float)) and math.isfinite(k) and k > 0 for k in shares):
+        raise ModelError(f"k_prop = {blocks.k_prop!r} is missing or not positive")
     scalars = {name: getattr(blocks, name) for name in
-               ("k_prop", "thcp_limit", "t_reset", "ref_high", "pump_up", "pump_dn", "cint", "dac_tau")}
+               ("thcp_limit", "t_reset", "ref_high", "pump_up", "pump_dn", "cint", "dac_tau")}
     for name, value in scalars.items():
         if value is None or not math.isfinite(value) or value <= 0:
             raise ModelError(f"{name} = {value!r} is missing or not positive")
@@ -117,28 +124,43 @@ def check(blocks):
 
 def scaled(blocks, factor):
     """The same blocks with every ring frequency times factor (a supply or temperature move)."""
-    bands = tuple(Band(b.vint, b.iring, b.freq * factor) for b in blocks.bands)
+    bands = tuple(None if b is None else Band(b.vint, b.iring, b.freq * factor) for b in blocks.bands)
     return replace(blocks, bands=bands)
 
 
 # ring and V2I
 
+def table(blocks, band):
+    found = blocks.bands[band]
+    if found is None:
+        raise ModelError(f"band {band} was not characterised")
+    return found
+
+
+def share(blocks, band):
+    """dIRING/dIPROP of a band, or of the nearest band that was measured."""
+    if not isinstance(blocks.k_prop, dict):
+        return blocks.k_prop
+    nearest = min(blocks.k_prop, key=lambda measured: (abs(measured - band), measured))
+    return blocks.k_prop[nearest]
+
+
 def ring_current(blocks, band, vint, iprop=0.0):
-    table = blocks.bands[band]
-    return _linear(vint, table.vint, table.iring) + blocks.k_prop * iprop
+    found = table(blocks, band)
+    return _linear(vint, found.vint, found.iring) + share(blocks, band) * iprop
 
 
 def ring_frequency(blocks, band, vint, iprop=0.0):
     """f = f0 + Kvi*(IRING - I(f0)) on the band's measured table, extended by its end slopes."""
-    table = blocks.bands[band]
-    return _linear(ring_current(blocks, band, vint, iprop), table.iring, table.freq)
+    found = table(blocks, band)
+    return _linear(ring_current(blocks, band, vint, iprop), found.iring, found.freq)
 
 
 def ring_slopes(blocks, band, vint):
     """Local df/dIRING and df/dVINT at vint."""
-    table = blocks.bands[band]
+    found = table(blocks, band)
     iring = ring_current(blocks, band, vint)
-    return _slope(iring, table.iring, table.freq), _slope(vint, table.vint, table.freq)
+    return _slope(iring, found.iring, found.freq), _slope(vint, found.vint, found.freq)
 
 
 def _segment(x, xs):
@@ -157,7 +179,7 @@ def _slope(x, xs, ys):
 
 def vint_for(blocks, band, frequency):
     """VINT at which the band runs at frequency, by bisection on the table."""
-    low, high = blocks.bands[band].vint[0] - 0.2, blocks.bands[band].vint[-1] + 0.2
+    low, high = table(blocks, band).vint[0] - 0.2, table(blocks, band).vint[-1] + 0.2
     if not ring_frequency(blocks, band, low) < frequency < ring_frequency(blocks, band, high):
         raise ModelError(f"band {band} cannot run at {frequency / 1e9:.3f} GHz")
     for _ in range(60):
@@ -369,9 +391,20 @@ def calibrate(blocks, n, freq_scale=1.0):
         ctrl.div_rst = 0
         return run(tile, ctrl, cycles)
 
-    band = next((b for b in reversed(range(BANDS)) if count(b, high, BAND_WINDOW) >= BAND_WINDOW), None)
-    if band is None:
+    # bands slow down as their code rises, so the slowest band that reaches is found by halving
+    def reaches(band):
+        return count(band, high, BAND_WINDOW) >= BAND_WINDOW
+
+    if not reaches(0):
         return None
+    fast, slow = 0, BANDS
+    while slow - fast > 1:
+        middle = (fast + slow) // 2
+        if reaches(middle):
+            fast = middle
+        else:
+            slow = middle
+    band = fast
 
     # smallest code at or above the target
     below, above = low, high
@@ -411,7 +444,7 @@ def gains(blocks, n, setting):
     vint = vint_for(blocks, setting.band, target)
     df_di, df_dv = ring_slopes(blocks, setting.band, vint)
     pulse = blocks.ref_high - blocks.t_reset
-    kp = blocks.k_prop * df_di * blocks.thcp_gain[n] * pulse / target
+    kp = share(blocks, setting.band) * df_di * blocks.thcp_gain[n] * pulse / target
     ki = TREF * setting.icp * blocks.pump_up * df_dv / (blocks.cint * target)
     return kp, ki
 
@@ -498,6 +531,16 @@ def bandwidth_and_margin(error, step):
     phase = np.unwrap(np.angle(open_loop))
     at = np.interp(0.0, [np.log(gain[j]), np.log(gain[j - 1])], [phase[j], phase[j - 1]])
     return bandwidth, 180 + math.degrees(at)
+
+
+def small_signal(blocks, n, setting, step=0.2e-12, cycles=3000):
+    """Bandwidth and phase margin at point N from a small phase step.
+
+    The run from no step is taken off, so the static offset between the paths, which the
+    loop settles to, does not enter the response.
+    """
+    rest = phase_step(blocks, n, setting, 0.0, cycles)
+    return bandwidth_and_margin(phase_step(blocks, n, setting, step, cycles) - rest, step)
 
 
 def closed_form(kp, ki, frequencies):

@@ -32,6 +32,8 @@ def corner():
             "netlist": os.environ["SIGNOFF_NETLIST"],
             "dir": Path(os.environ["SIGNOFF_DIR"]),
             "seed": os.environ.get("SIGNOFF_SEED") or "",
+            "params": {name: float(os.environ[f"SIGNOFF_{name.upper()}"])
+                       for name in ("res_scale", "cap_scale", "wire_scale")},
         }
     except KeyError as missing:
         raise SimulationError(f"not started by signoff: {missing} is unset") from None

@@ -1,0 +1,388 @@
+"""Block characterisation at one corner, for the loop model."""
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+from tileclk import measure, model
+from tileclk.spice import SimulationError, preamble, read_wrdata, run
+
+TREF = model.TREF
+EDGE = 20e-12
+BIAS_SETTLE = 1e-6
+RING_SETTLE = 0.8e-9
+RING_CYCLES = 3
+PULL = 10e-6
+LOCK_SPAN = 0.012
+THCP_ERRORS_PS = (-400, -60, -20, 20, 60, 400)
+THCP_GAIN_SPAN_PS = 100
+THCP_LEADS = {16: 0.5e-9, 8: 1.0e-9}
+PFD_ERRORS_PS = (-40, 40)
+
+
+def wire(*nets):
+    return "\n".join(f"cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in nets)
+
+
+def cint(where):
+    """CINT as the netlist gives it, times the corner's cap_scale."""
+    text = Path(where["netlist"]).read_text()
+    found = re.search(r"^\s*cint\s+\S+\s+\S+\s+\{?\s*([0-9.]+)p\s*\*\s*cap_scale\s*\}?", text, re.M | re.I)
+    if not found:
+        raise SimulationError("no cint line in the netlist")
+    return float(found.group(1)) * 1e-12 * float(where["params"]["cap_scale"])
+
+
+def ref_pulse(vdd, start=1e-9):
+    return [f"vrefin refsrc 0 pulse(0 {vdd:g} {start:g} {EDGE:g} {EDGE:g} {TREF / 2 - EDGE:.6g} {TREF:g})",
+            "rrefin refsrc refin 200", "cpad_refin refin 0 5f", wire("refin")]
+
+
+def bias(where, folder, cpu):
+    """Settled VBN and VBP of the switched-capacitor bias, and the REF high time at refbuf's output."""
+    vdd = where["vdd"]
+    lines = [f"* bias levels at {where['name']}", preamble(where), f"vdd vdd 0 {vdd}", *ref_pulse(vdd),
+             "xrefbuf refin ref refb vdd 0 refbuf", "xbias ref refb vdd vbn vbp vdd 0 bias",
+             ".options method=trap", f".tran 10p {BIAS_SETTLE:g} {BIAS_SETTLE - 3 * TREF:g} 5p",
+             ".control", "run", "wrdata bias.txt v(vbn) v(vbp) v(ref)", ".endc", ".end"]
+    _, seconds = run("\n".join(lines) + "\n", "bias", folder, outputs=["bias.txt"], tstop=BIAS_SETTLE)
+    cpu.add(seconds)
+    t, vbn, vbp, ref = read_wrdata(Path(folder) / "bias.txt")
+    rises = measure.crossings(t, ref, vdd / 2)
+    falls = measure.crossings(t, ref, vdd / 2, rising=False)
+    falls = falls[falls > rises[0]]
+    if len(rises) < 2 or len(falls) < 1:
+        raise SimulationError("the bias run shows no whole REF period")
+    keep = (t >= rises[-2]) & (t <= rises[-1])
+    span = t[keep][-1] - t[keep][0]
+    return {
+        "vbn": np.trapezoid(vbn[keep], t[keep]) / span,
+        "vbp": np.trapezoid(vbp[keep], t[keep]) / span,
+        "ref_high": falls[0] - rises[0],
+    }
+
+
+def ring_point(where, folder, cpu, band, vint, vbn, pull=0.0, guess=4e9):
+    """Ring frequency, ring current and ramp current at one band and VINT, with div2 and buffer loads."""
+    vdd = where["vdd"]
+    name = f"ring_b{band:02d}_v{round(vint * 1e5):05d}" + (f"_p{round(pull * 1e7)}" if pull else "")
+    for attempt in range(3):
+        tstop = 50e-12 + RING_SETTLE + (RING_CYCLES + 1.5) / guess * (1 + attempt)
+        bits = "\n".join(f"vb{bit} b{bit} 0 {vdd if band >> bit & 1 else 0}" for bit in range(4))
+        deck = f"""* ring point band {band} vint {vint:.5f}
+{preamble(where)}
+vdd vdd 0 {vdd}
+vring vdd_ring 0 {vdd}
+vbn vbn_src 0 {vbn:.6f}
+rbn vbn_src vbn 1k
+cbn vbn 0 1p
+vvint vint 0 {vint:.6f}
+vramp iramp 0 0.2
+ipull iprop 0 {pull:.6g}
+ven en_src 0 pwl(0 0 50p 0 70p {vdd})
+ren en_src en 200
+{bits}
+xv2i vint iprop iramp vbn en vcp vcn vdd 0 v2i
+xring vcp vcn b3 b2 b1 b0 en p0 p1 p2 p3 n0 n1 n2 n3 vdd_ring 0 ring
+xdiv2 p3 q qb vdd 0 div2
+nbuf_p buf n3 vdd vdd pmos_lvt l=20n nfin=2
+nbuf_n buf n3 0 0 nmos_lvt l=20n nfin=2
+nq_p qload q vdd vdd pmos_lvt l=20n nfin=2
+nq_n qload q 0 0 nmos_lvt l=20n nfin=2
+{wire("en", "iprop", "buf", "qload")}
+.options method=trap
+.tran 1p {tstop:.4g} 0 1p
+.control
+run
+wrdata ring.txt v(p3) i(vring) i(vramp)
+.endc
+.end
+"""
+        _, seconds = run(deck, name, folder, outputs=["ring.txt"], tstop=tstop)
+        cpu.add(seconds)
+        t, p3, iring, iramp = read_wrdata(Path(folder) / "ring.txt")
+        edges = measure.crossings(t, p3, vdd / 2)
+        edges = edges[edges > 50e-12 + RING_SETTLE]
+        if len(edges) >= RING_CYCLES + 1:
+            break
+    else:
+        raise SimulationError(f"{name}: the ring gave {len(edges)} edges")
+    edges = edges[-(RING_CYCLES + 1):]
+    keep = (t >= edges[0]) & (t <= edges[-1])
+    span = edges[-1] - edges[0]
+    return {
+        "freq": RING_CYCLES / span,
+        "iring": -np.trapezoid(iring[keep], t[keep]) / span,
+        "iramp": np.trapezoid(iramp[keep], t[keep]) / span,
+    }
+
+
+def pwl(edges, vdd):
+    points = [(0.0, 0.0)]
+    for time, level in edges:
+        points.append((time, points[-1][1]))
+        points.append((time + EDGE, level * vdd))
+    return " ".join(f"{t:.5e} {v:.4g}" for t, v in points)
+
+
+def thcp_gain(where, folder, cpu, lead, iramp, vbn):
+    """OTA output current per second of error, the output limit and the zero offset, at one DIV2 lead."""
+    vdd = where["vdd"]
+    start = 2e-9
+    ref, dive, div, rst, errors = [], [], [], [], []
+    for error_ps in THCP_ERRORS_PS:
+        for _ in range(2):
+            t_ref = start + len(errors) * TREF
+            t_div = t_ref + error_ps * 1e-12
+            ref += [(t_ref, 1), (t_ref + TREF / 2, 0)]
+            dive += [(t_div - lead, 1), (t_div, 0)]
+            div += [(t_div, 1), (t_div + lead, 0)]
+            t_rst = max(t_ref, t_div) + 15e-12
+            rst += [(t_rst, 1), (t_rst + 25e-12, 0)]
+            errors.append(error_ps)
+    tstop = start + len(errors) * TREF
+    drivers = []
+    for name in ("dive", "div", "rst"):
+        drivers.append(f"nbuf_{name}_p1 {name}_b {name}_src vdd vdd pmos_lvt l=20n nfin=2\n"
+                       f"nbuf_{name}_n1 {name}_b {name}_src 0 0 nmos_lvt l=20n nfin=2\n"
+                       f"nbuf_{name}_p2 {name} {name}_b vdd vdd pmos_lvt l=20n nfin=4\n"
+                       f"nbuf_{name}_n2 {name} {name}_b 0 0 nmos_lvt l=20n nfin=4\n"
+                       + wire(f"{name}_b", name))
+    deck = f"""* thcp gain, DIV2 lead {lead * 1e12:.0f} ps, ramp {iramp * 1e6:.2f} uA
+{preamble(where)}
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vrefin refin_src 0 pwl({pwl(ref, vdd)})
+rrefin refin_src refin 200
+xrefbuf refin ref refb vdd 0 refbuf
+vdive dive_src 0 pwl({pwl(dive, vdd)})
+vdiv div_src 0 pwl({pwl(div, vdd)})
+vrst rst_src 0 pwl({pwl(rst, vdd)})
+{chr(10).join(drivers)}
+vbn vbn_src 0 {vbn:.6f}
+rbn vbn_src vbn 1k
+cbn vbn 0 1p
+iramp_ref ramp_gate 0 {iramp:.6g}
+nramp_ref ramp_gate ramp_gate vdd vdd pmos_lvt l=40n nfin=8
+nramp iramp ramp_gate vdd vdd pmos_lvt l=40n nfin=8
+vprop iprop master 0
+nmaster master master vdd vdd pmos_lvt l=40n nfin=200
+imaster master 0 1m
+{wire("en", "refin", "ramp_gate", "iramp", "master")}
+xthcp dive div ref rst en iramp vbn iprop vdd 0 thcp
+.options method=trap
+.tran 1p {tstop:.5e} 0 1p
+.control
+run
+wrdata thcp.txt v(ref) v(div) i(vprop)
+.endc
+.end
+"""
+    _, seconds = run(deck, f"thcp_{round(lead * 1e12)}", folder, outputs=["thcp.txt"], tstop=tstop)
+    cpu.add(seconds)
+    t, ref_wave, div_wave, current = read_wrdata(Path(folder) / "thcp.txt")
+    ref_rise = measure.crossings(t, ref_wave, vdd / 2)
+    div_rise = measure.crossings(t, div_wave, vdd / 2)
+    if len(ref_rise) != len(errors) or len(div_rise) != len(errors):
+        raise SimulationError(f"thcp run: {len(ref_rise)} REF and {len(div_rise)} DIV edges for {len(errors)} cycles")
+    measured, charge = [], []
+    for k in range(1, len(errors), 2):
+        begin = ref_rise[k] - TREF / 4
+        window = (t >= begin) & (t <= begin + TREF)
+        measured.append(div_rise[k] - ref_rise[k])
+        charge.append(-np.trapezoid(current[window], t[window]))
+    measured, charge = np.array(measured), np.array(charge)
+    small = np.abs(measured) <= THCP_GAIN_SPAN_PS * 1e-12
+    if small.sum() < 3:
+        raise SimulationError("too few small-error points for the THCP gain")
+    slope, intercept = np.polyfit(measured[small], charge[small], 1)
+    if slope <= 0:
+        raise SimulationError(f"THCP charge gain {slope:.3g} C/s is not positive")
+    return {"charge_gain": slope, "offset": -intercept / slope, "charge_limit": float(np.max(np.abs(charge)))}
+
+
+def pump(where, folder, cpu, vint, vbn, vbp):
+    """PFD and pump at vint, code ICP_CAL: unit currents, reset delay and zero offset.
+
+    Two pairs of cycles with DIV 40 ps early and late give the zero offset, then REF
+    rises with DIV held back for one and a half periods (UP alone), and DIV rises
+    with REF held back likewise (DN alone).
+    """
+    vdd = where["vdd"]
+    first = 2e-9
+    ref, div, errors = [], [], []
+    for error_ps in PFD_ERRORS_PS:
+        for _ in range(2):
+            t_ref = first + len(errors) * TREF
+            ref += [(t_ref, 1), (t_ref + TREF / 2, 0)]
+            div += [(t_ref + error_ps * 1e-12, 1), (t_ref + error_ps * 1e-12 + TREF / 8, 0)]
+            errors.append(error_ps)
+    t_up = first + len(errors) * TREF
+    ref += [(t_up, 1), (t_up + TREF / 2, 0)]
+    div += [(t_up + 1.5 * TREF, 1), (t_up + 1.625 * TREF, 0)]
+    t_dn = t_up + 2.5 * TREF
+    div += [(t_dn, 1), (t_dn + TREF / 8, 0)]
+    ref += [(t_dn + 1.5 * TREF, 1), (t_dn + 2 * TREF, 0)]
+    tstop = t_dn + 2.5 * TREF
+    code = model.ICP_CAL
+    bits = "\n".join(f"vicp{bit} icp{bit} 0 {vdd * (code >> bit & 1):g}" for bit in range(4))
+    deck = f"""* pump and PFD at vint {vint:.4f}, code {code}
+{preamble(where)}
+vdd vdd 0 {vdd}
+vrefin refin_src 0 pwl({pwl(ref, vdd)})
+rrefin refin_src refin 200
+xrefbuf refin ref refb vdd 0 refbuf
+vdivin div_src 0 pwl({pwl(div, vdd)})
+rdivin div_src div_in 200
+ndiv_p divb div_in vdd vdd pmos_lvt l=20n nfin=2
+ndiv_n divb div_in 0 0 nmos_lvt l=20n nfin=2
+ndiv2_p div divb vdd vdd pmos_lvt l=20n nfin=4
+ndiv2_n div divb 0 0 nmos_lvt l=20n nfin=4
+vclr clr 0 0
+xpfd ref div clr up upb dn dnb rst vdd 0 pfd
+vbn vbn_src 0 {vbn:.6f}
+rbn vbn_src vbn 1k
+cbn vbn 0 1p
+vbp vbp_src 0 {vbp:.6f}
+rbp vbp_src vbp 1k
+cbp vbp 0 1p
+{bits}
+vpre pre 0 0
+vvpre vpre 0 {vint:.6f}
+vvint vint 0 {vint:.6f}
+xcp up upb dn dnb icp3 icp2 icp1 icp0 vbn vbp pre vpre vint_cp vdd 0 cp
+vsense vint_cp vint 0
+{wire("refin", "div_in", "divb", "div", "clr")}
+.options method=trap
+.tran 1p {tstop:.5e} 0 2p
+.control
+run
+wrdata pump.txt v(ref) v(div) v(rst) i(vsense)
+.endc
+.end
+"""
+    _, seconds = run(deck, "pump", folder, outputs=["pump.txt"], tstop=tstop)
+    cpu.add(seconds)
+    t, ref_wave, div_wave, rst, current = read_wrdata(Path(folder) / "pump.txt")
+    ref_rise = measure.crossings(t, ref_wave, vdd / 2)
+    div_rise = measure.crossings(t, div_wave, vdd / 2)
+    rst_rise = measure.crossings(t, rst, vdd / 2)
+    if len(ref_rise) != len(errors) + 2 or len(div_rise) != len(errors) + 2:
+        raise SimulationError(f"pump run: {len(ref_rise)} REF and {len(div_rise)} DIV edges")
+
+    def average(begin, end):
+        keep = (t >= begin) & (t <= end)
+        return np.trapezoid(current[keep], t[keep]) / (t[keep][-1] - t[keep][0])
+
+    up = average(t_up + 0.3 * TREF, t_up + 1.3 * TREF) / code
+    dn = -average(t_dn + 0.3 * TREF, t_dn + 1.3 * TREF) / code
+    if up <= 0 or dn <= 0:
+        raise SimulationError(f"pump currents up {up:.3g} A and down {dn:.3g} A")
+
+    # zero offset and reset delay from the paired cycles
+    measured, charge, delays = [], [], []
+    for k in range(1, len(errors), 2):
+        later = max(ref_rise[k], div_rise[k])
+        window = (t >= ref_rise[k] - TREF / 4) & (t <= ref_rise[k] + 3 * TREF / 4)
+        measured.append(div_rise[k] - ref_rise[k])
+        charge.append(np.trapezoid(current[window], t[window]))
+        delays.append(rst_rise[rst_rise > later - 5e-12][0] - later)
+    (e_low, e_high), (q_low, q_high) = measured, charge
+    if not q_low < 0 < q_high:
+        raise SimulationError("the pump charge does not change sign across the error sweep")
+    offset = e_low - q_low * (e_high - e_low) / (q_high - q_low)
+    return {"pump_up": up, "pump_dn": dn, "t_reset": float(np.mean(delays)), "pump_offset": offset}
+
+
+def inner_vint(dac):
+    return dac[model.INNER_MARGIN], dac[model.DAC_CODES - 1 - model.INNER_MARGIN]
+
+
+def characterise(where, folder, cpu, points=model.POINTS, dac=None):
+    """Blocks at the corner: ring tables, THCP gains, pump and PFD, from transistor runs."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    dac = model.Blocks.nominal().dac if dac is None else np.asarray(dac)
+    levels = bias(where, folder, cpu)
+    vbn = levels["vbn"]
+
+    # The logic's band search is run on the model, and each band that it probes is measured
+    # at both inner preset limits the first time it asks for it.
+    table = {band: [] for band in range(model.BANDS)}
+
+    def blocks_from(k_prop, **figures):
+        bands = [model.Band(*(np.array(column) for column in zip(*sorted(table[band])))) if table[band] else None
+                 for band in range(model.BANDS)]
+        nominal = model.Blocks.nominal()
+        values = {name: getattr(nominal, name) for name in
+                  ("thcp_gain", "thcp_limit", "thcp_offset", "t_reset", "ref_high", "pump_up", "pump_dn")}
+        values.update(figures)
+        return model.Blocks(bands=tuple(bands), k_prop=k_prop, cint=cint(where), dac=dac, dac_tau=nominal.dac_tau,
+                            corner=where["name"], **values)
+
+    def measure_band(band):
+        for vint in inner_vint(dac):
+            point = ring_point(where, folder, cpu, band, vint, vbn, guess=3.6e9 / (1 + 0.14 * band))
+            table[band].append((vint, point["iring"], point["freq"]))
+
+    operating = {}
+    k_prop = {}
+    measure_band(0)
+    for n in points:
+        for _ in range(model.BANDS):
+            try:
+                setting = model.calibrate(blocks_from(4.0), n)
+                break
+            except model.ModelError as error:
+                missing = re.search(r"band (\d+) was not characterised", str(error))
+                if not missing:
+                    raise
+                measure_band(int(missing.group(1)))
+        if setting is None:
+            raise SimulationError(f"no band reaches {n / TREF / 1e9:g} GHz at the upper inner preset")
+
+        # the ring around the lock VINT, and the share of IPROP that reaches it
+        vint = model.vint_for(blocks_from(4.0), setting.band, n / TREF)
+        for offset in (-LOCK_SPAN / 2, LOCK_SPAN / 2):
+            point = ring_point(where, folder, cpu, setting.band, vint + offset, vbn, guess=n / TREF)
+            table[setting.band].append((vint + offset, point["iring"], point["freq"]))
+            if offset > 0:
+                iramp = point["iramp"]
+        pulled = ring_point(where, folder, cpu, setting.band, vint, vbn, pull=PULL, guess=n / TREF)
+        rows = sorted(table[setting.band])
+        iring = np.interp(vint, [r[0] for r in rows], [r[1] for r in rows])
+        k_prop[n] = (pulled["iring"] - iring) / PULL
+        operating[n] = (setting.band, vint, iramp)
+
+    # pump, PFD and THCP at the fastest point's lock VINT
+    fastest = max(points)
+    figures = pump(where, folder, cpu, operating[fastest][1], vbn, levels["vbp"])
+    pulse = levels["ref_high"] - figures["t_reset"]
+    per_amp = {}
+    limits = []
+    offsets = []
+    for n, lead in THCP_LEADS.items():
+        if n not in points and len(points) == 1:
+            continue
+        iramp = operating[n][2] if n in operating else operating[fastest][2]
+        result = thcp_gain(where, folder, cpu, lead, iramp, vbn)
+        per_amp[lead] = result["charge_gain"] / pulse / iramp
+        limits.append(result["charge_limit"] / (pulse - 0.4e-9))
+        offsets.append(result["offset"])
+    leads = sorted(per_amp)
+    if len(leads) == 1:
+        leads.append(leads[0] * 2)
+        per_amp[leads[1]] = per_amp[leads[0]]
+    gain = {}
+    for n in model.POINTS:
+        lead = 2 * TREF / n
+        ramp = operating[n][2] if n in operating else operating[fastest][2]
+        gain[n] = float(np.interp(lead, leads, [per_amp[x] for x in leads])) * ramp
+
+    shares = {operating[n][0]: k for n, k in k_prop.items()}
+    blocks = blocks_from(shares, thcp_gain=gain, thcp_limit=min(limits), thcp_offset=offsets[0],
+                         t_reset=figures["t_reset"], ref_high=levels["ref_high"], pump_up=figures["pump_up"],
+                         pump_dn=figures["pump_dn"])
+    return blocks, {"k_prop": k_prop, "operating": operating, "pump_offset": figures["pump_offset"],
+                    "thcp_offsets": offsets, **levels}
