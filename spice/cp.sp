@@ -89,10 +89,13 @@ cpbias pbias VDD {200f*cap_scale}
 cnbias nbias VSS {200f*cap_scale}
 
 * preset switch
-npre_bp pre_bar PRE VDD VDD pmos_lvt l=20n nfin=2
-npre_bn pre_bar PRE VSS VSS nmos_lvt l=20n nfin=2
-npre_n VINT PRE VPRE VSS nmos_lvt l=20n nfin=32 $ under 500 ohm at ss across the window
-npre_p VINT pre_bar VPRE VDD pmos_lvt l=20n nfin=32
+* The DAC rests at 0 V with PRE low, so the NMOS leaks about 0.9 nA a fin out of
+* CINT at ss while the PMOS is held off by 0.2 V or more. The NMOS is kept to what
+* the bottom of the window needs and the PMOS carries the top.
+npre_bp pre_bar PRE VDD VDD pmos_lvt l=20n nfin=4
+npre_bn pre_bar PRE VSS VSS nmos_lvt l=20n nfin=4
+npre_n VINT PRE VPRE VSS nmos_lvt l=20n nfin=34 $ 250 ohm at ss with the PMOS, worst over the window
+npre_p VINT pre_bar VPRE VDD pmos_lvt l=20n nfin=70
 
 * wire loads
 cw_pbias pbias VSS {0.15f*wire_scale}

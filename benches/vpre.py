@@ -1,0 +1,223 @@
+#!/usr/bin/env python3
+"""Preset DAC bench: transfer curve over every code, and VINT settling on CINT through the preset switch."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from tileclk import measure, spice  # noqa: E402
+
+CODES = 64
+BITS = 6
+VINT_WINDOW = (0.2, 0.45)
+PRESET_TIME = 32e-9
+ICP_CODE = 8
+
+# PRE rises at T_PRE, and the run goes on a little past the 32 ns point
+T_PRE = 1e-9
+EDGE = 20e-12
+RUN_AFTER = 2e-9
+MAX_STEP = 10e-12
+
+# (start, code): the far end of the window to the other end's code, and to the middle codes
+STEPS = [("high", 0), ("low", CODES - 1), ("high", CODES // 2 - 1), ("low", CODES // 2)]
+
+BIAS_DIODES = [
+    "ibn vdd vbn 10u",
+    "nbn vbn vbn 0 0 nmos_lvt l=40n nfin=4",
+    "ibp vbp 0 10u",
+    "nbp vbp vbp vdd vdd pmos_lvt l=40n nfin=4",
+]
+
+
+def bits(value, width):
+    return [(value >> bit) & 1 for bit in reversed(range(width))]
+
+
+def code_name(bit):
+    return f"vpre{BITS - 1 - bit}"
+
+
+def transfer_figures(volts):
+    """LSB, end points, DNL and smallest step of a DAC curve given in code order.
+
+    The LSB is the end-point slope. DNL is the largest distance of a step from one LSB,
+    and the smallest step is negative where the curve is not monotonic.
+    """
+    volts = np.asarray(volts, dtype=float)
+    if volts.ndim != 1 or len(volts) != CODES:
+        raise measure.MeasureError(f"transfer curve of {volts.size} points, {CODES} expected")
+    if not np.all(np.isfinite(volts)):
+        raise measure.MeasureError("transfer curve holds NaN or Inf")
+    lsb = (volts[-1] - volts[0]) / (CODES - 1)
+    if lsb <= 0:
+        raise measure.MeasureError(f"end points do not rise ({volts[0]:.4g} V to {volts[-1]:.4g} V)")
+    steps = np.diff(volts) / lsb
+    return {
+        "lsb": lsb,
+        "low": volts[0],
+        "high": volts[-1],
+        "dnl": float(np.max(np.abs(steps - 1))),
+        "step_min": float(np.min(steps)),
+    }
+
+
+def settle_error_lsb(t, vint, t_start, final, lsb, delay=PRESET_TIME):
+    """Distance of VINT from its final value, delay after t_start, in LSB."""
+    t = np.asarray(t, dtype=float)
+    vint = np.asarray(vint, dtype=float)
+    if len(t) < 2 or len(t) != len(vint):
+        raise measure.MeasureError("settling wave is empty or its columns differ in length")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(vint))):
+        raise measure.MeasureError("settling wave holds NaN or Inf")
+    if lsb <= 0:
+        raise measure.MeasureError(f"LSB of {lsb:.4g} V")
+    when = t_start + delay
+    if not t[0] <= when <= t[-1]:
+        raise measure.MeasureError(f"settling wave spans {t[0]:.4g} to {t[-1]:.4g} s, not {when:.4g} s")
+    return abs(np.interp(when, t, vint) - final) / lsb
+
+
+def fixture(where):
+    """Supplies, bias diodes, pump held off, and the DAC driving the pump's preset switch."""
+    vdd = where["vdd"]
+    lines = [
+        "vdd vdd 0 {vdd}",
+        "vddpre vddpre 0 {vdd}",
+        *BIAS_DIODES,
+        "vup up 0 0",
+        f"vupb upb 0 {vdd:g}",
+        "vdn dn 0 0",
+        f"vdnb dnb 0 {vdd:g}",
+    ]
+    for name, bit in zip(["icp3", "icp2", "icp1", "icp0"], bits(ICP_CODE, 4)):
+        lines.append(f"v{name} {name}_s 0 {vdd * bit:g}")
+        lines.append(f"r{name} {name}_s {name} 1k")
+        lines.append(f"cw_{name} {name} 0 {{0.15f*wire_scale}}")
+    for bit in range(BITS):
+        name = code_name(bit)
+        lines.append(f"cw_{name} {name} 0 {{0.15f*wire_scale}}")
+    lines += [
+        "cw_pre pre 0 {0.15f*wire_scale}",
+        "xdac vpre5 vpre4 vpre3 vpre2 vpre1 vpre0 pre vpre vddpre 0 vpre",
+        "xcp up upb dn dnb icp3 icp2 icp1 icp0 vbn vbp pre vpre vint vdd 0 cp",
+    ]
+    return lines
+
+
+def code_sources(vdd, code):
+    lines = []
+    for bit, level in enumerate(bits(code, BITS)):
+        name = code_name(bit)
+        lines.append(f"v{name} {name}_s 0 {vdd * level:g}")
+        lines.append(f"r{name} {name}_s {name} 1k")
+    return lines
+
+
+def static_deck(where, curve_output, off_output):
+    """Operating point at every code with PRE high, then the supply with PRE low.
+
+    Each operating point appends one row to a file, because ngspice can write its
+    convergence notes into the middle of a printed number in the log.
+    """
+    vdd = where["vdd"]
+    lines = [f"* preset DAC transfer curve, {where['name']}", spice.preamble(where)]
+    lines += fixture(where)
+    lines += code_sources(vdd, 0)
+    lines += [f"vpre_in pre_s 0 {vdd:g}", "rpre pre_s pre 1k"]
+    lines += [".control", "set appendwrite"]
+    for code in range(CODES):
+        for bit, level in enumerate(bits(code, BITS)):
+            lines.append(f"alter v{code_name(bit)} {vdd * level:g}")
+        lines += ["op", f"wrdata {curve_output} v(vint) i(vddpre)"]
+    lines += [
+        "alter vpre_in 0",
+        "op",
+        f"wrdata {off_output} v(vint) i(vddpre)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def read_rows(path, rows):
+    """The vector columns of a file of appended operating points, one row an operating point."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise spice.SimulationError(f"{path}: unreadable ({error})") from None
+    if table.shape[0] != rows or table.shape[1] % 2 or not np.all(np.isfinite(table)):
+        raise spice.SimulationError(f"{path}: table of shape {table.shape}, {rows} finite rows expected")
+    return [table[:, column] for column in range(1, table.shape[1], 2)]
+
+
+def settle_deck(where, code, start, t_stop, output):
+    """PRE rising with VINT held at start until then; the code is already on the bits."""
+    vdd = where["vdd"]
+    lines = [f"* preset settling to code {code} from {start:.4f} V, {where['name']}", spice.preamble(where)]
+    lines += fixture(where)
+    lines += code_sources(vdd, code)
+    lines += [
+        f"vpre_in pre_s 0 pwl(0 0 {T_PRE - EDGE / 2:.6g} 0 {T_PRE + EDGE / 2:.6g} {vdd:g})",
+        "rpre pre_s pre 1k",
+        # without uic the operating point is found with VINT held at its start value
+        f".ic v(vint)={start:.6f}",
+        ".options method=trap",
+        f".tran 1p {t_stop:.6g} 0 {MAX_STEP:g}",
+        ".control",
+        "run",
+        f"wrdata {output} v(pre) v(vint)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    where = spice.corner()
+    folder = where["dir"]
+    vdd = where["vdd"]
+    cpu = spice.CpuLog()
+
+    # transfer curve and supply at every code
+    outputs = ["curve.txt", "off.txt"]
+    _, seconds = spice.run(static_deck(where, *outputs), "static", folder, outputs=outputs)
+    cpu.add(seconds)
+    volts, supply = read_rows(folder / "curve.txt", CODES)
+    supply = -supply
+    _, off_supply = read_rows(folder / "off.txt", 1)
+    curve = transfer_figures(volts)
+
+    # worst-case steps from the far ends of the window
+    starts = {"high": max(VINT_WINDOW[1], curve["high"]), "low": min(VINT_WINDOW[0], curve["low"])}
+    t_stop = T_PRE + PRESET_TIME + RUN_AFTER
+    errors = []
+    for end, code in STEPS:
+        output = f"settle_{code}.txt"
+        deck = settle_deck(where, code, starts[end], t_stop, output)
+        _, seconds = spice.run(deck, f"settle_{code}", folder, outputs=[output], tstop=t_stop)
+        cpu.add(seconds)
+        t, pre, vint = spice.read_wrdata(folder / output)
+        rises = measure.crossings(t, pre, vdd / 2)
+        if len(rises) != 1:
+            raise spice.SimulationError(f"code {code}: PRE crossed mid-supply {len(rises)} times, once expected")
+        error = settle_error_lsb(t, vint, rises[0], volts[code], curve["lsb"])
+        print(f"settle_code{code}_lsb = {error:.4f}")
+        errors.append(error)
+
+    print(f"vpre_lsb_mv = {curve['lsb'] * 1e3:.4f}")
+    print(f"vpre_low_v = {curve['low']:.5f}")
+    print(f"vpre_high_v = {curve['high']:.5f}")
+    print(f"vpre_dnl_lsb = {curve['dnl']:.4f}")
+    print(f"vpre_step_min_lsb = {curve['step_min']:.4f}")
+    print(f"vpre_settle_lsb = {max(errors):.4f}")
+    print(f"vpre_power_uw = {np.max(supply) * vdd * 1e6:.2f}")
+    print(f"vpre_off_na = {-off_supply[0] * 1e9:.3f}")
+    print(cpu.line())
+
+
+if __name__ == "__main__":
+    main()

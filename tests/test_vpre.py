@@ -1,0 +1,140 @@
+"""Tests of the preset DAC bench's curve and settling measurements."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+from vpre import CODES, read_rows, settle_error_lsb, transfer_figures  # noqa: E402
+from tileclk.measure import MeasureError  # noqa: E402
+from tileclk.spice import SimulationError  # noqa: E402
+
+LOW = 0.2
+HIGH = 0.45
+LSB = (HIGH - LOW) / (CODES - 1)
+NS = 1e-9
+
+
+def curve_from_steps(steps):
+    return LOW + LSB * np.concatenate([[0.0], np.cumsum(steps)])
+
+
+# Transfer curve
+
+def test_ideal_curve():
+    figures = transfer_figures(np.linspace(LOW, HIGH, CODES))
+    assert figures["lsb"] == pytest.approx(LSB, rel=1e-12)
+    assert figures["low"] == pytest.approx(LOW)
+    assert figures["high"] == pytest.approx(HIGH)
+    assert figures["dnl"] == pytest.approx(0, abs=1e-9)
+    assert figures["step_min"] == pytest.approx(1, rel=1e-9)
+
+
+@pytest.mark.parametrize("wide, narrow", [(1.5, 0.5), (0.5, 1.5)])
+def test_wide_and_narrow_step_in_both_orders(wide, narrow):
+    steps = np.ones(CODES - 1)
+    steps[31], steps[32] = wide, narrow
+    figures = transfer_figures(curve_from_steps(steps))
+    assert figures["lsb"] == pytest.approx(LSB, rel=1e-12)
+    assert figures["dnl"] == pytest.approx(0.5, rel=1e-9)
+    assert figures["step_min"] == pytest.approx(0.5, rel=1e-9)
+
+
+def test_falling_step_is_negative():
+    steps = np.ones(CODES - 1)
+    steps[10], steps[11] = -0.2, 2.2
+    figures = transfer_figures(curve_from_steps(steps))
+    assert figures["step_min"] == pytest.approx(-0.2, rel=1e-9)
+    assert figures["dnl"] == pytest.approx(1.2, rel=1e-9)
+
+
+def test_falling_curve_fails():
+    with pytest.raises(MeasureError):
+        transfer_figures(np.linspace(HIGH, LOW, CODES))
+
+
+@pytest.mark.parametrize("volts", [np.linspace(LOW, HIGH, CODES - 1), np.linspace(LOW, HIGH, 2 * CODES), []])
+def test_wrong_length_fails(volts):
+    with pytest.raises(MeasureError):
+        transfer_figures(volts)
+
+
+def test_nan_in_curve_fails():
+    volts = np.linspace(LOW, HIGH, CODES)
+    volts[5] = np.nan
+    with pytest.raises(MeasureError):
+        transfer_figures(volts)
+
+
+# Settling
+
+def exponential(start, final, tau, t_start=1 * NS, stop=40 * NS):
+    t = np.linspace(0, stop, 40001)
+    v = np.where(t < t_start, start, final + (start - final) * np.exp(-(t - t_start) / tau))
+    return t, v
+
+
+@pytest.mark.parametrize("start, final", [(HIGH, LOW), (LOW, HIGH)])
+def test_settling_of_known_exponential(start, final):
+    tau = 6 * NS
+    t, v = exponential(start, final, tau)
+    expected = abs(start - final) * np.exp(-32 / 6) / LSB
+    assert settle_error_lsb(t, v, 1 * NS, final, LSB) == pytest.approx(expected, rel=1e-4)
+
+
+def test_settling_reads_at_the_delay_after_the_edge():
+    t, v = exponential(HIGH, LOW, 6 * NS, t_start=2 * NS)
+    late = settle_error_lsb(t, v, 2 * NS, LOW, LSB)
+    early = settle_error_lsb(t, v, 1 * NS, LOW, LSB)
+    assert early == pytest.approx(late * np.exp(1 / 6), rel=1e-4)
+
+
+def test_wave_short_of_the_delay_fails():
+    t, v = exponential(HIGH, LOW, 6 * NS, stop=30 * NS)
+    with pytest.raises(MeasureError):
+        settle_error_lsb(t, v, 1 * NS, LOW, LSB)
+
+
+@pytest.mark.parametrize("garble", ["nan", "length", "empty"])
+def test_garbled_wave_fails(garble):
+    t, v = exponential(HIGH, LOW, 6 * NS)
+    if garble == "nan":
+        v[100] = np.nan
+    elif garble == "length":
+        v = v[:-1]
+    else:
+        t, v = t[:0], v[:0]
+    with pytest.raises(MeasureError):
+        settle_error_lsb(t, v, 1 * NS, LOW, LSB)
+
+
+def test_zero_lsb_fails():
+    t, v = exponential(HIGH, LOW, 6 * NS)
+    with pytest.raises(MeasureError):
+        settle_error_lsb(t, v, 1 * NS, LOW, 0.0)
+
+
+# Operating point rows
+
+def test_rows_of_appended_operating_points(tmp_path):
+    path = tmp_path / "curve.txt"
+    path.write_text(" 1.0 0.20 1.0 -1.0e-3\n 2.0 0.25 2.0 -1.1e-3\n")
+    volts, supply = read_rows(path, 2)
+    assert np.allclose(volts, [0.20, 0.25])
+    assert np.allclose(supply, [-1.0e-3, -1.1e-3])
+
+
+@pytest.mark.parametrize("text", ["", " 1.0 0.20 1.0 -1.0e-3\n", " 1.0 0.20 1.0\n 2.0 0.25 2.0\n", "1.0 abc 1.0 2.0\n"])
+def test_missing_or_garbled_rows_fail(tmp_path, text):
+    path = tmp_path / "curve.txt"
+    path.write_text(text)
+    with pytest.raises(SimulationError):
+        read_rows(path, 2)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        read_rows(tmp_path / "none.txt", 2)
