@@ -49,7 +49,7 @@ def ref_source(vdd):
     ]
 
 
-def tile_deck(where, title, band, vint, icp, shift, t_loop, t_stop, ics, saves, output):
+def tile_deck(where, title, band, vpre, icp, shift, t_loop, t_stop, ics, saves, output):
     vdd = where["vdd"]
     level = lambda bit: f"{vdd * bit:g}"
     lines = [f"* {title}", spice.preamble(where, top=True)]
@@ -57,7 +57,8 @@ def tile_deck(where, title, band, vint, icp, shift, t_loop, t_stop, ics, saves, 
         "vdd vdd 0 {vdd}",
         *ref_source(vdd),
         "cpad_refin refin 0 5f",
-        "xtile refin clk b3 b2 b1 b0 m2 m1 m0 icp3 icp2 icp1 icp0 vpre pre en_bias en_ring en_loop pfd_clr div_rst"
+        "xtile refin clk b3 b2 b1 b0 m2 m1 m0 icp3 icp2 icp1 icp0 vpre5 vpre4 vpre3 vpre2 vpre1 vpre0 pre en_bias"
+        " en_ring en_loop pfd_clr div_rst"
         " vint ref div vdd 0 tileclk",
         "* clock tree load",
         "cload clk 0 30f",
@@ -67,6 +68,7 @@ def tile_deck(where, title, band, vint, icp, shift, t_loop, t_stop, ics, saves, 
     codes = dict(zip(["b3", "b2", "b1", "b0"], bits(band, 4)))
     codes |= dict(zip(["m2", "m1", "m0"], bits(M_CODE, 3)))
     codes |= dict(zip(["icp3", "icp2", "icp1", "icp0"], bits(icp, 4)))
+    codes |= dict(zip(["vpre5", "vpre4", "vpre3", "vpre2", "vpre1", "vpre0"], bits(vpre, 6)))
     codes["en_bias"] = 1
     starts = {}
     for name, bit in codes.items():
@@ -88,14 +90,13 @@ def tile_deck(where, title, band, vint, icp, shift, t_loop, t_stop, ics, saves, 
     step("pfd_clr", 1, t_loop)
     step("en_loop", 0, t_loop)
 
-    # preset DAC stand-in: the string tap through its own resistance
-    lines.append(f"vvpre vpre_s 0 {vint:.6f}")
-    lines.append("rvpre vpre_s vpre {300*res_scale}")
-
     # With uic every node without an .ic starts at 0 V, so the control inputs start at their
     # sources' values. An EN_BIAS at 0 V for the first picoseconds knocks the bias off for
-    # hundreds of ns.
-    initial = {"vdd": vdd, "vint": vint, "vpre": vint, "vpre_s": vint}
+    # hundreds of ns. VINT must start at the DAC's own value for the code, from ics, because
+    # the DAC takes about 20 ns to pull it there.
+    if "vint" not in ics:
+        raise ValueError("tile_deck needs the VINT start value in ics")
+    initial = {"vdd": vdd, "xtile.vpre": ics["vint"]}
     for name, value in starts.items():
         initial[name] = initial[f"{name}_s"] = value
     initial |= ics

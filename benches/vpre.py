@@ -143,6 +143,25 @@ def static_deck(where, curve_output, off_output):
     return "\n".join(lines) + "\n"
 
 
+def leak_deck(where, output):
+    """Current drawn from a forced VINT across the window with PRE low and the DAC resting at 0 V."""
+    vdd = where["vdd"]
+    lines = [f"* VINT leakage with the preset off, {where['name']}", spice.preamble(where)]
+    lines += fixture(where)
+    lines += code_sources(vdd, 0)
+    lines += [
+        "vpre_in pre_s 0 0",
+        "rpre pre_s pre 1k",
+        f"vforce vint 0 {VINT_WINDOW[0]:g}",
+        ".control",
+        f"dc vforce {VINT_WINDOW[0]:g} {VINT_WINDOW[1]:g} {(VINT_WINDOW[1] - VINT_WINDOW[0]) / 4:g}",
+        f"wrdata {output} i(vforce)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
 def read_rows(path, rows):
     """The vector columns of a file of appended operating points, one row an operating point."""
     try:
@@ -191,6 +210,11 @@ def main():
     _, off_supply = read_rows(folder / "off.txt", 1)
     curve = transfer_figures(volts)
 
+    # VINT leakage with the preset off
+    _, seconds = spice.run(leak_deck(where, "leak.txt"), "leak", folder, outputs=["leak.txt"])
+    cpu.add(seconds)
+    _, leak = spice.read_wrdata(folder / "leak.txt")
+
     # worst-case steps from the far ends of the window
     starts = {"high": max(VINT_WINDOW[1], curve["high"]), "low": min(VINT_WINDOW[0], curve["low"])}
     t_stop = T_PRE + PRESET_TIME + RUN_AFTER
@@ -216,6 +240,7 @@ def main():
     print(f"vpre_settle_lsb = {max(errors):.4f}")
     print(f"vpre_power_uw = {np.max(supply) * vdd * 1e6:.2f}")
     print(f"vpre_off_na = {-off_supply[0] * 1e9:.3f}")
+    print(f"vint_leak_na = {np.max(np.abs(leak)) * 1e9:.3f}")
     print(cpu.line())
 
 

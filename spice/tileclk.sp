@@ -1,5 +1,5 @@
 * Bothmode tile clock top level
-.subckt tileclk REFIN CLK B3 B2 B1 B0 M2 M1 M0 ICP3 ICP2 ICP1 ICP0 VPRE PRE
+.subckt tileclk REFIN CLK B3 B2 B1 B0 M2 M1 M0 ICP3 ICP2 ICP1 ICP0 VPRE5 VPRE4 VPRE3 VPRE2 VPRE1 VPRE0 PRE
 + EN_BIAS EN_RING EN_LOOP PFD_CLR DIV_RST VINT REF DIV VDD VSS
 
 * reference and bias
@@ -9,6 +9,7 @@ xbias REF REFB EN_BIAS VBN VBP VDD VSS bias
 * integral path
 xpfd REF DIV PFD_CLR UP UPB DN DNB RST VDD VSS pfd
 xcp UP UPB DN DNB ICP3 ICP2 ICP1 ICP0 VBN VBP PRE VPRE VINT VDD VSS cp
+xvpre VPRE5 VPRE4 VPRE3 VPRE2 VPRE1 VPRE0 PRE VPRE VDD VSS vpre
 
 * proportional path
 xthcp DIVE DIV REF RST EN_LOOP IRAMP VBN IPROP VDD VSS thcp
@@ -34,7 +35,12 @@ cw_icp3 ICP3 VSS {0.15f*wire_scale}
 cw_icp2 ICP2 VSS {0.15f*wire_scale}
 cw_icp1 ICP1 VSS {0.15f*wire_scale}
 cw_icp0 ICP0 VSS {0.15f*wire_scale}
-cw_vpre VPRE VSS {0.15f*wire_scale}
+cw_vpre5 VPRE5 VSS {0.15f*wire_scale}
+cw_vpre4 VPRE4 VSS {0.15f*wire_scale}
+cw_vpre3 VPRE3 VSS {0.15f*wire_scale}
+cw_vpre2 VPRE2 VSS {0.15f*wire_scale}
+cw_vpre1 VPRE1 VSS {0.15f*wire_scale}
+cw_vpre0 VPRE0 VSS {0.15f*wire_scale}
 cw_pre PRE VSS {0.15f*wire_scale}
 cw_en_bias EN_BIAS VSS {0.15f*wire_scale}
 cw_en_ring EN_RING VSS {0.15f*wire_scale}
