@@ -1,11 +1,11 @@
-* vpre: 6-bit VINT preset DAC, R-2R ladder with an offset divider
+* vpre: 6-bit VINT preset DAC, binary-weighted resistors with an offset divider
 .subckt vpre VPRE5 VPRE4 VPRE3 VPRE2 VPRE1 VPRE0 EN VPRE VDD VSS
 
-* The ladder's Thevenin source is divided down by RA to VDD and RB to VSS, so
-* code 0 sits at 0.2 V and code 63 at 0.45 V at VDD = 0.7 V, and both ends
-* scale with VDD. The source is 200 ohm at every code, which with the preset
-* switch puts VINT on 10 pF within half an LSB in 32 ns. With EN low every
-* leg and RA are pulled to VSS, so VPRE rests at 0 V and nothing but leakage flows.
+* RA and RB set the offset, so code 0 sits at 0.2 V and code 63 at 0.45 V at
+* VDD = 0.7 V and both ends scale with VDD. The driver fins double with the bit
+* weight as the leg resistors halve, so the weights stay binary however far the
+* drivers and resistors move apart over the corners. The source is 200 ohm at
+* every code. With EN low every leg and RA pull to VSS, so VPRE rests at 0 V.
 
 * enable
 nenp en_bar EN VDD VDD pmos_lvt l=20n nfin=4
@@ -37,43 +37,32 @@ ng0pb gate0 EN VDD VDD pmos_lvt l=20n nfin=4
 ng0na gate0 VPRE0 stack0 VSS nmos_lvt l=20n nfin=4
 ng0nb stack0 EN VSS VSS nmos_lvt l=20n nfin=4
 
-* leg drivers
-* About 83 ohm each side at tt, PMOS wider to match. Their resistance rises 40%
-* at ss against 20% for the resistors, which is the main source of DNL.
-nd5p drive5 gate5 VDD VDD pmos_lvt l=20n nfin=88
+* leg drivers, 79 ohm for bit 5 at tt, PMOS 1.5 times the NMOS
+nd5p drive5 gate5 VDD VDD pmos_lvt l=20n nfin=96
 nd5n drive5 gate5 VSS VSS nmos_lvt l=20n nfin=64
-nd4p drive4 gate4 VDD VDD pmos_lvt l=20n nfin=88
-nd4n drive4 gate4 VSS VSS nmos_lvt l=20n nfin=64
-nd3p drive3 gate3 VDD VDD pmos_lvt l=20n nfin=88
-nd3n drive3 gate3 VSS VSS nmos_lvt l=20n nfin=64
-nd2p drive2 gate2 VDD VDD pmos_lvt l=20n nfin=88
-nd2n drive2 gate2 VSS VSS nmos_lvt l=20n nfin=64
-nd1p drive1 gate1 VDD VDD pmos_lvt l=20n nfin=88
-nd1n drive1 gate1 VSS VSS nmos_lvt l=20n nfin=64
-nd0p drive0 gate0 VDD VDD pmos_lvt l=20n nfin=88
-nd0n drive0 gate0 VSS VSS nmos_lvt l=20n nfin=64
-ntn term VDD VSS VSS nmos_lvt l=20n nfin=64 $ matches a zero leg
+nd4p drive4 gate4 VDD VDD pmos_lvt l=20n nfin=48
+nd4n drive4 gate4 VSS VSS nmos_lvt l=20n nfin=32
+nd3p drive3 gate3 VDD VDD pmos_lvt l=20n nfin=24
+nd3n drive3 gate3 VSS VSS nmos_lvt l=20n nfin=16
+nd2p drive2 gate2 VDD VDD pmos_lvt l=20n nfin=12
+nd2n drive2 gate2 VSS VSS nmos_lvt l=20n nfin=8
+nd1p drive1 gate1 VDD VDD pmos_lvt l=20n nfin=6
+nd1n drive1 gate1 VSS VSS nmos_lvt l=20n nfin=4
+nd0p drive0 gate0 VDD VDD pmos_lvt l=20n nfin=3
+nd0n drive0 gate0 VSS VSS nmos_lvt l=20n nfin=2
 
-* ladder, R = 550 ohm
-* Each 2R leg is cut by 1.1 times the driver resistance at tt, which centres
-* the leg error between ss and ff.
-rleg5 drive5 VPRE {1010*res_scale}
-rleg4 drive4 node4 {1010*res_scale}
-rleg3 drive3 node3 {1010*res_scale}
-rleg2 drive2 node2 {1010*res_scale}
-rleg1 drive1 node1 {1010*res_scale}
-rleg0 drive0 node0 {1010*res_scale}
-rterm term node0 {1010*res_scale}
-rser4 node4 VPRE {550*res_scale}
-rser3 node3 node4 {550*res_scale}
-rser2 node2 node3 {550*res_scale}
-rser1 node1 node2 {550*res_scale}
-rser0 node0 node1 {550*res_scale}
+* legs, 1024 ohm for bit 5, doubling for each lower bit
+rleg5 drive5 VPRE {1024*res_scale}
+rleg4 drive4 VPRE {2048*res_scale}
+rleg3 drive3 VPRE {4096*res_scale}
+rleg2 drive2 VPRE {8192*res_scale}
+rleg1 drive1 VPRE {16384*res_scale}
+rleg0 drive0 VPRE {32768*res_scale}
 
 * offset divider
 nhead head en_bar VDD VDD pmos_lvt l=20n nfin=64 $ 112 ohm of RA's 700 at tt
 ra head VPRE {590*res_scale}
-rb VPRE VSS {570*res_scale}
+rb VPRE VSS {560*res_scale}
 
 * wire loads
 cw_en_bar en_bar VSS {0.15f*wire_scale}
@@ -95,12 +84,6 @@ cw_drive3 drive3 VSS {0.15f*wire_scale}
 cw_drive2 drive2 VSS {0.15f*wire_scale}
 cw_drive1 drive1 VSS {0.15f*wire_scale}
 cw_drive0 drive0 VSS {0.15f*wire_scale}
-cw_term term VSS {0.15f*wire_scale}
-cw_node4 node4 VSS {0.15f*wire_scale}
-cw_node3 node3 VSS {0.15f*wire_scale}
-cw_node2 node2 VSS {0.15f*wire_scale}
-cw_node1 node1 VSS {0.15f*wire_scale}
-cw_node0 node0 VSS {0.15f*wire_scale}
 cw_head head VSS {0.15f*wire_scale}
 cw_VPRE VPRE VSS {0.15f*wire_scale}
 .ends vpre
