@@ -81,30 +81,26 @@ def settle_error_lsb(t, vint, t_start, final, lsb, delay=PRESET_TIME):
     return abs(np.interp(when, t, vint) - final) / lsb
 
 
-def fixture(where):
-    """Supplies, bias diodes, pump held off, and the DAC driving the pump's preset switch."""
+def fixture(where, pump=True):
+    """Supplies and the DAC, with the pump held off behind its preset switch unless pump is False."""
     vdd = where["vdd"]
-    lines = [
-        "vdd vdd 0 {vdd}",
-        "vddpre vddpre 0 {vdd}",
-        *BIAS_DIODES,
-        "vup up 0 0",
-        f"vupb upb 0 {vdd:g}",
-        "vdn dn 0 0",
-        f"vdnb dnb 0 {vdd:g}",
-    ]
-    for name, bit in zip(["icp3", "icp2", "icp1", "icp0"], bits(ICP_CODE, 4)):
-        lines.append(f"v{name} {name}_s 0 {vdd * bit:g}")
-        lines.append(f"r{name} {name}_s {name} 1k")
-        lines.append(f"cw_{name} {name} 0 {{0.15f*wire_scale}}")
+    lines = ["vdd vdd 0 {vdd}", "vddpre vddpre 0 {vdd}"]
     for bit in range(BITS):
         name = code_name(bit)
         lines.append(f"cw_{name} {name} 0 {{0.15f*wire_scale}}")
     lines += [
         "cw_pre pre 0 {0.15f*wire_scale}",
         "xdac vpre5 vpre4 vpre3 vpre2 vpre1 vpre0 pre vpre vddpre 0 vpre",
-        "xcp up upb dn dnb icp3 icp2 icp1 icp0 vbn vbp pre vpre vint vdd 0 cp",
     ]
+    if not pump:
+        return lines
+
+    lines += [*BIAS_DIODES, "vup up 0 0", f"vupb upb 0 {vdd:g}", "vdn dn 0 0", f"vdnb dnb 0 {vdd:g}"]
+    for name, bit in zip(["icp3", "icp2", "icp1", "icp0"], bits(ICP_CODE, 4)):
+        lines.append(f"v{name} {name}_s 0 {vdd * bit:g}")
+        lines.append(f"r{name} {name}_s {name} 1k")
+        lines.append(f"cw_{name} {name} 0 {{0.15f*wire_scale}}")
+    lines.append("xcp up upb dn dnb icp3 icp2 icp1 icp0 vbn vbp pre vpre vint vdd 0 cp")
     return lines
 
 
@@ -117,29 +113,26 @@ def code_sources(vdd, code):
     return lines
 
 
-def static_deck(where, curve_output, off_output):
-    """Operating point at every code with PRE high, then the supply with PRE low.
+def static_deck(where, codes, pump, output, off_output=None):
+    """Operating points at the given codes with PRE high, and with off_output one more with PRE low.
 
     Each operating point appends one row to a file, because ngspice can write its
     convergence notes into the middle of a printed number in the log.
     """
     vdd = where["vdd"]
-    lines = [f"* preset DAC transfer curve, {where['name']}", spice.preamble(where)]
-    lines += fixture(where)
+    node = "vint" if pump else "vpre"
+    lines = [f"* preset DAC operating points, {where['name']}", spice.preamble(where)]
+    lines += fixture(where, pump)
     lines += code_sources(vdd, 0)
     lines += [f"vpre_in pre_s 0 {vdd:g}", "rpre pre_s pre 1k"]
     lines += [".control", "set appendwrite"]
-    for code in range(CODES):
+    for code in codes:
         for bit, level in enumerate(bits(code, BITS)):
             lines.append(f"alter v{code_name(bit)} {vdd * level:g}")
-        lines += ["op", f"wrdata {curve_output} v(vint) i(vddpre)"]
-    lines += [
-        "alter vpre_in 0",
-        "op",
-        f"wrdata {off_output} v(vint) i(vddpre)",
-        ".endc",
-        ".end",
-    ]
+        lines += ["op", f"wrdata {output} v({node}) i(vddpre)"]
+    if off_output:
+        lines += ["alter vpre_in 0", "op", f"wrdata {off_output} v({node}) i(vddpre)"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -201,14 +194,22 @@ def main():
     vdd = where["vdd"]
     cpu = spice.CpuLog()
 
-    # transfer curve and supply at every code
+    # Transfer curve and supply at every code, on the DAC alone. With the pump on its
+    # output every operating point falls back to source stepping at ff, which costs a
+    # minute, and the pump's leakage moves VINT by microvolts only.
     outputs = ["curve.txt", "off.txt"]
-    _, seconds = spice.run(static_deck(where, *outputs), "static", folder, outputs=outputs)
+    _, seconds = spice.run(static_deck(where, range(CODES), False, *outputs), "curve", folder, outputs=outputs)
     cpu.add(seconds)
     volts, supply = read_rows(folder / "curve.txt", CODES)
     supply = -supply
     _, off_supply = read_rows(folder / "off.txt", 1)
     curve = transfer_figures(volts)
+
+    # final VINT of the step codes through the preset switch
+    step_codes = [code for _, code in STEPS]
+    _, seconds = spice.run(static_deck(where, step_codes, True, "final.txt"), "final", folder, outputs=["final.txt"])
+    cpu.add(seconds)
+    finals = dict(zip(step_codes, read_rows(folder / "final.txt", len(step_codes))[0]))
 
     # VINT leakage with the preset off
     _, seconds = spice.run(leak_deck(where, "leak.txt"), "leak", folder, outputs=["leak.txt"])
@@ -228,7 +229,7 @@ def main():
         rises = measure.crossings(t, pre, vdd / 2)
         if len(rises) != 1:
             raise spice.SimulationError(f"code {code}: PRE crossed mid-supply {len(rises)} times, once expected")
-        error = settle_error_lsb(t, vint, rises[0], volts[code], curve["lsb"])
+        error = settle_error_lsb(t, vint, rises[0], finals[code], curve["lsb"])
         print(f"settle_code{code}_lsb = {error:.4f}")
         errors.append(error)
 
