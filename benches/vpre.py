@@ -177,7 +177,9 @@ def settle_deck(where, code, start, t_stop, output):
         "rpre pre_s pre 1k",
         # without uic the operating point is found with VINT held at its start value
         f".ic v(vint)={start:.6f}",
-        ".options method=trap",
+        # The default reltol leaves VINT up to 0.2 LSB off at 32 ns (against a 2 ps step),
+        # and at ff transistors with slow passives it stalls on the bit inputs as EN rises.
+        ".options method=trap reltol=1e-4",
         f".tran 1p {t_stop:.6g} 0 {MAX_STEP:g}",
         ".control",
         "run",
