@@ -5,7 +5,8 @@
 * VDD = 0.7 V and both ends scale with VDD. The driver fins double with the bit
 * weight as the leg resistors halve, so the weights stay binary however far the
 * drivers and resistors move apart over the corners. The source is 200 ohm at
-* every code. With EN low every leg and RA pull to VSS, so VPRE rests at 0 V.
+* every code. With EN low every leg pulls to VSS and RA is cut off, so VPRE
+* rests at 0 V.
 
 * enable
 nenp en_bar EN VDD VDD pmos_lvt l=20n nfin=4
