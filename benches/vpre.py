@@ -21,6 +21,7 @@ T_PRE = 1e-9
 EDGE = 20e-12
 RUN_AFTER = 2e-9
 MAX_STEP = 10e-12
+START_TOLERANCE = 1e-3
 
 # (start, code): the far end of the window to the other end's code, and to the middle codes
 STEPS = [("high", 0), ("low", CODES - 1), ("high", CODES // 2 - 1), ("low", CODES // 2)]
@@ -177,9 +178,10 @@ def settle_deck(where, code, start, t_stop, output):
         "rpre pre_s pre 1k",
         # without uic the operating point is found with VINT held at its start value
         f".ic v(vint)={start:.6f}",
-        # The default reltol leaves VINT up to 0.2 LSB off at 32 ns (against a 2 ps step),
-        # and at ff transistors with slow passives it stalls on the bit inputs as EN rises.
-        ".options method=trap reltol=1e-4",
+        # At ff transistors with slow passives the default trtol stalls on the bit inputs as
+        # EN rises, with a time step of 1e-23 s. A tighter reltol cures that too, but then
+        # the operating point at ss and 0 C falls back to a transient one, which drops the .ic.
+        ".options method=trap trtol=1 itl1=2000",
         f".tran 1p {t_stop:.6g} 0 {MAX_STEP:g}",
         ".control",
         "run",
@@ -228,6 +230,8 @@ def main():
         _, seconds = spice.run(deck, f"settle_{code}", folder, outputs=[output], tstop=t_stop)
         cpu.add(seconds)
         t, pre, vint = spice.read_wrdata(folder / output)
+        if abs(vint[0] - starts[end]) > START_TOLERANCE:
+            raise spice.SimulationError(f"code {code}: VINT starts at {vint[0]:.4f} V, not {starts[end]:.4f} V")
         rises = measure.crossings(t, pre, vdd / 2)
         if len(rises) != 1:
             raise spice.SimulationError(f"code {code}: PRE crossed mid-supply {len(rises)} times, once expected")
