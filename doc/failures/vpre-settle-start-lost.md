@@ -6,4 +6,4 @@ The settling runs hold VINT at its start value with an `.ic` and no `uic`, so ng
 Separately, with ff transistors and passives at +20% the default settings stopped with "Timestep too small" at the bit inputs as EN rose, the same BSIM-CMG stall seen in the bias bench.
 
 ## Fix
-The settling runs use the default reltol, `itl1=2000` and `trtol=1`. The operating point then converges at tt, ss, ff and the four crossings, and the stall is gone. The bench also checks that VINT at time zero is within 1 mV of its start value and fails otherwise, so a dropped `.ic` can no longer pass as a result. A 2 ps maximum step gave the same VINT at 32 ns as the 10 ps step to 0.1 uV.
+The settling runs use the default reltol, `itl1=2000` and `trtol=1`. The operating point then converges at tt, ss, ff and the four crossings, and the stall is gone. The bench also checks that VINT at time zero is within 1 mV of its start value and fails otherwise, so a dropped `.ic` can no longer pass as a result. A 2 ps maximum step gave the same VINT at 32 ns as the 10 ps step to 0.2 uV.
