@@ -214,6 +214,9 @@ def main():
     _, seconds = spice.run(static_deck(where, step_codes, True, "final.txt"), "final", folder, outputs=["final.txt"])
     cpu.add(seconds)
     finals = dict(zip(step_codes, read_rows(folder / "final.txt", len(step_codes))[0]))
+    for code, final in finals.items():
+        if abs(final - volts[code]) > 0.1 * curve["lsb"]:
+            raise spice.SimulationError(f"code {code}: VINT settles at {final:.5f} V, the DAC alone at {volts[code]:.5f} V")
 
     # VINT leakage with the preset off
     _, seconds = spice.run(leak_deck(where, "leak.txt"), "leak", folder, outputs=["leak.txt"])
