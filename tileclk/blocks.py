@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
+from tileclk import dac as preset
 from tileclk import measure, model
 from tileclk.spice import SimulationError, preamble, read_wrdata, run
 
@@ -295,15 +296,40 @@ wrdata pump.txt v(ref) v(div) v(rst) i(vsense)
     return {"pump_up": up, "pump_dn": dn, "t_reset": float(np.mean(delays)), "pump_offset": offset}
 
 
+def dac(where, folder, cpu):
+    """VINT of every VPRE code, and the time constant of VINT settling through the preset switch."""
+    _, seconds = run(preset.static_deck(where, range(preset.CODES), False, "curve.txt"), "curve", folder,
+                     outputs=["curve.txt"])
+    cpu.add(seconds)
+    volts = preset.read_rows(Path(folder) / "curve.txt", preset.CODES)[0]
+    if np.any(np.diff(volts) <= 0):
+        raise SimulationError("the preset DAC is not monotonic")
+
+    # full-scale step down, read 8 REF cycles after PRE rises
+    start, wait = volts[-1], model.PRESET_WAIT * TREF
+    t_stop = preset.T_PRE + wait + 1e-9
+    _, seconds = run(preset.settle_deck(where, 0, start, t_stop, "settle.txt"), "settle", folder,
+                     outputs=["settle.txt"], tstop=t_stop)
+    cpu.add(seconds)
+    t, pre, vint = read_wrdata(Path(folder) / "settle.txt")
+    rises = measure.crossings(t, pre, where["vdd"] / 2)
+    if len(rises) != 1:
+        raise SimulationError("PRE did not rise once in the preset settling run")
+    left = abs(np.interp(rises[0] + wait, t, vint) - volts[0])
+    if left <= 0 or left >= abs(start - volts[0]):
+        raise SimulationError("VINT did not settle towards its code in the preset run")
+    return volts, wait / np.log(abs(start - volts[0]) / left)
+
+
 def inner_vint(dac):
     return dac[model.INNER_MARGIN], dac[model.DAC_CODES - 1 - model.INNER_MARGIN]
 
 
-def characterise(where, folder, cpu, points=model.POINTS, dac=None):
-    """Blocks at the corner: ring tables, THCP gains, pump and PFD, from transistor runs."""
+def characterise(where, folder, cpu, points=model.POINTS):
+    """Blocks at the corner: DAC, ring tables, THCP gains, pump and PFD, from transistor runs."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    dac = model.Blocks.nominal().dac if dac is None else np.asarray(dac)
+    volts, tau = dac(where, folder, cpu)
     levels = bias(where, folder, cpu)
     vbn = levels["vbn"]
 
@@ -318,11 +344,11 @@ def characterise(where, folder, cpu, points=model.POINTS, dac=None):
         values = {name: getattr(nominal, name) for name in
                   ("thcp_gain", "thcp_limit", "thcp_offset", "t_reset", "ref_high", "pump_up", "pump_dn")}
         values.update(figures)
-        return model.Blocks(bands=tuple(bands), k_prop=k_prop, cint=cint(where), dac=dac, dac_tau=nominal.dac_tau,
+        return model.Blocks(bands=tuple(bands), k_prop=k_prop, cint=cint(where), dac=volts, dac_tau=tau,
                             corner=where["name"], **values)
 
     def measure_band(band):
-        for vint in inner_vint(dac):
+        for vint in inner_vint(volts):
             point = ring_point(where, folder, cpu, band, vint, vbn, guess=3.6e9 / (1 + 0.14 * band))
             table[band].append((vint, point["iring"], point["freq"]))
 
