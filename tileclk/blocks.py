@@ -11,7 +11,7 @@ from tileclk.spice import SimulationError, preamble, read_wrdata, run
 
 TREF = model.TREF
 EDGE = 20e-12
-BIAS_SETTLE = 1e-6
+BIAS_SETTLE = 0.7e-6
 RING_SETTLE = 0.8e-9
 RING_CYCLES = 3
 PULL = 10e-6
@@ -45,7 +45,7 @@ def bias(where, folder, cpu):
     vdd = where["vdd"]
     lines = [f"* bias levels at {where['name']}", preamble(where), f"vdd vdd 0 {vdd}", *ref_pulse(vdd),
              "xrefbuf refin ref refb vdd 0 refbuf", "xbias ref refb vdd vbn vbp vdd 0 bias",
-             ".options method=trap", f".tran 10p {BIAS_SETTLE:g} {BIAS_SETTLE - 3 * TREF:g} 5p",
+             ".options method=trap", f".tran 10p {BIAS_SETTLE:g} {BIAS_SETTLE - 3 * TREF:g} 8p",
              ".control", "run", "wrdata bias.txt v(vbn) v(vbp) v(ref)", ".endc", ".end"]
     _, seconds = run("\n".join(lines) + "\n", "bias", folder, outputs=["bias.txt"], tstop=BIAS_SETTLE)
     cpu.add(seconds)
