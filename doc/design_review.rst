@@ -160,3 +160,86 @@ and the case stands in ``signoff/pending`` until the part and its test exist.
        with the model's within 20% of its own size, and show that this check catches a factor
        of 2 in Ki.
      - Not covered yet (model pending).
+
+Third review
+------------
+
+The first closed transistor loop locked at tt and not at ss or ff. Its block figures were read
+against the plan, the plan was revised, and a reader who had no part in it worked the revised
+plan through a per-cycle model of the loop. These cases were not simulated on transistors when
+they were found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-17
+     - At ff and N = 16 the ring gain on VINT is 11 GHz/V against 1.8 at ss, the pump unit
+       follows the constant-gm current (6.7 to 14.9 uA), and the share of IPROP reaching the
+       ring is 2.66 at ss and 4.95 at ff. Kp runs from about 0.09 to 0.28.
+     - blocks bandwidth, phase margin and lock at ss and ff
+     - Ki is set by calibration: the logic pumps up for four REF periods at code 8, counts the
+       frequency change and sets ICP from it, so the code follows the corner without the
+       logic knowing it. Kp must come into its window by circuit changes to the V2I and THCP.
+     - ``model`` bench rows ``kp_low``, ``kp_high``, ``ki_low``, ``ki_high``, ``bw_low``,
+       ``bw_high`` and ``phase_margin`` at every corner.
+   * - DR-18
+     - A preset error holds a phase error of about its size times Tref/Kp, which decays with a
+       time constant of Kp/Ki cycles. At ff with the old gains that is 300 ns.
+     - blocks lock at every corner
+     - Ki window raised to 0.008 to 0.012, a 6-bit preset DAC, and the loop bench presets
+       through the DAC at the code that the logic's search chooses.
+     - ``vpre`` bench rows, ``loop`` bench row ``lock`` at every corner.
+   * - DR-19
+     - The closed transistor loop takes about 40 CPU minutes a corner.
+     - blocks the CI budget
+     - The settling run uses a behavioural ring and dividers fitted at the corner, and a short
+       transistor run started in lock gives the count, the correction signs, spur, DJ and
+       power. The full transistor run is a make target.
+     - ``cpu_s`` of the ``loop`` bench in every CI run.
+   * - DR-20
+     - Keeping the highest preset code still below target leaves a full DAC step plus one
+       count, up to 1.5% low at ff.
+     - blocks lock at ff
+     - The search brackets the target between neighbouring codes and keeps the nearer of the
+       two on 1024-cycle counts.
+     - Logic cases (start-up at every point), the model's calibration, ``lock`` row.
+   * - DR-21
+     - The ring runs as f = Kvi*(IRING - I0) with I0 near 0.7 mA, so a behavioural ring fitted
+       through the origin has 21 to 24% less gain.
+     - blocks model agreement
+     - The behavioural ring is fitted with its local slope and offset at the operating point,
+       and the settling run's Kp and Ki must agree with the model bench's within 5%.
+     - ``loop`` bench rows on the settling run's gains.
+   * - DR-22
+     - Without the transistor ring the settling deck still takes 24 to 29 minutes at a 2 ps
+       step.
+     - blocks the CI budget
+     - The dividers come from the behavioural ring's phase, the output buffer is its input
+       load, and the maximum step is chosen against a 2 ps run.
+     - ``cpu_s`` of the ``loop`` bench.
+   * - DR-23
+     - A transistor run handed a VINT 0.1% off is not in lock, and its model error reads
+       over 100%.
+     - blocks model agreement, spur, DJ and power
+     - VINT is trimmed on the transistor deck to 100 ppm by short open-loop runs before the
+       run started in lock.
+     - ``loop`` bench transistor run.
+   * - DR-24
+     - Every hop drops a DIV edge from the running lock total, so the third hop reads as loss
+       of lock.
+     - blocks hops and the logic bench
+     - The total is re-referenced when the pump is enabled again after a hop.
+     - Logic case of ten back-to-back hops.
+   * - DR-25
+     - The ring slows for hundreds of nanoseconds after enable, so presets measured 4 ns after
+       enable are off by 0.25 to 0.37%.
+     - blocks lock at ss and ff
+     - The ring stays enabled through band search, and the characterisation measures a ring
+       that has settled.
+     - ``enable`` bench (drift from 20 ns to 1 us after enable).

@@ -47,12 +47,13 @@ def preamble(where, top=False):
     return "\n".join(lines) + "\n"
 
 
-def run(deck, name, folder, outputs=(), tstop=None):
+def run(deck, name, folder, outputs=(), tstop=None, progress=None):
     """Run one deck in batch mode and return (log text, CPU seconds).
 
     Raises SimulationError on a non-zero exit, an error line in the log, a missing
     output file, or a waveform that stops short of tstop (ASAP7 runs can abort with
-    exit code 0).
+    exit code 0). With progress, every log line that starts with "progress" is handed
+    to it as the run goes.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -63,15 +64,22 @@ def run(deck, name, folder, outputs=(), tstop=None):
         (folder / output).unlink(missing_ok=True)
 
     before = os.times()
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
-                            stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    with subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL) as process:
+        lines = []
+        for raw in process.stdout:
+            line = raw.decode(errors="replace")
+            lines.append(line)
+            if progress and line.startswith("progress"):
+                progress(line.strip())
+        returncode = process.wait()
     after = os.times()
     cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
-    text = result.stdout.decode(errors="replace")
+    text = "".join(lines)
     log.write_text(text)
 
-    if result.returncode != 0:
-        raise SimulationError(f"{path}: ngspice exit {result.returncode}; see {log}")
+    if returncode != 0:
+        raise SimulationError(f"{path}: ngspice exit {returncode}; see {log}")
     found = ERROR.search(text)
     if found:
         raise SimulationError(f"{path}: '{found.group(0).strip()}'; see {log}")
