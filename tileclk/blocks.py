@@ -45,7 +45,7 @@ def bias(where, folder, cpu):
     vdd = where["vdd"]
     lines = [f"* bias levels at {where['name']}", preamble(where), f"vdd vdd 0 {vdd}", *ref_pulse(vdd),
              "xrefbuf refin ref refb vdd 0 refbuf", "xbias ref refb vdd vbn vbp vdd 0 bias",
-             ".options method=trap", f".tran 10p {BIAS_SETTLE:g} {BIAS_SETTLE - 3 * TREF:g} 8p",
+             ".options method=trap", f".tran 10p {BIAS_SETTLE:g} {BIAS_SETTLE - 3 * TREF:g} 5p",
              ".control", "run", "wrdata bias.txt v(vbn) v(vbp) v(ref)", ".endc", ".end"]
     _, seconds = run("\n".join(lines) + "\n", "bias", folder, outputs=["bias.txt"], tstop=BIAS_SETTLE)
     cpu.add(seconds)
