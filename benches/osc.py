@@ -5,9 +5,11 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tileclk.spice import CpuLog, SimulationError, corner, measures, preamble, run  # noqa: E402
+from tileclk.spice import CpuLog, SimulationError, corner, measures, preamble, read_wrdata, run  # noqa: E402
 
 VINT_LOW = 0.2
 VINT_HIGH = 0.45
@@ -16,7 +18,10 @@ EN_RISE = 50e-12
 SETTLE = 0.8e-9
 DIV2_TOLERANCE = 0.005
 SETTLED_TOLERANCE = 0.005
-TARGET_HZ = 4e9
+TARGETS = {8: 2e9, 16: 4e9}
+TREF = 4e-9
+BIAS_RUN = 1e-6
+BIAS_AVERAGE = 25 * TREF
 SECANT_STEPS = 6
 SECANT_TOLERANCE = 0.001
 VINT_STEP = 0.01
@@ -41,17 +46,56 @@ def band_sources(band, vdd):
     return "\n".join(f"vb{bit} b{bit} 0 {vdd if band >> bit & 1 else 0}" for bit in range(3, -1, -1))
 
 
+def bias_deck(where, output):
+    """refbuf and the bias cell from REF for long enough to settle, with a copy of the VBN diode as a sense."""
+    vdd = where["vdd"]
+    return f"""* bias unit current for the osc bench, {where['name']}
+{preamble(where)}
+vdd vdd 0 {vdd}
+vrefin refsrc 0 pulse(0 {vdd} 1n 20p 20p {TREF / 2 - 20e-12:.6g} {TREF:g})
+rrefin refsrc refin 200
+cw_refin refin 0 {{0.15f*wire_scale}}
+xrefbuf refin ref refb vdd 0 refbuf
+cref_load ref 0 {{8f*cap_scale}}
+xbias ref refb vdd vbn vbp vdd 0 bias
+vsense sense 0 {vdd / 2:.6g}
+nsense sense vbn 0 0 nmos_lvt l=40n nfin=4
+.options method=trap
+.tran 10p {BIAS_RUN:g} {BIAS_RUN - BIAS_AVERAGE:g} 5p
+.control
+run
+wrdata {output} i(vsense)
+.endc
+.end
+"""
+
+
+def sunk_current(path):
+    """Time average of the current that a sense source sinks, from its wrdata file, in A."""
+    time, current = read_wrdata(path)
+    return -float(np.trapezoid(current, time) / (time[-1] - time[0]))
+
+
+def bias_unit(where, folder):
+    """Unit current that the corner's bias cell settles to, and the CPU seconds it took."""
+    _, seconds = run(bias_deck(where, "bias.dat"), "osc_bias", folder, outputs=["bias.dat"], tstop=BIAS_RUN)
+    unit = sunk_current(Path(folder) / "bias.dat")
+    if not 1e-6 < unit < 100e-6:
+        raise SimulationError(f"bias unit current of {unit:.3g} A, the bias did not start")
+    return unit, seconds
+
+
 def deck(where, band, vint, tstop, settle=SETTLE, pull=0.0):
     vdd = where["vdd"]
     half = vdd / 2
     after = EN_RISE + settle
     return f"""* osc bench, band {band}, vint {vint:.6g}
 {preamble(where)}
-* supplies and bias
+* supplies, and VBN from the bias cell's own unit current
 vdd vdd 0 {vdd}
 vring vdd_ring 0 {vdd}
 vv2i vdd_v2i 0 {vdd}
-ibias vdd vbn 10u
+ibias vdd vbn {where['iunit']:.6g}
 nbias vbn vbn 0 0 nmos_lvt l=40n nfin=4
 vvint vint 0 {vint:.6g}
 vramp iramp 0 0.2
@@ -251,6 +295,11 @@ def main():
     folder = where["dir"]
     cpu = CpuLog()
 
+    # VBN as the corner's bias cell makes it
+    unit, seconds = bias_unit(where, folder)
+    cpu.add(seconds)
+    where = dict(where, iunit=unit)
+
     # every band at both window ends
     points = []
     for band in BANDS:
@@ -269,12 +318,15 @@ def main():
     frequencies = [point["f_ring"] for point in points]
     div2_error = max(abs(point["f_div2"] / point["f_ring"] - 1) for point in points)
 
-    # the 4 GHz setting and the gains around it
-    band, vint, centre, seconds = find_setting(where, folder, TARGET_HZ, ends)
-    cpu.add(seconds)
-    above = measure_point(where, folder, band, vint + VINT_STEP, TARGET_HZ)
-    pulled = measure_point(where, folder, band, vint, TARGET_HZ, IPROP_STEP)
-    cpu.add(above["cpu"] + pulled["cpu"])
+    # setting and gains at each end of the range
+    settings = {}
+    for n, target in TARGETS.items():
+        band, vint, centre, seconds = find_setting(where, folder, target, ends)
+        cpu.add(seconds)
+        above = measure_point(where, folder, band, vint + VINT_STEP, target)
+        pulled = measure_point(where, folder, band, vint, target, IPROP_STEP)
+        cpu.add(above["cpu"] + pulled["cpu"])
+        settings[n] = (band, vint, centre, above, pulled)
 
     # recovery from the common-mode latch
     tstop = LATCH_PULSE[1] + 2.5e-9
@@ -282,23 +334,26 @@ def main():
     cpu.add(seconds)
     recover = measures(text, ["recover"])["recover"] - LATCH_PULSE[1]
 
+    print(f"bias_unit_ua = {unit * 1e6:.3f}")
     print(f"f_low_ghz = {min(frequencies) / 1e9:.4f}")
     print(f"f_high_ghz = {max(frequencies) / 1e9:.4f}")
     print(f"overlap_min_pct = {overlap_pct(ends):.2f}")
     print(f"div2_error_pct = {100 * div2_error:.3f}")
-    print(f"band_4g = {band}")
-    print(f"vint_4g_v = {vint:.5f}")
-    print(f"f_4g_ghz = {centre['f_ring'] / 1e9:.5f}")
-    print(f"kvco_ghz_per_v = {(above['f_ring'] - centre['f_ring']) / VINT_STEP / 1e9:.4f}")
-    print(f"kvi_ring_ghz_per_ma = {(above['f_ring'] - centre['f_ring']) / (above['iring'] - centre['iring']) / 1e12:.4f}")
-    print(f"kvi_iprop_ghz_per_ma = {(pulled['f_ring'] - centre['f_ring']) / IPROP_STEP / 1e12:.4f}")
-    print(f"k_iprop = {(pulled['iring'] - centre['iring']) / IPROP_STEP:.3f}")
-    print(f"iring_4g_ma = {centre['iring'] * 1e3:.4f}")
-    print(f"iv2i_4g_ma = {centre['iv2i'] * 1e3:.4f}")
-    print(f"power_4g_mw = {where['vdd'] * (centre['iring'] + centre['iv2i']) * 1e3:.4f}")
-    print(f"iprop_4g_v = {centre['vprop']:.4f}")
-    print(f"iramp_4g_ua = {centre['iramp'] * 1e6:.3f}")
-    print(f"iramp_ratio_4g = {centre['iring'] / centre['iramp']:.2f}")
+    for n, (band, vint, centre, above, pulled) in settings.items():
+        f = centre["f_ring"]
+        print(f"band_n{n} = {band}")
+        print(f"vint_n{n}_v = {vint:.5f}")
+        print(f"f_n{n}_ghz = {f / 1e9:.5f}")
+        print(f"kvco_n{n}_ghz_per_v = {(above['f_ring'] - f) / VINT_STEP / 1e9:.4f}")
+        print(f"kvi_ring_n{n}_ghz_per_ma = {(above['f_ring'] - f) / (above['iring'] - centre['iring']) / 1e12:.4f}")
+        print(f"kvi_iprop_n{n}_ghz_per_ma = {(pulled['f_ring'] - f) / IPROP_STEP / 1e12:.4f}")
+        print(f"k_iprop_n{n} = {(pulled['iring'] - centre['iring']) / IPROP_STEP:.3f}")
+        print(f"iring_n{n}_ma = {centre['iring'] * 1e3:.4f}")
+        print(f"iv2i_n{n}_ma = {centre['iv2i'] * 1e3:.4f}")
+        print(f"power_n{n}_mw = {where['vdd'] * (centre['iring'] + centre['iv2i']) * 1e3:.4f}")
+        print(f"iprop_n{n}_v = {centre['vprop']:.4f}")
+        print(f"iramp_n{n}_ua = {centre['iramp'] * 1e6:.3f}")
+        print(f"iramp_ratio_n{n} = {centre['iring'] / centre['iramp']:.2f}")
     print(f"latch_recover_ns = {recover * 1e9:.4f}")
     print(cpu.line())
 

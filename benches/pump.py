@@ -8,6 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from osc import bias_unit  # noqa: E402
 from tileclk import spice  # noqa: E402
 
 TREF = 4e-9
@@ -40,13 +41,16 @@ SENSE_RESISTOR = 2
 PRESET_TOLERANCE = 5e-3
 
 
-# bias lines from 10 uA into the contract diodes
-BIAS_DIODES = [
-    "ibn vdd vbn 10u",
-    "nbn vbn vbn 0 0 nmos_lvt l=40n nfin=4",
-    "ibp vbp 0 10u",
-    "nbp vbp vbp vdd vdd pmos_lvt l=40n nfin=4",
-]
+
+def bias_diodes(where):
+    """Bias lines from the corner's bias cell current into the contract diodes."""
+    return [
+        f"ibn vdd vbn {where['iunit']:.6g}",
+        "nbn vbn vbn 0 0 nmos_lvt l=40n nfin=4",
+        f"ibp vbp 0 {where['iunit']:.6g}",
+        "nbp vbp vbp vdd vdd pmos_lvt l=40n nfin=4",
+    ]
+
 
 def bits(value, width):
     return [(value >> bit) & 1 for bit in reversed(range(width))]
@@ -57,8 +61,8 @@ def front_end(where, div_edges, t_stop):
     vdd = where["vdd"]
     lines = [
         "vdd vdd 0 {vdd}",
-        "* bias lines from 10 uA diodes",
-        *BIAS_DIODES,
+        "* bias lines",
+        *bias_diodes(where),
         "* REF through a 200 ohm source",
         f"vrefin refsrc 0 pulse(0 {vdd:g} {T_FIRST - EDGE / 2:.6g} {EDGE:g} {EDGE:g} {TREF / 2 - EDGE:.6g} {TREF:g})",
         "rrefin refsrc refin 200",
@@ -113,7 +117,7 @@ def static_deck(where, output_names):
     lines = [f"* pump currents into a forced VINT, {where['name']}", spice.preamble(where)]
     lines += [
         "vdd vdd 0 {vdd}",
-        *BIAS_DIODES,
+        *bias_diodes(where),
         "vup up 0 0",
         f"vupb upb 0 {vdd:g}",
         "vdn dn 0 0",
@@ -205,7 +209,7 @@ def preset_deck(where, output):
     lines = [f"* VINT preset, {where['name']}", spice.preamble(where)]
     lines += [
         "vdd vdd 0 {vdd}",
-        *BIAS_DIODES,
+        *bias_diodes(where),
         "vup up 0 0",
         f"vupb upb 0 {vdd:g}",
         "vdn dn 0 0",
@@ -265,6 +269,9 @@ def main():
     folder = where["dir"]
     vdd = where["vdd"]
     cpu = spice.CpuLog()
+    unit_bias, seconds = bias_unit(where, folder)
+    cpu.add(seconds)
+    where = dict(where, iunit=unit_bias)
 
     # static currents
     outputs = {(code, direction): f"static_{code}_{direction}.txt"
@@ -373,6 +380,7 @@ def main():
         raise spice.SimulationError(f"VINT not within {PRESET_TOLERANCE * 1e3:g} mV of VPRE by {t_stop:.4g} s")
     settle = (time[np.where(outside)[0][-1]] - PRESET_START) * 1e9
 
+    print(f"bias_unit_ua = {unit_bias * 1e6:.3f}")
     print(f"reset_ps = {np.mean(zero_widths):.2f}")
     print(f"reset_min_ps = {min(widths):.2f}")
     print(f"reset_max_ps = {max(widths):.2f}")

@@ -7,6 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from osc import bias_unit  # noqa: E402
 from tileclk.spice import CpuLog, SimulationError, corner, preamble, read_wrdata, run  # noqa: E402
 
 PERIOD = 4e-9
@@ -79,29 +80,31 @@ vdiv div_src 0 pwl({pwl(div, vdd)})
 vrst rst_src 0 pwl({pwl(rst, vdd)})
 {chr(10).join(buffers)}
 
-* VBN from 10 uA
-ibn VDD vbn 10u
+* VBN from the corner's bias cell current
+ibn VDD vbn {where['iunit']:.6g}
 nbn vbn vbn 0 0 nmos_lvt l=40n nfin=4
 cw_vbn vbn 0 {{0.15f*wire_scale}}
 
 * ramp current from a PMOS mirror
 iramp_ref ramp_gate 0 40u
 nramp_ref ramp_gate ramp_gate VDD VDD pmos_lvt l=40n nfin=8
-nramp iramp ramp_gate VDD VDD pmos_lvt l=40n nfin=8
+nramp ramp_drain ramp_gate VDD VDD pmos_lvt l=40n nfin=8
+vramp ramp_drain iramp 0
 cw_ramp_gate ramp_gate 0 {{0.15f*wire_scale}}
+cw_ramp_drain ramp_drain 0 {{0.15f*wire_scale}}
 cw_iramp iramp 0 {{0.15f*wire_scale}}
 
 * V2I master stand-in on IPROP
 vprop iprop master 0
-nmaster master master VDD VDD pmos_lvt l=40n nfin=200
-imaster master 0 1m
+nmaster master master VDD VDD pmos_lvt l=40n nfin=139
+imaster master 0 0.45m
 cw_master master 0 {{0.15f*wire_scale}}
 
 xthcp dive div ref rst en iramp vbn iprop VDD 0 thcp
 
 .control
 tran 1p {tstop:.5e} 0 1p
-wrdata thcp.dat v(ref) v(div) i(vprop) v(xthcp.hm) v(xthcp.hr) v(xthcp.steer) v(iramp)
+wrdata thcp.dat v(ref) v(div) i(vprop) v(xthcp.hm) v(xthcp.hr) v(xthcp.steer) v(iramp) i(vramp)
 .endc
 .end
 """
@@ -121,7 +124,7 @@ def at(time, wave, when):
 
 def cycles(path, errors, vdd):
     """Per measured cycle: error at the pins, charge out of IPROP, held difference, droop, pulse current."""
-    time, ref, div, current, main, replica, steer, _ = read_wrdata(path)
+    time, ref, div, current, main, replica, steer, ramp, ramp_current = read_wrdata(path)
     ref_rise = crossings(time, ref, vdd / 2)
     ref_fall = crossings(time, ref, vdd / 2, rising=False)
     div_rise = crossings(time, div, vdd / 2)
@@ -144,6 +147,7 @@ def cycles(path, errors, vdd):
         first = at(time, difference, opened + 50e-12)
         last = at(time, difference, fall - 10e-12)
         middle = (time > opened + 0.3 * (fall - opened)) & (time < fall - 0.3 * (fall - opened))
+        rising = window & (time < ref_rise[k]) & (ramp > 0.05) & (ramp < 0.2)
         rows.append({
             "error_ps": (div_rise[k] - ref_rise[k]) * 1e12,
             "set_ps": errors[k],
@@ -152,6 +156,7 @@ def cycles(path, errors, vdd):
             "droop_mv": (last - first) * 1e3,
             "pulse_ua": float(np.median(-current[middle])) * 1e6 if middle.any() else 0.0,
             "level_v": at(time, main, opened + 50e-12),
+            "ramp_ua": float(np.median(ramp_current[rising])) * 1e6 if rising.any() else 0.0,
         })
     return rows
 
@@ -177,6 +182,9 @@ def fit(rows, x, y, span):
 def main():
     where = corner()
     cpu = CpuLog()
+    unit, seconds = bias_unit(where, where["dir"])
+    cpu.add(seconds)
+    where = dict(where, iunit=unit)
     figures = {}
     limit = 0.0
     droop = 0.0
@@ -195,13 +203,20 @@ def main():
         figures[f"slope_n{n}"] = -slope
         figures[f"gain_n{n}"] = gain
         figures[f"offset_n{n}"] = zero_crossing(rows)
+        ramp = [r["ramp_ua"] for r in rows if r["ramp_ua"] > 0]
+        if len(ramp) < len(rows) // 2:
+            raise SimulationError(f"N={n}: the ramp current was read in only {len(ramp)} of {len(rows)} cycles")
+        figures[f"ramp_n{n}"] = float(np.median(ramp))
         limit = max([limit] + [abs(r["pulse_ua"]) for r in rows if abs(r["set_ps"]) >= LIMIT_FROM_PS])
         droop = max([droop] + [abs(r["droop_mv"]) for r in rows])
 
+    print(f"bias_unit_ua = {unit * 1e6:.3f}")
     print(f"slope_v_per_ns = {figures['slope_n16']:.4f}")
     print(f"slope_n8_v_per_ns = {figures['slope_n8']:.4f}")
     print(f"gain_n16_fc_per_ps = {figures['gain_n16']:.4f}")
     print(f"gain_n8_fc_per_ps = {figures['gain_n8']:.4f}")
+    print(f"ramp_n16_ua = {figures['ramp_n16']:.3f}")
+    print(f"ramp_n8_ua = {figures['ramp_n8']:.3f}")
     print(f"offset_n16_ps = {figures['offset_n16']:.2f}")
     print(f"offset_n8_ps = {figures['offset_n8']:.2f}")
     print(f"limit_ua = {limit:.2f}")
