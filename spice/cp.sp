@@ -6,22 +6,22 @@
 * a longer l does not help in this kit. Up and down both follow VBN, so VBP is
 * left unconnected and the two directions never depend on two bias lines.
 
-* reference leg, 10 uA from VBN into the local PMOS diode
-nref pbias VBN VSS VSS nmos_lvt l=40n nfin=4 $ same as the bias diode, 10 uA
-nrpt pbias pbias pref_mid VDD pmos_lvt l=40n nfin=40
-nrpb pref_mid pbias pref_sw VDD pmos_lvt l=40n nfin=10 $ five units, 2 uA a unit
-nrps pref_sw VSS pref_code VDD pmos_lvt l=20n nfin=10 $ stands in for the UP switch
-nrpc pref_code VSS VDD VDD pmos_lvt l=20n nfin=10 $ stands in for the code switch
+* reference leg, half the bias unit into the local PMOS diode
+nref pbias VBN VSS VSS nmos_lvt l=40n nfin=2 $ 5 uA
+nrpt pbias pbias pref_mid VDD pmos_lvt l=40n nfin=44
+nrpb pref_mid pbias pref_sw VDD pmos_lvt l=40n nfin=11 $ 5.5 units, 0.91 uA a unit
+nrps pref_sw VSS pref_code VDD pmos_lvt l=20n nfin=11 $ stands in for the UP switch
+nrpc pref_code VSS VDD VDD pmos_lvt l=20n nfin=11 $ stands in for the code switch
 
-* mirror leg, 10 uA into the local NMOS diode
-nmpt nbias pbias pmir_mid VDD pmos_lvt l=40n nfin=40
-nmpb pmir_mid pbias pmir_sw VDD pmos_lvt l=40n nfin=10
-nmps pmir_sw VSS pmir_code VDD pmos_lvt l=20n nfin=10
-nmpc pmir_code VSS VDD VDD pmos_lvt l=20n nfin=10
-nrnt nbias nbias nref_mid VSS nmos_lvt l=40n nfin=40
-nrnb nref_mid nbias nref_sw VSS nmos_lvt l=40n nfin=10 $ five units, 2 uA a unit
-nrns nref_sw VDD nref_code VSS nmos_lvt l=20n nfin=10 $ stands in for the DN switch
-nrnc nref_code VDD VSS VSS nmos_lvt l=20n nfin=10 $ stands in for the code switch
+* mirror leg, 5 uA into the local NMOS diode
+nmpt nbias pbias pmir_mid VDD pmos_lvt l=40n nfin=44
+nmpb pmir_mid pbias pmir_sw VDD pmos_lvt l=40n nfin=11
+nmps pmir_sw VSS pmir_code VDD pmos_lvt l=20n nfin=11
+nmpc pmir_code VSS VDD VDD pmos_lvt l=20n nfin=11
+nrnt nbias nbias nref_mid VSS nmos_lvt l=40n nfin=44
+nrnb nref_mid nbias nref_sw VSS nmos_lvt l=40n nfin=11 $ 5.5 units, 0.91 uA a unit
+nrns nref_sw VDD nref_code VSS nmos_lvt l=20n nfin=11 $ stands in for the DN switch
+nrnc nref_code VDD VSS VSS nmos_lvt l=20n nfin=11 $ stands in for the code switch
 
 * code inverters for the PMOS switches
 ncp0 icp0_bar ICP0 VDD VDD pmos_lvt l=20n nfin=1

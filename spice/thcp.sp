@@ -124,20 +124,20 @@ ncm_en gm cmz gr VSS nmos_lvt l=20n nfin=2 $ clears the last difference
 ncm_ep gm cmzb gr VDD pmos_lvt l=20n nfin=2
 
 * bias lines from VBN
-nvcm_p vcm vcm VDD VDD pmos_lvt l=40n nfin=3 $ sets the tail 0.1 to 0.2 V below VDD
+nvcm_p vcm vcm VDD VDD pmos_lvt l=40n nfin=5 $ keeps the pair out of triode at ss with the real bias
 nvcm_n vcm VBN VSS VSS nmos_lvt l=40n nfin=8 $ 20 uA
 npb_p pb pb VDD VDD pmos_lvt l=40n nfin=8
 npb_n pb VBN VSS VSS nmos_lvt l=40n nfin=4 $ 10 uA
 
 * OTA, PMOS pair on a 30 uA tail
-ntail tail pb VDD VDD pmos_lvt l=40n nfin=24 $ tail sets the 30 uA limit
-npair_r ota gr tail VDD pmos_lvt l=40n nfin=20 $ weak inversion for G
-npair_m mirror gm tail VDD pmos_lvt l=40n nfin=20
-nload_m mirror mirror VSS VSS nmos_lvt l=80n nfin=16 $ long, the output sits at the IPROP level and not at the diode's
-nload_r ota mirror VSS VSS nmos_lvt l=80n nfin=16
+ntail tail pb VDD VDD pmos_lvt l=40n nfin=20 $ 25 uA, sets G and the output limit
+npair_r ota gr tail VDD pmos_lvt l=40n nfin=80 $ weak inversion at ss too, so G follows the tail
+npair_m mirror gm tail VDD pmos_lvt l=40n nfin=80
+nload_m mirror mirror VSS VSS nmos_lvt l=80n nfin=28 $ diode near the IPROP level at every corner
+nload_r ota mirror VSS VSS nmos_lvt l=80n nfin=28
 
 * dump node
-ndump_p dump dump VDD VDD pmos_lvt l=40n nfin=12 $ same density as the V2I master
+ndump_p dump dump VDD VDD pmos_lvt l=40n nfin=26 $ sits at the IPROP level of the V2I master near 0.45 mA
 ndump_n dump VBN VSS VSS nmos_lvt l=40n nfin=24 $ 60 uA, above the OTA limit
 
 * output steering

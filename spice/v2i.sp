@@ -10,22 +10,28 @@ noff_cp VCP EN VDD VDD pmos_lvt l=20n nfin=4
 noff_cn VCN ENB VSS VSS nmos_lvt l=20n nfin=4
 
 * base current
-* The 208-fin base device hangs on a local diode, not on VBN. Its gate-drain charge kicked
+* The base device hangs on a local diode, not on VBN. Its gate-drain charge kicked
 * the filtered VBN line by about 1 mV at enable, and the ring then drifted 0.7% over 40 ns
 * while the bias filter recovered.
+* The base follows the bias unit, which is 1.5 times its tt value at ss, so it is
+* kept to about 0.26 mA at tt. A larger base left the VINT device near off at ss
+* and ran the ring in its unstarved region there.
 nloc_n loc_p VBN VSS VSS nmos_lvt l=40n nfin=4 $ same as the VBN diode, 10 uA
 nloc_p loc_p loc_p VDD VDD pmos_lvt l=40n nfin=4
 nloc_m loc_n loc_p VDD VDD pmos_lvt l=40n nfin=4 $ 1:1 back down
-nloc_d loc_n loc_n VSS VSS nmos_lvt l=40n nfin=4 $ local copy of the VBN diode
-nbase sum loc_n VSS VSS nmos_lvt l=40n nfin=208 $ 52 times the diode, about 0.5 mA
+nloc_d loc_n loc_n loc_s VSS nmos_lvt l=40n nfin=4 $ local copy of the VBN diode
+rloc loc_s VSS {3900*res_scale} $ 26 times rbase
+nbase sum loc_n base_s VSS nmos_lvt l=40n nfin=104 $ 26 times the diode
+rbase base_s VSS {150*res_scale} $ raises the base's output resistance, so IPROP is not lost in it
 
 * VINT part
-nvint sum VINT deg VSS nmos_lvt l=40n nfin=77 $ near off at the bottom of the window
-rdeg deg VSS {509*res_scale}
+nvint sum VINT deg VSS nmos_lvt l=40n nfin=154 $ about half the master current at mid window
+rdeg deg VSS {450*res_scale}
 
 * master and gate lines
 * The master is sized for dIRING/dI(IPROP) = 4. The ring is not fully
-* starved, so it carries about IRING/5.5 rather than IRING/4.
+* starved, so it carries about IRING/5.5 rather than IRING/4, and the share
+* falls to about 2.7 at ss in band 0.
 nmaster IPROP IPROP VDD VDD pmos_lvt l=40n nfin=139
 rcp IPROP VCP {100*res_scale} $ keeps ring edges on VCP off IPROP
 ncn_p VCN VCP VDD VDD pmos_lvt l=40n nfin=39 $ about 0.2 mA so VCN settles in 0.5 ns
@@ -40,6 +46,8 @@ cw_sum sum VSS {0.15f*wire_scale}
 cw_loc_p loc_p VSS {0.15f*wire_scale}
 cw_loc_n loc_n VSS {0.15f*wire_scale}
 cw_deg deg VSS {0.15f*wire_scale}
+cw_loc_s loc_s VSS {0.15f*wire_scale}
+cw_base_s base_s VSS {0.15f*wire_scale}
 cw_IPROP IPROP VSS {0.15f*wire_scale}
 cw_VCP VCP VSS {0.15f*wire_scale}
 cw_VCN VCN VSS {0.15f*wire_scale}
