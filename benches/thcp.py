@@ -85,8 +85,8 @@ ibn VDD vbn {where['iunit']:.6g}
 nbn vbn vbn 0 0 nmos_lvt l=40n nfin=4
 cw_vbn vbn 0 {{0.15f*wire_scale}}
 
-* ramp current from a PMOS mirror
-iramp_ref ramp_gate 0 40u
+* ramp current from a PMOS mirror, near the V2I's IRAMP at 4 GHz and tt
+iramp_ref ramp_gate 0 24u
 nramp_ref ramp_gate ramp_gate VDD VDD pmos_lvt l=40n nfin=8
 nramp ramp_drain ramp_gate VDD VDD pmos_lvt l=40n nfin=8
 vramp ramp_drain iramp 0

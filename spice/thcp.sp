@@ -2,8 +2,8 @@
 .subckt thcp DIVE DIV REF RST EN IRAMP VBN IPROP VDD VSS
 
 * ramp capacitor and reset
-* The two holds add about 22 fF each to the ramp node while they track, so
-* CRAMP is trimmed to give 0.3 V/ns with one hold open.
+* The two holds add about 22 fF each to the ramp node while they track. With
+* one hold open the V2I's IRAMP of about 24 uA at 4 GHz gives 0.18 V/ns at tt.
 cramp IRAMP VSS {110f*cap_scale}
 nreset IRAMP runb VSS VSS nmos_lvt l=20n nfin=8 $ empties CRAMP well inside the reset phase
 
@@ -130,7 +130,7 @@ npb_p pb pb VDD VDD pmos_lvt l=40n nfin=8
 npb_n pb VBN VSS VSS nmos_lvt l=40n nfin=4 $ 10 uA
 
 * OTA, PMOS pair on a 30 uA tail
-ntail tail pb VDD VDD pmos_lvt l=40n nfin=20 $ 25 uA, sets G and the output limit
+ntail tail pb VDD VDD pmos_lvt l=40n nfin=18 $ 22.5 uA, sets G and the output limit
 npair_r ota gr tail VDD pmos_lvt l=40n nfin=80 $ weak inversion at ss too, so G follows the tail
 npair_m mirror gm tail VDD pmos_lvt l=40n nfin=80
 nload_m mirror mirror VSS VSS nmos_lvt l=80n nfin=28 $ diode near the IPROP level at every corner
