@@ -70,8 +70,8 @@ wrdata {output} i(vsense)
 """
 
 
-def sunk_current(path):
-    """Time average of the current that a sense source sinks, from its wrdata file, in A."""
+def delivered_current(path):
+    """Time average of the current that a sense source delivers to the circuit, from its wrdata file, in A."""
     time, current = read_wrdata(path)
     return -float(np.trapezoid(current, time) / (time[-1] - time[0]))
 
@@ -79,7 +79,7 @@ def sunk_current(path):
 def bias_unit(where, folder):
     """Unit current that the corner's bias cell settles to, and the CPU seconds it took."""
     _, seconds = run(bias_deck(where, "bias.dat"), "osc_bias", folder, outputs=["bias.dat"], tstop=BIAS_RUN)
-    unit = sunk_current(Path(folder) / "bias.dat")
+    unit = delivered_current(Path(folder) / "bias.dat")
     if not 1e-6 < unit < 100e-6:
         raise SimulationError(f"bias unit current of {unit:.3g} A, the bias did not start")
     return unit, seconds

@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-from osc import sunk_current  # noqa: E402
+from osc import delivered_current  # noqa: E402
 from tileclk.spice import SimulationError  # noqa: E402
 
 
@@ -18,19 +18,19 @@ def write(path, time, current):
 def test_ripple_over_whole_periods_averages_out(tmp_path):
     time = np.linspace(0, 100e-9, 2001)
     current = -10e-6 - 3e-6 * np.sin(2 * np.pi * time / 4e-9)
-    assert sunk_current(write(tmp_path / "b.dat", time, current)) == pytest.approx(10e-6, rel=1e-3)
+    assert delivered_current(write(tmp_path / "b.dat", time, current)) == pytest.approx(10e-6, rel=1e-3)
 
 
 def test_uneven_steps_are_weighted_by_time(tmp_path):
     # 1 ns at 4 uA then 3 ns at 12 uA, sampled at unequal steps
     time = np.array([0, 0.2e-9, 1e-9, 1e-9 + 1e-15, 4e-9])
     current = -np.array([4e-6, 4e-6, 4e-6, 12e-6, 12e-6])
-    assert sunk_current(write(tmp_path / "b.dat", time, current)) == pytest.approx(10e-6, rel=1e-3)
+    assert delivered_current(write(tmp_path / "b.dat", time, current)) == pytest.approx(10e-6, rel=1e-3)
 
 
 def test_sourced_current_keeps_its_sign(tmp_path):
     time = np.linspace(0, 1e-9, 11)
-    assert sunk_current(write(tmp_path / "b.dat", time, np.full(11, 5e-6))) == pytest.approx(-5e-6)
+    assert delivered_current(write(tmp_path / "b.dat", time, np.full(11, 5e-6))) == pytest.approx(-5e-6)
 
 
 @pytest.mark.parametrize("text", ["", "0 1e-6\n", "0 x\n1e-9 y\n"])
@@ -38,9 +38,9 @@ def test_missing_or_garbled_file_fails(tmp_path, text):
     path = tmp_path / "b.dat"
     path.write_text(text)
     with pytest.raises(SimulationError):
-        sunk_current(path)
+        delivered_current(path)
 
 
 def test_absent_file_fails(tmp_path):
     with pytest.raises(SimulationError):
-        sunk_current(tmp_path / "none.dat")
+        delivered_current(tmp_path / "none.dat")
