@@ -18,15 +18,10 @@ EN_RISE = 50e-12
 SETTLE = 0.8e-9
 DIV2_TOLERANCE = 0.005
 SETTLED_TOLERANCE = 0.005
-TARGETS = {8: 2e9, 16: 4e9}
 TREF = 4e-9
 BIAS_RUN = 1e-6
 BIAS_AVERAGE = 25 * TREF
-SECANT_STEPS = 6
-SECANT_TOLERANCE = 0.001
-VINT_STEP = 0.01
 LATCH_PULSE = (1.0e-9, 1.2e-9)
-IPROP_STEP = 10e-6
 
 # A low estimate of the ring frequency (ss, window bottom at the fast end),
 # used only to size each run. A run too short for its edges is repeated with
@@ -213,65 +208,6 @@ def ring_frequency(where, folder, band, vint, f_guess=None):
     return point["f_ring"], point["cpu"]
 
 
-def find_setting(where, folder, target_hz, table=None):
-    """Band and VINT that give target_hz, as (band, vint, point, cpu_s).
-
-    Takes the fastest band whose bottom is below the target, or one or two
-    slower bands when that puts the target nearer the middle of the window,
-    then a few secant steps on VINT. table maps (band, vint) to Hz for the
-    window ends already measured.
-    """
-    ends = dict(table or {})
-    cpu = 0.0
-
-    def frequency(band, vint):
-        nonlocal cpu
-        if (band, vint) not in ends:
-            f, seconds = ring_frequency(where, folder, band, vint)
-            ends[band, vint] = f
-            cpu += seconds
-        return ends[band, vint]
-
-    if frequency(15, VINT_LOW) >= target_hz or frequency(0, VINT_HIGH) <= target_hz:
-        raise SimulationError(f"{target_hz / 1e9:g} GHz is outside the oscillator's range")
-
-    # fastest band whose bottom is below the target
-    fast, slow = 0, 15
-    if frequency(0, VINT_LOW) < target_hz:
-        slow = 0
-    while slow - fast > 1:
-        middle = (fast + slow) // 2
-        if frequency(middle, VINT_LOW) < target_hz:
-            slow = middle
-        else:
-            fast = middle
-
-    middle_vint = (VINT_LOW + VINT_HIGH) / 2
-    best = None
-    for band in range(slow, min(slow + 3, 16)):
-        bottom, top = frequency(band, VINT_LOW), frequency(band, VINT_HIGH)
-        if not bottom < target_hz < top:
-            continue
-        estimate = VINT_LOW + (target_hz - bottom) / (top - bottom) * (VINT_HIGH - VINT_LOW)
-        if best is None or abs(estimate - middle_vint) < abs(best[1] - middle_vint):
-            best = (band, estimate)
-    if best is None:
-        raise SimulationError(f"no band holds {target_hz / 1e9:g} GHz inside the VINT window")
-
-    band = best[0]
-    v0, f0 = VINT_LOW, frequency(band, VINT_LOW)
-    v1, f1 = VINT_HIGH, frequency(band, VINT_HIGH)
-    for _ in range(SECANT_STEPS):
-        vint = v1 + (target_hz - f1) * (v1 - v0) / (f1 - f0)
-        vint = min(max(vint, VINT_LOW), VINT_HIGH)
-        point = measure_point(where, folder, band, vint, target_hz)
-        cpu += point["cpu"]
-        f = point["f_ring"]
-        if abs(f / target_hz - 1) < SECANT_TOLERANCE:
-            return band, vint, point, cpu
-        v0, f0, v1, f1 = v1, f1, vint, f
-    raise SimulationError(f"VINT for {target_hz / 1e9:g} GHz in band {band} did not converge")
-
 
 def overlap_pct(ends):
     """Least overlap of adjacent bands as a share of the narrower band's span, in %."""
@@ -318,16 +254,6 @@ def main():
     frequencies = [point["f_ring"] for point in points]
     div2_error = max(abs(point["f_div2"] / point["f_ring"] - 1) for point in points)
 
-    # setting and gains at each end of the range
-    settings = {}
-    for n, target in TARGETS.items():
-        band, vint, centre, seconds = find_setting(where, folder, target, ends)
-        cpu.add(seconds)
-        above = measure_point(where, folder, band, vint + VINT_STEP, target)
-        pulled = measure_point(where, folder, band, vint, target, IPROP_STEP)
-        cpu.add(above["cpu"] + pulled["cpu"])
-        settings[n] = (band, vint, centre, above, pulled)
-
     # recovery from the common-mode latch
     tstop = LATCH_PULSE[1] + 2.5e-9
     text, seconds = run(latch_deck(where, tstop), "osc_latch", folder)
@@ -339,21 +265,6 @@ def main():
     print(f"f_high_ghz = {max(frequencies) / 1e9:.4f}")
     print(f"overlap_min_pct = {overlap_pct(ends):.2f}")
     print(f"div2_error_pct = {100 * div2_error:.3f}")
-    for n, (band, vint, centre, above, pulled) in settings.items():
-        f = centre["f_ring"]
-        print(f"band_n{n} = {band}")
-        print(f"vint_n{n}_v = {vint:.5f}")
-        print(f"f_n{n}_ghz = {f / 1e9:.5f}")
-        print(f"kvco_n{n}_ghz_per_v = {(above['f_ring'] - f) / VINT_STEP / 1e9:.4f}")
-        print(f"kvi_ring_n{n}_ghz_per_ma = {(above['f_ring'] - f) / (above['iring'] - centre['iring']) / 1e12:.4f}")
-        print(f"kvi_iprop_n{n}_ghz_per_ma = {(pulled['f_ring'] - f) / IPROP_STEP / 1e12:.4f}")
-        print(f"k_iprop_n{n} = {(pulled['iring'] - centre['iring']) / IPROP_STEP:.3f}")
-        print(f"iring_n{n}_ma = {centre['iring'] * 1e3:.4f}")
-        print(f"iv2i_n{n}_ma = {centre['iv2i'] * 1e3:.4f}")
-        print(f"power_n{n}_mw = {where['vdd'] * (centre['iring'] + centre['iv2i']) * 1e3:.4f}")
-        print(f"iprop_n{n}_v = {centre['vprop']:.4f}")
-        print(f"iramp_n{n}_ua = {centre['iramp'] * 1e6:.3f}")
-        print(f"iramp_ratio_n{n} = {centre['iring'] / centre['iramp']:.2f}")
     print(f"latch_recover_ns = {recover * 1e9:.4f}")
     print(cpu.line())
 
