@@ -27,7 +27,31 @@ stayed within 0.002% from 4 to 56 ns after enable. The enable itself moves VBN b
 ## Fix
 
 The enable bench drops `uic` and keeps the `.ic` values, so ngspice solves an operating point
-with those nodes held and the internal nodes start where they belong. VBN then stays within
-0.3 µV of the bias run's value through the enable, and the ring settles to within 0.01% of its
-final frequency in about 15 ns (four REF cycles). The loop bench's tile decks start the same
-way as the failing deck, so their presets are measured during the kick.
+with those nodes held and the internal nodes start where they belong. VBN then starts within
+1 µV of the bias run's value and moves by at most 4 µV from 20 ns to 1 µs after the enable. The same change on a copy of the loop bench's
+tile deck at ss (band 3, VINT 0.295 V) converged at the operating point with every block in
+place, dividers included, and VBN started within 0.1 µV of the bias run instead of 0.14 mV
+above it.
+
+| Corner | `uic` start, 20 to 300 ns after enable | operating-point start, 20 ns to 1 µs (enable bench) |
+|---|---|---|
+| tt | −0.162% | −0.0028% |
+| ss | −0.038% | −0.0009% |
+| ff | −0.252% | −0.0057% |
+
+Both columns are schematic runs of the same deck at 4 ps, with the band and VINT that the
+enable bench found for 4 GHz. The `uic` column stops at 300 ns to save CPU, and by then the
+frequency moved by at most 0.005% in the last 100 ns at every corner.
+
+## What is left
+
+With a settled VBN the ring still moves by −0.007% (tt), −0.012% (ss) and −0.002% (ff) in the
+first 20 ns after enable, and at ff it creeps down by another 0.006% by 1 µs. The band
+capacitors of the bits that are off explain it. While EN is low, half of the outputs are held
+high, and the floating node between such a capacitor and its open switch sits near 0 V. Once
+the ring runs, that node swings about 0.2 V below ground, the switch conducts on every low half
+cycle and pumps the node up until its minimum sits near −13 mV, like the nodes whose outputs
+were held low. The pumping slows as the switch falls into weak inversion, so it takes hundreds
+of nanoseconds at ff (one such node at ff went from −190 mV to −111 mV at its minimum in the
+first 100 ns). Precharging those nodes while EN is low would remove it. At 60 ppm or less after
+20 ns it is below the 100 ppm to which the loop bench trims VINT, so the ring was left as it is.
