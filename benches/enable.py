@@ -25,9 +25,9 @@ TIMES = (4e-9, 20e-9, 48e-9, 100e-9, 200e-9, 500e-9, 1000e-9)
 SEARCH_TIME = 4e-9
 SEARCH_TOLERANCE = 0.01
 
-# 4 ps rather than the loop bench's 2 ps. Over the first 30 ns at tt the two steps give
-# the same drift within 0.001%, while the absolute frequency reads 0.14% low. At 5 ps
-# the REF edges end in "Timestep too small".
+# 4 ps rather than the loop bench's 2 ps. On a deck drifting by 0.06% in 16 ns at tt the
+# two steps gave the same drift within 0.001%, while the frequency itself read 0.14% low
+# at 4 ps. At 5 ps a REF edge ends the run with "Timestep too small".
 STEP = 4e-12
 
 

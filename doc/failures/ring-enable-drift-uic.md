@@ -35,7 +35,7 @@ above it.
 
 | Corner | `uic` start, 20 to 300 ns after enable | operating-point start, 20 ns to 1 µs (enable bench) |
 |---|---|---|
-| tt | −0.162% | −0.0028% |
+| tt | −0.162% | −0.0021% |
 | ss | −0.038% | −0.0009% |
 | ff | −0.252% | −0.0057% |
 
