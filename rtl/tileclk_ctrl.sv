@@ -60,6 +60,25 @@ module tileclk_ctrl #(
   assign ref_reset_n = ref_reset_sync[1];
   assign div_reset_n = div_reset_sync[1];
 
+  // Hop requests may come from another clock, so both request and point cross on two flops.
+  // The point must be steady from the request's rise until the hop is done.
+  logic [1:0] hop_req_sync;
+  logic [2:0] hop_point_meta, hop_point_sync;
+  logic hop_request;
+
+  always_ff @(posedge ref_clk or negedge ref_reset_n)
+    if (!ref_reset_n) begin
+      hop_req_sync <= '0;
+      hop_point_meta <= '0;
+      hop_point_sync <= '0;
+    end else begin
+      hop_req_sync <= {hop_req_sync[0], hop_req};
+      hop_point_meta <= hop_point;
+      hop_point_sync <= hop_point_meta;
+    end
+
+  assign hop_request = hop_req_sync[1];
+
   // window gate, launched on the falling REF edge
   logic window_request;
   logic window_gate;
@@ -245,7 +264,7 @@ module tileclk_ctrl #(
     else total_next = 10'(run_sum);
     moved = 11'(total_next) - 11'(reference);
     lock_distance = (moved < 0) ? 11'(-moved) : 11'(moved);
-    hop_wanted = hop_req && hop_point != point && point_ready(hop_point, store_ok);
+    hop_wanted = hop_request && hop_point_sync != point && point_ready(hop_point_sync, store_ok);
   end
 
   // outputs and window requests follow the state
@@ -310,7 +329,7 @@ module tileclk_ctrl #(
         // bias settles with REF running
         S_BIAS: begin
           en_bias <= 1'b1;
-          if (timer == 11'(BIAS_WAIT - 1)) begin
+          if (timer == 11'(BIAS_WAIT)) begin
             en_ring <= 1'b1;
             point <= '0;
             sweep <= 1'b1;
@@ -562,8 +581,8 @@ module tileclk_ctrl #(
         S_PARK: begin
           en_loop <= 1'b0;
           pfd_clr <= 1'b1;
-          if (point_ready(hop_point, store_ok)) begin
-            point <= hop_point;
+          if (point_ready(hop_point_sync, store_ok)) begin
+            point <= hop_point_sync;
             timer <= '0;
             state <= S_CLOSE;
           end
@@ -598,14 +617,14 @@ module tileclk_ctrl #(
         // closed loop: DIV minus REF totalled over back-to-back 256-cycle windows
         S_RUN:
           if (hop_wanted) begin
-            target <= hop_point;
+            target <= hop_point_sync;
             timer <= '0;
             pfd_clr <= 1'b1;
             en_loop <= 1'b0;
             preset <= 1'b1;
-            vpre <= store_vpre[hop_point];
+            vpre <= store_vpre[hop_point_sync];
             // downward hops take the slower band before VINT moves
-            if (hop_point < point) band <= store_band[hop_point];
+            if (hop_point_sync < point) band <= store_band[hop_point_sync];
             state <= S_HOP_PRESET;
           end else if (window_done) begin
             total <= total_next;

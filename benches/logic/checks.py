@@ -1,0 +1,117 @@
+"""Measurements the logic bench makes on its runs: settling, searches, stored codes and results."""
+
+import math
+import re
+import xml.etree.ElementTree as ElementTree
+
+import numpy as np
+
+from tileclk import model
+
+SEARCH_CYCLES = 32
+
+
+def settle_time(edges, n, start, ppm=model.SETTLE_PPM):
+    """Time after start from which every DIV period stays within ppm of N times TREF / N.
+
+    edges are DIV rising-edge times in seconds. Returns nan when the last period is still
+    outside, so a run that never settles has no settling time.
+    """
+    edges = np.asarray([t for t in edges if t > start], dtype=float)
+    if edges.size < 3:
+        raise ValueError("too few DIV edges after the start")
+    frequency = n / np.diff(edges)
+    error = np.abs(frequency * model.TREF / n - 1)
+    outside = np.nonzero(error > ppm * 1e-6)[0]
+    if outside.size == 0:
+        return edges[0] - start
+    if outside[-1] == error.size - 1:
+        return math.nan
+    return edges[outside[-1] + 1] - start
+
+
+def search_runs(preset, en_loop, shortest=SEARCH_CYCLES):
+    """(start, length) of every stretch of more than shortest cycles with the preset on and the
+    loop open, which only band search makes (a hop holds the preset for 9 cycles)."""
+    runs = []
+    start = None
+    flags = [bool(p) and not bool(e) for p, e in zip(preset, en_loop, strict=True)]
+    for k, flag in enumerate(flags + [False]):
+        if flag and start is None:
+            start = k
+        elif not flag and start is not None:
+            if k - start > shortest:
+                runs.append((start, k - start))
+            start = None
+    return runs
+
+
+def hop_circuit(count):
+    """Points to visit from point 0 so that every ordered pair of count points is hopped once."""
+    if count < 2:
+        raise ValueError("hops need at least two points")
+    unused = {point: [other for other in range(count) if other != point] for point in range(count)}
+    stack, circuit = [0], []
+    while stack:
+        point = stack[-1]
+        if unused[point]:
+            stack.append(unused[point].pop(0))
+        else:
+            circuit.append(stack.pop())
+    return circuit[::-1]
+
+
+def setting_faults(blocks, n, band, vpre, icp, margin=model.INNER_MARGIN):
+    """Ways in which stored codes for point N disagree with the ring they were found on.
+
+    The band must be the slowest one reaching the target at the upper inner code, and the
+    VPRE code the nearest one to the target, each within the counts' resolution. The ICP code
+    must put Ki inside 0.008 to 0.012 unless it sits at a clamp.
+    """
+    target = n / model.TREF
+    top = model.DAC_CODES - 1 - margin
+    resolution = 2 / model.BAND_WINDOW
+    faults = []
+
+    def error(band_code, code):
+        return model.ring_frequency(blocks, band_code, blocks.dac[code]) / target - 1
+
+    if error(band, top) < -resolution:
+        faults.append(f"band {band} does not reach the target at code {top}")
+    if band < model.BANDS - 1 and error(band + 1, top) > resolution:
+        faults.append(f"band {band + 1} also reaches the target, so band {band} is not the slowest")
+    if not margin <= vpre <= top:
+        faults.append(f"VPRE code {vpre} lies outside the inner codes")
+    else:
+        neighbours = [code for code in (vpre - 1, vpre + 1) if margin <= code <= top]
+        nearest = min(abs(error(band, code)) for code in neighbours + [vpre])
+        if abs(error(band, vpre)) > nearest + 3 / model.FINE_WINDOW:
+            faults.append(f"VPRE code {vpre} is not the nearest to the target")
+    if not 1 <= icp <= model.ICP_MAX:
+        faults.append(f"ICP code {icp} is out of range")
+    elif 1 < icp < model.ICP_MAX and not faults:
+        _, ki = model.gains(blocks, n, model.Setting(band, vpre, icp))
+        if not 0.008 <= ki <= 0.012:
+            faults.append(f"ICP code {icp} gives Ki = {ki:.4f}")
+    return faults
+
+
+def junit_counts(text):
+    """(cases, failures) of a cocotb results file. Garbled or empty results raise ValueError."""
+    try:
+        root = ElementTree.fromstring(text)
+    except ElementTree.ParseError as error:
+        raise ValueError(f"unreadable results: {error}") from None
+    cases = root.findall(".//testcase")
+    if not cases:
+        raise ValueError("the results hold no case")
+    failures = sum(1 for case in cases if case.find("failure") is not None or case.find("error") is not None)
+    return len(cases), failures
+
+
+def unknown_bits(text):
+    """Unknown output bits reported by the reset test, which prints 'unknown_bits = N' once."""
+    found = re.findall(r"^unknown_bits = (\d+)$", text, re.M)
+    if len(found) != 1 or "reset test done" not in text:
+        raise ValueError("the reset test did not report exactly once")
+    return int(found[0])
