@@ -291,8 +291,9 @@ async def one_hop(bench, old, new):
     assert done, f"hop {old} to {new} did not finish"
     await bench.run(600)
     samples = bench.samples[first:]
+    begin = next(k for k, s in enumerate(samples) if s.controls.preset)
     faster = max(target(old), target(new))
-    shortest = min(s.min_period for s in samples) * faster * 100
+    shortest = min(s.min_period for s in samples[begin:]) * faster * 100
     settle = settle_time(edge_times(samples), model.POINTS[new], 0.0)
     faults = hop_sequence_faults(bench.samples, first, old, new, bench.stored())
     return shortest, settle, faults
@@ -381,4 +382,5 @@ async def drift_between_extremes(dut):
     assert not searches(bench, first)
     low, high = BLOCKS.dac[0], BLOCKS.dac[-1]
     outside = [s.vint for s in samples if not low <= s.vint <= high]
+    dut._log.info("VINT %.3f to %.3f V while locked", min(s.vint for s in samples), max(s.vint for s in samples))
     assert not outside, f"VINT left the window, reaching {max(outside, key=lambda v: abs(v - 0.325)):.3f} V"

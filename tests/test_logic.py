@@ -1,0 +1,118 @@
+"""Tests of the logic bench's own measurements."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches" / "logic"))
+
+import checks  # noqa: E402
+from tileclk import model  # noqa: E402
+
+N = 14
+BLOCKS = model.Blocks.nominal()
+
+
+def div_edges(errors):
+    """DIV edges whose periods are N/f times (1 + error) for each error in turn."""
+    periods = model.TREF * (1 + np.asarray(errors))
+    return np.concatenate([[0.0], np.cumsum(periods)])
+
+
+def test_settle_time_finds_the_last_period_outside():
+    errors = np.zeros(400)
+    errors[:100] = 400e-6
+    errors[100:150] = -150e-6
+    errors[150:250] = 50e-6
+    edges = div_edges(errors)
+    assert checks.settle_time(edges, N, 0.0) == pytest.approx(edges[150], rel=1e-9)
+    assert checks.settle_time(edges, N, 0.0, ppm=200) == pytest.approx(edges[100], rel=1e-9)
+
+
+def test_settle_time_counts_from_the_start_and_never_settling_is_nan():
+    errors = np.full(300, 20e-6)
+    errors[:50] = 300e-6
+    edges = div_edges(errors)
+    start = edges[10] + 1e-12
+    assert checks.settle_time(edges, N, start) == pytest.approx(edges[50] - start, rel=1e-9)
+    errors[-1] = -300e-6
+    assert np.isnan(checks.settle_time(div_edges(errors), N, 0.0))
+
+
+def test_settle_time_needs_edges():
+    with pytest.raises(ValueError):
+        checks.settle_time([1e-9, 5e-9], N, 0.0)
+
+
+def test_search_runs_keeps_only_long_open_presets():
+    preset = [0] * 5 + [1] * 9 + [0] * 5 + [1] * 40 + [0] * 3 + [1] * 33
+    en_loop = [1] * len(preset)
+    en_loop[19:59] = [0] * 40
+    en_loop[62:] = [0] * 33
+    assert checks.search_runs(preset, en_loop) == [(19, 40), (62, 33)]
+
+
+def test_search_runs_rejects_traces_of_different_length():
+    with pytest.raises(ValueError):
+        checks.search_runs([1, 1, 1], [0, 0])
+
+
+@pytest.mark.parametrize("count", [2, 3, 5])
+def test_hop_circuit_hops_every_ordered_pair_once(count):
+    circuit = checks.hop_circuit(count)
+    hops = list(zip(circuit, circuit[1:]))
+    assert circuit[0] == 0
+    assert len(hops) == count * (count - 1)
+    assert sorted(hops) == sorted((a, b) for a in range(count) for b in range(count) if a != b)
+
+
+def test_hop_circuit_needs_two_points():
+    with pytest.raises(ValueError):
+        checks.hop_circuit(1)
+
+
+def test_setting_faults_accepts_the_models_own_calibration():
+    setting = model.calibrate(BLOCKS, N)
+    assert checks.setting_faults(BLOCKS, N, setting.band, setting.vpre, setting.icp) == []
+
+
+def test_setting_faults_sees_a_wrong_band_code_and_gain():
+    setting = model.calibrate(BLOCKS, N)
+    assert checks.setting_faults(BLOCKS, N, setting.band + 1, setting.vpre, setting.icp)
+    assert checks.setting_faults(BLOCKS, N, setting.band - 1, setting.vpre, setting.icp)
+    assert checks.setting_faults(BLOCKS, N, setting.band, setting.vpre + 2, setting.icp)
+    assert checks.setting_faults(BLOCKS, N, setting.band, setting.vpre, 2 * setting.icp)
+    assert checks.setting_faults(BLOCKS, N, setting.band, setting.vpre, setting.icp // 2)
+
+
+RESULTS = """<testsuites><testsuite name="all">
+<testcase name="a" classname="test_ctrl"/>
+<testcase name="b" classname="test_ctrl"><failure message="boom"/></testcase>
+<testcase name="c" classname="test_ctrl"><error message="crash"/></testcase>
+<testcase name="d" classname="test_ctrl"/>
+</testsuite></testsuites>"""
+
+
+def test_junit_counts_cases_and_failures():
+    assert checks.junit_counts(RESULTS) == (4, 2)
+
+
+@pytest.mark.parametrize("text", ["", "<testsuites><testsuite", "<testsuites></testsuites>"])
+def test_junit_counts_rejects_missing_or_garbled_results(text):
+    with pytest.raises(ValueError):
+        checks.junit_counts(text)
+
+
+def test_unknown_bits_reads_the_reset_test():
+    assert checks.unknown_bits("checks = 10\nunknown_bits = 37\nreset test done\n") == 37
+    assert checks.unknown_bits("unknown_bits = 0\nreset test done\n") == 0
+
+
+@pytest.mark.parametrize("text", ["unknown_bits = 3\n", "reset test done\n",
+                                  "unknown_bits = 1\nunknown_bits = 2\nreset test done\n",
+                                  "unknown_bits = x\nreset test done\n"])
+def test_unknown_bits_rejects_an_incomplete_report(text):
+    with pytest.raises(ValueError):
+        checks.unknown_bits(text)

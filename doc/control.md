@@ -1,44 +1,165 @@
-# Control logic and loop model
+# Control logic
 
-The control logic (`rtl/tileclk_ctrl.sv`, clocked by REF) and the sampled loop model are not
-built yet. This page holds the rules they must follow, so that the first version is written
-against them. Each rule has a design review entry (DR-*n*) in `doc/design_review.rst`, and
-each stands in `signoff/pending` until it has a test.
+The control logic (`rtl/tileclk_ctrl.sv`) starts the tile, calibrates every DVFS point, closes
+the loop at the requested point, watches lock and runs hops between points. It is synthesisable
+SystemVerilog clocked by REF with an asynchronous active-low reset. We calibrate by counting DIV
+edges over fixed numbers of REF cycles with the loop open and VINT held by the preset DAC, so
+every code it stores comes from the ring it drives, at the corner it runs at.
 
-## Start-up and band search
+## Ports
 
-Start-up runs the bias with REF present, waits 1024 REF cycles and enables the ring. Band
-search then holds VINT at a preset with the loop open and counts DIV cycles over 256 REF
-cycles for each trial.
+| Port | Width | Direction | Meaning |
+|---|---|---|---|
+| ref_clk | 1 | in | REF, 250 MHz |
+| rst_n | 1 | in | asynchronous reset, active low |
+| div_clk | 1 | in | DIV from the divider |
+| hop_req, hop_point | 1, 3 | in | request for DVFS point 0 to 4 (N = 8, 10, 12, 14, 16) |
+| band | 4 | out | ring band code, 15 is the slowest |
+| m_sel | 3 | out | counter modulus M − 4, equal to the point number |
+| icp | 4 | out | integral pump code |
+| vpre | 6 | out | preset DAC code |
+| en_bias, en_ring, en_loop | 1 each | out | bias, ring and THCP enables |
+| preset | 1 | out | VINT pulled to the DAC voltage |
+| div_rst | 1 | out | divider counter held, DIV low |
+| pfd_clr | 1 | out | PFD held clear |
+| locked, cal_fail | 1 each | out | status |
 
-- A band is usable only if it reaches the target at the top of the VINT window. If no band
-  does, `cal_fail` is raised (DR-8).
-- A count of zero or an implausible count is never taken as a band result (DR-4, DR-8).
-- The search works against inner VINT limits, not the window's ends. The margin at each end
-  is the measured drift of VINT over temperature and supply at a fixed frequency, so a point
-  calibrated at one extreme still locks at the other (DR-12). The band overlap is sized to
-  suit.
+Every output is a flop on the REF reset, so all of them are 0 or 1 from the moment rst_n falls.
+hop_req and hop_point cross into REF on two flops each, so they may come from another clock,
+but hop_point must be steady while hop_req is high. Points 5 to 7 are ignored.
 
-## Lock detection
+## Start-up and calibration
 
-The DIV minus REF count is accumulated across 256-cycle windows and is never restarted
-while the loop runs. Lock is declared while the running total stays within one count over
-four windows. Loss of lock is a total that moves by more than two, and it re-runs band search
-for the current point (DR-14).
+After reset the logic raises en_bias and waits 1024 REF cycles, then raises en_ring and
+calibrates points 0 to 4 in turn. Each trial applies band and VPRE with preset high, pfd_clr
+high and en_loop low, holds the divider for 8 cycles while the DAC settles, releases it, skips
+8 cycles and counts DIV edges over a window of 256 or 1024 REF cycles. On target a window
+counts 256 or 1024.
+
+1. Band. We take the slowest band that reaches the target at the upper inner code (VPRE 59).
+   The scan starts at band 15 for point 0 and at the band of the previous point for the others,
+   because targets rise with the point. It moves one band faster each time the count is below
+   256. If band 0 is still short, the point fails.
+2. VPRE. If the band already reaches the target at the lower inner code (VPRE 4), that code is
+   kept. Otherwise a bisection on 256-cycle counts finds two neighbouring codes that bracket
+   the target, and 1024-cycle counts of both keep the nearer one (the lower one on a tie).
+3. Ki. With the chosen codes we count c0 over 1024 cycles. Then the divider is held, preset
+   drops and pfd_clr is low for 5 cycles with icp = 8. The first REF edge after the clear falls
+   sets UP, so CINT charges for exactly 4 TREF. pfd_clr rises, the divider restarts on the next
+   edge, 8 cycles are skipped and c1 is counted over 1024 cycles.
+
+The ICP code is `clamp(floor(0.32·c0/(c1 − c0) + 1/2), 1, 15)`, which sets Ki to 0.010 from the
+measured frequency step. The logic computes it as (64·c0 + 100·d)/(200·d) with d = c1 − c0 by
+repeated subtraction, stopping at 15. A step d of zero or less fails the point. This is the
+same rule as `icp_code` in the loop model, and the search is the model's `calibrate`, so the
+model bench and the logic choose the same codes. The ICP code is never taken from a table.
+
+Band, VPRE and ICP of every point go into the register block with a valid bit. A point that
+fails keeps its valid bit low and raises cal_fail, and the sweep goes on with the next point.
+
+### Inner VPRE limits
+
+The search uses codes 4 to 59 and never the window's ends, so a point keeps at least 4 codes
+(16 mV of VINT) above its target within its band and usually far more below it. With the
+nominal model figures that is 3.9 to 8.1% of frequency above and more than 25% below. Because
+the band rule puts the target in the upper part of a band, a ring that slows down is the side
+to watch. Four codes are 2 to 2.8% of frequency at the nominal ring gain, but only about 0.7%
+at ss, where the oscillator's gain on VINT was measured at 1.81 GHz/V. The margin is therefore
+a placeholder until the osc bench measures the ring's drift at both ends of temperature and
+supply, and the drift case below checks 3% until then.
+
+### Counts that are not believed
+
+A stopped ring reads zero. The logic then drops en_ring for 8 cycles, raises it, waits 32
+cycles and repeats the trial, twice at most, and then fails the point (a Ki count restarts from
+c0). An overdriven divider reads low, so a count is rejected when it breaks the order that the
+ring must follow:
+
+| Count | Rejected when |
+|---|---|
+| upper code of a band | not above the upper count of the slower band tried before it |
+| lower code of the chosen band | not below its upper count |
+| bisection code | more than one count outside the two codes that bracket it |
+| fine count of the upper code | more than 4 below the lower code's |
+
+A rejected count fails the point, so no band is stored from a divider that drops edges.
+
+## Closed loop and lock
+
+Once every point is done, the logic takes the requested point if it is valid, or waits until
+hop_point names a valid one. It sets that point's codes with preset high and the divider held
+for 8 cycles, then on one REF edge releases div_rst, pfd_clr and preset and raises en_loop.
+
+Lock is judged on the DIV minus REF count. Back-to-back 256-cycle windows each add their count
+less 256 to a running total. The loop is declared locked when the total stays within one of
+its reference for four windows in a row. While locked, a total that moves more than two from
+the reference is a loss of lock, which drops locked and re-runs band, VPRE and Ki calibration
+for the current point before the loop is closed again. A loop that slips 0.7% moves the total
+by about 1.8 a window, so it is seen within two or three windows.
 
 ## Hops
 
-- On an upward hop the loop is frozen, VINT is preset to the new point's VPRE, and the band
-  switches 8 REF cycles later (DR-10).
-- On a downward hop the band switches to the slower one before VINT moves, so the output
-  never runs faster than the faster of the two points (DR-13).
-- The PFD is cleared (its CLR input) together with the counter reset. The new M is loaded
-  during reset, and both are released on one REF edge, so that the first DIV edge pairs with
-  the right REF edge (DR-15).
+A hop starts when hop_req is high, hop_point differs from the current point and its codes are
+valid. Hops to a point without valid codes are ignored.
 
-## Model
+| Cycle | Outputs |
+|---|---|
+| 1 to 8 | pfd_clr high, en_loop low, preset high with the new VPRE code. A downward hop also switches to the new, slower band in cycle 1 |
+| 9 | div_rst high, band, M and ICP of the new point |
+| 10 | div_rst, pfd_clr and preset low, en_loop high |
 
-The model writes each REF cycle as e[k] = tDIV - tREF, with Kp and Ki taken from the block
-benches at the same corner. Its agreement with the transistors is judged on a phase step and
-also on a frequency step, where the VINT correction of the model must lie within 20% of the
-transistor loop's. That check must be shown to catch a factor of 2 in Ki (DR-16).
+Because the counter is held during a hop, one DIV edge never comes. The running total and its
+reference are therefore restarted at zero when the pump is enabled again, and locked is kept
+through the hop. A lock window that is open when a hop starts is dropped.
+
+## DIV counter
+
+The only logic on div_clk is a 12-bit counter with a two-flop synchroniser on its gate and a
+third flop that marks the first edge. The gate is launched on the falling REF edge. A locked
+DIV edge sits on the rising REF edge, so the gate never changes near it and every window of a
+locked loop counts the same edges. The gate's state comes back to REF on two flops. A window
+starts only after that state shows the last gate closed, and its count is read only after the
+gate has closed again, or after 32 cycles with no DIV edge. A gate that never opened reads
+zero. Each domain has its own reset synchroniser.
+
+## Review items
+
+| Item | How the logic answers it |
+|---|---|
+| DR-4 | the band scan comes from the slow side, and counts that break the ring's order are rejected |
+| DR-8 | a point with no band reaching the target fails and raises cal_fail. Zero counts are never results, and lock uses 256-cycle windows within one count |
+| DR-9 | a zero count drops and raises en_ring and retries twice, then fails the point |
+| DR-10 | VINT is preset for 8 REF cycles before the band switches |
+| DR-12 | the search uses inner codes 4 to 59 |
+| DR-13 | a downward hop switches to the slower band in its first cycle, before VINT moves |
+| DR-14 | lock is judged on a total accumulated across windows |
+| DR-15 | the PFD is held clear while the counter is held, the new M loads during the hold, and both restart on one REF edge |
+| DR-20 | the last VPRE step compares two neighbouring codes over 1024 cycles |
+| DR-24 | the total and its reference restart when the pump is enabled after a hop |
+
+## Verification
+
+The logic bench (`signoff sim signoff/tileclk.toml logic`) runs cocotb cases on Icarus with the
+loop model as the plant. REF is a 4 ns clock, DIV rises at the times the model returns for each
+REF period, and the logic's outputs are read back every cycle as the model's controls. Each case
+starts from reset. A second part is the Icarus reset test (`benches/logic/reset_tb.sv`), which
+holds reset with every input unknown, releases it with random inputs, resets again mid-run and
+counts output bits that are not 0 or 1.
+
+| Case | Plant | Pass when |
+|---|---|---|
+| startup_and_lock, points 0 to 4 | nominal figures | locked, stored codes right for the ring, 100 ppm on target, lock held 1024 cycles |
+| best_band_short_of_target | band 0 reaches 0.99 of 4 GHz at code 59 | cal_fail, point 4 not stored, lock at point 2, hop to point 4 ignored |
+| best_band_past_target | band 0 reaches 1.01 of 4 GHz | no cal_fail, lock at point 4 |
+| divider_drops_edges | every eighth DIV edge lost above 3.9 GHz | no wrong codes stored, cal_fail, lock at point 2 |
+| ring_stuck | the ring never runs | en_ring retried, cal_fail, nothing stored, never locked |
+| ring_runs_after_retry | the ring runs after its first restart | one retry, lock, codes right |
+| slip_loses_lock | pump stopped, ring 0.7% fast | locked falls within 1200 cycles |
+| loss_reruns_search | ring 15% slower, VINT limited to 0.5 V | lock lost, one search at the same point, lock again with right codes |
+| hop_up_2p5_to_3p5 | nominal | hop sequence, settled to 100 ppm within 2 µs, shortest period at least 95% |
+| hop_down_4p0_to_3p5 | nominal | as above, against the 4 GHz period |
+| all_hops_shortest_period | all 20 hops between the five points | shortest period at least 95% of the faster point's |
+| back_to_back_hops | ten hops, each as soon as the last ends | locked held, no search, on target |
+| drift_between_extremes | calibrated 1.5% fast, drifted to 1.5% slow | lock held at every point, VINT within 0.2 to 0.45 V |
+
+The plant figures are the model's nominal ones until the bench measures its own blocks.
