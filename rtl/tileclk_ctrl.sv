@@ -267,7 +267,7 @@ module tileclk_ctrl #(
     hop_wanted = hop_request && hop_point_sync != point && point_ready(hop_point_sync, store_ok);
   end
 
-  // outputs and window requests follow the state
+  // window requests
   always_comb begin
     window_start = 1'b0;
     window_start_long = trial_long;
