@@ -46,6 +46,12 @@ def test_settle_time_needs_edges():
         checks.settle_time([1e-9, 5e-9], N, 0.0)
 
 
+def test_runs_finds_each_stretch_with_its_length():
+    assert checks.runs([0, 1, 1, 0, 1, 0, 0, 1, 1, 1]) == [(1, 2), (4, 1), (7, 3)]
+    assert checks.runs([1, 1, 0, 1], longer_than=1) == [(0, 2)]
+    assert checks.runs([]) == []
+
+
 def test_search_runs_keeps_only_long_open_presets():
     preset = [0] * 5 + [1] * 9 + [0] * 5 + [1] * 40 + [0] * 3 + [1] * 33
     en_loop = [1] * len(preset)

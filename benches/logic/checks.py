@@ -30,20 +30,24 @@ def settle_time(edges, n, start, ppm=model.SETTLE_PPM):
     return edges[outside[-1] + 1] - start
 
 
-def search_runs(preset, en_loop, shortest=SEARCH_CYCLES):
-    """(start, length) of every stretch of more than shortest cycles with the preset on and the
-    loop open, which only band search makes (a hop holds the preset for 9 cycles)."""
-    runs = []
+def runs(flags, longer_than=0):
+    """(start, length) of every stretch of true flags longer than longer_than cycles."""
+    found = []
     start = None
-    flags = [bool(p) and not bool(e) for p, e in zip(preset, en_loop, strict=True)]
-    for k, flag in enumerate(flags + [False]):
+    for k, flag in enumerate(list(flags) + [False]):
         if flag and start is None:
             start = k
         elif not flag and start is not None:
-            if k - start > shortest:
-                runs.append((start, k - start))
+            if k - start > longer_than:
+                found.append((start, k - start))
             start = None
-    return runs
+    return found
+
+
+def search_runs(preset, en_loop, shortest=SEARCH_CYCLES):
+    """Stretches of more than shortest cycles with the preset on and the loop open, which only
+    band search makes (a hop holds the preset for 9 cycles)."""
+    return runs([bool(p) and not bool(e) for p, e in zip(preset, en_loop, strict=True)], shortest)
 
 
 def hop_circuit(count):

@@ -4,7 +4,7 @@ from dataclasses import replace
 
 import cocotb
 
-from checks import hop_circuit, search_runs, setting_faults, settle_time
+from checks import hop_circuit, runs, search_runs, setting_faults, settle_time
 from harness import Bench, case_blocks, edge_times, frequency
 from tileclk import model
 
@@ -78,7 +78,14 @@ async def startup_and_lock(dut, point):
     ring = next(k for k, s in enumerate(samples) if s.controls.en_ring)
     assert ring - bias >= 1024, f"ring enabled {ring - bias} cycles after the bias"
     closed = next(k for k, s in enumerate(samples) if s.controls.en_loop)
-    assert all(s.controls.preset or not s.controls.en_loop for s in samples[:closed])
+    before, after = samples[closed - 1].controls, samples[closed].controls
+    assert (before.div_rst, before.pfd_clr, before.preset) == (1, 1, 1)
+    assert (after.div_rst, after.pfd_clr, after.preset) == (0, 0, 0), "the loop closes over more than one edge"
+
+    # one Ki pulse a point, the divider held and the preset open
+    pulses = runs([s.controls.div_rst and not s.controls.pfd_clr and not s.controls.preset
+                   for s in samples[:closed]])
+    assert [length for _, length in pulses] == [model.M_CAL + 1] * POINTS, f"Ki pulses {pulses}"
 
     faults = stored_faults(bench, BLOCKS, range(POINTS))
     assert not faults, "; ".join(faults)
@@ -89,11 +96,11 @@ async def startup_and_lock(dut, point):
     await hold_locked(bench, HOLD_CYCLES)
     assert_on_target(bench, point)
     assert not searches(bench, closed)
-    dut._log.info("point %d locked at cycle %d with band %d, VPRE %d, ICP %d", point, closed, band, vpre, icp)
+    dut._log.info("point %d: loop closed at cycle %d with band %d, VPRE %d, ICP %d", point, closed, band, vpre, icp)
 
 
 async def calibrated(dut, point, blocks, **plant):
-    """Start-up that may not lock: run until the loop closes or the logic parks with cal_fail."""
+    """Start-up that may not lock: run until the loop first closes."""
     bench = Bench(dut, blocks, **plant)
     await bench.reset(point)
     await bench.run_until(lambda s: s.controls.en_loop, START_LIMIT)
@@ -164,8 +171,8 @@ async def divider_drops_edges(dut):
             continue
         faults = setting_faults(BLOCKS, model.POINTS[point], *stored[point][:3])
         assert not faults, f"point {point} stored wrong codes: " + "; ".join(faults)
-    assert not all(ok for *_, ok in stored) or not bench.samples[-1].cal_fail
     assert any(not ok for *_, ok in stored) == bool(bench.samples[-1].cal_fail)
+    dut._log.info("%d DIV edges swallowed, points stored: %s", bench.swallowed, [ok for *_, ok in stored])
     assert bench.samples[-1].locked, "no lock at a point the divider can count"
     if not stored[POINTS - 1][3]:
         await refused_hop(bench, POINTS - 1)
