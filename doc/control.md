@@ -64,7 +64,8 @@ The search uses codes 4 to 59 and never the window's ends, so a point keeps at l
 nominal model figures that is 3.9 to 8.1% of frequency above and more than 25% below. Because
 the band rule puts the target in the upper part of a band, a ring that slows down is the side
 to watch. Four codes are 2 to 2.8% of frequency at the nominal ring gain, but only about 0.7%
-at ss, where the oscillator's gain on VINT was measured at 1.81 GHz/V. The margin is therefore
+at ss, where the loop bench measured the ring's gain on VINT at 1.81 GHz/V at 4 GHz (schematic).
+The margin is therefore
 a placeholder until the osc bench measures the ring's drift at both ends of temperature and
 supply, and the drift case below checks 3% until then.
 
@@ -163,3 +164,27 @@ counts output bits that are not 0 or 1.
 | drift_between_extremes | calibrated 1.5% fast, drifted to 1.5% slow | lock held at every point, VINT within 0.2 to 0.45 V |
 
 The plant figures are the model's nominal ones until the bench measures its own blocks.
+
+## Results
+
+All figures below come from the logic bench (`signoff sim signoff/tileclk.toml logic`, run once
+at no corner) on the model with its nominal block figures, not on measured blocks yet.
+
+| Figure | Value |
+|---|---|
+| failed cases | 0 of 17 |
+| unknown output bits in the reset test | 0 |
+| codes stored at start-up (band, VPRE, ICP) for N = 8, 10, 12, 14, 16 | 13, 54, 10 / 9, 54, 10 / 6, 50, 9 / 4, 48, 9 / 3, 55, 10 |
+| loop closed after reset | 36722 REF cycles (147 µs) |
+| lock lost after a 0.7% slip begins | 564 REF cycles |
+| hop 2.5 to 3.5 GHz | shortest period 99.86% of 3.5 GHz, settled to 100 ppm in 0.208 µs |
+| hop 4.0 to 3.5 GHz | shortest period 112.17% of 4.0 GHz, settled in 0.208 µs |
+| shortest period over all 20 hops, against the faster point | 99.85% (hop 3.5 to 4.0 GHz) |
+| VINT held through a 3% drift, every point | 0.379 to 0.438 V |
+| bench CPU time | 168 to 222 s |
+
+The codes agree with the model's own `calibrate` except the ICP code at N = 12 (9 against 10).
+The model counts a frequency step of 34 over 1024 cycles there, which gives 0.32·c0/(c1 − c0) =
+9.6, and one count more in the logic's gated windows brings it below 9.5.
+The settling times count from the hop request, so they include the three cycles that the request
+takes to cross its synchroniser.
