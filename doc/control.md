@@ -52,7 +52,8 @@ The ICP code is `clamp(floor(0.32·c0/(c1 − c0) + 1/2), 1, 15)`, which sets Ki
 measured frequency step. The logic computes it as (64·c0 + 100·d)/(200·d) with d = c1 − c0 by
 repeated subtraction, stopping at 15. A step d of zero or less fails the point. This is the
 same rule as `icp_code` in the loop model, and the search is the model's `calibrate`, so the
-model bench and the logic choose the same codes. The ICP code is never taken from a table.
+model bench and the logic choose the same codes unless a count falls within one of a rounding
+or compare threshold. The ICP code is never taken from a table.
 
 Band, VPRE and ICP of every point go into the register block with a valid bit. A point that
 fails keeps its valid bit low and raises cal_fail, and the sweep goes on with the next point.
