@@ -43,6 +43,8 @@ class Bench:
         self.after = after
         self.samples = []
         self.pending = {}
+        self.outputs = [getattr(dut, name) for name in OUTPUTS]
+        self.status = (dut.locked, dut.cal_fail)
 
     @property
     def cycle(self):
@@ -60,14 +62,14 @@ class Bench:
         dut.rst_n.value = 1
 
     def read(self):
-        dut = self.dut
-        values = {name: int(getattr(dut, name).value) for name in OUTPUTS}
-        return model.Controls(**values), int(dut.locked.value), int(dut.cal_fail.value)
+        controls = model.Controls(**{name: int(handle.value) for name, handle in zip(OUTPUTS, self.outputs)})
+        return controls, int(self.status[0].value), int(self.status[1].value)
 
     async def step(self):
         """One REF period from its rising edge."""
         dut = self.dut
-        dut.ref_clk.value = 1
+        ref_clk, div_clk = dut.ref_clk, dut.div_clk
+        ref_clk.value = 1
         await ReadOnly()
         controls, locked, cal_fail = self.read()
         edges = self.tile.cycle(controls if self.before is None else self.before(self, controls))
@@ -97,12 +99,12 @@ class Bench:
                 await Timer(time - now, "ps")
                 now = time
             if level is None:
-                dut.ref_clk.value = 0
+                ref_clk.value = 0
                 for name, value in self.pending.items():
                     getattr(dut, name).value = value
                 self.pending = {}
             else:
-                dut.div_clk.value = level
+                div_clk.value = level
         await Timer(PERIOD_PS - now, "ps")
 
     async def run(self, cycles):

@@ -154,8 +154,8 @@ def overdriven_divider(bench, controls, edges):
         return edges
     kept = []
     for t in edges:
-        bench.swallowed = getattr(bench, "swallowed", 0) + 1
-        if bench.swallowed % 8:
+        bench.overdriven = getattr(bench, "overdriven", 0) + 1
+        if bench.overdriven % 8:
             kept.append(t)
     return kept
 
@@ -164,7 +164,7 @@ def overdriven_divider(bench, controls, edges):
 async def divider_drops_edges(dut):
     bench = await calibrated(dut, 2, BLOCKS, after=overdriven_divider)
     await bench.run_until(lambda s: s.locked, 4000)
-    assert getattr(bench, "swallowed", 0) > 0, "the search never ran the divider past its limit"
+    assert getattr(bench, "overdriven", 0) >= 8, "the search never ran the divider past its limit"
     stored = bench.stored()
     for point in range(POINTS):
         if not stored[point][3]:
@@ -172,7 +172,7 @@ async def divider_drops_edges(dut):
         faults = setting_faults(BLOCKS, model.POINTS[point], *stored[point][:3])
         assert not faults, f"point {point} stored wrong codes: " + "; ".join(faults)
     assert any(not ok for *_, ok in stored) == bool(bench.samples[-1].cal_fail)
-    dut._log.info("%d DIV edges swallowed, points stored: %s", bench.swallowed, [ok for *_, ok in stored])
+    dut._log.info("%d DIV edges lost, points stored: %s", bench.overdriven // 8, [ok for *_, ok in stored])
     assert bench.samples[-1].locked, "no lock at a point the divider can count"
     if not stored[POINTS - 1][3]:
         await refused_hop(bench, POINTS - 1)
@@ -338,14 +338,17 @@ async def all_hops_shortest_period(dut):
     bench = await started(dut, circuit[0])
     first = bench.cycle
     worst = (float("inf"), None)
+    slowest = (0.0, None)
     faults = []
     for old, new in zip(circuit, circuit[1:]):
-        shortest, _, sequence = await one_hop(bench, old, new)
+        shortest, settle, sequence = await one_hop(bench, old, new)
         worst = min(worst, (shortest, (old, new)))
+        slowest = max(slowest, (settle, (old, new)))
         faults += [f"hop {old} to {new}: {fault}" for fault in sequence]
         if shortest < SHORTEST_PCT:
             faults.append(f"hop {old} to {new}: shortest period {shortest:.2f}% of the faster point's")
     dut._log.info("20 hops: shortest period %.2f%% of the faster point's, on hop %s", *worst)
+    dut._log.info("20 hops: longest settling to 100 ppm %.3f us, on hop %s", slowest[0] * 1e6, slowest[1])
     assert not faults, "; ".join(faults)
     assert all(s.locked for s in bench.samples[first:])
     assert not searches(bench, first)

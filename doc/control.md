@@ -114,7 +114,7 @@ Because the counter is held during a hop, one DIV edge never comes. The running 
 reference are therefore restarted at zero when the pump is enabled again, and locked is kept
 through the hop. A lock window that is open when a hop starts is dropped.
 
-## DIV counter
+## Clocks and crossings
 
 The only logic on div_clk is a 12-bit counter with a two-flop synchroniser on its gate and a
 third flop that marks the first edge. The gate is launched on the falling REF edge. A locked
@@ -122,7 +122,18 @@ DIV edge sits on the rising REF edge, so the gate never changes near it and ever
 locked loop counts the same edges. The gate's state comes back to REF on two flops. A window
 starts only after that state shows the last gate closed, and its count is read only after the
 gate has closed again, or after 32 cycles with no DIV edge. A gate that never opened reads
-zero. Each domain has its own reset synchroniser.
+zero.
+
+| From | To | Scheme |
+|---|---|---|
+| rst_n | ref_clk, div_clk | a reset synchroniser in each domain, asserted at once and released on two flops |
+| hop_req, hop_point | ref_clk | two flops each, hop_point steady while hop_req is high |
+| window_gate (falling REF edge) | div_clk | two flops (gate_meta, gate) |
+| gate_open | ref_clk | two flops (ack_meta, ack) |
+| div_count | ref_clk | no synchroniser, read only while the gate is closed and the count cannot move |
+
+ref_clk and div_clk must be treated as asynchronous in timing. The path from window_request to
+window_gate is a half-cycle path of 2 ns.
 
 ## Review items
 
@@ -181,8 +192,10 @@ at no corner) on the model with its nominal block figures, not on measured block
 | hop 2.5 to 3.5 GHz | shortest period 99.86% of 3.5 GHz, settled to 100 ppm in 0.208 µs |
 | hop 4.0 to 3.5 GHz | shortest period 112.17% of 4.0 GHz, settled in 0.208 µs |
 | shortest period over all 20 hops, against the faster point | 99.85% (hop 3.5 to 4.0 GHz) |
+| longest settling to 100 ppm over all 20 hops | 0.212 µs (hop 3.5 to 4.0 GHz) |
+| overdriven divider | 35 DIV edges lost, point 4 refused, points 0 to 3 stored right |
 | VINT held through a 3% drift, every point | 0.379 to 0.438 V |
-| bench CPU time | 168 to 222 s |
+| bench CPU time | 173 s, with the machine loaded to about 7 of 8 cores |
 
 The codes agree with the model's own `calibrate` except the ICP code at N = 12 (9 against 10).
 The model counts a frequency step of 34 over 1024 cycles there, which gives 0.32·c0/(c1 − c0) =
