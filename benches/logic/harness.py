@@ -1,8 +1,6 @@
 """The control logic closed around the loop model, one REF cycle at a time."""
 
 import math
-import os
-import pickle
 from dataclasses import dataclass
 
 from cocotb.triggers import ReadOnly, Timer
@@ -141,17 +139,6 @@ class Bench:
                                int(dut.store_icp.value), int(dut.store_ok.value))
         return [((band >> 4 * p) & 15, (vpre >> 6 * p) & 63, (icp >> 4 * p) & 15, (ok >> p) & 1)
                 for p in range(len(model.POINTS))]
-
-
-def case_blocks():
-    """Block figures measured by this run of the bench, or the model's nominal ones."""
-    path = os.environ.get("LOGIC_BLOCKS")
-    if not path:
-        return model.Blocks.nominal()
-    with open(path, "rb") as file:
-        blocks = pickle.load(file)
-    model.check(blocks)
-    return blocks
 
 
 def edge_times(samples, first=0):

@@ -5,10 +5,11 @@ from dataclasses import replace
 import cocotb
 
 from checks import hop_circuit, runs, search_runs, setting_faults, settle_time
-from harness import Bench, case_blocks, edge_times, frequency
+from harness import Bench, edge_times, frequency
 from tileclk import model
 
-BLOCKS = case_blocks()
+# the model's own figures until the bench characterises its blocks
+BLOCKS = model.Blocks.nominal()
 POINTS = len(model.POINTS)
 START_LIMIT = 60000
 HOLD_CYCLES = 1024
