@@ -1,19 +1,24 @@
 #!/usr/bin/env python3
-"""Logic bench: the cocotb cases around the loop model, then the Icarus reset test."""
+"""Logic bench: blocks measured at the corner, the cocotb cases around the loop model on them,
+then the Icarus reset test."""
 
 import os
+import pickle
 import re
 import shutil
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "benches" / "logic"
 RTL = ROOT / "rtl" / "tileclk_ctrl.sv"
 sys.path[:0] = [str(ROOT), str(CASES)]
 
-from tileclk import spice  # noqa: E402
+from tileclk import blocks, model, spice  # noqa: E402
 
 
 class BenchError(RuntimeError):
@@ -25,8 +30,31 @@ def child_cpu():
     return times.children_user + times.children_system
 
 
-def run_cases(folder):
-    """Run every cocotb case; returns (cases, failures)."""
+def measured_blocks(where, folder):
+    """Block figures at the corner, with a ring table for every band.
+
+    The characterisation measures only the bands that the model's own search probes, and the
+    cases search from other starting bands and on shifted rings, so the rest are measured
+    here at the same two inner preset codes.
+    """
+    cpu = spice.CpuLog()
+    figures, extra = blocks.characterise(where, folder, cpu)
+    bands = list(figures.bands)
+    for band, table in enumerate(bands):
+        if table is None:
+            rows = []
+            for vint in blocks.inner_vint(figures.dac):
+                point = blocks.ring_point(where, folder, cpu, band, vint, extra["vbn"],
+                                          guess=3.6e9 / (1 + 0.14 * band))
+                rows.append((vint, point["iring"], point["freq"]))
+            bands[band] = model.Band(*(np.array(column) for column in zip(*rows)))
+    figures = replace(figures, bands=tuple(bands))
+    model.check(figures)
+    return figures
+
+
+def run_cases(folder, figures):
+    """Run every cocotb case on the given block figures; returns (cases, failures)."""
     try:
         from cocotb_tools.runner import get_runner
     except ImportError:
@@ -37,12 +65,14 @@ def run_cases(folder):
     results = folder / "results.xml"
     log = folder / "cases.log"
     results.unlink(missing_ok=True)
+    plant = folder / "blocks.pickle"
+    plant.write_bytes(pickle.dumps(figures))
     runner = get_runner("icarus")
     try:
         runner.build(sources=[RTL], hdl_toplevel="tileclk_ctrl", build_dir=build, timescale=("1ps", "1ps"),
                      build_args=["-g2012"], always=True, log_file=folder / "build.log")
         runner.test(test_module="test_ctrl", hdl_toplevel="tileclk_ctrl", build_dir=build, test_dir=CASES,
-                    results_xml=results, seed=1, log_file=log)
+                    results_xml=results, seed=1, log_file=log, extra_env={"LOGIC_BLOCKS": str(plant)})
     except (RuntimeError, SystemExit, subprocess.CalledProcessError) as error:
         raise BenchError(f"the cocotb run stopped: {error}; see {log}") from None
     if not results.is_file():
@@ -96,9 +126,10 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     before = child_cpu()
     try:
-        cases, failures = run_cases(folder)
+        figures = measured_blocks(where, folder / "blocks")
+        cases, failures = run_cases(folder, figures)
         unknowns = run_reset_test(folder)
-    except BenchError as error:
+    except (BenchError, spice.SimulationError, model.ModelError) as error:
         print(error, file=sys.stderr)
         return 1
     print(f"failures = {failures}")

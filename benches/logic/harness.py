@@ -1,6 +1,8 @@
 """The control logic closed around the loop model, one REF cycle at a time."""
 
 import math
+import os
+import pickle
 from dataclasses import dataclass
 
 from cocotb.triggers import ReadOnly, Timer
@@ -139,6 +141,18 @@ class Bench:
                                int(dut.store_icp.value), int(dut.store_ok.value))
         return [((band >> 4 * p) & 15, (vpre >> 6 * p) & 63, (icp >> 4 * p) & 15, (ok >> p) & 1)
                 for p in range(len(model.POINTS))]
+
+
+def case_blocks():
+    """Block figures that the bench measured for this run, or the model's nominal ones when the
+    cases run on their own."""
+    path = os.environ.get("LOGIC_BLOCKS")
+    if not path:
+        return model.Blocks.nominal()
+    with open(path, "rb") as file:
+        figures = pickle.load(file)
+    model.check(figures)
+    return figures
 
 
 def edge_times(samples, first=0):

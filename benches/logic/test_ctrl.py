@@ -5,11 +5,10 @@ from dataclasses import replace
 import cocotb
 
 from checks import hop_circuit, runs, search_runs, setting_faults, settle_time
-from harness import Bench, edge_times, frequency
+from harness import Bench, case_blocks, edge_times, frequency
 from tileclk import model
 
-# the model's own figures until the bench characterises its blocks
-BLOCKS = model.Blocks.nominal()
+BLOCKS = case_blocks()
 POINTS = len(model.POINTS)
 START_LIMIT = 60000
 HOLD_CYCLES = 1024
@@ -246,12 +245,13 @@ def pump_headroom(bench, controls, edges):
 
 @cocotb.test()
 async def loss_reruns_search(dut):
-    # the ring slows by 15%, so the stored band needs VINT above what the pump can reach
+    # the ring slows until its stored band falls 3% short of the target at the pump's limit
     point = 3
     bench = await started(dut, point, after=pump_headroom)
     assert bench.samples[-1].locked
     first = bench.cycle
-    slow = model.scaled(BLOCKS, 0.85)
+    band = bench.stored()[point][0]
+    slow = model.scaled(BLOCKS, 0.97 * target(point) / model.ring_frequency(BLOCKS, band, PUMP_CEILING))
     bench.tile.blocks = slow
     lost = await bench.run_until(lambda s: not s.locked, 3000)
     assert lost, "the loop kept locked with its VINT at the pump's limit"
