@@ -5,9 +5,11 @@
 // for lock, and runs hops. The only logic on DIV is the window counter, whose gate crosses on
 // two flops and whose result is read only after the gate has closed.
 
+// The search keeps VPRE_MARGIN codes clear of each end of the VINT window. At tt the ring moves
+// 0.45 to 0.56% a code at the lock points, so 8 codes hold a 3% drift plus one count.
 module tileclk_ctrl #(
   parameter int unsigned BIAS_WAIT = 1024,
-  parameter int unsigned VPRE_MARGIN = 4
+  parameter int unsigned VPRE_MARGIN = 8
 ) (
   input  logic       ref_clk,
   input  logic       rst_n,

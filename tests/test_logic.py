@@ -13,6 +13,7 @@ from tileclk import model  # noqa: E402
 
 N = 14
 BLOCKS = model.Blocks.nominal()
+MARGIN = model.INNER_MARGIN
 
 
 def div_edges(errors):
@@ -81,16 +82,16 @@ def test_hop_circuit_needs_two_points():
 
 def test_setting_faults_accepts_the_models_own_calibration():
     setting = model.calibrate(BLOCKS, N)
-    assert checks.setting_faults(BLOCKS, N, setting.band, setting.vpre, setting.icp) == []
+    assert checks.setting_faults(BLOCKS, N, setting.band, setting.vpre, setting.icp, MARGIN) == []
 
 
 def test_setting_faults_sees_a_wrong_band_code_and_gain():
     setting = model.calibrate(BLOCKS, N)
-    assert checks.setting_faults(BLOCKS, N, setting.band + 1, setting.vpre, setting.icp)
-    assert checks.setting_faults(BLOCKS, N, setting.band - 1, setting.vpre, setting.icp)
-    assert checks.setting_faults(BLOCKS, N, setting.band, setting.vpre + 2, setting.icp)
-    assert checks.setting_faults(BLOCKS, N, setting.band, setting.vpre, 2 * setting.icp)
-    assert checks.setting_faults(BLOCKS, N, setting.band, setting.vpre, setting.icp // 2)
+    assert checks.setting_faults(BLOCKS, N, setting.band + 1, setting.vpre, setting.icp, MARGIN)
+    assert checks.setting_faults(BLOCKS, N, setting.band - 1, setting.vpre, setting.icp, MARGIN)
+    assert checks.setting_faults(BLOCKS, N, setting.band, setting.vpre + 2, setting.icp, MARGIN)
+    assert checks.setting_faults(BLOCKS, N, setting.band, setting.vpre, 2 * setting.icp, MARGIN)
+    assert checks.setting_faults(BLOCKS, N, setting.band, setting.vpre, setting.icp // 2, MARGIN)
 
 
 RESULTS = """<testsuites><testsuite name="all">

@@ -65,11 +65,12 @@ def hop_circuit(count):
     return circuit[::-1]
 
 
-def setting_faults(blocks, n, band, vpre, icp, margin=model.INNER_MARGIN):
+def setting_faults(blocks, n, band, vpre, icp, margin):
     """Ways in which stored codes for point N disagree with the ring they were found on.
 
-    The band must be the slowest one reaching the target at the upper inner code, and the
-    VPRE code the nearest one to the target, each within the counts' resolution. The ICP code
+    The band must be the slowest one reaching the target at the upper inner code (margin codes
+    below the top), and the VPRE code the nearest one to the target, each within the counts'
+    resolution. The ICP code
     must put Ki inside 0.008 to 0.012 unless it sits at a clamp.
     """
     target = n / model.TREF

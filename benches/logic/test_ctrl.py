@@ -24,8 +24,12 @@ def target(point):
     return model.POINTS[point] / model.TREF
 
 
-def top_frequency(blocks, band):
-    return model.ring_frequency(blocks, band, blocks.dac[model.DAC_CODES - 1 - model.INNER_MARGIN])
+def top_frequency(blocks, band, margin):
+    return model.ring_frequency(blocks, band, blocks.dac[model.DAC_CODES - 1 - margin])
+
+
+def margin_of(dut):
+    return int(dut.VPRE_MARGIN.value)
 
 
 async def started(dut, point, blocks=BLOCKS, **plant):
@@ -41,6 +45,7 @@ def searches(bench, first=0):
 
 
 def stored_faults(bench, blocks, points):
+    margin = margin_of(bench.dut)
     faults = []
     for point, (band, vpre, icp, ok) in enumerate(bench.stored()):
         if point not in points:
@@ -49,7 +54,7 @@ def stored_faults(bench, blocks, points):
             faults.append(f"point {point} was not calibrated")
         else:
             faults += [f"point {point}: {fault}" for fault in
-                       setting_faults(blocks, model.POINTS[point], band, vpre, icp)]
+                       setting_faults(blocks, model.POINTS[point], band, vpre, icp, margin)]
     return faults
 
 
@@ -116,13 +121,13 @@ async def refused_hop(bench, point, cycles=400):
     assert not moved, f"the logic hopped to point {point}, which has no valid codes"
 
 
-def short_of_top(ratio):
-    return model.scaled(BLOCKS, ratio * target(POINTS - 1) / top_frequency(BLOCKS, 0))
+def short_of_top(ratio, margin):
+    return model.scaled(BLOCKS, ratio * target(POINTS - 1) / top_frequency(BLOCKS, 0, margin))
 
 
 @cocotb.test()
 async def best_band_short_of_target(dut):
-    blocks = short_of_top(0.99)
+    blocks = short_of_top(0.99, margin_of(dut))
     bench = await calibrated(dut, 2, blocks)
     await bench.run_until(lambda s: s.locked, 4000)
     assert bench.samples[-1].cal_fail, "cal_fail was not raised"
@@ -135,7 +140,7 @@ async def best_band_short_of_target(dut):
 
 @cocotb.test()
 async def best_band_past_target(dut):
-    blocks = short_of_top(1.01)
+    blocks = short_of_top(1.01, margin_of(dut))
     bench = await started(dut, POINTS - 1, blocks)
     assert bench.samples[-1].locked
     assert not bench.samples[-1].cal_fail
@@ -169,7 +174,7 @@ async def divider_drops_edges(dut):
     for point in range(POINTS):
         if not stored[point][3]:
             continue
-        faults = setting_faults(BLOCKS, model.POINTS[point], *stored[point][:3])
+        faults = setting_faults(BLOCKS, model.POINTS[point], *stored[point][:3], margin_of(dut))
         assert not faults, f"point {point} stored wrong codes: " + "; ".join(faults)
     assert any(not ok for *_, ok in stored) == bool(bench.samples[-1].cal_fail)
     dut._log.info("%d DIV edges lost, points stored: %s", bench.overdriven // 8, [ok for *_, ok in stored])

@@ -36,11 +36,11 @@ high and en_loop low, holds the divider for 8 cycles while the DAC settles, rele
 8 cycles and counts DIV edges over a window of 256 or 1024 REF cycles. On target a window
 counts 256 or 1024.
 
-1. Band. We take the slowest band that reaches the target at the upper inner code (VPRE 59).
+1. Band. We take the slowest band that reaches the target at the upper inner code (VPRE 55).
    The scan starts at band 15 for point 0 and at the band of the previous point for the others,
    because targets rise with the point. It moves one band faster each time the count is below
    256. If band 0 is still short, the point fails.
-2. VPRE. If the band already reaches the target at the lower inner code (VPRE 4), that code is
+2. VPRE. If the band already reaches the target at the lower inner code (VPRE 8), that code is
    kept. Otherwise a bisection on 256-cycle counts finds two neighbouring codes that bracket
    the target, and 1024-cycle counts of both keep the nearer one (the lower one on a tie).
 3. Ki. With the chosen codes we count c0 over 1024 cycles. Then the divider is held, preset
@@ -51,24 +51,24 @@ counts 256 or 1024.
 The ICP code is `clamp(floor(0.32·c0/(c1 − c0) + 1/2), 1, 15)`, which sets Ki to 0.010 from the
 measured frequency step. The logic computes it as (64·c0 + 100·d)/(200·d) with d = c1 − c0 by
 repeated subtraction, stopping at 15. A step d of zero or less fails the point. This is the
-same rule as `icp_code` in the loop model, and the search is the model's `calibrate`, so the
-model bench and the logic choose the same codes unless a count falls within one of a rounding
-or compare threshold. The ICP code is never taken from a table.
+same rule as `icp_code` in the loop model, and the search finds the same band and code as the
+model's `calibrate` when both use the same inner margin, unless a count falls within one of a
+rounding or compare threshold. The ICP code is never taken from a table.
 
 Band, VPRE and ICP of every point go into the register block with a valid bit. A point that
 fails keeps its valid bit low and raises cal_fail, and the sweep goes on with the next point.
 
 ### Inner VPRE limits
 
-The search uses codes 4 to 59 and never the window's ends, so a point keeps at least 4 codes
-(16 mV of VINT) above its target within its band and usually far more below it. With the
-nominal model figures that is 3.9 to 8.1% of frequency above and more than 25% below. Because
-the band rule puts the target in the upper part of a band, a ring that slows down is the side
-to watch. Four codes are 2 to 2.8% of frequency at the nominal ring gain, but only about 0.7%
-at ss, where the loop bench measured the ring's gain on VINT at 1.81 GHz/V at 4 GHz (schematic).
-The margin is therefore
-a placeholder until the osc bench measures the ring's drift at both ends of temperature and
-supply, and the drift case below checks 3% until then.
+The search uses codes 8 to 55 and never the window's ends (VPRE_MARGIN = 8). The band rule puts
+the target in the upper part of a band, so a ring that slows down after calibration is the side
+to watch, and the room above the target is at least the margin. On the ring measured at tt
+(schematic) one code moves the frequency by 0.45 to 0.56% at the five lock points. A drift of
+3% plus one count of a 256-cycle window then needs 7.5 codes, so we keep 8. With a margin of 4
+the 2 GHz point sat at code 59 of band 15 with 1.8% of room, and the drift case below failed.
+At ss the loop bench measured the ring's gain on VINT at 1.81 GHz/V at 4 GHz, where 8 codes
+are only about 1.4%. The margin must be checked again once the osc bench measures the ring's
+drift at both ends of temperature and supply, and the drift case checks 3% until then.
 
 ### Counts that are not believed
 
@@ -143,7 +143,7 @@ window_gate is a half-cycle path of 2 ns.
 | DR-8 | a point with no band reaching the target fails and raises cal_fail. Zero counts are never results, and lock uses 256-cycle windows within one count |
 | DR-9 | a zero count drops and raises en_ring and retries twice, then fails the point |
 | DR-10 | VINT is preset for 8 REF cycles before the band switches |
-| DR-12 | the search uses inner codes 4 to 59 |
+| DR-12 | the search uses inner codes 8 to 55, which leave room for a 3% drift at tt |
 | DR-13 | a downward hop switches to the slower band in its first cycle, before VINT moves |
 | DR-14 | lock is judged on a total accumulated across windows |
 | DR-15 | the PFD is held clear while the counter is held, the new M loads during the hold, and both restart on one REF edge |
