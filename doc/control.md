@@ -152,8 +152,11 @@ window_gate is a half-cycle path of 2 ns.
 
 ## Verification
 
-The logic bench (`signoff sim signoff/tileclk.toml logic`) runs cocotb cases on Icarus with the
-loop model as the plant. REF is a 4 ns clock, DIV rises at the times the model returns for each
+The logic bench (`signoff sim signoff/tileclk.toml logic`) first characterises the blocks for
+the loop model from transistor runs, as the model bench does, and measures the ring of every band
+that this leaves out at the two inner preset codes. It then runs cocotb cases on Icarus with the
+model on those figures as the plant. The bench has no corners, so signoff runs it once with the
+tt header and netlist. REF is a 4 ns clock, DIV rises at the times the model returns for each
 REF period, and the logic's outputs are read back every cycle as the model's controls. Each case
 starts from reset. A second part is the Icarus reset test (`benches/logic/reset_tb.sv`), which
 holds reset with every input unknown, releases it with random inputs, resets again mid-run and
@@ -161,7 +164,7 @@ counts output bits that are not 0 or 1.
 
 | Case | Plant | Pass when |
 |---|---|---|
-| startup_and_lock, points 0 to 4 | nominal figures | locked, stored codes right for the ring, 100 ppm on target, lock held 1024 cycles |
+| startup_and_lock, points 0 to 4 | measured figures | locked, stored codes right for the ring, 100 ppm on target, lock held 1024 cycles |
 | best_band_short_of_target | band 0 reaches 0.99 of 4 GHz at code 59 | cal_fail, point 4 not stored, lock at point 2, hop to point 4 ignored |
 | best_band_past_target | band 0 reaches 1.01 of 4 GHz | no cal_fail, lock at point 4 |
 | divider_drops_edges | every eighth DIV edge lost above 3.9 GHz | no wrong codes stored, cal_fail, lock at point 2 |
@@ -169,36 +172,35 @@ counts output bits that are not 0 or 1.
 | ring_runs_after_retry | the ring runs after its first restart | one retry, lock, codes right |
 | slip_loses_lock | pump stopped, ring 0.7% fast | locked falls within 1200 cycles |
 | loss_reruns_search | VINT limited to 0.5 V, ring slowed until its band is 3% short there | lock lost, one search at the same point, lock again with right codes |
-| hop_up_2p5_to_3p5 | nominal | hop sequence, settled to 100 ppm within 2 µs, shortest period at least 95% |
-| hop_down_4p0_to_3p5 | nominal | as above, against the 4 GHz period |
+| hop_up_2p5_to_3p5 | measured figures | hop sequence, settled to 100 ppm within 2 µs, shortest period at least 95% |
+| hop_down_4p0_to_3p5 | measured figures | as above, against the 4 GHz period |
 | all_hops_shortest_period | all 20 hops between the five points | shortest period at least 95% of the faster point's |
 | back_to_back_hops | ten hops, each as soon as the last ends | locked held, no search, on target |
 | drift_between_extremes | calibrated 1.5% fast, drifted to 1.5% slow | lock held at every point, VINT within 0.2 to 0.45 V |
 
-The plant figures are the model's nominal ones until the bench measures its own blocks.
+The ring figures of the drift case are the measured ones times 1.015 for calibration and times
+0.985 for the rest of the run.
 
 ## Results
 
-All figures below come from the logic bench (`signoff sim signoff/tileclk.toml logic`, run once
-at no corner) on the model with its nominal block figures, not on measured blocks yet.
+All figures below come from one run of the logic bench (`signoff sim signoff/tileclk.toml
+logic`), on the model with block figures measured at tt on the schematic.
 
 | Figure | Value |
 |---|---|
 | failed cases | 0 of 17 |
 | unknown output bits in the reset test | 0 |
-| codes stored at start-up (band, VPRE, ICP) for N = 8, 10, 12, 14, 16 | 13, 54, 10 / 9, 54, 10 / 6, 50, 9 / 4, 48, 9 / 3, 55, 10 |
-| loop closed after reset | 36722 REF cycles (147 µs) |
+| codes stored at start-up (band, VPRE, ICP) for N = 8, 10, 12, 14, 16 | 14, 50, 9 / 10, 46, 10 / 7, 40, 10 / 5, 40, 10 / 4, 52, 9 |
+| loop closed after reset | 36161 REF cycles (145 µs) |
 | lock lost after a 0.7% slip begins | 564 REF cycles |
-| hop 2.5 to 3.5 GHz | shortest period 99.86% of 3.5 GHz, settled to 100 ppm in 0.208 µs |
-| hop 4.0 to 3.5 GHz | shortest period 112.17% of 4.0 GHz, settled in 0.208 µs |
-| shortest period over all 20 hops, against the faster point | 99.85% (hop 3.5 to 4.0 GHz) |
-| longest settling to 100 ppm over all 20 hops | 0.212 µs (hop 3.5 to 4.0 GHz) |
+| hop 2.5 to 3.5 GHz | shortest period 100.00% of 3.5 GHz, settled to 100 ppm in 0.052 µs |
+| hop 4.0 to 3.5 GHz | shortest period 111.22% of 4.0 GHz, settled in 0.052 µs |
+| shortest period over all 20 hops, against the faster point | 99.90% (hop 2.0 to 2.5 GHz) |
+| longest settling to 100 ppm over all 20 hops | 0.212 µs (hop 3.5 to 2.0 GHz) |
 | overdriven divider | 35 DIV edges lost, point 4 refused, points 0 to 3 stored right |
-| VINT held through a 3% drift, every point | 0.379 to 0.438 V |
-| bench CPU time | 173 s, with the machine loaded to about 7 of 8 cores |
+| VINT held through a 3% drift, every point | 0.371 to 0.440 V |
+| bench CPU time | 902 s, of which the cases and the reset test take about 200 s |
 
-The codes agree with the model's own `calibrate` except the ICP code at N = 12 (9 against 10).
-The model counts a frequency step of 34 over 1024 cycles there, which gives 0.32·c0/(c1 − c0) =
-9.6, and one count more in the logic's gated windows brings it below 9.5.
 The settling times count from the hop request, so they include the three cycles that the request
-takes to cross its synchroniser.
+takes to cross its synchroniser. The block characterisation takes most of the bench's time,
+because every bench measures its own figures.
