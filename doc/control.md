@@ -92,8 +92,8 @@ Once every point is done, the logic takes the requested point if it is valid, or
 hop_point names a valid one. It sets that point's codes with preset high and the divider held
 for 8 cycles, then on one REF edge releases div_rst, pfd_clr and preset and raises en_loop.
 
-Lock is judged on the DIV minus REF count. Back-to-back 256-cycle windows each add their count
-less 256 to a running total. The loop is declared locked when the total stays within one of
+Lock is judged on the DIV minus REF count. Successive 256-cycle windows, a few cycles apart, add
+their count less 256 to a running total. The loop is declared locked when the total stays within one of
 its reference for four windows in a row. While locked, a total that moves more than two from
 the reference is a loss of lock, which drops locked and re-runs band, VPRE and Ki calibration
 for the current point before the loop is closed again. A loop that slips 0.7% moves the total
