@@ -184,23 +184,27 @@ The ring figures of the drift case are the measured ones times 1.015 for calibra
 ## Results
 
 All figures below come from one run of the logic bench (`signoff sim signoff/tileclk.toml
-logic`), on the model with block figures measured at tt on the schematic.
+logic`), on the model with block figures measured at tt on the schematic, the preset DAC's
+curve included.
 
 | Figure | Value |
 |---|---|
 | failed cases | 0 of 17 |
 | unknown output bits in the reset test | 0 |
-| codes stored at start-up (band, VPRE, ICP) for N = 8, 10, 12, 14, 16 | 14, 50, 9 / 10, 46, 10 / 7, 40, 10 / 5, 40, 10 / 4, 52, 9 |
-| loop closed after reset | 36161 REF cycles (145 µs) |
+| codes stored at start-up (band, VPRE, ICP) for N = 8, 10, 12, 14, 16 | 14, 50, 9 / 10, 48, 8 / 7, 40, 10 / 5, 40, 10 / 4, 52, 9 |
+| loop closed after reset | 36155 REF cycles (145 µs) |
 | lock lost after a 0.7% slip begins | 564 REF cycles |
-| hop 2.5 to 3.5 GHz | shortest period 100.00% of 3.5 GHz, settled to 100 ppm in 0.052 µs |
-| hop 4.0 to 3.5 GHz | shortest period 111.22% of 4.0 GHz, settled in 0.052 µs |
-| shortest period over all 20 hops, against the faster point | 99.90% (hop 2.0 to 2.5 GHz) |
-| longest settling to 100 ppm over all 20 hops | 0.212 µs (hop 3.5 to 2.0 GHz) |
+| hop 2.5 to 3.5 GHz | shortest period 99.99% of 3.5 GHz, settled to 100 ppm in 0.064 µs |
+| hop 4.0 to 3.5 GHz | shortest period 111.83% of 4.0 GHz, settled in 0.064 µs |
+| shortest period over all 20 hops, against the faster point | 99.93% (hop 3.5 to 4.0 GHz) |
+| longest settling to 100 ppm over all 20 hops | 0.200 µs (hop 3.5 to 2.0 GHz) |
 | overdriven divider | 35 DIV edges lost, point 4 refused, points 0 to 3 stored right |
-| VINT held through a 3% drift, every point | 0.371 to 0.440 V |
-| bench CPU time | 902 s, of which the cases and the reset test take about 200 s |
+| VINT held through a 3% drift, every point | 0.378 to 0.444 V |
+| bench CPU time | 764 s, of which the cases and the reset test take about 200 s |
 
-The settling times count from the hop request, so they include the three cycles that the request
-takes to cross its synchroniser. The block characterisation takes most of the bench's time,
-because every bench measures its own figures.
+The model's own `calibrate` with an inner margin of 8 codes picks the same bands and VPRE codes
+on these figures, and the same ICP codes except at N = 10 (9 against 8), where the logic's gated
+windows count a slightly different frequency step. The settling times count from the hop
+request, so they include the three cycles that the request takes to cross its synchroniser. The
+block characterisation takes most of the bench's time, because every bench measures its own
+figures.
