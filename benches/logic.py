@@ -1,0 +1,143 @@
+#!/usr/bin/env python3
+"""Logic bench: blocks measured at the corner, the cocotb cases around the loop model on them,
+then the Icarus reset test."""
+
+import os
+import pickle
+import re
+import shutil
+import subprocess
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "benches" / "logic"
+RTL = ROOT / "rtl" / "tileclk_ctrl.sv"
+sys.path[:0] = [str(ROOT), str(CASES)]
+
+from tileclk import blocks, model, spice  # noqa: E402
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def child_cpu():
+    times = os.times()
+    return times.children_user + times.children_system
+
+
+def measured_blocks(where, folder):
+    """Block figures at the corner, with a ring table for every band.
+
+    The characterisation measures only the bands that the model's own search probes, and the
+    cases search from other starting bands and on shifted rings, so the rest are measured
+    here at the same two inner preset codes.
+    """
+    cpu = spice.CpuLog()
+    figures, extra = blocks.characterise(where, folder, cpu)
+    bands = list(figures.bands)
+    for band, table in enumerate(bands):
+        if table is None:
+            rows = []
+            for vint in blocks.inner_vint(figures.dac):
+                point = blocks.ring_point(where, folder, cpu, band, vint, extra["vbn"],
+                                          guess=3.6e9 / (1 + 0.14 * band))
+                rows.append((vint, point["iring"], point["freq"]))
+            bands[band] = model.Band(*(np.array(column) for column in zip(*rows)))
+    figures = replace(figures, bands=tuple(bands))
+    model.check(figures)
+    return figures
+
+
+def run_cases(folder, figures):
+    """Run every cocotb case on the given block figures; returns (cases, failures)."""
+    try:
+        from cocotb_tools.runner import get_runner
+    except ImportError:
+        raise BenchError("cocotb is not installed") from None
+    import checks
+
+    build = folder / "cases"
+    results = folder / "results.xml"
+    log = folder / "cases.log"
+    results.unlink(missing_ok=True)
+    plant = folder / "blocks.pickle"
+    plant.write_bytes(pickle.dumps(figures))
+    runner = get_runner("icarus")
+    try:
+        runner.build(sources=[RTL], hdl_toplevel="tileclk_ctrl", build_dir=build, timescale=("1ps", "1ps"),
+                     build_args=["-g2012"], always=True, log_file=folder / "build.log")
+        runner.test(test_module="test_ctrl", hdl_toplevel="tileclk_ctrl", build_dir=build, test_dir=CASES,
+                    results_xml=results, seed=1, log_file=log, extra_env={"LOGIC_BLOCKS": str(plant)})
+    except (RuntimeError, SystemExit, subprocess.CalledProcessError) as error:
+        raise BenchError(f"the cocotb run stopped: {error}; see {log}") from None
+    if not results.is_file():
+        raise BenchError(f"the cocotb run wrote no results; see {log}")
+
+    # every case that cocotb found must have reported
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    found = {int(total) for total in re.findall(r"running \S+ \(\d+/(\d+)\)", text)}
+    try:
+        cases, failures = checks.junit_counts(results.read_text())
+    except ValueError as error:
+        raise BenchError(str(error)) from None
+    if found != {cases}:
+        raise BenchError(f"cocotb found {sorted(found)} cases but {cases} reported; see {log}")
+    for line in re.findall(r"^.*test_ctrl\.\S+ (?:passed|failed).*$", text, re.M):
+        print(line.strip(), file=sys.stderr)
+    return cases, failures
+
+
+def run_reset_test(folder):
+    import checks
+
+    image = folder / "reset.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(RTL), str(CASES / "reset_tb.sv")],
+                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    if build.returncode != 0:
+        raise BenchError(f"iverilog failed on the reset test:\n{build.stdout}")
+    result = subprocess.run(["vvp", "-n", str(image)], cwd=folder, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True, stdin=subprocess.DEVNULL)
+    (folder / "reset.log").write_text(result.stdout)
+    if result.returncode != 0:
+        raise BenchError(f"the reset test exited with {result.returncode}")
+    try:
+        return checks.unknown_bits(result.stdout)
+    except ValueError as error:
+        raise BenchError(str(error)) from None
+
+
+def main():
+    try:
+        where = spice.corner()
+    except spice.SimulationError as error:
+        print(error, file=sys.stderr)
+        return 1
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            print(f"{tool} is not installed", file=sys.stderr)
+            return 1
+
+    folder = where["dir"] / "logic"
+    folder.mkdir(parents=True, exist_ok=True)
+    before = child_cpu()
+    try:
+        figures = measured_blocks(where, folder / "blocks")
+        cases, failures = run_cases(folder, figures)
+        unknowns = run_reset_test(folder)
+    except (BenchError, spice.SimulationError, model.ModelError) as error:
+        print(error, file=sys.stderr)
+        return 1
+    print(f"failures = {failures}")
+    print(f"cases = {cases}")
+    print(f"reset_unknowns = {unknowns}")
+    print(f"cpu_s = {child_cpu() - before:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
