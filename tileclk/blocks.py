@@ -93,7 +93,7 @@ nq_p qload q vdd vdd pmos_lvt l=20n nfin=2
 nq_n qload q 0 0 nmos_lvt l=20n nfin=2
 {wire("en", "iprop", "buf", "qload")}
 .options method=trap
-.tran 1p {tstop:.4g} 0 1p
+.tran 1p {tstop:.4g} 0 2p
 .control
 run
 wrdata ring.txt v(p3) i(vring) i(vramp)
@@ -173,7 +173,7 @@ imaster master 0 1m
 {wire("en", "refin", "ramp_gate", "iramp", "master")}
 xthcp dive div ref rst en iramp vbn iprop vdd 0 thcp
 .options method=trap
-.tran 1p {tstop:.5e} 0 1p
+.tran 1p {tstop:.5e} 0 2p
 .control
 run
 wrdata thcp.txt v(ref) v(div) i(vprop)
