@@ -48,6 +48,14 @@ def test_static_offset_leaves_the_response_alone(setting):
     assert offset[1] == pytest.approx(clean[1], abs=1.0)
 
 
+def test_margin_is_the_same_a_turn_either_way():
+    for phase in (-0.75 * math.pi, -0.6 * math.pi):
+        expected = 180 + math.degrees(phase)
+        for turns in (-2, -1, 0, 1, 2):
+            assert model.margin(phase + 2 * math.pi * turns) == pytest.approx(expected)
+    assert model.margin(-0.75 * math.pi) == pytest.approx(45)
+
+
 def test_wider_gains_give_a_wider_loop(setting):
     step = 0.2e-12
     narrow = model.bandwidth_and_margin(model.phase_step(BLOCKS, N, setting, step, 3000), step)[0]

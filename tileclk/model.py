@@ -530,7 +530,16 @@ def bandwidth_and_margin(error, step):
     j = crossing[0]
     phase = np.unwrap(np.angle(open_loop))
     at = np.interp(0.0, [np.log(gain[j]), np.log(gain[j - 1])], [phase[j], phase[j - 1]])
-    return bandwidth, 180 + math.degrees(at)
+    return bandwidth, margin(at)
+
+
+def margin(phase):
+    """Phase margin in degrees from the open-loop phase at crossover, in radians.
+
+    The unwrapped phase starts near -180 degrees from either side, so it is wrapped back
+    into one turn first.
+    """
+    return 180 + math.degrees((phase + math.pi) % (2 * math.pi) - math.pi)
 
 
 def small_signal(blocks, n, setting, step=0.2e-12, cycles=3000):
