@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Closed transistor loop at 4 GHz: presets from the corner's own characterisation, then 350 ns from a 100 ps phase error."""
+"""Loop bench at 4 GHz: the settling run on a behavioural ring and dividers, and the transistor run started in lock."""
 
-import os
+import csv
 import sys
 from pathlib import Path
 
@@ -10,183 +10,34 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tileclk import measure, spice  # noqa: E402
+from tileclk import loopruns as runs  # noqa: E402
+from tileclk.loopruns import N, TARGET, TREF, VINT_WINDOW  # noqa: E402
 
-TARGET = 4e9
-TREF = 4e-9
-N = 16
-M_CODE = N // 2 - 4
 PHASE_STEP = 100e-12
-RUN = 350e-9
-KI_TARGET = 0.006
-CINT = 10e-12
-IUNIT_CP = 2e-6
-VINT_WINDOW = (0.2, 0.45)
-BIAS_SETTLE = 1e-6
-
-# Timeline of the start, seconds. The TSPC dividers have no DC operating point, so every
-# tile deck starts with uic from .ic on VINT and the bias nodes. VDD needs its own .ic too,
-# or every capacitor to VDD starts with the wrong charge.
-T_ENABLE = 0.3e-9
-T_COUNT = 4e-9
-
-# Every deck runs REF with its first rise at 1 ns, as the bias settling run does at the end of
-# its last period, so the switched-capacitor bias starts exactly where that run left it. A REF
-# held low for longer at time zero upsets the bias for hundreds of ns. The phase step is set by
-# delaying the ring start and the counter release instead.
-REF_DELAY = 1e-9
-STEP = 2e-12
+LOCK_OFFSET = 12e-12
+SETTLE = 450e-9
+CYCLES = 60
+FREQUENCY_STEP = 0.005
+SETTLE_STEP = 3e-12
+LOCKED_CYCLES = 11
+LOCKED_WINDOW = 40e-9
+TRIM_PPM = 100
 
 
-def bits(value, width):
-    return [(value >> bit) & 1 for bit in reversed(range(width))]
+def table(path, header, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(header)
+        writer.writerows(rows)
 
 
-def ref_source(vdd):
-    """REFIN from a pulse source with 20 ps edges through 200 ohm, first rise at REF_DELAY."""
-    return [
-        f"vrefin refsrc 0 pulse(0 {vdd:g} {REF_DELAY:g} 20p 20p {TREF / 2 - 20e-12:.6g} {TREF:g})",
-        "rrefin refsrc refin 200",
-    ]
-
-
-def tile_deck(where, title, band, vint, icp, shift, t_loop, t_stop, ics, saves, output):
-    vdd = where["vdd"]
-    level = lambda bit: f"{vdd * bit:g}"
-    lines = [f"* {title}", spice.preamble(where, top=True)]
-    lines += [
-        "vdd vdd 0 {vdd}",
-        *ref_source(vdd),
-        "cpad_refin refin 0 5f",
-        "xtile refin clk b3 b2 b1 b0 m2 m1 m0 icp3 icp2 icp1 icp0 vpre pre en_bias en_ring en_loop pfd_clr div_rst"
-        " vint ref div vdd 0 tileclk",
-        "* clock tree load",
-        "cload clk 0 30f",
-    ]
-
-    # static codes from the control logic
-    codes = dict(zip(["b3", "b2", "b1", "b0"], bits(band, 4)))
-    codes |= dict(zip(["m2", "m1", "m0"], bits(M_CODE, 3)))
-    codes |= dict(zip(["icp3", "icp2", "icp1", "icp0"], bits(icp, 4)))
-    codes["en_bias"] = 1
-    starts = {}
-    for name, bit in codes.items():
-        lines.append(f"v{name} {name}_s 0 {level(bit)}")
-        lines.append(f"r{name} {name}_s {name} 1k")
-        starts[name] = vdd * bit
-
-    # start sequence: ring enable, counter release, loop close with preset release
-    def step(name, start, t_edge):
-        end = start ^ 1
-        lines.append(f"v{name} {name}_s 0 pwl(0 {level(start)} {t_edge:.6g} {level(start)} "
-                     f"{t_edge + 20e-12:.6g} {level(end)})")
-        lines.append(f"r{name} {name}_s {name} 1k")
-        starts[name] = vdd * start
-
-    step("en_ring", 0, T_ENABLE + shift)
-    step("div_rst", 1, T_COUNT + shift)
-    step("pre", 1, t_loop)
-    step("pfd_clr", 1, t_loop)
-    step("en_loop", 0, t_loop)
-
-    # preset DAC stand-in: the string tap through its own resistance
-    lines.append(f"vvpre vpre_s 0 {vint:.6f}")
-    lines.append("rvpre vpre_s vpre {300*res_scale}")
-
-    # With uic every node without an .ic starts at 0 V, so the control inputs start at their
-    # sources' values. An EN_BIAS at 0 V for the first picoseconds knocks the bias off for
-    # hundreds of ns.
-    initial = {"vdd": vdd, "vint": vint, "vpre": vint, "vpre_s": vint}
-    for name, value in starts.items():
-        initial[name] = initial[f"{name}_s"] = value
-    initial |= ics
-    lines.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in initial.items()))
-    lines.append(".options method=trap")
-    lines.append(f".tran 0.5p {t_stop:.9g} 0 {STEP:g} uic")
-    lines.append(".control")
-    lines.append("run")
-    lines.append(f"wrdata {output} {' '.join(saves)}")
-    lines.append(".endc")
-    lines.append(".end")
-    return "\n".join(lines) + "\n"
-
-
-def bias_deck(where, output):
-    """refbuf and bias alone, long enough to settle, so the loop can start from settled bias nodes."""
-    lines = [f"* bias settling for the loop presets, {where['name']}", spice.preamble(where)]
-    lines += [
-        "vdd vdd 0 {vdd}",
-        *ref_source(where["vdd"]),
-        "cw_refin refin 0 {0.15f*wire_scale}",
-        "cpad_refin refin 0 5f",
-        "xrefbuf refin ref refb vdd 0 refbuf",
-        "xbias ref refb vdd vbn vbp vdd 0 bias",
-        ".options method=trap",
-        f".tran 10p {BIAS_SETTLE:g} {BIAS_SETTLE - 2e-9:g} 5p",
-        ".control",
-        "run",
-        "set filetype=ascii",
-        f"write {output}",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def settled_nodes(raw_path):
-    """Final values of the reference buffer and bias nodes, from an ASCII raw file.
-
-    The bias run ends a whole number of REF periods after its start, so its last point
-    has the REF phase of time zero in the tile decks, and the clock phases of the
-    switched-capacitor resistor are set from it too.
-    """
-    text = Path(raw_path).read_text().splitlines()
-    count = int(next(line.split(":")[1] for line in text if line.startswith("No. Variables")))
-    start = text.index("Variables:") + 1
-    names = [line.split()[1] for line in text[start:start + count]]
-    numbers = np.array(" ".join(text[text.index("Values:") + 1:]).split(), dtype=float)
-    points = len(numbers) // (count + 1)
-    if points < 2:
-        raise spice.SimulationError(f"{raw_path}: no points")
-    last = numbers[(points - 1) * (count + 1):points * (count + 1)]
-    nodes = {}
-    for name, value in zip(names, last[1:]):
-        node = name[2:-1] if name.startswith("v(") else name
-        if "#" in node or "(" in node:
-            continue
-        if node.startswith(("xbias.", "xrefbuf.")) or node in ("vbn", "vbp", "refb"):
-            nodes["xtile." + node] = value
-        elif node == "ref":
-            nodes["ref"] = value
-    return nodes
-
-
-def main():
-    where = spice.corner()
-    folder = where["dir"]
-    cpu = spice.CpuLog()
-
-    # settled bias nodes
-    _, seconds = spice.run(bias_deck(where, "bias.raw"), "bias", folder, outputs=["bias.raw"])
-    cpu.add(seconds)
-    ics = settled_nodes(folder / "bias.raw")
-    if not ics:
-        raise spice.SimulationError("the bias run gave no bias nodes")
-
+def characterise(bench):
+    """Band and VINT for 4 GHz from short open-loop runs, as the band search and VINT preset would give."""
     measured = {}
 
-    def frequency(band, vint, icp=8):
-        if (band, vint) in measured:
-            return measured[band, vint]
-        deck = tile_deck(where, f"ring characterisation band {band} vint {vint:.4f}", band, vint, icp, shift=0,
-                         t_loop=1e-6, t_stop=4e-9, ics=ics, saves=["v(xtile.p0)"], output="char.txt")
-        _, seconds = spice.run(deck, "char", folder, outputs=["char.txt"], tstop=4e-9)
-        cpu.add(seconds)
-        t, p0 = spice.read_wrdata(folder / "char.txt")
-        edges = measure.crossings(t, p0, where["vdd"] / 2)
-        edges = edges[edges > 1.5e-9]
-        if len(edges) < 4:
-            raise spice.SimulationError(f"band {band}, vint {vint}: the ring did not run ({len(edges)} edges)")
-        measured[band, vint] = (len(edges) - 1) / (edges[-1] - edges[0])
+    def frequency(band, vint):
+        if (band, vint) not in measured:
+            measured[band, vint] = bench.frequency(band, vint)
         return measured[band, vint]
 
     # The V2I gain falls towards the bottom of the window, so take the band just slower than
@@ -204,7 +55,7 @@ def main():
     if low < 15 and frequency(low + 1, VINT_WINDOW[1]) >= 1.01 * TARGET:
         band = low + 1
 
-    # VINT for the target by secant steps
+    # VINT within 0.1% by secant steps
     points = [(middle, frequency(band, middle)), (middle + 0.03, frequency(band, middle + 0.03))]
     for _ in range(8):
         (v0, f0), (v1, f1) = points[-2:]
@@ -216,78 +67,210 @@ def main():
         if not VINT_WINDOW[0] - 0.05 < vint < VINT_WINDOW[1] + 0.05:
             raise spice.SimulationError(f"band {band}: 4 GHz needs VINT = {vint:.3f} V, outside the window")
         points.append((vint, frequency(band, vint)))
-    vint, f_preset = points[-1]
-    if abs(f_preset / TARGET - 1) >= 1e-3:
+    if abs(points[-1][1] / TARGET - 1) >= 1e-3:
         raise spice.SimulationError(f"no VINT within 0.1% of 4 GHz in band {band} after {len(points)} runs")
-    (v0, f0), (v1, f1) = points[-2:]
-    kvco = (f1 - f0) / (v1 - v0)
+    return band, points
 
-    # integral pump code for the target Ki
-    cint = CINT * float(os.environ.get("SIGNOFF_CAP_SCALE", "1"))
-    icp = int(np.clip(round(KI_TARGET * cint * TARGET / (TREF * kvco * IUNIT_CP)), 1, 15))
-    ki = TREF * icp * IUNIT_CP * kvco / (cint * TARGET)
 
-    # first DIV edges with the loop open, to place the phase step
-    t_pre = T_COUNT + 2.25 * TREF
-    deck = tile_deck(where, "divider timing with the loop open", band, vint, icp, shift=0, t_loop=1e-6,
-                     t_stop=t_pre, ics=ics, saves=["v(ref)", "v(div)"], output="pre.txt")
-    _, seconds = spice.run(deck, "pre", folder, outputs=["pre.txt"], tstop=t_pre)
-    cpu.add(seconds)
-    t, ref, div = spice.read_wrdata(folder / "pre.txt")
-    div_edges = measure.crossings(t, div, where["vdd"] / 2)
-    div_edges = div_edges[div_edges > T_COUNT]
-    ref_edges = measure.crossings(t, ref, where["vdd"] / 2)
-    if len(div_edges) < 2 or len(ref_edges) < 1:
-        raise spice.SimulationError("the divider gave no second DIV edge after release")
+def line_slope(x, y):
+    if len(x) == 2:
+        return (y[1] - y[0]) / (x[1] - x[0])
+    return measure.slope(x, y)
 
-    # the ring start moves by shift, so the second DIV edge lands PHASE_STEP after a REF edge
-    t_div = div_edges[1]
-    shift = (ref_edges[0] + PHASE_STEP - t_div) % TREF
-    t_ref = t_div + shift - PHASE_STEP
-    t_loop = t_ref - TREF / 4
-    t_stop = t_loop + RUN
 
-    # closed loop
-    saves = ["v(clk)", "v(ref)", "v(div)", "v(vint)", "i(vdd)"]
-    deck = tile_deck(where, f"closed loop at 4 GHz, band {band}, icp {icp}", band, vint, icp, shift=shift,
-                     t_loop=t_loop, t_stop=t_stop, ics=ics, saves=saves, output="loop.txt")
-    _, seconds = spice.run(deck, "loop", folder, outputs=["loop.txt"], tstop=t_stop)
-    cpu.add(seconds)
-    t, clk, ref, div, vint_wave, supply = spice.read_wrdata(folder / "loop.txt")
+def local_line(points):
+    """Slope of frequency on VINT from the characterisation points within 3% of the target."""
+    near = sorted(points, key=lambda point: abs(point[1] - TARGET))
+    chosen = [point for point in near if abs(point[1] / TARGET - 1) < 0.03]
+    if len(chosen) < 2 or np.ptp([point[0] for point in chosen]) < 1e-3:
+        chosen = near[:2]
+    vints, frequencies = zip(*chosen)
+    return line_slope(vints, frequencies), list(vints)
 
-    tail = (t_stop - 100e-9, t_stop)
-    clk_edges = measure.crossings(t, clk, where["vdd"] / 2)
-    clk_edges = clk_edges[(clk_edges >= tail[0]) & (clk_edges <= tail[1])]
-    keep = t >= tail[0]
-    power = -np.trapezoid(supply[keep], t[keep]) / (t[keep][-1] - t[keep][0]) * where["vdd"]
 
-    print(f"band = {band}")
-    print(f"vint_preset_v = {vint:.4f}")
-    print(f"f_preset_ghz = {f_preset / 1e9:.5f}")
-    print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
-    print(f"icp_code = {icp}")
-    print(f"ki_estimate = {ki:.4f}")
-    print(f"power_mw = {power * 1e3:.4f}")
-    print(f"spur_dbc = {measure.spur_dbc(t, clk, TARGET, 1 / TREF, window=tail):.2f}")
-    print(f"dj_pp_ps = {measure.dj_pp(clk_edges) * 1e12:.3f}")
-    print(cpu.line())
+def trim(bench, band, vint, kvco, icp):
+    """VINT within TRIM_PPM of 4 GHz on the transistor deck itself, by open-loop runs and secant steps."""
+    points = []
+    for _ in range(5):
+        frequency, div_edges, ref_edges = bench.open_loop(band, vint, icp)
+        points.append((vint, frequency))
+        if abs(frequency / TARGET - 1) < TRIM_PPM * 1e-6:
+            return vint, frequency, div_edges, ref_edges, points
+        if len(points) >= 2 and points[-1][1] != points[-2][1]:
+            (v0, f0), (v1, f1) = points[-2:]
+            kvco = (f1 - f0) / (v1 - v0)
+        vint += (TARGET - frequency) / kvco
+    raise spice.SimulationError(f"VINT trim left {(points[-1][1] / TARGET - 1) * 1e6:.0f} ppm after {len(points)} runs")
+
+
+def settling(bench, band, vint_preset, icp, ring, f_preset, ref_delay, kvco_behavioural):
+    """The settling run and its frequency step. Prints its figures and writes the e[k] and VINT tables."""
+    folder = bench.folder
+    t_after = (CYCLES + 1.5) * TREF
+    t_loop, t_stop, t, ref, div, vint = bench.settle(band, vint_preset, icp, ring | {"fstep": FREQUENCY_STEP},
+                                                     f_preset, ref_delay, PHASE_STEP, SETTLE, t_after, SETTLE_STEP)
+    t_step = t_loop + SETTLE
+    cpu = bench.times[f"settle_{SETTLE_STEP * 1e12:g}ps"]
+
+    ref_edges = bench.edges(t, ref, t_loop)
+    div_edges = bench.edges(t, div, t_loop - TREF / 2)
+    t_ref, errors = measure.phase_errors(ref_edges, div_edges)
+    table(folder / "settle_errors.csv", ["k", "t_ns", "error_ps"],
+          [[k, f"{(t_ref[k] - t_loop) * 1e9:.4f}", f"{errors[k] * 1e12:.4f}"] for k in range(min(CYCLES, errors.size))])
+    kp, ki, _ = measure.loop_gains(errors, CYCLES)
+
+    # VINT after the frequency step, sampled at REF falls when the pumps are idle
+    after = t_ref > t_step
+    falls = t_ref[after][:CYCLES + 1] + TREF / 2
+    if falls.size < CYCLES + 1:
+        raise measure.MeasureError(f"only {falls.size} REF edges after the frequency step")
+    base = np.interp(t_step - TREF / 2, t, vint)
+    correction = np.interp(falls, t, vint) - base
+    table(folder / "step_vint.csv", ["k", "t_ns", "vint_mv", "error_ps"],
+          [[k, f"{(falls[k] - t_step) * 1e9:.4f}", f"{correction[k] * 1e3:.5f}", f"{errors[after][k] * 1e12:.4f}"]
+           for k in range(CYCLES + 1)])
+
+    print("# run: settling (behavioural ring and dividers, other blocks transistors)")
+    print(f"settle_e0_ps = {errors[0] * 1e12:.2f}")
+    print(f"settle_kp = {kp:.4f}")
+    print(f"settle_ki = {ki:.5f}")
+    print(f"step_vint_mv = {correction[-1] * 1e3:.4f}")
+    print(f"step_vint_expected_mv = {-FREQUENCY_STEP * TARGET / kvco_behavioural * 1e3:.4f}")
+    print(f"settle_cpu_s = {cpu:.1f}")
+    print(f"settle_cpu_s_per_ns = {cpu / (t_stop * 1e9):.3f}")
 
     # A loop that slips or never locks prints no lock_ns, so the row reads unmeasured, not met.
-    ref_edges = measure.crossings(t, ref, where["vdd"] / 2)
-    div_edges = measure.crossings(t, div, where["vdd"] / 2)
-    ref_edges = ref_edges[ref_edges > t_loop]
-    div_edges = div_edges[div_edges > t_loop - TREF / 2]
+    before = t_ref < t_step
     try:
-        t_ref_edges, errors = measure.phase_errors(ref_edges, div_edges)
-        np.savetxt(folder / "loop_errors.csv", np.column_stack([(t_ref_edges - t_loop) * 1e9, errors * 1e12]),
-                   delimiter=",", header="t_ns,error_ps", comments="", fmt="%.6g")
-        print(f"e0_ps = {errors[0] * 1e12:.2f}")
-        lock = measure.lock_time(t_ref_edges, errors, t_stop)
+        lock = measure.lock_time(t_ref[before], errors[before], t_step)
     except measure.MeasureError as error:
-        print(f"no lock: {error}")
+        print(f"settling run, no lock: {error}", file=sys.stderr)
         return
     print(f"lock_ns = {(lock - t_loop) * 1e9:.2f}")
 
 
+def transistor(bench, band, vint, icp, div_edges, ref_edges):
+    """The whole transistor deck started in lock. Prints the count, the path signs, spur, DJ and power."""
+    folder = bench.folder
+    t_div = div_edges[1]
+    shift = (ref_edges[0] + LOCK_OFFSET - t_div) % TREF
+    t_ref0 = t_div + shift - LOCK_OFFSET
+    t_loop = t_ref0 - TREF / 4
+    t_stop = t_ref0 + (LOCKED_CYCLES + 0.5) * TREF
+    t, clk, ref, div, vint_wave, supply = bench.locked(band, vint, icp, shift, t_loop, t_stop)
+
+    ref_edges = bench.edges(t, ref, t_loop)
+    div_edges = bench.edges(t, div, t_loop - TREF / 2)
+    clk_edges = bench.edges(t, clk)
+    t_ref, errors = measure.phase_errors(ref_edges, div_edges)
+    table(folder / "transistor_errors.csv", ["k", "t_ns", "error_ps"],
+          [[k, f"{(t_ref[k] - t_loop) * 1e9:.4f}", f"{errors[k] * 1e12:.4f}"] for k in range(errors.size)])
+
+    # ring cycles a DIV period
+    counts = measure.cycle_counts(clk_edges, t_ref + errors)
+
+    # Integral path: the VINT change over each cycle against that cycle's error, read at REF
+    # falls when both pumps are idle. It must rise for a late DIV.
+    marks = np.concatenate(([t_ref[0] - 0.1e-9], t_ref + TREF / 2))
+    rise = np.diff(np.interp(marks, t, vint_wave))
+    integral = measure.slope(errors, rise)
+
+    # Proportional path: the ring period while the pulse is on, less the period for the rest
+    # of the same cycle, against the error. It must fall for a late DIV.
+    difference = []
+    whole = t_ref + TREF < t_stop
+    for t_edge in t_ref[whole]:
+        on = clk_edges[(clk_edges > t_edge + 0.15e-9) & (clk_edges < t_edge + TREF / 2)]
+        off = clk_edges[(clk_edges > t_edge + TREF / 2 + 0.15e-9) & (clk_edges < t_edge + TREF - 0.05e-9)]
+        difference.append(1 / measure.frequency(on) - 1 / measure.frequency(off))
+    proportional = measure.slope(errors[whole], difference)
+
+    # locked part
+    outside = np.flatnonzero(np.abs(errors) > 10e-12)
+    t_locked = t_ref[outside[-1] + 1] if outside.size else t_ref[0]
+    if outside.size and outside[-1] == errors.size - 1:
+        raise measure.MeasureError(f"transistor run ends {errors[-1] * 1e12:.1f} ps out of lock")
+    window = (t_locked, t_stop)
+    keep = (t >= window[0]) & (t <= window[1])
+    power = -np.trapezoid(supply[keep], t[keep]) / (t[keep][-1] - t[keep][0]) * bench.vdd
+    locked_edges = clk_edges[(clk_edges >= window[0]) & (clk_edges <= window[1])]
+
+    print("# run: transistor (whole top level, started in lock)")
+    print(f"vint_trimmed_v = {vint:.6f}")
+    print(f"e0_ps = {errors[0] * 1e12:.2f}")
+    print(f"e_last_ps = {errors[-1] * 1e12:.2f}")
+    print(f"div_cycles = {counts.size}")
+    print(f"div_count_min = {counts.min()}")
+    print(f"div_count_max = {counts.max()}")
+    print(f"integral_uv_per_ps = {integral * 1e-6:.4f}")
+    print(f"proportional_fs_per_ps = {proportional * 1e3:.4f}")
+    print(f"integral_sign_ok = {int(integral > 0)}")
+    print(f"proportional_sign_ok = {int(proportional < 0)}")
+    print(f"locked_window_ns = {(window[1] - window[0]) * 1e9:.2f}")
+    if window[1] - window[0] < LOCKED_WINDOW:
+        raise measure.MeasureError(f"the locked part is {(window[1] - window[0]) * 1e9:.1f} ns, "
+                                   f"{LOCKED_WINDOW * 1e9:.0f} ns needed")
+    print(f"power_mw = {power * 1e3:.4f}")
+    print(f"spur_dbc = {measure.spur_dbc(t, clk, TARGET, 1 / TREF, window=window):.2f}")
+    print(f"dj_pp_ps = {measure.dj_pp(locked_edges) * 1e12:.3f}")
+
+
+def main():
+    bench = runs.Bench(spice.corner())
+    failed = False
+    bench.settle_bias()
+
+    # band, preset and trim on the transistor deck
+    band, points = characterise(bench)
+    vint_preset, f_char = points[-1]
+    kvco, fit_vints = local_line(points)
+    vint, f_trim, div_edges, ref_edges, trims = trim(bench, band, vint_preset, kvco, runs.CAL_CODE)
+
+    # integral pump code by the calibration rule
+    f0, f1, pump_step = bench.pump_up(band, vint)
+    icp = runs.icp_code(f0, f1)
+
+    print(f"band = {band}")
+    print(f"vint_preset_v = {vint_preset:.5f}")
+    print(f"f_preset_ghz = {f_char / 1e9:.5f}")
+    print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
+    print(f"trim_runs = {len(trims)}")
+    print(f"f_trimmed_ghz = {f_trim / 1e9:.6f}")
+    print(f"cal_f0_ghz = {f0 / 1e9:.5f}")
+    print(f"cal_f1_ghz = {f1 / 1e9:.5f}")
+    print(f"cal_vint_step_mv = {pump_step * 1e3:.4f}")
+    print(f"icp_code = {icp}")
+
+    # behavioural ring on the local line at the trimmed point
+    vints = [vint, vint_preset, *fit_vints]
+    currents, ref_delay = bench.sense_currents(band, vints, {"f0": TARGET, "kvi": 1e12, "i0": 0.0, "n": N, "vhalf": bench.vdd / 2})
+    kvi = kvco / line_slope(vints[2:], currents[2:])
+    ring = {"f0": f_trim, "kvi": kvi, "i0": currents[0], "n": N, "vhalf": bench.vdd / 2}
+    f_preset = f_trim + kvi * (currents[1] - currents[0])
+    print(f"ring_kvi_ghz_per_ma = {kvi / 1e12:.5f}")
+    print(f"ring_i0_ma = {currents[0] * 1e3:.5f}")
+    print(f"ring_f_preset_ghz = {f_preset / 1e9:.5f}")
+
+    try:
+        settling(bench, band, vint_preset, icp, ring, f_preset, ref_delay, kvco)
+    except (spice.SimulationError, measure.MeasureError) as error:
+        print(f"settling run failed: {error}", file=sys.stderr)
+        failed = True
+
+    # The comparison with the sampled loop model (model_error_pct) reads settle_errors.csv,
+    # step_vint.csv and transistor_errors.csv from this folder.
+
+    try:
+        transistor(bench, band, vint, icp, div_edges, ref_edges)
+    except (spice.SimulationError, measure.MeasureError) as error:
+        print(f"transistor run failed: {error}", file=sys.stderr)
+        failed = True
+
+    for name, seconds in bench.times.items():
+        print(f"cpu_{name}_s = {seconds:.1f}")
+    print(bench.cpu.line())
+    return 1 if failed else 0
+
+
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

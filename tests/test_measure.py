@@ -8,7 +8,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tileclk.measure import (MeasureError, crossings, dj_pp, lock_time, phase_errors,
+from tileclk.measure import (MeasureError, crossings, cycle_counts, dj_pp, frequency, lock_time, loop_gains,
+                             phase_errors, slope,
                              read_wave, spur_dbc, tie)
 
 F_CARRIER = 4e9
@@ -256,3 +257,88 @@ def test_read_wave_rejects_bad_file(tmp_path, text):
 def test_read_wave_missing_file(tmp_path):
     with pytest.raises(MeasureError):
         read_wave(tmp_path / "absent.txt", ["out"])
+
+
+# Loop gains from e[k]
+
+def sampled_loop(start, kp, ki, offset, count):
+    errors, total = [start], 0.0
+    for _ in range(count - 1):
+        total += errors[-1]
+        errors.append((1 - kp) * errors[-1] - ki * total - offset)
+    return np.array(errors)
+
+
+@pytest.mark.parametrize("kp, ki", [(0.155, 0.010), (0.127, 0.008), (0.183, 0.012)])
+def test_loop_gains_recovered(kp, ki):
+    errors = sampled_loop(100 * PS, kp, ki, 0.2 * PS, 60)
+    fitted_kp, fitted_ki, offset = loop_gains(errors)
+    assert fitted_kp == pytest.approx(kp, rel=0.01)
+    assert fitted_ki == pytest.approx(ki, rel=0.01)
+    assert offset == pytest.approx(0.2 * PS, rel=0.05)
+
+
+def test_loop_gains_with_edge_dither():
+    errors = sampled_loop(100 * PS, 0.155, 0.010, 0.0, 60)
+    errors += np.random.default_rng(3).uniform(-0.1, 0.1, errors.size) * PS
+    kp, ki, _ = loop_gains(errors)
+    assert kp == pytest.approx(0.155, rel=0.01)
+    assert ki == pytest.approx(0.010, rel=0.01)
+
+
+def test_loop_gains_catch_double_ki():
+    kp, ki, _ = loop_gains(sampled_loop(100 * PS, 0.155, 0.020, 0.0, 60))
+    assert ki == pytest.approx(0.020, rel=0.01)
+    assert abs(ki - 0.010) > 0.009
+
+
+def test_loop_gains_sign_of_step():
+    up = loop_gains(sampled_loop(100 * PS, 0.155, 0.010, 0.0, 60))
+    down = loop_gains(sampled_loop(-100 * PS, 0.155, 0.010, 0.0, 60))
+    assert up[:2] == pytest.approx(down[:2], rel=1e-6)
+
+
+def test_loop_gains_reject_short_or_garbled():
+    errors = sampled_loop(100 * PS, 0.155, 0.010, 0.0, 60)
+    with pytest.raises(MeasureError):
+        loop_gains(errors[:59])
+    garbled = errors.copy()
+    garbled[17] = np.nan
+    with pytest.raises(MeasureError):
+        loop_gains(garbled)
+    with pytest.raises(MeasureError):
+        loop_gains(np.zeros(60))
+    with pytest.raises(MeasureError):
+        loop_gains(errors.reshape(6, 10))
+
+
+# Frequency, cycle counts and slope
+
+def test_frequency_of_edge_train():
+    edges = np.arange(41) * 250 * PS + 3 * NS
+    assert frequency(edges) == pytest.approx(4e9, rel=1e-12)
+    with pytest.raises(MeasureError):
+        frequency(edges[:2])
+    with pytest.raises(MeasureError):
+        frequency(edges[::-1])
+
+
+def test_cycle_counts_sixteen_a_period():
+    ring = np.arange(200) * 250 * PS + 10 * PS
+    div = np.arange(10) * T_REF + 1 * NS
+    assert np.all(cycle_counts(ring, div) == 16)
+    slipped = np.delete(ring, 70)
+    counts = cycle_counts(slipped, div)
+    assert counts.min() == 15 and counts.max() == 16
+    with pytest.raises(MeasureError):
+        cycle_counts(ring[:50], div)
+
+
+def test_slope_sign_and_size():
+    x = np.linspace(-20, 20, 11) * PS
+    assert slope(x, 3e9 * x + 1.0) == pytest.approx(3e9, rel=1e-9)
+    assert slope(x, -3e9 * x) == pytest.approx(-3e9, rel=1e-9)
+    with pytest.raises(MeasureError):
+        slope(np.ones(5), np.arange(5.0))
+    with pytest.raises(MeasureError):
+        slope(x, x[:-1])

@@ -175,3 +175,45 @@ def spur_dbc(t, v, f_carrier, f_offset, window=None, lobe=3):
 
     worst = max(line(f_carrier - f_offset), line(f_carrier + f_offset))
     return float(10 * np.log10(worst / carrier))
+
+
+def frequency(edges):
+    """Mean frequency of an edge train, from its first and last edge."""
+    edges = _increasing("edges", edges, 3)
+    return float((edges.size - 1) / (edges[-1] - edges[0]))
+
+
+def cycle_counts(fast_edges, slow_edges):
+    """Number of fast edges in each interval [slow[k], slow[k + 1]) of the slow train."""
+    fast = _increasing("fast edges", fast_edges, 2)
+    slow = _increasing("slow edges", slow_edges, 2)
+    if fast[0] > slow[0] or fast[-1] < slow[-1]:
+        raise MeasureError("the fast edges do not cover the slow ones")
+    return np.diff(np.searchsorted(fast, slow)).astype(int)
+
+
+def slope(x, y):
+    """Least-squares slope of y against x."""
+    x = _series("x", x, 3)
+    y = _series("y", y, 3)
+    if x.shape != y.shape:
+        raise MeasureError(f"x and y differ in length ({x.size} and {y.size})")
+    if np.ptp(x) == 0:
+        raise MeasureError("x does not vary")
+    return float(np.polyfit(x, y, 1)[0])
+
+
+def loop_gains(errors, cycles=60):
+    """Kp, Ki and c of e[k+1] = (1 - Kp)*e[k] - Ki*(e[0] + ... + e[k]) - c, fitted over the first cycles.
+
+    The fit is an ordinary least-squares solve over the cycles - 1 steps. It raises if there
+    are fewer errors than cycles, or if the errors hold too little to part the three terms.
+    """
+    errors = _series("phase errors", errors, cycles)[:cycles]
+    present, following = errors[:-1], errors[1:]
+    total = np.cumsum(errors)[:-1]
+    basis = np.column_stack([present, -total, -np.ones_like(present)])
+    if np.linalg.matrix_rank(basis) < 3:
+        raise MeasureError("phase errors too plain to fit Kp, Ki and an offset")
+    (kept, ki, offset), *_ = np.linalg.lstsq(basis, following, rcond=None)
+    return float(1 - kept), float(ki), float(offset)

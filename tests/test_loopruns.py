@@ -1,0 +1,104 @@
+"""Tests of the loop bench's deck writers and calibration rule."""
+
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from tileclk import loopruns  # noqa: E402
+from tileclk.spice import SimulationError  # noqa: E402
+
+WHERE = {"name": "tt", "vdd": 0.7, "temp": 25.0, "header": "/h.spice", "netlist": "/n.spice", "dir": Path("."),
+         "seed": ""}
+RING = {"f0": 4e9, "kvi": 2.7e11, "i0": 14.7e-3, "n": 16, "vhalf": 0.35}
+
+
+# ICP calibration rule
+
+def test_icp_code_rule():
+    # Ki = 0.010 at code 8 needs f1 - f0 = 32 * 0.010 * f0 / 8 * 8
+    assert loopruns.icp_code(4e9, 4e9 * 1.04) == 8
+    assert loopruns.icp_code(4e9, 4e9 * 1.08) == 4
+    assert loopruns.icp_code(4e9, 4e9 * 1.02) == 15
+    assert loopruns.icp_code(4e9, 4e9 * 1.001) == 15
+    assert loopruns.icp_code(4e9, 4e9 * 2.0) == 1
+
+
+def test_icp_code_rejects_wrong_way_or_garbled():
+    with pytest.raises(SimulationError):
+        loopruns.icp_code(4e9, 3.9e9)
+    with pytest.raises(SimulationError):
+        loopruns.icp_code(4e9, 4e9)
+    with pytest.raises(SimulationError):
+        loopruns.icp_code(float("nan"), 4.1e9)
+
+
+# Settling top level
+
+def test_settling_top_swaps_ring_dividers_and_buffer():
+    text = loopruns.settling_top(RING)
+    assert re.search(r"^\.subckt tileclk_settle ", text, re.M)
+    assert re.search(r"^\.ends tileclk_settle$", text, re.M)
+    for name in loopruns.SWAPPED:
+        assert not re.search(rf"^{name}\s", text, re.M | re.I)
+    instance = re.search(r"^xringdiv .*$", text, re.M).group(0)
+    assert instance.split()[1:9] == ["VCP", "VCN", "EN_RING", "DIV_RST", "DIV", "DIVE", "VDD", "VSS"]
+    assert "kvi=2.7e+11" in instance and "i0=0.0147" in instance
+    for block in ("xrefbuf", "xbias", "xpfd", "xcp", "xthcp", "xv2i"):
+        assert re.search(rf"^{block}\s", text, re.M)
+
+
+def test_settling_top_needs_every_swapped_instance(monkeypatch, tmp_path):
+    top = (loopruns.ROOT / "spice" / "tileclk.sp").read_text()
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "tileclk.sp").write_text(re.sub(r"^xdivm .*\n", "", top, flags=re.M))
+    monkeypatch.setattr(loopruns, "ROOT", tmp_path)
+    with pytest.raises(SimulationError):
+        loopruns.settling_top(RING)
+
+
+# Decks
+
+def test_tile_deck_controls_and_preset():
+    timing = {"en_ring": (0, [0.3e-9]), "div_rst": (1, [4e-9]), "pre": (1, [12e-9])}
+    body, initial = loopruns.tile_body(WHERE, 5, 0.36, 9, timing)
+    text = loopruns.deck(WHERE, "test deck", body, 20e-9, ["v(div)"], "out.txt", initial)
+    assert text.startswith("* test deck\n")
+    assert " tileclk\n" in text and "m=" not in text
+    # band 5 is 0101 and ICP 9 is 1001
+    assert "vb3 b3_s 0 0\n" in text and "vb2 b2_s 0 0.7\n" in text
+    assert "vicp3 icp3_s 0 0.7\n" in text and "vicp1 icp1_s 0 0\n" in text
+    assert "ven_ring en_ring_s 0 pwl(0 0 3e-10 0 3.2e-10 0.7)" in text
+    assert "vpre pre_s 0 pwl(0 0.7 1.2e-08 0.7 1.202e-08 0)" in text
+    assert "vvpre vpre_s 0 0.360000" in text
+    ic = re.search(r"^\.ic (.*)$", text, re.M).group(1)
+    assert "v(vdd)=0.700000" in ic and "v(vint)=0.360000" in ic and "v(div_rst)=0.700000" in ic
+    assert re.search(r"^\.tran 0\.5p 2e-08 0 2e-12 uic$", text, re.M)
+    assert ".options method=trap klu" in text
+
+
+def test_settling_deck_includes_behavioural_ring():
+    body, initial = loopruns.settling_body(WHERE, 5, 0.36, 9, {}, RING)
+    text = loopruns.deck(WHERE, "settle", body, 20e-9, ["v(div)"], "out.txt", initial, step=5e-12,
+                         extra=loopruns.settling_extra(RING))
+    assert f".include {loopruns.RINGDIV}" in text
+    assert " tileclk_settle\n" in text
+    assert re.search(r"^\.tran 0\.5p 2e-08 0 5e-12 uic$", text, re.M)
+
+
+def test_settled_nodes_reads_last_point(tmp_path):
+    raw = tmp_path / "bias.raw"
+    raw.write_text("Title: x\nNo. Variables: 4\nNo. Points: 2\nVariables:\n"
+                   "\t0\ttime\ttime\n\t1\tv(vbn)\tvoltage\n\t2\tv(xbias.n1)\tvoltage\n\t3\tv(ref)\tvoltage\n"
+                   "Values:\n 0\t0\n\t0.1\n\t0.2\n\t0.3\n 1\t1e-9\n\t0.4\n\t0.5\n\t0.6\n")
+    nodes = loopruns.settled_nodes(raw)
+    assert nodes == {"xtile.vbn": 0.4, "xtile.xbias.n1": 0.5, "ref": 0.6}
+    raw.write_text("Title: x\nNo. Variables: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(vbn)\tvoltage\nValues:\n 0\t0\n\t0.1\n")
+    with pytest.raises(SimulationError):
+        loopruns.settled_nodes(raw)
+    raw.write_text("garbage\n")
+    with pytest.raises(SimulationError):
+        loopruns.settled_nodes(raw)

@@ -1,0 +1,365 @@
+"""Deck writers and runs of the loop bench: transistor tile decks, the settling deck and its fit."""
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, spice
+
+TARGET = 4e9
+TREF = 4e-9
+N = 16
+M_CODE = N // 2 - 4
+VINT_WINDOW = (0.2, 0.45)
+BIAS_SETTLE = 1e-6
+STEP = 2e-12
+
+# Start timeline, seconds. The TSPC dividers have no DC operating point, so every tile deck
+# starts with uic from .ic on VDD, VINT and the bias nodes.
+T_ENABLE = 0.3e-9
+T_COUNT = 4e-9
+
+# Every deck runs REF with its first rise at 1 ns, as the bias settling run does at the end of
+# its last period, so the switched-capacitor bias starts exactly where that run left it. A REF
+# held low for longer at time zero upsets the bias for hundreds of ns. The phase of a
+# transistor deck is set by delaying the ring start and the counter release instead.
+REF_DELAY = 1e-9
+
+# Ki calibration by the logic's rule
+KI_TARGET = 0.010
+CAL_CODE = 8
+CAL_PERIODS = 4
+
+ROOT = spice.ROOT
+RINGDIV = ROOT / "benches" / "behavioural" / "ringdiv.sp"
+
+
+def bits(value, width):
+    return [(value >> bit) & 1 for bit in reversed(range(width))]
+
+
+def icp_code(f0, f1):
+    """ICP code from the frequencies before and after the forced pump-up at code 8."""
+    if not (np.isfinite(f0) and np.isfinite(f1)) or f1 <= f0 or f0 <= 0:
+        raise spice.SimulationError(f"pump-up calibration gave f0 = {f0:.6g} Hz and f1 = {f1:.6g} Hz")
+    return int(np.clip(round(KI_TARGET * CAL_CODE * CAL_PERIODS * f0 / (f1 - f0)), 1, 15))
+
+
+def ref_source(vdd):
+    """REFIN from a pulse source with 20 ps edges through 200 ohm, first rise at REF_DELAY."""
+    return [
+        f"vrefin refsrc 0 pulse(0 {vdd:g} {REF_DELAY:g} 20p 20p {TREF / 2 - 20e-12:.6g} {TREF:g})",
+        "rrefin refsrc refin 200",
+    ]
+
+
+def ref_rise(k):
+    return REF_DELAY + k * TREF
+
+
+def preset(vint):
+    """Lines that present the VINT preset on VPRE, and the initial values of their nodes.
+
+    The preset DAC is not in the top level yet, so a string tap is stood in for by a source
+    through 300 ohm.
+    """
+    lines = [f"vvpre vpre_s 0 {vint:.6f}", "rvpre vpre_s vpre {300*res_scale}"]
+    return lines, {"vpre": vint, "vpre_s": vint}
+
+
+def drive(name, level, changes, vdd):
+    """A control input through 1 kohm, starting at level and toggling at each time in changes."""
+    points = [f"0 {vdd * level:g}"]
+    for t in changes:
+        points.append(f"{t:.6g} {vdd * level:g}")
+        level ^= 1
+        points.append(f"{t + 20e-12:.6g} {vdd * level:g}")
+    source = f"pwl({' '.join(points)})" if changes else f"{vdd * level:g}"
+    return [f"v{name} {name}_s 0 {source}", f"r{name} {name}_s {name} 1k"]
+
+
+def controls(vdd, band, icp, timing):
+    """Control inputs and their start values. timing maps an input to (start level, changes)."""
+    levels = dict(zip(["b3", "b2", "b1", "b0"], bits(band, 4)))
+    levels |= dict(zip(["m2", "m1", "m0"], bits(M_CODE, 3)))
+    levels |= dict(zip(["icp3", "icp2", "icp1", "icp0"], bits(icp, 4)))
+    levels["en_bias"] = 1
+    lines, starts = [], {}
+    for name in [*levels, "en_ring", "div_rst", "pre", "pfd_clr", "en_loop"]:
+        start, changes = timing.get(name, (levels.get(name, 0), []))
+        lines += drive(name, start, changes, vdd)
+        starts[name] = starts[f"{name}_s"] = vdd * start
+    return lines, starts
+
+
+TILE_PORTS = ("refin clk b3 b2 b1 b0 m2 m1 m0 icp3 icp2 icp1 icp0 vpre pre en_bias en_ring en_loop pfd_clr div_rst"
+              " vint ref div vdd 0")
+
+
+def deck(where, title, body, t_stop, saves, output, initial, step=STEP, top=True, extra=()):
+    """A tile deck: title, includes, supply, REF, body lines, .ic, trap .tran with uic and wrdata."""
+    vdd = where["vdd"]
+    lines = [f"* {title}", spice.preamble(where, top=top), *extra]
+    lines += ["vdd vdd 0 {vdd}", *ref_source(vdd), "cpad_refin refin 0 5f", *body]
+    values = {"vdd": vdd} | initial
+    lines.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in values.items()))
+    lines.append(".options method=trap klu")
+    lines.append(f".tran 0.5p {t_stop:.9g} 0 {step:g} uic")
+    lines += [".control", "run", f"wrdata {output} {' '.join(saves)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def tile_body(where, band, vint, icp, timing):
+    """The transistor top level with its clock load, control inputs and preset."""
+    control, starts = controls(where["vdd"], band, icp, timing)
+    preset_lines, preset_nodes = preset(vint)
+    body = [f"xtile {TILE_PORTS} tileclk", "* clock tree load", "cload clk 0 30f", *control, *preset_lines]
+    return body, {"vint": vint} | preset_nodes | starts
+
+
+# Settling deck
+
+SWAPPED = ("xring", "xdiv2", "xdivm", "xoutbuf")
+
+
+def settling_top(ring):
+    """The top level with the ring, dividers and output buffer swapped for the behavioural ringdiv.
+
+    The text of spice/tileclk.sp is taken as it stands, so every transistor block and port
+    that lands there is in the settling deck too. ring holds the ringdiv parameters.
+    """
+    text = (ROOT / "spice" / "tileclk.sp").read_text()
+    text, renamed = re.subn(r"^\.subckt tileclk\b", ".subckt tileclk_settle", text, flags=re.M | re.I)
+    if renamed != 1:
+        raise spice.SimulationError("spice/tileclk.sp: no '.subckt tileclk' line")
+    for name in SWAPPED:
+        text, count = re.subn(rf"^{name}\s.*\n", "", text, flags=re.M | re.I)
+        if count != 1:
+            raise spice.SimulationError(f"spice/tileclk.sp: expected one {name} instance, found {count}")
+    params = " ".join(f"{key}={value:.9g}" for key, value in ring.items())
+    instance = f"xringdiv VCP VCN EN_RING DIV_RST DIV DIVE VDD VSS ringdiv {params}\n"
+    text, count = re.subn(r"^\.ends tileclk\b.*$", instance + ".ends tileclk_settle", text, flags=re.M | re.I)
+    if count != 1:
+        raise spice.SimulationError("spice/tileclk.sp: no '.ends tileclk' line")
+    return text
+
+
+def settling_body(where, band, vint, icp, timing, ring):
+    control, starts = controls(where["vdd"], band, icp, timing)
+    preset_lines, preset_nodes = preset(vint)
+    body = [f"xtile {TILE_PORTS} tileclk_settle", "cload clk 0 30f", *control, *preset_lines]
+    return body, {"vint": vint} | preset_nodes | starts
+
+
+def settling_extra(ring):
+    return [f".include {RINGDIV}", settling_top(ring)]
+
+
+def bias_deck(where, output):
+    """refbuf and bias alone, long enough to settle, so the loop decks start from settled bias nodes."""
+    lines = [f"* bias settling for the loop decks, {where['name']}", spice.preamble(where)]
+    lines += [
+        "vdd vdd 0 {vdd}",
+        *ref_source(where["vdd"]),
+        "cw_refin refin 0 {0.15f*wire_scale}",
+        "cpad_refin refin 0 5f",
+        "xrefbuf refin ref refb vdd 0 refbuf",
+        "xbias ref refb vdd vbn vbp vdd 0 bias",
+        ".options method=trap klu",
+        f".tran 10p {BIAS_SETTLE:g} {BIAS_SETTLE - 2e-9:g} 5p",
+        ".control",
+        "run",
+        "set filetype=ascii",
+        f"write {output}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def settled_nodes(raw_path):
+    """Final values of the reference buffer and bias nodes, from an ASCII raw file.
+
+    The bias run ends a whole number of REF periods after its start, so its last point
+    has the REF phase of time zero in the tile decks, and the clock phases of the
+    switched-capacitor resistor are set from it too.
+    """
+    text = Path(raw_path).read_text().splitlines()
+    try:
+        count = int(next(line.split(":")[1] for line in text if line.startswith("No. Variables")))
+        start = text.index("Variables:") + 1
+        names = [line.split()[1] for line in text[start:start + count]]
+        numbers = np.array(" ".join(text[text.index("Values:") + 1:]).split(), dtype=float)
+    except (StopIteration, ValueError, IndexError) as error:
+        raise spice.SimulationError(f"{raw_path}: unreadable raw file ({error})") from None
+    points = len(numbers) // (count + 1)
+    if points < 2:
+        raise spice.SimulationError(f"{raw_path}: no points")
+    last = numbers[(points - 1) * (count + 1):points * (count + 1)]
+    nodes = {}
+    for name, value in zip(names, last[1:]):
+        node = name[2:-1] if name.startswith("v(") else name
+        if "#" in node or "(" in node:
+            continue
+        if node.startswith(("xbias.", "xrefbuf.")) or node in ("vbn", "vbp", "refb"):
+            nodes["xtile." + node] = value
+        elif node == "ref":
+            nodes["ref"] = value
+    if not nodes:
+        raise spice.SimulationError(f"{raw_path}: no bias nodes")
+    return nodes
+
+
+class Bench:
+    """One corner's runs, with the settled bias nodes and the CPU log they share."""
+
+    def __init__(self, where):
+        self.where = where
+        self.folder = where["dir"]
+        self.vdd = where["vdd"]
+        self.cpu = spice.CpuLog()
+        self.times = {}
+        self.ics = {}
+
+    def run(self, text, name, output, t_stop):
+        _, seconds = spice.run(text, name, self.folder, outputs=[output], tstop=t_stop)
+        self.cpu.add(seconds)
+        self.times[name] = self.times.get(name, 0.0) + seconds
+        return spice.read_wrdata(self.folder / output)
+
+    def settle_bias(self):
+        _, seconds = spice.run(bias_deck(self.where, "bias.raw"), "bias", self.folder, outputs=["bias.raw"])
+        self.cpu.add(seconds)
+        self.times["bias"] = seconds
+        self.ics = settled_nodes(self.folder / "bias.raw")
+
+    def edges(self, t, v, after=0.0):
+        found = measure.crossings(t, v, self.vdd / 2)
+        return found[found > after]
+
+    # transistor ring characterisation
+
+    def frequency(self, band, vint, icp=CAL_CODE, t_stop=3e-9, t_from=1.5e-9):
+        """Open-loop ring frequency at a band and preset, from a short run of the whole tile."""
+        timing = {"en_ring": (0, [T_ENABLE])}
+        body, initial = tile_body(self.where, band, vint, icp, timing)
+        text = deck(self.where, f"ring characterisation band {band} vint {vint:.5f}", body, t_stop,
+                    ["v(xtile.p0)"], "char.txt", initial | self.ics)
+        t, p0 = self.run(text, "char", "char.txt", t_stop)
+        edges = self.edges(t, p0, t_from)
+        if len(edges) < 4:
+            raise spice.SimulationError(f"band {band}, vint {vint}: the ring did not run ({len(edges)} edges)")
+        return measure.frequency(edges)
+
+    def open_loop(self, band, vint, icp, shift=0.0):
+        """The start of the transistor run with the loop left open: ring frequency and DIV edges.
+
+        The frequency is read over the REF periods just before the loop would close, because
+        the ring is still settling from its enable.
+        """
+        t_stop = T_COUNT + 2.25 * TREF + shift
+        timing = {"en_ring": (0, [T_ENABLE + shift]), "div_rst": (1, [T_COUNT + shift]), "pre": (1, []),
+                  "pfd_clr": (1, [])}
+        body, initial = tile_body(self.where, band, vint, icp, timing)
+        text = deck(self.where, f"open loop band {band} vint {vint:.6f}", body, t_stop,
+                    ["v(clk)", "v(ref)", "v(div)"], "open.txt", initial | self.ics)
+        t, clk, ref, div = self.run(text, "open", "open.txt", t_stop)
+        edges = self.edges(t, clk, t_stop - 4.5e-9)
+        return measure.frequency(edges), self.edges(t, div, T_COUNT + shift), self.edges(t, ref)
+
+    def pump_up(self, band, vint):
+        """Ki calibration: frequency with VINT held, then after CAL_PERIODS REF periods of UP at code 8.
+
+        The divider stays in reset, so DN never comes, and UP is high from the first REF rise
+        after PFD_CLR falls until PFD_CLR is set again.
+        """
+        t_hold, k_up = 4e-9, 2
+        t_up = ref_rise(k_up)
+        t_end = t_up + CAL_PERIODS * TREF
+        t_stop = t_end + 3.5e-9
+        timing = {"en_ring": (0, [T_ENABLE]), "div_rst": (1, []), "pre": (1, [t_hold]),
+                  "pfd_clr": (1, [t_up - TREF / 2, t_end])}
+        body, initial = tile_body(self.where, band, vint, CAL_CODE, timing)
+        text = deck(self.where, f"pump-up calibration band {band} vint {vint:.6f}", body, t_stop,
+                    ["v(clk)", "v(vint)"], "pump.txt", initial | self.ics)
+        t, clk, vint_wave = self.run(text, "pump", "pump.txt", t_stop)
+        edges = self.edges(t, clk)
+        before = edges[(edges > t_hold + 0.8e-9) & (edges < t_up)]
+        after = edges[edges > t_end + 0.3e-9]
+        if len(before) < 4 or len(after) < 4:
+            raise spice.SimulationError("pump-up calibration: too few ring edges before or after the pump")
+        step = np.interp(t_end + 0.2e-9, t, vint_wave) - np.interp(t_up - 0.2e-9, t, vint_wave)
+        return measure.frequency(before), measure.frequency(after), step
+
+    # behavioural ring fit
+
+    def sense_currents(self, band, vints, ring):
+        """Sense current of the behavioural ring at each VINT, with VINT forced and the loop open.
+
+        Also returns the delay from the start of a REFIN rise to the REF crossing, which the
+        settling run needs to place its first DIV edge.
+        """
+        hold = 2e-9
+        points, level = [], vints[0]
+        for index, vint in enumerate(vints):
+            start = T_COUNT + index * hold
+            points += [f"{start:.6g} {level:.6f}", f"{start + 20e-12:.6g} {vint:.6f}"]
+            level = vint
+        t_stop = T_COUNT + len(vints) * hold
+        force = [f"vforce force 0 pwl(0 {vints[0]:.6f} {' '.join(points)})", "rforce force vint 10"]
+        timing = {"en_ring": (0, [T_ENABLE]), "div_rst": (1, []), "pre": (0, []), "pfd_clr": (1, [])}
+        body, initial = settling_body(self.where, band, vints[0], CAL_CODE, timing, ring)
+        initial["force"] = vints[0]
+        text = deck(self.where, f"behavioural ring sense currents, band {band}", body + force, t_stop,
+                    ["v(xtile.xringdiv.sense)", "v(ref)"], "sense.txt", initial | self.ics, step=5e-12,
+                    extra=settling_extra(ring))
+        t, sense, ref = self.run(text, "sense", "sense.txt", t_stop)
+        rises = self.edges(t, ref)
+        if rises.size < 2:
+            raise spice.SimulationError("sense run: no REF edges")
+        ref_delay = float(np.median(rises - ref_rise(np.round((rises - REF_DELAY) / TREF))))
+        currents = []
+        for index in range(len(vints)):
+            end = T_COUNT + (index + 1) * hold
+            keep = (t > end - 0.8e-9) & (t <= end)
+            if keep.sum() < 2:
+                raise spice.SimulationError("sense run: no samples in a VINT step")
+            currents.append(float(np.trapezoid(sense[keep], t[keep]) / (t[keep][-1] - t[keep][0])))
+        return np.array(currents), ref_delay
+
+    # settling run
+
+    def settle(self, band, vint, icp, ring, f_preset, ref_delay, error, t_settle, t_after, step):
+        """The loop closed on the behavioural ring and dividers from a preset and a phase error.
+
+        The divider phase stands at half a DIV period until DIV_RST falls, so the first DIV
+        rise after the loop closes lands error after a REF rise. The phase starts to move in
+        the middle of the 20 ps DIV_RST edge. ring["tstep"] sets the
+        frequency step, after t_settle.
+        """
+        k_first = 3
+        t_ref = ref_rise(k_first)
+        t_loop = t_ref - TREF / 4
+        t_release = t_ref + ref_delay + error - 0.5 * N / f_preset - 10e-12
+        params = ring | {"psi0": 0.5, "tstep": t_loop + t_settle}
+        t_stop = t_loop + t_settle + t_after
+        timing = {"en_ring": (0, [T_ENABLE]), "div_rst": (1, [t_release]), "pre": (1, [t_loop]),
+                  "pfd_clr": (1, [t_loop]), "en_loop": (0, [t_loop])}
+        body, initial = settling_body(self.where, band, vint, icp, timing, params)
+        text = deck(self.where, f"settling run, behavioural ring and dividers, band {band}, icp {icp}", body,
+                    t_stop, ["v(ref)", "v(div)", "v(vint)"], "settle.txt", initial | self.ics, step=step,
+                    extra=settling_extra(params))
+        name = f"settle_{step * 1e12:g}ps"
+        t, ref, div, vint_wave = self.run(text, name, "settle.txt", t_stop)
+        return t_loop, t_stop, t, ref, div, vint_wave
+
+    # transistor run started in lock
+
+    def locked(self, band, vint, icp, shift, t_loop, t_stop):
+        timing = {"en_ring": (0, [T_ENABLE + shift]), "div_rst": (1, [T_COUNT + shift]), "pre": (1, [t_loop]),
+                  "pfd_clr": (1, [t_loop]), "en_loop": (0, [t_loop])}
+        body, initial = tile_body(self.where, band, vint, icp, timing)
+        text = deck(self.where, f"transistor run started in lock, band {band}, icp {icp}", body, t_stop,
+                    ["v(clk)", "v(ref)", "v(div)", "v(vint)", "i(vdd)"], "locked.txt", initial | self.ics)
+        return self.run(text, "locked", "locked.txt", t_stop)

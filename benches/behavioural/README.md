@@ -1,8 +1,37 @@
-# Behavioural loop
+# Behavioural blocks
 
-This is the dual-path loop at 4 GHz (N = 16) closed on behavioural blocks. It is our fallback settling run. If the transistor loop runs past 30 minutes at a corner, settling moves here, with the ring and divider parameters fitted to the transistor benches at that corner. `blocks.sp` keeps the port orders of the transistor blocks, so `loop.sp` wires them the way the top level does. Behavioural sources, ideal elements and XSPICE stay in this folder and never go into `spice/`.
+This folder holds the behavioural stand-ins that the loop bench and the fallback loop use. Behavioural sources, ideal elements and XSPICE stay here and never go into `spice/`.
 
-## Blocks
+## Ring and dividers of the settling run
+
+The loop bench settles the loop on `ringdiv.sp`, which replaces the ring, div2, divm and the output buffer of the top level. Every other block (refbuf, bias, pfd, cp, thcp, v2i) stays transistors, and the deck is the text of `spice/tileclk.sp` with those four instances swapped, so a block that lands in the top level lands in the settling deck too.
+
+The real ring's eight headers and eight footers are kept as one device each (3168 and 2112 fins), so VCP and VCN carry the ring's gate load and the V2I sees its own diode and ramp mirror as in the tile. Their drains sit at VDD/2, and the header current is the sense current I. The frequency is the straight line
+
+    f = f0 + Kvi·(I − I0)
+
+fitted at the operating point of the corner, never through the origin. The bench measures the transistor ring's f(VINT) near 4 GHz by short open-loop runs of the whole tile, reads I at the same VINT values from a run of the settling deck with VINT forced, and sets Kvi to the ratio of the two slopes. f0 is the trimmed transistor frequency and I0 the sense current at the trimmed VINT. At tt this gave Kvi = 0.299 GHz/mA at I0 = 13.66 mA.
+
+There is no 4 GHz waveform in the deck. A phase psi counts DIV periods at f/16 and stands still while EN is low or DIV_RST is high. DIV is high for the two ring cycles (one DIV2 period) after psi passes an integer and DIVE for the two before, each a smooth function of psi with 20 ps edges that drives its net through 200 ohm. A frequency step multiplies f by 1 + fstep from tstep on, with a 20 ps ramp.
+
+| Parameter | Meaning |
+|---|---|
+| f0, kvi, i0 | the fitted line |
+| n | ring cycles a DIV period (16) |
+| psi0 | psi at time zero, in DIV periods |
+| vhalf | drain voltage of the sense devices, VDD/2 |
+| fstep, tstep | relative frequency step and its time |
+| tedge, tref | DIV edge time and REF period, which set the edge slope |
+
+### Maximum step
+
+The deck runs at a maximum step of 3 ps. Over the first 25 REF cycles of the tt deck (schematic, wire_scale = 1) e[k] at 3 ps was within 0.43 ps of a 2 ps run, and at 4 ps within 0.23 ps. At 5 ps and above ngspice aborts just after a PFD reset (see the design failure note on the settling deck's step). The 3 ps run costs about 1.0 CPU seconds a nanosecond at tt on an idle machine, against 1.4 s at 2 ps. The loop bench prints the measured figure as `settle_cpu_s_per_ns`.
+
+## Fallback loop
+
+The rest of this folder is the dual-path loop at 4 GHz (N = 16) closed on behavioural blocks only. `blocks.sp` keeps the port orders of the transistor blocks, so `loop.sp` wires them the way the top level does.
+
+### Blocks
 
 | Block | Model |
 |---|---|
@@ -15,7 +44,7 @@ This is the dual-path loop at 4 GHz (N = 16) closed on behavioural blocks. It is
 
 XSPICE delays are all set in the models (1 ps for gates and flip-flops), because the defaults are 1 ns.
 
-## Parameters
+### Parameters
 
 The values in `loop.sp` are the plan's budget figures. Before this run stands in for a corner, they are replaced by what the transistor benches measured at that corner.
 
@@ -32,7 +61,7 @@ The values in `loop.sp` are the plan's budget figures. Before this run stands in
 
 The deck derives kvi = f_target/iring_target, i_low = f_low/kvi, gm_v2i = (f_high − f_low)/(kvi·0.25 V) and the VINT preset that puts the ring on f_target (0.3111 V here).
 
-## Loop gains
+### Loop gains
 
 The deck computes and prints
 
@@ -40,7 +69,7 @@ The deck computes and prints
 
 with TPW = Tref/2 − t_reset (the pulse width at lock) and S = α·IRING/CRAMP (0.3 V/ns). The values above give Kp = 0.1545 and Ki = 0.00576. For example, a 100 ps start error leaves 30 mV between the holds, and the OTA draws 7.8 µA from IPROP. The 30 µA limit is reached only at about 385 ps.
 
-## Running
+### Running
 
     python3 benches/behavioural/run.py [folder] [--phase-step PS]
 
@@ -56,7 +85,7 @@ The folder defaults to `/tmp/run_behav` and the step to 100 ps (DIV late). The s
 
 Times are from the start of the run, and the first REF rise is at 3.3 ns. The script exits non-zero when ngspice fails, an edge cannot be paired, or the loop never locks.
 
-## Results
+### Results
 
 From the model (`run.py`, behavioural blocks, tt, the plan's parameters, no wire loads so wire_scale does not apply), 350 ns at a 1 ps maximum step:
 
@@ -67,6 +96,6 @@ From the model (`run.py`, behavioural blocks, tt, the plan's parameters, no wire
 
 From the DIV-late start, e[k] runs 100.0, 84.7, 72.0, 59.7, 48.7, 38.7, 30.7, 23.7, 17.3, 12.2 ps, so the first steps follow (1 − Kp)^k. The integral path then takes over. e[k] crosses zero after cycle 12, undershoots to −14.5 ps near cycle 24 and returns at the integral rate, so lock is set by this tail passing 10 ps at cycle 39 and not by the proportional decay. Over the 60 cycles the run stays within 2.1 ps of the sampled-loop model.
 
-## Limits
+### Limits
 
 An XSPICE bridge reads an analog edge at the first time point after the crossing, so edges are resolved to the 1 ps step. e[k] carries up to about 1 ps of dither from this, and the loop rests within about 1 ps of zero. Supply and temperature enter only through the fitted parameters. The band pins, VBN and VBP are not read.

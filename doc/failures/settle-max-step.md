@@ -1,0 +1,26 @@
+# Settling deck aborts with "Timestep too small" above a 4 ps step
+
+## What was tried
+The settling deck has no 4 GHz waveform, so we hoped to run it at a maximum step of 10 to
+20 ps and let the 250 MHz edges set the step. The tt deck of the loop bench (schematic,
+wire_scale = 1, behavioural ring and dividers, every other block transistors) was run for
+112 ns at maximum steps of 2, 3, 4, 5, 10 and 20 ps.
+
+## What was seen
+At 10 and 20 ps ngspice stops in the first picoseconds after time zero. With `chgtol=1e-16`
+it gets past the start but stops at 13.11 ns, a few picoseconds after the first DIV edge
+once the loop is closed. At 5 ps it stops at 41.1 ns, again just after a PFD reset. The step
+collapses to about 1e-23 s each time and the log names node `refin`, which is quiet at that
+moment. `itl4`, `abstol`, `vntol`, `trtol`, `xmu` and `rshunt` did not help. `reltol=1e-4`
+ran, but took nine times the CPU of a 3 ps run. With either the PFD or the THCP swapped for
+its behavioural model the 10 ps deck runs, so the abort needs the transistor PFD reset pulse
+and the THCP gate latch together. This matches the bias bench note on BSIM-CMG charges near
+zero drain-source voltage.
+
+The runs at 2, 3 and 4 ps finish. Over the first 25 REF cycles their e[k] agree within
+0.43 ps (3 ps against 2 ps) and 0.23 ps (4 ps against 2 ps).
+
+## Next step
+The bench runs the settling deck at 3 ps, which costs about 1 s of CPU a nanosecond at tt,
+against 1.4 s at 2 ps. A larger step needs the PFD and THCP logic nodes looked at in
+their own benches first.
