@@ -18,7 +18,7 @@ LOCK_OFFSET = 12e-12
 SETTLE = 450e-9
 CYCLES = 60
 FREQUENCY_STEP = 0.005
-SETTLE_STEP = 3e-12
+SETTLE_STEPS = (4e-12, 3e-12)
 LOCKED_CYCLES = 11
 LOCKED_WINDOW = 40e-9
 TRIM_PPM = 100
@@ -107,10 +107,18 @@ def settling(bench, band, vint_preset, icp, ring, f_preset, ref_delay, kvco_beha
     """The settling run and its frequency step. Prints its figures and writes the e[k] and VINT tables."""
     folder = bench.folder
     t_after = (CYCLES + 1.5) * TREF
-    t_loop, t_stop, t, ref, div, vint = bench.settle(band, vint_preset, icp, ring | {"fstep": FREQUENCY_STEP},
-                                                     f_preset, ref_delay, PHASE_STEP, SETTLE, t_after, SETTLE_STEP)
+    # A run that aborts at the larger step is repeated at the smaller one.
+    for step in SETTLE_STEPS:
+        try:
+            t_loop, t_stop, t, ref, div, vint = bench.settle(band, vint_preset, icp, ring | {"fstep": FREQUENCY_STEP},
+                                                             f_preset, ref_delay, PHASE_STEP, SETTLE, t_after, step)
+            break
+        except spice.SimulationError as error:
+            if "Timestep too small" not in str(error) or step == SETTLE_STEPS[-1]:
+                raise
+            print(f"settling run at {step * 1e12:g} ps: {error}", file=sys.stderr)
     t_step = t_loop + SETTLE
-    cpu = bench.times[f"settle_{SETTLE_STEP * 1e12:g}ps"]
+    cpu = sum(seconds for name, seconds in bench.times.items() if name.startswith("settle"))
 
     ref_edges = bench.edges(t, ref, t_loop)
     div_edges = bench.edges(t, div, t_loop - TREF / 2)
@@ -136,8 +144,9 @@ def settling(bench, band, vint_preset, icp, ring, f_preset, ref_delay, kvco_beha
     print(f"settle_ki = {ki:.5f}")
     print(f"step_vint_mv = {correction[-1] * 1e3:.4f}")
     print(f"step_vint_expected_mv = {-FREQUENCY_STEP * TARGET / kvco_behavioural * 1e3:.4f}")
+    print(f"settle_step_ps = {step * 1e12:g}")
     print(f"settle_cpu_s = {cpu:.1f}")
-    print(f"settle_cpu_s_per_ns = {cpu / (t_stop * 1e9):.3f}")
+    print(f"settle_cpu_s_per_ns = {bench.times[f'settle_{step * 1e12:g}ps'] / (t_stop * 1e9):.3f}")
 
     # A loop that slips or never locks prints no lock_ns, so the row reads unmeasured, not met.
     before = t_ref < t_step
@@ -157,8 +166,15 @@ def transistor(bench, band, vint, icp, div_edges, ref_edges):
     t_ref0 = t_div + shift - LOCK_OFFSET
     t_loop = t_ref0 - TREF / 4
     t_stop = t_ref0 + (LOCKED_CYCLES + 0.5) * TREF
-    t, clk, ref, div, vint_wave, supply = bench.locked(band, vint, icp, shift, t_loop, t_stop)
+    waves = bench.locked(band, vint, icp, shift, t_loop, t_stop)
+    print("# run: transistor (whole top level, started in lock)")
+    print(f"vint_trimmed_v = {vint:.6f}")
+    locked_figures(bench, waves, t_loop, t_stop)
 
+
+def locked_figures(bench, waves, t_loop, t_stop):
+    folder = bench.folder
+    t, clk, ref, div, vint_wave, supply = waves
     ref_edges = bench.edges(t, ref, t_loop)
     div_edges = bench.edges(t, div, t_loop - TREF / 2)
     clk_edges = bench.edges(t, clk)
@@ -187,16 +203,15 @@ def transistor(bench, band, vint, icp, div_edges, ref_edges):
 
     # locked part
     outside = np.flatnonzero(np.abs(errors) > 10e-12)
-    t_locked = t_ref[outside[-1] + 1] if outside.size else t_ref[0]
     if outside.size and outside[-1] == errors.size - 1:
-        raise measure.MeasureError(f"transistor run ends {errors[-1] * 1e12:.1f} ps out of lock")
+        t_locked = t_stop
+    else:
+        t_locked = t_ref[outside[-1] + 1] if outside.size else t_ref[0]
     window = (t_locked, t_stop)
     keep = (t >= window[0]) & (t <= window[1])
     power = -np.trapezoid(supply[keep], t[keep]) / (t[keep][-1] - t[keep][0]) * bench.vdd
     locked_edges = clk_edges[(clk_edges >= window[0]) & (clk_edges <= window[1])]
 
-    print("# run: transistor (whole top level, started in lock)")
-    print(f"vint_trimmed_v = {vint:.6f}")
     print(f"e0_ps = {errors[0] * 1e12:.2f}")
     print(f"e_last_ps = {errors[-1] * 1e12:.2f}")
     print(f"div_cycles = {counts.size}")

@@ -274,7 +274,7 @@ class Bench:
         The divider stays in reset, so DN never comes, and UP is high from the first REF rise
         after PFD_CLR falls until PFD_CLR is set again.
         """
-        t_hold, k_up = 4e-9, 2
+        t_hold, k_up = 2e-9, 1
         t_up = ref_rise(k_up)
         t_end = t_up + CAL_PERIODS * TREF
         t_stop = t_end + 3.5e-9
@@ -312,7 +312,7 @@ class Bench:
         body, initial = settling_body(self.where, band, vints[0], CAL_CODE, timing, ring)
         initial["force"] = vints[0]
         text = deck(self.where, f"behavioural ring sense currents, band {band}", body + force, t_stop,
-                    ["v(xtile.xringdiv.sense)", "v(ref)"], "sense.txt", initial | self.ics, step=5e-12,
+                    ["v(xtile.xringdiv.sense)", "v(ref)"], "sense.txt", initial | self.ics,
                     extra=settling_extra(ring))
         t, sense, ref = self.run(text, "sense", "sense.txt", t_stop)
         rises = self.edges(t, ref)

@@ -21,6 +21,7 @@ The runs at 2, 3 and 4 ps finish. Over the first 25 REF cycles their e[k] agree 
 0.43 ps (3 ps against 2 ps) and 0.23 ps (4 ps against 2 ps).
 
 ## Next step
-The bench runs the settling deck at 3 ps, which costs about 1 s of CPU a nanosecond at tt,
-against 1.4 s at 2 ps. A larger step needs the PFD and THCP logic nodes looked at in
-their own benches first.
+The bench runs the settling deck at 4 ps and falls back to 3 ps when ngspice aborts. At tt a
+112 ns run cost about 1.0 CPU seconds a nanosecond at 4 ps on a loaded machine, against
+1.4 s at 2 ps, so the settling run with its frequency step (about 700 ns) still takes 12 to
+19 minutes. A larger step needs the PFD and THCP logic nodes looked at in their own benches.
