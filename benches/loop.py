@@ -258,7 +258,8 @@ def main():
 
     # behavioural ring on the local line at the trimmed point
     vints = [vint, vint_preset, *fit_vints]
-    currents, ref_delay = bench.sense_currents(band, vints, {"f0": TARGET, "kvi": 1e12, "i0": 0.0, "n": N, "vhalf": bench.vdd / 2})
+    placeholder = {"f0": TARGET, "kvi": 1e12, "i0": 0.0, "n": N, "vhalf": bench.vdd / 2}
+    currents, ref_delay = bench.sense_currents(band, vints, placeholder)
     kvi = kvco / line_slope(vints[2:], currents[2:])
     ring = {"f0": f_trim, "kvi": kvi, "i0": currents[0], "n": N, "vhalf": bench.vdd / 2}
     f_preset = f_trim + kvi * (currents[1] - currents[0])
@@ -266,20 +267,20 @@ def main():
     print(f"ring_i0_ma = {currents[0] * 1e3:.5f}")
     print(f"ring_f_preset_ghz = {f_preset / 1e9:.5f}")
 
-    try:
-        settling(bench, band, vint_preset, icp, ring, f_preset, ref_delay, kvco)
-    except (spice.SimulationError, measure.MeasureError) as error:
-        print(f"settling run failed: {error}", file=sys.stderr)
-        failed = True
+    # A run that fails exits non-zero. A run whose figures cannot be read prints none of them,
+    # so their rows read unmeasured.
+    for name, run in (("settling", lambda: settling(bench, band, vint_preset, icp, ring, f_preset, ref_delay, kvco)),
+                      ("transistor", lambda: transistor(bench, band, vint, icp, div_edges, ref_edges))):
+        try:
+            run()
+        except spice.SimulationError as error:
+            print(f"{name} run failed: {error}", file=sys.stderr)
+            failed = True
+        except measure.MeasureError as error:
+            print(f"{name} run: {error}", file=sys.stderr)
 
     # The comparison with the sampled loop model (model_error_pct) reads settle_errors.csv,
     # step_vint.csv and transistor_errors.csv from this folder.
-
-    try:
-        transistor(bench, band, vint, icp, div_edges, ref_edges)
-    except (spice.SimulationError, measure.MeasureError) as error:
-        print(f"transistor run failed: {error}", file=sys.stderr)
-        failed = True
 
     for name, seconds in bench.times.items():
         print(f"cpu_{name}_s = {seconds:.1f}")

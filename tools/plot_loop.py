@@ -25,7 +25,7 @@ def read(path):
 def main(folder):
     figure, axis = plt.subplots(figsize=(6, 3), dpi=100)
     time, error = read(folder / "settle_errors.csv")
-    axis.plot(time, error, ".-", markersize=3, linewidth=0.8, label="settling run")
+    axis.plot(time, error, ".-", markersize=3, linewidth=0.8, label="settling run, behavioural ring and dividers")
     transistor = folder / "transistor_errors.csv"
     if transistor.exists():
         time, error = read(transistor)
