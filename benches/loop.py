@@ -18,7 +18,7 @@ LOCK_OFFSET = 12e-12
 SETTLE = 450e-9
 CYCLES = 60
 FREQUENCY_STEP = 0.005
-SETTLE_STEPS = (4e-12, 3e-12)
+SETTLE_STEPS = (4e-12, 3e-12, 2e-12)
 LOCKED_CYCLES = 11
 LOCKED_WINDOW = 40e-9
 TRIM_PPM = 100
@@ -113,10 +113,11 @@ def settling(bench, band, vint_preset, icp, ring, f_preset, ref_delay, kvco_beha
             t_loop, t_stop, t, ref, div, vint = bench.settle(band, vint_preset, icp, ring | {"fstep": FREQUENCY_STEP},
                                                              f_preset, ref_delay, PHASE_STEP, SETTLE, t_after, step)
             break
-        except spice.SimulationError as error:
-            if "Timestep too small" not in str(error) or step == SETTLE_STEPS[-1]:
+        except spice.SimulationError:
+            log = bench.folder / f"settle_{step * 1e12:g}ps.log"
+            if step == SETTLE_STEPS[-1] or not log.exists() or "Timestep too small" not in log.read_text():
                 raise
-            print(f"settling run at {step * 1e12:g} ps: {error}", file=sys.stderr)
+            print(f"settling run at {step * 1e12:g} ps aborted with Timestep too small", file=sys.stderr)
     t_step = t_loop + SETTLE
     cpu = sum(seconds for name, seconds in bench.times.items() if name.startswith("settle"))
 
