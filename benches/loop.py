@@ -209,9 +209,6 @@ def locked_figures(bench, waves, t_loop, t_stop):
     else:
         t_locked = t_ref[outside[-1] + 1] if outside.size else t_ref[0]
     window = (t_locked, t_stop)
-    keep = (t >= window[0]) & (t <= window[1])
-    power = -np.trapezoid(supply[keep], t[keep]) / (t[keep][-1] - t[keep][0]) * bench.vdd
-    locked_edges = clk_edges[(clk_edges >= window[0]) & (clk_edges <= window[1])]
 
     print(f"e0_ps = {errors[0] * 1e12:.2f}")
     print(f"e_last_ps = {errors[-1] * 1e12:.2f}")
@@ -226,6 +223,9 @@ def locked_figures(bench, waves, t_loop, t_stop):
     if window[1] - window[0] < LOCKED_WINDOW:
         raise measure.MeasureError(f"the locked part is {(window[1] - window[0]) * 1e9:.1f} ns, "
                                    f"{LOCKED_WINDOW * 1e9:.0f} ns needed")
+    keep = (t >= window[0]) & (t <= window[1])
+    power = -np.trapezoid(supply[keep], t[keep]) / (t[keep][-1] - t[keep][0]) * bench.vdd
+    locked_edges = clk_edges[(clk_edges >= window[0]) & (clk_edges <= window[1])]
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"spur_dbc = {measure.spur_dbc(t, clk, TARGET, 1 / TREF, window=window):.2f}")
     print(f"dj_pp_ps = {measure.dj_pp(locked_edges) * 1e12:.3f}")
@@ -240,11 +240,14 @@ def main():
     band, points = characterise(bench)
     vint_preset, f_char = points[-1]
     kvco, fit_vints = local_line(points)
-    vint, f_trim, div_edges, ref_edges, trims = trim(bench, band, vint_preset, kvco, runs.CAL_CODE)
 
-    # integral pump code by the calibration rule
-    f0, f1, pump_step = bench.pump_up(band, vint)
+    # integral pump code by the calibration rule, at the preset as the logic would run it
+    f0, f1, pump_step = bench.pump_up(band, vint_preset)
     icp = runs.icp_code(f0, f1)
+
+    # The trim runs carry the final ICP code, because the DIV edges that place the phase
+    # offset of the transistor run move by about 13 ps at ff when the code changes.
+    vint, f_trim, div_edges, ref_edges, trims = trim(bench, band, vint_preset, kvco, icp)
 
     print(f"band = {band}")
     print(f"vint_preset_v = {vint_preset:.5f}")
