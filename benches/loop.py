@@ -245,8 +245,8 @@ def main():
     f0, f1, pump_step = bench.pump_up(band, vint_preset)
     icp = runs.icp_code(f0, f1)
 
-    # The trim runs carry the final ICP code, because the DIV edges that place the phase
-    # offset of the transistor run move by about 13 ps at ff when the code changes.
+    # The trim runs carry the final ICP code, so the DIV edges that place the phase offset of
+    # the transistor run come from the same deck.
     vint, f_trim, div_edges, ref_edges, trims = trim(bench, band, vint_preset, kvco, icp)
 
     print(f"band = {band}")
