@@ -25,7 +25,7 @@ There is no 4 GHz waveform in the deck. A phase psi counts DIV periods at f/16 a
 
 ### Maximum step
 
-The deck runs at a maximum step of 4 ps, and a run that ngspice aborts with "Timestep too small" is repeated at 3 ps. Over the first 25 REF cycles of the tt deck (schematic, wire_scale = 1) e[k] at 4 ps was within 0.23 ps of a 2 ps run, and at 3 ps within 0.43 ps. At 5 ps and above ngspice aborts just after a PFD reset (see the design failure note on the settling deck's step). On a loaded machine a 112 ns run cost 114 CPU seconds at 4 ps against 159 s at 2 ps. The loop bench prints the measured cost of its own run as `settle_cpu_s_per_ns`.
+The deck runs at a maximum step of 4 ps. A run that ngspice aborts with "Timestep too small" is repeated at 3 ps, and then at 2 ps (at ff the 4 ps run aborts 150 ps after the first DIV edge). Over the first 25 REF cycles of the tt deck (schematic, wire_scale = 1) e[k] at 4 ps was within 0.23 ps of a 2 ps run, and at 3 ps within 0.43 ps. At 5 ps and above ngspice aborts just after a PFD reset (see the design failure note on the settling deck's step). On a loaded machine a 112 ns run cost 114 CPU seconds at 4 ps against 159 s at 2 ps. The loop bench prints the measured cost of its own run as `settle_cpu_s_per_ns`.
 
 ## Fallback loop
 
