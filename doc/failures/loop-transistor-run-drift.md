@@ -19,6 +19,10 @@ periods, VINT rises by 1.76 uV for each picosecond of late DIV (ICP code 8 on CI
 about 1.6 uV/ps), and the ring period is 25 fs shorter while the proportional pulse is on
 for each picosecond of late DIV.
 
+The ss and ff runs of the same bench show the same shape. At ss e[k] went from 13.1 ps to
+21.4 ps over 11 cycles, and at ff from -0.9 ps to 28.5 ps. Every run counted 16 ring cycles
+in each DIV period and moved both paths the right way.
+
 ## Cause
 The ring is still slowing from its enable, as in design review item DR-25. The trim reads
 the frequency a few nanoseconds after enable, and the integral path cannot follow a drift of

@@ -17,11 +17,15 @@ its behavioural model the 10 ps deck runs, so the abort needs the transistor PFD
 and the THCP gate latch together. This matches the bias bench note on BSIM-CMG charges near
 zero drain-source voltage.
 
-The runs at 2, 3 and 4 ps finish. Over the first 25 REF cycles their e[k] agree within
+At ff (loop bench, schematic) the 4 ps run aborts at 15.0 ns and the 3 ps run at 245 ns, both
+shortly after a REF edge. At tt and ss the 4 ps run finishes.
+
+The tt runs at 2, 3 and 4 ps finish. Over the first 25 REF cycles their e[k] agree within
 0.43 ps (3 ps against 2 ps) and 0.23 ps (4 ps against 2 ps).
 
 ## Next step
-The bench runs the settling deck at 4 ps and falls back to 3 ps when ngspice aborts. At tt a
+The bench runs the settling deck at 4 ps and falls back to 3 ps and then 2 ps when ngspice
+aborts, which makes ff the most expensive corner. At tt a
 112 ns run cost about 1.0 CPU seconds a nanosecond at 4 ps on a loaded machine, against
 1.4 s at 2 ps, so the settling run with its frequency step (about 700 ns) still takes 12 to
 19 minutes. A larger step needs the PFD and THCP logic nodes looked at in their own benches.
