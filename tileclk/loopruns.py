@@ -242,7 +242,7 @@ class Bench:
 
     def frequency(self, band, vint, icp=CAL_CODE, t_stop=3e-9, t_from=1.5e-9):
         """Open-loop ring frequency at a band and preset, from a short run of the whole tile."""
-        timing = {"en_ring": (0, [T_ENABLE])}
+        timing = {"en_ring": (0, [T_ENABLE]), "div_rst": (1, []), "pre": (1, []), "pfd_clr": (1, [])}
         body, initial = tile_body(self.where, band, vint, icp, timing)
         text = deck(self.where, f"ring characterisation band {band} vint {vint:.5f}", body, t_stop,
                     ["v(xtile.p0)"], "char.txt", initial | self.ics)
