@@ -18,7 +18,9 @@ and the THCP gate latch together. This matches the bias bench note on BSIM-CMG c
 zero drain-source voltage.
 
 At ff (loop bench, schematic) the 4 ps run aborts at 15.0 ns and the 3 ps run at 245 ns, both
-shortly after a REF edge. At tt and ss the 4 ps run finishes.
+shortly after a REF edge. At ss the 4 ps run finished. At tt it finished in one run of the
+bench and aborted at 73 ns in another whose preset was 0.35 mV apart, so a step that passes
+once gives no margin.
 
 The tt runs at 2, 3 and 4 ps finish. Over the first 25 REF cycles their e[k] agree within
 0.43 ps (3 ps against 2 ps) and 0.23 ps (4 ps against 2 ps).
