@@ -117,7 +117,7 @@ def settling(bench, band, vint_preset, icp, ring, f_preset, ref_delay, kvco_beha
             log = bench.folder / f"settle_{step * 1e12:g}ps.log"
             if step == SETTLE_STEPS[-1] or not log.exists() or "Timestep too small" not in log.read_text():
                 raise
-            # signoff voids a run whose output holds the abort message, so it is not repeated here
+            # signoff voids a run whose output holds the ngspice abort message, so it is not echoed
             print(f"settling run at {step * 1e12:g} ps stopped short, repeated at a smaller step", file=sys.stderr)
     t_step = t_loop + SETTLE
     cpu = sum(seconds for name, seconds in bench.times.items() if name.startswith("settle"))
