@@ -1,0 +1,33 @@
+# Settling deck aborts with "Timestep too small" above a 4 ps step
+
+## What was tried
+The settling deck has no 4 GHz waveform, so we hoped to run it at a maximum step of 10 to
+20 ps and let the 250 MHz edges set the step. The tt deck of the loop bench (schematic,
+wire_scale = 1, behavioural ring and dividers, every other block transistors) was run for
+112 ns at maximum steps of 2, 3, 4, 5, 10 and 20 ps.
+
+## What was seen
+At 10 and 20 ps ngspice stops in the first picoseconds after time zero. With `chgtol=1e-16`
+it gets past the start but stops at 13.11 ns, a few picoseconds after the first DIV edge
+once the loop is closed. At 5 ps it stops at 41.1 ns, again just after a PFD reset. The step
+collapses to about 1e-23 s each time and the log names node `refin`, which is quiet at that
+moment. `itl4`, `abstol`, `vntol`, `trtol`, `xmu` and `rshunt` did not help. `reltol=1e-4`
+ran, but took nine times the CPU of a 3 ps run. With either the PFD or the THCP swapped for
+its behavioural model the 10 ps deck runs, so the abort needs the transistor PFD reset pulse
+and the THCP gate latch together. This matches the bias bench note on BSIM-CMG charges near
+zero drain-source voltage.
+
+At ff (loop bench, schematic) the 4 ps run aborts at 15.0 ns and the 3 ps run at 245 ns, both
+shortly after a REF edge. At ss the 4 ps run finished. At tt it finished in one run of the
+bench and aborted at 73 ns in another whose preset was 0.35 mV apart, so a step that passes
+once gives no margin.
+
+The tt runs at 2, 3 and 4 ps finish. Over the first 25 REF cycles their e[k] agree within
+0.43 ps (3 ps against 2 ps) and 0.23 ps (4 ps against 2 ps).
+
+## Next step
+The bench runs the settling deck at 4 ps and falls back to 3 ps and then 2 ps when ngspice
+aborts, which makes ff the most expensive corner. At tt a
+112 ns run cost about 1.0 CPU seconds a nanosecond at 4 ps on a loaded machine, against
+1.4 s at 2 ps, so the settling run with its frequency step (about 700 ns) still takes 12 to
+19 minutes. A larger step needs the PFD and THCP logic nodes looked at in their own benches.
