@@ -9,9 +9,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tileclk import measure, spice  # noqa: E402
+from tileclk import blocks, measure, model, spice  # noqa: E402
 from tileclk import loopruns as runs  # noqa: E402
-from tileclk.loopruns import N, TARGET, TREF, VINT_WINDOW  # noqa: E402
+from tileclk.loopruns import N, TARGET, TREF  # noqa: E402
 
 PHASE_STEP = 100e-12
 LOCK_OFFSET = 12e-12
@@ -22,6 +22,7 @@ SETTLE_STEPS = (4e-12, 3e-12, 2e-12)
 LOCKED_CYCLES = 11
 LOCKED_WINDOW = 40e-9
 TRIM_PPM = 100
+KVCO_SPAN = 0.01
 
 
 def table(path, header, rows):
@@ -29,47 +30,6 @@ def table(path, header, rows):
         writer = csv.writer(handle)
         writer.writerow(header)
         writer.writerows(rows)
-
-
-def characterise(bench):
-    """Band and VINT for 4 GHz from short open-loop runs, as the band search and VINT preset would give."""
-    measured = {}
-
-    def frequency(band, vint):
-        if (band, vint) not in measured:
-            measured[band, vint] = bench.frequency(band, vint)
-        return measured[band, vint]
-
-    # The V2I gain falls towards the bottom of the window, so take the band just slower than
-    # the slowest one that reaches the target at the window centre, which puts VINT in the
-    # upper half, unless that band cannot reach the target with 1% to spare.
-    middle = sum(VINT_WINDOW) / 2
-    low, high = 0, 15
-    while low < high:
-        band = (low + high + 1) // 2
-        if frequency(band, middle) >= TARGET:
-            low = band
-        else:
-            high = band - 1
-    band = low
-    if low < 15 and frequency(low + 1, VINT_WINDOW[1]) >= 1.01 * TARGET:
-        band = low + 1
-
-    # VINT within 0.1% by secant steps
-    points = [(middle, frequency(band, middle)), (middle + 0.03, frequency(band, middle + 0.03))]
-    for _ in range(8):
-        (v0, f0), (v1, f1) = points[-2:]
-        if abs(f1 / TARGET - 1) < 1e-3:
-            break
-        if f1 == f0:
-            raise spice.SimulationError("flat tuning curve in the secant search")
-        vint = v1 + (TARGET - f1) * (v1 - v0) / (f1 - f0)
-        if not VINT_WINDOW[0] - 0.05 < vint < VINT_WINDOW[1] + 0.05:
-            raise spice.SimulationError(f"band {band}: 4 GHz needs VINT = {vint:.3f} V, outside the window")
-        points.append((vint, frequency(band, vint)))
-    if abs(points[-1][1] / TARGET - 1) >= 1e-3:
-        raise spice.SimulationError(f"no VINT within 0.1% of 4 GHz in band {band} after {len(points)} runs")
-    return band, points
 
 
 def line_slope(x, y):
@@ -103,7 +63,7 @@ def trim(bench, band, vint, kvco, icp):
     raise spice.SimulationError(f"VINT trim left {(points[-1][1] / TARGET - 1) * 1e6:.0f} ppm after {len(points)} runs")
 
 
-def settling(bench, band, vint_preset, icp, ring, f_preset, ref_delay, kvco_behavioural):
+def settling(bench, band, code, vint_preset, icp, ring, f_preset, ref_delay, kvco_behavioural):
     """The settling run and its frequency step. Prints its figures and writes the e[k] and VINT tables."""
     folder = bench.folder
     t_after = (CYCLES + 1.5) * TREF
@@ -111,7 +71,8 @@ def settling(bench, band, vint_preset, icp, ring, f_preset, ref_delay, kvco_beha
     for step in SETTLE_STEPS:
         try:
             t_loop, t_stop, t, ref, div, vint = bench.settle(band, vint_preset, icp, ring | {"fstep": FREQUENCY_STEP},
-                                                             f_preset, ref_delay, PHASE_STEP, SETTLE, t_after, step)
+                                                             f_preset, ref_delay, PHASE_STEP, SETTLE, t_after, step,
+                                                             code)
             break
         except spice.SimulationError:
             log = bench.folder / f"settle_{step * 1e12:g}ps.log"
@@ -154,10 +115,10 @@ def settling(bench, band, vint_preset, icp, ring, f_preset, ref_delay, kvco_beha
     before = t_ref < t_step
     try:
         lock = measure.lock_time(t_ref[before], errors[before], t_step)
+        print(f"lock_ns = {(lock - t_loop) * 1e9:.2f}")
     except measure.MeasureError as error:
         print(f"settling run, no lock: {error}", file=sys.stderr)
-        return
-    print(f"lock_ns = {(lock - t_loop) * 1e9:.2f}")
+    return errors[:CYCLES], correction[1:CYCLES + 1], (kp, ki)
 
 
 def transistor(bench, band, vint, icp, div_edges, ref_edges):
@@ -171,7 +132,7 @@ def transistor(bench, band, vint, icp, div_edges, ref_edges):
     waves = bench.locked(band, vint, icp, shift, t_loop, t_stop)
     print("# run: transistor (whole top level, started in lock)")
     print(f"vint_trimmed_v = {vint:.6f}")
-    locked_figures(bench, waves, t_loop, t_stop)
+    return locked_figures(bench, waves, t_loop, t_stop)
 
 
 def locked_figures(bench, waves, t_loop, t_stop):
@@ -210,6 +171,7 @@ def locked_figures(bench, waves, t_loop, t_stop):
     else:
         t_locked = t_ref[outside[-1] + 1] if outside.size else t_ref[0]
     window = (t_locked, t_stop)
+    result = errors
 
     print(f"e0_ps = {errors[0] * 1e12:.2f}")
     print(f"e_last_ps = {errors[-1] * 1e12:.2f}")
@@ -222,14 +184,41 @@ def locked_figures(bench, waves, t_loop, t_stop):
     print(f"proportional_sign_ok = {int(proportional < 0)}")
     print(f"locked_window_ns = {(window[1] - window[0]) * 1e9:.2f}")
     if window[1] - window[0] < LOCKED_WINDOW:
-        raise measure.MeasureError(f"the locked part is {(window[1] - window[0]) * 1e9:.1f} ns, "
-                                   f"{LOCKED_WINDOW * 1e9:.0f} ns needed")
+        print(f"transistor run: the locked part is {(window[1] - window[0]) * 1e9:.1f} ns, "
+              f"{LOCKED_WINDOW * 1e9:.0f} ns needed", file=sys.stderr)
+        return result
     keep = (t >= window[0]) & (t <= window[1])
     power = -np.trapezoid(supply[keep], t[keep]) / (t[keep][-1] - t[keep][0]) * bench.vdd
     locked_edges = clk_edges[(clk_edges >= window[0]) & (clk_edges <= window[1])]
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"spur_dbc = {measure.spur_dbc(t, clk, TARGET, 1 / TREF, window=window):.2f}")
     print(f"dj_pp_ps = {measure.dj_pp(locked_edges) * 1e12:.3f}")
+    return result
+
+
+def comparison(figures, setting, vint_preset, settled, locked, vint_trimmed):
+    """The model against the settling run (phase step and frequency step) and the transistor run."""
+    print("# run: model against the settling and transistor runs")
+    worst = []
+    kp, ki = model.gains(figures, N, setting)
+    print(f"model_kp = {kp:.4f}")
+    print(f"model_ki = {ki:.5f}")
+    if settled is not None:
+        errors, correction, (settle_kp, settle_ki) = settled
+        print(f"settle_kp_error_pct = {abs(settle_kp / kp - 1) * 100:.2f}")
+        print(f"settle_ki_error_pct = {abs(settle_ki / ki - 1) * 100:.2f}")
+        predicted = model.transient(figures, N, setting, vint_preset, errors[0], errors.size)
+        worst.append(model.agreement(predicted, errors, errors[0]))
+        print(f"model_error_settle_pct = {worst[-1]:.2f}")
+        step = model.frequency_step(figures, N, setting, FREQUENCY_STEP, correction.size)
+        worst.append(model.agreement(step, correction, step[-1]))
+        print(f"model_error_step_pct = {worst[-1]:.2f}")
+    if locked is not None:
+        predicted = model.transient(figures, N, setting, vint_trimmed, locked[0], locked.size)
+        worst.append(model.agreement(predicted, locked, PHASE_STEP))
+        print(f"model_error_transistor_pct = {worst[-1]:.2f}")
+    if len(worst) == 3:
+        print(f"model_error_pct = {max(worst):.2f}")
 
 
 def main():
@@ -237,9 +226,15 @@ def main():
     failed = False
     bench.settle_bias()
 
-    # band, preset and trim on the transistor deck
-    band, points = characterise(bench)
-    vint_preset, f_char = points[-1]
+    # band and preset code by the logic's rule, on blocks measured at the corner
+    figures, _ = blocks.characterise(bench.where, bench.folder / "blocks", bench.cpu, points=(N,))
+    setting = model.calibrate(figures, N)
+    if setting is None:
+        raise spice.SimulationError("no band reaches 4 GHz at the upper inner preset")
+    band, code = setting.band, setting.vpre
+    vint_preset = float(figures.dac[code])
+    points = [(vint, bench.frequency(band, vint)) for vint in (vint_preset, vint_preset + KVCO_SPAN)]
+    f_char = points[0][1]
     kvco, fit_vints = local_line(points)
 
     # integral pump code by the calibration rule, at the preset as the logic would run it
@@ -251,6 +246,7 @@ def main():
     vint, f_trim, div_edges, ref_edges, trims = trim(bench, band, vint_preset, kvco, icp)
 
     print(f"band = {band}")
+    print(f"vpre_code = {code}")
     print(f"vint_preset_v = {vint_preset:.5f}")
     print(f"f_preset_ghz = {f_char / 1e9:.5f}")
     print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
@@ -274,18 +270,19 @@ def main():
 
     # A run that fails exits non-zero. A run whose figures cannot be read prints none of them,
     # so their rows read unmeasured.
-    for name, run in (("settling", lambda: settling(bench, band, vint_preset, icp, ring, f_preset, ref_delay, kvco)),
+    results = {}
+    for name, run in (("settling", lambda: settling(bench, band, code, vint_preset, icp, ring, f_preset, ref_delay,
+                                                    kvco)),
                       ("transistor", lambda: transistor(bench, band, vint, icp, div_edges, ref_edges))):
         try:
-            run()
+            results[name] = run()
         except spice.SimulationError as error:
             print(f"{name} run failed: {error}", file=sys.stderr)
             failed = True
         except measure.MeasureError as error:
             print(f"{name} run: {error}", file=sys.stderr)
-
-    # The comparison with the sampled loop model (model_error_pct) reads settle_errors.csv,
-    # step_vint.csv and transistor_errors.csv from this folder.
+    comparison(figures, model.Setting(band, code, icp), vint_preset, results.get("settling"),
+               results.get("transistor"), vint)
 
     for name, seconds in bench.times.items():
         print(f"cpu_{name}_s = {seconds:.1f}")

@@ -64,7 +64,7 @@ def test_settling_top_needs_every_swapped_instance(monkeypatch, tmp_path):
 
 def test_tile_deck_controls_and_preset():
     timing = {"en_ring": (0, [0.3e-9]), "div_rst": (1, [4e-9]), "pre": (1, [12e-9])}
-    body, initial = loopruns.tile_body(WHERE, 5, 0.36, 9, timing)
+    body, initial = loopruns.tile_body(WHERE, 5, 0.36, 9, timing, code=41)
     text = loopruns.deck(WHERE, "test deck", body, 20e-9, ["v(div)"], "out.txt", initial)
     assert text.startswith("* test deck\n")
     assert " tileclk\n" in text and "m=" not in text
@@ -73,9 +73,16 @@ def test_tile_deck_controls_and_preset():
     assert "vicp3 icp3_s 0 0.7\n" in text and "vicp1 icp1_s 0 0\n" in text
     assert "ven_ring en_ring_s 0 pwl(0 0 3e-10 0 3.2e-10 0.7)" in text
     assert "vpre pre_s 0 pwl(0 0.7 1.2e-08 0.7 1.202e-08 0)" in text
-    assert "vvpre vpre_s 0 0.360000" in text
+    # VPRE 41 is 101001, MSB first
+    assert "vvpre5 vpre5_s 0 {vdd*1}\n" in text and "vvpre4 vpre4_s 0 {vdd*0}\n" in text
+    assert "vvpre0 vpre0_s 0 {vdd*1}\n" in text and "rvpre3 vpre3_s vpre3 1k\n" in text
     ic = re.search(r"^\.ic (.*)$", text, re.M).group(1)
     assert "v(vdd)=0.700000" in ic and "v(vint)=0.360000" in ic and "v(div_rst)=0.700000" in ic
+    assert "v(xtile.vpre)=0.360000" in ic
+
+    # with PRE low from the start the DAC output rests at 0 V and VINT holds on CINT
+    body, initial = loopruns.tile_body(WHERE, 5, 0.36, 9, {"pre": (0, [])}, code=41)
+    assert initial["xtile.vpre"] == 0.0 and initial["vint"] == 0.36
     assert re.search(r"^\.tran 0\.5p 2e-08 0 2e-12 uic$", text, re.M)
     assert ".options method=trap klu" in text
 

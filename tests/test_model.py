@@ -75,6 +75,16 @@ def test_frequency_step_sees_a_factor_of_two_in_ki(setting):
     assert model.agreement(reference, reference, final) == 0
 
 
+def test_transient_from_the_lock_voltage_is_the_phase_step(setting):
+    vint = model.vint_for(BLOCKS, setting.band, N / model.TREF)
+    assert np.allclose(model.transient(BLOCKS, N, setting, vint, 30e-12, 40),
+                       model.phase_step(BLOCKS, N, setting, 30e-12, 40))
+    # a preset 0.5% slow leaves DIV later and later at first
+    slow = model.vint_for(BLOCKS, setting.band, 0.995 * N / model.TREF)
+    late = model.transient(BLOCKS, N, setting, slow, 0.0, 40)
+    assert late[3] > 5e-12
+
+
 def test_icp_rule():
     assert model.icp_code(1024, 1024 + 33) == 10
     assert model.icp_code(1024, 1024 + 3) == model.ICP_MAX

@@ -58,14 +58,12 @@ def ref_rise(k):
     return REF_DELAY + k * TREF
 
 
-def preset(vint):
-    """Lines that present the VINT preset on VPRE, and the initial values of their nodes.
-
-    The preset DAC is not in the top level yet, so a string tap is stood in for by a source
-    through 300 ohm.
-    """
-    lines = [f"vvpre vpre_s 0 {vint:.6f}", "rvpre vpre_s vpre {300*res_scale}"]
-    return lines, {"vpre": vint, "vpre_s": vint}
+def preset(code):
+    """The VPRE code on the DAC inputs, each bit through 1 kohm like the other codes."""
+    lines = []
+    for bit, level in zip(range(5, -1, -1), bits(code, 6)):
+        lines += [f"vvpre{bit} vpre{bit}_s 0 {{vdd*{level}}}", f"rvpre{bit} vpre{bit}_s vpre{bit} 1k"]
+    return lines
 
 
 def drive(name, level, changes, vdd):
@@ -93,8 +91,8 @@ def controls(vdd, band, icp, timing):
     return lines, starts
 
 
-TILE_PORTS = ("refin clk b3 b2 b1 b0 m2 m1 m0 icp3 icp2 icp1 icp0 vpre pre en_bias en_ring en_loop pfd_clr div_rst"
-              " vint ref div vdd 0")
+TILE_PORTS = ("refin clk b3 b2 b1 b0 m2 m1 m0 icp3 icp2 icp1 icp0 vpre5 vpre4 vpre3 vpre2 vpre1 vpre0 pre en_bias"
+              " en_ring en_loop pfd_clr div_rst vint ref div vdd 0")
 
 
 def deck(where, title, body, t_stop, saves, output, initial, step=STEP, top=True, extra=()):
@@ -110,12 +108,16 @@ def deck(where, title, body, t_stop, saves, output, initial, step=STEP, top=True
     return "\n".join(lines) + "\n"
 
 
-def tile_body(where, band, vint, icp, timing):
-    """The transistor top level with its clock load, control inputs and preset."""
+def tile_body(where, band, vint, icp, timing, code=0):
+    """The transistor top level with its clock load, control inputs and preset code.
+
+    VINT starts at vint. Where PRE starts high the DAC output starts there too, so vint must
+    then be the code's own DAC voltage. Where PRE starts low the preset switch is off and
+    VINT holds its start value on CINT, which is how a VINT between codes is set.
+    """
     control, starts = controls(where["vdd"], band, icp, timing)
-    preset_lines, preset_nodes = preset(vint)
-    body = [f"xtile {TILE_PORTS} tileclk", "* clock tree load", "cload clk 0 30f", *control, *preset_lines]
-    return body, {"vint": vint} | preset_nodes | starts
+    body = [f"xtile {TILE_PORTS} tileclk", "* clock tree load", "cload clk 0 30f", *control, *preset(code)]
+    return body, {"vint": vint, "xtile.vpre": vint if starts["pre"] else 0.0} | starts
 
 
 # Settling deck
@@ -145,11 +147,10 @@ def settling_top(ring):
     return text
 
 
-def settling_body(where, band, vint, icp, timing, ring):
+def settling_body(where, band, vint, icp, timing, ring, code=0):
     control, starts = controls(where["vdd"], band, icp, timing)
-    preset_lines, preset_nodes = preset(vint)
-    body = [f"xtile {TILE_PORTS} tileclk_settle", "cload clk 0 30f", *control, *preset_lines]
-    return body, {"vint": vint} | preset_nodes | starts
+    body = [f"xtile {TILE_PORTS} tileclk_settle", "cload clk 0 30f", *control, *preset(code)]
+    return body, {"vint": vint, "xtile.vpre": vint if starts["pre"] else 0.0} | starts
 
 
 def settling_extra(ring):
@@ -242,7 +243,7 @@ class Bench:
 
     def frequency(self, band, vint, icp=CAL_CODE, t_stop=3e-9, t_from=1.5e-9):
         """Open-loop ring frequency at a band and preset, from a short run of the whole tile."""
-        timing = {"en_ring": (0, [T_ENABLE]), "div_rst": (1, []), "pre": (1, []), "pfd_clr": (1, [])}
+        timing = {"en_ring": (0, [T_ENABLE]), "div_rst": (1, []), "pre": (0, []), "pfd_clr": (1, [])}
         body, initial = tile_body(self.where, band, vint, icp, timing)
         text = deck(self.where, f"ring characterisation band {band} vint {vint:.5f}", body, t_stop,
                     ["v(xtile.p0)"], "char.txt", initial | self.ics)
@@ -259,7 +260,7 @@ class Bench:
         the ring is still settling from its enable.
         """
         t_stop = T_COUNT + 2.25 * TREF + shift
-        timing = {"en_ring": (0, [T_ENABLE + shift]), "div_rst": (1, [T_COUNT + shift]), "pre": (1, []),
+        timing = {"en_ring": (0, [T_ENABLE + shift]), "div_rst": (1, [T_COUNT + shift]), "pre": (0, []),
                   "pfd_clr": (1, [])}
         body, initial = tile_body(self.where, band, vint, icp, timing)
         text = deck(self.where, f"open loop band {band} vint {vint:.6f}", body, t_stop,
@@ -278,7 +279,7 @@ class Bench:
         t_up = ref_rise(k_up)
         t_end = t_up + CAL_PERIODS * TREF
         t_stop = t_end + 3.5e-9
-        timing = {"en_ring": (0, [T_ENABLE]), "div_rst": (1, []), "pre": (1, [t_hold]),
+        timing = {"en_ring": (0, [T_ENABLE]), "div_rst": (1, []), "pre": (0, []),
                   "pfd_clr": (1, [t_up - TREF / 2, t_end])}
         body, initial = tile_body(self.where, band, vint, CAL_CODE, timing)
         text = deck(self.where, f"pump-up calibration band {band} vint {vint:.6f}", body, t_stop,
@@ -330,7 +331,7 @@ class Bench:
 
     # settling run
 
-    def settle(self, band, vint, icp, ring, f_preset, ref_delay, error, t_settle, t_after, step):
+    def settle(self, band, vint, icp, ring, f_preset, ref_delay, error, t_settle, t_after, step, code):
         """The loop closed on the behavioural ring and dividers from a preset and a phase error.
 
         The divider phase stands at half a DIV period until DIV_RST falls, so the first DIV
@@ -346,7 +347,7 @@ class Bench:
         t_stop = t_loop + t_settle + t_after
         timing = {"en_ring": (0, [T_ENABLE]), "div_rst": (1, [t_release]), "pre": (1, [t_loop]),
                   "pfd_clr": (1, [t_loop]), "en_loop": (0, [t_loop])}
-        body, initial = settling_body(self.where, band, vint, icp, timing, params)
+        body, initial = settling_body(self.where, band, vint, icp, timing, params, code)
         text = deck(self.where, f"settling run, behavioural ring and dividers, band {band}, icp {icp}", body,
                     t_stop, ["v(ref)", "v(div)", "v(vint)"], "settle.txt", initial | self.ics, step=step,
                     extra=settling_extra(params))
@@ -357,7 +358,7 @@ class Bench:
     # transistor run started in lock
 
     def locked(self, band, vint, icp, shift, t_loop, t_stop):
-        timing = {"en_ring": (0, [T_ENABLE + shift]), "div_rst": (1, [T_COUNT + shift]), "pre": (1, [t_loop]),
+        timing = {"en_ring": (0, [T_ENABLE + shift]), "div_rst": (1, [T_COUNT + shift]), "pre": (0, []),
                   "pfd_clr": (1, [t_loop]), "en_loop": (0, [t_loop])}
         body, initial = tile_body(self.where, band, vint, icp, timing)
         text = deck(self.where, f"transistor run started in lock, band {band}, icp {icp}", body, t_stop,

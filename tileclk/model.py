@@ -481,6 +481,13 @@ def phase_step(blocks, n, setting, step, cycles=120):
     return errors(tile, closed_loop(n, setting), cycles)
 
 
+def transient(blocks, n, setting, vint, error, cycles):
+    """e[k] of the closed loop started from VINT and its first DIV edge error late, as a run is."""
+    tile = Tile(blocks)
+    tile.lock(setting.band, n, setting.icp, vint, error)
+    return errors(tile, closed_loop(n, setting), cycles)
+
+
 def frequency_step(blocks, n, setting, fraction, cycles=60):
     """VINT correction, per REF cycle, after every ring frequency moves by fraction in lock."""
     tile = locked_tile(blocks, n, setting)
