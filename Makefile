@@ -10,9 +10,9 @@ all: test
 test:
 	python3 -m pytest -q tests
 
-# the closed transistor loop at one corner (the main job)
+# the whole transistor loop at one corner (the main job, outside CI)
 loop:
-	signoff sim $(CONFIG) loop --corner $(CORNER)
+	signoff sim $(CONFIG) full_loop --corner $(CORNER)
 
 osc:
 	signoff sim $(CONFIG) osc --corner $(CORNER)

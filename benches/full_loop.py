@@ -1,0 +1,98 @@
+#!/usr/bin/env python3
+"""Whole transistor loop at 4 GHz from the logic's preset codes and a 100 ps phase error, with progress lines."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from tileclk import blocks, measure, model, spice  # noqa: E402
+from tileclk import loopruns as runs  # noqa: E402
+from tileclk.loopruns import N, T_COUNT, T_ENABLE, TARGET, TREF  # noqa: E402
+
+PHASE_STEP = 100e-12
+RUN = 350e-9
+PROGRESS = 25e-9
+TAIL = 100e-9
+
+
+def with_progress(text, t_start, t_stop):
+    """The deck with its run split by stop points, each of which prints a progress line."""
+    lines = []
+    t = t_start + PROGRESS
+    first = True
+    while t < t_stop:
+        lines += ["delete all", f"stop when time > {t:.6g}", "run" if first else "resume",
+                  f"echo progress: {(t - t_start) * 1e9:.0f} ns of {(t_stop - t_start) * 1e9:.0f} ns"]
+        first = False
+        t += PROGRESS
+    lines += ["delete all", "resume" if not first else "run"]
+    return text.replace("\n.control\nrun\n", "\n.control\n" + "\n".join(lines) + "\n", 1)
+
+
+def main():
+    bench = runs.Bench(spice.corner())
+    bench.settle_bias()
+
+    # codes as the logic sets them
+    figures, _ = blocks.characterise(bench.where, bench.folder / "blocks", bench.cpu, points=(N,))
+    setting = model.calibrate(figures, N)
+    if setting is None:
+        raise spice.SimulationError("no band reaches 4 GHz at the upper inner preset")
+    band, code = setting.band, setting.vpre
+    vint = float(figures.dac[code])
+    f0, f1, _ = bench.pump_up(band, vint)
+    icp = runs.icp_code(f0, f1)
+
+    # place the phase step from the open-loop DIV edges
+    _, div_edges, ref_edges = bench.open_loop(band, vint, icp)
+    if len(div_edges) < 2 or len(ref_edges) < 1:
+        raise spice.SimulationError("the divider gave no second DIV edge after release")
+    shift = (ref_edges[0] + PHASE_STEP - div_edges[1]) % TREF
+    t_ref = div_edges[1] + shift - PHASE_STEP
+    t_loop = t_ref - TREF / 4
+    t_stop = t_loop + RUN
+
+    timing = {"en_ring": (0, [T_ENABLE + shift]), "div_rst": (1, [T_COUNT + shift]), "pre": (1, [t_loop]),
+              "pfd_clr": (1, [t_loop]), "en_loop": (0, [t_loop])}
+    body, initial = runs.tile_body(bench.where, band, vint, icp, timing, code)
+    text = runs.deck(bench.where, f"whole transistor loop, band {band}, vpre {code}, icp {icp}", body, t_stop,
+                     ["v(clk)", "v(ref)", "v(div)", "v(vint)", "i(vdd)"], "loop.txt", initial | bench.ics)
+    print(f"band = {band}", flush=True)
+    print(f"vpre_code = {code}", flush=True)
+    print(f"icp_code = {icp}", flush=True)
+    _, seconds = spice.run(with_progress(text, t_loop, t_stop), "loop", bench.folder, outputs=["loop.txt"],
+                           tstop=t_stop, progress=lambda line: print(line, file=sys.stderr, flush=True))
+    bench.cpu.add(seconds)
+    t, clk, ref, div, vint_wave, supply = spice.read_wrdata(bench.folder / "loop.txt")
+
+    tail = (t_stop - TAIL, t_stop)
+    clk_edges = bench.edges(t, clk)
+    clk_edges = clk_edges[(clk_edges >= tail[0]) & (clk_edges <= tail[1])]
+    keep = t >= tail[0]
+    power = -np.trapezoid(supply[keep], t[keep]) / (t[keep][-1] - t[keep][0]) * bench.vdd
+    print(f"power_mw = {power * 1e3:.4f}")
+    print(f"spur_dbc = {measure.spur_dbc(t, clk, TARGET, 1 / TREF, window=tail):.2f}")
+    print(f"dj_pp_ps = {measure.dj_pp(clk_edges) * 1e12:.3f}")
+    print(f"loop_cpu_s = {seconds:.1f}")
+    print(bench.cpu.line())
+
+    t_refs, errors = measure.phase_errors(bench.edges(t, ref, t_loop), bench.edges(t, div, t_loop - TREF / 2))
+    print(f"e0_ps = {errors[0] * 1e12:.2f}")
+    print(f"e_last_ps = {errors[-1] * 1e12:.2f}")
+    try:
+        lock = measure.lock_time(t_refs, errors, t_stop)
+    except measure.MeasureError as error:
+        print(f"no lock: {error}", file=sys.stderr)
+        return
+    print(f"lock_ns = {(lock - t_loop) * 1e9:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError, model.ModelError) as error:
+        print(f"full loop: {error}", file=sys.stderr)
+        sys.exit(1)
