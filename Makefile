@@ -26,7 +26,7 @@ signoff:
 
 plots:
 	python3 tools/plot_tuning.py
-	python3 tools/plot_loop.py
+	python3 tools/plot_loop.py build/signoff/tileclk/spec/loop
 
 clean:
 	rm -rf build

@@ -196,7 +196,7 @@ def locked_figures(bench, waves, t_loop, t_stop):
     return result
 
 
-def comparison(figures, setting, vint_preset, settled, locked, vint_trimmed):
+def comparison(folder, figures, setting, vint_preset, settled, locked, vint_trimmed):
     """The model against the settling run (phase step and frequency step) and the transistor run."""
     print("# run: model against the settling and transistor runs")
     worst = []
@@ -208,13 +208,19 @@ def comparison(figures, setting, vint_preset, settled, locked, vint_trimmed):
         print(f"settle_kp_error_pct = {abs(settle_kp / kp - 1) * 100:.2f}")
         print(f"settle_ki_error_pct = {abs(settle_ki / ki - 1) * 100:.2f}")
         predicted = model.transient(figures, N, setting, vint_preset, errors[0], errors.size)
+        table(folder / "model_settle.csv", ["k", "model_ps", "settling_ps"],
+              [[k, f"{predicted[k] * 1e12:.4f}", f"{errors[k] * 1e12:.4f}"] for k in range(errors.size)])
         worst.append(model.agreement(predicted, errors, errors[0]))
         print(f"model_error_settle_pct = {worst[-1]:.2f}")
         step = model.frequency_step(figures, N, setting, FREQUENCY_STEP, correction.size)
+        table(folder / "model_step.csv", ["k", "model_mv", "settling_mv"],
+              [[k, f"{step[k] * 1e3:.5f}", f"{correction[k] * 1e3:.5f}"] for k in range(step.size)])
         worst.append(model.agreement(step, correction, step[-1]))
         print(f"model_error_step_pct = {worst[-1]:.2f}")
     if locked is not None:
         predicted = model.transient(figures, N, setting, vint_trimmed, locked[0], locked.size)
+        table(folder / "model_transistor.csv", ["k", "model_ps", "transistor_ps"],
+              [[k, f"{predicted[k] * 1e12:.4f}", f"{locked[k] * 1e12:.4f}"] for k in range(locked.size)])
         worst.append(model.agreement(predicted, locked, PHASE_STEP))
         print(f"model_error_transistor_pct = {worst[-1]:.2f}")
     if len(worst) == 3:
@@ -281,7 +287,7 @@ def main():
             failed = True
         except measure.MeasureError as error:
             print(f"{name} run: {error}", file=sys.stderr)
-    comparison(figures, model.Setting(band, code, icp), vint_preset, results.get("settling"),
+    comparison(bench.folder, figures, model.Setting(band, code, icp), vint_preset, results.get("settling"),
                results.get("transistor"), vint)
 
     for name, seconds in bench.times.items():
