@@ -3,9 +3,9 @@
 
 * ramp capacitor and reset
 * The two holds add about 22 fF each to the ramp node while they track. With
-* one hold open the V2I's IRAMP of about 24 uA at 4 GHz gives 0.16 V/ns at tt, which
+* one hold open the V2I's IRAMP of about 24 uA at 4 GHz gives 0.14 V/ns at tt, which
 * keeps the bandwidth under 12 MHz at ff, where the ring gain is highest.
-cramp IRAMP VSS {130f*cap_scale}
+cramp IRAMP VSS {150f*cap_scale}
 nreset IRAMP runb VSS VSS nmos_lvt l=20n nfin=8 $ empties CRAMP well inside the reset phase
 
 * REF and DIV delays

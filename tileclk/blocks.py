@@ -167,9 +167,10 @@ cbn vbn 0 1p
 iramp_ref ramp_gate 0 {iramp:.6g}
 nramp_ref ramp_gate ramp_gate vdd vdd pmos_lvt l=40n nfin=8
 nramp iramp ramp_gate vdd vdd pmos_lvt l=40n nfin=8
+* V2I master stand-in on IPROP, at the master's size and current
 vprop iprop master 0
-nmaster master master vdd vdd pmos_lvt l=40n nfin=200
-imaster master 0 1m
+nmaster master master vdd vdd pmos_lvt l=40n nfin=139
+imaster master 0 0.45m
 {wire("en", "refin", "ramp_gate", "iramp", "master")}
 xthcp dive div ref rst en iramp vbn iprop vdd 0 thcp
 .options method=trap

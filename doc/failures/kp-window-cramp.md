@@ -24,6 +24,11 @@ tt and ff stay above 0.183 at their slow points and ss drops below 0.127 at 4 GH
 A single capacitor scales every corner and point alike, and the spread of 1.67 to 1 that is
 left comes from the ring (see the note on the Kp spread). The window allows 1.44 to 1.
 
+The characterisation's THCP run then had its IPROP stand-in moved from a 200-fin diode at
+1 mA to the V2I master's own 139 fins at 0.45 mA, as the thcp bench has it. That raised the
+charge gain by 11% at tt and brought the zero offset from 23 ps down to 1.3 ps, so CRAMP went on
+to 150 fF to keep the bandwidth under its ceiling.
+
 ## Next step
 The ring change that note proposes (a fast band with headroom at ss, a smaller offset current
 at ff). Until then the Kp rows stand in the pending list with these figures.
