@@ -33,8 +33,8 @@ First review
      - blocks bandwidth at some N
      - Capacitively coupled OTA input whose common mode is set while both holds track, and a
        slope that keeps the ramp inside the switches' range 300 ps past DIV at N = 8.
-     - ``thcp`` bench at N = 8 and N = 16, three corners (slope and gain only). Model rows
-       pending.
+     - ``thcp`` bench at N = 8 and N = 16, three corners (slope and gain only), and the
+       ``model`` bench's bandwidth and margin rows at N = 8 to 16.
    * - DR-3
      - The gate ends at REF fall, 2 ns after the edge, but DIV can fall 0.5 ns after rising.
        A replica hold that follows DIV tracks again while the OTA drives.
@@ -48,36 +48,39 @@ First review
      - blocks lock at ff
      - ``div2`` must run from the ring's lowest frequency at ss to its highest at ff. Band
        search rejects implausible counts.
-     - ``osc`` bench compares the ring output with ``div2`` at every band and corner. The
-       logic case is pending.
+     - ``osc`` bench compares the ring output with ``div2`` at every band and corner, and the
+       logic case ``divider_drops_edges``.
    * - DR-5
      - Ki has no N in it once the ring gain is f/IRING, so an ICP that scales with N doubles Ki
        from N = 8 to N = 16 (54 degrees of phase margin at ff).
      - costs phase margin and hop margin
      - An ICP code stored for each point, set so that Ki is the same at every point.
-     - The ``loop`` bench sets ICP from the measured oscillator gain at 4 GHz. The table for
-       every N and the model rows are pending.
+     - The ICP code is set per point by the calibration rule, in the logic and in the model.
+       ``model`` bench rows ``ki_low`` and ``ki_high`` at N = 8 to 16 and every corner.
    * - DR-6
      - A hop from 2.5 to 3.5 GHz that starts up to one band step low leaves DIV up to 4 ns
        late. The THCP saturates and VINT overshoots (shortest period 91.5%).
      - blocks the hop period row
      - A preset DAC code stored for each point, so the ring starts within 2% below its
        target, and a counter restarted on the releasing REF edge.
-     - Not covered yet. The preset DAC, the logic and the model are pending.
+     - ``model`` bench rows ``hop_settle`` and ``hop_period``, logic cases
+       ``hop_up_2p5_to_3p5`` and ``all_hops_shortest_period``.
    * - DR-7
      - The plan took the crossover as the bandwidth, and a resistor constant-gm cell spreads
        Kp 2.25 to 1 over the passive corners.
      - blocks the bandwidth row
      - Kp centred at 0.155 within 18%, and the constant-gm resistor made a switched capacitor
        clocked by REF (built in ``bias``).
-     - Not covered yet. The model rows are pending.
+     - ``model`` bench rows ``bw_low``, ``bw_high`` and ``phase_margin``. Kp itself is outside its
+       window (``kp_low``, ``kp_high`` pending).
    * - DR-8
      - A target that no band reaches is stored without cal_fail, and a lock test of one count
        in 64 passes a clock 1.25% slow. A stopped ring's count of zero is accepted.
      - blocks the cal-fail case
      - Each band is checked at the top of the window first, lock uses 256-cycle windows, and
        zero or implausible counts are rejected.
-     - Not covered yet. The logic is pending.
+     - Logic cases ``best_band_short_of_target``, ``best_band_past_target``, ``ring_stuck``
+       and ``slip_loses_lock``.
    * - DR-9
      - With P = N on every stage the pseudo-differential ring is an even loop of inverters,
        and a noiseless transient can hold its latch state.
@@ -90,8 +93,8 @@ First review
        so the new band could start up to 9% high.
      - blocks the hop period row
      - Wait 8 REF cycles between preset and band switch, and size the preset source for it.
-     - The ``pump`` bench measures the preset settling of the switch. The DAC and the hop run
-       are pending.
+     - ``vpre`` bench row ``vpre_settling`` (VINT within half a step 32 ns after PRE rises) and
+       the logic's hop sequence. A transistor hop run is pending.
    * - DR-11
      - The planned benches added to 319 CPU minutes, over the CI aim on 8 cores.
      - blocks landing
@@ -104,9 +107,9 @@ Second review
 -------------
 
 A second reading of the plan and the specification found five more cases. None of them was
-simulated when they were found. Each concerns a part that is not built yet, so its rule is
-written into the description of that part (``doc/control.md`` for the logic and the model)
-and the case stands in ``signoff/pending`` until the part and its test exist.
+simulated when they were found. Each rule is written into the description of its part
+(``doc/control.md`` for the logic), and each case now has a test or stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -126,7 +129,8 @@ and the case stands in ``signoff/pending`` until the part and its test exist.
      - Search against inner VINT limits that leave room for the measured drift at both
        ends, size the band overlap to suit, and add a case that calibrates at one extreme and
        holds lock at the other.
-     - Not covered yet (logic and model pending).
+     - Logic case ``drift_between_extremes`` with the inner codes 8 to 55, for a drift taken
+       from this review. The drift itself is not measured yet (``drift_margin`` pending).
    * - DR-13
      - A downward hop presets VINT first and switches the band 8 REF cycles later. From 4.0
        to 3.5 GHz the old band can run about 6% fast (near 4.25 GHz) for 32 ns while the
@@ -134,14 +138,16 @@ and the case stands in ``signoff/pending`` until the part and its test exist.
      - blocks the hop period row in spirit
      - On a downward hop switch to the slower band before moving VINT. Check the shortest
        period of all 20 hops, preset wait included, against the faster of the two points.
-     - Not covered yet (logic and model pending).
+     - Logic cases ``hop_down_4p0_to_3p5`` and ``all_hops_shortest_period``, and the model's
+       hop.
    * - DR-14
      - Each 256-cycle lock window is judged alone. A loop slipping one cycle in 143 counts
        257 or 258 every window, so loss of lock is never seen.
      - blocks lock detection
      - Accumulate the DIV minus REF count across windows. Lock only while the total stays
        within one, loss when it moves by more than two.
-     - Not covered yet (logic pending).
+     - Logic cases ``slip_loses_lock`` and ``loss_reruns_search``, and the planted fault
+       ``invert_loss_of_lock``.
    * - DR-15
      - At a hop the PFD can latch UP while the counter is held, and the first DIV after the
        restart can come early. The PFD then pairs the wrong edges and the integral path runs
@@ -150,7 +156,8 @@ and the case stands in ``signoff/pending`` until the part and its test exist.
      - Clear the PFD with the counter (the ``pfd`` block has a CLR input for this), load the
        new M during reset, align the first DIV with REF, release both on one REF edge, and
        simulate this restart on transistors.
-     - Not covered yet (logic, model and a transistor hop run pending).
+     - The logic's hop sequence in ``back_to_back_hops`` and the model's hop, which pairs
+       edges as the PFD does. The transistor hop run is pending.
    * - DR-16
      - The model agreement figure is the largest difference in e[k] as a share of the phase
        step. It is dominated by Kp, so a factor of 2 in Ki passes it and the model can report
@@ -159,7 +166,8 @@ and the case stands in ``signoff/pending`` until the part and its test exist.
      - Keep the row, add a transistor run with a frequency step, compare the VINT correction
        with the model's within 20% of its own size, and show that this check catches a factor
        of 2 in Ki.
-     - Not covered yet (model pending).
+     - ``loop`` bench: ``model_error_pct`` takes the frequency step on the settling run, and
+       ``tests/test_model.py`` shows a factor of 2 in Ki moving that comparison by more than 20%.
 
 Third review
 ------------
