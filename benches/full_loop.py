@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tileclk import blocks, measure, model, spice  # noqa: E402
+from tileclk import measure, model, spice  # noqa: E402
 from tileclk import loopruns as runs  # noqa: E402
 from tileclk.loopruns import N, T_COUNT, T_ENABLE, TARGET, TREF  # noqa: E402
 
@@ -37,12 +37,7 @@ def main():
     bench.settle_bias()
 
     # codes as the logic sets them
-    figures, _ = blocks.characterise(bench.where, bench.folder / "blocks", bench.cpu, points=(N,))
-    setting = model.calibrate(figures, N)
-    if setting is None:
-        raise spice.SimulationError("no band reaches 4 GHz at the upper inner preset")
-    band, code = setting.band, setting.vpre
-    vint = float(figures.dac[code])
+    _, band, code, vint = bench.logic_codes()
     f0, f1, _ = bench.pump_up(band, vint)
     icp = runs.icp_code(f0, f1)
 

@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tileclk import blocks, measure, model, spice  # noqa: E402
+from tileclk import measure, model, spice  # noqa: E402
 from tileclk import loopruns as runs  # noqa: E402
 from tileclk.loopruns import N, TARGET, TREF  # noqa: E402
 
@@ -233,12 +233,7 @@ def main():
     bench.settle_bias()
 
     # band and preset code by the logic's rule, on blocks measured at the corner
-    figures, _ = blocks.characterise(bench.where, bench.folder / "blocks", bench.cpu, points=(N,))
-    setting = model.calibrate(figures, N)
-    if setting is None:
-        raise spice.SimulationError("no band reaches 4 GHz at the upper inner preset")
-    band, code = setting.band, setting.vpre
-    vint_preset = float(figures.dac[code])
+    figures, band, code, vint_preset = bench.logic_codes()
     points = [(vint, bench.frequency(band, vint)) for vint in (vint_preset, vint_preset + KVCO_SPAN)]
     f_char = points[0][1]
     kvco, fit_vints = local_line(points)

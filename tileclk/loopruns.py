@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, spice
+from . import blocks, measure, model, spice
 
 TARGET = 4e9
 TREF = 4e-9
@@ -234,6 +234,17 @@ class Bench:
         self.cpu.add(seconds)
         self.times["bias"] = seconds
         self.ics = settled_nodes(self.folder / "bias.raw")
+
+    def logic_codes(self):
+        """Blocks measured at the corner, and the band and preset code that the logic's rule gives at 4 GHz.
+
+        Returns the blocks, the band, the VPRE code and that code's DAC voltage.
+        """
+        figures, _ = blocks.characterise(self.where, self.folder / "blocks", self.cpu, points=(N,))
+        setting = model.calibrate(figures, N)
+        if setting is None:
+            raise spice.SimulationError("no band reaches 4 GHz at the upper inner preset")
+        return figures, setting.band, setting.vpre, float(figures.dac[setting.vpre])
 
     def edges(self, t, v, after=0.0):
         found = measure.crossings(t, v, self.vdd / 2)
