@@ -29,6 +29,17 @@ The characterisation's THCP run then had its IPROP stand-in moved from a 200-fin
 charge gain by 11% at tt and brought the zero offset from 23 ps down to 1.3 ps, so CRAMP went on
 to 150 fF to keep the bandwidth under its ceiling.
 
+With CRAMP at 150 fF the model bench (same conditions, inner preset margin 8 codes) gives:
+
+| Corner | Kp over N = 8 to 16 | bandwidth | least phase margin |
+|---|---|---|---|
+| tt | 0.129 to 0.172 | 8.5 to 10.1 MHz | 59.9 deg |
+| ss | 0.104 to 0.154 | 7.2 to 9.4 MHz | 55.1 deg |
+| ff | 0.162 to 0.177 | 9.8 to 10.3 MHz | 66.0 deg |
+
+tt and ff now sit inside the window. ss stays under it from N = 12 to 16, lowest at 4 GHz,
+where the point lands in band 0 near its top.
+
 ## Next step
 The ring change that note proposes (a fast band with headroom at ss, a smaller offset current
-at ff). Until then the Kp rows stand in the pending list with these figures.
+at ff). Until then the kp_low row stands in the pending list with these figures.
