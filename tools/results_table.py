@@ -1,0 +1,81 @@
+"""Prints the results table of the README and datasheet from a signoff run's spec/values.csv.
+
+Usage: python3 tools/results_table.py build/signoff/tileclk/spec/values.csv
+"""
+
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "ss", "ff")
+
+# which run of a bench makes each figure
+RUNS = {
+    "model": "model bench, model on blocks measured at the corner",
+    "osc": "osc bench, schematic",
+    "bias": "bias bench, schematic",
+    "vpre": "vpre bench, schematic",
+    "logic": "logic bench, RTL around the model",
+    "loop.lock_ns": "loop bench, settling run, schematic with behavioural ring and dividers",
+    "loop.settle_kp_error_pct": "loop bench, settling run against the model",
+    "loop.settle_ki_error_pct": "loop bench, settling run against the model",
+    "loop.model_error_pct": "loop bench, model against both runs",
+    "loop": "loop bench, transistor run started in lock, schematic",
+    "mismatch": "mismatch bench (not built)",
+    "flow": "flow bench (not built)",
+}
+
+
+def rows():
+    """Every row of the locked limits and the project's configuration, in file order."""
+    found = []
+    for name in ("tileclk.limits.toml", "tileclk.toml"):
+        with open(ROOT / "signoff" / name, "rb") as handle:
+            found += tomllib.load(handle).get("spec", [])
+    if not found:
+        raise SystemExit("no rows in the configuration")
+    return found
+
+
+def limit(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    parts = []
+    if "min" in row:
+        parts.append(f"≥ {row['min']:g}{unit}")
+    if "max" in row:
+        parts.append(f"≤ {row['max']:g}{unit}")
+    return " and ".join(parts)
+
+
+def run_of(figure):
+    bench = figure.split(".")[0]
+    return RUNS.get(figure, RUNS.get(bench, f"{bench} bench"))
+
+
+def main(path):
+    values = {}
+    with open(path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            values[record["row"], record["where"]] = record["value"]
+    if not values:
+        raise SystemExit(f"{path}: no values")
+    print("| Row | Limit | tt | ss | ff | Run |")
+    print("|---|---|---|---|---|---|")
+    for row in rows():
+        corners = row.get("corners", CORNERS)
+        cells = []
+        for corner in CORNERS:
+            if corner not in corners:
+                cells.append("")
+            else:
+                cells.append(values.get((row["name"], corner), "not measured"))
+        stretch = " (stretch)" if row.get("stretch") else ""
+        print(f"| {row['name']}{stretch} | {limit(row)} | {' | '.join(cells)} | {run_of(row['figure'])} |")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        raise SystemExit(__doc__)
+    main(sys.argv[1])
