@@ -196,7 +196,7 @@ def locked_figures(bench, waves, t_loop, t_stop):
     return result
 
 
-def comparison(folder, figures, setting, vint_preset, settled, locked, vint_trimmed):
+def comparison(folder, figures, setting, vint_preset, settled, locked):
     """The model against the settling run (phase step and frequency step) and the transistor run."""
     print("# run: model against the settling and transistor runs")
     worst = []
@@ -218,7 +218,8 @@ def comparison(folder, figures, setting, vint_preset, settled, locked, vint_trim
         worst.append(model.agreement(step, correction, step[-1]))
         print(f"model_error_step_pct = {worst[-1]:.2f}")
     if locked is not None:
-        predicted = model.transient(figures, N, setting, vint_trimmed, locked[0], locked.size)
+        # the transistor run is trimmed into lock, so the model starts at its own lock voltage
+        predicted = model.phase_step(figures, N, setting, locked[0], locked.size)
         table(folder / "model_transistor.csv", ["k", "model_ps", "transistor_ps"],
               [[k, f"{predicted[k] * 1e12:.4f}", f"{locked[k] * 1e12:.4f}"] for k in range(locked.size)])
         worst.append(model.agreement(predicted, locked, PHASE_STEP))
@@ -282,8 +283,11 @@ def main():
             failed = True
         except measure.MeasureError as error:
             print(f"{name} run: {error}", file=sys.stderr)
-    comparison(bench.folder, figures, model.Setting(band, code, icp), vint_preset, results.get("settling"),
-               results.get("transistor"), vint)
+    try:
+        comparison(bench.folder, figures, model.Setting(band, code, icp), vint_preset, results.get("settling"),
+                   results.get("transistor"))
+    except model.ModelError as error:
+        print(f"model comparison: {error}", file=sys.stderr)
 
     for name, seconds in bench.times.items():
         print(f"cpu_{name}_s = {seconds:.1f}")

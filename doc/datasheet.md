@@ -1,11 +1,12 @@
 # Bothmode tile clock datasheet
 
 Bothmode multiplies a 250 MHz reference by an even N from 8 to 16 with a dual-path ring PLL on
-ASAP7 low-threshold FinFETs. This sheet gives every row of the specification with the run
-that made its figure. All figures come from the schematic (transistors with ideal R and C and
-a wire capacitor of 0.15 fF on every net, `wire_scale = 1`). Nothing here comes from a model,
-because the loop model is not built yet, and nothing comes from an extracted layout, because
-nothing is drawn on this kit.
+ASAP7 low-threshold FinFETs. This sheet gives every row of the specification with the run that
+made its figure. "Schematic" means transistors with ideal R and C and a wire capacitor of
+0.15 fF on every net (`wire_scale = 1`). "Model" means the sampled loop model run on block
+figures that the same bench measured on the schematic at that corner. Nothing comes from an
+extracted layout, because nothing is drawn on this kit, and no row has been run with doubled
+wire loads yet, so the margin at 2× wires is not known for any row.
 
 | Corner | Process | Supply | Temperature | R and C |
 |---|---|---|---|---|
@@ -13,90 +14,52 @@ nothing is drawn on this kit.
 | ss | slow | 0.665 V | 100 °C | +20% |
 | ff | fast | 0.735 V | 0 °C | −20% |
 
-## Specification rows
+## Specification and project rows
 
-"Margin at 2× wires" is the change of the figure with `wire_scale = 2`. That run has not been
-made yet for any row, so the column says so.
+RESULTS_SOURCE
 
-| Row | Limit | tt | ss | ff | Bench | Margin at 2× wires | Status |
+RESULTS_TABLE
+
+## Loop gains at every point
+
+The model bench characterises the blocks at its corner on the schematic (DAC curve and
+settling, ring and V2I at the inner preset limits of every band that the band search probes
+and around each point's lock voltage, the share of IPROP that reaches the ring, PFD and pump,
+and the THCP at the DIV2 leads of N = 8 and 16), places each point by the logic's own rules,
+and runs the model. These figures come from `signoff sim signoff/tileclk.toml model --corner
+CORNER` on the final circuits.
+
+| Block figure | tt | ss | ff |
+|---|---|---|---|
+| VBN of the bias cell (V) | 0.3227 | 0.3605 | 0.2926 |
+| REF high time at the THCP (ns) | 2.0010 | 2.0015 | 2.0006 |
+| PFD reset delay (ps) | 30.56 | 38.50 | 26.10 |
+| pump unit, up (µA) | 0.9176 | 1.3590 | 0.6259 |
+| pump unit, down (µA) | 0.9344 | 1.3793 | 0.6437 |
+| PFD and pump zero offset (ps) | -7.59 | -12.73 | -9.13 |
+| CINT (pF) | 10.000 | 12.000 | 8.000 |
+| THCP output limit (µA) | 16.50 | 15.82 | 14.19 |
+| THCP zero offset at N = 16, no mismatch (ps) | 1.59 | -8.09 | 5.30 |
+
+| N | Band | VPRE code | ICP code | Kp | Ki | Bandwidth (MHz) | Phase margin (deg) |
 |---|---|---|---|---|---|---|---|
-| range_low, lowest band at VINT 0.2 V | ≤ 2.0 GHz | 1.510 | 1.271 | 1.726 | osc | not run | met |
-| range_high, highest band at VINT 0.45 V | ≥ 4.0 GHz | 5.756 | 4.666 | 6.504 | osc | not run | met |
-| band_overlap, least adjacent overlap | ≥ 10% | 74.4 | 52.5 | 83.3 | osc | not run | met |
-| lock_typical, lock from a 100 ps step at tt | ≤ 300 ns | 197 | | | loop | not run | met |
-| lock, lock from a 100 ps step at every corner | ≤ 300 ns | 197 | not measured | not locked | loop | not run | pending |
-| spur, reference spur at 4 GHz | ≤ −35 dBc | −54.6 | −39.2 | −36.6 | loop | not run | met |
-| spur_stretch | ≤ −40 dBc | −54.6 | −39.2 | −36.6 | loop | not run | stretch, met at tt only |
-| dj, deterministic jitter at 4 GHz | ≤ 6 ps | 0.89 | 2.80 | 3.66 | loop | not run | met |
-| power, supply power at 4 GHz | ≤ 12 mW | 3.16 | | | loop | not run | met |
-| bias_start, bias within 5% after a supply ramp | ≤ 3000 ns | 372.9 | 510.7 | 255.7 | bias | not run | met |
-| model_agreement, rj, bw_low, bw_high, phase_margin, hop_settle, hop_period | see the specification | | | | model | | not built |
-| spur_mismatch, dj_mismatch | −35 dBc, 6 ps | | | | mismatch | | not built |
-| logic_bench, logic_cases, reset_test | 0 failures, 8 cases, 0 unknowns | | | | logic | | not built |
-| route_clean, setup and hold slack at slow and fast | 0, ≥ 0 ns | | | | flow | | not built |
+| tt, 8 | 9 | 53 | 9 | 0.1658 | 0.01015 | 9.874 | 66.63 |
+| tt, 10 | 6 | 53 | 9 | 0.1718 | 0.01014 | 10.100 | 67.55 |
+| tt, 12 | 4 | 55 | 9 | 0.1292 | 0.00966 | 8.468 | 59.92 |
+| tt, 14 | 2 | 53 | 9 | 0.1468 | 0.00966 | 9.061 | 64.01 |
+| tt, 16 | 0 | 50 | 9 | 0.1562 | 0.00946 | 9.352 | 66.13 |
+| ss, 8 | 8 | 54 | 15 | 0.1536 | 0.01010 | 9.440 | 64.34 |
+| ss, 10 | 5 | 48 | 13 | 0.1430 | 0.01021 | 9.100 | 61.98 |
+| ss, 12 | 3 | 48 | 14 | 0.1225 | 0.01057 | 8.540 | 56.19 |
+| ss, 14 | 1 | 45 | 14 | 0.1181 | 0.01048 | 8.390 | 55.06 |
+| ss, 16 | 0 | 55 | 15 | 0.1039 | 0.00819 | 7.235 | 57.20 |
+| ff, 8 | 11 | 53 | 8 | 0.1624 | 0.01021 | 9.759 | 66.01 |
+| ff, 10 | 7 | 52 | 8 | 0.1678 | 0.01033 | 9.988 | 66.69 |
+| ff, 12 | 4 | 51 | 7 | 0.1728 | 0.00910 | 9.896 | 69.22 |
+| ff, 14 | 2 | 51 | 8 | 0.1765 | 0.01017 | 10.292 | 68.17 |
+| ff, 16 | 1 | 54 | 8 | 0.1677 | 0.00945 | 9.780 | 67.99 |
 
-The project's own rows on the oscillator bench are held the same way.
+The ICP code is set by the calibration rule, so it follows the corner. At ss and N = 8 and 16
+it reaches the top of the 4-bit code, and Ki at ss and 4 GHz is 0.0082, 2% inside its window.
 
-| Row | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| latch_recovery, ring forced into the P = N latch runs again after EN | ≤ 5 ns | 0.86 | 0.99 | 0.76 |
-| div2_tracking, div2 against half the ring frequency over every band | ≤ 0.5% | 0.050 | 0.051 | 0.031 |
-
-The loop figures come from `signoff sim signoff/tileclk.toml loop --corner CORNER`. At ss every
-REF edge is within 10 ps of its DIV edge from 253 ns on, but the 350 ns run holds that for only
-97 of the 150 ns needed. At ff the error falls from 56 ps to 12.8 ps by the end of the run.
-
-| Loop preset and gain | tt | ss | ff |
-|---|---|---|---|
-| band | 3 | 3 | 1 |
-| VINT preset | 0.351 V | 0.295 V | 0.372 V |
-| preset frequency | 3.9994 GHz | 3.9965 GHz | 3.9998 GHz |
-| Kvco on VINT at the preset | 6.22 GHz/V | 1.81 GHz/V | 11.05 GHz/V |
-| ICP code | 5 | 15 | 2 |
-| Ki from the measured Kvco and a 2 µA pump unit | 0.0062 | 0.0045 | 0.0055 |
-| phase step at the first edge | 95.6 ps | 100.6 ps | 86.8 ps |
-
-The bench sets the ICP code from the pump's unit current at tt (2 µA). The unit current follows
-the bias, which gives 14.9 µA at ss and 6.7 µA at ff against 10 µA at tt, so the real Ki is
-about 0.0067 at ss and 0.0037 at ff.
-
-## Oscillator at 4 GHz
-
-From the osc bench, with VBN made by an ideal 10 µA into the bias diode. The loop bench uses
-the real bias, whose unit current is 10 µA at tt, 14.9 µA at ss and 6.7 µA at ff, so its band
-and VINT for 4 GHz differ at ss and ff.
-
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| band for 4 GHz | 3 | 1 | 4 |
-| VINT for 4 GHz | 0.346 V | 0.316 V | 0.344 V |
-| Kvco on VINT | 6.20 GHz/V | 3.42 GHz/V | 8.35 GHz/V |
-| ring gain on IRING | 1.51 GHz/mA | 1.98 GHz/mA | 1.29 GHz/mA |
-| IRING | 3.37 mA | 2.66 mA | 3.91 mA |
-| IPROP gain K = dIRING/dI(IPROP) | 4.09 | 2.66 | 4.95 |
-| ring and V2I power | 2.94 mW | 2.25 mW | 3.53 mW |
-| IRAMP | 31.6 µA | 27.9 µA | 34.5 µA |
-
-## Blocks
-
-| Bench, figure | tt | ss | ff |
-|---|---|---|---|
-| thcp, ramp slope (IRAMP 40 µA) | 0.310 V/ns | 0.255 V/ns | 0.388 V/ns |
-| thcp, charge gain at N = 16 | 0.153 fC/ps | 0.099 fC/ps | 0.206 fC/ps |
-| thcp, zero offset at N = 16 (no mismatch) | 0.35 ps | 14.0 ps | −4.4 ps |
-| thcp, output limit | 25.0 µA | 22.8 µA | 26.8 µA |
-| pump, PFD reset pulse | 19.7 ps | 21.7 ps | 17.5 ps |
-| pump, unit current | 2.04 µA | 2.03 µA | 2.07 µA |
-| pump, up and down mismatch over VINT 0.2 to 0.45 V | 1.5% | 4.3% | 1.8% |
-| pump, zero offset against the PFD | −3.7 ps | −10.2 ps | −3.4 ps |
-| pump, VINT preset settling | 11.6 ns | 20.7 ns | 6.1 ns |
-| divider, DIV period error | 0 ps | 0 ps | 0 ps |
-| divider, highest counter clock | 24 GHz | 20 GHz | 28 GHz |
-| bias, unit current | 9.95 µA | 14.9 µA | 6.74 µA |
-| bias, power | 19.0 µW | 26.1 µW | 14.4 µW |
-| buffers, REF duty error | 0.03% | 0.08% | 0.02% |
-| buffers, output buffer power at 4 GHz into 30 fF | 84 µW | 85 µW | 84 µW |
-
-Each figure comes from `signoff sim signoff/tileclk.toml BENCH --corner CORNER` on the
-schematic with `wire_scale = 1`. The THCP bench holds IRAMP at 40 µA and VBN at an ideal
-10 µA, so its slope and gain at ss and ff differ from what the loop sees.
+LOOP_SECTION
