@@ -28,6 +28,19 @@ The ring is still slowing from its enable, as in design review item DR-25. The t
 the frequency a few nanoseconds after enable, and the integral path cannot follow a drift of
 this size within 48 ns.
 
+The enable bench later showed that the drift is no property of the ring. The decks start with
+`uic`, so the internal drain nodes of every BSIM-CMG device start at 0 V, and their charge
+kicks VBN by about 0.2 mV on the first step. VBN recovers through the bias filter in about
+50 ns, with a tail of about 400 ns, and the ring follows it at about 1.2% a millivolt
+(doc/failures/ring-enable-drift-uic.md).
+
+A start from the operating point with the `.ic` nodes held, which removes the kick in the
+enable bench, was tried on the whole tile deck at tt. The operating point did not converge:
+dynamic and true gmin stepping failed on singular internal nodes of the pump and THCP
+devices, and source stepping followed.
+
 ## Next step
-The ring enable drift is being removed in the ring and V2I. The bench keeps the strict lock
-tolerance for the locked part and prints no spur, DJ or power until the run holds it.
+An operating point for the whole tile (for example with the dividers held by `.nodeset`
+rather than `.ic`), or a run long enough for VBN to recover before the trim. The bench keeps
+the strict lock tolerance for the locked part and prints no spur, DJ or power until the run
+holds it.
