@@ -250,8 +250,17 @@ def pump_headroom(bench, controls, edges):
 
 @cocotb.test()
 async def loss_reruns_search(dut):
+    await lost_and_searched(dut, 3)
+
+
+@cocotb.test()
+async def loss_reruns_search_at_2p5(dut):
+    # a point with faster bands to spare, so the search can find one after the slowdown
+    await lost_and_searched(dut, 1)
+
+
+async def lost_and_searched(dut, point):
     # the ring slows until its stored band falls 3% short of the target at the pump's limit
-    point = 3
     bench = await started(dut, point, after=pump_headroom)
     assert bench.samples[-1].locked
     first = bench.cycle

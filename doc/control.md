@@ -171,7 +171,8 @@ counts output bits that are not 0 or 1.
 | ring_stuck | the ring never runs | en_ring retried, cal_fail, nothing stored, never locked |
 | ring_runs_after_retry | the ring runs after its first restart | one retry, lock, codes right |
 | slip_loses_lock | pump stopped, ring 0.7% fast | locked falls within 1200 cycles |
-| loss_reruns_search | VINT limited to 0.5 V, ring slowed until its band is 3% short there | lock lost, one search at the same point, lock again with right codes |
+| loss_reruns_search | at 3.5 GHz, VINT limited to 0.5 V, ring slowed until its band is 3% short there | lock lost, one search at the same point, lock again with right codes |
+| loss_reruns_search_at_2p5 | as above at 2.5 GHz | as above |
 | hop_up_2p5_to_3p5 | measured figures | hop sequence, settled to 100 ppm within 2 µs, shortest period at least 95% |
 | hop_down_4p0_to_3p5 | measured figures | as above, against the 4 GHz period |
 | all_hops_shortest_period | all 20 hops between the five points | shortest period at least 95% of the faster point's |
