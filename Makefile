@@ -25,7 +25,7 @@ signoff:
 	signoff run $(CONFIG)
 
 plots:
-	python3 tools/plot_tuning.py
+	python3 tools/plot_tuning.py build/signoff/tileclk/spec/osc/ss/osc_ss.csv build/signoff/tileclk/spec/osc/tt/osc_tt.csv build/signoff/tileclk/spec/osc/ff/osc_ff.csv
 	python3 tools/plot_loop.py build/signoff/tileclk/spec/loop
 
 clean:
