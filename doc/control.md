@@ -187,7 +187,9 @@ The ring figures of the drift case are the measured ones times 1.015 for calibra
 All figures below come from the logic bench in one run of `signoff run` on the whole
 configuration (the CI run recorded in the README), on the model with block figures measured at
 tt on the schematic, the preset DAC's curve included. That run had 17 cases; the
-`loss_reruns_search_at_2p5` case was added after it and passed on its own on the same figures.
+`loss_reruns_search_at_2p5` case was added after it. A later run of the logic bench alone
+(`signoff sim signoff/tileclk.toml logic`) on the final code had 18 cases with the same one
+failure, 0 unknown outputs and 774 s of CPU.
 
 | Figure | Value |
 |---|---|
