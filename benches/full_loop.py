@@ -23,7 +23,8 @@ def with_progress(text, t_start, t_stop):
     lines = []
     t = t_start + PROGRESS
     first = True
-    while t < t_stop:
+    # no stop point within half a step of the end, where a resume can restart the analysis
+    while t < t_stop - PROGRESS / 2:
         lines += ["delete all", f"stop when time > {t:.6g}", "run" if first else "resume",
                   f"echo progress: {(t - t_start) * 1e9:.0f} ns of {(t_stop - t_start) * 1e9:.0f} ns"]
         first = False

@@ -110,7 +110,11 @@ and 22 to 24% at ss and ff, where the runs' Kp reads lower than the model's.
 The whole transistor loop (`make loop`, outside CI, schematic) at tt locks in 145 ns from a
 105 ps phase error through the DAC preset, with a spur of −49.8 dBc, 0.885 ps of DJ and
 2.46 mW over the last 100 ns of its 350 ns, and takes 2253 s of CPU (1781 s for the loop run
-itself). FULL_LOOP_OTHERS
+itself). At ss it locks in 173 ns from 105 ps, with −61.8 dBc, 0.47 ps of DJ and 2.27 mW
+(2329 s of CPU). The ff run was stopped unfinished after 48 CPU minutes. It had printed its progress line
+for the end of the run, and ngspice kept running after it. Its deck had put the last progress
+stop at the very end of the run, and the bench now leaves that stop out. The ff run has not
+been repeated.
 
 ![Settling runs at the three corners](doc/img/lock.png)
 

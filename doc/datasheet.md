@@ -156,7 +156,21 @@ through the DAC at the logic's code, ICP by the calibration rule on the same dec
 phase error of about 100 ps and run for 350 ns. Spur, DJ and power come from its last 100 ns.
 These runs are outside CI, on the circuits of commit f10c9ae and later (the same as the CI run).
 
-FULL_LOOP_TABLE
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band, VPRE code, ICP code | 0, 50, 9 | 0, 55, 15 | 1, 54, 8 |
+| first error (ps) | 105.2 | 104.5 | not finished |
+| lock (ns) | 145 | 173 | not finished |
+| last error (ps) | −4.6 | −4.2 | not finished |
+| spur (dBc) | −49.8 | −61.8 | not finished |
+| DJ (ps) | 0.885 | 0.473 | not finished |
+| power (mW) | 2.46 | 2.27 | not finished |
+| CPU of the loop run and of the whole bench (s) | 1781, 2253 | 1896, 2329 | stopped after 2900 |
+
+The ff run was stopped after 48 CPU minutes. It had printed its progress line for the end of
+the run, and ngspice kept running after it. Its deck had put the last progress stop at the very
+end of the run. The bench now leaves out any stop within half a step of the end, and the ff run
+has not been repeated.
 
 ## Preset DAC
 
