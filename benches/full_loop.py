@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tileclk import measure, model, spice  # noqa: E402
 from tileclk import loopruns as runs  # noqa: E402
-from tileclk.loopruns import N, T_COUNT, T_ENABLE, TARGET, TREF  # noqa: E402
+from tileclk.loopruns import T_COUNT, T_ENABLE, TARGET, TREF  # noqa: E402
 
 PHASE_STEP = 100e-12
 RUN = 350e-9

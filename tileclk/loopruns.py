@@ -11,7 +11,6 @@ TARGET = 4e9
 TREF = 4e-9
 N = 16
 M_CODE = N // 2 - 4
-VINT_WINDOW = (0.2, 0.45)
 BIAS_SETTLE = 1e-6
 STEP = 2e-12
 
