@@ -16,6 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "benches" / "logic"
 RTL = ROOT / "rtl" / "tileclk_ctrl.sv"
+MISSES = CASES / "misses.txt"
 sys.path[:0] = [str(ROOT), str(CASES)]
 
 from tileclk import blocks, model, spice  # noqa: E402
@@ -42,11 +43,7 @@ def measured_blocks(where, folder):
     bands = list(figures.bands)
     for band, table in enumerate(bands):
         if table is None:
-            rows = []
-            for vint in blocks.inner_vint(figures.dac):
-                point = blocks.ring_point(where, folder, cpu, band, vint, extra["vbn"],
-                                          guess=3.6e9 / (1 + 0.14 * band))
-                rows.append((vint, point["iring"], point["freq"]))
+            rows = blocks.band_ends(where, folder, cpu, band, figures.dac, extra["vbn"])
             bands[band] = model.Band(*(np.array(column) for column in zip(*rows)))
     figures = replace(figures, bands=tuple(bands))
     model.check(figures)
@@ -54,7 +51,7 @@ def measured_blocks(where, folder):
 
 
 def run_cases(folder, figures):
-    """Run every cocotb case on the given block figures; returns (cases, failures)."""
+    """Run every cocotb case on the given block figures; returns (cases, failures, listed misses that failed)."""
     try:
         from cocotb_tools.runner import get_runner
     except ImportError:
@@ -82,14 +79,25 @@ def run_cases(folder, figures):
     text = log.read_text(errors="replace") if log.is_file() else ""
     found = {int(total) for total in re.findall(r"running \S+ \(\d+/(\d+)\)", text)}
     try:
-        cases, failures = checks.junit_counts(results.read_text())
-    except ValueError as error:
+        outcomes = checks.junit_outcomes(results.read_text())
+        misses = checks.read_misses(MISSES.read_text())
+    except (OSError, ValueError) as error:
         raise BenchError(str(error)) from None
-    if found != {cases}:
-        raise BenchError(f"cocotb found {sorted(found)} cases but {cases} reported; see {log}")
+    if found != {len(outcomes)}:
+        raise BenchError(f"cocotb found {sorted(found)} cases but {len(outcomes)} reported; see {log}")
     for line in re.findall(r"^.*test_ctrl\.\S+ (?:passed|failed).*$", text, re.M):
         print(line.strip(), file=sys.stderr)
-    return cases, failures
+
+    # A listed miss still runs and is printed, and a listed case that passes counts as a failure.
+    failed, stale = checks.failures_beyond(outcomes, misses)
+    for name in failed:
+        print(f"failed: {name}", file=sys.stderr)
+    for name in stale:
+        print(f"listed as a miss but not failing: {name}", file=sys.stderr)
+    listed = sorted(set(misses) - set(stale))
+    for name in listed:
+        print(f"listed miss, failed: {name}: {misses[name]}", file=sys.stderr)
+    return len(outcomes), len(failed) + len(stale), len(listed)
 
 
 def run_reset_test(folder):
@@ -127,13 +135,14 @@ def main():
     before = child_cpu()
     try:
         figures = measured_blocks(where, folder / "blocks")
-        cases, failures = run_cases(folder, figures)
+        cases, failures, listed = run_cases(folder, figures)
         unknowns = run_reset_test(folder)
     except (BenchError, spice.SimulationError, model.ModelError) as error:
         print(error, file=sys.stderr)
         return 1
     print(f"failures = {failures}")
     print(f"cases = {cases}")
+    print(f"listed_misses = {listed}")
     print(f"reset_unknowns = {unknowns}")
     print(f"cpu_s = {child_cpu() - before:.1f}")
     return 0

@@ -102,14 +102,31 @@ RESULTS = """<testsuites><testsuite name="all">
 </testsuite></testsuites>"""
 
 
-def test_junit_counts_cases_and_failures():
-    assert checks.junit_counts(RESULTS) == (4, 2)
+def test_junit_outcomes_reads_each_case():
+    assert checks.junit_outcomes(RESULTS) == {"a": True, "b": False, "c": False, "d": True}
 
 
-@pytest.mark.parametrize("text", ["", "<testsuites><testsuite", "<testsuites></testsuites>"])
-def test_junit_counts_rejects_missing_or_garbled_results(text):
+@pytest.mark.parametrize("text", ["", "<testsuites><testsuite", "<testsuites></testsuites>",
+                                  "<testsuites><testcase name='a'/><testcase name='a'/></testsuites>"])
+def test_junit_outcomes_rejects_missing_or_garbled_results(text):
     with pytest.raises(ValueError):
-        checks.junit_counts(text)
+        checks.junit_outcomes(text)
+
+
+def test_listed_miss_is_kept_apart_and_a_stale_one_counts():
+    outcomes = checks.junit_outcomes(RESULTS)
+    assert checks.failures_beyond(outcomes, {"b": "why"}) == (["c"], [])
+    assert checks.failures_beyond(outcomes, {"c": "why"}) == (["b"], [])
+    assert checks.failures_beyond(outcomes, {}) == (["b", "c"], [])
+    assert checks.failures_beyond(outcomes, {"a": "why", "b": "why"}) == (["c"], ["a"])
+    assert checks.failures_beyond(outcomes, {"gone": "why"}) == (["b", "c"], ["gone"])
+
+
+def test_read_misses_needs_a_reason_for_each_case():
+    assert checks.read_misses("# note\n\nb  the plant has no band left\n") == {"b": "the plant has no band left"}
+    for text in ("b\n", "b why\nb again\n"):
+        with pytest.raises(ValueError):
+            checks.read_misses(text)
 
 
 def test_unknown_bits_reads_the_reset_test():

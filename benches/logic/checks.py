@@ -101,8 +101,11 @@ def setting_faults(blocks, n, band, vpre, icp, margin):
     return faults
 
 
-def junit_counts(text):
-    """(cases, failures) of a cocotb results file. Garbled or empty results raise ValueError."""
+def junit_outcomes(text):
+    """Case name to passed (True) or failed (False) from a cocotb results file.
+
+    Garbled or empty results, or a case named twice, raise ValueError.
+    """
     try:
         root = ElementTree.fromstring(text)
     except ElementTree.ParseError as error:
@@ -110,8 +113,37 @@ def junit_counts(text):
     cases = root.findall(".//testcase")
     if not cases:
         raise ValueError("the results hold no case")
-    failures = sum(1 for case in cases if case.find("failure") is not None or case.find("error") is not None)
-    return len(cases), failures
+    outcomes = {}
+    for case in cases:
+        name = case.get("name")
+        if not name or name in outcomes:
+            raise ValueError(f"a case without a name or named twice: {name!r}")
+        outcomes[name] = case.find("failure") is None and case.find("error") is None
+    return outcomes
+
+
+def read_misses(text):
+    """Listed misses: case name to reason, one a line, '#' lines and blank lines skipped."""
+    misses = {}
+    for line in text.splitlines():
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        name, _, reason = line.strip().partition(" ")
+        if not reason.strip() or name in misses:
+            raise ValueError(f"listed miss without a reason or listed twice: {line.strip()!r}")
+        misses[name] = reason.strip()
+    return misses
+
+
+def failures_beyond(outcomes, misses):
+    """Failed cases not on the list, and listed cases that are not failures.
+
+    A listed case that passes, or that no longer exists, is a fault of the list and counts
+    with the failures, so the list never hides a case silently.
+    """
+    failed = sorted(name for name, passed in outcomes.items() if not passed and name not in misses)
+    stale = sorted(name for name in misses if outcomes.get(name, True))
+    return failed, stale
 
 
 def unknown_bits(text):

@@ -162,6 +162,12 @@ starts from reset. A second part is the Icarus reset test (`benches/logic/reset_
 holds reset with every input unknown, releases it with random inputs, resets again mid-run and
 counts output bits that are not 0 or 1.
 
+A case that fails stays in the bench. Where the logic does what its rules say and the case's
+expectation cannot be met by the plant, the case is listed with its reason in
+`benches/logic/misses.txt`. The bench still runs it and prints it, counts it as
+`listed_misses` rather than in `failures`, and counts a listed case that passes as a failure,
+so the list cannot go stale. The same misses stand in `signoff/pending`.
+
 | Case | Plant | Pass when |
 |---|---|---|
 | startup_and_lock, points 0 to 4 | measured figures | locked, stored codes right for the ring, 100 ppm on target, lock held 1024 cycles |
