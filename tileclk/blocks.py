@@ -15,6 +15,7 @@ BIAS_SETTLE = 0.7e-6
 RING_SETTLE = 0.8e-9
 RING_CYCLES = 3
 PULL = 10e-6
+LOW_END_RATIO = 0.42
 LOCK_SPAN = 0.012
 THCP_ERRORS_PS = (-400, -60, -20, 20, 60, 400)
 THCP_GAIN_SPAN_PS = 100
@@ -49,10 +50,14 @@ def bias(where, folder, cpu):
              ".control", "run", "wrdata bias.txt v(vbn) v(vbp) v(ref)", ".endc", ".end"]
     _, seconds = run("\n".join(lines) + "\n", "bias", folder, outputs=["bias.txt"], tstop=BIAS_SETTLE)
     cpu.add(seconds)
-    t, vbn, vbp, ref = read_wrdata(Path(folder) / "bias.txt")
+    return bias_levels(*read_wrdata(Path(folder) / "bias.txt"), vdd)
+
+
+def bias_levels(t, vbn, vbp, ref, vdd):
+    """VBN and VBP averaged over the last whole REF period, and the REF high time."""
     rises = measure.crossings(t, ref, vdd / 2)
     falls = measure.crossings(t, ref, vdd / 2, rising=False)
-    falls = falls[falls > rises[0]]
+    falls = falls[falls > rises[0]] if len(rises) else falls
     if len(rises) < 2 or len(falls) < 1:
         raise SimulationError("the bias run shows no whole REF period")
     keep = (t >= rises[-2]) & (t <= rises[-1])
@@ -69,7 +74,8 @@ def ring_point(where, folder, cpu, band, vint, vbn, pull=0.0, guess=4e9):
     vdd = where["vdd"]
     name = f"ring_b{band:02d}_v{round(vint * 1e5):05d}" + (f"_p{round(pull * 1e7)}" if pull else "")
     for attempt in range(3):
-        tstop = 50e-12 + RING_SETTLE + (RING_CYCLES + 1.5) / guess * (1 + attempt)
+        # a stop time on the 10 ps grid, because ngspice can abort on the last step of an odd one
+        tstop = np.ceil((50e-12 + RING_SETTLE + (RING_CYCLES + 1.5) / guess * (1 + attempt)) / 10e-12) * 10e-12
         bits = "\n".join(f"vb{bit} b{bit} 0 {vdd if band >> bit & 1 else 0}" for bit in range(4))
         deck = f"""* ring point band {band} vint {vint:.5f}
 {preamble(where)}
@@ -326,12 +332,27 @@ def inner_vint(dac):
     return dac[model.INNER_MARGIN], dac[model.DAC_CODES - 1 - model.INNER_MARGIN]
 
 
-def characterise(where, folder, cpu, points=model.POINTS):
-    """Blocks at the corner: DAC, ring tables, THCP gains, pump and PFD, from transistor runs."""
+def band_ends(where, folder, cpu, band, dac, vbn, ratio=LOW_END_RATIO):
+    """Ring points of one band at both inner preset limits, the upper one first.
+
+    The lower run is sized from the upper one's frequency times ratio, a low estimate of the
+    band's own ratio, so it is long enough the first time. Returns rows of (vint, iring, freq).
+    """
+    low, high = inner_vint(dac)
+    upper = ring_point(where, folder, cpu, band, high, vbn, guess=3.6e9 / (1 + 0.14 * band))
+    lower = ring_point(where, folder, cpu, band, low, vbn, guess=upper["freq"] * ratio)
+    return [(low, lower["iring"], lower["freq"]), (high, upper["iring"], upper["freq"])]
+
+
+def characterise(where, folder, cpu, points=model.POINTS, levels=None):
+    """Blocks at the corner: DAC, ring tables, THCP gains, pump and PFD, from transistor runs.
+
+    levels are the settled bias levels where the caller has run the bias already.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     volts, tau = dac(where, folder, cpu)
-    levels = bias(where, folder, cpu)
+    levels = levels or bias(where, folder, cpu)
     vbn = levels["vbn"]
 
     # The logic's band search is run on the model, and each band that it probes is measured
@@ -349,9 +370,7 @@ def characterise(where, folder, cpu, points=model.POINTS):
                             corner=where["name"], **values)
 
     def measure_band(band):
-        for vint in inner_vint(volts):
-            point = ring_point(where, folder, cpu, band, vint, vbn, guess=3.6e9 / (1 + 0.14 * band))
-            table[band].append((vint, point["iring"], point["freq"]))
+        table[band] += band_ends(where, folder, cpu, band, volts, vbn)
 
     operating = {}
     k_prop = {}
