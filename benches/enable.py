@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tileclk import measure, spice  # noqa: E402
+from tileclk import loopruns, measure, spice  # noqa: E402
 
 TARGET = 4e9
 TREF = 4e-9
@@ -62,33 +62,6 @@ def bias_deck(where, output):
         ".end",
     ]
     return "\n".join(lines) + "\n"
-
-
-def settled_nodes(raw_path):
-    """Final values of every refbuf and bias node in an ASCII raw file.
-
-    The bias run lasts a whole number of REF periods, so its last point has the REF
-    phase of time zero in the enable decks.
-    """
-    text = Path(raw_path).read_text().splitlines()
-    count = int(next(line.split(":")[1] for line in text if line.startswith("No. Variables")))
-    start = text.index("Variables:") + 1
-    names = [line.split()[1] for line in text[start:start + count]]
-    numbers = np.array(" ".join(text[text.index("Values:") + 1:]).split(), dtype=float)
-    points = len(numbers) // (count + 1)
-    if points < 2:
-        raise spice.SimulationError(f"{raw_path}: no points")
-    last = numbers[(points - 1) * (count + 1):points * (count + 1)]
-    nodes = {}
-    for name, value in zip(names, last[1:]):
-        node = name[2:-1] if name.startswith("v(") else name
-        if "#" in node or "(" in node:
-            continue
-        if node.startswith(("xbias.", "xrefbuf.")) or node in ("vbn", "vbp", "refb", "ref"):
-            nodes[node] = value
-    if "vbn" not in nodes or "vbp" not in nodes:
-        raise spice.SimulationError(f"{raw_path}: no VBN or VBP")
-    return nodes
 
 
 def enable_deck(where, title, band, vint, t_stop, ics, saves, output):
@@ -183,7 +156,7 @@ def main():
     # settled bias nodes
     _, seconds = spice.run(bias_deck(where, "bias.raw"), "bias", folder, outputs=["bias.raw"])
     cpu.add(seconds)
-    ics = settled_nodes(folder / "bias.raw")
+    ics = loopruns.settled_nodes(folder / "bias.raw", prefix="")
 
     measured = {}
 

@@ -3,6 +3,7 @@
 
 import csv
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -14,12 +15,13 @@ from tileclk import loopruns as runs  # noqa: E402
 from tileclk.loopruns import N, TARGET, TREF  # noqa: E402
 
 PHASE_STEP = 100e-12
-LOCK_OFFSET = 12e-12
+LOCK_OFFSET = 10e-12
 SETTLE = 450e-9
 CYCLES = 60
+STEP_CYCLES = 40
 FREQUENCY_STEP = 0.005
 SETTLE_STEPS = (4e-12, 3e-12, 2e-12)
-LOCKED_CYCLES = 11
+LOCKED_CYCLES = 13
 LOCKED_WINDOW = 40e-9
 TRIM_PPM = 100
 KVCO_SPAN = 0.01
@@ -63,10 +65,10 @@ def trim(bench, band, vint, kvco, icp):
     raise spice.SimulationError(f"VINT trim left {(points[-1][1] / TARGET - 1) * 1e6:.0f} ppm after {len(points)} runs")
 
 
-def settling(bench, band, code, vint_preset, icp, ring, f_preset, ref_delay, kvco_behavioural):
-    """The settling run and its frequency step. Prints its figures and writes the e[k] and VINT tables."""
+def settling(bench, band, code, vint_preset, icp, ring, f_preset, ref_delay, kvco_behavioural, say):
+    """The settling run and its frequency step. Says its figures and writes the e[k] and VINT tables."""
     folder = bench.folder
-    t_after = (CYCLES + 1.5) * TREF
+    t_after = (STEP_CYCLES + 1.5) * TREF
     # A run that aborts at the larger step is repeated at the smaller one.
     for step in SETTLE_STEPS:
         try:
@@ -81,7 +83,7 @@ def settling(bench, band, code, vint_preset, icp, ring, f_preset, ref_delay, kvc
             # signoff voids a run whose output holds the ngspice abort message, so it is not echoed
             print(f"settling run at {step * 1e12:g} ps stopped short, repeated at a smaller step", file=sys.stderr)
     t_step = t_loop + SETTLE
-    cpu = sum(seconds for name, seconds in bench.times.items() if name.startswith("settle"))
+    cpu = bench.spent("settle")
 
     ref_edges = bench.edges(t, ref, t_loop)
     div_edges = bench.edges(t, div, t_loop - TREF / 2)
@@ -92,37 +94,37 @@ def settling(bench, band, code, vint_preset, icp, ring, f_preset, ref_delay, kvc
 
     # VINT after the frequency step, sampled at REF falls when the pumps are idle
     after = t_ref > t_step
-    falls = t_ref[after][:CYCLES + 1] + TREF / 2
-    if falls.size < CYCLES + 1:
+    falls = t_ref[after][:STEP_CYCLES + 1] + TREF / 2
+    if falls.size < STEP_CYCLES + 1:
         raise measure.MeasureError(f"only {falls.size} REF edges after the frequency step")
     base = np.interp(t_step - TREF / 2, t, vint)
     correction = np.interp(falls, t, vint) - base
     table(folder / "step_vint.csv", ["k", "t_ns", "vint_mv", "error_ps"],
           [[k, f"{(falls[k] - t_step) * 1e9:.4f}", f"{correction[k] * 1e3:.5f}", f"{errors[after][k] * 1e12:.4f}"]
-           for k in range(CYCLES + 1)])
+           for k in range(STEP_CYCLES + 1)])
 
-    print("# run: settling (behavioural ring and dividers, other blocks transistors)")
-    print(f"settle_e0_ps = {errors[0] * 1e12:.2f}")
-    print(f"settle_kp = {kp:.4f}")
-    print(f"settle_ki = {ki:.5f}")
-    print(f"step_vint_mv = {correction[-1] * 1e3:.4f}")
-    print(f"step_vint_expected_mv = {-FREQUENCY_STEP * TARGET / kvco_behavioural * 1e3:.4f}")
-    print(f"settle_step_ps = {step * 1e12:g}")
-    print(f"settle_cpu_s = {cpu:.1f}")
-    print(f"settle_cpu_s_per_ns = {bench.times[f'settle_{step * 1e12:g}ps'] / (t_stop * 1e9):.3f}")
+    say("# run: settling (behavioural ring and dividers, other blocks transistors)")
+    say(f"settle_e0_ps = {errors[0] * 1e12:.2f}")
+    say(f"settle_kp = {kp:.4f}")
+    say(f"settle_ki = {ki:.5f}")
+    say(f"step_vint_mv = {correction[-1] * 1e3:.4f}")
+    say(f"step_vint_expected_mv = {-FREQUENCY_STEP * TARGET / kvco_behavioural * 1e3:.4f}")
+    say(f"settle_step_ps = {step * 1e12:g}")
+    say(f"settle_cpu_s = {cpu:.1f}")
+    say(f"settle_cpu_s_per_ns = {bench.spent(f'settle_{step * 1e12:g}ps') / (t_stop * 1e9):.3f}")
 
     # A loop that slips or never locks prints no lock_ns, so the row reads unmeasured, not met.
     before = t_ref < t_step
     try:
         lock = measure.lock_time(t_ref[before], errors[before], t_step)
-        print(f"lock_ns = {(lock - t_loop) * 1e9:.2f}")
+        say(f"lock_ns = {(lock - t_loop) * 1e9:.2f}")
     except measure.MeasureError as error:
         print(f"settling run, no lock: {error}", file=sys.stderr)
-    return errors[:CYCLES], correction[1:CYCLES + 1], (kp, ki)
+    return errors[:CYCLES], correction[1:STEP_CYCLES + 1], (kp, ki)
 
 
-def transistor(bench, band, vint, icp, div_edges, ref_edges):
-    """The whole transistor deck started in lock. Prints the count, the path signs, spur, DJ and power."""
+def transistor(bench, band, vint, icp, div_edges, ref_edges, say):
+    """The whole transistor deck started in lock. Says the count, the path signs, spur, DJ and power."""
     folder = bench.folder
     t_div = div_edges[1]
     shift = (ref_edges[0] + LOCK_OFFSET - t_div) % TREF
@@ -130,12 +132,12 @@ def transistor(bench, band, vint, icp, div_edges, ref_edges):
     t_loop = t_ref0 - TREF / 4
     t_stop = t_ref0 + (LOCKED_CYCLES + 0.5) * TREF
     waves = bench.locked(band, vint, icp, shift, t_loop, t_stop)
-    print("# run: transistor (whole top level, started in lock)")
-    print(f"vint_trimmed_v = {vint:.6f}")
-    return locked_figures(bench, waves, t_loop, t_stop)
+    say("# run: transistor (whole top level, started in lock)")
+    say(f"vint_trimmed_v = {vint:.6f}")
+    return locked_figures(bench, waves, t_loop, t_stop, say)
 
 
-def locked_figures(bench, waves, t_loop, t_stop):
+def locked_figures(bench, waves, t_loop, t_stop, say):
     folder = bench.folder
     t, clk, ref, div, vint_wave, supply = waves
     ref_edges = bench.edges(t, ref, t_loop)
@@ -173,16 +175,16 @@ def locked_figures(bench, waves, t_loop, t_stop):
     window = (t_locked, t_stop)
     result = errors
 
-    print(f"e0_ps = {errors[0] * 1e12:.2f}")
-    print(f"e_last_ps = {errors[-1] * 1e12:.2f}")
-    print(f"div_cycles = {counts.size}")
-    print(f"div_count_min = {counts.min()}")
-    print(f"div_count_max = {counts.max()}")
-    print(f"integral_uv_per_ps = {integral * 1e-6:.4f}")
-    print(f"proportional_fs_per_ps = {proportional * 1e3:.4f}")
-    print(f"integral_sign_ok = {int(integral > 0)}")
-    print(f"proportional_sign_ok = {int(proportional < 0)}")
-    print(f"locked_window_ns = {(window[1] - window[0]) * 1e9:.2f}")
+    say(f"e0_ps = {errors[0] * 1e12:.2f}")
+    say(f"e_last_ps = {errors[-1] * 1e12:.2f}")
+    say(f"div_cycles = {counts.size}")
+    say(f"div_count_min = {counts.min()}")
+    say(f"div_count_max = {counts.max()}")
+    say(f"integral_uv_per_ps = {integral * 1e-6:.4f}")
+    say(f"proportional_fs_per_ps = {proportional * 1e3:.4f}")
+    say(f"integral_sign_ok = {int(integral > 0)}")
+    say(f"proportional_sign_ok = {int(proportional < 0)}")
+    say(f"locked_window_ns = {(window[1] - window[0]) * 1e9:.2f}")
     if window[1] - window[0] < LOCKED_WINDOW:
         print(f"transistor run: the locked part is {(window[1] - window[0]) * 1e9:.1f} ns, "
               f"{LOCKED_WINDOW * 1e9:.0f} ns needed", file=sys.stderr)
@@ -190,9 +192,9 @@ def locked_figures(bench, waves, t_loop, t_stop):
     keep = (t >= window[0]) & (t <= window[1])
     power = -np.trapezoid(supply[keep], t[keep]) / (t[keep][-1] - t[keep][0]) * bench.vdd
     locked_edges = clk_edges[(clk_edges >= window[0]) & (clk_edges <= window[1])]
-    print(f"power_mw = {power * 1e3:.4f}")
-    print(f"spur_dbc = {measure.spur_dbc(t, clk, TARGET, 1 / TREF, window=window):.2f}")
-    print(f"dj_pp_ps = {measure.dj_pp(locked_edges) * 1e12:.3f}")
+    say(f"power_mw = {power * 1e3:.4f}")
+    say(f"spur_dbc = {measure.spur_dbc(t, clk, TARGET, 1 / TREF, window=window):.2f}")
+    say(f"dj_pp_ps = {measure.dj_pp(locked_edges) * 1e12:.3f}")
     return result
 
 
@@ -230,7 +232,6 @@ def comparison(folder, figures, setting, vint_preset, settled, locked):
 
 def main():
     bench = runs.Bench(spice.corner())
-    failed = False
     bench.settle_bias()
 
     # band and preset code by the logic's rule, on blocks measured at the corner
@@ -259,30 +260,40 @@ def main():
     print(f"cal_vint_step_mv = {pump_step * 1e3:.4f}")
     print(f"icp_code = {icp}")
 
-    # behavioural ring on the local line at the trimmed point
-    vints = [vint, vint_preset, *fit_vints]
-    placeholder = {"f0": TARGET, "kvi": 1e12, "i0": 0.0, "n": N, "vhalf": bench.vdd / 2}
-    currents, ref_delay = bench.sense_currents(band, vints, placeholder)
-    kvi = kvco / line_slope(vints[2:], currents[2:])
-    ring = {"f0": f_trim, "kvi": kvi, "i0": currents[0], "n": N, "vhalf": bench.vdd / 2}
-    f_preset = f_trim + kvi * (currents[1] - currents[0])
-    print(f"ring_kvi_ghz_per_ma = {kvi / 1e12:.5f}")
-    print(f"ring_i0_ma = {currents[0] * 1e3:.5f}")
-    print(f"ring_f_preset_ghz = {f_preset / 1e9:.5f}")
+    # The transistor run needs only the trim, so it runs beside the sense and settling runs,
+    # each in its own ngspice process.
+    results, said, failed = {}, {}, False
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        said["transistor"] = []
+        locked_run = pool.submit(transistor, bench, band, vint, icp, div_edges, ref_edges, said["transistor"].append)
 
-    # A run that fails exits non-zero. A run whose figures cannot be read prints none of them,
-    # so their rows read unmeasured.
-    results = {}
-    for name, run in (("settling", lambda: settling(bench, band, code, vint_preset, icp, ring, f_preset, ref_delay,
-                                                    kvco)),
-                      ("transistor", lambda: transistor(bench, band, vint, icp, div_edges, ref_edges))):
-        try:
-            results[name] = run()
-        except spice.SimulationError as error:
-            print(f"{name} run failed: {error}", file=sys.stderr)
-            failed = True
-        except measure.MeasureError as error:
-            print(f"{name} run: {error}", file=sys.stderr)
+        # behavioural ring on the local line at the trimmed point
+        vints = [vint, vint_preset, *fit_vints]
+        placeholder = {"f0": TARGET, "kvi": 1e12, "i0": 0.0, "n": N, "vhalf": bench.vdd / 2}
+        currents, ref_delay = bench.sense_currents(band, vints, placeholder)
+        kvi = kvco / line_slope(vints[2:], currents[2:])
+        ring = {"f0": f_trim, "kvi": kvi, "i0": currents[0], "n": N, "vhalf": bench.vdd / 2}
+        f_preset = f_trim + kvi * (currents[1] - currents[0])
+        print(f"ring_kvi_ghz_per_ma = {kvi / 1e12:.5f}")
+        print(f"ring_i0_ma = {currents[0] * 1e3:.5f}")
+        print(f"ring_f_preset_ghz = {f_preset / 1e9:.5f}")
+
+        # A run that fails exits non-zero. A run whose figures cannot be read prints none of them,
+        # so their rows read unmeasured.
+        said["settling"] = []
+        runs_by_name = {"settling": lambda: settling(bench, band, code, vint_preset, icp, ring, f_preset, ref_delay,
+                                                     kvco, said["settling"].append),
+                        "transistor": locked_run.result}
+        for name, run in runs_by_name.items():
+            try:
+                results[name] = run()
+            except spice.SimulationError as error:
+                print(f"{name} run failed: {error}", file=sys.stderr)
+                failed = True
+            except measure.MeasureError as error:
+                print(f"{name} run: {error}", file=sys.stderr)
+            if said[name]:
+                print("\n".join(said[name]))
     try:
         comparison(bench.folder, figures, model.Setting(band, code, icp), vint_preset, results.get("settling"),
                    results.get("transistor"))

@@ -4,6 +4,7 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -84,6 +85,9 @@ def test_tile_deck_controls_and_preset():
     body, initial = loopruns.tile_body(WHERE, 5, 0.36, 9, {"pre": (0, [])}, code=41)
     assert initial["xtile.vpre"] == 0.0 and initial["vint"] == 0.36
     assert re.search(r"^\.tran 0\.5p 2e-08 0 2e-12 uic$", text, re.M)
+    solved = loopruns.deck(WHERE, "test deck", body, 20e-9, ["v(div)"], "out.txt", initial, solved=True)
+    assert re.search(r"^\.tran 0\.5p 2e-08 0 2e-12$", solved, re.M)
+    assert re.search(r"^\.options .*rshunt=", solved, re.M) and " uic" not in solved
     assert ".options method=trap klu" in text
 
 
@@ -98,14 +102,42 @@ def test_settling_deck_includes_behavioural_ring():
 
 def test_settled_nodes_reads_last_point(tmp_path):
     raw = tmp_path / "bias.raw"
-    raw.write_text("Title: x\nNo. Variables: 4\nNo. Points: 2\nVariables:\n"
-                   "\t0\ttime\ttime\n\t1\tv(vbn)\tvoltage\n\t2\tv(xbias.n1)\tvoltage\n\t3\tv(ref)\tvoltage\n"
-                   "Values:\n 0\t0\n\t0.1\n\t0.2\n\t0.3\n 1\t1e-9\n\t0.4\n\t0.5\n\t0.6\n")
+    write_raw(raw, ["time", "v(vbn)", "v(xbias.n1)", "v(ref)", "v(vbp)"],
+              [[0, 0.1, 0.2, 0.3, 0.35], [1e-9, 0.4, 0.5, 0.6, 0.45]])
     nodes = loopruns.settled_nodes(raw)
-    assert nodes == {"xtile.vbn": 0.4, "xtile.xbias.n1": 0.5, "ref": 0.6}
+    assert nodes == {"xtile.vbn": 0.4, "xtile.xbias.n1": 0.5, "ref": 0.6, "xtile.vbp": 0.45}
+    assert loopruns.settled_nodes(raw, prefix="") == {"vbn": 0.4, "xbias.n1": 0.5, "ref": 0.6, "vbp": 0.45}
+    write_raw(raw, ["time", "v(vbn)", "v(ref)"], [[0, 0.1, 0.3], [1e-9, 0.4, 0.6]])
+    with pytest.raises(SimulationError):
+        loopruns.settled_nodes(raw)
     raw.write_text("Title: x\nNo. Variables: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(vbn)\tvoltage\nValues:\n 0\t0\n\t0.1\n")
     with pytest.raises(SimulationError):
         loopruns.settled_nodes(raw)
     raw.write_text("garbage\n")
     with pytest.raises(SimulationError):
         loopruns.settled_nodes(raw)
+
+
+def write_raw(path, names, rows):
+    lines = ["Title: x", f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    lines += [f"\t{k}\t{name}\tvoltage" for k, name in enumerate(names)]
+    lines.append("Values:")
+    for k, row in enumerate(rows):
+        lines.append(f" {k}\t{row[0]:.6e}")
+        lines += [f"\t{value:.6e}" for value in row[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_raw_levels_average_a_whole_ref_period(tmp_path):
+    raw = tmp_path / "bias.raw"
+    t = np.arange(0, 9e-9, 10e-12)
+    ref = np.where((t - 0.5e-9) % 4e-9 < 1.5e-9, 0.7, 0.0)
+    vbn = 0.3 + 0.01 * np.sin(2 * np.pi * t / 4e-9)
+    write_raw(raw, ["time", "v(vbp)", "v(ref)", "v(vbn)"], np.column_stack([t, np.full_like(t, 0.35), ref, vbn]))
+    levels = loopruns.raw_levels(raw, 0.7)
+    assert levels["vbn"] == pytest.approx(0.3, abs=2e-4)
+    assert levels["vbp"] == pytest.approx(0.35)
+    assert levels["ref_high"] == pytest.approx(1.5e-9, abs=20e-12)
+    write_raw(raw, ["time", "v(vbn)", "v(ref)"], np.column_stack([t, vbn, ref]))
+    with pytest.raises(SimulationError):
+        loopruns.raw_levels(raw, 0.7)

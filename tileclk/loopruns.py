@@ -1,6 +1,7 @@
 """Deck writers and runs of the loop bench: transistor tile decks, the settling deck and its fit."""
 
 import re
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -94,15 +95,26 @@ TILE_PORTS = ("refin clk b3 b2 b1 b0 m2 m1 m0 icp3 icp2 icp1 icp0 vpre5 vpre4 vp
               " en_ring en_loop pfd_clr div_rst vint ref div vdd 0")
 
 
-def deck(where, title, body, t_stop, saves, output, initial, step=STEP, top=True, extra=()):
-    """A tile deck: title, includes, supply, REF, body lines, .ic, trap .tran with uic and wrdata."""
+def deck(where, title, body, t_stop, saves, output, initial, step=STEP, top=True, extra=(), solved=False):
+    """A tile deck: title, includes, supply, REF, body lines, .ic, trap .tran and wrdata.
+
+    With solved, the run starts from an operating point with the .ic nodes held, otherwise
+    from uic.
+    """
     vdd = where["vdd"]
     lines = [f"* {title}", spice.preamble(where, top=top), *extra]
     lines += ["vdd vdd 0 {vdd}", *ref_source(vdd), "cpad_refin refin 0 5f", *body]
     values = {"vdd": vdd} | initial
     lines.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in values.items()))
-    lines.append(".options method=trap klu")
-    lines.append(f".tran 0.5p {t_stop:.9g} 0 {step:g} uic")
+    if solved:
+        # The internal drain nodes of the devices start where they belong, so VBN takes no kick
+        # at the first step. The operating point of the whole tile is reached only by source
+        # stepping with a 10 Gohm shunt on every node (40 pA on VINT at most).
+        lines.append(".options method=trap klu rshunt=1e10")
+        lines.append(f".tran 0.5p {t_stop:.9g} 0 {step:g}")
+    else:
+        lines.append(".options method=trap klu")
+        lines.append(f".tran 0.5p {t_stop:.9g} 0 {step:g} uic")
     lines += [".control", "run", f"wrdata {output} {' '.join(saves)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -167,7 +179,7 @@ def bias_deck(where, output):
         "xrefbuf refin ref refb vdd 0 refbuf",
         "xbias ref refb vdd vbn vbp vdd 0 bias",
         ".options method=trap klu",
-        f".tran 10p {BIAS_SETTLE:g} {BIAS_SETTLE - 2e-9:g} 5p",
+        f".tran 10p {BIAS_SETTLE:g} {BIAS_SETTLE - 2 * TREF:g} 5p",
         ".control",
         "run",
         "set filetype=ascii",
@@ -178,13 +190,8 @@ def bias_deck(where, output):
     return "\n".join(lines) + "\n"
 
 
-def settled_nodes(raw_path):
-    """Final values of the reference buffer and bias nodes, from an ASCII raw file.
-
-    The bias run ends a whole number of REF periods after its start, so its last point
-    has the REF phase of time zero in the tile decks, and the clock phases of the
-    switched-capacitor resistor are set from it too.
-    """
+def read_raw(raw_path):
+    """Vector names and the table of an ASCII raw file, one row a time point, time first."""
     text = Path(raw_path).read_text().splitlines()
     try:
         count = int(next(line.split(":")[1] for line in text if line.startswith("No. Variables")))
@@ -196,19 +203,41 @@ def settled_nodes(raw_path):
     points = len(numbers) // (count + 1)
     if points < 2:
         raise spice.SimulationError(f"{raw_path}: no points")
-    last = numbers[(points - 1) * (count + 1):points * (count + 1)]
+    table = numbers[:points * (count + 1)].reshape(points, count + 1)[:, 1:]
+    return names, table
+
+
+def settled_nodes(raw_path, prefix="xtile."):
+    """Final values of the reference buffer and bias nodes, from an ASCII raw file.
+
+    The bias run ends a whole number of REF periods after its start, so its last point
+    has the REF phase of time zero in the tile decks, and the clock phases of the
+    switched-capacitor resistor are set from it too. prefix names the tile instance, and
+    REF keeps its own name.
+    """
+    names, table = read_raw(raw_path)
     nodes = {}
-    for name, value in zip(names, last[1:]):
+    for name, value in zip(names, table[-1]):
         node = name[2:-1] if name.startswith("v(") else name
         if "#" in node or "(" in node:
             continue
         if node.startswith(("xbias.", "xrefbuf.")) or node in ("vbn", "vbp", "refb"):
-            nodes["xtile." + node] = value
+            nodes[prefix + node] = value
         elif node == "ref":
             nodes["ref"] = value
-    if not nodes:
-        raise spice.SimulationError(f"{raw_path}: no bias nodes")
+    if prefix + "vbn" not in nodes or prefix + "vbp" not in nodes:
+        raise spice.SimulationError(f"{raw_path}: no VBN or VBP")
     return nodes
+
+
+def raw_levels(raw_path, vdd):
+    """The bias levels that the block characterisation reads, from the same raw file."""
+    names, table = read_raw(raw_path)
+    try:
+        columns = [table[:, names.index(name)] for name in ("time", "v(vbn)", "v(vbp)", "v(ref)")]
+    except ValueError as error:
+        raise spice.SimulationError(f"{raw_path}: {error}") from None
+    return blocks.bias_levels(*columns, vdd)
 
 
 class Bench:
@@ -221,25 +250,43 @@ class Bench:
         self.cpu = spice.CpuLog()
         self.times = {}
         self.ics = {}
+        self.levels = None
+        self.lock = threading.Lock()
 
     def run(self, text, name, output, t_stop):
-        _, seconds = spice.run(text, name, self.folder, outputs=[output], tstop=t_stop)
-        self.cpu.add(seconds)
-        self.times[name] = self.times.get(name, 0.0) + seconds
+        try:
+            _, seconds = spice.run(text, name, self.folder, outputs=[output], tstop=t_stop)
+        except spice.SimulationError as error:
+            self.count(name, error.cpu)
+            raise
+        self.count(name, seconds)
         return spice.read_wrdata(self.folder / output)
+
+    def spent(self, prefix):
+        """CPU seconds of the runs whose names start with prefix."""
+        with self.lock:
+            return sum(seconds for name, seconds in self.times.items() if name.startswith(prefix))
+
+    def count(self, name, seconds):
+        with self.lock:
+            self.cpu.add(seconds)
+            self.times[name] = self.times.get(name, 0.0) + seconds
 
     def settle_bias(self):
         _, seconds = spice.run(bias_deck(self.where, "bias.raw"), "bias", self.folder, outputs=["bias.raw"])
-        self.cpu.add(seconds)
-        self.times["bias"] = seconds
+        self.count("bias", seconds)
         self.ics = settled_nodes(self.folder / "bias.raw")
+        self.levels = raw_levels(self.folder / "bias.raw", self.vdd)
 
     def logic_codes(self):
         """Blocks measured at the corner, and the band and preset code that the logic's rule gives at 4 GHz.
 
         Returns the blocks, the band, the VPRE code and that code's DAC voltage.
         """
-        figures, _ = blocks.characterise(self.where, self.folder / "blocks", self.cpu, points=(N,))
+        before = self.cpu.seconds
+        figures, _ = blocks.characterise(self.where, self.folder / "blocks", self.cpu, points=(N,),
+                                         levels=self.levels)
+        self.times["blocks"] = self.cpu.seconds - before
         setting = model.calibrate(figures, N)
         if setting is None:
             raise spice.SimulationError("no band reaches 4 GHz at the upper inner preset")
@@ -256,7 +303,7 @@ class Bench:
         timing = {"en_ring": (0, [T_ENABLE]), "div_rst": (1, []), "pre": (0, []), "pfd_clr": (1, [])}
         body, initial = tile_body(self.where, band, vint, icp, timing)
         text = deck(self.where, f"ring characterisation band {band} vint {vint:.5f}", body, t_stop,
-                    ["v(xtile.p0)"], "char.txt", initial | self.ics)
+                    ["v(xtile.p0)"], "char.txt", initial | self.ics, solved=True)
         t, p0 = self.run(text, "char", "char.txt", t_stop)
         edges = self.edges(t, p0, t_from)
         if len(edges) < 4:
@@ -274,7 +321,7 @@ class Bench:
                   "pfd_clr": (1, [])}
         body, initial = tile_body(self.where, band, vint, icp, timing)
         text = deck(self.where, f"open loop band {band} vint {vint:.6f}", body, t_stop,
-                    ["v(clk)", "v(ref)", "v(div)"], "open.txt", initial | self.ics)
+                    ["v(clk)", "v(ref)", "v(div)"], "open.txt", initial | self.ics, solved=True)
         t, clk, ref, div = self.run(text, "open", "open.txt", t_stop)
         edges = self.edges(t, clk, t_stop - 4.5e-9)
         return measure.frequency(edges), self.edges(t, div, T_COUNT + shift), self.edges(t, ref)
@@ -293,7 +340,7 @@ class Bench:
                   "pfd_clr": (1, [t_up - TREF / 2, t_end])}
         body, initial = tile_body(self.where, band, vint, CAL_CODE, timing)
         text = deck(self.where, f"pump-up calibration band {band} vint {vint:.6f}", body, t_stop,
-                    ["v(clk)", "v(vint)"], "pump.txt", initial | self.ics)
+                    ["v(clk)", "v(vint)"], "pump.txt", initial | self.ics, solved=True)
         t, clk, vint_wave = self.run(text, "pump", "pump.txt", t_stop)
         edges = self.edges(t, clk)
         before = edges[(edges > t_hold + 0.8e-9) & (edges < t_up)]
@@ -372,5 +419,6 @@ class Bench:
                   "pfd_clr": (1, [t_loop]), "en_loop": (0, [t_loop])}
         body, initial = tile_body(self.where, band, vint, icp, timing)
         text = deck(self.where, f"transistor run started in lock, band {band}, icp {icp}", body, t_stop,
-                    ["v(clk)", "v(ref)", "v(div)", "v(vint)", "i(vdd)"], "locked.txt", initial | self.ics)
+                    ["v(clk)", "v(ref)", "v(div)", "v(vint)", "i(vdd)"], "locked.txt", initial | self.ics,
+                    solved=True)
         return self.run(text, "locked", "locked.txt", t_stop)

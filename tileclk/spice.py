@@ -18,7 +18,11 @@ ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation
 
 
 class SimulationError(RuntimeError):
-    pass
+    """A run that failed; cpu holds the CPU seconds it spent, which still count."""
+
+    def __init__(self, message, cpu=0.0):
+        super().__init__(message)
+        self.cpu = cpu
 
 
 def corner():
@@ -63,34 +67,37 @@ def run(deck, name, folder, outputs=(), tstop=None, progress=None):
     for output in outputs:
         (folder / output).unlink(missing_ok=True)
 
-    before = os.times()
-    with subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
-                          stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL) as process:
-        lines = []
+    # The CPU time comes from this child's own resource usage, so runs in parallel threads
+    # of one bench each count their own.
+    process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    lines = []
+    with process.stdout:
         for raw in process.stdout:
             line = raw.decode(errors="replace")
             lines.append(line)
             if progress and line.startswith("progress"):
                 progress(line.strip())
-        returncode = process.wait()
-    after = os.times()
-    cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
     text = "".join(lines)
     log.write_text(text)
 
     if returncode != 0:
-        raise SimulationError(f"{path}: ngspice exit {returncode}; see {log}")
+        raise SimulationError(f"{path}: ngspice exit {returncode}; see {log}", cpu)
     found = ERROR.search(text)
     if found:
-        raise SimulationError(f"{path}: '{found.group(0).strip()}'; see {log}")
+        raise SimulationError(f"{path}: '{found.group(0).strip()}'; see {log}", cpu)
     for output in outputs:
         data = folder / output
         if not data.exists() or data.stat().st_size == 0:
-            raise SimulationError(f"{path}: no {output} was written; see {log}")
+            raise SimulationError(f"{path}: no {output} was written; see {log}", cpu)
         if tstop is not None:
             last = read_wrdata(data)[0][-1]
             if last < tstop * (1 - 1e-5):
-                raise SimulationError(f"{path}: {output} ends at {last:.4g} s, short of {tstop:.4g} s; see {log}")
+                raise SimulationError(f"{path}: {output} ends at {last:.4g} s, short of {tstop:.4g} s; see {log}",
+                                      cpu)
     return text, cpu
 
 
