@@ -15,7 +15,7 @@ from tileclk import loopruns as runs  # noqa: E402
 from tileclk.loopruns import N, TARGET, TREF  # noqa: E402
 
 PHASE_STEP = 100e-12
-LOCK_OFFSET = 10e-12
+LOCK_OFFSET = 6e-12
 SETTLE = 450e-9
 CYCLES = 60
 STEP_CYCLES = 40
@@ -172,7 +172,7 @@ def locked_figures(bench, waves, t_loop, t_stop, say):
         t_locked = t_stop
     else:
         t_locked = t_ref[outside[-1] + 1] if outside.size else t_ref[0]
-    window = (t_locked, t_stop)
+    window = (t_locked, min(t_stop, t[-1]))
     result = errors
 
     say(f"e0_ps = {errors[0] * 1e12:.2f}")

@@ -248,6 +248,9 @@ they were found.
      - The ring slows for hundreds of nanoseconds after enable, so presets measured 4 ns after
        enable are off by 0.25 to 0.37%.
      - blocks lock at ss and ff
-     - The ring stays enabled through band search, and the characterisation measures a ring
-       that has settled.
-     - ``enable`` bench (drift from 20 ns to 1 us after enable).
+     - The drift came from the decks' ``uic`` start, which kicks VBN through the devices'
+       internal nodes, not from the ring. The enable bench and every whole-tile deck of the
+       loop bench now start from a solved operating point (the whole tile needs a 10 GΩ shunt
+       on each node to reach it).
+     - ``enable`` bench (drift from 20 ns to 1 us after enable), ``loop`` bench transistor
+       run (model agreement, spur, DJ and power).

@@ -122,6 +122,7 @@ wrdata ring.txt v(p3) i(vring) i(vramp)
         "freq": RING_CYCLES / span,
         "iring": -np.trapezoid(iring[keep], t[keep]) / span,
         "iramp": np.trapezoid(iramp[keep], t[keep]) / span,
+        "tstop": tstop,
     }
 
 
@@ -395,10 +396,15 @@ def characterise(where, folder, cpu, points=model.POINTS, levels=None):
             table[setting.band].append((vint + offset, point["iring"], point["freq"]))
             if offset > 0:
                 iramp = point["iramp"]
+
+        # The share is a difference of a few tens of microamps on about 2.5 mA, so it comes from
+        # a pair of runs of the same length at the same VINT, never from the table.
+        base = ring_point(where, folder, cpu, setting.band, vint, vbn, guess=n / TREF)
         pulled = ring_point(where, folder, cpu, setting.band, vint, vbn, pull=PULL, guess=n / TREF)
-        rows = sorted(table[setting.band])
-        iring = np.interp(vint, [r[0] for r in rows], [r[1] for r in rows])
-        k_prop[n] = (pulled["iring"] - iring) / PULL
+        if base["tstop"] != pulled["tstop"]:
+            raise SimulationError(f"the pulled ring run at {n / TREF / 1e9:g} GHz had another length")
+        table[setting.band].append((vint, base["iring"], base["freq"]))
+        k_prop[n] = (pulled["iring"] - base["iring"]) / PULL
         operating[n] = (setting.band, vint, iramp)
 
     # pump, PFD and THCP at the fastest point's lock VINT

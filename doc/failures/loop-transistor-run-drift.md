@@ -39,8 +39,19 @@ enable bench, was tried on the whole tile deck at tt. The operating point did no
 dynamic and true gmin stepping failed on singular internal nodes of the pump and THCP
 devices, and source stepping followed.
 
-## Next step
-An operating point for the whole tile (for example with the dividers held by `.nodeset`
-rather than `.ic`), or a run long enough for VBN to recover before the trim. The bench keeps
-the strict lock tolerance for the locked part and prints no spur, DJ or power until the run
-holds it.
+## Fix
+The operating point of the whole tile does converge with a 10 GΩ shunt on every node
+(`.options rshunt=1e10`): dynamic and true gmin stepping still fail, and source stepping then
+completes at ss, tt and ff. The shunt puts at most about 40 pA on VINT, which the loop
+answers with well under a picosecond of static phase. Every whole-tile deck of the loop bench
+(ring characterisation, pump-up calibration, trim and the run started in lock) now starts
+from that operating point with the `.ic` nodes held, and the settling deck, whose operating
+point still fails on the PFD's clear node, keeps `uic`.
+
+With the solved start the tt run (loop bench, schematic, wire_scale = 1, trim and run on the
+same start) closed with e[0] = 12.1 ps and decayed steadily to 1.2 ps after 12 cycles, with
+no sign of drift, and the model's phase step agreed with it to 1.3% (against 13.0% with the
+`uic` start). It was then 38 ns within 10 ps, short of the 40 ns. With 13 REF cycles from 10 ps off, ss
+decayed from 10.4 ps to -0.7 ps, but ff rose to 11.0 ps over four cycles before it turned
+(the ring still creeps by some tens of ppm after the trim at ff), which left 22 ns locked.
+The run now starts 6 ps off and lasts 13 REF cycles.

@@ -31,3 +31,8 @@ aborts, which makes ff the most expensive corner. At tt a
 112 ns run cost about 1.0 CPU seconds a nanosecond at 4 ps on a loaded machine, against
 1.4 s at 2 ps, so the settling run with its frequency step (about 700 ns) still takes 12 to
 19 minutes. A larger step needs the PFD and THCP logic nodes looked at in their own benches.
+
+A 10 GΩ shunt on every node (`.options rshunt=1e10`), which lets the whole transistor tile
+reach an operating point, did not help here. The tt settling deck at 8 and 12 ps with `uic`
+still stopped 9 ps after time zero, and without `uic` its operating point failed on the PFD's
+clear node.
