@@ -19,31 +19,61 @@ SETTLE = 0.8e-9
 DIV2_TOLERANCE = 0.005
 SETTLED_TOLERANCE = 0.005
 TREF = 4e-9
+
+# Ring runs first try the quick solver settings: a 2 ps maximum step, and an
+# operating point found by source stepping alone, which is where ngspice ends
+# up at tt after two failed gmin ramps. Any run that fails with them is made
+# again with the plain settings (1 ps, ngspice's own operating point search).
+QUICK = {"step": 2e-12, "options": " gminsteps=0"}
+PLAIN = {"step": 1e-12, "options": ""}
 BIAS_RUN = 1e-6
 BIAS_AVERAGE = 25 * TREF
 LATCH_PULSE = (1.0e-9, 1.2e-9)
 
-# A low estimate of the ring frequency (ss, window bottom at the fast end),
-# used only to size each run. A run too short for its edges is repeated with
-# twice the time, so a low guess costs less than a high one.
-GUESS_FAST_HZ = 3.6e9
-GUESS_CAP_STEP = 0.14
+# bias run from a conducting start
+BIAS_SHORT_RUN = 600e-9
+BIAS_SETTLED_TOLERANCE = 5e-4
+
+# Run sizing. A point runs for EN_RISE + SETTLE + PERIODS ring periods, the
+# period taken from the points measured before it. The last div2 edge comes
+# at most four periods after the settle, so the extra half period and the
+# margin absorb an estimate a little short of the real period.
+PERIODS = 4.5
+PERIOD_MARGIN = 0.03
+FIRST_BAND_STEP = 0.25
+FIRST_GUESS_HZ = 1.0e9
 
 NAMES = ["ring1", "ring2", "ring3", "div1", "div2", "iring", "iv2i", "iramp", "vprop"]
 
 
-def guess(band, vint):
-    bottom = GUESS_FAST_HZ / (1 + GUESS_CAP_STEP * band)
-    return bottom * (1 + 0.2 * (vint - VINT_LOW) / (VINT_HIGH - VINT_LOW))
+def period_estimate(periods, band, vint):
+    """Ring period to size the run at one band and VINT, from the periods measured before it, in s.
+
+    Bands run in order at each VINT, the low end first. A band is taken to be no faster than
+    the one before it, and otherwise the step from the two bands before it is carried on. The
+    first band of the low end starts from FIRST_GUESS_HZ, and of the high end from the low end.
+    """
+    if band == 0:
+        return 1 / FIRST_GUESS_HZ if vint == VINT_LOW else periods[0, VINT_LOW]
+    before = periods[band - 1, vint]
+    if band == 1:
+        return before * (1 + FIRST_BAND_STEP)
+    return max(before, 2 * before - periods[band - 2, vint]) * (1 + PERIOD_MARGIN)
 
 
 def band_sources(band, vdd):
     return "\n".join(f"vb{bit} b{bit} 0 {vdd if band >> bit & 1 else 0}" for bit in range(3, -1, -1))
 
 
-def bias_deck(where, output):
+def bias_deck(where, output, length=BIAS_RUN, conducting=False):
     """refbuf and the bias cell from REF for long enough to settle, with a copy of the VBN diode as a sense."""
     vdd = where["vdd"]
+    start = ""
+    if conducting:
+        # Gates at mid-rail and the core source low put the beta multiplier into
+        # conduction at once, which skips the start-up. The values are only a
+        # start, and the run settles to the cell's own current from there.
+        start = f".ic v(xbias.gatep)={vdd / 2:.6g} v(xbias.gaten)={vdd / 2:.6g} v(xbias.src)=0\n"
     return f"""* bias unit current for the osc bench, {where['name']}
 {preamble(where)}
 vdd vdd 0 {vdd}
@@ -55,8 +85,8 @@ cref_load ref 0 {{8f*cap_scale}}
 xbias ref refb vdd vbn vbp vdd 0 bias
 vsense sense 0 {vdd / 2:.6g}
 nsense sense vbn 0 0 nmos_lvt l=40n nfin=4
-.options method=trap
-.tran 10p {BIAS_RUN:g} {BIAS_RUN - BIAS_AVERAGE:g} 5p
+{start}.options method=trap
+.tran 10p {length:g} {length - BIAS_AVERAGE:g} 5p
 .control
 run
 wrdata {output} i(vsense)
@@ -65,22 +95,61 @@ wrdata {output} i(vsense)
 """
 
 
+def window_mean(time, value, start, stop):
+    """Time average of a sampled signal from start to stop, with linear interpolation at both ends."""
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+    return float(np.trapezoid(v, t) / (stop - start))
+
+
 def delivered_current(path):
     """Time average of the current that a sense source delivers to the circuit, from its wrdata file, in A."""
     time, current = read_wrdata(path)
     return -float(np.trapezoid(current, time) / (time[-1] - time[0]))
 
 
-def bias_unit(where, folder):
-    """Unit current that the corner's bias cell settles to, and the CPU seconds it took."""
-    _, seconds = run(bias_deck(where, "bias.dat"), "osc_bias", folder, outputs=["bias.dat"], tstop=BIAS_RUN)
-    unit = delivered_current(Path(folder) / "bias.dat")
+def current_drift(path, cycles=12):
+    """Relative change of the delivered current between the last two spans of that many REF cycles."""
+    time, current = read_wrdata(path)
+    end = time[-1]
+    if end - 2 * cycles * TREF < time[0]:
+        raise SimulationError(f"{path}: shorter than {2 * cycles} REF cycles")
+    first = window_mean(time, current, end - 2 * cycles * TREF, end - cycles * TREF)
+    second = window_mean(time, current, end - cycles * TREF, end)
+    if first == 0:
+        raise SimulationError(f"{path}: no sense current")
+    return second / first - 1
+
+
+def bias_unit(where, folder, conducting=False):
+    """Unit current that the corner's bias cell settles to, and the CPU seconds it took.
+
+    With conducting, the cell starts in conduction and runs for BIAS_SHORT_RUN. When the sense
+    current still moves between the halves of the averaging window, the full run from power-up
+    is made instead.
+    """
+    output = Path(folder) / "bias.dat"
+    seconds = 0.0
+    if conducting:
+        deck_text = bias_deck(where, output.name, BIAS_SHORT_RUN, conducting=True)
+        _, seconds = run(deck_text, "osc_bias_start", folder, outputs=[output.name], tstop=BIAS_SHORT_RUN)
+        drift = current_drift(output)
+        if abs(drift) < BIAS_SETTLED_TOLERANCE:
+            return checked_unit(delivered_current(output)), seconds
+        print(f"osc: bias still moving by {100 * drift:+.3f}% after {BIAS_SHORT_RUN * 1e9:.0f} ns, "
+              "running from power-up", file=sys.stderr)
+    _, more = run(bias_deck(where, output.name), "osc_bias", folder, outputs=[output.name], tstop=BIAS_RUN)
+    return checked_unit(delivered_current(output)), seconds + more
+
+
+def checked_unit(unit):
     if not 1e-6 < unit < 100e-6:
         raise SimulationError(f"bias unit current of {unit:.3g} A, the bias did not start")
-    return unit, seconds
+    return unit
 
 
-def deck(where, band, vint, tstop, settle=SETTLE, pull=0.0):
+def deck(where, band, vint, tstop, settle=SETTLE, pull=0.0, solver=QUICK):
     vdd = where["vdd"]
     half = vdd / 2
     after = EN_RISE + settle
@@ -114,8 +183,8 @@ cw_iprop iprop 0 {{0.15f*wire_scale}}
 cw_buf buf 0 {{1f*wire_scale}}
 cw_qload qload 0 {{1f*wire_scale}}
 
-.options method=trap
-.tran 1p {tstop:.4g} 0 1p
+.options method=trap{solver['options']}
+.tran 1p {tstop:.4g} 0 {solver['step']:g}
 
 .control
 run
@@ -138,7 +207,7 @@ def latch_deck(where, tstop):
     full = 0.8 * vdd
     levels = [vdd, 0, vdd, 0]
     start = " ".join(f"v(p{i})={level} v(n{i})={level}" for i, level in enumerate(levels))
-    body = deck(where, 15, VINT_LOW, tstop).split("\n.control")[0]
+    body = deck(where, 15, VINT_LOW, tstop, solver=PLAIN).split("\n.control")[0]
     low, release = LATCH_PULSE
     pulse = f"pwl(0 {vdd} {low:.4g} {vdd} {low + 20e-12:.4g} 0 {release - 20e-12:.4g} 0 {release:.4g} {vdd})"
     body = body.replace(f"pulse(0 {vdd} {EN_RISE} 20p 20p 1 2)", pulse)
@@ -162,22 +231,44 @@ def children_cpu():
     return times.children_user + times.children_system
 
 
-def measure_point(where, folder, band, vint, f_guess=None, pull=0.0):
-    """Ring and div2 frequencies, supply currents and IPROP voltage at one band and VINT."""
-    f_guess = f_guess or guess(band, vint)
-    name = f"osc_b{band:02d}_v{round(vint * 1e5):05d}" + (f"_i{round(pull * 1e7):+04d}" if pull else "")
+def short_run_period(log):
+    """Ring period from the first two edges of a run that ended too early, or None."""
+    try:
+        m = measures(log.read_text(), ["ring1", "ring2"])
+    except (OSError, SimulationError):
+        return None
+    period = m["ring2"] - m["ring1"]
+    return period if period > 0 else None
+
+
+def measure_point(where, folder, band, vint, period):
+    """Ring and div2 frequencies, supply currents and IPROP voltage at one band and VINT.
+
+    period only sizes the run. A run that ends before its last edge is repeated, sized from the
+    edges it did reach or else twice as long, and a ring that has not settled is run again with
+    twice the settling time.
+    """
+    name = f"osc_b{band:02d}_v{round(vint * 1e5):05d}"
     log = Path(folder) / f"{name}.log"
     cpu = 0.0
     settle = SETTLE
-    for attempt in range(3):
-        tstop = EN_RISE + settle + 4.5 / f_guess * (1 + attempt)
+    solver = QUICK
+    for attempt in range(4):
+        tstop = EN_RISE + settle + PERIODS * period
         before = children_cpu()
         try:
-            text, _ = run(deck(where, band, vint, tstop, settle, pull), name, folder)
+            text, _ = run(deck(where, band, vint, tstop, settle, solver=solver), name, folder)
         except SimulationError:
             cpu += children_cpu() - before
-            # too short a run leaves a measure without its edge, anything else is fatal
-            if attempt < 2 and log.exists() and "Error: measure" in log.read_text() and "Timestep" not in log.read_text():
+            text = log.read_text() if log.exists() else ""
+            short = "Error: measure" in text and "Timestep" not in text
+            if attempt < 3 and short:
+                seen = short_run_period(log)
+                period = max(2 * period if seen is None else seen * (1 + PERIOD_MARGIN), 1.1 * period)
+                continue
+            # The 2 ps step now and then ends in "Timestep too small" on a BSIM-CMG charge.
+            if solver is QUICK:
+                solver = PLAIN
                 continue
             raise
         cpu += children_cpu() - before
@@ -191,7 +282,6 @@ def measure_point(where, folder, band, vint, f_guess=None, pull=0.0):
     return {
         "band": band,
         "vint": vint,
-        "pull": pull,
         "f_ring": 2 / (m["ring3"] - m["ring1"]),
         "f_div2": 2 / (m["div2"] - m["div1"]),
         "iring": -m["iring"],
@@ -200,13 +290,6 @@ def measure_point(where, folder, band, vint, f_guess=None, pull=0.0):
         "vprop": m["vprop"],
         "cpu": cpu,
     }
-
-
-def ring_frequency(where, folder, band, vint, f_guess=None):
-    """Ring frequency in Hz at one band and VINT, and the CPU seconds it took."""
-    point = measure_point(where, folder, band, vint, f_guess)
-    return point["f_ring"], point["cpu"]
-
 
 
 def overlap_pct(ends):
@@ -232,17 +315,20 @@ def main():
     cpu = CpuLog()
 
     # VBN as the corner's bias cell makes it
-    unit, seconds = bias_unit(where, folder)
+    unit, seconds = bias_unit(where, folder, conducting=True)
     cpu.add(seconds)
     where = dict(where, iunit=unit)
 
-    # every band at both window ends
+    # every band at both window ends, each run sized from the points before it
+    periods = {}
     points = []
-    for band in BANDS:
-        for vint in (VINT_LOW, VINT_HIGH):
-            point = measure_point(where, folder, band, vint)
+    for vint in (VINT_LOW, VINT_HIGH):
+        for band in BANDS:
+            point = measure_point(where, folder, band, vint, period_estimate(periods, band, vint))
             cpu.add(point["cpu"])
+            periods[band, vint] = 1 / point["f_ring"]
             points.append(point)
+    points.sort(key=lambda point: (point["band"], point["vint"]))
 
     with open(folder / f"osc_{where['name']}.csv", "w", newline="") as handle:
         table = csv.writer(handle)

@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-from osc import delivered_current  # noqa: E402
+from osc import TREF, current_drift, delivered_current, window_mean  # noqa: E402
 from tileclk.spice import SimulationError  # noqa: E402
 
 
@@ -44,3 +44,45 @@ def test_missing_or_garbled_file_fails(tmp_path, text):
 def test_absent_file_fails(tmp_path):
     with pytest.raises(SimulationError):
         delivered_current(tmp_path / "none.dat")
+
+
+# Window averages and the settled check
+
+def test_window_mean_cuts_between_samples():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([0.0, 2.0, 4.0, 6.0])
+    # the ramp 2 t averaged from 0.5 to 2.5 is 3
+    assert window_mean(time, value, 0.5, 2.5) == pytest.approx(3.0, rel=1e-12)
+
+
+def test_settled_current_shows_no_drift(tmp_path):
+    time = np.linspace(0, 30 * TREF, 6001)
+    current = -10e-6 - 2e-6 * np.sin(2 * np.pi * time / TREF)
+    assert abs(current_drift(write(tmp_path / "b.dat", time, current))) < 1e-6
+
+
+def test_rising_current_drifts_up(tmp_path):
+    # 1% a span of 12 REF cycles: the spans from 6 and 18 cycles average 1.01 and 1.02 of 10 uA
+    time = np.linspace(0, 30 * TREF, 6001)
+    current = -10e-6 * (1 + 0.01 * time / (12 * TREF))
+    drift = current_drift(write(tmp_path / "b.dat", time, current))
+    assert drift == pytest.approx(1.02 / 1.01 - 1, rel=1e-3)
+
+
+def test_falling_current_drifts_down(tmp_path):
+    time = np.linspace(0, 30 * TREF, 6001)
+    current = -10e-6 * (1 - 0.01 * time / (12 * TREF))
+    assert current_drift(write(tmp_path / "b.dat", time, current)) < -0.009
+
+
+def test_drift_needs_two_spans(tmp_path):
+    time = np.linspace(0, 20 * TREF, 401)
+    with pytest.raises(SimulationError):
+        current_drift(write(tmp_path / "b.dat", time, np.full(401, -10e-6)))
+
+
+def test_drift_of_a_garbled_file_fails(tmp_path):
+    path = tmp_path / "b.dat"
+    path.write_text("0 x\n1e-9 y\n")
+    with pytest.raises(SimulationError):
+        current_drift(path)
