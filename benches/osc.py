@@ -253,7 +253,8 @@ def measure_point(where, folder, band, vint, period):
     cpu = 0.0
     settle = SETTLE
     solver = QUICK
-    for attempt in range(4):
+    stretched = False
+    for attempt in range(5):
         tstop = EN_RISE + settle + PERIODS * period
         before = children_cpu()
         try:
@@ -262,11 +263,17 @@ def measure_point(where, folder, band, vint, period):
             cpu += children_cpu() - before
             text = log.read_text() if log.exists() else ""
             short = "Error: measure" in text and "Timestep" not in text
-            if attempt < 3 and short:
+            if attempt < 4 and short:
                 seen = short_run_period(log)
                 period = max(2 * period if seen is None else seen * (1 + PERIOD_MARGIN), 1.1 * period)
                 continue
-            # The 2 ps step now and then ends in "Timestep too small" on a BSIM-CMG charge.
+            # At 2 ps a run now and then stops with "Timestep too small" on its very last
+            # step, where ngspice cuts the step to land on tstop. The same deck with a
+            # slightly longer run gets through, and the plain settings come after that.
+            if solver is QUICK and not stretched and "Timestep too small" in text:
+                stretched = True
+                period *= 1 + PERIOD_MARGIN
+                continue
             if solver is QUICK:
                 solver = PLAIN
                 continue
