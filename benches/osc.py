@@ -19,16 +19,19 @@ SETTLE = 0.8e-9
 DIV2_TOLERANCE = 0.005
 SETTLED_TOLERANCE = 0.005
 TREF = 4e-9
-
-# Ring runs first try the quick solver settings: a 2 ps maximum step, and an
-# operating point found by source stepping alone, which is where ngspice ends
-# up at tt after two failed gmin ramps. Any run that fails with them is made
-# again with the plain settings (1 ps, ngspice's own operating point search).
-QUICK = {"step": 2e-12, "options": " gminsteps=0"}
-PLAIN = {"step": 1e-12, "options": ""}
 BIAS_RUN = 1e-6
 BIAS_AVERAGE = 25 * TREF
 LATCH_PULSE = (1.0e-9, 1.2e-9)
+
+# Ring runs first try quick solver settings: a maximum step of a 250th of the
+# period between 2 and 4 ps, and an operating point found by source stepping
+# alone, which is where ngspice ends up at tt after two failed gmin ramps. The
+# ring runs at the maximum step throughout, so the step sets both the CPU and
+# the error, which grows as the square of step over period (0.03% at 2 ps and
+# 4.6 GHz). Any run that fails with them is made again with the plain settings.
+QUICK_STEPS = 250
+QUICK_STEP_RANGE = (2e-12, 4e-12)
+PLAIN = {"step": 1e-12, "options": ""}
 
 # bias run from a conducting start
 BIAS_SHORT_RUN = 600e-9
@@ -59,6 +62,11 @@ def period_estimate(periods, band, vint):
     if band == 1:
         return before * (1 + FIRST_BAND_STEP)
     return max(before, 2 * before - periods[band - 2, vint]) * (1 + PERIOD_MARGIN)
+
+
+def quick_solver(period):
+    low, high = QUICK_STEP_RANGE
+    return {"step": min(max(period / QUICK_STEPS, low), high), "options": " gminsteps=0"}
 
 
 def band_sources(band, vdd):
@@ -149,7 +157,7 @@ def checked_unit(unit):
     return unit
 
 
-def deck(where, band, vint, tstop, settle=SETTLE, pull=0.0, solver=QUICK):
+def deck(where, band, vint, tstop, settle=SETTLE, pull=0.0, solver=PLAIN):
     vdd = where["vdd"]
     half = vdd / 2
     after = EN_RISE + settle
@@ -184,7 +192,7 @@ cw_buf buf 0 {{1f*wire_scale}}
 cw_qload qload 0 {{1f*wire_scale}}
 
 .options method=trap{solver['options']}
-.tran 1p {tstop:.4g} 0 {solver['step']:g}
+.tran 1p {tstop:.4g} 0 {solver['step']:.3g}
 
 .control
 run
@@ -241,18 +249,19 @@ def short_run_period(log):
     return period if period > 0 else None
 
 
-def measure_point(where, folder, band, vint, period):
+def measure_point(where, folder, band, vint, period, step_period=0.0):
     """Ring and div2 frequencies, supply currents and IPROP voltage at one band and VINT.
 
-    period only sizes the run. A run that ends before its last edge is repeated, sized from the
-    edges it did reach or else twice as long, and a ring that has not settled is run again with
-    twice the settling time.
+    period only sizes the run, and step_period (a period expected to be no longer) sets the
+    quick step. A run that ends before its last edge is repeated, sized from the edges it did
+    reach or else twice as long. A ring that has not settled is run again with twice the
+    settling time, and one measured at a step too coarse for its own period at the right step.
     """
     name = f"osc_b{band:02d}_v{round(vint * 1e5):05d}"
     log = Path(folder) / f"{name}.log"
     cpu = 0.0
     settle = SETTLE
-    solver = QUICK
+    solver = quick_solver(step_period)
     stretched = False
     for attempt in range(5):
         tstop = EN_RISE + settle + PERIODS * period
@@ -267,20 +276,24 @@ def measure_point(where, folder, band, vint, period):
                 seen = short_run_period(log)
                 period = max(2 * period if seen is None else seen * (1 + PERIOD_MARGIN), 1.1 * period)
                 continue
-            # At 2 ps a run now and then stops with "Timestep too small" on its very last
+            # At the quick step a run now and then stops with "Timestep too small" on its very last
             # step, where ngspice cuts the step to land on tstop. The same deck with a
             # slightly longer run gets through, and the plain settings come after that.
-            if solver is QUICK and not stretched and "Timestep too small" in text:
+            if solver is not PLAIN and not stretched and "Timestep too small" in text:
                 stretched = True
                 period *= 1 + PERIOD_MARGIN
                 continue
-            if solver is QUICK:
+            if solver is not PLAIN:
                 solver = PLAIN
                 continue
             raise
         cpu += children_cpu() - before
         m = measures(text, NAMES)
         periods = (m["ring2"] - m["ring1"], m["ring3"] - m["ring2"])
+        fitting = quick_solver(sum(periods) / 2)
+        if solver is not PLAIN and solver["step"] > 1.1 * fitting["step"]:
+            solver = fitting
+            continue
         if abs(periods[1] - periods[0]) / periods[1] < SETTLED_TOLERANCE:
             break
         settle *= 2
@@ -331,7 +344,8 @@ def main():
     points = []
     for vint in (VINT_LOW, VINT_HIGH):
         for band in BANDS:
-            point = measure_point(where, folder, band, vint, period_estimate(periods, band, vint))
+            estimate = period_estimate(periods, band, vint)
+            point = measure_point(where, folder, band, vint, estimate, periods.get((band - 1, vint), 0.0))
             cpu.add(point["cpu"])
             periods[band, vint] = 1 / point["f_ring"]
             points.append(point)

@@ -8,7 +8,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 from osc import (FIRST_BAND_STEP, FIRST_GUESS_HZ, PERIOD_MARGIN, VINT_HIGH, VINT_LOW,  # noqa: E402
-                 period_estimate, short_run_period)
+                 PLAIN, period_estimate, quick_solver, short_run_period)
 
 NS = 1e-9
 
@@ -74,3 +74,12 @@ def test_edges_in_the_wrong_order_give_no_period(tmp_path):
     log = tmp_path / "short.log"
     log.write_text("ring1 = 2e-09\nring2 = 1e-09\n")
     assert short_run_period(log) is None
+
+
+@pytest.mark.parametrize("period, step", [(0.0, 2e-12), (0.218 * NS, 2e-12), (0.75 * NS, 3e-12), (1.8 * NS, 4e-12)])
+def test_quick_step_follows_the_period_within_its_range(period, step):
+    assert quick_solver(period)["step"] == pytest.approx(step)
+
+
+def test_plain_settings_keep_the_operating_point_search():
+    assert "gminsteps" not in PLAIN["options"] and "gminsteps" in quick_solver(NS)["options"]
