@@ -19,6 +19,6 @@ hair short of tstop, that cut step is far below the minimum and the run aborts. 
 with tstop at 6.3 ns ran to its end.
 
 ## Fix
-A ring point that stops this way at 2 ps is run again with the run 3% longer. If that fails
-too, it is run at 1 ps with ngspice's own operating point search, which is the deck the bench
-used before.
+A ring point that stops this way at its quick step (2 ps, or up to 4 ps for slow bands) is run
+again with the run 3% longer. If that fails too, it is run at 1 ps with ngspice's own
+operating point search, which is the deck the bench used before.
