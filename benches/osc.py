@@ -24,13 +24,13 @@ BIAS_AVERAGE = 25 * TREF
 LATCH_PULSE = (1.0e-9, 1.2e-9)
 
 # Ring runs first try quick solver settings: a maximum step of a 250th of the
-# period between 2 and 4 ps, and an operating point found by source stepping
+# period between 2 and 3 ps, and an operating point found by source stepping
 # alone, which is where ngspice ends up at tt after two failed gmin ramps. The
 # ring runs at the maximum step throughout, so the step sets both the CPU and
 # the error, which grows as the square of step over period (0.03% at 2 ps and
 # 4.6 GHz). Any run that fails with them is made again with the plain settings.
 QUICK_STEPS = 250
-QUICK_STEP_RANGE = (2e-12, 4e-12)
+QUICK_STEP_RANGE = (2e-12, 3e-12)
 PLAIN = {"step": 1e-12, "options": ""}
 
 # bias run from a conducting start
@@ -276,12 +276,14 @@ def measure_point(where, folder, band, vint, period, step_period=0.0):
                 seen = short_run_period(log)
                 period = max(2 * period if seen is None else seen * (1 + PERIOD_MARGIN), 1.1 * period)
                 continue
-            # At the quick step a run now and then stops with "Timestep too small" on its very last
-            # step, where ngspice cuts the step to land on tstop. The same deck with a
-            # slightly longer run gets through, and the plain settings come after that.
+            # A quick run now and then stops with "Timestep too small": mid-run on a
+            # BSIM-CMG charge (seen at 4 ps), and at 2 ps on its very last step, where
+            # ngspice cuts the step to land on tstop. It is made again at 2 ps and 3% longer, and
+            # with the plain settings after that.
             if solver is not PLAIN and not stretched and "Timestep too small" in text:
                 stretched = True
                 period *= 1 + PERIOD_MARGIN
+                solver = quick_solver(0.0)
                 continue
             if solver is not PLAIN:
                 solver = PLAIN

@@ -18,7 +18,14 @@ ngspice cuts the last step so that it lands on tstop. When the time point before
 hair short of tstop, that cut step is far below the minimum and the run aborts. The same deck
 with tstop at 6.3 ns ran to its end.
 
+## Slow bands at 4 ps
+The step was then made to follow the period, up to 4 ps for the slow bands, where the error
+stays below 0.01%. At ff (signoff sim, schematic) bands 11 and 13 at VINT = 0.2 V stopped
+mid-run at 4 ps, at 4.08 ns and 7.75 ns, with the trouble on `vbn`, and fell back to 1 ps.
+That cost them 21 s and 31 s. Both decks ran to the end at 3 and 3.5 ps.
+
 ## Fix
-A ring point that stops this way at its quick step (2 ps, or up to 4 ps for slow bands) is run
-again with the run 3% longer. If that fails too, it is run at 1 ps with ngspice's own
-operating point search, which is the deck the bench used before.
+The quick step is a 250th of the period, but at most 3 ps. A ring point that stops with
+"Timestep too small" is run again at 2 ps with the run 3% longer. If that fails too, it is
+run at 1 ps with ngspice's own operating point search, which is the deck the bench used
+before.
