@@ -134,8 +134,8 @@ def bias_unit(where, folder, conducting=False):
     """Unit current that the corner's bias cell settles to, and the CPU seconds it took.
 
     With conducting, the cell starts in conduction and runs for BIAS_SHORT_RUN. When the sense
-    current still moves between the halves of the averaging window, the full run from power-up
-    is made instead.
+    current of the last 12 REF cycles differs from that of the 12 before by BIAS_SETTLED_TOLERANCE
+    or more, the full run from power-up is made instead.
     """
     output = Path(folder) / "bias.dat"
     seconds = 0.0
