@@ -52,16 +52,33 @@ NAMES = ["ring1", "ring2", "ring3", "div1", "div2", "iring", "iv2i", "iramp", "v
 def period_estimate(periods, band, vint):
     """Ring period to size the run at one band and VINT, from the periods measured before it, in s.
 
-    Bands run in order at each VINT, the low end first. A band is taken to be no faster than
-    the one before it, and otherwise the step from the two bands before it is carried on. The
-    first band of the low end starts from FIRST_GUESS_HZ, and of the high end from the low end.
+    The low end of the window runs first, band by band. Its estimate is the larger of two: the
+    step from the two bands before carried on (never faster than the band before), and the sum
+    of the increments that the bank's bits gave alone, a bit not yet seen alone counting twice
+    the bit below it. The second holds when the bits are wired out of order. At the high end a
+    band is scaled from its own low end by the ratio of the band before. The first band starts
+    from FIRST_GUESS_HZ at the low end and from its own low end at the high end.
     """
     if band == 0:
         return 1 / FIRST_GUESS_HZ if vint == VINT_LOW else periods[0, VINT_LOW]
-    before = periods[band - 1, vint]
+    if vint == VINT_HIGH:
+        ratio = periods[band - 1, VINT_HIGH] / periods[band - 1, VINT_LOW]
+        return periods[band, VINT_LOW] * ratio * (1 + PERIOD_MARGIN)
+
+    base = periods[0, vint]
+    increments = []
+    for bit in range(4):
+        weight = 1 << bit
+        if weight < band:
+            increments.append(periods[weight, vint] - base)
+        else:
+            increments.append(2 * increments[-1] if increments else base * FIRST_BAND_STEP)
+    summed = base + sum(increment for bit, increment in enumerate(increments) if band >> bit & 1)
     if band == 1:
-        return before * (1 + FIRST_BAND_STEP)
-    return max(before, 2 * before - periods[band - 2, vint]) * (1 + PERIOD_MARGIN)
+        return summed
+    before = periods[band - 1, vint]
+    carried = max(before, 2 * before - periods[band - 2, vint])
+    return max(summed, carried) * (1 + PERIOD_MARGIN)
 
 
 def quick_solver(period):
@@ -347,7 +364,8 @@ def main():
     for vint in (VINT_LOW, VINT_HIGH):
         for band in BANDS:
             estimate = period_estimate(periods, band, vint)
-            point = measure_point(where, folder, band, vint, estimate, periods.get((band - 1, vint), 0.0))
+            step_period = min(periods[band - 1, vint], estimate) if band else 0.0
+            point = measure_point(where, folder, band, vint, estimate, step_period)
             cpu.add(point["cpu"])
             periods[band, vint] = 1 / point["f_ring"]
             points.append(point)

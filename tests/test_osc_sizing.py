@@ -18,6 +18,15 @@ def close(value):
     return pytest.approx(value, rel=1e-9, abs=0)
 
 
+def ladder(step=0.1 * NS, first=1.0 * NS, bands=16, vint=VINT_LOW, order=(0, 1, 2, 3)):
+    """Periods that grow by step for each unit of bank weight, the bits wired in the given order."""
+    periods = {}
+    for band in range(bands):
+        weight = sum(1 << order[bit] for bit in range(4) if band >> bit & 1)
+        periods[band, vint] = first + step * weight
+    return periods
+
+
 def test_first_point_uses_the_fixed_guess():
     assert period_estimate({}, 0, VINT_LOW) == close(1 / FIRST_GUESS_HZ)
 
@@ -28,30 +37,44 @@ def test_high_end_starts_from_the_low_end():
 
 
 def test_second_band_allows_a_large_step():
-    periods = {(0, VINT_HIGH): 0.2 * NS}
-    assert period_estimate(periods, 1, VINT_HIGH) == close(0.2 * NS * (1 + FIRST_BAND_STEP))
+    periods = {(0, VINT_LOW): 0.8 * NS}
+    assert period_estimate(periods, 1, VINT_LOW) == close(0.8 * NS * (1 + FIRST_BAND_STEP))
 
 
 def test_step_from_two_bands_is_carried_on():
-    periods = {(4, VINT_LOW): 1.0 * NS, (5, VINT_LOW): 1.1 * NS}
-    assert period_estimate(periods, 6, VINT_LOW) == close(1.2 * NS * (1 + PERIOD_MARGIN))
+    # a linear bank: band 6 is 1.6 ns, from either the bits or the step of bands 4 and 5
+    assert period_estimate(ladder(bands=6), 6, VINT_LOW) == close(1.6 * NS * (1 + PERIOD_MARGIN))
+
+
+def test_bit_sum_covers_a_bank_wired_out_of_order():
+    # bits 0 and 3 swapped: band 9 holds weights 8 and 1 like band 9 in order, band 8 only 1
+    periods = ladder(bands=9, order=(3, 1, 2, 0))
+    assert periods[8, VINT_LOW] == close(1.1 * NS)
+    assert period_estimate(periods, 9, VINT_LOW) == close(1.9 * NS * (1 + PERIOD_MARGIN))
+
+
+def test_unseen_bit_counts_twice_the_bit_below():
+    # band 4 alone: bits 0 and 1 gave 0.1 and 0.2 ns, so bit 2 is taken as 0.4 ns
+    assert period_estimate(ladder(bands=4), 4, VINT_LOW) == close(1.4 * NS * (1 + PERIOD_MARGIN))
 
 
 def test_faster_band_never_shortens_the_estimate():
-    # band 5 faster than band 4 (a miswired bank): band 6 is sized from band 5, not below it
-    periods = {(4, VINT_LOW): 1.4 * NS, (5, VINT_LOW): 1.0 * NS}
-    assert period_estimate(periods, 6, VINT_LOW) == close(1.0 * NS * (1 + PERIOD_MARGIN))
+    # band 6 faster than band 5 but slower than the bits suggest: band 7 is sized from band 6
+    periods = ladder(bands=7, step=0.001 * NS)
+    periods[5, VINT_LOW], periods[6, VINT_LOW] = 1.5 * NS, 1.2 * NS
+    assert period_estimate(periods, 7, VINT_LOW) == close(1.2 * NS * (1 + PERIOD_MARGIN))
 
 
-def test_estimate_uses_its_own_window_end():
-    periods = {(4, VINT_LOW): 1.0 * NS, (5, VINT_LOW): 1.1 * NS,
-               (4, VINT_HIGH): 0.5 * NS, (5, VINT_HIGH): 0.52 * NS}
-    assert period_estimate(periods, 6, VINT_HIGH) == close(0.54 * NS * (1 + PERIOD_MARGIN))
+def test_high_end_follows_its_own_low_end():
+    periods = {(5, VINT_LOW): 1.5 * NS, (6, VINT_LOW): 1.6 * NS, (5, VINT_HIGH): 0.5 * NS}
+    assert period_estimate(periods, 6, VINT_HIGH) == close(1.6 * NS / 3 * (1 + PERIOD_MARGIN))
 
 
 def test_missing_band_before_fails():
+    periods = ladder(bands=6)
+    del periods[5, VINT_LOW]
     with pytest.raises(KeyError):
-        period_estimate({(5, VINT_LOW): 1.1 * NS}, 6, VINT_LOW)
+        period_estimate(periods, 6, VINT_LOW)
 
 
 def test_period_of_a_short_run(tmp_path):
