@@ -28,9 +28,12 @@ LATCH_PULSE = (1.0e-9, 1.2e-9)
 # alone, which is where ngspice ends up at tt after two failed gmin ramps. The
 # ring runs at the maximum step throughout, so the step sets both the CPU and
 # the error, which grows as the square of step over period (0.03% at 2 ps and
-# 4.6 GHz). Any run that fails with them is made again with the plain settings.
+# 4.6 GHz). A run whose step was more than STEP_SLACK times the one its own
+# period gives is repeated at that step. Any run that fails with the quick
+# settings is made again with the plain settings.
 QUICK_STEPS = 250
 QUICK_STEP_RANGE = (2e-12, 3e-12)
+STEP_SLACK = 1.25
 PLAIN = {"step": 1e-12, "options": ""}
 
 # bias run from a conducting start
@@ -310,7 +313,7 @@ def measure_point(where, folder, band, vint, period, step_period=0.0):
         m = measures(text, NAMES)
         periods = (m["ring2"] - m["ring1"], m["ring3"] - m["ring2"])
         fitting = quick_solver(sum(periods) / 2)
-        if solver is not PLAIN and solver["step"] > 1.1 * fitting["step"]:
+        if solver is not PLAIN and solver["step"] > STEP_SLACK * fitting["step"]:
             solver = fitting
             continue
         if abs(periods[1] - periods[0]) / periods[1] < SETTLED_TOLERANCE:
@@ -364,7 +367,9 @@ def main():
     for vint in (VINT_LOW, VINT_HIGH):
         for band in BANDS:
             estimate = period_estimate(periods, band, vint)
-            step_period = min(periods[band - 1, vint], estimate) if band else 0.0
+            before = [periods[other, vint] for other in (band - 1, band - 2) if other >= 0]
+            # the step from the shortest of the estimate and the two bands before, 2 ps for band 0
+            step_period = min([estimate] + before) if before else 0.0
             point = measure_point(where, folder, band, vint, estimate, step_period)
             cpu.add(point["cpu"])
             periods[band, vint] = 1 / point["f_ring"]
