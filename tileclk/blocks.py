@@ -127,8 +127,14 @@ def pwl(edges, vdd):
     return " ".join(f"{t:.5e} {v:.4g}" for t, v in points)
 
 
-def thcp_gain(where, folder, cpu, lead, iramp, vbn):
-    """OTA output current per second of error, the output limit and the zero offset, at one DIV2 lead."""
+def thcp_gain(where, folder, cpu, lead, band, vint, vbn):
+    """OTA output charge per second of error, the output limit and the zero offset, at one DIV2 lead.
+
+    The THCP works into the V2I and ring at the point's band and lock VINT, so IPROP sits at
+    the master's level of that corner and the ramp comes from the V2I's own mirror. A fixed
+    diode on IPROP with an ideal ramp mirror read about 6% more charge gain than the THCP
+    gives in the loop.
+    """
     vdd = where["vdd"]
     start = 2e-9
     ref, dive, div, rst, errors = [], [], [], [], []
@@ -150,7 +156,8 @@ def thcp_gain(where, folder, cpu, lead, iramp, vbn):
                        f"nbuf_{name}_p2 {name} {name}_b vdd vdd pmos_lvt l=20n nfin=4\n"
                        f"nbuf_{name}_n2 {name} {name}_b 0 0 nmos_lvt l=20n nfin=4\n"
                        + wire(f"{name}_b", name))
-    deck = f"""* thcp gain, DIV2 lead {lead * 1e12:.0f} ps, ramp {iramp * 1e6:.2f} uA
+    bits = "\n".join(f"vb{bit} b{bit} 0 {vdd if band >> bit & 1 else 0}" for bit in range(4))
+    deck = f"""* thcp gain, DIV2 lead {lead * 1e12:.0f} ps, band {band}, vint {vint:.5f}
 {preamble(where)}
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
@@ -164,15 +171,22 @@ vrst rst_src 0 pwl({pwl(rst, vdd)})
 vbn vbn_src 0 {vbn:.6f}
 rbn vbn_src vbn 1k
 cbn vbn 0 1p
-iramp_ref ramp_gate 0 {iramp:.6g}
-nramp_ref ramp_gate ramp_gate vdd vdd pmos_lvt l=40n nfin=8
-nramp iramp ramp_gate vdd vdd pmos_lvt l=40n nfin=8
-* V2I master stand-in on IPROP, at the master's size and current
-vprop iprop master 0
-nmaster master master vdd vdd pmos_lvt l=40n nfin=139
-imaster master 0 0.45m
-{wire("en", "refin", "ramp_gate", "iramp", "master")}
-xthcp dive div ref rst en iramp vbn iprop vdd 0 thcp
+xthcp dive div ref rst en iramp vbn iprop_thcp vdd 0 thcp
+vprop iprop_thcp iprop 0
+
+* V2I and ring at the lock point, with the div2 and buffer loads of the ring runs
+vvint vint 0 {vint:.6f}
+ven_ring en_ring_src 0 pwl(0 0 50p 0 70p {vdd})
+ren_ring en_ring_src en_ring 200
+{bits}
+xv2i vint iprop iramp vbn en_ring vcp vcn vdd 0 v2i
+xring vcp vcn b3 b2 b1 b0 en_ring p0 p1 p2 p3 n0 n1 n2 n3 vdd 0 ring
+xdiv2 p3 q qb vdd 0 div2
+nbuf_p buf n3 vdd vdd pmos_lvt l=20n nfin=2
+nbuf_n buf n3 0 0 nmos_lvt l=20n nfin=2
+nq_p qload q vdd vdd pmos_lvt l=20n nfin=2
+nq_n qload q 0 0 nmos_lvt l=20n nfin=2
+{wire("en", "refin", "iprop_thcp", "iprop", "en_ring", "buf", "qload")}
 .options method=trap
 .tran 1p {tstop:.5e} 0 2p
 .control
@@ -392,8 +406,8 @@ def characterise(where, folder, cpu, points=model.POINTS):
     for n, lead in THCP_LEADS.items():
         if n not in points and len(points) == 1:
             continue
-        iramp = operating[n][2] if n in operating else operating[fastest][2]
-        result = thcp_gain(where, folder, cpu, lead, iramp, vbn)
+        ring_band, lock_vint, iramp = operating[n] if n in operating else operating[fastest]
+        result = thcp_gain(where, folder, cpu, lead, ring_band, lock_vint, vbn)
         per_amp[lead] = result["charge_gain"] / pulse / iramp
         limits.append(result["charge_limit"] / (pulse - 0.4e-9))
         offsets.append(result["offset"])

@@ -1,0 +1,48 @@
+# THCP charge gain read on a stand-in for the V2I
+
+The model's Kp takes the THCP charge gain from a characterisation run. That run drove the
+ramp from an ideal current through an 8:8 PMOS mirror and loaded IPROP with a 139-fin diode
+carrying a fixed 0.45 mA, the size of the V2I master but not its current at the corner.
+
+## What was seen
+With a 0 V probe between the THCP output and IPROP in a shortened copy of the CI settling
+deck (loop bench, schematic, wire_scale 1, N = 16, cycles 1 to 29), the charge per picosecond
+of error was lower than the characterisation's at every corner, and so was its zero.
+
+| Corner | stand-in | in the loop | real V2I and ring | zero: stand-in, loop, real V2I |
+|---|---|---|---|---|
+| tt | 78.9 aC/ps | 74.7 aC/ps | 75.2 aC/ps | 1.6, 3.3, 3.9 ps |
+| ss | 73.7 aC/ps | 69.6 aC/ps | 71.9 aC/ps | −8.1, 1.0, 1.0 ps |
+| ff | 80.6 aC/ps | 75.2 aC/ps | 76.3 aC/ps | 5.3, 11.7, 13.3 ps |
+
+IPROP sat at 0.329, 0.289 and 0.376 V on the stand-in against 0.325, 0.279 and 0.364 V in
+the loop, and the ramp ran from the V2I's own 7-fin mirror in the loop.
+
+## Fix
+The characterisation now runs the THCP into the V2I and the transistor ring at the point's
+band and lock VINT, with the ring's div2 and buffer loads, and takes IRAMP from the V2I. The
+charge gain then lands within 0.7% (tt), 3.4% (ss) and 1.4% (ff) of the loop's, and the zero
+within 1.6 ps. Each THCP run costs about 100 to 115 s of CPU instead of a few seconds,
+because the ring runs through its 50 ns. A 4 ps maximum step stopped with "Timestep too
+small" at ff, so the runs stay at 2 ps.
+
+The model bench (schematic, wire_scale 1) with this change:
+
+| Corner | Kp over N = 8 to 16 | Kp at N = 16 | bandwidth | least phase margin | cpu_s |
+|---|---|---|---|---|---|
+| tt | 0.123 to 0.164 | 0.1490 | 8.28 to 9.80 MHz | 58.3 deg | 592 |
+| ss | 0.101 to 0.150 | 0.1014 | 7.22 to 9.26 MHz | 54.4 deg | 451 |
+| ff | 0.153 to 0.167 | 0.1587 | 9.42 to 9.92 MHz | 64.4 deg | 526 |
+
+Before the change the same bench read Kp 0.129 to 0.172 (tt), 0.104 to 0.154 (ss) and 0.162
+to 0.177 (ff). Kp now falls under the specification's 0.127 at tt too (N = 12), and further
+under it at ss. The bandwidth and phase margin rows are still met at every corner.
+
+## What is left
+At tt the model's Kp at N = 16 is within 0.3% of the kick measured in the settling run, and
+at ss within 3.4%. The model's Kp at N = 16 is now 0.1587 at ff against a proportional kick of 0.1489 measured
+in the settling run, 6.6% apart. The THCP explains 1.4% of that. The rest is the ring's gain
+on IPROP, 8.32 GHz/mA in the model (the IPROP share of 5.50 times the ring table's slope of
+1.51 GHz/mA) against 7.92 GHz/mA on the behavioural ring fitted at the corner. The model's
+slope comes from a 10 mV segment of the band table between the lock point and the upper
+inner preset, and the next segment of the same table reads 2.15 GHz/mA.
