@@ -27,7 +27,9 @@ Three things in the settling run are outside the fitted equation.
    follows it through the V2I base current, as in the note on the ring drift after enable.
    Taking the VINT part out of the ring frequency leaves a drift of −1730 + 1620·exp(−t/54 ns)
    ppm at tt, −595 + 594·exp(−t/127 ns) at ss and −2315 + 2010·exp(−t/37 ns) at ff, with t from
-   the loop closing. The fit has only a constant frequency error.
+   the loop closing. VBN is still 0.20 mV (tt), 0.16 mV (ss) and 0.25 mV (ff) above its final
+   level when the loop closes at 12 ns, and falls by half in 25 to 50 ns. The fit has only a
+   constant frequency error.
 2. The first THCP sample after the loop closes is void. DIV is held until 1 ns before the
    loop closes, so the THCP never sees its end-of-cycle condition and CRAMP charges to VDD.
    Both holds then sample the rail and the first pulse carries almost no charge (−0.25,
