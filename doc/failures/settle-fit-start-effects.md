@@ -32,9 +32,9 @@ Three things in the settling run are outside the fitted equation.
    constant frequency error.
 2. The first THCP sample after the loop closes is void. DIV is held until 1 ns before the
    loop closes, so the THCP never sees its end-of-cycle condition and CRAMP charges to VDD.
-   Both holds then sample the rail and the first pulse carries almost no charge (−0.25,
-   +0.42 and −1.87 ps equivalent at tt, ss and ff, instead of about 15 ps). The model and the
-   fit both count a proportional kick in cycle 0.
+   Both holds then sample the rail, and the first pulse moves the DIV edge by −0.25, +0.42
+   and −1.87 ps at tt, ss and ff instead of 10 to 15 ps. The model and the fit both count a
+   proportional kick in cycle 0.
 3. The two paths settle at different zeros. The loop ends at e = −7.4 ps (tt), −6.7 ps (ss)
    and −9.8 ps (ff), the zero of the integral path. The THCP's own zero is +4.4, +2.0 and
    +12.6 ps in the loop. A sum of e[k] with no offset of its own cannot hold a settled error.
