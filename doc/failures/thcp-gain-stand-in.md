@@ -39,10 +39,23 @@ to 0.177 (ff). Kp now falls under the specification's 0.127 at tt too (N = 12), 
 under it at ss. The bandwidth and phase margin rows are still met at every corner.
 
 ## What is left
-At tt the model's Kp at N = 16 is within 0.3% of the kick measured in the settling run, and
-at ss within 3.4%. The model's Kp at N = 16 is now 0.1587 at ff against a proportional kick of 0.1489 measured
-in the settling run, 6.6% apart. The THCP explains 1.4% of that. The rest is the ring's gain
-on IPROP, 8.32 GHz/mA in the model (the IPROP share of 5.50 times the ring table's slope of
-1.51 GHz/mA) against 7.92 GHz/mA on the behavioural ring fitted at the corner. The model's
-slope comes from a 10 mV segment of the band table between the lock point and the upper
-inner preset, and the next segment of the same table reads 2.15 GHz/mA.
+At N = 16 the model's Kp is now within 0.3% (tt), 3.4% (ss) and 6.6% (ff) of the kick
+measured in the settling run. At ff the THCP explains 1.4% of the gap, and the rest is the
+ring's gain on IPROP, 8.32 GHz/mA in the model against 7.92 GHz/mA on the behavioural ring.
+
+The model takes that gain as the IPROP share times the band table's slope, and the share
+compares the ring pulled by 10 µA with the table interpolated at the same VINT. Two ring runs
+at the lock point of the characterisation, one pulled and one not, give the gain directly
+from their frequencies:
+
+| Corner | model, share times slope | two runs at one VINT | share from the two runs |
+|---|---|---|---|
+| tt | 7.93 GHz/mA (4.49 × 1.77) | 7.99 GHz/mA | 4.40 |
+| ss | 5.64 GHz/mA (2.68 × 2.11) | 5.63 GHz/mA | 2.74 |
+| ff | 8.32 GHz/mA (5.50 × 1.51) | 7.83 GHz/mA | 5.13 |
+
+At ff the table interpolated at the lock point reads IRING 3.7 µA under the unpulled run,
+which moves the share by 7%. With the gain from the two runs the model's Kp at N = 16 would be
+0.150 (tt), 0.101 (ss) and 0.149 (ff), within 0.4%, 3.1% and 0.2% of the settling run's kick.
+The share is computed in the characterisation's ring part, which takes its figures from the
+pulled ring point.
