@@ -57,5 +57,4 @@ from their frequencies:
 At ff the table interpolated at the lock point reads IRING 3.7 µA under the unpulled run,
 which moves the share by 7%. With the gain from the two runs the model's Kp at N = 16 would be
 0.150 (tt), 0.101 (ss) and 0.149 (ff), within 0.4%, 3.1% and 0.2% of the settling run's kick.
-The share is computed in the characterisation's ring part, which takes its figures from the
-pulled ring point.
+The unpulled run at the lock point costs about 5 s of CPU a point.
