@@ -43,8 +43,8 @@ A per-cycle loop with the direct gains, the measured drift, the void first cycle
 zeros rebuilds the settling run within 2.6 ps (tt), 2.2 ps (ss) and 5.1 ps (ff) over 60
 cycles, and the same fit on it reads Kp 0.140, 0.084 and 0.102 and Ki 0.0102, 0.0076 and
 0.0024, close to the run's own figures. Without the three effects the fit returns the direct
-gains exactly. No effect can be left out alone. For example, at ff without the void
-cycle but with the drift and the zeros the fit gives Ki −0.005.
+gains exactly. Removing any one of them alone does not bring the fit back. For example,
+at ff without the void cycle but with the drift and the zeros the fit gives Ki −0.005.
 
 ## Next step
 These are properties of the bench and the fit, not of the loop, and they sit in the loop

@@ -22,8 +22,8 @@ the loop, and the ramp ran from the V2I's own 7-fin mirror in the loop.
 The characterisation now runs the THCP into the V2I and the transistor ring at the point's
 band and lock VINT, with the ring's div2 and buffer loads, and takes IRAMP from the V2I. The
 charge gain then lands within 0.7% (tt), 3.4% (ss) and 1.4% (ff) of the loop's, and the zero
-within 1.6 ps. Each THCP run costs about 100 to 115 s of CPU instead of 45 s (ss),
-because the ring runs through its 50 ns. A 4 ps maximum step stopped with "Timestep too
+within 1.6 ps. Each THCP run costs about 100 to 115 s of CPU, against 45 s for the
+stand-in deck at ss, because the ring runs through its 50 ns. A 4 ps maximum step stopped with "Timestep too
 small" at ff, so the runs stay at 2 ps.
 
 The model bench (schematic, wire_scale 1) with this change:
