@@ -38,6 +38,17 @@ Before the change the same bench read Kp 0.129 to 0.172 (tt), 0.104 to 0.154 (ss
 to 0.177 (ff). Kp now falls under the specification's 0.127 at tt too (N = 12), and further
 under it at ss. The bandwidth and phase margin rows are still met at every corner.
 
+The loop bench at ff (schematic, wire_scale 1) with this change reads model_kp 0.1587 against
+the settling run's fitted 0.1107, 30.3% apart (34.0% before), and Ki is unchanged at 59.7%,
+since the settling run itself is the same. The model's agreement with the runs moved the
+other way: 31.9% on the settling run (24.0% before), 13.9% on the frequency step (9.7%) and
+18.1% on the transistor run (23.7%). The THCP zero at ff is now 13.3 ps instead of 5.3 ps, and
+two things in the model then show more. The model's integral path settles near e = 0.5 ps,
+from the pump's up and down currents alone, while the pump bench reads a zero of −9.1 ps and
+the settling run settles at −9.8 ps. The model's frequency step also starts from the lock
+VINT without the standing THCP kick, so its VINT trace carries about +0.13 mV of settling
+that the run had finished before its step (the model ends at −1.19 mV, the run at −1.32 mV).
+
 ## What is left
 At N = 16 the model's Kp is now within 0.3% (tt), 3.4% (ss) and 6.6% (ff) of the kick
 measured in the settling run. At ff the THCP explains 1.4% of the gap, and the rest is the
