@@ -20,6 +20,13 @@ the VINT step. This measures each path directly, without the fit.
 The direct Ki agrees with the model within 2% at every corner, and the direct Kp sits 4 to
 11% under it (see the note on the THCP stand-in). The fit reads far lower than either.
 
+Some suspects are ruled out by the same runs. The THCP output stays linear in the error up to
+the 100 ps step, where it carries about 4 µA against a limit of 14 to 16 µA. The ring's
+frequency follows each pulse within about 0.3 ns at both ends, so the pulse keeps the width
+that the model gives it. The behavioural ring's gain on IPROP (8.01, 5.64 and 7.92 GHz/mA at
+tt, ss and ff) is within 1.2% of two transistor ring runs at the lock point with and without a
+10 µA pull.
+
 ## Cause
 Three things in the settling run are outside the fitted equation.
 
