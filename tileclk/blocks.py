@@ -404,7 +404,11 @@ def characterise(where, folder, cpu, points=model.POINTS, levels=None):
             raise SimulationError(f"no band reaches {n / TREF / 1e9:g} GHz at the upper inner preset")
 
         # the ring around the lock VINT, and the share of IPROP that reaches it
+        # Within the lock span the table holds only the lock runs, which share one length. A
+        # probe point from a run of another length sits a few microamps off, and so close to the
+        # lock runs that the ring gain between them is lost in it.
         vint = model.vint_for(blocks_from(4.0), setting.band, n / TREF)
+        table[setting.band] = [row for row in table[setting.band] if abs(row[0] - vint) > LOCK_SPAN / 2]
         for offset in (-LOCK_SPAN / 2, LOCK_SPAN / 2):
             point = ring_point(where, folder, cpu, setting.band, vint + offset, vbn, guess=n / TREF)
             table[setting.band].append((vint + offset, point["iring"], point["freq"]))
