@@ -261,11 +261,12 @@ def test_read_wave_missing_file(tmp_path):
 
 # Loop gains from e[k]
 
-def sampled_loop(start, kp, ki, offset, count):
+def sampled_loop(start, kp, ki, offset, count, zero=0.0, void_first=False):
     errors, total = [start], 0.0
-    for _ in range(count - 1):
-        total += errors[-1]
-        errors.append((1 - kp) * errors[-1] - ki * total - offset)
+    for k in range(count - 1):
+        total += errors[-1] - zero
+        proportional = 0.0 if void_first and k == 0 else kp
+        errors.append((1 - proportional) * errors[-1] - ki * total - offset)
     return np.array(errors)
 
 
@@ -296,6 +297,15 @@ def test_loop_gains_sign_of_step():
     up = loop_gains(sampled_loop(100 * PS, 0.155, 0.010, 0.0, 60))
     down = loop_gains(sampled_loop(-100 * PS, 0.155, 0.010, 0.0, 60))
     assert up[:2] == pytest.approx(down[:2], rel=1e-6)
+
+
+@pytest.mark.parametrize("zero", [-7 * PS, 0.0, 9 * PS])
+def test_loop_gains_with_void_first_kick_and_integral_zero(zero):
+    errors = sampled_loop(100 * PS, 0.150, 0.0095, 0.8 * PS, 60, zero=zero, void_first=True)
+    kp, ki, _ = loop_gains(errors)
+    assert kp == pytest.approx(0.150, rel=0.01)
+    assert ki == pytest.approx(0.0095, rel=0.01)
+    assert abs(errors[-1] - zero) < 5 * PS
 
 
 def test_loop_gains_reject_short_or_garbled():

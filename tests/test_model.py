@@ -75,10 +75,15 @@ def test_frequency_step_sees_a_factor_of_two_in_ki(setting):
     assert model.agreement(reference, reference, final) == 0
 
 
-def test_transient_from_the_lock_voltage_is_the_phase_step(setting):
+def test_transient_after_a_restart_loses_only_the_first_proportional_kick(setting):
+    kp, ki = model.gains(BLOCKS, N, setting)
     vint = model.vint_for(BLOCKS, setting.band, N / model.TREF)
-    assert np.allclose(model.transient(BLOCKS, N, setting, vint, 30e-12, 40),
-                       model.phase_step(BLOCKS, N, setting, 30e-12, 40))
+    restarted = model.transient(BLOCKS, N, setting, vint, 30e-12, 40)
+    locked = model.phase_step(BLOCKS, N, setting, 30e-12, 40)
+    assert locked[1] == pytest.approx((1 - kp - ki) * 30e-12, abs=0.3e-12)
+    assert restarted[1] == pytest.approx((1 - ki) * 30e-12, abs=0.3e-12)
+    assert np.all(restarted[1:5] > locked[1:5] + 2e-12)
+    assert abs(restarted[-1]) < 3e-12 and abs(locked[-1]) < 3e-12
     # a preset 0.5% slow leaves DIV later and later at first
     slow = model.vint_for(BLOCKS, setting.band, 0.995 * N / model.TREF)
     late = model.transient(BLOCKS, N, setting, slow, 0.0, 40)

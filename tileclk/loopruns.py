@@ -15,6 +15,12 @@ M_CODE = N // 2 - 4
 BIAS_SETTLE = 1e-6
 STEP = 2e-12
 
+# Shunts that let the operating point converge: 10 Gohm for the transistor tile (40 pA on
+# VINT), 1 Gohm for the settling deck, whose PFD clear node needs it (0.4 nA on VINT, a static
+# phase of about 0.2 ps).
+TILE_SHUNT = 1e10
+SETTLE_SHUNT = 1e9
+
 # Start timeline, seconds. The TSPC dividers have no DC operating point, so every tile deck
 # starts with uic from .ic on VDD, VINT and the bias nodes.
 T_ENABLE = 0.3e-9
@@ -95,11 +101,12 @@ TILE_PORTS = ("refin clk b3 b2 b1 b0 m2 m1 m0 icp3 icp2 icp1 icp0 vpre5 vpre4 vp
               " en_ring en_loop pfd_clr div_rst vint ref div vdd 0")
 
 
-def deck(where, title, body, t_stop, saves, output, initial, step=STEP, top=True, extra=(), solved=False):
+def deck(where, title, body, t_stop, saves, output, initial, step=STEP, top=True, extra=(), solved=False,
+         shunt=TILE_SHUNT):
     """A tile deck: title, includes, supply, REF, body lines, .ic, trap .tran and wrdata.
 
-    With solved, the run starts from an operating point with the .ic nodes held, otherwise
-    from uic.
+    With solved, the run starts from an operating point with the .ic nodes held and a shunt
+    of that many ohms on every node, otherwise from uic.
     """
     vdd = where["vdd"]
     lines = [f"* {title}", spice.preamble(where, top=top), *extra]
@@ -109,8 +116,8 @@ def deck(where, title, body, t_stop, saves, output, initial, step=STEP, top=True
     if solved:
         # The internal drain nodes of the devices start where they belong, so VBN takes no kick
         # at the first step. The operating point of the whole tile is reached only by source
-        # stepping with a 10 Gohm shunt on every node (40 pA on VINT at most).
-        lines.append(".options method=trap klu rshunt=1e10")
+        # stepping with a shunt on every node.
+        lines.append(f".options method=trap klu rshunt={shunt:g}")
         lines.append(f".tran 0.5p {t_stop:.9g} 0 {step:g}")
     else:
         lines.append(".options method=trap klu")
@@ -371,7 +378,7 @@ class Bench:
         initial["force"] = vints[0]
         text = deck(self.where, f"behavioural ring sense currents, band {band}", body + force, t_stop,
                     ["v(xtile.xringdiv.sense)", "v(ref)"], "sense.txt", initial | self.ics,
-                    extra=settling_extra(ring))
+                    extra=settling_extra(ring), solved=True, shunt=SETTLE_SHUNT)
         t, sense, ref = self.run(text, "sense", "sense.txt", t_stop)
         rises = self.edges(t, ref)
         if rises.size < 2:
@@ -405,9 +412,10 @@ class Bench:
         timing = {"en_ring": (0, [T_ENABLE]), "div_rst": (1, [t_release]), "pre": (1, [t_loop]),
                   "pfd_clr": (1, [t_loop]), "en_loop": (0, [t_loop])}
         body, initial = settling_body(self.where, band, vint, icp, timing, params, code)
+        initial["xtile.xringdiv.psi"] = params["psi0"]
         text = deck(self.where, f"settling run, behavioural ring and dividers, band {band}, icp {icp}", body,
                     t_stop, ["v(ref)", "v(div)", "v(vint)"], "settle.txt", initial | self.ics, step=step,
-                    extra=settling_extra(params))
+                    extra=settling_extra(params), solved=True, shunt=SETTLE_SHUNT)
         name = f"settle_{step * 1e12:g}ps"
         t, ref, div, vint_wave = self.run(text, name, "settle.txt", t_stop)
         return t_loop, t_stop, t, ref, div, vint_wave

@@ -204,16 +204,20 @@ def slope(x, y):
 
 
 def loop_gains(errors, cycles=60):
-    """Kp, Ki and c of e[k+1] = (1 - Kp)*e[k] - Ki*(e[0] + ... + e[k]) - c, fitted over the first cycles.
+    """Kp, Ki and c of e[k+1] = (1 - Kp)*e[k] - Ki*(e[0] - z + ... + e[k] - z) - c, fitted over the first cycles.
 
-    The fit is an ordinary least-squares solve over the cycles - 1 steps. It raises if there
-    are fewer errors than cycles, or if the errors hold too little to part the three terms.
+    z is the integral path's own zero, which the pump's offset sets apart from the THCP's, so
+    the fit holds a settled error. The step from e[0] is left out, because the THCP's first
+    sample after the divider restarts has nothing to hold. The fit is an ordinary least-squares
+    solve over the remaining steps. It raises if there are fewer errors than cycles, or if the
+    errors hold too little to part the four terms.
     """
     errors = _series("phase errors", errors, cycles)[:cycles]
-    present, following = errors[:-1], errors[1:]
-    total = np.cumsum(errors)[:-1]
-    basis = np.column_stack([present, -total, -np.ones_like(present)])
-    if np.linalg.matrix_rank(basis) < 3:
-        raise MeasureError("phase errors too plain to fit Kp, Ki and an offset")
-    (kept, ki, offset), *_ = np.linalg.lstsq(basis, following, rcond=None)
+    present, following = errors[1:-1], errors[2:]
+    total = np.cumsum(errors)[1:-1]
+    count = np.arange(2, cycles, dtype=float)
+    basis = np.column_stack([present, -total, -np.ones_like(present), count])
+    if np.linalg.matrix_rank(basis) < 4:
+        raise MeasureError("phase errors too plain to fit Kp, Ki and the two zeros")
+    (kept, ki, offset, _), *_ = np.linalg.lstsq(basis, following, rcond=None)
     return float(1 - kept), float(ki), float(offset)

@@ -230,6 +230,8 @@ class Tile:
     pulse_age: int = 0            # REF periods the running UP pulse has crossed
     clear: bool = True            # PFD clear as the last REF edge saw it
     early_error: float = 0.0      # DIV minus REF of a DIV edge that came before its REF edge
+    ramp_ready: bool = True       # the THCP ramp has seen a DIV edge since the divider restarted
+    early_void: bool = False      # the early DIV edge's THCP sample is void
     freq: float = 0.0
     min_period: float = math.inf
     carried: list = field(default_factory=list)
@@ -239,10 +241,14 @@ class Tile:
             return 0.0
         return max(self.freq_scale * ring_frequency(self.blocks, self.band, self.vint, iprop), 0.0)
 
-    def lock(self, band, n, icp, vint, error):
-        """Closed-loop state with the next DIV edge at error after the next REF edge."""
+    def lock(self, band, n, icp, vint, error, restarted=False):
+        """Closed-loop state with the next DIV edge at error after the next REF edge.
+
+        With restarted, the divider has just been released, so the THCP's first sample is void.
+        """
         self.band, self.n, self.icp, self.vint = band, n, icp, vint
         self.held, self.stuck, self.carried, self.clear, self.pulse_age = False, False, [], False, 0
+        self.ramp_ready, self.early_void = not restarted, restarted
         frequency = self.frequency()
         if error >= 0:
             self.count, self.pfd = n - frequency * error, 0
@@ -261,6 +267,7 @@ class Tile:
         if ctrl.div_rst:
             self.held, self.count = True, 0.0
             self.n = 2 * (ctrl.m_sel + 4)
+            self.ramp_ready = False
         elif self.held:
             self.held, self.count = False, 0.0
         running = bool(ctrl.en_ring and ctrl.en_bias) and not self.stuck
@@ -274,8 +281,10 @@ class Tile:
         self.carried = []
         iprop = 0.0
 
-        def pair(error, t_reset_end):
-            if ctrl.en_loop and t_reset_end < blocks.ref_high:
+        # While DIV is held the ramp sits at the rail, so the first sample after a divider
+        # restart drives no pulse.
+        def pair(error, t_reset_end, void=False):
+            if ctrl.en_loop and t_reset_end < blocks.ref_high and not void:
                 gain = blocks.thcp_gain[self.n]
                 current = float(np.clip(gain * (error - blocks.thcp_offset), -blocks.thcp_limit, blocks.thcp_limit))
                 events.append((t_reset_end, "pulse", current))
@@ -293,7 +302,7 @@ class Tile:
         elif self.pfd == -1:
             end = blocks.t_reset
             events.append((end, "charge", self.icp * (blocks.pump_up * end - blocks.pump_dn * (end - self.pulse_start))))
-            pair(self.early_error, end)
+            pair(self.early_error, end, self.early_void)
             self.pfd = 0
         elif self.pfd == 0:
             self.pfd, self.pulse_start, self.pulse_age = 1, 0.0, 0
@@ -317,15 +326,17 @@ class Tile:
                 time, self.count = t_div, 0.0
                 edges.append(time)
                 self.n = 2 * (ctrl.m_sel + 4)
+                void, self.ramp_ready = not self.ramp_ready, True
                 if pumping:
                     if self.pfd == 1:
                         end = time + blocks.t_reset
                         charge = self.icp * (blocks.pump_up * (end - self.pulse_start) - blocks.pump_dn * blocks.t_reset)
                         events.append((end, "charge", charge))
-                        pair(time - self.pulse_start + self.pulse_age * TREF, end)
+                        pair(time - self.pulse_start + self.pulse_age * TREF, end, void)
                         self.pfd = 0
                     elif self.pfd == 0:
                         self.pfd, self.pulse_start, self.early_error = -1, time, time - TREF
+                        self.early_void = void
                 continue
             if frequency > 0 and not self.held:
                 self.count += frequency * (fixed - time)
@@ -484,7 +495,7 @@ def phase_step(blocks, n, setting, step, cycles=120):
 def transient(blocks, n, setting, vint, error, cycles):
     """e[k] of the closed loop started from VINT and its first DIV edge error late, as a run is."""
     tile = Tile(blocks)
-    tile.lock(setting.band, n, setting.icp, vint, error)
+    tile.lock(setting.band, n, setting.icp, vint, error, restarted=True)
     return errors(tile, closed_loop(n, setting), cycles)
 
 
