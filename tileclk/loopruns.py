@@ -375,7 +375,10 @@ class Bench:
         force = [f"vforce force 0 pwl(0 {vints[0]:.6f} {' '.join(points)})", "rforce force vint 10"]
         timing = {"en_ring": (0, [T_ENABLE]), "div_rst": (1, []), "pre": (0, []), "pfd_clr": (1, [])}
         body, initial = settling_body(self.where, band, vints[0], CAL_CODE, timing, ring)
-        initial["force"] = vints[0]
+
+        # The operating point fails with the DAC output held at 0 V against its own code, so
+        # with PRE low the DAC is left to find its level.
+        del initial["xtile.vpre"]
         text = deck(self.where, f"behavioural ring sense currents, band {band}", body + force, t_stop,
                     ["v(xtile.xringdiv.sense)", "v(ref)"], "sense.txt", initial | self.ics,
                     extra=settling_extra(ring), solved=True, shunt=SETTLE_SHUNT)
