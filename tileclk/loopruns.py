@@ -15,11 +15,9 @@ M_CODE = N // 2 - 4
 BIAS_SETTLE = 1e-6
 STEP = 2e-12
 
-# Shunts that let the operating point converge: 10 Gohm for the transistor tile (40 pA on
-# VINT), 1 Gohm for the settling deck, whose PFD clear node needs it (0.4 nA on VINT, a static
-# phase of about 0.2 ps).
+# A shunt on every node lets the operating point of the transistor tile converge. 10 Gohm puts
+# 40 pA on VINT.
 TILE_SHUNT = 1e10
-SETTLE_SHUNT = 1e9
 
 # Start timeline, seconds. The TSPC dividers have no DC operating point, so every tile deck
 # starts with uic from .ic on VDD, VINT and the bias nodes.
@@ -375,13 +373,10 @@ class Bench:
         force = [f"vforce force 0 pwl(0 {vints[0]:.6f} {' '.join(points)})", "rforce force vint 10"]
         timing = {"en_ring": (0, [T_ENABLE]), "div_rst": (1, []), "pre": (0, []), "pfd_clr": (1, [])}
         body, initial = settling_body(self.where, band, vints[0], CAL_CODE, timing, ring)
-
-        # The operating point fails with the DAC output held at 0 V against its own code, so
-        # with PRE low the DAC is left to find its level.
-        del initial["xtile.vpre"]
+        initial["force"] = vints[0]
         text = deck(self.where, f"behavioural ring sense currents, band {band}", body + force, t_stop,
                     ["v(xtile.xringdiv.sense)", "v(ref)"], "sense.txt", initial | self.ics,
-                    extra=settling_extra(ring), solved=True, shunt=SETTLE_SHUNT)
+                    extra=settling_extra(ring))
         t, sense, ref = self.run(text, "sense", "sense.txt", t_stop)
         rises = self.edges(t, ref)
         if rises.size < 2:
@@ -415,10 +410,9 @@ class Bench:
         timing = {"en_ring": (0, [T_ENABLE]), "div_rst": (1, [t_release]), "pre": (1, [t_loop]),
                   "pfd_clr": (1, [t_loop]), "en_loop": (0, [t_loop])}
         body, initial = settling_body(self.where, band, vint, icp, timing, params, code)
-        initial["xtile.xringdiv.psi"] = params["psi0"]
         text = deck(self.where, f"settling run, behavioural ring and dividers, band {band}, icp {icp}", body,
                     t_stop, ["v(ref)", "v(div)", "v(vint)"], "settle.txt", initial | self.ics, step=step,
-                    extra=settling_extra(params), solved=True, shunt=SETTLE_SHUNT)
+                    extra=settling_extra(params))
         name = f"settle_{step * 1e12:g}ps"
         t, ref, div, vint_wave = self.run(text, name, "settle.txt", t_stop)
         return t_loop, t_stop, t, ref, div, vint_wave
