@@ -236,12 +236,14 @@ def main():
 
     # band and preset code by the logic's rule, on blocks measured at the corner
     figures, band, code, vint_preset = bench.logic_codes()
-    points = [(vint, bench.frequency(band, vint)) for vint in (vint_preset, vint_preset + KVCO_SPAN)]
+    # The ring's local line and the integral pump code by the calibration rule, at the preset as
+    # the logic would run it. The two share nothing, so they run side by side.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        calibration = pool.submit(bench.pump_up, band, vint_preset)
+        points = [(vint, bench.frequency(band, vint)) for vint in (vint_preset, vint_preset + KVCO_SPAN)]
+        f0, f1, pump_step = calibration.result()
     f_char = points[0][1]
     kvco, fit_vints = local_line(points)
-
-    # integral pump code by the calibration rule, at the preset as the logic would run it
-    f0, f1, pump_step = bench.pump_up(band, vint_preset)
     icp = runs.icp_code(f0, f1)
 
     # The trim runs carry the final ICP code, so the DIV edges that place the phase offset of

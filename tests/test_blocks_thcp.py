@@ -44,7 +44,7 @@ def fake_run(found, charge_gain=7.5e-5, offset=3e-12, drop_div=None):
         found["deck"] = deck
         t, ref, div, current = waves(charge_gain, offset, drop_div)
         table = np.column_stack([t, ref, t, div, t, current])
-        np.savetxt(Path(folder) / "thcp.txt", table)
+        np.savetxt(Path(folder) / outputs[0], table)
         return "", 1.0
     return run
 

@@ -1,6 +1,7 @@
 """Block characterisation at one corner, for the loop model."""
 
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -164,6 +165,7 @@ def thcp_gain(where, folder, cpu, lead, band, vint, vbn):
                        f"nbuf_{name}_n2 {name} {name}_b 0 0 nmos_lvt l=20n nfin=4\n"
                        + wire(f"{name}_b", name))
     bits = "\n".join(f"vb{bit} b{bit} 0 {vdd if band >> bit & 1 else 0}" for bit in range(4))
+    output = f"thcp_{round(lead * 1e12)}.txt"
     deck = f"""* thcp gain, DIV2 lead {lead * 1e12:.0f} ps, band {band}, vint {vint:.5f}
 {preamble(where)}
 vdd vdd 0 {vdd}
@@ -198,13 +200,13 @@ nq_n qload q 0 0 nmos_lvt l=20n nfin=2
 .tran 1p {tstop:.5e} 0 2p
 .control
 run
-wrdata thcp.txt v(ref) v(div) i(vprop)
+wrdata {output} v(ref) v(div) i(vprop)
 .endc
 .end
 """
-    _, seconds = run(deck, f"thcp_{round(lead * 1e12)}", folder, outputs=["thcp.txt"], tstop=tstop)
+    _, seconds = run(deck, f"thcp_{round(lead * 1e12)}", folder, outputs=[output], tstop=tstop)
     cpu.add(seconds)
-    t, ref_wave, div_wave, current = read_wrdata(Path(folder) / "thcp.txt")
+    t, ref_wave, div_wave, current = read_wrdata(Path(folder) / output)
     ref_rise = measure.crossings(t, ref_wave, vdd / 2)
     div_rise = measure.crossings(t, div_wave, vdd / 2)
     if len(ref_rise) != len(errors) or len(div_rise) != len(errors):
@@ -426,17 +428,23 @@ def characterise(where, folder, cpu, points=model.POINTS, levels=None):
         operating[n] = (setting.band, vint, iramp)
 
     # pump, PFD and THCP at the fastest point's lock VINT
+    # The pump and THCP runs share nothing, so they run side by side, one ngspice each.
     fastest = max(points)
-    figures = pump(where, folder, cpu, operating[fastest][1], vbn, levels["vbp"])
+    with ThreadPoolExecutor(max_workers=1 + len(THCP_LEADS)) as pool:
+        pumped = pool.submit(pump, where, folder, cpu, operating[fastest][1], vbn, levels["vbp"])
+        sampled = {}
+        for n, lead in THCP_LEADS.items():
+            if n not in points and len(points) == 1:
+                continue
+            ring_band, lock_vint, iramp = operating[n] if n in operating else operating[fastest]
+            sampled[lead] = (iramp, pool.submit(thcp_gain, where, folder, cpu, lead, ring_band, lock_vint, vbn))
+        figures = pumped.result()
+        results = {lead: (iramp, future.result()) for lead, (iramp, future) in sampled.items()}
     pulse = levels["ref_high"] - figures["t_reset"]
     per_amp = {}
     limits = []
     offsets = []
-    for n, lead in THCP_LEADS.items():
-        if n not in points and len(points) == 1:
-            continue
-        ring_band, lock_vint, iramp = operating[n] if n in operating else operating[fastest]
-        result = thcp_gain(where, folder, cpu, lead, ring_band, lock_vint, vbn)
+    for lead, (iramp, result) in results.items():
         per_amp[lead] = result["charge_gain"] / pulse / iramp
         limits.append(result["charge_limit"] / (pulse - 0.4e-9))
         offsets.append(result["offset"])

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 import time
 from pathlib import Path
 
@@ -143,9 +144,11 @@ class CpuLog:
     def __init__(self):
         self.seconds = 0.0
         self.started = time.time()
+        self.lock = threading.Lock()
 
     def add(self, seconds):
-        self.seconds += seconds
+        with self.lock:
+            self.seconds += seconds
 
     def line(self):
         return f"cpu_s = {self.seconds:.1f}"
