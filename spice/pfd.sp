@@ -1,8 +1,17 @@
 * pfd: tri-state phase-frequency detector
 .subckt pfd REF DIV CLR UP UPB DN DNB RST VDD VSS
 
+* REF delay
+* The pump's net charge was zero with DIV 7.6 ps (tt) to 11.9 ps (ss) ahead of REF, which
+* left the ff loop settled 10.2 ps off and outside the lock window. Two inverters on REF
+* alone take the zero to -0.5 ps at tt, -2.7 ps at ss and -3.8 ps at ff.
+nrefd_p1 ref_b REF VDD VDD pmos_lvt l=20n nfin=2
+nrefd_n1 ref_b REF VSS VSS nmos_lvt l=20n nfin=2
+nrefd_p2 ref_d ref_b VDD VDD pmos_lvt l=20n nfin=3 $ drives the REF flop's two gates
+nrefd_n2 ref_d ref_b VSS VSS nmos_lvt l=20n nfin=3
+
 * REF flop, precharge stage
-nup1 up_pre REF VDD VDD pmos_lvt l=20n nfin=3
+nup1 up_pre ref_d VDD VDD pmos_lvt l=20n nfin=3
 nup2 up_clr both up_pre VDD pmos_lvt l=20n nfin=3 $ three in series against the keeper
 nup9 up_hold CLR up_clr VDD pmos_lvt l=20n nfin=3
 nun1 up_hold both VSS VSS nmos_lvt l=20n nfin=3 $ fast clear sets the reset width
@@ -10,7 +19,7 @@ nun9 up_hold CLR VSS VSS nmos_lvt l=20n nfin=1
 
 * REF flop, evaluate stage
 nup3 up_bar up_hold VDD VDD pmos_lvt l=20n nfin=3
-nun2 up_bar REF up_eval VSS nmos_lvt l=20n nfin=2
+nun2 up_bar ref_d up_eval VSS nmos_lvt l=20n nfin=2
 nun3 up_eval up_hold VSS VSS nmos_lvt l=20n nfin=2
 
 * REF flop keepers
@@ -70,6 +79,8 @@ nrp4 RST both_bar VDD VDD pmos_lvt l=20n nfin=3 $ THCP gate load
 nrn4 RST both_bar VSS VSS nmos_lvt l=20n nfin=3
 
 * wire loads
+cw_ref_b ref_b VSS {0.15f*wire_scale}
+cw_ref_d ref_d VSS {0.15f*wire_scale}
 cw_up_pre up_pre VSS {0.15f*wire_scale}
 cw_up_hold up_hold VSS {0.15f*wire_scale}
 cw_up_bar up_bar VSS {0.15f*wire_scale}
