@@ -55,3 +55,14 @@ no sign of drift, and the model's phase step agreed with it to 1.3% (against 13.
 decayed from 10.4 ps to -0.7 ps, but ff rose to 11.0 ps over four cycles before it turned
 (the ring still creeps by some tens of ppm after the trim at ff), which left 22 ns locked.
 The run now starts 6 ps off and lasts 13 REF cycles.
+
+## After the PFD's REF delay
+The PFD's REF delay (note on the ff settling run outside the lock window) moves the zero of
+the integral path by about 5 ps at ff. In the CI run of commit 91e80eb the ff transistor
+run, started 6 ps late, rose to 10.95 ps by cycle 8 and was back to 9.7 ps at the end, so it
+held 10 ps for less than 40 ns and printed no spur or DJ. tt and ss held it for the whole
+54 ns. A copy of the ff deck started 4 ps early instead rose steadily to 11.2 ps and stayed
+there, which says that the transistor loop at ff settles near +11 ps, where the settling run
+with its behavioural divider settles near −5 ps. The two runs differ in the DIV edge that the
+PFD and THCP see (a transistor divider's output against the behavioural one through 200 Ω),
+and that difference has not been measured yet.

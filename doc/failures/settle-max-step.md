@@ -36,3 +36,8 @@ A 10 GΩ shunt on every node (`.options rshunt=1e10`), which lets the whole tran
 reach an operating point, did not help here. The tt settling deck at 8 and 12 ps with `uic`
 still stopped 9 ps after time zero, and without `uic` its operating point failed on the PFD's
 clear node.
+
+In the CI run of commit 91e80eb the ff settling deck aborted at 4 ps after 13.1 ns and at 3 ps
+after 509 ns, 713 CPU seconds in, before the 2 ps run finished it in 1092 s. A copy at 3.5 ps
+stopped at 73 ns. A 3 ps run gains little over 2 ps and can fail late, so the bench now falls
+back from 4 ps straight to 2 ps.
