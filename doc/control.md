@@ -191,34 +191,33 @@ The ring figures of the drift case are the measured ones times 1.015 for calibra
 ## Results
 
 All figures below come from the logic bench in one run of `signoff run` on the whole
-configuration (the CI run recorded in the README), on the model with block figures measured at
-tt on the schematic, the preset DAC's curve included. That run had 17 cases; the
-`loss_reruns_search_at_2p5` case was added after it. A later run of the logic bench alone
-(`signoff sim signoff/tileclk.toml logic`) on the final code had 18 cases with the same one
-failure, 0 unknown outputs and 774 s of CPU.
+configuration (the CI run of commit 91e80eb that the README names), on the model with block
+figures measured at tt on the schematic, the preset DAC's curve included.
 
 | Figure | Value |
 |---|---|
-| failed cases | 1 of 17 (`loss_reruns_search`, see below) |
+| cases | 18, none failed outside the listed misses |
+| listed misses that failed | 1 (`loss_reruns_search`, see below) |
 | unknown output bits in the reset test | 0 |
 | codes stored at start-up (band, VPRE, ICP) for N = 8, 10, 12, 14, 16 | 9, 53, 9 / 6, 53, 9 / 4, 55, 9 / 2, 53, 9 / 0, 50, 10 |
-| loop closed after reset | 37018 REF cycles (148 µs) |
+| loop closed after reset | 37015 REF cycles (148 µs) |
 | lock lost after a 0.7% slip begins | 564 REF cycles |
-| hop 2.5 to 3.5 GHz | shortest period 99.74% of 3.5 GHz, settled to 100 ppm in 0.232 µs |
+| hop 2.5 to 3.5 GHz | shortest period 99.75% of 3.5 GHz, settled to 100 ppm in 0.232 µs |
 | hop 4.0 to 3.5 GHz | shortest period 113.99% of 4.0 GHz, settled in 0.232 µs |
-| shortest period over all 20 hops, against the faster point | 99.74% (hop 2.0 to 3.5 GHz) |
+| shortest period over all 20 hops, against the faster point | 99.75% (hop 2.0 to 3.5 GHz) |
 | longest settling to 100 ppm over all 20 hops | 0.232 µs (hop 3.0 to 3.5 GHz) |
 | overdriven divider | 36 DIV edges lost, point 4 refused, points 0 to 3 stored right |
 | VINT held through a 3% drift, every point | 0.392 to 0.425 V |
-| bench CPU time | 760 s, of which the cases and the reset test take about 200 s |
+| bench CPU time | 882 s, of which the cases and the reset test take about 210 s |
 
-`loss_reruns_search` fails, and it stands in `signoff/pending`. The case slows every band of
-the plant until the stored band at 3.5 GHz is 3% short of its target with VINT at the pump's
-limit of 0.5 V. The V2I keeps tuning well above the window, so that takes a slowdown of about
-20%, after which even band 0 runs at only 3.28 GHz at the upper inner code. The search then
-finds no band, and the logic raises `cal_fail`, as it should, while the case expects a new
-lock. At 2.5 GHz (`loss_reruns_search_at_2p5`) faster bands are left and the logic locks
-again after one search.
+`loss_reruns_search` fails, and it is listed in `benches/logic/misses.txt` and in
+`signoff/pending`. The case slows every band of the plant until the stored band at 3.5 GHz is
+3% short of its target with VINT at the pump's limit of 0.5 V. The V2I keeps tuning well above
+the window, so that takes a slowdown of about 20%, after which even band 0 runs at only
+3.28 GHz at the upper inner code. The search then finds no band, and the logic raises
+`cal_fail`, as its rules say, while the case expects a new lock. At 2.5 GHz
+(`loss_reruns_search_at_2p5`) faster bands are left and the logic locks again after one
+search. The planted inverted loss-of-lock compare fails the bench in the same run.
 
 The model's own `calibrate` picks the same bands, VPRE codes and ICP codes on these figures at
 N = 8 to 14, and ICP 9 against the logic's 10 at N = 16, where the logic's gated windows count
