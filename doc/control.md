@@ -208,7 +208,7 @@ figures measured at tt on the schematic, the preset DAC's curve included.
 | longest settling to 100 ppm over all 20 hops | 0.232 µs (hop 3.0 to 3.5 GHz) |
 | overdriven divider | 36 DIV edges lost, point 4 refused, points 0 to 3 stored right |
 | VINT held through a 3% drift, every point | 0.392 to 0.425 V |
-| bench CPU time | 882 s, of which the cases and the reset test take about 210 s |
+| bench CPU time | 882 s, of which the cases take about 193 s |
 
 `loss_reruns_search` fails, and it is listed in `benches/logic/misses.txt` and in
 `signoff/pending`. The case slows every band of the plant until the stored band at 3.5 GHz is
