@@ -64,5 +64,7 @@ held 10 ps for less than 40 ns and printed no spur or DJ. tt and ss held it for 
 54 ns. A copy of the ff deck started 4 ps early instead rose steadily to 11.2 ps and stayed
 there, which says that the transistor loop at ff settles near +11 ps, where the settling run
 with its behavioural divider settles near −5 ps. The two runs differ in the DIV edge that the
-PFD and THCP see (a transistor divider's output against the behavioural one through 200 Ω),
-and that difference has not been measured yet.
+PFD and THCP see. In the same CI run DIV rises from 20 to 80% in 4.1 to 4.3 ps (ff) and 5.3
+to 5.4 ps (tt) in the transistor run, against 12.7 to 13.1 ps from the behavioural divider
+through 200 Ω, which moves a threshold crossing by a few picoseconds at most, so the edge
+rate alone does not explain 16 ps. The cause is not found yet.
