@@ -67,4 +67,11 @@ with its behavioural divider settles near −5 ps. The two runs differ in the DI
 PFD and THCP see. In the same CI run DIV rises from 20 to 80% in 4.1 to 4.3 ps (ff) and 5.3
 to 5.4 ps (tt) in the transistor run, against 12.7 to 13.1 ps from the behavioural divider
 through 200 Ω, which moves a threshold crossing by a few picoseconds at most, so the edge
-rate alone does not explain 16 ps. The cause is not found yet.
+rate alone does not explain 16 ps.
+
+The model explains the ff run. Its phase step from the same 6.3 ps start rises to 10.1 ps by
+cycle 7 and falls to 8.9 ps by cycle 13 (`model_transistor.csv` of that run), within 1 ps of
+the transistor run, because the THCP's zero offset at ff, 13.3 ps without autozero, pulls the
+proportional path towards it until the slower integral path takes the phase back to the pump's
+zero. The settling run shows the same pull only as the tail of its much longer run. The THCP
+autozero of design review DR-1 (`thcp_autozero` in the pending list) is the fix.
