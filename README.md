@@ -104,7 +104,9 @@ In that run the settling run locks after 121 ns at tt, 149 ns at ss and 113 ns a
 transistor run counts 16 ring cycles in every DIV period and moves both paths the right way at
 every corner. At tt it holds lock for its whole 54 ns and gives a spur of −59.2 dBc, 0.556 ps
 of DJ and 2.46 mW, and at ss −58.5 dBc and 1.232 ps. At ff it rises to 10.95 ps before it
-turns, so it has no 40 ns of lock and prints no spur or DJ
+turns, so it has no 40 ns of lock and prints no spur or DJ. The model follows that rise within
+1 ps: the THCP's zero offset at ff (13.3 ps, no autozero yet) pulls the proportional path
+towards it until the integral path takes the phase back
 (`doc/failures/loop-transistor-run-drift.md`). The model agrees with the transistor run within
 3.5% of the step at every corner, and with the settling run within 18.2% at tt and 8.3% at ff,
 but 36.1% at ss, where the settling run's ring still drifts after its `uic` start.

@@ -159,7 +159,8 @@ e[k+1] = (1 − Kp)·e[k] − Ki·(e[0] − z + … + e[k] − z) − c over 60 
 because the THCP's first sample after the divider restarts is void. The model's are computed
 from the block figures. The transistor run's integral path moves VINT the right way for a late
 DIV and its proportional pulse shortens the ring period, at every corner. At ff it rises to
-10.95 ps before it turns, so its locked part is too short for spur and DJ.
+10.95 ps before it turns, so its locked part is too short for spur and DJ. The model, which
+carries the THCP's 13.3 ps zero offset at ff, rises to 10.1 ps on the same start.
 
 ## Whole transistor loop (main job)
 
