@@ -70,6 +70,19 @@ def bias_levels(t, vbn, vbp, ref, vdd):
     }
 
 
+def loaded_ring(band, vdd, en, ring_supply):
+    """Band inputs, V2I, ring and div2 with the next-stage loads, as every ring run has them."""
+    bits = "\n".join(f"vb{bit} b{bit} 0 {vdd if band >> bit & 1 else 0}" for bit in range(4))
+    return f"""{bits}
+xv2i vint iprop iramp vbn {en} vcp vcn vdd 0 v2i
+xring vcp vcn b3 b2 b1 b0 {en} p0 p1 p2 p3 n0 n1 n2 n3 {ring_supply} 0 ring
+xdiv2 p3 q qb vdd 0 div2
+nbuf_p buf n3 vdd vdd pmos_lvt l=20n nfin=2
+nbuf_n buf n3 0 0 nmos_lvt l=20n nfin=2
+nq_p qload q vdd vdd pmos_lvt l=20n nfin=2
+nq_n qload q 0 0 nmos_lvt l=20n nfin=2"""
+
+
 def ring_point(where, folder, cpu, band, vint, vbn, pull=0.0, guess=4e9):
     """Ring frequency, ring current and ramp current at one band and VINT, with div2 and buffer loads."""
     vdd = where["vdd"]
@@ -77,7 +90,6 @@ def ring_point(where, folder, cpu, band, vint, vbn, pull=0.0, guess=4e9):
     for attempt in range(3):
         # a stop time on the 10 ps grid, because ngspice can abort on the last step of an odd one
         tstop = np.ceil((50e-12 + RING_SETTLE + (RING_CYCLES + 1.5) / guess * (1 + attempt)) / 10e-12) * 10e-12
-        bits = "\n".join(f"vb{bit} b{bit} 0 {vdd if band >> bit & 1 else 0}" for bit in range(4))
         deck = f"""* ring point band {band} vint {vint:.5f}
 {preamble(where)}
 vdd vdd 0 {vdd}
@@ -90,14 +102,7 @@ vramp iramp 0 0.2
 ipull iprop 0 {pull:.6g}
 ven en_src 0 pwl(0 0 50p 0 70p {vdd})
 ren en_src en 200
-{bits}
-xv2i vint iprop iramp vbn en vcp vcn vdd 0 v2i
-xring vcp vcn b3 b2 b1 b0 en p0 p1 p2 p3 n0 n1 n2 n3 vdd_ring 0 ring
-xdiv2 p3 q qb vdd 0 div2
-nbuf_p buf n3 vdd vdd pmos_lvt l=20n nfin=2
-nbuf_n buf n3 0 0 nmos_lvt l=20n nfin=2
-nq_p qload q vdd vdd pmos_lvt l=20n nfin=2
-nq_n qload q 0 0 nmos_lvt l=20n nfin=2
+{loaded_ring(band, vdd, "en", "vdd_ring")}
 {wire("en", "iprop", "buf", "qload")}
 .options method=trap
 .tran 1p {tstop:.4g} 0 2p
@@ -164,7 +169,6 @@ def thcp_gain(where, folder, cpu, lead, band, vint, vbn):
                        f"nbuf_{name}_p2 {name} {name}_b vdd vdd pmos_lvt l=20n nfin=4\n"
                        f"nbuf_{name}_n2 {name} {name}_b 0 0 nmos_lvt l=20n nfin=4\n"
                        + wire(f"{name}_b", name))
-    bits = "\n".join(f"vb{bit} b{bit} 0 {vdd if band >> bit & 1 else 0}" for bit in range(4))
     output = f"thcp_{round(lead * 1e12)}.txt"
     deck = f"""* thcp gain, DIV2 lead {lead * 1e12:.0f} ps, band {band}, vint {vint:.5f}
 {preamble(where)}
@@ -187,14 +191,7 @@ vprop iprop_thcp iprop 0
 vvint vint 0 {vint:.6f}
 ven_ring en_ring_src 0 pwl(0 0 50p 0 70p {vdd})
 ren_ring en_ring_src en_ring 200
-{bits}
-xv2i vint iprop iramp vbn en_ring vcp vcn vdd 0 v2i
-xring vcp vcn b3 b2 b1 b0 en_ring p0 p1 p2 p3 n0 n1 n2 n3 vdd 0 ring
-xdiv2 p3 q qb vdd 0 div2
-nbuf_p buf n3 vdd vdd pmos_lvt l=20n nfin=2
-nbuf_n buf n3 0 0 nmos_lvt l=20n nfin=2
-nq_p qload q vdd vdd pmos_lvt l=20n nfin=2
-nq_n qload q 0 0 nmos_lvt l=20n nfin=2
+{loaded_ring(band, vdd, "en_ring", "vdd")}
 {wire("en", "refin", "iprop_thcp", "iprop", "en_ring", "buf", "qload")}
 .options method=trap
 .tran 1p {tstop:.5e} 0 2p
