@@ -19,8 +19,8 @@ STEP = 2e-12
 # 40 pA on VINT.
 TILE_SHUNT = 1e10
 
-# Start timeline, seconds. The TSPC dividers have no DC operating point, so every tile deck
-# starts with uic from .ic on VDD, VINT and the bias nodes.
+# Start timeline, seconds. Every tile deck starts from .ic on VDD, VINT and the bias nodes,
+# either with uic or from an operating point solved with those nodes held.
 T_ENABLE = 0.3e-9
 T_COUNT = 4e-9
 
@@ -99,12 +99,11 @@ TILE_PORTS = ("refin clk b3 b2 b1 b0 m2 m1 m0 icp3 icp2 icp1 icp0 vpre5 vpre4 vp
               " en_ring en_loop pfd_clr div_rst vint ref div vdd 0")
 
 
-def deck(where, title, body, t_stop, saves, output, initial, step=STEP, top=True, extra=(), solved=False,
-         shunt=TILE_SHUNT):
+def deck(where, title, body, t_stop, saves, output, initial, step=STEP, top=True, extra=(), solved=False):
     """A tile deck: title, includes, supply, REF, body lines, .ic, trap .tran and wrdata.
 
-    With solved, the run starts from an operating point with the .ic nodes held and a shunt
-    of that many ohms on every node, otherwise from uic.
+    With solved, the run starts from an operating point with the .ic nodes held and
+    TILE_SHUNT on every node, otherwise from uic.
     """
     vdd = where["vdd"]
     lines = [f"* {title}", spice.preamble(where, top=top), *extra]
@@ -115,7 +114,7 @@ def deck(where, title, body, t_stop, saves, output, initial, step=STEP, top=True
         # The internal drain nodes of the devices start where they belong, so VBN takes no kick
         # at the first step. The operating point of the whole tile is reached only by source
         # stepping with a shunt on every node.
-        lines.append(f".options method=trap klu rshunt={shunt:g}")
+        lines.append(f".options method=trap klu rshunt={TILE_SHUNT:g}")
         lines.append(f".tran 0.5p {t_stop:.9g} 0 {step:g}")
     else:
         lines.append(".options method=trap klu")
