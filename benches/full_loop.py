@@ -38,7 +38,7 @@ def main():
     bench.settle_bias()
 
     # codes as the logic sets them
-    _, band, code, vint = bench.logic_codes()
+    band, code, vint, _ = bench.logic_codes()
     f0, f1, _ = bench.pump_up(band, vint)
     icp = runs.icp_code(f0, f1)
 

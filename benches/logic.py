@@ -8,10 +8,7 @@ import re
 import shutil
 import subprocess
 import sys
-from dataclasses import replace
 from pathlib import Path
-
-import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "benches" / "logic"
@@ -34,18 +31,11 @@ def child_cpu():
 def measured_blocks(where, folder):
     """Block figures at the corner, with a ring table for every band.
 
-    The characterisation measures only the bands that the model's own search probes, and the
-    cases search from other starting bands and on shifted rings, so the rest are measured
-    here at the same two inner preset codes.
+    The cases search from other starting bands and on shifted rings, so every band is
+    measured, not only those that the model's own search probes.
     """
     cpu = spice.CpuLog()
-    figures, extra = blocks.characterise(where, folder, cpu)
-    bands = list(figures.bands)
-    for band, table in enumerate(bands):
-        if table is None:
-            rows = blocks.band_ends(where, folder, cpu, band, figures.dac, extra["vbn"])
-            bands[band] = model.Band(*(np.array(column) for column in zip(*rows)))
-    figures = replace(figures, bands=tuple(bands))
+    figures, _ = blocks.characterise(where, folder, cpu, all_bands=True)
     model.check(figures)
     return figures
 

@@ -16,9 +16,9 @@ from tileclk.loopruns import N, TARGET, TREF  # noqa: E402
 
 PHASE_STEP = 100e-12
 LOCK_OFFSET = 6e-12
-SETTLE = 450e-9
+SETTLE = 330e-9
 CYCLES = 60
-STEP_CYCLES = 40
+STEP_CYCLES = 32
 FREQUENCY_STEP = 0.005
 SETTLE_STEPS = (4e-12, 2e-12)
 LOCKED_CYCLES = 13
@@ -38,16 +38,6 @@ def line_slope(x, y):
     if len(x) == 2:
         return (y[1] - y[0]) / (x[1] - x[0])
     return measure.slope(x, y)
-
-
-def local_line(points):
-    """Slope of frequency on VINT from the characterisation points within 3% of the target."""
-    near = sorted(points, key=lambda point: abs(point[1] - TARGET))
-    chosen = [point for point in near if abs(point[1] / TARGET - 1) < 0.03]
-    if len(chosen) < 2 or np.ptp([point[0] for point in chosen]) < 1e-3:
-        chosen = near[:2]
-    vints, frequencies = zip(*chosen)
-    return line_slope(vints, frequencies), list(vints)
 
 
 def trim(bench, band, vint, kvco, icp):
@@ -230,59 +220,63 @@ def comparison(folder, figures, setting, vint_preset, settled, locked):
         print(f"model_error_pct = {max(worst):.2f}")
 
 
+def trimmed_transistor(bench, band, vint_preset, kvco, icp, say):
+    """The VINT trim on the transistor deck, then the transistor run started in lock."""
+    # The trim runs carry the final ICP code, so the DIV edges that place the phase offset of
+    # the transistor run come from the same deck.
+    vint, f_trim, div_edges, ref_edges, trims = trim(bench, band, vint_preset, kvco, icp)
+    say("# run: open-loop trim on the transistor deck")
+    say(f"trim_runs = {len(trims)}")
+    say(f"f_trimmed_ghz = {f_trim / 1e9:.6f}")
+    return transistor(bench, band, vint, icp, div_edges, ref_edges, say)
+
+
 def main():
     bench = runs.Bench(spice.corner())
     bench.settle_bias()
 
     # band and preset code by the logic's rule, on blocks measured at the corner
-    figures, band, code, vint_preset = bench.logic_codes()
-    # The ring's local line and the integral pump code by the calibration rule, at the preset as
-    # the logic would run it. The two share nothing, so they run side by side.
-    with ThreadPoolExecutor(max_workers=1) as pool:
+    band, code, vint_preset, whole_blocks = bench.logic_codes()
+
+    # The ring's local line, the integral pump code by the calibration rule at the preset as the
+    # logic would run it, and the behavioural ring's sense current share nothing, so they run
+    # side by side.
+    fit_vints = [vint_preset, vint_preset + KVCO_SPAN]
+    placeholder = {"f0": TARGET, "kvi": 1e12, "i0": 0.0, "n": N, "vhalf": bench.vdd / 2}
+    with ThreadPoolExecutor(max_workers=2) as pool:
         calibration = pool.submit(bench.pump_up, band, vint_preset)
-        points = [(vint, bench.frequency(band, vint)) for vint in (vint_preset, vint_preset + KVCO_SPAN)]
+        sensed = pool.submit(bench.sense_currents, band, fit_vints, placeholder)
+        points = [(vint, bench.frequency(band, vint)) for vint in fit_vints]
         f0, f1, pump_step = calibration.result()
-    f_char = points[0][1]
-    kvco, fit_vints = local_line(points)
+        currents, ref_delay = sensed.result()
+    f_preset = points[0][1]
+    kvco = line_slope(*zip(*points))
     icp = runs.icp_code(f0, f1)
 
-    # The trim runs carry the final ICP code, so the DIV edges that place the phase offset of
-    # the transistor run come from the same deck.
-    vint, f_trim, div_edges, ref_edges, trims = trim(bench, band, vint_preset, kvco, icp)
+    # behavioural ring on the local line through the preset
+    kvi = kvco / line_slope(fit_vints, currents)
+    ring = {"f0": f_preset, "kvi": kvi, "i0": currents[0], "n": N, "vhalf": bench.vdd / 2}
 
     print(f"band = {band}")
     print(f"vpre_code = {code}")
     print(f"vint_preset_v = {vint_preset:.5f}")
-    print(f"f_preset_ghz = {f_char / 1e9:.5f}")
+    print(f"f_preset_ghz = {f_preset / 1e9:.5f}")
     print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
-    print(f"trim_runs = {len(trims)}")
-    print(f"f_trimmed_ghz = {f_trim / 1e9:.6f}")
     print(f"cal_f0_ghz = {f0 / 1e9:.5f}")
     print(f"cal_f1_ghz = {f1 / 1e9:.5f}")
     print(f"cal_vint_step_mv = {pump_step * 1e3:.4f}")
     print(f"icp_code = {icp}")
+    print(f"ring_kvi_ghz_per_ma = {kvi / 1e12:.5f}")
+    print(f"ring_i0_ma = {currents[0] * 1e3:.5f}")
 
-    # The transistor run needs only the trim, so it runs beside the sense and settling runs,
+    # The trim and transistor run need nothing from the settling run, so they run beside it,
     # each in its own ngspice process.
-    results, said, failed = {}, {}, False
+    results, said, failed = {}, {"settling": [], "transistor": []}, False
     with ThreadPoolExecutor(max_workers=1) as pool:
-        said["transistor"] = []
-        locked_run = pool.submit(transistor, bench, band, vint, icp, div_edges, ref_edges, said["transistor"].append)
-
-        # behavioural ring on the local line at the trimmed point
-        vints = [vint, vint_preset, *fit_vints]
-        placeholder = {"f0": TARGET, "kvi": 1e12, "i0": 0.0, "n": N, "vhalf": bench.vdd / 2}
-        currents, ref_delay = bench.sense_currents(band, vints, placeholder)
-        kvi = kvco / line_slope(vints[2:], currents[2:])
-        ring = {"f0": f_trim, "kvi": kvi, "i0": currents[0], "n": N, "vhalf": bench.vdd / 2}
-        f_preset = f_trim + kvi * (currents[1] - currents[0])
-        print(f"ring_kvi_ghz_per_ma = {kvi / 1e12:.5f}")
-        print(f"ring_i0_ma = {currents[0] * 1e3:.5f}")
-        print(f"ring_f_preset_ghz = {f_preset / 1e9:.5f}")
+        locked_run = pool.submit(trimmed_transistor, bench, band, vint_preset, kvco, icp, said["transistor"].append)
 
         # A run that fails exits non-zero. A run whose figures cannot be read prints none of them,
         # so their rows read unmeasured.
-        said["settling"] = []
         runs_by_name = {"settling": lambda: settling(bench, band, code, vint_preset, icp, ring, f_preset, ref_delay,
                                                      kvco, said["settling"].append),
                         "transistor": locked_run.result}
@@ -297,10 +291,13 @@ def main():
             if said[name]:
                 print("\n".join(said[name]))
     try:
-        comparison(bench.folder, figures, model.Setting(band, code, icp), vint_preset, results.get("settling"),
-                   results.get("transistor"))
+        comparison(bench.folder, whole_blocks(), model.Setting(band, code, icp), vint_preset,
+                   results.get("settling"), results.get("transistor"))
     except model.ModelError as error:
         print(f"model comparison: {error}", file=sys.stderr)
+    except spice.SimulationError as error:
+        print(f"characterisation failed: {error}", file=sys.stderr)
+        failed = True
 
     for name, seconds in bench.times.items():
         print(f"cpu_{name}_s = {seconds:.1f}")

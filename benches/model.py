@@ -14,7 +14,7 @@ HOP = (1, 3)
 
 def characterised(where, cpu):
     """Block figures and the logic's codes for every point, or an error naming the point."""
-    figures, extra = blocks.characterise(where, where["dir"] / "blocks", cpu)
+    figures, extra = blocks.characterise(where, where["dir"] / "blocks", cpu, all_bands=True)
     settings = []
     for n in model.POINTS:
         setting = model.calibrate(figures, n)

@@ -19,30 +19,37 @@ START = 2e-9
 STEP = 2e-12
 
 
-def waves(charge_gain, offset, drop_div=None):
+def waves(errors_ps, charge_gain, offset, drop_div=None):
     """REF, DIV and I(vprop) as the deck would write them, with a known charge per second of error."""
     vdd = WHERE["vdd"]
-    cycles = 2 * len(blocks.THCP_ERRORS_PS)
-    t = np.arange(0, START + cycles * blocks.TREF, STEP)
+    cycles = 2 * len(errors_ps)
+    steps = round((START + cycles * blocks.TREF) / STEP)
+    index = np.arange(steps)
+    t = index * STEP
     ref = np.zeros_like(t)
     div = np.zeros_like(t)
     current = np.zeros_like(t)
+
+    def span(begin, end):
+        return (index >= round(begin / STEP)) & (index < round(end / STEP))
+
     for k in range(cycles):
-        error = blocks.THCP_ERRORS_PS[k // 2] * 1e-12
+        error = errors_ps[k // 2] * 1e-12
         t_ref = START + k * blocks.TREF
-        ref[(t >= t_ref) & (t < t_ref + blocks.TREF / 2)] = vdd
+        ref[span(t_ref, t_ref + blocks.TREF / 2)] = vdd
         if k != drop_div:
-            div[(t >= t_ref + error) & (t < t_ref + error + LEAD)] = vdd
+            div[span(t_ref + error, t_ref + error + LEAD)] = vdd
         # the charge goes out of IPROP over 1 ns, so I(vprop) is negative for a late DIV
-        pulse = (t >= t_ref + 0.5e-9) & (t < t_ref + 1.5e-9)
-        current[pulse] = -charge_gain * (error - offset) / 1e-9
+        current[span(t_ref + 0.5e-9, t_ref + 1.5e-9)] = -charge_gain * (error - offset) / 1e-9
     return t, ref, div, current
 
 
 def fake_run(found, charge_gain=7.5e-5, offset=3e-12, drop_div=None):
     def run(deck, name, folder, outputs=(), tstop=None):
         found["deck"] = deck
-        t, ref, div, current = waves(charge_gain, offset, drop_div)
+        found.setdefault("decks", []).append(deck)
+        errors = [int(e) for e in re.search(r"errors \(([-0-9, ]+)\) ps", deck).group(1).split(",")]
+        t, ref, div, current = waves(errors, charge_gain, offset, drop_div)
         table = np.column_stack([t, ref, t, div, t, current])
         np.savetxt(Path(folder) / outputs[0], table)
         return "", 1.0
@@ -63,6 +70,16 @@ def test_deck_carries_the_real_v2i_and_ring(monkeypatch, tmp_path):
     # no ideal current source and no stand-in diode on IPROP or the ramp
     assert not re.search(r"^i", deck, re.M)
     assert "master" not in deck and "ramp_gate" not in deck
+
+
+def test_two_decks_share_the_errors(monkeypatch, tmp_path):
+    found = {}
+    monkeypatch.setattr(blocks, "run", fake_run(found))
+    blocks.thcp_gain(WHERE, tmp_path, spice.CpuLog(), LEAD, 0, 0.4, 0.32)
+    titles = sorted(re.search(r"errors \(([-0-9, ]+)\) ps", deck).group(1) for deck in found["decks"])
+    errors = sorted(int(e) for title in titles for e in title.split(","))
+    assert len(titles) == 2
+    assert errors == sorted(blocks.THCP_ERRORS_PS)
 
 
 def test_charge_gain_and_offset_from_known_waves(monkeypatch, tmp_path):

@@ -90,6 +90,7 @@ def ring_point(where, folder, cpu, band, vint, vbn, pull=0.0, guess=4e9):
     for attempt in range(3):
         # a stop time on the 10 ps grid, because ngspice can abort on the last step of an odd one
         tstop = np.ceil((50e-12 + RING_SETTLE + (RING_CYCLES + 1.5) / guess * (1 + attempt)) / 10e-12) * 10e-12
+        # gmin stepping never solves the ring, so the operating point goes straight to source stepping
         deck = f"""* ring point band {band} vint {vint:.5f}
 {preamble(where)}
 vdd vdd 0 {vdd}
@@ -104,17 +105,17 @@ ven en_src 0 pwl(0 0 50p 0 70p {vdd})
 ren en_src en 200
 {loaded_ring(band, vdd, "en", "vdd_ring")}
 {wire("en", "iprop", "buf", "qload")}
-.options method=trap
+.options method=trap gminsteps=0
 .tran 1p {tstop:.4g} 0 2p
 .control
 run
-wrdata ring.txt v(p3) i(vring) i(vramp)
+wrdata {name}.txt v(p3) i(vring) i(vramp)
 .endc
 .end
 """
-        _, seconds = run(deck, name, folder, outputs=["ring.txt"], tstop=tstop)
+        _, seconds = run(deck, name, folder, outputs=[f"{name}.txt"], tstop=tstop)
         cpu.add(seconds)
-        t, p3, iring, iramp = read_wrdata(Path(folder) / "ring.txt")
+        t, p3, iring, iramp = read_wrdata(Path(folder) / f"{name}.txt")
         edges = measure.crossings(t, p3, vdd / 2)
         edges = edges[edges > 50e-12 + RING_SETTLE]
         if len(edges) >= RING_CYCLES + 1:
@@ -146,12 +147,27 @@ def thcp_gain(where, folder, cpu, lead, band, vint, vbn):
     The THCP works into the V2I and ring at the point's band and lock VINT, so IPROP sits at
     the master's level of that corner and the ramp comes from the V2I's own mirror. A fixed
     diode on IPROP with an ideal ramp mirror read about 6% more charge gain than the THCP
-    gives in the loop.
+    gives in the loop. The errors are shared between two decks that run side by side.
     """
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        halves = [pool.submit(thcp_charges, where, folder, cpu, lead, band, vint, vbn, THCP_ERRORS_PS[part::2], part)
+                  for part in (0, 1)]
+        measured, charge = (np.concatenate(column) for column in zip(*(half.result() for half in halves)))
+    small = np.abs(measured) <= THCP_GAIN_SPAN_PS * 1e-12
+    if small.sum() < 3:
+        raise SimulationError("too few small-error points for the THCP gain")
+    slope, intercept = np.polyfit(measured[small], charge[small], 1)
+    if slope <= 0:
+        raise SimulationError(f"THCP charge gain {slope:.3g} C/s is not positive")
+    return {"charge_gain": slope, "offset": -intercept / slope, "charge_limit": float(np.max(np.abs(charge)))}
+
+
+def thcp_charges(where, folder, cpu, lead, band, vint, vbn, errors_ps, part):
+    """Measured error and OTA output charge of each error in errors_ps, on one deck."""
     vdd = where["vdd"]
     start = 2e-9
     ref, dive, div, rst, errors = [], [], [], [], []
-    for error_ps in THCP_ERRORS_PS:
+    for error_ps in errors_ps:
         for _ in range(2):
             t_ref = start + len(errors) * TREF
             t_div = t_ref + error_ps * 1e-12
@@ -169,8 +185,9 @@ def thcp_gain(where, folder, cpu, lead, band, vint, vbn):
                        f"nbuf_{name}_p2 {name} {name}_b vdd vdd pmos_lvt l=20n nfin=4\n"
                        f"nbuf_{name}_n2 {name} {name}_b 0 0 nmos_lvt l=20n nfin=4\n"
                        + wire(f"{name}_b", name))
-    output = f"thcp_{round(lead * 1e12)}.txt"
-    deck = f"""* thcp gain, DIV2 lead {lead * 1e12:.0f} ps, band {band}, vint {vint:.5f}
+    name = f"thcp_{round(lead * 1e12)}_{part}"
+    output = f"{name}.txt"
+    deck = f"""* thcp charges, DIV2 lead {lead * 1e12:.0f} ps, band {band}, vint {vint:.5f}, errors {errors_ps} ps
 {preamble(where)}
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
@@ -201,7 +218,7 @@ wrdata {output} v(ref) v(div) i(vprop)
 .endc
 .end
 """
-    _, seconds = run(deck, f"thcp_{round(lead * 1e12)}", folder, outputs=[output], tstop=tstop)
+    _, seconds = run(deck, name, folder, outputs=[output], tstop=tstop)
     cpu.add(seconds)
     t, ref_wave, div_wave, current = read_wrdata(Path(folder) / output)
     ref_rise = measure.crossings(t, ref_wave, vdd / 2)
@@ -214,14 +231,7 @@ wrdata {output} v(ref) v(div) i(vprop)
         window = (t >= begin) & (t <= begin + TREF)
         measured.append(div_rise[k] - ref_rise[k])
         charge.append(-np.trapezoid(current[window], t[window]))
-    measured, charge = np.array(measured), np.array(charge)
-    small = np.abs(measured) <= THCP_GAIN_SPAN_PS * 1e-12
-    if small.sum() < 3:
-        raise SimulationError("too few small-error points for the THCP gain")
-    slope, intercept = np.polyfit(measured[small], charge[small], 1)
-    if slope <= 0:
-        raise SimulationError(f"THCP charge gain {slope:.3g} C/s is not positive")
-    return {"charge_gain": slope, "offset": -intercept / slope, "charge_limit": float(np.max(np.abs(charge)))}
+    return np.array(measured), np.array(charge)
 
 
 def pump(where, folder, cpu, vint, vbn, vbp):
@@ -358,15 +368,21 @@ def band_ends(where, folder, cpu, band, dac, vbn, ratio=LOW_END_RATIO):
     return [(low, lower["iring"], lower["freq"]), (high, upper["iring"], upper["freq"])]
 
 
-def characterise(where, folder, cpu, points=model.POINTS, levels=None):
+def characterise(where, folder, cpu, points=model.POINTS, levels=None, all_bands=False, on_rings=None):
     """Blocks at the corner: DAC, ring tables, THCP gains, pump and PFD, from transistor runs.
 
-    levels are the settled bias levels where the caller has run the bias already.
+    levels are the settled bias levels where the caller has run the bias already. With
+    all_bands, every band is measured up front, four runs at a time, instead of each band
+    the search probes as it asks for it. on_rings, where given, is called with the blocks as
+    soon as the ring tables are complete, while the THCP and pump runs still go on; those
+    blocks carry nominal THCP and pump figures.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    volts, tau = dac(where, folder, cpu)
-    levels = levels or bias(where, folder, cpu)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        preset_dac = pool.submit(dac, where, folder, cpu)
+        levels = levels or bias(where, folder, cpu)
+        volts, tau = preset_dac.result()
     vbn = levels["vbn"]
 
     # The logic's band search is run on the model, and each band that it probes is measured
@@ -386,10 +402,19 @@ def characterise(where, folder, cpu, points=model.POINTS, levels=None):
     def measure_band(band):
         table[band] += band_ends(where, folder, cpu, band, volts, vbn)
 
+    if all_bands:
+        with ThreadPoolExecutor(max_workers=4) as pool:
+            for band, rows in enumerate(pool.map(lambda band: band_ends(where, folder, cpu, band, volts, vbn),
+                                                 range(model.BANDS))):
+                table[band] += rows
+    else:
+        measure_band(0)
+
     operating = {}
     k_prop = {}
-    measure_band(0)
-    for n in points:
+
+    def lock_point(n):
+        setting = None
         for _ in range(model.BANDS):
             try:
                 setting = model.calibrate(blocks_from(4.0), n)
@@ -408,33 +433,41 @@ def characterise(where, folder, cpu, points=model.POINTS, levels=None):
         # lock runs that the ring gain between them is lost in it.
         vint = model.vint_for(blocks_from(4.0), setting.band, n / TREF)
         table[setting.band] = [row for row in table[setting.band] if abs(row[0] - vint) > LOCK_SPAN / 2]
-        for offset in (-LOCK_SPAN / 2, LOCK_SPAN / 2):
-            point = ring_point(where, folder, cpu, setting.band, vint + offset, vbn, guess=n / TREF)
-            table[setting.band].append((vint + offset, point["iring"], point["freq"]))
-            if offset > 0:
-                iramp = point["iramp"]
 
         # The share is a difference of a few tens of microamps on about 2.5 mA, so it comes from
-        # a pair of runs of the same length at the same VINT, never from the table.
-        base = ring_point(where, folder, cpu, setting.band, vint, vbn, guess=n / TREF)
-        pulled = ring_point(where, folder, cpu, setting.band, vint, vbn, pull=PULL, guess=n / TREF)
+        # a pair of runs of the same length at the same VINT, never from the table. The four
+        # runs share nothing, so they go side by side.
+        with ThreadPoolExecutor(max_workers=4) as pool:
+            futures = [pool.submit(ring_point, where, folder, cpu, setting.band, vint + offset, vbn, pull, n / TREF)
+                       for offset, pull in ((-LOCK_SPAN / 2, 0.0), (LOCK_SPAN / 2, 0.0), (0.0, 0.0), (0.0, PULL))]
+            below, above, base, pulled = (future.result() for future in futures)
         if base["tstop"] != pulled["tstop"]:
             raise SimulationError(f"the pulled ring run at {n / TREF / 1e9:g} GHz had another length")
-        table[setting.band].append((vint, base["iring"], base["freq"]))
+        table[setting.band] += [(vint - LOCK_SPAN / 2, below["iring"], below["freq"]),
+                                (vint + LOCK_SPAN / 2, above["iring"], above["freq"]),
+                                (vint, base["iring"], base["freq"])]
         k_prop[n] = (pulled["iring"] - base["iring"]) / PULL
-        operating[n] = (setting.band, vint, iramp)
+        operating[n] = (setting.band, vint, above["iramp"])
 
-    # pump, PFD and THCP at the fastest point's lock VINT
-    # The pump and THCP runs share nothing, so they run side by side, one ngspice each.
+    # pump, PFD and THCP at their points' lock VINT
+    # Those points are locked first, so the pump and THCP runs go beside the other points' ring
+    # runs, one ngspice each.
     fastest = max(points)
-    with ThreadPoolExecutor(max_workers=1 + len(THCP_LEADS)) as pool:
+    leads = {n: lead for n, lead in THCP_LEADS.items() if n in points} or {fastest: THCP_LEADS[max(THCP_LEADS)]}
+    first = [fastest] + [n for n in leads if n != fastest]
+    for n in first:
+        lock_point(n)
+    with ThreadPoolExecutor(max_workers=1 + len(leads)) as pool:
         pumped = pool.submit(pump, where, folder, cpu, operating[fastest][1], vbn, levels["vbp"])
         sampled = {}
-        for n, lead in THCP_LEADS.items():
-            if n not in points and len(points) == 1:
-                continue
-            ring_band, lock_vint, iramp = operating[n] if n in operating else operating[fastest]
+        for n, lead in leads.items():
+            ring_band, lock_vint, iramp = operating[n]
             sampled[lead] = (iramp, pool.submit(thcp_gain, where, folder, cpu, lead, ring_band, lock_vint, vbn))
+        for n in points:
+            if n not in operating:
+                lock_point(n)
+        if on_rings:
+            on_rings(blocks_from(4.0))
         figures = pumped.result()
         results = {lead: (iramp, future.result()) for lead, (iramp, future) in sampled.items()}
     pulse = levels["ref_high"] - figures["t_reset"]

@@ -2,6 +2,7 @@
 
 import re
 import threading
+from concurrent import futures
 from pathlib import Path
 
 import numpy as np
@@ -12,7 +13,7 @@ TARGET = 4e9
 TREF = 4e-9
 N = 16
 M_CODE = N // 2 - 4
-BIAS_SETTLE = 1e-6
+BIAS_SETTLE = blocks.BIAS_SETTLE
 STEP = 2e-12
 
 # A shunt on every node lets the operating point of the transistor tile converge. 10 Gohm puts
@@ -113,8 +114,8 @@ def deck(where, title, body, t_stop, saves, output, initial, step=STEP, top=True
     if solved:
         # The internal drain nodes of the devices start where they belong, so VBN takes no kick
         # at the first step. The operating point of the whole tile is reached only by source
-        # stepping with a shunt on every node.
-        lines.append(f".options method=trap klu rshunt={TILE_SHUNT:g}")
+        # stepping with a shunt on every node, so the gmin steps that always fail are skipped.
+        lines.append(f".options method=trap klu rshunt={TILE_SHUNT:g} gminsteps=0")
         lines.append(f".tran 0.5p {t_stop:.9g} 0 {step:g}")
     else:
         lines.append(".options method=trap klu")
@@ -244,6 +245,17 @@ def raw_levels(raw_path, vdd):
     return blocks.bias_levels(*columns, vdd)
 
 
+class Tally:
+    """Counts the CPU of runs made elsewhere under one of a bench's names."""
+
+    def __init__(self, bench, name):
+        self.bench = bench
+        self.name = name
+
+    def add(self, seconds):
+        self.bench.count(self.name, seconds)
+
+
 class Bench:
     """One corner's runs, with the settled bias nodes and the CPU log they share."""
 
@@ -283,18 +295,34 @@ class Bench:
         self.levels = raw_levels(self.folder / "bias.raw", self.vdd)
 
     def logic_codes(self):
-        """Blocks measured at the corner, and the band and preset code that the logic's rule gives at 4 GHz.
+        """The band and preset code that the logic's rule gives at 4 GHz, on blocks measured at the corner.
 
-        Returns the blocks, the band, the VPRE code and that code's DAC voltage.
+        The codes need only the DAC and ring runs, so they are returned while the THCP and pump
+        runs of the characterisation go on in the background. Returns the band, the VPRE code,
+        that code's DAC voltage and a function that waits for the whole blocks, which must give
+        the same codes.
         """
-        before = self.cpu.seconds
-        figures, _ = blocks.characterise(self.where, self.folder / "blocks", self.cpu, points=(N,),
-                                         levels=self.levels)
-        self.times["blocks"] = self.cpu.seconds - before
-        setting = model.calibrate(figures, N)
+        rings = futures.Future()
+        pool = futures.ThreadPoolExecutor(max_workers=1)
+        characterised = pool.submit(blocks.characterise, self.where, self.folder / "blocks", Tally(self, "blocks"),
+                                    points=(N,), levels=self.levels, on_rings=rings.set_result)
+        pool.shutdown(wait=False)
+        futures.wait([rings, characterised], return_when=futures.FIRST_COMPLETED)
+        if not rings.done():
+            characterised.result()
+            raise spice.SimulationError("the characterisation ended before its ring tables were complete")
+        setting = model.calibrate(rings.result(), N)
         if setting is None:
             raise spice.SimulationError("no band reaches 4 GHz at the upper inner preset")
-        return figures, setting.band, setting.vpre, float(figures.dac[setting.vpre])
+
+        def figures():
+            whole, _ = characterised.result()
+            again = model.calibrate(whole, N)
+            if again is None or (again.band, again.vpre) != (setting.band, setting.vpre):
+                raise spice.SimulationError("the whole blocks give other codes than their ring tables")
+            return whole
+
+        return setting.band, setting.vpre, float(rings.result().dac[setting.vpre]), figures
 
     def edges(self, t, v, after=0.0):
         found = measure.crossings(t, v, self.vdd / 2)

@@ -41,3 +41,14 @@ In the CI run of commit 91e80eb the ff settling deck aborted at 4 ps after 13.1 
 after 509 ns, 713 CPU seconds in, before the 2 ps run finished it in 1092 s. A copy at 3.5 ps
 stopped at 73 ns. A 3 ps run gains little over 2 ps and can fail late, so the bench now falls
 back from 4 ps straight to 2 ps.
+
+The ff deck of the CI run of commit 91e80eb was run again at 4 ps with other options. It
+stops at the same 13.146 ns, the first PFD reset after the loop closes, where the THCP's
+replica hold and the PFD's DN flip within one 4 ps step, with KLU or Sparse, `gmin=1e-15`,
+`trtol=3` and `rshunt=1e10` with `itl4=50`. `chgtol=1e-16` carried it to 481 ns, where it
+stopped after 568 CPU seconds, and `trtol=1` to 15.0 ns. A 16 ns copy of the same deck passed
+the point with `rshunt` or `itl4`, so the abort turns on details as small as the stop time.
+A breakpoint grid every 2 ps through the REF edges, with 4 ps elsewhere, passed the point,
+but it made more time points than a plain 2 ps step (23865 against 20157 over 40 ns) and cost
+24% more CPU. The ff settling run therefore stays at 2 ps, and the bench now starts it as early
+as its inputs allow.
