@@ -8,12 +8,14 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "benches" / "logic"
 RTL = ROOT / "rtl" / "tileclk_ctrl.sv"
 MISSES = CASES / "misses.txt"
+GROUPS = 2
 sys.path[:0] = [str(ROOT), str(CASES)]
 
 from tileclk import blocks, model, spice  # noqa: E402
@@ -40,26 +42,31 @@ def measured_blocks(where, folder):
     return figures
 
 
-def run_cases(folder, figures):
-    """Run every cocotb case on the given block figures; returns (cases, failures, listed misses that failed)."""
-    try:
-        from cocotb_tools.runner import get_runner
-    except ImportError:
-        raise BenchError("cocotb is not installed") from None
+def case_groups(count=GROUPS):
+    """The cocotb tests of the case module, dealt into count groups in their order."""
+    names = re.findall(r"^@cocotb\.test\(\)\n(?:@.*\n)*async def (\w+)", (CASES / "test_ctrl.py").read_text(), re.M)
+    if len(names) < count:
+        raise BenchError(f"the case module holds {len(names)} tests")
+    return [names[part::count] for part in range(count)]
+
+
+def group_filter(tests):
+    """cocotb's filter for the named tests, each with all of its parameter cases."""
+    return rf"\.({'|'.join(re.escape(test) for test in tests)})(/.*)?$"
+
+
+def run_group(folder, build, plant, part, tests):
+    """One group of cases in its own simulator; returns its outcomes and its log text."""
+    from cocotb_tools.runner import get_runner
     import checks
 
-    build = folder / "cases"
-    results = folder / "results.xml"
-    log = folder / "cases.log"
+    results = folder / f"results_{part}.xml"
+    log = folder / f"cases_{part}.log"
     results.unlink(missing_ok=True)
-    plant = folder / "blocks.pickle"
-    plant.write_bytes(pickle.dumps(figures))
-    runner = get_runner("icarus")
     try:
-        runner.build(sources=[RTL], hdl_toplevel="tileclk_ctrl", build_dir=build, timescale=("1ps", "1ps"),
-                     build_args=["-g2012"], always=True, log_file=folder / "build.log")
-        runner.test(test_module="test_ctrl", hdl_toplevel="tileclk_ctrl", build_dir=build, test_dir=CASES,
-                    results_xml=results, seed=1, log_file=log, extra_env={"LOGIC_BLOCKS": str(plant)})
+        get_runner("icarus").test(test_module="test_ctrl", hdl_toplevel="tileclk_ctrl", hdl_toplevel_lang="verilog",
+                                  build_dir=build, test_dir=CASES, test_filter=group_filter(tests),
+                                  results_xml=results, seed=1, log_file=log, extra_env={"LOGIC_BLOCKS": str(plant)})
     except (RuntimeError, SystemExit, subprocess.CalledProcessError) as error:
         raise BenchError(f"the cocotb run stopped: {error}; see {log}") from None
     if not results.is_file():
@@ -70,11 +77,47 @@ def run_cases(folder, figures):
     found = {int(total) for total in re.findall(r"running \S+ \(\d+/(\d+)\)", text)}
     try:
         outcomes = checks.junit_outcomes(results.read_text())
-        misses = checks.read_misses(MISSES.read_text())
     except (OSError, ValueError) as error:
         raise BenchError(str(error)) from None
     if found != {len(outcomes)}:
         raise BenchError(f"cocotb found {sorted(found)} cases but {len(outcomes)} reported; see {log}")
+    return outcomes, text
+
+
+def run_cases(folder, figures):
+    """Run every cocotb case on the given block figures; returns (cases, failures, listed misses that failed).
+
+    The cases share nothing, so they run in two simulators side by side.
+    """
+    try:
+        from cocotb_tools.runner import get_runner
+    except ImportError:
+        raise BenchError("cocotb is not installed") from None
+    import checks
+
+    build = folder / "cases"
+    plant = folder / "blocks.pickle"
+    plant.write_bytes(pickle.dumps(figures))
+    try:
+        get_runner("icarus").build(sources=[RTL], hdl_toplevel="tileclk_ctrl", build_dir=build,
+                                   timescale=("1ps", "1ps"), build_args=["-g2012"], always=True,
+                                   log_file=folder / "build.log")
+    except (RuntimeError, SystemExit, subprocess.CalledProcessError) as error:
+        raise BenchError(f"the cocotb build stopped: {error}; see {folder / 'build.log'}") from None
+    with ThreadPoolExecutor(max_workers=GROUPS) as pool:
+        runs = [pool.submit(run_group, folder, build, plant, part, tests)
+                for part, tests in enumerate(case_groups())]
+        groups = [run.result() for run in runs]
+    outcomes, text = {}, ""
+    for group, log in groups:
+        if set(group) & set(outcomes):
+            raise BenchError(f"cases reported by two groups: {sorted(set(group) & set(outcomes))}")
+        outcomes.update(group)
+        text += log
+    try:
+        misses = checks.read_misses(MISSES.read_text())
+    except (OSError, ValueError) as error:
+        raise BenchError(str(error)) from None
     for line in re.findall(r"^.*test_ctrl\.\S+ (?:passed|failed).*$", text, re.M):
         print(line.strip(), file=sys.stderr)
 

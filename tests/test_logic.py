@@ -140,3 +140,27 @@ def test_unknown_bits_reads_the_reset_test():
 def test_unknown_bits_rejects_an_incomplete_report(text):
     with pytest.raises(ValueError):
         checks.unknown_bits(text)
+
+
+def test_case_groups_share_out_every_test_once():
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+    import logic
+
+    groups = logic.case_groups()
+    names = [name for group in groups for name in group]
+    assert len(groups) == logic.GROUPS
+    assert len(names) == len(set(names))
+    assert {"startup_and_lock", "loss_reruns_search", "loss_reruns_search_at_2p5"} <= set(names)
+
+
+def test_group_filter_takes_parameter_cases_and_no_longer_name():
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+    import re
+
+    import logic
+
+    pattern = re.compile(logic.group_filter(["startup_and_lock", "loss_reruns_search"]))
+    assert pattern.search("test_ctrl.startup_and_lock/point=3")
+    assert pattern.search("test_ctrl.loss_reruns_search")
+    assert not pattern.search("test_ctrl.loss_reruns_search_at_2p5")
+    assert not pattern.search("test_ctrl.ring_stuck")

@@ -115,12 +115,14 @@ IPROP falls to 3.3 and 2.7 near the top of bands 1 and 0.
 From the loop bench in the same CI run. The bench measures the blocks at its corner, takes the
 band and VPRE code from the logic's rule on the model, and sets ICP by the calibration rule on
 the transistor deck (pump up for four REF periods at code 8 with the divider held). The
-settling run has the behavioural ring and dividers of `benches/behavioural/ringdiv.sp`, fitted
-at the corner with the local slope and offset of the ring current, and every other block on
-transistors, the DAC included. It starts with `uic`. The transistor run is the whole top level
-after VINT has been trimmed to 100 ppm on the same deck, and the tile decks start from a solved
-operating point with a 10 GΩ shunt on every node. At ff the settling run aborted at 4 ps and at
-3 ps before the 2 ps run, so its CPU holds all three.
+settling run has the behavioural ring and dividers of `benches/behavioural/ringdiv.sp` and
+every other block on transistors, the DAC included. The ring follows the line through the
+whole-tile ring runs at the preset VINT and 10 mV above it, with the ring current's local slope
+and offset, so it starts from the same preset frequency as the model. It starts with `uic`.
+The transistor run is the whole top level after VINT has been trimmed to 100 ppm on the same
+deck, and the tile decks start from a solved operating point with a 10 GΩ shunt on every node.
+The trim and the transistor run go beside the settling run. At ff the settling run aborts at
+4 ps after 13 ns and runs again at 2 ps, so its CPU holds both.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
