@@ -93,9 +93,9 @@ The model bench places each point by the logic's own rules (band, preset code an
 and reads bandwidth and phase margin from a small phase step of the per-cycle model. The hop
 is the logic's sequence from 2.5 to 3.5 GHz. The loop bench splits the 4 GHz loop in two runs,
 because the whole transistor loop takes about 40 CPU minutes a corner. The settling run keeps
-every block on transistors except the ring and dividers, which are behavioural and fitted at
-the corner with their local slope and offset. It starts from the preset code through the DAC
-with a 100 ps phase error. The transistor run is the whole top level, started in lock 6 ps
+every block on transistors except the ring and dividers, which are behavioural and follow the
+line through two whole-tile ring runs at the preset, with the ring current's local slope and
+offset. It starts from the preset code through the DAC with a 100 ps phase error. The transistor run is the whole top level, started in lock 6 ps
 late after VINT has been trimmed to 100 ppm on the transistor deck, and its decks start from a
 solved operating point. Lock means every REF edge within 10 ps of its DIV edge from that time
 to the end of a run that goes on at least 150 ns past it.
@@ -115,12 +115,11 @@ Two changes came after that run and were not run in CI: the settling run now goe
 straight to 2 ps when it aborts (the ff run had also tried 3 ps for 713 CPU seconds), and
 documents and the pending list were updated.
 
-The whole transistor loop (`make loop`, outside CI, schematic) ran before the PFD's REF delay
-was added. At tt it locked in 145 ns from a 105 ps phase error through the DAC preset, with a
-spur of −49.8 dBc, 0.885 ps of DJ and 2.46 mW over the last 100 ns of its 350 ns, in 2253 s of
-CPU. At ss it locked in 173 ns with −61.8 dBc, 0.47 ps of DJ and 2.27 mW (2329 s). The ff run
-was stopped unfinished after 48 CPU minutes, and no corner has been run again on the present
-circuits.
+The whole transistor loop (`make loop`, outside CI, schematic, commit 174eb71) locks at every
+corner: in 189 ns at tt, 145 ns at ss and 181 ns at ff, from first errors of −182, 84 and
+−182 ps. Over the last 100 ns of its 350 ns it gives spurs of −60.2, −56.2 and −44.6 dBc,
+0.59, 0.71 and 1.56 ps of DJ and 2.46, 2.27 and 3.06 mW, in about 2450 to 2590 s of CPU a
+corner (`doc/datasheet.md`, Whole transistor loop).
 
 ![Settling runs at the three corners](doc/img/lock.png)
 
@@ -141,7 +140,7 @@ Verilog, GNU make and Python 3 with the packages in `requirements.txt` (cocotb a
 
 | What | Command |
 |---|---|
-| main job: the whole transistor loop at one corner, about 40 CPU minutes | `make loop CORNER=tt` |
+| main job: the whole transistor loop at one corner, about 42 CPU minutes | `make loop CORNER=tt` |
 | tests | `make test` |
 | one bench at one corner | `make bench BENCH=model CORNER=ss` |
 | the whole sign-off | `make signoff` |

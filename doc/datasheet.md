@@ -168,25 +168,26 @@ carries the THCP's 13.3 ps zero offset at ff, rises to 10.1 ps on the same start
 
 `make loop CORNER=…` runs `benches/full_loop.py`: the whole top level on transistors, preset
 through the DAC at the logic's code, ICP by the calibration rule on the same deck, closed with a
-phase error of about 100 ps and run for 350 ns. Spur, DJ and power come from its last 100 ns.
-These runs are outside CI, on the circuits of commit f10c9ae, before the PFD's REF delay. They
-have not been repeated on the present circuits.
+phase error placed from the open-loop DIV edges and run for 350 ns. Spur, DJ and power come from
+its last 100 ns. These runs are outside CI, one at each corner side by side, on the circuits of
+commit 174eb71 (schematic, wire_scale 1, before the THCP autozero).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band, VPRE code, ICP code | 0, 50, 9 | 0, 55, 15 | 1, 54, 8 |
-| first error (ps) | 105.2 | 104.5 | not finished |
-| lock (ns) | 145 | 173 | not finished |
-| last error (ps) | −4.6 | −4.2 | not finished |
-| spur (dBc) | −49.8 | −61.8 | not finished |
-| DJ (ps) | 0.885 | 0.473 | not finished |
-| power (mW) | 2.46 | 2.27 | not finished |
-| CPU of the loop run and of the whole bench (s) | 1781, 2253 | 1896, 2329 | stopped after 2900 |
+| band, VPRE code, ICP code | 0, 50, 10 | 0, 55, 15 | 1, 54, 8 |
+| first error (ps) | −182.5 | 84.0 | −181.9 |
+| lock (ns) | 189 | 145 | 181 |
+| last error (ps) | 1.74 | 4.67 | −1.61 |
+| spur (dBc) | −60.15 | −56.17 | −44.61 |
+| DJ (ps) | 0.588 | 0.714 | 1.556 |
+| power (mW) | 2.457 | 2.271 | 3.056 |
+| CPU of the loop run and of the whole bench (s) | 1985, 2467 | 1963, 2448 | 2069, 2588 |
 
-The ff run was stopped after 48 CPU minutes. It had printed its progress line for the end of
-the run, and ngspice kept running after it. Its deck had put the last progress stop at the very
-end of the run. The bench now leaves out any stop within half a step of the end, and the ff run
-has not been repeated.
+Every corner locks and meets the spur (−35 dBc), stretch spur (−40 dBc), DJ and power rows.
+The first error is the phase step plus the drift of the preset frequency between the open-loop
+run that places it and the loop's close: the preset sits 0.1 to 0.2% off 4 GHz, so at tt and ff
+DIV arrives about 180 ps early instead of 100 ps late. The spur at ff, 15 dB above the other
+corners, carries the THCP's zero offset at ff (13.3 ps in the model bench) before the autozero.
 
 ## Preset DAC
 
