@@ -56,17 +56,18 @@ def fake_run(found, charge_gain=7.5e-5, offset=3e-12, drop_div=None):
     return run
 
 
-def test_deck_carries_the_real_v2i_and_ring(monkeypatch, tmp_path):
+def test_deck_carries_the_real_v2i_and_the_ring_load(monkeypatch, tmp_path):
     found = {}
     monkeypatch.setattr(blocks, "run", fake_run(found))
     blocks.thcp_gain(WHERE, tmp_path, spice.CpuLog(), LEAD, 5, 0.41234, 0.32)
     deck = found["deck"]
     assert re.search(r"^xv2i vint iprop iramp vbn en_ring vcp vcn vdd 0 v2i$", deck, re.M)
-    assert re.search(r"^xring vcp vcn b3 b2 b1 b0 en_ring ", deck, re.M)
     assert re.search(r"^xthcp dive div ref rst en iramp vbn iprop_thcp vdd 0 thcp$", deck, re.M)
     assert "vvint vint 0 0.412340\n" in deck
-    # band 5 is 0101
-    assert "vb0 b0 0 0.7\n" in deck and "vb1 b1 0 0\n" in deck and "vb2 b2 0 0.7\n" in deck
+    # the eight headers and footers of the ring, drains at mid-supply
+    assert re.search(r"^nhead hd vcp vdd vdd pmos_lvt l=40n nfin=3168$", deck, re.M)
+    assert re.search(r"^nfoot fd vcn 0 0 nmos_lvt l=40n nfin=2112$", deck, re.M)
+    assert "vhead hd 0 0.35\n" in deck and "vfoot vdd fd 0.35\n" in deck
     # no ideal current source and no stand-in diode on IPROP or the ramp
     assert not re.search(r"^i", deck, re.M)
     assert "master" not in deck and "ramp_gate" not in deck

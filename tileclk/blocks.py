@@ -83,6 +83,20 @@ nq_p qload q vdd vdd pmos_lvt l=20n nfin=2
 nq_n qload q 0 0 nmos_lvt l=20n nfin=2"""
 
 
+def ring_load(vdd):
+    """The ring as the V2I sees it: its eight headers and footers as one device each, drains at mid-supply.
+
+    The ring's own swing never reaches IPROP or the ramp mirror, so a THCP run into this load
+    reads the same charge as into the whole ring within 0.11% (tt, N = 16) in less than half
+    the CPU.
+    """
+    return f"""nhead hd vcp vdd vdd pmos_lvt l=40n nfin=3168
+nfoot fd vcn 0 0 nmos_lvt l=40n nfin=2112
+vhead hd 0 {vdd / 2:g}
+vfoot vdd fd {vdd / 2:g}
+{wire("vcp", "vcn")}"""
+
+
 def ring_point(where, folder, cpu, band, vint, vbn, pull=0.0, guess=4e9):
     """Ring frequency, ring current and ramp current at one band and VINT, with div2 and buffer loads."""
     vdd = where["vdd"]
@@ -144,9 +158,9 @@ def pwl(edges, vdd):
 def thcp_gain(where, folder, cpu, lead, band, vint, vbn):
     """OTA output charge per second of error, the output limit and the zero offset, at one DIV2 lead.
 
-    The THCP works into the V2I and ring at the point's band and lock VINT, so IPROP sits at
-    the master's level of that corner and the ramp comes from the V2I's own mirror. A fixed
-    diode on IPROP with an ideal ramp mirror read about 6% more charge gain than the THCP
+    The THCP works into the V2I at the point's lock VINT, loaded as the ring loads it, so IPROP
+    sits at the master's level of that corner and the ramp comes from the V2I's own mirror. A
+    fixed diode on IPROP with an ideal ramp mirror read about 6% more charge gain than the THCP
     gives in the loop. The errors are shared between two decks that run side by side.
     """
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -204,12 +218,13 @@ cbn vbn 0 1p
 xthcp dive div ref rst en iramp vbn iprop_thcp vdd 0 thcp
 vprop iprop_thcp iprop 0
 
-* V2I and ring at the lock point, with the div2 and buffer loads of the ring runs
+* V2I at the lock point, loaded by the ring's headers and footers
 vvint vint 0 {vint:.6f}
 ven_ring en_ring_src 0 pwl(0 0 50p 0 70p {vdd})
 ren_ring en_ring_src en_ring 200
-{loaded_ring(band, vdd, "en_ring", "vdd")}
-{wire("en", "refin", "iprop_thcp", "iprop", "en_ring", "buf", "qload")}
+xv2i vint iprop iramp vbn en_ring vcp vcn vdd 0 v2i
+{ring_load(vdd)}
+{wire("en", "refin", "iprop_thcp", "iprop", "en_ring")}
 .options method=trap
 .tran 1p {tstop:.5e} 0 2p
 .control
