@@ -1,6 +1,7 @@
-"""Track-and-hold charge pump: held slope, charge gain, zero offset and output limit."""
+"""Track-and-hold charge pump: held slope, charge gain, zero offset with and without mismatch, output limit."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -8,6 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from osc import bias_unit  # noqa: E402
+from tileclk import mismatch  # noqa: E402
 from tileclk.spice import CpuLog, SimulationError, corner, preamble, read_wrdata, run  # noqa: E402
 
 PERIOD = 4e-9
@@ -17,10 +19,14 @@ CYCLES_EACH = 2
 RST_DELAY = 15e-12
 RST_WIDTH = 25e-12
 ERRORS_PS = [-600, -300, -100, 0, 100, 300, 600]
+MISMATCH_ERRORS_PS = [-100, -30, 30, 100]
 GAIN_SPAN_PS = 100
 SLOPE_SPAN_PS = 300
 LIMIT_FROM_PS = 300
 POINTS = {16: 0.5e-9, 8: 1.0e-9}
+SEEDS = (1, 2, 3, 4, 5)
+SIGMA = 0.015
+WORKERS = 3
 
 
 def pwl(edges, vdd):
@@ -32,10 +38,10 @@ def pwl(edges, vdd):
     return " ".join(f"{t:.5e} {v:.4g}" for t, v in points)
 
 
-def schedule(half):
+def schedule(half, sweep=ERRORS_PS):
     """Switching points of REF, DIVE, DIV and RST for every cycle, and the error of each cycle."""
     ref, dive, div, rst, errors = [], [], [], [], []
-    for error_ps in ERRORS_PS:
+    for error_ps in sweep:
         for _ in range(CYCLES_EACH):
             k = len(errors)
             t_ref = START + k * PERIOD
@@ -49,9 +55,9 @@ def schedule(half):
     return ref, dive, div, rst, errors
 
 
-def deck(where, half):
+def deck(where, half, sweep=ERRORS_PS):
     vdd = where["vdd"]
-    ref, dive, div, rst, errors = schedule(half)
+    ref, dive, div, rst, errors = schedule(half, sweep)
     tstop = START + len(errors) * PERIOD
     buffers = []
     for name in ("dive", "div", "rst"):
@@ -104,7 +110,7 @@ xthcp dive div ref rst en iramp vbn iprop VDD 0 thcp
 
 .control
 tran 1p {tstop:.5e} 0 1p
-wrdata thcp.dat v(ref) v(div) i(vprop) v(xthcp.hm) v(xthcp.hr) v(xthcp.steer) v(iramp) i(vramp)
+wrdata thcp.dat v(ref) v(div) i(vprop) v(xthcp.hm) v(xthcp.hr) v(xthcp.steer) v(iramp) i(vramp) v(xthcp.cmz) v(xthcp.azg) v(xthcp.mirror) v(xthcp.ota) v(iprop)
 .endc
 .end
 """
@@ -123,16 +129,20 @@ def at(time, wave, when):
 
 
 def cycles(path, errors, vdd):
-    """Per measured cycle: error at the pins, charge out of IPROP, held difference, droop, pulse current."""
-    time, ref, div, current, main, replica, steer, ramp, ramp_current = read_wrdata(path)
+    """Per measured cycle: error at the pins, charge out of IPROP, held difference, droop, pulse current,
+    and the autozero's stored voltage, its drift while held, and the output levels."""
+    (time, ref, div, current, main, replica, steer, ramp, ramp_current, zeroing, stored, mirror, output,
+     iprop) = read_wrdata(path)
     ref_rise = crossings(time, ref, vdd / 2)
     ref_fall = crossings(time, ref, vdd / 2, rising=False)
     div_rise = crossings(time, div, vdd / 2)
     steer_rise = crossings(time, steer, vdd / 2)
+    zero_end = crossings(time, zeroing, vdd / 2, rising=False)
     if len(ref_rise) != len(errors) or len(div_rise) != len(errors):
         raise SimulationError(f"{path}: {len(ref_rise)} REF and {len(div_rise)} DIV edges for {len(errors)} cycles")
     if len(steer_rise) != len(errors):
         raise SimulationError(f"{path}: the output gate opened {len(steer_rise)} times in {len(errors)} cycles")
+    across = stored - mirror
 
     rows = []
     for k in range(len(errors)):
@@ -148,6 +158,12 @@ def cycles(path, errors, vdd):
         last = at(time, difference, fall - 10e-12)
         middle = (time > opened + 0.3 * (fall - opened)) & (time < fall - 0.3 * (fall - opened))
         rising = window & (time < ref_rise[k]) & (ramp > 0.05) & (ramp < 0.2)
+
+        # autozero that ends at this cycle's first edge, and the stored voltage up to the pulse's end
+        ended = zero_end[(zero_end > ref_rise[k] - PERIOD / 4) & (zero_end < ref_rise[k] + PERIOD / 4)]
+        if len(ended) != 1:
+            raise SimulationError(f"{path}: cycle {k} has {len(ended)} autozero ends near its REF edge")
+        held_from, held_to = ended[0] + 30e-12, fall - 10e-12
         rows.append({
             "error_ps": (div_rise[k] - ref_rise[k]) * 1e12,
             "set_ps": errors[k],
@@ -157,18 +173,21 @@ def cycles(path, errors, vdd):
             "pulse_ua": float(np.median(-current[middle])) * 1e6 if middle.any() else 0.0,
             "level_v": at(time, main, opened + 50e-12),
             "ramp_ua": float(np.median(ramp_current[rising])) * 1e6 if rising.any() else 0.0,
+            "stored_mv": at(time, across, held_from) * 1e3,
+            "stored_drift_mv_per_ns": (at(time, across, held_to) - at(time, across, held_from)) * 1e3
+            / ((held_to - held_from) * 1e9),
+            "zero_level_v": at(time, output, ended[0] - 10e-12),
+            "iprop_v": float(np.median(iprop[middle])) if middle.any() else 0.0,
         })
     return rows
 
 
-def zero_crossing(rows):
-    """Error at which the charge changes sign, interpolated between the two points around it."""
-    ordered = sorted(rows, key=lambda r: r["error_ps"])
-    for low, high in zip(ordered, ordered[1:]):
-        if low["charge_fc"] <= 0 <= high["charge_fc"]:
-            share = -low["charge_fc"] / (high["charge_fc"] - low["charge_fc"])
-            return low["error_ps"] + share * (high["error_ps"] - low["error_ps"])
-    raise SimulationError("the charge never changes sign from negative to positive over the sweep")
+def zero_offset(rows):
+    """Error at which the charge is zero, from a line through the points within GAIN_SPAN_PS."""
+    slope, intercept = fit(rows, "error_ps", "charge_fc", GAIN_SPAN_PS)
+    if slope <= 0:
+        raise SimulationError(f"charge gain of {slope:.3g} fC/ps is not positive")
+    return -intercept / slope
 
 
 def fit(rows, x, y, span):
@@ -179,36 +198,88 @@ def fit(rows, x, y, span):
     return slope, intercept
 
 
+def simulate(where, n, half, sweep, name, netlist=None):
+    """One THCP run at one DIV2 period; its measured cycles and CPU seconds."""
+    if netlist is not None:
+        where = dict(where, netlist=str(netlist))
+    text, errors, tstop = deck(where, half, sweep)
+    folder = where["dir"] / name
+    try:
+        _, seconds = run(text, f"thcp_{name}", folder, outputs=["thcp.dat"], tstop=tstop)
+    except SimulationError as error:
+        raise SimulationError(f"N={n}, {name}: {error}", error.cpu) from None
+    return cycles(folder / "thcp.dat", errors, where["vdd"]), seconds
+
+
+def varied_netlist(where, seed):
+    """The corner's netlist with delvtrand on every transistor of the thcp cell."""
+    text = Path(where["netlist"]).read_text()
+    path = where["dir"] / f"cells_seed{seed}.spice"
+    path.write_text(mismatch.vary_cell(text, "thcp", seed, SIGMA))
+    return path
+
+
 def main():
     where = corner()
     cpu = CpuLog()
-    unit, seconds = bias_unit(where, where["dir"])
+    unit, seconds = bias_unit(where, where["dir"], conducting=True)
     cpu.add(seconds)
     where = dict(where, iunit=unit)
+
+    # nominal sweeps and the seeded short sweeps, three ngspice runs at a time
+    jobs = {}
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        for n, half in POINTS.items():
+            jobs[n, None] = pool.submit(simulate, where, n, half, ERRORS_PS, f"n{n}")
+        for seed in SEEDS:
+            netlist = varied_netlist(where, seed)
+            for n, half in POINTS.items():
+                jobs[n, seed] = pool.submit(simulate, where, n, half, MISMATCH_ERRORS_PS, f"n{n}_seed{seed}", netlist)
+        results = {}
+        failed = None
+        for key, job in jobs.items():
+            try:
+                results[key], seconds = job.result()
+                cpu.add(seconds)
+            except SimulationError as error:
+                cpu.add(error.cpu)
+                failed = failed or error
+    if failed:
+        raise failed
+
     figures = {}
     limit = 0.0
     droop = 0.0
-    for n, half in POINTS.items():
-        text, errors, tstop = deck(where, half)
-        folder = where["dir"] / f"n{n}"
-        _, seconds = run(text, f"thcp_n{n}", folder, outputs=["thcp.dat"], tstop=tstop)
-        cpu.add(seconds)
-        rows = cycles(folder / "thcp.dat", errors, where["vdd"])
+    drift = 0.0
+    for n in POINTS:
+        rows = results[n, None]
         for r in rows:
             print(f"# N={n} set {r['set_ps']:5d} ps  error {r['error_ps']:7.1f} ps  charge {r['charge_fc']:8.3f} fC  "
                   f"held {r['held_mv']:7.2f} mV  droop {r['droop_mv']:6.3f} mV  pulse {r['pulse_ua']:7.2f} uA  "
-                  f"level {r['level_v']:.3f} V")
+                  f"level {r['level_v']:.3f} V  stored {r['stored_mv']:7.2f} mV  "
+                  f"drift {r['stored_drift_mv_per_ns']:7.4f} mV/ns  zeroed at {r['zero_level_v']:.4f} V  "
+                  f"IPROP {r['iprop_v']:.4f} V")
         gain, _ = fit(rows, "error_ps", "charge_fc", GAIN_SPAN_PS)
         slope, _ = fit(rows, "error_ps", "held_mv", SLOPE_SPAN_PS)
         figures[f"slope_n{n}"] = -slope
         figures[f"gain_n{n}"] = gain
-        figures[f"offset_n{n}"] = zero_crossing(rows)
+        figures[f"offset_n{n}"] = zero_offset(rows)
         ramp = [r["ramp_ua"] for r in rows if r["ramp_ua"] > 0]
         if len(ramp) < len(rows) // 2:
             raise SimulationError(f"N={n}: the ramp current was read in only {len(ramp)} of {len(rows)} cycles")
         figures[f"ramp_n{n}"] = float(np.median(ramp))
         limit = max([limit] + [abs(r["pulse_ua"]) for r in rows if abs(r["set_ps"]) >= LIMIT_FROM_PS])
         droop = max([droop] + [abs(r["droop_mv"]) for r in rows])
+        drift = max([drift] + [abs(r["stored_drift_mv_per_ns"]) for r in rows])
+
+        # the worst seed by the size of its offset
+        seeded = {seed: zero_offset(results[n, seed]) for seed in SEEDS}
+        for seed, offset in seeded.items():
+            stored = np.mean([r["stored_mv"] for r in results[n, seed]])
+            print(f"# N={n} seed {seed}: zero offset {offset:7.2f} ps, stored {stored:7.2f} mV")
+        figures[f"mismatch_n{n}"] = max(seeded.values(), key=abs)
+    print(f"# mismatch: delvtrand on every transistor of thcp, normal with sigma {SIGMA * 1e3:g} mV, "
+          f"seeds {', '.join(str(seed) for seed in SEEDS)}")
 
     print(f"bias_unit_ua = {unit * 1e6:.3f}")
     print(f"slope_v_per_ns = {figures['slope_n16']:.4f}")
@@ -219,8 +290,13 @@ def main():
     print(f"ramp_n8_ua = {figures['ramp_n8']:.3f}")
     print(f"offset_n16_ps = {figures['offset_n16']:.2f}")
     print(f"offset_n8_ps = {figures['offset_n8']:.2f}")
+    print(f"mismatch_sigma_mv = {SIGMA * 1e3:g}")
+    print(f"mismatch_seeds = {len(SEEDS)}")
+    print(f"offset_mismatch_worst_n16_ps = {figures['mismatch_n16']:.2f}")
+    print(f"offset_mismatch_worst_n8_ps = {figures['mismatch_n8']:.2f}")
     print(f"limit_ua = {limit:.2f}")
     print(f"held_droop_mv = {droop:.3f}")
+    print(f"az_droop_mv_per_ref = {drift * PERIOD * 1e9:.3f}")
     print(cpu.line())
 
 

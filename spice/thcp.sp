@@ -125,27 +125,46 @@ ncm_en gm cmz gr VSS nmos_lvt l=20n nfin=2 $ clears the last difference
 ncm_ep gm cmzb gr VDD pmos_lvt l=20n nfin=2
 
 * bias lines from VBN
-nvcm_p vcm vcm VDD VDD pmos_lvt l=40n nfin=5 $ keeps the pair out of triode at ss with the real bias
-nvcm_n vcm VBN VSS VSS nmos_lvt l=40n nfin=8 $ 20 uA
 npb_p pb pb VDD VDD pmos_lvt l=40n nfin=8
 npb_n pb VBN VSS VSS nmos_lvt l=40n nfin=4 $ 10 uA
+nvcm_p vcm pb VDD VDD pmos_lvt l=40n nfin=8 $ 10 uA into the common-mode diode
+nvcm_n vcm vcm VSS VSS nmos_lvt l=40n nfin=4 $ leaves 0.1 to 0.15 V on the tail and the pair out of triode at ss
 
-* OTA, PMOS pair on a 30 uA tail
-ntail tail pb VDD VDD pmos_lvt l=40n nfin=18 $ 22.5 uA, sets G and the output limit
-npair_r ota gr tail VDD pmos_lvt l=40n nfin=80 $ weak inversion at ss too, so G follows the tail
-npair_m mirror gm tail VDD pmos_lvt l=40n nfin=80
-nload_m mirror mirror VSS VSS nmos_lvt l=80n nfin=28 $ diode near the IPROP level at every corner
-nload_r ota mirror VSS VSS nmos_lvt l=80n nfin=28
+* OTA, NMOS pair on a 22.5 uA tail
+* The loads are PMOS at about the V2I master's current density, so the level the
+* output settles to in autozero tracks IPROP over the corners.
+ntail tail VBN VSS VSS nmos_lvt l=40n nfin=9 $ sets G and the output limit
+npair_r ota gr tail VSS nmos_lvt l=40n nfin=80 $ weak inversion, so G follows the tail
+npair_m mirror gm tail VSS nmos_lvt l=40n nfin=80
+nload_m mirror mirror VDD VDD pmos_lvt l=40n nfin=3 $ 3.7 uA a fin at tt, near the master's 3.2
+nload_r ota azg VDD VDD pmos_lvt l=40n nfin=3
+
+* autozero
+* While the common-mode switches hold both inputs at vcm, the output load is
+* diode-connected and its gate offset from the mirror is stored on caz. That cancels
+* the offset of the pair and of the loads together, and the load still mirrors the
+* signal through caz afterwards.
+caz mirror azg {30f*cap_scale} $ 98% coupling of the mirror signal, and sampled noise under the holds'
+naz_n ota cmz azg VSS nmos_lvt l=20n nfin=1
+naz_p ota cmzb azg VDD pmos_lvt l=20n nfin=1
 
 * dump node
 ndump_p dump dump VDD VDD pmos_lvt l=40n nfin=26 $ sits at the IPROP level of the V2I master near 0.45 mA
 ndump_n dump VBN VSS VSS nmos_lvt l=40n nfin=24 $ 60 uA, above the OTA limit
 
+* dump control, off in the pulse and in autozero
+ndmpc_p1 dmp_mid steer VDD VDD pmos_lvt l=20n nfin=2
+ndmpc_p2 dmp cmz dmp_mid VDD pmos_lvt l=20n nfin=2
+ndmpc_n1 dmp steer VSS VSS nmos_lvt l=20n nfin=2
+ndmpc_n2 dmp cmz VSS VSS nmos_lvt l=20n nfin=2
+ndmpb_p dmpb dmp VDD VDD pmos_lvt l=20n nfin=2
+ndmpb_n dmpb dmp VSS VSS nmos_lvt l=20n nfin=2
+
 * output steering
 nout_n ota steer IPROP VSS nmos_lvt l=20n nfin=4
 nout_p ota steerb IPROP VDD pmos_lvt l=20n nfin=4
-ndmp_n ota steerb dump VSS nmos_lvt l=20n nfin=4
-ndmp_p ota steer dump VDD pmos_lvt l=20n nfin=4
+ndmp_n ota dmp dump VSS nmos_lvt l=20n nfin=4
+ndmp_p ota dmpb dump VDD pmos_lvt l=20n nfin=4
 
 * wire loads
 cw_runb runb VSS {0.15f*wire_scale}
@@ -195,5 +214,9 @@ cw_tail tail VSS {0.15f*wire_scale}
 cw_ota ota VSS {0.15f*wire_scale}
 cw_mirror mirror VSS {0.15f*wire_scale}
 cw_dump dump VSS {0.15f*wire_scale}
+cw_azg azg VSS {0.15f*wire_scale}
+cw_dmp dmp VSS {0.15f*wire_scale}
+cw_dmpb dmpb VSS {0.15f*wire_scale}
+cw_dmp_mid dmp_mid VSS {0.15f*wire_scale}
 cw_IPROP IPROP VSS {0.15f*wire_scale}
 .ends thcp
