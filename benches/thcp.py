@@ -131,7 +131,7 @@ def at(time, wave, when):
 def cycles(path, errors, vdd):
     """Per measured cycle: error at the pins, charge out of IPROP, held difference, droop, pulse current,
     and the autozero's stored voltage, its drift while held, and the output levels."""
-    (time, ref, div, current, main, replica, steer, ramp, ramp_current, zeroing, stored, mirror, output,
+    (time, ref, div, current, main, replica, steer, ramp, ramp_current, zeroing, gate, mirror, output,
      iprop) = read_wrdata(path)
     ref_rise = crossings(time, ref, vdd / 2)
     ref_fall = crossings(time, ref, vdd / 2, rising=False)
@@ -142,7 +142,7 @@ def cycles(path, errors, vdd):
         raise SimulationError(f"{path}: {len(ref_rise)} REF and {len(div_rise)} DIV edges for {len(errors)} cycles")
     if len(steer_rise) != len(errors):
         raise SimulationError(f"{path}: the output gate opened {len(steer_rise)} times in {len(errors)} cycles")
-    across = stored - mirror
+    stored = gate - mirror
 
     rows = []
     for k in range(len(errors)):
@@ -173,8 +173,8 @@ def cycles(path, errors, vdd):
             "pulse_ua": float(np.median(-current[middle])) * 1e6 if middle.any() else 0.0,
             "level_v": at(time, main, opened + 50e-12),
             "ramp_ua": float(np.median(ramp_current[rising])) * 1e6 if rising.any() else 0.0,
-            "stored_mv": at(time, across, held_from) * 1e3,
-            "stored_drift_mv_per_ns": (at(time, across, held_to) - at(time, across, held_from)) * 1e3
+            "stored_mv": at(time, stored, held_from) * 1e3,
+            "stored_drift_mv_per_ns": (at(time, stored, held_to) - at(time, stored, held_from)) * 1e3
             / ((held_to - held_from) * 1e9),
             "zero_level_v": at(time, output, ended[0] - 10e-12),
             "iprop_v": float(np.median(iprop[middle])) if middle.any() else 0.0,

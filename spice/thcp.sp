@@ -128,23 +128,58 @@ ncm_ep gm cmzb gr VDD pmos_lvt l=20n nfin=2
 npb_p pb pb VDD VDD pmos_lvt l=40n nfin=8
 npb_n pb VBN VSS VSS nmos_lvt l=40n nfin=4 $ 10 uA
 nvcm_p vcm pb VDD VDD pmos_lvt l=40n nfin=8 $ 10 uA into the common-mode diode
-nvcm_n vcm vcm VSS VSS nmos_lvt l=40n nfin=4 $ leaves 0.1 to 0.15 V on the tail and the pair out of triode at ss
+nvcm_n vcm vcm VSS VSS nmos_lvt l=40n nfin=8 $ leaves about 0.1 V on the tail, so the pair stays out of triode at ss
 
 * OTA, NMOS pair on a 22.5 uA tail
-* The loads are PMOS at about the V2I master's current density, so the level the
-* output settles to in autozero tracks IPROP over the corners.
-ntail tail VBN VSS VSS nmos_lvt l=40n nfin=9 $ sets G and the output limit
-npair_r ota gr tail VSS nmos_lvt l=40n nfin=80 $ weak inversion, so G follows the tail
-npair_m mirror gm tail VSS nmos_lvt l=40n nfin=80
-nload_m mirror mirror VDD VDD pmos_lvt l=40n nfin=3 $ 3.7 uA a fin at tt, near the master's 3.2
-nload_r ota azg VDD VDD pmos_lvt l=40n nfin=3
+* The loads are PMOS near the V2I master's current density, so the level that the
+* output settles to in autozero follows IPROP. With the offset stored at the load, G
+* and that level follow the tail current and the pair's split, so the tail, the pair
+* and the loads are built from one- to ten-fin instances that average their mismatch.
+ntail1 tail VBN VSS VSS nmos_lvt l=40n nfin=1 $ nine fins set G and the output limit
+ntail2 tail VBN VSS VSS nmos_lvt l=40n nfin=1
+ntail3 tail VBN VSS VSS nmos_lvt l=40n nfin=1
+ntail4 tail VBN VSS VSS nmos_lvt l=40n nfin=1
+ntail5 tail VBN VSS VSS nmos_lvt l=40n nfin=1
+ntail6 tail VBN VSS VSS nmos_lvt l=40n nfin=1
+ntail7 tail VBN VSS VSS nmos_lvt l=40n nfin=1
+ntail8 tail VBN VSS VSS nmos_lvt l=40n nfin=1
+ntail9 tail VBN VSS VSS nmos_lvt l=40n nfin=1
+npair_r1 ota gr tail VSS nmos_lvt l=40n nfin=10 $ 80 fins a side in weak inversion, so G follows the tail
+npair_r2 ota gr tail VSS nmos_lvt l=40n nfin=10
+npair_r3 ota gr tail VSS nmos_lvt l=40n nfin=10
+npair_r4 ota gr tail VSS nmos_lvt l=40n nfin=10
+npair_r5 ota gr tail VSS nmos_lvt l=40n nfin=10
+npair_r6 ota gr tail VSS nmos_lvt l=40n nfin=10
+npair_r7 ota gr tail VSS nmos_lvt l=40n nfin=10
+npair_r8 ota gr tail VSS nmos_lvt l=40n nfin=10
+npair_m1 mirror gm tail VSS nmos_lvt l=40n nfin=10
+npair_m2 mirror gm tail VSS nmos_lvt l=40n nfin=10
+npair_m3 mirror gm tail VSS nmos_lvt l=40n nfin=10
+npair_m4 mirror gm tail VSS nmos_lvt l=40n nfin=10
+npair_m5 mirror gm tail VSS nmos_lvt l=40n nfin=10
+npair_m6 mirror gm tail VSS nmos_lvt l=40n nfin=10
+npair_m7 mirror gm tail VSS nmos_lvt l=40n nfin=10
+npair_m8 mirror gm tail VSS nmos_lvt l=40n nfin=10
+nload_m1 mirror mirror VDD VDD pmos_lvt l=40n nfin=1 $ 3.7 uA a fin at tt, near the master's 3.2
+nload_m2 mirror mirror VDD VDD pmos_lvt l=40n nfin=1
+nload_m3 mirror mirror VDD VDD pmos_lvt l=40n nfin=1
+nload_r1 ota azg VDD VDD pmos_lvt l=40n nfin=1
+nload_r2 ota azg VDD VDD pmos_lvt l=40n nfin=1
+nload_r3 ota azg VDD VDD pmos_lvt l=40n nfin=1
+
+* neutralisation
+* The pair's drain-gate capacitance, about 1 fF, couples every step of the output
+* into the floating input. The same capacitance across to the other input turns that
+* into common mode.
+cnr_m ota gm {1f*cap_scale}
+cnr_r mirror gr {1f*cap_scale}
 
 * autozero
 * While the common-mode switches hold both inputs at vcm, the output load is
 * diode-connected and its gate offset from the mirror is stored on caz. That cancels
 * the offset of the pair and of the loads together, and the load still mirrors the
 * signal through caz afterwards.
-caz mirror azg {30f*cap_scale} $ 98% coupling of the mirror signal, and sampled noise under the holds'
+caz mirror azg {30f*cap_scale} $ passes 98% of the mirror signal, and its sampled noise stays under the holds'
 naz_n ota cmz azg VSS nmos_lvt l=20n nfin=1
 naz_p ota cmzb azg VDD pmos_lvt l=20n nfin=1
 

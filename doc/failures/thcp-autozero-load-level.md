@@ -4,12 +4,11 @@
 The OTA was turned over to an NMOS pair on a 22.5 µA tail with PMOS loads, so that the
 output load could be autozeroed at a level near IPROP. While the common-mode switches hold
 both inputs at vcm (from the end of the cycle to the first of REF and DIV), the output load
-`nload_r` is diode-connected through a complementary switch, and the difference between its
-gate and the mirror node is stored on a 30 fF capacitor (`caz`). Afterwards the load mirrors
-the signal through `caz` with the offset of the pair and both loads taken out. The output is
-on that diode in autozero, on the dump node from the end of autozero to the pulse and after
-it, and on IPROP in the pulse. The loads were sized at about the V2I master's current density,
-so that the autozero level tracks IPROP over the corners.
+is diode-connected through a complementary switch, and the difference between its gate and
+the mirror node is stored on a 30 fF capacitor (`caz`). Afterwards the load mirrors the
+signal through `caz` with the offset of the pair and both loads taken out. The output is on
+that diode in autozero, on the dump node from the first edge to the pulse and after it, and
+on IPROP in the pulse. The tail, the pair and each load were single instances.
 
 ## What was seen
 thcp bench (schematic, wire_scale = 1), mismatch by `delvtrand` at 15 mV sigma on every
@@ -28,25 +27,34 @@ transistor of the cell, seeds 1 to 5, zero offset from a line through the charge
 The 406 ps of seed 2 before the change lies outside the ±100 ps sweep and is extrapolated,
 so it only says that the OTA is far off. The autozero takes the spread across seeds down by
 about ten times, but the residual follows the difference between the level at which the
-output settles in autozero and the IPROP level in the pulse, at about 0.55 ps a millivolt at
-tt. In the tt runs with 4-fin loads, seeds 1 and 2 settle within 6 mV of IPROP and give
-−0.5 ps, while seed 3 settles 63 mV above it and gives 38.8 ps. At ss the autozero level sits
-50 mV below IPROP (0.238 V against 0.288 V). The charge gain also drops with mismatch, from
-0.073 fC/ps to 0.052 fC/ps for seed 3 at tt and from 0.071 to 0.043 fC/ps at ff.
+output settles in autozero and the IPROP level in the pulse. In the tt runs with 4-fin
+loads, seeds 1 and 2 settle within 6 mV of IPROP and give −0.5 ps, while seed 3 settles
+63 mV above it and gives 38.8 ps. At ss the autozero level sits 50 mV below IPROP. The charge
+gain also drops with mismatch, from 0.073 fC/ps to 0.052 fC/ps for seed 3 at tt and from
+0.071 to 0.043 fC/ps at ff.
 
 ## Cause
-A diode-connected load settles where its own gate voltage carries the pair's current, so the
-autozero level moves with the load's threshold, with the pair's imbalance and with the tail
-current. The tail follows the bias unit (6.7 µA at ff, 14.9 µA at ss), while the master
-carries about 0.45 mA at every corner, so the level cannot track IPROP across the corners
-either. In the pulse the output is pulled to IPROP, and the pair's output conductance,
-doubled through the mirror, turns the level step into a steady current. The gain drops
-because an output-stored offset leaves the weak-inversion pair unbalanced.
+Three things, found by taking them out one at a time at tt.
+
+The output steps from the autozero level to the dump level at the first edge, when the
+common-mode switches have just let the inputs float. The pair's drain-gate capacitance on
+the output side, about 1 fF against about 13 fF on the input node, couples some 8% of that
+step into the input. The same kick reaches the replica hold through `ccr`, which is where
+the 0.73 mV of held difference at zero error came from (the circuit before the change shows
+it too, and its OTA offset happened to cancel most of it). A 1 fF capacitor from the output
+to the other input turns the kick into common mode. With it, the tt offset without mismatch
+fell from 13.6 ps to −0.19 ps and the held difference to −0.09 mV.
+
+The pair's output conductance, about 7 nA/mV at tt and 12 nA/mV at ss, turns the level step
+into a steady current in the pulse. This part stays (note on the corner level).
+
+With the offset stored at the load, G goes with the tail current and with the pair's current
+split, and a single tail and a single 80-fin pair each carry 15 mV of threshold mismatch.
+Building the tail from nine one-fin instances, each side of the pair from eight ten-fin
+instances and each load from three one-fin instances brought the charge gain of the five
+seeds at tt to 0.063 to 0.080 fC/ps against 0.075 fC/ps without mismatch.
 
 ## Next step
-Autozero at the IPROP level instead of at a diode level: the output held at the dump level
-during autozero, with a loop that nulls its current, or a cascode on the pair side that makes
-the output current independent of its level (only about 0.14 V is left under IPROP at ss).
-The pair and loads built from repeated instances would cut the level spread and the gain
-loss by the square root of the count. The branch keeps this circuit and the extended thcp
-bench so that the next attempt starts from the same figures.
+These three fixes are in the THCP now, with the autozero kept until the first edge (ending it
+at DIVE instead doubled the seed spread at N = 8, where that leaves less than 1 ns to settle).
+What they leave is in the note on the corner level.
