@@ -270,13 +270,16 @@ def main():
         figures[f"ramp_n{n}"] = float(np.median(ramp))
         limit = max([limit] + [abs(r["pulse_ua"]) for r in rows if abs(r["set_ps"]) >= LIMIT_FROM_PS])
         droop = max([droop] + [abs(r["droop_mv"]) for r in rows])
-        drift = max([drift] + [abs(r["stored_drift_mv_per_ns"]) for r in rows])
+        # The stored voltage is read at zero error only, because a held difference moves the
+        # mirror, and caz passes 98% of that to the load's gate.
+        drift = max([drift] + [abs(r["stored_drift_mv_per_ns"]) for r in rows if r["set_ps"] == 0])
 
-        # the worst seed by the size of its offset
+        # every seed, and the largest offset of them
         seeded = {seed: zero_offset(results[n, seed]) for seed in SEEDS}
-        for seed, offset in seeded.items():
+        for seed in SEEDS:
             stored = np.mean([r["stored_mv"] for r in results[n, seed]])
-            print(f"# N={n} seed {seed}: zero offset {offset:7.2f} ps, stored {stored:7.2f} mV")
+            print(f"# N={n} seed {seed}: stored {stored:7.2f} mV")
+        figures[f"seeded_n{n}"] = seeded
         figures[f"mismatch_n{n}"] = max(seeded.values(), key=abs)
     print(f"# mismatch: delvtrand on every transistor of thcp, normal with sigma {SIGMA * 1e3:g} mV, "
           f"seeds {', '.join(str(seed) for seed in SEEDS)}")
@@ -292,6 +295,9 @@ def main():
     print(f"offset_n8_ps = {figures['offset_n8']:.2f}")
     print(f"mismatch_sigma_mv = {SIGMA * 1e3:g}")
     print(f"mismatch_seeds = {len(SEEDS)}")
+    for n in POINTS:
+        for seed, offset in figures[f"seeded_n{n}"].items():
+            print(f"offset_seed{seed}_n{n}_ps = {offset:.2f}")
     print(f"offset_mismatch_worst_n16_ps = {figures['mismatch_n16']:.2f}")
     print(f"offset_mismatch_worst_n8_ps = {figures['mismatch_n8']:.2f}")
     print(f"limit_ua = {limit:.2f}")
