@@ -180,7 +180,7 @@ cnr_r mirror gr {1f*cap_scale}
 * the offset of the pair and of the loads together, and the load still mirrors the
 * signal through caz afterwards.
 caz mirror azg {30f*cap_scale} $ passes 98% of the mirror signal, and its sampled noise stays under the holds'
-naz_n ota cmz azg VSS nmos_lvt l=20n nfin=1
+naz_n ota cmz azg VSS nmos_lvt l=20n nfin=1 $ one fin a side, the least charge into caz when it opens
 naz_p ota cmzb azg VDD pmos_lvt l=20n nfin=1
 
 * dump node

@@ -110,6 +110,57 @@ it reaches the top of the 4-bit code, and Ki at ss and 4 GHz is 0.0085, 7% insid
 Kp at ss falls under its window at N = 14 and 16 (0.116 and 0.113), where the ring's share of
 IPROP falls to 3.3 and 2.7 near the top of bands 1 and 0.
 
+## THCP
+
+The THCP samples one ramp on two holds, the main hold at REF and the replica hold at DIV, and
+an OTA drives the held difference into IPROP from the PFD reset to the fall of REF. The OTA
+has an NMOS pair and PMOS loads, and it is autozeroed in every cycle. From the end of one
+cycle to the first of REF and DIV, its inputs are held at vcm and its output load is
+diode-connected, and the difference between the load's gate and the mirror node is stored on
+a 30 fF capacitor, so the offset of the pair and both loads is taken out. A 1 fF capacitor
+from the output to the other input cancels the kick that the output's level steps would
+give the floating input through the pair's drain-gate capacitance. The tail, the pair and
+the loads are built from one- to ten-fin instances, because G follows the tail current and
+the pair's split once the offset is stored at the load.
+
+These figures come from the thcp bench on the schematic (`signoff sim signoff/tileclk.toml
+thcp --corner X`), with IPROP on a stand-in of the V2I master at 0.45 mA. Mismatch is
+`delvtrand` on every transistor of the cell, normal with 15 mV sigma, seeds 1 to 5. The zero
+offset is the error at which a line through the charge at ±100 and ±30 ps crosses zero.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| ramp slope at N = 16 (V/ns) | 0.1425 | 0.1189 | 0.1772 |
+| charge gain at N = 16 (fC/ps) | 0.0745 | 0.0636 | 0.0696 |
+| charge gain at N = 8 (fC/ps) | 0.0755 | 0.0656 | 0.0698 |
+| output limit (µA) | 17.48 | 18.90 | 13.30 |
+| zero offset at N = 16, no mismatch (ps) | 1.75 | −16.04 | 8.14 |
+| zero offset at N = 8, no mismatch (ps) | 1.42 | −17.85 | 7.88 |
+| zero offset at N = 16, worst of five seeds (ps) | 6.33 | −26.65 | 13.12 |
+| zero offset at N = 8, worst of five seeds (ps) | 5.60 | −25.40 | 12.50 |
+| held difference, droop through the pulse (mV) | 0.007 | 0.048 | 0.041 |
+| stored autozero voltage, drift over one REF period (mV) | 0.022 | 0.069 | 0.080 |
+
+Before the autozero, the same decks gave 2.3 ps at tt, −7.6 ps at ss and 6.3 ps at ff without
+mismatch, and 66 to 406 ps on the five seeds at tt, with charge gains of 0.0736, 0.0661 and
+0.0685 fC/ps. The budget is 5 ps with mismatch. tt misses it by 1.3 ps on its worst seed, and
+ss and ff miss it without mismatch, because the level at which the output settles in
+autozero follows the OTA's bias current while IPROP does not
+(`doc/failures/thcp-autozero-corner-level.md`).
+
+The model bench with this THCP, which runs it into the real V2I and ring, gives these
+figures (schematic blocks, model loop). They were run on the branch of the autozero and are
+not yet in a CI run, so the tables above still hold the circuit before it.
+
+| Figure | tt | ff |
+|---|---|---|
+| THCP zero offset at N = 16, no mismatch (ps) | 1.14 | 8.62 |
+| THCP output limit (µA) | 16.33 | 14.45 |
+| Kp, least and greatest over N = 8 to 16 | 0.1386, 0.1649 | 0.1593, 0.1804 |
+| Ki, least and greatest | 0.00944, 0.01013 | 0.00911, 0.01034 |
+| bandwidth, least and greatest (MHz) | 8.769, 9.830 | 9.645, 10.282 |
+| least phase margin (deg) | 62.29 | 65.48 |
+
 ## Loop at 4 GHz
 
 From the loop bench in the same CI run. The bench measures the blocks at its corner, takes the
