@@ -12,7 +12,7 @@ PARAMETER = "delvtrand"
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.I)
 ENDS = re.compile(r"^\s*\.ends\b", re.I)
 ASSIGNMENT = re.compile(r"^[A-Za-z_]\w*=\S+$")
-SIZE = re.compile(r"^[A-Za-z_]\w*$")
+MODEL = re.compile(r"^[A-Za-z_]\w*$")
 
 
 def is_transistor(line):
@@ -61,7 +61,7 @@ def check(body, following):
     fields = body.split()
     if len(fields) < 6:
         raise ValueError(f"transistor line with {len(fields)} fields: {body.strip()!r}")
-    if not SIZE.match(fields[5]):
+    if not MODEL.match(fields[5]):
         raise ValueError(f"no model name on transistor line: {body.strip()!r}")
     for field in fields[6:]:
         if not ASSIGNMENT.match(field):
