@@ -184,7 +184,7 @@ naz_n ota cmz azg VSS nmos_lvt l=20n nfin=1 $ one fin a side, the least charge i
 naz_p ota cmzb azg VDD pmos_lvt l=20n nfin=1
 
 * dump node
-ndump_p dump dump VDD VDD pmos_lvt l=40n nfin=26 $ sits at the IPROP level of the V2I master near 0.45 mA
+ndump_p dump dump VDD VDD pmos_lvt l=40n nfin=26 $ within about 40 mV of IPROP; the neutralisation takes out the step between them
 ndump_n dump VBN VSS VSS nmos_lvt l=40n nfin=24 $ 60 uA, above the OTA limit
 
 * dump control, off in the pulse and in autozero
