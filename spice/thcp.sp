@@ -125,27 +125,81 @@ ncm_en gm cmz gr VSS nmos_lvt l=20n nfin=2 $ clears the last difference
 ncm_ep gm cmzb gr VDD pmos_lvt l=20n nfin=2
 
 * bias lines from VBN
-nvcm_p vcm vcm VDD VDD pmos_lvt l=40n nfin=5 $ keeps the pair out of triode at ss with the real bias
-nvcm_n vcm VBN VSS VSS nmos_lvt l=40n nfin=8 $ 20 uA
 npb_p pb pb VDD VDD pmos_lvt l=40n nfin=8
 npb_n pb VBN VSS VSS nmos_lvt l=40n nfin=4 $ 10 uA
+nvcm_p vcm pb VDD VDD pmos_lvt l=40n nfin=8 $ 10 uA into the common-mode diode
+nvcm_n vcm vcm VSS VSS nmos_lvt l=40n nfin=8 $ leaves about 0.1 V on the tail, so the pair stays out of triode at ss
 
-* OTA, PMOS pair on a 30 uA tail
-ntail tail pb VDD VDD pmos_lvt l=40n nfin=18 $ 22.5 uA, sets G and the output limit
-npair_r ota gr tail VDD pmos_lvt l=40n nfin=80 $ weak inversion at ss too, so G follows the tail
-npair_m mirror gm tail VDD pmos_lvt l=40n nfin=80
-nload_m mirror mirror VSS VSS nmos_lvt l=80n nfin=28 $ diode near the IPROP level at every corner
-nload_r ota mirror VSS VSS nmos_lvt l=80n nfin=28
+* OTA, NMOS pair on a 22.5 uA tail
+* The loads are PMOS near the V2I master's current density, so the level that the
+* output settles to in autozero follows IPROP. With the offset stored at the load, G
+* and that level follow the tail current and the pair's split, so the tail, the pair
+* and the loads are built from one- to ten-fin instances that average their mismatch.
+ntail1 tail VBN VSS VSS nmos_lvt l=40n nfin=1 $ nine fins set G and the output limit
+ntail2 tail VBN VSS VSS nmos_lvt l=40n nfin=1
+ntail3 tail VBN VSS VSS nmos_lvt l=40n nfin=1
+ntail4 tail VBN VSS VSS nmos_lvt l=40n nfin=1
+ntail5 tail VBN VSS VSS nmos_lvt l=40n nfin=1
+ntail6 tail VBN VSS VSS nmos_lvt l=40n nfin=1
+ntail7 tail VBN VSS VSS nmos_lvt l=40n nfin=1
+ntail8 tail VBN VSS VSS nmos_lvt l=40n nfin=1
+ntail9 tail VBN VSS VSS nmos_lvt l=40n nfin=1
+npair_r1 ota gr tail VSS nmos_lvt l=40n nfin=10 $ 80 fins a side in weak inversion, so G follows the tail
+npair_r2 ota gr tail VSS nmos_lvt l=40n nfin=10
+npair_r3 ota gr tail VSS nmos_lvt l=40n nfin=10
+npair_r4 ota gr tail VSS nmos_lvt l=40n nfin=10
+npair_r5 ota gr tail VSS nmos_lvt l=40n nfin=10
+npair_r6 ota gr tail VSS nmos_lvt l=40n nfin=10
+npair_r7 ota gr tail VSS nmos_lvt l=40n nfin=10
+npair_r8 ota gr tail VSS nmos_lvt l=40n nfin=10
+npair_m1 mirror gm tail VSS nmos_lvt l=40n nfin=10
+npair_m2 mirror gm tail VSS nmos_lvt l=40n nfin=10
+npair_m3 mirror gm tail VSS nmos_lvt l=40n nfin=10
+npair_m4 mirror gm tail VSS nmos_lvt l=40n nfin=10
+npair_m5 mirror gm tail VSS nmos_lvt l=40n nfin=10
+npair_m6 mirror gm tail VSS nmos_lvt l=40n nfin=10
+npair_m7 mirror gm tail VSS nmos_lvt l=40n nfin=10
+npair_m8 mirror gm tail VSS nmos_lvt l=40n nfin=10
+nload_m1 mirror mirror VDD VDD pmos_lvt l=40n nfin=1 $ 3.7 uA a fin at tt, near the master's 3.2
+nload_m2 mirror mirror VDD VDD pmos_lvt l=40n nfin=1
+nload_m3 mirror mirror VDD VDD pmos_lvt l=40n nfin=1
+nload_r1 ota azg VDD VDD pmos_lvt l=40n nfin=1
+nload_r2 ota azg VDD VDD pmos_lvt l=40n nfin=1
+nload_r3 ota azg VDD VDD pmos_lvt l=40n nfin=1
+
+* neutralisation
+* The pair's drain-gate capacitance, about 1 fF, couples every step of the output
+* into the floating input. The same capacitance across to the other input turns that
+* into common mode.
+cnr_m ota gm {1f*cap_scale}
+cnr_r mirror gr {1f*cap_scale}
+
+* autozero
+* While the common-mode switches hold both inputs at vcm, the output load is
+* diode-connected and its gate offset from the mirror is stored on caz. That cancels
+* the offset of the pair and of the loads together, and the load still mirrors the
+* signal through caz afterwards.
+caz mirror azg {30f*cap_scale} $ passes 98% of the mirror signal, and its sampled noise stays under the holds'
+naz_n ota cmz azg VSS nmos_lvt l=20n nfin=1 $ one fin a side, the least charge into caz when it opens
+naz_p ota cmzb azg VDD pmos_lvt l=20n nfin=1
 
 * dump node
-ndump_p dump dump VDD VDD pmos_lvt l=40n nfin=26 $ sits at the IPROP level of the V2I master near 0.45 mA
+ndump_p dump dump VDD VDD pmos_lvt l=40n nfin=26 $ within about 40 mV of IPROP; the neutralisation takes out the step between them
 ndump_n dump VBN VSS VSS nmos_lvt l=40n nfin=24 $ 60 uA, above the OTA limit
+
+* dump control, off in the pulse and in autozero
+ndmpc_p1 dmp_mid steer VDD VDD pmos_lvt l=20n nfin=2
+ndmpc_p2 dmp cmz dmp_mid VDD pmos_lvt l=20n nfin=2
+ndmpc_n1 dmp steer VSS VSS nmos_lvt l=20n nfin=2
+ndmpc_n2 dmp cmz VSS VSS nmos_lvt l=20n nfin=2
+ndmpb_p dmpb dmp VDD VDD pmos_lvt l=20n nfin=2
+ndmpb_n dmpb dmp VSS VSS nmos_lvt l=20n nfin=2
 
 * output steering
 nout_n ota steer IPROP VSS nmos_lvt l=20n nfin=4
 nout_p ota steerb IPROP VDD pmos_lvt l=20n nfin=4
-ndmp_n ota steerb dump VSS nmos_lvt l=20n nfin=4
-ndmp_p ota steer dump VDD pmos_lvt l=20n nfin=4
+ndmp_n ota dmp dump VSS nmos_lvt l=20n nfin=4
+ndmp_p ota dmpb dump VDD pmos_lvt l=20n nfin=4
 
 * wire loads
 cw_runb runb VSS {0.15f*wire_scale}
@@ -195,5 +249,9 @@ cw_tail tail VSS {0.15f*wire_scale}
 cw_ota ota VSS {0.15f*wire_scale}
 cw_mirror mirror VSS {0.15f*wire_scale}
 cw_dump dump VSS {0.15f*wire_scale}
+cw_azg azg VSS {0.15f*wire_scale}
+cw_dmp dmp VSS {0.15f*wire_scale}
+cw_dmpb dmpb VSS {0.15f*wire_scale}
+cw_dmp_mid dmp_mid VSS {0.15f*wire_scale}
 cw_IPROP IPROP VSS {0.15f*wire_scale}
 .ends thcp
