@@ -1,8 +1,9 @@
 """Oscillator bench: ring, V2I and div2 over every band at both ends of the VINT window."""
 
 import csv
-import os
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -254,11 +255,6 @@ meas tran recover when split={full:.4g} rise=1 td=$&apart
 """
 
 
-def children_cpu():
-    times = os.times()
-    return times.children_user + times.children_system
-
-
 def short_run_period(log):
     """Ring period from the first two edges of a run that ended too early, or None."""
     try:
@@ -285,11 +281,10 @@ def measure_point(where, folder, band, vint, period, step_period=0.0):
     stretched = False
     for attempt in range(5):
         tstop = EN_RISE + settle + PERIODS * period
-        before = children_cpu()
         try:
-            text, _ = run(deck(where, band, vint, tstop, settle, solver=solver), name, folder)
-        except SimulationError:
-            cpu += children_cpu() - before
+            text, seconds = run(deck(where, band, vint, tstop, settle, solver=solver), name, folder)
+        except SimulationError as error:
+            cpu += error.cpu
             text = log.read_text() if log.exists() else ""
             short = "Error: measure" in text and "Timestep" not in text
             if attempt < 4 and short:
@@ -309,7 +304,7 @@ def measure_point(where, folder, band, vint, period, step_period=0.0):
                 solver = PLAIN
                 continue
             raise
-        cpu += children_cpu() - before
+        cpu += seconds
         m = measures(text, NAMES)
         periods = (m["ring2"] - m["ring1"], m["ring3"] - m["ring2"])
         fitting = quick_solver(sum(periods) / 2)
@@ -361,19 +356,46 @@ def main():
     cpu.add(seconds)
     where = dict(where, iunit=unit)
 
-    # every band at both window ends, each run sized from the points before it
+    # Every band at both window ends, each run sized from the points before it. The high end
+    # of a band needs only its own low end and the band before, so the two ends run as two
+    # sweeps side by side, the high one a band behind, and the latch run beside them.
     periods = {}
-    points = []
-    for vint in (VINT_LOW, VINT_HIGH):
+    measured = threading.Condition()
+
+    def sweep(vint):
+        found = []
         for band in BANDS:
-            estimate = period_estimate(periods, band, vint)
-            before = [periods[other, vint] for other in (band - 1, band - 2) if other >= 0]
+            with measured:
+                measured.wait_for(lambda: vint == VINT_LOW or (band, VINT_LOW) in periods)
+                if periods.get((band, VINT_LOW), 0.0) is None:
+                    raise SimulationError(f"band {band} was not measured at the low end")
+                estimate = period_estimate(periods, band, vint)
+                before = [periods[other, vint] for other in (band - 1, band - 2) if other >= 0]
             # the step from the shortest of the estimate and the two bands before, 2 ps for band 0
             step_period = min([estimate] + before) if before else 0.0
-            point = measure_point(where, folder, band, vint, estimate, step_period)
+            try:
+                point = measure_point(where, folder, band, vint, estimate, step_period)
+            except BaseException:
+                # a failed point wakes the other sweep, which then stops
+                with measured:
+                    periods[band, vint] = None
+                    measured.notify_all()
+                raise
             cpu.add(point["cpu"])
-            periods[band, vint] = 1 / point["f_ring"]
-            points.append(point)
+            with measured:
+                periods[band, vint] = 1 / point["f_ring"]
+                measured.notify_all()
+            found.append(point)
+        return found
+
+    tstop = LATCH_PULSE[1] + 2.5e-9
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        high = pool.submit(sweep, VINT_HIGH)
+        latch = pool.submit(run, latch_deck(where, tstop), "osc_latch", folder)
+        points = sweep(VINT_LOW) + high.result()
+        text, seconds = latch.result()
+    cpu.add(seconds)
+    recover = measures(text, ["recover"])["recover"] - LATCH_PULSE[1]
     points.sort(key=lambda point: (point["band"], point["vint"]))
 
     with open(folder / f"osc_{where['name']}.csv", "w", newline="") as handle:
@@ -385,12 +407,6 @@ def main():
     ends = {(point["band"], point["vint"]): point["f_ring"] for point in points}
     frequencies = [point["f_ring"] for point in points]
     div2_error = max(abs(point["f_div2"] / point["f_ring"] - 1) for point in points)
-
-    # recovery from the common-mode latch
-    tstop = LATCH_PULSE[1] + 2.5e-9
-    text, seconds = run(latch_deck(where, tstop), "osc_latch", folder)
-    cpu.add(seconds)
-    recover = measures(text, ["recover"])["recover"] - LATCH_PULSE[1]
 
     print(f"bias_unit_ua = {unit * 1e6:.3f}")
     print(f"f_low_ghz = {min(frequencies) / 1e9:.4f}")

@@ -45,7 +45,7 @@ def waves(errors_ps, charge_gain, offset, drop_div=None):
 
 
 def fake_run(found, charge_gain=7.5e-5, offset=3e-12, drop_div=None):
-    def run(deck, name, folder, outputs=(), tstop=None):
+    def run(deck, name, folder, outputs=(), tstop=None, nice=0):
         found["deck"] = deck
         found.setdefault("decks", []).append(deck)
         errors = [int(e) for e in re.search(r"errors \(([-0-9, ]+)\) ps", deck).group(1).split(",")]

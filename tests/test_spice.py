@@ -1,6 +1,9 @@
+import os
+
 import numpy as np
 import pytest
 
+from tileclk import spice
 from tileclk.spice import SimulationError, read_wrdata
 
 
@@ -33,3 +36,17 @@ def test_bad_tables_fail(tmp_path, text):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(SimulationError):
         read_wrdata(tmp_path / "absent.txt")
+
+
+@pytest.mark.parametrize("nice", [0, 5])
+def test_run_takes_the_priority_asked(tmp_path, monkeypatch, nice):
+    # a stand-in ngspice that prints its own niceness
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    fake = bin_dir / "ngspice"
+    fake.write_text("#!/bin/sh\necho niceness $(nice)\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_dir}:{os.environ['PATH']}")
+    base = os.getpriority(os.PRIO_PROCESS, 0)
+    text, _ = spice.run("* deck\n.end\n", "deck", tmp_path / "run", nice=nice)
+    assert f"niceness {base + nice}" in text

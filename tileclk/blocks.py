@@ -49,7 +49,8 @@ def bias(where, folder, cpu):
              "xrefbuf refin ref refb vdd 0 refbuf", "xbias ref refb vdd vbn vbp vdd 0 bias",
              ".options method=trap", f".tran 10p {BIAS_SETTLE:g} {BIAS_SETTLE - 3 * TREF:g} 5p",
              ".control", "run", "wrdata bias.txt v(vbn) v(vbp) v(ref)", ".endc", ".end"]
-    _, seconds = run("\n".join(lines) + "\n", "bias", folder, outputs=["bias.txt"], tstop=BIAS_SETTLE)
+    _, seconds = run("\n".join(lines) + "\n", "bias", folder, outputs=["bias.txt"], tstop=BIAS_SETTLE,
+                     nice=cpu.nice)
     cpu.add(seconds)
     return bias_levels(*read_wrdata(Path(folder) / "bias.txt"), vdd)
 
@@ -127,7 +128,7 @@ wrdata {name}.txt v(p3) i(vring) i(vramp)
 .endc
 .end
 """
-        _, seconds = run(deck, name, folder, outputs=[f"{name}.txt"], tstop=tstop)
+        _, seconds = run(deck, name, folder, outputs=[f"{name}.txt"], tstop=tstop, nice=cpu.nice)
         cpu.add(seconds)
         t, p3, iring, iramp = read_wrdata(Path(folder) / f"{name}.txt")
         edges = measure.crossings(t, p3, vdd / 2)
@@ -233,7 +234,7 @@ wrdata {output} v(ref) v(div) i(vprop)
 .endc
 .end
 """
-    _, seconds = run(deck, name, folder, outputs=[output], tstop=tstop)
+    _, seconds = run(deck, name, folder, outputs=[output], tstop=tstop, nice=cpu.nice)
     cpu.add(seconds)
     t, ref_wave, div_wave, current = read_wrdata(Path(folder) / output)
     ref_rise = measure.crossings(t, ref_wave, vdd / 2)
@@ -309,7 +310,7 @@ wrdata pump.txt v(ref) v(div) v(rst) i(vsense)
 .endc
 .end
 """
-    _, seconds = run(deck, "pump", folder, outputs=["pump.txt"], tstop=tstop)
+    _, seconds = run(deck, "pump", folder, outputs=["pump.txt"], tstop=tstop, nice=cpu.nice)
     cpu.add(seconds)
     t, ref_wave, div_wave, rst, current = read_wrdata(Path(folder) / "pump.txt")
     ref_rise = measure.crossings(t, ref_wave, vdd / 2)
@@ -389,8 +390,9 @@ def characterise(where, folder, cpu, points=model.POINTS, levels=None, all_bands
     levels are the settled bias levels where the caller has run the bias already. With
     all_bands, every band is measured up front, four runs at a time, instead of each band
     the search probes as it asks for it. on_rings, where given, is called with the blocks as
-    soon as the ring tables are complete, while the THCP and pump runs still go on; those
-    blocks carry nominal THCP and pump figures.
+    soon as the ring tables are complete, before the THCP and pump runs end and, where every
+    point is locked first, before they start; those blocks carry nominal THCP and pump
+    figures. Every run takes the priority that cpu.nice holds when it starts.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -472,6 +474,9 @@ def characterise(where, folder, cpu, points=model.POINTS, levels=None, all_bands
     first = [fastest] + [n for n in leads if n != fastest]
     for n in first:
         lock_point(n)
+    if on_rings and all(n in operating for n in points):
+        on_rings(blocks_from(4.0))
+        on_rings = None
     with ThreadPoolExecutor(max_workers=1 + len(leads)) as pool:
         pumped = pool.submit(pump, where, folder, cpu, operating[fastest][1], vbn, levels["vbp"])
         sampled = {}

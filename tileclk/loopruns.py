@@ -19,6 +19,8 @@ STEP = 2e-12
 # A shunt on every node lets the operating point of the transistor tile converge. 10 Gohm puts
 # 40 pA on VINT.
 TILE_SHUNT = 1e10
+# priority of the runs that the settling run does not wait on
+BACKGROUND = 5
 
 # Start timeline, seconds. Every tile deck starts from .ic on VDD, VINT and the bias nodes,
 # either with uic or from an operating point solved with those nodes held.
@@ -246,11 +248,12 @@ def raw_levels(raw_path, vdd):
 
 
 class Tally:
-    """Counts the CPU of runs made elsewhere under one of a bench's names."""
+    """Counts the CPU of runs made elsewhere under one of a bench's names; nice as in CpuLog."""
 
     def __init__(self, bench, name):
         self.bench = bench
         self.name = name
+        self.nice = 0
 
     def add(self, seconds):
         self.bench.count(self.name, seconds)
@@ -269,9 +272,9 @@ class Bench:
         self.levels = None
         self.lock = threading.Lock()
 
-    def run(self, text, name, output, t_stop):
+    def run(self, text, name, output, t_stop, nice=0):
         try:
-            _, seconds = spice.run(text, name, self.folder, outputs=[output], tstop=t_stop)
+            _, seconds = spice.run(text, name, self.folder, outputs=[output], tstop=t_stop, nice=nice)
         except spice.SimulationError as error:
             self.count(name, error.cpu)
             raise
@@ -303,9 +306,16 @@ class Bench:
         the same codes.
         """
         rings = futures.Future()
+        tally = Tally(self, "blocks")
+
+        # the THCP and pump runs are needed only at the end, so they yield to the runs before it
+        def ringed(figures):
+            tally.nice = BACKGROUND
+            rings.set_result(figures)
+
         pool = futures.ThreadPoolExecutor(max_workers=1)
-        characterised = pool.submit(blocks.characterise, self.where, self.folder / "blocks", Tally(self, "blocks"),
-                                    points=(N,), levels=self.levels, on_rings=rings.set_result)
+        characterised = pool.submit(blocks.characterise, self.where, self.folder / "blocks", tally,
+                                    points=(N,), levels=self.levels, on_rings=ringed)
         pool.shutdown(wait=False)
         futures.wait([rings, characterised], return_when=futures.FIRST_COMPLETED)
         if not rings.done():
@@ -354,7 +364,7 @@ class Bench:
         body, initial = tile_body(self.where, band, vint, icp, timing)
         text = deck(self.where, f"open loop band {band} vint {vint:.6f}", body, t_stop,
                     ["v(clk)", "v(ref)", "v(div)"], "open.txt", initial | self.ics, solved=True)
-        t, clk, ref, div = self.run(text, "open", "open.txt", t_stop)
+        t, clk, ref, div = self.run(text, "open", "open.txt", t_stop, nice=BACKGROUND)
         edges = self.edges(t, clk, t_stop - 4.5e-9)
         return measure.frequency(edges), self.edges(t, div, T_COUNT + shift), self.edges(t, ref)
 
@@ -453,4 +463,4 @@ class Bench:
         text = deck(self.where, f"transistor run started in lock, band {band}, icp {icp}", body, t_stop,
                     ["v(clk)", "v(ref)", "v(div)", "v(vint)", "i(vdd)"], "locked.txt", initial | self.ics,
                     solved=True)
-        return self.run(text, "locked", "locked.txt", t_stop)
+        return self.run(text, "locked", "locked.txt", t_stop, nice=BACKGROUND)

@@ -52,13 +52,14 @@ def preamble(where, top=False):
     return "\n".join(lines) + "\n"
 
 
-def run(deck, name, folder, outputs=(), tstop=None, progress=None):
+def run(deck, name, folder, outputs=(), tstop=None, progress=None, nice=0):
     """Run one deck in batch mode and return (log text, CPU seconds).
 
     Raises SimulationError on a non-zero exit, an error line in the log, a missing
     output file, or a waveform that stops short of tstop (ASAP7 runs can abort with
     exit code 0). With progress, every log line that starts with "progress" is handed
-    to it as the run goes.
+    to it as the run goes. A run with a positive nice yields the processor to runs that
+    a bench waits on.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -71,7 +72,8 @@ def run(deck, name, folder, outputs=(), tstop=None, progress=None):
     # The CPU time comes from this child's own resource usage, so runs in parallel threads
     # of one bench each count their own.
     process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
-                               stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+                               stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                               preexec_fn=(lambda: os.nice(nice)) if nice > 0 else None)
     lines = []
     with process.stdout:
         for raw in process.stdout:
@@ -139,12 +141,13 @@ def measures(text, names):
 
 
 class CpuLog:
-    """Sums the CPU time of every ngspice run of a bench."""
+    """Sums the CPU time of every ngspice run of a bench; nice is the priority its runs take."""
 
     def __init__(self):
         self.seconds = 0.0
         self.started = time.time()
         self.lock = threading.Lock()
+        self.nice = 0
 
     def add(self, seconds):
         with self.lock:

@@ -169,6 +169,13 @@ rows take at least their CPU over 8 cores, about 20 minutes, and the loop bench 
 settling run must use a 2 ps step, sets the critical path at 30 minutes. The loop bench at ff
 is also over its 25 CPU minutes a corner. Both stand in `signoff/pending`.
 
+Two changes came after that run and have not been run in CI. The osc bench measures the two
+ends of the tuning window as two sweeps side by side, the high end a band behind, with the
+latch run beside them (2.6 minutes at tt instead of 4 to 7, same figures). In the loop bench,
+the runs that the settling run does not wait on (the THCP and pump characterisation, the trim
+and the transistor run) start at a lower priority, so the pump-up calibration and the settling
+run keep their processors when every core is busy.
+
 ## Layout
 
 | Path | Contents |
