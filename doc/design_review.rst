@@ -24,9 +24,12 @@ First review
        zero offset and two separate ramps add about 50 ps, so the ripple is about 7 ps pk-pk
        (-29 dBc at one sigma).
      - blocks spur and DJ
-     - One ramp tracked by both holds (built in ``thcp``). An OTA autozero while both holds
-       track, output on the dump node (room left, not built).
-     - Not covered yet. The mismatch bench is pending.
+     - One ramp tracked by both holds, and an OTA autozeroed in every cycle while its inputs
+       are held at the common level, its output load diode-connected and the dump node off
+       (both built in ``thcp``).
+     - ``thcp`` bench at every corner with five seeds of 15 mV: 6.3 ps worst at tt against
+       66 to 406 ps before, but over the 5 ps budget, and -16 and 8 ps without mismatch at ss
+       and ff (``thcp_autozero`` in ``signoff/pending``). The mismatch bench is pending.
    * - DR-2
      - The level held at lock is S times one DIV2 period, so it doubles from N = 16 to N = 8.
        No single input pair or sampling switch spans both levels at 0.665 V.
