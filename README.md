@@ -174,7 +174,9 @@ ends of the tuning window as two sweeps side by side, the high end a band behind
 latch run beside them (2.6 minutes at tt instead of 4 to 7, same figures). In the loop bench,
 the runs that the settling run does not wait on (the THCP and pump characterisation, the trim
 and the transistor run) start at a lower priority, so the pump-up calibration and the settling
-run keep their processors when every core is busy.
+run keep their processors when every core is busy. Run one corner at a time beside each other
+(loop at tt and ff, osc at tt), the benches gave the CI run's figures, and the loop bench at ff
+took 22.6 minutes and 2054 s of CPU.
 
 ## Layout
 
