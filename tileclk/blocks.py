@@ -421,9 +421,7 @@ def characterise(where, folder, cpu, points=model.POINTS, levels=None, all_bands
 
     if all_bands:
         with ThreadPoolExecutor(max_workers=4) as pool:
-            for band, rows in enumerate(pool.map(lambda band: band_ends(where, folder, cpu, band, volts, vbn),
-                                                 range(model.BANDS))):
-                table[band] += rows
+            list(pool.map(measure_band, range(model.BANDS)))
     else:
         measure_band(0)
 
