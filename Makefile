@@ -11,8 +11,14 @@ test:
 	python3 -m pytest -q tests
 
 # the whole transistor loop at one corner (the main job, outside CI)
+# signoff sim shows nothing until the bench ends, so the bench's progress file is followed here
+PROGRESS = build/full_loop_$(CORNER).progress
 loop:
-	signoff sim $(CONFIG) full_loop --corner $(CORNER)
+	@mkdir -p build && : > $(PROGRESS)
+	@echo "whole transistor loop at $(CORNER), about 40 CPU minutes; progress in $(PROGRESS)"
+	@tail -n +1 -f $(PROGRESS) & follower=$$!; \
+	signoff sim $(CONFIG) full_loop --corner $(CORNER); status=$$?; \
+	kill $$follower; exit $$status
 
 osc:
 	signoff sim $(CONFIG) osc --corner $(CORNER)

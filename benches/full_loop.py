@@ -18,6 +18,23 @@ PROGRESS = 25e-9
 TAIL = 100e-9
 
 
+class Progress:
+    """Progress lines to stderr and to a file that make names when the job starts.
+
+    signoff sim holds a bench's output until the bench ends, so the file is what a user
+    watches during the 40 minutes of the run. make empties it before the bench starts.
+    """
+
+    def __init__(self, corner):
+        self.path = spice.ROOT / "build" / f"full_loop_{corner}.progress"
+        self.path.parent.mkdir(parents=True, exist_ok=True)
+
+    def __call__(self, line):
+        print(line, file=sys.stderr, flush=True)
+        with self.path.open("a") as handle:
+            handle.write(line + "\n")
+
+
 def with_progress(text, t_start, t_stop):
     """The deck with its run split by stop points, each of which prints a progress line."""
     lines = []
@@ -35,12 +52,15 @@ def with_progress(text, t_start, t_stop):
 
 def main():
     bench = runs.Bench(spice.corner())
+    say = Progress(bench.where["name"])
+    say(f"whole transistor loop at {bench.where['name']}: bias, codes and calibration")
     bench.settle_bias()
 
     # codes as the logic sets them
     band, code, vint, _ = bench.logic_codes()
     f0, f1, _ = bench.pump_up(band, vint)
     icp = runs.icp_code(f0, f1)
+    say(f"band {band}, vpre {code}, icp {icp}: closing the loop for {RUN * 1e9:.0f} ns")
 
     # place the phase step from the open-loop DIV edges
     _, div_edges, ref_edges = bench.open_loop(band, vint, icp)
@@ -60,11 +80,11 @@ def main():
     print(f"vpre_code = {code}", flush=True)
     print(f"icp_code = {icp}", flush=True)
     _, seconds = spice.run(with_progress(text, t_loop, t_stop), "loop", bench.folder, outputs=["loop.txt"],
-                           tstop=t_stop, progress=lambda line: print(line, file=sys.stderr, flush=True))
+                           tstop=t_stop, progress=say)
     bench.cpu.add(seconds)
     t, clk, ref, div, vint_wave, supply = spice.read_wrdata(bench.folder / "loop.txt")
 
-    tail = (t_stop - TAIL, t_stop)
+    tail = measure.tail(t, TAIL, t_stop)
     clk_edges = bench.edges(t, clk)
     clk_edges = clk_edges[(clk_edges >= tail[0]) & (clk_edges <= tail[1])]
     keep = t >= tail[0]
@@ -81,9 +101,10 @@ def main():
     try:
         lock = measure.lock_time(t_refs, errors, t_stop)
     except measure.MeasureError as error:
-        print(f"no lock: {error}", file=sys.stderr)
+        say(f"no lock: {error}")
         return
     print(f"lock_ns = {(lock - t_loop) * 1e9:.2f}")
+    say(f"done, locked after {(lock - t_loop) * 1e9:.1f} ns")
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tileclk.measure import (MeasureError, crossings, cycle_counts, dj_pp, frequency, lock_time, loop_gains,
                              phase_errors, slope,
-                             read_wave, spur_dbc, tie)
+                             read_wave, spur_dbc, tail, tie)
 
 F_CARRIER = 4e9
 F_REF = 250e6
@@ -222,6 +222,36 @@ def test_spur_rejects_bad_input():
         spur_dbc(t, v, F_CARRIER, F_REF, (100 * NS, 110 * NS))
     with pytest.raises(MeasureError):
         spur_dbc(t[::-1], v, F_CARRIER, F_REF)
+
+
+def test_spur_window_at_the_end_of_a_short_record():
+    # the run was asked to stop at 150 ns, and its last sample came a hair before that
+    stop = 150 * NS
+    t = time_grid(stop, False)
+    t = t[t < stop * (1 - 1e-7)]
+    v = phase_modulated(t, -40, 8)
+    with pytest.raises(MeasureError, match="outside"):
+        spur_dbc(t, v, F_CARRIER, F_REF, (stop - 100 * NS, stop))
+    window = tail(t, 100 * NS, stop)
+    assert window[1] == t[-1]
+    assert window[1] - window[0] == pytest.approx(100 * NS)
+    assert spur_dbc(t, v, F_CARRIER, F_REF, window) == pytest.approx(-40, abs=0.5)
+
+
+def test_tail_ends_at_stop_inside_the_record():
+    t = np.linspace(0, 200 * NS, 2001)
+    assert tail(t, 50 * NS, 120 * NS) == pytest.approx((70 * NS, 120 * NS))
+    assert tail(t, 50 * NS) == pytest.approx((150 * NS, 200 * NS))
+
+
+def test_tail_rejects_bad_input():
+    t = np.linspace(0, 200 * NS, 2001)
+    with pytest.raises(MeasureError, match="does not fit"):
+        tail(t, 250 * NS)
+    with pytest.raises(MeasureError, match="does not fit"):
+        tail(t, 0.0)
+    with pytest.raises(MeasureError):
+        tail(t[::-1], 50 * NS)
 
 
 # Waveform files

@@ -128,6 +128,19 @@ def dj_pp(edges):
     return float(np.ptp(tie(edges)))
 
 
+def tail(t, length, stop=None):
+    """The last length seconds of a record, ending at stop or at the last sample if that comes first.
+
+    ngspice can end a run a hair before its stop time, so a window that ends at the stop time
+    would run past the record.
+    """
+    t = _increasing("t", t, 2)
+    end = t[-1] if stop is None else min(stop, t[-1])
+    if not length > 0 or end - length < t[0]:
+        raise MeasureError(f"a tail of {length * 1e9:.1f} ns does not fit the record {t[0]:.6g} to {t[-1]:.6g} s")
+    return end - length, end
+
+
 def spur_dbc(t, v, f_carrier, f_offset, window=None, lobe=3):
     """Worse sideband at f_carrier +- f_offset against the carrier, in dBc.
 
