@@ -15,14 +15,16 @@ from tileclk import loopruns as runs  # noqa: E402
 from tileclk.loopruns import N, TARGET, TREF  # noqa: E402
 
 PHASE_STEP = 100e-12
-LOCK_OFFSET = 6e-12
+LOCK_OFFSET = 35e-12
 SETTLE = 330e-9
 CYCLES = 60
 STEP_CYCLES = 32
 FREQUENCY_STEP = 0.005
 SETTLE_STEPS = (4e-12, 2e-12)
-LOCKED_CYCLES = 13
 LOCKED_WINDOW = 40e-9
+LOCK_TOLERANCE = 10e-12
+PLAN_TOLERANCE = 8e-12
+PLAN_CYCLES = 30
 TRIM_PPM = 100
 KVCO_SPAN = 0.01
 
@@ -113,17 +115,42 @@ def settling(bench, band, code, vint_preset, icp, ring, f_preset, ref_delay, kvc
     return errors[:CYCLES], correction[1:STEP_CYCLES + 1], (kp, ki)
 
 
-def transistor(bench, band, vint, icp, div_edges, ref_edges, say):
-    """The whole transistor deck started in lock. Says the count, the path signs, spur, DJ and power."""
-    folder = bench.folder
+def locked_plan(figures, setting):
+    """Sign of the phase step and length of the transistor run, from the model at this corner.
+
+    The static offsets between the paths pull the locked error towards one side, and the type-II
+    response overshoots by about a fifth of its step, so a step on the wrong side can leave the
+    run outside the lock tolerance for most of its length. The model, with the offsets measured
+    here, picks the side that comes within PLAN_TOLERANCE sooner, and the run lasts until then
+    plus the locked window. Returns the signed step and the number of REF cycles.
+    """
+    best = None
+    for step in (LOCK_OFFSET, -LOCK_OFFSET):
+        predicted = model.phase_step(figures, N, setting, step, PLAN_CYCLES)
+        outside = np.flatnonzero(np.abs(predicted) > PLAN_TOLERANCE)
+        entered = outside[-1] + 1 if outside.size else 0
+        if entered < PLAN_CYCLES and (best is None or entered < best[1]):
+            best = (step, entered)
+    if best is None:
+        raise spice.SimulationError(f"the model stays outside {PLAN_TOLERANCE * 1e12:g} ps for {PLAN_CYCLES} cycles "
+                                    f"after a {LOCK_OFFSET * 1e12:g} ps step of either sign")
+    step, entered = best
+    return step, entered + int(np.ceil(LOCKED_WINDOW / TREF)) + 1
+
+
+def transistor(bench, band, vint, icp, div_edges, ref_edges, plan, say):
+    """The whole transistor deck started in lock, a phase step off. Says the count, the path signs, spur, DJ and power."""
+    step, cycles = plan
     t_div = div_edges[1]
-    shift = (ref_edges[0] + LOCK_OFFSET - t_div) % TREF
-    t_ref0 = t_div + shift - LOCK_OFFSET
+    shift = (ref_edges[0] + step - t_div) % TREF
+    t_ref0 = t_div + shift - step
     t_loop = t_ref0 - TREF / 4
-    t_stop = t_ref0 + (LOCKED_CYCLES + 0.5) * TREF
+    t_stop = t_ref0 + (cycles + 0.5) * TREF
     waves = bench.locked(band, vint, icp, shift, t_loop, t_stop)
     say("# run: transistor (whole top level, started in lock)")
     say(f"vint_trimmed_v = {vint:.6f}")
+    say(f"transistor_step_ps = {step * 1e12:.1f}")
+    say(f"transistor_cycles = {cycles}")
     return locked_figures(bench, waves, t_loop, t_stop, say)
 
 
@@ -157,7 +184,7 @@ def locked_figures(bench, waves, t_loop, t_stop, say):
     proportional = measure.slope(errors[whole], difference)
 
     # locked part
-    outside = np.flatnonzero(np.abs(errors) > 10e-12)
+    outside = np.flatnonzero(np.abs(errors) > LOCK_TOLERANCE)
     if outside.size and outside[-1] == errors.size - 1:
         t_locked = t_stop
     else:
@@ -189,7 +216,11 @@ def locked_figures(bench, waves, t_loop, t_stop, say):
 
 
 def comparison(folder, figures, setting, vint_preset, settled, locked):
-    """The model against the settling run (phase step and frequency step) and the transistor run."""
+    """The model against the settling run (phase step and frequency step) and the transistor run.
+
+    Each comparison is a share of its own step: the settling run's first error, the model's VINT
+    correction after the frequency step, and the transistor run's first error.
+    """
     print("# run: model against the settling and transistor runs")
     worst = []
     kp, ki = model.gains(figures, N, setting)
@@ -214,13 +245,13 @@ def comparison(folder, figures, setting, vint_preset, settled, locked):
         predicted = model.phase_step(figures, N, setting, locked[0], locked.size)
         table(folder / "model_transistor.csv", ["k", "model_ps", "transistor_ps"],
               [[k, f"{predicted[k] * 1e12:.4f}", f"{locked[k] * 1e12:.4f}"] for k in range(locked.size)])
-        worst.append(model.agreement(predicted, locked, PHASE_STEP))
+        worst.append(model.agreement(predicted, locked, locked[0]))
         print(f"model_error_transistor_pct = {worst[-1]:.2f}")
     if len(worst) == 3:
         print(f"model_error_pct = {max(worst):.2f}")
 
 
-def trimmed_transistor(bench, band, vint_preset, kvco, icp, say):
+def trimmed_transistor(bench, band, code, vint_preset, kvco, icp, whole_blocks, say):
     """The VINT trim on the transistor deck, then the transistor run started in lock."""
     # The trim runs carry the final ICP code, so the DIV edges that place the phase offset of
     # the transistor run come from the same deck.
@@ -228,7 +259,11 @@ def trimmed_transistor(bench, band, vint_preset, kvco, icp, say):
     say("# run: open-loop trim on the transistor deck")
     say(f"trim_runs = {len(trims)}")
     say(f"f_trimmed_ghz = {f_trim / 1e9:.6f}")
-    return transistor(bench, band, vint, icp, div_edges, ref_edges, say)
+    try:
+        plan = locked_plan(whole_blocks(), model.Setting(band, code, icp))
+    except model.ModelError as error:
+        raise spice.SimulationError(f"no plan for the transistor run: {error}") from None
+    return transistor(bench, band, vint, icp, div_edges, ref_edges, plan, say)
 
 
 def main():
@@ -273,7 +308,8 @@ def main():
     # each in its own ngspice process.
     results, said, failed = {}, {"settling": [], "transistor": []}, False
     with ThreadPoolExecutor(max_workers=1) as pool:
-        locked_run = pool.submit(trimmed_transistor, bench, band, vint_preset, kvco, icp, said["transistor"].append)
+        locked_run = pool.submit(trimmed_transistor, bench, band, code, vint_preset, kvco, icp, whole_blocks,
+                                 said["transistor"].append)
 
         # A run that fails exits non-zero. A run whose figures cannot be read prints none of them,
         # so their rows read unmeasured.

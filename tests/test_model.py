@@ -25,6 +25,18 @@ def test_proportional_only_decays_as_one_minus_kp(setting):
     assert np.allclose(error, expected, rtol=0.01, atol=0.02e-12)
 
 
+def test_early_step_mirrors_a_late_one(setting):
+    # DIV ahead of REF at the start: its edge comes before the first REF edge and must be paired
+    late = model.phase_step(BLOCKS, N, setting, 30e-12, cycles=40)
+    early = model.phase_step(BLOCKS, N, setting, -30e-12, cycles=40)
+    assert early[0] == pytest.approx(-30e-12, abs=1e-15)
+    assert np.allclose(early, -late, atol=0.5e-12)
+    alone = replace(setting, icp=0)
+    kp, _ = model.gains(BLOCKS, N, setting)
+    expected = -20e-12 * (1 - kp) ** np.arange(12)
+    assert np.allclose(model.phase_step(BLOCKS, N, alone, -20e-12, cycles=12), expected, rtol=0.01, atol=0.02e-12)
+
+
 def test_bandwidth_and_margin_match_the_closed_form(setting):
     kp, ki = model.gains(BLOCKS, N, setting)
     step = 0.2e-12

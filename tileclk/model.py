@@ -473,8 +473,12 @@ def closed_loop(n, setting):
 
 
 def errors(tile, ctrl, cycles):
-    """e[k] = tDIV - tREF for each REF edge, pairing each with its nearest DIV edge."""
-    ref, div = [], []
+    """e[k] = tDIV - tREF for each REF edge, pairing each with its nearest DIV edge.
+
+    A tile whose DN pulse runs across the first REF edge had its DIV edge just before it, at
+    early_error, so that edge is paired too.
+    """
+    ref, div = [], [tile.early_error] if tile.pfd < 0 else []
     for k in range(cycles + 1):
         ref.append(k * TREF)
         div += [k * TREF + t for t in tile.cycle(ctrl)]
