@@ -32,6 +32,7 @@ def report_blocks(figures, extra):
     print(f"pump_dn_ua = {figures.pump_dn * 1e6:.4f}")
     print(f"pump_offset_ps = {extra['pump_offset'] * 1e12:.2f}")
     print(f"cint_pf = {figures.cint * 1e12:.3f}")
+    print(f"cint_leak_na = {figures.cint_leak * 1e9:.3f}")
     print(f"thcp_limit_ua = {figures.thcp_limit * 1e6:.2f}")
     print(f"thcp_offset_ps = {figures.thcp_offset * 1e12:.2f}")
     for n in model.POINTS:

@@ -1,6 +1,7 @@
 // Control logic of the tile clock, clocked by REF.
 // After reset it starts the bias, waits, enables the ring and calibrates every DVFS point by
-// counting DIV edges in gated windows: band, then VPRE code, then the integral pump code. It
+// counting DIV edges in gated windows: band, then VPRE code, then the integral pump code from
+// two counts with the preset open, one without and one after a pump pulse. It
 // stores the codes, closes the loop at the requested point, watches the DIV minus REF count
 // for lock, and runs hops. The only logic on DIV is the window counter, whose gate crosses on
 // two flops and whose result is read only after the gate has closed.
@@ -360,7 +361,8 @@ module tileclk_ctrl #(
           en_loop <= 1'b0;
           if (timer == 11'(PRESET_WAIT - 1)) begin
             timer <= '0;
-            state <= S_SKIP;
+            if (step == ST_C0 || step == ST_C1) state <= S_PUMP;
+            else state <= S_SKIP;
           end else begin
             timer <= timer + 11'd1;
           end
@@ -484,7 +486,7 @@ module tileclk_ctrl #(
 
               ST_C0: begin
                 count_c0 <= window_count;
-                state <= S_PUMP;
+                step <= ST_C1;
               end
 
               ST_C1:
@@ -514,7 +516,7 @@ module tileclk_ctrl #(
           end
         end
 
-        // the Ki count is only valid straight after its pump pulse, so it restarts from c0
+        // both Ki counts must come from the same ring, so a restart repeats them from c0
         S_RING_ON: begin
           en_ring <= 1'b1;
           if (timer == 11'(RING_START_CYCLES - 1)) begin
@@ -529,11 +531,12 @@ module tileclk_ctrl #(
           end
         end
 
-        // integral gain: UP with the divider held and the preset open
+        // Ki trial: preset open and divider held, UP only before c1. The two counts share
+        // this timeline from the preset's release, so a leak from CINT cancels between them.
         S_PUMP: begin
           div_rst <= 1'b1;
           preset <= 1'b0;
-          pfd_clr <= 1'b0;
+          pfd_clr <= (step != ST_C1);
           icp <= ICP_CAL;
           if (timer == 11'(PUMP_CYCLES - 1)) begin
             timer <= '0;
@@ -545,8 +548,6 @@ module tileclk_ctrl #(
 
         S_PUMP_SHUT: begin
           pfd_clr <= 1'b1;
-          step <= ST_C1;
-          trial_long <= 1'b1;
           state <= S_SKIP;
         end
 

@@ -9,7 +9,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tileclk import loopruns  # noqa: E402
+from tileclk import loopruns, model  # noqa: E402
 from tileclk.spice import SimulationError  # noqa: E402
 
 WHERE = {"name": "tt", "vdd": 0.7, "temp": 25.0, "header": "/h.spice", "netlist": "/n.spice", "dir": Path("."),
@@ -35,6 +35,44 @@ def test_icp_code_rejects_wrong_way_or_garbled():
         loopruns.icp_code(4e9, 4e9)
     with pytest.raises(SimulationError):
         loopruns.icp_code(float("nan"), 4.1e9)
+
+
+def test_icp_code_is_the_models_rule():
+    for f0, f1 in ((4e9, 4.137e9), (2e9, 2.0705e9), (3.5e9, 3.6e9)):
+        assert loopruns.icp_code(f0, f1) == model.icp_code(f0, f1)
+
+
+def pump_waves(pumped, f0, f1, t_end, vdd=0.7):
+    """CLK and VINT of a calibration run: the ring settles from its enable, and the pumped run
+    moves to f1 and 10 mV up at the end of the pulse."""
+    t = np.arange(0, t_end + 3.5e-9 + 1e-12, 1e-12)
+    frequency = f0 * (1 - 0.05 * np.exp(-t / 2e-9))
+    vint = 0.36 - 1e-9 / 10e-12 * t
+    if pumped:
+        frequency = np.where(t > t_end, frequency * f1 / f0, frequency)
+        vint = vint + np.where(t > t_end, 0.010, 0.0)
+    phase = np.concatenate([[0.0], np.cumsum(frequency[1:] * np.diff(t))])
+    return t, vdd / 2 * (1 - np.cos(2 * np.pi * phase)), vint
+
+
+def test_pump_up_reads_both_runs_over_one_window(tmp_path):
+    bench = loopruns.Bench(WHERE | {"dir": tmp_path})
+    t_end = loopruns.ref_rise(1) + loopruns.CAL_PERIODS * loopruns.TREF
+    decks = {}
+
+    def run(text, name, output, t_stop, nice=0):
+        decks[name] = text
+        pumped = bool(re.search(r"^vpfd_clr pfd_clr_s 0 pwl\(", text, re.M))
+        return pump_waves(pumped, 4e9, 4.14e9, t_end)
+
+    bench.run = run
+    f0, f1, step = bench.pump_up(3, 0.36)
+    assert sorted(decks) == ["pump", "pump_idle"]
+    assert "pwl(" not in re.search(r"^vpfd_clr .*$", decks["pump_idle"], re.M).group(0)
+    assert f0 == pytest.approx(4e9, rel=2e-4)
+    assert f1 == pytest.approx(4.14e9, rel=2e-4)
+    assert step == pytest.approx(0.010, rel=1e-6)
+    assert loopruns.icp_code(f0, f1) == 9
 
 
 # Settling top level

@@ -140,3 +140,54 @@ def test_response_rejects_short_or_unsettled_input():
         model.bandwidth_and_margin(np.ones(400), 1.0)
     with pytest.raises(model.ModelError):
         model.agreement([1.0, 2.0], [1.0], 1.0)
+
+
+# CINT leak
+
+def test_leak_droops_vint_at_i_over_cint_only_with_the_preset_off():
+    leak = 10e-9
+    tile = model.Tile(replace(BLOCKS, cint_leak=leak), vint=0.3)
+    idle = model.Controls(band=5, vpre=20, preset=0, pfd_clr=1, div_rst=1)
+    model.run(tile, idle, 1000)
+    assert 0.3 - tile.vint == pytest.approx(leak * 1000 * model.TREF / BLOCKS.cint, rel=1e-9)
+    model.run(tile, replace(idle, preset=1), 100)
+    assert tile.vint == pytest.approx(BLOCKS.dac[20], abs=1e-9)
+
+    # a leak into CINT raises VINT
+    tile = model.Tile(replace(BLOCKS, cint_leak=-leak), vint=0.3)
+    model.run(tile, idle, 1000)
+    assert tile.vint - 0.3 == pytest.approx(leak * 1000 * model.TREF / BLOCKS.cint, rel=1e-9)
+
+
+def test_ki_counts_cancel_a_leak(setting):
+    # 30 nA droops VINT by about 12 mV over a count, half the 25.6 mV pump step of these blocks
+    m_sel = N // 2 - 4
+
+    def counts(leak):
+        tile = model.Tile(replace(BLOCKS, cint_leak=leak), vint=BLOCKS.dac[setting.vpre])
+        return [model.ki_count(tile, setting.band, m_sel, setting.vpre, pump) for pump in (False, True)]
+
+    clean, leaky = counts(0.0), counts(30e-9)
+    assert clean[0] - leaky[0] >= 5, "the leak must slow the count for the test to mean anything"
+    assert abs((leaky[1] - leaky[0]) - (clean[1] - clean[0])) <= 1
+
+
+@pytest.mark.parametrize("n", [8, 16])
+def test_calibration_lands_the_same_icp_with_a_leak(n):
+    clean = model.calibrate(BLOCKS, n)
+    for leak in (30e-9, -10e-9):
+        found = model.calibrate(replace(BLOCKS, cint_leak=leak), n)
+        assert (found.band, found.vpre) == (clean.band, clean.vpre)
+        assert abs(found.icp - clean.icp) <= 1
+
+
+@pytest.mark.parametrize("leak", [float("nan"), float("inf"), None, "3.6", 16 * BLOCKS.pump_up])
+def test_garbled_leak_fails(leak):
+    with pytest.raises(model.ModelError):
+        replace(BLOCKS, cint_leak=leak)
+
+
+def test_icp_rule_refuses_garbled_counts():
+    assert model.icp_code(float("nan"), 1057) is None
+    assert model.icp_code(1024, float("inf")) is None
+    assert model.icp_code(0, 33) is None

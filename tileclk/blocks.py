@@ -343,6 +343,75 @@ wrdata pump.txt v(ref) v(div) v(rst) i(vsense)
     return {"pump_up": up, "pump_dn": dn, "t_reset": float(np.mean(delays)), "pump_offset": offset}
 
 
+def leak_deck(where, vints, vbn, vbp, output):
+    """Current drawn from a forced VINT by the pump and its preset switch, both off, at each of vints.
+
+    PRE is low, so the DAC rests at 0 V as it does in the tile, and PFD_CLR holds UP and DN off.
+    """
+    vdd = where["vdd"]
+    code = model.DAC_CODES - 1 - model.INNER_MARGIN
+    bits = "\n".join(f"vicp{bit} icp{bit} 0 {vdd * (model.ICP_CAL >> bit & 1):g}" for bit in range(4))
+    codes = "\n".join(f"vvpre{bit} vpre{bit}_s 0 {vdd * (code >> bit & 1):g}\nrvpre{bit} vpre{bit}_s vpre{bit} 1k"
+                      for bit in range(preset.BITS))
+    step = (vints[-1] - vints[0]) / max(len(vints) - 1, 1)
+    return f"""* CINT leak with the preset off, {where['name']}
+{preamble(where)}
+vdd vdd 0 {vdd}
+vpre_in pre_s 0 0
+rpre pre_s pre 1k
+{codes}
+xdac vpre5 vpre4 vpre3 vpre2 vpre1 vpre0 pre vpre vdd 0 vpre
+vup up 0 0
+vupb upb 0 {vdd:g}
+vdn dn 0 0
+vdnb dnb 0 {vdd:g}
+{bits}
+vbn vbn_src 0 {vbn:.6f}
+rbn vbn_src vbn 1k
+vbp vbp_src 0 {vbp:.6f}
+rbp vbp_src vbp 1k
+xcp up upb dn dnb icp3 icp2 icp1 icp0 vbn vbp pre vpre vint vdd 0 cp
+vforce vint 0 {vints[0]:.6f}
+{wire("pre", "vpre5", "vpre4", "vpre3", "vpre2", "vpre1", "vpre0", "vbn", "vbp")}
+.control
+dc vforce {vints[0]:.6f} {vints[-1]:.6f} {step:.6f}
+wrdata {output} i(vforce)
+.endc
+.end
+"""
+
+
+def worst_leak(vints, currents):
+    """The largest leak out of CINT over a sweep, from the forcing source's current.
+
+    The source feeds what leaks out of VINT, so its current is the leak with the sign turned.
+    A leak into CINT comes out negative, and the one of largest size is kept either way.
+    """
+    vints = np.asarray(vints, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    if vints.ndim != 1 or vints.shape != currents.shape or vints.size < 2:
+        raise SimulationError("the leak sweep is empty or its columns differ in length")
+    if not (np.all(np.isfinite(vints)) and np.all(np.isfinite(currents))):
+        raise SimulationError("the leak sweep holds NaN or Inf")
+    if np.any(np.diff(vints) <= 0):
+        raise SimulationError("the leak sweep's VINT does not rise")
+    leaks = -currents
+    return float(leaks[np.argmax(np.abs(leaks))])
+
+
+def leak(where, folder, cpu, dac_volts, vbn, vbp):
+    """CINT leak in A over the inner preset codes, with the pump idle and the preset off."""
+    low, high = inner_vint(dac_volts)
+    vints = np.linspace(low, high, 3)
+    deck = leak_deck(where, vints, vbn, vbp, "leak.txt")
+    _, seconds = run(deck, "leak", folder, outputs=["leak.txt"], nice=cpu.nice)
+    cpu.add(seconds)
+    swept, current = read_wrdata(Path(folder) / "leak.txt")
+    if swept.size != vints.size or not np.allclose(swept, vints, atol=1e-5):
+        raise SimulationError(f"the leak sweep ran over {swept} V, not {vints} V")
+    return worst_leak(swept, current)
+
+
 def dac(where, folder, cpu):
     """VINT of every VPRE code, and the time constant of VINT settling through the preset switch."""
     _, seconds = run(preset.static_deck(where, range(preset.CODES), False, "curve.txt"), "curve", folder,
@@ -411,7 +480,8 @@ def characterise(where, folder, cpu, points=model.POINTS, levels=None, all_bands
                  for band in range(model.BANDS)]
         nominal = model.Blocks.nominal()
         values = {name: getattr(nominal, name) for name in
-                  ("thcp_gain", "thcp_limit", "thcp_offset", "t_reset", "ref_high", "pump_up", "pump_dn")}
+                  ("thcp_gain", "thcp_limit", "thcp_offset", "t_reset", "ref_high", "pump_up", "pump_dn",
+                   "cint_leak")}
         values.update(figures)
         return model.Blocks(bands=tuple(bands), k_prop=k_prop, cint=cint(where), dac=volts, dac_tau=tau,
                             corner=where["name"], **values)
@@ -481,12 +551,14 @@ def characterise(where, folder, cpu, points=model.POINTS, levels=None, all_bands
         for n, lead in leads.items():
             ring_band, lock_vint, iramp = operating[n]
             sampled[lead] = (iramp, pool.submit(thcp_gain, where, folder, cpu, lead, ring_band, lock_vint, vbn))
+        # a few seconds, queued behind the pump
+        leaked = pool.submit(leak, where, folder, cpu, volts, vbn, levels["vbp"])
         for n in points:
             if n not in operating:
                 lock_point(n)
         if on_rings:
             on_rings(blocks_from(4.0))
-        figures = pumped.result()
+        figures = pumped.result() | {"cint_leak": leaked.result()}
         results = {lead: (iramp, future.result()) for lead, (iramp, future) in sampled.items()}
     pulse = levels["ref_high"] - figures["t_reset"]
     per_amp = {}
@@ -509,6 +581,6 @@ def characterise(where, folder, cpu, points=model.POINTS, levels=None, all_bands
     shares = {operating[n][0]: k for n, k in k_prop.items()}
     blocks = blocks_from(shares, thcp_gain=gain, thcp_limit=min(limits), thcp_offset=offsets[0],
                          t_reset=figures["t_reset"], ref_high=levels["ref_high"], pump_up=figures["pump_up"],
-                         pump_dn=figures["pump_dn"])
+                         pump_dn=figures["pump_dn"], cint_leak=figures["cint_leak"])
     return blocks, {"k_prop": k_prop, "operating": operating, "pump_offset": figures["pump_offset"],
                     "thcp_offsets": offsets, **levels}

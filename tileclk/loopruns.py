@@ -34,9 +34,8 @@ T_COUNT = 4e-9
 REF_DELAY = 1e-9
 
 # Ki calibration by the logic's rule
-KI_TARGET = 0.010
-CAL_CODE = 8
-CAL_PERIODS = 4
+CAL_CODE = model.ICP_CAL
+CAL_PERIODS = model.M_CAL
 
 ROOT = spice.ROOT
 RINGDIV = ROOT / "benches" / "behavioural" / "ringdiv.sp"
@@ -47,10 +46,11 @@ def bits(value, width):
 
 
 def icp_code(f0, f1):
-    """ICP code from the frequencies before and after the forced pump-up at code 8."""
-    if not (np.isfinite(f0) and np.isfinite(f1)) or f1 <= f0 or f0 <= 0:
+    """ICP code by the logic's rule from the frequencies without and with the pump-up at code 8."""
+    code = model.icp_code(f0, f1)
+    if code is None:
         raise spice.SimulationError(f"pump-up calibration gave f0 = {f0:.6g} Hz and f1 = {f1:.6g} Hz")
-    return int(np.clip(round(KI_TARGET * CAL_CODE * CAL_PERIODS * f0 / (f1 - f0)), 1, 15))
+    return code
 
 
 def ref_source(vdd):
@@ -369,28 +369,36 @@ class Bench:
         return measure.frequency(edges), self.edges(t, div, T_COUNT + shift), self.edges(t, ref)
 
     def pump_up(self, band, vint):
-        """Ki calibration: frequency with VINT held, then after CAL_PERIODS REF periods of UP at code 8.
+        """Ki calibration by the logic's rule: the ring frequency without and with the pump-up.
 
-        The divider stays in reset, so DN never comes, and UP is high from the first REF rise
-        after PFD_CLR falls until PFD_CLR is set again.
+        Two runs share one timeline with the preset off from the start and the divider in
+        reset, so DN never comes. In the second, UP is high for CAL_PERIODS REF periods from
+        the first REF rise after PFD_CLR falls. Both frequencies are read over the same window
+        after the pump, so the CINT leak and the ring's settling from its enable cancel in
+        their difference. Returns both frequencies and the VINT step between the runs.
         """
-        t_hold, k_up = 2e-9, 1
-        t_up = ref_rise(k_up)
+        t_up = ref_rise(1)
         t_end = t_up + CAL_PERIODS * TREF
         t_stop = t_end + 3.5e-9
-        timing = {"en_ring": (0, [T_ENABLE]), "div_rst": (1, []), "pre": (0, []),
-                  "pfd_clr": (1, [t_up - TREF / 2, t_end])}
-        body, initial = tile_body(self.where, band, vint, CAL_CODE, timing)
-        text = deck(self.where, f"pump-up calibration band {band} vint {vint:.6f}", body, t_stop,
-                    ["v(clk)", "v(vint)"], "pump.txt", initial | self.ics, solved=True)
-        t, clk, vint_wave = self.run(text, "pump", "pump.txt", t_stop)
-        edges = self.edges(t, clk)
-        before = edges[(edges > t_hold + 0.8e-9) & (edges < t_up)]
-        after = edges[edges > t_end + 0.3e-9]
-        if len(before) < 4 or len(after) < 4:
-            raise spice.SimulationError("pump-up calibration: too few ring edges before or after the pump")
-        step = np.interp(t_end + 0.2e-9, t, vint_wave) - np.interp(t_up - 0.2e-9, t, vint_wave)
-        return measure.frequency(before), measure.frequency(after), step
+
+        def calibration_run(pumped):
+            changes = [t_up - TREF / 2, t_end] if pumped else []
+            timing = {"en_ring": (0, [T_ENABLE]), "div_rst": (1, []), "pre": (0, []), "pfd_clr": (1, changes)}
+            body, initial = tile_body(self.where, band, vint, CAL_CODE, timing)
+            name = "pump" if pumped else "pump_idle"
+            text = deck(self.where, f"pump-up calibration band {band} vint {vint:.6f}, "
+                        f"{'pumped' if pumped else 'idle'}", body, t_stop, ["v(clk)", "v(vint)"],
+                        f"{name}.txt", initial | self.ics, solved=True)
+            t, clk, vint_wave = self.run(text, name, f"{name}.txt", t_stop)
+            edges = self.edges(t, clk, t_end + 0.3e-9)
+            if len(edges) < 4:
+                raise spice.SimulationError(f"pump-up calibration: {len(edges)} ring edges after the pump")
+            return measure.frequency(edges), float(np.interp(t_end + 0.2e-9, t, vint_wave))
+
+        # the two runs share nothing, so they go side by side
+        with futures.ThreadPoolExecutor(max_workers=2) as pool:
+            idle, pumped = pool.map(calibration_run, (False, True))
+        return idle[0], pumped[0], pumped[1] - idle[1]
 
     # behavioural ring fit
 

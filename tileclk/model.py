@@ -53,6 +53,7 @@ class Blocks:
     cint: float                   # F
     dac: np.ndarray               # V for each VPRE code
     dac_tau: float                # s, VINT settling through the preset switch
+    cint_leak: float = 0.0        # A drawn out of CINT while the preset is off
     corner: str = "nominal"
 
     def __post_init__(self):
@@ -111,6 +112,12 @@ def check(blocks):
             raise ModelError(f"{name} = {value!r} is missing or not positive")
     if not math.isfinite(blocks.thcp_offset):
         raise ModelError("thcp_offset is not finite")
+    leak = blocks.cint_leak
+    if not isinstance(leak, (int, float)) or not math.isfinite(leak):
+        raise ModelError(f"cint_leak = {leak!r} is missing or not finite")
+    # A leak that the whole pump cannot hold is a broken figure, not a tile.
+    if abs(leak) >= ICP_MAX * blocks.pump_up:
+        raise ModelError(f"cint_leak = {leak:.3g} A is beyond the pump's full current")
     if not blocks.ref_high < TREF:
         raise ModelError("REF high time must be shorter than its period")
     for n in POINTS:
@@ -275,6 +282,8 @@ class Tile:
         if ctrl.preset:
             target = blocks.dac[ctrl.vpre]
             self.vint = target + (self.vint - target) * math.exp(-TREF / blocks.dac_tau)
+        else:
+            self.vint -= blocks.cint_leak * TREF / blocks.cint
 
         # events in this period: (time, kind, value)
         events = [(t - TREF, kind, value) for t, kind, value in self.carried]
@@ -370,12 +379,39 @@ def run(tile, ctrl, cycles):
 
 
 def icp_code(c0, c1):
-    """ICP code from the counts before and after the calibration pulse, or None if implausible."""
+    """ICP code from the counts without and with the calibration pulse, or None if implausible.
+
+    The pulse moves VINT by ICP_CAL * pump_up * M_CAL * TREF / CINT, so (c1 - c0) / c0 is
+    M_CAL * ICP_CAL times the Ki that one code gives, and the code for KI_TARGET is
+    KI_TARGET * ICP_CAL * M_CAL * c0 / (c1 - c0), rounded half up.
+    """
+    if not (math.isfinite(c0) and math.isfinite(c1)):
+        return None
     step = c1 - c0
     if c0 <= 0 or step <= 0:
         return None
     code = math.floor(KI_TARGET * ICP_CAL * M_CAL * c0 / step + 0.5)
     return min(max(code, 1), ICP_MAX)
+
+
+def ki_count(tile, band, m_sel, vpre, pump):
+    """One count of the Ki calibration, as the logic runs it.
+
+    VINT is preset, then the preset opens with the divider held for M_CAL + 1 periods, during
+    which UP runs for M_CAL periods only where pump is set. Both counts follow the same
+    timeline from the preset's release, so the droop of a leaking CINT, and the charge
+    that the opening switch leaves behind, cancel in their difference.
+    """
+    ctrl = Controls(band=band, m_sel=m_sel, icp=ICP_CAL, vpre=vpre, en_ring=1, preset=1, div_rst=1)
+    run(tile, ctrl, PRESET_WAIT)
+    ctrl.preset = 0
+    ctrl.pfd_clr = 0 if pump else 1
+    run(tile, ctrl, M_CAL + 1)
+    ctrl.pfd_clr = 1
+    run(tile, ctrl, 1)
+    ctrl.div_rst = 0
+    run(tile, ctrl, PRESET_WAIT)
+    return run(tile, ctrl, FINE_WINDOW)
 
 
 @dataclass(frozen=True)
@@ -390,7 +426,8 @@ def calibrate(blocks, n, freq_scale=1.0):
 
     The band is the slowest one that reaches the target at the upper inner VPRE code. The VPRE
     search brackets the target between two neighbouring codes on 256-cycle counts and keeps
-    the nearer of the two on 1024-cycle counts. Returns None where no band reaches the target.
+    the nearer of the two on 1024-cycle counts. The ICP code comes from two Ki counts
+    (ki_count) without and with the pulse. Returns None where no band reaches the target.
     """
     tile = Tile(blocks, freq_scale=freq_scale)
     m_sel = n // 2 - 4
@@ -431,16 +468,7 @@ def calibrate(blocks, n, freq_scale=1.0):
     candidates = [above] if above == low else [above - 1, above]
     vpre = min(candidates, key=lambda code: abs(count(band, code, FINE_WINDOW) - FINE_WINDOW))
 
-    # integral gain: UP for M_CAL periods with the divider held
-    c0 = count(band, vpre, FINE_WINDOW)
-    ctrl = Controls(band=band, m_sel=m_sel, icp=ICP_CAL, vpre=vpre, en_ring=1, preset=0, div_rst=1)
-    ctrl.pfd_clr = 0
-    run(tile, ctrl, M_CAL + 1)
-    ctrl.pfd_clr = 1
-    run(tile, ctrl, 1)
-    ctrl.div_rst = 0
-    run(tile, ctrl, PRESET_WAIT)
-    c1 = run(tile, ctrl, FINE_WINDOW)
+    c0, c1 = (ki_count(tile, band, m_sel, vpre, pump) for pump in (False, True))
     icp = icp_code(c0, c1)
     if icp is None:
         return None

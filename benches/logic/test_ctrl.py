@@ -91,6 +91,8 @@ async def startup_and_lock(dut, point):
     pulses = runs([s.controls.div_rst and not s.controls.pfd_clr and not s.controls.preset
                    for s in samples[:closed]])
     assert [length for _, length in pulses] == [model.M_CAL + 1] * POINTS, f"Ki pulses {pulses}"
+    faults = ki_trial_faults(samples[:closed], pulses)
+    assert not faults, "; ".join(faults)
 
     faults = stored_faults(bench, BLOCKS, range(POINTS))
     assert not faults, "; ".join(faults)
@@ -102,6 +104,26 @@ async def startup_and_lock(dut, point):
     assert_on_target(bench, point)
     assert not searches(bench, closed)
     dut._log.info("point %d: loop closed at cycle %d with band %d, VPRE %d, ICP %d", point, closed, band, vpre, icp)
+
+
+def ki_trial_faults(samples, pulses):
+    """The Ki counts of every point must come in pairs on one timeline from the preset's release,
+    the second with the pump pulse at its start."""
+    # the ring starts a cycle before the first preset, which is no count
+    open_preset = runs([s.controls.en_ring and not s.controls.preset and not s.controls.en_loop for s in samples],
+                       model.PRESET_WAIT)
+    if len(open_preset) != 2 * POINTS:
+        return [f"{len(open_preset)} stretches with the preset open, {2 * POINTS} expected"]
+    faults = []
+    for point in range(POINTS):
+        (idle, _), (pumped, _) = open_preset[2 * point:2 * point + 2]
+        releases = [next(k for k in range(start, len(samples)) if not samples[k].controls.div_rst) - start
+                    for start in (idle, pumped)]
+        if releases[0] != releases[1]:
+            faults.append(f"point {point}: divider released {releases} cycles after the preset opens")
+        if pulses[point][0] != pumped:
+            faults.append(f"point {point}: the pump pulse does not start as the second count's preset opens")
+    return faults
 
 
 async def calibrated(dut, point, blocks, **plant):
@@ -383,6 +405,34 @@ async def back_to_back_hops(dut):
     assert all(s.locked for s in bench.samples[first:]), "locked fell during the hops"
     assert not searches(bench, first), "a hop ran band search"
     assert_on_target(bench, points[-1])
+
+
+# the CINT leak with the preset off, against the one measured at the corner
+LEAK_SCALE = 10
+
+
+@cocotb.test()
+async def leak_ten_times(dut):
+    assert BLOCKS.cint_leak > 0, f"the plant's CINT leak is {BLOCKS.cint_leak:.3g} A, so this case would test nothing"
+    leaky = replace(BLOCKS, cint_leak=LEAK_SCALE * BLOCKS.cint_leak)
+    bench = await started(dut, POINTS - 1, leaky)
+    assert bench.samples[-1].locked, f"no lock within {START_LIMIT} cycles"
+    assert not bench.samples[-1].cal_fail
+    faults = stored_faults(bench, leaky, range(POINTS))
+
+    # Ki at the clamps too, where stored_faults leaves it, since a leak reads the pump step low
+    gains = []
+    for point, (band, vpre, icp, _) in enumerate(bench.stored()):
+        _, ki = model.gains(leaky, model.POINTS[point], model.Setting(band, vpre, icp))
+        gains.append(ki)
+        if icp in (1, model.ICP_MAX) and not 0.008 <= ki <= 0.012:
+            faults.append(f"point {point}: ICP code {icp} at its clamp gives Ki = {ki:.4f}")
+    assert not faults, "; ".join(faults)
+    await hold_locked(bench, HOLD_CYCLES)
+    assert_on_target(bench, POINTS - 1)
+    droop = leaky.cint_leak * model.FINE_WINDOW * model.TREF / leaky.cint
+    dut._log.info("leak %.1f nA, %.2f mV over a count: Ki %s", leaky.cint_leak * 1e9, droop * 1e3,
+                  ", ".join(f"{ki:.4f}" for ki in gains))
 
 
 @cocotb.test()
