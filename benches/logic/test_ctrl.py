@@ -104,6 +104,16 @@ async def startup_and_lock(dut, point):
     assert_on_target(bench, point)
     assert not searches(bench, closed)
     dut._log.info("point %d: loop closed at cycle %d with band %d, VPRE %d, ICP %d", point, closed, band, vpre, icp)
+    log_clock(dut, "start-up calibration", samples[ring:closed], POINTS - 1)
+
+
+def log_clock(dut, what, samples, point):
+    """The range of the ring frequency (CLK) while the logic searches, against a point's target."""
+    running = [s.freq for s in samples if s.freq > 0]
+    if running:
+        dut._log.info("CLK during %s: %.3f to %.3f GHz, up to %.1f%% of the %g GHz point", what,
+                      min(running) / 1e9, max(running) / 1e9, 100 * max(running) / target(point),
+                      target(point) / 1e9)
 
 
 def ki_trial_faults(samples, pulses):
@@ -294,6 +304,8 @@ async def lost_and_searched(dut, point):
     again = await bench.run_until(lambda s: s.locked, 30000)
     assert again, "no lock after the search"
     runs = searches(bench, first)
+    lost_at = first + next(k for k, s in enumerate(bench.samples[first:]) if not s.locked)
+    log_clock(dut, "the search after loss of lock", bench.samples[lost_at:], point)
     assert len(runs) == 1, f"{len(runs)} searches after the loss of lock"
     assert all(s.controls.m_sel == point for s in bench.samples[first:])
     faults = stored_faults(bench, slow, [point])

@@ -43,20 +43,57 @@ counts 256 or 1024.
 2. VPRE. If the band already reaches the target at the lower inner code (VPRE 8), that code is
    kept. Otherwise a bisection on 256-cycle counts finds two neighbouring codes that bracket
    the target, and 1024-cycle counts of both keep the nearer one (the lower one on a tie).
-3. Ki. With the chosen codes we count c0 over 1024 cycles. Then the divider is held, preset
-   drops and pfd_clr is low for 5 cycles with icp = 8. The first REF edge after the clear falls
-   sets UP, so CINT charges for exactly 4 TREF. pfd_clr rises, the divider restarts on the next
-   edge, 8 cycles are skipped and c1 is counted over 1024 cycles.
+3. Ki. With the chosen codes we make two counts, c0 and c1, with the preset open. Each is a
+   trial of its own on the same timeline: VPRE is applied with preset high and the divider held
+   for 8 cycles, then preset drops and the divider stays held for 6 more cycles, restarts, 8
+   cycles are skipped and DIV is counted over 1024 cycles. For c0, pfd_clr stays high. For
+   c1, pfd_clr is low for the first 5 of the 6 held cycles with icp = 8. The first REF edge
+   after the clear falls sets UP, and with no DIV edge it stays set until pfd_clr rises, so
+   CINT charges for exactly 4 TREF.
 
-The ICP code is `clamp(floor(0.32·c0/(c1 − c0) + 1/2), 1, 15)`, which sets Ki to 0.010 from the
-measured frequency step. The logic computes it as (64·c0 + 100·d)/(200·d) with d = c1 − c0 by
-repeated subtraction, stopping at 15. A step d of zero or less fails the point. This is the
-same rule as `icp_code` in the loop model, and the search finds the same band and code as the
-model's `calibrate` when both use the same inner margin, unless a count falls within one of a
-rounding or compare threshold. The ICP code is never taken from a table.
+The two counts differ only in the pump pulse. With preset low the DAC rests at 0 V, and the
+preset switch and the idle pump legs leak CINT. At the upper inner code the model bench measures
+7.7 nA at ss, 3.4 nA at tt and 2.2 nA at ff (schematic), so VINT droops by 0.64 mV/µs at ss, or
+2.6 mV over a 1024-cycle count. Both counts see the same droop at the same time after the
+preset opens, and so does the charge that the switch leaves on CINT as it opens, so both drop
+out of c1 − c0. What is left is the change of the leak with VINT over the pump step (14.5 mV at
+ss, 11.7 mV at tt), about 5% of the droop. The earlier sequence counted c0 with the preset on,
+so the droop entered c1 alone and read the step about 12% low at ss.
+
+The ICP code is `clamp(floor(0.32·c0/(c1 − c0) + 1/2), 1, 15)`. The constant follows from the
+sampled loop, where one code gives Ki = TREF·IUP·KV/(CINT·f) with IUP the pump unit, KV the
+ring's gain on VINT and f the locked frequency. The pulse moves VINT by 8·IUP·4·TREF/CINT, so
+d = c1 − c0 is c0·32·TREF·IUP·KV/(CINT·f), that is 32·c0 times the Ki of one code. Ki = 0.010
+then needs ICP = 0.010·32·c0/d = 0.32·c0/d. The constant holds because both windows are 1024
+cycles long and the pulse is 4 TREF at code 8. c0 stands for the locked frequency, which it
+misses by less than half a percent (half a VPRE code and the droop). For example, c0 = 1024
+and c1 = 1059 give 9.36, so ICP = 9.
+
+The logic computes the code as (64·c0 + 100·d)/(200·d) by repeated subtraction, stopping at 15.
+A step d of zero or less fails the point. The loop model's `calibrate` runs the same two counts
+(`ki_count`) and the same rule (`icp_code`), and the loop bench's pump-up calibration reads the
+ring over one window after the pulse in two transistor runs, one without and one with it. The
+search finds the same band and code as the model's `calibrate` when both use the same inner
+margin, unless a count falls within one of a rounding or compare threshold. The ICP code is
+never taken from a table.
 
 Band, VPRE and ICP of every point go into the register block with a valid bit. A point that
 fails keeps its valid bit low and raises cal_fail, and the sweep goes on with the next point.
+
+### CLK while the logic calibrates
+
+The ring is never stopped to calibrate, so CLK keeps running at whatever band and code are
+under trial. Only a ring that counted zero is stopped, for 8 cycles, to restart it. In the
+logic bench at tt, CLK ran from 0.91 to 4.23 GHz during start-up calibration. The top is band 0
+at the upper inner code, 5.8% above the 4 GHz point, and c1 runs 3 to 4% above the point it
+calibrates. A re-run after loss of lock starts its band scan at band 15 again, so CLK first
+drops and then climbs band by band to the point. In the case at 2.5 GHz it ran from 1.12 to
+2.56 GHz (2.4% above the point).
+
+`locked` is therefore the tile's clock-valid. It is low from reset until the loop has locked
+at the requested point, and it falls at a loss of lock and stays low through the re-run and the
+new lock. It stays high through a hop, whose shortest period is held to 95% of the faster
+point's period by the hop rows.
 
 ### Inner VPRE limits
 
@@ -149,6 +186,7 @@ window_gate is a half-cycle path of 2 ns.
 | DR-15 | the PFD is held clear while the counter is held, the new M loads during the hold, and both restart on one REF edge |
 | DR-20 | the last VPRE step compares two neighbouring codes over 1024 cycles |
 | DR-24 | the total and its reference restart when the pump is enabled after a hop |
+| DR-28 | c0 and c1 are both counted with the preset open on one timeline, so the CINT leak cancels in c1 − c0, and the model's tile carries the leak measured at its corner |
 
 ## Verification
 
@@ -170,7 +208,7 @@ so the list cannot go stale. The same misses stand in `signoff/pending`.
 
 | Case | Plant | Pass when |
 |---|---|---|
-| startup_and_lock, points 0 to 4 | measured figures | locked, stored codes right for the ring, 100 ppm on target, lock held 1024 cycles |
+| startup_and_lock, points 0 to 4 | measured figures | locked, stored codes right for the ring, two Ki counts a point on one timeline with the pulse in the second, 100 ppm on target, lock held 1024 cycles |
 | best_band_short_of_target | band 0 reaches 0.99 of 4 GHz at code 59 | cal_fail, point 4 not stored, lock at point 2, hop to point 4 ignored |
 | best_band_past_target | band 0 reaches 1.01 of 4 GHz | no cal_fail, lock at point 4 |
 | divider_drops_edges | every eighth DIV edge lost above 3.9 GHz | no wrong codes stored, cal_fail, lock at point 2 |
@@ -184,6 +222,7 @@ so the list cannot go stale. The same misses stand in `signoff/pending`.
 | all_hops_shortest_period | all 20 hops between the five points | shortest period at least 95% of the faster point's |
 | back_to_back_hops | ten hops, each as soon as the last ends | locked held, no search, on target |
 | drift_between_extremes | calibrated 1.5% fast, drifted to 1.5% slow | lock held at every point, VINT within 0.2 to 0.45 V |
+| leak_ten_times | CINT leak ten times the measured one | lock at point 4, no cal_fail, Ki of every point within 0.008 to 0.012, clamped codes included |
 
 The ring figures of the drift case are the measured ones times 1.015 for calibration and times
 0.985 for the rest of the run.
