@@ -18,14 +18,13 @@ DAC = np.linspace(0.19, 0.44, model.DAC_CODES)
 
 
 def fake_run(found, leak_at):
-    """ngspice as the leak deck's sweep would answer, with leak_at(vint) drawn out of VINT."""
+    """ngspice as the leak deck's operating points would answer, with leak_at(vint) drawn out of VINT."""
     def run(deck, name, folder, outputs=(), tstop=None, nice=0):
         found["deck"] = deck
-        sweep = re.search(r"^dc vforce (\S+) (\S+) (\S+)$", deck, re.M)
-        start, stop, step = (float(value) for value in sweep.groups())
-        vints = np.arange(start, stop + step / 2, step)
+        vints = np.array([float(v) for v in re.findall(r"^alter vforce (\S+)$", deck, re.M)])
         currents = [-leak_at(v) for v in vints]
-        np.savetxt(Path(folder) / outputs[0], np.column_stack([vints, currents]))
+        zeros = np.zeros_like(vints)
+        np.savetxt(Path(folder) / outputs[0], np.column_stack([zeros, vints, zeros, currents]))
         return "", 0.5
     return run
 
@@ -39,13 +38,19 @@ class Cpu:
 
 
 def test_deck_rests_the_dac_and_idles_the_pump():
-    deck = blocks.leak_deck(WHERE, [0.2, 0.3, 0.4], 0.33, 0.31, "leak.txt")
+    deck = blocks.leak_deck(WHERE, [(8, 0.2), (31, 0.3), (55, 0.4)], 0.33, 0.31, "leak.txt")
     assert re.search(r"^vpre_in pre_s 0 0$", deck, re.M)
     assert re.search(r"^xdac vpre5 vpre4 vpre3 vpre2 vpre1 vpre0 pre vpre vdd 0 vpre$", deck, re.M)
     assert re.search(r"^xcp up upb dn dnb icp3 icp2 icp1 icp0 vbn vbp pre vpre vint vdd 0 cp$", deck, re.M)
     assert re.search(r"^vup up 0 0$", deck, re.M) and re.search(r"^vdn dn 0 0$", deck, re.M)
     assert re.search(r"^vupb upb 0 0.665$", deck, re.M) and re.search(r"^vdnb dnb 0 0.665$", deck, re.M)
-    assert re.search(r"^dc vforce 0.200000 0.400000 0.100000$", deck, re.M)
+    # each VINT with its own code on the DAC's inputs, 55 being 110111
+    steps = deck[deck.index("set appendwrite"):]
+    assert re.findall(r"^alter vforce (\S+)$", steps, re.M) == ["0.200000", "0.300000", "0.400000"]
+    last = steps[steps.index("alter vforce 0.300000"):steps.index("alter vforce 0.400000")]
+    assert [re.search(rf"^alter vvpre{bit} (\S+)$", last, re.M).group(1) for bit in range(6)] == \
+        ["0.665", "0.665", "0.665", "0", "0.665", "0.665"]
+    assert steps.count("\nop\n") == 3
 
 
 def test_leak_is_read_at_its_largest_over_the_inner_codes(monkeypatch, tmp_path):
@@ -53,9 +58,9 @@ def test_leak_is_read_at_its_largest_over_the_inner_codes(monkeypatch, tmp_path)
     monkeypatch.setattr(blocks, "run", fake_run(found, lambda v: 2e-9 + 20e-9 * (v - 0.2)))
     cpu = Cpu()
     leak = blocks.leak(WHERE, tmp_path, cpu, DAC, 0.33, 0.31)
-    low, high = DAC[model.INNER_MARGIN], DAC[model.DAC_CODES - 1 - model.INNER_MARGIN]
-    assert leak == pytest.approx(2e-9 + 20e-9 * (high - 0.2), rel=1e-6)
-    assert f"dc vforce {low:.6f} {high:.6f}" in found["deck"]
+    high = DAC[model.DAC_CODES - 1 - model.INNER_MARGIN]
+    assert leak == pytest.approx(2e-9 + 20e-9 * (high - 0.2), rel=1e-5)
+    assert f"alter vforce {DAC[model.INNER_MARGIN]:.6f}" in found["deck"]
     assert cpu.seconds == 0.5
 
 
@@ -70,16 +75,16 @@ def test_worst_leak_keeps_the_largest_in_either_order_and_its_sign():
     ([0.2, 0.3, 0.4], [-1e-9, float("nan"), -2e-9]),
     ([0.2, 0.3], [-1e-9, -2e-9, -3e-9]),
     ([0.2], [-1e-9]),
-    ([0.4, 0.3, 0.2], [-1e-9, -2e-9, -3e-9]),
 ])
 def test_worst_leak_refuses_a_garbled_sweep(vints, currents):
     with pytest.raises(SimulationError):
         blocks.worst_leak(vints, currents)
 
 
-def test_leak_run_that_swept_elsewhere_fails(monkeypatch, tmp_path):
+def test_leak_run_that_held_vint_elsewhere_fails(monkeypatch, tmp_path):
     def run(deck, name, folder, outputs=(), tstop=None, nice=0):
-        np.savetxt(Path(folder) / outputs[0], np.column_stack([[0.0, 0.1, 0.2], [-1e-9, -1e-9, -1e-9]]))
+        zeros = np.zeros(3)
+        np.savetxt(Path(folder) / outputs[0], np.column_stack([zeros, [0.0, 0.1, 0.2], zeros, [-1e-9] * 3]))
         return "", 0.5
     monkeypatch.setattr(blocks, "run", run)
     with pytest.raises(SimulationError):
@@ -88,7 +93,7 @@ def test_leak_run_that_swept_elsewhere_fails(monkeypatch, tmp_path):
 
 def test_garbled_leak_file_fails(monkeypatch, tmp_path):
     def run(deck, name, folder, outputs=(), tstop=None, nice=0):
-        (Path(folder) / outputs[0]).write_text("0.2 -1e-9\n0.3 nan\n0.4 -1e-9\n")
+        (Path(folder) / outputs[0]).write_text("0 0.2 0 -1e-9\n0 0.3 0 nan\n0 0.4 0 -1e-9\n")
         return "", 0.5
     monkeypatch.setattr(blocks, "run", run)
     with pytest.raises(SimulationError):

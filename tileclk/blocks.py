@@ -343,17 +343,23 @@ wrdata pump.txt v(ref) v(div) v(rst) i(vsense)
     return {"pump_up": up, "pump_dn": dn, "t_reset": float(np.mean(delays)), "pump_offset": offset}
 
 
-def leak_deck(where, vints, vbn, vbp, output):
-    """Current drawn from a forced VINT by the pump and its preset switch, both off, at each of vints.
+def leak_deck(where, points, vbn, vbp, output):
+    """Current drawn from a forced VINT by the pump and its preset switch, both off.
 
-    PRE is low, so the DAC rests at 0 V as it does in the tile, and PFD_CLR holds UP and DN off.
+    points holds (VPRE code, VINT) pairs, one operating point each, appended to output. PRE is
+    low, so the DAC rests as it does in the tile with that code on its inputs, and with
+    PFD_CLR high UP and DN are off.
     """
     vdd = where["vdd"]
-    code = model.DAC_CODES - 1 - model.INNER_MARGIN
-    bits = "\n".join(f"vicp{bit} icp{bit} 0 {vdd * (model.ICP_CAL >> bit & 1):g}" for bit in range(4))
+    code, vint = points[0]
+    icp = "\n".join(f"vicp{bit} icp{bit} 0 {vdd * (model.ICP_CAL >> bit & 1):g}" for bit in range(4))
     codes = "\n".join(f"vvpre{bit} vpre{bit}_s 0 {vdd * (code >> bit & 1):g}\nrvpre{bit} vpre{bit}_s vpre{bit} 1k"
                       for bit in range(preset.BITS))
-    step = (vints[-1] - vints[0]) / max(len(vints) - 1, 1)
+    steps = []
+    for code, vint in points:
+        steps += [f"alter vvpre{bit} {vdd * (code >> bit & 1):g}" for bit in range(preset.BITS)]
+        steps += [f"alter vforce {vint:.6f}", "op", f"wrdata {output} v(vint) i(vforce)"]
+    steps = "\n".join(steps)
     return f"""* CINT leak with the preset off, {where['name']}
 {preamble(where)}
 vdd vdd 0 {vdd}
@@ -365,24 +371,24 @@ vup up 0 0
 vupb upb 0 {vdd:g}
 vdn dn 0 0
 vdnb dnb 0 {vdd:g}
-{bits}
+{icp}
 vbn vbn_src 0 {vbn:.6f}
 rbn vbn_src vbn 1k
 vbp vbp_src 0 {vbp:.6f}
 rbp vbp_src vbp 1k
 xcp up upb dn dnb icp3 icp2 icp1 icp0 vbn vbp pre vpre vint vdd 0 cp
-vforce vint 0 {vints[0]:.6f}
+vforce vint 0 {vint:.6f}
 {wire("pre", "vpre5", "vpre4", "vpre3", "vpre2", "vpre1", "vpre0", "vbn", "vbp")}
 .control
-dc vforce {vints[0]:.6f} {vints[-1]:.6f} {step:.6f}
-wrdata {output} i(vforce)
+set appendwrite
+{steps}
 .endc
 .end
 """
 
 
 def worst_leak(vints, currents):
-    """The largest leak out of CINT over a sweep, from the forcing source's current.
+    """The largest leak out of CINT over the operating points, from the forcing source's current.
 
     The source feeds what leaks out of VINT, so its current is the leak with the sign turned.
     A leak into CINT comes out negative, and the one of largest size is kept either way.
@@ -390,26 +396,24 @@ def worst_leak(vints, currents):
     vints = np.asarray(vints, dtype=float)
     currents = np.asarray(currents, dtype=float)
     if vints.ndim != 1 or vints.shape != currents.shape or vints.size < 2:
-        raise SimulationError("the leak sweep is empty or its columns differ in length")
+        raise SimulationError("the leak points are missing or their columns differ in length")
     if not (np.all(np.isfinite(vints)) and np.all(np.isfinite(currents))):
-        raise SimulationError("the leak sweep holds NaN or Inf")
-    if np.any(np.diff(vints) <= 0):
-        raise SimulationError("the leak sweep's VINT does not rise")
+        raise SimulationError("the leak points hold NaN or Inf")
     leaks = -currents
     return float(leaks[np.argmax(np.abs(leaks))])
 
 
 def leak(where, folder, cpu, dac_volts, vbn, vbp):
-    """CINT leak in A over the inner preset codes, with the pump idle and the preset off."""
-    low, high = inner_vint(dac_volts)
-    vints = np.linspace(low, high, 3)
-    deck = leak_deck(where, vints, vbn, vbp, "leak.txt")
-    _, seconds = run(deck, "leak", folder, outputs=["leak.txt"], nice=cpu.nice)
+    """CINT leak in A, the largest at the inner preset codes' ends and middle, each at its own VINT."""
+    low, high = model.INNER_MARGIN, model.DAC_CODES - 1 - model.INNER_MARGIN
+    points = [(code, float(dac_volts[code])) for code in (low, (low + high) // 2, high)]
+    _, seconds = run(leak_deck(where, points, vbn, vbp, "leak.txt"), "leak", folder, outputs=["leak.txt"],
+                     nice=cpu.nice)
     cpu.add(seconds)
-    swept, current = read_wrdata(Path(folder) / "leak.txt")
-    if swept.size != vints.size or not np.allclose(swept, vints, atol=1e-5):
-        raise SimulationError(f"the leak sweep ran over {swept} V, not {vints} V")
-    return worst_leak(swept, current)
+    vints, currents = preset.read_rows(Path(folder) / "leak.txt", len(points))
+    if not np.allclose(vints, [vint for _, vint in points], atol=1e-5):
+        raise SimulationError(f"the leak runs held VINT at {vints} V, not at the codes' {points}")
+    return worst_leak(vints, currents)
 
 
 def dac(where, folder, cpu):
