@@ -52,9 +52,10 @@ counts 256 or 1024.
    CINT charges for exactly 4 TREF.
 
 The two counts differ only in the pump pulse. With preset low the DAC rests at 0 V, and the
-preset switch and the idle pump legs leak CINT. At the upper inner code the model bench measures
-7.7 nA at ss, 3.4 nA at tt and 2.2 nA at ff (schematic), so VINT droops by 0.64 mV/µs at ss, or
-2.6 mV over a 1024-cycle count. Both counts see the same droop at the same time after the
+preset switch and the idle pump legs leak CINT. The model bench (`signoff sim
+signoff/tileclk.toml model` at each corner, schematic) reads the leak as 7.7 nA at ss, 3.4 nA at
+tt and 2.2 nA at ff, at the upper inner code where it is largest, so VINT droops by 0.64 mV/µs
+at ss, or 2.6 mV over a 1024-cycle count. Both counts see the same droop at the same time after the
 preset opens, and so does the charge that the switch leaves on CINT as it opens, so both drop
 out of c1 − c0. What is left is the change of the leak with VINT over the pump step (14.5 mV at
 ss, 11.7 mV at tt), about 5% of the droop. The earlier sequence counted c0 with the preset on,
@@ -193,8 +194,10 @@ window_gate is a half-cycle path of 2 ns.
 The logic bench (`signoff sim signoff/tileclk.toml logic`) first characterises the blocks for
 the loop model from transistor runs, as the model bench does, and measures the ring of every band
 that this leaves out at the two inner preset codes. It then runs cocotb cases on Icarus with the
-model on those figures as the plant. The bench has no corners, so signoff runs it once with the
-tt header and netlist. REF is a 4 ns clock, DIV rises at the times the model returns for each
+model on those figures as the plant. The plant's CINT leaks by the current that the
+characterisation measures with the preset off, at the inner codes with the DAC resting as it
+does in the tile, for as long as preset is low. The bench has no corners, so signoff runs it
+once with the tt header and netlist. REF is a 4 ns clock, DIV rises at the times the model returns for each
 REF period, and the logic's outputs are read back every cycle as the model's controls. Each case
 starts from reset. A second part is the Icarus reset test (`benches/logic/reset_tb.sv`), which
 holds reset with every input unknown, releases it with random inputs, resets again mid-run and
@@ -229,25 +232,28 @@ The ring figures of the drift case are the measured ones times 1.015 for calibra
 
 ## Results
 
-All figures below come from the logic bench in one run of `signoff run` on the whole
-configuration (the CI run of commit 91e80eb that the README names), on the model with block
-figures measured at tt on the schematic, the preset DAC's curve included.
+All figures below come from one run of the logic bench by `signoff sim signoff/tileclk.toml
+logic --corner tt` on commit 2a36238, on the model with block figures measured at tt on the
+schematic, the preset DAC's curve and the CINT leak (3.41 nA) included.
 
 | Figure | Value |
 |---|---|
-| cases | 18, none failed outside the listed misses |
+| cases | 19, none failed outside the listed misses |
 | listed misses that failed | 1 (`loss_reruns_search`, see below) |
 | unknown output bits in the reset test | 0 |
 | codes stored at start-up (band, VPRE, ICP) for N = 8, 10, 12, 14, 16 | 9, 53, 9 / 6, 53, 9 / 4, 55, 9 / 2, 53, 9 / 0, 50, 10 |
-| loop closed after reset | 37015 REF cycles (148 µs) |
+| loop closed after reset | 37085 REF cycles (148 µs) |
+| CLK during start-up calibration | 0.909 to 4.231 GHz |
 | lock lost after a 0.7% slip begins | 564 REF cycles |
-| hop 2.5 to 3.5 GHz | shortest period 99.75% of 3.5 GHz, settled to 100 ppm in 0.232 µs |
+| CLK during the search after loss of lock at 2.5 GHz | 1.117 to 2.561 GHz |
+| hop 2.5 to 3.5 GHz | shortest period 99.74% of 3.5 GHz, settled to 100 ppm in 0.232 µs |
 | hop 4.0 to 3.5 GHz | shortest period 113.99% of 4.0 GHz, settled in 0.232 µs |
-| shortest period over all 20 hops, against the faster point | 99.75% (hop 2.0 to 3.5 GHz) |
+| shortest period over all 20 hops, against the faster point | 99.74% (hop 2.0 to 3.5 GHz) |
 | longest settling to 100 ppm over all 20 hops | 0.232 µs (hop 3.0 to 3.5 GHz) |
 | overdriven divider | 36 DIV edges lost, point 4 refused, points 0 to 3 stored right |
 | VINT held through a 3% drift, every point | 0.392 to 0.425 V |
-| bench CPU time | 882 s, of which the cases take about 193 s |
+| Ki stored with ten times the leak (34.1 nA), N = 8 to 16 | 0.0101, 0.0101, 0.0097, 0.0096, 0.0094 |
+| bench CPU time | 855 s |
 
 `loss_reruns_search` fails, and it is listed in `benches/logic/misses.txt` and in
 `signoff/pending`. The case slows every band of the plant until the stored band at 3.5 GHz is
@@ -256,11 +262,18 @@ the window, so that takes a slowdown of about 20%, after which even band 0 runs 
 3.28 GHz at the upper inner code. The search then finds no band, and the logic raises
 `cal_fail`, as its rules say, while the case expects a new lock. At 2.5 GHz
 (`loss_reruns_search_at_2p5`) faster bands are left and the logic locks again after one
-search. The planted inverted loss-of-lock compare fails the bench in the same run.
+search. The planted inverted loss-of-lock compare, applied to a copy of this logic, fails
+`slip_loses_lock` and `leak_ten_times` in a cocotb run of those two cases on the plant that the
+logic bench measured at tt. It was not run through signoff's fault entry.
 
-The model's own `calibrate` picks the same bands, VPRE codes and ICP codes on these figures at
-N = 8 to 14, and ICP 9 against the logic's 10 at N = 16, where the logic's gated windows count
-a slightly different frequency step. The settling times count from the hop
-request, so they include the three cycles that the request takes to cross its synchroniser. The
-block characterisation takes most of the bench's time, because every bench measures its own
-figures.
+With ten times the leak, the earlier count (c0 with the preset on) stored ICP 15, the clamp,
+at every point, with Ki 0.0157 to 0.0169 on the same plant (a cocotb run of that case alone on
+the earlier logic, recorded in the failure note "Ki calibration: a c0 counted with the preset on
+reads the CINT leak as a smaller pump step").
+
+The model's own `calibrate` picks the same bands and VPRE codes on these figures at every point,
+and the same ICP codes except at N = 14, where it gives 10 against the logic's 9. Its counts
+there give 9.59, and the logic's gated windows start a few cycles later and count one edge
+apart. The settling times count from the hop request, so they include the three cycles that
+the request takes to cross its synchroniser. The block characterisation takes most of the
+bench's time, because every bench measures its own figures.
