@@ -54,7 +54,7 @@ counts 256 or 1024.
 The two counts differ only in the pump pulse. With preset low the DAC rests at 0 V, and the
 preset switch and the idle pump legs leak CINT. The model bench (`signoff sim
 signoff/tileclk.toml model` at each corner, schematic) reads the leak as 7.7 nA at ss, 3.4 nA at
-tt and 2.2 nA at ff, at the upper inner code where it is largest, so VINT droops by 0.64 mV/µs
+tt and 2.1 nA at ff, at the upper inner code where it is largest, so VINT droops by 0.64 mV/µs
 at ss, or 2.6 mV over a 1024-cycle count. Both counts see the same droop at the same time after the
 preset opens, and so does the charge that the switch leaves on CINT as it opens, so both drop
 out of c1 − c0. What is left is the change of the leak with VINT over the pump step (14.5 mV at
