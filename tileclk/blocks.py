@@ -378,7 +378,8 @@ vbp vbp_src 0 {vbp:.6f}
 rbp vbp_src vbp 1k
 xcp up upb dn dnb icp3 icp2 icp1 icp0 vbn vbp pre vpre vint vdd 0 cp
 vforce vint 0 {vint:.6f}
-{wire("pre", "vpre5", "vpre4", "vpre3", "vpre2", "vpre1", "vpre0", "vbn", "vbp")}
+{wire("pre", "vpre5", "vpre4", "vpre3", "vpre2", "vpre1", "vpre0", "vpre", "vbn", "vbp", "up", "upb", "dn", "dnb",
+       "icp3", "icp2", "icp1", "icp0", "vint")}
 .control
 set appendwrite
 {steps}

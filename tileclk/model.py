@@ -399,8 +399,8 @@ def ki_count(tile, band, m_sel, vpre, pump):
 
     VINT is preset, then the preset opens with the divider held for M_CAL + 1 periods, during
     which UP runs for M_CAL periods only where pump is set. Both counts follow the same
-    timeline from the preset's release, so the droop of a leaking CINT, and the charge
-    that the opening switch leaves behind, cancel in their difference.
+    timeline from the preset's release, so the droop of a leaking CINT cancels in their
+    difference.
     """
     ctrl = Controls(band=band, m_sel=m_sel, icp=ICP_CAL, vpre=vpre, en_ring=1, preset=1, div_rst=1)
     run(tile, ctrl, PRESET_WAIT)
