@@ -233,7 +233,7 @@ The ring figures of the drift case are the measured ones times 1.015 for calibra
 ## Results
 
 All figures below come from one run of the logic bench by `signoff sim signoff/tileclk.toml
-logic --corner tt` on commit 2a36238, on the model with block figures measured at tt on the
+logic --corner tt` on commit 07fd028, on the model with block figures measured at tt on the
 schematic, the preset DAC's curve and the CINT leak (3.41 nA) included.
 
 | Figure | Value |
@@ -253,7 +253,7 @@ schematic, the preset DAC's curve and the CINT leak (3.41 nA) included.
 | overdriven divider | 36 DIV edges lost, point 4 refused, points 0 to 3 stored right |
 | VINT held through a 3% drift, every point | 0.392 to 0.425 V |
 | Ki stored with ten times the leak (34.1 nA), N = 8 to 16 | 0.0101, 0.0101, 0.0097, 0.0096, 0.0094 |
-| bench CPU time | 855 s |
+| bench CPU time | 846 s |
 
 `loss_reruns_search` fails, and it is listed in `benches/logic/misses.txt` and in
 `signoff/pending`. The case slows every band of the plant until the stored band at 3.5 GHz is
