@@ -343,6 +343,80 @@ wrdata pump.txt v(ref) v(div) v(rst) i(vsense)
     return {"pump_up": up, "pump_dn": dn, "t_reset": float(np.mean(delays)), "pump_offset": offset}
 
 
+def leak_deck(where, points, vbn, vbp, output):
+    """Current drawn from a forced VINT by the pump and its preset switch, both off.
+
+    points holds (VPRE code, VINT) pairs, one operating point each, appended to output. PRE is
+    low, so the DAC rests as it does in the tile with that code on its inputs, and with
+    PFD_CLR high UP and DN are off.
+    """
+    vdd = where["vdd"]
+    code, vint = points[0]
+    icp = "\n".join(f"vicp{bit} icp{bit} 0 {vdd * (model.ICP_CAL >> bit & 1):g}" for bit in range(4))
+    codes = "\n".join(f"vvpre{bit} vpre{bit}_s 0 {vdd * (code >> bit & 1):g}\nrvpre{bit} vpre{bit}_s vpre{bit} 1k"
+                      for bit in range(preset.BITS))
+    steps = []
+    for code, vint in points:
+        steps += [f"alter vvpre{bit} {vdd * (code >> bit & 1):g}" for bit in range(preset.BITS)]
+        steps += [f"alter vforce {vint:.6f}", "op", f"wrdata {output} v(vint) i(vforce)"]
+    steps = "\n".join(steps)
+    return f"""* CINT leak with the preset off, {where['name']}
+{preamble(where)}
+vdd vdd 0 {vdd}
+vpre_in pre_s 0 0
+rpre pre_s pre 1k
+{codes}
+xdac vpre5 vpre4 vpre3 vpre2 vpre1 vpre0 pre vpre vdd 0 vpre
+vup up 0 0
+vupb upb 0 {vdd:g}
+vdn dn 0 0
+vdnb dnb 0 {vdd:g}
+{icp}
+vbn vbn_src 0 {vbn:.6f}
+rbn vbn_src vbn 1k
+vbp vbp_src 0 {vbp:.6f}
+rbp vbp_src vbp 1k
+xcp up upb dn dnb icp3 icp2 icp1 icp0 vbn vbp pre vpre vint vdd 0 cp
+vforce vint 0 {vint:.6f}
+{wire("pre", "vpre5", "vpre4", "vpre3", "vpre2", "vpre1", "vpre0", "vpre", "vbn", "vbp", "up", "upb", "dn", "dnb",
+       "icp3", "icp2", "icp1", "icp0", "vint")}
+.control
+set appendwrite
+{steps}
+.endc
+.end
+"""
+
+
+def worst_leak(vints, currents):
+    """The largest leak out of CINT over the operating points, from the forcing source's current.
+
+    The source feeds what leaks out of VINT, so its current is the leak with the sign turned.
+    A leak into CINT comes out negative, and the one of largest size is kept either way.
+    """
+    vints = np.asarray(vints, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    if vints.ndim != 1 or vints.shape != currents.shape or vints.size < 2:
+        raise SimulationError("the leak points are missing or their columns differ in length")
+    if not (np.all(np.isfinite(vints)) and np.all(np.isfinite(currents))):
+        raise SimulationError("the leak points hold NaN or Inf")
+    leaks = -currents
+    return float(leaks[np.argmax(np.abs(leaks))])
+
+
+def leak(where, folder, cpu, dac_volts, vbn, vbp):
+    """CINT leak in A, the largest at the inner preset codes' ends and middle, each at its own VINT."""
+    low, high = model.INNER_MARGIN, model.DAC_CODES - 1 - model.INNER_MARGIN
+    points = [(code, float(dac_volts[code])) for code in (low, (low + high) // 2, high)]
+    _, seconds = run(leak_deck(where, points, vbn, vbp, "leak.txt"), "leak", folder, outputs=["leak.txt"],
+                     nice=cpu.nice)
+    cpu.add(seconds)
+    vints, currents = preset.read_rows(Path(folder) / "leak.txt", len(points))
+    if not np.allclose(vints, [vint for _, vint in points], atol=1e-5):
+        raise SimulationError(f"the leak runs held VINT at {vints} V, not at the codes' {points}")
+    return worst_leak(vints, currents)
+
+
 def dac(where, folder, cpu):
     """VINT of every VPRE code, and the time constant of VINT settling through the preset switch."""
     _, seconds = run(preset.static_deck(where, range(preset.CODES), False, "curve.txt"), "curve", folder,
@@ -411,7 +485,8 @@ def characterise(where, folder, cpu, points=model.POINTS, levels=None, all_bands
                  for band in range(model.BANDS)]
         nominal = model.Blocks.nominal()
         values = {name: getattr(nominal, name) for name in
-                  ("thcp_gain", "thcp_limit", "thcp_offset", "t_reset", "ref_high", "pump_up", "pump_dn")}
+                  ("thcp_gain", "thcp_limit", "thcp_offset", "t_reset", "ref_high", "pump_up", "pump_dn",
+                   "cint_leak")}
         values.update(figures)
         return model.Blocks(bands=tuple(bands), k_prop=k_prop, cint=cint(where), dac=volts, dac_tau=tau,
                             corner=where["name"], **values)
@@ -481,12 +556,14 @@ def characterise(where, folder, cpu, points=model.POINTS, levels=None, all_bands
         for n, lead in leads.items():
             ring_band, lock_vint, iramp = operating[n]
             sampled[lead] = (iramp, pool.submit(thcp_gain, where, folder, cpu, lead, ring_band, lock_vint, vbn))
+        # a few seconds, queued behind the pump
+        leaked = pool.submit(leak, where, folder, cpu, volts, vbn, levels["vbp"])
         for n in points:
             if n not in operating:
                 lock_point(n)
         if on_rings:
             on_rings(blocks_from(4.0))
-        figures = pumped.result()
+        figures = pumped.result() | {"cint_leak": leaked.result()}
         results = {lead: (iramp, future.result()) for lead, (iramp, future) in sampled.items()}
     pulse = levels["ref_high"] - figures["t_reset"]
     per_amp = {}
@@ -509,6 +586,6 @@ def characterise(where, folder, cpu, points=model.POINTS, levels=None, all_bands
     shares = {operating[n][0]: k for n, k in k_prop.items()}
     blocks = blocks_from(shares, thcp_gain=gain, thcp_limit=min(limits), thcp_offset=offsets[0],
                          t_reset=figures["t_reset"], ref_high=levels["ref_high"], pump_up=figures["pump_up"],
-                         pump_dn=figures["pump_dn"])
+                         pump_dn=figures["pump_dn"], cint_leak=figures["cint_leak"])
     return blocks, {"k_prop": k_prop, "operating": operating, "pump_offset": figures["pump_offset"],
                     "thcp_offsets": offsets, **levels}

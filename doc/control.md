@@ -43,20 +43,58 @@ counts 256 or 1024.
 2. VPRE. If the band already reaches the target at the lower inner code (VPRE 8), that code is
    kept. Otherwise a bisection on 256-cycle counts finds two neighbouring codes that bracket
    the target, and 1024-cycle counts of both keep the nearer one (the lower one on a tie).
-3. Ki. With the chosen codes we count c0 over 1024 cycles. Then the divider is held, preset
-   drops and pfd_clr is low for 5 cycles with icp = 8. The first REF edge after the clear falls
-   sets UP, so CINT charges for exactly 4 TREF. pfd_clr rises, the divider restarts on the next
-   edge, 8 cycles are skipped and c1 is counted over 1024 cycles.
+3. Ki. With the chosen codes we make two counts, c0 and c1, with the preset open. Each is a
+   trial of its own on the same timeline: VPRE is applied with preset high and the divider held
+   for 8 cycles, then preset drops and the divider stays held for 6 more cycles, restarts, 8
+   cycles are skipped and DIV is counted over 1024 cycles. For c0, pfd_clr stays high. For
+   c1, pfd_clr is low for the first 5 of the 6 held cycles with icp = 8. The first REF edge
+   after the clear falls sets UP, and with no DIV edge it stays set until pfd_clr rises, so
+   CINT charges for exactly 4 TREF.
 
-The ICP code is `clamp(floor(0.32·c0/(c1 − c0) + 1/2), 1, 15)`, which sets Ki to 0.010 from the
-measured frequency step. The logic computes it as (64·c0 + 100·d)/(200·d) with d = c1 − c0 by
-repeated subtraction, stopping at 15. A step d of zero or less fails the point. This is the
-same rule as `icp_code` in the loop model, and the search finds the same band and code as the
-model's `calibrate` when both use the same inner margin, unless a count falls within one of a
-rounding or compare threshold. The ICP code is never taken from a table.
+The two counts differ only in the pump pulse. With preset low the DAC rests at 0 V, and the
+preset switch and the idle pump legs leak CINT. The model bench (`signoff sim
+signoff/tileclk.toml model` at each corner, schematic) reads the leak as 7.7 nA at ss, 3.4 nA at
+tt and 2.1 nA at ff, at the upper inner code where it is largest, so VINT droops by 0.64 mV/µs
+at ss, or 2.6 mV over a 1024-cycle count. Both counts see the same droop at the same time after the
+preset opens, and so does the charge that the switch leaves on CINT as it opens, so both drop
+out of c1 − c0. What is left is the change of the leak with VINT over the pump step (14.5 mV at
+ss, 11.7 mV at tt), about 5% of the droop. The earlier sequence counted c0 with the preset on,
+so the droop entered c1 alone and read the step about 12% low at ss.
+
+The ICP code is `clamp(floor(0.32·c0/(c1 − c0) + 1/2), 1, 15)`. The constant follows from the
+sampled loop, where one code gives Ki = TREF·IUP·KV/(CINT·f) with IUP the pump unit, KV the
+ring's gain on VINT and f the locked frequency. The pulse moves VINT by 8·IUP·4·TREF/CINT, so
+d = c1 − c0 is c0·32·TREF·IUP·KV/(CINT·f), that is 32·c0 times the Ki of one code. Ki = 0.010
+then needs ICP = 0.010·32·c0/d = 0.32·c0/d. The constant holds because both windows are 1024
+cycles long and the pulse is 4 TREF at code 8. c0 stands for the locked frequency, which it
+misses by less than half a percent (half a VPRE code and the droop). For example, c0 = 1024
+and c1 = 1059 give 9.36, so ICP = 9.
+
+The logic computes the code as (64·c0 + 100·d)/(200·d) by repeated subtraction, stopping at 15.
+A step d of zero or less fails the point. The loop model's `calibrate` runs the same two counts
+(`ki_count`) and the same rule (`icp_code`), and the loop bench's pump-up calibration reads the
+ring over one window after the pulse in two transistor runs, one without and one with it. The
+search finds the same band and code as the model's `calibrate` when both use the same inner
+margin, unless a count falls within one of a rounding or compare threshold. The ICP code is
+never taken from a table.
 
 Band, VPRE and ICP of every point go into the register block with a valid bit. A point that
 fails keeps its valid bit low and raises cal_fail, and the sweep goes on with the next point.
+
+### CLK while the logic calibrates
+
+The ring is never stopped to calibrate, so CLK keeps running at whatever band and code are
+under trial. Only a ring that counted zero is stopped, for 8 cycles, to restart it. In the
+logic bench at tt, CLK ran from 0.91 to 4.23 GHz during start-up calibration. The top is band 0
+at the upper inner code, 5.8% above the 4 GHz point, and c1 runs 3 to 4% above the point it
+calibrates. A re-run after loss of lock starts its band scan at band 15 again, so CLK first
+drops and then climbs band by band to the point. In the case at 2.5 GHz it ran from 1.12 to
+2.56 GHz (2.4% above the point).
+
+`locked` is therefore the tile's clock-valid. It is low from reset until the loop has locked
+at the requested point, and it falls at a loss of lock and stays low through the re-run and the
+new lock. It stays high through a hop, whose shortest period is held to 95% of the faster
+point's period by the hop rows.
 
 ### Inner VPRE limits
 
@@ -149,14 +187,17 @@ window_gate is a half-cycle path of 2 ns.
 | DR-15 | the PFD is held clear while the counter is held, the new M loads during the hold, and both restart on one REF edge |
 | DR-20 | the last VPRE step compares two neighbouring codes over 1024 cycles |
 | DR-24 | the total and its reference restart when the pump is enabled after a hop |
+| DR-28 | c0 and c1 are both counted with the preset open on one timeline, so the CINT leak cancels in c1 − c0, and the model's tile carries the leak measured at its corner |
 
 ## Verification
 
 The logic bench (`signoff sim signoff/tileclk.toml logic`) first characterises the blocks for
 the loop model from transistor runs, as the model bench does, and measures the ring of every band
 that this leaves out at the two inner preset codes. It then runs cocotb cases on Icarus with the
-model on those figures as the plant. The bench has no corners, so signoff runs it once with the
-tt header and netlist. REF is a 4 ns clock, DIV rises at the times the model returns for each
+model on those figures as the plant. The plant's CINT leaks by the current that the
+characterisation measures with the preset off, at the inner codes with the DAC resting as it
+does in the tile, for as long as preset is low. The bench has no corners, so signoff runs it
+once with the tt header and netlist. REF is a 4 ns clock, DIV rises at the times the model returns for each
 REF period, and the logic's outputs are read back every cycle as the model's controls. Each case
 starts from reset. A second part is the Icarus reset test (`benches/logic/reset_tb.sv`), which
 holds reset with every input unknown, releases it with random inputs, resets again mid-run and
@@ -170,7 +211,7 @@ so the list cannot go stale. The same misses stand in `signoff/pending`.
 
 | Case | Plant | Pass when |
 |---|---|---|
-| startup_and_lock, points 0 to 4 | measured figures | locked, stored codes right for the ring, 100 ppm on target, lock held 1024 cycles |
+| startup_and_lock, points 0 to 4 | measured figures | locked, stored codes right for the ring, two Ki counts a point on one timeline with the pulse in the second, 100 ppm on target, lock held 1024 cycles |
 | best_band_short_of_target | band 0 reaches 0.99 of 4 GHz at code 59 | cal_fail, point 4 not stored, lock at point 2, hop to point 4 ignored |
 | best_band_past_target | band 0 reaches 1.01 of 4 GHz | no cal_fail, lock at point 4 |
 | divider_drops_edges | every eighth DIV edge lost above 3.9 GHz | no wrong codes stored, cal_fail, lock at point 2 |
@@ -184,31 +225,35 @@ so the list cannot go stale. The same misses stand in `signoff/pending`.
 | all_hops_shortest_period | all 20 hops between the five points | shortest period at least 95% of the faster point's |
 | back_to_back_hops | ten hops, each as soon as the last ends | locked held, no search, on target |
 | drift_between_extremes | calibrated 1.5% fast, drifted to 1.5% slow | lock held at every point, VINT within 0.2 to 0.45 V |
+| leak_ten_times | CINT leak ten times the measured one | lock at point 4, no cal_fail, Ki of every point within 0.008 to 0.012, clamped codes included |
 
 The ring figures of the drift case are the measured ones times 1.015 for calibration and times
 0.985 for the rest of the run.
 
 ## Results
 
-All figures below come from the logic bench in one run of `signoff run` on the whole
-configuration (the CI run of commit 91e80eb that the README names), on the model with block
-figures measured at tt on the schematic, the preset DAC's curve included.
+All figures below come from one run of the logic bench by `signoff sim signoff/tileclk.toml
+logic --corner tt` on commit 07fd028, on the model with block figures measured at tt on the
+schematic, the preset DAC's curve and the CINT leak (3.41 nA) included.
 
 | Figure | Value |
 |---|---|
-| cases | 18, none failed outside the listed misses |
+| cases | 19, none failed outside the listed misses |
 | listed misses that failed | 1 (`loss_reruns_search`, see below) |
 | unknown output bits in the reset test | 0 |
 | codes stored at start-up (band, VPRE, ICP) for N = 8, 10, 12, 14, 16 | 9, 53, 9 / 6, 53, 9 / 4, 55, 9 / 2, 53, 9 / 0, 50, 10 |
-| loop closed after reset | 37015 REF cycles (148 µs) |
+| loop closed after reset | 37085 REF cycles (148 µs) |
+| CLK during start-up calibration | 0.909 to 4.231 GHz |
 | lock lost after a 0.7% slip begins | 564 REF cycles |
-| hop 2.5 to 3.5 GHz | shortest period 99.75% of 3.5 GHz, settled to 100 ppm in 0.232 µs |
+| CLK during the search after loss of lock at 2.5 GHz | 1.117 to 2.561 GHz |
+| hop 2.5 to 3.5 GHz | shortest period 99.74% of 3.5 GHz, settled to 100 ppm in 0.232 µs |
 | hop 4.0 to 3.5 GHz | shortest period 113.99% of 4.0 GHz, settled in 0.232 µs |
-| shortest period over all 20 hops, against the faster point | 99.75% (hop 2.0 to 3.5 GHz) |
+| shortest period over all 20 hops, against the faster point | 99.74% (hop 2.0 to 3.5 GHz) |
 | longest settling to 100 ppm over all 20 hops | 0.232 µs (hop 3.0 to 3.5 GHz) |
 | overdriven divider | 36 DIV edges lost, point 4 refused, points 0 to 3 stored right |
 | VINT held through a 3% drift, every point | 0.392 to 0.425 V |
-| bench CPU time | 882 s, of which the cases take about 193 s |
+| Ki stored with ten times the leak (34.1 nA), N = 8 to 16 | 0.0101, 0.0101, 0.0097, 0.0096, 0.0094 |
+| bench CPU time | 846 s |
 
 `loss_reruns_search` fails, and it is listed in `benches/logic/misses.txt` and in
 `signoff/pending`. The case slows every band of the plant until the stored band at 3.5 GHz is
@@ -217,11 +262,18 @@ the window, so that takes a slowdown of about 20%, after which even band 0 runs 
 3.28 GHz at the upper inner code. The search then finds no band, and the logic raises
 `cal_fail`, as its rules say, while the case expects a new lock. At 2.5 GHz
 (`loss_reruns_search_at_2p5`) faster bands are left and the logic locks again after one
-search. The planted inverted loss-of-lock compare fails the bench in the same run.
+search. The planted inverted loss-of-lock compare, applied to a copy of this logic, fails
+`slip_loses_lock` and `leak_ten_times` in a cocotb run of those two cases on the plant that the
+logic bench measured at tt. It was not run through signoff's fault entry.
 
-The model's own `calibrate` picks the same bands, VPRE codes and ICP codes on these figures at
-N = 8 to 14, and ICP 9 against the logic's 10 at N = 16, where the logic's gated windows count
-a slightly different frequency step. The settling times count from the hop
-request, so they include the three cycles that the request takes to cross its synchroniser. The
-block characterisation takes most of the bench's time, because every bench measures its own
-figures.
+With ten times the leak, the earlier count (c0 with the preset on) stored ICP 15, the clamp,
+at every point, with Ki 0.0157 to 0.0169 on the same plant (a cocotb run of that case alone on
+the earlier logic, recorded in the failure note "Ki calibration: a c0 counted with the preset on
+reads the CINT leak as a smaller pump step").
+
+The model's own `calibrate` picks the same bands and VPRE codes on these figures at every point,
+and the same ICP codes except at N = 14, where it gives 10 against the logic's 9. Its counts
+there give 9.59, and the logic's gated windows start a few cycles later and count one edge
+apart. The settling times count from the hop request, so they include the three cycles that
+the request takes to cross its synchroniser. The block characterisation takes most of the
+bench's time, because every bench measures its own figures.
