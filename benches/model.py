@@ -66,9 +66,14 @@ def loop_figures(figures, settings):
     print(f"bw_max_mhz = {max(bw) / 1e6:.3f}")
     print(f"pm_min_deg = {min(pm):.2f}")
 
-    settle, shortest, _ = model.hop(figures, settings, *HOP)
+    # worst over the divider's restart phase and the preset error
+    (settle, slowest), (shortest, fastest) = model.hop_sweep(figures, settings, *HOP)
     print(f"hop_settle_us = {settle * 1e6:.4f}")
+    print(f"hop_settle_restart_div2 = {slowest[0]:g}")
+    print(f"hop_settle_preset_codes = {slowest[1]:g}")
     print(f"hop_min_period_pct = {shortest:.3f}")
+    print(f"hop_period_restart_div2 = {fastest[0]:g}")
+    print(f"hop_period_preset_codes = {fastest[1]:g}")
 
 
 def main():

@@ -140,3 +140,68 @@ def test_response_rejects_short_or_unsettled_input():
         model.bandwidth_and_margin(np.ones(400), 1.0)
     with pytest.raises(model.ModelError):
         model.agreement([1.0, 2.0], [1.0], 1.0)
+
+
+def test_worst_hop_takes_the_longest_settling_and_the_shortest_period():
+    cases = {"a": (0.3e-6, 99.0), "b": (0.2e-6, 96.0)}
+    assert model.worst_hop(cases) == ((0.3e-6, "a"), (96.0, "b"))
+    swapped = {"a": (0.2e-6, 96.0), "b": (0.3e-6, 99.0)}
+    assert model.worst_hop(swapped) == ((0.3e-6, "b"), (96.0, "a"))
+    reversed_order = dict(reversed(list(cases.items())))
+    assert model.worst_hop(reversed_order) == ((0.3e-6, "a"), (96.0, "b"))
+
+
+def test_worst_hop_refuses_missing_figures():
+    with pytest.raises(model.ModelError):
+        model.worst_hop({})
+    with pytest.raises(model.ModelError):
+        model.worst_hop({"a": (0.2e-6, 99.0), "b": (float("nan"), 98.0)})
+    with pytest.raises(model.ModelError):
+        model.worst_hop({"a": (0.2e-6, math.inf)})
+
+
+def test_restart_lag_delays_the_first_div_edge_by_whole_ring_cycles(setting):
+    def first_edge(lag):
+        tile = model.Tile(BLOCKS, restart_lag=lag)
+        ctrl = model.Controls(band=setting.band, m_sel=N // 2 - 4, vpre=setting.vpre, en_ring=1, preset=1,
+                              div_rst=1)
+        model.run(tile, ctrl, model.PRESET_WAIT)
+        ctrl.div_rst = 0
+        for k in range(3):
+            edges = tile.cycle(ctrl)
+            if edges:
+                return k * model.TREF + edges[0], tile.freq
+
+    on_time, frequency = first_edge(0.0)
+    late, _ = first_edge(2.0)
+    early, _ = first_edge(-1.0)
+    assert late - on_time == pytest.approx(2 / frequency, rel=1e-3)
+    assert on_time - early == pytest.approx(1 / frequency, rel=1e-3)
+
+
+def test_preset_error_moves_vint_by_its_share_of_a_code(setting):
+    step = model.code_step(BLOCKS, setting.vpre)
+    assert step == pytest.approx(BLOCKS.dac[1] - BLOCKS.dac[0])
+    levels = []
+    for offset in (0.0, 0.5 * step, -0.5 * step):
+        tile = model.Tile(BLOCKS, preset_offset=offset)
+        ctrl = model.Controls(band=setting.band, vpre=setting.vpre, en_ring=1, preset=1)
+        model.run(tile, ctrl, 40)
+        levels.append(tile.vint)
+    assert levels[0] == pytest.approx(BLOCKS.dac[setting.vpre], abs=1e-6)
+    assert levels[1] - levels[0] == pytest.approx(0.5 * step, rel=1e-3)
+    assert levels[2] - levels[0] == pytest.approx(-0.5 * step, rel=1e-3)
+
+
+def test_late_restart_shortens_the_hop_period_and_the_sweep_finds_it():
+    settings = [model.calibrate(BLOCKS, n) for n in model.POINTS]
+    _, on_time, _ = model.hop(BLOCKS, settings, 1, 3)
+    _, late, _ = model.hop(BLOCKS, settings, 1, 3, restart=1.0)
+    _, early, _ = model.hop(BLOCKS, settings, 1, 3, restart=-1.0)
+    assert late < on_time - 1
+    assert early > late
+    (settle, _), (shortest, case) = model.hop_sweep(BLOCKS, settings, 1, 3, phases=(-1.0, 0.0, 1.0),
+                                                    errors=(-0.5, 0.5))
+    assert case[0] == 1.0
+    assert shortest <= late
+    assert 0 < settle < 2e-6

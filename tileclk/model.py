@@ -23,6 +23,14 @@ INNER_MARGIN = 8
 # lock detection and settling
 SETTLE_PPM = 100
 
+# Hop sweep: the first DIV edge after the divider restarts, late by a share of a DIV2 period,
+# and the new point's preset off its code by a share of a code step. The counter starts on the
+# first CK rise after DIV_RST falls, so that edge lands within one DIV2 period that ends at the
+# delay from REF through DIV_RST and the divider (0.2 of a DIV2 period on transistors at ss).
+# The sweep reaches half a period late to cover that delay at every corner.
+RESTART_PHASES = tuple(k / 4 for k in range(-4, 3))
+PRESET_ERRORS = (-0.5, 0.0, 0.5)
+
 
 class ModelError(ValueError):
     pass
@@ -235,6 +243,8 @@ class Tile:
     freq: float = 0.0
     min_period: float = math.inf
     carried: list = field(default_factory=list)
+    restart_lag: float = 0.0      # ring cycles by which the first DIV edge after a release comes late
+    preset_offset: float = 0.0    # V added to the DAC voltage while PRE is high
 
     def frequency(self, iprop=0.0):
         if self.stuck:
@@ -269,11 +279,11 @@ class Tile:
             self.n = 2 * (ctrl.m_sel + 4)
             self.ramp_ready = False
         elif self.held:
-            self.held, self.count = False, 0.0
+            self.held, self.count = False, -self.restart_lag
         running = bool(ctrl.en_ring and ctrl.en_bias) and not self.stuck
         pumping = not ctrl.pfd_clr
         if ctrl.preset:
-            target = blocks.dac[ctrl.vpre]
+            target = blocks.dac[ctrl.vpre] + self.preset_offset
             self.vint = target + (self.vint - target) * math.exp(-TREF / blocks.dac_tau)
 
         # events in this period: (time, kind, value)
@@ -589,11 +599,20 @@ def agreement(model, measured, scale):
 
 # hops
 
-def hop(blocks, settings, start, end, cycles=1000):
+def code_step(blocks, code):
+    """Local DAC step at a code, from its two neighbours where it has them."""
+    low, high = max(code - 1, 0), min(code + 1, DAC_CODES - 1)
+    return (blocks.dac[high] - blocks.dac[low]) / (high - low)
+
+
+def hop(blocks, settings, start, end, cycles=1000, restart=0.0, preset_error=0.0):
     """Hop from point start to point end (indices of POINTS) with the logic's sequence.
 
-    Returns the settling time to 100 ppm from the hop request (s), the shortest ring period
-    against the faster point's period (percent), and the per-cycle DIV frequency trace.
+    restart is the share of a DIV2 period by which the first DIV edge after the divider's
+    release comes late (negative for early), and preset_error the new point's preset off its
+    code, in code steps. Returns the settling time to 100 ppm from the hop request (s), the
+    shortest ring period against the faster point's period (percent), and the per-cycle DIV
+    frequency trace.
     """
     n_from, n_to = POINTS[start], POINTS[end]
     old, new = settings[start], settings[end]
@@ -602,6 +621,8 @@ def hop(blocks, settings, start, end, cycles=1000):
     for _ in range(200):
         tile.cycle(ctrl)
     faster = max(n_from, n_to) / TREF
+    tile.restart_lag = 2 * restart
+    tile.preset_offset = preset_error * code_step(blocks, new.vpre)
 
     # freeze the pump, slower band first on a downward hop, then preset for 8 cycles
     shortest = math.inf
@@ -629,3 +650,28 @@ def hop(blocks, settings, start, end, cycles=1000):
         raise ModelError("the hop has not settled by the end of the run")
     settle = edges[outside[-1] + 1] if outside.size else edges[0]
     return settle, 100 * shortest * faster, frequency
+
+
+def worst_hop(cases):
+    """The longest settling and the shortest period over hop cases, each with the case that gave it.
+
+    cases maps a case to its (settling time, shortest period) pair.
+    """
+    if not cases:
+        raise ModelError("no hop cases")
+    for case, (settle, shortest) in cases.items():
+        if not (math.isfinite(settle) and math.isfinite(shortest)):
+            raise ModelError(f"hop case {case!r} gave no figure")
+    slowest = max(cases, key=lambda case: cases[case][0])
+    shortest = min(cases, key=lambda case: cases[case][1])
+    return (cases[slowest][0], slowest), (cases[shortest][1], shortest)
+
+
+def hop_sweep(blocks, settings, start, end, phases=RESTART_PHASES, errors=PRESET_ERRORS):
+    """The hop over every divider restart phase and preset error. Returns worst_hop of the cases."""
+    cases = {}
+    for phase in phases:
+        for error in errors:
+            settle, shortest, _ = hop(blocks, settings, start, end, restart=phase, preset_error=error)
+            cases[(phase, error)] = (settle, shortest)
+    return worst_hop(cases)

@@ -1,0 +1,163 @@
+"""Tests of the hop bench's deck writer and period measure."""
+
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from tileclk import hopruns, measure, model  # noqa: E402
+from tileclk.spice import SimulationError  # noqa: E402
+
+OLD = model.Setting(band=9, vpre=42, icp=8)
+NEW = model.Setting(band=6, vpre=21, icp=8)
+
+
+# top level without the idle blocks
+
+def test_hop_top_drops_the_idle_blocks_and_holds_the_pump():
+    text = hopruns.hop_top()
+    assert re.search(r"^\.subckt tileclk_hop\b", text, re.M)
+    assert not re.search(r"^x(pfd|thcp)\s", text, re.M)
+    assert re.search(r"^xcp VSS VDD VSS VDD ", text, re.M)
+    for name in ("xring", "xv2i", "xvpre", "xbias", "xdiv2", "xdivm", "xoutbuf"):
+        assert re.search(rf"^{name}\s", text, re.M)
+
+
+def test_hop_top_refuses_a_top_level_it_cannot_read(monkeypatch, tmp_path):
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "tileclk.sp").write_text(".subckt tileclk A B\nxring A B ring\n.ends tileclk\n")
+    monkeypatch.setattr(hopruns.spice, "ROOT", tmp_path)
+    with pytest.raises(SimulationError):
+        hopruns.hop_top()
+
+
+# control timeline
+
+def test_upward_hop_changes_the_band_with_the_hold_and_the_code_at_once():
+    timing, times = hopruns.timeline(OLD, NEW, 10, 14)
+    assert times["band"] == times["hold"]
+    assert times["hold"] - times["begin"] == pytest.approx(model.PRESET_WAIT * model.TREF)
+    assert times["release"] - times["hold"] == pytest.approx(model.TREF)
+    # 9 to 6 moves every band bit
+    for name in ("b3", "b2", "b1", "b0"):
+        assert timing[name][1] == [times["hold"]]
+    assert timing["b3"][0] == 1 and timing["b0"][0] == 1 and timing["b2"][0] == 0
+    # VPRE 42 (101010) to 21 (010101) moves every bit at the start
+    assert all(timing[f"vpre{bit}"][1] == [times["begin"]] for bit in range(6))
+    assert timing["pre"] == (0, [times["begin"], times["release"]])
+    assert timing["div_rst"][1][1:] == [times["hold"], times["release"]]
+    # M from 1 to 3
+    assert timing["m1"] == (0, [times["hold"]]) and timing["m0"] == (1, [])
+
+
+def test_downward_hop_changes_the_band_first():
+    timing, times = hopruns.timeline(NEW, OLD, 16, 14)
+    assert times["band"] == times["begin"]
+    assert timing["b3"][1] == [times["begin"]]
+
+
+# shortest period
+
+def periods_to_edges(periods, start=0.0):
+    return start + np.concatenate(([0.0], np.cumsum(periods)))
+
+
+TIMES = {"begin": 1e-9, "band": 1e-9, "hold": 3e-9, "release": 4e-9}
+
+
+def test_shortest_period_against_its_reference():
+    new = model.TREF / 14
+    periods = [new] * 16
+    periods[8] = 0.9 * new
+    edges = periods_to_edges(periods)
+    shortest, at = hopruns.shortest_period(edges, TIMES, new)
+    assert shortest == pytest.approx(90.0)
+    assert at == pytest.approx(edges[8])
+    assert hopruns.shortest_period(edges, TIMES, 2 * new)[0] == pytest.approx(45.0)
+    # a deeper dip first and a smaller one later, then the other way round
+    periods[8], periods[5], periods[12] = new, 0.92 * new, 0.97 * new
+    edges = periods_to_edges(periods)
+    shortest, at = hopruns.shortest_period(edges, TIMES, new)
+    assert shortest == pytest.approx(92.0)
+    assert at == pytest.approx(edges[5])
+    periods[5], periods[12] = 0.97 * new, 0.92 * new
+    edges = periods_to_edges(periods)
+    shortest, at = hopruns.shortest_period(edges, TIMES, new)
+    assert shortest == pytest.approx(92.0)
+    assert at == pytest.approx(edges[12])
+
+
+def test_shortest_period_keeps_to_the_hop_and_to_after():
+    new = model.TREF / 14
+    periods = [0.5 * new] * 3 + [new] * 13 + [0.5 * new] * 3
+    edges = periods_to_edges(periods, start=1e-9 - 3 * 0.5 * new - 1e-12)
+    times = dict(TIMES, release=edges[16] + 1e-12)
+    assert hopruns.shortest_period(edges, times, new)[0] == pytest.approx(100.0)
+    periods[6] = 0.8 * new
+    edges = periods_to_edges(periods, start=edges[0])
+    assert hopruns.shortest_period(edges, times, new)[0] == pytest.approx(80.0)
+    assert hopruns.shortest_period(edges, times, new, after=edges[7])[0] == pytest.approx(100.0)
+
+
+def test_shortest_period_refuses_too_few_or_backward_edges():
+    new = model.TREF / 14
+    with pytest.raises(measure.MeasureError):
+        hopruns.shortest_period(np.array([0.0, 1e-9]), TIMES, new)
+    with pytest.raises(measure.MeasureError):
+        hopruns.shortest_period(np.array([5e-9, 5.2e-9, 5.4e-9, 5.6e-9]), TIMES, new)
+    edges = periods_to_edges([new] * 16)
+    edges[6], edges[7] = edges[7], edges[6]
+    with pytest.raises(measure.MeasureError):
+        hopruns.shortest_period(edges, TIMES, new)
+
+
+def test_worst_takes_the_shortest_period_and_the_latest_restart():
+    assert hopruns.worst({"up": (99.0, 0.1), "down": (97.0, 0.3)}) == (97.0, 0.3)
+    assert hopruns.worst({"up": (97.0, 0.3), "down": (99.0, 0.1)}) == (97.0, 0.3)
+    assert hopruns.worst({"up": (97.0, 0.1), "down": (99.0, 0.3)}) == (97.0, 0.3)
+    assert hopruns.worst({"down": (99.0, 0.1), "up": (97.0, 0.3)}) == (97.0, 0.3)
+
+
+def test_worst_refuses_a_missing_hop():
+    with pytest.raises(measure.MeasureError):
+        hopruns.worst({"up": (99.0, 0.1)})
+    with pytest.raises(measure.MeasureError):
+        hopruns.worst({"up": (99.0, 0.1), "down": (float("nan"), 0.2)})
+
+
+# divider restart
+
+def test_restart_reads_the_error_and_the_latest_landing():
+    ck_period = 2 * model.TREF / 14
+    rst_fall = 10e-9
+    wait = 0.3 * ck_period
+    ck = rst_fall + wait + ck_period * np.arange(12)
+    ref = 1e-9 + model.TREF * np.arange(5)
+    first_ref = ref[3]
+    div = np.array([rst_fall - 3e-9, ck[6] + 40e-12])
+    error, measured_wait, period, latest = hopruns.restart(div, ref, ck, rst_fall, first_ref)
+    assert error == pytest.approx(div[1] - first_ref)
+    assert measured_wait == pytest.approx(wait)
+    assert period == pytest.approx(ck_period)
+    assert latest == pytest.approx(error - wait + ck_period)
+    # a later wait moves the error by the same amount but not the latest landing
+    later = ck + 0.5 * ck_period
+    div_later = np.array([div[0], later[6] + 40e-12])
+    error_later, _, _, latest_later = hopruns.restart(div_later, ref, later, rst_fall, first_ref)
+    assert error_later - error == pytest.approx(0.5 * ck_period)
+    assert latest_later == pytest.approx(latest)
+
+
+def test_restart_refuses_missing_edges():
+    ck = 10.1e-9 + 0.57e-9 * np.arange(12)
+    ref = 1e-9 + model.TREF * np.arange(5)
+    with pytest.raises(measure.MeasureError):
+        hopruns.restart(np.array([5e-9]), ref, ck, 10e-9, ref[3])
+    with pytest.raises(measure.MeasureError):
+        hopruns.restart(np.array([13.1e-9]), ref, ck[:2], 10e-9, ref[3])
+    with pytest.raises(measure.MeasureError):
+        hopruns.restart(np.array([13.1e-9]), ref, ck, 10e-9, ref[3] + 1.5e-9)

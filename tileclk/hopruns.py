@@ -1,0 +1,209 @@
+"""Hop bench runs: the points' codes from ring runs, the hop deck on transistors and its periods."""
+
+import re
+
+import numpy as np
+
+from . import blocks, loopruns, measure, model, spice
+
+TREF = model.TREF
+STEP = 2e-12
+
+# hops as (old N, new N)
+HOPS = {"up": (10, 14), "down": (16, 14)}
+
+# Timeline. The ring starts at the old point with the divider running, and the hop's first
+# cycle starts on REF rise START. The logic's outputs move CLOCK_TO_Q after the REFIN rise.
+T_ENABLE = loopruns.T_ENABLE
+T_DIVIDER = 3e-9
+START = 1
+CLOCK_TO_Q = 100e-12
+FIRST_DIV_MARGIN = 0.6e-9
+
+# runs near each point's lock VINT that refine its ring table before the codes are taken
+REFINE_RUNS = 3
+REFINE_SPACING = 3e-3
+
+# the PFD and THCP of the top level, which sit idle while the loop is open
+IDLE = ("xpfd", "xthcp")
+
+
+def ref_rise(k):
+    return loopruns.ref_rise(k)
+
+
+# codes
+
+def point_codes(where, folder, cpu, vbn, points, dac):
+    """Band and VPRE code of every point by the logic's rule, on ring and DAC runs at the corner.
+
+    Each band that the search probes is measured at both inner preset limits when it asks for
+    it, as the block characterisation does. Then a few runs near the point's lock VINT refine
+    the chosen band's table until the code stays put. Returns the settings by N and the blocks,
+    whose THCP and pump figures are nominal and play no part in the band and VPRE rule. dac is
+    the DAC curve and its settling time constant, as blocks.dac gives them.
+    """
+    volts, tau = dac
+    table = {band: [] for band in range(model.BANDS)}
+    nominal = model.Blocks.nominal()
+    others = {name: getattr(nominal, name) for name in
+              ("k_prop", "thcp_gain", "thcp_limit", "thcp_offset", "t_reset", "ref_high", "pump_up", "pump_dn")}
+
+    def figures():
+        bands = [model.Band(*(np.array(column) for column in zip(*sorted(table[band])))) if table[band] else None
+                 for band in range(model.BANDS)]
+        return model.Blocks(bands=tuple(bands), cint=blocks.cint(where), dac=volts, dac_tau=tau,
+                            corner=where["name"], **others)
+
+    def calibrated(n):
+        for _ in range(model.BANDS + 1):
+            try:
+                return model.calibrate(figures(), n)
+            except model.ModelError as error:
+                missing = re.search(r"band (\d+) was not characterised", str(error))
+                if not missing:
+                    raise
+                band = int(missing.group(1))
+                table[band] += blocks.band_ends(where, folder, cpu, band, volts, vbn)
+        raise spice.SimulationError(f"the band search at N = {n} did not end")
+
+    # the search always starts at band 0, and blocks need one band to exist
+    table[0] += blocks.band_ends(where, folder, cpu, 0, volts, vbn)
+    settings = {}
+    for n in points:
+        setting = calibrated(n)
+        if setting is None:
+            raise spice.SimulationError(f"no band reaches {n / TREF / 1e9:g} GHz at the upper inner preset")
+        for _ in range(REFINE_RUNS):
+            vint = model.vint_for(figures(), setting.band, n / TREF)
+            if any(abs(row[0] - vint) < REFINE_SPACING for row in table[setting.band]):
+                break
+            found = blocks.ring_point(where, folder, cpu, setting.band, vint, vbn, guess=n / TREF)
+            table[setting.band].append((vint, found["iring"], found["freq"]))
+            setting = calibrated(n)
+        settings[n] = setting
+    return settings, figures()
+
+
+# hop deck
+
+def hop_top():
+    """The top level with the PFD and THCP taken out, named tileclk_hop.
+
+    Both sit idle while the loop is open, with the PFD held clear and the THCP disabled, so the
+    pump sees UP and DN low as a held PFD gives them and IPROP carries no current.
+    """
+    text = (spice.ROOT / "spice" / "tileclk.sp").read_text()
+    text, renamed = re.subn(r"^\.subckt tileclk\b", ".subckt tileclk_hop", text, flags=re.M | re.I)
+    if renamed != 1:
+        raise spice.SimulationError("spice/tileclk.sp: no '.subckt tileclk' line")
+    for name in IDLE:
+        text, count = re.subn(rf"^{name}\s.*\n", "", text, flags=re.M | re.I)
+        if count != 1:
+            raise spice.SimulationError(f"spice/tileclk.sp: expected one {name} instance, found {count}")
+    text, count = re.subn(r"^(xcp) UP UPB DN DNB ", r"\1 VSS VDD VSS VDD ", text, flags=re.M | re.I)
+    if count != 1:
+        raise spice.SimulationError("spice/tileclk.sp: no pump instance on UP UPB DN DNB")
+    text, count = re.subn(r"^\.ends tileclk\b", ".ends tileclk_hop", text, flags=re.M | re.I)
+    if count != 1:
+        raise spice.SimulationError("spice/tileclk.sp: no '.ends tileclk' line")
+    return text
+
+
+def timeline(old, new, n_old, n_new):
+    """Start level and change times of every control input through the hop, and the key times.
+
+    old and new are the points' settings. The ICP code stays at the calibration code, because
+    the pump is idle until the loop closes and the bench ends at the release.
+    """
+    begin = ref_rise(START) + CLOCK_TO_Q
+    hold = ref_rise(START + model.PRESET_WAIT) + CLOCK_TO_Q
+    release = ref_rise(START + model.PRESET_WAIT + 1) + CLOCK_TO_Q
+    band_change = begin if n_new < n_old else hold
+    timing = {}
+
+    def change(prefix, width, before, after, when):
+        for name, a, b in zip([f"{prefix}{bit}" for bit in reversed(range(width))], loopruns.bits(before, width),
+                              loopruns.bits(after, width)):
+            timing[name] = (a, [when] if a != b else [])
+
+    change("b", 4, old.band, new.band, band_change)
+    change("m", 3, n_old // 2 - 4, n_new // 2 - 4, hold)
+    change("vpre", 6, old.vpre, new.vpre, begin)
+    timing |= {"en_ring": (0, [T_ENABLE]), "div_rst": (1, [T_DIVIDER, hold, release]), "pre": (0, [begin, release]),
+               "pfd_clr": (1, [release]), "en_loop": (0, [release])}
+    first_ref = ref_rise(START + model.PRESET_WAIT + 2)
+    return timing, {"begin": begin, "band": band_change, "hold": hold, "release": release, "first_ref": first_ref}
+
+
+def hop_deck(where, ics, dac, old, new, n_old, n_new, output):
+    """The hop deck: the tile from its running old point through the logic's hop, up to the release."""
+    vdd = where["vdd"]
+    timing, times = timeline(old, new, n_old, n_new)
+    vpre = {name: timing.pop(name) for name in list(timing) if name.startswith("vpre")}
+    lines, starts = loopruns.controls(vdd, old.band, model.ICP_CAL, timing)
+    for name, (level, changes) in vpre.items():
+        lines += loopruns.drive(name, level, changes, vdd)
+    body = [f"xtile {loopruns.TILE_PORTS} tileclk_hop", "* clock tree load", "cload clk 0 30f", *lines]
+    vint = float(dac[old.vpre])
+    initial = {"vint": vint, "xtile.vpre": 0.0} | starts | ics
+    t_stop = times["first_ref"] + FIRST_DIV_MARGIN
+    title = f"hop N = {n_old} to {n_new}, band {old.band} to {new.band}, VPRE {old.vpre} to {new.vpre}"
+    saves = ["v(clk)", "v(vint)", "v(div)", "v(ref)", "v(div_rst)", "v(xtile.q2)"]
+    text = loopruns.deck(where, title, body, t_stop, saves, output, initial, step=STEP, extra=[hop_top()],
+                         solved=True)
+    return text, times, t_stop
+
+
+# periods
+
+def shortest_period(edges, times, reference, after=None):
+    """Shortest CLK period of the hop as a percentage of reference, and the time it begins.
+
+    Every period that ends after the hop begins and no later than the release counts, and with
+    after only those that begin at or after that time.
+    """
+    edges = measure._increasing("CLK edges", edges, 3)
+    periods = np.diff(edges)
+    starts, ends = edges[:-1], edges[1:]
+    keep = (ends > times["begin"]) & (ends <= times["release"])
+    if after is not None:
+        keep &= starts >= after
+    if keep.sum() < 2:
+        raise measure.MeasureError(f"{keep.sum()} CLK periods inside the hop")
+    share = periods[keep] / reference
+    at = int(np.argmin(share))
+    return float(share[at] * 100), float(starts[keep][at])
+
+
+def restart(div_edges, ref_edges, ck_edges, rst_fall, first_ref):
+    """Where the divider's first DIV edge after its release lands, from the run's own edges.
+
+    Returns the error of that edge against the REF edge it belongs to, the wait from the DIV_RST
+    fall to the next CK rise, the CK period, and the latest the first edge can land, which is
+    the error with that wait taken out and a whole CK period put in, since the counter starts
+    on the first CK rise after the release.
+    """
+    ref = ref_edges[np.argmin(np.abs(ref_edges - first_ref))]
+    if abs(ref - first_ref) > TREF / 4:
+        raise measure.MeasureError("no REF edge where the first DIV edge belongs")
+    div = div_edges[div_edges > rst_fall]
+    ck = ck_edges[ck_edges > rst_fall]
+    if div.size < 1 or ck.size < 3:
+        raise measure.MeasureError(f"{div.size} DIV and {ck.size} CK edges after the release")
+    error = div[0] - ref
+    if abs(error) > TREF / 2:
+        raise measure.MeasureError(f"first DIV edge {error * 1e12:.0f} ps from its REF edge")
+    period = float(np.median(np.diff(ck[:8])))
+    wait = ck[0] - rst_fall
+    return error, wait, period, error - wait + period
+
+
+def worst(results):
+    """The shortest period and the latest restart over the hops, from (shortest, latest) by hop."""
+    if set(results) != set(HOPS):
+        raise measure.MeasureError(f"hops measured: {sorted(results)}, expected {sorted(HOPS)}")
+    values = np.array(list(results.values()), dtype=float)
+    if values.shape != (len(HOPS), 2) or not np.all(np.isfinite(values)):
+        raise measure.MeasureError("a hop gave no figure")
+    return float(values[:, 0].min()), float(values[:, 1].max())

@@ -1,0 +1,23 @@
+# Hop from 4.0 to 3.5 GHz runs above 3.5 GHz on transistors at ss
+
+## What was seen
+The hop bench (`signoff sim signoff/tileclk.toml hop --corner ss`, schematic) reads every CLK
+period of the open-loop tile from the running 4 GHz point to the divider's release. At ss the
+4 GHz point sits in band 0 at VPRE 55 and the 3.5 GHz point in band 1 at VPRE 45. The first
+period after the band change is 94.53% of the 3.5 GHz period. The periods then lengthen
+smoothly as VINT falls to the new code (96.1% after 8 periods, 99.0% after 40) and settle at
+99.84%. Nothing in the run looks like a glitch. Bit 0 closes with VINT 10 codes above the new
+preset, and no period falls below its neighbours.
+
+## Cause
+The logic takes the slower band in the first hop cycle, before VINT moves (design review
+DR-13), so the ring never runs faster than the old point. At ss the 3.5 GHz code is 10 codes
+below the 4 GHz one, so band 1 at the old preset still runs 5.8% above 3.5 GHz until the DAC
+has pulled VINT down. Against the faster point's period those periods are 108%.
+
+## Fix
+None in the circuit. The hop bench holds every hop against the faster point's period, as the
+model bench and the logic bench do, and prints the shortest period against the new point's
+period beside it. On the hop up to 3.5 GHz the two are the same. If a downward hop must never
+run above its new point, the logic would have to wait for VINT before it moves the band, and
+the old band would then run above the old point wherever the new code is the higher one.
