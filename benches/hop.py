@@ -64,7 +64,7 @@ def figures_of(bench, name, waves, settings, figures):
     if falls.size < 1:
         raise measure.MeasureError("no DIV_RST fall at the release")
     error, wait, period, latest = hops.restart(bench.edges(t, div), bench.edges(t, ref), bench.edges(t, ck), falls[0],
-                                               times["first_ref"])
+                                               times["first_ref"], n_new // 2)
     lines += [f"hop_{name}_restart_error_ps = {error * 1e12:.1f}",
               f"hop_{name}_restart_wait_ps = {wait * 1e12:.1f}",
               f"hop_{name}_restart_latest_div2 = {latest / period:.3f}"]

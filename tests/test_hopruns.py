@@ -132,32 +132,44 @@ def test_worst_refuses_a_missing_hop():
 # divider restart
 
 def test_restart_reads_the_error_and_the_latest_landing():
+    modulus = 7
     ck_period = 2 * model.TREF / 14
     rst_fall = 10e-9
-    wait = 0.3 * ck_period
-    ck = rst_fall + wait + ck_period * np.arange(12)
     ref = 1e-9 + model.TREF * np.arange(5)
     first_ref = ref[3]
-    div = np.array([rst_fall - 3e-9, ck[6] + 40e-12])
-    error, measured_wait, period, latest = hopruns.restart(div, ref, ck, rst_fall, first_ref)
+
+    def landing(wait):
+        ck = rst_fall + wait + ck_period * np.arange(-6, 12)
+        div = np.array([rst_fall - 3e-9, rst_fall + wait + (modulus - 1) * ck_period + 40e-12])
+        return hopruns.restart(div, ref, ck, rst_fall, first_ref, modulus), div
+
+    (error, wait, period, latest), div = landing(0.3 * ck_period)
     assert error == pytest.approx(div[1] - first_ref)
-    assert measured_wait == pytest.approx(wait)
+    assert wait == pytest.approx(0.3 * ck_period)
     assert period == pytest.approx(ck_period)
     assert latest == pytest.approx(error - wait + ck_period)
     # a later wait moves the error by the same amount but not the latest landing
-    later = ck + 0.5 * ck_period
-    div_later = np.array([div[0], later[6] + 40e-12])
-    error_later, _, _, latest_later = hopruns.restart(div_later, ref, later, rst_fall, first_ref)
+    (error_later, _, _, latest_later), _ = landing(0.8 * ck_period)
     assert error_later - error == pytest.approx(0.5 * ck_period)
     assert latest_later == pytest.approx(latest)
+    # a CK edge just before the fall that still starts the counter
+    (error_early, wait_early, _, latest_early), _ = landing(-5e-12)
+    assert wait_early == pytest.approx(-5e-12)
+    assert latest_early == pytest.approx(latest)
 
 
 def test_restart_refuses_missing_edges():
-    ck = 10.1e-9 + 0.57e-9 * np.arange(12)
+    ck_period = 2 * model.TREF / 14
+    ck = 10.1e-9 + ck_period * np.arange(-6, 12)
     ref = 1e-9 + model.TREF * np.arange(5)
+    div = np.array([10.1e-9 + 6 * ck_period + 40e-12])
+    assert hopruns.restart(div, ref, ck, 10e-9, ref[3], 7)[1] == pytest.approx(0.1e-9)
     with pytest.raises(measure.MeasureError):
-        hopruns.restart(np.array([5e-9]), ref, ck, 10e-9, ref[3])
+        hopruns.restart(np.array([5e-9]), ref, ck, 10e-9, ref[3], 7)
     with pytest.raises(measure.MeasureError):
-        hopruns.restart(np.array([13.1e-9]), ref, ck[:2], 10e-9, ref[3])
+        hopruns.restart(div, ref, ck[6:9], 10e-9, ref[3], 7)
     with pytest.raises(measure.MeasureError):
-        hopruns.restart(np.array([13.1e-9]), ref, ck, 10e-9, ref[3] + 1.5e-9)
+        hopruns.restart(div, ref, ck, 10e-9, ref[3] + 1.5e-9, 7)
+    # a counter that would have started well before the release
+    with pytest.raises(measure.MeasureError):
+        hopruns.restart(div, ref, ck, 10.5e-9, ref[3], 7)

@@ -176,26 +176,34 @@ def shortest_period(edges, times, reference, after=None):
     return float(share[at] * 100), float(starts[keep][at])
 
 
-def restart(div_edges, ref_edges, ck_edges, rst_fall, first_ref):
+def restart(div_edges, ref_edges, ck_edges, rst_fall, first_ref, modulus):
     """Where the divider's first DIV edge after its release lands, from the run's own edges.
 
-    Returns the error of that edge against the REF edge it belongs to, the wait from the DIV_RST
-    fall to the next CK rise, the CK period, and the latest the first edge can land, which is
-    the error with that wait taken out and a whole CK period put in, since the counter starts
-    on the first CK rise after the release.
+    The counter rises DIV on the modulus-th CK edge after it starts, so the CK edge that starts
+    it is found by counting back from the edge that clocked DIV. An edge a few picoseconds
+    before the DIV_RST fall can still start it, because divm samples RST behind its own clock
+    buffer. Returns the error of the first DIV edge against the REF edge it belongs to, the wait
+    from the DIV_RST fall to the CK edge that started the counter, the CK period, and the
+    latest the first edge can land, which is the error with that wait taken out and a whole CK
+    period put in.
     """
     ref = ref_edges[np.argmin(np.abs(ref_edges - first_ref))]
     if abs(ref - first_ref) > TREF / 4:
         raise measure.MeasureError("no REF edge where the first DIV edge belongs")
     div = div_edges[div_edges > rst_fall]
-    ck = ck_edges[ck_edges > rst_fall]
-    if div.size < 1 or ck.size < 3:
-        raise measure.MeasureError(f"{div.size} DIV and {ck.size} CK edges after the release")
+    if div.size < 1:
+        raise measure.MeasureError("no DIV edge after the release")
+    clocked = int(np.searchsorted(ck_edges, div[0])) - 1
+    first = clocked - (modulus - 1)
+    if first < 1 or clocked - first < 2:
+        raise measure.MeasureError(f"{clocked + 1} CK edges before the first DIV edge, modulus {modulus}")
+    period = float(np.median(np.diff(ck_edges[first - 1:clocked + 1])))
+    wait = ck_edges[first] - rst_fall
+    if not -period / 4 < wait <= 1.25 * period:
+        raise measure.MeasureError(f"the counter started {wait * 1e12:.0f} ps after the release")
     error = div[0] - ref
     if abs(error) > TREF / 2:
         raise measure.MeasureError(f"first DIV edge {error * 1e12:.0f} ps from its REF edge")
-    period = float(np.median(np.diff(ck[:8])))
-    wait = ck[0] - rst_fall
     return error, wait, period, error - wait + period
 
 

@@ -38,5 +38,5 @@ settled, so the ring was left as it is.
 The band code must move in two steps: the bits that close first, with the code at the OR of the
 old and new codes, and the bits that open one REF period later. The intermediate band is slower
 than both, so the kick lands where the periods are long. That is a change to the logic's band
-output in the hop (and in every band change of the search), and the logic bench and the model
-hop would follow it. It has not been made.
+output wherever the band moves while CLK is in use, and the logic bench and the model hop would
+follow it. It has not been made.

@@ -16,8 +16,8 @@ below the 4 GHz one, so band 1 at the old preset still runs 5.8% above 3.5 GHz u
 has pulled VINT down. Against the faster point's period those periods are 108%.
 
 ## Fix
-None in the circuit. The hop bench holds every hop against the faster point's period, as the
-model bench and the logic bench do, and prints the shortest period against the new point's
-period beside it. On the hop up to 3.5 GHz the two are the same. If a downward hop must never
-run above its new point, the logic would have to wait for VINT before it moves the band, and
-the old band would then run above the old point wherever the new code is the higher one.
+None in the circuit. A hop down starts from the faster point, so its first periods always lie
+between the two points' periods, and the logic's order keeps them there. The hop bench holds
+every hop against the faster point's period, as the model bench and the logic bench do, and
+prints the shortest period against the new point's period beside it. On the hop up to 3.5 GHz
+the two are the same.
