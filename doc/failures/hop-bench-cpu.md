@@ -6,20 +6,21 @@ two hop decks, one ngspice each. Its `cpu_s` is over the 300 s that each new ben
 
 | Corner | bias (s) | codes (s) | hop up (s) | hop down (s) | cpu_s |
 |---|---|---|---|---|---|
-| tt, first cut | 86.9 | 87.3 | 144.2 | 146.9 | 465.2 |
-| ss | 89.0 | 106.3 | 246.7 | 258.5 | 700.5 |
-| ff | 118.0 | 143.9 | 282.0 | 279.5 | 823.4 |
+| tt | 76.3 | 80.2 | 159.7 | 169.3 | 485.6 |
+| ss | 83.6 | 81.7 | 203.7 | 195.5 | 564.4 |
+| ff | 97.7 | 123.7 | 201.7 | 221.8 | 644.8 |
 
-These are `signoff sim signoff/tileclk.toml hop` runs (schematic) on a machine shared with other
-benches, where a run costs 30 to 45% more CPU than alone. The first tt cut stopped 1 ns after
-the release. The ss and ff runs go on to the first DIV edge after it, 4.4 ns more a hop.
+These are `signoff sim signoff/tileclk.toml hop` runs (schematic) of commit ecb77cc's bench on a
+machine shared with other benches, where a run costs 30 to 45% more CPU than alone. An earlier
+run of the same tt deck on a busier machine took 633.8 s. A first cut that stopped 1 ns after
+the release, 4.4 ns a hop shorter, took 465.2 s at tt.
 
 ## Cause
 Each hop deck holds 345 transistors and runs 45.5 ns, from the running old point through the
 eight preset cycles and the hold to the first DIV edge after the release. The ring runs at the
-2 ps maximum step for the whole run (about 22,800 time points), so a hop costs 3.5 to 6 s of
+2 ps maximum step for the whole run (about 22,800 time points), so a hop costs 3.5 to 5 s of
 CPU a nanosecond. The 0.7 µs bias run that gives the decks their settled bias nodes takes
-about 90 s, and the codes take 20 to 25 ring runs of about 5 s each.
+76 to 98 s, and the codes take 20 to 25 ring runs of 4 to 5 s each.
 
 ## What was tried
 The PFD and THCP (182 transistors) are left out of the hop decks, because they sit idle while

@@ -1,4 +1,4 @@
-# Hop from 4.0 to 3.5 GHz runs above 3.5 GHz on transistors at ss
+# Hop from 4.0 to 3.5 GHz runs above 3.5 GHz on transistors at ss and ff
 
 ## What was seen
 The hop bench (`signoff sim signoff/tileclk.toml hop --corner ss`, schematic) reads every CLK
@@ -14,6 +14,16 @@ The logic takes the slower band in the first hop cycle, before VINT moves (desig
 DR-13), so the ring never runs faster than the old point. At ss the 3.5 GHz code is 10 codes
 below the 4 GHz one, so band 1 at the old preset still runs 5.8% above 3.5 GHz until the DAC
 has pulled VINT down. Against the faster point's period those periods are 108%.
+
+| Corner | 4 GHz band, VPRE | 3.5 GHz band, VPRE | against 3.5 GHz | against 4 GHz |
+|---|---|---|---|---|
+| tt | 0, 50 | 2, 53 | 100.36% | 105.44% |
+| ss | 0, 55 | 1, 45 | 94.53% | 102.19% |
+| ff | 1, 54 | 2, 51 | 95.96% | 102.01% |
+
+The last two columns are the shortest periods in the same bench runs, against 3.5 GHz from the
+band change to the release, and against 4 GHz from the old point's last period on. At tt the new code is the higher one, so the hop down never runs above
+3.5 GHz.
 
 ## Fix
 None in the circuit. A hop down starts from the faster point, so its first periods always lie

@@ -21,10 +21,23 @@ time.
 The divider cannot land that late, though. Its counter starts on the first CK rise after
 DIV_RST falls, so the first DIV edge lands within one DIV2 period that ends at the delay from
 the REF edge through DIV_RST, div2 and divm to DIV. The hop bench reads that delay on
-transistors from each run's own edges: 0.196 of a DIV2 period at ss on both hops.
+transistors from each run's own edges, counting back from the CK edge that clocked the first
+DIV to the one that started the counter: 0.222 of a DIV2 period at tt, 0.196 at ss and 0.179
+at ff, within 0.001 on both hops.
 
 ## Fix
 The sweep now runs from one DIV2 period early to half a period late, which covers that window
-with room at every corner. The hop bench's `hop_restart_window` row holds the latest landing
-at half a DIV2 period, so the model's sweep stays tied to the divider it stands for. A
+with room at every corner. The model bench then gives these worst cases, all with the restart
+half a DIV2 period late and the preset ½ code high for the period, and a whole period early for
+the settling.
+
+| Corner | hop_settle (µs) | hop_period (%) |
+|---|---|---|
+| tt | 0.368 | 97.191 |
+| ss | 0.388 | 97.859 |
+| ff | 0.284 | 97.179 |
+
+These are `signoff sim signoff/tileclk.toml model` runs at each corner (model on blocks measured
+at the corner). The hop bench's `hop_restart_window` row holds the latest landing at half a
+DIV2 period, so the model's sweep stays tied to the divider it stands for. A
 restart that waited for a quiet CK edge would remove the late side altogether.
