@@ -38,7 +38,7 @@ def figures_of(bench, name, waves, settings, figures):
     """The hop's figures as lines, the shortest period first."""
     (t, clk, vint, div, ref, rst, ck), times = waves
     n_old, n_new = hops.HOPS[name]
-    old, new = settings[n_old], settings[n_new]
+    new = settings[n_new]
     edges = bench.edges(t, clk)
     shortest, at = hops.shortest_period(edges, times, TREF / max(n_old, n_new))
     against_new, at_new = hops.shortest_period(edges, times, TREF / n_new, after=times["band"])
