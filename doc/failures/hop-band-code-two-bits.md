@@ -16,7 +16,10 @@ the schematic outside the benches.
 | 9 to 15, then 15 to 6 one REF period later | 99.76% |
 
 At tt the logic stores band 9 for 2.0 GHz and band 6 for 2.5 GHz (model bench), so the hop
-from 2.0 to 2.5 GHz makes exactly this change in its ninth cycle. The hop bench's two hops do
+from 2.0 to 2.5 GHz makes exactly this change in its ninth cycle. The hop bench's deck run by
+hand through that hop at tt (same codes, 491 s of CPU) gave 100.27% at its one switch time.
+Half of the eight switch times above stay at 99.9% or more, so one hop run can miss the short
+period. The hop bench's two hops do
 not, at any corner (tt 6 to 2 and 0 to 2, ss 5 to 1 and 0 to 1, ff 7 to 2 and 1 to 2), and
 none of them showed a short period.
 
