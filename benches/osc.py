@@ -1,4 +1,4 @@
-"""Oscillator bench: ring, V2I and div2 over every band at both ends of the VINT window."""
+"""Oscillator bench: ring, V2I and div2 over every band at both ends of the VINT window, and at the logic's inner preset codes."""
 
 import csv
 import sys
@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from tileclk.model import DAC_CODES, INNER_MARGIN  # noqa: E402
 from tileclk.spice import CpuLog, SimulationError, corner, measures, preamble, read_wrdata, run  # noqa: E402
 
 VINT_LOW = 0.2
@@ -23,6 +24,11 @@ TREF = 4e-9
 BIAS_RUN = 1e-6
 BIAS_AVERAGE = 25 * TREF
 LATCH_PULSE = (1.0e-9, 1.2e-9)
+
+# reach: the fastest band at the upper inner preset code and the slowest at the lower one
+REACH_HIGH = (0, DAC_CODES - 1 - INNER_MARGIN)
+REACH_LOW = (BANDS[-1], INNER_MARGIN)
+ICP_HELD = 8
 
 # Ring runs first try quick solver settings: a maximum step of a 250th of the
 # period between 2 and 3 ps, and an operating point found by source stepping
@@ -50,7 +56,7 @@ PERIOD_MARGIN = 0.03
 FIRST_BAND_STEP = 0.25
 FIRST_GUESS_HZ = 1.0e9
 
-NAMES = ["ring1", "ring2", "ring3", "div1", "div2", "iring", "iv2i", "iramp", "vprop"]
+NAMES = ["ring1", "ring2", "ring3", "div1", "div2", "iring", "iv2i", "iramp", "vprop", "vintavg"]
 
 
 def period_estimate(periods, band, vint):
@@ -83,6 +89,18 @@ def period_estimate(periods, band, vint):
     before = periods[band - 1, vint]
     carried = max(before, 2 * before - periods[band - 2, vint])
     return max(summed, carried) * (1 + PERIOD_MARGIN)
+
+
+def reach_estimate(periods, band, code, vdd):
+    """Ring period to size the run at one band and preset code, from the band's two window ends, in s.
+
+    The code's VINT is taken as the DAC's nominal curve gives it (0.2 to 0.45 V at 0.7 V, both
+    ends scaling with the supply), and the period is interpolated linearly in VINT.
+    """
+    vint = (0.2 + 0.25 * code / (DAC_CODES - 1)) * vdd / 0.7
+    low, high = periods[band, VINT_LOW], periods[band, VINT_HIGH]
+    share = (vint - VINT_LOW) / (VINT_HIGH - VINT_LOW)
+    return (low + (high - low) * min(max(share, 0.0), 1.0)) * (1 + PERIOD_MARGIN)
 
 
 def quick_solver(period):
@@ -178,11 +196,34 @@ def checked_unit(unit):
     return unit
 
 
-def deck(where, band, vint, tstop, settle=SETTLE, pull=0.0, solver=PLAIN):
+def preset_path(where, code):
+    """VINT from the preset DAC at a code through the pump's preset switch, the pump held off.
+
+    Every control input comes through 1 kohm, as the loop decks drive them.
+    """
+    vdd = where["vdd"]
+    levels = {f"vpre{bit}": code >> bit & 1 for bit in range(5, -1, -1)}
+    levels |= {f"icp{bit}": ICP_HELD >> bit & 1 for bit in range(3, -1, -1)}
+    levels |= {"pre": 1, "up": 0, "upb": 1, "dn": 0, "dnb": 1}
+    lines = []
+    for name, level in levels.items():
+        lines += [f"v{name} {name}_s 0 {vdd * level:g}", f"r{name} {name}_s {name} 1k",
+                  f"cw_{name} {name} 0 {{0.15f*wire_scale}}"]
+    return "\n".join(lines + [
+        f"ibp vbp 0 {where['iunit']:.6g}",
+        "nbp vbp vbp vdd vdd pmos_lvt l=40n nfin=4",
+        "xdac vpre5 vpre4 vpre3 vpre2 vpre1 vpre0 pre vpre vdd 0 vpre",
+        "xcp up upb dn dnb icp3 icp2 icp1 icp0 vbn vbp pre vpre vint vdd 0 cp",
+    ])
+
+
+def deck(where, band, vint, tstop, settle=SETTLE, pull=0.0, solver=PLAIN, code=None):
     vdd = where["vdd"]
     half = vdd / 2
     after = EN_RISE + settle
-    return f"""* osc bench, band {band}, vint {vint:.6g}
+    source = preset_path(where, code) if code is not None else f"vvint vint 0 {vint:.6g}"
+    title = f"preset code {code}" if code is not None else f"vint {vint:.6g}"
+    return f"""* osc bench, band {band}, {title}
 {preamble(where)}
 * supplies, and VBN from the bias cell's own unit current
 vdd vdd 0 {vdd}
@@ -190,7 +231,7 @@ vring vdd_ring 0 {vdd}
 vv2i vdd_v2i 0 {vdd}
 ibias vdd vbn {where['iunit']:.6g}
 nbias vbn vbn 0 0 nmos_lvt l=40n nfin=4
-vvint vint 0 {vint:.6g}
+{source}
 vramp iramp 0 0.2
 ipull iprop 0 {pull:.6g}
 ven en_source 0 pulse(0 {vdd} {EN_RISE} 20p 20p 1 2)
@@ -226,12 +267,13 @@ meas tran iring avg i(vring) from=$&ring1 to=$&ring3
 meas tran iv2i avg i(vv2i) from=$&ring1 to=$&ring3
 meas tran iramp avg i(vramp) from=$&ring1 to=$&ring3
 meas tran vprop avg v(iprop) from=$&ring1 to=$&ring3
+meas tran vintavg avg v(vint) from=$&ring1 to=$&ring3
 .endc
 .end
 """
 
 
-def latch_deck(where, tstop):
+def latch_deck(where, tstop, hold=".ic"):
     vdd = where["vdd"]
     full = 0.8 * vdd
     levels = [vdd, 0, vdd, 0]
@@ -243,7 +285,7 @@ def latch_deck(where, tstop):
     return f"""{body}
 * Both rails start in the common-mode latch with the enable high. The latch
 * holds until the enable pulse parts the stages.
-.ic {start}
+{hold} {start}
 
 .control
 run
@@ -253,6 +295,33 @@ meas tran recover when split={full:.4g} rise=1 td=$&apart
 .endc
 .end
 """
+
+
+def latch_recovery(where, folder, tstop):
+    """Time from the end of the enable pulse until the ring runs again, and the CPU seconds.
+
+    The latch levels go to the operating point as initial conditions. At tt and 0 C that
+    operating point fails in every stepping mode, so a failed one is tried again with the same
+    levels as node sets, from which the solver settles into the latch by itself. Either way a
+    ring that parts before the pulse never started in the latch, and the run fails.
+    """
+    cpu = 0.0
+    log = Path(folder) / "osc_latch.log"
+    for hold in (".ic", ".nodeset"):
+        try:
+            text, seconds = run(latch_deck(where, tstop, hold), "osc_latch", folder)
+        except SimulationError as error:
+            cpu += error.cpu
+            failed_start = log.exists() and "operating point could not be simulated" in log.read_text()
+            if hold == ".ic" and failed_start:
+                continue
+            raise SimulationError(str(error), cpu) from None
+        cpu += seconds
+        m = measures(text, ["apart", "recover"])
+        if m["apart"] < LATCH_PULSE[0]:
+            raise SimulationError(f"the ring parted at {m['apart'] * 1e9:.3f} ns, before the enable pulse", cpu)
+        return m["recover"] - LATCH_PULSE[1], cpu
+    raise SimulationError("no latch run", cpu)
 
 
 def short_run_period(log):
@@ -265,15 +334,17 @@ def short_run_period(log):
     return period if period > 0 else None
 
 
-def measure_point(where, folder, band, vint, period, step_period=0.0):
+def measure_point(where, folder, band, vint, period, step_period=0.0, code=None):
     """Ring and div2 frequencies, supply currents and IPROP voltage at one band and VINT.
+
+    With code, VINT comes from the preset DAC at that code instead, and vint only names the run.
 
     period only sizes the run, and step_period (a period expected to be no longer) sets the
     quick step. A run that ends before its last edge is repeated, sized from the edges it did
     reach or else twice as long. A ring that has not settled is run again with twice the
     settling time, and one measured at a step too coarse for its own period at the right step.
     """
-    name = f"osc_b{band:02d}_v{round(vint * 1e5):05d}"
+    name = f"osc_b{band:02d}_code{code:02d}" if code is not None else f"osc_b{band:02d}_v{round(vint * 1e5):05d}"
     log = Path(folder) / f"{name}.log"
     cpu = 0.0
     settle = SETTLE
@@ -282,7 +353,7 @@ def measure_point(where, folder, band, vint, period, step_period=0.0):
     for attempt in range(5):
         tstop = EN_RISE + settle + PERIODS * period
         try:
-            text, seconds = run(deck(where, band, vint, tstop, settle, solver=solver), name, folder)
+            text, seconds = run(deck(where, band, vint, tstop, settle, solver=solver, code=code), name, folder)
         except SimulationError as error:
             cpu += error.cpu
             text = log.read_text() if log.exists() else ""
@@ -318,7 +389,7 @@ def measure_point(where, folder, band, vint, period, step_period=0.0):
         raise SimulationError(f"{name}: the ring did not reach a steady frequency")
     return {
         "band": band,
-        "vint": vint,
+        "vint": vint if code is None else m["vintavg"],
         "f_ring": 2 / (m["ring3"] - m["ring1"]),
         "f_div2": 2 / (m["div2"] - m["div1"]),
         "iring": -m["iring"],
@@ -358,7 +429,7 @@ def main():
 
     # Every band at both window ends, each run sized from the points before it. The high end
     # of a band needs only its own low end and the band before, so the two ends run as two
-    # sweeps side by side, the high one a band behind, and the latch run beside them.
+    # sweeps side by side, the high one a band behind.
     periods = {}
     measured = threading.Condition()
 
@@ -388,14 +459,25 @@ def main():
             found.append(point)
         return found
 
+    # The low sweep ends a band ahead of the high one, so the latch run and the two reach runs
+    # follow it while the high sweep measures its last bands.
     tstop = LATCH_PULSE[1] + 2.5e-9
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=1) as pool:
         high = pool.submit(sweep, VINT_HIGH)
-        latch = pool.submit(run, latch_deck(where, tstop), "osc_latch", folder)
-        points = sweep(VINT_LOW) + high.result()
-        text, seconds = latch.result()
-    cpu.add(seconds)
-    recover = measures(text, ["recover"])["recover"] - LATCH_PULSE[1]
+        points = sweep(VINT_LOW)
+        recover, seconds = latch_recovery(where, folder, tstop)
+        cpu.add(seconds)
+        reach = {}
+        for band, code in (REACH_HIGH, REACH_LOW):
+            with measured:
+                measured.wait_for(lambda: (band, VINT_HIGH) in periods)
+                if periods[band, VINT_HIGH] is None:
+                    raise SimulationError(f"band {band} was not measured at the high end")
+                estimate = reach_estimate(periods, band, code, where["vdd"])
+                shortest = periods[band, VINT_HIGH]
+            reach[band, code] = measure_point(where, folder, band, None, estimate, shortest, code=code)
+            cpu.add(reach[band, code]["cpu"])
+        points += high.result()
     points.sort(key=lambda point: (point["band"], point["vint"]))
 
     with open(folder / f"osc_{where['name']}.csv", "w", newline="") as handle:
@@ -414,6 +496,9 @@ def main():
     print(f"overlap_min_pct = {overlap_pct(ends):.2f}")
     print(f"div2_error_pct = {100 * div2_error:.3f}")
     print(f"latch_recover_ns = {recover * 1e9:.4f}")
+    for label, (band, code) in (("high", REACH_HIGH), ("low", REACH_LOW)):
+        print(f"reach_{label}_ghz = {reach[band, code]['f_ring'] / 1e9:.4f}")
+        print(f"reach_{label}_vint_v = {reach[band, code]['vint']:.4f}")
     print(cpu.line())
 
     if div2_error > DIV2_TOLERANCE:

@@ -111,3 +111,21 @@ def test_quick_step_follows_the_period_within_its_range(period, step):
 
 def test_plain_settings_keep_the_operating_point_search():
     assert "gminsteps" not in PLAIN["options"] and "gminsteps" in quick_solver(NS)["options"]
+
+
+# reach runs at the inner preset codes
+
+def test_reach_estimate_interpolates_on_the_nominal_dac():
+    from osc import reach_estimate
+    periods = {(0, VINT_LOW): 0.4 * NS, (0, VINT_HIGH): 0.2 * NS}
+    # code 63 at 0.7 V is 0.45 V, the high end; code 0 is 0.2 V, the low end
+    assert reach_estimate(periods, 0, 63, 0.7) == close(0.2 * NS * (1 + PERIOD_MARGIN))
+    assert reach_estimate(periods, 0, 0, 0.7) == close(0.4 * NS * (1 + PERIOD_MARGIN))
+    # the DAC falls with the supply, so the same code gives a longer period at 0.665 V
+    assert reach_estimate(periods, 0, 55, 0.665) > reach_estimate(periods, 0, 55, 0.7)
+
+
+def test_reach_estimate_stays_inside_the_band():
+    from osc import reach_estimate
+    periods = {(3, VINT_LOW): 0.4 * NS, (3, VINT_HIGH): 0.2 * NS}
+    assert reach_estimate(periods, 3, 63, 0.8) == close(0.2 * NS * (1 + PERIOD_MARGIN))
