@@ -6,7 +6,9 @@
 // two flops and whose result is read only after the gate has closed.
 
 // The search keeps VPRE_MARGIN codes clear of each end of the VINT window. At tt the ring moves
-// 0.45 to 0.56% a code at the lock points, so 8 codes hold a 3% drift plus one count.
+// 0.45 to 0.56% a code at the lock points, so 8 codes hold about 4% of drift less one count.
+// The ring drifts by 19 to 28% between 0 and 100 C, which no margin inside the window holds, so
+// a point loses lock on the way and is searched again (control logic document, Inner VPRE limits).
 module tileclk_ctrl #(
   parameter int unsigned BIAS_WAIT = 1024,
   parameter int unsigned VPRE_MARGIN = 8

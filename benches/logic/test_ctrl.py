@@ -15,9 +15,10 @@ HOLD_CYCLES = 1024
 SETTLE_LIMIT = 2e-6
 SHORTEST_PCT = 95
 
-# Ring drift between the extremes of temperature and supply at a fixed VINT, taken from the
-# figure the design review works with until the osc bench measures it at both extremes.
-DRIFT = 0.03
+# Ring drift between the extremes of temperature at a fixed band and preset code, from the drift
+# script at tt (schematic): a point found at 100 C runs up to 22.1% slow at 0 C. Calibrating
+# 1 + DRIFT/2 fast and running 1 - DRIFT/2 slow is that 22% of cooling.
+DRIFT = 0.25
 
 
 def target(point):

@@ -61,14 +61,40 @@ fails keeps its valid bit low and raises cal_fail, and the sweep goes on with th
 ### Inner VPRE limits
 
 The search uses codes 8 to 55 and never the window's ends (VPRE_MARGIN = 8). The band rule puts
-the target in the upper part of a band, so a ring that slows down after calibration is the side
-to watch, and the room above the target is at least the margin. On the ring measured at tt
-(schematic) one code moves the frequency by 0.45 to 0.56% at the five lock points. A drift of
-3% plus one count of a 256-cycle window then needs 7.5 codes, so we keep 8. With a margin of 4
-the 2 GHz point sat at code 59 of band 15 with 1.8% of room, and the drift case below failed.
-At ss the loop bench measured the ring's gain on VINT at 1.81 GHz/V at 4 GHz, where 8 codes
-are only about 1.4%. The margin must be checked again once the osc bench measures the ring's
-drift at both ends of temperature and supply, and the drift case checks 3% until then.
+the target in the upper part of a band, so the room above the target is at least the margin.
+On the ring measured at tt (schematic) one code moves the frequency by 0.45 to 0.56% at the five
+lock points, so 8 codes hold a drift of about 4% less one count of a 256-cycle window. With a
+margin of 4 the 2 GHz point sat at code 59 of band 15 with 1.8% of room.
+
+Temperature moves the ring far more than that. The drift script (`tools/drift.py`, run as
+`signoff sim signoff/tileclk.toml drift --corner tt`, outside CI) runs the logic's search on the
+model over band tables measured on transistors at 0 °C and at 100 °C. It then runs every band
+and code that the search found on transistors at both temperatures, with VINT from the preset
+DAC in the deck. At tt (schematic, fixed load of 20 fF) a point found at 100 °C runs 19.0 to
+22.1% slow at 0 °C, and a point found at 0 °C runs 23.4 to 27.6% fast at 100 °C:
+
+| N | found at 100 °C (band, code) | at 0 °C | found at 0 °C (band, code) | at 100 °C |
+|---|---|---|---|---|
+| 8 | 13, 55 | −19.0% | 9, 50 | +27.0% |
+| 10 | 9, 50 | −21.3% | 6, 49 | +27.6% |
+| 12 | 7, 53 | −20.1% | 4, 48 | +27.4% |
+| 14 | 5, 51 | −20.6% | 3, 53 | +23.4% |
+| 16 | 3, 45 | −22.1% | 1, 48 | +23.7% |
+
+At ss the same decks give +9.5% for band 0 at code 55 and +21% for band 8 at code 40 from 0 to
+100 °C. The V2I's current at a fixed VINT rises by 15 to 25% over the range, because its base
+follows the bias unit, which rises with absolute temperature, and because the VINT device sits
+below its zero-temperature-coefficient point (a gate voltage of about 0.43 to 0.45 V in this
+kit) at every code. The ring itself runs 2 to 5% slower hot at a fixed current, which takes
+back only a little of it.
+
+A 22% drift needs 40 to 50 codes at tt, more than the window can give, so no margin holds it.
+We keep 8 codes. A point found at one end of temperature loses lock on the way to the other end,
+and the logic then searches again at the current point (see Closed loop and lock). The drift
+case calibrates 12.5% fast and runs 12.5% slow, which is the 22% of cooling measured at tt, and
+it is listed as a miss of the logic bench. The cure belongs in the V2I, whose current at a fixed
+VINT must hold within a few percent over temperature, and the margin must then be sized again
+from the drift of that V2I.
 
 ### Counts that are not believed
 
@@ -143,7 +169,7 @@ window_gate is a half-cycle path of 2 ns.
 | DR-8 | a point with no band reaching the target fails and raises cal_fail. Zero counts are never results, and lock uses 256-cycle windows within one count |
 | DR-9 | a zero count drops and raises en_ring and retries twice, then fails the point |
 | DR-10 | VINT is preset for 8 REF cycles before the band switches |
-| DR-12 | the search uses inner codes 8 to 55, which leave room for a 3% drift at tt |
+| DR-12 | the search uses inner codes 8 to 55, which leave room for about 4% of drift at tt; the measured drift over temperature is larger (Inner VPRE limits) |
 | DR-13 | a downward hop switches to the slower band in its first cycle, before VINT moves |
 | DR-14 | lock is judged on a total accumulated across windows |
 | DR-15 | the PFD is held clear while the counter is held, the new M loads during the hold, and both restart on one REF edge |
@@ -183,10 +209,10 @@ so the list cannot go stale. The same misses stand in `signoff/pending`.
 | hop_down_4p0_to_3p5 | measured figures | as above, against the 4 GHz period |
 | all_hops_shortest_period | all 20 hops between the five points | shortest period at least 95% of the faster point's |
 | back_to_back_hops | ten hops, each as soon as the last ends | locked held, no search, on target |
-| drift_between_extremes | calibrated 1.5% fast, drifted to 1.5% slow | lock held at every point, VINT within 0.2 to 0.45 V |
+| drift_between_extremes | calibrated 12.5% fast, drifted to 12.5% slow | lock held at every point, VINT within 0.2 to 0.45 V |
 
-The ring figures of the drift case are the measured ones times 1.015 for calibration and times
-0.985 for the rest of the run.
+The ring figures of the drift case are the measured ones times 1.125 for calibration and times
+0.875 for the rest of the run.
 
 ## Results
 
