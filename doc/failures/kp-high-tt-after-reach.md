@@ -14,7 +14,7 @@ Model bench, schematic, wire_scale 1:
 | 14 | 3, 49 | 0.1990 | 3, 45 | 0.1215 |
 | 16 | 2, 52 | 0.1467 | 2, 50 | 0.1460 |
 
-At tt Kp reaches 0.199 at N = 14, over the 0.183 that it met with the 31 fF load (0.139 to 0.165 in the CI run of commit 66ef50c). At ss the 4 GHz point, which sat in band 0 near its switch-limited top, now sits in band 2 with Kp 0.146 instead of 0.108, and the least Kp at ss moves to N = 12 in band 5 (0.1067).
+At tt Kp reaches 0.199 at N = 14, over the 0.183 that it met with the 31 fF load (0.139 to 0.165 in the CI run of commit 66ef50c). At ff it is 0.1314 to 0.1859, again over at N = 14 (band 4, code 54). An earlier ff run of the same circuit, with the ring gain from half the lock span, gave 0.148 to 0.175, so these figures move by about 10% with the way the gain and the IPROP share are read. At ss the 4 GHz point, which sat in band 0 near its switch-limited top, now sits in band 2 with Kp 0.146 instead of 0.108, and the least Kp at ss moves to N = 12 in band 5 (0.1067).
 
 ## Cause
 The IPROP share at tt is 4.6 to 5.5, against 3.1 to 4.0 at ss, and the ring's gain per unit of current at the lock points rose with the smaller load. Each band now steps by about 21% rather than 17%, so the lock points sit at other places in their bands. We have not separated the two effects.
