@@ -104,7 +104,7 @@ def main():
         for temp, found in settings.items():
             for n, setting in found.items():
                 if setting is None:
-                    print(f"N = {n}: no band reaches the target at {temp:g} C")
+                    print(f"N {n}: no band reaches the target at {temp:g} C")
                     continue
                 for other in TEMPERATURES:
                     jobs[temp, n, other] = pool.submit(ring_at, runs[other], cpu, *setting, model.TREF / n)
@@ -118,7 +118,7 @@ def main():
                 continue
             here, there = frequencies[temp, n, temp], frequencies[temp, n, other]
             drift = 100 * (there / here - 1)
-            print(f"N = {n:2d}, found at {temp:3g} C: band {setting[0]:2d} code {setting[1]:2d}, "
+            print(f"N {n:2d}, found at {temp:3g} C: band {setting[0]:2d} code {setting[1]:2d}, "
                   f"{here / 1e9:.4f} GHz there, {there / 1e9:.4f} GHz at {other:g} C, {drift:+.2f}%")
             key = "cooled" if other < temp else "warmed"
             worst[key] = drift if key not in worst else (min if key == "cooled" else max)(worst[key], drift)
