@@ -65,16 +65,14 @@ nk_p3 P3 N3 fp3 VSS nmos_lvt l=20n nfin=106
 nk_n3 N3 P3 fn3 VSS nmos_lvt l=20n nfin=106
 
 * fixed load
-* 20 fF rather than 31 fF, so band 0 reaches 4.2 GHz at the upper inner preset code at ss and
-* 0 C. The devices add about 34 fF a node, so the bank's unit now steps band 0 by about 21%.
-cfix_P0 P0 VSS {20f*cap_scale}
-cfix_P1 P1 VSS {20f*cap_scale}
-cfix_P2 P2 VSS {20f*cap_scale}
-cfix_P3 P3 VSS {20f*cap_scale}
-cfix_N0 N0 VSS {20f*cap_scale}
-cfix_N1 N1 VSS {20f*cap_scale}
-cfix_N2 N2 VSS {20f*cap_scale}
-cfix_N3 N3 VSS {20f*cap_scale}
+cfix_P0 P0 VSS {31f*cap_scale}
+cfix_P1 P1 VSS {31f*cap_scale}
+cfix_P2 P2 VSS {31f*cap_scale}
+cfix_P3 P3 VSS {31f*cap_scale}
+cfix_N0 N0 VSS {31f*cap_scale}
+cfix_N1 N1 VSS {31f*cap_scale}
+cfix_N2 N2 VSS {31f*cap_scale}
+cfix_N3 N3 VSS {31f*cap_scale}
 
 * Band bank, B high switches the capacitor in. The switch fins grow with
 * the capacitor so every bit has the same RC.

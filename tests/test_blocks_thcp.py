@@ -109,25 +109,3 @@ def test_missing_div_edge_is_refused(monkeypatch, tmp_path):
     monkeypatch.setattr(blocks, "run", fake_run({}, drop_div=5))
     with pytest.raises(SimulationError):
         blocks.thcp_gain(WHERE, tmp_path, spice.CpuLog(), LEAD, 0, 0.4, 0.32)
-
-
-def test_rows_near_the_lock_runs_are_dropped():
-    from tileclk.blocks import LOCK_SPAN, clear_of_lock
-    vint = 0.38617
-    rows = [(0.21359, 1.0, 1.0), (vint + 0.6 * LOCK_SPAN, 2.0, 2.0), (vint - 0.9 * LOCK_SPAN, 3.0, 3.0),
-            (vint + 1.0 * LOCK_SPAN, 4.0, 4.0), (vint - 1.5 * LOCK_SPAN, 5.0, 5.0)]
-    kept = clear_of_lock(rows, vint)
-    assert [row[1] for row in kept] == [1.0, 4.0, 5.0]
-
-
-def test_lock_rows_give_the_span_secant():
-    from tileclk import model
-    from tileclk.blocks import LOCK_SPAN, lock_rows
-    vint = 0.37489
-    below = {"iring": 2.60383e-3, "freq": 3.96393e9}
-    above = {"iring": 2.63671e-3, "freq": 4.04276e9}
-    rows = [(0.21359, 2.10351e-3, 2.97794e9)] + lock_rows(vint, below, above)
-    band = model.Band(*(np.array(column) for column in zip(*rows)))
-    slope = model._slope(2.62e-3, band.iring, band.freq)
-    assert slope == pytest.approx((4.04276e9 - 3.96393e9) / (2.63671e-3 - 2.60383e-3), rel=1e-9)
-    assert [row[0] for row in rows[1:]] == pytest.approx([vint - LOCK_SPAN / 2, vint + LOCK_SPAN / 2])

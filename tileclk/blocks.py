@@ -458,27 +458,6 @@ def band_ends(where, folder, cpu, band, dac, vbn, ratio=LOW_END_RATIO):
     return [(low, lower["iring"], lower["freq"]), (high, upper["iring"], upper["freq"])]
 
 
-def clear_of_lock(rows, vint):
-    """The table rows that sit at least half a lock span from each of the three lock runs.
-
-    The lock runs share one length. A probe point from a run of another length sits a few
-    microamps off, so one close to a lock run hides the ring gain between them, and at ss a
-    probe 0.6 mV above the upper lock run read 1.7 uA less ring current than it.
-    """
-    return [row for row in rows if abs(row[0] - vint) >= LOCK_SPAN]
-
-
-def lock_rows(vint, below, above):
-    """Table rows of the ring runs at the two ends of the lock span around vint.
-
-    The run at the lock VINT itself stays out of the table. The ring current of runs at
-    different VINT carries a few microamps of noise, so a slope over half the span can be
-    50% off (band 2 at ss read 3.95 GHz/mA below the lock run and 1.71 above it), while the
-    span's secant halves the error.
-    """
-    return [(vint - LOCK_SPAN / 2, below["iring"], below["freq"]), (vint + LOCK_SPAN / 2, above["iring"], above["freq"])]
-
-
 def characterise(where, folder, cpu, points=model.POINTS, levels=None, all_bands=False, on_rings=None):
     """Blocks at the corner: DAC, ring tables, THCP gains, pump and PFD, from transistor runs.
 
@@ -539,8 +518,11 @@ def characterise(where, folder, cpu, points=model.POINTS, levels=None, all_bands
             raise SimulationError(f"no band reaches {n / TREF / 1e9:g} GHz at the upper inner preset")
 
         # the ring around the lock VINT, and the share of IPROP that reaches it
+        # Within the lock span the table holds only the lock runs, which share one length. A
+        # probe point from a run of another length sits a few microamps off, and so close to the
+        # lock runs that the ring gain between them is lost in it.
         vint = model.vint_for(blocks_from(4.0), setting.band, n / TREF)
-        table[setting.band] = clear_of_lock(table[setting.band], vint)
+        table[setting.band] = [row for row in table[setting.band] if abs(row[0] - vint) > LOCK_SPAN / 2]
 
         # The share is a difference of a few tens of microamps on about 2.5 mA, so it comes from
         # a pair of runs of the same length at the same VINT, never from the table. The four
@@ -551,7 +533,9 @@ def characterise(where, folder, cpu, points=model.POINTS, levels=None, all_bands
             below, above, base, pulled = (future.result() for future in futures)
         if base["tstop"] != pulled["tstop"]:
             raise SimulationError(f"the pulled ring run at {n / TREF / 1e9:g} GHz had another length")
-        table[setting.band] += lock_rows(vint, below, above)
+        table[setting.band] += [(vint - LOCK_SPAN / 2, below["iring"], below["freq"]),
+                                (vint + LOCK_SPAN / 2, above["iring"], above["freq"]),
+                                (vint, base["iring"], base["freq"])]
         k_prop[n] = (pulled["iring"] - base["iring"]) / PULL
         operating[n] = (setting.band, vint, above["iramp"])
 

@@ -108,8 +108,10 @@ Temperature moves the ring far more than that. The drift script (`tools/drift.py
 `signoff sim signoff/tileclk.toml drift --corner tt`, outside CI) runs the logic's search on the
 model over band tables measured on transistors at 0 °C and at 100 °C. It then runs every band
 and code that the search found on transistors at both temperatures, with VINT from the preset
-DAC in the deck. At tt (schematic, fixed load of 20 fF) a point found at 100 °C runs 19.0 to
-22.1% slow at 0 °C, and a point found at 0 °C runs 23.4 to 27.6% fast at 100 °C:
+DAC in the deck. It was run on a ring with a 20 fF fixed load, which was tried for reach and
+not kept (the ring as built has 31 fF), but the drift comes from the V2I, which both rings
+share. At tt (schematic) a point found at 100 °C runs 19.0 to 22.1% slow at 0 °C, and a point
+found at 0 °C runs 23.4 to 27.6% fast at 100 °C:
 
 | N | found at 100 °C (band, code) | at 0 °C | found at 0 °C (band, code) | at 100 °C |
 |---|---|---|---|---|

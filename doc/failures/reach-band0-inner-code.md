@@ -9,5 +9,11 @@ Band 0 ran 3.998 GHz at ss and 100 C (VINT 0.393 V) and 3.637 GHz at ss and 0 C 
 ## Cause
 The DAC is a divider from VDD, so code 55 gives 0.393 V at 0.665 V instead of 0.418 V. The V2I current falls by 13% from 100 to 0 C at that VINT (the base follows the PTAT bias unit and the VINT device sits below its zero-temperature-coefficient point), and the ring slows by 9% with it. At ss the top of band 0 was also partly limited by the switching devices.
 
-## Fix
-The fixed load is now 20 fF a node. The ring's own devices add about 34 fF, so the node capacitance falls by about 17%. In the same decks band 0 runs 4.403 GHz at ss and 0 C and 4.817 GHz at ss and 100 C at code 55, and one code moves it by about 0.9% at ss and 0 C, so the top is no longer switch limited. The bank's unit now steps band 0 by about 21% rather than 17%.
+## Attempt and what stands
+With 20 fF of fixed load a node the node capacitance falls by about 17%, and in the same decks
+band 0 runs 4.403 GHz at ss and 0 C and 4.817 GHz at ss and 100 C at code 55, with one code
+moving it by about 0.9% at ss and 0 C, so the top is no longer switch limited. That ring met
+`reach_high` and `reach_low` at every corner and at ss and 0 C, but it raised Kp over its window
+at tt and ff (`kp-high-tt-after-reach.md`), two rows that the 31 fF ring meets, so the ring
+keeps 31 fF and `reach_high` stays a measured miss. A smaller Kp spread over the corners, or a
+DAC top that does not fall with VDD, is where the next attempt goes.

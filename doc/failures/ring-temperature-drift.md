@@ -1,7 +1,7 @@
 # Ring drift over temperature beyond any inner preset margin
 
 ## What was tried
-The logic keeps 8 preset codes above and below the codes its search may use, sized at tt for a 3% drift after calibration. The drift script (`tools/drift.py`, `signoff sim signoff/tileclk.toml drift --corner tt`, schematic, fixed load 20 fF) found every DVFS point by the logic's search on band tables measured at 0 °C and at 100 °C, and ran each band and code it found on transistors at both temperatures with VINT from the preset DAC.
+The logic keeps 8 preset codes above and below the codes its search may use, sized at tt for a 3% drift after calibration. The drift script (`tools/drift.py`, `signoff sim signoff/tileclk.toml drift --corner tt`, schematic, on the ring with the 20 fF fixed load that was tried for reach and not kept) found every DVFS point by the logic's search on band tables measured at 0 °C and at 100 °C, and ran each band and code it found on transistors at both temperatures with VINT from the preset DAC.
 
 ## What was seen
 At tt a point found at 100 °C runs 19.0 to 22.1% slow at 0 °C, and a point found at 0 °C runs 23.4 to 27.6% fast at 100 °C. At ss, decks of the osc bench with the bias cell's unit at each temperature give +9.5% for band 0 at code 55 and +21% for band 8 at code 40 from 0 to 100 °C. Eight codes hold about 4% at tt, and a 22% drift would need 40 to 50 codes. The logic bench's drift case, which now calibrates 12.5% fast and runs 12.5% slow, is listed as a miss.
