@@ -136,7 +136,7 @@ Verilog, GNU make and Python 3 with the packages in `requirements.txt` (cocotb a
 
 | What | Command |
 |---|---|
-| main job: the whole transistor loop at one corner, about 42 CPU minutes | `make loop CORNER=tt` |
+| main job: the whole transistor loop at one corner, about 42 CPU minutes, with its progress shown from `build/full_loop_tt.progress` | `make loop CORNER=tt` |
 | tests | `make test` |
 | one bench at one corner | `make bench BENCH=model CORNER=ss` |
 | the whole sign-off | `make signoff` |

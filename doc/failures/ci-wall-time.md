@@ -1,0 +1,29 @@
+# CI over its 30 minutes on 8 cores
+
+## What is seen
+Every whole run of `.ci/run` on a clean clone has taken longer than the 30-minute aim, and
+most have spent more than the 200 CPU minutes that the budget allows. The benches run side by
+side, so the loop bench at ff, whose settling run must use a 2 ps step, sets the wall time of
+the rows, and the planted faults rerun the model, osc and logic benches after the rows.
+
+| Run | Wall time | CPU (benches' `cpu_s`) | What changed before it |
+|---|---|---|---|
+| commit 4b97e30 | 54 min 19 s | 217 min | first run with the model, the logic and the split loop bench |
+| commit 91e80eb | 53 min 18 s | 201 min | tile decks from a solved operating point, pump and THCP runs side by side, osc bench 2.5 times cheaper |
+| commit 66ef50c | 40 min 55 s | 208 min | settling run on the ring line through the preset and started beside the trim, codes returned before the THCP and pump runs end, bands, lock points, THCP halves and cocotb cases side by side, operating points without gmin steps, THCP characterised into the ring's headers and footers |
+
+## Attempts since
+- The osc bench measures the two ends of the tuning window as two sweeps side by side, with the
+  latch run beside them (2.6 instead of 4 to 7 minutes at tt), and the loop bench runs what its
+  settling run does not wait on at a lower priority (loop at ff in 22.6 minutes beside one
+  other bench).
+- The frequency step moved into a deck of its own beside the settling run
+  (`settle-split-frequency-step.md`). It was not in lock when the step came, so the split was
+  taken out.
+
+## Cause
+With every core busy a run costs 30 to 45% more CPU than alone, so the rows need about 20
+minutes for their CPU alone, and the ff settling run (330 ns of lock and a 32-cycle frequency
+step at 2 ps) sets them near 30. The faults add about 10 minutes after the rows. Each matched
+leg built from repeated devices and each new bench adds to both, and neither can be taken out
+without weakening the design or the checks.
