@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
-"""Integral path bench: PFD reset width, pump current, up/down mismatch, gain, dead zone and VINT preset."""
+"""Integral path bench: PFD reset width, pump current, up/down mismatch, gain, dead zone, zero offset over
+mismatch seeds and VINT preset."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -9,7 +11,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from osc import bias_unit  # noqa: E402
-from tileclk import spice  # noqa: E402
+from tileclk import mismatch, spice  # noqa: E402
+from tileclk.measure import MeasureError  # noqa: E402
 
 TREF = 4e-9
 EDGE = 20e-12
@@ -40,6 +43,12 @@ PRESET_RUN = 8 * TREF
 SENSE_RESISTOR = 2
 PRESET_TOLERANCE = 5e-3
 
+# zero offset under mismatch, seeds 1 to 10 on the pump and PFD
+SIGMA = 0.015
+SEEDS = range(1, 11)
+PFD_SEED_OFFSET = 100
+OFFSET_ERRORS = [-150, -50, 0, 50, 150]
+WORKERS = 2
 
 
 def bias_diodes(where):
@@ -264,6 +273,97 @@ def pulses(time, wave, level):
     return rise[:count], fall[:count]
 
 
+def cycle_records(time, ref_rise, div_rise, current, cycles):
+    """Measured error in ps and charge into VINT in fC of every cycle."""
+    records = []
+    for index, (error, vint, kind) in enumerate(cycles):
+        source = T_FIRST + index * TREF
+        ref_edge = nearest(ref_rise, source, 200e-12)
+        div_edge = nearest(div_rise, source + error * 1e-12, 200e-12)
+        start, end = source - WINDOW_BEFORE, source + WINDOW_AFTER
+        inside = (time >= start) & (time <= end)
+        charge = np.trapezoid(current[inside], time[inside])
+        records.append({"nominal": error, "error": (div_edge - ref_edge) * 1e12, "vint": vint, "kind": kind,
+                        "charge": charge * 1e15, "ref": ref_edge, "div": div_edge})
+    return records
+
+
+def zero_crossing(errors, charges):
+    """Phase error at which the charge into VINT is zero, between the two neighbouring errors that bracket it.
+
+    The charge is piecewise linear in the error with its kink at zero, where UP and DN swap
+    roles, so a line between neighbours that both sit on one side of the kink is exact. The
+    charge must rise with the error and change sign exactly once.
+    """
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.ndim != 1 or errors.shape != charges.shape or errors.size < 2:
+        raise MeasureError(f"errors of shape {errors.shape} against charges of shape {charges.shape}")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise MeasureError("errors or charges hold NaN or Inf")
+    order = np.argsort(errors)
+    errors, charges = errors[order], charges[order]
+    if np.any(np.diff(errors) <= 0):
+        raise MeasureError("two cycles at the same error")
+    if np.any(np.diff(charges) <= 0):
+        raise MeasureError("the charge does not rise with the error")
+    if not charges[0] < 0 < charges[-1]:
+        raise MeasureError(f"the charge keeps its sign from {errors[0]:g} to {errors[-1]:g} ps")
+    above = int(np.argmax(charges > 0))
+    low, high = above - 1, above
+    return float(errors[low] - charges[low] * (errors[high] - errors[low]) / (charges[high] - charges[low]))
+
+
+def spread(offsets):
+    """Worst offset (largest magnitude, with its sign), mean and sample sigma of the seeds' offsets."""
+    try:
+        values = np.asarray(list(offsets), dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"offsets are not numbers ({error})") from None
+    if values.ndim != 1 or values.size < 2:
+        raise MeasureError(f"{values.size} offsets, at least two needed")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("offsets hold NaN or Inf")
+    worst = float(values[np.argmax(np.abs(values))])
+    return worst, float(np.mean(values)), float(np.std(values, ddof=1))
+
+
+def varied_netlist(where, seed):
+    """The corner's netlist with delvtrand on every transistor of cp and pfd.
+
+    The PFD draws from seed + PFD_SEED_OFFSET, so that its devices do not take the
+    pump's values in line order.
+    """
+    text = Path(where["netlist"]).read_text()
+    text = mismatch.vary_cell(text, "cp", seed, SIGMA)
+    text = mismatch.vary_cell(text, "pfd", seed + PFD_SEED_OFFSET, SIGMA)
+    path = where["dir"] / f"cells_seed{seed}.spice"
+    path.write_text(text)
+    return path
+
+
+def offset_run(where, name, netlist=None):
+    """Zero offset in ps of the PFD and pump at the middle of the window, and the run's CPU seconds."""
+    if netlist is not None:
+        where = dict(where, netlist=str(netlist))
+    cycles = [(0, VINT_MID, "settle")] + [(error, VINT_MID, "offset") for error in OFFSET_ERRORS]
+    output = f"{name}.txt"
+    deck, t_stop = transient_deck(where, f"zero offset, {name}", cycles, output)
+    folder = where["dir"]
+    _, seconds = spice.run(deck, name, folder, outputs=[output], tstop=t_stop)
+    time, ref, div, _, _, _, current = spice.read_wrdata(folder / output)
+    vdd = where["vdd"]
+    records = cycle_records(time, crossings(time, ref, vdd / 2, True), crossings(time, div, vdd / 2, True),
+                            current, cycles)
+    measured = [record for record in records if record["kind"] == "offset"]
+    try:
+        offset = zero_crossing([r["error"] for r in measured], [r["charge"] for r in measured])
+    except MeasureError as error:
+        print(f"pump: {name}: {error}", file=sys.stderr)
+        offset = None
+    return offset, seconds
+
+
 def main():
     where = spice.corner()
     folder = where["dir"]
@@ -306,16 +406,7 @@ def main():
     up_rise, up_fall = pulses(time, up, vdd / 2)
     dn_rise, dn_fall = pulses(time, dn, vdd / 2)
 
-    records = []
-    for index, (error, vint, kind) in enumerate(cycles):
-        source = T_FIRST + index * TREF
-        ref_edge = nearest(ref_rise, source, 200e-12)
-        div_edge = nearest(div_rise, source + error * 1e-12, 200e-12)
-        start, end = source - WINDOW_BEFORE, source + WINDOW_AFTER
-        inside = (time >= start) & (time <= end)
-        charge = np.trapezoid(current_vint[inside], time[inside])
-        records.append({"nominal": error, "error": (div_edge - ref_edge) * 1e12, "vint": vint, "kind": kind,
-                        "charge": charge * 1e15, "ref": ref_edge, "div": div_edge})
+    records = cycle_records(time, ref_rise, div_rise, current_vint, cycles)
 
     # reset width and full-range PFD response
     widths = []
@@ -370,6 +461,24 @@ def main():
                                  for r in group if np.sign(r["nominal"]) == sign]) for sign in (1, -1)}
         dynamic_mismatch = max(dynamic_mismatch, abs(200 * (slopes[1] - slopes[-1]) / (slopes[1] + slopes[-1])))
 
+    # zero offset without mismatch and on every seed, two runs at a time
+    runs = {None: None}
+    runs.update({seed: varied_netlist(where, seed) for seed in SEEDS})
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = {seed: pool.submit(offset_run, where, "offset" if seed is None else f"offset_seed{seed}", netlist)
+                for seed, netlist in runs.items()}
+        offsets = {}
+        failed = None
+        for seed, job in jobs.items():
+            try:
+                offsets[seed], seconds = job.result()
+                cpu.add(seconds)
+            except spice.SimulationError as error:
+                cpu.add(error.cpu)
+                failed = failed or error
+    if failed:
+        raise failed
+
     # preset across the window
     deck, t_stop = preset_deck(where, "preset.txt")
     _, seconds = spice.run(deck, "preset", folder, outputs=["preset.txt"], tstop=t_stop)
@@ -394,6 +503,20 @@ def main():
     print(f"gain_linearity_pct = {linearity:.2f}")
     print(f"zero_offset_ps = {-intercept / gain:.2f}")
     print(f"range_error_ps = {max(range_errors):.2f}")
+    print(f"# mismatch: delvtrand on every transistor of cp and pfd, normal with sigma {SIGMA * 1e3:g} mV, "
+          f"seeds {SEEDS[0]} to {SEEDS[-1]} (pfd {SEEDS[0] + PFD_SEED_OFFSET} to {SEEDS[-1] + PFD_SEED_OFFSET}), "
+          f"code {GAIN_CODE}, VINT {VINT_MID:g} V")
+    if offsets[None] is not None:
+        print(f"offset_nominal_ps = {offsets[None]:.2f}")
+    seeded = [offsets[seed] for seed in SEEDS]
+    for seed, offset in zip(SEEDS, seeded):
+        if offset is not None:
+            print(f"offset_seed{seed}_ps = {offset:.2f}")
+    if None not in seeded:
+        worst, mean, sigma = spread(seeded)
+        print(f"offset_worst_ps = {worst:.2f}")
+        print(f"offset_mean_ps = {mean:.2f}")
+        print(f"offset_sigma_ps = {sigma:.2f}")
     print(f"preset_settle_ns = {settle:.2f}")
     print(f"clear_peak_mv = {clear_peak * 1e3:.1f}")
     print(cpu.line())

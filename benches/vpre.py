@@ -15,6 +15,7 @@ VINT_WINDOW = (0.2, 0.45)
 PRESET_TIME = 32e-9
 RUN_AFTER = 2e-9
 START_TOLERANCE = 1e-3
+LEAK_POINTS = 11
 
 # (start, code): the far end of the window to the other end's code, and to the middle codes
 STEPS = [("high", 0), ("low", CODES - 1), ("high", CODES // 2 - 1), ("low", CODES // 2)]
@@ -70,23 +71,43 @@ def settle_error_lsb(t, vint, t_start, final, lsb, delay=PRESET_TIME):
 
 
 
-def leak_deck(where, output):
-    """Current drawn from a forced VINT across the window with PRE low and the DAC resting at 0 V."""
+def leak_window(low, high):
+    """VINT span of the leak sweep: the window, widened to the DAC's own ends at the corner."""
+    return min(VINT_WINDOW[0], low), max(VINT_WINDOW[1], high)
+
+
+def leak_deck(where, span, output):
+    """Current drawn from a forced VINT across span with PRE low and the DAC resting at 0 V."""
     vdd = where["vdd"]
+    low, high = span
     lines = [f"* VINT leakage with the preset off, {where['name']}", spice.preamble(where)]
     lines += fixture(where)
     lines += code_sources(vdd, 0)
     lines += [
         "vpre_in pre_s 0 0",
         "rpre pre_s pre 1k",
-        f"vforce vint 0 {VINT_WINDOW[0]:g}",
+        f"vforce vint 0 {low:.6g}",
         ".control",
-        f"dc vforce {VINT_WINDOW[0]:g} {VINT_WINDOW[1]:g} {(VINT_WINDOW[1] - VINT_WINDOW[0]) / 4:g}",
+        f"dc vforce {low:.6g} {high:.6g} {(high - low) / (LEAK_POINTS - 1):.6g}",
         f"wrdata {output} i(vforce)",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def worst_leak(vint, current, span):
+    """Largest leak current over the sweep, in magnitude; the sweep must cover span."""
+    vint = np.asarray(vint, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if vint.ndim != 1 or vint.shape != current.shape or vint.size < 2:
+        raise measure.MeasureError(f"leak sweep of {vint.size} points against {current.size} currents")
+    if not (np.all(np.isfinite(vint)) and np.all(np.isfinite(current))):
+        raise measure.MeasureError("leak sweep holds NaN or Inf")
+    if vint.min() > span[0] + 1e-6 or vint.max() < span[1] - 1e-6:
+        raise measure.MeasureError(f"leak sweep spans {vint.min():.4f} to {vint.max():.4f} V, "
+                                   f"not {span[0]:.4f} to {span[1]:.4f} V")
+    return float(np.max(np.abs(current)))
 
 
 
@@ -119,10 +140,12 @@ def main():
         if abs(final - volts[code]) > 0.1 * curve["lsb"]:
             raise spice.SimulationError(f"code {code}: VINT settles at {final:.5f} V, the DAC alone at {volts[code]:.5f} V")
 
-    # VINT leakage with the preset off
-    _, seconds = spice.run(leak_deck(where, "leak.txt"), "leak", folder, outputs=["leak.txt"])
+    # VINT leakage with the preset off, over the window and the DAC's span at this corner
+    span = leak_window(curve["low"], curve["high"])
+    _, seconds = spice.run(leak_deck(where, span, "leak.txt"), "leak", folder, outputs=["leak.txt"])
     cpu.add(seconds)
-    _, leak = spice.read_wrdata(folder / "leak.txt")
+    leak_vint, leak = spice.read_wrdata(folder / "leak.txt")
+    leak = worst_leak(leak_vint, leak, span)
 
     # worst-case steps from the far ends of the window
     starts = {"high": max(VINT_WINDOW[1], curve["high"]), "low": min(VINT_WINDOW[0], curve["low"])}
@@ -151,7 +174,7 @@ def main():
     print(f"vpre_settle_lsb = {max(errors):.4f}")
     print(f"vpre_power_uw = {np.max(supply) * vdd * 1e6:.2f}")
     print(f"vpre_off_na = {-off_supply[0] * 1e9:.3f}")
-    print(f"vint_leak_na = {np.max(np.abs(leak)) * 1e9:.3f}")
+    print(f"vint_leak_na = {leak * 1e9:.3f}")
     print(cpu.line())
 
 

@@ -8,7 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-from vpre import CODES, read_rows, settle_error_lsb, transfer_figures  # noqa: E402
+from vpre import CODES, leak_window, read_rows, settle_error_lsb, transfer_figures, worst_leak  # noqa: E402
 from tileclk.measure import MeasureError  # noqa: E402
 from tileclk.spice import SimulationError  # noqa: E402
 
@@ -138,3 +138,30 @@ def test_missing_or_garbled_rows_fail(tmp_path, text):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(SimulationError):
         read_rows(tmp_path / "none.txt", 2)
+
+
+# Leak with the preset off
+
+def test_leak_window_widens_to_the_dac():
+    assert leak_window(0.19, 0.4275) == (0.19, HIGH)
+    assert leak_window(0.21, 0.4725) == (LOW, 0.4725)
+    assert leak_window(0.2, 0.45) == (LOW, HIGH)
+
+
+@pytest.mark.parametrize("current", [[-1e-9, -3e-9, 2e-9], [2e-9, -3e-9, -1e-9], [3e-9, -1e-9, -2e-9]])
+def test_worst_leak_is_the_largest_magnitude_in_any_order(current):
+    assert worst_leak([0.2, 0.3, 0.45], current, (LOW, HIGH)) == pytest.approx(3e-9)
+
+
+def test_sweep_short_of_the_window_fails():
+    with pytest.raises(MeasureError):
+        worst_leak([0.2, 0.3, 0.4], [1e-9, 2e-9, 3e-9], (LOW, HIGH))
+    with pytest.raises(MeasureError):
+        worst_leak([0.25, 0.3, 0.45], [1e-9, 2e-9, 3e-9], (LOW, HIGH))
+
+
+@pytest.mark.parametrize("vint, current", [([0.2, 0.45], [1e-9]), ([], []), ([0.2, 0.45], [np.nan, 1e-9]),
+                                           ([0.2], [1e-9])])
+def test_garbled_leak_sweep_fails(vint, current):
+    with pytest.raises(MeasureError):
+        worst_leak(vint, current, (LOW, HIGH))
