@@ -275,14 +275,16 @@ cnbias nbias VSS {200f*cap_scale}
 * least 0.2 V under its source and its PMOS gate at least 0.25 V over, wherever VINT
 * sits in the window. Each half has twice the fins of the old single switch, so the
 * pair keeps its 250 ohm at ss.
-npre_bp pre_bar PRE VDD VDD pmos_lvt l=20n nfin=4
+npre_bp pre_bar PRE VDD VDD pmos_lvt l=20n nfin=4 $ PRE sees this pair alone
 npre_bn pre_bar PRE VSS VSS nmos_lvt l=20n nfin=4
-npre_n1 VINT PRE pre_mid VSS nmos_lvt l=20n nfin=68
+npre_op pre_on pre_bar VDD VDD pmos_lvt l=20n nfin=8 $ drives the 136 NMOS fins
+npre_on pre_on pre_bar VSS VSS nmos_lvt l=20n nfin=8
+npre_n1 VINT pre_on pre_mid VSS nmos_lvt l=20n nfin=68
 npre_p1 VINT pre_bar pre_mid VDD pmos_lvt l=20n nfin=140
-npre_n2 pre_mid PRE VPRE VSS nmos_lvt l=20n nfin=68
+npre_n2 pre_mid pre_on VPRE VSS nmos_lvt l=20n nfin=68
 npre_p2 pre_mid pre_bar VPRE VDD pmos_lvt l=20n nfin=140
 npre_hn pre_mid pre_bar quiet VSS nmos_lvt l=20n nfin=1 $ holds the middle node while PRE is low
-npre_hp pre_mid PRE quiet VDD pmos_lvt l=20n nfin=1
+npre_hp pre_mid pre_on quiet VDD pmos_lvt l=20n nfin=1
 rquiet_top VDD quiet {200k*res_scale} $ 1.75 uA, stiff against what the DAC half leaks
 rquiet_bottom quiet VSS {200k*res_scale}
 
@@ -327,6 +329,7 @@ cw_dn3_mid dn3_mid VSS {0.15f*wire_scale}
 cw_dn3_sw dn3_sw VSS {0.15f*wire_scale}
 cw_dn3_code dn3_code VSS {0.15f*wire_scale}
 cw_pre_bar pre_bar VSS {0.15f*wire_scale}
+cw_pre_on pre_on VSS {0.15f*wire_scale}
 cw_pre_mid pre_mid VSS {0.15f*wire_scale}
 cw_quiet quiet VSS {0.15f*wire_scale}
 cw_VINT VINT VSS {0.15f*wire_scale}
