@@ -268,25 +268,16 @@ cint VINT VSS {10p*cap_scale}
 cpbias pbias VDD {200f*cap_scale}
 cnbias nbias VSS {200f*cap_scale}
 
-* preset T-switch
-* With PRE low the DAC rests at 0 V, and a single switch leaked 10 nA out of CINT at
-* ss through its NMOS, whose gate and source both sat at 0 V. The middle node is held
-* at half the supply while PRE is low, so the half next to VINT has its NMOS gate at
-* least 0.2 V under its source and its PMOS gate at least 0.25 V over, wherever VINT
-* sits in the window. Each half has twice the fins of the old single switch, so the
-* pair keeps its 250 ohm at ss.
-npre_bp pre_bar PRE VDD VDD pmos_lvt l=20n nfin=4 $ PRE sees this pair alone
+* preset switch
+* The DAC rests at 0 V with PRE low, so the NMOS leaks about 0.9 nA a fin out of
+* CINT at ss while the PMOS is held off by 0.2 V or more. The NMOS is kept to what
+* the bottom of the window needs and the PMOS carries the top. A T-switch stops this
+* leak, but at ss it then leaves the UP switches' own leak into CINT, which this one
+* partly cancels, so the switch stays single until the UP and DN switches leak less.
+npre_bp pre_bar PRE VDD VDD pmos_lvt l=20n nfin=4
 npre_bn pre_bar PRE VSS VSS nmos_lvt l=20n nfin=4
-npre_op pre_on pre_bar VDD VDD pmos_lvt l=20n nfin=8 $ drives the 136 NMOS fins
-npre_on pre_on pre_bar VSS VSS nmos_lvt l=20n nfin=8
-npre_n1 VINT pre_on pre_mid VSS nmos_lvt l=20n nfin=68
-npre_p1 VINT pre_bar pre_mid VDD pmos_lvt l=20n nfin=140
-npre_n2 pre_mid pre_on VPRE VSS nmos_lvt l=20n nfin=68
-npre_p2 pre_mid pre_bar VPRE VDD pmos_lvt l=20n nfin=140
-npre_hn pre_mid pre_bar quiet VSS nmos_lvt l=20n nfin=1 $ holds the middle node while PRE is low
-npre_hp pre_mid pre_on quiet VDD pmos_lvt l=20n nfin=1
-rquiet_top VDD quiet {200k*res_scale} $ 1.75 uA, stiff against what the DAC half leaks
-rquiet_bottom quiet VSS {200k*res_scale}
+npre_n VINT PRE VPRE VSS nmos_lvt l=20n nfin=34 $ 250 ohm at ss with the PMOS, worst over the window
+npre_p VINT pre_bar VPRE VDD pmos_lvt l=20n nfin=70
 
 * wire loads
 cw_pbias pbias VSS {0.15f*wire_scale}
@@ -329,8 +320,5 @@ cw_dn3_mid dn3_mid VSS {0.15f*wire_scale}
 cw_dn3_sw dn3_sw VSS {0.15f*wire_scale}
 cw_dn3_code dn3_code VSS {0.15f*wire_scale}
 cw_pre_bar pre_bar VSS {0.15f*wire_scale}
-cw_pre_on pre_on VSS {0.15f*wire_scale}
-cw_pre_mid pre_mid VSS {0.15f*wire_scale}
-cw_quiet quiet VSS {0.15f*wire_scale}
 cw_VINT VINT VSS {0.15f*wire_scale}
 .ends cp
