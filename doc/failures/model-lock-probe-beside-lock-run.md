@@ -5,3 +5,9 @@ With the 20 fF fixed load, the 3.0 GHz point at ss locks in band 5 at VINT 0.386
 
 ## Fix
 Rows are now kept only a whole lock span or more from the lock VINT, which leaves at least half a span between any probe and the nearest lock run.
+
+## Where it stands
+The 20 fF ring was not kept (`reach-band0-inner-code.md`), and this change to the characterisation
+was taken out with it, because with the 31 fF ring it moves Kp close to the top of its window at
+ff. With the 31 fF ring and the table as before, the model bench at ss gave the same gains as the
+CI run of commit 66ef50c (Kp 0.1077 to 0.1334, Ki 0.00854 to 0.0109).

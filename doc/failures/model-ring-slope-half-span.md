@@ -11,3 +11,9 @@ Runs at different VINT differ by a few microamps of ring current beside the V2I'
 
 ## Fix
 The table now holds only the two runs at the ends of the lock span, so the gain is their secant (2.40 GHz/mA for that point). The run at the lock VINT still serves the IPROP share against its pulled twin of the same length. The same bench then gives Kp 0.1067 to 0.1460, 7.83 to 9.25 MHz and 53.1 deg at ss.
+
+## Where it stands
+The 20 fF ring was not kept (`reach-band0-inner-code.md`), and this change to the characterisation
+was taken out with it, because with the 31 fF ring it moves Kp close to the top of its window at
+ff. With the 31 fF ring and the table as before, the model bench at ss gave the same gains as the
+CI run of commit 66ef50c (Kp 0.1077 to 0.1334, Ki 0.00854 to 0.0109).
