@@ -15,5 +15,6 @@ The table now holds only the two runs at the ends of the lock span, so the gain 
 ## Where it stands
 The 20 fF ring was not kept (`reach-band0-inner-code.md`), and this change to the characterisation
 was taken out with it, so the rows that the 31 fF ring meets are read as before. The change was
-not run with the 31 fF ring. With that ring and the table as before, the model bench at ss gave the same gains as the
+not run with the 31 fF ring. With that ring and the table as before, and before the pump was built from units, the model
+bench at ss gave the same gains as the
 CI run of commit 66ef50c (Kp 0.1077 to 0.1334, Ki 0.00854 to 0.0109).
