@@ -6,8 +6,8 @@ top device for each two cells, 231 devices against 57 before, with the unit curr
 (7.464 uA up and 7.513 uA down at code 8 and tt, DC). On seeds 1 to 10 of 15 mV on every
 transistor of cp and pfd, at code 8 and VINT 0.325 V, the PFD-and-pump zero offset at tt went
 from a worst of -112.6 ps and a sigma of 38.6 ps to a worst of -10.7 ps and a sigma of 3.8 ps,
-and at ss from -87.9 ps and 28.1 ps to -22.5 ps on seed 2 with seeds 6 to 10 still to run,
-which is over the 10 ps lock window (pump bench offset runs, schematic, wire_scale 1).
+and at ss from -87.9 ps and 28.1 ps to a worst of -22.5 ps and a sigma of 6.5 ps, which is over
+the 10 ps lock window (pump bench offset runs, schematic, wire_scale 1).
 
 Two things hold the ss figure up. The offset without mismatch is already -10.1 ps at ss at this
 VINT, both before and after the change, so every seed starts at the edge of the window. And the
