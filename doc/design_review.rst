@@ -257,3 +257,84 @@ they were found.
        on each node to reach it).
      - ``enable`` bench (drift from 20 ns to 1 us after enable), ``loop`` bench transistor
        run (model agreement, spur, DJ and power).
+
+Fourth review
+-------------
+
+Once the model, the control logic, the preset DAC and the split loop bench had landed, the built
+design was read against the specification: the netlists, the model, the logic, the benches and
+the figures of one whole CI run. The five findings below were checked against the files and that
+run's figures, and were not simulated when they were found. The fixes and their runs came after.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-26
+     - ss, 4 GHz. Band 0 runs 4.0012 GHz at VPRE code 55, the highest code the search may use,
+       so a part 0.1% slower or 15 mV on the V2I's VINT device raises ``cal_fail``.
+       ``range_high`` read 4.21 GHz from an ideal 0.45 V that the DAC cannot give at 0.665 V,
+       and the logic's inner margin assumed a drift of 3% that was never measured.
+     - loses the top DVFS point on slow parts
+     - The osc bench reads band 0 at code 55 and band 15 at code 8 through the transistor DAC
+       and preset switch at the corner's supply (rows ``reach_high`` of 4.2 GHz and
+       ``reach_low`` of 1.9 GHz). A ring with 20 fF of fixed load met both everywhere, the
+       slow-and-cold crossing included, but put Kp over its window at tt and ff, so the ring
+       keeps 31 fF and ``reach_high`` misses at ss. The drift of a locked point over 0 to
+       100 °C is 19 to 28% at tt, from the V2I, which no preset margin holds; the margin stays
+       8 codes and the logic's drift case runs at the measured figure as a listed miss.
+     - ``osc`` bench rows ``reach_high`` and ``reach_low``, ``osc`` at ss and 0 °C, the drift
+       script (``signoff sim … drift``, outside CI), the logic case
+       ``drift_between_extremes``. ``reach_high`` and ``drift_margin`` stand in
+       ``signoff/pending``.
+   * - DR-27
+     - Any corner with 15 mV of mismatch. Each pump leg is one transistor, so one leg's
+       current moves by 20 to 35% and the PFD-and-pump zero offset by 7 to 15 ps at one sigma.
+     - static phase at the lock tolerance; spur and DJ margins
+     - Every source, sink and mirror leg is built from one-fin cells repeated as separate
+       devices. Over seeds 1 to 10 the worst offset went from −112.6 to −10.7 ps at tt, but it
+       is still −22.5 ps at ss.
+     - ``pump`` bench over ten seeds at each corner (outside CI); ``pump_offset`` in
+       ``signoff/pending``. The mismatch bench is pending.
+   * - DR-28
+     - ss, calibration of the integral code. With PRE low the DAC rests at 0 V and CINT leaks
+       10.4 nA, so the Ki count reads the pump step about 12% low and the code clamps at 15.
+       The model had no leak.
+     - static phase; Ki off its window at hot corners
+     - The logic counts c0 and c1 on one timeline with the preset open, so the leak cancels in
+       their difference, and the model's rule and the loop bench's pump-up runs count the same
+       way. The model bench measures the leak at its corner and its tile drains CINT by it. A
+       T-switch stopped the preset switch's leak but uncovered the pump's own UP switches, which
+       leak about as much the other way, so the single switch stays and ``vint_leak`` misses.
+     - Logic case ``leak_ten_times``, the ``model`` bench's Ki rows with ``cint_leak_na``, the
+       ``vpre`` bench row ``vint_leak`` (in ``signoff/pending``).
+   * - DR-29
+     - tt. ``model_agreement`` divided the transistor run's largest difference by the
+       settling run's 100 ps while that run started 6 to 7 ps off, so 3.3% was 49% of its own
+       step.
+     - model agreement met by its measurement, not shown
+     - Each comparison is divided by its own step. The transistor run starts 35 ps off, on the
+       side where the model with the corner's static offsets comes within 8 ps sooner, and runs
+       until then plus 44 ns; spur, DJ and power come from its part within the 10 ps lock
+       tolerance, at least 40 ns long.
+     - ``loop`` bench rows ``model_agreement``, ``spur``, ``dj`` and ``power``.
+   * - DR-30
+     - ff, a hop across several band bits. The model runs the ring as a table and cannot see the
+       band switch, and the divider's restart phase and the preset error were never swept.
+     - a short clock period in a hop would pass
+     - The ``hop`` bench runs the open-loop tile on transistors through the logic's hops from
+       2.5 and 4.0 to 3.5 GHz and reads every CLK period, and the model's hop is swept over the
+       restart phase and ±½ preset code. Hand runs found a band change that closes some bits
+       and opens others (9 to 6 at tt, made by the 2.0 to 2.5 GHz hop) giving one period of
+       91%; closing first and opening a REF period later gave 99.8%, which the logic does not
+       do yet.
+     - ``hop`` bench rows ``hop_period_transistor`` and ``hop_restart_window``, the ``model``
+       bench's hop rows; ``hop_band_two_step`` in ``signoff/pending``.
+
+While a calibration or a re-run of band search is under way, CLK runs at whatever band and code
+is under trial, so the tile takes ``locked`` as its clock-valid (``doc/control.md``).
