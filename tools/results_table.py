@@ -21,8 +21,9 @@ RUNS = {
     "loop.lock_ns": "loop bench, settling run, schematic with behavioural ring and dividers",
     "loop.settle_kp_error_pct": "loop bench, settling run against the model",
     "loop.settle_ki_error_pct": "loop bench, settling run against the model",
-    "loop.model_error_pct": "loop bench, model against both runs",
+    "loop.model_error_pct": "loop bench, model against the settling run, its frequency step and the transistor run",
     "loop": "loop bench, transistor run started in lock, schematic",
+    "hop": "hop bench, open-loop tile through the logic's hops, schematic",
     "mismatch": "mismatch bench (not built)",
     "flow": "flow bench (not built)",
 }

@@ -28,9 +28,10 @@ the reason for each size beside the device. `spice/tileclk.sp` is the top level,
 6-bit preset DAC (`vpre`) that pulls VINT to a stored code while the loop is open. The control
 logic is `rtl/tileclk_ctrl.sv`, clocked by REF. It starts the tile, finds a band and a preset
 code for each of the five points by counting DIV against REF, and sets the integral pump code
-of each point by calibration: it pumps CINT up for four REF periods at code 8, counts the
-frequency change, and picks the code that gives Ki = 0.010, so the code follows the corner
-without the logic knowing it. It then watches lock and hops between points
+of each point by calibration: it counts DIV twice over 1024 REF cycles with the preset open,
+the second time after four REF periods of pumping at code 8, and picks the code that gives
+Ki = 0.010 from the difference. The code follows the corner without the logic knowing it, and a
+leak on CINT drops out of the difference. It then watches lock and hops between points
 (`doc/control.md`). `tileclk/model.py` is the loop sampled once a REF cycle, written as its
 equations read, with its parameters measured on the blocks at each corner.
 

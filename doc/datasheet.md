@@ -237,6 +237,34 @@ DIV arrives about 180 ps early instead of 100 ps late. The spur at ff, 15 dB abo
 corners, carries the THCP's zero offset at ff (13.3 ps in the model bench) before the autozero;
 the loop bench's transistor run at ff gives −54.6 dBc with it.
 
+## Integral pump matching
+
+Every current-setting leg of the pump (the PMOS and NMOS diodes, the mirror leg and the 2, 4, 8
+and 16 cells of bits 0 to 3) is built from cells of one bottom fin, each its own transistor line
+with one 8-fin top device for each two cells, because mismatch is one threshold shift a device
+whatever its size. The switches stay one device a bit, since 15 mV on a switch in triode moves
+its current by 0.1%. The unit current is unchanged (7.46 µA up and 7.51 µA down at code 8, tt,
+DC), and the pump now holds 231 transistors instead of 57.
+
+The pump bench (`signoff sim signoff/tileclk.toml pump --corner X`, schematic, outside CI) reads
+the PFD-and-pump zero offset at code 8 and VINT 0.325 V from a short PFD-driven run with errors of
+−150 to +150 ps. Mismatch is `delvtrand` on every transistor of cp (seed k) and pfd (seed 100 + k),
+normal with 15 mV sigma, seeds 1 to 10. The tt rows come from that bench, the one-instance tt row
+on the pump before the change; the ss rows come from the bench's own offset runs called with the
+bias unit of its bias run (14.88 µA). The run after the change at ff did not finish, and the ff
+row before the change had no zero within ±150 ps on seed 8.
+
+| Zero offset (ps) | no mismatch | worst of ten seeds | mean | sigma |
+|---|---|---|---|---|
+| tt, one instance a leg | −3.62 | −112.58 | −16.21 | 38.59 |
+| tt, repeated cells | −3.56 | −10.74 | −4.19 | 3.84 |
+| ss, one instance a leg | −10.08 | −87.92 | −19.66 | 28.05 |
+| ss, repeated cells | −10.09 | −22.46 | −11.19 | 6.47 |
+
+The cells bring the spread down by a factor of 4 to 10, but at ss the offset without mismatch is
+already −10 ps, so the worst seed stays over the 10 ps lock tolerance (`pump_offset` in
+`signoff/pending`, `doc/failures/cp-offset-cells.md`).
+
 ## Preset DAC
 
 From the vpre bench in the CI run of commit 4b97e30, whose LSB, DNL, power and settling
@@ -244,6 +272,14 @@ figures the run of 91e80eb repeats: LSB 3.99 mV at tt, 3.81 mV at ss and 4.18 mV
 0.198, 0.183 and 0.210 V, code 63 at 0.450, 0.423 and 0.474 V, DNL under 0.01 LSB, power while on
 611, 452 and 846 µW. VINT is within 0.33 LSB of its code 32 ns after PRE rises from the far end
 of the window at ss, the worst corner.
+
+With PRE low the DAC rests at 0 V, and CINT leaks 3.65 nA at tt, 10.41 nA at ss and 2.33 nA at ff,
+worst over the window widened to the DAC's ends (vpre bench, `signoff sim signoff/tileclk.toml
+vpre --corner X`, schematic, pump from repeated cells), against the 1 nA of the `vint_leak` row.
+At ss and code 8 that is about +24 nA into CINT through the pump's off UP switches and −30 nA out
+through the preset switch's NMOS, which is why a T-switch alone (0.35 nA at tt, 0.57 nA at ff,
+25 nA at ss) did not serve (`doc/failures/cp-switch-leak.md`). The logic's Ki counts cancel what
+leaks, and the model bench measures the leak at its corner and puts it into the model's tile.
 
 ## Ring drift after enable
 
