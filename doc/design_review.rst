@@ -296,9 +296,10 @@ run's figures, and were not simulated when they were found. The fixes and their 
      - Any corner with 15 mV of mismatch. Each pump leg is one transistor, so one leg's
        current moves by 20 to 35% and the PFD-and-pump zero offset by 7 to 15 ps at one sigma.
      - static phase at the lock tolerance; spur and DJ margins
-     - Every source, sink and mirror leg is built from one-fin cells repeated as separate
-       devices. Over seeds 1 to 10 the worst offset went from −112.6 to −10.7 ps at tt, but it
-       is still −22.5 ps at ss.
+     - Every source, sink and mirror leg built from one-fin cells repeated as separate devices
+       took the worst offset over seeds 1 to 10 from −112.6 to −10.7 ps at tt, but left −22.5 ps
+       at ss, and with it the whole tile found no operating point at ff, so the pump went back
+       to one instance a leg until the tile decks hold its bias lines.
      - ``pump`` bench over ten seeds at each corner (outside CI); ``pump_offset`` in
        ``signoff/pending``. The mismatch bench is pending.
    * - DR-28

@@ -239,31 +239,30 @@ the loop bench's transistor run at ff gives −54.6 dBc with it.
 
 ## Integral pump matching
 
-Every current-setting leg of the pump (the PMOS and NMOS diodes, the mirror leg and the 2, 4, 8
-and 16 cells of bits 0 to 3) is built from cells of one bottom fin, each its own transistor line
-with one 8-fin top device for each two cells, because mismatch is one threshold shift a device
-whatever its size. The switches stay one device a bit, since 15 mV on a switch in triode moves
-its current by 0.1%. The unit current is unchanged (7.46 µA up and 7.51 µA down at code 8, tt,
-DC), and the pump now holds 231 transistors instead of 57.
+Each source, sink and mirror leg of the pump is one transistor instance, so 15 mV on one leg's
+bottom device moves its current by about 21%. A pump with every current-setting leg built from
+one-fin cells repeated as separate devices (231 transistors instead of 57, same unit current) was
+built and measured, and then taken out again, because with it the whole tile found no operating
+point at ff and the loop and hop benches gave no figure there
+(`doc/failures/cp-cells-tile-operating-point.md`).
 
 The pump bench (`signoff sim signoff/tileclk.toml pump --corner X`, schematic, outside CI) reads
 the PFD-and-pump zero offset at code 8 and VINT 0.325 V from a short PFD-driven run with errors of
 −150 to +150 ps. Mismatch is `delvtrand` on every transistor of cp (seed k) and pfd (seed 100 + k),
-normal with 15 mV sigma, seeds 1 to 10. The tt rows come from that bench, the one-instance tt row
-on the pump before the change; the ss rows come from the bench's own offset runs called with the
-bias unit of its bias run (14.88 µA). The run after the change at ff did not finish, and the ff
-row before the change had no zero within ±150 ps on seed 8.
+normal with 15 mV sigma, seeds 1 to 10. The tt rows come from that bench; the ss rows come from
+the bench's own offset runs called with the bias unit of its bias run (14.88 µA). The run with the
+cells at ff did not finish, and at ff with one instance a leg seed 8 had no zero within ±150 ps.
 
 | Zero offset (ps) | no mismatch | worst of ten seeds | mean | sigma |
 |---|---|---|---|---|
-| tt, one instance a leg | −3.62 | −112.58 | −16.21 | 38.59 |
+| tt, one instance a leg (as built) | −3.62 | −112.58 | −16.21 | 38.59 |
 | tt, repeated cells | −3.56 | −10.74 | −4.19 | 3.84 |
-| ss, one instance a leg | −10.08 | −87.92 | −19.66 | 28.05 |
+| ss, one instance a leg (as built) | −10.08 | −87.92 | −19.66 | 28.05 |
 | ss, repeated cells | −10.09 | −22.46 | −11.19 | 6.47 |
 
 The cells bring the spread down by a factor of 4 to 10, but at ss the offset without mismatch is
-already −10 ps, so the worst seed stays over the 10 ps lock tolerance (`pump_offset` in
-`signoff/pending`, `doc/failures/cp-offset-cells.md`).
+already −10 ps, so even with them the worst seed stays over the 10 ps lock tolerance
+(`pump_offset` in `signoff/pending`, `doc/failures/cp-offset-cells.md`).
 
 ## Preset DAC
 
@@ -273,9 +272,9 @@ figures the run of 91e80eb repeats: LSB 3.99 mV at tt, 3.81 mV at ss and 4.18 mV
 611, 452 and 846 µW. VINT is within 0.33 LSB of its code 32 ns after PRE rises from the far end
 of the window at ss, the worst corner.
 
-With PRE low the DAC rests at 0 V, and CINT leaks 3.65 nA at tt, 10.41 nA at ss and 2.33 nA at ff,
+With PRE low the DAC rests at 0 V, and CINT leaks 3.56 nA at tt, 10.41 nA at ss and 2.27 nA at ff,
 worst over the window widened to the DAC's ends (vpre bench, `signoff sim signoff/tileclk.toml
-vpre --corner X`, schematic, pump from repeated cells), against the 1 nA of the `vint_leak` row.
+vpre --corner X`, schematic), against the 1 nA of the `vint_leak` row.
 At ss and code 8 that is about +24 nA into CINT through the pump's off UP switches and −30 nA out
 through the preset switch's NMOS, which is why a T-switch alone (0.35 nA at tt, 0.57 nA at ff,
 25 nA at ss) did not serve (`doc/failures/cp-switch-leak.md`). The logic's Ki counts cancel what
