@@ -216,8 +216,13 @@ from the loop's, while the model follows the same run within 8.5% of the step
 `make loop CORNER=…` runs `benches/full_loop.py`: the whole top level on transistors, preset
 through the DAC at the logic's code, ICP by the calibration rule on the same deck, closed with a
 phase error placed from the open-loop DIV edges and run for 350 ns. Spur, DJ and power come from
-its last 100 ns. These runs are outside CI, one at each corner side by side, on the circuits of
-commit 174eb71 (schematic, wire_scale 1, before the THCP autozero).
+its last 100 ns, a window that ends at the record's last sample, and the job writes its
+progress to `build/full_loop_CORNER.progress`, which `make loop` follows on the terminal. The runs
+below are outside CI, one at each corner side by side, on the circuits of commit 174eb71
+(schematic, wire_scale 1, before the THCP autozero). The job has not been run since; on commit
+7d448ad its ff run locked (every error within 10 ps from 177 ns after the close) but stopped on
+a measurement window that ended a hair past the record, which is mended (`main_job` in
+`signoff/pending`).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
