@@ -30,7 +30,7 @@ def test_hop_top_drops_the_idle_blocks_and_holds_the_pump():
 def test_hop_top_refuses_a_top_level_it_cannot_read(monkeypatch, tmp_path):
     (tmp_path / "spice").mkdir()
     (tmp_path / "spice" / "tileclk.sp").write_text(".subckt tileclk A B\nxring A B ring\n.ends tileclk\n")
-    monkeypatch.setattr(hopruns.spice, "ROOT", tmp_path)
+    monkeypatch.setattr(hopruns.loopruns, "ROOT", tmp_path)
     with pytest.raises(SimulationError):
         hopruns.hop_top()
 

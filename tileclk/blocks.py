@@ -458,6 +458,22 @@ def band_ends(where, folder, cpu, band, dac, vbn, ratio=LOW_END_RATIO):
     return [(low, lower["iring"], lower["freq"]), (high, upper["iring"], upper["freq"])]
 
 
+def calibrated(figures, measure_band, n):
+    """The logic's setting for point n on figures(), measuring each band the search asks for.
+
+    Returns None where no band reaches the target.
+    """
+    for _ in range(model.BANDS):
+        try:
+            return model.calibrate(figures(), n)
+        except model.ModelError as error:
+            missing = re.search(r"band (\d+) was not characterised", str(error))
+            if not missing:
+                raise
+            measure_band(int(missing.group(1)))
+    return None
+
+
 def characterise(where, folder, cpu, points=model.POINTS, levels=None, all_bands=False, on_rings=None):
     """Blocks at the corner: DAC, ring tables, THCP gains, pump and PFD, from transistor runs.
 
@@ -504,16 +520,7 @@ def characterise(where, folder, cpu, points=model.POINTS, levels=None, all_bands
     k_prop = {}
 
     def lock_point(n):
-        setting = None
-        for _ in range(model.BANDS):
-            try:
-                setting = model.calibrate(blocks_from(4.0), n)
-                break
-            except model.ModelError as error:
-                missing = re.search(r"band (\d+) was not characterised", str(error))
-                if not missing:
-                    raise
-                measure_band(int(missing.group(1)))
+        setting = calibrated(lambda: blocks_from(4.0), measure_band, n)
         if setting is None:
             raise SimulationError(f"no band reaches {n / TREF / 1e9:g} GHz at the upper inner preset")
 

@@ -55,23 +55,14 @@ def point_codes(where, folder, cpu, vbn, points, dac):
         return model.Blocks(bands=tuple(bands), cint=blocks.cint(where), dac=volts, dac_tau=tau,
                             corner=where["name"], **others)
 
-    def calibrated(n):
-        for _ in range(model.BANDS + 1):
-            try:
-                return model.calibrate(figures(), n)
-            except model.ModelError as error:
-                missing = re.search(r"band (\d+) was not characterised", str(error))
-                if not missing:
-                    raise
-                band = int(missing.group(1))
-                table[band] += blocks.band_ends(where, folder, cpu, band, volts, vbn)
-        raise spice.SimulationError(f"the band search at N = {n} did not end")
+    def measure_band(band):
+        table[band] += blocks.band_ends(where, folder, cpu, band, volts, vbn)
 
     # the search always starts at band 0, and blocks need one band to exist
-    table[0] += blocks.band_ends(where, folder, cpu, 0, volts, vbn)
+    measure_band(0)
     settings = {}
     for n in points:
-        setting = calibrated(n)
+        setting = blocks.calibrated(figures, measure_band, n)
         if setting is None:
             raise spice.SimulationError(f"no band reaches {n / TREF / 1e9:g} GHz at the upper inner preset")
         for _ in range(REFINE_RUNS):
@@ -80,7 +71,7 @@ def point_codes(where, folder, cpu, vbn, points, dac):
                 break
             found = blocks.ring_point(where, folder, cpu, setting.band, vint, vbn, guess=n / TREF)
             table[setting.band].append((vint, found["iring"], found["freq"]))
-            setting = calibrated(n)
+            setting = blocks.calibrated(figures, measure_band, n)
         settings[n] = setting
     return settings, figures()
 
@@ -93,14 +84,7 @@ def hop_top():
     Both sit idle while the loop is open, with the PFD held clear and the THCP disabled, so the
     pump sees UP and DN low as a held PFD gives them and IPROP carries no current.
     """
-    text = (spice.ROOT / "spice" / "tileclk.sp").read_text()
-    text, renamed = re.subn(r"^\.subckt tileclk\b", ".subckt tileclk_hop", text, flags=re.M | re.I)
-    if renamed != 1:
-        raise spice.SimulationError("spice/tileclk.sp: no '.subckt tileclk' line")
-    for name in IDLE:
-        text, count = re.subn(rf"^{name}\s.*\n", "", text, flags=re.M | re.I)
-        if count != 1:
-            raise spice.SimulationError(f"spice/tileclk.sp: expected one {name} instance, found {count}")
+    text = loopruns.top_without("tileclk_hop", IDLE)
     text, count = re.subn(r"^(xcp) UP UPB DN DNB ", r"\1 VSS VDD VSS VDD ", text, flags=re.M | re.I)
     if count != 1:
         raise spice.SimulationError("spice/tileclk.sp: no pump instance on UP UPB DN DNB")

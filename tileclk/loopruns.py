@@ -143,20 +143,26 @@ def tile_body(where, band, vint, icp, timing, code=0):
 SWAPPED = ("xring", "xdiv2", "xdivm", "xoutbuf")
 
 
+def top_without(name, instances):
+    """The text of spice/tileclk.sp as subcircuit name, with each of instances taken out."""
+    text = (ROOT / "spice" / "tileclk.sp").read_text()
+    text, renamed = re.subn(r"^\.subckt tileclk\b", f".subckt {name}", text, flags=re.M | re.I)
+    if renamed != 1:
+        raise spice.SimulationError("spice/tileclk.sp: no '.subckt tileclk' line")
+    for instance in instances:
+        text, count = re.subn(rf"^{instance}\s.*\n", "", text, flags=re.M | re.I)
+        if count != 1:
+            raise spice.SimulationError(f"spice/tileclk.sp: expected one {instance} instance, found {count}")
+    return text
+
+
 def settling_top(ring):
     """The top level with the ring, dividers and output buffer swapped for the behavioural ringdiv.
 
     The text of spice/tileclk.sp is taken as it stands, so every transistor block and port
     that lands there is in the settling deck too. ring holds the ringdiv parameters.
     """
-    text = (ROOT / "spice" / "tileclk.sp").read_text()
-    text, renamed = re.subn(r"^\.subckt tileclk\b", ".subckt tileclk_settle", text, flags=re.M | re.I)
-    if renamed != 1:
-        raise spice.SimulationError("spice/tileclk.sp: no '.subckt tileclk' line")
-    for name in SWAPPED:
-        text, count = re.subn(rf"^{name}\s.*\n", "", text, flags=re.M | re.I)
-        if count != 1:
-            raise spice.SimulationError(f"spice/tileclk.sp: expected one {name} instance, found {count}")
+    text = top_without("tileclk_settle", SWAPPED)
     params = " ".join(f"{key}={value:.9g}" for key, value in ring.items())
     instance = f"xringdiv VCP VCN EN_RING DIV_RST DIV DIVE VDD VSS ringdiv {params}\n"
     text, count = re.subn(r"^\.ends tileclk\b.*$", instance + ".ends tileclk_settle", text, flags=re.M | re.I)

@@ -74,16 +74,7 @@ def locked_points(where, cpu):
     found = {}
     measure_band(0)
     for n in model.POINTS:
-        setting = None
-        for _ in range(model.BANDS):
-            try:
-                setting = model.calibrate(blocks(), n)
-                break
-            except model.ModelError as error:
-                missing = re.search(r"band (\d+) was not characterised", str(error))
-                if not missing:
-                    raise
-                measure_band(int(missing.group(1)))
+        setting = characterise.calibrated(blocks, measure_band, n)
         found[n] = None if setting is None else (setting.band, setting.vpre)
     return where, found
 
