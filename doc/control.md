@@ -260,14 +260,17 @@ The ring figures of the drift case are the measured ones times 1.125 for calibra
 
 ## Results
 
-All figures below come from one run of the logic bench by `signoff sim signoff/tileclk.toml
+The figures below come from one run of the logic bench by `signoff sim signoff/tileclk.toml
 logic --corner tt` on commit 07fd028, on the model with block figures measured at tt on the
-schematic, the preset DAC's curve and the CINT leak (3.41 nA) included.
+schematic, the preset DAC's curve and the CINT leak (3.41 nA) included, before the drift case
+moved to the measured drift. In the CI run named in the README the bench ran the same 19 cases
+with no failure outside the listed misses, two listed misses that failed
+(`loss_reruns_search` and `drift_between_extremes`), no unknown output bit and 1002 s of CPU.
 
 | Figure | Value |
 |---|---|
 | cases | 19, none failed outside the listed misses |
-| listed misses that failed | 1 (`loss_reruns_search`, see below) |
+| listed misses that failed | 1 (`loss_reruns_search`, see below; the drift case still ran at 3%) |
 | unknown output bits in the reset test | 0 |
 | codes stored at start-up (band, VPRE, ICP) for N = 8, 10, 12, 14, 16 | 9, 53, 9 / 6, 53, 9 / 4, 55, 9 / 2, 53, 9 / 0, 50, 10 |
 | loop closed after reset | 37085 REF cycles (148 µs) |
@@ -292,7 +295,11 @@ the window, so that takes a slowdown of about 20%, after which even band 0 runs 
 (`loss_reruns_search_at_2p5`) faster bands are left and the logic locks again after one
 search. The planted inverted loss-of-lock compare, applied to a copy of this logic, fails
 `slip_loses_lock` and `leak_ten_times` in a cocotb run of those two cases on the plant that the
-logic bench measured at tt. It was not run through signoff's fault entry.
+logic bench measured at tt.
+
+`drift_between_extremes` calibrates the plant 12.5% fast and runs it 12.5% slow, the measured
+22% of cooling (Inner VPRE limits). VINT leaves the window and lock falls, so it fails and is
+listed in `benches/logic/misses.txt` and `signoff/pending`.
 
 With ten times the leak, the earlier count (c0 with the preset on) stored ICP 15, the clamp,
 at every point, with Ki 0.0157 to 0.0169 on the same plant (a cocotb run of that case alone on

@@ -73,7 +73,9 @@ and runs the model. The THCP runs into the real V2I at each point's lock voltage
 ring's eight headers and footers with their drains at mid-supply (within 0.11% of the charge
 into the whole ring at tt), and the share of IPROP comes from a pair of ring runs of
 the same length at the lock voltage, with and without 10 µA pulled from IPROP. These figures
-come from the model bench in the CI run of commit 66ef50c, with the THCP autozero.
+come from the model bench in the CI run named in the README. The leak on CINT with the preset
+off is measured on the pump and resting DAC at each point's code, and the model's tile drains
+CINT by it.
 
 | Block figure | tt | ss | ff |
 |---|---|---|---|
@@ -84,32 +86,40 @@ come from the model bench in the CI run of commit 66ef50c, with the THCP autozer
 | pump unit, down (µA) | 0.9344 | 1.3793 | 0.6437 |
 | PFD and pump zero offset (ps) | -0.44 | -2.72 | -3.81 |
 | CINT (pF) | 10.000 | 12.000 | 8.000 |
+| CINT leak with the preset off (nA) | 3.406 | 7.700 | 2.138 |
 | THCP output limit (µA) | 16.33 | 13.89 | 14.45 |
 | THCP zero offset at N = 16, no mismatch (ps) | 1.15 | -12.42 | 8.64 |
 
 | N | Band | VPRE code | ICP code | IPROP share | Kp | Ki | Bandwidth (MHz) | Phase margin (deg) |
 |---|---|---|---|---|---|---|---|---|
-| tt, 8 | 9 | 53 | 9 | 4.333 | 0.1587 | 0.01013 | 9.604 | 65.48 |
-| tt, 10 | 6 | 53 | 9 | 4.647 | 0.1649 | 0.01012 | 9.832 | 66.54 |
-| tt, 12 | 4 | 55 | 9 | 4.095 | 0.1527 | 0.00971 | 9.301 | 64.21 |
-| tt, 14 | 2 | 53 | 9 | 4.193 | 0.1386 | 0.00963 | 8.769 | 62.30 |
-| tt, 16 | 0 | 50 | 9 | 4.400 | 0.1480 | 0.00944 | 9.048 | 64.62 |
-| ss, 8 | 8 | 54 | 15 | 3.629 | 0.1281 | 0.01030 | 8.726 | 60.06 |
-| ss, 10 | 5 | 48 | 13 | 4.019 | 0.1334 | 0.01012 | 8.775 | 60.02 |
-| ss, 12 | 3 | 48 | 14 | 3.854 | 0.1265 | 0.01087 | 8.922 | 57.70 |
-| ss, 14 | 1 | 45 | 14 | 3.299 | 0.1100 | 0.01041 | 8.143 | 52.61 |
-| ss, 16 | 0 | 55 | 15 | 2.737 | 0.1077 | 0.00854 | 7.566 | 57.72 |
-| ff, 8 | 11 | 53 | 8 | 5.249 | 0.1594 | 0.01022 | 9.650 | 65.50 |
-| ff, 10 | 7 | 52 | 8 | 5.301 | 0.1649 | 0.01034 | 9.880 | 66.22 |
-| ff, 12 | 4 | 51 | 7 | 5.955 | 0.1705 | 0.00911 | 9.805 | 68.92 |
-| ff, 14 | 2 | 51 | 8 | 6.021 | 0.1738 | 0.01018 | 10.185 | 67.80 |
-| ff, 16 | 1 | 54 | 8 | 5.127 | 0.1804 | 0.00946 | 10.280 | 69.67 |
+| tt, 8 | 9 | 53 | 9 | 4.333 | 0.1587 | 0.01013 | 9.602 | 65.48 |
+| tt, 10 | 6 | 53 | 9 | 4.647 | 0.1649 | 0.01012 | 9.830 | 66.54 |
+| tt, 12 | 4 | 55 | 9 | 4.095 | 0.1527 | 0.00971 | 9.279 | 63.89 |
+| tt, 14 | 2 | 53 | 10 | 4.193 | 0.1386 | 0.01070 | 9.037 | 60.41 |
+| tt, 16 | 0 | 50 | 10 | 4.400 | 0.1480 | 0.01049 | 9.305 | 62.85 |
+| ss, 8 | 8 | 54 | 15 | 3.629 | 0.1281 | 0.01030 | 8.661 | 59.86 |
+| ss, 10 | 5 | 48 | 14 | 4.019 | 0.1334 | 0.01090 | 8.901 | 58.40 |
+| ss, 12 | 3 | 48 | 14 | 3.854 | 0.1265 | 0.01087 | 8.945 | 57.84 |
+| ss, 14 | 1 | 45 | 14 | 3.299 | 0.1100 | 0.01041 | 8.147 | 52.67 |
+| ss, 16 | 0 | 55 | 15 | 2.737 | 0.1077 | 0.00854 | 7.511 | 57.48 |
+| ff, 8 | 11 | 53 | 8 | 5.249 | 0.1594 | 0.01022 | 9.647 | 65.50 |
+| ff, 10 | 7 | 52 | 8 | 5.301 | 0.1649 | 0.01034 | 9.878 | 66.22 |
+| ff, 12 | 4 | 51 | 8 | 5.955 | 0.1705 | 0.01041 | 10.106 | 67.00 |
+| ff, 14 | 2 | 51 | 8 | 6.021 | 0.1738 | 0.01018 | 10.182 | 67.80 |
+| ff, 16 | 1 | 54 | 9 | 5.127 | 0.1804 | 0.01064 | 10.545 | 68.07 |
 
-The ICP code is set by the calibration rule, so it follows the corner. At ss and N = 8 and 16
-it reaches the top of the 4-bit code, and Ki at ss and 4 GHz is 0.0085, 7% inside its window.
-Kp at ss falls under its window at N = 12, 14 and 16 (0.1265, 0.110 and 0.108), where the
-ring's share of IPROP falls to 3.3 and 2.7 near the top of bands 1 and 0, and the autozeroed
-THCP's charge gain at ss is 4% under the one before it.
+The ICP code is set by the calibration rule, which counts c0 and c1 on one timeline with the
+preset open, so the leak drops out of their difference and the code follows the corner. At ss
+and N = 8 and 16 it reaches the top of the 4-bit code, and Ki at ss and 4 GHz is 0.0085, 7%
+inside its window. Kp at ss falls under its window at N = 12, 14 and 16 (0.1265, 0.110 and
+0.108), where the ring's share of IPROP falls to 3.3 and 2.7 near the top of bands 1 and 0.
+
+The model's hop is swept over the divider's restart phase from one DIV2 period early to half a
+period late and over ±½ preset code, and the rows take the worst case: settling in 0.360, 0.388
+and 0.284 µs and a shortest period of 97.17%, 97.86% and 97.18% at tt, ss and ff, in each case
+with the restart a whole DIV2 period early or half a period late and the preset half a code off.
+The hop bench shows the first DIV edge after the release at most 0.22 of a DIV2 period late on
+transistors.
 
 ## THCP
 
@@ -210,6 +220,62 @@ run travels from 6 to −8 ps within its window, which raises its DJ to 3.4 ps. 
 settling run decays as one smooth curve, and the four-term fit reads Kp 1.02 and Ki 0.10, far
 from the loop's, while the model follows the same run within 8.5% of the step
 (`doc/failures/settle-fit-single-decay.md`).
+
+## Reach through the preset DAC
+
+The logic's search only uses preset codes 8 to 55, and the DAC is a divider from VDD, so the
+osc bench also runs band 0 at code 55 and band 15 at code 8 with VINT from the transistor DAC
+through the pump's preset switch at the corner's supply. These figures come from the osc bench
+in the CI run named in the README (schematic, 31 fF of fixed load on every ring node).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band 0 at code 55 (GHz), row `reach_high` ≥ 4.2 | 4.2468 | 3.9984 | 4.4178 |
+| VINT at code 55 (V) | 0.4182 | 0.3929 | 0.4405 |
+| band 15 at code 8 (GHz), row `reach_low` ≤ 1.9 | 0.7803 | 0.9345 | 0.6404 |
+| VINT at code 8 (V) | 0.2305 | 0.2136 | 0.2439 |
+
+At ss band 0 reaches 4 GHz with 0% to spare, and at ss and 0 °C it runs 3.637 GHz at code 55
+(osc bench, `--corner ss --at temp=0`), so a slow part at the cold end loses the 4 GHz point.
+A ring with 20 fF of fixed load ran 4.817 GHz at ss and 4.403 GHz at ss and 0 °C there and met
+both rows everywhere, but it put Kp over its window at tt (0.199) and ff (0.186), so it was not
+kept (`doc/failures/reach-band0-inner-code.md`, `kp-high-tt-after-reach.md`).
+
+Temperature, not supply, moves a calibrated point. The drift script (`signoff sim
+signoff/tileclk.toml drift --corner tt`, outside CI, on the 20 fF ring) finds every point by the
+logic's search on band tables measured at 0 °C and at 100 °C and runs each band and code at both
+temperatures: a point found at 100 °C runs 19.0 to 22.1% slow at 0 °C, and one found at 0 °C
+runs 23.4 to 27.6% fast at 100 °C, because the V2I's current at a fixed VINT rises by 15 to 25%
+over the range. The inner margin of 8 codes holds about 4%, so the logic's drift case, run at the
+measured figure, is a listed miss (`doc/control.md`, Inner VPRE limits).
+
+## Hop on transistors
+
+The hop bench runs the tile that is active while the loop is open (bias, DAC and preset switch on
+CINT, V2I, ring, dividers and the output buffer into 30 fF; the PFD held clear and the THCP off
+are left out) through the logic's hop sequence from 2.5 and from 4.0 to 3.5 GHz, from the running old point to the first DIV edge after the divider's release, and reads every CLK period. The codes
+come from the logic's rule on ring and DAC runs of the same bench. Figures from the hop bench in
+the CI run named in the README (schematic).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| codes at 2.5, 3.5 and 4.0 GHz (band, VPRE) | 6,53 / 2,53 / 0,50 | 5,48 / 1,45 / 0,55 | 7,52 / 2,51 / 1,54 |
+| hop up, shortest period against 3.5 GHz (%) | 100.29 | 99.81 | 99.79 |
+| hop down, shortest period against 4.0 GHz (%) | 105.44 | 102.19 | 102.01 |
+| hop down, shortest period against 3.5 GHz (%) | 100.36 | 94.53 | 95.96 |
+| hop up, new band at the old preset against 3.5 GHz (%) | 99.69 | 101.97 | 101.90 |
+| first DIV edge after the release, latest (share of a DIV2 period) | 0.222 | 0.196 | 0.179 |
+| bench CPU (s) | 579.9 | 568.1 | 605.4 |
+
+The row `hop_period_transistor` holds the shortest period against the faster point's, as the
+model's row does. On the downward hop at ss the first periods at the new band are 94.5% of the
+3.5 GHz period, because the logic moves to the slower band first while VINT still sits 10 codes
+above the new code, and they lengthen smoothly as VINT falls. On the upward hop the new band at
+the old preset would run 2% fast at ss and ff, but VINT is within 0.014 codes of the new code
+when the band changes. A band change that closes some bank bits and opens others in one edge
+(9 to 6, made by the 2.0 to 2.5 GHz hop at tt) gave one period of 91.1% in hand runs of the ring,
+V2I and div2, and 99.8% when the closing bits go first and the opening ones a REF period later;
+the logic does not move the band in two steps yet (`doc/failures/hop-band-code-two-bits.md`).
 
 ## Whole transistor loop (main job)
 
