@@ -165,17 +165,19 @@ offset at N = 16 as 1.15 ps at tt, −12.42 ps at ss and 8.64 ps at ff, against 
 
 ## Loop at 4 GHz
 
-From the loop bench in the CI run of commit 66ef50c. The bench measures the blocks at its corner, takes the
-band and VPRE code from the logic's rule on the model, and sets ICP by the calibration rule on
-the transistor deck (pump up for four REF periods at code 8 with the divider held). The
-settling run has the behavioural ring and dividers of `benches/behavioural/ringdiv.sp` and
-every other block on transistors, the DAC included. The ring follows the line through the
-whole-tile ring runs at the preset VINT and 10 mV above it, with the ring current's local slope
-and offset, so it starts from the same preset frequency as the model. It starts with `uic`.
-The transistor run is the whole top level after VINT has been trimmed to 100 ppm on the same
-deck, and the tile decks start from a solved operating point with a 10 GΩ shunt on every node.
-The trim and the transistor run go beside the settling run. At ff the settling run aborts at
-4 ps after 13 ns and runs again at 2 ps, so its CPU holds both.
+From the loop bench in the CI run named in the README. The bench measures the blocks at its
+corner, takes the band and VPRE code from the logic's rule on the model, and sets ICP by the
+calibration rule on the transistor deck: two whole-tile runs side by side with the preset open
+and the divider held, one idle and one pumped for four REF periods at code 8, both read over the
+same window. The settling run has the behavioural ring and dividers of
+`benches/behavioural/ringdiv.sp` and every other block on transistors, the DAC included. The
+ring follows the line through the whole-tile ring runs at the preset VINT and 10 mV above it,
+with the ring current's local slope and offset. It starts with `uic`. The transistor run is the
+whole top level after VINT has been trimmed to 100 ppm on the same deck. It starts 35 ps off, on
+the side where the model with the corner's measured offsets comes within 8 ps sooner, and runs
+until the model is inside 8 ps plus 44 ns. Spur, DJ and power come from its part where every
+error stays within the 10 ps lock tolerance, so they hold the tail of the step's response. At ff
+the settling run aborts at 4 ps after 13 ns and runs again at 2 ps, so its CPU holds both.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -183,6 +185,7 @@ The trim and the transistor run go beside the settling run. At ff the settling r
 | VPRE code | 50 | 55 | 54 |
 | VINT at the code (V) | 0.39821 | 0.39278 | 0.43619 |
 | ring at the code (GHz) | 4.00834 | 4.00115 | 3.99543 |
+| calibration: ring idle, pumped (GHz) | 4.00667, 4.14022 | 3.99793, 4.06486 | 3.99389, 4.14512 |
 | ICP code by the calibration rule | 10 | 15 | 8 |
 | settling run: first error (ps) | 100.59 | 100.11 | 100.60 |
 | settling run: lock (ns) | 129.02 | 169.03 | 85.02 |
@@ -190,36 +193,36 @@ The trim and the transistor run go beside the settling run. At ff the settling r
 | model: Kp | 0.1480 | 0.1077 | 0.1804 |
 | settling run: Ki read off e[k] | 0.01601 | 0.00969 | 0.10157 |
 | model: Ki | 0.01049 | 0.00854 | 0.00946 |
-| settling run: VINT after the +0.5% step (mV) | -1.7310 | -4.6202 | -1.2428 |
+| settling run: VINT after the +0.5% step (mV) | −1.7310 | −4.6202 | −1.2428 |
 | settling run: maximum step (ps) | 4 | 4 | 2 |
-| settling run: CPU (s) | 619.4 | 640.3 | 1147.4 |
+| settling run: CPU (s) | 766.1 | 788.6 | 1468.2 |
 | transistor run: ring after the trim (GHz) | 3.999946 | 4.000066 | 4.000002 |
-| transistor run: first error (ps) | 6.61 | 6.02 | 7.19 |
-| transistor run: last error (ps) | 3.47 | -8.07 | 4.79 |
-| transistor run: ring cycles a DIV period, least | 16 | 16 | 16 |
-| transistor run: ring cycles a DIV period, most | 16 | 16 | 16 |
-| transistor run: integral path, VINT per ps of late DIV (µV) | 0.8913 | 2.0047 | 0.4836 |
-| transistor run: proportional path, period change per ps (fs) | -20.7177 | -13.9993 | -21.7489 |
-| transistor run: locked part (ns) | 54.00 | 54.00 | 54.00 |
-| transistor run: spur (dBc) | -52.78 | -53.48 | -54.58 |
-| transistor run: DJ (ps) | 1.284 | 3.438 | 2.289 |
-| transistor run: power (mW) | 2.4486 | 2.2591 | 3.0500 |
-| model against the settling run (% of the step) | 11.85 | 14.75 | 8.51 |
-| model against the frequency step (% of the correction) | 3.29 | 3.29 | 5.83 |
-| model against the transistor run (% of 100 ps) | 3.27 | 0.54 | 0.82 |
-| bench CPU (s) | 1735.9 | 1722.9 | 2280.8 |
+| transistor run: first error (ps) | 35.20 | −35.11 | 35.83 |
+| transistor run: REF cycles | 18 | 22 | 20 |
+| transistor run: last error (ps) | −2.55 | 3.21 | −3.31 |
+| transistor run: ring cycles a DIV period, least and most | 16, 16 | 16, 16 | 16, 16 |
+| transistor run: integral path, VINT per ps of late DIV (µV) | 0.9734 | 1.7224 | 0.6683 |
+| transistor run: proportional path, period change per ps (fs) | −19.7942 | −12.5949 | −20.2145 |
+| transistor run: locked part (ns) | 46.00 | 46.00 | 46.00 |
+| transistor run: spur (dBc) | −57.46 | −51.47 | −49.99 |
+| transistor run: DJ (ps) | 3.949 | 2.338 | 3.217 |
+| transistor run: power (mW) | 2.4490 | 2.2582 | 3.0505 |
+| model against the settling run (% of its first error) | 10.55 | 14.49 | 8.46 |
+| model against the frequency step (% of the model's correction) | 2.69 | 2.52 | 4.80 |
+| model against the transistor run (% of its first error) | 7.53 | 7.37 | 10.80 |
+| bench CPU (s) | 2456.0 | 2543.5 | 3292.6 |
 
 The Kp and Ki of a run are read off its e[k] by a least-squares fit of
 e[k+1] = (1 − Kp)·e[k] − Ki·(e[0] − z + … + e[k] − z) − c over 60 cycles, from cycle 1 on,
 because the THCP's first sample after the divider restarts is void. The model's are computed
-from the block figures. The transistor run's integral path moves VINT the right way for a late
-DIV and its proportional pulse shortens the ring period, at every corner, and it holds lock for
-its whole 54 ns. Before the THCP autozero the ff run rose to 10.95 ps, out of the lock window;
-with it the ff run stays under 8.3 ps. At ss the THCP's zero offset is now −12.4 ps, so the ss
-run travels from 6 to −8 ps within its window, which raises its DJ to 3.4 ps. At ff the
-settling run decays as one smooth curve, and the four-term fit reads Kp 1.02 and Ki 0.10, far
-from the loop's, while the model follows the same run within 8.5% of the step
-(`doc/failures/settle-fit-single-decay.md`).
+from the block figures. In every transistor run the integral path moves VINT the right way for a
+late DIV and the proportional pulse shortens the ring period. The model is compared with each
+run on that run's own step. The transistor run used to start 6 to 7 ps off and was divided by the
+settling run's 100 ps, which read 3.3% at tt where its own step gave 49%. DJ now holds the last
+few picoseconds of the 35 ps step's decay, so it reads 2.3 to 3.9 ps against 1.3 to 3.4 ps from
+the runs started 6 ps off. At ff the settling run decays as one smooth curve, and the four-term
+fit reads Kp 1.02 and Ki 0.10, far from the loop's, while the model follows the same run within
+8.5% of the step (`doc/failures/settle-fit-single-decay.md`).
 
 ## Reach through the preset DAC
 
