@@ -11,6 +11,7 @@ the rows, and the planted faults rerun the model, osc and logic benches after th
 | commit 4b97e30 | 54 min 19 s | 217 min | first run with the model, the logic and the split loop bench |
 | commit 91e80eb | 53 min 18 s | 201 min | tile decks from a solved operating point, pump and THCP runs side by side, osc bench 2.5 times cheaper |
 | commit 66ef50c | 40 min 55 s | 208 min | settling run on the ring line through the preset and started beside the trim, codes returned before the THCP and pump runs end, bands, lock points, THCP halves and cocotb cases side by side, operating points without gmin steps, THCP characterised into the ring's headers and footers |
+| commit 92c096f | 54 min 59 s | 317 min | the transistor run covers a 35 ps step and its locked part, the calibration makes an idle and a pumped run, the hop bench is new, the osc bench reads the reach through the DAC |
 
 ## Attempts since
 - The osc bench measures the two ends of the tuning window as two sweeps side by side, with the
