@@ -18,6 +18,6 @@ correction after the step read −0.87 mV against the model's −1.32 mV, and
 the split saved about a quarter of the settling run's wall time for 40% more CPU.
 
 ## Fix
-The split was taken out. A lead long enough for the start drift to settle (60 cycles or more)
+The split was taken out. A wait before the step long enough for the start drift to settle (60 cycles or more)
 makes the step deck as long as the phase-step deck, so nothing is gained. The frequency step
 stays at the end of the one settling run, where the loop has been locked for more than 150 ns.
