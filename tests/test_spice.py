@@ -50,3 +50,17 @@ def test_run_takes_the_priority_asked(tmp_path, monkeypatch, nice):
     base = os.getpriority(os.PRIO_PROCESS, 0)
     text, _ = spice.run("* deck\n.end\n", "deck", tmp_path / "run", nice=nice)
     assert f"niceness {base + nice}" in text
+
+
+def test_progress_after_status_text(tmp_path, monkeypatch):
+    # a stand-in ngspice whose progress echo follows carriage-return status text
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    fake = bin_dir / "ngspice"
+    fake.write_text("#!/bin/sh\nprintf 'Reference value :  1e-09\\rReference value :  2e-09\\r"
+                    "progress: 25 ns of 350 ns\\nprogress: 50 ns of 350 ns\\nno progress here\\n'\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_dir}:{os.environ['PATH']}")
+    seen = []
+    spice.run("* deck\n.end\n", "deck", tmp_path / "run", progress=seen.append)
+    assert seen == ["progress: 25 ns of 350 ns", "progress: 50 ns of 350 ns"]

@@ -79,8 +79,11 @@ def run(deck, name, folder, outputs=(), tstop=None, progress=None, nice=0):
         for raw in process.stdout:
             line = raw.decode(errors="replace")
             lines.append(line)
-            if progress and line.startswith("progress"):
-                progress(line.strip())
+            # ngspice ends its "Reference value" status with carriage returns, so a progress
+            # echo that follows it arrives on the same line
+            for part in line.split("\r"):
+                if progress and part.startswith("progress"):
+                    progress(part.strip())
     _, status, usage = os.wait4(process.pid, 0)
     process.returncode = returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
