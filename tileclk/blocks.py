@@ -18,10 +18,21 @@ RING_CYCLES = 3
 PULL = 10e-6
 LOW_END_RATIO = 0.42
 LOCK_SPAN = 0.012
+ROW_SPACING = 0.001
 THCP_ERRORS_PS = (-400, -60, -20, 20, 60, 400)
 THCP_GAIN_SPAN_PS = 100
 THCP_LEADS = {16: 0.5e-9, 8: 1.0e-9}
 PFD_ERRORS_PS = (-40, 40)
+
+
+def clear_span(rows, vint):
+    """Band table rows outside the lock span around vint, kept one spacing clear of its ends.
+
+    The span's own runs at vint and vint +- LOCK_SPAN/2 take the place of what is dropped. A
+    row from a run of another length that sat just outside an end would stand a fraction of a
+    millivolt from that end's run, a few microamps off, and could make IRING fall between them.
+    """
+    return [row for row in rows if abs(row[0] - vint) > LOCK_SPAN / 2 + ROW_SPACING]
 
 
 def wire(*nets):
@@ -529,7 +540,7 @@ def characterise(where, folder, cpu, points=model.POINTS, levels=None, all_bands
         # probe point from a run of another length sits a few microamps off, and so close to the
         # lock runs that the ring gain between them is lost in it.
         vint = model.vint_for(blocks_from(4.0), setting.band, n / TREF)
-        table[setting.band] = [row for row in table[setting.band] if abs(row[0] - vint) > LOCK_SPAN / 2]
+        table[setting.band] = clear_span(table[setting.band], vint)
 
         # The share is a difference of a few tens of microamps on about 2.5 mA, so it comes from
         # a pair of runs of the same length at the same VINT, never from the table. The four
