@@ -10,23 +10,21 @@ noff_cp VCP EN VDD VDD pmos_lvt l=20n nfin=4
 noff_cn VCN ENB VSS VSS nmos_lvt l=20n nfin=4
 
 * base current
-* The base device hangs on a local diode, not on VBN. Its gate-drain charge kicked
-* the filtered VBN line by about 1 mV at enable, and the ring then drifted 0.7% over 40 ns
-* while the bias filter recovered.
-* The base follows the bias unit, which is 1.5 times its tt value at ss, so it is
-* kept to about 0.26 mA at tt. A larger base left the VINT device near off at ss
-* and ran the ring in its unstarved region there.
+* The base gate sits near the zero-temperature-coefficient point of nmos_lvt
+* (about 0.44 V), where a copy of the bias unit into a diode and 22 kohm puts it.
+* A base mirrored straight from the bias unit rose 37% from 0 to 100 C with the
+* unit and carried the V2I's drift. The base still hangs on a local diode, not on
+* VBN, because its gate-drain charge kicked the filtered VBN line at enable.
 nloc_n loc_p VBN VSS VSS nmos_lvt l=40n nfin=4 $ same as the VBN diode, 10 uA
 nloc_p loc_p loc_p VDD VDD pmos_lvt l=40n nfin=4
 nloc_m loc_n loc_p VDD VDD pmos_lvt l=40n nfin=4 $ 1:1 back down
 nloc_d loc_n loc_n loc_s VSS nmos_lvt l=40n nfin=4 $ local copy of the VBN diode
-rloc loc_s VSS {3900*res_scale} $ 26 times rbase
-nbase sum loc_n base_s VSS nmos_lvt l=40n nfin=104 $ 26 times the diode
-rbase base_s VSS {150*res_scale} $ raises the base's output resistance, so IPROP is not lost in it
+rloc loc_s VSS {22000*res_scale} $ lifts the gate to the zero-coefficient point at ss
+nbase sum loc_n VSS VSS nmos_lvt l=40n nfin=26 $ about 0.43 mA, most of the band's low end
 
 * VINT part
-nvint sum VINT deg VSS nmos_lvt l=40n nfin=154 $ about half the master current at mid window
-rdeg deg VSS {450*res_scale}
+nvint sum VINT deg VSS nmos_lvt l=40n nfin=260 $ carries the top of the band at ss and 0 C
+rdeg deg VSS {250*res_scale}
 
 * master and gate lines
 * The master is sized for dIRING/dI(IPROP) = 4. The ring is not fully
@@ -47,7 +45,6 @@ cw_loc_p loc_p VSS {0.15f*wire_scale}
 cw_loc_n loc_n VSS {0.15f*wire_scale}
 cw_deg deg VSS {0.15f*wire_scale}
 cw_loc_s loc_s VSS {0.15f*wire_scale}
-cw_base_s base_s VSS {0.15f*wire_scale}
 cw_IPROP IPROP VSS {0.15f*wire_scale}
 cw_VCP VCP VSS {0.15f*wire_scale}
 cw_VCN VCN VSS {0.15f*wire_scale}
