@@ -33,4 +33,4 @@ band 15, the slowest.
 
 ## Next step
 A base with one part that follows the bias unit and one part that holds over temperature, with the
-VINT device as built, so that ff moves less (`v2i-two-part-base.md`).
+VINT device of 154 fins on 450 Ω, so that ff moves less. That base is the one in `spice/v2i.sp`.
