@@ -10,23 +10,19 @@ noff_cp VCP EN VDD VDD pmos_lvt l=20n nfin=4
 noff_cn VCN ENB VSS VSS nmos_lvt l=20n nfin=4
 
 * base current
-* The base has two parts. One is mirrored from the bias unit and rises with it,
-* 37% from 0 to 100 C, which the slow corner needs at 100 C. The other has its
-* gate lifted by a diode and 26 kohm towards the zero-temperature-coefficient
-* point of nmos_lvt (about 0.44 V), so it holds within a few percent over
-* temperature and carries the slow corner at 0 C. Both hang on local diodes, not
-* on VBN, because a base gate on VBN kicked the filtered line at enable.
+* The base device hangs on a local diode, not on VBN. Its gate-drain charge kicked
+* the filtered VBN line by about 1 mV at enable, and the ring then drifted 0.7% over 40 ns
+* while the bias filter recovered.
+* The base follows the bias unit, which is 1.5 times its tt value at ss, so it is
+* kept to about 0.26 mA at tt. A larger base left the VINT device near off at ss
+* and ran the ring in its unstarved region there.
 nloc_n loc_p VBN VSS VSS nmos_lvt l=40n nfin=4 $ same as the VBN diode, 10 uA
 nloc_p loc_p loc_p VDD VDD pmos_lvt l=40n nfin=4
 nloc_m loc_n loc_p VDD VDD pmos_lvt l=40n nfin=4 $ 1:1 back down
 nloc_d loc_n loc_n loc_s VSS nmos_lvt l=40n nfin=4 $ local copy of the VBN diode
-rloc loc_s VSS {3900*res_scale} $ 10 times rbase
-nbase sum loc_n base_s VSS nmos_lvt l=40n nfin=40 $ 10 times the diode, about 0.1 mA at tt
-rbase base_s VSS {390*res_scale} $ raises the base's output resistance, so IPROP is not lost in it
-nflat_m flat_n loc_p VDD VDD pmos_lvt l=40n nfin=4 $ 1:1 back down
-nflat_d flat_n flat_n flat_s VSS nmos_lvt l=40n nfin=4
-rflat flat_s VSS {26000*res_scale} $ lifts the gate towards 0.44 V
-nflat sum flat_n VSS VSS nmos_lvt l=40n nfin=24 $ about 0.4 mA at tt
+rloc loc_s VSS {3900*res_scale} $ 26 times rbase
+nbase sum loc_n base_s VSS nmos_lvt l=40n nfin=104 $ 26 times the diode
+rbase base_s VSS {150*res_scale} $ raises the base's output resistance, so IPROP is not lost in it
 
 * VINT part
 nvint sum VINT deg VSS nmos_lvt l=40n nfin=154 $ about half the master current at mid window
@@ -52,8 +48,6 @@ cw_loc_n loc_n VSS {0.15f*wire_scale}
 cw_deg deg VSS {0.15f*wire_scale}
 cw_loc_s loc_s VSS {0.15f*wire_scale}
 cw_base_s base_s VSS {0.15f*wire_scale}
-cw_flat_n flat_n VSS {0.15f*wire_scale}
-cw_flat_s flat_s VSS {0.15f*wire_scale}
 cw_IPROP IPROP VSS {0.15f*wire_scale}
 cw_VCP VCP VSS {0.15f*wire_scale}
 cw_VCN VCN VSS {0.15f*wire_scale}

@@ -1,7 +1,7 @@
 * vpre: 6-bit VINT preset DAC, binary-weighted resistors with an offset divider
 .subckt vpre VPRE5 VPRE4 VPRE3 VPRE2 VPRE1 VPRE0 EN VPRE VDD VSS
 
-* RA and RB set the offset, so code 0 sits near 0.2 V and code 63 near 0.45 V at
+* RA and RB set the offset, so code 0 sits at 0.2 V and code 63 at 0.45 V at
 * VDD = 0.7 V and both ends scale with VDD. The driver fins double with the bit
 * weight as the leg resistors halve, so the weights stay binary however far the
 * drivers and resistors move apart over the corners. The source is 200 ohm at
@@ -63,7 +63,7 @@ rleg0 drive0 VPRE {32768*res_scale}
 * offset divider
 nhead head en_bar VDD VDD pmos_lvt l=20n nfin=64 $ 112 ohm of RA's 700 at tt
 ra head VPRE {590*res_scale}
-rb VPRE VSS {572*res_scale} $ 572 rather than 560 moves code 55 up 3 mV at ss, off a lock-span row of the model bench
+rb VPRE VSS {560*res_scale}
 
 * wire loads
 cw_en_bar en_bar VSS {0.15f*wire_scale}
