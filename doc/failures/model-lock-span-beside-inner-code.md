@@ -19,5 +19,6 @@ characterisation, which this design does not own.
 
 ## Fix
 RB went from 560 to 572 Ω, which raises every code by 0.8% (3 mV at code 55 at ss), so the two
-rows are no longer that close. The same can happen at another corner or design whenever a lock
-VINT lands just over 6 mV from an inner code.
+rows were no longer that close and the bench ran (`v2i-two-part-base-ss-ki.md`). That V2I was not
+kept, and RB went back to 560 Ω with it. The same stop can come at any corner or design whose lock
+VINT lands just over 6 mV from an inner code, until the exclusion is widened.

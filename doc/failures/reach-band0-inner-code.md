@@ -17,3 +17,15 @@ moving it by about 0.9% at ss and 0 C, so the top is no longer switch limited. T
 at tt and ff (`kp-high-tt-after-reach.md`), two rows that the 31 fF ring meets, so the ring
 keeps 31 fF and `reach_high` stays a measured miss. A smaller Kp spread over the corners, or a
 DAC top that does not fall with VDD, is where the next attempt goes.
+
+## Attempts on the V2I
+Three V2I designs that hold their current better over temperature were tried next. A VINT device
+driven through a PMOS follower held within a few percent but gave a third of the VINT gain
+(`v2i-follower-level-shift.md`). A base held near the zero-temperature-coefficient point with a
+260-fin VINT device met `reach_high` at ss (4.5254 GHz) and at ss and 0 °C (4.6943 GHz) but put Kp
+at ff to 0.2064 (`v2i-flat-base-kp-ff.md`). A base in two parts, one following the bias unit and
+one held over temperature, met it at ss (4.4272 GHz) and at ss and 0 °C (4.5704 GHz) and kept every
+row at ff, but left Ki at ss at 0.00588 and the phase margin at 44.4 deg
+(`v2i-two-part-base-ss-ki.md`). In each case the slow corner got its reach from more current on
+the V2I's summing node, where the master leaves too little voltage at 0.665 V. The V2I stays as
+built.

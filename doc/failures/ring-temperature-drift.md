@@ -11,3 +11,22 @@ The V2I's current at a fixed VINT rises by 15 to 25% from 0 to 100 °C. The base
 
 ## Next step
 The V2I's current at a fixed VINT must hold within a few percent from 0 to 100 °C. A base whose gate sits near the zero-temperature-coefficient point from a diode and a resistor on the bias unit was tried in a DC sweep: it holds the base within 1.4% at ss but still rises 20% at tt and 29% at ff, because the diode's voltage moves with process. A V2I that takes VINT against a reference that follows the VINT device's threshold is the likely cure. The inner margin is then sized again from the drift of that V2I.
+
+## Measured on the ring as built
+The drift bench on the ring with 31 fF of fixed load (`signoff sim signoff/tileclk.toml drift
+--corner tt`, schematic) gives points found at 0 °C running +19.0 to +25.3% fast at 100 °C, and
+points found at 100 °C running −18.5 to −21.7% slow at 0 °C, close to the figures on the 20 fF ring.
+Found at 0 °C, the 4 GHz point sits in band 0 at code 54.
+
+| N | found at 100 °C (band, code) | at 0 °C | found at 0 °C (band, code) | at 100 °C |
+|---|---|---|---|---|
+| 8 | 11, 49 | −21.28% | 8, 52 | +25.13% |
+| 10 | 8, 52 | −20.08% | 5, 51 | +25.25% |
+| 12 | 5, 47 | −21.75% | 3, 52 | +23.53% |
+| 14 | 3, 46 | −21.42% | 1, 50 | +22.67% |
+| 16 | 2, 52 | −18.45% | 0, 54 | +19.04% |
+
+A V2I base in two parts, one following the bias unit and one with its gate near the
+zero-temperature-coefficient point, took the same bench to +4.56 to +5.51% and −3.32 to −6.44%, but
+it left Ki and the phase margin at ss out of their windows (`v2i-two-part-base-ss-ki.md`). With
+that drift the logic's inner margin would need about 13 codes rather than 8, at 0.5% a code.

@@ -24,16 +24,24 @@ built.
 | model bench, ss | phase margin | 44.42 deg (N = 8) |
 | model bench, ss | `kp_min` | 0.0743 (N = 8) |
 
+The drift bench at tt (`signoff sim signoff/tileclk.toml drift --corner tt`, schematic) gave points
+found at 0 °C running +4.56 to +5.51% fast at 100 °C, and points found at 100 °C running −3.32 to
+−6.44% slow at 0 °C.
+
 Every row of the model bench at ff stayed met. At ss the calibration stored ICP code 15, the top
-code, at every N, and Ki still fell under 0.008 at N = 8, 12, 14 and 16. The IPROP share at ss fell to 2.66
-to 3.14.
+code, at every N, and Ki still fell under 0.008 at N = 8, 12, 14 and 16. The IPROP share at ss fell
+to 2.66 to 3.14.
 
 ## Cause
-The V2I at ss now carries about 30% more current at the upper inner code, so the master's
-gate-source voltage leaves 0.164 V on the summing node at ss, against 0.188 V before (DC, VINT at
+At the upper inner code the V2I at ss carries 14% more current at 100 °C and 33% more at 0 °C
+than before (DC sweep), so the master's gate-source voltage leaves 0.164 V on the summing node at ss, against 0.188 V before (DC, VINT at
 code 55). The VINT device keeps only 71 mV across it and leaves saturation. Its gain on VINT,
 taken against the larger current, falls, so Ki does too, and the devices on the summing node take
 more of IPROP, so Kp falls and the phase margin with it.
+
+## What stands
+The V2I and the preset DAC went back to the sizes they had before, so every row met before stays met
+and `reach_high` stays a measured miss.
 
 ## Next step
 The slow corner needs its current from VINT rather than from the base. Two ways are open: more
