@@ -27,7 +27,7 @@ The model bench at ff (`signoff sim signoff/tileclk.toml model --corner ff`, sch
 ## Cause
 A base that holds over temperature loses the rise that the slow corner got from the bias unit at
 100 °C, so the whole V2I had to grow to reach at ss. At ff the header current at the upper inner
-code rose by 63% (12.7 to 20.6 mA in the DC sweep), and every point moved five to seven bands
+code rose by 63% (12.7 to 20.6 mA in the DC sweep), and every point moved four to ten bands
 down, where the ring is less starved and its share of IPROP is larger. The 2 GHz point landed in
 band 15, the slowest.
 

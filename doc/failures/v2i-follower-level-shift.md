@@ -12,7 +12,7 @@ device with its drain at mid-supply (hand decks, schematic). Followers of 4 to 9
 ## What was seen
 With a 16-fin follower at 20 µA the header current held within −3.2 to +2.4% from 0 to 100 °C at
 every corner and every VINT. It rose only 1.28 times from VINT 0.2 to 0.45 V at tt (2.0 times in
-the V2I as built), so the VINT gain was about a third of today's, and at ss and 100 °C the current
+the V2I as built), so the VINT gain was about a third of the built one, and at ss and 100 °C the current
 at the window's top was 0.73 of that at tt. Larger followers at lower current gave −5 to −40%
 over the same range, which overcorrects.
 
