@@ -12,9 +12,9 @@ device with its drain at mid-supply (hand decks, schematic). Followers of 4 to 9
 ## What was seen
 With a 16-fin follower at 20 µA the header current held within −3.2 to +2.4% from 0 to 100 °C at
 every corner and every VINT. It rose only 1.28 times from VINT 0.2 to 0.45 V at tt (2.0 times in
-the V2I as built), so the VINT gain was about a third of the built one, and at ss and 100 °C the current
-at the window's top was 0.73 of that at tt. Larger followers at lower current gave −5 to −40%
-over the same range, which overcorrects.
+the V2I as built), so the VINT gain was about a third of the built one, and at ss and 100 °C
+the current at the window's top was 0.73 of that at tt. Larger followers at lower current gave
+−4 to −46% over the same range, which overcorrects.
 
 ## Cause
 The gate runs 0.3 V above VINT, so near the window's top it meets the follower's current source
