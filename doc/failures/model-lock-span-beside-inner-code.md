@@ -20,5 +20,6 @@ characterisation, which this design does not own.
 ## Fix
 RB went from 560 to 572 Ω, which raises every code by 0.8% (3 mV at code 55 at ss), so the two
 rows were no longer that close and the bench ran (`v2i-two-part-base-ss-ki.md`). That V2I was not
-kept, and RB went back to 560 Ω with it. The same stop can come at any corner or design whose lock
-VINT lands just over 6 mV from an inner code, until the exclusion is widened.
+kept, and RB went back to 560 Ω with it. The block characterisation now drops every row within
+1 mV outside the span as well (`clear_span`, with a test of a row 6.65 mV from the lock VINT), so
+the span's end runs never stand beside a row from a run of another length.
