@@ -247,15 +247,23 @@ At ss band 0 reaches 4 GHz with 0% to spare, and at ss and 0 °C it runs 3.637 G
 (osc bench, `--corner ss --at temp=0`), so a slow part at the cold end loses the 4 GHz point.
 A ring with 20 fF of fixed load ran 4.817 GHz at ss and 4.403 GHz at ss and 0 °C there and met
 both rows everywhere, but it put Kp over its window at tt (0.199) and ff (0.186), so it was not
-kept (`doc/failures/reach-band0-inner-code.md`, `kp-high-tt-after-reach.md`).
+kept (`doc/failures/reach-band0-inner-code.md`, `kp-high-tt-after-reach.md`). Two V2I bases that
+hold their current over temperature also met `reach_high` at ss and at ss and 0 °C (osc bench,
+schematic). One, with a larger VINT device, put Kp at ff to 0.206. The other, split into a part
+that follows the bias unit and a part held near the VINT device's zero-temperature-coefficient
+point, left Ki at ss at 0.0059 with ICP at its top code and the phase margin at 44.4 deg (model
+bench, schematic). Both were taken out (`v2i-flat-base-kp-ff.md`, `v2i-two-part-base-ss-ki.md`).
+At 0.665 V the V2I's master leaves about 0.19 V on the summing node, and both bases took that
+headroom away from the VINT device at ss.
 
-Temperature, not supply, moves a calibrated point. The drift script (`signoff sim
-signoff/tileclk.toml drift --corner tt`, outside CI, on the 20 fF ring) finds every point by the
-logic's search on band tables measured at 0 °C and at 100 °C and runs each band and code at both
-temperatures: a point found at 100 °C runs 19.0 to 22.1% slow at 0 °C, and one found at 0 °C
-runs 23.4 to 27.6% fast at 100 °C, because the V2I's current at a fixed VINT rises by 15 to 25%
-over the range. The inner margin of 8 codes holds about 4%, so the logic's drift case, run at the
-measured figure, is a listed miss (`doc/control.md`, Inner VPRE limits).
+Temperature, not supply, moves a calibrated point. The drift bench (`signoff sim
+signoff/tileclk.toml drift --corner tt`, outside CI, schematic, ring and V2I as built) finds every
+point by the logic's search on band tables measured at 0 °C and at 100 °C and runs each band and
+code at both temperatures. A point found at 0 °C runs 19.0 to 25.3% fast at 100 °C, and one found
+at 100 °C runs 18.5 to 21.7% slow at 0 °C, because the V2I's current at a fixed VINT rises by 15
+to 25% over the range. The two-part base took that to +4.6 to +5.5% and −3.3 to −6.4% in the same
+bench. The inner margin of 8 codes holds about 4%, so the logic's drift case, run at the measured
+figure, is a listed miss (`doc/control.md`, Inner VPRE limits).
 
 ## Hop on transistors
 
