@@ -285,9 +285,11 @@ run's figures, and were not simulated when they were found. The fixes and their 
        and preset switch at the corner's supply (rows ``reach_high`` of 4.2 GHz and
        ``reach_low`` of 1.9 GHz). A ring with 20 fF of fixed load met both everywhere, the
        slow-and-cold crossing included, but put Kp over its window at tt and ff, so the ring
-       keeps 31 fF and ``reach_high`` misses at ss. The drift of a locked point over 0 to
-       100 °C is 19 to 28% at tt, from the V2I, which no preset margin holds; the margin stays
-       8 codes and the logic's drift case runs at the measured figure as a listed miss.
+       keeps 31 fF and ``reach_high`` misses at ss. Two V2I bases held over temperature met it
+       at ss and at ss and 0 °C but broke Kp at ff or Ki and the phase margin at ss, so the V2I
+       stays as built. The drift of a locked point over 0 to 100 °C is 18.5 to 25.3% at tt, from
+       the V2I, which no preset margin holds; the margin stays 8 codes and the logic's drift
+       case runs at the measured figure as a listed miss.
      - ``osc`` bench rows ``reach_high`` and ``reach_low``, ``osc`` at ss and 0 °C, the drift
        script (``signoff sim … drift``, outside CI), the logic case
        ``drift_between_extremes``. ``reach_high`` and ``drift_margin`` stand in
