@@ -41,9 +41,11 @@ def with_progress(text, t_start, t_stop):
     t = t_start + PROGRESS
     first = True
     # no stop point within half a step of the end, where a resume can restart the analysis
+    # The line is printed by a shell, because ngspice's own echo sits in its output buffer
+    # until the run ends.
     while t < t_stop - PROGRESS / 2:
         lines += ["delete all", f"stop when time > {t:.6g}", "run" if first else "resume",
-                  f"echo progress: {(t - t_start) * 1e9:.0f} ns of {(t_stop - t_start) * 1e9:.0f} ns"]
+                  f"shell echo progress: {(t - t_start) * 1e9:.0f} ns of {(t_stop - t_start) * 1e9:.0f} ns"]
         first = False
         t += PROGRESS
     lines += ["delete all", "resume" if not first else "run"]

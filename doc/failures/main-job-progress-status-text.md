@@ -2,16 +2,19 @@
 
 ## What was seen
 `make loop CORNER=ff` and `make loop CORNER=tt` on commit ed07009 wrote their first two lines
-to the progress file (bias, codes and the loop's close) and then nothing for more than ten CPU
-minutes of the loop run, although the deck echoes a progress line every 25 ns of simulated time.
+to the progress file (bias, codes and the loop's close) and then nothing until the loop run had
+ended, 3204 and 3069 s of CPU later, although the deck echoes a progress line every 25 ns of
+simulated time. The ss run, with the reader mended as below, showed nothing either.
 
 ## Cause
-ngspice writes its "Reference value" status in batch mode with carriage returns and no line
-feed, so each progress echo reached the bench on the same line as the status text before it.
-The reader took only lines that begin with "progress" and dropped every one of them. A test
-deck with a stop point showed that the echo itself is flushed when it is made (5.5 s into an
-11 s run), so nothing else held the lines back.
+There were two. ngspice writes its "Reference value" status in batch mode with carriage returns
+and no line feed, so a progress line that followed it reached the bench on the same line and the
+reader, which took only lines beginning with "progress", dropped it. And ngspice's own `echo`
+stays in its output buffer while a run goes on. A 30 ns cut of the ss loop deck with two stop
+points logged "condition met" on stderr after 60 and 136 s, while both progress lines came only
+when the run ended after 228 s.
 
 ## Fix
-The reader splits each line at carriage returns and hands on every part that begins with
-"progress". A test runs a stand-in ngspice that prints status text before two progress lines.
+The deck prints each progress line with `shell echo`, whose shell writes it at once, and the
+reader splits each line at carriage returns. Tests run a stand-in ngspice that prints status
+text before two progress lines, and ngspice itself on a small RC deck with three stop points.
