@@ -4,7 +4,8 @@
 // two counts with the preset open, one without and one after a pump pulse. It
 // stores the codes, closes the loop at the requested point, watches the DIV minus REF count
 // for lock, and runs hops. The only logic on DIV is the window counter, whose gate crosses on
-// two flops and whose result is read only after the gate has closed.
+// two flops and whose result is read only after the gate has closed. The band output never
+// closes and opens bank bits on the same edge while the ring runs.
 
 // The search keeps VPRE_MARGIN codes clear of each end of the VINT window. At tt the ring moves
 // 0.45 to 0.56% a code at the lock points, so 8 codes hold about 4% of drift less one count.
@@ -251,6 +252,14 @@ module tileclk_ctrl #(
     distance = (a > b) ? a - b : b - a;
   endfunction
 
+  // A bank switch that closes pulls its floating plate to VSS and kicks the ring nodes that are
+  // high, which shortened one period to 91% when bits opened on the same edge (9 to 6 at tt).
+  // So the closing bits go first, with the code at the OR of both, and the opening ones a REF
+  // period later, when the kick has landed on the slowest of the three bands.
+  function automatic logic [3:0] band_step(input logic [3:0] now, input logic [3:0] goal);
+    band_step = ((goal & ~now) != 4'd0) ? (now | goal) : goal;
+  endfunction
+
   // window result against the lock reference
   logic [11:0] run_count;
   logic signed [12:0] run_step;
@@ -353,7 +362,7 @@ module tileclk_ctrl #(
 
         // trial: codes applied with the counter held, then released and counted
         S_HOLD: begin
-          band <= trial_band;
+          band <= band_step(band, trial_band);
           vpre <= trial_vpre;
           m_sel <= point;
           icp <= ICP_CAL;
@@ -594,7 +603,7 @@ module tileclk_ctrl #(
         end
 
         S_CLOSE: begin
-          band <= store_band[point];
+          band <= band_step(band, store_band[point]);
           m_sel <= point;
           icp <= store_icp[point];
           vpre <= store_vpre[point];
@@ -628,8 +637,8 @@ module tileclk_ctrl #(
             en_loop <= 1'b0;
             preset <= 1'b1;
             vpre <= store_vpre[hop_point_sync];
-            // downward hops take the slower band before VINT moves
-            if (hop_point_sync < point) band <= store_band[hop_point_sync];
+            // downward hops close the slower band's bits before VINT moves
+            if (hop_point_sync < point) band <= band | store_band[hop_point_sync];
             state <= S_HOP_PRESET;
           end else if (window_done) begin
             total <= total_next;
@@ -655,7 +664,11 @@ module tileclk_ctrl #(
             end
           end
 
-        S_HOP_PRESET:
+        // An upward hop closes its bits in the last preset cycle and opens the others with the
+        // counter held, so the hop keeps its length.
+        S_HOP_PRESET: begin
+          if (target < point) band <= store_band[target];
+          else if (timer == 11'(PRESET_WAIT - 2)) band <= band | store_band[target];
           if (timer == 11'(PRESET_WAIT - 1)) begin
             timer <= '0;
             div_rst <= 1'b1;
@@ -667,6 +680,7 @@ module tileclk_ctrl #(
           end else begin
             timer <= timer + 11'd1;
           end
+        end
 
         // The DIV edge lost while the counter is held would move the total by one, so the
         // total and its reference start again from zero when the pump comes back.

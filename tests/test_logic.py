@@ -80,6 +80,35 @@ def test_hop_circuit_needs_two_points():
         checks.hop_circuit(1)
 
 
+def test_mixed_changes_finds_edges_that_close_and_open_bits():
+    bands = [9, 9, 6, 6, 15, 6, 2, 1]
+    running = [1] * len(bands)
+    assert checks.mixed_changes(bands, running) == [2, 7]
+    # the same trace backwards, with the ring off around the first change
+    bands = bands[::-1]
+    assert checks.mixed_changes(bands, running) == [1, 6]
+    assert checks.mixed_changes(bands, [1, 1, 1, 1, 0, 0, 0, 1]) == [1]
+    assert checks.mixed_changes([9, 15, 6], [1, 1, 1]) == []
+    with pytest.raises(ValueError):
+        checks.mixed_changes([9, 6], [1])
+
+
+def test_band_runs_counts_each_stretch():
+    assert checks.band_runs([9, 9, 15, 6, 6, 6]) == [(9, 2), (15, 1), (6, 3)]
+    assert checks.band_runs([]) == []
+
+
+def test_two_step_faults_wants_the_or_code_for_one_cycle():
+    assert checks.two_step_faults([9, 9, 15, 6, 6], 9, 6) == []
+    assert checks.two_step_faults([6, 15, 9, 9], 6, 9) == []
+    assert checks.two_step_faults([9, 9, 6, 6], 9, 6)
+    assert checks.two_step_faults([9, 15, 15, 6], 9, 6)
+    assert checks.two_step_faults([9, 0, 6], 9, 6)
+    assert checks.two_step_faults([9, 15, 6, 9], 9, 6)
+    with pytest.raises(ValueError):
+        checks.two_step_faults([6, 2], 6, 2)
+
+
 def test_setting_faults_accepts_the_models_own_calibration():
     setting = model.calibrate(BLOCKS, N)
     assert checks.setting_faults(BLOCKS, N, setting.band, setting.vpre, setting.icp, MARGIN) == []

@@ -129,6 +129,47 @@ def test_hop_settles_and_keeps_its_period():
     assert 95 < shortest <= 100.5
 
 
+def test_band_steps_close_bits_before_opening_others():
+    assert model.band_steps(9, 6) == [15, 6]
+    assert model.band_steps(6, 9) == [15, 9]
+    assert model.band_steps(1, 2) == [3, 2]
+    assert model.band_steps(6, 2) == [2]
+    assert model.band_steps(0, 2) == [2]
+    assert model.band_steps(5, 5) == [5]
+
+
+def test_hop_bands_follow_the_logic_in_both_directions():
+    wait = model.PRESET_WAIT
+    assert model.hop_bands(9, 6, downward=False) == [9] * (wait - 1) + [15, 6]
+    assert model.hop_bands(6, 9, downward=True) == [15] + [9] * wait
+    assert model.hop_bands(6, 2, downward=False) == [6] * wait + [2]
+    assert model.hop_bands(0, 2, downward=True) == [2] * (wait + 1)
+
+
+def test_hop_drives_the_tile_with_the_two_step_band(monkeypatch):
+    settings = [model.calibrate(BLOCKS, n) for n in model.POINTS]
+    assert (settings[1].band, settings[2].band) == (9, 6)
+    seen = []
+    cycle = model.Tile.cycle
+
+    def recording(tile, ctrl):
+        seen.append((ctrl.band, ctrl.preset, ctrl.div_rst))
+        return cycle(tile, ctrl)
+
+    monkeypatch.setattr(model.Tile, "cycle", recording)
+    settle, shortest, _ = model.hop(BLOCKS, settings, 1, 2)
+    assert 0 < settle < 2e-6 and shortest > 95
+    begin = next(k for k, (_, preset, _) in enumerate(seen) if preset)
+    hop = seen[begin:begin + model.PRESET_WAIT + 2]
+    assert [band for band, _, _ in hop] == [9] * (model.PRESET_WAIT - 1) + [15, 6, 6]
+    assert [div_rst for _, _, div_rst in hop] == [0] * model.PRESET_WAIT + [1, 0]
+
+    seen.clear()
+    model.hop(BLOCKS, settings, 2, 1)
+    begin = next(k for k, (_, preset, _) in enumerate(seen) if preset)
+    assert [band for band, _, _ in seen[begin:begin + 3]] == [15, 9, 9]
+
+
 def test_missing_or_garbled_figures_fail():
     with pytest.raises(model.ModelError):
         replace(BLOCKS, thcp_gain={8: 1e4})

@@ -637,6 +637,26 @@ def code_step(blocks, code):
     return (blocks.dac[high] - blocks.dac[low]) / (high - low)
 
 
+def band_steps(old, new):
+    """Band codes of a change as the logic makes it: bits that close go a REF period before
+    bits that open, so a change that does both passes through the OR of the two codes."""
+    if new & ~old and old & ~new:
+        return [old | new, new]
+    return [new]
+
+
+def hop_bands(old, new, downward):
+    """Band code in each of the hop's PRESET_WAIT + 1 cycles up to the divider's release.
+
+    A downward hop moves the band from its first cycle, before VINT has left the old code, and
+    an upward hop ends its change in the cycle with the counter held.
+    """
+    steps = band_steps(old, new)
+    if downward:
+        return steps + [new] * (PRESET_WAIT + 1 - len(steps))
+    return [old] * (PRESET_WAIT + 1 - len(steps)) + steps
+
+
 def hop(blocks, settings, start, end, cycles=1000, restart=0.0, preset_error=0.0):
     """Hop from point start to point end (indices of POINTS) with the logic's sequence.
 
@@ -656,15 +676,12 @@ def hop(blocks, settings, start, end, cycles=1000, restart=0.0, preset_error=0.0
     tile.restart_lag = 2 * restart
     tile.preset_offset = preset_error * code_step(blocks, new.vpre)
 
-    # freeze the pump, slower band first on a downward hop, then preset for 8 cycles
+    # freeze the pump and preset for 8 cycles, then hold the counter for one
     shortest = math.inf
-    sequence = []
-    frozen = replace(ctrl, pfd_clr=1, en_loop=0)
-    if n_to < n_from:
-        frozen = replace(frozen, band=new.band)
-    sequence += [replace(frozen, preset=1, vpre=new.vpre)] * PRESET_WAIT
-    sequence += [replace(frozen, preset=1, vpre=new.vpre, band=new.band, m_sel=n_to // 2 - 4, icp=new.icp,
-                         div_rst=1)]
+    frozen = replace(ctrl, pfd_clr=1, en_loop=0, preset=1, vpre=new.vpre)
+    bands = hop_bands(old.band, new.band, n_to < n_from)
+    sequence = [replace(frozen, band=band) for band in bands[:PRESET_WAIT]]
+    sequence += [replace(frozen, band=bands[PRESET_WAIT], m_sel=n_to // 2 - 4, icp=new.icp, div_rst=1)]
     sequence += [closed_loop(n_to, new)] * cycles
 
     edges = []

@@ -65,6 +65,41 @@ def hop_circuit(count):
     return circuit[::-1]
 
 
+def mixed_changes(bands, running):
+    """Cycles whose band code both closes and opens bank bits against the cycle before while the
+    ring runs in either of them. bands and running hold the band output and the ring enable of
+    each REF cycle."""
+    if len(bands) != len(running):
+        raise ValueError("band and ring traces of different length")
+    return [k for k in range(1, len(bands))
+            if (running[k - 1] or running[k]) and bands[k] & ~bands[k - 1] and bands[k - 1] & ~bands[k]]
+
+
+def band_runs(bands):
+    """(code, cycles) of every stretch of one band code, in order."""
+    found = []
+    for code in bands:
+        if found and found[-1][0] == code:
+            found[-1] = (code, found[-1][1] + 1)
+        else:
+            found.append((code, 1))
+    return found
+
+
+def two_step_faults(bands, old, new):
+    """Faults of one band change that closes and opens bits: the trace must read old, then the OR
+    of both codes for exactly one REF cycle, then new."""
+    if not (new & ~old and old & ~new):
+        raise ValueError(f"band {old} to {new} is no mixed change")
+    found = band_runs(bands)
+    expected = [old, old | new, new]
+    if [code for code, _ in found] != expected:
+        return [f"band codes {[code for code, _ in found]}, expected {expected}"]
+    if found[1][1] != 1:
+        return [f"band {old | new} held for {found[1][1]} REF cycles, expected one"]
+    return []
+
+
 def setting_faults(blocks, n, band, vpre, icp, margin):
     """Ways in which stored codes for point N disagree with the ring they were found on.
 

@@ -4,7 +4,7 @@ from dataclasses import replace
 
 import cocotb
 
-from checks import hop_circuit, runs, search_runs, setting_faults, settle_time
+from checks import hop_circuit, mixed_changes, runs, search_runs, setting_faults, settle_time, two_step_faults
 from harness import Bench, case_blocks, edge_times, frequency
 from tileclk import model
 
@@ -323,9 +323,10 @@ def hop_sequence_faults(samples, start, old, new, stored):
     band_new, vpre_new, icp_new, _ = stored[new]
     if freeze.pfd_clr != 1 or freeze.en_loop != 0 or freeze.vpre != vpre_new:
         faults.append("the first hop cycle does not freeze the pump and preset the new code")
-    expected_band = band_new if new < old else stored[old][0]
-    if freeze.band != expected_band:
-        faults.append(f"band {freeze.band} in the first hop cycle, expected {expected_band}")
+    expected = model.hop_bands(stored[old][0], band_new, new < old)
+    seen = [s.controls.band for s in samples[begin:begin + len(expected)]]
+    if seen != expected:
+        faults.append(f"band codes {seen} through the hop, expected {expected}")
     presets = 0
     k = begin
     while samples[k].controls.preset and not samples[k].controls.div_rst:
@@ -402,6 +403,41 @@ async def all_hops_shortest_period(dut):
     assert not faults, "; ".join(faults)
     assert all(s.locked for s in bench.samples[first:])
     assert not searches(bench, first)
+
+
+def mixed_pairs(stored):
+    """Neighbouring points whose bands differ by bits that close and bits that open."""
+    return [(point, point + 1) for point in range(POINTS - 1)
+            if stored[point][3] and stored[point + 1][3] and len(model.band_steps(stored[point][0],
+                                                                                  stored[point + 1][0])) == 2]
+
+
+@cocotb.test()
+async def mixed_band_change_in_two_steps(dut):
+    bench = await started(dut, 0)
+    assert bench.samples[-1].locked
+    stored = bench.stored()
+    pairs = mixed_pairs(stored)
+    assert pairs, f"no neighbouring points make a mixed band change with bands {[p[0] for p in stored]}"
+    low, high = pairs[0]
+    if low != 0:
+        _, done = await bench.hop(low)
+        assert done
+        await bench.run(600)
+    for old, new in ((low, high), (high, low)):
+        first = bench.cycle
+        shortest, settle, faults = await one_hop(bench, old, new)
+        bands = [s.controls.band for s in bench.samples[first:]]
+        faults += two_step_faults(bands, stored[old][0], stored[new][0])
+        assert not faults, f"hop {old} to {new}: " + "; ".join(faults)
+        assert shortest >= SHORTEST_PCT and settle <= SETTLE_LIMIT
+        dut._log.info("hop %d to %d, band %d to %d through %d: shortest period %.2f%%, settled in %.3f us", old,
+                      new, stored[old][0], stored[new][0], stored[old][0] | stored[new][0], shortest, settle * 1e6)
+    samples = bench.samples
+    mixed = mixed_changes([s.controls.band for s in samples], [s.controls.en_ring for s in samples])
+    assert not mixed, f"{len(mixed)} band changes close and open bits on one edge, first at cycle {mixed[0]}"
+    locked_at = next(k for k, s in enumerate(samples) if s.locked)
+    assert all(s.locked for s in samples[locked_at:]), "locked fell during the hops"
 
 
 @cocotb.test()

@@ -165,6 +165,35 @@ the reference is a loss of lock, which drops locked and re-runs band, VPRE and K
 for the current point before the loop is closed again. A loop that slips 0.7% moves the total
 by about 1.8 a window, so it is seen within two or three windows.
 
+## Band changes
+
+A bank bit at 1 closes its switch and puts the bank capacitor on the ring node, so a higher band
+code is a slower band. An open capacitor's bottom plate floats with its ring node. When its
+switch closes, the plate is pulled to VSS and drags every ring node that is high at that moment
+down by part of the capacitor's share, which pulls the next edge in. On a ring that has already
+gone faster, because other bits opened on the same edge, that kick gave one period of 91.1% of
+the new band's own (9 to 6 at tt, hand runs of the ring, V2I and div2 at the 2.5 GHz preset,
+schematic, recorded in the failure note "Band change from 9 to 6 shortens a ring period to 91%").
+
+The logic therefore never closes and opens bits on the same edge while the ring runs. A change
+that does both first goes to the OR of the old and new codes, which closes the new bits and keeps
+the old ones, and one REF period later to the new code, which opens the old bits. The OR code
+is slower than both bands, so the kick lands where the periods are long. In the same hand runs
+this gave 99.76%. A change that only closes or only opens bits takes one edge.
+
+| Change | Band output, REF period by REF period |
+|---|---|
+| 9 to 6 (1001 to 0110) | 9, 15, 6 |
+| 6 to 9 | 6, 15, 9 |
+| 1 to 2 (0001 to 0010) | 1, 3, 2 |
+| 6 to 2 or 0 to 2 | 6, 2 or 0, 2 |
+
+The rule holds everywhere the band moves with the ring enabled: the trial codes of the band
+scan (14 to 13 goes through 15), the codes applied when the loop closes, and both directions of
+a hop. A trial holds its codes for 8 cycles before the divider is released, and the loop closes
+after 8 cycles of preset, so the extra cycle falls inside those waits and no count or lock time
+moves.
+
 ## Hops
 
 A hop starts when hop_req is high, hop_point differs from the current point and its codes are
@@ -172,9 +201,18 @@ valid. Hops to a point without valid codes are ignored.
 
 | Cycle | Outputs |
 |---|---|
-| 1 to 8 | pfd_clr high, en_loop low, preset high with the new VPRE code. A downward hop also switches to the new, slower band in cycle 1 |
+| 1 to 8 | pfd_clr high, en_loop low, preset high with the new VPRE code |
+| 1 | downward hop: band at the OR of the old and new codes |
+| 2 to 8 | downward hop: the new band |
+| 8 | upward hop: band at the OR of the old and new codes |
 | 9 | div_rst high, band, M and ICP of the new point |
 | 10 | div_rst, pfd_clr and preset low, en_loop high |
+
+A downward hop moves to the slower band before VINT leaves the old code, so the ring never runs
+faster than the old point. An upward hop keeps the old band while VINT moves and ends its band
+change in the cycle with the counter held, so the hop is exactly as long as before (10 cycles
+to the release). Where a hop closes no bits, or opens none, the OR code is the old or the new
+code and the change takes one edge, in cycle 1 for a downward hop and cycle 9 for an upward one.
 
 Because the counter is held during a hop, one DIV edge never comes. The running total and its
 reference are therefore restarted at zero when the pump is enabled again, and locked is kept
@@ -210,12 +248,13 @@ window_gate is a half-cycle path of 2 ns.
 | DR-9 | a zero count drops and raises en_ring and retries twice, then fails the point |
 | DR-10 | VINT is preset for 8 REF cycles before the band switches |
 | DR-12 | the search uses inner codes 8 to 55, which leave room for about 4% of drift at tt; the measured drift over temperature is larger (Inner VPRE limits) |
-| DR-13 | a downward hop switches to the slower band in its first cycle, before VINT moves |
+| DR-13 | a downward hop closes the slower band's bits in its first cycle, before VINT moves |
 | DR-14 | lock is judged on a total accumulated across windows |
 | DR-15 | the PFD is held clear while the counter is held, the new M loads during the hold, and both restart on one REF edge |
 | DR-20 | the last VPRE step compares two neighbouring codes over 1024 cycles |
 | DR-24 | the total and its reference restart when the pump is enabled after a hop |
 | DR-28 | c0 and c1 are both counted with the preset open on one timeline, so the CINT leak cancels in c1 − c0, and the model's tile carries the leak measured at its corner |
+| DR-30 | a band change that closes some bank bits and opens others goes through the OR of both codes for one REF period, wherever the ring runs (Band changes) |
 
 ## Verification
 
@@ -248,10 +287,11 @@ so the list cannot go stale. The same misses stand in `signoff/pending`.
 | slip_loses_lock | pump stopped, ring 0.7% fast | locked falls within 1200 cycles |
 | loss_reruns_search | at 3.5 GHz, VINT limited to 0.5 V, ring slowed until its band is 3% short there | lock lost, one search at the same point, lock again with right codes |
 | loss_reruns_search_at_2p5 | as above at 2.5 GHz | as above |
-| hop_up_2p5_to_3p5 | measured figures | hop sequence, settled to 100 ppm within 2 µs, shortest period at least 95% |
+| hop_up_2p5_to_3p5 | measured figures | hop sequence with its band codes cycle by cycle, settled to 100 ppm within 2 µs, shortest period at least 95% |
 | hop_down_4p0_to_3p5 | measured figures | as above, against the 4 GHz period |
 | all_hops_shortest_period | all 20 hops between the five points | shortest period at least 95% of the faster point's |
 | back_to_back_hops | ten hops, each as soon as the last ends | locked held, no search, on target |
+| mixed_band_change_in_two_steps | measured figures, the first two neighbouring points whose bands close and open bits between them | each way, the OR code for exactly one REF period and then the new code, hop rules and period met, and no band change from reset on that closes and opens bits on one edge with the ring enabled |
 | drift_between_extremes | calibrated 12.5% fast, drifted to 12.5% slow | lock held at every point, VINT within 0.2 to 0.45 V |
 | leak_ten_times | CINT leak ten times the measured one | lock at point 4, no cal_fail, Ki of every point within 0.008 to 0.012, clamped codes included |
 
