@@ -38,11 +38,13 @@ def figures_of(bench, name, waves, settings, figures):
     """The hop's figures as lines, the shortest period first."""
     (t, clk, vint, div, ref, rst, ck), times = waves
     n_old, n_new = hops.HOPS[name]
-    new = settings[n_new]
+    old, new = settings[n_old], settings[n_new]
     edges = bench.edges(t, clk)
     shortest, at = hops.shortest_period(edges, times, TREF / max(n_old, n_new))
     against_new, at_new = hops.shortest_period(edges, times, TREF / n_new, after=times["band"])
-    lines = [f"hop_{name}_min_period_pct = {shortest:.3f}",
+    mixed = len(model.band_steps(old.band, new.band)) == 2
+    lines = [f"hop_{name}_band_mixed = {int(mixed)}",
+             f"hop_{name}_min_period_pct = {shortest:.3f}",
              f"hop_{name}_min_period_at_ns = {(at - times['begin']) * 1e9:.3f}",
              f"hop_{name}_min_period_new_pct = {against_new:.3f}",
              f"hop_{name}_min_period_new_at_ns = {(at_new - times['begin']) * 1e9:.3f}"]
@@ -86,6 +88,7 @@ def main():
 
     failed = False
     results = {}
+    # two ngspice at a time
     with ThreadPoolExecutor(max_workers=2) as pool:
         runs_by_name = {name: pool.submit(run_hop, bench, name, settings, figures) for name in hops.HOPS}
         for name, future in runs_by_name.items():

@@ -37,15 +37,17 @@ def test_hop_top_refuses_a_top_level_it_cannot_read(monkeypatch, tmp_path):
 
 # control timeline
 
-def test_upward_hop_changes_the_band_with_the_hold_and_the_code_at_once():
+def test_upward_hop_closes_bits_a_cycle_before_the_hold_and_opens_them_with_it():
     timing, times = hopruns.timeline(OLD, NEW, 10, 14)
-    assert times["band"] == times["hold"]
     assert times["hold"] - times["begin"] == pytest.approx(model.PRESET_WAIT * model.TREF)
     assert times["release"] - times["hold"] == pytest.approx(model.TREF)
-    # 9 to 6 moves every band bit
-    for name in ("b3", "b2", "b1", "b0"):
-        assert timing[name][1] == [times["hold"]]
-    assert timing["b3"][0] == 1 and timing["b0"][0] == 1 and timing["b2"][0] == 0
+    # 9 (1001) to 6 (0110) through 15: bits 2 and 1 close first, bits 3 and 0 open with the hold
+    closing = times["hold"] - model.TREF
+    assert times["band"] == pytest.approx(closing)
+    assert times["band_new"] == times["hold"]
+    assert timing["b2"][0] == 0 and timing["b2"][1] == pytest.approx([closing])
+    assert timing["b1"][0] == 0 and timing["b1"][1] == pytest.approx([closing])
+    assert timing["b3"] == (1, [times["hold"]]) and timing["b0"] == (1, [times["hold"]])
     # VPRE 42 (101010) to 21 (010101) moves every bit at the start
     assert all(timing[f"vpre{bit}"][1] == [times["begin"]] for bit in range(6))
     assert timing["pre"] == (0, [times["begin"], times["release"]])
@@ -54,10 +56,29 @@ def test_upward_hop_changes_the_band_with_the_hold_and_the_code_at_once():
     assert timing["m1"] == (0, [times["hold"]]) and timing["m0"] == (1, [])
 
 
-def test_downward_hop_changes_the_band_first():
+def test_upward_hop_that_only_opens_bits_changes_with_the_hold():
+    timing, times = hopruns.timeline(NEW, model.Setting(band=2, vpre=21, icp=8), 10, 14)
+    assert times["band"] == times["band_new"] == times["hold"]
+    assert timing["b2"] == (1, [times["hold"]])
+    assert timing["b1"] == (1, []) and timing["b3"] == (0, []) and timing["b0"] == (0, [])
+
+
+def test_downward_hop_closes_bits_first_and_opens_them_a_cycle_later():
     timing, times = hopruns.timeline(NEW, OLD, 16, 14)
     assert times["band"] == times["begin"]
-    assert timing["b3"][1] == [times["begin"]]
+    assert times["band_new"] == pytest.approx(times["begin"] + model.TREF)
+    # 6 to 9 through 15
+    assert timing["b3"] == (0, [times["begin"]]) and timing["b0"] == (0, [times["begin"]])
+    assert timing["b2"][0] == 1 and timing["b2"][1] == pytest.approx([times["band_new"]])
+    assert timing["b1"][0] == 1 and timing["b1"][1] == pytest.approx([times["band_new"]])
+
+
+def test_downward_hop_that_only_closes_bits_changes_in_the_first_cycle():
+    timing, times = hopruns.timeline(model.Setting(band=0, vpre=50, icp=8), model.Setting(band=2, vpre=53, icp=8),
+                                     16, 14)
+    assert times["band"] == times["band_new"] == times["begin"]
+    assert timing["b1"] == (0, [times["begin"]])
+    assert all(timing[name] == (0, []) for name in ("b3", "b2", "b0"))
 
 
 # shortest period
@@ -116,17 +137,25 @@ def test_shortest_period_refuses_too_few_or_backward_edges():
 
 
 def test_worst_takes_the_shortest_period_and_the_latest_restart():
-    assert hopruns.worst({"up": (99.0, 0.1), "down": (97.0, 0.3)}) == (97.0, 0.3)
-    assert hopruns.worst({"up": (97.0, 0.3), "down": (99.0, 0.1)}) == (97.0, 0.3)
-    assert hopruns.worst({"up": (97.0, 0.1), "down": (99.0, 0.3)}) == (97.0, 0.3)
-    assert hopruns.worst({"down": (99.0, 0.1), "up": (97.0, 0.3)}) == (97.0, 0.3)
+    assert hopruns.worst({"up": (99.0, 0.1), "down": (97.0, 0.3), "mixed": (98.0, 0.2)}) == (97.0, 0.3)
+    assert hopruns.worst({"up": (97.0, 0.3), "down": (99.0, 0.1), "mixed": (98.0, 0.2)}) == (97.0, 0.3)
+    assert hopruns.worst({"up": (97.0, 0.1), "down": (99.0, 0.3), "mixed": (98.0, 0.2)}) == (97.0, 0.3)
+    assert hopruns.worst({"mixed": (96.0, 0.4), "down": (99.0, 0.1), "up": (97.0, 0.3)}) == (96.0, 0.4)
 
 
 def test_worst_refuses_a_missing_hop():
     with pytest.raises(measure.MeasureError):
-        hopruns.worst({"up": (99.0, 0.1)})
+        hopruns.worst({"up": (99.0, 0.1), "down": (98.0, 0.2)})
     with pytest.raises(measure.MeasureError):
-        hopruns.worst({"up": (99.0, 0.1), "down": (float("nan"), 0.2)})
+        hopruns.worst({"up": (99.0, 0.1), "down": (float("nan"), 0.2), "mixed": (98.0, 0.2)})
+
+
+def test_the_bench_makes_a_mixed_band_change_on_the_model_bench_codes():
+    # bands of the 2.0 and 2.5 GHz points at tt, ss and ff (model bench, schematic)
+    n_old, n_new = hopruns.HOPS["mixed"]
+    assert (n_old, n_new) == (8, 10)
+    for old, new in ((9, 6), (8, 5), (11, 7)):
+        assert len(model.band_steps(old, new)) == 2
 
 
 # divider restart

@@ -7,16 +7,22 @@ import numpy as np
 from . import blocks, loopruns, measure, model, spice
 
 TREF = model.TREF
-STEP = 2e-12
 
-# hops as (old N, new N)
-HOPS = {"up": (10, 14), "down": (16, 14)}
+# 3 ps moves no CLK period of the 2.5 to 3.5 GHz hop at tt by more than 1.4 ps from a 2 ps run
+# (0.15 ps rms), the largest at the band change. 4 ps moved that period by 4 ps.
+STEP = 3e-12
+
+# hops as (old N, new N). The 2.0 to 2.5 GHz hop closes and opens bank bits at every corner on
+# the model bench's codes (9 to 6 at tt), so it carries the two-step band change.
+HOPS = {"up": (10, 14), "down": (16, 14), "mixed": (8, 10)}
 
 # Timeline. The ring starts at the old point with the divider running, and the hop's first
 # cycle starts on REF rise START. The logic's outputs move CLOCK_TO_Q after the REFIN rise.
-T_ENABLE = loopruns.T_ENABLE
-T_DIVIDER = 3e-9
-START = 1
+# The ring runs steady from its second period after the enable, so the hop can begin on the
+# first REF rise (1 ns) with the ring enabled just after time zero.
+T_ENABLE = 50e-12
+T_DIVIDER = 0.6e-9
+START = 0
 CLOCK_TO_Q = 100e-12
 FIRST_DIV_MARGIN = 0.6e-9
 
@@ -103,7 +109,6 @@ def timeline(old, new, n_old, n_new):
     begin = ref_rise(START) + CLOCK_TO_Q
     hold = ref_rise(START + model.PRESET_WAIT) + CLOCK_TO_Q
     release = ref_rise(START + model.PRESET_WAIT + 1) + CLOCK_TO_Q
-    band_change = begin if n_new < n_old else hold
     timing = {}
 
     def change(prefix, width, before, after, when):
@@ -111,13 +116,23 @@ def timeline(old, new, n_old, n_new):
                               loopruns.bits(after, width)):
             timing[name] = (a, [when] if a != b else [])
 
-    change("b", 4, old.band, new.band, band_change)
+    # band code cycle by cycle, as the logic moves it
+    codes = [old.band] + model.hop_bands(old.band, new.band, n_new < n_old)
+    cycles = [ref_rise(START + k) + CLOCK_TO_Q for k in range(len(codes) - 1)]
+    for bit, name in zip(reversed(range(4)), ("b3", "b2", "b1", "b0")):
+        levels = [code >> bit & 1 for code in codes]
+        timing[name] = (levels[0], [when for when, a, b in zip(cycles, levels, levels[1:]) if a != b])
+    moves = [when for when, a, b in zip(cycles, codes, codes[1:]) if a != b]
+    band_change = moves[0] if moves else (begin if n_new < n_old else hold)
+    band_new = moves[-1] if moves else band_change
+
     change("m", 3, n_old // 2 - 4, n_new // 2 - 4, hold)
     change("vpre", 6, old.vpre, new.vpre, begin)
     timing |= {"en_ring": (0, [T_ENABLE]), "div_rst": (1, [T_DIVIDER, hold, release]), "pre": (0, [begin, release]),
                "pfd_clr": (1, [release]), "en_loop": (0, [release])}
     first_ref = ref_rise(START + model.PRESET_WAIT + 2)
-    return timing, {"begin": begin, "band": band_change, "hold": hold, "release": release, "first_ref": first_ref}
+    return timing, {"begin": begin, "band": band_change, "band_new": band_new, "hold": hold, "release": release,
+                    "first_ref": first_ref}
 
 
 def hop_deck(where, ics, dac, old, new, n_old, n_new, output):
