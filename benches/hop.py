@@ -28,18 +28,10 @@ def codes(bench):
 
 
 def run_hop(bench, name, settings, figures):
-    """One hop deck, run again at the fallback step if ngspice stops with "Timestep too small"."""
     n_old, n_new = hops.HOPS[name]
-    for step in (hops.STEP, hops.FALLBACK_STEP):
-        text, times, t_stop = hops.hop_deck(bench.where, bench.ics, figures.dac, settings[n_old], settings[n_new],
-                                            n_old, n_new, f"hop_{name}.txt", step=step)
-        try:
-            return bench.run(text, f"hop_{name}", f"hop_{name}.txt", t_stop), times
-        except spice.SimulationError as error:
-            log = bench.folder / f"hop_{name}.log"
-            if step == hops.FALLBACK_STEP or not log.exists() or "Timestep too small" not in log.read_text():
-                raise
-            print(f"hop {name}: {error}, run again at {hops.FALLBACK_STEP * 1e12:g} ps", file=sys.stderr)
+    text, times, t_stop = hops.hop_deck(bench.where, bench.ics, figures.dac, settings[n_old], settings[n_new],
+                                        n_old, n_new, f"hop_{name}.txt")
+    return bench.run(text, f"hop_{name}", f"hop_{name}.txt", t_stop), times
 
 
 def figures_of(bench, name, waves, settings, figures):

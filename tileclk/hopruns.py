@@ -11,7 +11,6 @@ TREF = model.TREF
 # 3 ps moves no CLK period of the 2.5 to 3.5 GHz hop at tt by more than 1.4 ps from a 2 ps run
 # (0.15 ps rms), the largest at the band change. 4 ps moved that period by 4 ps.
 STEP = 3e-12
-FALLBACK_STEP = 2e-12
 
 # hops as (old N, new N). The 2.0 to 2.5 GHz hop closes and opens bank bits at every corner on
 # the model bench's codes (9 to 6 at tt), so it carries the two-step band change.
@@ -136,7 +135,7 @@ def timeline(old, new, n_old, n_new):
                     "first_ref": first_ref}
 
 
-def hop_deck(where, ics, dac, old, new, n_old, n_new, output, step=STEP):
+def hop_deck(where, ics, dac, old, new, n_old, n_new, output):
     """The hop deck: the tile from its running old point through the logic's hop, up to the release."""
     vdd = where["vdd"]
     timing, times = timeline(old, new, n_old, n_new)
@@ -150,7 +149,7 @@ def hop_deck(where, ics, dac, old, new, n_old, n_new, output, step=STEP):
     t_stop = times["first_ref"] + FIRST_DIV_MARGIN
     title = f"hop N = {n_old} to {n_new}, band {old.band} to {new.band}, VPRE {old.vpre} to {new.vpre}"
     saves = ["v(clk)", "v(vint)", "v(div)", "v(ref)", "v(div_rst)", "v(xtile.q2)"]
-    text = loopruns.deck(where, title, body, t_stop, saves, output, initial, step=step, extra=[hop_top()],
+    text = loopruns.deck(where, title, body, t_stop, saves, output, initial, step=STEP, extra=[hop_top()],
                          solved=True)
     return text, times, t_stop
 
