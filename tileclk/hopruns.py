@@ -8,9 +8,7 @@ from . import blocks, loopruns, measure, model, spice
 
 TREF = model.TREF
 
-# 3 ps moves no CLK period of the 2.5 to 3.5 GHz hop at tt by more than 1.4 ps from a 2 ps run
-# (0.15 ps rms), the largest at the band change. 4 ps moved that period by 4 ps.
-STEP = 3e-12
+STEP = 2e-12
 
 # hops as (old N, new N). The 2.0 to 2.5 GHz hop closes and opens bank bits at every corner on
 # the model bench's codes (9 to 6 at tt), so it carries the two-step band change.
