@@ -210,9 +210,10 @@ valid. Hops to a point without valid codes are ignored.
 
 A downward hop moves to the slower band before VINT leaves the old code, so the ring never runs
 faster than the old point. An upward hop keeps the old band while VINT moves and ends its band
-change in the cycle with the counter held, so the hop is exactly as long as before (10 cycles
-to the release). Where a hop closes no bits, or opens none, the OR code is the old or the new
-code and the change takes one edge, in cycle 1 for a downward hop and cycle 9 for an upward one.
+change in the cycle with the counter held, so the hop still takes 10 cycles to the release.
+Where a hop only closes bits or only opens them, the OR code is the new or the old code and the
+change takes one edge, in cycle 1 for a downward hop that closes bits and in cycle 9 for an
+upward hop that opens them.
 
 Because the counter is held during a hop, one DIV edge never comes. The running total and its
 reference are therefore restarted at zero when the pump is enabled again, and locked is kept
@@ -352,3 +353,36 @@ there give 9.59, and the logic's gated windows start a few cycles later and coun
 apart. The settling times count from the hop request, so they include the three cycles that
 the request takes to cross its synchroniser. The block characterisation takes most of the
 bench's time, because every bench measures its own figures.
+
+### Band change in two steps
+
+With the band moving in two steps, the logic bench was run again by `signoff sim
+signoff/tileclk.toml logic` on commit 21f73b9 (model on block figures measured at tt,
+schematic). It ran 20 cases with no failure outside the listed misses, the same two listed
+misses, no unknown output bit and 951 s of CPU. The stored codes, the start-up and the lock
+figures are the ones in the table above.
+
+| Figure | Value |
+|---|---|
+| hop 2.0 to 2.5 GHz, band 9, 15, 6 | shortest period 99.75% of 2.5 GHz, settled in 0.228 µs |
+| hop 2.5 to 2.0 GHz, band 6, 15, 9 | shortest period 124.67% of 2.5 GHz, settled in 0.216 µs |
+| shortest period over all 20 hops, against the faster point | 99.74% (hop 2.0 to 3.5 GHz) |
+| longest settling to 100 ppm over all 20 hops | 0.232 µs (hop 3.0 to 3.5 GHz) |
+| band changes that close and open bits on one edge with the ring enabled, from reset through both hops | 0 |
+
+The model sees only the band tables, so these periods cannot show the kick of a closing bit.
+The hop bench therefore runs the open-loop tile on transistors through the logic's 2.0 to
+2.5 GHz hop as well, with the band bits moved cycle by cycle as above, and reads every CLK
+period from the running old point to the divider's release. In `signoff sim
+signoff/tileclk.toml hop` runs at each corner on commit c2859dd (schematic), no period of that
+hop came below the 2.5 GHz period:
+
+| Corner | Band codes | Shortest period against 2.5 GHz |
+|---|---|---|
+| tt | 9, 15, 6 | 100.25% |
+| ss | 8, 13, 5 | 100.09% |
+| ff | 11, 15, 7 | 100.39% |
+
+At tt the periods go from 124.7% at band 9 to 175.7% at band 15 and to 100.25% at band 6, with
+no period shorter than its neighbours at either step. At ff the 4.0 to 3.5 GHz hop also makes a
+mixed change (1, 3, 2), and its shortest period after the band change is 99.24% of 3.5 GHz.
