@@ -19,9 +19,9 @@ At tt the logic stores band 9 for 2.0 GHz and band 6 for 2.5 GHz (model bench), 
 from 2.0 to 2.5 GHz makes exactly this change in its ninth cycle. The hop bench's deck run by
 hand through that hop at tt (same codes, 491 s of CPU) gave 100.27% at its one switch time.
 Half of the eight switch times above stay at 99.9% or more, so one hop run can miss the short
-period. The hop bench's two hops do
-not, at any corner (tt 6 to 2 and 0 to 2, ss 5 to 1 and 0 to 1, ff 7 to 2 and 1 to 2), and
-none of them showed a short period.
+period. Of the hop bench's two hops at the time (tt 6 to 2 and 0 to 2, ss 5 to 1 and 0 to 1,
+ff 7 to 2 and 1 to 2), only the ff hop from band 1 to band 2 closed one bit and opened another,
+and none of them showed a short period (95.96% at ff for that hop).
 
 ## Cause
 An open bank capacitor's bottom plate floats with its ring node and rests between about 0 V and
@@ -42,4 +42,6 @@ The band code must move in two steps: the bits that close first, with the code a
 old and new codes, and the bits that open one REF period later. The intermediate band is slower
 than both, so the kick lands where the periods are long. That is a change to the logic's band
 output wherever the band moves while CLK is in use, and the logic bench and the model hop would
-follow it. It has not been made.
+follow it. The logic, the model's hop and the hop bench now move the band this way, and the
+hop bench's third hop, 2.0 to 2.5 GHz, makes a mixed change at every corner (9, 15, 6 at tt)
+(`doc/control.md`, Band changes).
