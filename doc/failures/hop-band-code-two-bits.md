@@ -21,7 +21,8 @@ hand through that hop at tt (same codes, 491 s of CPU) gave 100.27% at its one s
 Half of the eight switch times above stay at 99.9% or more, so one hop run can miss the short
 period. Of the hop bench's two hops at the time (tt 6 to 2 and 0 to 2, ss 5 to 1 and 0 to 1,
 ff 7 to 2 and 1 to 2), only the ff hop from band 1 to band 2 closed one bit and opened another,
-and none of them showed a short period (95.96% at ff for that hop).
+and none of them gave a period under 95% (that hop's shortest came to 95.96% of the 3.5 GHz
+period, and 99.24% once the band moved in two steps).
 
 ## Cause
 An open bank capacitor's bottom plate floats with its ring node and rests between about 0 V and
