@@ -20,7 +20,9 @@ They sit near the bias lines rather than near VINT (about 0.44 to 0.50 V in the 
 to 0.28 V in the down legs at ff), so they hardly move with the deck's VINT or code.
 
 ## Fix
-`pump_deck` solves the pump alone at mid-window and code 8 with the tile decks' shunt, and
-`settled_nodes` hands the bias lines and every leg's mid and sw nodes to the tile decks. Source
-stepping then completes at ff for VINT 0.2 V at code 0, 0.35 V at code 8 and 0.47 V at code 15,
-and at tt and ss for 0.35 V at code 8, and the hop bench at ff gives both rows (99.789% and 0.179 DIV2 periods).
+A deck of the pump alone, solved at mid-window and code 8 with the tile decks' shunt, gave the
+levels, and the tile decks held the bias lines and every leg's mid and sw nodes from it. Source
+stepping then completed at ff for VINT 0.2 V at code 0, 0.35 V at code 8 and 0.47 V at code 15,
+and at tt and ss for 0.35 V at code 8, and the hop bench at ff gave both rows (99.789% and 0.179
+DIV2 periods). The cells were still kept out of the tile because they double the CPU of every
+whole-tile deck (`cp-cells-tile-cpu.md`), and the holds went with them.
