@@ -298,31 +298,33 @@ the logic does not move the band in two steps yet (`doc/failures/hop-band-code-t
 `make loop CORNER=…` runs `benches/full_loop.py`: the whole top level on transistors, preset
 through the DAC at the logic's code, ICP by the calibration rule on the same deck, closed with a
 phase error placed from the open-loop DIV edges and run for 350 ns. Spur, DJ and power come from
-its last 100 ns, a window that ends at the record's last sample, and the job writes its
-progress to `build/full_loop_CORNER.progress`, which `make loop` follows on the terminal. The runs
-below are outside CI, one at each corner side by side, on the circuits of commit 174eb71
-(schematic, wire_scale 1, before the THCP autozero). The job has not been run since; on commit
-7d448ad its ff run locked (every error within 10 ps from 177 ns after the close) but stopped on
-a measurement window that ended a hair past the record, which is mended (`main_job` in
-`signoff/pending`).
+its last 100 ns, a window that ends at the record's last sample. The job writes a progress line
+every 25 ns of the loop run to `build/full_loop_CORNER.progress`, which `make loop` follows on
+the terminal. The runs below are outside CI, each in its own clone, on the circuits of commit
+ed07009 (tt and ff) and 325a996 (ss), whose netlists are those of the tree now (schematic,
+wire_scale 1). They ran at nice 10 beside other benches, so their CPU is high by perhaps a third.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | band, VPRE code, ICP code | 0, 50, 10 | 0, 55, 15 | 1, 54, 8 |
-| first error (ps) | −182.5 | 84.0 | −181.9 |
-| lock (ns) | 189 | 145 | 181 |
-| last error (ps) | 1.74 | 4.67 | −1.61 |
-| spur (dBc) | −60.15 | −56.17 | −44.61 |
-| DJ (ps) | 0.588 | 0.714 | 1.556 |
-| power (mW) | 2.457 | 2.271 | 3.056 |
-| CPU of the loop run and of the whole bench (s) | 1985, 2467 | 1963, 2448 | 2069, 2588 |
+| first error (ps) | −180.4 | 84.3 | −180.9 |
+| lock (ns) | 185 | 149 | 177 |
+| last error (ps) | 1.75 | 4.57 | −1.54 |
+| spur (dBc) | −57.52 | −46.51 | −48.46 |
+| DJ (ps) | 0.528 | 1.173 | 0.861 |
+| power (mW) | 2.449 | 2.259 | 3.050 |
+| CPU of the loop run and of the whole bench (s) | 3069, 3878 | 2715, 3410 | 3204, 4103 |
 
 Every corner locks and meets the spur (−35 dBc), stretch spur (−40 dBc), DJ and power rows.
 The first error is the phase step plus the drift of the preset frequency between the open-loop
 run that places it and the loop's close: the preset sits 0.1 to 0.2% off 4 GHz, so at tt and ff
-DIV arrives about 180 ps early instead of 100 ps late. The spur at ff, 15 dB above the other
-corners, carries the THCP's zero offset at ff (13.3 ps in the model bench) before the autozero;
-the loop bench's transistor run at ff gives −54.6 dBc with it.
+DIV arrives about 180 ps early instead of 100 ps late. All three runs were made before the
+progress lines were printed through a shell and showed them only when the loop run ended
+(`doc/failures/main-job-progress-status-text.md`). The mended lines are shown by a test on a
+small deck, and the main job has not been run again with them.
+
+The earlier runs of commit 174eb71, before the THCP autozero, locked in 189, 145 and 181 ns with
+spurs of −60.2, −56.2 and −44.6 dBc and 0.59, 0.71 and 1.56 ps of DJ.
 
 ## Integral pump matching
 

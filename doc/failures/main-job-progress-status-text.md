@@ -4,7 +4,7 @@
 `make loop CORNER=ff` and `make loop CORNER=tt` on commit ed07009 wrote their first two lines
 to the progress file (bias, codes and the loop's close) and then nothing until the loop run had
 ended, 3204 and 3069 s of CPU later, although the deck echoes a progress line every 25 ns of
-simulated time. The ss run, with the reader mended as below, showed nothing either.
+simulated time. The ss run, with the reader split at carriage returns, showed nothing until its end either.
 
 ## Cause
 There were two. ngspice writes its "Reference value" status in batch mode with carriage returns
