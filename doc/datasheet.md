@@ -330,17 +330,19 @@ spurs of −60.2, −56.2 and −44.6 dBc and 0.59, 0.71 and 1.56 ps of DJ.
 
 Each source, sink and mirror leg of the pump is one transistor instance, so 15 mV on one leg's
 bottom device moves its current by about 21%. A pump with every current-setting leg built from
-one-fin cells repeated as separate devices (231 transistors instead of 57, same unit current) was
-built and measured, and then taken out again, because with it the whole tile found no operating
-point at ff and the loop and hop benches gave no figure there
-(`doc/failures/cp-cells-tile-operating-point.md`).
+one-fin cells repeated as separate devices (231 transistors instead of 57, same unit current)
+was built and measured at every corner. With the pump's bias lines and legs held from an
+operating point of the pump alone, the whole tile solved at every corner with it and the hop
+bench gave its rows at ss and ff. Every whole-tile deck then took about twice the CPU, though,
+so the pump went back to one instance a leg (`doc/failures/cp-cells-tile-cpu.md`,
+`cp-cells-bias-lines-held.md`).
 
 The pump bench (`signoff sim signoff/tileclk.toml pump --corner X`, schematic, outside CI) reads
 the PFD-and-pump zero offset at code 8 and VINT 0.325 V from a short PFD-driven run with errors of
 −150 to +150 ps. Mismatch is `delvtrand` on every transistor of cp (seed k) and pfd (seed 100 + k),
-normal with 15 mV sigma, seeds 1 to 10. The tt rows come from that bench; the ss rows come from
-the bench's own offset runs called with the bias unit of its bias run (14.88 µA). The run with the
-cells at ff did not finish, and at ff with one instance a leg seed 8 had no zero within ±150 ps.
+normal with 15 mV sigma, seeds 1 to 10. The ss row for one instance a leg comes from the bench's
+own offset runs called with the bias unit of its bias run (14.88 µA). At ff with one instance a
+leg seed 8 had no zero within ±150 ps, so that row has no figure.
 
 | Zero offset (ps) | no mismatch | worst of ten seeds | mean | sigma |
 |---|---|---|---|---|
@@ -348,9 +350,12 @@ cells at ff did not finish, and at ff with one instance a leg seed 8 had no zero
 | tt, repeated cells | −3.56 | −10.74 | −4.19 | 3.84 |
 | ss, one instance a leg (as built) | −10.08 | −87.92 | −19.66 | 28.05 |
 | ss, repeated cells | −10.09 | −22.46 | −11.19 | 6.47 |
+| ff, repeated cells | −4.96 | −14.69 | | 5.99 |
 
-The cells bring the spread down by a factor of 4 to 10, but at ss the offset without mismatch is
-already −10 ps, so even with them the worst seed stays over the 10 ps lock tolerance
+With the cells the unit current is 0.937, 1.387 and 0.652 µA at tt, ss and ff, the code-15 ratio
+14.98, 14.78 and 14.99 with no dead zone, and the up/down mismatch row 2.04, 4.85 and 2.64%
+against 5%. The cells bring the spread down by a factor of 4 to 10, but at ss the offset without
+mismatch is already −10 ps, so even with them the worst seed stays over the 5 ps budget
 (`pump_offset` in `signoff/pending`, `doc/failures/cp-offset-cells.md`).
 
 ## Preset DAC
@@ -366,7 +371,11 @@ worst over the window widened to the DAC's ends (vpre bench, `signoff sim signof
 vpre --corner X`, schematic), against the 1 nA of the `vint_leak` row.
 At ss and code 8 that is about +24 nA into CINT through the pump's off UP switches and −30 nA out
 through the preset switch's NMOS, which is why a T-switch alone (0.35 nA at tt, 0.57 nA at ff,
-25 nA at ss) did not serve (`doc/failures/cp-switch-leak.md`). The logic's Ki counts cancel what
+25 nA at ss) did not serve (`doc/failures/cp-switch-leak.md`). UP and DN switches split into two halves in
+series, with the node between them pulled to the rail while off, cut the pump's share at ss to
+about 0.1 nA between 0.24 and 0.39 V, but the leak deck's operating points no longer converge
+toward the window's ends, where it read 4.9 to 6.0 nA that cannot be taken as leaks
+(`cp-switch-tee.md`). The logic's Ki counts cancel what
 leaks, and the model bench measures the leak at its corner and puts it into the model's tile.
 
 ## Ring drift after enable
