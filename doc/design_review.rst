@@ -300,8 +300,9 @@ run's figures, and were not simulated when they were found. The fixes and their 
      - static phase at the lock tolerance; spur and DJ margins
      - Every source, sink and mirror leg built from one-fin cells repeated as separate devices
        took the worst offset over seeds 1 to 10 from −112.6 to −10.7 ps at tt, but left −22.5 ps
-       at ss, and with it the whole tile found no operating point at ff, so the pump went back
-       to one instance a leg until the tile decks hold its bias lines.
+       at ss and −14.7 ps at ff. With the pump's bias lines and legs held from an operating
+       point of the pump alone the whole tile solved at every corner, but every whole-tile deck
+       took about twice the CPU, so the pump keeps one instance a leg for now.
      - ``pump`` bench over ten seeds at each corner (outside CI); ``pump_offset`` in
        ``signoff/pending``. The mismatch bench is pending.
    * - DR-28
@@ -313,7 +314,9 @@ run's figures, and were not simulated when they were found. The fixes and their 
        their difference, and the model's rule and the loop bench's pump-up runs count the same
        way. The model bench measures the leak at its corner and its tile drains CINT by it. A
        T-switch stopped the preset switch's leak but uncovered the pump's own UP switches, which
-       leak about as much the other way, so the single switch stays and ``vint_leak`` misses.
+       leak about as much the other way. Split UP and DN switches with their middles pulled to
+       the rail cut the pump's share to about 0.1 nA where the leak deck converges, but not at
+       the window's ends, so the single switches stay and ``vint_leak`` misses.
      - Logic case ``leak_ten_times``, the ``model`` bench's Ki rows with ``cint_leak_na``, the
        ``vpre`` bench row ``vint_leak`` (in ``signoff/pending``).
    * - DR-29
@@ -334,10 +337,12 @@ run's figures, and were not simulated when they were found. The fixes and their 
        2.5 and 4.0 to 3.5 GHz and reads every CLK period, and the model's hop is swept over the
        restart phase and ±½ preset code. Hand runs found a band change that closes some bits
        and opens others (9 to 6 at tt, made by the 2.0 to 2.5 GHz hop) giving one period of
-       91%; closing first and opening a REF period later gave 99.8%, which the logic does not
-       do yet.
+       91%. The logic now moves the band in two steps wherever the ring runs, closing bits
+       first at the OR of the two codes and opening the others a REF period later, and the
+       model's hop and the hop bench's timeline follow it. The hop bench has a third hop, 2.0
+       to 2.5 GHz, which makes a mixed change at every corner.
      - ``hop`` bench rows ``hop_period_transistor`` and ``hop_restart_window``, the ``model``
-       bench's hop rows; ``hop_band_two_step`` in ``signoff/pending``.
+       bench's hop rows, the logic case ``mixed_band_change_in_two_steps``.
 
 While a calibration or a re-run of band search is under way, CLK runs at whatever band and code
 is under trial, so the tile takes ``locked`` as its clock-valid (``doc/control.md``).
