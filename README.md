@@ -123,11 +123,12 @@ put Kp over its window at tt and ff. A calibrated point drifts by about 20% betw
 at tt, which no preset margin holds (`doc/datasheet.md`, Reach through the preset DAC). The hop
 bench keeps every CLK period at 99.8% or more of the faster point's at every corner.
 
-The whole transistor loop (`make loop`, outside CI, schematic, commit 174eb71, before the THCP
-autozero) locks at every corner: in 189 ns at tt, 145 ns at ss and 181 ns at ff, from first
-errors of −182, 84 and −182 ps. Over the last 100 ns of its 350 ns it gives spurs of −60.2,
-−56.2 and −44.6 dBc, 0.59, 0.71 and 1.56 ps of DJ and 2.46, 2.27 and 3.06 mW, in about 2450 to
-2590 s of CPU a corner (`doc/datasheet.md`, Whole transistor loop). It has not been run since.
+The whole transistor loop (`make loop`, outside CI, schematic, on the netlists of the tree, runs
+of commits ed07009 and 325a996) locks at every corner: in 185 ns at tt, 149 ns at ss and 177 ns
+at ff, from first errors of −180, 84 and −181 ps. Over the last 100 ns of its 350 ns it gives
+spurs of −57.5, −46.5 and −48.5 dBc, 0.53, 1.17 and 0.86 ps of DJ and 2.45, 2.26 and 3.05 mW, in
+3410 to 4103 s of CPU a corner at nice 10 beside other runs (`doc/datasheet.md`, Whole
+transistor loop).
 
 ![Settling runs at the three corners](doc/img/lock.png)
 
