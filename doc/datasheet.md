@@ -269,29 +269,35 @@ figure, is a listed miss (`doc/control.md`, Inner VPRE limits).
 
 The hop bench runs the tile that is active while the loop is open (bias, DAC and preset switch on
 CINT, V2I, ring, dividers and the output buffer into 30 fF; the PFD held clear and the THCP off
-are left out) through the logic's hop sequence from 2.5 and from 4.0 to 3.5 GHz, from the running old point to the first DIV edge after the divider's release, and reads every CLK period. The codes
-come from the logic's rule on ring and DAC runs of the same bench. Figures from the hop bench in
-the CI run named in the README (schematic).
+are left out) through the logic's hop sequence from 2.5 and from 4.0 to 3.5 GHz and from 2.0 to
+2.5 GHz, from the running old point to the first DIV edge after the divider's release, and reads
+every CLK period. The band bits move as the logic moves them: the bits that close first, with
+the code at the OR of the old and new codes, and the bits that open one REF period later. The
+codes come from the logic's rule on ring and DAC runs of the same bench. Figures from the hop
+bench in the CI run named in the README (schematic).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| codes at 2.5, 3.5 and 4.0 GHz (band, VPRE) | 6,53 / 2,53 / 0,50 | 5,48 / 1,45 / 0,55 | 7,52 / 2,51 / 1,54 |
-| hop up, shortest period against 3.5 GHz (%) | 100.29 | 99.81 | 99.79 |
-| hop down, shortest period against 4.0 GHz (%) | 105.44 | 102.19 | 102.01 |
-| hop down, shortest period against 3.5 GHz (%) | 100.36 | 94.53 | 95.96 |
+| codes at 2.0, 2.5, 3.5 and 4.0 GHz (band, VPRE) | 9,53 / 6,53 / 2,53 / 0,50 | 8,54 / 5,48 / 1,45 / 0,55 | 11,53 / 7,52 / 2,51 / 1,54 |
+| hop up to 3.5 GHz, shortest period against 3.5 GHz (%) | 100.34 | 99.77 | 99.79 |
+| hop down to 3.5 GHz, shortest period against 4.0 GHz (%) | 106.29 | 102.38 | 105.73 |
+| hop down to 3.5 GHz, shortest period against 3.5 GHz (%) | 100.36 | 94.36 | 99.24 |
+| hop 2.0 to 2.5 GHz, shortest period against 2.5 GHz (%) | 100.25 | 100.09 | 100.39 |
 | hop up, new band at the old preset against 3.5 GHz (%) | 99.69 | 101.97 | 101.90 |
-| first DIV edge after the release, latest (share of a DIV2 period) | 0.222 | 0.196 | 0.179 |
-| bench CPU (s) | 579.9 | 568.1 | 605.4 |
+| first DIV edge after the release, latest (share of a DIV2 period) | 0.222 | 0.196 | 0.178 |
+| bench CPU (s) | 1142.6 | 1141.9 | 1159.8 |
 
-The row `hop_period_transistor` holds the shortest period against the faster point's, as the
-model's row does. On the downward hop at ss the first periods at the new band are 94.5% of the
-3.5 GHz period, because the logic moves to the slower band first while VINT still sits 10 codes
-above the new code, and they lengthen smoothly as VINT falls. On the upward hop the new band at
-the old preset would run 2% fast at ss and ff, but VINT is within 0.014 codes of the new code
-when the band changes. A band change that closes some bank bits and opens others in one edge
-(9 to 6, made by the 2.0 to 2.5 GHz hop at tt) gave one period of 91.1% in hand runs of the ring,
-V2I and div2, and 99.8% when the closing bits go first and the opening ones a REF period later;
-the logic does not move the band in two steps yet (`doc/failures/hop-band-code-two-bits.md`).
+The 2.0 to 2.5 GHz hop closes some bank bits and opens others at every corner (9, 15, 6 at tt,
+8, 13, 5 at ss and 11, 15, 7 at ff, with the OR code for one REF period), and at ff the downward
+hop does too (1, 3, 2). In one edge such a change gave one period of 91.1% in hand runs of the
+ring, V2I and div2 (`doc/failures/hop-band-code-two-bits.md`). The row `hop_period_transistor`
+holds the shortest period against the faster point's, as the model's row does. On the downward
+hop at ss the first periods at the new band are 94.4% of the 3.5 GHz period, because the logic
+moves to the slower band first while VINT still sits 10 codes above the new code, and they
+lengthen smoothly as VINT falls. On the upward hop the new band at the old preset would run 2%
+fast at ss and ff, but VINT is within 0.014 codes of the new code when the band changes. The
+bench takes about 19 CPU minutes a corner in CI, against the 5 that a new bench may take
+(`hop_cpu` in `signoff/pending`, `doc/failures/hop-bench-cpu-three-hops.md`).
 
 ## Whole transistor loop (main job)
 
