@@ -205,15 +205,15 @@ calibration now makes two whole-tile runs instead of one.
 ## Status
 
 The logic, the sampled loop model with its bench, the preset DAC, the split loop bench, the
-THCP autozero, the hop bench on transistors and the main job's whole transistor loop are built.
-Every range, lock, spur, DJ, power, bandwidth, phase margin, hop, model agreement, bias, DAC and
-logic row is met at every corner, and the three planted faults are caught (`.ci/run` on commit
-92c096f). `signoff/pending` holds what is not: Kp at ss (0.108 against 0.127), the agreement of
-the settling run's gains with the model at ss and ff (and Ki at tt), band 0's reach through the
-DAC at ss (4.00 against 4.2 GHz), the leak on CINT (10.4 nA at ss against 1 nA), two listed
-logic misses (a plant that leaves no band to find, and the measured temperature drift), the
-autozero's 5 ps budget and the pump's zero offset under mismatch, a band change that opens and
-closes bank bits in one edge, the CPU and wall-time budgets of CI, the loop bench and the hop
-bench, and the parts not built yet (mismatch bench, random-jitter estimate, OpenROAD flow and its
-fault, doubled wire loads, crossings, a V2I that holds its current over temperature, and the main
-job on the present circuits). CI prints that list.
+THCP autozero, the hop bench on transistors with the band moved in two steps, and the main job's
+whole transistor loop are built. Every range, lock, spur, DJ, power, bandwidth, phase margin,
+hop, model agreement, bias, DAC and logic row is met at every corner, and the three planted
+faults are caught (`.ci/run` on commit c6a3daf). `signoff/pending` holds what is not: Kp at ss
+(0.108 against 0.127), the agreement of the settling run's gains with the model at ss and ff
+(and Ki at tt), band 0's reach through the DAC at ss (4.00 against 4.2 GHz), the leak on CINT
+(10.4 nA at ss against 1 nA), two listed logic misses (a plant that leaves no band to find, and
+the measured temperature drift), the autozero's 5 ps budget and the pump's zero offset under
+mismatch (a pump built from cells was measured and kept out for its CPU), the CPU and wall-time
+budgets of CI, the loop bench and the hop bench, and the parts not built yet (mismatch bench,
+random-jitter estimate, OpenROAD flow and its fault, doubled wire loads, crossings, and a V2I
+that holds its current over temperature). CI prints that list.

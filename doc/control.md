@@ -304,9 +304,10 @@ The ring figures of the drift case are the measured ones times 1.125 for calibra
 The figures below come from one run of the logic bench by `signoff sim signoff/tileclk.toml
 logic --corner tt` on commit 07fd028, on the model with block figures measured at tt on the
 schematic, the preset DAC's curve and the CINT leak (3.41 nA) included, before the drift case
-moved to the measured drift. In the CI run named in the README the bench ran the same 19 cases
-with no failure outside the listed misses, two listed misses that failed
-(`loss_reruns_search` and `drift_between_extremes`), no unknown output bit and 1002 s of CPU.
+moved to the measured drift and before the band moved in two steps. In the CI run named in the
+README the bench ran 20 cases, the two-step band case among them, with no failure outside the
+listed misses, two listed misses that failed (`loss_reruns_search` and `drift_between_extremes`),
+no unknown output bit and 1246 s of CPU.
 
 | Figure | Value |
 |---|---|

@@ -395,8 +395,8 @@ point fails at ff, still carries that drift.
 
 ## Logic
 
-From the logic bench in the CI run of commit 92c096f: 19 cases with no failure outside the
+From the logic bench in the CI run of commit c6a3daf: 20 cases with no failure outside the
 listed misses, two listed misses (`loss_reruns_search` and `drift_between_extremes`, in
 `benches/logic/misses.txt` and `signoff/pending`), and no unknown output bit after reset, in
-1002 s of CPU. The cases run in two simulators side by side. The cases and the stored codes are
+1246 s of CPU. The cases run in two simulators side by side. The cases and the stored codes are
 in `doc/control.md`.
