@@ -169,23 +169,24 @@ the benches side by side on 8 cores:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| model | 742 s | 753 s | 724 s |
-| loop | 2456 s | 2544 s | 3293 s |
-| osc | 333 s | 325 s | 367 s |
-| bias | 192 s | 184 s | 185 s |
-| vpre | 34 s | 36 s | 46 s |
-| hop | 580 s | 568 s | 605 s |
-| logic | 1002 s |  |  |
+| model | 897 s | 911 s | 881 s |
+| loop | 3425 s | 3600 s | 4640 s |
+| osc | 397 s | 391 s | 432 s |
+| bias | 204 s | 211 s | 217 s |
+| vpre | 45 s | 50 s | 67 s |
+| hop | 1143 s | 1142 s | 1160 s |
+| logic | 1246 s |  |  |
 
 Faults rerun their rows at every corner they name: the CRAMP slip the model bench, the inverted
-loss-of-lock compare the logic bench and the swapped band bit the osc bench, 68 CPU minutes and
-12 minutes of wall time between them, and all three were caught. The run ended `SIGNOFF OPEN`.
-The rows took 45 minutes of wall time and 249 CPU minutes, and the whole run 54 minutes 59
-seconds and 317 CPU minutes, over the 30-minute aim and the 200-minute budget (`ci_cpu` and `loop_cpu` in `signoff/pending`, with the
-runs and attempts in `doc/failures/ci-wall-time.md`). The loop bench at ff is over its 25 CPU
-minutes a corner, and its 2 ps settling run sets the wall time of the rows. The hop bench, new
-in this run, takes 10 CPU minutes a corner against the 5 it may take, and the loop bench's
-calibration now makes two whole-tile runs instead of one.
+loss-of-lock compare the logic bench and the swapped band bit the osc bench, 81 CPU minutes and
+14 minutes of wall time between them, and all three were caught. The run ended `SIGNOFF OPEN`.
+The rows took 58 minutes of wall time and 351 CPU minutes, and the whole run 73 minutes 59
+seconds and 432 CPU minutes, over the 30-minute aim and the 200-minute budget (`ci_cpu` and
+`loop_cpu` in `signoff/pending`, with the runs and attempts in `doc/failures/ci-wall-time.md`).
+The loop bench is over its 25 CPU minutes at every corner, and its 2 ps settling run at ff sets
+the wall time of the rows. On the same circuits and loop code it took about 40% more CPU than in
+the run of commit 92c096f, beside a hop bench that now runs three hops and takes about 19 CPU
+minutes a corner against the 5 it may take.
 
 ## Layout
 

@@ -12,6 +12,7 @@ the rows, and the planted faults rerun the model, osc and logic benches after th
 | commit 91e80eb | 53 min 18 s | 201 min | tile decks from a solved operating point, pump and THCP runs side by side, osc bench 2.5 times cheaper |
 | commit 66ef50c | 40 min 55 s | 208 min | settling run on the ring line through the preset and started beside the trim, codes returned before the THCP and pump runs end, bands, lock points, THCP halves and cocotb cases side by side, operating points without gmin steps, THCP characterised into the ring's headers and footers |
 | commit 92c096f | 54 min 59 s | 317 min | the transistor run covers a 35 ps step and its locked part, the calibration makes an idle and a pumped run, the hop bench is new, the osc bench reads the reach through the DAC |
+| commit c6a3daf | 73 min 59 s | 432 min | the hop bench's third hop (2.0 to 2.5 GHz) and the two-step band change, a logic case more; circuits and loop code as in 92c096f |
 
 ## Attempts since
 - The osc bench measures the two ends of the tuning window as two sweeps side by side, with the
@@ -21,6 +22,14 @@ the rows, and the planted faults rerun the model, osc and logic benches after th
 - The frequency step moved into a deck of its own beside the settling run
   (`settle-split-frequency-step.md`). It was not in lock when the step came, so the split was
   taken out.
+
+- The run of commit c6a3daf took 57.9 minutes for the rows and 14.4 for the faults. The loop
+  bench took 3425, 3600 and 4640 s of CPU at tt, ss and ff against 2456, 2544 and 3293 s in the
+  run of 92c096f on the same circuits and loop code, and its ff settling run 2184 s against
+  1468 s, while the hop bench beside it took about 1150 s a corner against about 585 s. The
+  rows' CPU rose from 249 to 351 minutes. The hop bench and the logic bench account for about
+  32 minutes of that, and the loop bench for 56 minutes on unchanged code, which is the cost of
+  each of its runs with every core busy beside the heavier hop bench.
 
 ## Cause
 With every core busy a run costs 30 to 45% more CPU than alone, so the rows need about 20
