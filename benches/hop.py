@@ -42,7 +42,7 @@ def figures_of(bench, name, waves, settings, figures):
     edges = bench.edges(t, clk)
     shortest, at = hops.shortest_period(edges, times, TREF / max(n_old, n_new))
     against_new, at_new = hops.shortest_period(edges, times, TREF / n_new, after=times["band"])
-    mixed = len(model.band_steps(old.band, new.band)) == 2
+    mixed = model.mixed_change(old.band, new.band)
     lines = [f"hop_{name}_band_mixed = {int(mixed)}",
              f"hop_{name}_min_period_pct = {shortest:.3f}",
              f"hop_{name}_min_period_at_ns = {(at - times['begin']) * 1e9:.3f}",

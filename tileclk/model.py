@@ -637,10 +637,15 @@ def code_step(blocks, code):
     return (blocks.dac[high] - blocks.dac[low]) / (high - low)
 
 
+def mixed_change(old, new):
+    """True where a band change both closes and opens bank bits."""
+    return bool(new & ~old and old & ~new)
+
+
 def band_steps(old, new):
     """Band codes of a change as the logic makes it: bits that close go a REF period before
     bits that open, so a change that does both passes through the OR of the two codes."""
-    if new & ~old and old & ~new:
+    if mixed_change(old, new):
         return [old | new, new]
     return [new]
 

@@ -72,7 +72,7 @@ def mixed_changes(bands, running):
     if len(bands) != len(running):
         raise ValueError("band and ring traces of different length")
     return [k for k in range(1, len(bands))
-            if (running[k - 1] or running[k]) and bands[k] & ~bands[k - 1] and bands[k - 1] & ~bands[k]]
+            if (running[k - 1] or running[k]) and model.mixed_change(bands[k - 1], bands[k])]
 
 
 def band_runs(bands):
@@ -89,7 +89,7 @@ def band_runs(bands):
 def two_step_faults(bands, old, new):
     """Faults of one band change that closes and opens bits: the trace must read old, then the OR
     of both codes for exactly one REF cycle, then new."""
-    if not (new & ~old and old & ~new):
+    if not model.mixed_change(old, new):
         raise ValueError(f"band {old} to {new} is no mixed change")
     found = band_runs(bands)
     expected = [old, old | new, new]

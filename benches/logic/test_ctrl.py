@@ -408,8 +408,7 @@ async def all_hops_shortest_period(dut):
 def mixed_pairs(stored):
     """Neighbouring points whose bands differ by bits that close and bits that open."""
     return [(point, point + 1) for point in range(POINTS - 1)
-            if stored[point][3] and stored[point + 1][3] and len(model.band_steps(stored[point][0],
-                                                                                  stored[point + 1][0])) == 2]
+            if stored[point][3] and stored[point + 1][3] and model.mixed_change(stored[point][0], stored[point + 1][0])]
 
 
 @cocotb.test()
