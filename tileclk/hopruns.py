@@ -109,23 +109,22 @@ def timeline(old, new, n_old, n_new):
     release = ref_rise(START + model.PRESET_WAIT + 1) + CLOCK_TO_Q
     timing = {}
 
-    def change(prefix, width, before, after, when):
-        for name, a, b in zip([f"{prefix}{bit}" for bit in reversed(range(width))], loopruns.bits(before, width),
-                              loopruns.bits(after, width)):
-            timing[name] = (a, [when] if a != b else [])
+    def change(prefix, width, codes, times):
+        """Bits of a code that starts at codes[0] and takes codes[k + 1] at times[k]."""
+        for bit in reversed(range(width)):
+            levels = [code >> bit & 1 for code in codes]
+            timing[f"{prefix}{bit}"] = (levels[0], [when for when, a, b in zip(times, levels, levels[1:]) if a != b])
 
     # band code cycle by cycle, as the logic moves it
     codes = [old.band] + model.hop_bands(old.band, new.band, n_new < n_old)
     cycles = [ref_rise(START + k) + CLOCK_TO_Q for k in range(len(codes) - 1)]
-    for bit, name in zip(reversed(range(4)), ("b3", "b2", "b1", "b0")):
-        levels = [code >> bit & 1 for code in codes]
-        timing[name] = (levels[0], [when for when, a, b in zip(cycles, levels, levels[1:]) if a != b])
+    change("b", 4, codes, cycles)
     moves = [when for when, a, b in zip(cycles, codes, codes[1:]) if a != b]
     band_change = moves[0] if moves else (begin if n_new < n_old else hold)
     band_new = moves[-1] if moves else band_change
 
-    change("m", 3, n_old // 2 - 4, n_new // 2 - 4, hold)
-    change("vpre", 6, old.vpre, new.vpre, begin)
+    change("m", 3, [n_old // 2 - 4, n_new // 2 - 4], [hold])
+    change("vpre", 6, [old.vpre, new.vpre], [begin])
     timing |= {"en_ring": (0, [T_ENABLE]), "div_rst": (1, [T_DIVIDER, hold, release]), "pre": (0, [begin, release]),
                "pfd_clr": (1, [release]), "en_loop": (0, [release])}
     first_ref = ref_rise(START + model.PRESET_WAIT + 2)
