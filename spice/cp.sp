@@ -5,21 +5,43 @@
 * because a single l=40n device loses 10% of its current over the VINT window and
 * a longer l does not help in this kit. Up and down both follow VBN, so VBP is
 * left unconnected and the two directions never depend on two bias lines.
+*
+* The bottom devices are built from one unit, bit 0's 2-fin device, repeated as
+* separate instances, because mismatch comes as one threshold shift an instance
+* whatever its size and 15 mV on a bottom device moves its leg by 21 to 28%. A top
+* moves its leg by 6 to 7% and a switch by 0.1%, so those stay one device a leg.
+* The reference, mirror and diode legs keep their 11 fins as five units and a
+* one-fin half unit, so their stand-in switches see the bits' current density.
 
 * reference leg, half the bias unit into the local PMOS diode
 nref pbias VBN VSS VSS nmos_lvt l=40n nfin=2 $ 5 uA
 nrpt pbias pbias pref_mid VDD pmos_lvt l=40n nfin=44
-nrpb pref_mid pbias pref_sw VDD pmos_lvt l=40n nfin=11 $ 5.5 units, 0.91 uA a unit
+nrpb0 pref_mid pbias pref_sw VDD pmos_lvt l=40n nfin=2 $ 5.5 units, 0.91 uA a unit; the shift of this leg moves up and down alike
+nrpb1 pref_mid pbias pref_sw VDD pmos_lvt l=40n nfin=2
+nrpb2 pref_mid pbias pref_sw VDD pmos_lvt l=40n nfin=2
+nrpb3 pref_mid pbias pref_sw VDD pmos_lvt l=40n nfin=2
+nrpb4 pref_mid pbias pref_sw VDD pmos_lvt l=40n nfin=2
+nrpb5 pref_mid pbias pref_sw VDD pmos_lvt l=40n nfin=1 $ half unit
 nrps pref_sw VSS pref_code VDD pmos_lvt l=20n nfin=11 $ stands in for the UP switch
 nrpc pref_code VSS VDD VDD pmos_lvt l=20n nfin=11 $ stands in for the code switch
 
 * mirror leg, 5 uA into the local NMOS diode
 nmpt nbias pbias pmir_mid VDD pmos_lvt l=40n nfin=44
-nmpb pmir_mid pbias pmir_sw VDD pmos_lvt l=40n nfin=11
+nmpb0 pmir_mid pbias pmir_sw VDD pmos_lvt l=40n nfin=2 $ 5.5 units, in every down current
+nmpb1 pmir_mid pbias pmir_sw VDD pmos_lvt l=40n nfin=2
+nmpb2 pmir_mid pbias pmir_sw VDD pmos_lvt l=40n nfin=2
+nmpb3 pmir_mid pbias pmir_sw VDD pmos_lvt l=40n nfin=2
+nmpb4 pmir_mid pbias pmir_sw VDD pmos_lvt l=40n nfin=2
+nmpb5 pmir_mid pbias pmir_sw VDD pmos_lvt l=40n nfin=1 $ half unit
 nmps pmir_sw VSS pmir_code VDD pmos_lvt l=20n nfin=11
 nmpc pmir_code VSS VDD VDD pmos_lvt l=20n nfin=11
 nrnt nbias nbias nref_mid VSS nmos_lvt l=40n nfin=44
-nrnb nref_mid nbias nref_sw VSS nmos_lvt l=40n nfin=11 $ 5.5 units, 0.91 uA a unit
+nrnb0 nref_mid nbias nref_sw VSS nmos_lvt l=40n nfin=2 $ 5.5 units, in every down current
+nrnb1 nref_mid nbias nref_sw VSS nmos_lvt l=40n nfin=2
+nrnb2 nref_mid nbias nref_sw VSS nmos_lvt l=40n nfin=2
+nrnb3 nref_mid nbias nref_sw VSS nmos_lvt l=40n nfin=2
+nrnb4 nref_mid nbias nref_sw VSS nmos_lvt l=40n nfin=2
+nrnb5 nref_mid nbias nref_sw VSS nmos_lvt l=40n nfin=1 $ half unit
 nrns nref_sw VDD nref_code VSS nmos_lvt l=20n nfin=11 $ stands in for the DN switch
 nrnc nref_code VDD VSS VSS nmos_lvt l=20n nfin=11 $ stands in for the code switch
 
@@ -35,49 +57,71 @@ ncn3 icp3_bar ICP3 VSS VSS nmos_lvt l=20n nfin=1
 
 * bit 0 source, one unit
 nu0t VINT pbias up0_mid VDD pmos_lvt l=40n nfin=8
-nu0b up0_mid pbias up0_sw VDD pmos_lvt l=40n nfin=2
+nu0b0 up0_mid pbias up0_sw VDD pmos_lvt l=40n nfin=2
 nu0s up0_sw UPB up0_code VDD pmos_lvt l=20n nfin=2
 nu0c up0_code icp0_bar VDD VDD pmos_lvt l=20n nfin=2
 
 * bit 0 sink, one unit
 nd0t VINT nbias dn0_mid VSS nmos_lvt l=40n nfin=8
-nd0b dn0_mid nbias dn0_sw VSS nmos_lvt l=40n nfin=2
+nd0b0 dn0_mid nbias dn0_sw VSS nmos_lvt l=40n nfin=2
 nd0s dn0_sw DN dn0_code VSS nmos_lvt l=20n nfin=2
 nd0c dn0_code ICP0 VSS VSS nmos_lvt l=20n nfin=2
 
 * bit 1 source, two units
 nu1t VINT pbias up1_mid VDD pmos_lvt l=40n nfin=16
-nu1b up1_mid pbias up1_sw VDD pmos_lvt l=40n nfin=4
+nu1b0 up1_mid pbias up1_sw VDD pmos_lvt l=40n nfin=2
+nu1b1 up1_mid pbias up1_sw VDD pmos_lvt l=40n nfin=2
 nu1s up1_sw UPB up1_code VDD pmos_lvt l=20n nfin=4
 nu1c up1_code icp1_bar VDD VDD pmos_lvt l=20n nfin=4
 
 * bit 1 sink, two units
 nd1t VINT nbias dn1_mid VSS nmos_lvt l=40n nfin=16
-nd1b dn1_mid nbias dn1_sw VSS nmos_lvt l=40n nfin=4
+nd1b0 dn1_mid nbias dn1_sw VSS nmos_lvt l=40n nfin=2
+nd1b1 dn1_mid nbias dn1_sw VSS nmos_lvt l=40n nfin=2
 nd1s dn1_sw DN dn1_code VSS nmos_lvt l=20n nfin=4
 nd1c dn1_code ICP1 VSS VSS nmos_lvt l=20n nfin=4
 
 * bit 2 source, four units
 nu2t VINT pbias up2_mid VDD pmos_lvt l=40n nfin=32
-nu2b up2_mid pbias up2_sw VDD pmos_lvt l=40n nfin=8
+nu2b0 up2_mid pbias up2_sw VDD pmos_lvt l=40n nfin=2
+nu2b1 up2_mid pbias up2_sw VDD pmos_lvt l=40n nfin=2
+nu2b2 up2_mid pbias up2_sw VDD pmos_lvt l=40n nfin=2
+nu2b3 up2_mid pbias up2_sw VDD pmos_lvt l=40n nfin=2
 nu2s up2_sw UPB up2_code VDD pmos_lvt l=20n nfin=8
 nu2c up2_code icp2_bar VDD VDD pmos_lvt l=20n nfin=8
 
 * bit 2 sink, four units
 nd2t VINT nbias dn2_mid VSS nmos_lvt l=40n nfin=32
-nd2b dn2_mid nbias dn2_sw VSS nmos_lvt l=40n nfin=8
+nd2b0 dn2_mid nbias dn2_sw VSS nmos_lvt l=40n nfin=2
+nd2b1 dn2_mid nbias dn2_sw VSS nmos_lvt l=40n nfin=2
+nd2b2 dn2_mid nbias dn2_sw VSS nmos_lvt l=40n nfin=2
+nd2b3 dn2_mid nbias dn2_sw VSS nmos_lvt l=40n nfin=2
 nd2s dn2_sw DN dn2_code VSS nmos_lvt l=20n nfin=8
 nd2c dn2_code ICP2 VSS VSS nmos_lvt l=20n nfin=8
 
 * bit 3 source, eight units
 nu3t VINT pbias up3_mid VDD pmos_lvt l=40n nfin=64
-nu3b up3_mid pbias up3_sw VDD pmos_lvt l=40n nfin=16
+nu3b0 up3_mid pbias up3_sw VDD pmos_lvt l=40n nfin=2
+nu3b1 up3_mid pbias up3_sw VDD pmos_lvt l=40n nfin=2
+nu3b2 up3_mid pbias up3_sw VDD pmos_lvt l=40n nfin=2
+nu3b3 up3_mid pbias up3_sw VDD pmos_lvt l=40n nfin=2
+nu3b4 up3_mid pbias up3_sw VDD pmos_lvt l=40n nfin=2
+nu3b5 up3_mid pbias up3_sw VDD pmos_lvt l=40n nfin=2
+nu3b6 up3_mid pbias up3_sw VDD pmos_lvt l=40n nfin=2
+nu3b7 up3_mid pbias up3_sw VDD pmos_lvt l=40n nfin=2
 nu3s up3_sw UPB up3_code VDD pmos_lvt l=20n nfin=16
 nu3c up3_code icp3_bar VDD VDD pmos_lvt l=20n nfin=16
 
 * bit 3 sink, eight units
 nd3t VINT nbias dn3_mid VSS nmos_lvt l=40n nfin=64
-nd3b dn3_mid nbias dn3_sw VSS nmos_lvt l=40n nfin=16
+nd3b0 dn3_mid nbias dn3_sw VSS nmos_lvt l=40n nfin=2
+nd3b1 dn3_mid nbias dn3_sw VSS nmos_lvt l=40n nfin=2
+nd3b2 dn3_mid nbias dn3_sw VSS nmos_lvt l=40n nfin=2
+nd3b3 dn3_mid nbias dn3_sw VSS nmos_lvt l=40n nfin=2
+nd3b4 dn3_mid nbias dn3_sw VSS nmos_lvt l=40n nfin=2
+nd3b5 dn3_mid nbias dn3_sw VSS nmos_lvt l=40n nfin=2
+nd3b6 dn3_mid nbias dn3_sw VSS nmos_lvt l=40n nfin=2
+nd3b7 dn3_mid nbias dn3_sw VSS nmos_lvt l=40n nfin=2
 nd3s dn3_sw DN dn3_code VSS nmos_lvt l=20n nfin=16
 nd3c dn3_code ICP3 VSS VSS nmos_lvt l=20n nfin=16
 

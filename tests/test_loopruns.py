@@ -166,6 +166,47 @@ def write_raw(path, names, rows):
     path.write_text("\n".join(lines) + "\n")
 
 
+# Pump levels held in the tile decks
+
+def test_pump_deck_solves_the_pump_alone_at_the_calibration_code():
+    text = loopruns.pump_deck(WHERE, 0.3227, 0.41, "pump.raw")
+    assert text.startswith("* pump levels")
+    assert re.search(r"^vvbn vbn 0 0\.322700$", text, re.M) and re.search(r"^vvint vint 0 0\.325$", text, re.M)
+    # code 8, UP and DN off, PRE low with the DAC at rest
+    assert re.search(r"^vicp3 icp3 0 0\.7$", text, re.M) and re.search(r"^vicp0 icp0 0 0$", text, re.M)
+    assert re.search(r"^vupb upb 0 0\.7$", text, re.M) and re.search(r"^vdn dn 0 0$", text, re.M)
+    assert re.search(r"^vpre pre 0 0$", text, re.M)
+    assert re.search(r"^xcp up upb dn dnb icp3 icp2 icp1 icp0 vbn vbp pre vpre vint vdd 0 cp$", text, re.M)
+    assert f"rshunt={loopruns.TILE_SHUNT:g}" in text and "\nop\n" in text
+
+
+def test_pump_nodes_keep_bias_lines_and_leg_nodes(tmp_path):
+    raw = tmp_path / "pump.raw"
+    names = ["v(vint)", "v(xcp.pbias)", "v(xcp.nbias)", "v(xcp.up3_mid)", "v(xcp.dn0_sw)", "v(xcp.up3_code)",
+             "v(xcp.icp3_bar)", "i(vvint)"]
+    write_raw(raw, names, [[0.325, 0.47, 0.25, 0.37, 0.21, 0.73, 0.0, -1e-12]])
+    nodes = loopruns.pump_nodes(raw)
+    assert nodes == {"xtile.xcp.pbias": 0.47, "xtile.xcp.nbias": 0.25, "xtile.xcp.up3_mid": 0.37,
+                     "xtile.xcp.dn0_sw": 0.21}
+    assert set(loopruns.pump_nodes(raw, prefix="")) == {"pbias", "nbias", "up3_mid", "dn0_sw"}
+
+
+@pytest.mark.parametrize("names", [["v(xcp.pbias)", "v(xcp.up3_mid)"], ["v(xcp.pbias)", "v(xcp.nbias)"],
+                                   ["v(pbias)", "v(nbias)", "v(up3_mid)"]])
+def test_pump_nodes_missing_fail(tmp_path, names):
+    raw = tmp_path / "pump.raw"
+    write_raw(raw, names, [[0.4] * len(names)])
+    with pytest.raises(SimulationError):
+        loopruns.pump_nodes(raw)
+
+
+def test_pump_nodes_garbled_fail(tmp_path):
+    raw = tmp_path / "pump.raw"
+    raw.write_text("Title: x\nNo. Variables: 2\nVariables:\n\t0\tv(xcp.pbias)\tvoltage\nValues:\n")
+    with pytest.raises(SimulationError):
+        loopruns.pump_nodes(raw)
+
+
 def test_raw_levels_average_a_whole_ref_period(tmp_path):
     raw = tmp_path / "bias.raw"
     t = np.arange(0, 9e-9, 10e-12)

@@ -37,6 +37,12 @@ REF_DELAY = 1e-9
 CAL_CODE = model.ICP_CAL
 CAL_PERIODS = model.M_CAL
 
+# The pump's bias lines and the mid and sw nodes of its legs are held in every tile deck from
+# an operating point of the pump alone. With UP and DN off those nodes are set by picoamps of
+# switch leakage, and source stepping through the whole tile does not find them at ff.
+PUMP_VINT = 0.325
+PUMP_HELD = re.compile(r"^(pbias|nbias|\w+_mid|\w+_sw)$")
+
 ROOT = spice.ROOT
 RINGDIV = ROOT / "benches" / "behavioural" / "ringdiv.sp"
 
@@ -203,8 +209,11 @@ def bias_deck(where, output):
     return "\n".join(lines) + "\n"
 
 
-def read_raw(raw_path):
-    """Vector names and the table of an ASCII raw file, one row a time point, time first."""
+def read_raw(raw_path, least=2):
+    """Vector names and the table of an ASCII raw file, one row a point, the scale first.
+
+    An operating point has one point and no scale, so its caller asks for at least one.
+    """
     text = Path(raw_path).read_text().splitlines()
     try:
         count = int(next(line.split(":")[1] for line in text if line.startswith("No. Variables")))
@@ -214,8 +223,8 @@ def read_raw(raw_path):
     except (StopIteration, ValueError, IndexError) as error:
         raise spice.SimulationError(f"{raw_path}: unreadable raw file ({error})") from None
     points = len(numbers) // (count + 1)
-    if points < 2:
-        raise spice.SimulationError(f"{raw_path}: no points")
+    if points < least:
+        raise spice.SimulationError(f"{raw_path}: {points} points")
     table = numbers[:points * (count + 1)].reshape(points, count + 1)[:, 1:]
     return names, table
 
@@ -240,6 +249,54 @@ def settled_nodes(raw_path, prefix="xtile."):
             nodes["ref"] = value
     if prefix + "vbn" not in nodes or prefix + "vbp" not in nodes:
         raise spice.SimulationError(f"{raw_path}: no VBN or VBP")
+    return nodes
+
+
+def pump_deck(where, vbn, vbp, output):
+    """The pump alone at mid-window and the calibration code, UP and DN off and PRE low, on the bias
+    run's VBN and VBP, solved with the tile decks' shunt."""
+    vdd = where["vdd"]
+    lines = [f"* pump levels for the tile decks, {where['name']}", spice.preamble(where)]
+    lines += [
+        "vdd vdd 0 {vdd}",
+        f"vvbn vbn 0 {vbn:.6f}",
+        f"vvbp vbp 0 {vbp:.6f}",
+        "vup up 0 0",
+        f"vupb upb 0 {vdd:g}",
+        "vdn dn 0 0",
+        f"vdnb dnb 0 {vdd:g}",
+        "vpre pre 0 0",
+        "vvpre vpre 0 0",
+        f"vvint vint 0 {PUMP_VINT:g}",
+    ]
+    for name, level in zip(["icp3", "icp2", "icp1", "icp0"], bits(CAL_CODE, 4)):
+        lines.append(f"v{name} {name} 0 {vdd * level:g}")
+    lines += [
+        "xcp up upb dn dnb icp3 icp2 icp1 icp0 vbn vbp pre vpre vint vdd 0 cp",
+        f".options klu rshunt={TILE_SHUNT:g}",
+        ".control",
+        "op",
+        "set filetype=ascii",
+        f"write {output}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def pump_nodes(raw_path, prefix="xtile.xcp."):
+    """The held pump nodes from the pump deck's operating point, named inside the tile instance."""
+    names, table = read_raw(raw_path, least=1)
+    nodes = {}
+    for name, value in zip(names, table[0]):
+        node = name[2:-1] if name.startswith("v(") else name
+        inner = node[4:] if node.startswith("xcp.") else None
+        if inner and PUMP_HELD.match(inner):
+            nodes[prefix + inner] = float(value)
+    if prefix + "pbias" not in nodes or prefix + "nbias" not in nodes:
+        raise spice.SimulationError(f"{raw_path}: no pbias or nbias of the pump")
+    if not any(node.endswith(("_mid", "_sw")) for node in nodes):
+        raise spice.SimulationError(f"{raw_path}: no leg nodes of the pump")
     return nodes
 
 
@@ -300,8 +357,18 @@ class Bench:
     def settle_bias(self):
         _, seconds = spice.run(bias_deck(self.where, "bias.raw"), "bias", self.folder, outputs=["bias.raw"])
         self.count("bias", seconds)
-        self.ics = settled_nodes(self.folder / "bias.raw")
+        ics = settled_nodes(self.folder / "bias.raw")
         self.levels = raw_levels(self.folder / "bias.raw", self.vdd)
+
+        # pump levels on the settled bias lines
+        text = pump_deck(self.where, ics["xtile.vbn"], ics["xtile.vbp"], "pump.raw")
+        try:
+            _, seconds = spice.run(text, "pump_levels", self.folder, outputs=["pump.raw"])
+        except spice.SimulationError as error:
+            self.count("pump_levels", error.cpu)
+            raise
+        self.count("pump_levels", seconds)
+        self.ics = ics | pump_nodes(self.folder / "pump.raw")
 
     def logic_codes(self):
         """The band and preset code that the logic's rule gives at 4 GHz, on blocks measured at the corner.
