@@ -39,7 +39,8 @@ CAL_PERIODS = model.M_CAL
 
 # The pump's bias lines and the mid and sw nodes of its legs are held in every tile deck from
 # an operating point of the pump alone. With UP and DN off those nodes are set by picoamps of
-# switch leakage, and source stepping through the whole tile does not find them at ff.
+# switch leakage, and with the legs in repeated devices source stepping through the whole tile
+# did not find them at ff.
 PUMP_VINT = 0.325
 PUMP_HELD = re.compile(r"^(pbias|nbias|\w+_mid|\w+_sw)$")
 

@@ -28,15 +28,15 @@ offset at code 8 and VINT 0.325 V over seeds 1 to 10 of 15 mV on every transisto
 | ff, units | −5.03 | −18.28 | −2.94 | 8.44 |
 
 With the units every seed has a zero at ff. The other pump figures are the same as with one
-instance a leg and with the cells: unit
-current 0.937, 1.387 and 0.652 µA at tt, ss and ff, code-15 ratio 14.977, 14.777 and 14.988, no
-dead zone, and up/down mismatch 2.04, 4.85 and 2.62% against 5%.
+instance a leg and with the cells: unit current 0.937, 1.387 and 0.652 µA at tt, ss and ff,
+code-15 ratio 14.977, 14.777 and 14.988, no dead zone, and up/down mismatch 2.04, 4.85 and 2.62%
+against 5%.
 
-The hop bench gave both its rows as before, 99.791% and 0.178 DIV2 periods at ff and 99.768%
-and 0.196 at ss (`signoff sim signoff/tileclk.toml hop --corner X`). Its decks run the same 20966
-time points as with one instance a leg, so the extra CPU is the cost of 37 more devices at every
-point. Each hop deck was compared with the same deck on the old pump and without the pump holds,
-run by hand beside the bench, on a machine shared with two other ngspice runs throughout:
+The hop bench gave both its rows as before, 99.791% and 0.178 DIV2 periods at ff and 99.768% and
+0.196 at ss (`signoff sim signoff/tileclk.toml hop --corner X`). Its decks run the same 20966 time
+points as with one instance a leg, so the extra CPU is the cost of 37 more devices at every point.
+Each hop deck was compared with the same deck on the old pump and without the pump holds, run by
+hand beside the bench, on a machine shared with two other ngspice runs throughout:
 
 | Hop deck | units (s) | one instance a leg (s) | Ratio | Old deck run |
 |---|---|---|---|---|
@@ -44,25 +44,27 @@ run by hand beside the bench, on a machine shared with two other ngspice runs th
 | ff, down | 220.0 | 175.5 | 1.25 | after it, beside the 2.0 to 2.5 GHz deck |
 | ss, down | 214.7 | 199.0 | 1.08 | at the same time |
 | ss, up | 230.3 | 221.3 | 1.04 | after it, beside the 2.0 to 2.5 GHz deck |
+| ff, down, both without the pump holds | 316.0 | 284.1 | 1.11 | at the same time, by hand |
 
 The hop bench took 891.1 s at ff and 963.6 s at ss in all, against 1159.8 and 1141.9 s in the CI
 run of commit c6a3daf on a machine loaded by every bench. The operating point of the pump alone
-takes 0.3 to 3.5 s. The tile holds 345 devices without the PFD and THCP, so the units add about
-11% of them, and the settling deck of the loop bench, with its behavioural ring and dividers,
-about the same.
+takes 0.3 to 3.5 s. Without the holds the ff downward deck on the units still completed its source
+stepping, in 20972 time points. The tile holds 345 devices without the PFD and THCP, so the units
+add about 11% of them, and the settling deck of the loop bench, with its behavioural ring and
+dividers, about the same.
 
 ## Cause
 Hand DC runs of the pump alone (the pump bench's bias diodes, UP or DN on, code 8, VINT 0.325 V,
 tt, schematic) with 15 mV on one device at a time give the share of each group in the up/down
-ratio's variance. With the units the linear sum is a sigma of 24.5%. The NMOS
-diode's bottom units carry 152 %², the bit 3 sink units 120, the mirror's units 89 and the bit 3
-source units 65, and the four single tops in that path (bit 3 source and sink, mirror, NMOS
-diode, 6.2 to 7.1% each) carry 175, about 30% of the total. The PMOS diode and the reference
-device move up and down alike and drop out. Over 60 seeds the DC ratio sigma is 25.9%, against
-58.4% with one instance a leg. Splitting those four tops into two halves (98 devices) gave 26.7%
-over the same seeds, no gain within the spread. The cells reached their lower sigma with 22
-devices in each of the mirror and diode legs and 16 a side at code 8. The offset without
-mismatch at ss (−10 ps) is the same as before and still takes most of the budget there.
+ratio's variance. With the units the linear sum is a sigma of 24.5%. The NMOS diode's bottom units
+carry 152 %², the bit 3 sink units 120, the mirror's units 89 and the bit 3 source units 65, and
+the four single tops in that path (bit 3 source and sink, mirror, NMOS diode, 6.2 to 7.1% each)
+carry 175, about 30% of the total. The PMOS diode and the reference device move up and down alike
+and drop out. Over 60 seeds the DC ratio sigma is 25.9%, against 58.4% with one instance a leg.
+Splitting those four tops into two halves (98 devices) gave 26.7% over the same seeds, no gain
+within the spread. The cells reached their lower sigma with 22 devices in each of the mirror and
+diode legs and 16 a side at code 8. The offset without mismatch at ss (−10 ps) is the same as
+before and still takes most of the budget there.
 
 ## Next step
 The units bring the worst seed close to the cells' (4.7 ps better at ss, 1.6 and 3.6 ps worse at
