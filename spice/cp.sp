@@ -16,7 +16,7 @@
 * reference leg, half the bias unit into the local PMOS diode
 nref pbias VBN VSS VSS nmos_lvt l=40n nfin=2 $ 5 uA
 nrpt pbias pbias pref_mid VDD pmos_lvt l=40n nfin=44
-nrpb0 pref_mid pbias pref_sw VDD pmos_lvt l=40n nfin=2 $ 5.5 units, 0.91 uA a unit; the shift of this leg moves up and down alike
+nrpb0 pref_mid pbias pref_sw VDD pmos_lvt l=40n nfin=2 $ 5.5 units, 0.91 uA a unit, shifts up and down alike
 nrpb1 pref_mid pbias pref_sw VDD pmos_lvt l=40n nfin=2
 nrpb2 pref_mid pbias pref_sw VDD pmos_lvt l=40n nfin=2
 nrpb3 pref_mid pbias pref_sw VDD pmos_lvt l=40n nfin=2
