@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tileclk import measure, spice  # noqa: E402
+from tileclk import blocks, measure, spice  # noqa: E402
 from tileclk.dac import CODES, T_PRE, code_sources, fixture, read_rows, settle_deck, static_deck  # noqa: E402
 
 VINT_WINDOW = (0.2, 0.45)
@@ -76,24 +76,34 @@ def leak_window(low, high):
     return min(VINT_WINDOW[0], low), max(VINT_WINDOW[1], high)
 
 
-def leak_deck(where, span, output):
-    """Current drawn from a forced VINT across span with PRE low and the DAC resting at 0 V."""
+def leak_levels(span):
+    return np.linspace(span[0], span[1], LEAK_POINTS)
+
+
+def leak_deck(where, levels, output):
+    """VINT held by a source at each level in turn with PRE low and the DAC resting at 0 V.
+
+    Returns the deck and the end of every hold.
+    """
     vdd = where["vdd"]
-    low, high = span
+    steps, ends = blocks.staircase(list(levels), blocks.LEAK_HOLD)
     lines = [f"* VINT leakage with the preset off, {where['name']}", spice.preamble(where)]
     lines += fixture(where)
     lines += code_sources(vdd, 0)
     lines += [
         "vpre_in pre_s 0 0",
         "rpre pre_s pre 1k",
-        f"vforce vint 0 {low:.6g}",
+        f"vforce vint 0 {blocks.staircase_pwl(steps)}",
+        "* trap rings in CINT's current after every ramp, gear does not",
+        ".options method=gear",
+        f".tran 1n {ends[-1]:.9g} 0 {blocks.LEAK_MAX_STEP:g}",
         ".control",
-        f"dc vforce {low:.6g} {high:.6g} {(high - low) / (LEAK_POINTS - 1):.6g}",
-        f"wrdata {output} i(vforce)",
+        "run",
+        f"wrdata {output} v(vint) i(vforce)",
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n", ends
 
 
 def worst_leak(vint, current, span):
@@ -142,10 +152,13 @@ def main():
 
     # VINT leakage with the preset off, over the window and the DAC's span at this corner
     span = leak_window(curve["low"], curve["high"])
-    _, seconds = spice.run(leak_deck(where, span, "leak.txt"), "leak", folder, outputs=["leak.txt"])
+    levels = leak_levels(span)
+    deck, ends = leak_deck(where, levels, "leak.txt")
+    _, seconds = spice.run(deck, "leak", folder, outputs=["leak.txt"], tstop=ends[-1])
     cpu.add(seconds)
-    leak_vint, leak = spice.read_wrdata(folder / "leak.txt")
-    leak = worst_leak(leak_vint, leak, span)
+    t, leak_vint, leak = spice.read_wrdata(folder / "leak.txt")
+    held = blocks.held_currents(t, leak_vint, leak, levels, ends, blocks.LEAK_HOLD)
+    leak = worst_leak(levels, held, span)
 
     # worst-case steps from the far ends of the window
     starts = {"high": max(VINT_WINDOW[1], curve["high"]), "low": min(VINT_WINDOW[0], curve["low"])}

@@ -15,16 +15,36 @@ from tileclk.spice import SimulationError  # noqa: E402
 WHERE = {"name": "ss", "vdd": 0.665, "temp": 100.0, "header": "/h.spice", "netlist": "/n.spice", "dir": Path("."),
          "seed": "", "params": {"res_scale": 1.2, "cap_scale": 1.2, "wire_scale": 1.0}}
 DAC = np.linspace(0.19, 0.44, model.DAC_CODES)
+HOLD = blocks.LEAK_HOLD
 
 
-def fake_run(found, leak_at):
-    """ngspice as the leak deck's operating points would answer, with leak_at(vint) drawn out of VINT."""
+def pwl_of(deck, name):
+    found = re.search(rf"^{name} \S+ 0 pwl\((.*)\)$", deck, re.M)
+    values = [float(value) for value in found.group(1).split()]
+    return values[0::2], values[1::2]
+
+
+def wave(deck, leak_at, tau=HOLD / 50, settle=None):
+    """Time, VINT and forcing current as ngspice would give them, leak_at(vint) drawn out of VINT.
+
+    After each ramp the current starts 1 nA off and decays with tau; settle, where given,
+    replaces that decay with its own function of the time since the ramp.
+    """
+    times, levels = pwl_of(deck, "vforce")
+    t = np.unique(np.concatenate([np.linspace(0, times[-1], 20001), times]))
+    vint = np.interp(t, times, levels)
+    starts = np.array(times[0::2])
+    since = t - starts[np.searchsorted(starts, t, side="right") - 1]
+    tail = settle(since) if settle else 1e-9 * np.exp(-since / tau)
+    current = -np.array([leak_at(v) for v in vint]) + tail
+    return t, vint, current
+
+
+def fake_run(found, leak_at, **shape):
     def run(deck, name, folder, outputs=(), tstop=None, nice=0):
-        found["deck"] = deck
-        vints = np.array([float(v) for v in re.findall(r"^alter vforce (\S+)$", deck, re.M)])
-        currents = [-leak_at(v) for v in vints]
-        zeros = np.zeros_like(vints)
-        np.savetxt(Path(folder) / outputs[0], np.column_stack([zeros, vints, zeros, currents]))
+        found["deck"], found["tstop"] = deck, tstop
+        t, vint, current = wave(deck, leak_at, **shape)
+        np.savetxt(Path(folder) / outputs[0], np.column_stack([t, vint, t, current]))
         return "", 0.5
     return run
 
@@ -37,20 +57,101 @@ class Cpu:
         self.seconds += seconds
 
 
+# Staircase and its reading
+
+def test_staircase_holds_each_level_with_ramps_between():
+    points, ends = blocks.staircase([0.2, 0.3, 0.4], 5e-6, 1e-9)
+    assert np.array(points) == pytest.approx(np.array([(0.0, 0.2), (5e-6, 0.2), (5e-6 + 1e-9, 0.3),
+                                                        (10e-6 + 1e-9, 0.3), (10e-6 + 2e-9, 0.4),
+                                                        (15e-6 + 2e-9, 0.4)]), rel=1e-12, abs=1e-18)
+    assert ends == pytest.approx([5e-6, 10e-6 + 1e-9, 15e-6 + 2e-9], rel=1e-12)
+
+
+@pytest.mark.parametrize("levels, hold", [([], 5e-6), ([0.2], 0.0)])
+def test_empty_staircase_fails(levels, hold):
+    with pytest.raises(SimulationError):
+        blocks.staircase(levels, hold)
+
+
+def staircase_wave(levels, currents, drift=0.0):
+    """A settled staircase wave whose current moves by drift over each hold's second half."""
+    points, ends = blocks.staircase(levels, HOLD)
+    times = [time for time, _ in points]
+    t = np.unique(np.concatenate([np.linspace(0, ends[-1], 5001), times]))
+    vint = np.interp(t, times, [level for _, level in points])
+    index = np.searchsorted(ends, t).clip(0, len(ends) - 1)
+    start = np.array(ends)[index] - HOLD
+    current = np.array(currents)[index] + drift * 2 * (t - start) / HOLD
+    return t, vint, current, ends
+
+
+def test_held_currents_read_at_each_hold_end():
+    levels, currents = [0.2, 0.3, 0.45], [3e-10, -2e-11, -5e-10]
+    t, vint, current, ends = staircase_wave(levels, currents)
+    assert blocks.held_currents(t, vint, current, levels, ends, HOLD) == pytest.approx(currents, abs=1e-15)
+
+
+def test_a_hold_still_moving_fails():
+    levels = [0.2, 0.3, 0.45]
+    t, vint, current, ends = staircase_wave(levels, [3e-10, -2e-11, -5e-10], drift=2e-11)
+    with pytest.raises(SimulationError, match="still moved"):
+        blocks.held_currents(t, vint, current, levels, ends, HOLD)
+
+
+def test_a_large_leak_may_move_by_a_percent():
+    levels = [0.2, 0.45]
+    t, vint, current, ends = staircase_wave(levels, [5e-9, -5e-9], drift=2e-11)
+    assert blocks.held_currents(t, vint, current, levels, ends, HOLD)[0] == pytest.approx(5e-9 + 4e-11, rel=1e-6)
+
+
+def test_vint_off_its_level_fails():
+    levels = [0.2, 0.3, 0.45]
+    t, vint, current, ends = staircase_wave(levels, [1e-10] * 3)
+    with pytest.raises(SimulationError, match="VINT sat"):
+        blocks.held_currents(t, vint, current, [0.2, 0.31, 0.45], ends, HOLD)
+
+
+def test_wave_short_of_the_last_hold_fails():
+    levels = [0.2, 0.3, 0.45]
+    t, vint, current, ends = staircase_wave(levels, [1e-10] * 3)
+    keep = t < ends[-1] - HOLD / 4
+    with pytest.raises(SimulationError, match="short"):
+        blocks.held_currents(t[keep], vint[keep], current[keep], levels, ends, HOLD)
+
+
+@pytest.mark.parametrize("garble", ["nan", "length", "levels"])
+def test_garbled_wave_fails(garble):
+    levels = [0.2, 0.3, 0.45]
+    t, vint, current, ends = staircase_wave(levels, [1e-10] * 3)
+    if garble == "nan":
+        current[100] = np.nan
+    elif garble == "length":
+        current = current[:-1]
+    else:
+        levels = levels[:2]
+    with pytest.raises(SimulationError):
+        blocks.held_currents(t, vint, current, levels, ends, HOLD)
+
+
+# Leak deck and run
+
 def test_deck_rests_the_dac_and_idles_the_pump():
-    deck = blocks.leak_deck(WHERE, [(8, 0.2), (31, 0.3), (55, 0.4)], 0.33, 0.31, "leak.txt")
+    deck, ends = blocks.leak_deck(WHERE, [(8, 0.2), (31, 0.3), (55, 0.4)], 0.33, 0.31, "leak.txt")
     assert re.search(r"^vpre_in pre_s 0 0$", deck, re.M)
     assert re.search(r"^xdac vpre5 vpre4 vpre3 vpre2 vpre1 vpre0 pre vpre vdd 0 vpre$", deck, re.M)
     assert re.search(r"^xcp up upb dn dnb icp3 icp2 icp1 icp0 vbn vbp pre vpre vint vdd 0 cp$", deck, re.M)
     assert re.search(r"^vup up 0 0$", deck, re.M) and re.search(r"^vdn dn 0 0$", deck, re.M)
     assert re.search(r"^vupb upb 0 0.665$", deck, re.M) and re.search(r"^vdnb dnb 0 0.665$", deck, re.M)
-    # each VINT with its own code on the DAC's inputs, 55 being 110111
-    steps = deck[deck.index("set appendwrite"):]
-    assert re.findall(r"^alter vforce (\S+)$", steps, re.M) == ["0.200000", "0.300000", "0.400000"]
-    last = steps[steps.index("alter vforce 0.300000"):steps.index("alter vforce 0.400000")]
-    assert [re.search(rf"^alter vvpre{bit} (\S+)$", last, re.M).group(1) for bit in range(6)] == \
-        ["0.665", "0.665", "0.665", "0", "0.665", "0.665"]
-    assert steps.count("\nop\n") == 3
+    assert re.search(r"^\.options method=gear$", deck, re.M)
+    assert re.search(rf"^\.tran 1n {ends[-1]:.9g} 0 ", deck, re.M)
+
+    # VINT held at each level, with its own code on the DAC's inputs; 55 is 110111
+    times, levels = pwl_of(deck, "vforce")
+    assert [np.interp(end, times, levels) for end in ends] == pytest.approx([0.2, 0.3, 0.4])
+    bits = [np.interp(ends[2], *pwl_of(deck, f"vvpre{bit}")) for bit in range(6)]
+    assert bits == pytest.approx([0.665, 0.665, 0.665, 0, 0.665, 0.665])
+    assert np.interp(ends[0], *pwl_of(deck, "vvpre3")) == pytest.approx(0.665)
+    assert np.interp(ends[0], *pwl_of(deck, "vvpre0")) == pytest.approx(0)
 
 
 def test_leak_is_read_at_its_largest_over_the_inner_codes(monkeypatch, tmp_path):
@@ -59,9 +160,20 @@ def test_leak_is_read_at_its_largest_over_the_inner_codes(monkeypatch, tmp_path)
     cpu = Cpu()
     leak = blocks.leak(WHERE, tmp_path, cpu, DAC, 0.33, 0.31)
     high = DAC[model.DAC_CODES - 1 - model.INNER_MARGIN]
-    assert leak == pytest.approx(2e-9 + 20e-9 * (high - 0.2), rel=1e-5)
-    assert f"alter vforce {DAC[model.INNER_MARGIN]:.6f}" in found["deck"]
+    assert leak == pytest.approx(2e-9 + 20e-9 * (high - 0.2), rel=1e-4)
+    assert found["tstop"] == pytest.approx(3 * HOLD + 2 * blocks.LEAK_RAMP)
     assert cpu.seconds == 0.5
+
+
+def test_leak_into_cint_keeps_its_sign(monkeypatch, tmp_path):
+    monkeypatch.setattr(blocks, "run", fake_run({}, lambda v: -1e-9 if v < 0.3 else 0.2e-9))
+    assert blocks.leak(WHERE, tmp_path, Cpu(), DAC, 0.33, 0.31) == pytest.approx(-1e-9, rel=1e-4)
+
+
+def test_leak_run_that_never_settles_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(blocks, "run", fake_run({}, lambda v: 1e-10, settle=lambda since: 1e-9 * since / HOLD))
+    with pytest.raises(SimulationError, match="still moved"):
+        blocks.leak(WHERE, tmp_path, Cpu(), DAC, 0.33, 0.31)
 
 
 def test_worst_leak_keeps_the_largest_in_either_order_and_its_sign():
@@ -83,8 +195,8 @@ def test_worst_leak_refuses_a_garbled_sweep(vints, currents):
 
 def test_leak_run_that_held_vint_elsewhere_fails(monkeypatch, tmp_path):
     def run(deck, name, folder, outputs=(), tstop=None, nice=0):
-        zeros = np.zeros(3)
-        np.savetxt(Path(folder) / outputs[0], np.column_stack([zeros, [0.0, 0.1, 0.2], zeros, [-1e-9] * 3]))
+        t, vint, current = wave(deck, lambda v: 1e-9)
+        np.savetxt(Path(folder) / outputs[0], np.column_stack([t, vint - 0.1, t, current]))
         return "", 0.5
     monkeypatch.setattr(blocks, "run", run)
     with pytest.raises(SimulationError):
@@ -93,7 +205,7 @@ def test_leak_run_that_held_vint_elsewhere_fails(monkeypatch, tmp_path):
 
 def test_garbled_leak_file_fails(monkeypatch, tmp_path):
     def run(deck, name, folder, outputs=(), tstop=None, nice=0):
-        (Path(folder) / outputs[0]).write_text("0 0.2 0 -1e-9\n0 0.3 0 nan\n0 0.4 0 -1e-9\n")
+        (Path(folder) / outputs[0]).write_text("0 0.2 0 -1e-9\n1e-6 0.3 1e-6 nan\n2e-6 0.4 2e-6 -1e-9\n")
         return "", 0.5
     monkeypatch.setattr(blocks, "run", run)
     with pytest.raises(SimulationError):

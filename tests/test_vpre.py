@@ -3,12 +3,15 @@
 import sys
 from pathlib import Path
 
+import re
+
 import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-from vpre import CODES, leak_window, read_rows, settle_error_lsb, transfer_figures, worst_leak  # noqa: E402
+from vpre import (CODES, LEAK_POINTS, leak_deck, leak_levels, leak_window, read_rows, settle_error_lsb,  # noqa: E402
+                  transfer_figures, worst_leak)
 from tileclk.measure import MeasureError  # noqa: E402
 from tileclk.spice import SimulationError  # noqa: E402
 
@@ -165,3 +168,19 @@ def test_sweep_short_of_the_window_fails():
 def test_garbled_leak_sweep_fails(vint, current):
     with pytest.raises(MeasureError):
         worst_leak(vint, current, (LOW, HIGH))
+
+
+def test_leak_deck_holds_every_level_with_the_preset_off():
+    where = {"name": "ff", "vdd": 0.735, "header": "/h.spice", "netlist": "/n.spice"}
+    levels = leak_levels((0.21, 0.4736))
+    assert len(levels) == LEAK_POINTS and levels[0] == 0.21 and levels[-1] == pytest.approx(0.4736)
+    deck, ends = leak_deck(where, levels, "leak.txt")
+    assert len(ends) == LEAK_POINTS
+    assert re.search(r"^vpre_in pre_s 0 0$", deck, re.M)
+    assert re.search(r"^\.options method=gear$", deck, re.M)
+    assert re.search(rf"^\.tran 1n {ends[-1]:.9g} 0 ", deck, re.M)
+    assert all(re.search(rf"^vvpre{bit} vpre{bit}_s 0 0$", deck, re.M) for bit in range(6))
+    found = re.search(r"^vforce vint 0 pwl\((.*)\)$", deck, re.M).group(1).split()
+    times, volts = [float(value) for value in found[0::2]], [float(value) for value in found[1::2]]
+    assert [np.interp(end, times, volts) for end in ends] == pytest.approx(levels, abs=1e-6)
+    assert np.all(np.diff(times) > 0)

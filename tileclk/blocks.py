@@ -24,6 +24,13 @@ THCP_GAIN_SPAN_PS = 100
 THCP_LEADS = {16: 0.5e-9, 8: 1.0e-9}
 PFD_ERRORS_PS = (-40, 40)
 
+# CINT leak, VINT held at each level until the pump's off legs have settled
+# The nodes behind the pump's off switches move on picoamps and take microseconds to settle.
+LEAK_HOLD = 5e-6
+LEAK_RAMP = 1e-9
+LEAK_MAX_STEP = 20e-9
+LEAK_SETTLED = 10e-12
+
 
 def clear_span(rows, vint):
     """Band table rows outside the lock span around vint, kept one spacing clear of its ends.
@@ -354,29 +361,75 @@ wrdata pump.txt v(ref) v(div) v(rst) i(vsense)
     return {"pump_up": up, "pump_dn": dn, "t_reset": float(np.mean(delays)), "pump_offset": offset}
 
 
-def leak_deck(where, points, vbn, vbp, output):
-    """Current drawn from a forced VINT by the pump and its preset switch, both off.
+def staircase(levels, hold, ramp=LEAK_RAMP):
+    """PWL corners of a source that holds each level for hold with a ramp between, and each hold's end."""
+    if len(levels) < 1 or hold <= 0 or ramp <= 0:
+        raise SimulationError(f"a staircase of {len(levels)} levels held {hold:g} s with {ramp:g} s ramps")
+    points, ends, time = [(0.0, levels[0])], [], 0.0
+    for index, level in enumerate(levels):
+        if index:
+            time += ramp
+            points.append((time, level))
+        time += hold
+        points.append((time, level))
+        ends.append(time)
+    return points, ends
 
-    points holds (VPRE code, VINT) pairs, one operating point each, appended to output. PRE is
-    low, so the DAC rests as it does in the tile with that code on its inputs, and with
-    PFD_CLR high UP and DN are off.
+
+def staircase_pwl(points):
+    return "pwl(" + " ".join(f"{time:.9g} {level:.6g}" for time, level in points) + ")"
+
+
+def held_currents(t, vint, current, levels, ends, hold, tolerance=LEAK_SETTLED):
+    """Current of the forcing source at the end of every hold, each of which must have settled.
+
+    A hold has settled when the current moved by no more than tolerance, or 1% of itself, over
+    the hold's second half. VINT must sit at its level at the end.
+    """
+    t, vint, current = (np.asarray(column, dtype=float) for column in (t, vint, current))
+    if t.ndim != 1 or t.size < 2 or vint.shape != t.shape or current.shape != t.shape:
+        raise SimulationError("the leak wave is empty or its columns differ in length")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(vint)) and np.all(np.isfinite(current))):
+        raise SimulationError("the leak wave holds NaN or Inf")
+    if len(levels) != len(ends) or len(levels) < 1:
+        raise SimulationError(f"{len(levels)} levels against {len(ends)} holds")
+    if t[-1] < ends[-1] * (1 - 1e-6):
+        raise SimulationError(f"the leak wave ends at {t[-1]:.4g} s, short of the last hold at {ends[-1]:.4g} s")
+    readings = []
+    for level, end in zip(levels, ends):
+        held = np.interp(end, t, vint)
+        if abs(held - level) > 1e-5:
+            raise SimulationError(f"VINT sat at {held:.6f} V at the end of its hold, not at {level:.6f} V")
+        last, middle = np.interp(end, t, current), np.interp(end - hold / 2, t, current)
+        if abs(last - middle) > max(tolerance, 0.01 * abs(last)):
+            raise SimulationError(f"at VINT {level:.4f} V the leak still moved by {abs(last - middle) * 1e9:.4f} nA "
+                                  f"over the second half of its hold")
+        readings.append(float(last))
+    return np.array(readings)
+
+
+def leak_deck(where, points, vbn, vbp, output):
+    """VINT held by a source at each of points, (VPRE code, VINT) pairs, with the pump and preset switch off.
+
+    PRE is low, so the DAC rests as it does in the tile with that code on its inputs, and UP and
+    DN are held off. Returns the deck and the end of every hold.
     """
     vdd = where["vdd"]
-    code, vint = points[0]
+    steps, ends = staircase([vint for _, vint in points], LEAK_HOLD)
+    codes = [code for code, _ in points]
     icp = "\n".join(f"vicp{bit} icp{bit} 0 {vdd * (model.ICP_CAL >> bit & 1):g}" for bit in range(4))
-    codes = "\n".join(f"vvpre{bit} vpre{bit}_s 0 {vdd * (code >> bit & 1):g}\nrvpre{bit} vpre{bit}_s vpre{bit} 1k"
-                      for bit in range(preset.BITS))
-    steps = []
-    for code, vint in points:
-        steps += [f"alter vvpre{bit} {vdd * (code >> bit & 1):g}" for bit in range(preset.BITS)]
-        steps += [f"alter vforce {vint:.6f}", "op", f"wrdata {output} v(vint) i(vforce)"]
-    steps = "\n".join(steps)
-    return f"""* CINT leak with the preset off, {where['name']}
+    sources = []
+    for bit in range(preset.BITS):
+        levels = [vdd * (code >> bit & 1) for code in codes]
+        bit_steps, _ = staircase(levels, LEAK_HOLD)
+        sources.append(f"vvpre{bit} vpre{bit}_s 0 {staircase_pwl(bit_steps)}\nrvpre{bit} vpre{bit}_s vpre{bit} 1k")
+    sources = "\n".join(sources)
+    deck = f"""* CINT leak with the preset off, {where['name']}
 {preamble(where)}
 vdd vdd 0 {vdd}
 vpre_in pre_s 0 0
 rpre pre_s pre 1k
-{codes}
+{sources}
 xdac vpre5 vpre4 vpre3 vpre2 vpre1 vpre0 pre vpre vdd 0 vpre
 vup up 0 0
 vupb upb 0 {vdd:g}
@@ -388,19 +441,23 @@ rbn vbn_src vbn 1k
 vbp vbp_src 0 {vbp:.6f}
 rbp vbp_src vbp 1k
 xcp up upb dn dnb icp3 icp2 icp1 icp0 vbn vbp pre vpre vint vdd 0 cp
-vforce vint 0 {vint:.6f}
+vforce vint 0 {staircase_pwl(steps)}
 {wire("pre", "vpre5", "vpre4", "vpre3", "vpre2", "vpre1", "vpre0", "vpre", "vbn", "vbp", "up", "upb", "dn", "dnb",
        "icp3", "icp2", "icp1", "icp0", "vint")}
+* trap rings in CINT's current after every ramp, gear does not
+.options method=gear
+.tran 1n {ends[-1]:.9g} 0 {LEAK_MAX_STEP:g}
 .control
-set appendwrite
-{steps}
+run
+wrdata {output} v(vint) i(vforce)
 .endc
 .end
 """
+    return deck, ends
 
 
 def worst_leak(vints, currents):
-    """The largest leak out of CINT over the operating points, from the forcing source's current.
+    """The largest leak out of CINT over the held levels, from the forcing source's current.
 
     The source feeds what leaks out of VINT, so its current is the leak with the sign turned.
     A leak into CINT comes out negative, and the one of largest size is kept either way.
@@ -419,13 +476,12 @@ def leak(where, folder, cpu, dac_volts, vbn, vbp):
     """CINT leak in A, the largest at the inner preset codes' ends and middle, each at its own VINT."""
     low, high = model.INNER_MARGIN, model.DAC_CODES - 1 - model.INNER_MARGIN
     points = [(code, float(dac_volts[code])) for code in (low, (low + high) // 2, high)]
-    _, seconds = run(leak_deck(where, points, vbn, vbp, "leak.txt"), "leak", folder, outputs=["leak.txt"],
-                     nice=cpu.nice)
+    deck, ends = leak_deck(where, points, vbn, vbp, "leak.txt")
+    _, seconds = run(deck, "leak", folder, outputs=["leak.txt"], tstop=ends[-1], nice=cpu.nice)
     cpu.add(seconds)
-    vints, currents = preset.read_rows(Path(folder) / "leak.txt", len(points))
-    if not np.allclose(vints, [vint for _, vint in points], atol=1e-5):
-        raise SimulationError(f"the leak runs held VINT at {vints} V, not at the codes' {points}")
-    return worst_leak(vints, currents)
+    t, vint, current = read_wrdata(Path(folder) / "leak.txt")
+    levels = [vint_level for _, vint_level in points]
+    return worst_leak(levels, held_currents(t, vint, current, levels, ends, LEAK_HOLD))
 
 
 def dac(where, folder, cpu):
