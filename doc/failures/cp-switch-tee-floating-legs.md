@@ -17,7 +17,7 @@ All runs are `signoff sim signoff/tileclk.toml vpre --corner X` on the schematic
 |---|---|---|---|
 | left as they are | no figure | 0.528 nA | no figure |
 | 10 GΩ to VINT | no figure | 0.528 nA | no figure |
-| 1 GΩ to VINT (kept) | 0.162 nA | 0.533 nA | 0.308 nA |
+| 1 GΩ to VINT (kept) | 0.161 nA | 0.533 nA | 0.307 nA |
 
 With nothing added, the settling run to code 63 at tt started with VINT at 0.152 V instead of
 0.198 V. Its operating point had failed gmin and source stepping, and ngspice's transient
