@@ -34,8 +34,6 @@ sw nodes are left on picoampere currents while UP and DN are off, and the operat
 deck no longer converges at the ends of the window.
 
 ## Next step
-T2 keeps the offset and cuts the pump's share of the leak by two orders of magnitude. Its leak must be read
-where every point converges, for example by a transient that holds VINT at each level until the
-legs' nodes have settled, and the characterisation's leak runs need the same. After that the pump
-bench at every corner, the hop bench at ff and the loop bench's spur at tt must be rerun on it.
-The pump keeps its single switches until then.
+T2 keeps the offset and cuts the pump's share of the leak by two orders of magnitude, so it was
+built on the pump as it stands, with the leak read from held VINT levels in a transient and a
+1 GΩ bleed on each leg's mid and sw nodes (`cp-switch-tee-floating-legs.md`).
