@@ -298,13 +298,14 @@ run's figures, and were not simulated when they were found. The fixes and their 
      - Any corner with 15 mV of mismatch. Each pump leg is one transistor, so one leg's
        current moves by 20 to 35% and the PFD-and-pump zero offset by 7 to 15 ps at one sigma.
      - static phase at the lock tolerance; spur and DJ margins
-     - Every source, sink and mirror leg built from one-fin cells repeated as separate devices
-       took the worst offset over seeds 1 to 10 from −112.6 to −10.7 ps at tt, but left −22.5 ps
-       at ss and −14.7 ps at ff. With the pump's bias lines and legs held from an operating
-       point of the pump alone the whole tile solved at every corner, but every whole-tile deck
-       took about twice the CPU, so the pump keeps one instance a leg for now.
-     - ``pump`` bench over ten seeds at each corner (outside CI); ``pump_offset`` in
-       ``signoff/pending``. The mismatch bench is pending.
+     - Every current-setting bottom device is built from bit 0's 2-fin unit, 2^k units for bit k
+       and five and a half in each shared leg, with tops, switches and code devices one instance a
+       leg. The tile decks hold the pump's bias lines and leg nodes from an operating point of the
+       pump alone. Over seeds 1 to 10 the worst offset is −9.69 ps at tt, 8.52 ps at ss and
+       −14.82 ps at ff (sigma 4.80, 5.27 and 6.05 ps) against −112.6 and −87.9 ps before. One-fin
+       cells spread less but doubled the CPU of every whole-tile deck.
+     - ``pump`` bench over ten seeds at each corner (outside CI, commit 8407822); ``pump_offset``
+       in ``signoff/pending`` for the 5 ps budget. The mismatch bench is pending.
    * - DR-28
      - ss, calibration of the integral code. With PRE low the DAC rests at 0 V and CINT leaks
        10.4 nA, so the Ki count reads the pump step about 12% low and the code clamps at 15.
@@ -312,13 +313,12 @@ run's figures, and were not simulated when they were found. The fixes and their 
      - static phase; Ki off its window at hot corners
      - The logic counts c0 and c1 on one timeline with the preset open, so the leak cancels in
        their difference, and the model's rule and the loop bench's pump-up runs count the same
-       way. The model bench measures the leak at its corner and its tile drains CINT by it. A
-       T-switch stopped the preset switch's leak but uncovered the pump's own UP switches, which
-       leak about as much the other way. Split UP and DN switches with their middles pulled to
-       the rail cut the pump's share to about 0.1 nA where the leak deck converges, but not at
-       the window's ends, so the single switches stay and ``vint_leak`` misses.
+       way. The model bench measures the leak at its corner and its tile drains CINT by it. The
+       preset switch and every UP and DN switch are T-switches whose middle is pulled away from
+       conduction while off, with a 1 GΩ bleed on each pump leg's internal nodes, and the vpre
+       bench reads the leak from held VINT levels in a transient.
      - Logic case ``leak_ten_times``, the ``model`` bench's Ki rows with ``cint_leak_na``, the
-       ``vpre`` bench row ``vint_leak`` (in ``signoff/pending``).
+       ``vpre`` bench row ``vint_leak``.
    * - DR-29
      - tt. ``model_agreement`` divided the transistor run's largest difference by the
        settling run's 100 ps while that run started 6 to 7 ps off, so 3.3% was 49% of its own

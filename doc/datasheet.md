@@ -334,35 +334,45 @@ spurs of −60.2, −56.2 and −44.6 dBc and 0.59, 0.71 and 1.56 ps of DJ.
 
 ## Integral pump matching
 
-Each source, sink and mirror leg of the pump is one transistor instance, so 15 mV on one leg's
-bottom device moves its current by about 21%. A pump with every current-setting leg built from
-one-fin cells repeated as separate devices (231 transistors instead of 57, same unit current)
-was built and measured at every corner. With the pump's bias lines and legs held from an
-operating point of the pump alone, the whole tile solved at every corner with it and the hop
-bench gave its rows at ss and ff. Every whole-tile deck then took about twice the CPU, though,
-so the pump went back to one instance a leg (`doc/failures/cp-cells-tile-cpu.md`,
-`cp-cells-bias-lines-held.md`).
+Mismatch is drawn as one threshold shift an instance, whatever its size, and 15 mV on a bottom
+device moves its leg by 21 to 28%, so every current-setting bottom device of the pump is built
+from one unit, bit 0's 2-fin device. Bit k holds 2^k units in each direction, and the reference,
+mirror and NMOS diode legs each hold five units and a one-fin half unit. The cascode tops, the
+switches and the code devices stay one instance a leg. Each UP and DN switch is split in two
+halves whose middle is pulled to the far rail while the switch is off, which stops the leak on
+CINT (see Preset DAC). The pump holds 119 transistors, against 57 with one instance a leg. The
+tile decks hold the pump's bias lines and the mid and sw nodes of its legs from an operating
+point of the pump alone, because source stepping through the whole tile did not find them.
 
 The pump bench (`signoff sim signoff/tileclk.toml pump --corner X`, schematic, outside CI) reads
 the PFD-and-pump zero offset at code 8 and VINT 0.325 V from a short PFD-driven run with errors of
 −150 to +150 ps. Mismatch is `delvtrand` on every transistor of cp (seed k) and pfd (seed 100 + k),
-normal with 15 mV sigma, seeds 1 to 10. The ss row for one instance a leg comes from the bench's
-own offset runs called with the bias unit of its bias run (14.88 µA). At ff with one instance a
-leg seed 8 had no zero within ±150 ps, so that row has no figure.
+normal with 15 mV sigma, seeds 1 to 10. The rows as built are from commit 8407822, the others from
+the builds named in `doc/failures/cp-offset-cells.md` and `cp-unit-legs-offset.md`. At ff with one
+instance a leg seed 8 had no zero within ±150 ps, so that row has no figure.
 
 | Zero offset (ps) | no mismatch | worst of ten seeds | mean | sigma |
 |---|---|---|---|---|
-| tt, one instance a leg (as built) | −3.62 | −112.58 | −16.21 | 38.59 |
-| tt, repeated cells | −3.56 | −10.74 | −4.19 | 3.84 |
-| ss, one instance a leg (as built) | −10.08 | −87.92 | −19.66 | 28.05 |
-| ss, repeated cells | −10.09 | −22.46 | −11.19 | 6.47 |
-| ff, repeated cells | −4.96 | −14.69 | | 5.99 |
+| tt, one instance a leg | −3.62 | −112.58 | −16.21 | 38.59 |
+| tt, one-fin cells (231 devices) | −3.56 | −10.74 | −4.19 | 3.84 |
+| tt, units, single switches | −3.62 | 12.32 | −1.12 | 6.60 |
+| tt, units, split switches (as built) | −4.18 | −9.69 | −2.05 | 4.80 |
+| ss, one instance a leg | −10.08 | −87.92 | −19.66 | 28.05 |
+| ss, one-fin cells | −10.09 | −22.46 | −11.19 | 6.47 |
+| ss, units, single switches | −10.08 | −17.73 | −6.56 | 8.38 |
+| ss, units, split switches (as built) | −3.75 | 8.52 | −1.46 | 5.27 |
+| ff, one-fin cells | −4.96 | −14.69 | | 5.99 |
+| ff, units, single switches | −5.03 | −18.28 | −2.94 | 8.44 |
+| ff, units, split switches (as built) | −6.54 | −14.82 | −4.70 | 6.05 |
 
-With the cells the unit current is 0.937, 1.387 and 0.652 µA at tt, ss and ff, the code-15 ratio
-14.98, 14.78 and 14.99 with no dead zone, and the up/down mismatch row 2.04, 4.85 and 2.64%
-against 5%. The cells bring the spread down by a factor of 4 to 10, but at ss the offset without
-mismatch is already −10 ps, so even with them the worst seed stays over the 5 ps budget
-(`pump_offset` in `signoff/pending`, `doc/failures/cp-offset-cells.md`).
+As built the unit current is 0.936, 1.395 and 0.652 µA at tt, ss and ff, the code-15 ratio
+14.96, 14.63 and 14.97 with no dead zone, and the up/down mismatch row 2.30, 4.11 and 2.33%
+against 5%. The one-fin cells had the smallest spread but doubled the CPU of every whole-tile
+deck (`cp-cells-tile-cpu.md`), while the units cost 4 to 25% more a hop deck. The split
+switches took the offset without mismatch at ss from −10 to −4 ps, because the old UP switches
+leaked about 24 nA into CINT through the charge window. Every seed now has a zero at every
+corner, but the worst seed stays over the 5 ps budget for the static offset between the paths
+(`pump_offset` in `signoff/pending`).
 
 ## Preset DAC
 
@@ -372,17 +382,19 @@ figures the run of 91e80eb repeats: LSB 3.99 mV at tt, 3.81 mV at ss and 4.18 mV
 611, 452 and 846 µW. VINT is within 0.33 LSB of its code 32 ns after PRE rises from the far end
 of the window at ss, the worst corner.
 
-With PRE low the DAC rests at 0 V, and CINT leaks 3.56 nA at tt, 10.41 nA at ss and 2.27 nA at ff,
-worst over the window widened to the DAC's ends (vpre bench, `signoff sim signoff/tileclk.toml
-vpre --corner X`, schematic), against the 1 nA of the `vint_leak` row.
-At ss and code 8 that is about +24 nA into CINT through the pump's off UP switches and −30 nA out
-through the preset switch's NMOS, which is why a T-switch alone (0.35 nA at tt, 0.57 nA at ff,
-25 nA at ss) did not serve (`doc/failures/cp-switch-leak.md`). UP and DN switches split into two halves in
-series, with the node between them pulled to the rail while off, cut the pump's share at ss to
-about 0.1 nA between 0.24 and 0.39 V, but the leak deck's operating points no longer converge
-toward the window's ends, where it read 4.9 to 6.0 nA that cannot be taken as leaks
-(`cp-switch-tee.md`). The logic's Ki counts cancel what
-leaks, and the model bench measures the leak at its corner and puts it into the model's tile.
+With PRE low the DAC rests at 0 V. A single preset switch then leaked about 30 nA out of CINT
+through its NMOS at ss, and the pump's off UP switches about 24 nA in, 10.41 nA net. Both are now
+T-switches: the preset switch's middle node is held at half the supply while PRE is low, and the
+middle of each UP and DN switch is pulled to the far rail while the switch is off, so the half
+next to CINT blocks with a reverse gate voltage. With those halves the legs' mid and sw nodes
+are set only by picoamps, so each has a 1 GΩ bleed to VINT, which carries nothing while its
+switch is off (`doc/failures/cp-switch-tee.md`, `cp-switch-tee-floating-legs.md`). The vpre bench
+reads the leak from a transient that holds VINT at each of 11 levels across the window widened to
+the DAC's ends for 5 µs, and fails where a hold still moves. Hand runs on commit 8407822
+(`signoff sim signoff/tileclk.toml vpre --corner X`, schematic) gave 0.158 nA at tt and 0.536 nA
+at ss, and the same switches on single-instance legs gave 0.161, 0.533 and 0.307 nA at tt,
+ss and ff, against the 1 nA of the `vint_leak` row. The logic's Ki counts cancel what leaks, and
+the model bench measures the leak at its corner and puts it into the model's tile.
 
 ## Ring drift after enable
 
