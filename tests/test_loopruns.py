@@ -129,6 +129,18 @@ def test_tile_deck_controls_and_preset():
     assert ".options method=trap klu" in text
 
 
+def test_tile_deck_starts_pump_legs_at_its_own_vint():
+    body, initial = loopruns.tile_body(WHERE, 5, 0.40, 9, {"pre": (0, [])}, code=41)
+    held = {"xtile.xcp.pbias": 0.359, "xtile.xcp.pref_mid": 0.542, "xtile.xcp.pre_mid": 0.324,
+            "xtile.xcp.up3_mid": 0.3239, "xtile.xcp.dn0_sw": 0.313}
+    text = loopruns.deck(WHERE, "test deck", body, 20e-9, ["v(div)"], "out.txt", initial | held, solved=True)
+    ic = re.search(r"^\.ic (.*)$", text, re.M).group(1)
+    assert "v(xtile.xcp.up3_mid)=0.400000" in ic and "v(xtile.xcp.dn0_sw)=0.400000" in ic
+    # bias lines, shared legs and the preset switch keep the pump deck's levels
+    assert "v(xtile.xcp.pbias)=0.359000" in ic and "v(xtile.xcp.pref_mid)=0.542000" in ic
+    assert "v(xtile.xcp.pre_mid)=0.324000" in ic
+
+
 def test_settling_deck_includes_behavioural_ring():
     body, initial = loopruns.settling_body(WHERE, 5, 0.36, 9, {}, RING)
     text = loopruns.deck(WHERE, "settle", body, 20e-9, ["v(div)"], "out.txt", initial, step=5e-12,

@@ -44,6 +44,11 @@ CAL_PERIODS = model.M_CAL
 PUMP_VINT = 0.325
 PUMP_HELD = re.compile(r"^(pbias|nbias|\w+_mid|\w+_sw)$")
 
+# While UP and DN are off the bleeds hold every source and sink leg's mid and sw nodes at VINT,
+# so a deck starts them at its own VINT. Held at the pump deck's 0.325 V they stopped source
+# stepping in the loop bench's ring deck at ss, with VINT at 0.40 V.
+PUMP_LEG = re.compile(r"^xtile\.xcp\.(up|dn)\d_(mid|sw)$")
+
 ROOT = spice.ROOT
 RINGDIV = ROOT / "benches" / "behavioural" / "ringdiv.sp"
 
@@ -119,6 +124,8 @@ def deck(where, title, body, t_stop, saves, output, initial, step=STEP, top=True
     lines = [f"* {title}", spice.preamble(where, top=top), *extra]
     lines += ["vdd vdd 0 {vdd}", *ref_source(vdd), "cpad_refin refin 0 5f", *body]
     values = {"vdd": vdd} | initial
+    if "vint" in values:
+        values |= {node: values["vint"] for node in values if PUMP_LEG.match(node)}
     lines.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in values.items()))
     if solved:
         # The internal drain nodes of the devices start where they belong, so VBN takes no kick
