@@ -129,18 +129,6 @@ def test_tile_deck_controls_and_preset():
     assert ".options method=trap klu" in text
 
 
-def test_tile_deck_starts_pump_legs_at_its_own_vint():
-    body, initial = loopruns.tile_body(WHERE, 5, 0.40, 9, {"pre": (0, [])}, code=41)
-    held = {"xtile.xcp.pbias": 0.359, "xtile.xcp.pref_mid": 0.542, "xtile.xcp.pre_mid": 0.324,
-            "xtile.xcp.up3_mid": 0.3239, "xtile.xcp.dn0_sw": 0.313}
-    text = loopruns.deck(WHERE, "test deck", body, 20e-9, ["v(div)"], "out.txt", initial | held, solved=True)
-    ic = re.search(r"^\.ic (.*)$", text, re.M).group(1)
-    assert "v(xtile.xcp.up3_mid)=0.400000" in ic and "v(xtile.xcp.dn0_sw)=0.400000" in ic
-    # bias lines, shared legs and the preset switch keep the pump deck's levels
-    assert "v(xtile.xcp.pbias)=0.359000" in ic and "v(xtile.xcp.pref_mid)=0.542000" in ic
-    assert "v(xtile.xcp.pre_mid)=0.324000" in ic
-
-
 def test_settling_deck_includes_behavioural_ring():
     body, initial = loopruns.settling_body(WHERE, 5, 0.36, 9, {}, RING)
     text = loopruns.deck(WHERE, "settle", body, 20e-9, ["v(div)"], "out.txt", initial, step=5e-12,
@@ -194,17 +182,19 @@ def test_pump_deck_solves_the_pump_alone_at_the_calibration_code():
 
 def test_pump_nodes_keep_bias_lines_and_leg_nodes(tmp_path):
     raw = tmp_path / "pump.raw"
-    names = ["v(vint)", "v(xcp.pbias)", "v(xcp.nbias)", "v(xcp.up3_mid)", "v(xcp.dn0_sw)", "v(xcp.up3_code)",
-             "v(xcp.icp3_bar)", "i(vvint)"]
-    write_raw(raw, names, [[0.325, 0.47, 0.25, 0.37, 0.21, 0.73, 0.0, -1e-12]])
+    names = ["v(vint)", "v(xcp.pbias)", "v(xcp.nbias)", "v(xcp.pref_mid)", "v(xcp.nref_sw)", "v(xcp.up3_mid)",
+             "v(xcp.dn0_sw)", "v(xcp.pre_mid)", "v(xcp.up3_code)", "v(xcp.icp3_bar)", "i(vvint)"]
+    write_raw(raw, names, [[0.325, 0.47, 0.25, 0.54, 0.02, 0.37, 0.21, 0.33, 0.73, 0.0, -1e-12]])
     nodes = loopruns.pump_nodes(raw)
-    assert nodes == {"xtile.xcp.pbias": 0.47, "xtile.xcp.nbias": 0.25, "xtile.xcp.up3_mid": 0.37,
-                     "xtile.xcp.dn0_sw": 0.21}
-    assert set(loopruns.pump_nodes(raw, prefix="")) == {"pbias", "nbias", "up3_mid", "dn0_sw"}
+    # the source and sink legs and the preset switch are left to the solver
+    assert nodes == {"xtile.xcp.pbias": 0.47, "xtile.xcp.nbias": 0.25, "xtile.xcp.pref_mid": 0.54,
+                     "xtile.xcp.nref_sw": 0.02}
+    assert set(loopruns.pump_nodes(raw, prefix="")) == {"pbias", "nbias", "pref_mid", "nref_sw"}
 
 
-@pytest.mark.parametrize("names", [["v(xcp.pbias)", "v(xcp.up3_mid)"], ["v(xcp.pbias)", "v(xcp.nbias)"],
-                                   ["v(pbias)", "v(nbias)", "v(up3_mid)"]])
+@pytest.mark.parametrize("names", [["v(xcp.pbias)", "v(xcp.pref_mid)"], ["v(xcp.pbias)", "v(xcp.nbias)"],
+                                   ["v(xcp.pbias)", "v(xcp.nbias)", "v(xcp.up3_mid)"],
+                                   ["v(pbias)", "v(nbias)", "v(pref_mid)"]])
 def test_pump_nodes_missing_fail(tmp_path, names):
     raw = tmp_path / "pump.raw"
     write_raw(raw, names, [[0.4] * len(names)])

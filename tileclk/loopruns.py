@@ -37,17 +37,13 @@ REF_DELAY = 1e-9
 CAL_CODE = model.ICP_CAL
 CAL_PERIODS = model.M_CAL
 
-# The pump's bias lines and the mid and sw nodes of its legs are held in every tile deck from
-# an operating point of the pump alone. With UP and DN off those nodes are set by picoamps of
-# switch leakage, and with the legs in repeated devices source stepping through the whole tile
-# did not find them at ff.
+# The pump's bias lines and the mid and sw nodes of its reference and mirror legs are held in
+# every tile deck from an operating point of the pump alone, because source stepping through the
+# whole tile did not find them. The source and sink legs are left to the solver: their bleeds tie
+# them to VINT, and holding them, at the pump deck's VINT or at the deck's own, stopped source
+# stepping in the ring deck at ss or in the open-loop deck at tt.
 PUMP_VINT = 0.325
-PUMP_HELD = re.compile(r"^(pbias|nbias|\w+_mid|\w+_sw)$")
-
-# While UP and DN are off the bleeds hold every source and sink leg's mid and sw nodes at VINT,
-# so a deck starts them at its own VINT. Held at the pump deck's 0.325 V they stopped source
-# stepping in the loop bench's ring deck at ss, with VINT at 0.40 V.
-PUMP_LEG = re.compile(r"^xtile\.xcp\.(up|dn)\d_(mid|sw)$")
+PUMP_HELD = re.compile(r"^(pbias|nbias|(pref|pmir|nref)_(mid|sw))$")
 
 ROOT = spice.ROOT
 RINGDIV = ROOT / "benches" / "behavioural" / "ringdiv.sp"
@@ -124,8 +120,6 @@ def deck(where, title, body, t_stop, saves, output, initial, step=STEP, top=True
     lines = [f"* {title}", spice.preamble(where, top=top), *extra]
     lines += ["vdd vdd 0 {vdd}", *ref_source(vdd), "cpad_refin refin 0 5f", *body]
     values = {"vdd": vdd} | initial
-    if "vint" in values:
-        values |= {node: values["vint"] for node in values if PUMP_LEG.match(node)}
     lines.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in values.items()))
     if solved:
         # The internal drain nodes of the devices start where they belong, so VBN takes no kick

@@ -17,7 +17,16 @@ at ss, tt and ff with those holds left out, and with them set to the deck's own 
 of the CI run's `char.sp`). The hop bench's up and down decks converged the same way at every
 corner with the holds at their VINT.
 
+## Second attempt
+Every tile deck then started the source and sink legs' mid and sw nodes at its own VINT. The
+next `.ci/run` (commit ed3f30b) passed the ring deck at ss, but the loop bench's open-loop deck
+at tt (VINT 0.398 V) failed its operating point the same way. By hand, that deck converged with
+the legs held at 0.323 V, with no leg held, and with nothing of the pump held.
+
 ## Fix
-Every tile deck starts the source and sink legs' mid and sw nodes at its own VINT
-(`loopruns.deck`, with a test), while the bias lines, the reference and mirror legs and the
-preset switch's middle node keep the pump deck's levels.
+The tile decks hold only the pump's bias lines and the mid and sw nodes of its reference and
+mirror legs, and leave the source and sink legs and the preset switch's middle node to the
+solver. Hand runs of the CI runs' decks with those holds converged by source stepping in the
+ring deck at ss, tt and ff, the open-loop deck at tt, and the hop bench's up and down decks at
+every corner. Source stepping through the whole tile stays sensitive to which nodes are held,
+and the other tile decks were checked only by the CI run that followed.
