@@ -300,8 +300,8 @@ run's figures, and were not simulated when they were found. The fixes and their 
      - static phase at the lock tolerance; spur and DJ margins
      - Every current-setting bottom device is built from bit 0's 2-fin unit, 2^k units for bit k
        and five and a half in each shared leg, with tops, switches and code devices one instance a
-       leg. The tile decks hold the pump's bias lines and leg nodes from an operating point of the
-       pump alone. Over seeds 1 to 10 the worst offset is −9.69 ps at tt, 8.52 ps at ss and
+       leg. The tile decks hold the pump's bias lines and shared legs from an operating point of
+       the pump alone. Over seeds 1 to 10 the worst offset is −9.69 ps at tt, 8.52 ps at ss and
        −14.82 ps at ff (sigma 4.80, 5.27 and 6.05 ps) against −112.6 and −87.9 ps before. One-fin
        cells spread less but doubled the CPU of every whole-tile deck.
      - ``pump`` bench over ten seeds at each corner (outside CI, commit 8407822); ``pump_offset``

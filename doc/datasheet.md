@@ -341,8 +341,9 @@ mirror and NMOS diode legs each hold five units and a one-fin half unit. The cas
 switches and the code devices stay one instance a leg. Each UP and DN switch is split in two
 halves whose middle is pulled to the far rail while the switch is off, which stops the leak on
 CINT (see Preset DAC). The pump holds 119 transistors, against 57 with one instance a leg. The
-tile decks hold the pump's bias lines and the mid and sw nodes of its legs from an operating
-point of the pump alone, because source stepping through the whole tile did not find them.
+tile decks hold the pump's bias lines and its reference and mirror legs from an operating point
+of the pump alone, because source stepping through the whole tile did not find them
+(`doc/failures/cp-cells-bias-lines-held.md`, `cp-leg-holds-vint.md`).
 
 The pump bench (`signoff sim signoff/tileclk.toml pump --corner X`, schematic, outside CI) reads
 the PFD-and-pump zero offset at code 8 and VINT 0.325 V from a short PFD-driven run with errors of
