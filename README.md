@@ -127,8 +127,9 @@ closing bank bits first and opening the others a REF period later, and the hop b
 CLK period at 99.77% or more of the faster point's at every corner through three hops, one of
 which (2.0 to 2.5 GHz) closes some bits and opens others.
 
-The whole transistor loop (`make loop`, outside CI, schematic, on the netlists of the tree, runs
-of commits ed07009 and 325a996) locks at every corner: in 185 ns at tt, 149 ns at ss and 177 ns
+The whole transistor loop (`make loop`, outside CI, schematic, runs of commits ed07009 and
+325a996, whose pump had one instance a leg and single UP and DN switches; not run on the pump as
+built) locks at every corner: in 185 ns at tt, 149 ns at ss and 177 ns
 at ff, from first errors of −180, 84 and −181 ps. Over the last 100 ns of its 350 ns it gives
 spurs of −57.5, −46.5 and −48.5 dBc, 0.53, 1.17 and 0.86 ps of DJ and 2.45, 2.26 and 3.05 mW, in
 3410 to 4103 s of CPU a corner at nice 10 beside other runs (`doc/datasheet.md`, Whole

@@ -307,8 +307,10 @@ phase error placed from the open-loop DIV edges and run for 350 ns. Spur, DJ and
 its last 100 ns, a window that ends at the record's last sample. The job writes a progress line
 every 25 ns of the loop run to `build/full_loop_CORNER.progress`, which `make loop` follows on
 the terminal. The runs below are outside CI, each in its own clone, on the circuits of commit
-ed07009 (tt and ff) and 325a996 (ss), whose netlists are those of the tree now (schematic,
-wire_scale 1). They ran at nice 10 beside other benches, so their CPU is high by perhaps a third.
+ed07009 (tt and ff) and 325a996 (ss) (schematic, wire_scale 1). Their pump had one instance a
+leg and single UP and DN switches, and the main job has not been run on the pump as built
+(see Integral pump matching). They ran at nice 10 beside other benches, so their CPU is high by
+perhaps a third.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
