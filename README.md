@@ -115,8 +115,9 @@ gives spurs of −56.8, −50.9 and −49.2 dBc, 4.2, 2.7 and 4.2 ps of DJ, and 
 within 3.8%, 4.3% and 6.5% and the transistor runs within 5.8%, 3.8% and 12.4% of their step,
 but misses the settling runs by 55.3%, 44.3% and 106.9%. On the pump as built the settling run
 decays from its 100 ps step without overshoot and no longer follows the model, while on the
-old pump (run of commit c6a3daf) it agreed within 10.6%, 14.5% and 8.5%. The cause is not
-found yet (`doc/failures/settle-run-split-switches.md`, `model_agreement` in `signoff/pending`).
+old pump (run of commit c6a3daf) it agreed within 10.6%, 14.5% and 8.5%. Hand runs of the
+settling deck at tt trace the change to the split UP and DN switches alone
+(`doc/failures/settle-run-split-switches.md`, `model_agreement` in `signoff/pending`).
 
 Through the DAC at the codes the logic may use, band 0 reaches 4.25, 4.00 and 4.42 GHz at
 tt, ss and ff, so `reach_high` misses at ss. A ring with less fixed load met it everywhere but

@@ -233,8 +233,10 @@ On the pump before the unit legs and split switches (CI run of commit c6a3daf) t
 locked in 129, 169 and 85 ns with an overshoot of about 38 ps at tt, and the model followed it
 within 10.55, 14.49 and 8.46% of its step. On the pump as built the settling run's error rises
 in the first cycle after the step and then decays without overshoot, so the model misses it by
-55.27, 44.28 and 106.94%, while the frequency step and the transistor run still agree
-(`doc/failures/settle-run-split-switches.md`, `model_agreement` in `signoff/pending`).
+55.27, 44.28 and 106.94%, while the frequency step and the transistor run still agree. Hand runs
+of the settling deck at tt with the pump swapped show that the unit legs leave the response as
+it was and the split switches alone change it (`doc/failures/settle-run-split-switches.md`,
+`model_agreement` in `signoff/pending`).
 
 ## Reach through the preset DAC
 

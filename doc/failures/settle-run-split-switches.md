@@ -21,15 +21,26 @@ run at tt also stopped at 4 ps (ngspice "timestep too small" at 17 ns) and ran a
 only ff needed before. Lock, spur, DJ and power stay met at every corner.
 
 ## Cause
-Not found. The error rises in the first cycle after the 100 ps step and then decays without
-overshoot, as if the integral path's charge reached CINT late. One candidate: while a switch is
-off its leg's mid and sw nodes sit at VINT through the bleed, and every pulse first charges them
-to their on levels, so part of each pulse's charge drains into CINT after the pulse through
-devices near cut-off. The transistor run, which starts in lock with small pulses, still agrees
-with the model.
+The CI run's settling deck at tt was run by hand for its first 30 to 62 ns with the pump
+subcircuit swapped, everything else as in the CI run (ngspice 45, schematic, 2 ps step). DIV
+minus REF at each REF edge after the loop closes (ps):
+
+| Pump in the deck | 13 ns | 17 ns | 21 ns | 25 ns | 29 ns |
+|---|---|---|---|---|---|
+| as built (unit legs, split switches, bleeds) | 103.4 | 107.1 | 101.9 | 89.0 | 77.2 |
+| as built without the bleeds | 103.4 | 107.1 | 101.8 | 89.0 | 77.1 |
+| as built, legs' nodes started at VINT | 103.4 | 106.9 | 101.5 | 88.6 | 76.6 |
+| unit legs, single switches | 100.6 | 92.9 | 77.5 | 57.0 | 39.1 |
+| single-instance legs, split switches | 103.4 | 107.1 | 101.9 | 89.0 | 77.2 |
+| single-instance legs, single switches (c6a3daf) | 100.6 | 92.9 | 77.5 | 57.0 | 39.1 |
+
+The unit legs leave the response exactly as it was, and the bleeds and the start of the legs'
+nodes play no part. The split UP and DN switches alone turn it into the slow decay, so the
+mechanism sits in the switches: two halves in series with half the fins each, and a middle node
+that starts each pulse from the far rail.
 
 ## Next step
-Read the pump's charge per pulse against pulse width on the new and the old switches with the
-pump bench's PFD-driven run, and the settling run with the bleeds alone and with the split
-switches alone. A pump that keeps its sources running into a dummy node held at VINT by a
-buffer while UP and DN are off would keep the legs' nodes at their on levels.
+Read the pump's charge per pulse against pulse width with the split and the single switches in
+the pump bench's PFD-driven run, and find which part of each pulse the split switches lose or
+delay. Until the split switches keep the settling run on the model, the choice is between them
+(leak 0.16 to 0.54 nA) and single switches (leak 2.3 to 10.4 nA, model agreement met).
