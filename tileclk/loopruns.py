@@ -337,13 +337,17 @@ class Bench:
         self.levels = None
         self.lock = threading.Lock()
 
-    def run(self, text, name, output, t_stop, nice=0):
+    def simulate(self, text, name, output, t_stop=None, nice=0):
+        """One ngspice run in the bench's folder, its CPU counted under name even when it fails."""
         try:
             _, seconds = spice.run(text, name, self.folder, outputs=[output], tstop=t_stop, nice=nice)
         except spice.SimulationError as error:
             self.count(name, error.cpu)
             raise
         self.count(name, seconds)
+
+    def run(self, text, name, output, t_stop, nice=0):
+        self.simulate(text, name, output, t_stop, nice)
         return spice.read_wrdata(self.folder / output)
 
     def spent(self, prefix):
@@ -363,13 +367,7 @@ class Bench:
         self.levels = raw_levels(self.folder / "bias.raw", self.vdd)
 
         # pump levels on the settled bias lines
-        text = pump_deck(self.where, ics["xtile.vbn"], ics["xtile.vbp"], "pump.raw")
-        try:
-            _, seconds = spice.run(text, "pump_levels", self.folder, outputs=["pump.raw"])
-        except spice.SimulationError as error:
-            self.count("pump_levels", error.cpu)
-            raise
-        self.count("pump_levels", seconds)
+        self.simulate(pump_deck(self.where, ics["xtile.vbn"], ics["xtile.vbp"], "pump.raw"), "pump_levels", "pump.raw")
         self.ics = ics | pump_nodes(self.folder / "pump.raw")
 
     def logic_codes(self):
