@@ -9,7 +9,7 @@
 * The bottom devices are built from one unit, bit 0's 2-fin device, repeated as
 * separate instances, because mismatch comes as one threshold shift an instance
 * whatever its size and 15 mV on a bottom device moves its leg by 21 to 28%. A top
-* moves its leg by 6 to 7% and a switch by 0.1%, so those stay one device a leg.
+* moves its leg by 6 to 7% and a switch by 0.1%, so tops and switches are not repeated.
 * The reference, mirror and diode legs keep their 11 fins as five units and a
 * one-fin half unit, so their stand-in switches see the bits' current density.
 
