@@ -13,7 +13,12 @@ from tileclk.dac import CODES, T_PRE, code_sources, fixture, read_rows, settle_d
 
 VINT_WINDOW = (0.2, 0.45)
 PRESET_TIME = 32e-9
-RUN_AFTER = 2e-9
+# PRE falls this long after the settling reading, and VINT is read again this long after
+# the fall, which leaves the switch's opening and the DAC's late release behind it
+RELEASE_AFTER = 0.5e-9
+RELEASE_READ = 1.5e-9
+RELEASE_BEFORE = 50e-12
+RUN_AFTER = 2.5e-9
 START_TOLERANCE = 1e-3
 LEAK_POINTS = 11
 
@@ -69,6 +74,31 @@ def settle_error_lsb(t, vint, t_start, final, lsb, delay=PRESET_TIME):
 
 
 
+
+
+def release_step(t, pre, vint, level, read=RELEASE_READ, before=RELEASE_BEFORE):
+    """VINT read after PRE's one falling crossing of level, less VINT just before it."""
+    t = np.asarray(t, dtype=float)
+    vint = np.asarray(vint, dtype=float)
+    if len(t) < 2 or len(t) != len(vint) or len(t) != len(pre):
+        raise measure.MeasureError("release wave is empty or its columns differ in length")
+    if not np.all(np.isfinite(vint)):
+        raise measure.MeasureError("release wave holds NaN or Inf")
+    falls = measure.crossings(t, pre, level, rising=False)
+    if len(falls) != 1:
+        raise measure.MeasureError(f"PRE fell through {level:.3g} V {len(falls)} times, once expected")
+    start, end = falls[0] - before, falls[0] + read
+    if start < t[0] or end > t[-1]:
+        raise measure.MeasureError(f"release wave spans {t[0]:.4g} to {t[-1]:.4g} s, not {start:.4g} to {end:.4g} s")
+    return float(np.interp(end, t, vint) - np.interp(start, t, vint))
+
+
+def largest(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise measure.MeasureError("no finite values to pick the largest from")
+    return float(values[np.argmax(np.abs(values))])
 
 
 def leak_window(low, high):
@@ -162,11 +192,13 @@ def main():
 
     # worst-case steps from the far ends of the window
     starts = {"high": max(VINT_WINDOW[1], curve["high"]), "low": min(VINT_WINDOW[0], curve["low"])}
+    t_release = T_PRE + PRESET_TIME + RELEASE_AFTER
     t_stop = T_PRE + PRESET_TIME + RUN_AFTER
     errors = []
+    releases = []
     for end, code in STEPS:
         output = f"settle_{code}.txt"
-        deck = settle_deck(where, code, starts[end], t_stop, output)
+        deck = settle_deck(where, code, starts[end], t_stop, output, t_release=t_release)
         _, seconds = spice.run(deck, f"settle_{code}", folder, outputs=[output], tstop=t_stop)
         cpu.add(seconds)
         t, pre, vint = spice.read_wrdata(folder / output)
@@ -178,6 +210,9 @@ def main():
         error = settle_error_lsb(t, vint, rises[0], finals[code], curve["lsb"])
         print(f"settle_code{code}_lsb = {error:.4f}")
         errors.append(error)
+        release = release_step(t, pre, vint, vdd / 2)
+        print(f"release_code{code}_mv = {release * 1e3:.4f}")
+        releases.append(release)
 
     print(f"vpre_lsb_mv = {curve['lsb'] * 1e3:.4f}")
     print(f"vpre_low_v = {curve['low']:.5f}")
@@ -188,6 +223,7 @@ def main():
     print(f"vpre_power_uw = {np.max(supply) * vdd * 1e6:.2f}")
     print(f"vpre_off_na = {-off_supply[0] * 1e9:.3f}")
     print(f"vint_leak_na = {leak * 1e9:.3f}")
+    print(f"release_step_mv = {largest(releases) * 1e3:.4f}")
     print(cpu.line())
 
 

@@ -194,6 +194,13 @@ npre_n1 VINT pre_on pre_mid VSS nmos_lvt l=20n nfin=68 $ twice the single switch
 npre_p1 VINT pre_bar pre_mid VDD pmos_lvt l=20n nfin=140
 npre_n2 pre_mid pre_on VPRE VSS nmos_lvt l=20n nfin=68
 npre_p2 pre_mid pre_bar VPRE VDD pmos_lvt l=20n nfin=140
+* Opening, the VINT half lets its channel charge and the edges on its gates into CINT,
+* 0.12 to 0.43 mV over the window with the DAC released late. A dummy on VINT, source
+* and drain tied and gate on the opposite phase, takes it back as it turns on. Half the
+* NMOS and the whole PMOS set the step nearest zero over the window at ss, tt and ff:
+* within 0.04 mV, where half of both left 0.17 to 0.27 mV and the whole of both 0.12.
+npre_dn VINT pre_bar VINT VSS nmos_lvt l=20n nfin=34 $ half of npre_n1
+npre_dp VINT pre_on VINT VDD pmos_lvt l=20n nfin=140 $ the whole of npre_p1
 npre_hn pre_mid pre_bar quiet VSS nmos_lvt l=20n nfin=1 $ holds the middle node while PRE is low
 npre_hp pre_mid pre_on quiet VDD pmos_lvt l=20n nfin=1
 rquiet_top VDD quiet {200k*res_scale} $ 1.75 uA, stiff against what the DAC half leaks

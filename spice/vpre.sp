@@ -8,35 +8,51 @@
 * every code. With EN low every leg pulls to VSS and RA is cut off, so VPRE
 * rests at 0 V.
 
-* enable
+* enable, released late
+* The preset switch in cp opens 60 to 80 ps after EN falls at tt. A DAC that let go
+* with EN pulled VPRE to 0 V through the half-open switch and took 1 mV off VINT at
+* every release. The bits and RA follow dac_en, which rises with EN at once and falls
+* only when the RC below has followed EN down, about 280 ps later at tt.
 nenp en_bar EN VDD VDD pmos_lvt l=20n nfin=4
 nenn en_bar EN VSS VSS nmos_lvt l=20n nfin=4
+rdel en_bar en_rc {80k*res_scale} $ 400 ps with cdel, 180 ps to the threshold with both 20% low
+cdel en_rc VSS {5f*cap_scale}
+ndlp1 dl1 en_rc VDD VDD pmos_lvt l=20n nfin=1 $ two inverters square the RC's slow edge
+ndln1 dl1 en_rc VSS VSS nmos_lvt l=20n nfin=1
+ndlp2 en_late dl1 VDD VDD pmos_lvt l=20n nfin=1
+ndln2 en_late dl1 VSS VSS nmos_lvt l=20n nfin=1
+nenap dac_en en_bar VDD VDD pmos_lvt l=20n nfin=4 $ NAND of en_bar and its late copy, 4 fins like the bit gates
+nenbp dac_en en_late VDD VDD pmos_lvt l=20n nfin=4
+nenan dac_en en_bar en_stack VSS nmos_lvt l=20n nfin=4
+nenbn en_stack en_late VSS VSS nmos_lvt l=20n nfin=4
+nebp dac_en_bar dac_en VDD VDD pmos_lvt l=20n nfin=4 $ drives RA's head as en_bar did
+nebn dac_en_bar dac_en VSS VSS nmos_lvt l=20n nfin=4
 
-* bit gates, NAND of bit and EN
+* bit gates, NAND of bit and dac_en
 ng5pa gate5 VPRE5 VDD VDD pmos_lvt l=20n nfin=4
-ng5pb gate5 EN VDD VDD pmos_lvt l=20n nfin=4
+ng5pb gate5 dac_en VDD VDD pmos_lvt l=20n nfin=4
 ng5na gate5 VPRE5 stack5 VSS nmos_lvt l=20n nfin=4
-ng5nb stack5 EN VSS VSS nmos_lvt l=20n nfin=4
+ng5nb stack5 dac_en VSS VSS nmos_lvt l=20n nfin=4
 ng4pa gate4 VPRE4 VDD VDD pmos_lvt l=20n nfin=4
-ng4pb gate4 EN VDD VDD pmos_lvt l=20n nfin=4
+ng4pb gate4 dac_en VDD VDD pmos_lvt l=20n nfin=4
 ng4na gate4 VPRE4 stack4 VSS nmos_lvt l=20n nfin=4
-ng4nb stack4 EN VSS VSS nmos_lvt l=20n nfin=4
+ng4nb stack4 dac_en VSS VSS nmos_lvt l=20n nfin=4
 ng3pa gate3 VPRE3 VDD VDD pmos_lvt l=20n nfin=4
-ng3pb gate3 EN VDD VDD pmos_lvt l=20n nfin=4
+ng3pb gate3 dac_en VDD VDD pmos_lvt l=20n nfin=4
 ng3na gate3 VPRE3 stack3 VSS nmos_lvt l=20n nfin=4
-ng3nb stack3 EN VSS VSS nmos_lvt l=20n nfin=4
+ng3nb stack3 dac_en VSS VSS nmos_lvt l=20n nfin=4
 ng2pa gate2 VPRE2 VDD VDD pmos_lvt l=20n nfin=4
-ng2pb gate2 EN VDD VDD pmos_lvt l=20n nfin=4
+ng2pb gate2 dac_en VDD VDD pmos_lvt l=20n nfin=4
 ng2na gate2 VPRE2 stack2 VSS nmos_lvt l=20n nfin=4
-ng2nb stack2 EN VSS VSS nmos_lvt l=20n nfin=4
+ng2nb stack2 dac_en VSS VSS nmos_lvt l=20n nfin=4
 ng1pa gate1 VPRE1 VDD VDD pmos_lvt l=20n nfin=4
-ng1pb gate1 EN VDD VDD pmos_lvt l=20n nfin=4
+ng1pb gate1 dac_en VDD VDD pmos_lvt l=20n nfin=4
 ng1na gate1 VPRE1 stack1 VSS nmos_lvt l=20n nfin=4
-ng1nb stack1 EN VSS VSS nmos_lvt l=20n nfin=4
+ng1nb stack1 dac_en VSS VSS nmos_lvt l=20n nfin=4
 ng0pa gate0 VPRE0 VDD VDD pmos_lvt l=20n nfin=4
-ng0pb gate0 EN VDD VDD pmos_lvt l=20n nfin=4
+ng0pb gate0 dac_en VDD VDD pmos_lvt l=20n nfin=4
 ng0na gate0 VPRE0 stack0 VSS nmos_lvt l=20n nfin=4
-ng0nb stack0 EN VSS VSS nmos_lvt l=20n nfin=4
+ng0nb stack0 dac_en VSS VSS nmos_lvt l=20n nfin=4
 
 * leg drivers, 79 ohm for bit 5 at tt, PMOS 1.5 times the NMOS
 nd5p drive5 gate5 VDD VDD pmos_lvt l=20n nfin=96
@@ -61,12 +77,17 @@ rleg1 drive1 VPRE {16384*res_scale}
 rleg0 drive0 VPRE {32768*res_scale}
 
 * offset divider
-nhead head en_bar VDD VDD pmos_lvt l=20n nfin=64 $ 112 ohm of RA's 700 at tt
+nhead head dac_en_bar VDD VDD pmos_lvt l=20n nfin=64 $ 112 ohm of RA's 700 at tt
 ra head VPRE {590*res_scale}
 rb VPRE VSS {560*res_scale}
 
 * wire loads
 cw_en_bar en_bar VSS {0.15f*wire_scale}
+cw_dl1 dl1 VSS {0.15f*wire_scale}
+cw_en_late en_late VSS {0.15f*wire_scale}
+cw_dac_en dac_en VSS {0.15f*wire_scale}
+cw_en_stack en_stack VSS {0.15f*wire_scale}
+cw_dac_en_bar dac_en_bar VSS {0.15f*wire_scale}
 cw_gate5 gate5 VSS {0.15f*wire_scale}
 cw_gate4 gate4 VSS {0.15f*wire_scale}
 cw_gate3 gate3 VSS {0.15f*wire_scale}

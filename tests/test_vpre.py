@@ -10,8 +10,10 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-from vpre import (CODES, LEAK_POINTS, leak_deck, leak_levels, leak_window, read_rows, settle_error_lsb,  # noqa: E402
+from vpre import (CODES, LEAK_POINTS, largest, leak_deck, leak_levels, leak_window, read_rows, release_step,  # noqa: E402
+                  settle_error_lsb,
                   transfer_figures, worst_leak)
+from tileclk import dac  # noqa: E402
 from tileclk.measure import MeasureError  # noqa: E402
 from tileclk.spice import SimulationError  # noqa: E402
 
@@ -184,3 +186,88 @@ def test_leak_deck_holds_every_level_with_the_preset_off():
     times, volts = [float(value) for value in found[0::2]], [float(value) for value in found[1::2]]
     assert [np.interp(end, times, volts) for end in ends] == pytest.approx(levels, abs=1e-6)
     assert np.all(np.diff(times) > 0)
+
+
+# VINT step at the preset's release
+
+VDD = 0.7
+
+
+def release_wave(step, fall=10 * NS, edge=20e-12, stop=14 * NS):
+    """PRE falls at fall; VINT sits at 0.33 V and moves by step over the 100 ps after it."""
+    t = np.linspace(0, stop, 14001)
+    pre = np.interp(t, [0, fall - edge / 2, fall + edge / 2, stop], [VDD, VDD, 0, 0])
+    vint = 0.33 + step * np.clip((t - fall) / 100e-12, 0, 1)
+    return t, pre, vint
+
+
+@pytest.mark.parametrize("step", [0.3e-3, -0.9e-3])
+def test_release_step_of_known_size_and_sign(step):
+    t, pre, vint = release_wave(step)
+    assert release_step(t, pre, vint, VDD / 2) == pytest.approx(step, rel=1e-6)
+
+
+def test_release_step_reads_after_the_fall_not_before():
+    t, pre, vint = release_wave(1e-3)
+    vint = vint + np.where(t < 9.9 * NS, 5e-3, 0.0)  # a move long before the fall is not the release
+    assert release_step(t, pre, vint, VDD / 2) == pytest.approx(1e-3, rel=1e-6)
+
+
+def test_release_step_without_a_fall_fails():
+    t, _, vint = release_wave(1e-3)
+    with pytest.raises(MeasureError):
+        release_step(t, np.full_like(t, VDD), vint, VDD / 2)
+
+
+def test_release_step_with_two_falls_fails():
+    t, pre, vint = release_wave(1e-3)
+    pre = np.where((t > 2 * NS) & (t < 3 * NS), 0.0, pre)
+    with pytest.raises(MeasureError):
+        release_step(t, pre, vint, VDD / 2)
+
+
+def test_release_wave_short_of_the_reading_fails():
+    t, pre, vint = release_wave(1e-3, stop=11 * NS)
+    with pytest.raises(MeasureError):
+        release_step(t, pre, vint, VDD / 2)
+
+
+@pytest.mark.parametrize("garble", ["nan", "short"])
+def test_garbled_release_wave_fails(garble):
+    t, pre, vint = release_wave(1e-3)
+    if garble == "nan":
+        vint[7000] = np.nan
+    else:
+        vint = vint[:-5]
+    with pytest.raises(MeasureError):
+        release_step(t, pre, vint, VDD / 2)
+
+
+def test_largest_keeps_the_sign_in_either_order():
+    assert largest([0.1e-3, -0.4e-3, 0.2e-3]) == pytest.approx(-0.4e-3)
+    assert largest([0.2e-3, -0.4e-3, 0.1e-3][::-1]) == pytest.approx(-0.4e-3)
+    assert largest([0.5e-3, -0.4e-3]) == pytest.approx(0.5e-3)
+    assert largest([-0.4e-3, 0.5e-3]) == pytest.approx(0.5e-3)
+
+
+@pytest.mark.parametrize("values", [[], [np.nan, 1e-3]])
+def test_largest_of_nothing_or_nan_fails(values):
+    with pytest.raises(MeasureError):
+        largest(values)
+
+
+def test_settle_deck_releases_pre_where_asked():
+    where = {"name": "tt", "vdd": 0.7, "header": "/h.spice", "netlist": "/n.spice"}
+    deck = dac.settle_deck(where, 31, 0.45, 36e-9, "s.txt", t_release=33.5e-9)
+    found = re.search(r"^vpre_in pre_s 0 pwl\((.*)\)$", deck, re.M).group(1).split()
+    times, volts = [float(value) for value in found[0::2]], [float(value) for value in found[1::2]]
+    assert np.interp([0.5e-9, 2e-9, 33.4e-9, 33.6e-9, 35e-9], times, volts) == pytest.approx([0, 0.7, 0.7, 0, 0])
+    plain = dac.settle_deck(where, 31, 0.45, 36e-9, "s.txt")
+    assert re.search(r"^vpre_in pre_s 0 pwl\(0 0 \S+ 0 \S+ 0\.7\)$", plain, re.M)
+
+
+@pytest.mark.parametrize("release", [0.5e-9, 36e-9, 40e-9])
+def test_settle_deck_refuses_a_release_outside_the_run(release):
+    where = {"name": "tt", "vdd": 0.7, "header": "/h.spice", "netlist": "/n.spice"}
+    with pytest.raises(ValueError):
+        dac.settle_deck(where, 31, 0.45, 36e-9, "s.txt", t_release=release)

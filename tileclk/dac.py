@@ -82,21 +82,32 @@ def read_rows(path, rows):
     if table.shape[0] != rows or table.shape[1] % 2 or not np.all(np.isfinite(table)):
         raise spice.SimulationError(f"{path}: table of shape {table.shape}, {rows} finite rows expected")
     return [table[:, column] for column in range(1, table.shape[1], 2)]
-def settle_deck(where, code, start, t_stop, output):
-    """PRE rising with VINT held at start until then; the code is already on the bits."""
+def settle_deck(where, code, start, t_stop, output, t_release=None):
+    """PRE rising with VINT held at start until then; the code is already on the bits.
+
+    With t_release PRE falls again there, so the deck also shows what the release does to VINT.
+    """
     vdd = where["vdd"]
     lines = [f"* preset settling to code {code} from {start:.4f} V, {where['name']}", spice.preamble(where)]
     lines += fixture(where)
     lines += code_sources(vdd, code)
+    fall = ""
+    if t_release is not None:
+        if not (T_PRE + EDGE < t_release - EDGE / 2 and t_release + EDGE / 2 < t_stop):
+            raise ValueError(f"release at {t_release:.4g} s is not between PRE's rise and {t_stop:.4g} s")
+        fall = f" {t_release - EDGE / 2:.6g} {vdd:g} {t_release + EDGE / 2:.6g} 0"
     lines += [
-        f"vpre_in pre_s 0 pwl(0 0 {T_PRE - EDGE / 2:.6g} 0 {T_PRE + EDGE / 2:.6g} {vdd:g})",
+        f"vpre_in pre_s 0 pwl(0 0 {T_PRE - EDGE / 2:.6g} 0 {T_PRE + EDGE / 2:.6g} {vdd:g}{fall})",
         "rpre pre_s pre 1k",
         # without uic the operating point is found with VINT held at its start value
         f".ic v(vint)={start:.6f}",
         # At ff transistors with slow passives the default trtol stalls on the bit inputs as
         # EN rises, with a time step of 1e-23 s. A tighter reltol cures that too, but then
         # the operating point at ss and 0 C falls back to a transient one, which drops the .ic.
-        ".options method=trap trtol=1 itl1=2000",
+        # With the late DAC release, and at PRE's fall at ff, the step still fell to 1e-23 s on
+        # the bit inputs; a tighter charge tolerance cures both and moves VINT by 2 uV against
+        # a 2 ps step.
+        ".options method=trap trtol=1 itl1=2000 chgtol=1e-16",
         f".tran 1p {t_stop:.6g} 0 {MAX_STEP:g}",
         ".control",
         "run",
