@@ -316,9 +316,12 @@ run's figures, and were not simulated when they were found. The fixes and their 
        way. The model bench measures the leak at its corner and its tile drains CINT by it. The
        preset switch and every UP and DN switch are T-switches whose middle is pulled away from
        conduction while off, with a 1 GΩ bleed on each pump leg's internal nodes, and the vpre
-       bench reads the leak from held VINT levels in a transient.
+       bench reads the leak from held VINT levels in a transient. The T-switch opened while the
+       DAC, enabled by PRE itself, was already falling, and took 0.6 to 1.9 mV off VINT at every
+       release; the DAC now lets go 276 ps after PRE by its RC, and dummies on VINT take back the
+       switch's own charge, which leaves the step within 0.04 mV.
      - Logic case ``leak_ten_times``, the ``model`` bench's Ki rows with ``cint_leak_na``, the
-       ``vpre`` bench row ``vint_leak``.
+       ``vpre`` bench row ``vint_leak`` and its ``release_step_mv``.
    * - DR-29
      - tt. ``model_agreement`` divided the transistor run's largest difference by the
        settling run's 100 ps while that run started 6 to 7 ps off, so 3.3% was 49% of its own

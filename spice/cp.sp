@@ -197,8 +197,9 @@ npre_p2 pre_mid pre_bar VPRE VDD pmos_lvt l=20n nfin=140
 * Opening, the VINT half lets its channel charge and the edges on its gates into CINT,
 * 0.12 to 0.43 mV over the window with the DAC released late. A dummy on VINT, source
 * and drain tied and gate on the opposite phase, takes it back as it turns on. Half the
-* NMOS and the whole PMOS set the step nearest zero over the window at ss, tt and ff:
-* within 0.04 mV, where half of both left 0.17 to 0.27 mV and the whole of both 0.12.
+* NMOS and the whole PMOS set the step nearest zero over the window at ss, tt and ff,
+* within 0.04 mV; half of both left up to 0.14 to 0.27 mV a corner, the whole of both
+* up to 0.07 to 0.12 mV.
 npre_dn VINT pre_bar VINT VSS nmos_lvt l=20n nfin=34 $ half of npre_n1
 npre_dp VINT pre_on VINT VDD pmos_lvt l=20n nfin=140 $ the whole of npre_p1
 npre_hn pre_mid pre_bar quiet VSS nmos_lvt l=20n nfin=1 $ holds the middle node while PRE is low

@@ -9,13 +9,13 @@
 * rests at 0 V.
 
 * enable, released late
-* The preset switch in cp opens 60 to 80 ps after EN falls at tt. A DAC that let go
-* with EN pulled VPRE to 0 V through the half-open switch and took 1 mV off VINT at
-* every release. The bits and RA follow dac_en, which rises with EN at once and falls
-* only when the RC below has followed EN down, about 280 ps later at tt.
+* The preset switch in cp opens 40 to 80 ps after EN falls at tt. A DAC that let go
+* with EN pulled VPRE to 0 V through the half-open switch and took 0.6 to 1.9 mV off
+* VINT at every release. The bits and RA follow dac_en, which rises with EN at once and
+* falls only when the RC below has followed EN down, 0.69 RC or 276 ps later.
 nenp en_bar EN VDD VDD pmos_lvt l=20n nfin=4
 nenn en_bar EN VSS VSS nmos_lvt l=20n nfin=4
-rdel en_bar en_rc {80k*res_scale} $ 400 ps with cdel, 180 ps to the threshold with both 20% low
+rdel en_bar en_rc {80k*res_scale} $ 400 ps with cdel, 177 ps to the threshold with both 20% low
 cdel en_rc VSS {5f*cap_scale}
 ndlp1 dl1 en_rc VDD VDD pmos_lvt l=20n nfin=1 $ two inverters square the RC's slow edge
 ndln1 dl1 en_rc VSS VSS nmos_lvt l=20n nfin=1

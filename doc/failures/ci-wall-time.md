@@ -12,8 +12,9 @@ the rows, and the planted faults rerun the model, osc and logic benches after th
 | commit 91e80eb | 53 min 18 s | 201 min | tile decks from a solved operating point, pump and THCP runs side by side, osc bench 2.5 times cheaper |
 | commit 66ef50c | 40 min 55 s | 208 min | settling run on the ring line through the preset and started beside the trim, codes returned before the THCP and pump runs end, bands, lock points, THCP halves and cocotb cases side by side, operating points without gmin steps, THCP characterised into the ring's headers and footers |
 | commit 92c096f | 54 min 59 s | 317 min | the transistor run covers a 35 ps step and its locked part, the calibration makes an idle and a pumped run, the hop bench is new, the osc bench reads the reach through the DAC |
-| commit c6a3daf | 73 min 59 s | 432 min | the hop bench's third hop (2.0 to 2.5 GHz) and the two-step band change, a logic case more; circuits and loop code as in 92c096f |
-| commit e6bcf06 | 69 min 58 s | 429 min | pump with unit legs and split UP and DN switches; the settling run at tt also runs at 2 ps |
+| commit c6a3daf | 73 min 59 s | 351 min (441 of user time) | the hop bench's third hop (2.0 to 2.5 GHz) and the two-step band change, a logic case more; circuits and loop code as in 92c096f |
+| commit e6bcf06 | 69 min 58 s | 340 min (429 of user time) | pump with unit legs and split UP and DN switches; the settling run at tt also runs at 2 ps |
+| commit d16ac68 | 71 min 29 s | 350 min (432 of user time) | preset released late with dummies on VINT, the vpre settling decks release PRE; the main job at nice 10 beside the last four minutes |
 
 ## Attempts since
 - The osc bench measures the two ends of the tuning window as two sweeps side by side, with the
