@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Preset DAC bench: transfer curve over every code, and VINT settling on CINT through the preset switch."""
+"""Preset DAC bench: transfer curve over every code, VINT settling on CINT through the preset switch,
+the leak on CINT with the preset off, and the VINT step as the preset lets go."""
 
 import sys
 from pathlib import Path
