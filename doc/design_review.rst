@@ -304,7 +304,7 @@ run's figures, and were not simulated when they were found. The fixes and their 
        the pump alone. Over seeds 1 to 10 the worst offset is −9.69 ps at tt, 8.52 ps at ss and
        −14.82 ps at ff (sigma 4.80, 5.27 and 6.05 ps) against −112.6 and −87.9 ps before. One-fin
        cells spread less but doubled the CPU of every whole-tile deck.
-     - ``pump`` bench over ten seeds at each corner (outside CI, commit 8407822); ``pump_offset``
+     - ``pump`` bench over ten seeds at each corner (outside CI, commits 8407822 and 8e33ee1, the latter with the dummies on VINT); ``pump_offset``
        in ``signoff/pending`` for the 5 ps budget. The mismatch bench is pending.
    * - DR-28
      - ss, calibration of the integral code. With PRE low the DAC rests at 0 V and CINT leaks

@@ -363,7 +363,8 @@ of the pump alone, because source stepping through the whole tile did not find t
 The pump bench (`signoff sim signoff/tileclk.toml pump --corner X`, schematic, outside CI) reads
 the PFD-and-pump zero offset at code 8 and VINT 0.325 V from a short PFD-driven run with errors of
 −150 to +150 ps. Mismatch is `delvtrand` on every transistor of cp (seed k) and pfd (seed 100 + k),
-normal with 15 mV sigma, seeds 1 to 10. The rows as built are from commit 8407822, the others from
+normal with 15 mV sigma, seeds 1 to 10. The rows as built are from commit 8e33ee1, with the dummies
+on VINT of the late preset release, and those of split switches without them from commit 8407822; the others are from
 the builds named in `doc/failures/cp-offset-cells.md` and `cp-unit-legs-offset.md`. At ff with one
 instance a leg seed 8 had no zero within ±150 ps, so that row has no figure.
 
@@ -372,14 +373,17 @@ instance a leg seed 8 had no zero within ±150 ps, so that row has no figure.
 | tt, one instance a leg | −3.62 | −112.58 | −16.21 | 38.59 |
 | tt, one-fin cells (231 devices) | −3.56 | −10.74 | −4.19 | 3.84 |
 | tt, units, single switches | −3.62 | 12.32 | −1.12 | 6.60 |
-| tt, units, split switches (as built) | −4.18 | −9.69 | −2.05 | 4.80 |
+| tt, units, split switches (8407822) | −4.18 | −9.69 | −2.05 | 4.80 |
+| tt, units, split switches, dummies (as built) | −4.16 | −9.66 | −2.03 | 4.80 |
 | ss, one instance a leg | −10.08 | −87.92 | −19.66 | 28.05 |
 | ss, one-fin cells | −10.09 | −22.46 | −11.19 | 6.47 |
 | ss, units, single switches | −10.08 | −17.73 | −6.56 | 8.38 |
-| ss, units, split switches (as built) | −3.75 | 8.52 | −1.46 | 5.27 |
+| ss, units, split switches (8407822) | −3.75 | 8.52 | −1.46 | 5.27 |
+| ss, units, split switches, dummies (as built) | −3.72 | 8.55 | −1.43 | 5.27 |
 | ff, one-fin cells | −4.96 | −14.69 | | 5.99 |
 | ff, units, single switches | −5.03 | −18.28 | −2.94 | 8.44 |
-| ff, units, split switches (as built) | −6.54 | −14.82 | −4.70 | 6.05 |
+| ff, units, split switches (8407822) | −6.54 | −14.82 | −4.70 | 6.05 |
+| ff, units, split switches, dummies (as built) | −6.51 | −14.79 | −4.68 | 6.05 |
 
 As built the unit current is 0.936, 1.395 and 0.652 µA at tt, ss and ff, the code-15 ratio
 14.96, 14.63 and 14.97 with no dead zone, and the up/down mismatch row 2.30, 4.11 and 2.33%
@@ -389,7 +393,8 @@ switches took the offset without mismatch at ss from −10 to −4 ps, because t
 leaked about 24 nA into CINT through the charge window. Every seed now has a zero at every
 corner, but the worst seed stays over the 5 ps budget for the static offset between the paths
 (`pump_offset` in `signoff/pending`). The dummies on VINT that came with the late DAC release
-(see Preset DAC) are not in the builds of this table; the pump bench has not been run with them.
+(see Preset DAC) move no offset by more than 0.04 ps; those runs took 1486, 1631 and 1547 s of
+CPU at tt, ss and ff, side by side with the main job at three corners.
 The model bench reads the zero offset without mismatch at code 8 and the 4 GHz point's VINT
 (0.398, 0.393 and 0.436 V) from pairs of cycles 40 ps early and late: −0.09, 10.51 and −4.19 ps
 at tt, ss and ff in the CI run of commit d16ac68 (−0.14, 10.47 and −4.23 ps in that of e6bcf06,
