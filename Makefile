@@ -15,7 +15,7 @@ test:
 PROGRESS = build/full_loop_$(CORNER).progress
 loop:
 	@mkdir -p build && : > $(PROGRESS)
-	@echo "whole transistor loop at $(CORNER), about 40 CPU minutes; progress in $(PROGRESS)"
+	@echo "whole transistor loop at $(CORNER), 65 to 85 CPU minutes; progress in $(PROGRESS)"
 	@tail -n +1 -f $(PROGRESS) & follower=$$!; \
 	signoff sim $(CONFIG) full_loop --corner $(CORNER); status=$$?; \
 	kill $$follower; exit $$status

@@ -98,7 +98,7 @@ The model bench places each point by the logic's own rules (band, preset code an
 and reads bandwidth and phase margin from a small phase step of the per-cycle model. Its hop is
 the logic's sequence from 2.5 to 3.5 GHz, swept over the divider's restart phase and half a
 preset code either way, and the rows take the worst case. The loop bench splits the 4 GHz loop
-in two runs, because the whole transistor loop takes about 40 CPU minutes a corner. The
+in two runs, because the whole transistor loop takes 65 to 85 CPU minutes a corner. The
 settling run keeps every block on transistors except the ring and dividers, which are
 behavioural and follow the line through two whole-tile ring runs at the preset, with the ring
 current's local slope and offset. It starts from the preset code through the DAC with a 100 ps
@@ -130,13 +130,11 @@ closing bank bits first and opening the others a REF period later, and the hop b
 CLK period at 99.77% or more of the faster point's at every corner through three hops, one of
 which (2.0 to 2.5 GHz) closes some bits and opens others.
 
-The whole transistor loop (`make loop`, outside CI, schematic, runs of commits ed07009 and
-325a996, whose pump had one instance a leg and single UP and DN switches and whose preset had a
-single switch) locks at every corner: in 185 ns at tt, 149 ns at ss and 177 ns
-at ff, from first errors of −180, 84 and −181 ps. Over the last 100 ns of its 350 ns it gives
-spurs of −57.5, −46.5 and −48.5 dBc, 0.53, 1.17 and 0.86 ps of DJ and 2.45, 2.26 and 3.05 mW, in
-3410 to 4103 s of CPU a corner at nice 10 beside other runs (`doc/datasheet.md`, Whole
-transistor loop).
+The whole transistor loop (`make loop`, outside CI, schematic, runs of commit d16ac68) locks
+at every corner: in 173 ns at tt, 153 ns at ss and 161 ns at ff, from first errors of −181, 85
+and −182 ps. Over the last 100 ns of its 350 ns it gives spurs of −59.7, −47.3 and −48.3 dBc,
+0.39, 1.06 and 1.42 ps of DJ and 2.45, 2.26 and 3.05 mW, in 4709 to 5095 s of CPU a corner at
+nice 10 beside other runs (`doc/datasheet.md`, Whole transistor loop).
 
 The two loop plots are drawn by `tools/plot_loop.py` from the loop bench's tables of the CI run
 of commit d16ac68 (schematic with behavioural ring and dividers, and the model).
@@ -160,7 +158,7 @@ Verilog, GNU make and Python 3 with the packages in `requirements.txt` (cocotb a
 
 | What | Command |
 |---|---|
-| main job: the whole transistor loop at one corner, about 42 CPU minutes, with its progress shown from `build/full_loop_tt.progress` | `make loop CORNER=tt` |
+| main job: the whole transistor loop at one corner, 65 to 85 CPU minutes, with its progress shown from `build/full_loop_tt.progress` | `make loop CORNER=tt` |
 | tests | `make test` |
 | one bench at one corner | `make bench BENCH=model CORNER=ss` |
 | the whole sign-off | `make signoff` |

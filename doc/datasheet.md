@@ -319,30 +319,32 @@ through the DAC at the logic's code, ICP by the calibration rule on the same dec
 phase error placed from the open-loop DIV edges and run for 350 ns. Spur, DJ and power come from
 its last 100 ns, a window that ends at the record's last sample. The job writes a progress line
 every 25 ns of the loop run to `build/full_loop_CORNER.progress`, which `make loop` follows on
-the terminal. The runs below are outside CI, each in its own clone, on the circuits of commit
-ed07009 (tt and ff) and 325a996 (ss) (schematic, wire_scale 1). Their pump had one instance a
-leg and single UP and DN switches, and the main job has not been run on the pump as built
-(see Integral pump matching). They ran at nice 10 beside other benches, so their CPU is high by
-perhaps a third.
+the terminal. The runs below are outside CI, each in its own clone of commit d16ac68, the
+circuits of the CI run named in the README (schematic, wire_scale 1), made by `make loop
+CORNER=X` at nice 10 beside the pump bench at three corners. Their progress lines reached the
+terminal every 25 ns of the loop run.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band, VPRE code, ICP code | 0, 50, 10 | 0, 55, 15 | 1, 54, 8 |
-| first error (ps) | −180.4 | 84.3 | −180.9 |
-| lock (ns) | 185 | 149 | 177 |
-| last error (ps) | 1.75 | 4.57 | −1.54 |
-| spur (dBc) | −57.52 | −46.51 | −48.46 |
-| DJ (ps) | 0.528 | 1.173 | 0.861 |
-| power (mW) | 2.449 | 2.259 | 3.050 |
-| CPU of the loop run and of the whole bench (s) | 3069, 3878 | 2715, 3410 | 3204, 4103 |
+| band, VPRE code, ICP code | 0, 50, 10 | 0, 55, 15 | 1, 54, 9 |
+| first error (ps) | −181.04 | 84.89 | −181.52 |
+| lock (ns) | 173 | 153 | 161 |
+| last error (ps) | 0.61 | 2.99 | −1.64 |
+| spur (dBc) | −59.73 | −47.28 | −48.33 |
+| DJ (ps) | 0.392 | 1.064 | 1.424 |
+| power (mW) | 2.4499 | 2.2600 | 3.0519 |
+| CPU of the loop run and of the whole bench (s) | 3838, 4861 | 3712, 4709 | 4027, 5095 |
 
 Every corner locks and meets the spur (−35 dBc), stretch spur (−40 dBc), DJ and power rows.
 The first error is the phase step plus the drift of the preset frequency between the open-loop
 run that places it and the loop's close: the preset sits 0.1 to 0.2% off 4 GHz, so at tt and ff
-DIV arrives about 180 ps early instead of 100 ps late. All three runs were made before the
-progress lines were printed through a shell and showed them only when the loop run ended
-(`doc/failures/main-job-progress-status-text.md`). The mended lines are shown by a test on a
-small deck, and the main job has not been run again with them.
+DIV arrives about 180 ps early instead of 100 ps late.
+
+The runs of commits ed07009 (tt and ff) and 325a996 (ss), on the pump with one instance a leg,
+single UP and DN switches and a single preset switch, locked in 185, 149 and 177 ns with spurs
+of −57.52, −46.51 and −48.46 dBc, 0.528, 1.173 and 0.861 ps of DJ and 2.449, 2.259 and
+3.050 mW, and showed their progress only when the loop run ended
+(`doc/failures/main-job-progress-status-text.md`).
 
 The earlier runs of commit 174eb71, before the THCP autozero, locked in 189, 145 and 181 ns with
 spurs of −60.2, −56.2 and −44.6 dBc and 0.59, 0.71 and 1.56 ps of DJ.
