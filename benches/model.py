@@ -20,6 +20,9 @@ def characterised(where, cpu):
         setting = model.calibrate(figures, n)
         if setting is None:
             raise SimulationError(f"calibration fails at N = {n}")
+        if setting.icp != extra["pump_zeros"][n]["icp"]:
+            raise SimulationError(f"the pump zero at N = {n} was run at code {extra['pump_zeros'][n]['icp']}, "
+                                  f"not at the point's code {setting.icp}")
         settings.append(setting)
     return figures, extra, settings
 
@@ -35,6 +38,13 @@ def report_blocks(figures, extra):
     print(f"cint_leak_na = {figures.cint_leak * 1e9:.3f}")
     print(f"thcp_limit_ua = {figures.thcp_limit * 1e6:.2f}")
     print(f"thcp_offset_ps = {figures.thcp_offset * 1e12:.2f}")
+    for n, offset in zip(blocks.THCP_LEADS, extra["thcp_offsets"]):
+        print(f"n{n}_thcp_offset_ps = {offset * 1e12:.2f}")
+    for n in model.POINTS:
+        zero = extra["pump_zeros"][n]
+        print(f"n{n}_pump_offset_ps = {zero['offset'] * 1e12:.2f}")
+        print(f"n{n}_pump_offset_icp = {zero['icp']}")
+        print(f"n{n}_pump_offset_vint_v = {zero['vint']:.4f}")
     for n in model.POINTS:
         band, vint, iramp = extra["operating"][n]
         print(f"n{n}_thcp_gain_ua_per_ns = {figures.thcp_gain[n] * 1e-3:.3f}")
@@ -48,6 +58,7 @@ def loop_figures(figures, settings):
     for n, setting in zip(model.POINTS, settings):
         gains = model.gains(figures, n, setting)
         bandwidth, margin = model.small_signal(figures, n, setting)
+        settled = model.phase_step(figures, n, setting, 0.0, 3000)[-1]
         print(f"n{n}_band = {setting.band}")
         print(f"n{n}_vpre = {setting.vpre}")
         print(f"n{n}_icp = {setting.icp}")
@@ -55,6 +66,7 @@ def loop_figures(figures, settings):
         print(f"n{n}_ki = {gains[1]:.5f}")
         print(f"n{n}_bw_mhz = {bandwidth / 1e6:.3f}")
         print(f"n{n}_pm_deg = {margin:.2f}")
+        print(f"n{n}_static_error_ps = {settled * 1e12:.2f}")
         kp.append(gains[0])
         ki.append(gains[1])
         bw.append(bandwidth)

@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from osc import bias_unit  # noqa: E402
 from tileclk import mismatch, spice  # noqa: E402
-from tileclk.measure import MeasureError  # noqa: E402
+from tileclk.measure import MeasureError, zero_crossing  # noqa: E402
 
 TREF = 4e-9
 EDGE = 20e-12
@@ -286,32 +286,6 @@ def cycle_records(time, ref_rise, div_rise, current, cycles):
         records.append({"nominal": error, "error": (div_edge - ref_edge) * 1e12, "vint": vint, "kind": kind,
                         "charge": charge * 1e15, "ref": ref_edge, "div": div_edge})
     return records
-
-
-def zero_crossing(errors, charges):
-    """Phase error at which the charge into VINT is zero, between the two neighbouring errors that bracket it.
-
-    The charge is piecewise linear in the error with its kink at zero, where UP and DN swap
-    roles, so a line between neighbours that both sit on one side of the kink is exact. The
-    charge must rise with the error and change sign exactly once.
-    """
-    errors = np.asarray(errors, dtype=float)
-    charges = np.asarray(charges, dtype=float)
-    if errors.ndim != 1 or errors.shape != charges.shape or errors.size < 2:
-        raise MeasureError(f"errors of shape {errors.shape} against charges of shape {charges.shape}")
-    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
-        raise MeasureError("errors or charges hold NaN or Inf")
-    order = np.argsort(errors)
-    errors, charges = errors[order], charges[order]
-    if np.any(np.diff(errors) <= 0):
-        raise MeasureError("two cycles at the same error")
-    if np.any(np.diff(charges) <= 0):
-        raise MeasureError("the charge does not rise with the error")
-    if not charges[0] < 0 < charges[-1]:
-        raise MeasureError(f"the charge keeps its sign from {errors[0]:g} to {errors[-1]:g} ps")
-    above = int(np.argmax(charges > 0))
-    low, high = above - 1, above
-    return float(errors[low] - charges[low] * (errors[high] - errors[low]) / (charges[high] - charges[low]))
 
 
 def spread(offsets):

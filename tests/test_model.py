@@ -52,12 +52,61 @@ def test_bandwidth_and_margin_match_the_closed_form(setting):
 
 
 def test_static_offset_leaves_the_response_alone(setting):
-    shifted = replace(BLOCKS, thcp_offset=5e-12, pump_dn=1.05 * BLOCKS.pump_up)
+    shifted = replace(BLOCKS, thcp_offset=5e-12, pump_dn=1.05 * BLOCKS.pump_up, pump_offset=planted(3e-12))
     assert model.phase_step(shifted, N, setting, 0.0, 3000)[-1] != pytest.approx(0.0, abs=1e-12)
     clean = model.small_signal(BLOCKS, N, setting)
     offset = model.small_signal(shifted, N, setting)
     assert offset[0] == pytest.approx(clean[0], rel=0.02)
     assert offset[1] == pytest.approx(clean[1], abs=1.0)
+
+
+# pump zero offset
+
+def planted(offset):
+    return {n: offset for n in model.POINTS}
+
+
+def settled(blocks, setting, cycles=1500):
+    return model.phase_step(blocks, N, setting, 0.0, cycles)[-1]
+
+
+@pytest.mark.parametrize("offset", [7e-12, -11e-12])
+def test_planted_pump_offset_moves_the_settled_error_by_exactly_that_much(setting, offset):
+    # unequal currents and a THCP offset, which the integral path's zero must not follow
+    blocks = replace(BLOCKS, pump_dn=1.05 * BLOCKS.pump_up, thcp_offset=-6e-12)
+    clean = settled(blocks, setting)
+    assert clean == pytest.approx(0.0, abs=0.02e-12)
+    assert settled(replace(blocks, pump_offset=planted(offset)), setting) - clean == pytest.approx(offset, abs=0.02e-12)
+
+
+def test_twice_the_offset_moves_twice_as_far(setting):
+    once = settled(replace(BLOCKS, pump_offset=planted(5e-12)), setting)
+    twice = settled(replace(BLOCKS, pump_offset=planted(10e-12)), setting)
+    assert once == pytest.approx(5e-12, abs=0.02e-12)
+    assert twice == pytest.approx(10e-12, abs=0.02e-12)
+
+
+def test_each_point_takes_its_own_offset(setting):
+    offsets = {n: (n - 12) * 1e-12 for n in model.POINTS}
+    assert settled(replace(BLOCKS, pump_offset=offsets), setting) == pytest.approx(offsets[N], abs=0.02e-12)
+
+
+def test_pump_offset_leaves_calibration_alone():
+    shifted = replace(BLOCKS, pump_offset=planted(12e-12))
+    assert model.calibrate(shifted, N) == model.calibrate(BLOCKS, N)
+
+
+@pytest.mark.parametrize("offsets", [None, {}, [1e-12] * 5, {16: float("nan")}, {16: float("inf")}, {16: None},
+                                     {16: "3e-12"}, {17: 1e-12}, {16: 10.51}])
+def test_garbled_pump_offset_fails(offsets):
+    with pytest.raises(model.ModelError):
+        replace(BLOCKS, pump_offset=offsets)
+
+
+def test_point_without_a_pump_offset_fails(setting):
+    blocks = replace(BLOCKS, pump_offset={8: 1e-12})
+    with pytest.raises(model.ModelError):
+        model.phase_step(blocks, N, setting, 0.0, 10)
 
 
 def test_margin_is_the_same_a_turn_either_way():

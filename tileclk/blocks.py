@@ -2,6 +2,7 @@
 
 import re
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -23,6 +24,7 @@ THCP_ERRORS_PS = (-400, -60, -20, 20, 60, 400)
 THCP_GAIN_SPAN_PS = 100
 THCP_LEADS = {16: 0.5e-9, 8: 1.0e-9}
 PFD_ERRORS_PS = (-40, 40)
+ZERO_ERRORS_PS = (-40, 0, 40)
 
 # CINT leak, VINT held at each level until the pump's off legs have settled
 # The nodes behind the pump's off switches move on picoamps and take microseconds to settle.
@@ -268,32 +270,11 @@ wrdata {output} v(ref) v(div) i(vprop)
     return np.array(measured), np.array(charge)
 
 
-def pump(where, folder, cpu, vint, vbn, vbp):
-    """PFD and pump at vint, code ICP_CAL: unit currents, reset delay and zero offset.
-
-    Two pairs of cycles with DIV 40 ps early and late give the zero offset, then REF
-    rises with DIV held back for one and a half periods (UP alone), and DIV rises
-    with REF held back likewise (DN alone).
-    """
+def pump_deck(where, title, code, vint, vbn, vbp, ref, div, tstop, output):
+    """PFD and pump into VINT held by a source, REF and DIV driven by the given PWL edges."""
     vdd = where["vdd"]
-    first = 2e-9
-    ref, div, errors = [], [], []
-    for error_ps in PFD_ERRORS_PS:
-        for _ in range(2):
-            t_ref = first + len(errors) * TREF
-            ref += [(t_ref, 1), (t_ref + TREF / 2, 0)]
-            div += [(t_ref + error_ps * 1e-12, 1), (t_ref + error_ps * 1e-12 + TREF / 8, 0)]
-            errors.append(error_ps)
-    t_up = first + len(errors) * TREF
-    ref += [(t_up, 1), (t_up + TREF / 2, 0)]
-    div += [(t_up + 1.5 * TREF, 1), (t_up + 1.625 * TREF, 0)]
-    t_dn = t_up + 2.5 * TREF
-    div += [(t_dn, 1), (t_dn + TREF / 8, 0)]
-    ref += [(t_dn + 1.5 * TREF, 1), (t_dn + 2 * TREF, 0)]
-    tstop = t_dn + 2.5 * TREF
-    code = model.ICP_CAL
     bits = "\n".join(f"vicp{bit} icp{bit} 0 {vdd * (code >> bit & 1):g}" for bit in range(4))
-    deck = f"""* pump and PFD at vint {vint:.4f}, code {code}
+    return f"""* {title}
 {preamble(where)}
 vdd vdd 0 {vdd}
 vrefin refin_src 0 pwl({pwl(ref, vdd)})
@@ -324,10 +305,53 @@ vsense vint_cp vint 0
 .tran 1p {tstop:.5e} 0 2p
 .control
 run
-wrdata pump.txt v(ref) v(div) v(rst) i(vsense)
+wrdata {output} v(ref) v(div) v(rst) i(vsense)
 .endc
 .end
 """
+
+
+def paired_cycles(errors_ps, first=2e-9):
+    """REF and DIV edges of two cycles at each error, the first of each pair letting the pump settle."""
+    ref, div, errors = [], [], []
+    for error_ps in errors_ps:
+        for _ in range(2):
+            t_ref = first + len(errors) * TREF
+            ref += [(t_ref, 1), (t_ref + TREF / 2, 0)]
+            div += [(t_ref + error_ps * 1e-12, 1), (t_ref + error_ps * 1e-12 + TREF / 8, 0)]
+            errors.append(error_ps)
+    return ref, div, errors
+
+
+def paired_charges(t, ref_rise, div_rise, current, count):
+    """Measured error and charge into VINT of the second cycle of each pair among the first count cycles."""
+    measured, charge = [], []
+    for k in range(1, count, 2):
+        window = (t >= ref_rise[k] - TREF / 4) & (t <= ref_rise[k] + 3 * TREF / 4)
+        measured.append(div_rise[k] - ref_rise[k])
+        charge.append(np.trapezoid(current[window], t[window]))
+    return measured, charge
+
+
+def pump(where, folder, cpu, vint, vbn, vbp):
+    """PFD and pump at vint, code ICP_CAL: unit currents, reset delay and zero offset.
+
+    Two pairs of cycles with DIV 40 ps early and late give the zero offset, then REF
+    rises with DIV held back for one and a half periods (UP alone), and DIV rises
+    with REF held back likewise (DN alone).
+    """
+    vdd = where["vdd"]
+    ref, div, errors = paired_cycles(PFD_ERRORS_PS)
+    t_up = 2e-9 + len(errors) * TREF
+    ref += [(t_up, 1), (t_up + TREF / 2, 0)]
+    div += [(t_up + 1.5 * TREF, 1), (t_up + 1.625 * TREF, 0)]
+    t_dn = t_up + 2.5 * TREF
+    div += [(t_dn, 1), (t_dn + TREF / 8, 0)]
+    ref += [(t_dn + 1.5 * TREF, 1), (t_dn + 2 * TREF, 0)]
+    tstop = t_dn + 2.5 * TREF
+    code = model.ICP_CAL
+    deck = pump_deck(where, f"pump and PFD at vint {vint:.4f}, code {code}", code, vint, vbn, vbp, ref, div, tstop,
+                     "pump.txt")
     _, seconds = run(deck, "pump", folder, outputs=["pump.txt"], tstop=tstop, nice=cpu.nice)
     cpu.add(seconds)
     t, ref_wave, div_wave, rst, current = read_wrdata(Path(folder) / "pump.txt")
@@ -347,18 +371,60 @@ wrdata pump.txt v(ref) v(div) v(rst) i(vsense)
         raise SimulationError(f"pump currents up {up:.3g} A and down {dn:.3g} A")
 
     # zero offset and reset delay from the paired cycles
-    measured, charge, delays = [], [], []
+    measured, charge = paired_charges(t, ref_rise, div_rise, current, len(errors))
+    delays = []
     for k in range(1, len(errors), 2):
         later = max(ref_rise[k], div_rise[k])
-        window = (t >= ref_rise[k] - TREF / 4) & (t <= ref_rise[k] + 3 * TREF / 4)
-        measured.append(div_rise[k] - ref_rise[k])
-        charge.append(np.trapezoid(current[window], t[window]))
         delays.append(rst_rise[rst_rise > later - 5e-12][0] - later)
     (e_low, e_high), (q_low, q_high) = measured, charge
     if not q_low < 0 < q_high:
         raise SimulationError("the pump charge does not change sign across the error sweep")
     offset = e_low - q_low * (e_high - e_low) / (q_high - q_low)
     return {"pump_up": up, "pump_dn": dn, "t_reset": float(np.mean(delays)), "pump_offset": offset}
+
+
+def pump_zero(where, folder, cpu, name, code, vint, vbn, vbp):
+    """Zero offset of the PFD and pump at one ICP code and VINT, in s.
+
+    The charge is piecewise linear with its kink where UP and DN swap, so a cycle at zero
+    error lets the zero be read between two points on one side of the kink.
+    """
+    vdd = where["vdd"]
+    ref, div, errors = paired_cycles(ZERO_ERRORS_PS)
+    tstop = 2e-9 + len(errors) * TREF
+    output = f"{name}.txt"
+    deck = pump_deck(where, f"pump zero at vint {vint:.4f}, code {code}", code, vint, vbn, vbp, ref, div, tstop,
+                     output)
+    _, seconds = run(deck, name, folder, outputs=[output], tstop=tstop, nice=cpu.nice)
+    cpu.add(seconds)
+    t, ref_wave, div_wave, _, current = read_wrdata(Path(folder) / output)
+    ref_rise = measure.crossings(t, ref_wave, vdd / 2)
+    div_rise = measure.crossings(t, div_wave, vdd / 2)
+    if len(ref_rise) != len(errors) or len(div_rise) != len(errors):
+        raise SimulationError(f"{name}: {len(ref_rise)} REF and {len(div_rise)} DIV edges for {len(errors)} cycles")
+    measured, charge = paired_charges(t, ref_rise, div_rise, current, len(errors))
+    try:
+        return measure.zero_crossing(np.array(measured) * 1e12, charge) * 1e-12
+    except measure.MeasureError as error:
+        raise SimulationError(f"{name}: {error}") from None
+
+
+def pump_zeros(where, folder, cpu, placed, points, vbn, vbp):
+    """Pump zero offset at each point's ICP code and lock VINT, two runs side by side.
+
+    placed carries the measured pump currents, which the calibration rule needs to set the code.
+    Returns, for each N, the code, the VINT and the offset.
+    """
+    found = {}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        for n in points:
+            setting = model.calibrate(placed, n)
+            if setting is None:
+                raise SimulationError(f"calibration fails at N = {n}")
+            vint = model.vint_for(placed, setting.band, n / TREF)
+            found[n] = (setting.icp, vint, pool.submit(pump_zero, where, folder, cpu, f"pump_zero_n{n}", setting.icp,
+                                                       vint, vbn, vbp))
+        return {n: {"icp": icp, "vint": vint, "offset": future.result()} for n, (icp, vint, future) in found.items()}
 
 
 def staircase(levels, hold, ramp=LEAK_RAMP):
@@ -661,5 +727,9 @@ def characterise(where, folder, cpu, points=model.POINTS, levels=None, all_bands
     blocks = blocks_from(shares, thcp_gain=gain, thcp_limit=min(limits), thcp_offset=offsets[0],
                          t_reset=figures["t_reset"], ref_high=levels["ref_high"], pump_up=figures["pump_up"],
                          pump_dn=figures["pump_dn"], cint_leak=figures["cint_leak"])
+
+    # pump zero at every point's own code, once the unit currents have placed the points
+    zeros = pump_zeros(where, folder, cpu, blocks, points, vbn, levels["vbp"])
+    blocks = replace(blocks, pump_offset={n: zero["offset"] for n, zero in zeros.items()})
     return blocks, {"k_prop": k_prop, "operating": operating, "pump_offset": figures["pump_offset"],
-                    "thcp_offsets": offsets, **levels}
+                    "pump_zeros": zeros, "thcp_offsets": offsets, **levels}

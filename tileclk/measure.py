@@ -60,6 +60,32 @@ def crossings(t, v, level, rising=True):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def zero_crossing(errors, charges):
+    """Phase error at which the charge into VINT is zero, between the two neighbouring errors that bracket it.
+
+    The charge is piecewise linear in the error with its kink at zero, where UP and DN swap
+    roles, so a line between neighbours that both sit on one side of the kink is exact. The
+    charge must rise with the error and change sign exactly once.
+    """
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.ndim != 1 or errors.shape != charges.shape or errors.size < 2:
+        raise MeasureError(f"errors of shape {errors.shape} against charges of shape {charges.shape}")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise MeasureError("errors or charges hold NaN or Inf")
+    order = np.argsort(errors)
+    errors, charges = errors[order], charges[order]
+    if np.any(np.diff(errors) <= 0):
+        raise MeasureError("two cycles at the same error")
+    if np.any(np.diff(charges) <= 0):
+        raise MeasureError("the charge does not rise with the error")
+    if not charges[0] < 0 < charges[-1]:
+        raise MeasureError(f"the charge keeps its sign from {errors[0]:g} to {errors[-1]:g} ps")
+    above = int(np.argmax(charges > 0))
+    low, high = above - 1, above
+    return float(errors[low] - charges[low] * (errors[high] - errors[low]) / (charges[high] - charges[low]))
+
+
 def _nearest(edges, times):
     after = np.clip(np.searchsorted(edges, times), 0, edges.size - 1)
     before = np.maximum(after - 1, 0)

@@ -62,6 +62,8 @@ class Blocks:
     dac: np.ndarray               # V for each VPRE code
     dac_tau: float                # s, VINT settling through the preset switch
     cint_leak: float = 0.0        # A drawn out of CINT while the preset is off
+    # N -> s, error at which a PFD cycle leaves no charge on CINT, at the point's ICP code and lock VINT
+    pump_offset: dict = field(default_factory=lambda: {n: 0.0 for n in POINTS})
     corner: str = "nominal"
 
     def __post_init__(self):
@@ -120,6 +122,15 @@ def check(blocks):
             raise ModelError(f"{name} = {value!r} is missing or not positive")
     if not math.isfinite(blocks.thcp_offset):
         raise ModelError("thcp_offset is not finite")
+    offsets = blocks.pump_offset
+    if not isinstance(offsets, dict) or not offsets:
+        raise ModelError(f"pump_offset = {offsets!r} is missing")
+    for n, offset in offsets.items():
+        if n not in POINTS or not isinstance(offset, (int, float)) or not math.isfinite(offset):
+            raise ModelError(f"pump offset {offset!r} at N = {n!r} is garbled")
+        # a nanosecond or more is a unit slip, not a pump
+        if abs(offset) >= 1e-9:
+            raise ModelError(f"pump offset {offset:.3g} s at N = {n} is implausible")
     leak = blocks.cint_leak
     if not isinstance(leak, (int, float)) or not math.isfinite(leak):
         raise ModelError(f"cint_leak = {leak!r} is missing or not finite")
@@ -277,6 +288,19 @@ class Tile:
     def _charge(self, start, end, current):
         self.vint += self.icp * current * (end - start) / self.blocks.cint
 
+    def _zero_trim(self):
+        """Charge per ICP code that a whole PFD cycle adds, so that the pump's zero sits at its measured offset.
+
+        The reset overlap alone would put the zero at t_reset*(I_dn/I_up - 1). The measured offset
+        already holds that overlap, so the trim takes it out before it adds the offset.
+        """
+        blocks = self.blocks
+        offset = blocks.pump_offset.get(self.n)
+        if offset is None:
+            raise ModelError(f"no pump offset at N = {self.n}")
+        slope = blocks.pump_up if offset >= 0 else blocks.pump_dn
+        return -(blocks.pump_up - blocks.pump_dn) * blocks.t_reset - slope * offset
+
     def cycle(self, ctrl):
         """One REF period from its rising edge. Returns the DIV rising edges, seconds after it."""
         blocks = self.blocks
@@ -320,7 +344,8 @@ class Tile:
             self.pfd = 0
         elif self.pfd == -1:
             end = blocks.t_reset
-            events.append((end, "charge", self.icp * (blocks.pump_up * end - blocks.pump_dn * (end - self.pulse_start))))
+            charge = blocks.pump_up * end - blocks.pump_dn * (end - self.pulse_start) + self._zero_trim()
+            events.append((end, "charge", self.icp * charge))
             pair(self.early_error, end, self.early_void)
             self.pfd = 0
         elif self.pfd == 0:
@@ -349,8 +374,8 @@ class Tile:
                 if pumping:
                     if self.pfd == 1:
                         end = time + blocks.t_reset
-                        charge = self.icp * (blocks.pump_up * (end - self.pulse_start) - blocks.pump_dn * blocks.t_reset)
-                        events.append((end, "charge", charge))
+                        charge = blocks.pump_up * (end - self.pulse_start) - blocks.pump_dn * blocks.t_reset
+                        events.append((end, "charge", self.icp * (charge + self._zero_trim())))
                         pair(time - self.pulse_start + self.pulse_age * TREF, end, void)
                         self.pfd = 0
                     elif self.pfd == 0:
