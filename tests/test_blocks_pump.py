@@ -63,15 +63,16 @@ def fake_run(found, offset=0.0, drop_div=None, sign=1.0):
 @pytest.mark.parametrize("offset", [6e-12, -13e-12, 0.0])
 def test_zero_of_known_waves(monkeypatch, tmp_path, offset):
     monkeypatch.setattr(blocks, "run", fake_run({}, offset))
-    found = blocks.pump_zero(WHERE, tmp_path, spice.CpuLog(), "zero", 12, 0.38, 0.32, 0.35)
+    found, seconds = blocks.pump_zero(WHERE, tmp_path, spice.CpuLog(), "zero", 12, 0.38, 0.32, 0.35)
     assert found == pytest.approx(offset, abs=0.05e-12)
+    assert seconds == 1.0
 
 
 def test_twice_the_offset_reads_twice(monkeypatch, tmp_path):
     readings = []
     for offset in (8e-12, 16e-12):
         monkeypatch.setattr(blocks, "run", fake_run({}, offset))
-        readings.append(blocks.pump_zero(WHERE, tmp_path, spice.CpuLog(), "zero", 12, 0.38, 0.32, 0.35))
+        readings.append(blocks.pump_zero(WHERE, tmp_path, spice.CpuLog(), "zero", 12, 0.38, 0.32, 0.35)[0])
     assert readings[1] == pytest.approx(2 * readings[0], rel=0.01)
 
 

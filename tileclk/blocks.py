@@ -384,7 +384,7 @@ def pump(where, folder, cpu, vint, vbn, vbp):
 
 
 def pump_zero(where, folder, cpu, name, code, vint, vbn, vbp):
-    """Zero offset of the PFD and pump at one ICP code and VINT, in s.
+    """Zero offset of the PFD and pump at one ICP code and VINT (s), and the run's CPU seconds.
 
     The charge is piecewise linear with its kink where UP and DN swap, so a cycle at zero
     error lets the zero be read between two points on one side of the kink.
@@ -404,7 +404,7 @@ def pump_zero(where, folder, cpu, name, code, vint, vbn, vbp):
         raise SimulationError(f"{name}: {len(ref_rise)} REF and {len(div_rise)} DIV edges for {len(errors)} cycles")
     measured, charge = paired_charges(t, ref_rise, div_rise, current, len(errors))
     try:
-        return measure.zero_crossing(np.array(measured) * 1e12, charge) * 1e-12
+        return measure.zero_crossing(np.array(measured) * 1e12, charge) * 1e-12, seconds
     except measure.MeasureError as error:
         raise SimulationError(f"{name}: {error}") from None
 
@@ -413,7 +413,7 @@ def pump_zeros(where, folder, cpu, placed, points, vbn, vbp):
     """Pump zero offset at each point's ICP code and lock VINT, two runs side by side.
 
     placed carries the measured pump currents, which the calibration rule needs to set the code.
-    Returns, for each N, the code, the VINT and the offset.
+    Returns, for each N, the code, the VINT, the offset and the run's CPU seconds.
     """
     found = {}
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -424,7 +424,8 @@ def pump_zeros(where, folder, cpu, placed, points, vbn, vbp):
             vint = model.vint_for(placed, setting.band, n / TREF)
             found[n] = (setting.icp, vint, pool.submit(pump_zero, where, folder, cpu, f"pump_zero_n{n}", setting.icp,
                                                        vint, vbn, vbp))
-        return {n: {"icp": icp, "vint": vint, "offset": future.result()} for n, (icp, vint, future) in found.items()}
+        return {n: dict(zip(("icp", "vint", "offset", "cpu"), (icp, vint, *future.result())))
+                for n, (icp, vint, future) in found.items()}
 
 
 def staircase(levels, hold, ramp=LEAK_RAMP):
