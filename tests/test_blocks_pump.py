@@ -27,10 +27,10 @@ def pump_charge(error, offset):
     return slope * error - held * offset
 
 
-def waves(errors_ps, offset, drop_div=None, sign=1.0):
+def waves(errors_ps, offset, drop_div=None, sign=1.0, kick=0.0):
     """REF, DIV, RST and I(vsense) as the deck would write them."""
     vdd = WHERE["vdd"]
-    cycles = 2 * len(errors_ps)
+    cycles = len(errors_ps)
     steps = round((START + cycles * blocks.TREF) / STEP) + 1
     index = np.arange(steps)
     t = index * STEP
@@ -40,20 +40,29 @@ def waves(errors_ps, offset, drop_div=None, sign=1.0):
         return (index >= round(begin / STEP)) & (index < round(end / STEP))
 
     for k in range(cycles):
-        error = errors_ps[k // 2] * 1e-12
+        error = errors_ps[k] * 1e-12
         t_ref = START + k * blocks.TREF
         ref[span(t_ref, t_ref + blocks.TREF / 2)] = vdd
         if k != drop_div:
             div[span(t_ref + error, t_ref + error + blocks.TREF / 8)] = vdd
         current[span(t_ref + 0.1e-9, t_ref + 0.2e-9)] = sign * pump_charge(error, offset) / 0.1e-9
+    # the pump's nodes settle from the operating point in the first cycle
+    current[span(START + 0.3e-9, START + 0.4e-9)] += kick / 0.1e-9
     return t, ref, div, rst, current
 
 
-def fake_run(found, offset=0.0, drop_div=None, sign=1.0):
+def div_errors(deck):
+    """Error in ps of every DIV rise in the deck's PWL source, against REF edges every TREF from START."""
+    values = [float(x) for x in re.search(r"^vdivin div_src 0 pwl\((.*)\)$", deck, re.M).group(1).split()]
+    points = list(zip(values[0::2], values[1::2]))
+    rises = [time for (time, level), (_, following) in zip(points, points[1:]) if level == 0 and following > 0]
+    return [round((rise - START - k * blocks.TREF) * 1e12) for k, rise in enumerate(rises)]
+
+
+def fake_run(found, offset=0.0, drop_div=None, sign=1.0, kick=0.0):
     def run(deck, name, folder, outputs=(), tstop=None, nice=0):
         found.setdefault("decks", []).append(deck)
-        errors = list(blocks.ZERO_ERRORS_PS)
-        columns = waves(errors, offset, drop_div, sign)
+        columns = waves(div_errors(deck), offset, drop_div, sign, kick)
         table = np.column_stack([column for wave in columns[1:] for column in (columns[0], wave)])
         np.savetxt(Path(folder) / outputs[0], table)
         return "", 1.0
@@ -66,6 +75,14 @@ def test_zero_of_known_waves(monkeypatch, tmp_path, offset):
     found, seconds = blocks.pump_zero(WHERE, tmp_path, spice.CpuLog(), "zero", 12, 0.38, 0.32, 0.35)
     assert found == pytest.approx(offset, abs=0.05e-12)
     assert seconds == 1.0
+
+
+def test_first_cycle_is_left_out(monkeypatch, tmp_path):
+    found = {}
+    monkeypatch.setattr(blocks, "run", fake_run(found, 5e-12, kick=20e-15))
+    offset, _ = blocks.pump_zero(WHERE, tmp_path, spice.CpuLog(), "zero", 12, 0.38, 0.32, 0.35)
+    assert offset == pytest.approx(5e-12, abs=0.05e-12)
+    assert sorted(set(div_errors(found["decks"][0]))) == [-40, 0, 40]
 
 
 def test_twice_the_offset_reads_twice(monkeypatch, tmp_path):

@@ -311,22 +311,20 @@ wrdata {output} v(ref) v(div) v(rst) i(vsense)
 """
 
 
-def paired_cycles(errors_ps, first=2e-9):
-    """REF and DIV edges of two cycles at each error, the first of each pair letting the pump settle."""
-    ref, div, errors = [], [], []
-    for error_ps in errors_ps:
-        for _ in range(2):
-            t_ref = first + len(errors) * TREF
-            ref += [(t_ref, 1), (t_ref + TREF / 2, 0)]
-            div += [(t_ref + error_ps * 1e-12, 1), (t_ref + error_ps * 1e-12 + TREF / 8, 0)]
-            errors.append(error_ps)
-    return ref, div, errors
+def error_cycles(errors_ps, first=2e-9):
+    """REF and DIV edges of one REF period at each error in turn, DIV high for an eighth of a period."""
+    ref, div = [], []
+    for k, error_ps in enumerate(errors_ps):
+        t_ref = first + k * TREF
+        ref += [(t_ref, 1), (t_ref + TREF / 2, 0)]
+        div += [(t_ref + error_ps * 1e-12, 1), (t_ref + error_ps * 1e-12 + TREF / 8, 0)]
+    return ref, div, list(errors_ps)
 
 
-def paired_charges(t, ref_rise, div_rise, current, count):
-    """Measured error and charge into VINT of the second cycle of each pair among the first count cycles."""
+def cycle_charges(t, ref_rise, div_rise, current, cycles):
+    """Measured error and charge into VINT of each of the given cycles."""
     measured, charge = [], []
-    for k in range(1, count, 2):
+    for k in cycles:
         window = (t >= ref_rise[k] - TREF / 4) & (t <= ref_rise[k] + 3 * TREF / 4)
         measured.append(div_rise[k] - ref_rise[k])
         charge.append(np.trapezoid(current[window], t[window]))
@@ -341,7 +339,7 @@ def pump(where, folder, cpu, vint, vbn, vbp):
     with REF held back likewise (DN alone).
     """
     vdd = where["vdd"]
-    ref, div, errors = paired_cycles(PFD_ERRORS_PS)
+    ref, div, errors = error_cycles([error for error in PFD_ERRORS_PS for _ in range(2)])
     t_up = 2e-9 + len(errors) * TREF
     ref += [(t_up, 1), (t_up + TREF / 2, 0)]
     div += [(t_up + 1.5 * TREF, 1), (t_up + 1.625 * TREF, 0)]
@@ -371,7 +369,7 @@ def pump(where, folder, cpu, vint, vbn, vbp):
         raise SimulationError(f"pump currents up {up:.3g} A and down {dn:.3g} A")
 
     # zero offset and reset delay from the paired cycles
-    measured, charge = paired_charges(t, ref_rise, div_rise, current, len(errors))
+    measured, charge = cycle_charges(t, ref_rise, div_rise, current, range(1, len(errors), 2))
     delays = []
     for k in range(1, len(errors), 2):
         later = max(ref_rise[k], div_rise[k])
@@ -387,10 +385,12 @@ def pump_zero(where, folder, cpu, name, code, vint, vbn, vbp):
     """Zero offset of the PFD and pump at one ICP code and VINT (s), and the run's CPU seconds.
 
     The charge is piecewise linear with its kink where UP and DN swap, so a cycle at zero
-    error lets the zero be read between two points on one side of the kink.
+    error lets the zero be read between two points on one side of the kink. Only the first
+    cycle after the operating point is left out, because each later one gave the same charge
+    within 0.02 ps as a repeat of it.
     """
     vdd = where["vdd"]
-    ref, div, errors = paired_cycles(ZERO_ERRORS_PS)
+    ref, div, errors = error_cycles(ZERO_ERRORS_PS[:1] + ZERO_ERRORS_PS)
     tstop = 2e-9 + len(errors) * TREF
     output = f"{name}.txt"
     deck = pump_deck(where, f"pump zero at vint {vint:.4f}, code {code}", code, vint, vbn, vbp, ref, div, tstop,
@@ -402,7 +402,7 @@ def pump_zero(where, folder, cpu, name, code, vint, vbn, vbp):
     div_rise = measure.crossings(t, div_wave, vdd / 2)
     if len(ref_rise) != len(errors) or len(div_rise) != len(errors):
         raise SimulationError(f"{name}: {len(ref_rise)} REF and {len(div_rise)} DIV edges for {len(errors)} cycles")
-    measured, charge = paired_charges(t, ref_rise, div_rise, current, len(errors))
+    measured, charge = cycle_charges(t, ref_rise, div_rise, current, range(1, len(errors)))
     try:
         return measure.zero_crossing(np.array(measured) * 1e12, charge) * 1e-12, seconds
     except measure.MeasureError as error:
