@@ -386,8 +386,8 @@ def pump_zero(where, folder, cpu, name, code, vint, vbn, vbp):
 
     The charge is piecewise linear with its kink where UP and DN swap, so a cycle at zero
     error lets the zero be read between two points on one side of the kink. Only the first
-    cycle after the operating point is left out, because each later one gave the same charge
-    within 0.02 ps as a repeat of it.
+    cycle after the operating point is left out. A repeat of each later cycle moved the zero
+    by 0.03 ps at most (ss and ff, N = 16).
     """
     vdd = where["vdd"]
     ref, div, errors = error_cycles(ZERO_ERRORS_PS[:1] + ZERO_ERRORS_PS)
