@@ -77,10 +77,28 @@ and the THCP at the DIV2 leads of N = 8 and 16), places each point by the logic'
 and runs the model. The THCP runs into the real V2I at each point's lock voltage, loaded by the
 ring's eight headers and footers with their drains at mid-supply (within 0.11% of the charge
 into the whole ring at tt), and the share of IPROP comes from a pair of ring runs of
-the same length at the lock voltage, with and without 10 µA pulled from IPROP. These figures
-come from the model bench in the CI run named in the README. The leak on CINT with the preset
-off is measured on the pump and resting DAC at each point's code, and the model's tile drains
-CINT by it.
+the same length at the lock voltage, with and without 10 µA pulled from IPROP. The leak on CINT
+with the preset off is measured on the pump and resting DAC, and the model's tile drains CINT
+by it.
+
+The PFD and pump are measured twice. A run at code 8 and the 4 GHz point's VINT gives the unit
+currents and the reset delay, which the calibration rule needs to set each point's ICP code.
+Once the points are placed, a short deck at each point's own ICP code and lock VINT gives the
+zero offset of the PFD and pump, the error at which a PFD cycle leaves no charge on CINT. It
+runs one settling cycle and then one cycle each with DIV 40 ps early, on time and 40 ps late,
+and the zero is read on the line between the two cycles that bracket it, so the line never
+crosses the kink where UP and DN swap roles. The five decks run two at a time, and in the runs
+below they took 71.5, 77.7 and 78.4 s of CPU at tt, ss and ff, of the bench's 401.5, 423.9 and
+445.0 s (`pump_offset_cpu_s` and `cpu_s`, beside other jobs). In the model,
+every PFD cycle that ends in a reset adds a fixed charge to CINT, so that the integral path's
+zero sits at the point's offset. The reset overlap of unequal UP and DN currents would put it
+at t_reset·(I_dn/I_up − 1) (0.54, 0.65 and 0.76 ps at tt, ss and ff), and the measured offset
+replaces that figure because it already holds the overlap.
+
+These figures come from the model bench (`signoff sim signoff/tileclk.toml model --corner X`)
+on commit 9280823 at tt and ss and on commit 488821c at ff, which differ only in a docstring,
+run one corner at a time beside other jobs on the machine. The block figures are schematic
+figures and the loop figures are model figures on them.
 
 | Block figure | tt | ss | ff |
 |---|---|---|---|
@@ -89,29 +107,51 @@ CINT by it.
 | PFD reset delay (ps) | 34.36 | 43.39 | 29.14 |
 | pump unit, up (µA) | 0.9160 | 1.3509 | 0.6252 |
 | pump unit, down (µA) | 0.9305 | 1.3710 | 0.6415 |
-| PFD and pump zero offset (ps) | −0.09 | 10.51 | −4.19 |
+| PFD and pump zero offset at code 8 and the 4 GHz point's VINT, line through ±40 ps (ps) | −0.09 | 10.51 | −4.19 |
 | CINT (pF) | 10.000 | 12.000 | 8.000 |
 | CINT leak with the preset off (nA) | 0.183 | 0.243 | 0.342 |
 | THCP output limit (µA) | 16.33 | 13.89 | 14.46 |
 | THCP zero offset at N = 16, no mismatch (ps) | 1.15 | −12.42 | 8.64 |
+| THCP zero offset at N = 8, no mismatch (ps) | 1.33 | −13.67 | 8.27 |
 
-| N | Band | VPRE code | ICP code | IPROP share | Kp | Ki | Bandwidth (MHz) | Phase margin (deg) |
-|---|---|---|---|---|---|---|---|---|
-| tt, 8 | 9 | 53 | 9 | 4.333 | 0.1587 | 0.01011 | 9.600 | 65.51 |
-| tt, 10 | 6 | 53 | 9 | 4.647 | 0.1649 | 0.01010 | 9.828 | 66.56 |
-| tt, 12 | 4 | 55 | 9 | 4.095 | 0.1527 | 0.00969 | 9.297 | 64.24 |
-| tt, 14 | 2 | 53 | 10 | 4.193 | 0.1386 | 0.01068 | 9.035 | 60.45 |
-| tt, 16 | 0 | 50 | 10 | 4.400 | 0.1480 | 0.01047 | 9.303 | 62.88 |
-| ss, 8 | 8 | 54 | 15 | 3.629 | 0.1281 | 0.01024 | 8.709 | 60.18 |
-| ss, 10 | 5 | 48 | 14 | 4.019 | 0.1334 | 0.01083 | 8.946 | 58.71 |
-| ss, 12 | 3 | 48 | 14 | 3.854 | 0.1265 | 0.01080 | 8.906 | 57.81 |
-| ss, 14 | 1 | 45 | 14 | 3.299 | 0.1100 | 0.01035 | 8.126 | 52.73 |
-| ss, 16 | 0 | 55 | 15 | 2.737 | 0.1077 | 0.00849 | 7.550 | 57.83 |
-| ff, 8 | 11 | 53 | 8 | 5.249 | 0.1594 | 0.01021 | 9.647 | 65.52 |
-| ff, 10 | 7 | 52 | 8 | 5.301 | 0.1649 | 0.01033 | 9.877 | 66.24 |
-| ff, 12 | 4 | 51 | 8 | 5.955 | 0.1705 | 0.01040 | 10.105 | 67.02 |
-| ff, 14 | 2 | 51 | 8 | 6.021 | 0.1738 | 0.01017 | 10.182 | 67.82 |
-| ff, 16 | 1 | 54 | 9 | 5.127 | 0.1804 | 0.01063 | 10.544 | 68.08 |
+| N | Band | VPRE code | ICP code | IPROP share | Kp | Ki | Bandwidth (MHz) | Phase margin (deg) | Lock VINT (V) | Pump zero offset (ps) | Static error (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 8 | 9 | 53 | 9 | 4.333 | 0.1587 | 0.01011 | 9.599 | 65.50 | 0.4094 | 1.50 | 1.59 |
+| tt, 10 | 6 | 53 | 9 | 4.647 | 0.1649 | 0.01010 | 9.827 | 66.56 | 0.4111 | 1.45 | 1.54 |
+| tt, 12 | 4 | 55 | 9 | 4.095 | 0.1527 | 0.00969 | 9.284 | 64.02 | 0.4177 | 1.63 | 1.71 |
+| tt, 14 | 2 | 53 | 10 | 4.193 | 0.1386 | 0.01068 | 9.033 | 60.45 | 0.4112 | 1.33 | 1.41 |
+| tt, 16 | 0 | 50 | 10 | 4.400 | 0.1480 | 0.01047 | 9.302 | 62.88 | 0.3976 | 1.21 | 1.29 |
+| ss, 8 | 8 | 54 | 15 | 3.629 | 0.1281 | 0.01024 | 8.665 | 60.01 | 0.3894 | 4.71 | 4.75 |
+| ss, 10 | 5 | 48 | 14 | 4.019 | 0.1334 | 0.01083 | 8.845 | 58.26 | 0.3675 | 4.10 | 4.15 |
+| ss, 12 | 3 | 48 | 14 | 3.854 | 0.1265 | 0.01080 | 8.930 | 58.03 | 0.3661 | 4.03 | 4.08 |
+| ss, 14 | 1 | 45 | 14 | 3.299 | 0.1100 | 0.01035 | 8.125 | 52.79 | 0.3533 | 3.43 | 3.48 |
+| ss, 16 | 0 | 55 | 15 | 2.737 | 0.1077 | 0.00849 | 7.494 | 57.52 | 0.3922 | 4.88 | 4.93 |
+| ff, 8 | 11 | 53 | 8 | 5.249 | 0.1594 | 0.01021 | 9.659 | 65.58 | 0.4315 | −2.58 | −2.31 |
+| ff, 10 | 7 | 52 | 8 | 5.301 | 0.1649 | 0.01033 | 9.890 | 66.30 | 0.4288 | −2.60 | −2.34 |
+| ff, 12 | 4 | 51 | 8 | 5.955 | 0.1705 | 0.01040 | 10.119 | 67.08 | 0.4233 | −2.66 | −2.39 |
+| ff, 14 | 2 | 51 | 8 | 6.021 | 0.1738 | 0.01017 | 10.195 | 67.87 | 0.4232 | −2.67 | −2.41 |
+| ff, 16 | 1 | 54 | 9 | 5.127 | 0.1804 | 0.01063 | 10.555 | 68.12 | 0.4368 | −2.26 | −2.02 |
+
+The static error is DIV minus REF where the model settles in lock. It is the pump's zero
+offset plus the error whose pump charge makes up for the leak over one REF period, 0.04 to
+0.27 ps. The THCP then drives a pulse of Kp times the distance between its zero and the
+pump's in every cycle, and that pulse sets the spur. At 4 GHz the distance is 0.06 ps at tt,
+17.30 ps at ss and −10.90 ps at ff, where the model used to hold −0.61, 13.07 and −7.88 ps.
+
+The offset falls as the code rises, because part of it is a charge that does not scale with
+the code: at ss the 4 GHz point reads 10.51 ps at code 8 and 4.88 ps at its
+own code 15, both near 0.39 V. The code-8 figure also comes from a line through ±40 ps, which
+crosses the kink. Because the pump's gain is about 7% higher for a late DIV than for an early
+one, that line reads 1.1 to 1.4 ps low. In the first runs of the per-point decks (commit
+dcc9788, two cycles at each error, same command), the 4 GHz point read −0.12 ps at tt and 3.73 ps
+at ss from the ±40 ps cycles alone, against 1.24 and 4.87 ps with the cycle on time. Across the
+five points at ss (codes 14 and 15, 0.353 to 0.392 V) the offset spans 3.43 to 4.88 ps.
+
+The model applies the THCP's zero offset at N = 16 at every point, in the same way, as the
+error at which the OTA's output is zero. The one at N = 8, read at that point's own DIV2 lead
+and lock voltage, differs from it by 0.18, 1.25 and 0.37 ps at tt, ss and ff. At ss that is 7%
+of the 17.3 ps between the zeros of the two paths, or about 0.6 dB of spur, so the model keeps
+one THCP figure a corner.
 
 The ICP code is set by the calibration rule, which counts c0 and c1 on one timeline with the
 preset open, so the leak drops out of their difference and the code follows the corner. At ss
