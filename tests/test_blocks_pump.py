@@ -1,19 +1,15 @@
 """Tests of the pump zero-offset runs of the block characterisation."""
 
 import re
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+from test_blocks_thcp import WHERE
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from tileclk import blocks, model, spice
+from tileclk.spice import SimulationError
 
-from tileclk import blocks, model, spice  # noqa: E402
-from tileclk.spice import SimulationError  # noqa: E402
-
-WHERE = {"name": "tt", "vdd": 0.7, "temp": 25.0, "header": "/h.spice", "netlist": "/n.spice", "dir": Path("."),
-         "seed": "", "params": {"res_scale": 1.0, "cap_scale": 1.0, "wire_scale": 1.0}}
 START = 2e-9
 STEP = 2e-12
 UP = 9e-6
