@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Preset DAC bench: transfer curve over every code, VINT settling on CINT through the preset switch,
-the leak on CINT with the preset off, and the VINT step as the preset lets go."""
+the leak on CINT with the preset off, idle and in lock, and the VINT step as the preset lets go."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -22,6 +23,21 @@ RELEASE_BEFORE = 50e-12
 RUN_AFTER = 2.5e-9
 START_TOLERANCE = 1e-3
 LEAK_POINTS = 11
+
+# The points' ICP codes come from the model bench, so the leak in lock is read at both ends of
+# the code range, which bracket them, and at both ends of the leak span.
+LOCKED_CODES = (1, 15)
+LOCKED_BIAS = [
+    "ibn vdd vbn_diode 10u",
+    "nbn vbn_diode vbn_diode 0 0 nmos_lvt l=40n nfin=4",
+    "rbn vbn_diode vbn 1k",
+    "cbn vbn 0 1p",
+    "ibp vbp_diode 0 10u",
+    "nbp vbp_diode vbp_diode vdd vdd pmos_lvt l=40n nfin=4",
+    "rbp vbp_diode vbp 1k",
+    "cbp vbp 0 1p",
+]
+WORKERS = 2
 
 # (start, code): the far end of the window to the other end's code, and to the middle codes
 STEPS = [("high", 0), ("low", CODES - 1), ("high", CODES // 2 - 1), ("low", CODES // 2)]
@@ -189,7 +205,14 @@ def main():
     cpu.add(seconds)
     t, leak_vint, leak = spice.read_wrdata(folder / "leak.txt")
     held = blocks.held_currents(t, leak_vint, leak, levels, ends, blocks.LEAK_HOLD)
-    leak = worst_leak(levels, held, span)
+    idle_leak = worst_leak(levels, held, span)
+
+    # leak in lock at the ends of the code range and of the span
+    runs = {(code, end): vint for code in LOCKED_CODES for end, vint in zip(("low", "high"), span)}
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = {key: pool.submit(blocks.locked_leak, where, folder, cpu, LOCKED_BIAS, key[0], 0, vint,
+                                 f"locked_{key[0]}_{key[1]}") for key, vint in runs.items()}
+        locked = {key: job.result() for key, job in jobs.items()}
 
     # worst-case steps from the far ends of the window
     starts = {"high": max(VINT_WINDOW[1], curve["high"]), "low": min(VINT_WINDOW[0], curve["low"])}
@@ -223,7 +246,10 @@ def main():
     print(f"vpre_settle_lsb = {max(errors):.4f}")
     print(f"vpre_power_uw = {np.max(supply) * vdd * 1e6:.2f}")
     print(f"vpre_off_na = {-off_supply[0] * 1e9:.3f}")
-    print(f"vint_leak_na = {leak * 1e9:.3f}")
+    for (code, end), value in locked.items():
+        print(f"leak_code{code}_{end}_na = {value * 1e9:.3f}")
+    print(f"vint_leak_na = {abs(largest(list(locked.values()))) * 1e9:.3f}")
+    print(f"vint_leak_idle_na = {idle_leak * 1e9:.3f}")
     print(f"release_step_mv = {largest(releases) * 1e3:.4f}")
     print(cpu.line())
 

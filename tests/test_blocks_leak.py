@@ -1,7 +1,8 @@
-"""Tests of the CINT leak run of the block characterisation."""
+"""Tests of the CINT leak readings of the block characterisation: idle holds and in lock."""
 
 import re
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -14,39 +15,9 @@ from tileclk.spice import SimulationError  # noqa: E402
 
 WHERE = {"name": "ss", "vdd": 0.665, "temp": 100.0, "header": "/h.spice", "netlist": "/n.spice", "dir": Path("."),
          "seed": "", "params": {"res_scale": 1.2, "cap_scale": 1.2, "wire_scale": 1.0}}
-DAC = np.linspace(0.19, 0.44, model.DAC_CODES)
 HOLD = blocks.LEAK_HOLD
-
-
-def pwl_of(deck, name):
-    found = re.search(rf"^{name} \S+ 0 pwl\((.*)\)$", deck, re.M)
-    values = [float(value) for value in found.group(1).split()]
-    return values[0::2], values[1::2]
-
-
-def wave(deck, leak_at, tau=HOLD / 50, settle=None):
-    """Time, VINT and forcing current as ngspice would give them, leak_at(vint) drawn out of VINT.
-
-    After each ramp the current starts 1 nA off and decays with tau; settle, where given,
-    replaces that decay with its own function of the time since the ramp.
-    """
-    times, levels = pwl_of(deck, "vforce")
-    t = np.unique(np.concatenate([np.linspace(0, times[-1], 20001), times]))
-    vint = np.interp(t, times, levels)
-    starts = np.array(times[0::2])
-    since = t - starts[np.searchsorted(starts, t, side="right") - 1]
-    tail = settle(since) if settle else 1e-9 * np.exp(-since / tau)
-    current = -np.array([leak_at(v) for v in vint]) + tail
-    return t, vint, current
-
-
-def fake_run(found, leak_at, **shape):
-    def run(deck, name, folder, outputs=(), tstop=None, nice=0):
-        found["deck"], found["tstop"] = deck, tstop
-        t, vint, current = wave(deck, leak_at, **shape)
-        np.savetxt(Path(folder) / outputs[0], np.column_stack([t, vint, t, current]))
-        return "", 0.5
-    return run
+TREF = blocks.TREF
+BIAS = ["vbn vbn 0 0.33", "vbp vbp 0 0.31"]
 
 
 class Cpu:
@@ -133,80 +104,175 @@ def test_garbled_wave_fails(garble):
         blocks.held_currents(t, vint, current, levels, ends, HOLD)
 
 
-# Leak deck and run
+# Leak in lock: a wave as the locked deck would give it
 
-def test_deck_rests_the_dac_and_idles_the_pump():
-    deck, ends = blocks.leak_deck(WHERE, [(8, 0.2), (31, 0.3), (55, 0.4)], 0.33, 0.31, "leak.txt")
-    assert re.search(r"^vpre_in pre_s 0 0$", deck, re.M)
-    assert re.search(r"^xdac vpre5 vpre4 vpre3 vpre2 vpre1 vpre0 pre vpre vdd 0 vpre$", deck, re.M)
-    assert re.search(r"^xcp up upb dn dnb icp3 icp2 icp1 icp0 vbn vbp pre vpre vint vdd 0 cp$", deck, re.M)
-    assert re.search(r"^vup up 0 0$", deck, re.M) and re.search(r"^vdn dn 0 0$", deck, re.M)
-    assert re.search(r"^vupb upb 0 0.665$", deck, re.M) and re.search(r"^vdnb dnb 0 0.665$", deck, re.M)
-    assert re.search(r"^\.options method=gear$", deck, re.M)
-    assert re.search(rf"^\.tran 1n {ends[-1]:.9g} 0 ", deck, re.M)
+def locked_wave(edges, leak, pulse_charge=-0.2e-15, recovery=20e-9, tau=0.8e-9, drift=0.0, vdd=0.665):
+    """Time, source current, UP, DN and one used top's channel current over the cycles of edges.
 
-    # VINT held at each level, with its own code on the DAC's inputs; 55 is 110111
-    times, levels = pwl_of(deck, "vforce")
-    assert [np.interp(end, times, levels) for end in ends] == pytest.approx([0.2, 0.3, 0.4])
-    bits = [np.interp(ends[2], *pwl_of(deck, f"vvpre{bit}")) for bit in range(6)]
-    assert bits == pytest.approx([0.665, 0.665, 0.665, 0, 0.665, 0.665])
-    assert np.interp(ends[0], *pwl_of(deck, "vvpre3")) == pytest.approx(0.665)
-    assert np.interp(ends[0], *pwl_of(deck, "vvpre0")) == pytest.approx(0)
-
-
-def test_leak_is_read_at_its_largest_over_the_inner_codes(monkeypatch, tmp_path):
-    found = {}
-    monkeypatch.setattr(blocks, "run", fake_run(found, lambda v: 2e-9 + 20e-9 * (v - 0.2)))
-    cpu = Cpu()
-    leak = blocks.leak(WHERE, tmp_path, cpu, DAC, 0.33, 0.31)
-    high = DAC[model.DAC_CODES - 1 - model.INNER_MARGIN]
-    assert leak == pytest.approx(2e-9 + 20e-9 * (high - 0.2), rel=1e-4)
-    assert found["tstop"] == pytest.approx(3 * HOLD + 2 * blocks.LEAK_RAMP)
-    assert cpu.seconds == 0.5
+    Every cycle carries a 50 ps pulse of pulse_charge and a recovery that decays with tau, both
+    through the channel (drain current, so the negative of what enters VINT), plus a cycle-long
+    capacitive swing that cancels over a cycle. leak leaves CINT by other paths, growing by drift
+    a cycle.
+    """
+    half = (edges[1] - edges[0]) / 2
+    t = np.unique(np.concatenate([np.linspace(edges[0] - half - 0.2e-9, edges[-1] + half + 0.2e-9, 40001),
+                                  np.concatenate([[edge + 20e-12, edge + 70e-12] for edge in edges])]))
+    first = np.searchsorted(edges, t + half, side="right") - 1
+    cycle = first.clip(0, len(edges) - 1)
+    since = t - np.array(edges)[cycle]
+    pulse = (since >= 20e-12) & (since < 70e-12)
+    into = np.where(pulse, pulse_charge / 50e-12, 0.0)
+    after = since >= 70e-12
+    into += np.where(after, recovery * np.exp(-(since - 70e-12) / tau), 0.0)
+    channel = -into
+    swing = 3e-9 * np.sin(2 * np.pi * since / (2 * half))
+    current = into + swing - (leak + drift * cycle)
+    up = np.where(pulse, vdd, 0.0)
+    dn = np.where((since >= 25e-12) & (since < 70e-12), vdd, 0.0)
+    return t, current, up, dn, [channel]
 
 
-def test_leak_into_cint_keeps_its_sign(monkeypatch, tmp_path):
-    monkeypatch.setattr(blocks, "run", fake_run({}, lambda v: -1e-9 if v < 0.3 else 0.2e-9))
-    assert blocks.leak(WHERE, tmp_path, Cpu(), DAC, 0.33, 0.31) == pytest.approx(-1e-9, rel=1e-4)
+EDGES = [blocks.LOCKED_FIRST + k * TREF for k in range(1, blocks.LOCKED_CYCLES + 1)]
 
 
-def test_leak_run_that_never_settles_fails(monkeypatch, tmp_path):
-    monkeypatch.setattr(blocks, "run", fake_run({}, lambda v: 1e-10, settle=lambda since: 1e-9 * since / HOLD))
+@pytest.mark.parametrize("leak", [1.5e-9, -4e-9])
+def test_locked_leak_of_known_size_and_sign(leak):
+    readings = blocks.locked_readings(*locked_wave(EDGES, leak), EDGES, 0.3325)
+    assert readings == pytest.approx(np.full(len(EDGES), -leak), abs=2e-12)
+    assert blocks.settled_leak(readings) == pytest.approx(leak, abs=2e-12)
+
+
+def test_pump_charge_through_the_used_channels_is_left_out():
+    big = blocks.locked_readings(*locked_wave(EDGES, 1e-9, pulse_charge=-2e-15, recovery=60e-9), EDGES, 0.3325)
+    assert blocks.settled_leak(big) == pytest.approx(1e-9, abs=2e-12)
+
+
+def test_a_channel_current_of_the_wrong_sign_is_not_left_out():
+    t, current, up, dn, channels = locked_wave(EDGES, 1e-9)
+    readings = blocks.locked_readings(t, current, up, dn, [-channels[0]], EDGES, 0.3325)
+    assert abs(blocks.settled_leak(readings) - 1e-9) > 1e-9
+
+
+def test_a_leak_still_moving_fails():
+    wave = locked_wave(EDGES, 1e-9, drift=5e-12)
     with pytest.raises(SimulationError, match="still moved"):
-        blocks.leak(WHERE, tmp_path, Cpu(), DAC, 0.33, 0.31)
+        blocks.settled_leak(blocks.locked_readings(*wave, EDGES, 0.3325))
 
 
-def test_worst_leak_keeps_the_largest_in_either_order_and_its_sign():
-    vints = [0.2, 0.3, 0.4]
-    assert blocks.worst_leak(vints, [-1e-9, -3e-9, -8e-9]) == pytest.approx(8e-9)
-    assert blocks.worst_leak(vints, [-8e-9, -3e-9, -1e-9]) == pytest.approx(8e-9)
-    assert blocks.worst_leak(vints, [1e-9, 5e-9, -2e-9]) == pytest.approx(-5e-9)
+def test_a_large_leak_may_move_by_a_percent():
+    readings = blocks.locked_readings(*locked_wave(EDGES, 20e-9, drift=10e-12), EDGES, 0.3325)
+    assert blocks.settled_leak(readings) == pytest.approx(20e-9 + 10e-12 * (len(EDGES) - 4.5), rel=1e-3)
 
 
-@pytest.mark.parametrize("vints, currents", [
-    ([0.2, 0.3, 0.4], [-1e-9, float("nan"), -2e-9]),
-    ([0.2, 0.3], [-1e-9, -2e-9, -3e-9]),
-    ([0.2], [-1e-9]),
-])
-def test_worst_leak_refuses_a_garbled_sweep(vints, currents):
+def test_a_cycle_without_a_pulse_fails():
+    t, current, up, dn, channels = locked_wave(EDGES, 1e-9)
+    dn[(t > EDGES[5] - 0.1e-9) & (t < EDGES[5] + 1e-9)] = 0.0
+    with pytest.raises(SimulationError, match="DN rose 0 times"):
+        blocks.locked_readings(t, current, up, dn, channels, EDGES, 0.3325)
+
+
+def test_a_wave_short_of_the_last_cycle_fails():
+    t, current, up, dn, channels = locked_wave(EDGES, 1e-9)
+    keep = t < EDGES[-1]
+    with pytest.raises(SimulationError, match="short"):
+        blocks.locked_readings(t[keep], current[keep], up[keep], dn[keep], [channels[0][keep]], EDGES, 0.3325)
+
+
+@pytest.mark.parametrize("garble", ["nan", "length", "no channel"])
+def test_a_garbled_locked_wave_fails(garble):
+    t, current, up, dn, channels = locked_wave(EDGES, 1e-9)
+    if garble == "nan":
+        current[500] = np.nan
+    elif garble == "length":
+        channels = [channels[0][:-1]]
+    else:
+        channels = []
     with pytest.raises(SimulationError):
-        blocks.worst_leak(vints, currents)
+        blocks.locked_readings(t, current, up, dn, channels, EDGES, 0.3325)
 
 
-def test_leak_run_that_held_vint_elsewhere_fails(monkeypatch, tmp_path):
+@pytest.mark.parametrize("readings", [[1e-9] * 15, [1e-9] * 15 + [float("nan")]])
+def test_too_few_or_garbled_readings_fail(readings):
+    with pytest.raises(SimulationError):
+        blocks.settled_leak(readings)
+
+
+def test_used_tops_follow_the_code():
+    assert blocks.used_tops(1) == ["nu0t", "nd0t"]
+    assert blocks.used_tops(10) == ["nu1t", "nu3t", "nd1t", "nd3t"]
+    assert blocks.used_tops(0) == []
+
+
+def test_locked_deck_runs_the_pfd_at_zero_error_into_a_held_vint():
+    deck, edges, t_stop = blocks.locked_leak_deck(WHERE, BIAS, 10, 55, 0.3931, "locked.txt")
+    assert edges == pytest.approx(EDGES) and t_stop > edges[-1] + TREF / 2
+    assert re.search(r"^vforce vint 0 0.393100$", deck, re.M)
+    assert re.search(r"^xpfd ref div clr up upb dn dnb rst vdd 0 pfd$", deck, re.M)
+    assert re.search(r"^xcp up upb dn dnb icp3 icp2 icp1 icp0 vbn vbp pre vpre vint vdd 0 cp$", deck, re.M)
+    assert re.search(r"^vpre_in pre_s 0 0$", deck, re.M)
+
+    # REF and DIV from one source, so the error is zero at the source
+    assert len(re.findall(r"^r\w+ refsrc ", deck, re.M)) == 2
+
+    # code 10 is 1010, VPRE code 55 is 110111
+    assert [re.search(rf"^vicp{bit} icp{bit} 0 (\S+)$", deck, re.M).group(1) for bit in range(4)] == \
+        ["0", "0.665", "0", "0.665"]
+    assert [float(re.search(rf"^vvpre{bit} vpre{bit}_s 0 (\S+)$", deck, re.M).group(1)) for bit in range(6)] == \
+        pytest.approx([0.665, 0.665, 0.665, 0, 0.665, 0.665])
+    assert re.search(r"^wrdata locked.txt i\(vforce\) v\(up\) v\(dn\) @n.xcp.nu1t\[ids\] @n.xcp.nu3t\[ids\] "
+                     r"@n.xcp.nd1t\[ids\] @n.xcp.nd3t\[ids\]$", deck, re.M)
+
+
+def fake_locked_run(found, leak_of):
+    """A run that writes the locked wave for the deck's code and VINT."""
     def run(deck, name, folder, outputs=(), tstop=None, nice=0):
-        t, vint, current = wave(deck, lambda v: 1e-9)
-        np.savetxt(Path(folder) / outputs[0], np.column_stack([t, vint - 0.1, t, current]))
+        code = int(re.search(r"at code (\d+)", deck).group(1))
+        vint = float(re.search(r"^vforce vint 0 (\S+)$", deck, re.M).group(1))
+        found.append((code, vint))
+        t, current, up, dn, channels = locked_wave(EDGES, leak_of(code, vint))
+        used = len(blocks.used_tops(code))
+        columns = [current - (used - 1) * channels[0], up, dn] + channels * used
+        np.savetxt(Path(folder) / outputs[0], np.column_stack([value for column in columns for value in (t, column)]))
+        return "", 0.5
+    return run
+
+
+def test_locked_leak_run_reads_its_own_file(monkeypatch, tmp_path):
+    found = []
+    monkeypatch.setattr(blocks, "run", fake_locked_run(found, lambda code, vint: 1e-9 * code))
+    cpu = Cpu()
+    assert blocks.locked_leak(WHERE, tmp_path, cpu, BIAS, 9, 0, 0.4, "locked") == pytest.approx(9e-9, abs=5e-12)
+    assert found == [(9, 0.4)] and cpu.seconds == 0.5
+
+
+def test_a_locked_file_without_every_channel_fails(monkeypatch, tmp_path):
+    def run(deck, name, folder, outputs=(), tstop=None, nice=0):
+        t, current, up, dn, channels = locked_wave(EDGES, 1e-9)
+        np.savetxt(Path(folder) / outputs[0], np.column_stack([t, current, t, up, t, dn, t, channels[0]]))
         return "", 0.5
     monkeypatch.setattr(blocks, "run", run)
-    with pytest.raises(SimulationError):
-        blocks.leak(WHERE, tmp_path, Cpu(), DAC, 0.33, 0.31)
+    with pytest.raises(SimulationError, match="channel currents"):
+        blocks.locked_leak(WHERE, tmp_path, Cpu(), BIAS, 3, 0, 0.4, "locked")
 
 
-def test_garbled_leak_file_fails(monkeypatch, tmp_path):
-    def run(deck, name, folder, outputs=(), tstop=None, nice=0):
-        (Path(folder) / outputs[0]).write_text("0 0.2 0 -1e-9\n1e-6 0.3 1e-6 nan\n2e-6 0.4 2e-6 -1e-9\n")
-        return "", 0.5
-    monkeypatch.setattr(blocks, "run", run)
-    with pytest.raises(SimulationError):
-        blocks.leak(WHERE, tmp_path, Cpu(), DAC, 0.33, 0.31)
+@pytest.mark.parametrize("leaks", [{9: 1e-9, 10: -3e-9}, {9: -3e-9, 10: 1e-9}])
+def test_the_points_give_their_largest_leak_with_its_sign(monkeypatch, tmp_path, leaks):
+    found = []
+    monkeypatch.setattr(blocks, "run", fake_locked_run(found, lambda code, vint: leaks[code]))
+    figures = model.Blocks.nominal()
+    points = (8, 16)
+    settings = {n: replace(model.calibrate(figures, n), icp=9 if n == 8 else 10) for n in points}
+    monkeypatch.setattr(model, "calibrate", lambda blocks_, n: settings[n])
+    leak = blocks.point_leak(WHERE, tmp_path, Cpu(), figures, points, 0.33, 0.31)
+    assert leak == pytest.approx(-3e-9, abs=5e-12)
+
+    # each point at its own code and lock VINT
+    lock = {n: model.vint_for(figures, settings[n].band, n / TREF) for n in points}
+    assert sorted(code for code, _ in found) == [9, 10]
+    assert sorted(vint for _, vint in found) == pytest.approx(sorted(lock.values()), abs=1e-6)
+
+
+def test_a_point_that_does_not_calibrate_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(model, "calibrate", lambda blocks_, n: None)
+    with pytest.raises(SimulationError, match="calibration fails"):
+        blocks.point_leak(WHERE, tmp_path, Cpu(), model.Blocks.nominal(), (16,), 0.33, 0.31)

@@ -2,6 +2,7 @@
 
 import re
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -30,6 +31,14 @@ LEAK_HOLD = 5e-6
 LEAK_RAMP = 1e-9
 LEAK_MAX_STEP = 20e-9
 LEAK_SETTLED = 10e-12
+
+# CINT leak in lock, the PFD driving the pump at zero error with VINT held
+# The legs' nodes reach their levels in lock within about 16 cycles, and the leak then moves by
+# well under 1% from one 8-cycle mean to the next.
+LOCKED_CYCLES = 32
+LOCKED_SHOWN = 8
+LOCKED_FIRST = 1e-9
+LOCKED_MAX_STEP = 100e-12
 
 
 def clear_span(rows, vint):
@@ -408,80 +417,151 @@ def held_currents(t, vint, current, levels, ends, hold, tolerance=LEAK_SETTLED):
     return np.array(readings)
 
 
-def leak_deck(where, points, vbn, vbp, output):
-    """VINT held by a source at each of points, (VPRE code, VINT) pairs, with the pump and preset switch off.
+def used_tops(code):
+    """The cascode tops of the legs that ICP code turns on, as instances of the pump xcp."""
+    return [f"n{side}{bit}t" for side in ("u", "d") for bit in range(4) if code >> bit & 1]
 
-    PRE is low, so the DAC rests as it does in the tile with that code on its inputs, and UP and
-    DN are held off. Returns the deck and the end of every hold.
+
+def locked_leak_deck(where, bias_lines, code, vpre_code, vint, output, cycles=LOCKED_CYCLES):
+    """PFD and pump at ICP code, VINT held at vint, REF and DIV from one source so the error is zero.
+
+    PRE is low with vpre_code on the resting DAC, and bias_lines set VBN and VBP. The run writes
+    the forcing source's current, UP, DN and the channel current of every used leg's top. Returns
+    the deck, the REF source's rising edge of every cycle, and the end of the run.
     """
     vdd = where["vdd"]
-    steps, ends = staircase([vint for _, vint in points], LEAK_HOLD)
-    codes = [code for code, _ in points]
-    icp = "\n".join(f"vicp{bit} icp{bit} 0 {vdd * (model.ICP_CAL >> bit & 1):g}" for bit in range(4))
-    sources = []
-    for bit in range(preset.BITS):
-        levels = [vdd * (code >> bit & 1) for code in codes]
-        bit_steps, _ = staircase(levels, LEAK_HOLD)
-        sources.append(f"vvpre{bit} vpre{bit}_s 0 {staircase_pwl(bit_steps)}\nrvpre{bit} vpre{bit}_s vpre{bit} 1k")
-    sources = "\n".join(sources)
-    deck = f"""* CINT leak with the preset off, {where['name']}
+    edges = [LOCKED_FIRST + k * TREF for k in range(1, cycles + 1)]
+    t_stop = edges[-1] + TREF / 2 + EDGE
+    icp = "\n".join(f"vicp{bit} icp{bit} 0 {vdd * (code >> bit & 1):g}" for bit in range(4))
+    dac_code = "\n".join(f"vvpre{bit} vpre{bit}_s 0 {vdd * (vpre_code >> bit & 1):g}\nrvpre{bit} vpre{bit}_s vpre{bit} 1k"
+                          for bit in range(preset.BITS))
+    bias_text = "\n".join(bias_lines)
+    vectors = " ".join(["i(vforce) v(up) v(dn)"] + [f"@n.xcp.{top}[ids]" for top in used_tops(code)])
+    deck = f"""* CINT leak in lock at code {code}, VINT {vint:.4f} V, {where['name']}
 {preamble(where)}
 vdd vdd 0 {vdd}
+{bias_text}
+vrefin refsrc 0 pulse(0 {vdd:g} {LOCKED_FIRST - EDGE / 2:.6g} {EDGE:g} {EDGE:g} {TREF / 2 - EDGE:.6g} {TREF:g})
+rrefin refsrc refin 200
+xrefbuf refin ref refb vdd 0 refbuf
+cref_load ref 0 {{8f*cap_scale}}
+rdivin refsrc div_in 200
+ndiv_p divb div_in vdd vdd pmos_lvt l=20n nfin=3
+ndiv_n divb div_in 0 0 nmos_lvt l=20n nfin=3
+ndiv2_p div divb vdd vdd pmos_lvt l=20n nfin=8
+ndiv2_n div divb 0 0 nmos_lvt l=20n nfin=8
+vclr clr 0 pwl(0 {vdd:g} {LOCKED_FIRST + TREF / 2:.6g} {vdd:g} {LOCKED_FIRST + TREF / 2 + EDGE:.6g} 0)
+xpfd ref div clr up upb dn dnb rst vdd 0 pfd
+crst_load rst 0 {{2f*cap_scale}}
+{icp}
+{dac_code}
 vpre_in pre_s 0 0
 rpre pre_s pre 1k
-{sources}
 xdac vpre5 vpre4 vpre3 vpre2 vpre1 vpre0 pre vpre vdd 0 vpre
-vup up 0 0
-vupb upb 0 {vdd:g}
-vdn dn 0 0
-vdnb dnb 0 {vdd:g}
-{icp}
-vbn vbn_src 0 {vbn:.6f}
-rbn vbn_src vbn 1k
-vbp vbp_src 0 {vbp:.6f}
-rbp vbp_src vbp 1k
 xcp up upb dn dnb icp3 icp2 icp1 icp0 vbn vbp pre vpre vint vdd 0 cp
-vforce vint 0 {staircase_pwl(steps)}
-{wire("pre", "vpre5", "vpre4", "vpre3", "vpre2", "vpre1", "vpre0", "vpre", "vbn", "vbp", "up", "upb", "dn", "dnb",
-       "icp3", "icp2", "icp1", "icp0", "vint")}
-* trap rings in CINT's current after every ramp, gear does not
-.options method=gear
-.tran 1n {ends[-1]:.9g} 0 {LEAK_MAX_STEP:g}
+vforce vint 0 {vint:.6f}
+{wire("refin", "div_in", "divb", "div", "clr", "pre", "vpre5", "vpre4", "vpre3", "vpre2", "vpre1", "vpre0", "vpre",
+      "icp3", "icp2", "icp1", "icp0", "vint")}
+* With the default trtol and charge tolerance the step fell to 1e-23 s at the first PFD edges,
+* and a maximum step of 250 ps or more did the same after about 18 cycles.
+.options method=trap trtol=1 chgtol=1e-16
+.save {vectors}
+.tran 1p {t_stop:.6g} 0 {LOCKED_MAX_STEP:g}
 .control
 run
-wrdata {output} v(vint) i(vforce)
+wrdata {output} {vectors}
 .endc
 .end
 """
-    return deck, ends
+    return deck, edges, t_stop
 
 
-def worst_leak(vints, currents):
-    """The largest leak out of CINT over the held levels, from the forcing source's current.
+def cycle_mean(t, wave, start, end):
+    """Mean of wave from start to end, by the trapezoid rule on its own points."""
+    inside = (t > start) & (t < end)
+    times = np.concatenate([[start], t[inside], [end]])
+    values = np.concatenate([[np.interp(start, t, wave)], wave[inside], [np.interp(end, t, wave)]])
+    return float(np.trapezoid(values, times) / (end - start))
 
-    The source feeds what leaks out of VINT, so its current is the leak with the sign turned.
-    A leak into CINT comes out negative, and the one of largest size is kept either way.
+
+def locked_readings(t, current, up, dn, channels, edges, level):
+    """Current into the held VINT by every path but the used legs' channels, one mean a REF cycle.
+
+    current is the forcing source's, which takes what flows into VINT, and channels are the used
+    tops' drain-to-source currents, whose drain is VINT. Each cycle runs half a period either side
+    of its REF source edge, so its pulse and the used legs' recovery after it, the pump's own
+    charge, fall in it whole and leave through the channels, and capacitive currents cancel over
+    it. UP and DN must each rise once in every cycle.
     """
-    vints = np.asarray(vints, dtype=float)
-    currents = np.asarray(currents, dtype=float)
-    if vints.ndim != 1 or vints.shape != currents.shape or vints.size < 2:
-        raise SimulationError("the leak points are missing or their columns differ in length")
-    if not (np.all(np.isfinite(vints)) and np.all(np.isfinite(currents))):
-        raise SimulationError("the leak points hold NaN or Inf")
-    leaks = -currents
-    return float(leaks[np.argmax(np.abs(leaks))])
+    columns = [np.asarray(column, dtype=float) for column in (t, current, up, dn, *channels)]
+    t = columns[0]
+    if t.ndim != 1 or t.size < 2 or any(column.shape != t.shape for column in columns):
+        raise SimulationError("the locked leak wave is empty or its columns differ in length")
+    if not all(np.all(np.isfinite(column)) for column in columns):
+        raise SimulationError("the locked leak wave holds NaN or Inf")
+    if not channels:
+        raise SimulationError("no used leg's channel current in the locked leak wave")
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 2 or np.any(np.diff(edges) <= 0):
+        raise SimulationError(f"{edges.size} cycle edges, at least two rising ones needed")
+    half = float(np.median(np.diff(edges))) / 2
+    if t[0] > edges[0] - half or t[-1] < edges[-1] + half:
+        raise SimulationError(f"the locked leak wave spans {t[0]:.4g} to {t[-1]:.4g} s, short of its cycles")
+    rest = columns[1] + sum(columns[4:])
+    rises = [measure.crossings(t, wave, level) for wave in columns[2:4]]
+    readings = []
+    for edge in edges:
+        start, end = edge - half, edge + half
+        for name, times in zip(("UP", "DN"), rises):
+            count = np.count_nonzero((times >= start) & (times < end))
+            if count != 1:
+                raise SimulationError(f"{name} rose {count} times in the cycle of the edge at {edge:.4g} s, "
+                                      "once expected")
+        readings.append(cycle_mean(t, rest, start, end))
+    return np.array(readings)
 
 
-def leak(where, folder, cpu, dac_volts, vbn, vbp):
-    """CINT leak in A, the largest at the inner preset codes' ends and middle, each at its own VINT."""
-    low, high = model.INNER_MARGIN, model.DAC_CODES - 1 - model.INNER_MARGIN
-    points = [(code, float(dac_volts[code])) for code in (low, (low + high) // 2, high)]
-    deck, ends = leak_deck(where, points, vbn, vbp, "leak.txt")
-    _, seconds = run(deck, "leak", folder, outputs=["leak.txt"], tstop=ends[-1], nice=cpu.nice)
+def settled_leak(readings, shown=LOCKED_SHOWN, tolerance=LEAK_SETTLED):
+    """The leak out of CINT from the last shown cycle readings of the current into VINT.
+
+    The leak is their mean with the sign turned. It may differ from the mean of the shown
+    readings before them by no more than tolerance, or 1% of itself.
+    """
+    readings = np.asarray(readings, dtype=float)
+    if readings.ndim != 1 or readings.size < 2 * shown or not np.all(np.isfinite(readings)):
+        raise SimulationError(f"{readings.size} cycle readings, {2 * shown} finite ones needed")
+    last, before = float(np.mean(readings[-shown:])), float(np.mean(readings[-2 * shown:-shown]))
+    if abs(last - before) > max(tolerance, 0.01 * abs(last)):
+        raise SimulationError(f"the leak in lock still moved by {abs(last - before) * 1e9:.4f} nA "
+                              f"over its last {shown} cycles")
+    return -last
+
+
+def locked_leak(where, folder, cpu, bias_lines, code, vpre_code, vint, name):
+    """CINT leak in A in lock at ICP code and VINT, positive out of CINT."""
+    output = f"{name}.txt"
+    deck, edges, t_stop = locked_leak_deck(where, bias_lines, code, vpre_code, vint, output)
+    _, seconds = run(deck, name, folder, outputs=[output], tstop=t_stop, nice=cpu.nice)
     cpu.add(seconds)
-    t, vint, current = read_wrdata(Path(folder) / "leak.txt")
-    levels = [vint_level for _, vint_level in points]
-    return worst_leak(levels, held_currents(t, vint, current, levels, ends, LEAK_HOLD))
+    t, current, up, dn, *channels = read_wrdata(Path(folder) / output)
+    if len(channels) != len(used_tops(code)):
+        raise SimulationError(f"{name}: {len(channels)} channel currents for {len(used_tops(code))} used tops")
+    return settled_leak(locked_readings(t, current, up, dn, channels, edges, where["vdd"] / 2))
+
+
+def point_leak(where, folder, cpu, blocks, points, vbn, vbp):
+    """The largest CINT leak in lock over the points, each at its own ICP and VPRE codes and lock VINT."""
+    bias_lines = [f"vbn vbn_src 0 {vbn:.6f}", "rbn vbn_src vbn 1k", "cbn vbn 0 1p",
+                  f"vbp vbp_src 0 {vbp:.6f}", "rbp vbp_src vbp 1k", "cbp vbp 0 1p"]
+    runs = {}
+    for n in points:
+        setting = model.calibrate(blocks, n)
+        if setting is None:
+            raise SimulationError(f"calibration fails at N = {n}")
+        runs[n] = (setting.icp, setting.vpre, float(model.vint_for(blocks, setting.band, n / TREF)))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        leaks = list(pool.map(lambda n: locked_leak(where, folder, cpu, bias_lines, *runs[n], f"locked_n{n}"), points))
+    return leaks[int(np.argmax(np.abs(leaks)))]
 
 
 def dac(where, folder, cpu):
@@ -630,14 +710,12 @@ def characterise(where, folder, cpu, points=model.POINTS, levels=None, all_bands
         for n, lead in leads.items():
             ring_band, lock_vint, iramp = operating[n]
             sampled[lead] = (iramp, pool.submit(thcp_gain, where, folder, cpu, lead, ring_band, lock_vint, vbn))
-        # a few seconds, queued behind the pump
-        leaked = pool.submit(leak, where, folder, cpu, volts, vbn, levels["vbp"])
         for n in points:
             if n not in operating:
                 lock_point(n)
         if on_rings:
             on_rings(blocks_from(4.0))
-        figures = pumped.result() | {"cint_leak": leaked.result()}
+        figures = pumped.result()
         results = {lead: (iramp, future.result()) for lead, (iramp, future) in sampled.items()}
     pulse = levels["ref_high"] - figures["t_reset"]
     per_amp = {}
@@ -660,6 +738,7 @@ def characterise(where, folder, cpu, points=model.POINTS, levels=None, all_bands
     shares = {operating[n][0]: k for n, k in k_prop.items()}
     blocks = blocks_from(shares, thcp_gain=gain, thcp_limit=min(limits), thcp_offset=offsets[0],
                          t_reset=figures["t_reset"], ref_high=levels["ref_high"], pump_up=figures["pump_up"],
-                         pump_dn=figures["pump_dn"], cint_leak=figures["cint_leak"])
+                         pump_dn=figures["pump_dn"])
+    blocks = replace(blocks, cint_leak=point_leak(where, folder, cpu, blocks, points, vbn, levels["vbp"]))
     return blocks, {"k_prop": k_prop, "operating": operating, "pump_offset": figures["pump_offset"],
                     "thcp_offsets": offsets, **levels}
