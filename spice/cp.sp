@@ -132,6 +132,9 @@ nd3c dn3_code ICP3 VSS VSS nmos_lvt l=20n nfin=16
 * its gate 0.2 V or more beyond its source and the outer half leaks into the rail.
 * These lines follow the legs because the mismatch bench draws its shifts in line
 * order, so a seed gives the legs the same shifts as on the single switches.
+* An unused leg's switch still follows UP or DN, so in lock its sw node is pulled toward
+* the far rail every cycle and its cascode draws on VINT, 4.2 nA over bits 1 to 3 at
+* code 1 and VINT 0.45 V at tt (doc/failures/cp-leak-in-lock.md).
 nrps2 pref_tee VSS pref_code VDD pmos_lvt l=20n nfin=6
 nmps2 pmir_tee VSS pmir_code VDD pmos_lvt l=20n nfin=6
 nrns2 nref_tee VDD nref_code VSS nmos_lvt l=20n nfin=6
@@ -154,9 +157,10 @@ nd3h dn3_tee DN VDD VDD pmos_lvt l=20n nfin=1
 
 * With the switches off and VINT low, each leg's mid and sw nodes sit between devices
 * that carry picoamps, and the operating points of the decks no longer converged.
-* A 1 Gohm bleed to VINT gives those nodes a level. It adds nothing to the leak while
-* the switch is off, because current leaves the leg only through the off half, and it
-* carries about 0.5 nA while the switch is on.
+* A 1 Gohm bleed to VINT gives those nodes a level. In an idle pump they settle at VINT
+* and the bleeds carry nothing. In lock a leg's nodes sit up to 0.3 V from VINT between
+* pulses, so each bleed carries up to 0.3 nA (2.2 nA over all sixteen at code 15 and
+* VINT 0.2 V, tt).
 rbleed_up0_mid up0_mid VINT {1g*res_scale} $ a thousand times ngspice's gmin
 rbleed_up0_sw up0_sw VINT {1g*res_scale}
 rbleed_dn0_mid dn0_mid VINT {1g*res_scale}

@@ -357,8 +357,9 @@ from one unit, bit 0's 2-fin device. Bit k holds 2^k units in each direction, an
 mirror and NMOS diode legs each hold five units and a one-fin half unit. The cascode tops, the
 switches and the code devices stay one instance a leg. Each UP and DN switch is split in two
 halves whose middle is pulled to the far rail while the switch is off, which stops the leak on
-CINT (see Preset DAC). The pump holds 119 transistors, against 57 with one instance a leg. The
-tile decks hold the pump's bias lines and its reference and mirror legs from an operating point
+CINT of an idle pump (see Preset DAC). In lock an unused leg's switch still follows UP or DN, and
+the leak at code 1 is 2.3 to 44.6 nA in size at the ends of the VINT window. The pump holds
+119 transistors, against 57 with one instance a leg. The tile decks hold the pump's bias lines and its reference and mirror legs from an operating point
 of the pump alone, because source stepping through the whole tile did not find them
 (`doc/failures/cp-cells-bias-lines-held.md`, `cp-leg-holds-vint.md`).
 
@@ -397,6 +398,11 @@ corner, but the worst seed stays over the 5 ps budget for the static offset betw
 (`pump_offset` in `signoff/pending`). The dummies on VINT that came with the late DAC release
 (see Preset DAC) move no offset by more than 0.04 ps; those runs took 1486, 1631 and 1547 s of
 CPU at tt, ss and ff, side by side with the main job at three corners.
+In lock a used leg's mid keeps flowing into or out of VINT through its top for the whole REF
+cycle after its pulse. At ss, code 14 and 0.393 V, 21.6 nA still left VINT in the last
+nanosecond of each cycle, and at tt, code 8 and 0.4 V the current was still falling 3 ns after
+the pulse (`cp-leak-in-lock.md`). That recovery is the pump's own charge at zero error, so it
+belongs to the zero offset and not to the leak.
 The model bench reads the zero offset without mismatch at code 8 and the 4 GHz point's VINT
 (0.398, 0.393 and 0.436 V) from pairs of cycles 40 ps early and late: −0.09, 10.51 and −4.19 ps
 at tt, ss and ff in the CI run of commit d16ac68 (−0.14, 10.47 and −4.23 ps in that of e6bcf06,
@@ -417,14 +423,46 @@ through its NMOS at ss, and the pump's off UP switches about 24 nA in, 10.41 nA 
 T-switches: the preset switch's middle node is held at half the supply while PRE is low, and the
 middle of each UP and DN switch is pulled to the far rail while the switch is off, so the half
 next to CINT blocks with a reverse gate voltage. With those halves the legs' mid and sw nodes
-are set only by picoamps, so each has a 1 GΩ bleed to VINT, which carries nothing while its
-switch is off (`doc/failures/cp-switch-tee.md`, `cp-switch-tee-floating-legs.md`). The vpre bench
-reads the leak from a transient that holds VINT at each of 11 levels across the window widened to
-the DAC's ends for 5 µs, and fails where a hold still moves. In the CI run of commit d16ac68
-(schematic) it gives 0.240, 0.660 and 0.378 nA at tt, ss and ff, against the 1 nA of the
-`vint_leak` row (0.158, 0.536 and 0.307 nA in that of e6bcf06, before the dummies below). The
-logic's Ki counts cancel what leaks, and the model bench measures the leak at its corner and puts
-it into the model's tile.
+are set only by picoamps, so each has a 1 GΩ bleed to VINT. In an idle pump those nodes settle at
+VINT and the bleeds carry nothing, but in lock a used leg's nodes sit 0.1 to 0.3 V from VINT
+between pulses and each bleed carries up to 0.3 nA (`doc/failures/cp-switch-tee.md`,
+`cp-switch-tee-floating-legs.md`, `cp-leak-in-lock.md`).
+
+The `vint_leak` row is read in lock. The vpre bench runs the PFD into the pump at zero error for
+32 REF cycles, with REF and DIV from one source, VINT held by a source, PRE low and the DAC at
+rest. It does so at ICP codes 1 and 15, the ends of the code range, which bracket the points'
+codes, and at both ends of the window widened to the DAC's ends. The leak is the mean over a REF
+cycle of what enters VINT by any path except the channels of the legs that the code turns on,
+whose drain currents are saved and subtracted. The pump's pulses and the recovery of its used
+legs after them are its own charge at zero error, which belongs to the zero offset (see Integral
+pump matching), and capacitive currents cancel over the cycle. The figure is the mean of the last
+8 cycles, and the bench fails where it differs from the 8 before by more than 10 pA or 1%. The
+idle reading that the row used to hold is still printed (`vint_leak_idle_na`): VINT held for 5 µs
+at each of 11 levels with UP and DN off. From `signoff sim signoff/tileclk.toml vpre --corner X`
+on commit f54de42, schematic (a positive leak leaves CINT):
+
+| Leak out of CINT (nA) | tt | ss | ff |
+|---|---|---|---|
+| code 1, low end of the window | −16.60 | −44.64 | −8.39 |
+| code 1, high end | 5.22 | 30.13 | 2.33 |
+| code 15, low end | −2.14 | −1.77 | −3.11 |
+| code 15, high end | 1.89 | 2.02 | 2.50 |
+| `vint_leak`, the largest of the four in size | 16.60 | 44.64 | 8.39 |
+| idle pump, worst of the 11 levels | 0.240 | 0.660 | 0.378 |
+
+The window runs from 0.198 to 0.450 V at tt, 0.183 to 0.450 V at ss and 0.200 to 0.474 V at ff,
+so the row misses its 1 nA at every corner. At code 1 most of the leak runs through the unused
+legs, whose switches still follow UP and DN and pull their sw nodes towards a rail every cycle,
+and at code 15 through the used legs' bleeds. The same reading at the points' codes and the
+4 GHz point's VINT and VPRE code (hand runs) gives 0.94 and 0.90 nA at tt (codes 9 and 10,
+0.398 V), 4.55 and 1.06 nA at ss (codes 14 and 15, 0.393 V) and 1.00 and 1.23 nA at ff (codes 8
+and 9, 0.436 V). The pump has not been changed for it (`cp-leak-in-lock.md`). The bench took 150,
+177 and 163 s of CPU at tt, ss and ff, two runs at a time beside two other ngspice runs, against
+34 s with the idle reading alone.
+
+The logic's Ki counts cancel what leaks. The model bench runs the same reading at each point's
+ICP and VPRE codes and lock VINT, and puts the largest leak into the model's tile. That has not
+been run in a model bench yet.
 
 The DAC's enable used to be PRE itself, so at PRE's fall the DAC pulled VPRE to 0 V within 70 ps
 while the T-switch, whose NMOS gates sit behind a second inverter, was still half on, and VINT
