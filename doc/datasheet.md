@@ -456,9 +456,10 @@ legs, whose switches still follow UP and DN and pull their sw nodes towards a ra
 and at code 15 through the used legs' bleeds. The same reading at the points' codes and the
 4 GHz point's VINT and VPRE code (hand runs) gives 0.94 and 0.90 nA at tt (codes 9 and 10,
 0.398 V), 4.55 and 1.06 nA at ss (codes 14 and 15, 0.393 V) and 1.00 and 1.23 nA at ff (codes 8
-and 9, 0.436 V). The pump has not been changed for it (`cp-leak-in-lock.md`). The bench took 150,
-177 and 163 s of CPU at tt, ss and ff, two runs at a time beside two other ngspice runs, against
-34 s with the idle reading alone.
+and 9, 0.436 V). The pump has not been changed for it (`cp-leak-in-lock.md`). The bench runs its
+four leak decks two at a time, and took 178, 174 and 181 s of CPU at tt, ss and ff in the runs
+of commit a72dd67, which repeat every figure above, beside other runs with the machine's load at
+6 to 8 on its 8 cores. It took 34 s a corner with the idle reading alone, on a quiet machine.
 
 The logic's Ki counts cancel what leaks. The model bench runs the same reading at each point's
 ICP and VPRE codes and lock VINT, and puts the largest leak into the model's tile. That has not
