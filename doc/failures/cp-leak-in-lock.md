@@ -47,12 +47,37 @@ sw. At ss a single unused unit (code 14) gives about 3.5 nA. A used leg's mid an
 100 GΩ (hand run, code 1, 0.45 V, tt) the leak fell only from 5.43 to 4.90 nA, and with the
 tees held at the preset's mid-supply node instead of the rails it did not fall at all (5.40 nA).
 
+## What was tried
+Each bit's switch halves and hold were driven from a gate of their own, on a copy of the pump
+netlist of commit a72dd67: a NAND of UP and ICPk on the UP side and a NOR of DNB and the inverted
+code bit on the DN side, placed after the other lines so that the mismatch bench's line order
+holds. An unused leg's switch then stays off and its tee stays held. Hand runs of the locked
+reading (`blocks.locked_leak`, VBN at the bias cell's level) and of the model bench's offset run
+(`blocks.pump`, code 8, no mismatch, at the 4 GHz point's VINT) gave:
+
+| Run | as built | gated |
+|---|---|---|
+| leak, tt, code 1, 0.45 V (nA) | 5.22 | 0.67 |
+| leak, tt, code 1, 0.198 V (nA) | −16.60 | −0.55 |
+| leak, tt, code 15, 0.198 V (nA) | −2.14 | −2.14 |
+| leak, ss, code 14, 0.393 V (nA) | 4.55 | 0.84 |
+| leak, ss, code 1, 0.183 V (nA) | −44.64 | −0.59 |
+| zero offset, tt, 0.398 V (ps) | 0.08 | 6.04 |
+| zero offset, ss, 0.393 V (ps) | 10.59 | 9.70 |
+| zero offset, ff, 0.436 V (ps) | −3.95 | 5.15 |
+
+The offsets as built repeat the CI run of commit d16ac68 within 0.25 ps. Two more inverters
+after each UP-side NAND, which put the UP switches one stage behind the DN switches as before,
+gave 6.53, 10.93 and 5.37 ps, so the shift does not come from the DN path's extra stage. It is
+the unused legs' own charge, which the pump as built puts on CINT at every pulse and which had
+partly cancelled the offset at tt and ff. The gates also add 32 transistors that switch every
+cycle in every tile deck.
+
 ## Fix
-Not made. The unused legs' leak goes only if their switches stop following UP and DN, for
-example by gating each bit's switch and hold with its code bit inside the pump (a NAND on the UP
-side and a NOR of DNB and the inverted code bit on the DN side). That puts two more stages in
-the DN path than in the UP path, so the pump bench's zero offsets at three corners and the
-whole-tile decks' CPU have to be run again before it can be taken. Larger bleeds would take the
-code-15 part from about 2 nA to a tenth of that, but the idle leak holds would then need about
-50 µs to settle (`cp-switch-tee-floating-legs.md`), and the tile decks' operating points were
-found with the 1 GΩ bleeds only (`cp-leg-holds-vint.md`).
+Not made, because the gated pump moves the zero offset at tt and ff away from zero by 6 and 9 ps.
+The unused legs' leak goes only if their switches stop following UP and DN, so a change of that
+kind has to come with its own offset trim, and the pump bench over ten seeds and the whole-tile
+decks' CPU have to be run on it. Larger bleeds would take the code-15 part from about 2 nA to a
+tenth of that, but the idle leak holds would then need about 50 µs to settle
+(`cp-switch-tee-floating-legs.md`), and the tile decks' operating points were found with the
+1 GΩ bleeds only (`cp-leg-holds-vint.md`).
