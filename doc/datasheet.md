@@ -437,8 +437,9 @@ whose drain currents are saved and subtracted. The pump's pulses and the recover
 legs after them are its own charge at zero error, which belongs to the zero offset (see Integral
 pump matching), and capacitive currents cancel over the cycle. The figure is the mean of the last
 8 cycles, and the bench fails where it differs from the 8 before by more than 10 pA or 1%. The
-idle reading that the row used to hold is still printed (`vint_leak_idle_na`): VINT held for 5 µs
-at each of 11 levels with UP and DN off. From `signoff sim signoff/tileclk.toml vpre --corner X`
+runs take a 100 ps maximum step, and at 20 ps the reading moved by 5 pA or less (tt, code 15 at
+0.198 V and code 1 at 0.45 V, hand runs). The idle reading that the row used to hold is still
+printed (`vint_leak_idle_na`): VINT held for 5 µs at each of 11 levels with UP and DN off. From `signoff sim signoff/tileclk.toml vpre --corner X`
 on commit f54de42, schematic (a positive leak leaves CINT):
 
 | Leak out of CINT (nA) | tt | ss | ff |
@@ -456,7 +457,9 @@ legs, whose switches still follow UP and DN and pull their sw nodes towards a ra
 and at code 15 through the used legs' bleeds. The same reading at the points' codes and the
 4 GHz point's VINT and VPRE code (hand runs) gives 0.94 and 0.90 nA at tt (codes 9 and 10,
 0.398 V), 4.55 and 1.06 nA at ss (codes 14 and 15, 0.393 V) and 1.00 and 1.23 nA at ff (codes 8
-and 9, 0.436 V). The pump has not been changed for it (`cp-leak-in-lock.md`). The bench runs its
+and 9, 0.436 V). A pump whose unused legs' switches stay off took the leak under 1 nA in hand
+runs, but moved the zero offset by 6 and 9 ps at tt and ff, so the pump has not been changed
+(`cp-leak-in-lock.md`). The bench runs its
 four leak decks two at a time, and took 178, 174 and 181 s of CPU at tt, ss and ff in the runs
 of commit a72dd67, which repeat every figure above, beside other runs with the machine's load at
 6 to 8 on its 8 cores. It took 34 s a corner with the idle reading alone, on a quiet machine.
