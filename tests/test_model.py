@@ -261,6 +261,19 @@ def test_leak_droops_vint_at_i_over_cint_only_with_the_preset_off():
     assert tile.vint - 0.3 == pytest.approx(leak * 1000 * model.TREF / BLOCKS.cint, rel=1e-9)
 
 
+def test_leak_stays_out_of_the_locked_loop_whose_pump_offset_holds_it(setting):
+    # in lock the measured pump zero holds every charge on CINT, the leak's too
+    plain = settled(BLOCKS, setting)
+    leaking = settled(replace(BLOCKS, cint_leak=20e-9), setting)
+    assert leaking == pytest.approx(plain, abs=1e-15)
+
+    # the same leak with the PFD cleared drains CINT
+    tile = model.locked_tile(replace(BLOCKS, cint_leak=20e-9), N, setting)
+    start = tile.vint
+    model.run(tile, replace(model.closed_loop(N, setting), pfd_clr=1), 10)
+    assert start - tile.vint == pytest.approx(20e-9 * 10 * model.TREF / BLOCKS.cint, rel=1e-9)
+
+
 def test_ki_counts_cancel_a_leak(setting):
     # 30 nA droops VINT by about 12 mV over a count, half the 25.6 mV pump step of these blocks
     m_sel = N // 2 - 4

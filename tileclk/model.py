@@ -61,7 +61,7 @@ class Blocks:
     cint: float                   # F
     dac: np.ndarray               # V for each VPRE code
     dac_tau: float                # s, VINT settling through the preset switch
-    cint_leak: float = 0.0        # A drawn out of CINT while the preset is off
+    cint_leak: float = 0.0        # A drawn out of CINT while the preset is off and the PFD cleared
     # N -> s, error at which a PFD cycle leaves no charge on CINT, at the point's ICP code and lock VINT
     pump_offset: dict = field(default_factory=lambda: {n: 0.0 for n in POINTS})
     corner: str = "nominal"
@@ -316,7 +316,9 @@ class Tile:
         if ctrl.preset:
             target = blocks.dac[ctrl.vpre] + self.preset_offset
             self.vint = target + (self.vint - target) * math.exp(-TREF / blocks.dac_tau)
-        else:
+        elif not pumping:
+            # While the PFD runs, what leaks in lock is part of the pump's charge at zero error,
+            # which its measured offset holds, so the idle leak drains CINT only here.
             self.vint -= blocks.cint_leak * TREF / blocks.cint
 
         # events in this period: (time, kind, value)
