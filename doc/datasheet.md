@@ -132,9 +132,10 @@ figures and the loop figures are model figures on them.
 | ff, 14 | 2 | 51 | 8 | 6.021 | 0.1738 | 0.01017 | 10.195 | 67.87 | 0.4232 | −2.67 | −2.41 |
 | ff, 16 | 1 | 54 | 9 | 5.127 | 0.1804 | 0.01063 | 10.555 | 68.12 | 0.4368 | −2.26 | −2.02 |
 
-The static error is DIV minus REF where the model settles in lock. It is the pump's zero
-offset plus the error whose pump charge makes up for the leak over one REF period, 0.04 to
-0.27 ps. The THCP then drives a pulse of Kp times the distance between its zero and the
+The static error is DIV minus REF where the model settles in lock. The figures in the table
+were taken while the model still drained the idle leak in lock, which put the static error 0.04
+to 0.27 ps past the pump's zero offset. The model now holds the leak in lock through the offset
+alone (Preset DAC, below), so the static error is the pump's zero offset. The THCP then drives a pulse of Kp times the distance between its zero and the
 pump's in every cycle, and that pulse sets the spur. At 4 GHz the distance is 0.06 ps at tt,
 17.30 ps at ss and −10.90 ps at ff, where the model used to hold −0.61, 13.07 and −7.88 ps.
 
@@ -504,9 +505,11 @@ four leak decks two at a time, and took 178, 174 and 181 s of CPU at tt, ss and 
 of commit a72dd67, which repeat every figure above, beside other runs with the machine's load at
 6 to 8 on its 8 cores. It took 34 s a corner with the idle reading alone, on a quiet machine.
 
-The logic's Ki counts cancel what leaks. The model bench runs the same reading at each point's
-ICP and VPRE codes and lock VINT, and puts the largest leak into the model's tile. That has not
-been run in a model bench yet.
+The logic's Ki counts cancel what leaks. The model's tile drains CINT by the idle leak only
+while the PFD is cleared, as in those counts. In lock, what leaks is part of the pump's charge
+at zero error, and the zero offset that the model bench measures at each point's code and lock
+VINT takes in the whole charge of a PFD cycle, so the model holds the leak in lock through that
+offset and does not drain it a second time.
 
 The DAC's enable used to be PRE itself, so at PRE's fall the DAC pulled VPRE to 0 V within 70 ps
 while the T-switch, whose NMOS gates sit behind a second inverter, was still half on, and VINT
