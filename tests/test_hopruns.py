@@ -16,23 +16,18 @@ OLD = model.Setting(band=9, vpre=42, icp=8)
 NEW = model.Setting(band=6, vpre=21, icp=8)
 
 
-# top level without the idle blocks
+# hop deck
 
-def test_hop_top_drops_the_idle_blocks_and_holds_the_pump():
-    text = hopruns.hop_top()
-    assert re.search(r"^\.subckt tileclk_hop\b", text, re.M)
-    assert not re.search(r"^x(pfd|thcp)\s", text, re.M)
-    assert re.search(r"^xcp VSS VDD VSS VDD ", text, re.M)
-    for name in ("xring", "xv2i", "xvpre", "xbias", "xdiv2", "xdivm", "xoutbuf"):
-        assert re.search(rf"^{name}\s", text, re.M)
-
-
-def test_hop_top_refuses_a_top_level_it_cannot_read(monkeypatch, tmp_path):
-    (tmp_path / "spice").mkdir()
-    (tmp_path / "spice" / "tileclk.sp").write_text(".subckt tileclk A B\nxring A B ring\n.ends tileclk\n")
-    monkeypatch.setattr(hopruns.loopruns, "ROOT", tmp_path)
-    with pytest.raises(SimulationError):
-        hopruns.hop_top()
+def test_hop_deck_runs_the_whole_tile_through_the_closing():
+    where = {"vdd": 0.7, "name": "tt", "header": "header.spice", "netlist": "cells.spice"}
+    old, new = model.Setting(band=9, vpre=42, icp=7), model.Setting(band=6, vpre=21, icp=11)
+    text, times, t_stop = hopruns.hop_deck(where, {}, np.linspace(0.2, 0.45, 64), old, new, 10, 14, "hop.txt")
+    assert re.search(r"^xtile .* tileclk$", text, re.M)
+    assert not re.search(r"tileclk_hop", text)
+    # at least CLOSING REF cycles past the release, and the last DIV edge inside the run
+    assert t_stop - times["release"] >= hopruns.CLOSING * model.TREF
+    assert t_stop == pytest.approx(times["first_ref"] + (hopruns.CLOSING - 1) * model.TREF + hopruns.LAST_DIV_MARGIN)
+    assert re.search(rf"^\.tran 0\.5p {t_stop:.9g} 0 2e-12$", text, re.M)
 
 
 # control timeline
@@ -54,6 +49,18 @@ def test_upward_hop_closes_bits_a_cycle_before_the_hold_and_opens_them_with_it()
     assert timing["div_rst"][1][1:] == [times["hold"], times["release"]]
     # M from 1 to 3
     assert timing["m1"] == (0, [times["hold"]]) and timing["m0"] == (1, [])
+    # ICP stays at the old point's code until the hold
+    assert all(timing[f"icp{bit}"] == (OLD.icp >> bit & 1, []) for bit in range(4))
+
+
+def test_icp_code_moves_to_the_new_point_with_the_hold():
+    old, new = model.Setting(band=9, vpre=42, icp=9), model.Setting(band=6, vpre=21, icp=12)
+    timing, times = hopruns.timeline(old, new, 10, 14)
+    # 1001 to 1100
+    assert timing["icp3"] == (1, [])
+    assert timing["icp2"] == (0, [times["hold"]])
+    assert timing["icp1"] == (0, [])
+    assert timing["icp0"] == (1, [times["hold"]])
 
 
 def test_upward_hop_that_only_opens_bits_changes_with_the_hold():
@@ -112,16 +119,22 @@ def test_shortest_period_against_its_reference():
     assert at == pytest.approx(edges[12])
 
 
-def test_shortest_period_keeps_to_the_hop_and_to_after():
+def test_shortest_period_starts_with_the_hop_and_runs_to_the_end():
     new = model.TREF / 14
-    periods = [0.5 * new] * 3 + [new] * 13 + [0.5 * new] * 3
+    periods = [0.5 * new] * 3 + [new] * 13
     edges = periods_to_edges(periods, start=1e-9 - 3 * 0.5 * new - 1e-12)
-    times = dict(TIMES, release=edges[16] + 1e-12)
-    assert hopruns.shortest_period(edges, times, new)[0] == pytest.approx(100.0)
-    periods[6] = 0.8 * new
+    assert hopruns.shortest_period(edges, TIMES, new)[0] == pytest.approx(100.0)
+    # a short period after the release counts, the last one of the run too
+    periods[-1] = 0.8 * new
     edges = periods_to_edges(periods, start=edges[0])
-    assert hopruns.shortest_period(edges, times, new)[0] == pytest.approx(80.0)
-    assert hopruns.shortest_period(edges, times, new, after=edges[7])[0] == pytest.approx(100.0)
+    assert edges[-1] > TIMES["release"]
+    shortest, at = hopruns.shortest_period(edges, TIMES, new)
+    assert shortest == pytest.approx(80.0)
+    assert at == pytest.approx(edges[-2])
+    periods[6] = 0.7 * new
+    edges = periods_to_edges(periods, start=edges[0])
+    assert hopruns.shortest_period(edges, TIMES, new)[0] == pytest.approx(70.0)
+    assert hopruns.shortest_period(edges, TIMES, new, after=edges[7])[0] == pytest.approx(80.0)
 
 
 def test_shortest_period_refuses_too_few_or_backward_edges():
@@ -129,7 +142,7 @@ def test_shortest_period_refuses_too_few_or_backward_edges():
     with pytest.raises(measure.MeasureError):
         hopruns.shortest_period(np.array([0.0, 1e-9]), TIMES, new)
     with pytest.raises(measure.MeasureError):
-        hopruns.shortest_period(np.array([5e-9, 5.2e-9, 5.4e-9, 5.6e-9]), TIMES, new)
+        hopruns.shortest_period(np.array([0.2e-9, 0.4e-9, 0.6e-9, 0.8e-9]), TIMES, new)
     edges = periods_to_edges([new] * 16)
     edges[6], edges[7] = edges[7], edges[6]
     with pytest.raises(measure.MeasureError):
@@ -202,3 +215,41 @@ def test_restart_refuses_missing_edges():
     # a counter that would have started well before the release
     with pytest.raises(measure.MeasureError):
         hopruns.restart(div, ref, ck, 10.5e-9, ref[3], 7)
+
+
+# errors after the release
+
+def test_closing_errors_pair_each_ref_edge_with_its_div_edge():
+    ref = 1e-9 + model.TREF * np.arange(20)
+    wanted = np.array([55e-12, 40e-12, 20e-12, -5e-12, -12e-12, 3e-12, 1e-12, 0.5e-12])
+    div = np.concatenate((ref[2:8] - 1.3e-9, ref[10:18] + wanted))
+    errors = hopruns.closing_errors(div, ref, ref[10] + 2e-12, 8)
+    assert errors == pytest.approx(wanted, abs=1e-15)
+    # a DIV edge ahead of its REF edge reads negative
+    assert hopruns.closing_errors(div, ref, ref[13], 2)[0] == pytest.approx(-5e-12, abs=1e-15)
+
+
+def test_closing_errors_refuse_a_missing_or_shared_div_edge():
+    ref = 1e-9 + model.TREF * np.arange(20)
+    div = ref[10:18] + 30e-12
+    with pytest.raises(measure.MeasureError):
+        hopruns.closing_errors(np.delete(div, 4), ref, ref[10], 8)
+    with pytest.raises(measure.MeasureError):
+        hopruns.closing_errors(div, ref[:14], ref[10], 8)
+    with pytest.raises(measure.MeasureError):
+        hopruns.closing_errors(div, ref, ref[10] + 1.5e-9, 8)
+    with pytest.raises(measure.MeasureError):
+        hopruns.closing_errors(div[::-1], ref, ref[10], 8)
+
+
+def test_model_errors_start_from_the_run_first_error():
+    blocks = model.Blocks.nominal()
+    settings = {n: model.calibrate(blocks, n) for n in (10, 14)}
+    free = model.hop_errors(blocks, [settings.get(n) for n in model.POINTS], 1, 3, 8)
+    for late in (30e-12, -20e-12):
+        measured = free + late
+        errors, restart = hopruns.model_errors(blocks, settings, "up", measured)
+        assert errors[0] == pytest.approx(measured[0], abs=hopruns.RESTART_TOLERANCE)
+        # a DIV2 period at 3.5 GHz is 571 ps
+        assert restart == pytest.approx(late / (2 * model.TREF / 14), rel=0.1)
+    assert hopruns.model_errors(blocks, settings, "up", free)[1] == pytest.approx(0.0, abs=1e-3)

@@ -309,3 +309,16 @@ def test_late_restart_shortens_the_hop_period_and_the_sweep_finds_it():
     assert case[0] == 1.0
     assert shortest <= late
     assert 0 < settle < 2e-6
+
+
+def test_hop_errors_move_with_the_restart_and_close_on_the_new_point():
+    settings = [model.calibrate(BLOCKS, n) for n in model.POINTS]
+    on_time = model.hop_errors(BLOCKS, settings, 1, 3, 40)
+    late = model.hop_errors(BLOCKS, settings, 1, 3, 40, restart=0.25)
+    # a quarter of a DIV2 period at 3.5 GHz is 143 ps, and the first edge has seen no pulse yet
+    assert late[0] - on_time[0] == pytest.approx(0.25 * 2 * model.TREF / 14, rel=0.02)
+    # the loop takes the late edge back towards REF
+    assert abs(late[-1]) < 0.2 * abs(late[0])
+    assert np.all(np.abs(np.diff(late[:6])) > 0)
+    with pytest.raises(model.ModelError):
+        model.hop_errors(BLOCKS, settings, 1, 3, 0)

@@ -662,14 +662,13 @@ def hop_bands(old, new, downward):
     return [old] * (PRESET_WAIT + 1 - len(steps)) + steps
 
 
-def hop(blocks, settings, start, end, cycles=1000, restart=0.0, preset_error=0.0):
-    """Hop from point start to point end (indices of POINTS) with the logic's sequence.
+def hop_edges(blocks, settings, start, end, cycles=1000, restart=0.0, preset_error=0.0):
+    """DIV edges of a hop from point start to point end (indices of POINTS) with the logic's sequence.
 
     restart is the share of a DIV2 period by which the first DIV edge after the divider's
     release comes late (negative for early), and preset_error the new point's preset off its
-    code, in code steps. Returns the settling time to 100 ppm from the hop request (s), the
-    shortest ring period against the faster point's period (percent), and the per-cycle DIV
-    frequency trace.
+    code, in code steps. The edges are in seconds from the REF edge that starts the hop, and
+    only those after the release are returned, with the shortest ring period of the hop (s).
     """
     n_from, n_to = POINTS[start], POINTS[end]
     old, new = settings[start], settings[end]
@@ -677,7 +676,6 @@ def hop(blocks, settings, start, end, cycles=1000, restart=0.0, preset_error=0.0
     ctrl = closed_loop(n_from, old)
     for _ in range(200):
         tile.cycle(ctrl)
-    faster = max(n_from, n_to) / TREF
     tile.restart_lag = 2 * restart
     tile.preset_offset = preset_error * code_step(blocks, new.vpre)
 
@@ -693,8 +691,22 @@ def hop(blocks, settings, start, end, cycles=1000, restart=0.0, preset_error=0.0
     for k, step in enumerate(sequence):
         edges += [k * TREF + t for t in tile.cycle(step)]
         shortest = min(shortest, tile.min_period)
-    release = (PRESET_WAIT + 1) * TREF
-    edges = np.array([t for t in edges if t > release])
+    return np.array([t for t in edges if t > HOP_RELEASE]), shortest
+
+
+# the REF edge of the hop's divider release, from the REF edge that starts the hop
+HOP_RELEASE = (PRESET_WAIT + 1) * TREF
+
+
+def hop(blocks, settings, start, end, cycles=1000, restart=0.0, preset_error=0.0):
+    """Hop from point start to point end (indices of POINTS) with the logic's sequence.
+
+    restart and preset_error are as in hop_edges. Returns the settling time to 100 ppm from the
+    hop request (s), the shortest ring period against the faster point's period (percent), and
+    the per-cycle DIV frequency trace.
+    """
+    n_from, n_to = POINTS[start], POINTS[end]
+    edges, shortest = hop_edges(blocks, settings, start, end, cycles, restart, preset_error)
     if edges.size < 10:
         raise ModelError("no DIV edges after the hop")
     frequency = n_to / np.diff(edges)
@@ -703,7 +715,19 @@ def hop(blocks, settings, start, end, cycles=1000, restart=0.0, preset_error=0.0
     if outside.size and outside[-1] == error.size - 1:
         raise ModelError("the hop has not settled by the end of the run")
     settle = edges[outside[-1] + 1] if outside.size else edges[0]
-    return settle, 100 * shortest * faster, frequency
+    return settle, 100 * shortest * max(n_from, n_to) / TREF, frequency
+
+
+def hop_errors(blocks, settings, start, end, cycles, restart=0.0):
+    """e[k], DIV minus REF, of the first cycles REF edges after the hop's release, each with its nearest DIV edge."""
+    if cycles < 1:
+        raise ModelError(f"{cycles} cycles of e[k] asked for")
+    edges, _ = hop_edges(blocks, settings, start, end, cycles + 2, restart)
+    ref = HOP_RELEASE + TREF * np.arange(1, cycles + 1)
+    if edges.size < cycles:
+        raise ModelError(f"{edges.size} DIV edges after the hop's release, {cycles} wanted")
+    nearest = np.abs(edges[None, :] - ref[:, None]).argmin(axis=1)
+    return edges[nearest] - ref
 
 
 def worst_hop(cases):
