@@ -2,6 +2,7 @@
 """Hop bench: the whole tile on transistors through the logic's hops and the closing, every CLK period read."""
 
 import csv
+import pickle
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -108,6 +109,9 @@ def main():
     # two ngspice at a time
     with ThreadPoolExecutor(max_workers=2) as pool:
         settings, figures = codes(bench, pool)
+        # the measured blocks and codes stay in the run folder, so the model can be run on them again
+        with open(bench.folder / "hop_blocks.pickle", "wb") as kept:
+            pickle.dump((settings, figures), kept)
         for n, setting in sorted(settings.items()):
             print(f"n{n}_band = {setting.band}")
             print(f"n{n}_vpre = {setting.vpre}")

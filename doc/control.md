@@ -372,11 +372,12 @@ figures are the ones in the table above.
 | band changes that close and open bits on one edge with the ring enabled, from reset through both hops | 0 |
 
 The model sees only the band tables, so these periods cannot show the kick of a closing bit.
-The hop bench therefore runs the open-loop tile on transistors through the logic's 2.0 to
-2.5 GHz hop as well, with the band bits moved cycle by cycle as above, and reads every CLK
-period from the running old point to the divider's release. In `signoff sim
-signoff/tileclk.toml hop` runs at each corner on commit c2859dd (schematic), no period of that
-hop came below the 2.5 GHz period:
+The hop bench therefore runs the tile on transistors through the logic's 2.0 to 2.5 GHz hop as
+well, with the band bits moved cycle by cycle as above, and reads every CLK period. It now runs
+the whole tile on through 8 REF cycles of the closed loop after the divider's release (the
+datasheet, Hop on transistors). In `signoff sim signoff/tileclk.toml hop` runs at each corner on
+commit c2859dd (schematic), when the bench still stopped at the release with the loop open, no
+period of that hop came below the 2.5 GHz period:
 
 | Corner | Band codes | Shortest period against 2.5 GHz |
 |---|---|---|
