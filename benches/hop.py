@@ -91,6 +91,12 @@ def against_model(bench, name, measured, settings, figures):
     """e[k] of the run beside the model's at the run's restart, as lines and a table in the run folder."""
     modelled, restart = hops.model_errors(figures, settings, name, measured)
     share = model.agreement(modelled, measured, measured[0])
+
+    # the whole closing at that restart, which goes on well past the end of the deck
+    n_old, n_new = hops.HOPS[name]
+    points = [settings.get(n) for n in model.POINTS]
+    settle, shortest, _ = model.hop(figures, points, model.POINTS.index(n_old), model.POINTS.index(n_new),
+                                    restart=restart)
     with open(bench.folder / f"hop_{name}_errors.csv", "w", newline="") as table:
         writer = csv.writer(table)
         writer.writerow(["cycle", "run_ps", "model_ps"])
@@ -99,7 +105,8 @@ def against_model(bench, name, measured, settings, figures):
     lines = []
     for k, (run, fit) in enumerate(zip(measured, modelled)):
         lines += [f"hop_{name}_e{k}_ps = {run * 1e12:.2f}", f"hop_{name}_model_e{k}_ps = {fit * 1e12:.2f}"]
-    return lines + [f"hop_{name}_model_restart_div2 = {restart:.3f}", f"hop_{name}_model_error_pct = {share:.1f}"]
+    return lines + [f"hop_{name}_model_restart_div2 = {restart:.3f}", f"hop_{name}_model_error_pct = {share:.1f}",
+                    f"hop_{name}_model_min_period_pct = {shortest:.3f}", f"hop_{name}_model_settle_us = {settle * 1e6:.3f}"]
 
 
 def main():
