@@ -280,37 +280,84 @@ figure, is a listed miss (`doc/control.md`, Inner VPRE limits).
 
 ## Hop on transistors
 
-The hop bench runs the tile that is active while the loop is open (bias, DAC and preset switch on
-CINT, V2I, ring, dividers and the output buffer into 30 fF; the PFD held clear and the THCP off
-are left out) through the logic's hop sequence from 2.5 and from 4.0 to 3.5 GHz and from 2.0 to
-2.5 GHz, from the running old point to the first DIV edge after the divider's release, and reads
-every CLK period. The band bits move as the logic moves them: the bits that close first, with
-the code at the OR of the old and new codes, and the bits that open one REF period later. The
-codes come from the logic's rule on ring and DAC runs of the same bench. Figures from the hop
-bench in the CI run named in the README (schematic).
+The hop bench runs the whole tile on transistors, every block of the top level with the output
+buffer into 30 fF, through the logic's hop sequence from 2.5 and from 4.0 to 3.5 GHz and from
+2.0 to 2.5 GHz. Each deck starts at the running old point with the loop open and goes on for 8
+REF cycles of the closed loop after the divider's release, to just after the eighth DIV edge.
+The control inputs move as the logic moves them (`doc/control.md`, Hops). The new VPRE code and
+the preset come in the first cycle, the band bits that close go one REF period before those that
+open, M and the new point's ICP code come with the counter held, and the divider, the PFD clear,
+the preset and the loop enable all move on the release edge. The bench reads every CLK period
+from the hop's first cycle to the end of the run, and the error e[k] (DIV minus REF) at each of
+the 8 REF edges after the release.
+
+The band and VPRE codes come from the logic's rule on ring and DAC runs of the same bench, and
+the ICP codes from the calibration rule (`model.calibrate`) on the pump measured at the corner.
+The bench also measures the PFD, the THCP at the DIV2 leads of 3.5 and 2.5 GHz, the ring's share
+of IPROP at both new points and the CINT leak, and runs the model's hop on those figures. The
+model's divider restart is set so that its first error equals the run's, and the bench gives
+that restart, the largest difference of e[k] over the 8 cycles as a share of the first error,
+and the model's shortest period and settling over the whole closing. The per-cycle values are in
+`hop_NAME_errors.csv` in the run folder.
+
+The figures come from `signoff sim signoff/tileclk.toml hop --corner X` (schematic), tt on
+commit acf6f70 and ss and ff on commit 5e889c8. The bench of commit 5e889c8 does not print the
+model's shortest period and settling, so those two lines at ss and ff come from the same model
+code run again on the blocks that the run kept (`hop_blocks.pickle`).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| codes at 2.0, 2.5, 3.5 and 4.0 GHz (band, VPRE) | 9,53 / 6,53 / 2,53 / 0,50 | 8,54 / 5,48 / 1,45 / 0,55 | 11,53 / 7,52 / 2,51 / 1,54 |
-| hop up to 3.5 GHz, shortest period against 3.5 GHz (%) | 100.34 | 99.78 | 99.79 |
-| hop down to 3.5 GHz, shortest period against 4.0 GHz (%) | 106.22 | 102.36 | 105.60 |
-| hop down to 3.5 GHz, shortest period against 3.5 GHz (%) | 100.36 | 94.23 | 99.12 |
-| hop 2.0 to 2.5 GHz, shortest period against 2.5 GHz (%) | 100.26 | 100.10 | 100.38 |
-| hop up, new band at the old preset against 3.5 GHz (%) | 99.69 | 101.97 | 101.90 |
-| first DIV edge after the release, latest (share of a DIV2 period) | 0.222 | 0.196 | 0.179 |
-| bench CPU (s) | 1115.6 | 1093.4 | 1080.1 |
+| codes at 2.0, 2.5, 3.5 and 4.0 GHz (band, VPRE, ICP) | 9,53,9 / 6,53,9 / 2,53,10 / 0,50,10 | 8,54,15 / 5,48,14 / 1,45,14 / 0,55,15 | 11,53,8 / 7,52,8 / 2,51,8 / 1,54,9 |
+| hop up, shortest period against 3.5 GHz (%) | 99.869 | 99.417 | 99.785 |
+| hop down, shortest period against 4.0 GHz (%) | 106.224 | 102.367 | 105.615 |
+| hop down, shortest period after the band change against 3.5 GHz (%) | 100.317 | 94.229 | 99.129 |
+| hop 2.0 to 2.5 GHz, shortest period against 2.5 GHz (%) | 99.804 | 100.104 | 99.690 |
+| shortest period after the release against the new point, up, down, 2.0 to 2.5 GHz (%) | 99.869, 100.317, 99.804 | 99.417, 99.652, 100.261 | 99.796, 99.798, 99.690 |
+| first error e[0], up, down, 2.0 to 2.5 GHz (ps) | −9.9, −168.9, 13.7 | 56.7, 15.3, −385.1 | −252.4, −348.6, 44.0 |
+| first DIV edge after the release, latest (share of a DIV2 period) | 0.224 | 0.199 | 0.181 |
+| model's restart at the run's first error, up, down, 2.0 to 2.5 GHz (DIV2 periods) | −0.039, −0.316, 0.003 | 0.115, 0.043, −0.491 | −0.428, −0.597, 0.035 |
+| largest e[k] difference against the model, share of e[0], up, down, 2.0 to 2.5 GHz (%) | 64.9, 17.0, 52.3 | 12.7, 81.3, 9.7 | 14.6, 12.8, 12.6 |
+| model's shortest period over the whole closing, up, 2.0 to 2.5 GHz (%) | 99.74, 99.75 | 99.45, 99.39 | 99.80, 99.66 |
+| model's settling to 100 ppm, up, down, 2.0 to 2.5 GHz (µs) | 0.220, 0.252, 0.216 | 0.336, 0.320, 0.360 | 0.264, 0.272, 0.216 |
+| bench CPU (s): bias and pump levels, codes, blocks, up, down, 2.0 to 2.5 GHz deck, cpu_s | 64.7, 141.3, 137.8, 313.0, 326.3, 320.8, 1303.9 | 52.6, 102.6, 162.4, 354.1, 355.8, 342.4, 1369.9 | 53.7, 118.5, 153.1, 362.7, 357.4, 351.0, 1396.4 |
 
-The 2.0 to 2.5 GHz hop closes some bank bits and opens others at every corner (9, 15, 6 at tt,
-8, 13, 5 at ss and 11, 15, 7 at ff, with the OR code for one REF period), and at ff the downward
-hop does too (1, 3, 2). In one edge such a change gave one period of 91.1% in hand runs of the
-ring, V2I and div2 (`doc/failures/hop-band-code-two-bits.md`). The row `hop_period_transistor`
-holds the shortest period against the faster point's, as the model's row does. On the downward
-hop at ss the first periods at the new band are 94.2% of the 3.5 GHz period, because the logic
-moves to the slower band first while VINT still sits 10 codes above the new code, and they
-lengthen smoothly as VINT falls. On the upward hop the new band at the old preset would run 2%
-fast at ss and ff, but VINT is within 0.014 codes of the new code when the band changes. The
-bench takes about 18 CPU minutes a corner in CI, against the 5 that a new bench may take
-(`hop_cpu` in `signoff/pending`, `doc/failures/hop-bench-cpu-three-hops.md`).
+Both rows are met at every corner. No period shorter than its neighbours showed at a band step
+or at the release, and none after the release came under 99.4% of the new point's period, so the
+closing needed no change to the tile or the logic. Where the run ends the loop is still taking
+back the phase that the preset's frequency error built up, and periods still shorten, but the
+model at the run's restart puts the shortest period of the whole closing on the upward and 2.0
+to 2.5 GHz hops at 99.39 to 99.80% of the new point's, within 0.8 points of what the runs read.
+On the downward hop at ss the first periods at the new band are 94.2% of the 3.5 GHz period,
+because the logic moves to the slower band first while VINT still sits 10 codes above the new
+code, and they lengthen smoothly as VINT falls. The row holds the shortest period against the
+faster point's, as the model's row does.
+
+The first error follows the ring's phase at the release, because the counter starts on the first
+DIV2 edge after DIV_RST falls, so it spans about one DIV2 period between hops and corners (−385
+to +57 ps) while its latest landing stays at 0.16 to 0.22 of a DIV2 period. The upward hop at
+ss, the case of the design review's DR-31, lands 56.7 ps late:
+
+| k | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| e[k], run (ps) | 56.7 | 42.2 | 29.0 | 16.9 | 5.5 | −4.7 | −13.5 | −21.1 |
+| e[k], model (ps) | 56.7 | 47.6 | 32.0 | 17.6 | 4.3 | −7.8 | −18.6 | −28.3 |
+
+The model takes the THCP's first sample after a divider restart as void, because the ramp sits
+at the rail while the divider is held, but on transistors the THCP acts on that sample at least
+in part. Run again with that sample counted, the model follows every hop at ff and the 2.0 to
+2.5 GHz hop at ss within 2.1 to 5.5% of the first error, against 9.7 to 14.6% as built, and the
+downward hop at tt within 8.7% against 17.0%, while the upward and downward hops at ss follow
+the model as built more closely (12.7 against 17.6% and 81.3 against 89.2%). The model is left
+as it is until the THCP's first sample has been read on the block
+(`doc/failures/hop-model-first-sample.md`). The large shares at tt and on the downward hop at ss
+come from small first errors (−9.9, 13.7 and 15.3 ps), where a frequency difference of about
+0.05% between the ring tables and the run adds 2 ps a cycle.
+
+The bench takes 1304 to 1396 CPU seconds a corner in these runs, which other benches loaded (ss
+and ff side by side), against the 8 minutes it may take alone. Each whole-tile deck costs about
+2.5 times the open-loop deck it replaced (313.0 against 117.4 s at tt, the latter a run of
+commit cb11d58 on the same machine), and the blocks for the ICP codes and the model add 124 to
+162 s (`doc/failures/hop-bench-cpu-closing.md`).
 
 ## Whole transistor loop (main job)
 

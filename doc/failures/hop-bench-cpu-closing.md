@@ -9,21 +9,27 @@ it may take.
 
 | Run | bias (s) | codes (s) | blocks (s) | hop up (s) | hop down (s) | 2.0 to 2.5 GHz (s) | cpu_s |
 |---|---|---|---|---|---|---|---|
-| commit cb11d58, deck to the release | 50.1 | 81.4 | | 117.4 | 121.5 | 113.3 | 483.7 |
-| commit 718e90f, deck through the closing | 55.1 | 95.5 | 123.9 | 303.9 | 308.8 | 333.4 | 1220.7 |
+| tt, commit cb11d58, deck to the release | 50.2 | 81.4 | | 117.4 | 121.5 | 113.3 | 483.7 |
+| tt, commit 718e90f, deck through the closing | 55.2 | 95.5 | 123.9 | 303.9 | 308.8 | 333.4 | 1220.7 |
+| tt, commit acf6f70 | 64.7 | 141.3 | 137.8 | 313.0 | 326.3 | 320.8 | 1303.9 |
+| ss, commit 5e889c8 | 52.6 | 102.6 | 162.4 | 354.1 | 355.8 | 342.4 | 1369.9 |
+| ff, commit 5e889c8 | 53.7 | 118.5 | 153.1 | 362.7 | 357.4 | 351.0 | 1396.4 |
 
-Both are `signoff sim signoff/tileclk.toml hop --corner tt` runs (schematic) on a machine that
-other benches kept busy, the second with a load of 5 to 9 on 8 cores, so both cost more than
-alone. The first run took about what the CI run of the same commit took alone (454 to 470 s),
-so the load mainly inflates the second. The `pump_levels` part (0.1 s) is left out of the table.
+All are `signoff sim signoff/tileclk.toml hop --corner X` runs (schematic) on a machine that
+other benches kept busy, with ss and ff side by side, so all cost more than alone. The bias
+column holds the pump-levels run too (0.1 to 0.3 s), so each row adds up to its `cpu_s`. The
+first run took about what the CI run of the same commit took alone (454 to 470 s), and the
+others ran under a load of 5 to 17 on 8 cores. Commits 718e90f, 5e889c8 and acf6f70 run the
+same decks and blocks.
 
 ## Cause
 A hop deck now holds the whole tile, 601 transistors against 419 without the PFD and THCP, for
 69.6 ns against 41.6 ns, at the 2 ps maximum step. Its CPU goes with devices times simulated
-time, so each deck costs 2.4 times what it did, about 270 s alone at tt. The three decks alone
-are then about 800 s. The blocks cost about 120 s, of which the four THCP decks take about
-95 s and the PFD-and-pump deck about 29 s, and the OR band of the mixed change (band 15 at tt)
-adds two ring runs to the codes.
+time, so each deck costs about 2.4 times what it did. The first run above cost about what CI
+did alone, so a deck through the closing takes about 280 s alone at tt, and the three decks
+alone about 850 s. The blocks cost 124 to 162 s in these runs. By the wall times of the tt run
+of commit 718e90f, the four THCP decks take about 95 s of that and the PFD-and-pump deck about
+29 s. The OR band of the mixed change (band 15 at tt) adds two ring runs to the codes.
 
 ## What was tried
 To drop the 0.7 µs bias run, the bias cell was solved as an operating point with its
@@ -37,5 +43,5 @@ back over the bias loop's recovery of about 400 ns, all through the deck, so the
 No saving outside the decks brings the bench near 480 s. A longer maximum step was not tried
 again here, because at 3 ps two of the three decks at ff stopped on a short time step
 (doc/failures/hop-bench-cpu-three-hops.md). The choices left are the closing on fewer hops
-(the upward hop, where the restart lands latest, and the mixed change), or a budget for this
-bench that covers three whole-tile decks.
+(the upward hop of DR-31 and the mixed change), or a budget for this bench that covers three
+whole-tile decks.
