@@ -23,7 +23,7 @@ RUNS = {
     "loop.settle_ki_error_pct": "loop bench, settling run against the model",
     "loop.model_error_pct": "loop bench, model against the settling run, its frequency step and the transistor run",
     "loop": "loop bench, transistor run started in lock, schematic",
-    "hop": "hop bench, open-loop tile through the logic's hops, schematic",
+    "hop": "hop bench, whole tile through the logic's hops and the closing, schematic",
     "mismatch": "mismatch bench (not built)",
     "flow": "flow bench (not built)",
 }

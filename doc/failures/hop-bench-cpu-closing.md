@@ -39,9 +39,15 @@ the cells of the hop bench at commit cb11d58. It gave VBN = 0.32323 V and a sour
 resistor reads about 1.2% above its ideal value. VBN would then start 0.48 mV off and drift
 back over the bias loop's recovery of about 400 ns, all through the deck, so the bias run stays.
 
+The ff upward and downward decks of commit 5e889c8 were run again by hand at a 2.5 ps maximum
+step, side by side beside other benches. Both ran to the end (at 3 ps two of three ff decks
+had stopped on a short time step, doc/failures/hop-bench-cpu-three-hops.md). Every CLK period
+stayed within 0.25 ps of the 2 ps run (0.08 ps rms), but the phase drifted over the 37 ns
+before the release, so e[0] moved by 2.6 and 8.0 ps. The decks took 296.6 and 324.3 s against
+362.7 and 357.4 s at 2 ps in the bench run, which ran under a heavier load, so the step saves
+at most 9 to 18%. The decks stay at 2 ps.
+
 ## Next
-No saving outside the decks brings the bench near 480 s. A longer maximum step was not tried
-again here, because at 3 ps two of the three decks at ff stopped on a short time step
-(doc/failures/hop-bench-cpu-three-hops.md). The choices left are the closing on fewer hops
-(the upward hop of DR-31 and the mixed change), or a budget for this bench that covers three
-whole-tile decks.
+No saving outside the decks brings the bench near 480 s, and the step saves little. The choices
+left are the closing on fewer hops (the upward hop of DR-31 and the mixed change), or a budget
+for this bench that covers three whole-tile decks.
