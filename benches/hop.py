@@ -105,8 +105,10 @@ def against_model(bench, name, measured, settings, figures):
     lines = []
     for k, (run, fit) in enumerate(zip(measured, modelled)):
         lines += [f"hop_{name}_e{k}_ps = {run * 1e12:.2f}", f"hop_{name}_model_e{k}_ps = {fit * 1e12:.2f}"]
-    return lines + [f"hop_{name}_model_restart_div2 = {restart:.3f}", f"hop_{name}_model_error_pct = {share:.1f}",
-                    f"hop_{name}_model_min_period_pct = {shortest:.3f}", f"hop_{name}_model_settle_us = {settle * 1e6:.3f}"]
+    return lines + [f"hop_{name}_model_restart_div2 = {restart:.3f}",
+                    f"hop_{name}_model_error_pct = {share:.1f}",
+                    f"hop_{name}_model_min_period_pct = {shortest:.3f}",
+                    f"hop_{name}_model_settle_us = {settle * 1e6:.3f}"]
 
 
 def main():

@@ -30,7 +30,7 @@ LAST_DIV_MARGIN = 0.6e-9
 REFINE_RUNS = 3
 REFINE_SPACING = 3e-3
 
-# secant steps that place the model's first DIV edge after the release on the run's own
+# steps of the model's restart that bring its first DIV edge after the release onto the run's
 RESTART_FITS = 4
 RESTART_TOLERANCE = 0.05e-12
 
@@ -47,9 +47,9 @@ def point_codes(where, folder, cpu, vbn, points, dac):
     Each band that the search probes is measured at both inner preset limits when it asks for
     it, as the block characterisation does. Then a few runs near the point's lock VINT refine
     the chosen band's table until the code stays put, and every band that a hop passes through
-    is measured too. Returns the settings by N and the blocks,
-    whose THCP and pump figures are nominal and play no part in the band and VPRE rule. dac is
-    the DAC curve and its settling time constant, as blocks.dac gives them.
+    is measured too. Returns the settings by N and the blocks, whose THCP and pump figures are
+    nominal and play no part in the band and VPRE rule. dac is the DAC curve and its settling
+    time constant, as blocks.dac gives them.
     """
     volts, tau = dac
     table = {band: [] for band in range(model.BANDS)}
@@ -136,7 +136,10 @@ def closing_blocks(where, folder, cpu, levels, figures, settings, pool):
 
 
 def icp_codes(figures, settings):
-    """Every point's setting with the ICP code of the logic's rule on figures, which must give the same band and VPRE."""
+    """Every point's setting with the ICP code of the logic's rule on figures.
+
+    The rule must give the same band and VPRE code as the ring tables alone did.
+    """
     coded = {}
     for n, setting in settings.items():
         again = model.calibrate(figures, n)
