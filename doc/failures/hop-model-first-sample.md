@@ -36,9 +36,10 @@ frequency difference of about 0.05% between the ring tables and the run adds 2 p
 ## Cause
 The model holds that the THCP's ramp sits at the rail while the divider is held, so the first
 sample after a restart drives no pulse. The run shows a pulse on that sample at ff, with the
-first edge early or late, on the downward hop at tt and on the 2.0 to 2.5 GHz hop at ss. On the other two hops at ss the model as built
-follows the run more closely, so the pulse there is smaller or absent. The THCP has not been
-run on its own through a divider restart, so what sets the first sample is not known.
+first edge early or late, on the downward hop at tt and on the 2.0 to 2.5 GHz hop at ss. On the
+other two hops at ss the model as built follows the run more closely, so the pulse there is
+smaller or absent. The THCP has not been run on its own through a divider restart, so what sets
+the first sample is not known.
 
 ## Fix and next
 The model is unchanged. Its hop rows sweep the restart phase and the preset error and keep a
