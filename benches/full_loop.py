@@ -10,9 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tileclk import measure, model, spice  # noqa: E402
 from tileclk import loopruns as runs  # noqa: E402
-from tileclk.loopruns import T_COUNT, T_ENABLE, TARGET, TREF  # noqa: E402
+from tileclk.loopruns import TARGET, TREF  # noqa: E402
 
-PHASE_STEP = 100e-12
 RUN = 350e-9
 PROGRESS = 25e-9
 TAIL = 100e-9
@@ -64,20 +63,10 @@ def main():
     icp = runs.icp_code(f0, f1)
     say(f"band {band}, vpre {code}, icp {icp}: closing the loop for {RUN * 1e9:.0f} ns")
 
-    # place the phase step from the open-loop DIV edges
-    _, div_edges, ref_edges = bench.open_loop(band, vint, icp)
-    if len(div_edges) < 2 or len(ref_edges) < 1:
-        raise spice.SimulationError("the divider gave no second DIV edge after release")
-    shift = (ref_edges[0] + PHASE_STEP - div_edges[1]) % TREF
-    t_ref = div_edges[1] + shift - PHASE_STEP
-    t_loop = t_ref - TREF / 4
+    # close the loop with the phase step placed from the open-loop DIV edges
+    shift, t_loop = bench.closing(band, code, vint, icp)
     t_stop = t_loop + RUN
-
-    timing = {"en_ring": (0, [T_ENABLE + shift]), "div_rst": (1, [T_COUNT + shift]), "pre": (1, [t_loop]),
-              "pfd_clr": (1, [t_loop]), "en_loop": (0, [t_loop])}
-    body, initial = runs.tile_body(bench.where, band, vint, icp, timing, code)
-    text = runs.deck(bench.where, f"whole transistor loop, band {band}, vpre {code}, icp {icp}", body, t_stop,
-                     ["v(clk)", "v(ref)", "v(div)", "v(vint)", "i(vdd)"], "loop.txt", initial | bench.ics)
+    text = bench.whole(band, code, vint, icp, shift, t_loop, t_stop)
     print(f"band = {band}", flush=True)
     print(f"vpre_code = {code}", flush=True)
     print(f"icp_code = {icp}", flush=True)
@@ -89,8 +78,7 @@ def main():
     tail = measure.tail(t, TAIL, t_stop)
     clk_edges = bench.edges(t, clk)
     clk_edges = clk_edges[(clk_edges >= tail[0]) & (clk_edges <= tail[1])]
-    keep = t >= tail[0]
-    power = -np.trapezoid(supply[keep], t[keep]) / (t[keep][-1] - t[keep][0]) * bench.vdd
+    power = runs.supply_power(t, supply, tail, bench.vdd)
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"spur_dbc = {measure.spur_dbc(t, clk, TARGET, 1 / TREF, window=tail):.2f}")
     print(f"dj_pp_ps = {measure.dj_pp(clk_edges) * 1e12:.3f}")

@@ -9,7 +9,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-import loop  # noqa: E402
+import split_loop as loop  # noqa: E402
 from tileclk import model, spice  # noqa: E402
 
 BLOCKS = model.Blocks.nominal()

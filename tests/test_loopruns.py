@@ -129,6 +129,49 @@ def test_tile_deck_controls_and_preset():
     assert ".options method=trap klu" in text
 
 
+
+# Whole loop from the preset
+
+def test_closing_lands_the_first_div_edge_the_step_after_ref(tmp_path):
+    bench = loopruns.Bench(WHERE | {"dir": tmp_path})
+    asked = {}
+
+    def open_loop(band, vint, icp, shift=0.0, code=None):
+        asked.update(band=band, code=code, shift=shift)
+        return 4e9, np.array([7.03e-9, 11.03e-9, 15.03e-9]), np.array([1.02e-9, 5.02e-9, 9.02e-9])
+
+    bench.open_loop = open_loop
+    shift, t_loop = bench.closing(0, 50, 0.398, 10)
+    assert asked == {"band": 0, "code": 50, "shift": 0.0}
+    t_ref = t_loop + loopruns.TREF / 4
+    assert 11.03e-9 + shift - t_ref == pytest.approx(loopruns.PHASE_STEP, abs=1e-16)
+    assert (t_ref - 1.02e-9) / loopruns.TREF == pytest.approx(round((t_ref - 1.02e-9) / loopruns.TREF), abs=1e-9)
+    assert 0 <= shift < loopruns.TREF
+
+    # an early DIV edge is placed the same way
+    shift, t_loop = bench.closing(0, 50, 0.398, 10, error=-40e-12)
+    assert 11.03e-9 + shift - (t_loop + loopruns.TREF / 4) == pytest.approx(-40e-12, abs=1e-16)
+
+
+def test_closing_without_a_second_div_edge_fails(tmp_path):
+    bench = loopruns.Bench(WHERE | {"dir": tmp_path})
+    bench.open_loop = lambda *args, **kwargs: (4e9, np.array([7.03e-9]), np.array([1.02e-9]))
+    with pytest.raises(SimulationError):
+        bench.closing(0, 50, 0.398, 10)
+
+
+def test_whole_deck_holds_the_preset_until_the_close(tmp_path):
+    bench = loopruns.Bench(WHERE | {"dir": tmp_path})
+    text = bench.whole(0, 50, 0.398, 10, 0.4e-9, 9e-9, 200e-9, step=4e-12)
+    assert "vpre pre_s 0 pwl(0 0.7 9e-09 0.7 9.02e-09 0)" in text
+    assert "ven_loop en_loop_s 0 pwl(0 0 9e-09 0 9.02e-09 0.7)" in text
+    assert "ven_ring en_ring_s 0 pwl(0 0 7e-10 0 7.2e-10 0.7)" in text
+    # VPRE 50 is 110010
+    assert "vvpre5 vpre5_s 0 {vdd*1}\n" in text and "vvpre0 vpre0_s 0 {vdd*0}\n" in text
+    assert "v(xtile.vpre)=0.398000" in text
+    assert re.search(r"^\.tran 0\.5p 2e-07 0 4e-12$", text, re.M) and " uic" not in text
+    assert "wrdata loop.txt v(clk) v(ref) v(div) v(vint) i(vdd)" in text
+
 def test_settling_deck_includes_behavioural_ring():
     body, initial = loopruns.settling_body(WHERE, 5, 0.36, 9, {}, RING)
     text = loopruns.deck(WHERE, "settle", body, 20e-9, ["v(div)"], "out.txt", initial, step=5e-12,

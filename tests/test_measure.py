@@ -9,8 +9,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tileclk.measure import (MeasureError, crossings, cycle_counts, dj_pp, frequency, lock_time, loop_gains,
-                             phase_errors, slope,
-                             read_wave, spur_dbc, tail, tie)
+                             periodic_jitter, phase_errors, read_wave, settled_window, slope, spur_dbc, tail, tie)
 
 F_CARRIER = 4e9
 F_REF = 250e6
@@ -171,6 +170,99 @@ def test_tie_rejects_short_train():
     with pytest.raises(MeasureError):
         tie([0.0, 1e-10])
 
+
+
+# Reference-periodic pattern
+
+PATTERN = PS * np.array([0.4, 0.1, -0.3, -0.2, 0.0, 0.25, -0.1, -0.35, 0.05, 0.3, 0.0, -0.15, 0.2, -0.05, 0.1, -0.25])
+
+
+def locked_clock(cycles, pattern=PATTERN, tail_ps=0.0, start=20 * NS):
+    """CLK edges 16 a REF cycle with a pattern on each and a settling offset, and the REF edges."""
+    ref = start + np.arange(cycles + 1) * T_REF
+    index = np.arange(cycles * 16)
+    edges = start + 30 * PS + index * T_REF / 16 + pattern[index % 16]
+    edges = edges + tail_ps * PS * np.exp(-(edges - start) / (40 * NS))
+    return edges, ref
+
+
+def test_periodic_pattern_on_a_settling_tail():
+    edges, ref = locked_clock(12, tail_ps=6.0)
+    dj, drift, plain, pattern = periodic_jitter(edges, ref)
+    assert dj == pytest.approx(np.ptp(PATTERN), abs=0.02 * PS)
+    assert np.allclose(pattern, PATTERN - PATTERN.mean(), atol=0.02 * PS)
+    assert drift > 0.3 * PS
+    assert plain > drift
+
+
+def test_periodic_pattern_scales_and_keeps_its_order():
+    edges, ref = locked_clock(12, pattern=2 * PATTERN)
+    dj, _, _, pattern = periodic_jitter(edges, ref)
+    assert dj == pytest.approx(2 * np.ptp(PATTERN), abs=0.02 * PS)
+    assert np.argmax(pattern) == 0 and np.argmin(pattern) == 7
+
+
+def test_periodic_pattern_catches_a_swapped_edge():
+    edges, ref = locked_clock(12)
+    swapped = PATTERN.copy()
+    swapped[[0, 7]] = swapped[[7, 0]]
+    _, _, _, pattern = periodic_jitter(edges, ref)
+    assert not np.allclose(pattern, swapped - swapped.mean(), atol=0.1 * PS)
+
+    # a lost edge leaves a cycle short
+    with pytest.raises(MeasureError):
+        periodic_jitter(np.delete(edges, 40), ref)
+
+
+def test_periodic_pattern_needs_a_whole_ref_cycle():
+    edges, ref = locked_clock(1)
+    with pytest.raises(MeasureError):
+        periodic_jitter(edges[:12], ref)
+    with pytest.raises(MeasureError):
+        periodic_jitter(edges + T_REF / 2, ref[:1])
+
+
+# Settled window
+
+def decay(count, first_ps, ratio=0.5, offset_ps=3.0):
+    k = np.arange(count)
+    return 20 * NS + k * T_REF, (offset_ps + first_ps * ratio ** k) * PS
+
+
+@pytest.mark.parametrize("first_ps", [16.0, -16.0])
+def test_settled_window_of_a_known_decay(first_ps):
+    # 16 * 0.5^k: the tail from k = 4 stays within 1 ps of its mean, the one from k = 3 does not
+    t_ref, errors = decay(60, first_ps)
+    start, span = settled_window(t_ref, errors)
+    assert start == 4
+    assert span == pytest.approx(55 * T_REF)
+
+
+def test_settled_window_follows_the_tolerance():
+    t_ref, errors = decay(60, 16.0)
+    assert settled_window(t_ref, errors, tolerance=2.5 * PS)[0] == 3
+    assert settled_window(t_ref, errors, tolerance=0.6 * PS)[0] == 5
+
+
+def test_settled_window_needs_40_ns():
+    t_ref, errors = decay(14, 16.0)
+    with pytest.raises(MeasureError):
+        settled_window(t_ref, errors)
+
+    # a slow decay never holds 1 ps for 40 ns
+    t_ref, errors = decay(100, 60.0, ratio=0.99)
+    with pytest.raises(MeasureError):
+        settled_window(t_ref, errors)
+
+
+def test_settled_window_rejects_garbled_input():
+    t_ref, errors = decay(60, 16.0)
+    with pytest.raises(MeasureError):
+        settled_window(t_ref, errors[:-1])
+    with pytest.raises(MeasureError):
+        settled_window(t_ref, np.where(np.arange(60) == 30, np.nan, errors))
+    with pytest.raises(MeasureError):
+        settled_window(t_ref[::-1], errors)
 
 # Spurs
 

@@ -15,6 +15,7 @@ N = 16
 M_CODE = N // 2 - 4
 BIAS_SETTLE = blocks.BIAS_SETTLE
 STEP = 2e-12
+PHASE_STEP = 100e-12
 
 # A shunt on every node lets the operating point of the transistor tile converge. 10 Gohm puts
 # 40 pA on VINT.
@@ -44,6 +45,8 @@ CAL_PERIODS = model.M_CAL
 # stepping in the ring deck at ss or in the open-loop deck at tt.
 PUMP_VINT = 0.325
 PUMP_HELD = re.compile(r"^(pbias|nbias|(pref|pmir|nref)_(mid|sw))$")
+
+WHOLE_SAVES = ["v(clk)", "v(ref)", "v(div)", "v(vint)", "i(vdd)"]
 
 ROOT = spice.ROOT
 RINGDIV = ROOT / "benches" / "behavioural" / "ringdiv.sp"
@@ -425,16 +428,17 @@ class Bench:
             raise spice.SimulationError(f"band {band}, vint {vint}: the ring did not run ({len(edges)} edges)")
         return measure.frequency(edges)
 
-    def open_loop(self, band, vint, icp, shift=0.0):
+    def open_loop(self, band, vint, icp, shift=0.0, code=None):
         """The start of the transistor run with the loop left open: ring frequency and DIV edges.
 
         The frequency is read over the REF periods just before the loop would close, because
-        the ring is still settling from its enable.
+        the ring is still settling from its enable. With code, the DAC holds VINT at that code
+        as it does in the whole loop before the close, and vint must be the code's voltage.
         """
         t_stop = T_COUNT + 2.25 * TREF + shift
-        timing = {"en_ring": (0, [T_ENABLE + shift]), "div_rst": (1, [T_COUNT + shift]), "pre": (0, []),
-                  "pfd_clr": (1, [])}
-        body, initial = tile_body(self.where, band, vint, icp, timing)
+        timing = {"en_ring": (0, [T_ENABLE + shift]), "div_rst": (1, [T_COUNT + shift]),
+                  "pre": (0 if code is None else 1, []), "pfd_clr": (1, [])}
+        body, initial = tile_body(self.where, band, vint, icp, timing, code or 0)
         text = deck(self.where, f"open loop band {band} vint {vint:.6f}", body, t_stop,
                     ["v(clk)", "v(ref)", "v(div)"], "open.txt", initial | self.ics, solved=True)
         t, clk, ref, div = self.run(text, "open", "open.txt", t_stop, nice=BACKGROUND)
@@ -545,3 +549,65 @@ class Bench:
                     ["v(clk)", "v(ref)", "v(div)", "v(vint)", "i(vdd)"], "locked.txt", initial | self.ics,
                     solved=True)
         return self.run(text, "locked", "locked.txt", t_stop, nice=BACKGROUND)
+
+    # whole transistor loop from the preset
+
+    def closing(self, band, code, vint, icp, error=PHASE_STEP):
+        """Shift of the ring start and the loop's close, so that the first DIV edge lands error after REF.
+
+        The open-loop run is the whole deck up to the close with no shift, and a shift moves its
+        DIV edges with it.
+        """
+        _, div_edges, ref_edges = self.open_loop(band, vint, icp, code=code)
+        if len(div_edges) < 2 or len(ref_edges) < 1:
+            raise spice.SimulationError("the divider gave no second DIV edge after release")
+        shift = (ref_edges[0] + error - div_edges[1]) % TREF
+        t_ref = div_edges[1] + shift - error
+        return shift, t_ref - TREF / 4
+
+    def whole(self, band, code, vint, icp, shift, t_loop, t_stop, step=STEP):
+        """The whole transistor deck, preset at code until the loop closes at t_loop."""
+        timing = {"en_ring": (0, [T_ENABLE + shift]), "div_rst": (1, [T_COUNT + shift]), "pre": (1, [t_loop]),
+                  "pfd_clr": (1, [t_loop]), "en_loop": (0, [t_loop])}
+        body, initial = tile_body(self.where, band, vint, icp, timing, code)
+        return deck(self.where, f"whole transistor loop, band {band}, vpre {code}, icp {icp}", body, t_stop,
+                    WHOLE_SAVES, "loop.txt", initial | self.ics, step=step, solved=True)
+
+
+def path_readings(t, vint, clk_edges, t_ref, errors, t_stop):
+    """Ring cycles in each DIV period, and each path's correction against the phase error.
+
+    The integral path is the VINT change over each cycle, read at REF falls when both pumps
+    are idle, and it must rise for a late DIV. The proportional path is the ring period while
+    the pulse is on less the period for the rest of the same cycle, and it must fall for a late
+    DIV. Returns the counts and the two slopes (V/s and s/s).
+    """
+    counts = measure.cycle_counts(clk_edges, t_ref + errors)
+
+    marks = np.concatenate(([t_ref[0] - 0.1e-9], t_ref + TREF / 2))
+    rise = np.diff(np.interp(marks, t, vint))
+    integral = measure.slope(errors, rise)
+
+    difference = []
+    whole = t_ref + TREF < t_stop
+    for t_edge in t_ref[whole]:
+        on = clk_edges[(clk_edges > t_edge + 0.15e-9) & (clk_edges < t_edge + TREF / 2)]
+        off = clk_edges[(clk_edges > t_edge + TREF / 2 + 0.15e-9) & (clk_edges < t_edge + TREF - 0.05e-9)]
+        difference.append(1 / measure.frequency(on) - 1 / measure.frequency(off))
+    proportional = measure.slope(errors[whole], difference)
+    return counts, integral, proportional
+
+
+def say_paths(say, counts, integral, proportional):
+    say(f"div_cycles = {counts.size}")
+    say(f"div_count_min = {counts.min()}")
+    say(f"div_count_max = {counts.max()}")
+    say(f"integral_uv_per_ps = {integral * 1e-6:.4f}")
+    say(f"proportional_fs_per_ps = {proportional * 1e3:.4f}")
+    say(f"integral_sign_ok = {int(integral > 0)}")
+    say(f"proportional_sign_ok = {int(proportional < 0)}")
+
+
+def supply_power(t, supply, window, vdd):
+    keep = (t >= window[0]) & (t <= window[1])
+    return -np.trapezoid(supply[keep], t[keep]) / (t[keep][-1] - t[keep][0]) * vdd

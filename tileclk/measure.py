@@ -234,3 +234,56 @@ def loop_gains(errors, cycles=60):
         raise MeasureError("phase errors too plain to fit Kp, Ki and the two zeros")
     (kept, ki, offset, _), *_ = np.linalg.lstsq(basis, following, rcond=None)
     return float(1 - kept), float(ki), float(offset)
+
+
+def settled_window(t_ref, errors, tolerance=1e-12, length=40e-9):
+    """Start index and span of the settled window: the earliest tail of the errors whose every
+    error lies within tolerance of the tail's own mean, which must span at least length.
+
+    The window runs from that REF edge to the last one, so it holds whole REF cycles.
+    """
+    t_ref = _increasing("REF edge times", t_ref, 2)
+    errors = _series("phase errors", errors, 2)
+    if errors.shape != t_ref.shape:
+        raise MeasureError(f"{t_ref.size} edge times but {errors.size} errors")
+
+    # mean, largest and least of every tail, from the end
+    count = np.arange(errors.size, 0, -1)
+    mean = np.cumsum(errors[::-1])[::-1] / count
+    top = np.maximum.accumulate(errors[::-1])[::-1]
+    bottom = np.minimum.accumulate(errors[::-1])[::-1]
+    inside = np.flatnonzero((top - mean <= tolerance) & (mean - bottom <= tolerance))
+    start = int(inside[0])
+    span = t_ref[-1] - t_ref[start]
+    if span < length:
+        raise MeasureError(f"the errors stay within {tolerance * 1e12:g} ps of their mean for "
+                           f"{span * 1e9:.1f} ns at the end, {length * 1e9:.0f} ns needed")
+    return start, float(span)
+
+
+def periodic_jitter(edges, ref_edges, per_cycle=16):
+    """Reference-periodic pattern of an edge train, and the drift and TIE it is read beside.
+
+    Each edge's time error against the train's least-squares line, less the mean of its REF
+    cycle, is folded at per_cycle edges a cycle and averaged. A cycle starts at the edge
+    nearest its REF edge, and every cycle must start within half an edge period of its own,
+    so a lost or extra edge fails. Returns the pattern's peak to peak, the peak to peak of the
+    cycle means, the peak to peak of the time error, and the pattern.
+    """
+    edges = _increasing("edges", edges, 3)
+    ref = _increasing("REF edges", ref_edges, 1)
+    period = (edges[-1] - edges[0]) / (edges.size - 1)
+    first = int(np.argmin(np.abs(edges - ref[0])))
+    cycles = min((edges.size - first) // per_cycle, ref.size)
+    if cycles < 1 or abs(edges[first] - ref[0]) > period / 2:
+        raise MeasureError(f"{edges.size} edges hold no whole REF cycle from {ref[0] * 1e9:.3f} ns")
+    starts = edges[first:first + cycles * per_cycle:per_cycle]
+    missed = np.flatnonzero(np.abs(starts - ref[:cycles]) > period / 2)
+    if missed.size:
+        raise MeasureError(f"REF cycle at {ref[missed[0]] * 1e9:.3f} ns does not hold {per_cycle} edges")
+
+    error = tie(edges)
+    folded = error[first:first + cycles * per_cycle].reshape(cycles, per_cycle)
+    means = folded.mean(axis=1)
+    pattern = (folded - means[:, None]).mean(axis=0)
+    return float(np.ptp(pattern)), float(np.ptp(means)), float(np.ptp(error)), pattern
