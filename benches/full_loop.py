@@ -4,8 +4,6 @@
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tileclk import measure, model, spice  # noqa: E402

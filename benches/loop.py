@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Loop bench at 4 GHz: the whole transistor loop from the logic's preset codes until it has settled."""
 
-import csv
 import math
 import sys
 from pathlib import Path
@@ -24,13 +23,6 @@ STATIC_CYCLES = 1000
 
 # A run that aborts at the larger step is repeated at the smaller one.
 STEPS = (4e-12, 2e-12)
-
-
-def table(path, header, rows):
-    with open(path, "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(header)
-        writer.writerows(rows)
 
 
 def run_cycles(figures, setting, vint):
@@ -73,7 +65,7 @@ def figures_of(bench, waves, t_loop, t_stop):
     t, clk, ref, div, vint_wave, supply = waves
     t_ref, errors = measure.phase_errors(bench.edges(t, ref, t_loop), bench.edges(t, div, t_loop - TREF / 2))
     clk_edges = bench.edges(t, clk)
-    table(bench.folder / "loop_errors.csv", ["k", "t_ns", "error_ps"],
+    runs.table(bench.folder / "loop_errors.csv", ["k", "t_ns", "error_ps"],
           [[k, f"{(t_ref[k] - t_loop) * 1e9:.4f}", f"{errors[k] * 1e12:.4f}"] for k in range(errors.size)])
     print(f"e0_ps = {errors[0] * 1e12:.2f}")
     print(f"e_last_ps = {errors[-1] * 1e12:.2f}")
@@ -100,7 +92,7 @@ def figures_of(bench, waves, t_loop, t_stop):
     half = TREF / N / 2
     edges = clk_edges[(clk_edges >= window[0] - half) & (clk_edges < window[1] - half)]
     dj, drift, plain, pattern = measure.periodic_jitter(edges, t_ref[start:])
-    table(bench.folder / "dj_pattern.csv", ["edge", "error_ps"],
+    runs.table(bench.folder / "dj_pattern.csv", ["edge", "error_ps"],
           [[m, f"{value * 1e12:.4f}"] for m, value in enumerate(pattern)])
     print(f"power_mw = {runs.supply_power(t, supply, window, bench.vdd) * 1e3:.4f}")
     print(f"spur_dbc = {measure.spur_dbc(t, clk, TARGET, 1 / TREF, window=window):.2f}")
@@ -117,7 +109,7 @@ def comparison(folder, figures, setting, vint, errors, settled):
     print(f"model_ki = {ki:.5f}")
     count = min(CYCLES, errors.size)
     predicted = model.transient(figures, N, setting, vint, errors[0], count)
-    table(folder / "model_loop.csv", ["k", "model_ps", "loop_ps"],
+    runs.table(folder / "model_loop.csv", ["k", "model_ps", "loop_ps"],
           [[k, f"{predicted[k] * 1e12:.4f}", f"{errors[k] * 1e12:.4f}"] for k in range(count)])
     print(f"model_cycles = {count}")
     print(f"model_error_pct = {model.agreement(predicted, errors[:count], errors[0]):.2f}")

@@ -1,5 +1,6 @@
 """Deck writers and runs of the loop bench: transistor tile decks, the settling deck and its fit."""
 
+import csv
 import re
 import threading
 from concurrent import futures
@@ -50,6 +51,13 @@ WHOLE_SAVES = ["v(clk)", "v(ref)", "v(div)", "v(vint)", "i(vdd)"]
 
 ROOT = spice.ROOT
 RINGDIV = ROOT / "benches" / "behavioural" / "ringdiv.sp"
+
+
+def table(path, header, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(header)
+        writer.writerows(rows)
 
 
 def bits(value, width):

@@ -28,14 +28,14 @@ def read(path, *columns):
 def lock(folder):
     figure, axis = plt.subplots(figsize=(6, 3), dpi=100)
     for corner in CORNERS:
-        table = folder / corner / "settle_errors.csv"
+        table = folder / corner / "loop_errors.csv"
         if table.exists():
             time, error = read(table, "t_ns", "error_ps")
             axis.plot(time, error, ".-", markersize=2, linewidth=0.8, label=corner)
     axis.axhspan(-10, 10, color="tab:green", alpha=0.15, label="lock tolerance")
     axis.set_xlabel("time from loop release (ns)")
     axis.set_ylabel("tDIV - tREF (ps)")
-    axis.set_title("Settling run at 4 GHz from the preset code, schematic")
+    axis.set_title("Whole loop at 4 GHz from the preset code, schematic")
     axis.grid(alpha=0.3)
     axis.legend(loc="upper right", fontsize=8)
     figure.tight_layout()
@@ -43,27 +43,18 @@ def lock(folder):
 
 
 def agreement(folder):
-    figure, axes = plt.subplots(1, 2, figsize=(8, 3), dpi=100)
+    figure, axis = plt.subplots(figsize=(6, 3), dpi=100)
     for corner in CORNERS:
-        settle = folder / corner / "model_settle.csv"
-        if settle.exists():
-            k, predicted, measured = read(settle, "k", "model_ps", "settling_ps")
-            line, = axes[0].plot(k, measured, ".", markersize=3, label=f"{corner} settling run")
-            axes[0].plot(k, predicted, "-", linewidth=0.8, color=line.get_color(), label=f"{corner} model")
-        step = folder / corner / "model_step.csv"
-        if step.exists():
-            k, predicted, measured = read(step, "k", "model_mv", "settling_mv")
-            line, = axes[1].plot(k, measured, ".", markersize=3, label=f"{corner} settling run")
-            axes[1].plot(k, predicted, "-", linewidth=0.8, color=line.get_color(), label=f"{corner} model")
-    axes[0].set_title("phase step")
-    axes[0].set_xlabel("REF cycle")
-    axes[0].set_ylabel("tDIV - tREF (ps)")
-    axes[1].set_title("ring frequency step of +0.5%")
-    axes[1].set_xlabel("REF cycle")
-    axes[1].set_ylabel("VINT correction (mV)")
-    for axis in axes:
-        axis.grid(alpha=0.3)
-        axis.legend(fontsize=6)
+        table = folder / corner / "model_loop.csv"
+        if table.exists():
+            k, predicted, measured = read(table, "k", "model_ps", "loop_ps")
+            line, = axis.plot(k, measured, ".", markersize=3, label=f"{corner} whole loop")
+            axis.plot(k, predicted, "-", linewidth=0.8, color=line.get_color(), label=f"{corner} model")
+    axis.set_title("Model against the whole loop from the same start")
+    axis.set_xlabel("REF cycle")
+    axis.set_ylabel("tDIV - tREF (ps)")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=6)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "img" / "model_vs_loop.png")
 
