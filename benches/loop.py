@@ -21,9 +21,6 @@ PLAN_CYCLES = 200
 PLAN_MARGIN = 0.2
 STATIC_CYCLES = 1000
 
-# A run that aborts at the larger step is repeated at the smaller one.
-STEPS = (4e-12, 2e-12)
-
 
 def run_cycles(figures, setting, vint):
     """REF cycles of the closed loop: the shortest model run from the same start that shows its
@@ -43,21 +40,11 @@ def run_cycles(figures, setting, vint):
 
 
 def closed_loop(bench, band, code, vint, icp, cycles):
-    """The whole run, at the first maximum step that ngspice takes to the end. Returns its waves and times."""
+    """The whole run, with the loop closed the preset's phase step off. Returns its waves and times."""
     shift, t_loop = bench.closing(band, code, vint, icp)
     t_stop = t_loop + TREF / 4 + (cycles + 0.5) * TREF
-    for step in STEPS:
-        name = f"loop_{step * 1e12:g}ps"
-        try:
-            waves = bench.run(bench.whole(band, code, vint, icp, shift, t_loop, t_stop, step), name, "loop.txt",
-                              t_stop)
-            return waves, t_loop, t_stop, step
-        except spice.SimulationError:
-            log = bench.folder / f"{name}.log"
-            if step == STEPS[-1] or not log.exists() or "Timestep too small" not in log.read_text():
-                raise
-            # signoff voids a run whose output holds the ngspice abort message, so it is not echoed
-            print(f"loop run at {step * 1e12:g} ps stopped short, repeated at a smaller step", file=sys.stderr)
+    waves = bench.run(bench.whole(band, code, vint, icp, shift, t_loop, t_stop), "loop", "loop.txt", t_stop)
+    return waves, t_loop, t_stop
 
 
 def figures_of(bench, waves, t_loop, t_stop):
@@ -141,8 +128,7 @@ def main():
     setting = model.Setting(band, code, icp)
     cycles = run_cycles(figures, setting, vint)
     print(f"run_cycles = {cycles}")
-    waves, t_loop, t_stop, step = closed_loop(bench, band, code, vint, icp, cycles)
-    print(f"loop_step_ps = {step * 1e12:g}")
+    waves, t_loop, t_stop = closed_loop(bench, band, code, vint, icp, cycles)
     print(f"loop_ns = {(t_stop - t_loop) * 1e9:.2f}")
 
     # A reading that fails prints none of its figures, so their rows read unmeasured.
