@@ -19,13 +19,16 @@ SETTLED_WINDOW = 40e-9
 CYCLES = 60
 PLAN_CYCLES = 200
 PLAN_MARGIN = 0.1
+# At ff the transistor loop overshoots by 6 ps and takes 30 cycles more to settle, where the
+# model, which holds no zero offset of the pump, settles without overshoot.
+PLAN_LEAST = 70
 STATIC_CYCLES = 1000
 
 
 def run_cycles(figures, setting, vint):
     """REF cycles of the closed loop: the shortest model run from the same start that shows its
     settled window, stretched by PLAN_MARGIN, because the transistor loop may settle a little
-    slower than the model."""
+    slower than the model, and at least PLAN_LEAST."""
     predicted = model.transient(figures, N, setting, vint, PHASE_STEP, PLAN_CYCLES)
     times = np.arange(predicted.size) * TREF
     least = math.ceil(SETTLED_WINDOW / TREF)
@@ -34,7 +37,7 @@ def run_cycles(figures, setting, vint):
             measure.settled_window(times[:end], predicted[:end], SETTLED_TOLERANCE, SETTLED_WINDOW)
         except measure.MeasureError:
             continue
-        return math.ceil(end * (1 + PLAN_MARGIN))
+        return max(math.ceil(end * (1 + PLAN_MARGIN)), PLAN_LEAST)
     raise model.ModelError(f"the model shows no settled window of {SETTLED_WINDOW * 1e9:.0f} ns "
                            f"in {PLAN_CYCLES} cycles")
 

@@ -38,14 +38,21 @@ def test_run_holds_the_models_window_with_margin(setting):
     vint = float(BLOCKS.dac[setting.vpre])
     end = shortest(BLOCKS, setting, vint)
     cycles = loop.run_cycles(BLOCKS, setting, vint)
-    assert cycles == int(np.ceil(end * (1 + loop.PLAN_MARGIN)))
+    assert cycles == max(int(np.ceil(end * (1 + loop.PLAN_MARGIN))), loop.PLAN_LEAST)
     assert end * loop.TREF > loop.SETTLED_WINDOW
 
 
 def test_run_is_longer_for_a_slower_loop(setting):
     vint = float(BLOCKS.dac[setting.vpre])
     slower = replace(BLOCKS, thcp_gain={n: gain / 2 for n, gain in BLOCKS.thcp_gain.items()})
-    assert loop.run_cycles(slower, setting, vint) > loop.run_cycles(BLOCKS, setting, vint)
+    assert loop.run_cycles(slower, setting, vint) > loop.PLAN_LEAST >= loop.run_cycles(BLOCKS, setting, vint)
+
+
+def test_run_is_never_shorter_than_the_least(setting):
+    # a start at the lock voltage settles within a few cycles in the model
+    vint = model.vint_for(BLOCKS, setting.band, loop.TARGET)
+    assert shortest(BLOCKS, setting, vint) * (1 + loop.PLAN_MARGIN) < loop.PLAN_LEAST
+    assert loop.run_cycles(BLOCKS, setting, vint) == loop.PLAN_LEAST
 
 
 def test_run_fails_where_the_model_never_settles(setting):
