@@ -336,9 +336,14 @@ terminal every 25 ns of the loop run.
 | CPU of the loop run and of the whole bench (s) | 3838, 4861 | 3712, 4709 | 4027, 5095 |
 
 Every corner locks and meets the spur (−35 dBc), stretch spur (−40 dBc), DJ and power rows.
-The first error is the phase step plus the drift of the preset frequency between the open-loop
-run that places it and the loop's close: the preset sits 0.1 to 0.2% off 4 GHz, so at tt and ff
-DIV arrives about 180 ps early instead of 100 ps late.
+In these runs the loop deck started with `uic` and the DAC driving VINT, while the open-loop
+run that placed the step started from a solved operating point with the preset open, so the
+ring's drift after a `uic` start moved DIV and it arrived about 180 ps early at tt and ff
+instead of 100 ps late (`doc/failures/main-job-first-error.md`). The job now shares the loop
+bench's decks (`Bench.closing` and `Bench.whole` in `tileclk/loopruns.py`), which both start
+from a solved operating point with the preset held at its code until the close, and closes
+100 ps late as the loop bench does. It keeps its 350 ns run, its window of the last 100 ns and
+its progress lines, and it has not been run since that change.
 
 The runs of commits ed07009 (tt and ff) and 325a996 (ss), on the pump with one instance a leg,
 single UP and DN switches and a single preset switch, locked in 185, 149 and 177 ns with spurs
