@@ -1,4 +1,4 @@
-"""Tests of the loop bench's plan for the transistor run started in lock."""
+"""Tests of the split loop bench's plan for the transistor run started in lock."""
 
 import sys
 from dataclasses import replace

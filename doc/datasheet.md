@@ -170,77 +170,111 @@ offset at N = 16 as 1.15 ps at tt, −12.42 ps at ss and 8.64 ps at ff, against 
 
 ## Loop at 4 GHz
 
-From the loop bench in the CI run named in the README. The bench measures the blocks at its
-corner, takes the band and VPRE code from the logic's rule on the model, and sets ICP by the
+The loop bench (`benches/loop.py`) runs the whole top level on transistors at 4 GHz, started
+the way the logic starts the tile. It measures the blocks at its corner and takes the band and
+VPRE code from the logic's rule on the model of those blocks. The ICP code comes from the
 calibration rule on the transistor deck: two whole-tile runs side by side with the preset open
-and the divider held, one idle and one pumped for four REF periods at code 8, both read over the
-same window. The settling run has the behavioural ring and dividers of
-`benches/behavioural/ringdiv.sp` and every other block on transistors, the DAC included. The
-ring follows the line through the whole-tile ring runs at the preset VINT and 10 mV above it,
-with the ring current's local slope and offset. It starts with `uic`. The transistor run is the
-whole top level after VINT has been trimmed to 100 ppm on the same deck. It starts 35 ps off, on
-the side where the model with the corner's measured offsets comes within 8 ps sooner, and runs
-until the model is inside 8 ps plus 44 ns. Spur, DJ and power come from its part where every
-error stays within the 10 ps lock tolerance, so they hold the tail of the step's response. At tt
-and ff the settling run aborts at 4 ps after 13 to 21 ns and runs again at 2 ps, so its CPU holds
-both. The table is from the CI run of commit d16ac68, on the pump with unit legs and split UP and
-DN switches, and the preset released after the switch has opened.
+and the divider held, one idle and one pumped for four REF periods at code 8, both read over
+the same window. An open-loop run of the whole deck, with VINT held at the code through the DAC
+and the preset switch, gives the DIV edges from which the loop's close is placed, so that the
+first DIV edge lands 100 ps after its REF edge. The closed-loop run is the same deck with the
+preset released, the PFD cleared and the loop enabled at the close. Every deck starts from a
+solved operating point and runs at a maximum step of 2 ps.
+
+The run is as long as the shortest model run from the same start (the code's VINT and a 100 ps
+error) that shows a settled window, plus 10%, and at least 70 REF cycles. The 10% comes from
+a tt run of 75 cycles with a 20% margin (the bench of commit 39c6bd6), in which the transistor
+loop showed its window two cycles before the model did. Every figure is read on that one run:
+
+| Figure | How it is read |
+|---|---|
+| lock | first REF edge from which every error stays within 10 ps to the end of the run, printed only where the run has a settled window |
+| settled window | the earliest tail of the run in which every error lies within 1 ps of the tail's mean; it must span at least 40 ns, or the bench prints no lock, spur, DJ or power |
+| spur | worse sideband at 4 GHz ± 250 MHz of a Hann-windowed FFT of CLK over the settled window |
+| DJ | peak to peak of the reference-periodic pattern: each CLK edge's time error against a line through the window's edges, less its REF cycle's mean, folded at 16 edges a cycle and averaged |
+| DJ drift, TIE | peak to peak of the REF cycles' mean errors, and of the plain time error, over the same window |
+| power | supply current times VDD, averaged over the settled window |
+| model error | the model from the code's VINT and the run's own first error (`model.transient`), against the run's first 60 cycles, as a share of that first error |
+| static error | the model's settled error, 1000 cycles after a start in lock with no step (`model.phase_step`), against the run's mean error over its settled window |
+
+The count of ring cycles in each DIV period and the sign of each path's correction are read
+on the same run. The integral path is the VINT change over each cycle against that cycle's
+error, and the proportional path the ring period while the pulse is on less the period for
+the rest of the cycle, against the error.
+
+These figures come from `signoff sim signoff/tileclk.toml loop --corner X` (schematic,
+wire_scale 1) on commit a1e6dd7 at tt and ss, run side by side with the first ff run, and on
+commit 45ec4ae at ff, whose least run length would give tt 70 cycles instead of 69 and leaves
+ss as it is. They ran beside other benches of the project (the hop bench at ss and ff and
+the vpre bench at ss).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band | 0 | 0 | 1 |
-| VPRE code | 50 | 55 | 54 |
+| band, VPRE code, ICP code | 0, 50, 10 | 0, 55, 15 | 1, 54, 9 |
 | VINT at the code (V) | 0.39821 | 0.39278 | 0.43619 |
-| ring at the code (GHz) | 4.00835 | 4.00116 | 3.99543 |
 | calibration: ring idle, pumped (GHz) | 4.00671, 4.13986 | 3.99799, 4.06462 | 3.99389, 4.14421 |
-| ICP code by the calibration rule | 10 | 15 | 9 |
-| settling run: first error (ps) | 100.59 | 100.22 | 100.69 |
-| settling run: lock (ns) | 133.02 | 165.03 | 81.02 |
-| settling run: Kp read off e[k] | 0.1517 | 0.0894 | 0.5358 |
-| model: Kp | 0.1480 | 0.1077 | 0.1804 |
-| settling run: Ki read off e[k] | 0.01689 | 0.01004 | 0.05465 |
-| model: Ki | 0.01047 | 0.00849 | 0.01063 |
-| settling run: VINT after the +0.5% step (mV) | −1.7503 | −4.6681 | −1.3150 |
-| settling run: maximum step (ps) | 2 | 4 | 2 |
-| settling run: CPU (s) | 2206.8 | 1149.3 | 2291.8 |
-| transistor run: ring after the trim (GHz) | 3.999952 | 4.000066 | 3.999990 |
-| transistor run: first error (ps) | 35.19 | −35.10 | 35.80 |
-| transistor run: REF cycles | 18 | 23 | 20 |
-| transistor run: last error (ps) | −4.14 | 3.65 | −5.66 |
-| transistor run: ring cycles a DIV period, least and most | 16, 16 | 16, 16 | 16, 16 |
-| transistor run: integral path, VINT per ps of late DIV (µV) | 1.0820 | 1.7312 | 0.7783 |
-| transistor run: proportional path, period change per ps (fs) | −19.8889 | −12.6492 | −20.4327 |
-| transistor run: locked part (ns) | 46.00 | 50.00 | 50.00 |
-| transistor run: spur (dBc) | −56.80 | −50.90 | −48.04 |
-| transistor run: DJ (ps) | 4.201 | 2.743 | 4.609 |
-| transistor run: power (mW) | 2.4505 | 2.2595 | 3.0527 |
-| model against the settling run (% of its first error) | 12.19 | 15.29 | 11.41 |
-| model against the frequency step (% of the model's correction) | 3.79 | 4.63 | 6.88 |
-| model against the transistor run (% of its first error) | 5.89 | 3.83 | 12.69 |
-| bench CPU (s) | 4318.5 | 3447.6 | 4614.0 |
+| closed loop: REF cycles, length (ns) | 69, 279 | 74, 299 | 70, 283 |
+| first error (ps) | 100.17 | 99.62 | 100.66 |
+| lock (ns), row `lock` ≤ 300 | 141.00 | 165.00 | 77.00 |
+| settled window: from (ns), length (ns) | 193, 84 | 225, 72 | 201, 80 |
+| settled window: mean error, spread (ps) | 1.845, 1.142 | 6.010, 1.357 | −0.992, 1.442 |
+| last error (ps) | 1.76 | 5.17 | −0.53 |
+| ring cycles a DIV period, least and most | 16, 16 | 16, 16 | 16, 16 |
+| integral path, VINT per ps of late DIV (µV) | 0.9811 | 1.8512 | 0.7566 |
+| proportional path, period change per ps (fs) | −18.2430 | −11.6671 | −18.0309 |
+| spur (dBc), row `spur` ≤ −35 | −56.85 | −46.11 | −49.64 |
+| DJ, periodic pattern (ps), row `dj` ≤ 6 | 0.239 | 0.833 | 0.677 |
+| drift of the cycle means, TIE (ps) | 0.787, 1.087 | 1.188, 2.006 | 0.444, 1.188 |
+| power (mW) | 2.4499 | 2.2599 | 3.0519 |
+| model: Kp, Ki | 0.1480, 0.01047 | 0.1077, 0.00849 | 0.1804, 0.01063 |
+| model against the run (% of its first error), row `model_agreement` ≤ 20 | 12.27 over 60 cycles | 30.97 over 60 cycles | 12.20 over 60 cycles |
+| model's settled error (ps) | 0.623 | 0.694 | 1.003 |
+| static error (ps), row `static_error` ≤ 2 | 1.222 | 5.315 | 1.995 |
+| CPU: bias, blocks, calibration, open loop (s) | 55.6, 131.6, 255.1, 85.8 | 62.1, 151.6, 269.2, 65.2 | 57.4, 179.5, 263.2, 71.1 |
+| CPU: closed loop, bench (s) | 1465.7, 1994.0 | 1559.4, 2107.6 | 1462.5, 2034.0 |
 
-The Kp and Ki of a run are read off its e[k] by a least-squares fit of
-e[k+1] = (1 − Kp)·e[k] − Ki·(e[0] − z + … + e[k] − z) − c over 60 cycles, from cycle 1 on,
-because the THCP's first sample after the divider restarts is void. The model's are computed
-from the block figures. In every transistor run the integral path moves VINT the right way for a
-late DIV and the proportional pulse shortens the ring period. The model is compared with each
-run on that run's own step. The transistor run used to start 6 to 7 ps off and was divided by the
-settling run's 100 ps, which read 3.3% at tt where its own step gave 49%. DJ now holds the last
-few picoseconds of the 35 ps step's decay, so it reads 2.7 to 4.2 ps against 1.3 to 3.4 ps from
-the runs started 6 ps off.
+Every corner closes the loop within 0.7 ps of the 100 ps step, counts 16 ring cycles in every
+DIV period and moves both paths the right way, and meets the lock, spur, stretch spur, DJ and
+power rows. The DJ of the periodic pattern is 0.239, 0.833 and 0.677 ps, against 4.20, 2.74
+and 4.61 ps that the split bench read on the settling tail of its 35 ps step. Over the window
+the cycle means still drift by 0.4 to 1.2 ps, which is the settling left inside the 1 ps
+tolerance, and the plain time error holds both. At tt the 75-cycle run read the pattern as
+0.233, 0.235 and 0.242 ps and the spur as −57.28, −56.89 and −57.31 dBc over the first 40 ns
+of its window, the whole 108 ns and the last 40 ns, so neither moves much with the window once
+the loop has settled.
 
-On the pump before the unit legs and split switches (CI run of commit c6a3daf) the settling run
-locked in 129, 169 and 85 ns, and the model followed it within 10.55, 14.49 and 8.46% of its
-step. In the first run on the new pump (commit e6bcf06) the preset T-switch opened while the DAC,
-enabled by PRE itself, was already falling, and took about 1 mV off VINT at the release, the
-integral charge of 100 ps of error for a whole cycle. The settling run's error then rose in the
-first cycle and decayed without overshoot, and the model missed it by 55.27, 44.28 and 106.94%.
-With the DAC released late and dummies on VINT the release moves VINT by 0.04 mV at most (vpre
-bench, `release_step_mv`), and the model follows the settling run within 12.19, 15.29 and
-11.41% (`doc/failures/settle-run-preset-release.md`). The Kp and Ki read off the settling run
-still miss the model's by more than 5% at ss and ff, and Ki at tt, where the run at ff settles as
-one smooth decay that leaves the four-term fit without a unique answer
-(`settle_kp_agreement` and `settle_ki_agreement` in `signoff/pending`).
+At ss the model misses the run by 30.97% of its step, against 20%. On transistors the error
+first falls by a nearly constant 8.8 ps a cycle, about half the model's 16.8 ps, as a clipped
+proportional path would give, and its least is −27.7 ps against the model's −43.7 ps
+(`doc/failures/loop-ss-model-agreement.md`). The run's mean error over its settled window is
+6.01 ps at ss against the model's 0.69 ps, because the model holds no zero offset of the pump
+yet (design review DR-32), so `static_error` misses there (5.3 ps against 2 ps). It computes the
+model's settled error through `model.phase_step`, so it will read the pump's offset once the
+model's block figures carry it. At ff the run's mean is −0.99 ps and the model's
+1.00 ps, so the row is met by 0.005 ps, and at tt it reads 1.22 ps.
+
+The run lasts at least 70 REF cycles. At ff the model from the preset settles without
+overshoot, while the transistor loop overshoots to −6.5 ps, and a 47-cycle run sized from the
+model alone ended with 24 ns of settled errors (`doc/failures/loop-ff-run-too-short.md`). A
+maximum step of 4 ps would have cut the CPU, but the tt run aborted at a REF edge 37 ns after
+the close (`doc/failures/loop-whole-max-step.md`), so every deck runs at 2 ps. The figures of
+this section were taken beside other runs, which cost 30 to 140% more than a run alone. The
+main job's rates alone on the machine (3.99, 4.25 and 4.48 CPU seconds a nanosecond of loop at
+tt, ss and ff, and 390 to 414 s before the loop) put the bench at about 1590, 1710 and 1730 s a
+corner, over the 25 CPU minutes (1500 s) that a bench may take and under the 30 minutes at which
+a corner would go back to the split runs. The estimate may be low: the ff loop, which ran with
+little beside it for most of its length, took 4.96 s a nanosecond. The split bench took 1430 to
+1853 s a corner in the CI run of commit cb11d58 alone on the machine, and 3448 to 4614 s beside
+the other benches in the CI run of commit d16ac68.
+
+The split runs (the settling run on the behavioural ring and dividers, its frequency step and
+the transistor run started in lock 35 ps off) now stand in the `split_loop` bench, outside CI,
+with no row. In the CI run of commit d16ac68 the settling run locked in 133.02, 165.03 and
+81.02 ns at tt, ss and ff, the model followed it within 12.19, 15.29 and 11.41% of its step,
+and the Kp and Ki read off it missed the model's by 2.5 to 414% (the rows
+`settle_kp_agreement` and `settle_ki_agreement`, which no longer stand in the configuration
+because no corner's loop holds the behavioural ring). The transistor run read spurs of −56.80,
+−50.90 and −48.04 dBc and 4.201, 2.743 and 4.609 ps of DJ on the tail of its step.
 
 ## Reach through the preset DAC
 

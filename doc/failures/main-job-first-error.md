@@ -16,7 +16,6 @@ those of the open-loop run by the time the loop closed.
 ## Fix
 Both decks now start from a solved operating point with the preset held at its code through
 the DAC until the close (`Bench.closing` and `Bench.whole` in `tileclk/loopruns.py`), and the
-loop bench and the main job share them. The loop bench at tt on commit 94ff7ab (run at the 2 ps
-step, `signoff sim signoff/tileclk.toml loop --corner tt`) closed with a first error of
-100.17 ps, and 25 ns cuts of the same deck at ss and ff gave 99.61 and 100.66 ps. The main job
-has not been run again since.
+loop bench and the main job share them. The loop bench (`signoff sim signoff/tileclk.toml loop
+--corner X`, commit a1e6dd7 at tt and ss, 45ec4ae at ff) closed with first errors of 100.17,
+99.62 and 100.66 ps. The main job has not been run again since.
