@@ -56,7 +56,7 @@ def figures_of(bench, waves, t_loop, t_stop):
     t_ref, errors = measure.phase_errors(bench.edges(t, ref, t_loop), bench.edges(t, div, t_loop - TREF / 2))
     clk_edges = bench.edges(t, clk)
     runs.table(bench.folder / "loop_errors.csv", ["k", "t_ns", "error_ps"],
-          [[k, f"{(t_ref[k] - t_loop) * 1e9:.4f}", f"{errors[k] * 1e12:.4f}"] for k in range(errors.size)])
+               [[k, f"{(t_ref[k] - t_loop) * 1e9:.4f}", f"{errors[k] * 1e12:.4f}"] for k in range(errors.size)])
     print(f"e0_ps = {errors[0] * 1e12:.2f}")
     print(f"e_last_ps = {errors[-1] * 1e12:.2f}")
     runs.say_paths(print, *runs.path_readings(t, vint_wave, clk_edges, t_ref, errors, t_stop))
@@ -83,7 +83,7 @@ def figures_of(bench, waves, t_loop, t_stop):
     edges = clk_edges[(clk_edges >= window[0] - half) & (clk_edges < window[1] - half)]
     dj, drift, plain, pattern = measure.periodic_jitter(edges, t_ref[start:])
     runs.table(bench.folder / "dj_pattern.csv", ["edge", "error_ps"],
-          [[m, f"{value * 1e12:.4f}"] for m, value in enumerate(pattern)])
+               [[m, f"{value * 1e12:.4f}"] for m, value in enumerate(pattern)])
     print(f"power_mw = {runs.supply_power(t, supply, window, bench.vdd) * 1e3:.4f}")
     print(f"spur_dbc = {measure.spur_dbc(t, clk, TARGET, 1 / TREF, window=window):.2f}")
     print(f"dj_pp_ps = {dj * 1e12:.3f}")
@@ -100,7 +100,7 @@ def comparison(folder, figures, setting, vint, errors, settled):
     count = min(CYCLES, errors.size)
     predicted = model.transient(figures, N, setting, vint, errors[0], count)
     runs.table(folder / "model_loop.csv", ["k", "model_ps", "loop_ps"],
-          [[k, f"{predicted[k] * 1e12:.4f}", f"{errors[k] * 1e12:.4f}"] for k in range(count)])
+               [[k, f"{predicted[k] * 1e12:.4f}", f"{errors[k] * 1e12:.4f}"] for k in range(count)])
     print(f"model_cycles = {count}")
     print(f"model_error_pct = {model.agreement(predicted, errors[:count], errors[0]):.2f}")
 

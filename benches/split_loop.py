@@ -73,7 +73,7 @@ def settling(bench, band, code, vint_preset, icp, ring, f_preset, ref_delay, kvc
     div_edges = bench.edges(t, div, t_loop - TREF / 2)
     t_ref, errors = measure.phase_errors(ref_edges, div_edges)
     runs.table(folder / "settle_errors.csv", ["k", "t_ns", "error_ps"],
-          [[k, f"{(t_ref[k] - t_loop) * 1e9:.4f}", f"{errors[k] * 1e12:.4f}"] for k in range(min(CYCLES, errors.size))])
+               [[k, f"{(t_ref[k] - t_loop) * 1e9:.4f}", f"{errors[k] * 1e12:.4f}"] for k in range(min(CYCLES, errors.size))])
     kp, ki, _ = measure.loop_gains(errors, CYCLES)
 
     # VINT after the frequency step, sampled at REF falls when the pumps are idle
@@ -84,8 +84,8 @@ def settling(bench, band, code, vint_preset, icp, ring, f_preset, ref_delay, kvc
     base = np.interp(t_step - TREF / 2, t, vint)
     correction = np.interp(falls, t, vint) - base
     runs.table(folder / "step_vint.csv", ["k", "t_ns", "vint_mv", "error_ps"],
-          [[k, f"{(falls[k] - t_step) * 1e9:.4f}", f"{correction[k] * 1e3:.5f}", f"{errors[after][k] * 1e12:.4f}"]
-           for k in range(STEP_CYCLES + 1)])
+               [[k, f"{(falls[k] - t_step) * 1e9:.4f}", f"{correction[k] * 1e3:.5f}", f"{errors[after][k] * 1e12:.4f}"]
+               for k in range(STEP_CYCLES + 1)])
 
     say("# run: settling (behavioural ring and dividers, other blocks transistors)")
     say(f"settle_e0_ps = {errors[0] * 1e12:.2f}")
@@ -156,7 +156,7 @@ def locked_figures(bench, waves, t_loop, t_stop, say):
     clk_edges = bench.edges(t, clk)
     t_ref, errors = measure.phase_errors(ref_edges, div_edges)
     runs.table(folder / "transistor_errors.csv", ["k", "t_ns", "error_ps"],
-          [[k, f"{(t_ref[k] - t_loop) * 1e9:.4f}", f"{errors[k] * 1e12:.4f}"] for k in range(errors.size)])
+               [[k, f"{(t_ref[k] - t_loop) * 1e9:.4f}", f"{errors[k] * 1e12:.4f}"] for k in range(errors.size)])
 
     counts, integral, proportional = runs.path_readings(t, vint_wave, clk_edges, t_ref, errors, t_stop)
 
@@ -202,19 +202,19 @@ def comparison(folder, figures, setting, vint_preset, settled, locked):
         print(f"settle_ki_error_pct = {abs(settle_ki / ki - 1) * 100:.2f}")
         predicted = model.transient(figures, N, setting, vint_preset, errors[0], errors.size)
         runs.table(folder / "model_settle.csv", ["k", "model_ps", "settling_ps"],
-              [[k, f"{predicted[k] * 1e12:.4f}", f"{errors[k] * 1e12:.4f}"] for k in range(errors.size)])
+                   [[k, f"{predicted[k] * 1e12:.4f}", f"{errors[k] * 1e12:.4f}"] for k in range(errors.size)])
         worst.append(model.agreement(predicted, errors, errors[0]))
         print(f"model_error_settle_pct = {worst[-1]:.2f}")
         step = model.frequency_step(figures, N, setting, FREQUENCY_STEP, correction.size)
         runs.table(folder / "model_step.csv", ["k", "model_mv", "settling_mv"],
-              [[k, f"{step[k] * 1e3:.5f}", f"{correction[k] * 1e3:.5f}"] for k in range(step.size)])
+                   [[k, f"{step[k] * 1e3:.5f}", f"{correction[k] * 1e3:.5f}"] for k in range(step.size)])
         worst.append(model.agreement(step, correction, step[-1]))
         print(f"model_error_step_pct = {worst[-1]:.2f}")
     if locked is not None:
         # the transistor run is trimmed into lock, so the model starts at its own lock voltage
         predicted = model.phase_step(figures, N, setting, locked[0], locked.size)
         runs.table(folder / "model_transistor.csv", ["k", "model_ps", "transistor_ps"],
-              [[k, f"{predicted[k] * 1e12:.4f}", f"{locked[k] * 1e12:.4f}"] for k in range(locked.size)])
+                   [[k, f"{predicted[k] * 1e12:.4f}", f"{locked[k] * 1e12:.4f}"] for k in range(locked.size)])
         worst.append(model.agreement(predicted, locked, locked[0]))
         print(f"model_error_transistor_pct = {worst[-1]:.2f}")
     if len(worst) == 3:
