@@ -349,3 +349,97 @@ run's figures, and were not simulated when they were found. The fixes and their 
 
 While a calibration or a re-run of band search is under way, CLK runs at whatever band and code
 is under trial, so the tile takes ``locked`` as its clock-valid (``doc/control.md``).
+
+Fifth review
+------------
+
+A whole CI run on a clean clone of commit cb11d58, alone on the machine, met every built row at
+every corner in 29 min 21 s and 180 CPU minutes of user time. The changed netlists, benches,
+model and logic were then read again together with that run's waveforms, and four faults were
+found between the parts. The fixes and their runs came after.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-31
+     - Every corner, the upward hop 2.5 to 3.5 GHz. The hop deck left out the PFD and the
+       THCP, tied the pump off and stopped 0.6 ns after the first REF edge past the release,
+       so ``hop_period_transistor`` read the open-loop part alone. At the release the preset,
+       the PFD clear, the loop enable and the divider reset move on one REF edge, and the first
+       DIV edge lands 55.8 ps late at ss, up to 0.22 DIV2 periods, which only the model saw.
+     - a phase hit or short period in the first cycles after a hop would pass
+     - Every hop deck is the whole top level with the PFD, THCP and pump, the old point's ICP
+       code from the start and the new point's with the counter held, as the logic sets them,
+       and runs 8 REF cycles past the release. Every CLK period is read to the end of the run,
+       and e[k] after the release is printed beside the model's hop started at the measured
+       restart. No glitch showed, so the hop itself is unchanged. The model counts the THCP's
+       first sample after a restart as void, while on transistors it acts, which puts the
+       model 10 to 81% of the first error off the run (``doc/failures/hop-model-first-sample.md``).
+       The hop bench's blocks carry no pump zero offset yet.
+     - ``hop`` bench rows ``hop_period_transistor`` and ``hop_restart_window``, which now read
+       through the closing, and its printed ``hop_*_model_error_pct``. Its CPU stands in
+       ``signoff/pending`` as ``hop_cpu``.
+   * - DR-32
+     - ss, 4 GHz. The model bench measured the PFD-and-pump zero offset at ICP code 8 and one
+       VINT (10.51 ps at ss) but the model's block figures had no field for it, so the model's
+       pump zero was t_reset·(I_dn/I_up − 1), about +0.6 ps, while the THCP's zero sat at
+       −12.42 ps.
+     - static phase, spur and the planned mismatch figures optimistic at ss
+     - The block figures carry a pump zero offset for every point, measured at the point's own
+       ICP code and lock VINT on a PFD-and-pump deck that reads the charge of a whole PFD cycle
+       at 40 ps early, on time and 40 ps late, and the model's pump adds the charge that puts
+       its zero there. At the codes the ss points run (14 and 15) the offset is 3.4 to 4.9 ps,
+       not 10.5, because part of the charge does not scale with the code and the old reading
+       drew one line across the kink where UP and DN swap (``doc/failures/model-pump-offset-code-8.md``).
+       That offset takes in what leaks in lock too, so the model drains the idle leak only
+       while the PFD is cleared.
+     - Model tests (a planted offset moves the settled error by exactly that amount, twice the
+       offset twice as far, a garbled offset fails), the ``model`` bench's per-point
+       ``nN_pump_offset_ps``, and the ``loop`` bench row ``static_error``.
+   * - DR-33
+     - Every corner, the transistor run of the split loop bench. It started 35 ps off and lasted
+       18 REF cycles, and its locked part began when every error was within 10 ps, so spur and DJ
+       were read while the step still settled (``e_last_ps`` −4.1, 3.7 and −5.7 ps). The bench's
+       DJ of 4.20, 2.74 and 4.61 ps was that settling, against 0.18, 0.51 and 0.79 ps of pattern
+       repeating at REF on the same edges. The whole transistor loop of the main job cost about
+       what the split runs cost.
+     - DJ 3 to 15 times the periodic pattern; spur moves with the window
+     - The ``loop`` bench runs the whole top level on transistors at every corner, from the
+       logic's band, the VPRE code through the DAC and the ICP code of the calibration on the
+       transistor deck, with the preset's 100 ps phase error, for the model's settled run plus
+       10% and at least 70 REF cycles. Lock, the ring count, the signs of both paths, spur, DJ,
+       power and the model comparison come from that run. Spur and DJ are read on its settled
+       window, the last stretch of at least 40 ns in which every error is within about 1 ps of
+       its mean, and DJ is the peak to peak of each CLK edge's time error less its REF cycle's
+       mean, folded at 16 edges a cycle. Every corner fits 30 minutes, so no corner keeps the
+       behavioural ring, and the split runs moved to the ``split_loop`` bench, which no row reads.
+       The rows ``settle_kp_agreement`` and ``settle_ki_agreement`` went with them, because they
+       existed to show that the stand-in behaves as the transistors do. At ss the model follows
+       the whole run within 31% of its first error, against 20%
+       (``doc/failures/loop-ss-model-agreement.md``).
+     - ``loop`` bench rows ``lock``, ``spur``, ``dj``, ``power``, ``model_agreement`` and
+       ``static_error``; tests of ``measure.settled_window`` and ``measure.periodic_jitter``.
+       ``model_agreement`` at ss and the bench's CPU stand in ``signoff/pending``.
+   * - DR-34
+     - ff, code 8, in lock. Both leak decks held UP and DN off for 5 µs, so every leg node of
+       the pump settled at VINT and its 1 GΩ bleeds carried nothing, while in lock the leg
+       nodes switch every cycle. The ``vint_leak`` row and the model's leak held an idle pump.
+     - the closed-loop leak is not what the row holds
+     - The vpre bench runs the PFD into the pump at zero error with VINT held, 32 REF cycles at
+       ICP codes 1 and 15 (the ends of the code range, which bracket every point's code) and at
+       both ends of the VINT window, and reads the leak as the cycle mean of what enters VINT by
+       any path but the used legs' channels. It is 16.6, 44.6 and 8.4 nA at tt, ss and ff at
+       code 1, and 0.9 to 4.6 nA at the points' own codes in hand runs, mostly through the
+       unused legs, whose switches still follow UP and DN (``doc/failures/cp-leak-in-lock.md``).
+       Gating each bit's switches by its code bit took it under 1 nA but moved the pump's zero
+       offset by 6 and 9 ps at tt and ff, so it was not taken. The charge that leaks in lock is
+       part of the pump's charge at zero error, so the model holds it through each point's pump
+       zero offset and drains the idle leak only while the PFD is cleared.
+     - ``vpre`` bench row ``vint_leak`` (unmet, in ``signoff/pending``) and its printed
+       ``vint_leak_idle_na``; the model test that keeps the leak out of the locked loop.
