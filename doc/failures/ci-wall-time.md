@@ -15,6 +15,8 @@ the rows, and the planted faults rerun the model, osc and logic benches after th
 | commit c6a3daf | 73 min 59 s | 351 min (441 of user time) | the hop bench's third hop (2.0 to 2.5 GHz) and the two-step band change, a logic case more; circuits and loop code as in 92c096f |
 | commit e6bcf06 | 69 min 58 s | 340 min (429 of user time) | pump with unit legs and split UP and DN switches; the settling run at tt also runs at 2 ps |
 | commit d16ac68 | 71 min 29 s | 350 min (432 of user time) | preset released late with dummies on VINT, the vpre settling decks release PRE; the main job at nice 10 beside the last four minutes |
+| commit cb11d58, alone on the machine | 29 min 21 s | 180 min of user time | as d16ac68; the runs above it were taken beside other runs and cost 30 to 140% more |
+| commit d5e1ab3, alone on the machine | 43 min 27 s | 211 min (255 of user time) | the whole transistor loop in the loop bench at every corner, the hop through its closing, the pump zero at every point, the leak in lock |
 
 ## Attempts since
 - The osc bench measures the two ends of the tuning window as two sweeps side by side, with the
@@ -39,3 +41,7 @@ minutes for their CPU alone, and the ff settling run (330 ns of lock and a 32-cy
 step at 2 ps) sets them near 30. The faults add about 10 minutes after the rows. Each matched
 leg built from repeated devices and each new bench adds to both, and neither can be taken out
 without weakening the design or the checks.
+
+The run of commit d5e1ab3 took 35.1 minutes for the rows and 7.6 for the faults. Its three
+loop bench corners set the rows' wall time (1907 to 1971 s of CPU each, of which 1404 to 1437 s
+is the closed loop), and the hop bench through its closing took 1190 to 1238 s a corner.
