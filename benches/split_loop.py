@@ -11,9 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tileclk import measure, model, spice  # noqa: E402
 from tileclk import loopruns as runs  # noqa: E402
-from tileclk.loopruns import N, TARGET, TREF  # noqa: E402
+from tileclk.loopruns import N, PHASE_STEP, TARGET, TREF  # noqa: E402
 
-PHASE_STEP = 100e-12
 LOCK_OFFSET = 35e-12
 SETTLE = 330e-9
 CYCLES = 60
