@@ -20,7 +20,7 @@ CYCLES = 60
 PLAN_CYCLES = 200
 PLAN_MARGIN = 0.1
 # At ff the transistor loop overshoots by 6 ps and takes 30 cycles more to settle, where the
-# model, which holds no zero offset of the pump, settles without overshoot.
+# model settles without overshoot.
 PLAN_LEAST = 70
 STATIC_CYCLES = 1000
 
