@@ -382,10 +382,9 @@ def pump(where, folder, cpu, vint, vbn, vbp):
     for k in range(1, len(errors), 2):
         later = max(ref_rise[k], div_rise[k])
         delays.append(rst_rise[rst_rise > later - 5e-12][0] - later)
-    (e_low, e_high), (q_low, q_high) = measured, charge
-    if not q_low < 0 < q_high:
+    if not charge[0] < 0 < charge[1]:
         raise SimulationError("the pump charge does not change sign across the error sweep")
-    offset = e_low - q_low * (e_high - e_low) / (q_high - q_low)
+    offset = measure.zero_crossing(measured, charge)
     return {"pump_up": up, "pump_dn": dn, "t_reset": float(np.mean(delays)), "pump_offset": offset}
 
 
