@@ -689,6 +689,10 @@ def hop_bands(old, new, downward):
     return [old] * (PRESET_WAIT + 1 - len(steps)) + steps
 
 
+# the REF edge of the hop's divider release, from the REF edge that starts the hop
+HOP_RELEASE = (PRESET_WAIT + 1) * TREF
+
+
 def hop_edges(blocks, settings, start, end, cycles=1000, restart=0.0, preset_error=0.0):
     """DIV edges of a hop from point start to point end (indices of POINTS) with the logic's sequence.
 
@@ -719,10 +723,6 @@ def hop_edges(blocks, settings, start, end, cycles=1000, restart=0.0, preset_err
         edges += [k * TREF + t for t in tile.cycle(step)]
         shortest = min(shortest, tile.min_period)
     return np.array([t for t in edges if t > HOP_RELEASE]), shortest
-
-
-# the REF edge of the hop's divider release, from the REF edge that starts the hop
-HOP_RELEASE = (PRESET_WAIT + 1) * TREF
 
 
 def hop(blocks, settings, start, end, cycles=1000, restart=0.0, preset_error=0.0):
