@@ -3,6 +3,7 @@
 
 import math
 import sys
+from concurrent import futures
 from pathlib import Path
 
 import numpy as np
@@ -17,37 +18,61 @@ LOCK_TOLERANCE = 10e-12
 SETTLED_TOLERANCE = 1e-12
 SETTLED_WINDOW = 40e-9
 CYCLES = 60
-PLAN_CYCLES = 200
-PLAN_MARGIN = 0.1
-# At ff the transistor loop overshoots by 6 ps and takes 30 cycles more to settle, where the
-# model settles without overshoot.
-PLAN_LEAST = 70
+# A loop that has not settled by then has missed the lock row by far.
+MOST_CYCLES = 100
 STATIC_CYCLES = 1000
 
 
-def run_cycles(figures, setting, vint):
-    """REF cycles of the closed loop: the shortest model run from the same start that shows its
-    settled window, stretched by PLAN_MARGIN, because the transistor loop may settle a little
-    slower than the model, and at least PLAN_LEAST."""
-    predicted = model.transient(figures, N, setting, vint, PHASE_STEP, PLAN_CYCLES)
-    times = np.arange(predicted.size) * TREF
-    least = math.ceil(SETTLED_WINDOW / TREF)
-    for end in range(least + 1, predicted.size + 1):
-        try:
-            measure.settled_window(times[:end], predicted[:end], SETTLED_TOLERANCE, SETTLED_WINDOW)
-        except measure.MeasureError:
-            continue
-        return max(math.ceil(end * (1 + PLAN_MARGIN)), PLAN_LEAST)
-    raise model.ModelError(f"the model shows no settled window of {SETTLED_WINDOW * 1e9:.0f} ns "
-                           f"in {PLAN_CYCLES} cycles")
+def settled_by(ref_edges, div_edges, t_end):
+    """Whether a run that ends at t_end holds the model comparison's CYCLES errors and a settled window."""
+    try:
+        t_ref, errors = measure.phase_errors(ref_edges[ref_edges < t_end], div_edges[div_edges < t_end])
+        if errors.size < CYCLES:
+            return False
+        measure.settled_window(t_ref, errors, SETTLED_TOLERANCE, SETTLED_WINDOW)
+    except measure.MeasureError:
+        return False
+    return True
 
 
-def closed_loop(bench, band, code, vint, icp, cycles):
-    """The whole run, with the loop closed the preset's phase step off. Returns its waves and times."""
-    shift, t_loop = bench.closing(band, code, vint, icp)
-    t_stop = t_loop + TREF / 4 + (cycles + 0.5) * TREF
-    waves = bench.run(bench.whole(band, code, vint, icp, shift, t_loop, t_stop), "loop", "loop.txt", t_stop)
-    return waves, t_loop, t_stop
+def stop_rule(vdd, t_loop):
+    """When the closed loop may end: the first REF fall by which the run is settled_by, or None.
+
+    Every candidate end lies half a REF period after a REF rise, as the planned runs did, so the
+    last REF and DIV edges are whole.
+    """
+    t_first = t_loop + TREF / 4
+    checked = 0
+
+    def end(waves):
+        nonlocal checked
+        t, _, ref, div = waves[:4]
+        available = math.floor((t[-1] - t_first) / TREF - 0.5)
+        if available <= checked:
+            return None
+        ref_edges = measure.crossings(t, ref, vdd / 2)
+        div_edges = measure.crossings(t, div, vdd / 2)
+        ref_edges = ref_edges[ref_edges > t_loop]
+        div_edges = div_edges[div_edges > t_loop - TREF / 2]
+        for cycles in range(checked + 1, available + 1):
+            t_end = t_first + (cycles + 0.5) * TREF
+            if settled_by(ref_edges, div_edges, t_end):
+                return t_end
+        checked = available
+        return None
+
+    return end
+
+
+def closed_loop(bench, band, code, vint, icp, shift, t_loop):
+    """The whole run with the loop closed the preset's phase step off, ended once it has settled.
+
+    Returns its waves and end time.
+    """
+    t_cap = t_loop + TREF / 4 + (MOST_CYCLES + 0.5) * TREF
+    text = bench.whole(band, code, vint, icp, shift, t_loop, t_cap, streamed=True)
+    waves, t_stop = bench.stream(text, "loop", "loop.raw", runs.WHOLE_SAVES, t_cap, stop_rule(bench.vdd, t_loop))
+    return waves, t_stop
 
 
 def figures_of(bench, waves, t_loop, t_stop):
@@ -115,23 +140,27 @@ def main():
     bench = runs.Bench(spice.corner())
     bench.settle_bias()
 
-    # codes as the logic sets them
+    # Codes as the logic sets them. The open-loop run that places the close holds the pump
+    # idle, so it runs at the calibration code beside the rest of the blocks.
     band, code, vint, whole_blocks = bench.logic_codes()
-    f0, f1, pump_step = bench.pump_up(band, vint)
-    icp = runs.icp_code(f0, f1)
+    with futures.ThreadPoolExecutor(max_workers=1) as pool:
+        placed = pool.submit(bench.closing, band, code, vint, runs.CAL_CODE)
+        figures = whole_blocks()
+        shift, t_loop = placed.result()
+
+    # The ICP code is the logic's calibration rule, two Ki counts without and with the pump-up
+    # at code 8, run on the model of the blocks measured at this corner (pump units, CINT and
+    # its leak, the ring around the lock VINT). A whole-tile calibration gave the same codes
+    # at every corner and cost a sixth of the bench.
+    setting = model.calibrate(figures, N)
+    icp = setting.icp
     print(f"band = {band}")
     print(f"vpre_code = {code}")
     print(f"vint_preset_v = {vint:.5f}")
-    print(f"cal_f0_ghz = {f0 / 1e9:.5f}")
-    print(f"cal_f1_ghz = {f1 / 1e9:.5f}")
-    print(f"cal_vint_step_mv = {pump_step * 1e3:.4f}")
     print(f"icp_code = {icp}")
 
-    figures = whole_blocks()
-    setting = model.Setting(band, code, icp)
-    cycles = run_cycles(figures, setting, vint)
-    print(f"run_cycles = {cycles}")
-    waves, t_loop, t_stop = closed_loop(bench, band, code, vint, icp, cycles)
+    waves, t_stop = closed_loop(bench, band, code, vint, icp, shift, t_loop)
+    print(f"loop_cycles = {round((t_stop - t_loop - TREF / 4) / TREF - 0.5)}")
     print(f"loop_ns = {(t_stop - t_loop) * 1e9:.2f}")
 
     # A reading that fails prints none of its figures, so their rows read unmeasured.

@@ -1,5 +1,6 @@
 """Tests of the loop bench's deck writers and calibration rule."""
 
+import os
 import re
 import sys
 from pathlib import Path
@@ -265,3 +266,113 @@ def test_raw_levels_average_a_whole_ref_period(tmp_path):
     write_raw(raw, ["time", "v(vbn)", "v(ref)"], np.column_stack([t, vbn, ref]))
     with pytest.raises(SimulationError):
         loopruns.raw_levels(raw, 0.7)
+
+
+# streamed runs
+
+STAND_IN = """#!/usr/bin/env python3
+import struct, sys, time
+raw = sys.argv[sys.argv.index("-r") + 1]
+deck = open(sys.argv[-1]).read()
+points = int(deck.split("points=")[1].split()[0])
+if "say-error" in deck:
+    print("Error: no such node")
+with open(raw, "wb") as out:
+    out.write(b"Title: * stand-in\\nPlotname: Transient Analysis\\nFlags: real\\nNo. Variables: 3\\n"
+              b"No. Points: 0       \\nVariables:\\n\\t0\\ttime\\ttime\\n\\t1\\tv(a)\\tvoltage\\n"
+              b"\\t2\\ti(vdd)\\tcurrent\\nBinary:\\n")
+    for k in range(points):
+        out.write(struct.pack("<3d", k * 1e-10, float(k), -float(k)))
+        if k % 10 == 9:
+            out.flush()
+            time.sleep(0.01)
+"""
+
+
+@pytest.fixture
+def stand_in(tmp_path, monkeypatch):
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    fake = bin_dir / "ngspice"
+    fake.write_text(STAND_IN)
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_dir}:{os.environ['PATH']}")
+    monkeypatch.setattr(loopruns, "POLL", 0.02)
+    return loopruns.Bench(WHERE | {"dir": tmp_path / "run"})
+
+
+def test_stream_stops_where_the_run_may_end(stand_in):
+    def end(waves):
+        return 5e-9 if waves[0][-1] > 6e-9 else None
+
+    waves, t_end = stand_in.stream("* deck points=100000\n", "loop", "loop.raw", ["i(vdd)", "v(a)"], 1e-5, end)
+    t, current, a = waves
+    assert t_end == 5e-9
+    assert t[-1] == 5e-9 and a[-1] == pytest.approx(50.0) and current[-1] == pytest.approx(-50.0)
+    assert np.all(np.diff(t) > 0) and t.size == 51
+    assert "loop" in stand_in.times
+
+
+def test_stream_runs_to_its_cap_without_an_end(stand_in):
+    waves, t_end = stand_in.stream("* deck points=100\n", "loop", "loop.raw", ["v(a)"], 9.9e-9, lambda waves: None)
+    assert t_end == 9.9e-9 and waves[0][-1] == pytest.approx(9.9e-9) and waves[1][-1] == 99.0
+
+
+def test_stream_short_of_its_cap_fails(stand_in):
+    with pytest.raises(SimulationError, match="short of"):
+        stand_in.stream("* deck points=100\n", "loop", "loop.raw", ["v(a)"], 20e-9, lambda waves: None)
+
+
+def test_stream_with_an_error_line_fails(stand_in):
+    with pytest.raises(SimulationError, match="Error"):
+        stand_in.stream("* deck points=100 say-error\n", "loop", "loop.raw", ["v(a)"], 9.9e-9, lambda waves: None)
+
+
+def raw_file(path, names, rows, tail=b""):
+    header = ("Title: * t\nFlags: real\nNo. Variables: {}\nNo. Points: 0\nVariables:\n".format(len(names))
+              + "".join(f"\t{k}\t{name}\tvoltage\n" for k, name in enumerate(names)) + "Binary:\n")
+    path.write_bytes(header.encode() + np.asarray(rows, dtype="<f8").tobytes() + tail)
+
+
+def test_read_stream_leaves_a_partial_point(tmp_path):
+    path = tmp_path / "loop.raw"
+    raw_file(path, ["time", "v(a)"], [[0.0, 1.0], [1e-9, 2.0], [2e-9, 3.0]], tail=b"\x00" * 12)
+    t, a = loopruns.read_stream(path, ["v(a)"])
+    assert list(t) == [0.0, 1e-9, 2e-9] and list(a) == [1.0, 2.0, 3.0]
+
+
+def test_read_stream_before_the_header_is_written(tmp_path):
+    path = tmp_path / "loop.raw"
+    assert loopruns.read_stream(path, ["v(a)"]) is None
+    path.write_bytes(b"Title: * t\nFlags: real\n")
+    assert loopruns.read_stream(path, ["v(a)"]) is None
+
+
+def test_read_stream_missing_vector_fails(tmp_path):
+    path = tmp_path / "loop.raw"
+    raw_file(path, ["time", "v(a)"], [[0.0, 1.0], [1e-9, 2.0]])
+    with pytest.raises(SimulationError, match="no v\\(b\\)"):
+        loopruns.read_stream(path, ["v(b)"])
+
+
+def test_read_stream_garbled_fails(tmp_path):
+    path = tmp_path / "loop.raw"
+    path.write_bytes(b"Title: * t\nFlags: real\nNo. Variables: two\nVariables:\nBinary:\n" + b"\x00" * 64)
+    with pytest.raises(SimulationError):
+        loopruns.read_stream(path, ["v(a)"])
+    raw_file(path, ["time", "v(a)"], [[0.0, 1.0], [1e-9, np.nan]])
+    with pytest.raises(SimulationError, match="NaN"):
+        loopruns.read_stream(path, ["v(a)"])
+
+
+def test_cut_ends_on_an_interpolated_point():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    cut_t, cut_v = loopruns.cut([t, 10 * t], 2.5)
+    assert list(cut_t) == [0.0, 1.0, 2.0, 2.5] and cut_v[-1] == 25.0
+    with pytest.raises(SimulationError):
+        loopruns.cut([t, t], 3.5)
+
+
+def test_streamed_deck_saves_only_its_vectors():
+    text = loopruns.deck(WHERE, "t", [], 1e-9, ["v(clk)", "i(vdd)"], "loop.txt", {}, solved=True, streamed=True)
+    assert ".save v(clk) i(vdd)" in text and ".control" not in text and "wrdata" not in text

@@ -1,8 +1,11 @@
 """Deck writers and runs of the loop bench: transistor tile decks, the settling deck and its fit."""
 
 import csv
+import os
 import re
+import subprocess
 import threading
+import time
 from concurrent import futures
 from pathlib import Path
 
@@ -48,6 +51,10 @@ PUMP_VINT = 0.325
 PUMP_HELD = re.compile(r"^(pbias|nbias|(pref|pmir|nref)_(mid|sw))$")
 
 WHOLE_SAVES = ["v(clk)", "v(ref)", "v(div)", "v(vint)", "i(vdd)"]
+
+# Wall seconds between looks at a streamed run's rawfile. It sets only how far the run goes
+# past the point where it may end, about 1 ns of the whole tile on a loaded machine.
+POLL = 5.0
 
 ROOT = spice.ROOT
 RINGDIV = ROOT / "benches" / "behavioural" / "ringdiv.sp"
@@ -121,11 +128,14 @@ TILE_PORTS = ("refin clk b3 b2 b1 b0 m2 m1 m0 icp3 icp2 icp1 icp0 vpre5 vpre4 vp
               " en_ring en_loop pfd_clr div_rst vint ref div vdd 0")
 
 
-def deck(where, title, body, t_stop, saves, output, initial, step=STEP, top=True, extra=(), solved=False):
+def deck(where, title, body, t_stop, saves, output, initial, step=STEP, top=True, extra=(), solved=False,
+         streamed=False):
     """A tile deck: title, includes, supply, REF, body lines, .ic, trap .tran and wrdata.
 
     With solved, the run starts from an operating point with the .ic nodes held and
-    TILE_SHUNT on every node, otherwise from uic.
+    TILE_SHUNT on every node, otherwise from uic. A streamed deck has no control block and
+    saves only saves, so that ngspice in batch mode writes them to its rawfile as it goes
+    (Bench.stream), and output is not used.
     """
     vdd = where["vdd"]
     lines = [f"* {title}", spice.preamble(where, top=top), *extra]
@@ -141,7 +151,10 @@ def deck(where, title, body, t_stop, saves, output, initial, step=STEP, top=True
     else:
         lines.append(".options method=trap klu")
         lines.append(f".tran 0.5p {t_stop:.9g} 0 {step:g} uic")
-    lines += [".control", "run", f"wrdata {output} {' '.join(saves)}", ".endc", ".end"]
+    if streamed:
+        lines += [f".save {' '.join(saves)}", ".end"]
+    else:
+        lines += [".control", "run", f"wrdata {output} {' '.join(saves)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -240,6 +253,58 @@ def read_raw(raw_path, least=2):
         raise spice.SimulationError(f"{raw_path}: {points} points")
     table = numbers[:points * (count + 1)].reshape(points, count + 1)[:, 1:]
     return names, table
+
+
+def read_stream(raw_path, saves):
+    """Time and each vector of saves from a binary raw file that ngspice may still be writing.
+
+    Returns None while the header is incomplete. The header says "No. Points: 0" until the
+    run ends, so the points are counted from the file's length, and a point that the writer
+    has only partly flushed is left for the next read.
+    """
+    path = Path(raw_path)
+    if not path.is_file():
+        return None
+    data = path.read_bytes()
+    mark = data.find(b"Binary:\n")
+    if mark < 0:
+        return None
+    lines = data[:mark].decode(errors="replace").splitlines()
+    try:
+        count = int(next(line.split(":")[1] for line in lines if line.startswith("No. Variables")))
+        flags = next(line.split(":")[1].split() for line in lines if line.startswith("Flags"))
+        start = lines.index("Variables:") + 1
+        names = [line.split()[1].lower() for line in lines[start:start + count]]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise spice.SimulationError(f"{raw_path}: unreadable raw header ({error})") from None
+    if "real" not in flags or len(names) != count or names[:1] != ["time"]:
+        raise spice.SimulationError(f"{raw_path}: not a real transient raw file ({names[:1]}, {flags})")
+    missing = [name for name in saves if name.lower() not in names]
+    if missing:
+        raise spice.SimulationError(f"{raw_path}: no {', '.join(missing)}")
+
+    body = mark + len("Binary:\n")
+    points = (len(data) - body) // (8 * count)
+    table = np.frombuffer(data, dtype="<f8", count=points * count, offset=body).reshape(points, count)
+    if points < 2:
+        return None
+    if not np.all(np.isfinite(table)):
+        raise spice.SimulationError(f"{raw_path}: raw table holds NaN or Inf")
+    step = np.diff(table[:, 0])
+    if np.any(step < 0):
+        raise spice.SimulationError(f"{raw_path}: time goes backwards")
+    table = table[np.append(step > 0, True)]
+    return [table[:, 0]] + [table[:, names.index(name.lower())] for name in saves]
+
+
+def cut(waves, t_end):
+    """The waves up to t_end, ending with a point at t_end interpolated from its neighbours."""
+    t = waves[0]
+    if t_end > t[-1] or t_end <= t[0]:
+        raise spice.SimulationError(f"no point at {t_end * 1e9:.3f} ns in a run from {t[0] * 1e9:.3f} to "
+                                    f"{t[-1] * 1e9:.3f} ns")
+    keep = t < t_end
+    return [np.append(wave[keep], np.interp(t_end, t, wave)) for wave in waves]
 
 
 def settled_nodes(raw_path, prefix="xtile."):
@@ -360,6 +425,63 @@ class Bench:
     def run(self, text, name, output, t_stop, nice=0):
         self.simulate(text, name, output, t_stop, nice)
         return spice.read_wrdata(self.folder / output)
+
+    def stream(self, text, name, output, saves, t_cap, end, nice=0):
+        """One ngspice run, stopped as soon as its waves hold what the bench needs.
+
+        In batch mode ngspice writes the saved vectors to its rawfile (output) as it goes. At
+        every look, end is handed the waves so far and returns the time at which the run may
+        end, or None. The run is then stopped and its waves are cut at that time, which gives
+        the waves of a run planned to end there, because a transient never looks ahead of its
+        own step. Otherwise the run goes on to t_cap. Returns the waves and their end time.
+        """
+        path = self.folder / f"{name}.sp"
+        log = self.folder / f"{name}.log"
+        raw = self.folder / output
+        self.folder.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        raw.unlink(missing_ok=True)
+
+        stopped = None
+        with open(log, "wb") as handle:
+            process = subprocess.Popen(["ngspice", "-b", "-r", output, path.name], cwd=self.folder, stdout=handle,
+                                       stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                       preexec_fn=(lambda: os.nice(nice)) if nice > 0 else None)
+            reaped = False
+            try:
+                while True:
+                    pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+                    if pid:
+                        reaped = True
+                        break
+                    waves = read_stream(raw, saves)
+                    stopped = end(waves) if waves is not None else None
+                    if stopped is not None:
+                        break
+                    time.sleep(POLL)
+            finally:
+                if not reaped:
+                    process.kill()
+                    _, status, usage = os.wait4(process.pid, 0)
+                process.returncode = os.waitstatus_to_exitcode(status)
+                cpu = usage.ru_utime + usage.ru_stime
+                self.count(name, cpu)
+
+        text = log.read_text(errors="replace")
+        found = spice.ERROR.search(text)
+        if found:
+            raise spice.SimulationError(f"{path}: '{found.group(0).strip()}'; see {log}")
+        if stopped is None and process.returncode != 0:
+            raise spice.SimulationError(f"{path}: ngspice exit {process.returncode}; see {log}")
+        waves = read_stream(raw, saves)
+        if waves is None:
+            raise spice.SimulationError(f"{path}: no points in {output}; see {log}")
+        if stopped is not None:
+            return cut(waves, stopped), stopped
+        if waves[0][-1] < t_cap * (1 - 1e-5):
+            raise spice.SimulationError(f"{path}: {output} ends at {waves[0][-1]:.4g} s, short of {t_cap:.4g} s; "
+                                        f"see {log}")
+        return waves, t_cap
 
     def spent(self, prefix):
         """CPU seconds of the runs whose names start with prefix."""
@@ -573,13 +695,13 @@ class Bench:
         t_ref = div_edges[1] + shift - error
         return shift, t_ref - TREF / 4
 
-    def whole(self, band, code, vint, icp, shift, t_loop, t_stop, step=STEP):
+    def whole(self, band, code, vint, icp, shift, t_loop, t_stop, step=STEP, streamed=False):
         """The whole transistor deck, preset at code until the loop closes at t_loop."""
         timing = {"en_ring": (0, [T_ENABLE + shift]), "div_rst": (1, [T_COUNT + shift]), "pre": (1, [t_loop]),
                   "pfd_clr": (1, [t_loop]), "en_loop": (0, [t_loop])}
         body, initial = tile_body(self.where, band, vint, icp, timing, code)
         return deck(self.where, f"whole transistor loop, band {band}, vpre {code}, icp {icp}", body, t_stop,
-                    WHOLE_SAVES, "loop.txt", initial | self.ics, step=step, solved=True)
+                    WHOLE_SAVES, "loop.txt", initial | self.ics, step=step, solved=True, streamed=streamed)
 
 
 def path_readings(t, vint, clk_edges, t_ref, errors, t_stop):
