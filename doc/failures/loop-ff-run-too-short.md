@@ -21,3 +21,8 @@ The run lasts at least 70 REF cycles (`PLAN_LEAST` in `benches/loop.py`), beside
 own length plus 10%. At tt the transistor loop showed its window at 60 cycles and the model
 at 62, so the least length leaves tt unchanged. Once the model carries the pump's zero
 offset, its own length should cover ff and the least length can be checked again.
+
+## Since
+The bench no longer plans the run's length. It stops the closed loop at the first REF fall by
+which the run holds a settled window and the model comparison's 60 cycles (note "Loop bench
+over its 25 CPU minutes"), so the overshoot at ff lengthens the run by itself.
