@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tileclk import measure, model, spice  # noqa: E402
 from tileclk import loopruns as runs  # noqa: E402
-from tileclk.loopruns import N, PHASE_STEP, TARGET, TREF  # noqa: E402
+from tileclk.loopruns import N, TARGET, TREF  # noqa: E402
 
 LOCK_TOLERANCE = 10e-12
 SETTLED_TOLERANCE = 1e-12
