@@ -17,7 +17,7 @@ the rows' 35 minutes of wall time.
 | length of the closed loop (ns), settled window from (ns) | 283, 193 | 299, 225 | 283, 201 |
 
 The closed loop ran for a length planned from the model, at least 70 REF cycles, so it went on
-for 50 to 34 ns after its settled window had reached the 40 ns that the readings need. The
+for 34 to 50 ns after its settled window had reached the 40 ns that the readings need. The
 calibration costs a sixth of the bench and gave the same ICP codes (10, 15 and 9) as the logic's
 rule on the model of the blocks at the same corners.
 
