@@ -253,3 +253,50 @@ def test_model_errors_start_from_the_run_first_error():
         # a DIV2 period at 3.5 GHz is 571 ps
         assert restart == pytest.approx(late / (2 * model.TREF / 14), rel=0.1)
     assert hopruns.model_errors(blocks, settings, "up", free)[1] == pytest.approx(0.0, abs=1e-3)
+
+
+# code search
+
+def ring_runs(monkeypatch):
+    """A curved ring on every band in place of the transistor runs, and the list of runs made."""
+    made = []
+
+    def ring_point(where, folder, cpu, band, vint, vbn, pull=0.0, guess=4e9):
+        made.append((band, vint))
+        iring = 3.4e-3 + (vint - 0.2) * 4.8e-3
+        top = 5.9e9 / (1 + 0.14 * band)
+        return {"freq": top * ((iring - 0.7e-3) / 3.9e-3) ** 1.3, "iring": iring, "iramp": 0.0, "tstop": 5e-9}
+
+    monkeypatch.setattr(hopruns.blocks, "ring_point", ring_point)
+    monkeypatch.setattr(hopruns.blocks, "cint", lambda where: 10e-12)
+    return made
+
+
+def test_code_search_measures_the_lower_end_only_where_a_band_is_kept(monkeypatch):
+    dac = (model.Blocks.nominal().dac, 5e-9)
+    low, high = hopruns.blocks.inner_vint(dac[0])
+    where = {"name": "tt"}
+    points = sorted({n for hop in hopruns.HOPS.values() for n in hop}, reverse=True)
+
+    # both inner ends of every band the search probes, as the characterisation measures them
+    whole = ring_runs(monkeypatch)
+    with monkeypatch.context() as inner:
+        inner.setattr(hopruns, "NEAR_CODES", model.DAC_CODES - 1 - 2 * model.INNER_MARGIN)
+        settings, figures = hopruns.point_codes(where, None, None, 0.3, points, dac)
+
+    made = ring_runs(monkeypatch)
+    found, shorter = hopruns.point_codes(where, None, None, 0.3, points, dac)
+    assert found == settings
+    kept = {setting.band for setting in settings.values()}
+    kept |= {band for n_old, n_new in hopruns.HOPS.values()
+             for band in model.hop_bands(settings[n_old].band, settings[n_new].band, n_new < n_old)}
+    for band in range(model.BANDS):
+        if band in kept:
+            assert np.array_equal(shorter.bands[band].freq, figures.bands[band].freq)
+            assert np.array_equal(shorter.bands[band].vint, figures.bands[band].vint)
+        elif figures.bands[band] is not None:
+            near = dac[0][model.DAC_CODES - 1 - model.INNER_MARGIN - hopruns.NEAR_CODES]
+            assert list(shorter.bands[band].vint) == [near, high]
+    lower = [band for band, vint in made if vint == low]
+    assert sorted(lower) == sorted(kept)
+    assert len([run for run in whole if run[1] == low]) > len(lower)
