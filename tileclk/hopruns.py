@@ -30,13 +30,6 @@ LAST_DIV_MARGIN = 0.6e-9
 REFINE_RUNS = 3
 REFINE_SPACING = 3e-3
 
-# The band search reads a band only at the upper inner VPRE code, so a band that no point keeps
-# is measured there and NEAR_CODES below, which runs about twice as fast as the lower inner code.
-# The near run is sized for NEAR_GUESS of the upper run's frequency, so it is long enough the
-# first time.
-NEAR_CODES = 2
-NEAR_GUESS = 0.9
-
 # steps of the model's restart that bring its first DIV edge after the release onto the run's
 RESTART_FITS = 4
 RESTART_TOLERANCE = 0.05e-12
@@ -51,19 +44,15 @@ def ref_rise(k):
 def point_codes(where, folder, cpu, vbn, points, dac):
     """Band and VPRE code of every point by the logic's rule, on ring and DAC runs at the corner.
 
-    Each band that the search probes is first measured at the upper inner preset limit and
-    NEAR_CODES below it. A band that a point keeps, or that a hop passes through, then gets its
-    lower inner limit in place of the near row, so its table is the block characterisation's.
-    A few runs near the point's lock VINT refine the kept band's table until the code stays
-    put. Returns the settings by N and the blocks, whose THCP and pump figures are nominal and
-    play no part in the band and VPRE rule. dac is the DAC curve and its settling time
-    constant, as blocks.dac gives them.
+    Each band that the search probes is measured at both inner preset limits when it asks for
+    it, as the block characterisation does. Then a few runs near the point's lock VINT refine
+    the chosen band's table until the code stays put, and every band that a hop passes through
+    is measured too. Returns the settings by N and the blocks, whose THCP and pump figures are
+    nominal and play no part in the band and VPRE rule. dac is the DAC curve and its settling
+    time constant, as blocks.dac gives them.
     """
     volts, tau = dac
-    low, high = blocks.inner_vint(volts)
-    near = float(volts[model.DAC_CODES - 1 - model.INNER_MARGIN - NEAR_CODES])
     table = {band: [] for band in range(model.BANDS)}
-    upper = {}
     nominal = model.Blocks.nominal()
     others = {name: getattr(nominal, name) for name in
               ("k_prop", "thcp_gain", "thcp_limit", "thcp_offset", "t_reset", "ref_high", "pump_up", "pump_dn")}
@@ -74,57 +63,31 @@ def point_codes(where, folder, cpu, vbn, points, dac):
         return model.Blocks(bands=tuple(bands), cint=blocks.cint(where), dac=volts, dac_tau=tau,
                             corner=where["name"], **others)
 
-    def ring_row(band, vint, guess):
-        found = blocks.ring_point(where, folder, cpu, band, vint, vbn, guess=guess)
-        return vint, found["iring"], found["freq"]
-
-    def measure_upper(band):
-        # the guess that band_ends takes
-        upper[band] = ring_row(band, high, 3.6e9 / (1 + 0.14 * band))
-        table[band].append(upper[band])
-
     def measure_band(band):
-        measure_upper(band)
-        table[band].append(ring_row(band, near, upper[band][2] * NEAR_GUESS))
-
-    def complete(band):
-        """The lower inner row in place of the near one, with the run that band_ends gives it."""
-        if band not in upper:
-            measure_upper(band)
-        if any(vint == low for vint, _, _ in table[band]):
-            return False
-        table[band] = [entry for entry in table[band] if entry[0] != near]
-        table[band].append(ring_row(band, low, upper[band][2] * blocks.LOW_END_RATIO))
-        return True
-
-    def kept(n):
-        for _ in range(model.BANDS):
-            setting = blocks.calibrated(figures, measure_band, n)
-            if setting is None:
-                raise spice.SimulationError(f"no band reaches {n / TREF / 1e9:g} GHz at the upper inner preset")
-            if not complete(setting.band):
-                return setting
-        raise spice.SimulationError(f"the band search at N = {n} did not settle on one band")
+        table[band] += blocks.band_ends(where, folder, cpu, band, volts, vbn)
 
     # the search always starts at band 0, and blocks need one band to exist
     measure_band(0)
     settings = {}
     for n in points:
-        setting = kept(n)
+        setting = blocks.calibrated(figures, measure_band, n)
+        if setting is None:
+            raise spice.SimulationError(f"no band reaches {n / TREF / 1e9:g} GHz at the upper inner preset")
         for _ in range(REFINE_RUNS):
             vint = model.vint_for(figures(), setting.band, n / TREF)
             if any(abs(row[0] - vint) < REFINE_SPACING for row in table[setting.band]):
                 break
             found = blocks.ring_point(where, folder, cpu, setting.band, vint, vbn, guess=n / TREF)
             table[setting.band].append((vint, found["iring"], found["freq"]))
-            setting = kept(n)
+            setting = blocks.calibrated(figures, measure_band, n)
         settings[n] = setting
 
     # the model's hop runs the OR code of a mixed band change for one REF period, so it needs that band too
     for n_old, n_new in HOPS.values():
         if n_old in settings and n_new in settings:
             for band in model.hop_bands(settings[n_old].band, settings[n_new].band, n_new < n_old):
-                complete(band)
+                if not table[band]:
+                    measure_band(band)
     return settings, figures()
 
 
