@@ -34,11 +34,15 @@ The rest is the logic's own sequence and the closing, and every CLK period of it
 The upward deck at tt was run again by hand with `rusage all` (commit a1104ed's deck, 271 s on
 the loaded machine). ngspice took 35,050 time points, all accepted, against 34,800 that the 2 ps
 maximum step sets, so the step sets the points and not the error control. It needed 3.26 Newton
-iterations a point (114,292 in all, 296 of them for the operating point), and 246 of the 271 s
+iterations a point (114,588 in all, 296 of them for the operating point), and 246 of the 271 s
 went to loading the 601 BSIM-CMG devices (2.15 ms an iteration, 3.6 µs a device), with 12 s in
 the KLU factor and solve. A deck therefore costs about 35,000 points times 3.3 iterations times
 2.15 ms, and only a longer step, a looser Newton tolerance, fewer devices or a shorter run would
-lower that. The step was tried before (`doc/failures/hop-bench-cpu-closing.md`).
+lower that. The step was tried before (`doc/failures/hop-bench-cpu-closing.md`). The same deck
+at `reltol=2e-3` instead of the default 1e-3 (hand run, 326 s under a heavier load) took 113,456
+iterations, only 1% fewer, and moved the first error from -9.95 to -10.08 ps and the shortest
+period from 99.869 to 99.871%, so the Newton tolerance is no lever either and stays at its
+default.
 
 ## What was tried
 The band search of the logic reads a band only at the upper inner VPRE code, but every band it
