@@ -1,9 +1,9 @@
 # Hop bench CPU: where a whole-tile hop deck spends its time
 
 ## What was seen
-The hop bench still takes well over its 8 CPU minutes a corner. Three whole-tile decks of
-69.6 ns cost about 850 s alone on the machine, so no saving outside the decks can bring the
-bench to 480 s. We looked at each deck's timeline and its ngspice figures first, then at the
+The hop bench still takes well over its 8 CPU minutes a corner. Its three whole-tile decks of
+69.6 ns took 302 to 323 s each in the CI run of commit d5e1ab3, over 900 s a corner together, so
+no saving outside the decks can bring the bench to 480 s. We looked at each deck's timeline and its ngspice figures first, then at the
 code search and the blocks.
 
 | Run (tt) | bias (s) | codes (s) | blocks (s) | hop up (s) | hop down (s) | 2.0 to 2.5 GHz (s) | cpu_s |
@@ -69,4 +69,4 @@ the model figures that the bench prints, so they were left as they are.
 ## Next
 The bench cannot meet 480 s while it runs three whole-tile decks through the closing at 2 ps.
 The choices are the ones named before: the closing on fewer hops, or a budget that covers three
-decks of about 280 s each alone, plus about 270 s for the bias, codes and blocks.
+decks of about 310 s each in CI, plus about 280 s for the bias, codes and blocks.
