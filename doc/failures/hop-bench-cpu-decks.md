@@ -67,8 +67,8 @@ bench starts from, so there is nothing left to share inside it.
 
 The blocks (118.8 s at tt) are the pump-and-PFD run (about 29 s), four THCP decks at the DIV2
 leads of N = 14 and 10 (about 20 s each), four IPROP share runs (about 2 s each) and the leak
-run (1 s). Of these the pump currents set the ICP codes (the leak cancels in the calibration
-counts), and the rest feeds the model's e[k] beside the run. The THCP decks are the characterisation's own sweep, and shortening them would change
+run (1 s). Of these the pump currents and the leak enter the ICP codes, and the THCP and share
+runs feed only the model's e[k] beside the run. The THCP decks are the characterisation's own sweep, and shortening them would change
 the model figures that the bench prints, so they were left as they are.
 
 ## Next
