@@ -62,7 +62,13 @@ out again.
 The bias run was tried at a 20 ps maximum step with gear integration (hand run of the tt bias
 deck). It stopped with "Timestep too small" on `refin` at 1.034 ns, as trap did at 10 and 20 ps
 before. At 5 ps the run takes 142,107 time points with 2.1 iterations each, and 92% of its 58 s
-is device loading. The bench has one bias run already, which every deck and block run of the
+is device loading. At a 7.5 ps maximum step with trap it ran to the end in 35 s of wall time
+against 58 s at 5 ps (hand runs beside the same benches). VBN and VBP ended within 3.5 µV of the
+5 ps run, but a node inside the phase generator's NOR stack (`ph1a`) ended 8.3 mV off. The three
+tt hop decks of commit a1104ed, run by hand from those nodes with the pump levels solved again,
+moved e[0] by 0.59 to 0.74 ps and gave a shortest period of 99.8035% against 99.8045%
+(mixed change) and a latest restart of 0.2237 DIV2 periods as before. The period row moves in its
+last digit, and ss and ff were not run, so the bias run stays at 5 ps. The bench has one bias run already, which every deck and block run of the
 bench starts from, so there is nothing left to share inside it.
 
 The blocks (118.8 s at tt) are the pump-and-PFD run (about 29 s), four THCP decks at the DIV2
