@@ -67,15 +67,17 @@ against 58 s at 5 ps (hand runs beside the same benches). VBN and VBP ended with
 5 ps run, but a node inside the phase generator's NOR stack (`ph1a`) ended 8.3 mV off. The three
 tt hop decks of commit a1104ed, run by hand from those nodes with the pump levels solved again,
 moved e[0] by 0.59 to 0.74 ps and gave a shortest period of 99.8035% against 99.8045%
-(mixed change) and a latest restart of 0.2237 DIV2 periods as before. The period row moves in its
-last digit, and ss and ff were not run, so the bias run stays at 5 ps. The bench has one bias run already, which every deck and block run of the
-bench starts from, so there is nothing left to share inside it.
+(mixed change) and a latest restart of 0.2237 DIV2 periods as before. The period row moves in
+its last digit, and ss and ff were not run, so the bias run stays at 5 ps. The bench has one bias
+run already, which every deck and block run of the bench starts from, so there is nothing left
+to share inside it.
 
 The blocks (118.8 s at tt) are the pump-and-PFD run (about 29 s), four THCP decks at the DIV2
 leads of N = 14 and 10 (about 20 s each), four IPROP share runs (about 2 s each) and the leak
 run (1 s). Of these the pump currents and the leak enter the ICP codes, and the THCP and share
-runs feed only the model's e[k] beside the run. The THCP decks are the characterisation's own sweep, and shortening them would change
-the model figures that the bench prints, so they were left as they are.
+runs feed only the model's e[k] beside the run. The THCP decks are the characterisation's own
+sweep, and shortening them would change the model figures that the bench prints, so they were
+left as they are.
 
 ## Next
 The bench cannot meet 480 s while it runs three whole-tile decks through the closing at 2 ps.
