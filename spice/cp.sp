@@ -154,27 +154,27 @@ nd3h dn3_tee DN VDD VDD pmos_lvt l=20n nfin=1
 
 * With the switches off and VINT low, each leg's mid and sw nodes sit between devices
 * that carry picoamps, and the operating points of the decks no longer converged.
-* A 1 Gohm bleed chain from sw to mid to VINT gives those nodes a level, and in an idle
-* pump they settle at VINT and the bleeds carry nothing. In lock a used leg's nodes sit up
-* to 0.3 V from VINT between pulses, so only the mid bleeds reach VINT. A bleed from every
-* node to VINT put 2.1 nA on CINT at code 15 and VINT 0.2 V, tt, and the chain about half
-* that. Larger mid bleeds left the idle leak unsettled after 5 us at ff.
-rbleed_up0_mid up0_mid VINT {1g*res_scale}
-rbleed_up0_sw up0_sw up0_mid {1g*res_scale}
+* A 1 Gohm bleed to VINT gives those nodes a level. In an idle pump they settle at VINT
+* and the bleeds carry nothing. In lock a used leg's nodes sit up to 0.3 V from VINT between
+* pulses, so each bleed carries up to 0.3 nA (2.1 nA over all sixteen at code 15 and VINT
+* 0.2 V, tt). A chain from sw to mid to VINT halved that but left the idle leak at ff
+* unsettled after 5 us (doc/failures/cp-leak-in-lock.md).
+rbleed_up0_mid up0_mid VINT {1g*res_scale} $ a thousand times ngspice's gmin
+rbleed_up0_sw up0_sw VINT {1g*res_scale}
 rbleed_dn0_mid dn0_mid VINT {1g*res_scale}
-rbleed_dn0_sw dn0_sw dn0_mid {1g*res_scale}
+rbleed_dn0_sw dn0_sw VINT {1g*res_scale}
 rbleed_up1_mid up1_mid VINT {1g*res_scale}
-rbleed_up1_sw up1_sw up1_mid {1g*res_scale}
+rbleed_up1_sw up1_sw VINT {1g*res_scale}
 rbleed_dn1_mid dn1_mid VINT {1g*res_scale}
-rbleed_dn1_sw dn1_sw dn1_mid {1g*res_scale}
+rbleed_dn1_sw dn1_sw VINT {1g*res_scale}
 rbleed_up2_mid up2_mid VINT {1g*res_scale}
-rbleed_up2_sw up2_sw up2_mid {1g*res_scale}
+rbleed_up2_sw up2_sw VINT {1g*res_scale}
 rbleed_dn2_mid dn2_mid VINT {1g*res_scale}
-rbleed_dn2_sw dn2_sw dn2_mid {1g*res_scale}
+rbleed_dn2_sw dn2_sw VINT {1g*res_scale}
 rbleed_up3_mid up3_mid VINT {1g*res_scale}
-rbleed_up3_sw up3_sw up3_mid {1g*res_scale}
+rbleed_up3_sw up3_sw VINT {1g*res_scale}
 rbleed_dn3_mid dn3_mid VINT {1g*res_scale}
-rbleed_dn3_sw dn3_sw dn3_mid {1g*res_scale}
+rbleed_dn3_sw dn3_sw VINT {1g*res_scale}
 
 * integrating capacitor and bias line decoupling
 * The switched sources kick their shared gate lines through Cgs by 30 to 40 mV,

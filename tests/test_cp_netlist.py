@@ -60,12 +60,10 @@ def test_inner_halves_follow_their_code_bit(bit, leg, line, rail, off_rail):
     assert names[f"n{leg}{bit}h"][2] == line
 
 
-def test_only_mid_bleeds_reach_vint():
+def test_every_leg_node_bleeds_to_vint():
     bleeds = re.findall(r"^rbleed_(\w+) (\S+) (\S+) ", CP.read_text(), re.M)
     assert len(bleeds) == 16
-    for name, node, far in bleeds:
-        assert node == name
-        assert far == ("VINT" if name.endswith("_mid") else name.replace("_sw", "_mid"))
+    assert all(node == name and far == "VINT" for name, node, far in bleeds)
 
 
 def test_new_devices_follow_the_legs():

@@ -48,12 +48,17 @@ sw. At ss a single unused unit (code 14) gives about 3.5 nA. A used leg's mid an
 tees held at the preset's mid-supply node instead of the rails it did not fall at all (5.40 nA).
 
 ## What was tried
-Each bit's switch halves and hold were driven from a gate of their own, on a copy of the pump
-netlist of commit a72dd67: a NAND of UP and ICPk on the UP side and a NOR of DNB and the inverted
-code bit on the DN side, placed after the other lines so that the mismatch bench's line order
-holds. An unused leg's switch then stays off and its tee stays held. Hand runs of the locked
-reading (`blocks.locked_leak`, VBN at the bias cell's level) and of the model bench's offset run
-(`blocks.pump`, code 8, no mismatch, at the 4 GHz point's VINT) gave:
+Four ways were tried, the first on a copy of the pump netlist of commit a72dd67 and the rest on
+that of commit a1104ed. Hand runs read the locked leak with `blocks.locked_leak` as the vpre bench
+does, and the zero offset without mismatch with `blocks.pump_zero` as the model bench does, with
+VBN and VBP from the model bench's CI run at tt (0.3227 and 0.3492 V) and from `blocks.bias` at
+ss (0.3605 and 0.2760 V) and ff (0.2926 and 0.4136 V). All are schematic figures.
+
+### 1. Each bit's whole switch gated by its code bit (not kept)
+Each bit's switch halves and hold were driven from a gate of their own: a NAND of UP and ICPk on
+the UP side and a NOR of DNB and the inverted code bit on the DN side, placed after the other
+lines so that the mismatch bench's line order holds. An unused leg's switch then stays off and
+its tee stays held.
 
 | Run | as built | gated |
 |---|---|---|
@@ -62,22 +67,106 @@ reading (`blocks.locked_leak`, VBN at the bias cell's level) and of the model be
 | leak, tt, code 15, 0.198 V (nA) | −2.14 | −2.14 |
 | leak, ss, code 14, 0.393 V (nA) | 4.55 | 0.84 |
 | leak, ss, code 1, 0.183 V (nA) | −44.64 | −0.59 |
-| zero offset, tt, 0.398 V (ps) | 0.08 | 6.04 |
-| zero offset, ss, 0.393 V (ps) | 10.59 | 9.70 |
-| zero offset, ff, 0.436 V (ps) | −3.95 | 5.15 |
+| zero offset, tt, code 8, 0.398 V (ps) | 0.08 | 6.04 |
+| zero offset, ss, code 8, 0.393 V (ps) | 10.59 | 9.70 |
+| zero offset, ff, code 8, 0.436 V (ps) | −3.95 | 5.15 |
 
 The offsets as built repeat the CI run of commit d16ac68 within 0.25 ps. Two more inverters
-after each UP-side NAND, which put the UP switches one stage behind the DN switches as before,
-gave 6.53, 10.93 and 5.37 ps, so the shift does not come from the DN path's extra stage. It is
-the unused legs' own charge, which the pump as built puts on CINT at every pulse and which had
-partly cancelled the offset at tt and ff. The gates also add 32 transistors that switch every
-cycle in every tile deck.
+after each UP-side NAND gave 6.53, 10.93 and 5.37 ps. The gates add 32 transistors that switch
+every cycle in every tile deck.
 
-## Fix
-Not made, because the gated pump moves the zero offset at tt and ff away from zero by 6 and 9 ps.
-The unused legs' leak goes only if their switches stop following UP and DN, so a change of that
-kind has to come with its own offset trim, and the pump bench over ten seeds and the whole-tile
-decks' CPU have to be run on it. Larger bleeds would take the code-15 part from about 2 nA to a
-tenth of that, but the idle leak holds would then need about 50 µs to settle
-(`cp-switch-tee-floating-legs.md`), and the tile decks' operating points were found with the
-1 GΩ bleeds only (`cp-leg-holds-vint.md`).
+The shift does not come from the unused legs' charge, as was first thought. In the zero runs
+(tt, code 8, VINT 0.3976 V) the unused legs' tops carry under 0.005 fC a cycle, both as built
+and gated, while the used bit 3 top's charge on the UP pulse falls by 0.04 fC with the gates,
+which is the 6 ps. The gates change how the used switches are driven. Their size moves the
+offset but does not bring it back: NAND and NOR of 2 and 4 fins on bit 3 gave 6.10 ps, of 4
+fins 7.06 ps and of 8 and 16 fins 9.43 ps, against 0.95 ps as built on the same deck.
+
+### 2. Inner switch halves of the unused bits held off (kept)
+An unused leg's sw node moves only because its inner switch half joins it to the tee. With the
+inner halves of the unused bits tied off at the rail in a hand netlist, and everything else as
+built, the leak at tt and code 1 fell to −0.54 nA at 0.198 V and 0.67 nA at 0.45 V, and the zero
+offset at code 8 stayed at 0.92 ps (0.95 as built). The outer halves and holds still follow UPB
+and DN, so the PFD's outputs keep their loads and edges.
+
+In the netlist each inner half takes UPB or DN through a pass gate that its code bit opens, and
+a one-fin device holds an unused bit's inner half off. That is 24 transistors whose gates sit on
+the static code lines. The pass gates add their own resistance to the used switches' gates, and
+the size of the DN pass gates against the UP ones trims the offset (tt, code 8 and 10, VINT
+0.3976 V):
+
+| Pass gate fins, UP bits 0 to 3 / DN bits 0 to 3 | code 8 (ps) | code 10 (ps) |
+|---|---|---|
+| as built, no pass gates | 0.95 | 1.21 (model bench) |
+| 1, 2, 4, 8 / 1, 2, 4, 8 | −0.65 | −1.49 |
+| 2, 4, 8, 16 / 2, 4, 8, 16 | −3.67 | −5.34 |
+| 1, 2, 4, 8 / 2, 4, 8, 16 | −5.58 | −7.56 |
+| 2, 4, 8, 16 / 1, 2, 4, 8 | 1.56 | 1.25 |
+| 1, 2, 4, 8 / 1, 1, 2, 4 (kept) | 1.45 | 0.86 |
+
+The kept sizes at each corner, at the points' codes and near their lock VINT:
+
+| Zero offset (ps) | as built | kept |
+|---|---|---|
+| tt, code 9, 0.4094 V | 1.50 | 1.26 |
+| tt, code 9, 0.4177 V | 1.55 | 1.31 |
+| tt, code 10, 0.4112 V | 1.33 | 0.90 |
+| tt, code 10, 0.3976 V | 1.21 (model bench) | 0.86 |
+| ss, code 14, 0.393 V | 5.65 | 1.34 |
+| ss, code 15, 0.393 V | 4.89 | 0.31 |
+| ff, code 8, 0.436 V | −2.53 | −0.70 |
+| ff, code 9, 0.436 V | −2.27 | −0.12 |
+| ss, code 8, 0.393 V | 11.19 | 4.51 |
+
+The model bench on the kept netlist (`signoff sim signoff/tileclk.toml model --corner X` on
+commit b52ae9f, schematic) reads the offset at each point's own code and lock VINT:
+
+| Zero offset (ps) | N = 8 | 10 | 12 | 14 | 16 | code 8, 4 GHz VINT |
+|---|---|---|---|---|---|---|
+| tt, as built (main branch run of commit a1104ed) | 1.50 | 1.45 | 1.63 | 1.33 | 1.21 | −0.09 |
+| tt, kept | 1.28 | 1.27 | 1.31 | 0.91 | 0.87 | −0.13 |
+MODEL_SS_FF
+
+### 3. Bleeds chained from sw to mid to VINT (kept)
+With the sw bleeds taken to their own mid instead of VINT, only the eight mid bleeds reach VINT.
+With the pass gates of attempt 2 (sizes 1, 2, 4, 8 on both sides) the leak at tt and code 15 fell
+from −2.14 to −1.04 nA at 0.198 V and from 1.89 to 1.03 nA at 0.45 V, and the zero offset moved
+by 0.02 ps. The idle leak deck of the vpre bench at ff, run by hand, still settled: its largest
+move over the second half of a hold was 7.7 pA against 3.1 pA as built and the 10 pA limit.
+
+### 4. Mid bleeds of 2.5 GΩ (not kept)
+With the chain and 2.5 GΩ mid bleeds the leak in lock met 1 nA everywhere (`signoff sim
+signoff/tileclk.toml vpre --corner X` on commit e066c47, and hand runs at ff): 0.53 nA at tt,
+0.90 nA at ss and 0.72 nA at ff, all at code 15. But the vpre bench at ff stopped in its idle leak
+deck, whose hold at 0.3368 V still moved by 11.9 pA over its second half. Sw bleeds of 250 MΩ
+to mid did not help (12.8 pA at 0.3642 V). The holds' length and limit are shared with the
+model's leak, and the settling of the idle leg nodes is what the 1 GΩ bleeds were chosen for
+(`cp-switch-tee-floating-legs.md`), so the mid bleeds went back to 1 GΩ.
+
+## Result
+The vpre bench on the kept netlist (`signoff sim signoff/tileclk.toml vpre --corner X` on commit
+b52ae9f, schematic):
+
+| Leak out of CINT (nA) | tt | ss | ff |
+|---|---|---|---|
+| code 1, low end of the span | −0.27 | −0.43 | −0.39 |
+| code 1, high end | 0.45 | 0.82 | 0.63 |
+| code 15, low end | −1.04 | −1.04 | −1.53 |
+| code 15, high end | 1.03 | 1.32 | 1.38 |
+| idle pump, worst over the span | 0.24 | 0.66 | 0.36 |
+
+The unused legs' part is gone, and what is left at code 15 is the mid bleeds', so `vint_leak`
+is 1.04, 1.32 and 1.53 nA against 1 nA. The DAC's rows and the release step moved by
+0.0002 LSB and 0.0001 mV at most.
+
+The mend adds 24 transistors and eight wire loads to the pump. Their gates sit on the static
+code lines, but the pass gates carry every UP and DN edge. A 50 ns run of the hop bench's up deck
+(the deck of the CI run of commit d5e1ab3 at tt, with this branch's cells, through the loop's
+release at 37 ns) took 232.9 s of CPU as built and 244.7 s with the mend (5% more), the two run
+side by side on a loaded machine, so both figures are above what CI would give.
+
+## Next
+The code-15 part runs through the used legs' mid bleeds, whose nodes sit up to 0.3 V from VINT
+between pulses. A bleed that does not end on VINT, for example one between a bit's source and
+sink mids, would carry a loop current that returns to VINT through the tops, but it leaves each
+mid's level to the tops' channels, which is where the operating points failed before.
