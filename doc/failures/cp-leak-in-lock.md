@@ -118,21 +118,35 @@ The kept sizes at each corner, at the points' codes and near their lock VINT:
 | ff, code 9, 0.436 V | −2.27 | −0.12 |
 | ss, code 8, 0.393 V | 11.19 | 4.51 |
 
-The model bench on the kept netlist (`signoff sim signoff/tileclk.toml model --corner X` on
-commit b52ae9f, schematic) reads the offset at each point's own code and lock VINT:
+The model bench (`signoff sim signoff/tileclk.toml model --corner X`, schematic) reads the
+offset at each point's own code and lock VINT. The tt and ss runs are on commit b52ae9f, whose
+sw bleeds end on mid (attempt 3), and the ff run is on the kept netlist of commit 99f5f5b. The
+bleeds' ends moved the offset by 0.02 ps in the hand runs. The figures as built are those the
+pump offset row carries (commits 9280823 and 488821c) and, at tt, a run of commit a1104ed.
 
 | Zero offset (ps) | N = 8 | 10 | 12 | 14 | 16 | code 8, 4 GHz VINT |
 |---|---|---|---|---|---|---|
-| tt, as built (main branch run of commit a1104ed) | 1.50 | 1.45 | 1.63 | 1.33 | 1.21 | −0.09 |
+| tt, as built | 1.50 | 1.45 | 1.63 | 1.33 | 1.21 | −0.09 |
 | tt, kept | 1.28 | 1.27 | 1.31 | 0.91 | 0.87 | −0.13 |
-MODEL_SS_FF
+| ss, kept | 0.16 | 0.37 | 0.32 | −0.10 | 0.28 | 3.49 |
+| ff, kept | −0.68 | −0.69 | −0.70 | −0.72 | −0.00 | −2.87 |
 
-### 3. Bleeds chained from sw to mid to VINT (kept)
+As built the bench read 3.43 to 4.88 ps at ss and −2.26 to −2.67 ps at ff at the points, and
+10.51 and −4.19 ps at code 8. The points run codes 9 and 10 at tt, 14 and 15 at ss and 8 and 9
+at ff, as before. The other model rows moved by 0.02 MHz of bandwidth, 0.11° of phase margin and
+0.00002 of Ki at most, and the model's idle leak (`cint_leak_na`) read 0.220, 0.242 and 0.292 nA
+(0.183 nA at tt as built).
+
+### 3. Bleeds chained from sw to mid to VINT (not kept)
 With the sw bleeds taken to their own mid instead of VINT, only the eight mid bleeds reach VINT.
 With the pass gates of attempt 2 (sizes 1, 2, 4, 8 on both sides) the leak at tt and code 15 fell
 from −2.14 to −1.04 nA at 0.198 V and from 1.89 to 1.03 nA at 0.45 V, and the zero offset moved
-by 0.02 ps. The idle leak deck of the vpre bench at ff, run by hand, still settled: its largest
-move over the second half of a hold was 7.7 pA against 3.1 pA as built and the 10 pA limit.
+by 0.02 ps. On commit b52ae9f the vpre bench read `vint_leak` 1.04, 1.32 and 1.53 nA at tt, ss
+and ff, all at code 15, with the code-1 readings at 0.27 to 0.82 nA. Its idle leak deck at ff
+still settled (7.7 pA at most over the second half of a hold, by hand, against 3.1 pA as built
+and the 10 pA limit), but the model bench at ff stopped in its own idle leak deck, whose hold at
+0.3402 V moved by 23.6 pA. The same deck by hand moved by 7.1 pA with the pass gates and the
+bleeds to VINT, and by 8.2 pA as built, so the bleeds went back to VINT.
 
 ### 4. Mid bleeds of 2.5 GΩ (not kept)
 With the chain and 2.5 GΩ mid bleeds the leak in lock met 1 nA everywhere (`signoff sim
@@ -141,32 +155,33 @@ signoff/tileclk.toml vpre --corner X` on commit e066c47, and hand runs at ff): 0
 deck, whose hold at 0.3368 V still moved by 11.9 pA over its second half. Sw bleeds of 250 MΩ
 to mid did not help (12.8 pA at 0.3642 V). The holds' length and limit are shared with the
 model's leak, and the settling of the idle leg nodes is what the 1 GΩ bleeds were chosen for
-(`cp-switch-tee-floating-legs.md`), so the mid bleeds went back to 1 GΩ.
+(`cp-switch-tee-floating-legs.md`).
 
 ## Result
-The vpre bench on the kept netlist (`signoff sim signoff/tileclk.toml vpre --corner X` on commit
-b52ae9f, schematic):
+The pass gates of attempt 2 are kept, with every bleed on VINT as before. The vpre bench on
+commit 99f5f5b (`signoff sim signoff/tileclk.toml vpre --corner X`, schematic):
 
 | Leak out of CINT (nA) | tt | ss | ff |
 |---|---|---|---|
-| code 1, low end of the span | −0.27 | −0.43 | −0.39 |
-| code 1, high end | 0.45 | 0.82 | 0.63 |
-| code 15, low end | −1.04 | −1.04 | −1.53 |
-| code 15, high end | 1.03 | 1.32 | 1.38 |
-| idle pump, worst over the span | 0.24 | 0.66 | 0.36 |
+| code 1, low end of the span | −0.54 | −0.63 | −0.78 |
+| code 1, high end | 0.67 | 1.03 | 0.92 |
+| code 15, low end | −2.14 | −1.79 | −3.11 |
+| code 15, high end | 1.90 | 2.05 | 2.50 |
+| idle pump, worst over the span | 0.24 | 0.66 | 0.38 |
 
-The unused legs' part is gone, and what is left at code 15 is the mid bleeds', so `vint_leak`
-is 1.04, 1.32 and 1.53 nA against 1 nA. The DAC's rows and the release step moved by
-0.0002 LSB and 0.0001 mV at most.
+The unused legs' part is gone. What is left runs through the used legs' bleeds, so
+`vint_leak` is 2.14, 2.05 and 3.11 nA against 1 nA, from 16.60, 44.64 and 8.39 nA. The DAC's
+rows and the release step moved by 0.0001 LSB and 0.0001 mV at most.
 
 The mend adds 24 transistors and eight wire loads to the pump. Their gates sit on the static
 code lines, but the pass gates carry every UP and DN edge. A 50 ns run of the hop bench's up deck
-(the deck of the CI run of commit d5e1ab3 at tt, with this branch's cells, through the loop's
-release at 37 ns) took 232.9 s of CPU as built and 244.7 s with the mend (5% more), the two run
-side by side on a loaded machine, so both figures are above what CI would give.
+(the deck of the CI run of commit d5e1ab3 at tt, with this branch's cells of commit b52ae9f,
+through the loop's release at 37 ns) took 232.9 s of CPU as built and 244.7 s with the mend (5%
+more). The two ran side by side on a loaded machine, so both figures are above what CI would give.
 
 ## Next
-The code-15 part runs through the used legs' mid bleeds, whose nodes sit up to 0.3 V from VINT
-between pulses. A bleed that does not end on VINT, for example one between a bit's source and
-sink mids, would carry a loop current that returns to VINT through the tops, but it leaves each
+The code-15 part runs through the used legs' bleeds, whose nodes sit up to 0.3 V from VINT
+between pulses, and every way of weakening them so far has slowed the idle leg nodes past the
+5 µs holds. A bleed that does not end on VINT, for example one between a bit's source and sink
+mids, would carry a loop current that returns to VINT through the tops, but it leaves each
 mid's level to the tops' channels, which is where the operating points failed before.
