@@ -158,7 +158,7 @@ nd3h dn3_tee DN VDD VDD pmos_lvt l=20n nfin=1
 * and the bleeds carry nothing. In lock a used leg's nodes sit up to 0.3 V from VINT between
 * pulses, so each bleed carries up to 0.3 nA (2.1 nA over all sixteen at code 15 and VINT
 * 0.2 V, tt). A chain from sw to mid to VINT halved that but left the idle leak at ff
-* unsettled after 5 us (doc/failures/cp-leak-in-lock.md).
+* unsettled after 5 us (failure note "Leak on CINT in lock").
 rbleed_up0_mid up0_mid VINT {1g*res_scale} $ a thousand times ngspice's gmin
 rbleed_up0_sw up0_sw VINT {1g*res_scale}
 rbleed_dn0_mid dn0_mid VINT {1g*res_scale}

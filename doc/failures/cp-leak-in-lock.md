@@ -51,7 +51,7 @@ tees held at the preset's mid-supply node instead of the rails it did not fall a
 Four ways were tried, the first on a copy of the pump netlist of commit a72dd67 and the rest on
 that of commit a1104ed. Hand runs read the locked leak with `blocks.locked_leak` as the vpre bench
 does, and the zero offset without mismatch with `blocks.pump_zero` as the model bench does, with
-VBN and VBP from the model bench's CI run at tt (0.3227 and 0.3492 V) and from `blocks.bias` at
+VBN and VBP from the model bench's run of commit a1104ed at tt (0.3227 and 0.3492 V) and from `blocks.bias` at
 ss (0.3605 and 0.2760 V) and ff (0.2926 and 0.4136 V). All are schematic figures.
 
 ### 1. Each bit's whole switch gated by its code bit (not kept)
@@ -155,7 +155,7 @@ signoff/tileclk.toml vpre --corner X` on commit e066c47, and hand runs at ff): 0
 deck, whose hold at 0.3368 V still moved by 11.9 pA over its second half. Sw bleeds of 250 MΩ
 to mid did not help (12.8 pA at 0.3642 V). The holds' length and limit are shared with the
 model's leak, and the settling of the idle leg nodes is what the 1 GΩ bleeds were chosen for
-(`cp-switch-tee-floating-legs.md`).
+(the note "UP and DN T-switches: the legs' nodes float on picoamps", Fix).
 
 ## Result
 The pass gates of attempt 2 are kept, with every bleed on VINT as before. The vpre bench on
