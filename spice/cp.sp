@@ -214,10 +214,11 @@ rquiet_bottom quiet VSS {200k*res_scale}
 * rail by the tee at every pulse, and its cascode then drew on VINT or fed it, 16.6 nA at
 * code 1 and VINT 0.2 V, tt. Each inner half takes UPB or DN through a pass gate that its
 * code bit opens, and an unused bit's inner half is held off at the rail, so its sw node
-* stays at VINT. The outer halves and holds still follow UPB and DN, so the PFD sees its
-* old loads. Gating the whole switch with a NAND and NOR instead moved the zero offset by
-* 6 to 9 ps. The DN pass gates are half the size of the UP ones, which slows the DN inner
-* halves just enough to trim the offset that the pass gates otherwise add.
+* stays at VINT. The outer halves and holds still follow UPB and DN, so the tees stay held
+* and the PFD keeps most of its old load. Gating the whole switch with a NAND and NOR
+* instead moved the zero offset by 6 to 9 ps. From bit 1 up the DN pass gates have half the
+* fins of the UP ones, which slows the DN inner halves just enough to trim the offset that
+* the pass gates otherwise add (-0.65 to 1.45 ps at code 8, tt).
 nu0gn UPB ICP0 up0_gate VSS nmos_lvt l=20n nfin=1
 nu0gp UPB icp0_bar up0_gate VDD pmos_lvt l=20n nfin=1
 nu0go up0_gate ICP0 VDD VDD pmos_lvt l=20n nfin=1
