@@ -218,7 +218,8 @@ rquiet_bottom quiet VSS {200k*res_scale}
 * and the PFD keeps most of its old load. Gating the whole switch with a NAND and NOR
 * instead moved the zero offset by 6 to 9 ps. From bit 1 up the DN pass gates have half the
 * fins of the UP ones, which slows the DN inner halves just enough to trim the offset that
-* the pass gates otherwise add (-0.65 to 1.45 ps at code 8, tt).
+* the pass gates otherwise add (code 8 at tt: 0.95 ps as before, -0.65 ps with equal pass
+* gates, 1.45 ps as built here).
 nu0gn UPB ICP0 up0_gate VSS nmos_lvt l=20n nfin=1
 nu0gp UPB icp0_bar up0_gate VDD pmos_lvt l=20n nfin=1
 nu0go up0_gate ICP0 VDD VDD pmos_lvt l=20n nfin=1
