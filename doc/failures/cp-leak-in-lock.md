@@ -179,7 +179,7 @@ code lines, but the pass gates carry every UP and DN edge. A 50 ns run of the ho
 through the loop's release at 37 ns) took 232.9 s of CPU as built and 244.7 s with the mend (5%
 more). The two ran side by side on a loaded machine, so both figures are above what CI would give.
 
-The pump bench on commit 2da5a0d (`signoff sim signoff/tileclk.toml pump --corner tt`, code 8,
+The pump bench on commit 99f5f5b (`signoff sim signoff/tileclk.toml pump --corner tt`, code 8,
 VINT 0.325 V, schematic) read the zero offset as −3.78 ps without mismatch and −9.17 ps worst
 over seeds 1 to 10 of 15 mV (mean −1.60 ps, sigma 4.90 ps), against −4.16 and −9.66 ps (sigma
 4.80 ps) on commit 8e33ee1. The bench took 796.8 s of CPU beside other jobs.
