@@ -731,6 +731,20 @@ def band_ends(where, folder, cpu, band, dac, vbn, ratio=LOW_END_RATIO):
     return [(low, lower["iring"], lower["freq"]), (high, upper["iring"], upper["freq"])]
 
 
+def pulled_share(base, pulled, slope, pull=PULL):
+    """Share of IPROP that reaches the ring, as the model's ring slope dF/dIRING must carry it.
+
+    The model moves the ring along its VINT table by the share times IPROP, so the share is the
+    pulled run's frequency gain over that slope rather than its current gain. At the top of band 0
+    at ss a ring current moved by IPROP raises the frequency about 11% less than the same current
+    moved by VINT, and the current gain put Kp 15% above a THCP kick into the transistor ring.
+    """
+    gain = (pulled["freq"] - base["freq"]) / pull
+    if not (np.isfinite(gain) and np.isfinite(slope)) or gain <= 0 or slope <= 0:
+        raise SimulationError(f"ring gain on IPROP {gain:.3g} Hz/A over a table slope of {slope:.3g} Hz/A")
+    return float(gain / slope)
+
+
 def calibrated(figures, measure_band, n):
     """The logic's setting for point n on figures(), measuring each band the search asks for.
 
@@ -804,9 +818,9 @@ def characterise(where, folder, cpu, points=model.POINTS, levels=None, all_bands
         vint = model.vint_for(blocks_from(4.0), setting.band, n / TREF)
         table[setting.band] = clear_span(table[setting.band], vint)
 
-        # The share is a difference of a few tens of microamps on about 2.5 mA, so it comes from
-        # a pair of runs of the same length at the same VINT, never from the table. The four
-        # runs share nothing, so they go side by side.
+        # The share is a difference of a few tens of megahertz on 4 GHz, so it comes from a pair
+        # of runs of the same length at the same VINT, never from the table. The four runs share
+        # nothing, so they go side by side.
         with ThreadPoolExecutor(max_workers=4) as pool:
             futures = [pool.submit(ring_point, where, folder, cpu, setting.band, vint + offset, vbn, pull, n / TREF)
                        for offset, pull in ((-LOCK_SPAN / 2, 0.0), (LOCK_SPAN / 2, 0.0), (0.0, 0.0), (0.0, PULL))]
@@ -816,7 +830,8 @@ def characterise(where, folder, cpu, points=model.POINTS, levels=None, all_bands
         table[setting.band] += [(vint - LOCK_SPAN / 2, below["iring"], below["freq"]),
                                 (vint + LOCK_SPAN / 2, above["iring"], above["freq"]),
                                 (vint, base["iring"], base["freq"])]
-        k_prop[n] = (pulled["iring"] - base["iring"]) / PULL
+        lock = model.vint_for(blocks_from(4.0), setting.band, n / TREF)
+        k_prop[n] = pulled_share(base, pulled, model.ring_slopes(blocks_from(4.0), setting.band, lock)[0])
         operating[n] = (setting.band, vint, above["iramp"])
 
     # pump, PFD and THCP at their points' lock VINT
