@@ -22,3 +22,9 @@ The share now comes from a pair of runs of the same length at the lock VINT, one
 pull and one without, and the characterisation fails if the two differ in length. Inside the
 lock span the band table holds only the lock runs (both ends and the middle), which share one
 run length, so the ring gain near lock comes from runs made alike.
+
+## Later change
+The ring current of the pulled run still read the ring's gain on IPROP 11% high at ss at band 0's
+top, against a THCP kick into the transistor ring. The share is now the pulled run's frequency
+gain over the table's slope at the lock point, as the note "Model misses the whole loop at ss by
+30% of its step" describes.
