@@ -49,18 +49,20 @@ carries its kick (the ring ran at 4.0191 GHz under that pulse and 3.9990 GHz aft
 
 ## What was tried
 Each attempt is a model figure against the transistor run of the loop bench on commit a1104ed
-at ss and tt, with the codes of that run and the blocks that the run measured, rebuilt from its
-stored block runs and changed as the attempt says.
+at ss and tt and on commit 81f6734 at ff, with the codes of that run and the blocks that the run
+measured, rebuilt from its stored block runs and changed as the attempt says.
 
-| Attempt | Kp at ss | ss | tt | kept |
-|---|---|---|---|---|
-| as built | 0.1077 | 29.56% | 12.28% | |
-| 1. share from the pulled run's frequency gain | 0.0959 | 27.28% | 12.28% | yes |
-| 2. as 1, table runs started with the switch nodes at VDD | 0.0959 | 11.02% | 14.71% | no |
-| 3. as 2, with the THCP's first sample kept | 0.0959 | 11.17% | 4.18% | no |
+| Attempt | Kp at ss | ss | tt | ff | kept |
+|---|---|---|---|---|---|
+| as built | 0.1077 | 29.56% | 12.28% | 12.17% (CI) | |
+| 1. share from the pulled run's frequency gain | 0.0959 | 27.28% | 12.28% | 12.17% | yes |
+| 2. as 1, table runs started with the switch nodes at VDD | 0.0959 | 11.02% | 14.71% | 13.37% | no |
+| 3. as 2, with the THCP's first sample kept | 0.0959 | 11.17% | 4.18% | 7.80% | no |
 
-The first is kept (commit 81f6734). It moves the model bench's rows (schematic, commit 81f6734)
-as follows, against the CI run of commit d5e1ab3:
+The first is kept (commit 81f6734). The loop bench at ss on that commit (schematic) then reads
+27.33%, with model_kp 0.0961, and the same transistor figures as before. At ff it reads 12.17%
+with model_kp 0.1543, the same as in CI. It moves the model
+bench's rows (schematic, commit 81f6734) as follows, against the CI run of commit d5e1ab3:
 
 | Row figure | ss | tt | ff |
 |---|---|---|---|
@@ -92,5 +94,5 @@ The third needs the loop bench to start the model with the THCP ramp already run
 first DIV edge. Without the second it takes ss to 28.90% and tt to 7.55%.
 
 ## What is left
-The row stays missed at ss on 27.28% (model figure on the transistor run of commit a1104ed), until
-band 0 reaches 4 GHz at ss with margin and the ring table can be read settled.
+The row stays missed at ss on 27.33% (loop bench, commit 81f6734), until band 0 reaches 4 GHz at
+ss with margin and the ring table can be read settled.
