@@ -91,7 +91,7 @@ its codes.
 
 The third needs the loop bench to start the model with the THCP ramp already running, since
 `model.transient` also serves the split loop bench, whose divider is released just before its
-first DIV edge. Without the second it takes ss to 28.90% and tt to 7.55%.
+first DIV edge. Without the second it takes ss to 28.90%, tt to 7.55% and ff to 4.69%.
 
 ## What is left
 The row stays missed at ss on 27.33% (loop bench, commit 81f6734), until band 0 reaches 4 GHz at
