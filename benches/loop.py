@@ -123,7 +123,9 @@ def comparison(folder, figures, setting, vint, errors, settled):
     print(f"model_kp = {kp:.4f}")
     print(f"model_ki = {ki:.5f}")
     count = min(CYCLES, errors.size)
-    predicted = model.transient(figures, N, setting, vint, errors[0], count)
+    # The loop closes on the second DIV edge after the divider's release, so the THCP ramp
+    # has already run once and the first cycle carries its kick.
+    predicted = model.transient(figures, N, setting, vint, errors[0], count, restarted=False)
     runs.table(folder / "model_loop.csv", ["k", "model_ps", "loop_ps"],
                [[k, f"{predicted[k] * 1e12:.4f}", f"{errors[k] * 1e12:.4f}"] for k in range(count)])
     print(f"model_cycles = {count}")

@@ -145,6 +145,8 @@ def test_transient_after_a_restart_loses_only_the_first_proportional_kick(settin
     assert restarted[1] == pytest.approx((1 - ki) * 30e-12, abs=0.3e-12)
     assert np.all(restarted[1:5] > locked[1:5] + 2e-12)
     assert abs(restarted[-1]) < 3e-12 and abs(locked[-1]) < 3e-12
+    running = model.transient(BLOCKS, N, setting, vint, 30e-12, 40, restarted=False)
+    assert running[1] == pytest.approx((1 - kp - ki) * 30e-12, abs=0.3e-12)
     # a preset 0.5% slow leaves DIV later and later at first
     slow = model.vint_for(BLOCKS, setting.band, 0.995 * N / model.TREF)
     late = model.transient(BLOCKS, N, setting, slow, 0.0, 40)

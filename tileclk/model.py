@@ -561,10 +561,14 @@ def phase_step(blocks, n, setting, step, cycles=120):
     return errors(tile, closed_loop(n, setting), cycles)
 
 
-def transient(blocks, n, setting, vint, error, cycles):
-    """e[k] of the closed loop started from VINT and its first DIV edge error late, as a run is."""
+def transient(blocks, n, setting, vint, error, cycles, restarted=True):
+    """e[k] of the closed loop started from VINT and its first DIV edge error late, as a run is.
+
+    With restarted, the divider was released just before the first DIV edge, so the THCP's
+    first sample is void. A run that closes the loop a DIV edge later has its first kick.
+    """
     tile = Tile(blocks)
-    tile.lock(setting.band, n, setting.icp, vint, error, restarted=True)
+    tile.lock(setting.band, n, setting.icp, vint, error, restarted=restarted)
     return errors(tile, closed_loop(n, setting), cycles)
 
 

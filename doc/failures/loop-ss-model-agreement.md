@@ -93,6 +93,13 @@ The third needs the loop bench to start the model with the THCP ramp already run
 `model.transient` also serves the split loop bench, whose divider is released just before its
 first DIV edge. Without the second it takes ss to 28.90%, tt to 7.55% and ff to 4.69%.
 
+A fourth attempt is that change alone, on top of the first, and it is kept: `model.transient`
+takes `restarted`, which stays on for the split loop bench, and the loop bench starts the model
+with it off, because its loop closes on the second DIV edge after the divider's release. The
+figures above are the rebuilt model against the stored transistor runs. The CI run after it
+gives the bench's own.
+
 ## What is left
-The row stays missed at ss on 27.33% (loop bench, commit 81f6734), until band 0 reaches 4 GHz at
-ss with margin and the ring table can be read settled.
+The row stays missed at ss, at 27.33% on the loop bench of commit 81f6734 and 28.90% by the
+rebuilt model with the first kick kept, until band 0 reaches 4 GHz at ss with margin and the
+ring table can be read settled.
