@@ -58,27 +58,27 @@ ncn3 icp3_bar ICP3 VSS VSS nmos_lvt l=20n nfin=1
 * bit 0 source, one unit
 nu0t VINT pbias up0_mid VDD pmos_lvt l=40n nfin=8
 nu0b0 up0_mid pbias up0_sw VDD pmos_lvt l=40n nfin=2
-nu0s up0_sw up0_gate up0_tee VDD pmos_lvt l=20n nfin=1 $ one fin a unit in each half
+nu0s up0_sw UPB up0_tee VDD pmos_lvt l=20n nfin=1 $ one fin a unit in each half, so UPB sees the fins of a single switch
 nu0c up0_code icp0_bar VDD VDD pmos_lvt l=20n nfin=2
 
 * bit 0 sink, one unit
 nd0t VINT nbias dn0_mid VSS nmos_lvt l=40n nfin=8
 nd0b0 dn0_mid nbias dn0_sw VSS nmos_lvt l=40n nfin=2
-nd0s dn0_sw dn0_gate dn0_tee VSS nmos_lvt l=20n nfin=1 $ one fin a unit in each half
+nd0s dn0_sw DN dn0_tee VSS nmos_lvt l=20n nfin=1 $ one fin a unit in each half, so DN sees the fins of a single switch
 nd0c dn0_code ICP0 VSS VSS nmos_lvt l=20n nfin=2
 
 * bit 1 source, two units
 nu1t VINT pbias up1_mid VDD pmos_lvt l=40n nfin=16
 nu1b0 up1_mid pbias up1_sw VDD pmos_lvt l=40n nfin=2
 nu1b1 up1_mid pbias up1_sw VDD pmos_lvt l=40n nfin=2
-nu1s up1_sw up1_gate up1_tee VDD pmos_lvt l=20n nfin=2
+nu1s up1_sw UPB up1_tee VDD pmos_lvt l=20n nfin=2
 nu1c up1_code icp1_bar VDD VDD pmos_lvt l=20n nfin=4
 
 * bit 1 sink, two units
 nd1t VINT nbias dn1_mid VSS nmos_lvt l=40n nfin=16
 nd1b0 dn1_mid nbias dn1_sw VSS nmos_lvt l=40n nfin=2
 nd1b1 dn1_mid nbias dn1_sw VSS nmos_lvt l=40n nfin=2
-nd1s dn1_sw dn1_gate dn1_tee VSS nmos_lvt l=20n nfin=2
+nd1s dn1_sw DN dn1_tee VSS nmos_lvt l=20n nfin=2
 nd1c dn1_code ICP1 VSS VSS nmos_lvt l=20n nfin=4
 
 * bit 2 source, four units
@@ -87,7 +87,7 @@ nu2b0 up2_mid pbias up2_sw VDD pmos_lvt l=40n nfin=2
 nu2b1 up2_mid pbias up2_sw VDD pmos_lvt l=40n nfin=2
 nu2b2 up2_mid pbias up2_sw VDD pmos_lvt l=40n nfin=2
 nu2b3 up2_mid pbias up2_sw VDD pmos_lvt l=40n nfin=2
-nu2s up2_sw up2_gate up2_tee VDD pmos_lvt l=20n nfin=4
+nu2s up2_sw UPB up2_tee VDD pmos_lvt l=20n nfin=4
 nu2c up2_code icp2_bar VDD VDD pmos_lvt l=20n nfin=8
 
 * bit 2 sink, four units
@@ -96,7 +96,7 @@ nd2b0 dn2_mid nbias dn2_sw VSS nmos_lvt l=40n nfin=2
 nd2b1 dn2_mid nbias dn2_sw VSS nmos_lvt l=40n nfin=2
 nd2b2 dn2_mid nbias dn2_sw VSS nmos_lvt l=40n nfin=2
 nd2b3 dn2_mid nbias dn2_sw VSS nmos_lvt l=40n nfin=2
-nd2s dn2_sw dn2_gate dn2_tee VSS nmos_lvt l=20n nfin=4
+nd2s dn2_sw DN dn2_tee VSS nmos_lvt l=20n nfin=4
 nd2c dn2_code ICP2 VSS VSS nmos_lvt l=20n nfin=8
 
 * bit 3 source, eight units
@@ -109,7 +109,7 @@ nu3b4 up3_mid pbias up3_sw VDD pmos_lvt l=40n nfin=2
 nu3b5 up3_mid pbias up3_sw VDD pmos_lvt l=40n nfin=2
 nu3b6 up3_mid pbias up3_sw VDD pmos_lvt l=40n nfin=2
 nu3b7 up3_mid pbias up3_sw VDD pmos_lvt l=40n nfin=2
-nu3s up3_sw up3_gate up3_tee VDD pmos_lvt l=20n nfin=8
+nu3s up3_sw UPB up3_tee VDD pmos_lvt l=20n nfin=8
 nu3c up3_code icp3_bar VDD VDD pmos_lvt l=20n nfin=16
 
 * bit 3 sink, eight units
@@ -122,7 +122,7 @@ nd3b4 dn3_mid nbias dn3_sw VSS nmos_lvt l=40n nfin=2
 nd3b5 dn3_mid nbias dn3_sw VSS nmos_lvt l=40n nfin=2
 nd3b6 dn3_mid nbias dn3_sw VSS nmos_lvt l=40n nfin=2
 nd3b7 dn3_mid nbias dn3_sw VSS nmos_lvt l=40n nfin=2
-nd3s dn3_sw dn3_gate dn3_tee VSS nmos_lvt l=20n nfin=8
+nd3s dn3_sw DN dn3_tee VSS nmos_lvt l=20n nfin=8
 nd3c dn3_code ICP3 VSS VSS nmos_lvt l=20n nfin=16
 
 * outer halves of the UP and DN switches, with their middles held while off
@@ -132,6 +132,9 @@ nd3c dn3_code ICP3 VSS VSS nmos_lvt l=20n nfin=16
 * its gate 0.2 V or more beyond its source and the outer half leaks into the rail.
 * These lines follow the legs because the mismatch bench draws its shifts in line
 * order, so a seed gives the legs the same shifts as on the single switches.
+* An unused leg's switch still follows UP or DN, so in lock its sw node is pulled toward
+* the far rail every cycle and its cascode draws on VINT, 4.2 nA over bits 1 to 3 at
+* code 1 and VINT 0.45 V at tt (doc/failures/cp-leak-in-lock.md).
 nrps2 pref_tee VSS pref_code VDD pmos_lvt l=20n nfin=6
 nmps2 pmir_tee VSS pmir_code VDD pmos_lvt l=20n nfin=6
 nrns2 nref_tee VDD nref_code VSS nmos_lvt l=20n nfin=6
@@ -155,10 +158,9 @@ nd3h dn3_tee DN VDD VDD pmos_lvt l=20n nfin=1
 * With the switches off and VINT low, each leg's mid and sw nodes sit between devices
 * that carry picoamps, and the operating points of the decks no longer converged.
 * A 1 Gohm bleed to VINT gives those nodes a level. In an idle pump they settle at VINT
-* and the bleeds carry nothing. In lock a used leg's nodes sit up to 0.3 V from VINT between
-* pulses, so each bleed carries up to 0.3 nA (2.1 nA over all sixteen at code 15 and VINT
-* 0.2 V, tt). A chain from sw to mid to VINT halved that but left the idle leak at ff
-* unsettled after 5 us (failure note "Leak on CINT in lock").
+* and the bleeds carry nothing. In lock a leg's nodes sit up to 0.3 V from VINT between
+* pulses, so each bleed carries up to 0.3 nA (2.2 nA over all sixteen at code 15 and
+* VINT 0.2 V, tt).
 rbleed_up0_mid up0_mid VINT {1g*res_scale} $ a thousand times ngspice's gmin
 rbleed_up0_sw up0_sw VINT {1g*res_scale}
 rbleed_dn0_mid dn0_mid VINT {1g*res_scale}
@@ -208,42 +210,6 @@ npre_hn pre_mid pre_bar quiet VSS nmos_lvt l=20n nfin=1 $ holds the middle node 
 npre_hp pre_mid pre_on quiet VDD pmos_lvt l=20n nfin=1
 rquiet_top VDD quiet {200k*res_scale} $ 1.75 uA, stiff against what the DAC half leaks
 rquiet_bottom quiet VSS {200k*res_scale}
-
-* inner switch halves of the unused bits held off
-* An unused leg whose switch still followed UP or DN had its sw node pulled toward the far
-* rail by the tee at every pulse, and its cascode then drew on VINT or fed it, 16.6 nA at
-* code 1 and VINT 0.2 V, tt. Each inner half takes UPB or DN through a pass gate that its
-* code bit opens, and an unused bit's inner half is held off at the rail, so its sw node
-* stays at VINT. The outer halves and holds still follow UPB and DN, so the tees stay held
-* and the PFD keeps most of its old load. Gating the whole switch with a NAND and NOR
-* instead moved the zero offset by 6 to 9 ps. From bit 1 up the DN pass gates have half the
-* fins of the UP ones, which slows the DN inner halves just enough to trim the offset that
-* the pass gates otherwise add (code 8 at tt: 0.95 ps as before, -0.65 ps with equal pass
-* gates, 1.45 ps as built here).
-nu0gn UPB ICP0 up0_gate VSS nmos_lvt l=20n nfin=1
-nu0gp UPB icp0_bar up0_gate VDD pmos_lvt l=20n nfin=1
-nu0go up0_gate ICP0 VDD VDD pmos_lvt l=20n nfin=1
-nd0gn DN ICP0 dn0_gate VSS nmos_lvt l=20n nfin=1
-nd0gp DN icp0_bar dn0_gate VDD pmos_lvt l=20n nfin=1
-nd0go dn0_gate icp0_bar VSS VSS nmos_lvt l=20n nfin=1
-nu1gn UPB ICP1 up1_gate VSS nmos_lvt l=20n nfin=2
-nu1gp UPB icp1_bar up1_gate VDD pmos_lvt l=20n nfin=2
-nu1go up1_gate ICP1 VDD VDD pmos_lvt l=20n nfin=1
-nd1gn DN ICP1 dn1_gate VSS nmos_lvt l=20n nfin=1
-nd1gp DN icp1_bar dn1_gate VDD pmos_lvt l=20n nfin=1
-nd1go dn1_gate icp1_bar VSS VSS nmos_lvt l=20n nfin=1
-nu2gn UPB ICP2 up2_gate VSS nmos_lvt l=20n nfin=4
-nu2gp UPB icp2_bar up2_gate VDD pmos_lvt l=20n nfin=4
-nu2go up2_gate ICP2 VDD VDD pmos_lvt l=20n nfin=1
-nd2gn DN ICP2 dn2_gate VSS nmos_lvt l=20n nfin=2
-nd2gp DN icp2_bar dn2_gate VDD pmos_lvt l=20n nfin=2
-nd2go dn2_gate icp2_bar VSS VSS nmos_lvt l=20n nfin=1
-nu3gn UPB ICP3 up3_gate VSS nmos_lvt l=20n nfin=8
-nu3gp UPB icp3_bar up3_gate VDD pmos_lvt l=20n nfin=8
-nu3go up3_gate ICP3 VDD VDD pmos_lvt l=20n nfin=1
-nd3gn DN ICP3 dn3_gate VSS nmos_lvt l=20n nfin=4
-nd3gp DN icp3_bar dn3_gate VDD pmos_lvt l=20n nfin=4
-nd3go dn3_gate icp3_bar VSS VSS nmos_lvt l=20n nfin=1
 
 * wire loads
 cw_pbias pbias VSS {0.15f*wire_scale}
@@ -300,13 +266,5 @@ cw_dn3_tee dn3_tee VSS {0.15f*wire_scale}
 cw_pre_on pre_on VSS {0.15f*wire_scale}
 cw_pre_mid pre_mid VSS {0.15f*wire_scale}
 cw_quiet quiet VSS {0.15f*wire_scale}
-cw_up0_gate up0_gate VSS {0.15f*wire_scale}
-cw_dn0_gate dn0_gate VSS {0.15f*wire_scale}
-cw_up1_gate up1_gate VSS {0.15f*wire_scale}
-cw_dn1_gate dn1_gate VSS {0.15f*wire_scale}
-cw_up2_gate up2_gate VSS {0.15f*wire_scale}
-cw_dn2_gate dn2_gate VSS {0.15f*wire_scale}
-cw_up3_gate up3_gate VSS {0.15f*wire_scale}
-cw_dn3_gate dn3_gate VSS {0.15f*wire_scale}
 cw_VINT VINT VSS {0.15f*wire_scale}
 .ends cp

@@ -36,39 +36,3 @@ def test_tops_stay_one_a_leg():
         for leg in ("u", "d"):
             assert f"n{leg}{bit}t" in names
             assert not any(re.fullmatch(rf"n{leg}{bit}t\d+", name) for name in names)
-
-
-@pytest.mark.parametrize("bit", range(4))
-@pytest.mark.parametrize("leg, line, rail, off_rail", [("u", "UPB", "VDD", "ICP{bit}"), ("d", "DN", "VSS", "icp{bit}_bar")])
-def test_inner_halves_follow_their_code_bit(bit, leg, line, rail, off_rail):
-    names = devices()
-    side = "up" if leg == "u" else "dn"
-    gate = f"{side}{bit}_gate"
-    assert names[f"n{leg}{bit}s"][2] == gate
-
-    # pass gate from the PFD line, open while the bit is set
-    assert names[f"n{leg}{bit}gn"][1:4] == (line, f"ICP{bit}", gate)
-    assert names[f"n{leg}{bit}gp"][1:4] == (line, f"icp{bit}_bar", gate)
-    assert names[f"n{leg}{bit}gn"][5] == "nmos_lvt" and names[f"n{leg}{bit}gp"][5] == "pmos_lvt"
-
-    # an unused bit's inner half is held at its off rail
-    hold = names[f"n{leg}{bit}go"]
-    assert {hold[1], hold[3]} == {gate, rail} and hold[2] == off_rail.format(bit=bit)
-
-    # the outer half and the tee hold stay on the PFD line
-    assert names[f"n{leg}{bit}s2"][2] == line
-    assert names[f"n{leg}{bit}h"][2] == line
-
-
-def test_every_leg_node_bleeds_to_vint():
-    bleeds = re.findall(r"^rbleed_(\w+) (\S+) (\S+) ", CP.read_text(), re.M)
-    assert len(bleeds) == 16
-    assert all(node == name and far == "VINT" for name, node, far in bleeds)
-
-
-def test_new_devices_follow_the_legs():
-    # the mismatch bench draws its shifts in line order
-    order = [found[0] for found in DEVICE.findall(CP.read_text())]
-    last_old = order.index("npre_hp")
-    assert all(order.index(f"n{leg}{bit}g{kind}") > last_old
-               for leg in "ud" for bit in range(4) for kind in ("n", "p", "o"))

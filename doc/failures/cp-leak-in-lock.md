@@ -82,7 +82,7 @@ which is the 6 ps. The gates change how the used switches are driven. Their size
 offset but does not bring it back: NAND and NOR of 2 and 4 fins on bit 3 gave 6.10 ps, of 4
 fins 7.06 ps and of 8 and 16 fins 9.43 ps, against 0.95 ps as built on the same deck.
 
-### 2. Inner switch halves of the unused bits held off (kept)
+### 2. Inner switch halves of the unused bits held off (taken out after CI)
 An unused leg's sw node moves only because its inner switch half joins it to the tee. With the
 inner halves of the unused bits tied off at the rail in a hand netlist, and everything else as
 built, the leak at tt and code 1 fell to −0.54 nA at 0.198 V and 0.67 nA at 0.45 V, and the zero
@@ -102,11 +102,11 @@ the size of the DN pass gates against the UP ones trims the offset (tt, code 8 a
 | 2, 4, 8, 16 / 2, 4, 8, 16 | −3.67 | −5.34 |
 | 1, 2, 4, 8 / 2, 4, 8, 16 | −5.58 | −7.56 |
 | 2, 4, 8, 16 / 1, 2, 4, 8 | 1.56 | 1.25 |
-| 1, 2, 4, 8 / 1, 1, 2, 4 (kept) | 1.45 | 0.86 |
+| 1, 2, 4, 8 / 1, 1, 2, 4 (chosen) | 1.45 | 0.86 |
 
-The kept sizes at each corner, at the points' codes and near their lock VINT:
+The chosen sizes at each corner, at the points' codes and near their lock VINT:
 
-| Zero offset (ps) | as built | kept |
+| Zero offset (ps) | as built | pass gates |
 |---|---|---|
 | tt, code 9, 0.4094 V | 1.50 | 1.26 |
 | tt, code 9, 0.4177 V | 1.55 | 1.31 |
@@ -120,16 +120,16 @@ The kept sizes at each corner, at the points' codes and near their lock VINT:
 
 The model bench (`signoff sim signoff/tileclk.toml model --corner X`, schematic) reads the
 offset at each point's own code and lock VINT. The tt and ss runs are on commit b52ae9f, whose
-sw bleeds end on mid (attempt 3), and the ff run is on the kept netlist of commit 99f5f5b. The
+sw bleeds end on mid (attempt 3), and the ff run is on the pass-gate netlist of commit 99f5f5b. The
 bleeds' ends moved the offset by 0.02 ps in the hand runs. The figures as built are those the
 pump offset row carries (commits 9280823 and 488821c) and, at tt, a run of commit a1104ed.
 
 | Zero offset (ps) | N = 8 | 10 | 12 | 14 | 16 | code 8, 4 GHz VINT |
 |---|---|---|---|---|---|---|
 | tt, as built | 1.50 | 1.45 | 1.63 | 1.33 | 1.21 | −0.09 |
-| tt, kept | 1.28 | 1.27 | 1.31 | 0.91 | 0.87 | −0.13 |
-| ss, kept | 0.16 | 0.37 | 0.32 | −0.10 | 0.28 | 3.49 |
-| ff, kept | −0.68 | −0.69 | −0.70 | −0.72 | −0.00 | −2.87 |
+| tt, pass gates | 1.28 | 1.27 | 1.31 | 0.91 | 0.87 | −0.13 |
+| ss, pass gates | 0.16 | 0.37 | 0.32 | −0.10 | 0.28 | 3.49 |
+| ff, pass gates | −0.68 | −0.69 | −0.70 | −0.72 | −0.00 | −2.87 |
 
 As built the bench read 3.43 to 4.88 ps at ss and −2.26 to −2.67 ps at ff at the points, and
 10.51 and −4.19 ps at code 8. The points run codes 9 and 10 at tt, 14 and 15 at ss and 8 and 9
@@ -158,8 +158,8 @@ model's leak, and the settling of the idle leg nodes is what the 1 GΩ bleeds we
 (the note "UP and DN T-switches: the legs' nodes float on picoamps", Fix).
 
 ## Result
-The pass gates of attempt 2 are kept, with every bleed on VINT as before. The vpre bench on
-commit 99f5f5b (`signoff sim signoff/tileclk.toml vpre --corner X`, schematic):
+The pass gates of attempt 2, with every bleed on VINT as before, went through a whole CI run
+and were then taken out. The vpre bench on commit 99f5f5b (`signoff sim signoff/tileclk.toml vpre --corner X`, schematic):
 
 | Leak out of CINT (nA) | tt | ss | ff |
 |---|---|---|---|
@@ -184,9 +184,25 @@ VINT 0.325 V, schematic) read the zero offset as −3.78 ps without mismatch and
 over seeds 1 to 10 of 15 mV (mean −1.60 ps, sigma 4.90 ps), against −4.16 and −9.66 ps (sigma
 4.80 ps) on commit 8e33ee1. The bench took 796.8 s of CPU beside other jobs.
 
+The CI run of commit 7411182 (clean clone, alone on the machine, schematic) held the pass
+gates. Its vpre bench read `vint_leak` 2.138, 2.046 and 3.108 nA, as above. But its loop bench
+read the whole transistor loop's settled error at ss as 3.646 ps, where the model, on the pump
+zero that its short deck reads at the point's code 15 and lock VINT (0.29 ps), settled at
+0.295 ps, so `static_error` at ss rose to 3.351 ps against its 2 ps (1.057 ps at tt and 0.467 ps
+at ff). Without the pass gates the same comparison read 6.2 against 4.88 ps (1.317 ps). The
+pass gates moved the pump's zero in the short deck by 4.6 ps but in the closed loop by only
+2.55 ps, so the deck, which reads each cycle's charge one cycle after the one before it, no
+longer stands for the pump in steady lock. A met row may not be lost to the leak, so the pump
+went back to the netlist of commit a1104ed, and the leak row keeps the figures read without
+the pass gates.
+
 ## Next
 The code-15 part runs through the used legs' bleeds, whose nodes sit up to 0.3 V from VINT
 between pulses, and every way of weakening them so far has slowed the idle leg nodes past the
 5 µs holds. A bleed that does not end on VINT, for example one between a bit's source and sink
 mids, would carry a loop current that returns to VINT through the tops, but it leaves each
 mid's level to the tops' channels, which is where the operating points failed before.
+
+The pass gates come back only with a zero-offset reading that holds in steady lock, for
+example each error held for enough cycles that every leg node repeats, and with `static_error`
+met on the loop bench at every corner.
