@@ -411,9 +411,9 @@ found between the parts. The fixes and their runs came after.
        what the split runs cost.
      - DJ 3 to 15 times the periodic pattern; spur moves with the window
      - The ``loop`` bench runs the whole top level on transistors at every corner, from the
-       logic's band, the VPRE code through the DAC and the ICP code of the calibration on the
-       transistor deck, with the preset's 100 ps phase error, for the model's settled run plus
-       10% and at least 70 REF cycles. Lock, the ring count, the signs of both paths, spur, DJ,
+       logic's band, the VPRE code through the DAC and the ICP code of the calibration rule on
+       the blocks measured at the corner, with the preset's 100 ps phase error, and the closed
+       loop is stopped once it holds 60 cycles and a settled window. Lock, the ring count, the signs of both paths, spur, DJ,
        power and the model comparison come from that run. Spur and DJ are read on its settled
        window, the last stretch of at least 40 ns in which every error is within about 1 ps of
        its mean, and DJ is the peak to peak of each CLK edge's time error less its REF cycle's
@@ -421,8 +421,9 @@ found between the parts. The fixes and their runs came after.
        behavioural ring, and the split runs moved to the ``split_loop`` bench, which no row reads.
        The rows ``settle_kp_agreement`` and ``settle_ki_agreement`` went with them, because they
        existed to show that the stand-in behaves as the transistors do. At ss the model follows
-       the whole run within 31% of its first error, against 20%
-       (``doc/failures/loop-ss-model-agreement.md``).
+       the whole run within 29% of its first error, against 20%, because the ring table is read
+       before the band bank's floating nodes settle and runs 0.147% fast at band 0; read settled,
+       band 0 misses 4 GHz at ss, as ``reach_high`` shows (``doc/failures/loop-ss-model-agreement.md``).
      - ``loop`` bench rows ``lock``, ``spur``, ``dj``, ``power``, ``model_agreement`` and
        ``static_error``; tests of ``measure.settled_window`` and ``measure.periodic_jitter``.
        ``model_agreement`` at ss and the bench's CPU stand in ``signoff/pending``.
@@ -438,7 +439,9 @@ found between the parts. The fixes and their runs came after.
        code 1, and 0.9 to 4.6 nA at the points' own codes in hand runs, mostly through the
        unused legs, whose switches still follow UP and DN (``doc/failures/cp-leak-in-lock.md``).
        Gating each bit's switches by its code bit took it under 1 nA but moved the pump's zero
-       offset by 6 and 9 ps at tt and ff, so it was not taken. The charge that leaks in lock is
+       offset by 6 and 9 ps at tt and ff, so it was not taken. Pass gates on the unused bits'
+       inner switch halves took it to 2.1 to 3.1 nA, but the loop's static error at ss then rose
+       past its 2 ps, so they were taken out too. The charge that leaks in lock is
        part of the pump's charge at zero error, so the model holds it through each point's pump
        zero offset and drains the idle leak only while the PFD is cleared.
      - ``vpre`` bench row ``vint_leak`` (unmet, in ``signoff/pending``) and its printed

@@ -45,3 +45,12 @@ without weakening the design or the checks.
 The run of commit d5e1ab3 took 35.1 minutes for the rows and 7.6 for the faults. Its three
 loop bench corners set the rows' wall time (1907 to 1971 s of CPU each, of which 1404 to 1437 s
 is the closed loop), and the hop bench through its closing took 1190 to 1238 s a corner.
+
+## The run of commit e13e0e3
+With the loop bench's closed loop stopped once it has settled and its ICP code taken from the
+blocks, `.ci/run` on a clean clone of commit e13e0e3, alone on the machine with an empty HOME,
+passed in 39 min 20 s (rows 30.7 minutes, faults 7.8) and 245 CPU minutes of user time, read
+from the machine's counters over the run. The loop bench took 1521 to 1604 s a corner and the
+hop bench 1392 to 1406 s, both above what they took one corner at a time beside other jobs
+(1301 to 1460 s and 1182 to 1287 s), because the run's own benches kept 9 to 15 processes on
+the 8 cores in its first minutes.
