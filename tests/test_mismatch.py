@@ -117,3 +117,15 @@ def test_missing_cell_fails():
         mismatch.vary_cell(CELL, "thcp", 1, 0.015)
     with pytest.raises(ValueError):
         mismatch.vary_cell(CELL.replace(".ends pair", ""), "pair", 1, 0.015)
+
+
+def test_worst_seed_in_either_order():
+    assert mismatch.worst({1: -52.0, 2: -45.2}) == (2, -45.2)
+    assert mismatch.worst({2: -45.2, 1: -52.0}) == (2, -45.2)
+    assert mismatch.worst({3: 0.4e-12, 7: 0.99e-12, 9: 0.2e-12}) == (7, 0.99e-12)
+
+
+@pytest.mark.parametrize("figures", [{}, {1: float("nan")}, {1: -50.0, 2: None}, {1: "-50"}])
+def test_worst_seed_refuses_garbled_figures(figures):
+    with pytest.raises(ValueError):
+        mismatch.worst(figures)

@@ -23,6 +23,7 @@ ROW_SPACING = 0.001
 THCP_ERRORS_PS = (-400, -60, -20, 20, 60, 400)
 THCP_GAIN_SPAN_PS = 100
 THCP_LEADS = {16: 0.5e-9, 8: 1.0e-9}
+THCP_ZERO_ERRORS_PS = (-50, 50)
 PFD_ERRORS_PS = (-40, 40)
 ZERO_ERRORS_PS = (-40, 0, 40)
 
@@ -203,6 +204,19 @@ def thcp_gain(where, folder, cpu, lead, band, vint, vbn):
     if slope <= 0:
         raise SimulationError(f"THCP charge gain {slope:.3g} C/s is not positive")
     return {"charge_gain": slope, "offset": -intercept / slope, "charge_limit": float(np.max(np.abs(charge)))}
+
+
+def thcp_zero(where, folder, cpu, lead, band, vint, vbn, part):
+    """Zero offset of the THCP at one DIV2 lead (s), from one deck of small errors into the loaded V2I.
+
+    The charge is a straight line over a hundred picoseconds either side of zero (thcp bench),
+    so the two errors either side give its zero.
+    """
+    measured, charge = thcp_charges(where, folder, cpu, lead, band, vint, vbn, THCP_ZERO_ERRORS_PS, part)
+    slope, intercept = np.polyfit(measured, charge, 1)
+    if slope <= 0:
+        raise SimulationError(f"THCP charge gain {slope:.3g} C/s is not positive")
+    return -intercept / slope
 
 
 def thcp_charges(where, folder, cpu, lead, band, vint, vbn, errors_ps, part):

@@ -93,3 +93,14 @@ def vary_cell(netlist, cell, seed, sigma):
 def shifts(text):
     """The delvtrand values of a varied text, in line order."""
     return [float(value) for value in re.findall(rf"\b{PARAMETER}=(\S+)", text)]
+
+
+def worst(by_seed):
+    """The seed with the largest figure, and that figure. Refuses an empty or garbled set."""
+    if not by_seed:
+        raise ValueError("no seed gave a figure")
+    for seed, value in by_seed.items():
+        if not isinstance(value, (int, float)) or not np.isfinite(value):
+            raise ValueError(f"seed {seed} gave {value!r}")
+    seed = max(by_seed, key=by_seed.get)
+    return seed, by_seed[seed]

@@ -5,6 +5,8 @@ from dataclasses import dataclass, field, replace
 
 import numpy as np
 
+from tileclk import measure
+
 TREF = 4e-9
 POINTS = (8, 10, 12, 14, 16)
 BANDS = 16
@@ -263,6 +265,7 @@ class Tile:
     carried: list = field(default_factory=list)
     restart_lag: float = 0.0      # ring cycles by which the first DIV edge after a release comes late
     preset_offset: float = 0.0    # V added to the DAC voltage while PRE is high
+    trace: list = None            # (time, ring frequency) at each segment's start, where a list is given
 
     def frequency(self, iprop=0.0):
         if self.stuck:
@@ -364,6 +367,8 @@ class Tile:
             fixed = events[0][0] if events and events[0][0] < TREF else TREF
             frequency = self.frequency(iprop) if running else 0.0
             top = max(top, frequency)
+            if self.trace is not None:
+                self.trace.append((time, frequency))
             if frequency > 0 and not self.held:
                 t_div = time + (self.n - self.count) / frequency
             else:
@@ -658,6 +663,111 @@ def agreement(model, measured, scale):
     if not (np.all(np.isfinite(model)) and np.all(np.isfinite(measured))):
         raise ModelError("response holds NaN or Inf")
     return float(np.max(np.abs(model - measured)) / abs(scale) * 100)
+
+
+# ripple of the settled loop
+
+RIPPLE_CYCLES = 3000
+RIPPLE_PERIODS = 32
+RIPPLE_FIRST = 0.25
+
+
+def segments(trace):
+    """Start times and frequencies of a traced REF period, one entry a segment of non-zero length."""
+    if not trace:
+        raise ModelError("empty frequency trace")
+    times, freqs = (np.array(column, dtype=float) for column in zip(*trace))
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(freqs))):
+        raise ModelError("frequency trace holds NaN or Inf")
+    if np.any(np.diff(times) < 0):
+        raise ModelError("frequency trace goes back in time")
+    keep = np.append(np.diff(times) > 0, True)
+    times, freqs = times[keep], freqs[keep]
+    if times[0] != 0.0 or times[-1] >= TREF or np.any(freqs <= 0):
+        raise ModelError("frequency trace must start at the REF edge, end inside the period and run throughout")
+    return times, freqs
+
+
+def settled_period(blocks, n, setting, cycles=RIPPLE_CYCLES):
+    """Ring frequency over one REF period of the loop settled in lock at point N, as segments.
+
+    Raises ModelError where the next period does not repeat it, as a loop still settling would.
+    """
+    tile = locked_tile(blocks, n, setting)
+    ctrl = closed_loop(n, setting)
+    run(tile, ctrl, cycles)
+    traced = []
+    for _ in range(2):
+        tile.trace = []
+        tile.cycle(ctrl)
+        traced.append(segments(tile.trace))
+    tile.trace = None
+    (t0, f0), (t1, f1) = traced
+    if t0.shape != t1.shape or np.max(np.abs(t0 - t1)) > 1e-14 or np.max(np.abs(f0 - f1)) > 1e-7 * np.max(f1):
+        raise ModelError(f"the loop at N = {n} does not repeat from one REF period to the next")
+    return t1, f1
+
+
+def clock_edges(starts, freqs, periods, first=RIPPLE_FIRST, period=TREF):
+    """Rising and falling edges of the ring over periods repeats of one period's frequency segments.
+
+    The ring's phase in cycles is the integral of its frequency, first at the period's start; it
+    rises at each whole cycle and falls at each half. A locked period holds a whole number of
+    cycles, and one that does not is refused.
+    """
+    starts, freqs = segments(list(zip(starts, freqs)))
+    ends = np.append(starts[1:], period)
+    if ends[-1] <= starts[-1]:
+        raise ModelError("the last segment starts after the period ends")
+    phase = first + np.concatenate(([0.0], np.cumsum(freqs * (ends - starts))))
+    cycles = phase[-1] - first
+    if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
+        raise ModelError(f"one period holds {cycles:.7f} ring cycles, not a whole number")
+    cycles = round(cycles)
+
+    def crossings(shift):
+        found = []
+        for start, f, p0, p1 in zip(starts, freqs, phase[:-1], phase[1:]):
+            marks = np.arange(math.floor(p0 - shift) + 1, math.floor(p1 - shift) + 1) + shift
+            found.append(start + (marks - p0) / f)
+        one = np.concatenate(found)
+        return (one[None, :] + period * np.arange(periods)[:, None]).ravel()
+
+    return crossings(0.0), crossings(0.5)
+
+
+def square_wave(rises, falls, edge=1e-12):
+    """PWL points (t, v) of a 0-to-1 clock with a ramp of edge seconds centred on each given edge."""
+    rises, falls = np.asarray(rises, dtype=float), np.asarray(falls, dtype=float)
+    times = np.concatenate((rises, falls))
+    levels = np.concatenate((np.ones(rises.size), np.zeros(falls.size)))
+    order = np.argsort(times)
+    times, levels = times[order], levels[order]
+    if times.size < 2 or np.any(np.diff(times) <= edge) or np.any(levels[1:] == levels[:-1]):
+        raise ModelError("clock edges must alternate and lie more than one ramp apart")
+    t = np.column_stack((times - edge / 2, times + edge / 2)).ravel()
+    v = np.column_stack((1 - levels, levels)).ravel()
+    return t, v
+
+
+def ripple_figures(starts, freqs, n, periods=RIPPLE_PERIODS, first=RIPPLE_FIRST):
+    """Reference spur (dBc) and periodic jitter pk-pk (s) of a ring that repeats one period's segments.
+
+    Both are read as the loop bench reads a transistor run: the spur from the windowed FFT of
+    the clock, the jitter from the edges' REF-periodic pattern.
+    """
+    rises, falls = clock_edges(starts, freqs, periods, first)
+    t, v = square_wave(rises, falls)
+    window = (TREF, (periods - 1) * TREF)
+    spur = measure.spur_dbc(t, v, n / TREF, 1 / TREF, window=window)
+    inside = rises[(rises >= window[0] - TREF / n / 2) & (rises < window[1] - TREF / n / 2)]
+    dj = measure.periodic_jitter(inside, np.arange(1, periods - 1) * TREF, per_cycle=n)[0]
+    return spur, dj
+
+
+def locked_ripple(blocks, n, setting):
+    """Reference spur and periodic jitter of the loop settled at point N, from the static offset it holds."""
+    return ripple_figures(*settled_period(blocks, n, setting), n)
 
 
 # hops

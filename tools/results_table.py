@@ -22,7 +22,7 @@ RUNS = {
     "loop.static_error_ps": "loop bench, model against the whole transistor loop",
     "loop": "loop bench, whole transistor loop from the preset codes, schematic",
     "hop": "hop bench, whole tile through the logic's hops and the closing, schematic",
-    "mismatch": "mismatch bench (not built)",
+    "mismatch": "mismatch bench, model driven by zero offsets read on the schematic over ten seeds",
     "flow": "flow bench (not built)",
 }
 
