@@ -3,7 +3,7 @@
 CONFIG := signoff/tileclk.toml
 CORNER ?= tt
 
-.PHONY: all test loop osc bench signoff plots clean
+.PHONY: all test loop mismatch-loop osc bench signoff plots clean
 
 all: test
 
@@ -18,6 +18,17 @@ loop:
 	@echo "whole transistor loop at $(CORNER), 65 to 85 CPU minutes; progress in $(PROGRESS)"
 	@tail -n +1 -f $(PROGRESS) & follower=$$!; \
 	signoff sim $(CONFIG) full_loop --corner $(CORNER); status=$$?; \
+	kill $$follower; exit $$status
+
+# the mismatch bench's worst seed on the whole transistor loop, started in lock (outside CI)
+# A CORNER given on the command line still wins over this one.
+mismatch-loop: CORNER = ss
+mismatch-loop: PROGRESS = build/mismatch_loop_$(CORNER).progress
+mismatch-loop:
+	@mkdir -p build && : > $(PROGRESS)
+	@echo "worst mismatch seed on the whole transistor loop at $(CORNER); progress in $(PROGRESS)"
+	@tail -n +1 -f $(PROGRESS) & follower=$$!; \
+	signoff sim $(CONFIG) mismatch_loop --corner $(CORNER); status=$$?; \
 	kill $$follower; exit $$status
 
 osc:

@@ -10,7 +10,7 @@ between the paths leaves.
 
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import replace
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -43,13 +43,13 @@ def varied(where, seed):
     return dict(where, netlist=str(path))
 
 
-def seeded_zeros(where, cpu, extra, vbn, vbp):
+def seeded_zeros(where, cpu, extra, vbn, vbp, workers=WORKERS):
     """Pump and THCP zero offsets (s) of every seed, two decks a seed, all side by side."""
     band, vint, _ = extra["operating"][N]
     zero = extra["pump_zeros"][N]
     folder = where["dir"] / "seeds"
     lead = blocks.THCP_LEADS[N]
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         jobs = {}
         for seed in SEEDS:
             corner_seed = varied(where, seed)
@@ -71,43 +71,67 @@ def ripple(figures, pump_offset, thcp_offset):
     return settled, spur, dj
 
 
-def main():
-    where = corner()
-    cpu = CpuLog()
+@dataclass
+class Survey:
+    """What the bench measures: the blocks, the nominal ripple and each seed's zeros and ripple."""
+
+    figures: model.Blocks
+    extra: dict
+    levels: dict
+    nominal: tuple
+    zeros: dict = field(default_factory=dict)
+    settled: dict = field(default_factory=dict)
+    spurs: dict = field(default_factory=dict)
+    djs: dict = field(default_factory=dict)
+    parts: dict = field(default_factory=dict)
+
+
+def survey(where, cpu, workers=WORKERS):
+    """Blocks at the corner, then every seed's zeros and the model's settled error, spur and DJ with them."""
     parts = {}
     levels = blocks.bias(where, where["dir"] / "blocks", cpu)
     parts["bias"] = cpu.seconds
     figures, extra = blocks.characterise(where, where["dir"] / "blocks", cpu, points=(N,), levels=levels)
     parts["blocks"] = cpu.seconds - parts["bias"]
-    nominal_pump = extra["pump_zeros"][N]["offset"]
+    nominal = ripple(figures, extra["pump_zeros"][N]["offset"], figures.thcp_offset)
+    found = Survey(figures, extra, levels, nominal, parts=parts)
+
+    found.zeros = seeded_zeros(where, cpu, extra, levels["vbn"], levels["vbp"], workers)
+    parts["seeds"] = cpu.seconds - parts["bias"] - parts["blocks"]
+    for seed in SEEDS:
+        found.settled[seed], found.spurs[seed], found.djs[seed] = ripple(figures, *found.zeros[seed])
+    return found
+
+
+def main():
+    where = corner()
+    cpu = CpuLog()
+    found = survey(where, cpu)
+    zero = found.extra["pump_zeros"][N]
     print(f"# mismatch: delvtrand on every transistor of cp, pfd and thcp, normal with sigma {SIGMA * 1e3:g} mV, "
           f"seeds {SEEDS[0]} to {SEEDS[-1]} (pfd plus {PFD_SEED}, thcp plus {THCP_SEED})")
-    print(f"icp_code = {extra['pump_zeros'][N]['icp']}")
-    print(f"vint_lock_v = {extra['pump_zeros'][N]['vint']:.4f}")
-    settled, spur, dj = ripple(figures, nominal_pump, figures.thcp_offset)
-    print(f"nominal_pump_offset_ps = {nominal_pump * 1e12:.2f}")
-    print(f"nominal_thcp_offset_ps = {figures.thcp_offset * 1e12:.2f}")
+    print(f"icp_code = {zero['icp']}")
+    print(f"vint_lock_v = {zero['vint']:.4f}")
+    _, spur, dj = found.nominal
+    print(f"nominal_pump_offset_ps = {zero['offset'] * 1e12:.2f}")
+    print(f"nominal_thcp_offset_ps = {found.figures.thcp_offset * 1e12:.2f}")
     print(f"nominal_spur_dbc = {spur:.2f}")
     print(f"nominal_dj_ps = {dj * 1e12:.3f}")
 
-    zeros = seeded_zeros(where, cpu, extra, levels["vbn"], levels["vbp"])
-    parts["seeds"] = cpu.seconds - parts["bias"] - parts["blocks"]
-    spurs, djs = {}, {}
     for seed in SEEDS:
-        pump, thcp = zeros[seed]
-        settled, spurs[seed], djs[seed] = ripple(figures, pump, thcp)
+        pump, thcp = found.zeros[seed]
         print(f"seed{seed}_pump_offset_ps = {pump * 1e12:.2f}")
         print(f"seed{seed}_thcp_offset_ps = {thcp * 1e12:.2f}")
-        print(f"seed{seed}_between_ps = {(settled - thcp) * 1e12:.2f}")
-        print(f"seed{seed}_spur_dbc = {spurs[seed]:.2f}")
-        print(f"seed{seed}_dj_ps = {djs[seed] * 1e12:.3f}")
-    spur_seed, worst_spur = mismatch.worst(spurs)
-    dj_seed, worst_dj = mismatch.worst(djs)
+        print(f"seed{seed}_between_ps = {(found.settled[seed] - thcp) * 1e12:.2f}")
+        print(f"seed{seed}_spur_dbc = {found.spurs[seed]:.2f}")
+        print(f"seed{seed}_dj_ps = {found.djs[seed] * 1e12:.3f}")
+    spur_seed, worst_spur = mismatch.worst(found.spurs)
+    dj_seed, worst_dj = mismatch.worst(found.djs)
     print(f"spur_seed = {spur_seed}")
     print(f"spur_dbc = {worst_spur:.2f}")
     print(f"dj_seed = {dj_seed}")
     print(f"dj_pp_ps = {worst_dj * 1e12:.3f}")
-    for name, seconds in parts.items():
+    for name, seconds in found.parts.items():
         print(f"cpu_{name}_s = {seconds:.1f}")
     print(cpu.line())
 

@@ -443,7 +443,7 @@ class Bench:
         raw.unlink(missing_ok=True)
 
         stopped = None
-        with open(log, "wb") as handle:
+        with open(log, "wb") as handle, spice.slot():
             process = subprocess.Popen(["ngspice", "-b", "-r", output, path.name], cwd=self.folder, stdout=handle,
                                        stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
                                        preexec_fn=(lambda: os.nice(nice)) if nice > 0 else None)
@@ -672,13 +672,16 @@ class Bench:
     # transistor run started in lock
 
     def locked(self, band, vint, icp, shift, t_loop, t_stop):
+        text = self.locked_deck(band, vint, icp, shift, t_loop, t_stop)
+        return self.run(text, "locked", "locked.txt", t_stop, nice=BACKGROUND)
+
+    def locked_deck(self, band, vint, icp, shift, t_loop, t_stop, streamed=False):
+        """The whole transistor deck with VINT held at vint on CINT until the loop closes at t_loop."""
         timing = {"en_ring": (0, [T_ENABLE + shift]), "div_rst": (1, [T_COUNT + shift]), "pre": (0, []),
                   "pfd_clr": (1, [t_loop]), "en_loop": (0, [t_loop])}
         body, initial = tile_body(self.where, band, vint, icp, timing)
-        text = deck(self.where, f"transistor run started in lock, band {band}, icp {icp}", body, t_stop,
-                    ["v(clk)", "v(ref)", "v(div)", "v(vint)", "i(vdd)"], "locked.txt", initial | self.ics,
-                    solved=True)
-        return self.run(text, "locked", "locked.txt", t_stop, nice=BACKGROUND)
+        return deck(self.where, f"transistor run started in lock, band {band}, icp {icp}", body, t_stop,
+                    WHOLE_SAVES, "locked.txt", initial | self.ics, solved=True, streamed=streamed)
 
     # whole transistor loop from the preset
 

@@ -1,5 +1,6 @@
 """Deck writing and ngspice runs for the command benches."""
 
+import contextlib
 import os
 import re
 import subprocess
@@ -16,6 +17,23 @@ ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation
                    r"interrupted due to error|Timestep too small|no such command|"
                    r"is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|"
                    r"^Too (few|many) parameters for subcircuit", re.M)
+
+
+# Set by limit_runs, where a bench shares the machine
+_slots = None
+
+
+def limit_runs(count):
+    """Let at most count ngspice runs of this process go at a time, whatever its thread pools ask for."""
+    global _slots
+    if count < 1:
+        raise ValueError(f"a limit of {count} runs")
+    _slots = threading.BoundedSemaphore(count)
+
+
+def slot():
+    """Held while one ngspice process runs."""
+    return _slots if _slots is not None else contextlib.nullcontext()
 
 
 class SimulationError(RuntimeError):
@@ -71,20 +89,21 @@ def run(deck, name, folder, outputs=(), tstop=None, progress=None, nice=0):
 
     # The CPU time comes from this child's own resource usage, so runs in parallel threads
     # of one bench each count their own.
-    process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
-                               stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                               preexec_fn=(lambda: os.nice(nice)) if nice > 0 else None)
-    lines = []
-    with process.stdout:
-        for raw in process.stdout:
-            line = raw.decode(errors="replace")
-            lines.append(line)
-            # ngspice ends its "Reference value" status with carriage returns, so a progress
-            # echo that follows it arrives on the same line
-            for part in line.split("\r"):
-                if progress and part.startswith("progress"):
-                    progress(part.strip())
-    _, status, usage = os.wait4(process.pid, 0)
+    with slot():
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                   preexec_fn=(lambda: os.nice(nice)) if nice > 0 else None)
+        lines = []
+        with process.stdout:
+            for raw in process.stdout:
+                line = raw.decode(errors="replace")
+                lines.append(line)
+                # ngspice ends its "Reference value" status with carriage returns, so a progress
+                # echo that follows it arrives on the same line
+                for part in line.split("\r"):
+                    if progress and part.startswith("progress"):
+                        progress(part.strip())
+        _, status, usage = os.wait4(process.pid, 0)
     process.returncode = returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
     text = "".join(lines)
