@@ -140,6 +140,35 @@ def stop_rule(vdd, t_loop, say=None):
     return end
 
 
+def pulse_advance(clk_edges, t_ref):
+    """DIV advance (s) that the proportional pulse gives in each REF cycle but the last.
+
+    The cycle's mean ring frequency, over N periods from its first CLK edge, is read against the
+    ring's rate from 0.15 ns after the REF fall to just before the next REF edge, where the pulse has
+    ended, as path_readings reads the rest of the cycle.
+    """
+    clk_edges = np.asarray(clk_edges, dtype=float)
+    advance = []
+    for t_edge in np.asarray(t_ref, dtype=float)[:-1]:
+        following = clk_edges[clk_edges >= t_edge]
+        if following.size < N + 1:
+            raise measure.MeasureError(f"fewer than {N + 1} CLK edges after {t_edge * 1e9:.3f} ns")
+        mean = N / (following[N] - following[0])
+        rest = measure.frequency(clk_edges[(clk_edges > t_edge + TREF / 2 + 0.15e-9)
+                                           & (clk_edges < t_edge + TREF - 0.05e-9)])
+        advance.append((mean - rest) / mean * TREF)
+    return np.array(advance)
+
+
+def line_zero(x, y):
+    """Least-squares slope of y against x, and the x at which that line crosses zero."""
+    slope = measure.slope(x, y)
+    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+    if slope == 0 or np.ptp(y) == 0:
+        raise measure.MeasureError("the line is flat and crosses zero nowhere")
+    return slope, float(x.mean() - y.mean() / slope)
+
+
 def locked_figures(bench, waves, t_loop, t_stop):
     """Errors, settled window, spur, DJ and power of the transistor run. Returns the errors, the settled error,
     the spur and the DJ, or None for the last three where the run has not settled."""
@@ -152,11 +181,20 @@ def locked_figures(bench, waves, t_loop, t_stop):
     print(f"e_last_ps = {errors[-1] * 1e12:.2f}")
     runs.say_paths(print, *runs.path_readings(t, vint_wave, clk_edges, t_ref, errors, t_stop))
 
+    # where each path stops pulling, from lines through every cycle of the run
+    marks = np.concatenate(([t_ref[0] - 0.1e-9], t_ref + TREF / 2))
+    _, integral_zero = line_zero(errors, np.diff(np.interp(marks, t, vint_wave)))
+    advance = pulse_advance(clk_edges, t_ref)
+    advance_slope, advance_zero = line_zero(errors[:-1], advance)
+    print(f"tile_integral_zero_ps = {integral_zero * 1e12:.2f}")
+    print(f"tile_advance_slope = {advance_slope:.4f}")
+    print(f"tile_advance_zero_ps = {advance_zero * 1e12:.2f}")
+
     try:
         first, span = measure.settled_window(t_ref, errors, SETTLED_TOLERANCE, SETTLED_WINDOW)
     except measure.MeasureError as error:
         print(f"transistor run: {error}", file=sys.stderr)
-        return errors, None, None, None
+        return errors, None, None, None, None
     window = (t_ref[first], t_ref[-1])
     settled = float(errors[first:].mean())
     print(f"settled_from_ns = {(window[0] - t_loop) * 1e9:.2f}")
@@ -172,7 +210,7 @@ def locked_figures(bench, waves, t_loop, t_stop):
     print(f"power_mw = {runs.supply_power(t, supply, window, bench.vdd) * 1e3:.4f}")
     print(f"dj_drift_ps = {drift * 1e12:.3f}")
     print(f"tie_pp_ps = {plain * 1e12:.3f}")
-    return errors, settled, spur, dj
+    return errors, settled, spur, dj, float(advance[first:].mean())
 
 
 def main():
@@ -239,13 +277,16 @@ def main():
 
     # A reading that fails prints none of the transistor figures.
     try:
-        errors, settled, spur, dj = locked_figures(bench, waves, t_loop, t_stop)
+        errors, settled, spur, dj, advance = locked_figures(bench, waves, t_loop, t_stop)
         predicted = model.transient(varied, N, setting, vint_model, errors[0], errors.size, restarted=False)
         runs.table(bench.folder / "model_loop.csv", ["k", "model_ps", "loop_ps"],
                    [[k, f"{predicted[k] * 1e12:.4f}", f"{errors[k] * 1e12:.4f}"] for k in range(errors.size)])
         if settled is not None:
             print(f"tile_settled_error_ps = {settled * 1e12:.3f}")
             print(f"tile_between_ps = {(settled - thcp) * 1e12:.2f}")
+            # large-signal Kp of both, the DIV advance a cycle over the distance from the THCP zero
+            print(f"model_kp_large = {(TARGET - target) / TARGET * TREF / (settled_model - thcp):.4f}")
+            print(f"tile_kp_large = {advance / (settled - thcp):.4f}")
             print(f"tile_spur_dbc = {spur:.2f}")
             print(f"tile_dj_pp_ps = {dj * 1e12:.3f}")
             print(f"spur_difference_db = {spur - found.spurs[seed]:.2f}")

@@ -167,6 +167,60 @@ def test_no_edges_gives_no_end():
     assert bench.stop_rule(VDD, T_LOOP)([t, t * 0, t * 0, t * 0]) is None
 
 
+# proportional pulse
+
+def ring_edges(depths, mean=4e9, first=0.3):
+    """CLK rises of a ring that runs depth above mean in the first half of each REF cycle and depth
+    below it in the second, so that each cycle holds mean * TREF periods."""
+    edges, phase = [], first
+    for k, depth in enumerate(depths):
+        for half, rate in enumerate((mean + depth, mean - depth)):
+            start = (k + half / 2) * bench.TREF
+            end_phase = phase + rate * bench.TREF / 2
+            crossings = np.arange(np.floor(phase) + 1, np.floor(end_phase) + 1)
+            edges += list(start + (crossings - phase) / rate)
+            phase = end_phase
+    return np.array(edges), bench.TREF * np.arange(len(depths))
+
+
+def test_advance_of_a_known_pulse():
+    edges, t_ref = ring_edges([3e6] * 6)
+    advance = bench.pulse_advance(edges, t_ref[:5])
+    assert advance == pytest.approx(np.full(4, 3e6 / 4e9 * bench.TREF), rel=1e-6, abs=0)
+
+
+def test_a_slowing_pulse_gives_a_negative_advance():
+    edges, t_ref = ring_edges([-3e6] * 6)
+    assert np.all(bench.pulse_advance(edges, t_ref[:5]) < 0)
+
+
+def test_advance_refuses_a_cycle_without_edges():
+    edges, t_ref = ring_edges([3e6] * 6)
+    with pytest.raises(bench.measure.MeasureError):
+        bench.pulse_advance(edges[(edges < 6e-9) | (edges > 8e-9)], t_ref[:5])
+    with pytest.raises(bench.measure.MeasureError):
+        bench.pulse_advance(edges[edges < 14e-9], t_ref[:5])
+
+
+def test_line_zero_of_a_known_line():
+    errors = np.array([3.6, 8.0, 12.5, 19.1]) * 1e-12
+    slope, zero = bench.line_zero(errors, 0.0835 * (errors + 33.78e-12))
+    assert slope == pytest.approx(0.0835)
+    assert zero == pytest.approx(-33.78e-12, rel=1e-9, abs=0)
+    slope, zero = bench.line_zero(errors, -2.14e6 * (errors - 9.64e-12))
+    assert slope == pytest.approx(-2.14e6)
+    assert zero == pytest.approx(9.64e-12, rel=1e-9, abs=0)
+
+
+def test_line_zero_refuses_a_flat_or_garbled_line():
+    with pytest.raises(bench.measure.MeasureError):
+        bench.line_zero([1.0, 2.0, 3.0], [4.0, 4.0, 4.0])
+    with pytest.raises(bench.measure.MeasureError):
+        bench.line_zero([1.0, 2.0, float("nan")], [1.0, 2.0, 3.0])
+    with pytest.raises(bench.measure.MeasureError):
+        bench.line_zero([1.0, 2.0], [1.0, 2.0])
+
+
 # run limit
 
 def test_limit_holds_runs_to_the_count(monkeypatch):
