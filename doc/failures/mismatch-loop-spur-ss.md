@@ -21,22 +21,26 @@ CPU was 1698 s on the loaded machine: 510 s for the survey, 874 s for the closed
 rest for the tile's bias, blocks and two trim runs.
 
 ## Cause
-Two effects add up. The readings below come from the run's stored waves, with the windows that
-`path_readings` uses (ring periods from 0.15 ns after each REF edge to its fall for the pulse, and
-from 0.15 ns after the fall to the next edge for the rest of the cycle).
+Two effects add up. The bench now reads where each path stops pulling and the large-signal Kp
+(`tile_integral_zero_ps`, `tile_advance_slope`, `tile_advance_zero_ps`, `model_kp_large` and
+`tile_kp_large`). Those readings were added after the run, so the figures below come from them
+applied to the stored waves of the run above, which reproduce every figure the run printed. The
+pulse's advance is the cycle's mean ring frequency against the ring's rate from 0.15 ns after the
+REF fall to the next REF edge.
 
 The proportional path on transistors moves the ring less than the model's pulse does. Over the
 settled window the tile ran 3.15 MHz above its own between-pulse frequency, which advances DIV
-by 3.15 ps a cycle at 49.01 ps from the THCP zero, so the large-signal Kp is 0.064. The model's
+by 3.15 ps a cycle at 49.01 ps from the THCP zero, so the large-signal Kp is 0.0643. The model's
 trim target shows its pulse adds 5.625 MHz at 56.62 ps (the ring runs at 3.994375 GHz between
-pulses in the model's settled loop), so its Kp is 0.099. That ratio of 0.65 is 3.8 dB. A line
-through the advance of every cycle of the run (errors from 3.6 to 19.1 ps) has a slope of 0.084,
-0.84 of the model's, and reaches zero at −33.8 ps, about 11 ps later than the THCP zero that both
-characterisations read. So most of the gap looks like an offset between the THCP's zero and the
-error at which IPROP stops speeding the ring, and the rest is a gain from error to ring frequency
-about 16% below the model's. The zero at −33.8 ps is an extrapolation over 37 ps beyond the errors the run
-covered, and it is not known yet whether it comes from the THCP in the loop (its lead from the
-real divider, or the level its autozero holds when it pulses every cycle) or from the V2I.
+pulses in the model's settled loop), so its Kp is 0.0993. That ratio of 0.65 is 3.8 dB. A line
+through the advance of every cycle of the run (errors from 3.6 to 19.1 ps) has a slope of 0.0835,
+0.84 of the model's, and reaches zero at −33.78 ps, 10 to 11 ps later than the THCP zero that
+both characterisations read. So most of the gap looks like an offset between the THCP's zero and
+the error at which IPROP stops speeding the ring, and the rest is a gain from error to ring
+frequency about 16% below the model's. The zero at −33.78 ps is an extrapolation 37 ps beyond the
+errors the run covered, and it is not known yet whether it comes from the THCP in the loop (its
+lead from the real divider, or the level its autozero holds when it pulses every cycle) or from
+the V2I.
 
 The run also ended before the loop had settled. The error rose from 11.71 ps to 19.05 ps at cycle
 9 and swung down to 3.59 ps at cycle 37. The rule holds every error within 1 ps of the mean for
