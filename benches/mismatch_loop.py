@@ -18,7 +18,8 @@ from tileclk import measure, model, spice  # noqa: E402
 from tileclk.loopruns import N, TARGET, TREF  # noqa: E402
 from tileclk.mismatch import worst  # noqa: E402
 
-# Two other benches share the machine, so this one never runs more than two ngspice at a time.
+# At most two ngspice runs at a time, whatever the survey's and characterisation's pools ask for, so
+# that the bench can go beside other long runs.
 WORKERS = 2
 
 SETTLED_TOLERANCE = 1e-12
