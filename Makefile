@@ -3,7 +3,7 @@
 CONFIG := signoff/tileclk.toml
 CORNER ?= tt
 
-.PHONY: all test loop osc bench signoff plots clean
+.PHONY: all test loop osc bench signoff margins plots clean
 
 all: test
 
@@ -29,6 +29,24 @@ bench:
 
 signoff:
 	signoff run $(CONFIG)
+
+# every row bench of CI and the block benches at doubled wire loads, then doc/margins.md
+# -j 4 leaves half the machine to other jobs; the loop and hop benches take about 25 CPU minutes a corner
+MARGIN_BENCHES = loop hop pump model mismatch logic osc vpre bias thcp enable divider buffers
+MARGINS = build/margins
+margins:
+	@mkdir -p build
+	@echo "$(MARGIN_BENCHES) at ss, tt and ff with wire_scale = 2, into $(MARGINS)"
+	@commit=$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo +changes); \
+	started=$$(date -u '+%Y-%m-%d %H:%M UTC'); start=$$(date +%s); \
+	signoff sim $(CONFIG) $(MARGIN_BENCHES) --corner ss,tt,ff --at wire_scale=2 -j 4 --out $(MARGINS) \
+		> build/margins.log 2>&1; status=$$?; \
+	cat build/margins.log; \
+	mkdir -p $(MARGINS) && mv build/margins.log $(MARGINS)/sim.log; \
+	printf 'commit = %s\nstarted = %s\nwall_s = %s\nstatus = %s\n' "$$commit" "$$started" \
+		"$$(( $$(date +%s) - start ))" "$$status" > $(MARGINS)/run.txt; \
+	python3 tools/margins_table.py $(MARGINS)/spec/values.csv > build/margins.md && \
+	mv build/margins.md doc/margins.md && exit $$status
 
 plots:
 	python3 tools/plot_tuning.py build/signoff/tileclk/spec/osc/ss/osc_ss.csv build/signoff/tileclk/spec/osc/tt/osc_tt.csv build/signoff/tileclk/spec/osc/ff/osc_ff.csv
