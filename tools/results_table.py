@@ -1,12 +1,16 @@
 """Prints the results table of the README and datasheet from a signoff run's spec/values.csv.
 
-Usage: python3 tools/results_table.py build/signoff/tileclk/spec/values.csv
+Usage: python3 tools/results_table.py build/signoff/tileclk/spec/values.csv [build/margins/spec/values.csv]
+
+The second file, from make margins, adds each corner's figure at doubled wire loads and its margin.
 """
 
 import csv
 import sys
 import tomllib
 from pathlib import Path
+
+from margins_table import TableError, read_values, short_cell
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss", "ff")
@@ -53,15 +57,35 @@ def run_of(figure):
     return RUNS.get(figure, RUNS.get(bench, f"{bench} bench"))
 
 
-def main(path):
+def doubled_cell(row, doubled):
+    """Each of the row's corners with its figure at 2x wires and the margin, e.g. "tt −48.1 dBc (13.1)"."""
+    parts = []
+    for corner in row.get("corners", CORNERS):
+        value = doubled.get((row["name"], corner))
+        parts.append(f"{corner} {short_cell(row, value) if value is not None else 'no value'}")
+    return ", ".join(parts)
+
+
+def main(path, doubled_path=None):
     values = {}
     with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
             values[record["row"], record["where"]] = record["value"]
     if not values:
         raise SystemExit(f"{path}: no values")
-    print("| Row | Limit | tt | ss | ff | Run |")
-    print("|---|---|---|---|---|---|")
+    doubled = None
+    if doubled_path:
+        try:
+            doubled = read_values(doubled_path, 2.0)
+        except TableError as error:
+            raise SystemExit(str(error)) from None
+
+    if doubled is None:
+        print("| Row | Limit | tt | ss | ff | Run |")
+        print("|---|---|---|---|---|---|")
+    else:
+        print("| Row | Limit | tt | ss | ff | Margin at 2× wires | Run |")
+        print("|---|---|---|---|---|---|---|")
     for row in rows():
         corners = row.get("corners", CORNERS)
         cells = []
@@ -70,11 +94,13 @@ def main(path):
                 cells.append("")
             else:
                 cells.append(values.get((row["name"], corner), "not measured"))
+        if doubled is not None:
+            cells.append(doubled_cell(row, doubled))
         stretch = " (stretch)" if row.get("stretch") else ""
         print(f"| {row['name']}{stretch} | {limit(row)} | {' | '.join(cells)} | {run_of(row['figure'])} |")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
+    if len(sys.argv) not in (2, 3):
         raise SystemExit(__doc__)
-    main(sys.argv[1])
+    main(*sys.argv[1:])
