@@ -1,8 +1,8 @@
 # Idle leak hold too short at ff with doubled wire loads
 
 ## What was seen
-In `make margins` on commit 73783b7 (schematic, ff, wire_scale 2) the model, mismatch, loop and
-logic benches stopped while measuring their blocks, each with the same message:
+In `make margins` on commit 73783b7 (schematic, ff, wire_scale 2) the model, mismatch, loop, hop
+and logic benches stopped while measuring their blocks, each with the same message:
 
 ```
 at VINT 0.3402 V the leak still moved by 0.0145 nA over the second half of its hold
@@ -42,5 +42,4 @@ takes as its CINT leak, reads 0.340 nA either way.
 A hold of 10 µs settles every level to 2.7 pA or less at both wire loads and leaves the worst
 leak unchanged to 0.1 pA, for about 2 s more CPU a deck. It was not made here, because it changes
 the block measurement of every CI bench. With it, the ff rows of the model, mismatch, loop and
-logic benches at doubled wire loads can be measured. The hop bench reads its blocks through the
-same code and should be checked with them.
+hop benches at doubled wire loads can be measured.
