@@ -192,6 +192,8 @@ def test_document_rows_margins_and_reasons(tmp_path):
     assert "| spur | ss | ≤ −35 dBc | no value: loop bench: no band reaches 4 GHz at the upper inner preset | none |" in lines
     assert "| route_clean | tt | ≤ 0 | no value: no flow bench is built | none |" in lines
     assert not any(line.startswith("| power | ss") for line in lines)
+    assert ("Of 8 rows and corners, 3 meet their limit at 2×, 2 miss it and 3 have no value. "
+            "The misses are spur at ff and bw_low at ff.") in lines
     assert "90.0 minutes of wall time" in text
     assert f"{(100 + 100 + 20.5 + 20.5) / 60:.1f} CPU minutes" in text
 

@@ -298,13 +298,16 @@ def document(doubled_path, nominal_path=None, root=ROOT):
         "wire_scale to 2 at ss, tt and ff and runs every bench that CI runs for a row, plus the block benches. "
         "The margin is the room left to the limit in the row's unit, limit minus figure for a maximum and "
         "figure minus limit for a minimum, so a negative margin is a miss. Rows held at the typical corner "
-        "alone are shown there only.",
+        "alone are shown there only. The logic bench is in the run because it measures its blocks on "
+        "transistors, wire capacitors included, before it runs its cases around the model. It runs at all "
+        "three corners here, and its rows are read at tt as in CI.",
         "",
         "## Rows",
         "",
     ]
     header = "| Row | Corner | Limit |" + (" Figure at 1× |" if nominal else "") + " Figure at 2× | Margin at 2× |"
-    out += [header, "|" + "---|" * (header.count("|") - 1)]
+    table = [header, "|" + "---|" * (header.count("|") - 1)]
+    met, missed, empty = 0, [], 0
     for row in rows:
         stretch = " (stretch)" if row.get("stretch") else ""
         for corner in row.get("corners", CORNERS):
@@ -313,11 +316,21 @@ def document(doubled_path, nominal_path=None, root=ROOT):
                 cells.append(signed(nominal.get((row["name"], corner), "no value")))
             value = doubled.get((row["name"], corner))
             if value is None:
+                empty += 1
                 cells += ["no value: " + cell_text(reason(spec, benches, row["figure"], corner)), "none"]
             else:
                 unit = f" {row['unit']}" if row.get("unit") else ""
                 cells += [f"{signed(value)}{unit}", margin_text(row, value)]
-            out.append("| " + " | ".join(cells) + " |")
+                if margin(row, value) < 0:
+                    missed.append(f"{row['name']}{stretch} at {corner}")
+                else:
+                    met += 1
+            table.append("| " + " | ".join(cells) + " |")
+    out.append(f"Of {met + len(missed) + empty} rows and corners, {met} meet their limit at 2×, "
+               f"{len(missed)} miss it and {empty} have no value." +
+               (f" The misses are {', '.join(missed[:-1])} and {missed[-1]}." if len(missed) > 1 else
+                f" The miss is {missed[0]}." if missed else ""))
+    out += [""] + table
 
     out += [
         "",
