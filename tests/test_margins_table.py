@@ -77,7 +77,7 @@ def fake_run(tmp_path):
     run = tmp_path / "margins"
     spec = run / "spec"
     values = write_values(spec / "values.csv", [
-        ("spur", "tt wire_scale=2.0", "-48.1"), ("spur", "ff wire_scale=2.0", "-31.5"),
+        ("spur", "ff wire_scale=2.0", "-31.5"),
         ("bw_low", "tt wire_scale=2.0", "7.25"), ("bw_low", "ff wire_scale=2.0", "4.80"),
         ("power", "tt wire_scale=2.0", "2.61"), ("osc_dummy", "ff wire_scale=2.0", "4.5"),
     ])
@@ -186,11 +186,12 @@ def test_document_rows_margins_and_reasons(tmp_path):
     text = table.document(values, root=root)
     lines = text.splitlines()
     assert "commit abc1234" in lines[2] and "2026-12-23 00:13 UTC" in lines[2]
-    assert "| spur | tt | ≤ −35 dBc | −48.1 dBc | 13.1 |" in lines
-    assert "| spur | ff | ≤ −35 dBc | −31.5 dBc | −3.5 |" in lines
-    assert "| bw_low | ff | ≥ 5 MHz | 4.80 MHz | −0.20 |" in lines
-    assert "| spur | ss | ≤ −35 dBc | no value: loop bench: no band reaches 4 GHz at the upper inner preset | none |" in lines
-    assert "| route_clean | tt | ≤ 0 | no value: no flow bench is built | none |" in lines
+    assert "| spur | tt | ≤ −35 dBc | −48.1 dBc | 13.1 | bench log |" in lines
+    assert "| spur | ff | ≤ −35 dBc | −31.5 dBc | −3.5 | values.csv |" in lines
+    assert "| bw_low | ff | ≥ 5 MHz | 4.80 MHz | −0.20 | values.csv |" in lines
+    assert ("| spur | ss | ≤ −35 dBc | no value: loop bench: no band reaches 4 GHz at the upper inner preset | none "
+            "| bench log |") in lines
+    assert "| route_clean | tt | ≤ 0 | no value: no flow bench is built | none | configuration |" in lines
     assert not any(line.startswith("| power | ss") for line in lines)
     assert ("Of 8 rows and corners, 3 meet their limit at 2×, 2 miss it and 3 have no value. "
             "The misses are spur at ff and bw_low at ff.") in lines
@@ -202,8 +203,8 @@ def test_document_with_the_nominal_run(tmp_path):
     root, values = fake_run(tmp_path)
     nominal = write_values(tmp_path / "nominal.csv", [("spur", "tt", "-59.7")])
     lines = table.document(values, nominal, root=root).splitlines()
-    assert "| spur | tt | ≤ −35 dBc | −59.7 | −48.1 dBc | 13.1 |" in lines
-    assert "| spur | ff | ≤ −35 dBc | no value | −31.5 dBc | −3.5 |" in lines
+    assert "| spur | tt | ≤ −35 dBc | −59.7 | −48.1 dBc | 13.1 | bench log |" in lines
+    assert "| spur | ff | ≤ −35 dBc | no value | −31.5 dBc | −3.5 | values.csv |" in lines
 
 
 def test_block_figures_against_their_budgets(tmp_path):
@@ -215,6 +216,13 @@ def test_block_figures_against_their_budgets(tmp_path):
     assert reset.endswith("| 1.5 (−13.5) | 1.5 (−13.5) | 1.5 (−13.5) |")
     offset = next(line for line in lines if "offset_n16_ps" in line)
     assert offset.endswith("| 1.5 (3.50) | 1.5 (3.50) | 1.5 (3.50) |")
+
+
+def test_garbled_figure_in_a_log_fails(tmp_path):
+    root, values = fake_run(tmp_path)
+    write_log(values.parent, "loop", "tt", "spur_dbc = low\n")
+    with pytest.raises(table.TableError, match="not a number"):
+        table.document(values, root=root)
 
 
 def test_document_without_run_record_fails(tmp_path):

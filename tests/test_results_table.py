@@ -44,6 +44,20 @@ def test_doubled_run_adds_figure_and_margin(tmp_path):
     assert "| tt no value |" in power
 
 
+def test_doubled_row_left_out_of_values_is_read_from_its_log(tmp_path):
+    nominal = values(tmp_path / "nominal.csv", [("spur", "tt", "-59.7")])
+    spec = tmp_path / "margins" / "spec"
+    spec.mkdir(parents=True)
+    doubled = values(spec / "values.csv", [("range_low", "tt wire_scale=2.0", "0.7366")])
+    log = spec / "loop" / "tt_wire_scale_2.0" / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("lock_ns = 149.00\nspur_dbc = -50.73\ncpu_s = 1585.7\n")
+    result = table(nominal, doubled)
+    assert result.returncode == 0, result.stderr
+    spur = next(line for line in result.stdout.splitlines() if line.startswith("| spur |"))
+    assert "tt −50.73 dBc (15.73), ss no value, ff no value" in spur
+
+
 def test_doubled_run_read_at_one_wire_scale_fails(tmp_path):
     nominal = values(tmp_path / "nominal.csv", [("spur", "tt", "-59.7")])
     result = table(nominal, nominal)

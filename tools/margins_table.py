@@ -176,6 +176,36 @@ def reason(spec, benches, figure, corner):
     return f"the {bench} bench ended without printing {name}"
 
 
+def run_figures(values_path, rows, benches, scale=SCALE):
+    """Figures by (row, corner) as (text, where read) from a run at that wire_scale.
+
+    signoff writes a row to values.csv only when every corner gave a value, so a row with a
+    corner missing is read from its bench's log at the other corners, where the bench printed
+    it under the row's name.
+    """
+    spec = Path(values_path).parent
+    found = {key: (text, "values.csv") for key, text in read_values(values_path, scale).items()}
+    for row in rows:
+        bench, name = row["figure"].split(".", 1)
+        if bench not in benches:
+            continue
+        for corner in row.get("corners", CORNERS):
+            path = log_path(spec, bench, corner, scale)
+            if (row["name"], corner) in found or not path.is_file():
+                continue
+            text = log_figures(path.read_text(errors="replace")).get(name)
+            if text is None:
+                continue
+            try:
+                number = float(text)
+            except ValueError:
+                raise TableError(f"{path}: {name} = {text!r} is not a number") from None
+            if not math.isfinite(number):
+                raise TableError(f"{path}: {name} = {text!r} is not finite")
+            found[row["name"], corner] = (text, "bench log")
+    return found
+
+
 def cell_text(text):
     return text.replace("|", "/").replace("\n", " ")
 
@@ -207,7 +237,7 @@ def budget_parts(budget, values, corner):
         return f"within ±{number:g}", {"name": "size", "max": number}
     if kind == "ring":
         # the divider must divide the fastest ring, which the osc bench reads at ff
-        fastest = values.get((number, "ff"))
+        fastest = values.get((number, "ff"), (None, None))[0]
         if fastest is None:
             return "the highest ring frequency at ff, which this run did not measure", None
         return f"≥ {fastest} (highest ring frequency at ff)", {"name": "ring", "min": float(fastest)}
@@ -280,7 +310,7 @@ def document(doubled_path, nominal_path=None, root=ROOT):
     doubled_path = Path(doubled_path)
     spec = doubled_path.parent
     rows, benches = config(root)
-    doubled = read_values(doubled_path, SCALE)
+    doubled = run_figures(doubled_path, rows, benches)
     nominal = read_values(nominal_path, 1.0) if nominal_path else None
     record = run_record(spec.parent)
     cpu_lines, cpu_total = cpu_table(spec)
@@ -300,12 +330,15 @@ def document(doubled_path, nominal_path=None, root=ROOT):
         "figure minus limit for a minimum, so a negative margin is a miss. Rows held at the typical corner "
         "alone are shown there only. The logic bench is in the run because it measures its blocks on "
         "transistors, wire capacitors included, before it runs its cases around the model. It runs at all "
-        "three corners here, and its rows are read at tt as in CI.",
+        "three corners here, and its rows are read at tt as in CI. signoff writes a row to values.csv only "
+        "when every corner gave a value, so where one corner has none, the row's other corners are read "
+        "from what their bench printed under the row's name, and the last column says so.",
         "",
         "## Rows",
         "",
     ]
-    header = "| Row | Corner | Limit |" + (" Figure at 1× |" if nominal else "") + " Figure at 2× | Margin at 2× |"
+    header = ("| Row | Corner | Limit |" + (" Figure at 1× |" if nominal else "") +
+              " Figure at 2× | Margin at 2× | Read from |")
     table = [header, "|" + "---|" * (header.count("|") - 1)]
     met, missed, empty = 0, [], 0
     for row in rows:
@@ -314,13 +347,14 @@ def document(doubled_path, nominal_path=None, root=ROOT):
             cells = [f"{row['name']}{stretch}", corner, limit_text(row)]
             if nominal:
                 cells.append(signed(nominal.get((row["name"], corner), "no value")))
-            value = doubled.get((row["name"], corner))
+            value, source = doubled.get((row["name"], corner), (None, None))
             if value is None:
                 empty += 1
-                cells += ["no value: " + cell_text(reason(spec, benches, row["figure"], corner)), "none"]
+                cells += ["no value: " + cell_text(reason(spec, benches, row["figure"], corner)), "none",
+                          "bench log" if row["figure"].split(".")[0] in benches else "configuration"]
             else:
                 unit = f" {row['unit']}" if row.get("unit") else ""
-                cells += [f"{signed(value)}{unit}", margin_text(row, value)]
+                cells += [f"{signed(value)}{unit}", margin_text(row, value), source]
                 if margin(row, value) < 0:
                     missed.append(f"{row['name']}{stretch} at {corner}")
                 else:

@@ -3,6 +3,7 @@
 Usage: python3 tools/results_table.py build/signoff/tileclk/spec/values.csv [build/margins/spec/values.csv]
 
 The second file, from make margins, adds each corner's figure at doubled wire loads and its margin.
+Rows that signoff left out of it because a corner gave no value are read from the bench logs beside it.
 """
 
 import csv
@@ -10,7 +11,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from margins_table import TableError, read_values, short_cell
+from margins_table import TableError, config, run_figures, short_cell
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss", "ff")
@@ -76,8 +77,8 @@ def main(path, doubled_path=None):
     doubled = None
     if doubled_path:
         try:
-            doubled = read_values(doubled_path, 2.0)
-        except TableError as error:
+            doubled = {key: text for key, (text, _) in run_figures(doubled_path, *config()).items()}
+        except (TableError, OSError) as error:
             raise SystemExit(str(error)) from None
 
     if doubled is None:
