@@ -30,5 +30,6 @@ would raise cal_fail at this corner, so the benches have nothing to lock.
 ## Fix
 The fix is the cure for `reach_high` at ss that the architecture names (section "Revision after
 the fifth reading"): a calibrated proportional gain, so that the ring and V2I can take the load
-or the base that gives the reach. That row has three recorded attempts, so no new attempt was made here. Until then the
-rows of the loop, model, mismatch and hop benches have no figure at ss with doubled wire loads.
+or the base that gives the reach. That row has three recorded attempts, so no new attempt was
+made here. Until then the rows of the loop, model, mismatch and hop benches have no figure at ss
+with doubled wire loads.
