@@ -29,7 +29,7 @@ ZERO_ERRORS_PS = (-40, 0, 40)
 
 # CINT leak, VINT held at each level until the pump's off legs have settled
 # The nodes behind the pump's off switches move on picoamps and take microseconds to settle.
-LEAK_HOLD = 5e-6
+LEAK_HOLD = 10e-6
 LEAK_RAMP = 1e-9
 LEAK_MAX_STEP = 20e-9
 LEAK_SETTLED = 10e-12

@@ -40,6 +40,6 @@ takes as its CINT leak, reads 0.340 nA either way.
 
 ## Fix
 A hold of 10 µs settles every level to 2.7 pA or less at both wire loads and leaves the worst
-leak unchanged to 0.1 pA, for about 2 s more CPU a deck. It was not made here, because it changes
-the block measurement of every CI bench. With it, the ff rows of the model, mismatch, loop and
-hop benches at doubled wire loads can be measured.
+leak unchanged to 0.1 pA, for about 2 s more CPU a deck. `LEAK_HOLD` is now 10 µs, for every
+bench that measures the blocks and for the vpre bench's idle leak, because the 5 µs hold sat on
+its tolerance at ff with nominal wire loads too. `make margins` was run again with it.
