@@ -3,7 +3,7 @@
 CONFIG := signoff/tileclk.toml
 CORNER ?= tt
 
-.PHONY: all test loop osc bench signoff plots clean
+.PHONY: all test loop osc bench signoff plots crossings clean
 
 all: test
 
@@ -33,6 +33,25 @@ signoff:
 plots:
 	python3 tools/plot_tuning.py build/signoff/tileclk/spec/osc/ss/osc_ss.csv build/signoff/tileclk/spec/osc/tt/osc_tt.csv build/signoff/tileclk/spec/osc/ff/osc_ff.csv
 	python3 tools/plot_loop.py build/signoff/tileclk/spec/loop
+
+# Block benches at the crossings that the specification's ranges allow, outside CI.
+# Each block runs on its shortest bench (CPU a corner from the CI run of commit e13e0e3, or a
+# tt hand run beside other jobs): osc for ring, V2I and div2 (151 to 175 s), bias for bias (79 to
+# 83 s), thcp for the THCP (its only bench), vpre for the DAC and for the PFD and pump in lock
+# (144 to 182 s, against 401 to 445 s for the pump bench), divider for divm (76 s at tt) and
+# buffers for refbuf and outbuf (4 s at tt). The enable bench (892 to 1113 s) stands for nothing.
+# thcp runs three ngspice at a time and vpre two, so the benches and crossings run one at a time.
+CROSSING_BENCHES = osc bias thcp vpre divider buffers
+CROSSING_RUN = signoff sim $(CONFIG) $(CROSSING_BENCHES) -j 1
+crossings:
+	@mkdir -p build/crossings
+	git rev-parse HEAD > build/crossings/commit
+	git status --porcelain --untracked-files=no > build/crossings/dirty
+	-$(CROSSING_RUN) --corner ss --at temp=0 --at vdd=0.665 --at res_scale=1.2 --at cap_scale=1.2 --out build/crossings/ss_cold
+	-$(CROSSING_RUN) --corner ff --at temp=100 --at vdd=0.665 --at res_scale=0.8 --at cap_scale=0.8 --out build/crossings/ff_hot_low_supply
+	-$(CROSSING_RUN) --corner ss --at res_scale=0.8 --at cap_scale=0.8 --out build/crossings/ss_fast_passives
+	-$(CROSSING_RUN) --corner ff --at res_scale=1.2 --at cap_scale=1.2 --out build/crossings/ff_slow_passives
+	python3 tools/crossings_table.py build/crossings doc/crossings.md
 
 clean:
 	rm -rf build
