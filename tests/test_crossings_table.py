@@ -71,7 +71,8 @@ def make_runs(root, values=VALUES, logs=LOGS):
 
 
 def line_of(text, label):
-    found = [line for line in text.splitlines() if f"| {label} |" in line]
+    figures = text.split("## Misses")[0]
+    found = [line for line in figures.splitlines() if f"| {label} |" in line]
     assert len(found) == 1, label
     return found[0]
 
@@ -141,3 +142,12 @@ def test_missing_commit_fails(tmp_path):
     (tmp_path / "commit").unlink()
     with pytest.raises(ct.CrossingError, match="commit"):
         ct.table(tmp_path, config)
+
+
+def test_misses_listed_once_a_crossing(tmp_path):
+    text = ct.table(tmp_path, make_runs(tmp_path))
+    misses = text.split("## Misses")[1].split("## CPU time")[0]
+    assert misses.count("| reach_high | 3.637 | at least 4.2 GHz |") == 4
+    assert misses.count("| THCP zero offset at N = 8, no mismatch | 6 | within ±5 ps |") == 4
+    assert "vint_leak" not in misses
+    assert "N = 16, no mismatch" not in misses

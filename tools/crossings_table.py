@@ -87,6 +87,7 @@ class Figure:
 # block figures that no row holds, judged against the block table or the bench's own pass condition
 BLOCK_FIGURES = (
     Figure("bias", "power_uw", "bias power", "µW", Budget(high=60), BLOCKS),
+    Figure("bias", "iunit_ua", "bias unit current", "µA", Budget(), "characterisation"),
     Figure("thcp", "offset_n16_ps", "THCP zero offset at N = 16, no mismatch", "ps", Budget(high=5, magnitude=True),
            BLOCKS),
     Figure("thcp", "offset_n8_ps", "THCP zero offset at N = 8, no mismatch", "ps", Budget(high=5, magnitude=True),
@@ -99,6 +100,7 @@ BLOCK_FIGURES = (
     Figure("thcp", "gain_n8_fc_per_ps", "THCP charge gain at N = 8", "fC/ps", Budget(), "characterisation"),
     Figure("thcp", "limit_ua", "THCP output at errors of 300 ps and more", "µA", Budget(), "characterisation"),
     Figure("vpre", "vint_leak_idle_na", "leak on CINT of the idle pump", "nA", Budget(), "characterisation"),
+    Figure("vpre", "vpre_off_na", "DAC supply current while off", "nA", Budget(), "characterisation"),
     Figure("divider", "first_div_ck", "CK cycles to the first DIV edge at N = 16", "", Budget(8, 8),
            "divider bench (M = 8)"),
     Figure("divider", "first_div_ck_n8", "CK cycles to the first DIV edge at N = 8", "", Budget(4, 4),
@@ -233,12 +235,17 @@ def judge(value, figure):
     return text if figure.budget.met(value) else f"**{text}, misses**"
 
 
+def value_of(figure, values, run):
+    if figure.row is not None:
+        return values.get(figure.row)
+    return run.figures.get(figure.name)
+
+
 def cell(figure, values, run):
     """Table text of one figure at one crossing."""
-    if figure.row is not None and figure.row in values:
-        return judge(values[figure.row], figure)
-    if figure.row is None and figure.name in run.figures:
-        return judge(run.figures[figure.name], figure)
+    value = value_of(figure, values, run)
+    if value is not None:
+        return judge(value, figure)
     reason = run.reason or f"the {figure.bench} bench printed no {figure.name}"
     return f"not measured ({reason})"
 
@@ -278,6 +285,8 @@ def table(runs, config_files):
         "architecture (section Blocks) or against its bench's own pass condition. A figure in bold "
         "misses its limit.",
         "",
+        "## Figures",
+        "",
         "| Crossing | Run | Settings |",
         "|---|---|---|",
     ]
@@ -293,7 +302,21 @@ def table(runs, config_files):
             cells = [cell(figure, values[c.name], benches[c.name, bench]) for c in CROSSINGS]
             lines.append(f"| {bench} | {figure.label} | {figure.budget.text(figure.unit)} | {figure.source} | "
                          + " | ".join(cells) + " |")
+    misses = []
+    for figure in figures:
+        for crossing in CROSSINGS:
+            value = value_of(figure, values[crossing.name], benches[crossing.name, figure.bench])
+            if value is not None and figure.budget != Budget() and not figure.budget.met(value):
+                misses.append(f"| {crossing.name} | {figure.bench} | {figure.label} | {value:g} | "
+                              f"{figure.budget.text(figure.unit)} |")
+    lines += ["", "## Misses", ""]
+    if misses:
+        lines += ["| Crossing | Bench | Figure | Value | Limit |", "|---|---|---|---|---|"] + misses
+    else:
+        lines.append("Every measured figure meets its limit.")
     lines += [
+        "",
+        "## CPU time",
         "",
         "CPU seconds of each bench (`cpu_s`), taken with other simulations on the machine:",
         "",
