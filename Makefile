@@ -37,12 +37,14 @@ plots:
 # Block benches at the crossings that the specification's ranges allow, outside CI.
 # Each block runs on its shortest bench (CPU a corner from the CI run of commit e13e0e3, or a
 # tt hand run beside other jobs): osc for ring, V2I and div2 (151 to 175 s), bias for bias (79 to
-# 83 s), thcp for the THCP (its only bench), vpre for the DAC and for the PFD and pump in lock
+# 83 s), thcp for the THCP (its only bench, 726 to 760 s at the crossings beside other jobs), vpre for the DAC and for the PFD and pump in lock
 # (144 to 182 s, against 401 to 445 s for the pump bench), divider for divm (76 s at tt) and
 # buffers for refbuf and outbuf (4 s at tt). The enable bench (892 to 1113 s) stands for nothing.
 # thcp runs three ngspice at a time and vpre two, so the benches and crossings run one at a time.
 CROSSING_BENCHES = osc bias thcp vpre divider buffers
 CROSSING_RUN = signoff sim $(CONFIG) $(CROSSING_BENCHES) -j 1
+# signoff sim exits non-zero on every missed row, so the table judges each run instead and fails
+# on a run that left no values.
 crossings:
 	@mkdir -p build/crossings
 	git rev-parse HEAD > build/crossings/commit

@@ -22,9 +22,10 @@ more than the transistors. The osc bench at ff and 0 °C with each passive moved
 | R −20%, C +20% | 11.22 µA | 4.6692 GHz | 4.548 GHz |
 | R and C +20% (crossing) | 11.23 µA | 3.9863 GHz | 3.9532 GHz |
 
-Slow resistors alone take band 0 down by 18%. Slow capacitors add 20% to the ring's 31 fF fixed
-load but also raise the bias unit (its switched capacitor sets it), and with it the V2I's base,
-so on their own they cost nothing. With both slow the band sits 13% below the ff corner. The
+Slow resistors alone take band 0 down by 18%. Slow capacitors add 50% to the ring's fixed load
+against the ff corner, but they also raise the bias unit (its switched capacitor sets it) and
+with it the V2I's base, so on their own they leave band 0 2% faster. With both slow the band
+sits 13% below the ff corner. The
 ff corner and the ss corner move R and C with the transistors, so this case only shows at the
 crossing. It is the cold end as well, where the V2I's current is lowest.
 
