@@ -10,7 +10,7 @@ commit e13e0e3 gave 3.9984 and 4.2147 GHz. Every other row of the osc bench is m
 0.7325 GHz, `div2_tracking` 0.032%).
 
 ## Cause
-The V2I's current at a fixed VINT falls by 15 to 25% from 100 °C to 0 °C, because its base
+The V2I's current at a fixed VINT rises by 15 to 25% from 0 °C to 100 °C, because its base
 follows the bias unit and the VINT device sits below its zero-temperature-coefficient point
 ("Ring drift over temperature beyond any inner preset margin"). At the top of band 0 the ring is
 switch limited at ss, so band 0 loses 9% at code 55 and 5% at 0.45 V. The figure is the one
