@@ -12,9 +12,9 @@ commit e13e0e3 gave 3.9984 and 4.2147 GHz. Every other row of the osc bench is m
 ## Cause
 The V2I's current at a fixed VINT rises by 15 to 25% from 0 °C to 100 °C, because its base
 follows the bias unit and the VINT device sits below its zero-temperature-coefficient point
-("Ring drift over temperature beyond any inner preset margin"). At the top of band 0 the ring is
-switch limited at ss, so band 0 loses 9% at code 55 and 5% at 0.45 V. The figure is the one
-already recorded in "Band 0 short of 4.2 GHz at the upper inner preset code".
+("Ring drift over temperature beyond any inner preset margin"). Against the ss corner band 0
+loses 9% at code 55 and 5% at 0.45 V. The figure is the one already recorded in "Band 0 short of
+4.2 GHz at the upper inner preset code".
 
 ## Not mended
 `reach_high` has five recorded attempts (a smaller fixed load, a smaller ramp mirror, two V2I
