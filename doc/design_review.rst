@@ -29,22 +29,31 @@ First review
        (both built in ``thcp``).
      - ``thcp`` bench at every corner with five seeds of 15 mV: 6.3 ps worst at tt against
        66 to 406 ps before, but over the 5 ps budget, and -16 and 8 ps without mismatch at ss
-       and ff (``thcp_autozero`` in ``signoff/pending``). The mismatch bench is pending.
+       and ff (``thcp_autozero`` in ``signoff/pending``). The ``mismatch`` bench in CI reads the
+       pump and THCP zeros of ten seeds at every corner and holds the spur and DJ they leave
+       through the model (rows ``spur_mismatch`` and ``dj_mismatch``, CI run named in the
+       README). Its route was checked once against the whole transistor loop on the worst seed
+       at ss (``make mismatch-loop``), which read 5.1 dB under the model (``mismatch_route`` in
+       ``signoff/pending``). The ``thcp`` bench also ran at the four crossings
+       (``doc/crossings.md``) and with doubled wire loads (``doc/margins.md``).
    * - DR-2
      - The level held at lock is S times one DIV2 period, so it doubles from N = 16 to N = 8.
        No single input pair or sampling switch spans both levels at 0.665 V.
      - blocks bandwidth at some N
      - Capacitively coupled OTA input whose common mode is set while both holds track, and a
        slope that keeps the ramp inside the switches' range 300 ps past DIV at N = 8.
-     - ``thcp`` bench at N = 8 and N = 16, three corners (slope and gain only), and the
-       ``model`` bench's bandwidth and margin rows at N = 8 to 16.
+     - ``thcp`` bench at N = 8 and N = 16, three corners, the four crossings
+       (``doc/crossings.md``) and doubled wire loads (``doc/margins.md``), and the ``model``
+       bench's bandwidth and margin rows at N = 8 to 16 in CI.
    * - DR-3
      - The gate ends at REF fall, 2 ns after the edge, but DIV can fall 0.5 ns after rising.
        A replica hold that follows DIV tracks again while the OTA drives.
      - blocks spur and DJ
      - Each hold opens on its own edge and stays open until the pulse ends. The ramp resets
        only after that.
-     - ``thcp`` bench (held droop through the pulse) and the ``loop`` bench.
+     - ``thcp`` bench (held droop through the pulse) at three corners and the four crossings,
+       the ``loop`` bench at 4 GHz and the ``hop`` bench through the closing at 2.5 and 3.5 GHz in
+       CI, and both at doubled wire loads at tt (``doc/margins.md``).
    * - DR-4
      - At ff the top band runs near 7 to 8 GHz, above the divide-by-two's planned limit. A
        band trial there drops edges and reads low.
