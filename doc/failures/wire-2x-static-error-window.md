@@ -1,4 +1,4 @@
-# Static error at tt read on the loop's overshoot with doubled wire loads
+# Static error at tt and ff read before the loop settles with doubled wire loads
 
 ## What was seen
 In `make margins` on commit 73783b7 (loop bench, schematic, tt, wire_scale 2) `static_error`
@@ -21,6 +21,13 @@ for 44 ns, and the error is still falling by 0.09 ps a cycle at the end. Over th
 cycles the model's mean is 6.042 ps, 0.012 ps from the loop's, and no cycle differs by more than
 0.76 ps.
 
+At ff the rerun of `make margins` on commit 3c0638a (10 µs leak hold, so the ff benches ran)
+read 3.635 ps against 2 ps. The loop locked in 173 ns and its window (217 to 257 ns, cycles 54 to
+63) had a mean of 2.914 ps, still rising by about 0.25 ps a cycle, where the model's settled
+error is −0.721 ps. There the model from the same start reads 5.70 and 5.91 ps at cycles 54 and
+57 against the loop's 2.15 and 2.87 ps, so at ff the two also part on the slow tail. The tt
+figures of that rerun are those above.
+
 ## Cause
 The row compares two different things. The loop bench stops the closed loop once its errors
 have stayed within 1 ps of their mean for 40 ns, which the slow return of the integral path
@@ -33,5 +40,6 @@ were not read here, so how far its window sat from its final value is not known.
 The fix belongs in the bench, not the circuit: either compare the run's window mean with the
 model's mean over the same cycles from the same start (0.012 ps here), or accept a window only
 when its errors show no trend, which runs the loop longer. Both change a CI bench and the row's
-definition, so neither was made here. The loop itself locks in 149 ns and gives −50.73 dBc,
+definition, and the loop bench's CPU is already over its budget after three attempts
+(`loop_cpu`), so neither was made here. The loop itself locks in 149 ns and gives −50.73 dBc,
 0.530 ps of DJ and 2.475 mW at this corner.
