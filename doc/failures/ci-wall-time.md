@@ -54,3 +54,11 @@ from the machine's counters over the run. The loop bench took 1521 to 1604 s a c
 hop bench 1392 to 1406 s, both above what they took one corner at a time beside other jobs
 (1301 to 1460 s and 1182 to 1287 s), because the run's own benches kept 9 to 15 processes on
 the 8 cores in its first minutes.
+
+## The run of commit aa7d084
+The mismatch bench joined the rows. `.ci/run` on a clean clone of commit aa7d084, alone on the
+machine with an empty HOME, ended `SIGNOFF OPEN` in 40 min 21 s (rows 32.2 minutes, faults 7.3)
+and 266 CPU minutes of user time. By the benches' `cpu_s` the rows took 222 CPU minutes, of
+which the mismatch bench took 24 (478 to 492 s a corner), the loop bench 78 (1486 to 1611 s)
+and the hop bench 70 (1373 to 1431 s). The loop bench still sets the wall time of the rows, so
+the mismatch bench, whose corners end within ten minutes, added CPU but little wall time.
