@@ -35,11 +35,11 @@ def settled_by(ref_edges, div_edges, t_end):
     return True
 
 
-def stop_rule(vdd, t_loop):
-    """When the closed loop may end: the first REF fall by which the run is settled_by, or None.
+def stop_rule(vdd, t_loop, settled=settled_by, say=None):
+    """When the closed loop may end: the first REF fall by which the run is settled, or None.
 
     Every candidate end lies half a REF period after a REF rise, as the planned runs did, so the
-    last REF and DIV edges are whole.
+    last REF and DIV edges are whole. With say, a line goes to it every ten cycles until then.
     """
     t_first = t_loop + TREF / 4
     checked = 0
@@ -56,8 +56,10 @@ def stop_rule(vdd, t_loop):
         div_edges = div_edges[div_edges > t_loop - TREF / 2]
         for cycles in range(checked + 1, available + 1):
             t_end = t_first + (cycles + 0.5) * TREF
-            if settled_by(ref_edges, div_edges, t_end):
+            if settled(ref_edges, div_edges, t_end):
                 return t_end
+        if say and available // 10 > checked // 10:
+            say(f"closed loop: {available} REF cycles, not settled yet")
         checked = available
         return None
 

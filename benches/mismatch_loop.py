@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+import loop as loop_bench  # noqa: E402
 import mismatch as mismatch_bench  # noqa: E402
 
 from tileclk import loopruns as runs  # noqa: E402
@@ -112,33 +113,8 @@ def settled_by(ref_edges, div_edges, t_end):
 
 
 def stop_rule(vdd, t_loop, say=None):
-    """When the closed loop may end: the first REF fall by which the run is settled_by, or None.
-
-    Every candidate end lies half a REF period after a REF rise, so the last REF and DIV edges are whole.
-    """
-    t_first = t_loop + TREF / 4
-    checked = 0
-
-    def end(waves):
-        nonlocal checked
-        t, _, ref, div = waves[:4]
-        available = math.floor((t[-1] - t_first) / TREF - 0.5)
-        if available <= checked:
-            return None
-        ref_edges = measure.crossings(t, ref, vdd / 2)
-        div_edges = measure.crossings(t, div, vdd / 2)
-        ref_edges = ref_edges[ref_edges > t_loop]
-        div_edges = div_edges[div_edges > t_loop - TREF / 2]
-        for cycles in range(checked + 1, available + 1):
-            t_end = t_first + (cycles + 0.5) * TREF
-            if settled_by(ref_edges, div_edges, t_end):
-                return t_end
-        if say and available // 10 > checked // 10:
-            say(f"closed loop: {available} REF cycles, not settled yet")
-        checked = available
-        return None
-
-    return end
+    """The loop bench's stop rule on this bench's settled_by, which asks for no model cycles."""
+    return loop_bench.stop_rule(vdd, t_loop, settled_by, say)
 
 
 def pulse_advance(clk_edges, t_ref):
