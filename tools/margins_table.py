@@ -36,14 +36,29 @@ def config(root=ROOT):
     return found, benches
 
 
-def limit_text(row):
+def finite_number(text, where):
+    """text as a finite float; where names it in the error."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise TableError(f"{where} {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise TableError(f"{where} {text!r} is not finite")
+    return value
+
+
+def limit(row):
     unit = f" {row['unit']}" if row.get("unit") else ""
     parts = []
     if "min" in row:
         parts.append(f"≥ {row['min']:g}{unit}")
     if "max" in row:
         parts.append(f"≤ {row['max']:g}{unit}")
-    return signed(" and ".join(parts))
+    return " and ".join(parts)
+
+
+def limit_text(row):
+    return signed(limit(row))
 
 
 # values.csv
@@ -87,12 +102,7 @@ def read_values(path, scale):
             text = record["value"].strip()
             if not text:
                 continue
-            try:
-                number = float(text)
-            except ValueError:
-                raise TableError(f"{path}:{line}: value {text!r} is not a number") from None
-            if not math.isfinite(number):
-                raise TableError(f"{path}:{line}: value {text!r} is not finite")
+            finite_number(text, f"{path}:{line}: value")
             values[record["row"], corner] = text
     if not values:
         raise TableError(f"{path}: no values")
@@ -196,12 +206,7 @@ def run_figures(values_path, rows, benches, scale=SCALE):
             text = log_figures(path.read_text(errors="replace")).get(name)
             if text is None:
                 continue
-            try:
-                number = float(text)
-            except ValueError:
-                raise TableError(f"{path}: {name} = {text!r} is not a number") from None
-            if not math.isfinite(number):
-                raise TableError(f"{path}: {name} = {text!r} is not finite")
+            finite_number(text, f"{path}: {name} =")
             found[row["name"], corner] = (text, "bench log")
     return found
 

@@ -11,7 +11,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from margins_table import TableError, config, run_figures, short_cell
+from margins_table import TableError, config, limit, run_figures, short_cell
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss", "ff")
@@ -41,16 +41,6 @@ def rows():
     if not found:
         raise SystemExit("no rows in the configuration")
     return found
-
-
-def limit(row):
-    unit = f" {row['unit']}" if row.get("unit") else ""
-    parts = []
-    if "min" in row:
-        parts.append(f"≥ {row['min']:g}{unit}")
-    if "max" in row:
-        parts.append(f"≤ {row['max']:g}{unit}")
-    return " and ".join(parts)
 
 
 def run_of(figure):
