@@ -11,10 +11,11 @@ fi
 mkdir -p "$1"
 out=$(cd "$1" && pwd)
 
-# The flow writes every file under its work folder, so it must be neither the project nor the kit.
+# The flow writes every file under its work folder, so it may lie in the project's build/ alone.
 case "$out/" in
+  "$root"/build/*) ;;
   "$root"/*|"$FLOW_HOME"/*)
-    echo "$0: the output folder must lie outside $root and $FLOW_HOME" >&2
+    echo "$0: the output folder must lie under $root/build or outside $root and $FLOW_HOME" >&2
     exit 2
     ;;
 esac
