@@ -2,7 +2,6 @@
 """Flow bench: the control logic through the stock OpenROAD flow, figures from its reports."""
 
 import os
-import resource
 import subprocess
 import sys
 import time
@@ -13,11 +12,7 @@ SCRIPT = ROOT / "flow" / "run.sh"
 sys.path.insert(0, str(ROOT))
 
 from tileclk import flowreport  # noqa: E402
-
-
-def child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+from tileclk.spice import child_cpu  # noqa: E402
 
 
 def main():

@@ -2,7 +2,6 @@
 """Logic bench: blocks measured at the corner, the cocotb cases around the loop model on them,
 then the Icarus reset test."""
 
-import os
 import pickle
 import re
 import shutil
@@ -23,11 +22,6 @@ from tileclk import blocks, model, spice  # noqa: E402
 
 class BenchError(RuntimeError):
     pass
-
-
-def child_cpu():
-    times = os.times()
-    return times.children_user + times.children_system
 
 
 def measured_blocks(where, folder):
@@ -165,7 +159,7 @@ def main():
 
     folder = where["dir"] / "logic"
     folder.mkdir(parents=True, exist_ok=True)
-    before = child_cpu()
+    before = spice.child_cpu()
     try:
         figures = measured_blocks(where, folder / "blocks")
         cases, failures, listed = run_cases(folder, figures)
@@ -177,7 +171,7 @@ def main():
     print(f"cases = {cases}")
     print(f"listed_misses = {listed}")
     print(f"reset_unknowns = {unknowns}")
-    print(f"cpu_s = {child_cpu() - before:.1f}")
+    print(f"cpu_s = {spice.child_cpu() - before:.1f}")
     return 0
 
 

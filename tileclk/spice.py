@@ -162,6 +162,12 @@ def measures(text, names):
     return values
 
 
+def child_cpu():
+    """User and system CPU seconds of every child process waited for so far."""
+    times = os.times()
+    return times.children_user + times.children_system
+
+
 class CpuLog:
     """Sums the CPU time of every ngspice run of a bench; nice is the priority its runs take."""
 

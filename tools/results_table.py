@@ -28,7 +28,7 @@ RUNS = {
     "loop": "loop bench, whole transistor loop from the preset codes, schematic",
     "hop": "hop bench, whole tile through the logic's hops and the closing, schematic",
     "mismatch": "mismatch bench, model driven by zero offsets read on the schematic over ten seeds",
-    "flow": "flow bench (not built)",
+    "flow": "flow bench, stock OpenROAD flow on the RTL, routed and extracted",
 }
 
 

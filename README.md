@@ -113,6 +113,7 @@ Verilog, GNU make and Python 3 with the packages in `requirements.txt` (cocotb a
 | main job: the whole transistor loop at one corner for 350 ns, about 30 CPU minutes, with its progress shown from `build/full_loop_tt.progress` | `make loop CORNER=tt` |
 | tests | `make test` |
 | one bench at one corner | `make bench BENCH=model CORNER=ss` |
+| the control logic through the stock OpenROAD flow, about 6 minutes and 10 CPU minutes | `make bench BENCH=flow` |
 | the whole sign-off | `make signoff` |
 | plots in `doc/img/` from the last sign-off run | `make plots` |
 | every row bench and the block benches with doubled wire loads, into `doc/margins.md` (outside CI, about 55 minutes) | `make margins` |
@@ -155,14 +156,15 @@ attempts in `doc/failures/ci-wall-time.md`, `loop-bench-cpu.md`, `hop-bench-cpu-
 |---|---|
 | `spice/` | one subcircuit a block, and the top level `tileclk.sp` |
 | `rtl/` | the control logic |
-| `benches/` | command benches run by signoff (`model`, `loop`, `mismatch`, `full_loop`, `split_loop`, `mismatch_loop`, `osc`, `hop`, `bias`, `vpre`, `logic`, `enable`, `thcp`, `pump`, `divider`, `buffers`, `drift`) |
+| `flow/` | the script, configuration and SDC that take the control logic through the stock OpenROAD flow |
+| `benches/` | command benches run by signoff (`model`, `loop`, `mismatch`, `full_loop`, `split_loop`, `mismatch_loop`, `osc`, `hop`, `bias`, `vpre`, `logic`, `flow`, `enable`, `thcp`, `pump`, `divider`, `buffers`, `drift`) |
 | `benches/logic/` | the cocotb cases and the Icarus reset test |
 | `benches/behavioural/` | the behavioural ring and dividers of the settling run, and the first behavioural loop |
 | `tileclk/` | the loop model, block characterisation, deck writers, ngspice runs and the measurements |
 | `tools/` | the results table, the margins and crossings tables, the plots and the temperature drift script |
 | `tests/` | pytest tests, and `tests/faults/` planted faults |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | datasheet, margins at doubled wire loads, crossings, design review, control logic, design failures and plots |
+| `doc/` | datasheet, margins at doubled wire loads, crossings, design review, control logic, the logic's flow, design failures and plots |
 
 ## Status
 
@@ -170,7 +172,9 @@ The logic, the sampled loop model with each point's pump zero offset, the preset
 late release, the THCP autozero, the pump with its current-setting legs from repeated units and
 split UP and DN switches, the loop bench on the whole transistor loop at every corner, the hop
 bench through the closing with the band moved in two steps, the mismatch bench over ten seeds,
-the main job, and the runs with doubled wire loads and at the crossings are built. Every range,
+the main job, the runs with doubled wire loads and at the crossings, and the control logic through
+the stock OpenROAD flow with its planted constraint slip (the document "Control logic through the OpenROAD
+flow") are built. Every range,
 lock, spur, DJ, power, bandwidth, phase margin, hop, bias, DAC, logic, static-error and mismatch
 row is met at every corner (`.ci/run` on commit aa7d084). `signoff/pending` holds what is not:
 Kp at ss (0.096 against 0.127), band 0's reach through the DAC at ss (4.00 against 4.2 GHz), the
@@ -183,5 +187,4 @@ apart against 3 dB, the model pessimistic), the rows missed with doubled wire lo
 4 GHz at ss, and the static error read before the loop settles at tt and ff), the misses at the
 crossings (the top band with fast transistors and slow passives among them), the CPU and
 wall-time budgets of CI and of the loop, hop and mismatch benches, and the parts not built yet
-(random-jitter estimate, OpenROAD flow and its fault, and a V2I that holds its current over
-temperature). CI prints that list.
+(random-jitter estimate, and a V2I that holds its current over temperature). CI prints that list.

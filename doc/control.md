@@ -299,6 +299,10 @@ so the list cannot go stale. The same misses stand in `signoff/pending`.
 The ring figures of the drift case are the measured ones times 1.125 for calibration and times
 0.875 for the rest of the run.
 
+The same RTL is also taken through the stock OpenROAD flow at the slow and fast library corners,
+with its clocks, results and planted fault in the document "Control logic through the OpenROAD
+flow".
+
 ## Results
 
 The figures below come from one run of the logic bench by `signoff sim signoff/tileclk.toml
