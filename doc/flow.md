@@ -14,7 +14,7 @@ or can't be read fails the bench.
 
 | Setting | Value | Why |
 |---|---|---|
-| platform | asap7, RVT cells | the kit's only flow platform for this tile |
+| platform | asap7, RVT cells | the tile's kit |
 | front end | `read_slang` (SYNTH_HDL_FRONTEND = slang) | the RTL is SystemVerilog |
 | synthesis corner | CORNER = WC | the flow's default maps on the fast library |
 | timing corners | CORNERS = slow fast, with the platform's WC and BC NLDM libraries | repair and reports at both ends |
@@ -40,11 +40,11 @@ The SDC is in ps and fF, as the platform's libraries are.
 DIV is the ring divided by 2M with M from 4 to 8. Locked, it runs at 250 MHz, but the band
 search runs the ring open loop at any band and at preset codes up to 55, and an upward hop keeps
 the old M for 8 REF cycles while VINT moves to the new code. We bound it by band 0 at code 55,
-which runs 4.418 GHz at ff and 0 °C (row `reach_high` in the datasheet), raised by the 25.3% that
-a point found at 0 °C gains at 100 °C at tt (drift bench, `drift_margin` in the pending list), and divided by
-the smallest ratio, 8. That gives 692 MHz, and the clock is set a little faster at 714 MHz. The
-bound also covers band 0 at the top of the window in the fast and hot crossing (5.53 GHz, or
-691 MHz of DIV).
+which runs 4.418 GHz at ff and 0 °C (row `reach_high` in the datasheet), raised by the 25.3%
+that a point found at 0 °C gains at 100 °C at tt (drift bench, `drift_margin` in the pending
+list), and divided by the smallest ratio, 8. That gives 692 MHz, and the clock is set a little
+faster at 714 MHz. The bound also covers band 0 at the top of the window at the fast and hot
+crossing at low supply (5.53 GHz in the crossings document, or 691 MHz of DIV).
 
 The two clocks are declared asynchronous (`set_clock_groups -asynchronous`), because every
 crossing between them is a two-flop synchroniser or the count bus, which REF reads only while it
@@ -55,9 +55,10 @@ timed as it is, with 2 ns.
 
 ## Results
 
-From `signoff sim signoff/tileclk.toml flow --corner tt` on commit 59d2c21, beside other jobs.
-Slacks are those of the routed layout with parasitics extracted by OpenRCX. Cells and area leave
-out fill and tap cells.
+From `signoff sim signoff/tileclk.toml flow --corner tt` on commit c4960aa, beside other jobs.
+The same command on commit 59d2c21, with the same flow files, gave the same slacks, cells and
+area in 381.6 s of wall time and 628.3 s of CPU. Slacks are those of the routed layout with
+parasitics extracted by OpenRCX. Cells and area leave out fill and tap cells.
 
 | Figure | Value |
 |---|---|
@@ -68,8 +69,8 @@ out fill and tap cells.
 | worst setup slack, fast | 1.0472 ns |
 | worst hold slack, fast | 0.0219 ns (hop_point synchroniser) |
 | routing violations | 0 |
-| flow wall time | 381.6 s |
-| flow CPU time | 628.3 s |
+| flow wall time | 432.3 s |
+| flow CPU time | 705.1 s |
 
 Every flop has an asynchronous clear, and the platform's only such flop (DFFASRHQNx1) also has a
 set, which takes a tie cell each. Detailed routing takes about 5.5 of the 10.5 CPU minutes.
@@ -108,7 +109,7 @@ the fault runs the flow once more, about 7 minutes of wall time and 12 CPU minut
 
 ## Run time
 
-The bench takes 628 CPU seconds against the 5 CPU minutes that the verification plan gives it
+The bench takes 628 to 705 CPU seconds against the 5 CPU minutes that the verification plan gives it
 (`flow_cpu` in the pending list). Detailed routing takes 5.5 of those minutes, most of it in its
 first two iterations, which start from about 600 violations. A sparser floorplan
 (CORE_UTILIZATION 30%, PLACE_DENSITY 0.45) routed more slowly (263 s of wall time in place of
