@@ -93,8 +93,9 @@ the count bus then moves one REF period later, so each of its 13 endpoints (the 
 and ack_meta) needs about 4 ns of delay. The flow's hold repair inserted 36 buffers after the
 clock tree, none after global routing, and stopped with RSZ-0064 both times. The planted copy
 then gave these figures against the clean run above (`signoff run` with `--only faults` on a
-configuration that held only the flow bench and this fault, commit 59d2c21 with the patch
-added):
+configuration that held only the flow bench and this fault, on commit 2e4934f, beside other
+jobs). A first run of the same patch on commit 59d2c21 gave the same slacks and cells in 450.1 s
+of wall time and 741.4 s of CPU.
 
 | Figure | Clean | Planted |
 |---|---|---|
@@ -102,10 +103,11 @@ added):
 | worst hold slack, slow | 0.0503 ns | −3.9278 ns |
 | worst setup slack, slow and fast | 0.6209 and 1.0472 ns | 0.6174 and 1.0463 ns |
 | cells | 3330 | 3366 |
-| flow wall and CPU time | 381.6 s and 628.3 s | 450.1 s and 741.4 s |
+| area | 411.25 µm² | 413.88 µm² |
+| flow wall and CPU time | 432.3 s and 705.1 s | 470.2 s and 776.2 s |
 
 signoff reported the fault as caught by `spec:hold_fast` (−3.97 ns against at least 0). In CI
-the fault runs the flow once more, about 7 minutes of wall time and 12 CPU minutes.
+the fault runs the flow once more, about 8 minutes of wall time and 13 CPU minutes.
 
 ## Run time
 
