@@ -34,7 +34,7 @@ RUNS = {
     "loop": ("loop bench, whole transistor loop", "schematic"),
     "hop": ("hop bench, whole tile through the hops", "schematic"),
     "mismatch": ("mismatch bench, ten seeds", "model on schematic offsets"),
-    "flow": ("flow bench, OpenROAD", "routed logic"),
+    "flow": ("flow bench, stock OpenROAD flow on the RTL, routed and extracted", "routed logic"),
 }
 WIRES = {
     "flow": "the router's own parasitics",
