@@ -3,7 +3,7 @@
 CONFIG := signoff/tileclk.toml
 CORNER ?= tt
 
-.PHONY: all test loop mismatch-loop osc bench signoff margins crossings plots clean
+.PHONY: all test loop mismatch-loop osc bench signoff margins flow-2x crossings plots clean
 
 all: test
 
@@ -58,6 +58,11 @@ margins:
 		"$$(( $$(date +%s) - start ))" "$$status" > $(MARGINS)/run.txt; \
 	python3 tools/margins_table.py $(MARGINS)/spec/values.csv > build/margins.md && \
 	mv build/margins.md doc/margins.md && exit $$status
+
+# the routed logic timed at doubled wire capacitance into doc/flow.md, outside CI (FLOW_RUN=folder reuses a finished run)
+FLOW_2X = build/flow-2x
+flow-2x:
+	python3 tools/flow_2x.py $(FLOW_2X) $(FLOW_RUN)
 
 plots:
 	python3 tools/plot_tuning.py build/signoff/tileclk/spec/osc/ss/osc_ss.csv build/signoff/tileclk/spec/osc/tt/osc_tt.csv build/signoff/tileclk/spec/osc/ff/osc_ff.csv
