@@ -27,8 +27,8 @@ ROWS = ("setup_slow", "hold_slow", "setup_fast", "hold_fast")
 HEADING = "## Doubled wire loads"
 DOCUMENT = ROOT / "doc" / "flow.md"
 RESULTS = Path("results") / "asap7" / "tileclk_ctrl" / "base"
-NUMBER = r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
-WIRE_CAPACITANCE = re.compile(rf"^\s*Wire capacitance: ({NUMBER})(?:-({NUMBER}))?\s*$", re.M)
+WIRE_CAPACITANCE = re.compile(rf"^\s*Wire capacitance: ({flowreport.NUMBER})(?:-({flowreport.NUMBER}))?\s*$",
+                              re.M)
 
 # the session's nominal slacks against the flow's own report, in ns
 SAME = 1e-4
