@@ -116,3 +116,27 @@ The bench takes 628 to 705 CPU seconds against the 5 CPU minutes that the verifi
 first two iterations, which start from about 600 violations. A sparser floorplan
 (CORE_UTILIZATION 30%, PLACE_DENSITY 0.45) routed more slowly (263 s of wall time in place of
 203 s, `flow/run.sh` on a copy of commit 59d2c21), so the settings above are kept.
+
+## Doubled wire loads
+
+The analog blocks are run at doubled wire loads by `make margins`, and `make flow-2x` does the same
+for the routed logic. It copies the extracted SPEF with every ground and coupling capacitance times
+2 and every resistance as it is, then times the original and the copy one after the other in a
+single OpenROAD session (`flow/wires_2x.tcl`). The session loads the design, the slow and fast
+libraries and the flow's SDC with its 5% derate as the final report does, and writes the same report
+as `flow/corners.tcl`. The command fails unless the nominal slacks equal the flow's own report and
+the wire capacitance of div_clk doubles.
+
+This section is written by `make flow-2x` (`tools/flow_2x.py`) on commit 9d50bfa, which ran the flow
+and then the timing in 376.3 s of wall time and 611.8 s of CPU, beside other jobs. The figures are
+static timing of the routed layout, not of a schematic or the model.
+
+| Row | Limit | Nominal wires | Doubled wires | Change |
+|---|---|---|---|---|
+| setup_slow | ≥ 0 ns | 0.6209 ns | 0.5801 ns | −0.0408 ns |
+| hold_slow | ≥ 0 ns | 0.0503 ns | 0.0506 ns | +0.0002 ns |
+| setup_fast | ≥ 0 ns | 1.0472 ns | 1.0352 ns | −0.0120 ns |
+| hold_fast | ≥ 0 ns | 0.0219 ns | 0.0217 ns | −0.0002 ns |
+
+Every row meets its limit at doubled wire loads. Routing violations (row `route_clean`) belong to
+the layout, which doubled wire loads leave as it is, so that row is the same at both.
