@@ -107,3 +107,40 @@ def test_garbled_or_missing_inputs_fail(tmp_path):
         result = table(nominal, "--doubled", margins)
         assert result.returncode != 0
         assert "| Row" not in result.stdout
+
+
+FLOW = """# Control logic through the OpenROAD flow
+
+## Doubled wire loads
+
+This section is written by `make flow-2x` (`tools/flow_2x.py`) on commit 9d50bfa, which ran the flow.
+
+| Row | Limit | Nominal wires | Doubled wires | Change |
+|---|---|---|---|---|
+| setup_slow | ≥ 0 ns | 0.6209 ns | 0.5801 ns | −0.0408 ns |
+| hold_fast | ≥ 0 ns | 0.0219 ns | −0.0217 ns | −0.0436 ns |
+"""
+
+
+def test_flow_rows_take_their_doubled_slack_from_the_flow_document(tmp_path):
+    nominal = values(tmp_path / "nominal.csv", [("hold_fast", "tt", "0.0219"), ("route_clean", "tt", "0")])
+    flow = tmp_path / "flow.md"
+    flow.write_text(FLOW)
+    result = table(nominal, "--doubled-flow", flow)
+    assert result.returncode == 0, result.stderr
+    hold = line_of(result.stdout, "| hold_fast |")
+    assert "| the flow's slow and fast libraries | routed logic | the router's own parasitics | 0.0219 ns | 0.0219 |" in hold
+    assert "| −0.0217 ns (−0.0217), make flow-2x on 9d50bfa |" in hold
+    assert "| 0.5801 ns (0.5801), make flow-2x on 9d50bfa |" in line_of(result.stdout, "| setup_slow |")
+    assert "the layout is unchanged by wire loads" in line_of(result.stdout, "| route_clean |")
+
+
+def test_flow_document_without_its_section_or_with_a_torn_row_fails(tmp_path):
+    nominal = values(tmp_path / "nominal.csv", [("hold_fast", "tt", "0.0219")])
+    flow = tmp_path / "flow.md"
+    for text in (FLOW.replace("## Doubled wire loads", "## Other"), FLOW.replace("| 0.5801 ns |", "| fast |"),
+                 FLOW.replace("on commit 9d50bfa", "by hand")):
+        flow.write_text(text)
+        result = table(nominal, "--doubled-flow", flow)
+        assert result.returncode != 0
+        assert "| Row" not in result.stdout

@@ -1,10 +1,12 @@
 """Prints the results tables of the README and datasheet from a signoff run's spec/values.csv.
 
 Usage: python3 tools/results_table.py [--compact] VALUES [--doubled MARGINS_MD] [--doubled-run FOLDER]
+       [--doubled-flow FLOW_MD]
 
 VALUES is spec/values.csv of a run at nominal wire loads. MARGINS_MD is doc/margins.md, the table
-that make margins writes, and FOLDER a later run at wire_scale = 2 (its spec/values.csv and
-run.txt) for rows that doc/margins.md does not hold. --compact prints the README's table, one
+that make margins writes, FOLDER a later run at wire_scale = 2 (its spec/values.csv and run.txt)
+for rows that doc/margins.md does not hold, and FLOW_MD doc/flow.md, whose section on doubled
+wire loads make flow-2x writes. --compact prints the README's table, one
 line a row with its worst place in each corner.
 """
 
@@ -41,8 +43,15 @@ WIRES = {
     "logic": "0.15 fF a net in the blocks",
 }
 NOMINAL_WIRES = "0.15 fF a net"
+# benches that run at no corner of the tile
+PLACES = {
+    "flow": "the flow's slow and fast libraries",
+    "logic": "none, RTL",
+}
 MARGINS_ROW = re.compile(r"^\| (\w+)(?: \(stretch\))? \| (tt|ss|ff) \| [^|]* \| ([^|]*) \| ([^|]*) \| [^|]* \|$")
 MARGINS_COMMIT = re.compile(r"from the run of commit (\w+)")
+FLOW_ROW = re.compile(r"^\| (\w+) \| [^|]* \| [^|]* \| ([^|]*) \| [^|]* \|$")
+FLOW_COMMIT = re.compile(r"`make flow-2x` \(`tools/flow_2x.py`\) on commit (\w+)")
 
 
 def rows():
@@ -127,7 +136,32 @@ def read_margins(path):
     return found, commit[1]
 
 
-def doubled_cells(rows_, margins_path, extra_folder):
+def read_flow(path):
+    """Slacks at 2x by row from the section of doc/flow.md that make flow-2x writes, and its commit."""
+    text = Path(path).read_text()
+    body = text.split("\n## Doubled wire loads\n", 1)
+    if len(body) != 2:
+        raise TableError(f"{path}: no section on doubled wire loads")
+    section = body[1].split("\n## ", 1)[0]
+    commit = FLOW_COMMIT.search(" ".join(section.split()))
+    if not commit:
+        raise TableError(f"{path}: the section names no make flow-2x run")
+    found = {}
+    for line in section.splitlines():
+        if not line.startswith("| ") or line.startswith(("| Row ", "|---")):
+            continue
+        match = FLOW_ROW.match(line)
+        if not match:
+            raise TableError(f"{path}: unreadable row line {line!r}")
+        figure = match[2].strip()
+        finite_number(figure.removesuffix(" ns").replace("−", "-"), f"{path}: {match[1]}")
+        found[match[1]] = figure
+    if not found:
+        raise TableError(f"{path}: no rows at doubled wire loads")
+    return found, commit[1]
+
+
+def doubled_cells(rows_, margins_path, extra_folder, flow_path=None):
     """Text at 2x wires by (row, place), each naming its run."""
     cells = {}
     if margins_path:
@@ -154,6 +188,18 @@ def doubled_cells(rows_, margins_path, extra_folder):
             for place in places(row):
                 if place.split()[0] == corner:
                     cells[name, place] = f"{signed(figure)}{unit} ({margin_text(row, figure)}), {commit}"
+    if flow_path:
+        figures, commit = read_flow(flow_path)
+        for row in rows_:
+            if row["figure"].split(".")[0] != "flow":
+                continue
+            for place in places(row):
+                if row["name"] == "route_clean":
+                    cells[row["name"], place] = "the layout is unchanged by wire loads"
+                elif row["name"] in figures:
+                    figure = figures[row["name"]]
+                    number = figure.removesuffix(" ns").replace("−", "-")
+                    cells[row["name"], place] = f"{figure} ({margin_text(row, number)}), make flow-2x on {commit}"
     return cells
 
 
@@ -168,9 +214,10 @@ def long_table(rows_, values, doubled):
         for place in places(row):
             value = values.get((row["name"], place))
             figure = f"{signed(value)}{unit}" if value is not None else "not measured"
+            where = PLACES.get(row["figure"].split(".")[0], place_text(place))
             room = margin_text(row, value) if value is not None else ""
             at_2x = doubled.get((row["name"], place), "no value" if doubled else "")
-            lines.append(f"| {row['name']}{stretch} | {limit(row)} | {place_text(place)} | {source} | {wires} | "
+            lines.append(f"| {row['name']}{stretch} | {limit(row)} | {where} | {source} | {wires} | "
                          f"{figure} | {room} | {at_2x} | {run} |")
     return lines
 
@@ -202,6 +249,7 @@ def main(argv):
     parser.add_argument("--compact", action="store_true")
     parser.add_argument("--doubled")
     parser.add_argument("--doubled-run")
+    parser.add_argument("--doubled-flow")
     arguments = parser.parse_args(argv)
     try:
         rows_ = rows()
@@ -209,7 +257,8 @@ def main(argv):
         if arguments.compact:
             lines = compact_table(rows_, values)
         else:
-            lines = long_table(rows_, values, doubled_cells(rows_, arguments.doubled, arguments.doubled_run))
+            lines = long_table(rows_, values, doubled_cells(rows_, arguments.doubled, arguments.doubled_run,
+                                                                    arguments.doubled_flow))
     except (TableError, OSError) as error:
         raise SystemExit(str(error)) from None
     print("\n".join(lines))
