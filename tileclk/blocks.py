@@ -57,13 +57,20 @@ def wire(*nets):
     return "\n".join(f"cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in nets)
 
 
+def capacitance(where, name):
+    """A capacitor of the netlist (F), times the corner's cap_scale."""
+    text = Path(where["netlist"]).read_text()
+    found = re.search(rf"^\s*{name}\s+\S+\s+\S+\s+\{{?\s*([0-9.]+)([pf])\s*\*\s*cap_scale\s*\}}?", text,
+                      re.M | re.I)
+    if not found:
+        raise SimulationError(f"no {name} line in the netlist")
+    unit = 1e-12 if found.group(2).lower() == "p" else 1e-15
+    return float(found.group(1)) * unit * float(where["params"]["cap_scale"])
+
+
 def cint(where):
     """CINT as the netlist gives it, times the corner's cap_scale."""
-    text = Path(where["netlist"]).read_text()
-    found = re.search(r"^\s*cint\s+\S+\s+\S+\s+\{?\s*([0-9.]+)p\s*\*\s*cap_scale\s*\}?", text, re.M | re.I)
-    if not found:
-        raise SimulationError("no cint line in the netlist")
-    return float(found.group(1)) * 1e-12 * float(where["params"]["cap_scale"])
+    return capacitance(where, "cint")
 
 
 def ref_pulse(vdd, start=1e-9):
@@ -177,8 +184,8 @@ wrdata {name}.txt v(p3) i(vring) i(vramp)
     }
 
 
-def pwl(edges, vdd):
-    points = [(0.0, 0.0)]
+def pwl(edges, vdd, start=0):
+    points = [(0.0, start * vdd)]
     for time, level in edges:
         points.append((time, points[-1][1]))
         points.append((time + EDGE, level * vdd))
@@ -219,6 +226,18 @@ def thcp_zero(where, folder, cpu, lead, band, vint, vbn, part):
     return -intercept / slope
 
 
+def edge_drivers(names):
+    """Two inverters from each NAME_src to NAME, as the divider and PFD drive the THCP's inputs."""
+    drivers = []
+    for name in names:
+        drivers.append(f"nbuf_{name}_p1 {name}_b {name}_src vdd vdd pmos_lvt l=20n nfin=2\n"
+                       f"nbuf_{name}_n1 {name}_b {name}_src 0 0 nmos_lvt l=20n nfin=2\n"
+                       f"nbuf_{name}_p2 {name} {name}_b vdd vdd pmos_lvt l=20n nfin=4\n"
+                       f"nbuf_{name}_n2 {name} {name}_b 0 0 nmos_lvt l=20n nfin=4\n"
+                       + wire(f"{name}_b", name))
+    return "\n".join(drivers)
+
+
 def thcp_charges(where, folder, cpu, lead, band, vint, vbn, errors_ps, part):
     """Measured error and OTA output charge of each error in errors_ps, on one deck."""
     vdd = where["vdd"]
@@ -235,13 +254,6 @@ def thcp_charges(where, folder, cpu, lead, band, vint, vbn, errors_ps, part):
             rst += [(t_rst, 1), (t_rst + 25e-12, 0)]
             errors.append(error_ps)
     tstop = start + len(errors) * TREF
-    drivers = []
-    for name in ("dive", "div", "rst"):
-        drivers.append(f"nbuf_{name}_p1 {name}_b {name}_src vdd vdd pmos_lvt l=20n nfin=2\n"
-                       f"nbuf_{name}_n1 {name}_b {name}_src 0 0 nmos_lvt l=20n nfin=2\n"
-                       f"nbuf_{name}_p2 {name} {name}_b vdd vdd pmos_lvt l=20n nfin=4\n"
-                       f"nbuf_{name}_n2 {name} {name}_b 0 0 nmos_lvt l=20n nfin=4\n"
-                       + wire(f"{name}_b", name))
     name = f"thcp_{round(lead * 1e12)}_{part}"
     output = f"{name}.txt"
     deck = f"""* thcp charges, DIV2 lead {lead * 1e12:.0f} ps, band {band}, vint {vint:.5f}, errors {errors_ps} ps
@@ -254,7 +266,7 @@ xrefbuf refin ref refb vdd 0 refbuf
 vdive dive_src 0 pwl({pwl(dive, vdd)})
 vdiv div_src 0 pwl({pwl(div, vdd)})
 vrst rst_src 0 pwl({pwl(rst, vdd)})
-{chr(10).join(drivers)}
+{edge_drivers(("dive", "div", "rst"))}
 vbn vbn_src 0 {vbn:.6f}
 rbn vbn_src vbn 1k
 cbn vbn 0 1p
