@@ -127,6 +127,27 @@ vfoot vdd fd {vdd / 2:g}
 {wire("vcp", "vcn")}"""
 
 
+def ring_bench(where, band, vint, vbn, pull=0.0, enable=None):
+    """The loaded ring with VINT held and VBN through its filter, as the ring points run it.
+
+    EN rises at 50 ps unless enable gives the EN source's own value.
+    """
+    vdd = where["vdd"]
+    enable = enable or f"pwl(0 0 50p 0 70p {vdd})"
+    return f"""vdd vdd 0 {vdd}
+vring vdd_ring 0 {vdd}
+vbn vbn_src 0 {vbn:.6f}
+rbn vbn_src vbn 1k
+cbn vbn 0 1p
+vvint vint 0 {vint:.6f}
+vramp iramp 0 0.2
+ipull iprop 0 {pull:.6g}
+ven en_src 0 {enable}
+ren en_src en 200
+{loaded_ring(band, vdd, "en", "vdd_ring")}
+{wire("en", "iprop", "buf", "qload")}"""
+
+
 def ring_point(where, folder, cpu, band, vint, vbn, pull=0.0, guess=4e9):
     """Ring frequency, ring current and ramp current at one band and VINT, with div2 and buffer loads."""
     vdd = where["vdd"]
@@ -137,18 +158,7 @@ def ring_point(where, folder, cpu, band, vint, vbn, pull=0.0, guess=4e9):
         # gmin stepping never solves the ring, so the operating point goes straight to source stepping
         deck = f"""* ring point band {band} vint {vint:.5f}
 {preamble(where)}
-vdd vdd 0 {vdd}
-vring vdd_ring 0 {vdd}
-vbn vbn_src 0 {vbn:.6f}
-rbn vbn_src vbn 1k
-cbn vbn 0 1p
-vvint vint 0 {vint:.6f}
-vramp iramp 0 0.2
-ipull iprop 0 {pull:.6g}
-ven en_src 0 pwl(0 0 50p 0 70p {vdd})
-ren en_src en 200
-{loaded_ring(band, vdd, "en", "vdd_ring")}
-{wire("en", "iprop", "buf", "qload")}
+{ring_bench(where, band, vint, vbn, pull)}
 .options method=trap gminsteps=0
 .tran 1p {tstop:.4g} 0 2p
 .control
