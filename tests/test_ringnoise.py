@@ -199,6 +199,18 @@ def test_linear_kicks_pass_their_checks():
     assert worst < 1e-9 and floor < 1e-21
 
 
+@pytest.mark.parametrize("errors", [(0.02, 0.04), (0.04, 0.02)])
+def test_kick_checks_report_the_worse_of_two_errors_in_either_order(errors):
+    phases, shifts, before, charges, kinds, isf_phases, isf_values = read_kicks()
+    shifts = shifts.copy()
+    checks = np.flatnonzero(kinds == "check")[:2]
+    peak = np.max(np.abs(isf_values))
+    for index, error in zip(checks, errors):
+        shifts[index] += error * peak * abs(charges[index])
+    worst, _ = kick_checks(phases, shifts, before, charges, kinds, isf_phases, isf_values, PERIOD)
+    assert worst == pytest.approx(0.04, rel=1e-6)
+
+
 @pytest.mark.parametrize("change", ["sign", "size", "floor"])
 def test_a_nonlinear_kick_or_a_high_floor_raises(change):
     phases, shifts, before, charges, kinds, isf_phases, isf_values = read_kicks()
