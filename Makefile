@@ -62,6 +62,8 @@ margins:
 plots:
 	python3 tools/plot_tuning.py build/signoff/tileclk/spec/osc/ss/osc_ss.csv build/signoff/tileclk/spec/osc/tt/osc_tt.csv build/signoff/tileclk/spec/osc/ff/osc_ff.csv
 	python3 tools/plot_loop.py build/signoff/tileclk/spec/loop
+	python3 tools/plot_noise.py build/signoff/tileclk/spec/model/tt/phase_noise_tt.csv \
+		"signoff run $(CONFIG) on commit $$(git rev-parse --short HEAD), model bench at tt"
 
 # Block benches at the crossings that the specification's ranges allow, outside CI.
 # Each block runs on its shortest bench (CPU a corner from the CI run of commit e13e0e3, or a

@@ -1,15 +1,20 @@
 #!/usr/bin/env python3
 """Model bench: block figures at the corner from transistor runs, then the sampled loop model."""
 
+import csv
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tileclk import blocks, model  # noqa: E402
+from tileclk import blocks, model, noise, noiseruns, ringnoise  # noqa: E402
 from tileclk.spice import CpuLog, SimulationError, corner  # noqa: E402
 
 HOP = (1, 3)
+NOISE_POINT = 16
+RING_OFFSET = 1e6
+CSV_STEP = 10
 
 
 def characterised(where, cpu):
@@ -90,12 +95,92 @@ def loop_figures(figures, settings):
     print(f"hop_period_preset_codes = {fastest[1]:g}")
 
 
+def noise_runs(where, cpu, setting, vint, vbn, vbp):
+    """The ring's noise beside the pump, V2I, THCP and bias decks, in the bench's folder."""
+    folder = where["dir"] / "noise"
+    ring_cpu = CpuLog()
+    ring_cpu.nice = cpu.nice
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        ringing = pool.submit(ringnoise.ring_noise, where, folder / "ring", ring_cpu, setting.band, vint, vbn)
+        pump = noiseruns.pump(where, folder, cpu, setting.icp, vint, vbn, vbp)
+        v2i = noiseruns.v2i(where, folder, cpu, vint, vbn)
+        thcp, ramp, gm = noiseruns.thcp(where, folder, cpu, blocks.THCP_LEADS[NOISE_POINT], setting.band, vint, vbn)
+        bias = noiseruns.bias(where, folder, cpu, vbn)
+        ring = ringing.result()
+    # the ring's runs may count into the log they are handed, or only into their result
+    cpu.add(max(ring_cpu.seconds, ring.cpu))
+    return ring, pump, v2i, thcp, bias, ramp, gm
+
+
+def noise_figures(where, cpu, figures, extra, settings):
+    """Random jitter at 4 GHz: the noise decks at the corner, each through the model's transfers."""
+    started = cpu.seconds
+    n = NOISE_POINT
+    setting = settings[model.POINTS.index(n)]
+    vint = model.vint_for(figures, setting.band, n / model.TREF)
+    ring, pump, v2i, thcp, bias, ramp, gm = noise_runs(where, cpu, setting, vint, extra["vbn"], extra["vbp"])
+
+    settled = model.phase_step(figures, n, setting, 0.0, noise.CYCLES)[-1]
+    point = noise.Point(
+        carrier=n / model.TREF,
+        ring_slope=model.ring_slopes(figures, setting.band, vint)[1],
+        pump_on=figures.t_reset + abs(settled),
+        pulse=figures.ref_high - figures.t_reset,
+        thcp_gain=figures.thcp_gain[n],
+        ramp_slope=ramp,
+        hold=blocks.capacitance(where, "chm"),
+        autozero=blocks.capacitance(where, "caz"),
+        autozero_gm=gm,
+        autozero_interval=(figures.t_reset + figures.ref_high) / 2,
+        temperature=where["temp"] + 273.15,
+    )
+    estimate = noise.estimate(point, noise.transfers(figures, n, setting), ring, pump, v2i, thcp, bias)
+
+    ring_l = ringnoise.phase_noise(ring, RING_OFFSET)
+    ring_fom = ringnoise.figure_of_merit(ring, RING_OFFSET)
+    bound = noise.fom_bound(point.temperature)
+    if ring_fom < bound:
+        raise noise.NoiseError(f"the ring's FoM of {ring_fom:.1f} dB beats the bound of {bound:.1f} dB, "
+                               "so its noise has lost a source or a factor")
+
+    print(f"rj_ps = {estimate.rj * 1e12:.4f}")
+    shares = estimate.shares()
+    for name in noise.SOURCES:
+        print(f"rj_{name}_ps = {estimate.jitter(name) * 1e12:.4f}")
+        print(f"rj_{name}_share_pct = {shares[name] * 100:.2f}")
+    thcp_parts = sum(estimate.sources[name] for name in noise.SOURCES if name.startswith("thcp"))
+    print(f"rj_thcp_ps = {(noise.integrate(estimate.frequencies, thcp_parts)) ** 0.5 * 1e12:.4f}")
+    print(f"ring_l_1mhz_dbc = {ring_l:.2f}")
+    print(f"ring_fom_db = {ring_fom:.2f}")
+    print(f"ring_power_mw = {ring.power * 1e3:.3f}")
+    # the V2I's S_y as the loop side counts it, beside what the ring's ISF run saw of it
+    v2i_sy = noise.vint_referred(v2i.on(noise.grid(), "vint"), point.ring_slope, point.carrier)
+    print(f"v2i_sy_white_per_hz = {float(v2i_sy.min()):.4g}")
+    print(f"ring_v2i_seen_white_per_hz = {ring.checks['v2i_seen'][0]:.4g}")
+    print(f"noise_ramp_v_per_ns = {ramp * 1e-9:.4f}")
+    print(f"noise_pump_on_ps = {point.pump_on * 1e12:.2f}")
+    write_phase_noise(where["dir"] / f"phase_noise_{where['name']}.csv", estimate)
+    print(f"noise_cpu_s = {cpu.seconds - started:.1f}")
+
+
+def write_phase_noise(path, estimate):
+    """L(f) of each source and of their sum, dBc/Hz, every CSV_STEP-th point of the grid."""
+    columns = {name: estimate.phase_noise(estimate.sources[name]) for name in noise.SOURCES}
+    columns["total"] = estimate.phase_noise(estimate.total)
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["frequency_hz"] + [f"{name}_dbc" for name in columns])
+        for j in range(0, estimate.frequencies.size, CSV_STEP):
+            writer.writerow([f"{estimate.frequencies[j]:.6g}"] + [f"{columns[name][j]:.3f}" for name in columns])
+
+
 def main():
     where = corner()
     cpu = CpuLog()
     figures, extra, settings = characterised(where, cpu)
     report_blocks(figures, extra)
     loop_figures(figures, settings)
+    noise_figures(where, cpu, figures, extra, settings)
     print(cpu.line())
 
 

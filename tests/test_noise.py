@@ -113,13 +113,10 @@ def test_gating_takes_the_duty_for_white_and_its_square_for_slow_noise():
     assert cancel[1] == pytest.approx(4 * math.sin(math.pi * 0.125) ** 2)
 
 
-def test_ring_phase_noise_and_fom():
-    white = 2 * 10 ** -9.5 * (1e6 / 4e9) ** 2
-    level = noise.ring_phase_noise(white, 0.0, 4e9, 1e6)
-    assert level == pytest.approx(-95.0, abs=0.01)
-    assert noise.fom(level, 4e9, 1e6, 3e-3) == pytest.approx(-95.0 - 72.041 + 4.771, abs=0.01)
+def test_fom_bound():
+    # 7.33 kT/P at 25 C
     assert noise.fom_bound(298.15) == pytest.approx(-165.2, abs=0.1)
-    assert noise.ring_phase_noise(white, white * 1e6, 4e9, 1e6) == pytest.approx(-95.0 + 10 * math.log10(2), abs=0.01)
+    assert noise.fom_bound(373.15) == pytest.approx(noise.fom_bound(298.15) + 10 * math.log10(373.15 / 298.15))
 
 
 def stand_ins(f, ring_white=H):

@@ -252,18 +252,6 @@ def single_sideband(s_x, carrier):
     return 10 * np.log10((2 * np.pi * carrier) ** 2 * s_x / 2)
 
 
-def ring_phase_noise(white, flicker, carrier, offset):
-    """Free-running L(offset) in dBc/Hz."""
-    return float(single_sideband(free_running(white, flicker, np.array([offset])), carrier)[0])
-
-
-def fom(phase_noise, carrier, offset, power):
-    """FoM = L - 20 log(f0/offset) + 10 log(P/1 mW), in dB."""
-    if not power > 0:
-        raise NoiseError(f"ring power {power!r} W")
-    return phase_noise - 20 * math.log10(carrier / offset) + 10 * math.log10(power / 1e-3)
-
-
 def fom_bound(temperature):
     """The best FoM an inverter ring can have at this temperature, in dB."""
     return 10 * math.log10(FOM_FACTOR * BOLTZMANN * temperature / 1e-3)
