@@ -16,6 +16,12 @@ NOISE_POINT = 16
 RING_OFFSET = 1e6
 CSV_STEP = 10
 
+# VINT of each try of the ring's noise runs, from the lock VINT
+# A kick of the ring's ISF run can stop ngspice with a time step too small (tt, a -q kick at
+# 5.48 ns with VINT 0.397595 V), and the same deck runs through at 0.3976 V. 50 uV moves the ring
+# by 0.015% of its frequency, well inside what its noise figures can tell apart.
+RING_TRIES = (0.0, 50e-6, -50e-6)
+
 
 def characterised(where, cpu):
     """Block figures and the logic's codes for every point, or an error naming the point."""
@@ -100,8 +106,23 @@ def noise_runs(where, cpu, setting, vint, vbn, vbp):
     folder = where["dir"] / "noise"
     ring_cpu = CpuLog()
     ring_cpu.nice = cpu.nice
+
+    def ring_runs():
+        for number, offset in enumerate(RING_TRIES):
+            try:
+                found = ringnoise.ring_noise(where, folder / f"ring_{number}", ring_cpu, setting.band, vint + offset,
+                                             vbn)
+            except SimulationError as error:
+                if number == len(RING_TRIES) - 1:
+                    raise
+                print(f"ring noise at VINT {(vint + offset) * 1e3:.3f} mV failed, tried again: {error}",
+                      file=sys.stderr)
+                continue
+            print(f"ring_noise_vint_offset_uv = {offset * 1e6:.0f}")
+            return found
+
     with ThreadPoolExecutor(max_workers=1) as pool:
-        ringing = pool.submit(ringnoise.ring_noise, where, folder / "ring", ring_cpu, setting.band, vint, vbn)
+        ringing = pool.submit(ring_runs)
         pump = noiseruns.pump(where, folder, cpu, setting.icp, vint, vbn, vbp)
         v2i = noiseruns.v2i(where, folder, cpu, vint, vbn)
         thcp, ramp, gm = noiseruns.thcp(where, folder, cpu, blocks.THCP_LEADS[NOISE_POINT], setting.band, vint, vbn)
