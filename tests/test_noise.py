@@ -1,5 +1,6 @@
 """Tests of the random-jitter estimate: integration, transfers, referrals and the decks' readers."""
 
+import importlib.util
 import math
 from dataclasses import replace
 from pathlib import Path
@@ -8,7 +9,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from tileclk import model, noise, noiseruns
+from tileclk import blocks, model, noise, noiseruns
 from tileclk.spice import SimulationError
 
 BLOCKS = model.Blocks.nominal()
@@ -210,3 +211,39 @@ def test_ramp_slope_before_the_ref_edge():
     twice = np.where((t > 0.3e-9) & (t < 0.4e-9) | (t > 0.5e-9), 0.7, 0.0)
     with pytest.raises(SimulationError):
         noiseruns.ramp_slope(t, ramp, twice, 0.7)
+
+
+WHERE = {"name": "tt", "vdd": 0.7, "header": "header.spice", "netlist": str(CASES / "noise_caps.sp"),
+         "params": {"res_scale": 1.0, "cap_scale": 1.2, "wire_scale": 1.0}}
+
+
+def test_noise_decks_take_their_capacitors_from_the_netlist():
+    assert blocks.capacitance(WHERE, "chm") == pytest.approx(24e-15)
+    assert blocks.capacitance(WHERE, "caz") == pytest.approx(36e-15)
+    # the switched capacitor's mean conductance: 1/(192 fF * 250 MHz)
+    assert "rsc xbias.src 0 20833.3" in noiseruns.bias_deck(WHERE)
+    with pytest.raises(SimulationError):
+        blocks.capacitance(WHERE, "cint")
+
+
+def test_thcp_deck_starts_in_the_pulse():
+    deck = noiseruns.thcp_deck(WHERE, 0.5e-9, 0, 0.4, 0.32)
+    for source in ("vrefin refin_src", "vdive dive_src", "vdiv div_src", "vrst rst_src"):
+        line = next(text for text in deck.splitlines() if text.startswith(source))
+        assert line.split("pwl(")[1].split()[:2] == ["0.00000e+00", "0.7"]
+    # REF falls once to end the pulse, then rises once for the slope
+    ref = next(text for text in deck.splitlines() if text.startswith("vrefin"))
+    levels = [float(value) for value in ref.split("pwl(")[1].rstrip(")").split()[1::2]]
+    assert levels == [0.7, 0.7, 0.0, 0.0, 0.7]
+
+
+def test_phase_noise_table_reader_refuses_garbled_tables():
+    spec = importlib.util.spec_from_file_location("plot_noise", CASES.parent.parent / "tools" / "plot_noise.py")
+    plot = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(plot)
+    frequencies, columns = plot.read(CASES / "phase_noise.csv")
+    assert frequencies == [1e4, 1.25871e4] and columns["total"] == [-108.9, -108.1]
+    with pytest.raises(SystemExit):
+        plot.read(CASES / "phase_noise_garbled.csv")
+    with pytest.raises(SystemExit):
+        plot.read(CASES / "phase_noise_no_total.csv")

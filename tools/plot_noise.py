@@ -53,14 +53,15 @@ def plot(path, run):
         if name == "total":
             axis.semilogx(frequencies, column, color="black", linewidth=1.6, label=LABELS[name])
         else:
-            axis.semilogx(frequencies, column, linewidth=0.9, label=LABELS.get(name, name))
+            style = "--" if name.startswith("thcp") else "-"
+            axis.semilogx(frequencies, column, style, linewidth=0.9, label=LABELS.get(name, name))
     axis.set_xlabel("offset from 4 GHz (Hz)")
     axis.set_ylabel("L(f) (dBc/Hz)")
     axis.set_title("Output phase noise by source at tt, 4 GHz, model", fontsize=10)
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=6, loc="lower left", ncol=2)
-    figure.text(0.01, 0.01, f"{run}: estimate from simulated sensitivities and device noise", fontsize=6)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.text(0.01, 0.01, f"{run}\nestimate from simulated sensitivities and device noise", fontsize=6)
+    figure.tight_layout(rect=(0, 0.06, 1, 1))
     figure.savefig(ROOT / "doc" / "img" / "phase_noise.png")
 
 

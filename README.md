@@ -162,7 +162,7 @@ attempts in `doc/failures/ci-wall-time.md`, `loop-bench-cpu.md`, `hop-bench-cpu-
 | `tools/` | the results table, the margins and crossings tables, the plots and the temperature drift script |
 | `tests/` | pytest tests, and `tests/faults/` planted faults |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | datasheet, margins at doubled wire loads, crossings, design review, control logic, design failures and plots |
+| `doc/` | datasheet, random jitter, margins at doubled wire loads, crossings, design review, control logic, design failures and plots |
 
 ## Status
 
@@ -182,6 +182,8 @@ mismatch, the mismatch route against the whole transistor loop on the worst seed
 apart against 3 dB, the model pessimistic), the rows missed with doubled wire loads (no band for
 4 GHz at ss, and the static error read before the loop settles at tt and ff), the misses at the
 crossings (the top band with fast transistors and slow passives among them), the CPU and
-wall-time budgets of CI and of the loop, hop and mismatch benches, and the parts not built yet
-(random-jitter estimate, OpenROAD flow and its fault, and a V2I that holds its current over
-temperature). CI prints that list.
+wall-time budgets of CI and of the loop, hop and mismatch benches, the random-jitter estimate
+(19.1, 9.3 and 20.8 ps at tt, ss and ff against 5 ps, model bench on commit 426a4d8, set by the
+noise of VBN and of the V2I's base, as Random jitter explains), and the parts not built yet (the reference
+buffer's and divider's edge noise in that estimate, OpenROAD flow and its fault, and a V2I that
+holds its current over temperature). CI prints that list.
