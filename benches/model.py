@@ -127,10 +127,11 @@ def noise_runs(where, cpu, setting, vint, vbn, vbp):
         v2i = noiseruns.v2i(where, folder, cpu, vint, vbn)
         thcp, ramp, gm = noiseruns.thcp(where, folder, cpu, blocks.THCP_LEADS[NOISE_POINT], setting.band, vint, vbn)
         bias = noiseruns.bias(where, folder, cpu, vbn)
+        reference = noiseruns.refbuf(where, folder, cpu)
         ring = ringing.result()
     # the ring's runs may count into the log they are handed, or only into their result
     cpu.add(max(ring_cpu.seconds, ring.cpu))
-    return ring, pump, v2i, thcp, bias, ramp, gm
+    return ring, pump, v2i, thcp, bias, ramp, gm, reference
 
 
 def noise_figures(where, cpu, figures, extra, settings):
@@ -139,7 +140,8 @@ def noise_figures(where, cpu, figures, extra, settings):
     n = NOISE_POINT
     setting = settings[model.POINTS.index(n)]
     vint = model.vint_for(figures, setting.band, n / model.TREF)
-    ring, pump, v2i, thcp, bias, ramp, gm = noise_runs(where, cpu, setting, vint, extra["vbn"], extra["vbp"])
+    ring, pump, v2i, thcp, bias, ramp, gm, reference = noise_runs(where, cpu, setting, vint, extra["vbn"],
+                                                                    extra["vbp"])
 
     settled = model.phase_step(figures, n, setting, 0.0, noise.CYCLES)[-1]
     point = noise.Point(
@@ -154,6 +156,7 @@ def noise_figures(where, cpu, figures, extra, settings):
         autozero_gm=gm,
         autozero_interval=(figures.t_reset + figures.ref_high) / 2,
         temperature=where["temp"] + 273.15,
+        reference_edge=reference,
     )
     estimate = noise.estimate(point, noise.transfers(figures, n, setting), ring, pump, v2i, thcp, bias)
 
@@ -180,6 +183,7 @@ def noise_figures(where, cpu, figures, extra, settings):
     print(f"ring_v2i_seen_white_per_hz = {ring.checks['v2i_seen'][0]:.4g}")
     print(f"noise_ramp_v_per_ns = {ramp * 1e-9:.4f}")
     print(f"noise_pump_on_ps = {point.pump_on * 1e12:.2f}")
+    print(f"noise_ref_edge_fs = {reference ** 0.5 * 1e15:.2f}")
     write_phase_noise(where["dir"] / f"phase_noise_{where['name']}.csv", estimate)
     print(f"noise_cpu_s = {cpu.seconds - started:.1f}")
 

@@ -132,7 +132,8 @@ def stand_ins(f, ring_white=H):
 
 
 POINT = noise.Point(carrier=4e9, ring_slope=6e9, pump_on=35e-12, pulse=1.97e-9, thcp_gain=3.8e4, ramp_slope=0.12e9,
-                    hold=20e-15, autozero=30e-15, autozero_gm=128e-6, autozero_interval=1e-9, temperature=298.15)
+                    hold=20e-15, autozero=30e-15, autozero_gm=128e-6, autozero_interval=1e-9, temperature=298.15,
+                    reference_edge=(20e-15) ** 2)
 
 
 def test_estimate_sums_its_sources(transfers):
@@ -247,3 +248,22 @@ def test_phase_noise_table_reader_refuses_garbled_tables():
         plot.read(CASES / "phase_noise_garbled.csv")
     with pytest.raises(SystemExit):
         plot.read(CASES / "phase_noise_no_total.csv")
+
+
+def test_edge_variance_is_noise_over_slew():
+    t = np.linspace(0, 100e-12, 1001)
+    wave = np.clip((t - 40e-12) * 35e9, 0, 0.7)
+    assert math.sqrt(noiseruns.edge_variance((0.7e-3) ** 2, t, wave, 0.35)) == pytest.approx(20e-15, rel=1e-3)
+    with pytest.raises(SimulationError):
+        noiseruns.edge_variance(0.0, t, wave, 0.35)
+    with pytest.raises(SimulationError):
+        noiseruns.edge_variance(1e-6, t, 0.7 - wave, 0.35)
+
+
+def test_reference_edge_passes_through_the_closed_loop(transfers):
+    f = transfers.frequencies
+    found = noise.estimate(POINT, transfers, *stand_ins(f))
+    expected = noise.integrate(f, transfers.reference * noise.per_cycle(POINT.reference_edge))
+    assert found.jitter("refbuf") ** 2 == pytest.approx(expected, rel=1e-9)
+    # in band the closed loop passes the reference whole, so the share lies between the band's and all of it
+    assert 0.01 * POINT.reference_edge < found.jitter("refbuf") ** 2 < POINT.reference_edge

@@ -23,7 +23,7 @@ KICK = 10
 # The ring's FoM cannot beat 7.33 kT/P at any stage count.
 FOM_FACTOR = 7.33
 
-SOURCES = ("ring", "v2i", "pump", "thcp_ota", "thcp_holds", "thcp_autozero", "bias")
+SOURCES = ("ring", "v2i", "pump", "thcp_ota", "thcp_holds", "thcp_autozero", "bias", "refbuf")
 
 
 class NoiseError(model.ModelError):
@@ -272,6 +272,7 @@ class Point:
     autozero_gm: float          # S, the OTA's output loads
     autozero_interval: float    # s from the autozero's end to the pulse's middle
     temperature: float          # K
+    reference_edge: float       # s^2, time variance of one REF edge from the reference buffer
 
 
 def estimate(point, transfers, ring, pump, v2i, thcp, bias):
@@ -316,4 +317,6 @@ def estimate(point, transfers, ring, pump, v2i, thcp, bias):
         / (point.thcp_gain * point.pulse) ** 2
     base_part = through_ring(vint_referred(v2i.on(f, "vbn_gain") * vbn, point.ring_slope, point.carrier), transfers)
     sources["bias"] = pump_part + ota_part + base_part
+
+    sources["refbuf"] = transfers.reference * per_cycle(point.reference_edge)
     return Estimate(f, sources, point.carrier)

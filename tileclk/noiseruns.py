@@ -7,13 +7,15 @@ from pathlib import Path
 import numpy as np
 
 from tileclk import model
-from tileclk.blocks import capacitance, edge_drivers, pwl, ring_load, wire
+from tileclk import measure
+from tileclk.blocks import EDGE, capacitance, edge_drivers, pwl, ring_load, wire
 from tileclk.spice import SimulationError, preamble, read_wrdata, run
 
 TREF = model.TREF
 
 # .noise sweep, and the span a spectrum must cover
 SWEEP = "dec 20 1k 10g"
+EDGE_SWEEP = "dec 20 1k 100g"
 SPAN = (1e4, 1e9)
 
 # pulse state of the THCP for its operating point, and the cycle after it for the ramp slope
@@ -73,9 +75,9 @@ def bias_lines(vbn, vbp=None):
     return "\n".join(lines)
 
 
-def noise_block(output, source, stem, index):
+def noise_block(output, source, stem, index, sweep=SWEEP):
     """Control lines of the deck's index-th .noise run (from 1) and the wrdata of its spectra."""
-    return [f"noise v({output}) {source} {SWEEP}", f"setplot noise{2 * index - 1}",
+    return [f"noise v({output}) {source} {sweep}", f"setplot noise{2 * index - 1}",
             f"wrdata {stem}.txt onoise_spectrum inoise_spectrum"]
 
 
@@ -298,3 +300,63 @@ def bias(where, folder, cpu, vbn):
         raise NoiseRunError(f"VBN is {levels['v(vbn)']:.4f} V with the mean conductance and {vbn:.4f} V running")
     found = spectrum(Path(folder) / "bias_vbn.txt", ("vbn", "vdd"))
     return Spectrum(found.frequencies, {"vbn": found.values["vbn"]})
+
+
+def refbuf_deck(where):
+    """The reference buffer at its switching point, then one rising edge into the REF load.
+
+    The reference's source resistance is kept noiseless, because the external reference's own
+    noise is outside the IP.
+    """
+    vdd = where["vdd"]
+    pulse = f"pulse(0 {vdd:g} 0.2n {EDGE:g} {EDGE:g} {TREF / 2 - EDGE:.6g} {TREF:g})"
+    return f"""* refbuf edge noise, {where['name']}
+{preamble(where)}
+vdd vdd 0 {vdd}
+vrefin refin_src 0 dc 0 ac 1 {pulse}
+rrefin refin_src refin 200 noisy=0
+cpad_refin refin 0 5f
+xrefbuf refin ref refb vdd 0 refbuf
+cref_load ref 0 {{8f*cap_scale}}
+{wire("refin")}
+.options method=trap
+.control
+dc vrefin 0 {vdd:g} 1m
+meas dc trip when v(ref)={vdd / 2:g}
+alter vrefin dc=$&trip
+{chr(10).join(noise_block("ref", "vrefin", "refbuf_noise", 1, EDGE_SWEEP))}
+tran 1p 0.6n 0 1p
+wrdata refbuf_edge.txt v(refin) v(ref)
+.endc
+.end
+"""
+
+
+def refbuf(where, folder, cpu):
+    """Time variance of one REF edge (s^2), from the buffer's input-referred noise at its switching point.
+
+    A slow noise at the input moves the edge by itself over the input's slew. Noise faster than
+    the input's edge does not act over a whole edge, so the band ends at 1/(2 EDGE).
+    """
+    text, seconds = run(refbuf_deck(where), "refbuf_noise", folder, outputs=["refbuf_noise.txt", "refbuf_edge.txt"],
+                        nice=cpu.nice)
+    cpu.add(seconds)
+    trip = printed(text, ["trip"])["trip"]
+    found = spectrum(Path(folder) / "refbuf_noise.txt", ("output", "input"))
+    inside = found.frequencies <= 1 / (2 * EDGE)
+    variance = float(np.trapezoid(found.values["input"][inside], found.frequencies[inside]))
+    t, refin, _ = read_wrdata(Path(folder) / "refbuf_edge.txt")
+    return edge_variance(variance, t, refin, trip)
+
+
+def edge_variance(variance, t, wave, level):
+    """A voltage noise's variance over the squared slew of a wave's one rising edge at level, in s^2."""
+    if not variance > 0:
+        raise NoiseRunError(f"edge noise variance {variance!r} V^2")
+    edges = measure.crossings(t, wave, level)
+    if edges.size != 1:
+        raise NoiseRunError(f"the edge run crosses {level:.3f} V {edges.size} times rising, once expected")
+    slew = float(np.interp(edges[0], t, np.gradient(wave, t)))
+    if not slew > 0:
+        raise NoiseRunError(f"the edge slews at {slew:.3g} V/s")
+    return variance / slew ** 2

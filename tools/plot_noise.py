@@ -23,6 +23,7 @@ LABELS = {
     "thcp_holds": "THCP holds, kT/C",
     "thcp_autozero": "THCP autozero, kT/C",
     "bias": "bias",
+    "refbuf": "reference buffer",
     "total": "total",
 }
 
