@@ -183,7 +183,7 @@ apart against 3 dB, the model pessimistic), the rows missed with doubled wire lo
 4 GHz at ss, and the static error read before the loop settles at tt and ff), the misses at the
 crossings (the top band with fast transistors and slow passives among them), the CPU and
 wall-time budgets of CI and of the loop, hop and mismatch benches, the random-jitter estimate
-(19.1, 9.3 and 20.8 ps at tt, ss and ff against 5 ps, model bench on commit 426a4d8, set by the
-noise of VBN and of the V2I's base, as Random jitter explains), and the parts not built yet (the reference
-buffer's and divider's edge noise in that estimate, OpenROAD flow and its fault, and a V2I that
-holds its current over temperature). CI prints that list.
+(19.1, 9.3 and 20.8 ps at tt, ss and ff against 5 ps, model bench on commit 4253091, set by the
+noise of VBN and of the V2I's base, as Random jitter explains), and the parts not built yet (the
+divider's edge noise in that estimate, OpenROAD flow and its fault, and a V2I that holds its
+current over temperature). CI prints that list.

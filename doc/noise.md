@@ -27,6 +27,7 @@ For the nominal blocks all four agree with the textbook dual-path loop L(z) = (K
 | THCP holds | kT/C of each 20 fF hold, the two independent, so 2kT/C for their difference | through the ramp's slope at the sample to time on the proportional path |
 | THCP autozero | kT/C of the 30 fF autozero capacitor | times the output loads' gm, over the OTA's gain (A per second of error), to time on the proportional path |
 | bias | `.noise` of the bias cell at VBN | through each deck's gain from VBN: the V2I's base (as VINT), the pump's legs and the OTA's tail |
+| reference buffer | `.noise` of refbuf at its switching point, referred to its input, and one edge into REF's load | the input-referred noise up to 1/(2 × 20 ps) over the input's slew, a time error of each REF edge, through H |
 
 A current noise that flows only for a part d of each REF period is counted in two parts. Its white floor is sampled for the on time, so its PSD is multiplied by d. What lies above the floor is slow against the on time, so it is multiplied by d². The OTA is autozeroed about 1 ns before the middle of its pulse, which is a correlated double sampling, so its slow noise is also multiplied by |1 − e^(−jωΔ)|² with Δ from the autozero's end to the middle of the pulse. Its output PSD below 1 MHz, which is large because the OTA's inputs float behind off switches, is taken out by that factor.
 
@@ -36,9 +37,11 @@ The THCP's holds and autozero capacitor are taken at their drawn values times ca
 
 The bias cell has no DC operating point while its switched capacitor is frozen, so its noise deck holds both phases off and puts the capacitor's mean conductance, 1/(Cs·fREF), from the core's source node to ground. The thermal noise of that conductance equals the capacitor's kT/C charge noise, sampled twice a REF cycle, below half the reference, so the switched capacitor's own noise is part of the bias share. Every run checks that VBN with the conductance in place lies within 1% of the running cell's mean (0.15% at tt). VBP reaches no block, because the pump leaves it unconnected, so it has no share.
 
+A slow noise at the reference buffer's input moves a REF edge by the noise over the input's slew. Faster noise does not act over a whole edge, so the buffer's input-referred noise is integrated only up to 1/(2 × 20 ps) for the 20 ps edges that the benches give REFIN. The reference's own 200 Ω source resistance is kept noiseless.
+
 ## What is left out
 
-- The reference buffer's and the divider's edge noise are not in the estimate. Both would reach the output through H, as the reference does.
+- The divider's edge noise is not in the estimate. It would reach the output through H, as the reference buffer's does.
 - The external reference's own noise is outside the IP.
 - The PFD's reset delay noise and the output buffer are not in the estimate. The preset DAC is off in lock, and its only path to CINT, the off preset switch, is in the pump's off-state noise.
 - The OTA's own noise that the autozero stores on its capacitor beyond kT/C, and the ramp current's noise between the two samples, which fall together in lock. The ramp's reset noise is common to both holds and cancels.
@@ -47,18 +50,19 @@ The bias cell has no DC operating point while its switched capacitor is frozen, 
 
 ## Results
 
-The figures below come from one run, `signoff sim signoff/tileclk.toml model --corner tt,ss,ff -j 1` on commit 426a4d8. They are the model on the schematic's block figures, measured by the same run at each corner with wire_scale 1, and every one is an estimate from simulated sensitivities and device noise. Each share is the source's part of the output variance.
+The figures below come from one run, `signoff sim signoff/tileclk.toml model --corner tt,ss,ff -j 1` on commit 4253091. They are the model on the schematic's block figures, measured by the same run at each corner with wire_scale 1, and every one is an estimate from simulated sensitivities and device noise. Each share is the source's part of the output variance.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | rj (ps rms) | **19.13** | **9.35** | **20.77** |
-| ring (ps, share of variance) | 0.87 (0.21%) | 0.97 (1.1%) | 0.86 (0.17%) |
+| ring (ps, share of variance) | 0.866 (0.21%) | 0.968 (1.1%) | 0.855 (0.17%) |
 | V2I (ps, share of variance) | 9.97 (27%) | 6.41 (47%) | 9.51 (21%) |
-| integral pump (ps, share of variance) | 0.23 (0.01%) | 0.19 (0.04%) | 0.31 (0.02%) |
-| THCP OTA (ps, share of variance) | 0.34 (0.03%) | 0.25 (0.07%) | 0.24 (0.01%) |
+| integral pump (ps, share of variance) | 0.232 (0.01%) | 0.186 (0.04%) | 0.306 (0.02%) |
+| THCP OTA (ps, share of variance) | 0.341 (0.03%) | 0.245 (0.07%) | 0.243 (0.01%) |
 | THCP holds (ps, share of variance) | 1.49 (0.61%) | 1.25 (1.8%) | 1.18 (0.32%) |
-| THCP autozero (ps, share of variance) | 0.36 (0.04%) | 0.24 (0.07%) | 0.28 (0.02%) |
-| bias (ps, share of variance) | 16.22 (72%) | 6.61 (50%) | 18.40 (78%) |
+| THCP autozero (ps, share of variance) | 0.362 (0.04%) | 0.242 (0.07%) | 0.279 (0.02%) |
+| bias (ps, share of variance) | 16.2 (72%) | 6.61 (50%) | 18.4 (78%) |
+| reference buffer (ps, share of variance) | 0.0082 (under 0.01%) | 0.0107 (under 0.01%) | 0.0065 (under 0.01%) |
 | THCP together (ps) | 1.57 | 1.30 | 1.24 |
 | free-running ring, L at 1 MHz (dBc/Hz) | -90.6 | -91.1 | -90.6 |
 | ring FoM (dB) | -159.1 | -160.1 | -158.0 |
@@ -66,10 +70,11 @@ The figures below come from one run, `signoff sim signoff/tileclk.toml model --c
 | V2I's S_y, loop side (1/Hz) | 1.36e-14 | 3.75e-15 | 1.31e-14 |
 | V2I's S_y seen by the ring's ISF run (1/Hz) | 5.79e-15 | 1.48e-15 | 5.72e-15 |
 | ramp slope at the sample (V/ns) | 0.122 | 0.117 | 0.168 |
+| one REF edge from the reference buffer (fs rms) | 23.5 | 33.6 | 18.5 |
 | Kp, bandwidth at N = 16 | 0.149, 9.34 MHz | 0.096, 7.11 MHz | 0.154, 9.57 MHz |
-| CPU of the noise part (s) | 133 | 118 | 131 |
-| CPU of the whole bench (s) | 681 | 614 | 648 |
-| VINT offset of the ring's noise run (uV) | 50 | 0 | 0 |
+| CPU of the noise part (s) | 134 | 111 | 102 |
+| CPU of the whole bench (s) | 693 | 548 | 540 |
+| VINT offset of the ring's noise run (µV) | 50 | 0 | 0 |
 
 The row misses its 5 ps at every corner. The bias's noise on VBN and the V2I's own noise make 97 to 99.5% of the variance, both reaching the ring's current through the V2I, while the ring itself, the pumps and the THCP stay under 2 ps together. The V2I's base is a 26-to-1 mirror of a 10 µA diode chain on VBN, so a millivolt on VBN moves the ring 2.8 times as far as a millivolt on VINT (also seen in a DC run), and the ring's gain on VINT is 11.4 GHz/V at tt. The cause and the ways out are in the design failure note "Random jitter set by VBN and the V2I's base, not by the ring".
 
