@@ -21,7 +21,14 @@ nloc_p loc_p loc_p VDD VDD pmos_lvt l=40n nfin=4
 nloc_m loc_n loc_p VDD VDD pmos_lvt l=40n nfin=4 $ 1:1 back down
 nloc_d loc_n loc_n loc_s VSS nmos_lvt l=40n nfin=4 $ local copy of the VBN diode
 rloc loc_s VSS {3900*res_scale} $ 26 times rbase
-nbase sum loc_n base_s VSS nmos_lvt l=40n nfin=104 $ 26 times the diode
+* The base multiplies the noise of VBN and of the local copy 26 times straight into the
+* ring's current, so its gate sits behind a 32 kHz filter, and the loop suppresses what
+* is left below it. A switch shorts the filter while the ring is off, so the gate settles
+* within the bias wait, and it opens with EN, whose kick on 5 pF is a few microvolts.
+rbf loc_n base_g {1meg*res_scale}
+cbf base_g VSS {5p*cap_scale}
+nbf loc_n ENB base_g VSS nmos_lvt l=20n nfin=2
+nbase sum base_g base_s VSS nmos_lvt l=40n nfin=104 $ 26 times the diode
 rbase base_s VSS {150*res_scale} $ raises the base's output resistance, so IPROP is not lost in it
 
 * VINT part
@@ -45,6 +52,7 @@ cw_ENB ENB VSS {0.15f*wire_scale}
 cw_sum sum VSS {0.15f*wire_scale}
 cw_loc_p loc_p VSS {0.15f*wire_scale}
 cw_loc_n loc_n VSS {0.15f*wire_scale}
+cw_base_g base_g VSS {0.15f*wire_scale}
 cw_deg deg VSS {0.15f*wire_scale}
 cw_loc_s loc_s VSS {0.15f*wire_scale}
 cw_base_s base_s VSS {0.15f*wire_scale}
