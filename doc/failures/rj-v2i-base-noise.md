@@ -9,4 +9,16 @@ The first random-jitter estimate (model bench at tt, ss and ff, whose figures st
 The loop's bandwidth (7 to 10 MHz) sits above the VBN filter's pole, so the loop does not take out the band where VBN's noise is largest.
 
 ## Fix
-Not made yet. The base's gate (loc_n) needs a filter well below the loop's bandwidth, or the base a lower mirror ratio from a wider chain at a higher current, and VBN a filter pole well under 1 MHz where it feeds the V2I. The THCP's holds (1.2 to 1.5 ps) would then lead, as the design review expected (DR-40).
+First attempt: a 100 kOhm and 3 pF filter (0.5 MHz) between the local diode and the base's
+gate took rj at tt to 5.27 ps (bias 3.32, V2I 3.68 ps, model bench on commit 426a4d8 with the
+filter added). At 1 MHz the filter resistor's own thermal noise was then the largest V2I source
+(32 nV/rt-Hz referred to VINT, from a `.noise` summary by device), because above its corner
+a filter's noise falls as 1/(R C^2), and the corner could go no lower while the base has to
+settle within the 4 us bias wait.
+
+Kept: a 1 MOhm and 5 pF filter (32 kHz) with an NMOS switch that shorts it while EN is low, so
+the base's gate settles during the bias wait and the filter holds once the ring runs. The model
+bench on commit 79f6fee then gave rj = 3.56 ps at tt (V2I 2.95, THCP holds 1.70, ring 0.87, bias
+0.24 ps), 2.89 ps at ss and 3.47 ps at ff, with
+every model row met and within 0.01 of its figure before, except the hop figures, which moved
+by the sweep's own spread (hop_min_period 96.70 to 97.88%, hop_settle 0.276 to 0.328 us).
