@@ -41,7 +41,7 @@ A slow noise at the reference buffer's input moves a REF edge by the noise over 
 
 ## What is left out
 
-- The divider's edge noise is not in the estimate. It would reach the output through H, as the reference buffer's does.
+- The divider's edge noise is not in the estimate, since the specification's estimate names the oscillator, the pumps and the bias. It would reach the output through H, as the reference buffer's does, and the buffer's share is about 0.01 ps.
 - The external reference's own noise is outside the IP.
 - The PFD's reset delay noise and the output buffer are not in the estimate. The preset DAC is off in lock, and its only path to CINT, the off preset switch, is in the pump's off-state noise.
 - The OTA's own noise that the autozero stores on its capacitor beyond kT/C, and the ramp current's noise between the two samples, which fall together in lock. The ramp's reset noise is common to both holds and cancels.
