@@ -175,6 +175,10 @@ THCP_CHECKS = {"steer": 1, "cmz": 0, "dmp": 0}
 LOADS = ("nload_r1", "nload_r2", "nload_r3")
 
 
+# floating nodes of the THCP in its pulse and the node whose level each takes
+FLOATING_LEVELS = (("gm", "xthcp.vcm"), ("gr", "xthcp.vcm"), ("azg", "xthcp.ota"), ("hm", "iramp"), ("hr", "iramp"))
+
+
 def thcp_deck(where, lead, band, vint, vbn):
     """THCP into the loaded V2I, held in its pulse with both samples taken, then run into the next sample.
 
@@ -197,6 +201,11 @@ def thcp_deck(where, lead, band, vint, vbn):
     control = (["op", f"print {checks}", f"print {gms}"]
                + noise_block("probe", "vbn", "thcp_ota", 1)
                + [f"tran 1p {tstop:.5e} 0 2p", "wrdata thcp_ramp.txt v(iramp) v(ref)"])
+    # The OTA's inputs, its load gate and the holds float behind off switches in the pulse, so
+    # they get the levels that the autozero and the tracking leave, through noiseless 1 GOhm
+    # resistors. Their corners (5 to 8 kHz) lie under the band, and without them the operating
+    # point has no unique solution and ngspice finds none with a 15 fF CRAMP.
+    levels = "\n".join(f"rlevel_{node} xthcp.{node} {level} 1e9 noisy=0" for node, level in FLOATING_LEVELS)
     return f"""* thcp noise in the pulse, DIV2 lead {lead * 1e12:.0f} ps, band {band}, vint {vint:.5f}, {where['name']}
 {preamble(where)}
 vdd vdd 0 {vdd}
@@ -217,6 +226,7 @@ ven_ring en_ring 0 {vdd}
 xv2i vint iprop iramp vbn en_ring vcp vcn vdd 0 v2i
 {ring_load(vdd)}
 {wire("en", "refin", "iprop_thcp", "iprop", "en_ring")}
+{levels}
 .options method=trap
 .control
 {chr(10).join(control)}

@@ -31,9 +31,9 @@ For the nominal blocks all four agree with the textbook dual-path loop L(z) = (K
 
 A current noise that flows only for a part d of each REF period is counted in two parts. Its white floor is sampled for the on time, so its PSD is multiplied by d. What lies above the floor is slow against the on time, so it is multiplied by d². The OTA is autozeroed about 1 ns before the middle of its pulse, which is a correlated double sampling, so its slow noise is also multiplied by |1 − e^(−jωΔ)|² with Δ from the autozero's end to the middle of the pulse. Its output PSD below 1 MHz, which is large because the OTA's inputs float behind off switches, is taken out by that factor.
 
-The V2I's current into the ring is read as the headers' and footers' gm times their gate voltages, so the noise of those devices, which belongs to the ring, stays out of the V2I's share. The ring's ISF run also sees the V2I's noise, and it is counted only on the loop side. The two routes agree within a factor of 2.3 to 2.5 in S_y, the loop side being the higher (both are in the table below).
+The V2I's current into the ring is read as the headers' and footers' gm times their gate voltages, so the noise of those devices, which belongs to the ring, stays out of the V2I's share. The ring's ISF run also sees the V2I's noise, and it is counted only on the loop side. The two routes agree within a factor of 1.6 to 1.8 in S_y, the loop side being the higher (both are in the table below).
 
-The THCP's holds and autozero capacitor are taken at their drawn values times cap_scale, without the parasitics beside them, which errs towards more noise. The ramp's slope is read in the same deck, over the 40 ps before the REF edge while both holds track. The OTA's operating point for `.noise` is its pulse. We hold REF, RST, DIVE and DIV high, which sets each of the cell's latches to its state in the pulse, and those inputs reach nothing else in the cell.
+The THCP's holds and autozero capacitor are taken at their drawn values times cap_scale, without the parasitics beside them, which errs towards more noise. The ramp's slope is read in the same deck, over the 40 ps before the REF edge while both holds track. The OTA's operating point for `.noise` is its pulse. We hold REF, RST, DIVE and DIV high, which sets each of the cell's latches to its state in the pulse, and those inputs reach nothing else in the cell. In the pulse the OTA's inputs, its load gate and the two holds float behind off switches, so the deck gives each the level that the autozero and the tracking leave on it (the inputs at the common-mode level, the load gate at the OTA's output, the holds at the ramp) through a noiseless 1 GΩ resistor, whose corner with the node's capacitor lies at 5 to 8 kHz, under the band. Without them the operating point has no unique solution (design failure note "THCP noise deck without a unique operating point").
 
 The bias cell has no DC operating point while its switched capacitor is frozen, so its noise deck holds both phases off and puts the capacitor's mean conductance, 1/(Cs·fREF), from the core's source node to ground. The thermal noise of that conductance equals the capacitor's kT/C charge noise, sampled twice a REF cycle, below half the reference, so the switched capacitor's own noise is part of the bias share. Every run checks that VBN with the conductance in place lies within 1% of the running cell's mean (0.15% at tt). VBP reaches no block, because the pump leaves it unconnected, so it has no share.
 
@@ -50,34 +50,32 @@ A slow noise at the reference buffer's input moves a REF edge by the noise over 
 
 ## Results
 
-The figures below come from one run, `signoff sim signoff/tileclk.toml model --corner tt,ss,ff -j 1` on commit 4253091. They are the model on the schematic's block figures, measured by the same run at each corner with wire_scale 1, and every one is an estimate from simulated sensitivities and device noise. Each share is the source's part of the output variance.
+The figures below come from the model bench of the CI run of commit f0b7002 (`signoff run` inside `.ci/run` on a clean clone, alone on the machine, with the benches side by side). They are the model on the schematic's block figures, measured by the same run at each corner with wire_scale 1, and every one is an estimate from simulated sensitivities and device noise. Each share is the source's part of the output variance.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| rj (ps rms) | **19.13** | **9.35** | **20.77** |
-| ring (ps, share of variance) | 0.866 (0.21%) | 0.968 (1.1%) | 0.855 (0.17%) |
-| V2I (ps, share of variance) | 9.97 (27%) | 6.41 (47%) | 9.51 (21%) |
-| integral pump (ps, share of variance) | 0.232 (0.01%) | 0.186 (0.04%) | 0.306 (0.02%) |
-| THCP OTA (ps, share of variance) | 0.341 (0.03%) | 0.245 (0.07%) | 0.243 (0.01%) |
-| THCP holds (ps, share of variance) | 1.49 (0.61%) | 1.25 (1.8%) | 1.18 (0.32%) |
-| THCP autozero (ps, share of variance) | 0.362 (0.04%) | 0.242 (0.07%) | 0.279 (0.02%) |
-| bias (ps, share of variance) | 16.2 (72%) | 6.61 (50%) | 18.4 (78%) |
-| reference buffer (ps, share of variance) | 0.0082 (under 0.01%) | 0.0107 (under 0.01%) | 0.0065 (under 0.01%) |
-| THCP together (ps) | 1.57 | 1.30 | 1.24 |
-| free-running ring, L at 1 MHz (dBc/Hz) | -90.6 | -91.1 | -90.6 |
-| ring FoM (dB) | -159.1 | -160.1 | -158.0 |
-| ring and V2I power in the ring run (mW) | 2.25 | 2.04 | 2.87 |
-| V2I's S_y, loop side (1/Hz) | 1.36e-14 | 3.75e-15 | 1.31e-14 |
-| V2I's S_y seen by the ring's ISF run (1/Hz) | 5.79e-15 | 1.48e-15 | 5.72e-15 |
-| ramp slope at the sample (V/ns) | 0.122 | 0.117 | 0.168 |
-| one REF edge from the reference buffer (fs rms) | 23.5 | 33.6 | 18.5 |
-| Kp, bandwidth at N = 16 | 0.149, 9.34 MHz | 0.096, 7.11 MHz | 0.154, 9.57 MHz |
-| CPU of the noise part (s) | 134 | 111 | 102 |
-| CPU of the whole bench (s) | 693 | 548 | 540 |
-| VINT offset of the ring's noise run (µV) | 50 | 0 | 0 |
+| rj (ps rms) | **3.56** | **2.89** | **3.47** |
+| V2I (ps, share of variance) | 2.95 (69%) | 2.33 (65%) | 3.06 (77%) |
+| THCP holds (ps, share of variance) | 1.70 (23%) | 1.43 (24%) | 1.28 (14%) |
+| ring (ps, share of variance) | 0.87 (5.9%) | 0.84 (8.5%) | 0.85 (6.0%) |
+| THCP autozero (ps, share of variance) | 0.36 (1.0%) | 0.24 (0.7%) | 0.28 (0.7%) |
+| THCP OTA (ps, share of variance) | 0.34 (0.9%) | 0.22 (0.6%) | 0.24 (0.5%) |
+| bias (ps, share of variance) | 0.24 (0.5%) | 0.07 (0.06%) | 0.35 (1.0%) |
+| integral pump (ps, share of variance) | 0.23 (0.4%) | 0.18 (0.4%) | 0.31 (0.8%) |
+| reference buffer (ps) | 0.008 | 0.012 | 0.007 |
+| THCP together (ps) | 1.77 | 1.46 | 1.34 |
+| free-running ring, L at 1 MHz (dBc/Hz) | −90.6 | −91.1 | −90.6 |
+| ring FoM (dB) | −159.1 | −160.1 | −158.1 |
+| ring and V2I power in the ring run (mW) | 2.26 | 2.04 | 2.87 |
+| V2I's S_y, loop side (1/Hz) | 1.15e-15 | 6.62e-16 | 1.28e-15 |
+| V2I's S_y seen by the ring's ISF run (1/Hz) | 6.79e-16 | 3.62e-16 | 7.84e-16 |
+| ramp slope at the sample (V/ns) | 0.107 | 0.101 | 0.154 |
+| Kp, bandwidth at N = 16 | 0.149, 9.34 MHz | 0.096, 6.97 MHz | 0.154, 9.57 MHz |
+| CPU of the noise part (s) | 101 | 100 | 105 |
+| CPU of the whole bench (s) | 508 | 507 | 506 |
 
-The row misses its 5 ps at every corner. The bias's noise on VBN and the V2I's own noise make 97 to 99.5% of the variance, both reaching the ring's current through the V2I, while the ring itself, the pumps and the THCP stay under 2 ps together. The V2I's base is a 26-to-1 mirror of a 10 µA diode chain on VBN, so a millivolt on VBN moves the ring 2.8 times as far as a millivolt on VINT (also seen in a DC run), and the ring's gain on VINT is 11.4 GHz/V at tt. The cause and the ways out are in the design failure note "Random jitter set by VBN and the V2I's base, not by the ring".
+The row is met at every corner. The V2I sets most of what is left, through its master and the VCN mirror, which carry the ring's current and so cannot be filtered, and the THCP's holds come next, as the design review expected (DR-40). The V2I's base (a 26-to-1 mirror of a 10 µA chain on VBN) first put 19.1, 9.4 and 20.8 ps on the output (commit 4253091), because it copied the noise of VBN and of its own chain straight into the ring's current. Its gate now sits behind a 32 kHz filter that a switch shorts while the ring is off, so that it settles within the bias wait. The note "Random jitter set by VBN and the V2I's base, not by the ring" has both attempts.
 
 ![Output phase noise by source](img/phase_noise.png)
 
-The plot is generated by `tools/plot_noise.py` from `phase_noise_tt.csv` of the tt run above.
+The plot is generated by `tools/plot_noise.py` (`make plots`) from `phase_noise_tt.csv` of the tt run above.
