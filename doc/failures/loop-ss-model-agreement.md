@@ -103,3 +103,15 @@ gives the bench's own.
 The row stays missed at ss, at 27.33% on the loop bench of commit 81f6734 and 28.90% by the
 rebuilt model with the first kick kept, until band 0 reaches 4 GHz at ss with margin and the
 ring table can be read settled.
+
+## After the V2I base's filter
+With the V2I base behind its 32 kHz filter (note "Random jitter set by VBN and the V2I's base,
+not by the ring"), the CI run of commit f0b7002 read 44.73% at ss, 8.28% at tt and 2.99% at ff.
+The ring table's runs enable the ring 50 ps into a 2 ns run, and the summing node's step at
+enable (0 to 0.19 V at ss) kicks the base's gate through the base's gate-drain capacitance. That
+gate now sits on 5 pF behind 1 MOhm, so the kick (+0.12 mV at ss in a hand run of the band 0
+deck) stays for its 5 us time constant instead of leaving with the local diode in a few
+nanoseconds. The table is read 0.8 ns after EN, so it carries the kick beside the bank nodes'
+0.147%, while the loop deck starts from its solved operating point without it. The reading is
+at fault, not the filter, which the random-jitter row needs, so the filter stays and the row
+waits for the settled table, as above.
