@@ -75,6 +75,15 @@ def test_compact_table_keeps_the_worst_temperature_in_either_order(tmp_path):
     assert "| range_low | ≤ 2 GHz | 0.9964 at 100 °C |" in table("--compact", nominal).stdout
 
 
+def test_temperatures_as_signoff_run_writes_them(tmp_path):
+    nominal = values(tmp_path / "nominal.csv", [("range_high", "ss temp=0", "4.0146"),
+                                                ("range_high", "ss temp=100", "4.2157")])
+    result = table("--compact", nominal)
+    assert "| range_high | ≥ 4 GHz | not measured | 4.0146 at 0 °C | not measured | schematic |" in result.stdout
+    garbled = values(tmp_path / "garbled.csv", [("range_high", "ss temp=cold", "4.0146")])
+    assert table("--compact", garbled).returncode != 0
+
+
 def test_place_missing_a_temperature_is_not_measured(tmp_path):
     nominal = values(tmp_path / "nominal.csv", [("range_high", "tt temp=100.0", "5.0467")])
     result = table("--compact", nominal)

@@ -84,6 +84,14 @@ def places(row):
     return found
 
 
+def place_key(where, origin):
+    """A values.csv place as places() names it: signoff run writes "tt temp=0", signoff sim "tt temp=0.0"."""
+    corner, _, temp = where.partition(" temp=")
+    if not temp:
+        return where
+    return f"{corner} temp={finite_number(temp, f'{origin}: temperature'):.1f}"
+
+
 def place_text(place):
     corner, _, temp = place.partition(" temp=")
     return f"{corner}, {float(temp):g} °C" if temp else corner
@@ -107,7 +115,7 @@ def read_values(path):
             text = record["value"].strip()
             if text:
                 finite_number(text, f"{path}:{line}: value")
-                values[record["row"], record["where"]] = text
+                values[record["row"], place_key(record["where"], f"{path}:{line}")] = text
     if not values:
         raise TableError(f"{path}: no values")
     return values

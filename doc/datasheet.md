@@ -607,6 +607,48 @@ settled, where a settled run would read about −40.5 dBc (`doc/failures/mismatc
 `mismatch_route` in `signoff/pending`). The bench takes 478 to 492 CPU seconds a corner in CI against
 its 5 minutes (`mismatch_cpu`, `doc/failures/mismatch-bench-cpu.md`).
 
+## Random jitter
+
+Random jitter at 4 GHz, integrated from 10 kHz to 125 MHz, is an estimate, because ngspice has
+no periodic noise analysis and its devices are silent in transient. The model bench makes it at
+every corner. The ring's impulse sensitivity comes from 32 small charge kicks in one transient
+at the 4 GHz point and the noise of its devices from `.noise` at 16 instants of the cycle. The
+V2I, the integral pump, the THCP's OTA, the bias and the reference buffer get `.noise` at their
+operating points, and the THCP's holds and autozero capacitor their kT/C, referred to time
+through the ramp's slope. Each source reaches the output through the model's own sampled
+transfer, read by disturbing the locked model once, and `rj` is the root of the summed
+variances. `doc/noise.md` explains the method and lists what is left out (the divider's edge
+noise and the external reference among them).
+
+From the model bench of the CI run of commit 01179b2, model on the schematic's block noise at
+each corner, wire_scale 1 (ps rms, and each source's share of the output variance):
+
+| Source | tt | ss | ff |
+|---|---|---|---|
+| rj, row `rj` ≤ 5 ps | **3.37** | **2.76** | **3.39** |
+| V2I | 2.95 (76%) | 2.33 (72%) | 3.06 (81%) |
+| THCP holds | 1.27 (14%) | 1.13 (17%) | 0.97 (8.2%) |
+| ring | 0.87 (6.6%) | 0.84 (9.3%) | 0.85 (6.3%) |
+| THCP autozero | 0.33 (0.93%) | 0.22 (0.62%) | 0.42 (1.6%) |
+| THCP OTA | 0.32 (0.9%) | 0.32 (1.4%) | 0.31 (0.84%) |
+| bias | 0.24 (0.5%) | 0.068 (0.06%) | 0.35 (1%) |
+| integral pump | 0.23 (0.47%) | 0.18 (0.44%) | 0.31 (0.82%) |
+| reference buffer | 0.008 | 0.011 | 0.006 |
+| THCP together | 1.35 | 1.19 | 1.10 |
+| free-running ring, L at 1 MHz (dBc/Hz) | −90.6 | −91.1 | −90.6 |
+| ring FoM (dB) | −159.1 | −160.1 | −158.1 |
+| ring and V2I power in the ring run (mW) | 2.25 | 2.04 | 2.87 |
+
+The V2I's noise sets most of it. Its base, a 26-to-1 mirror of a 10 µA chain on VBN, first put
+19.1, 9.4 and 20.8 ps on the output (model bench on commit 4253091), because it copied the noise
+of VBN and of its own chain into the ring's current above the loop's bandwidth. The base's gate
+now sits behind a 1 MΩ and 5 pF filter (32 kHz) that a switch shorts while the ring is off, so
+it settles within the bias wait (design failure note "Random jitter set by VBN and the V2I's
+base, not by the ring"). The free-running ring's own FoM, −158 to −160 dB, stays above the
+bound of about −165 dB that an inverter ring cannot beat.
+
+![Output phase noise by source at tt, 4 GHz](img/phase_noise.png)
+
 ## Preset DAC
 
 From the vpre bench in the CI run of commit 4b97e30, whose LSB, DNL, power and settling
@@ -689,11 +731,37 @@ point fails at ff, still carries that drift.
 
 ## Logic
 
-From the logic bench in the CI run of commit c6a3daf: 20 cases with no failure outside the
+From the logic bench in the CI run of commit 01179b2: 20 cases with no failure outside the
 listed misses, two listed misses (`loss_reruns_search` and `drift_between_extremes`, in
 `benches/logic/misses.txt` and `signoff/pending`), and no unknown output bit after reset, in
-1246 s of CPU. The cases run in two simulators side by side. The cases and the stored codes are
+600 s of CPU. The cases run in two simulators side by side. The cases and the stored codes are
 in `doc/control.md`.
+
+The flow bench takes `rtl/tileclk_ctrl.sv` through the kit's stock OpenROAD flow on the asap7
+platform (`flow/run.sh`): synthesis at the slow corner, repair and sign-off timing at the slow
+and fast libraries with a 5% derate, REF constrained at 4 ns and DIV at 1.4 ns as asynchronous
+clocks, and the slacks read after extraction. The settings, the constraints and the reason for
+the DIV period are in `doc/flow.md`. From the same CI run:
+
+| Figure | Value | Row |
+|---|---|---|
+| routing violations | 0 | `route_clean` ≤ 0 |
+| worst setup slack, slow | 0.6209 ns | `setup_slow` ≥ 0 |
+| worst hold slack, slow | 0.0503 ns | `hold_slow` ≥ 0 |
+| worst setup slack, fast | 1.0472 ns | `setup_fast` ≥ 0 |
+| worst hold slack, fast | 0.0219 ns | `hold_fast` ≥ 0 |
+| cells, without fill and tap | 3330 | |
+| area | 411.25 µm² | |
+| wall time, CPU | 493 s, 583 s | |
+
+The flow repairs hold after the clock tree and after global routing, and this design gives it
+nothing to repair, so a flow script without hold repair builds the same layout. The planted
+fault is therefore a constraint slip that the flow does catch: the two clocks' asynchronous
+groups replaced by a two-cycle setup multicycle from DIV to REF without its matching hold
+multiplier (`tests/faults/crossing_multicycle_hold.patch`), which `hold_fast` fails (design
+failure note "Flow: a script without hold repair is not caught"). `make flow-2x` times the same
+routed layout with every wire capacitance doubled (commit 9d50bfa): setup at slow 0.5801 ns,
+hold at slow 0.0506 ns, setup at fast 1.0352 ns and hold at fast 0.0217 ns, all met.
 
 ## Doubled wire loads
 

@@ -50,31 +50,31 @@ A slow noise at the reference buffer's input moves a REF edge by the noise over 
 
 ## Results
 
-The figures below come from the model bench of the CI run of commit f0b7002 (`signoff run` inside `.ci/run` on a clean clone, alone on the machine, with the benches side by side). They are the model on the schematic's block figures, measured by the same run at each corner with wire_scale 1, and every one is an estimate from simulated sensitivities and device noise. Each share is the source's part of the output variance.
+The figures below come from the model bench of the CI run of commit 01179b2 (`signoff run` inside `.ci/run` on a clean clone, alone on the machine, with the benches side by side). They are the model on the schematic's block figures, measured by the same run at each corner with wire_scale 1, and every one is an estimate from simulated sensitivities and device noise. Each share is the source's part of the output variance.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| rj (ps rms) | **3.56** | **2.89** | **3.47** |
-| V2I (ps, share of variance) | 2.95 (69%) | 2.33 (65%) | 3.06 (77%) |
-| THCP holds (ps, share of variance) | 1.70 (23%) | 1.43 (24%) | 1.28 (14%) |
-| ring (ps, share of variance) | 0.87 (5.9%) | 0.84 (8.5%) | 0.85 (6.0%) |
-| THCP autozero (ps, share of variance) | 0.36 (1.0%) | 0.24 (0.7%) | 0.28 (0.7%) |
-| THCP OTA (ps, share of variance) | 0.34 (0.9%) | 0.22 (0.6%) | 0.24 (0.5%) |
-| bias (ps, share of variance) | 0.24 (0.5%) | 0.07 (0.06%) | 0.35 (1.0%) |
-| integral pump (ps, share of variance) | 0.23 (0.4%) | 0.18 (0.4%) | 0.31 (0.8%) |
-| reference buffer (ps) | 0.008 | 0.012 | 0.007 |
-| THCP together (ps) | 1.77 | 1.46 | 1.34 |
+| rj (ps rms) | **3.37** | **2.76** | **3.39** |
+| V2I (ps, share of variance) | 2.95 (76%) | 2.33 (72%) | 3.06 (81%) |
+| THCP holds (ps, share of variance) | 1.27 (14%) | 1.13 (17%) | 0.97 (8.2%) |
+| ring (ps, share of variance) | 0.87 (6.6%) | 0.84 (9.3%) | 0.85 (6.3%) |
+| THCP autozero (ps, share of variance) | 0.33 (0.93%) | 0.22 (0.62%) | 0.42 (1.6%) |
+| THCP OTA (ps, share of variance) | 0.32 (0.9%) | 0.32 (1.4%) | 0.31 (0.84%) |
+| bias (ps, share of variance) | 0.24 (0.5%) | 0.068 (0.06%) | 0.35 (1%) |
+| integral pump (ps, share of variance) | 0.23 (0.47%) | 0.18 (0.44%) | 0.31 (0.82%) |
+| reference buffer (ps) | 0.008 | 0.011 | 0.006 |
+| THCP together (ps) | 1.35 | 1.19 | 1.10 |
 | free-running ring, L at 1 MHz (dBc/Hz) | −90.6 | −91.1 | −90.6 |
 | ring FoM (dB) | −159.1 | −160.1 | −158.1 |
-| ring and V2I power in the ring run (mW) | 2.26 | 2.04 | 2.87 |
-| V2I's S_y, loop side (1/Hz) | 1.15e-15 | 6.62e-16 | 1.28e-15 |
-| V2I's S_y seen by the ring's ISF run (1/Hz) | 6.79e-16 | 3.62e-16 | 7.84e-16 |
-| ramp slope at the sample (V/ns) | 0.107 | 0.101 | 0.154 |
+| ring and V2I power in the ring run (mW) | 2.25 | 2.04 | 2.87 |
+| V2I's S_y, loop side (1/Hz) | 1.15e−15 | 6.62e−16 | 1.28e−15 |
+| V2I's S_y seen by the ring's ISF run (1/Hz) | 6.78e−16 | 3.62e−16 | 7.84e−16 |
+| ramp slope at the sample (V/ns) | 0.143 | 0.128 | 0.204 |
+| CPU of the noise part (s) | 96 | 94 | 98 |
+| CPU of the whole bench (s) | 515 | 510 | 506 |
 | Kp, bandwidth at N = 16 | 0.149, 9.34 MHz | 0.096, 6.97 MHz | 0.154, 9.57 MHz |
-| CPU of the noise part (s) | 101 | 100 | 105 |
-| CPU of the whole bench (s) | 508 | 507 | 506 |
 
-The row is met at every corner. The V2I sets most of what is left, through its master and the VCN mirror, which carry the ring's current and so cannot be filtered, and the THCP's holds come next, as the design review expected (DR-40). The V2I's base (a 26-to-1 mirror of a 10 µA chain on VBN) first put 19.1, 9.4 and 20.8 ps on the output (commit 4253091), because it copied the noise of VBN and of its own chain straight into the ring's current. Its gate now sits behind a 32 kHz filter that a switch shorts while the ring is off, so that it settles within the bias wait. The note "Random jitter set by VBN and the V2I's base, not by the ring" has both attempts.
+The row is met at every corner. The V2I sets most of what is left. At 1 MHz its noise referred to VINT is 15 nV/√Hz at tt, in about equal parts from the base filter's resistor, the VCN mirror (ncn_n, ncn_p), the master and the 100 Ω line to VCP, by a `.noise` summary by device of the tt deck of that run. All but the first carry the ring's current and cannot be filtered. The THCP's holds come next, as the design review expected (DR-40). The V2I's base (a 26-to-1 mirror of a 10 µA chain on VBN) first put 19.1, 9.4 and 20.8 ps on the output (commit 4253091), because it copied the noise of VBN and of its own chain straight into the ring's current. Its gate now sits behind a 32 kHz filter that a switch shorts while the ring is off, so that it settles within the bias wait. The note "Random jitter set by VBN and the V2I's base, not by the ring" has both attempts.
 
 ![Output phase noise by source](img/phase_noise.png)
 
