@@ -62,3 +62,15 @@ and 266 CPU minutes of user time. By the benches' `cpu_s` the rows took 222 CPU 
 which the mismatch bench took 24 (478 to 492 s a corner), the loop bench 78 (1486 to 1611 s)
 and the hop bench 70 (1373 to 1431 s). The loop bench still sets the wall time of the rows, so
 the mismatch bench, whose corners end within ten minutes, added CPU but little wall time.
+
+## The run of commit 01179b2
+The flow bench and its fault, the random-jitter runs in the model bench and the range rows at 0
+and 100 °C joined. `.ci/run` on a clean clone of commit 01179b2, alone on the machine with an
+empty HOME, ended `SIGNOFF OPEN` in 44 min 25 s (rows 32.7 minutes, faults 10.8) and 311 CPU
+minutes of user time. By the benches' `cpu_s` the rows took 239 CPU minutes: loop 72 (1416 to
+1480 s a corner, now within its 25 minutes), hop 63 (1230 to 1289 s), model 26, mismatch 25,
+osc 22 over nine runs, logic 10 and flow 10. The faults grew from 7.3 to 10.8 minutes, because
+the band-bit fault now reruns the osc bench at both temperatures of every corner and the flow's
+fault runs the whole flow again. An earlier run of commit f0b7002 took 40 min 39 s and 289 CPU
+minutes, and failed only because the CRAMP slip's model bench at ff stopped in its THCP noise
+deck (note "THCP noise deck without a unique operating point").
