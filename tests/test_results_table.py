@@ -61,6 +61,9 @@ def test_rows_with_temperatures_get_a_line_each(tmp_path):
     hot = line_of(result.stdout, "| range_high | ≥ 4 GHz | ss, 100 °C |")
     assert "| 4.0126 GHz | 0.0126 | not run at this temperature |" in cold
     assert "| 4.2147 GHz | 0.2147 | 4.1768 GHz (0.1768), make margins on abc1234 |" in hot
+    assert cold.endswith("| osc bench. At ss and 0 °C the 4 GHz point fails calibration (`cal_fail`), because band 0 "
+                         "runs 3.6371 GHz at code 55 (`crossing_ss_cold_osc`). |")
+    assert hot.endswith("| osc bench |")
 
 
 def test_compact_table_keeps_the_worst_temperature_in_either_order(tmp_path):

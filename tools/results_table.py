@@ -48,6 +48,11 @@ PLACES = {
     "flow": "the flow's slow and fast libraries",
     "logic": "none, RTL",
 }
+# what a place's figure does not show, after its run in the long table
+NOTES = {
+    ("range_high", "ss, 0 °C"): "At ss and 0 °C the 4 GHz point fails calibration (`cal_fail`), because band 0 "
+                                "runs 3.6371 GHz at code 55 (`crossing_ss_cold_osc`).",
+}
 MARGINS_ROW = re.compile(r"^\| (\w+)(?: \(stretch\))? \| (tt|ss|ff) \| [^|]* \| ([^|]*) \| ([^|]*) \| [^|]* \|$")
 MARGINS_COMMIT = re.compile(r"from the run of commit (\w+)")
 FLOW_ROW = re.compile(r"^\| (\w+) \| [^|]* \| [^|]* \| ([^|]*) \| [^|]* \|$")
@@ -225,8 +230,9 @@ def long_table(rows_, values, doubled):
             where = PLACES.get(row["figure"].split(".")[0], place_text(place))
             room = margin_text(row, value) if value is not None else ""
             at_2x = doubled.get((row["name"], place), "no value" if doubled else "")
+            note = NOTES.get((row["name"], where))
             lines.append(f"| {row['name']}{stretch} | {limit(row)} | {where} | {source} | {wires} | "
-                         f"{figure} | {room} | {at_2x} | {run} |")
+                         f"{figure} | {room} | {at_2x} | {f'{run}. {note}' if note else run} |")
     return lines
 
 

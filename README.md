@@ -41,7 +41,8 @@ arcs, reference, rebuilt, goals`, with every row that failed standing in `signof
 source, wire loads, margin and the margin at doubled wire loads, and the block figures behind
 the model. The ss column rests on a 4 GHz point with no reach left: band 0 at code 55 runs
 4.0002 GHz at ss (row `reach_high`), so a part slightly slower could not calibrate that point
-until reach is cured.
+until reach is cured. At ss and 0 °C the 4 GHz point fails calibration (`cal_fail`), because
+band 0 runs 3.6371 GHz at code 55 (`crossing_ss_cold_osc`).
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|

@@ -30,7 +30,9 @@ commit 01179b2 (`signoff sim signoff/tileclk.toml model --corner tt,ff --at wire
 no other job) for the model rows at tt and ff, and `make flow-2x` on commit 9d50bfa for the flow
 rows. At ss no band reaches 4 GHz with doubled wire loads, so the benches that lock the loop give
 no value there (section Doubled wire loads). Every missed or unmeasured row stands in
-`signoff/pending` with its reason.
+`signoff/pending` with its reason. The range rows are read with VINT from an ideal source at 0.2
+and 0.45 V. The preset DAC reaches 0.423 V at 0.665 V, and the band search uses codes 8 to 55
+only.
 
 | Row | Limit | Corner | Source | Wire loads | Figure | Margin | At 2× wires, figure (margin) and run | Run |
 |---|---|---|---|---|---|---|---|---|
@@ -42,7 +44,7 @@ no value there (section Doubled wire loads). Every missed or unmeasured row stan
 | range_low | ≤ 2 GHz | ff, 100 °C | schematic | 0.15 fF a net | 0.9103 GHz | 1.0897 | not run at this temperature | osc bench |
 | range_high | ≥ 4 GHz | tt, 0 °C | schematic | 0.15 fF a net | 4.3994 GHz | 0.3994 | not run at this temperature | osc bench |
 | range_high | ≥ 4 GHz | tt, 100 °C | schematic | 0.15 fF a net | 5.049 GHz | 1.049 | not run at this temperature | osc bench |
-| range_high | ≥ 4 GHz | ss, 0 °C | schematic | 0.15 fF a net | 4.0146 GHz | 0.0146 | not run at this temperature | osc bench |
+| range_high | ≥ 4 GHz | ss, 0 °C | schematic | 0.15 fF a net | 4.0146 GHz | 0.0146 | not run at this temperature | osc bench. At ss and 0 °C the 4 GHz point fails calibration (`cal_fail`), because band 0 runs 3.6371 GHz at code 55 (`crossing_ss_cold_osc`). |
 | range_high | ≥ 4 GHz | ss, 100 °C | schematic | 0.15 fF a net | 4.2157 GHz | 0.2157 | 4.1768 GHz (0.1768), make margins on 3c0638a | osc bench |
 | range_high | ≥ 4 GHz | ff, 0 °C | schematic | 0.15 fF a net | 4.5708 GHz | 0.5708 | 4.528 GHz (0.528), make margins on 3c0638a | osc bench |
 | range_high | ≥ 4 GHz | ff, 100 °C | schematic | 0.15 fF a net | 5.4223 GHz | 1.4223 | not run at this temperature | osc bench |
