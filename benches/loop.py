@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Loop bench at 4 GHz: the whole transistor loop from the logic's preset codes until it has settled."""
+"""Loop bench: the whole transistor loop from the logic's preset codes, at 4 GHz until it has settled,
+or at the point given on the command line for the gain fit's cycles."""
 
 import math
 import sys
@@ -21,6 +22,11 @@ CYCLES = 60
 # A loop that has not settled by then has missed the lock row by far.
 MOST_CYCLES = 100
 STATIC_CYCLES = 1000
+# A run at another point closes as the logic closes it, on REF rise RELEASE_REF and a
+# clock-to-output delay after it, and the gain fit reads FIT_CYCLES errors after the first.
+FIT_CYCLES = 60
+RELEASE_REF = 3
+CLOCK_TO_Q = 100e-12
 
 
 def settled_by(ref_edges, div_edges, t_end):
@@ -77,15 +83,45 @@ def closed_loop(bench, band, code, vint, icp, shift, t_loop):
     return waves, t_stop
 
 
-def figures_of(bench, waves, t_loop, t_stop):
-    """Lock, path readings, settled window, spur, DJ and power of the whole run. Returns the errors and the window's mean."""
-    t, clk, ref, div, vint_wave, supply = waves
+def restarted_loop(bench, band, code, vint, icp):
+    """The whole run closed on one REF edge as the logic closes it, for the fit's cycles after the
+    first DIV edge. Returns its waves and the release time."""
+    t_release = runs.ref_rise(RELEASE_REF) + CLOCK_TO_Q
+    t_stop = runs.ref_rise(RELEASE_REF + FIT_CYCLES + 2) + TREF / 2
+    text = bench.restarted(band, code, vint, icp, t_release, t_stop, streamed=True)
+    waves, _ = bench.stream(text, "loop", "loop.raw", runs.WHOLE_SAVES, t_stop, lambda waves: None)
+    return waves, t_release
+
+
+def run_errors(bench, waves, t_loop):
+    """REF edge times and e[k] of the closed loop, also written to loop_errors.csv."""
+    t, _, ref, div = waves[:4]
     t_ref, errors = measure.phase_errors(bench.edges(t, ref, t_loop), bench.edges(t, div, t_loop - TREF / 2))
-    clk_edges = bench.edges(t, clk)
     runs.table(bench.folder / "loop_errors.csv", ["k", "t_ns", "error_ps"],
                [[k, f"{(t_ref[k] - t_loop) * 1e9:.4f}", f"{errors[k] * 1e12:.4f}"] for k in range(errors.size)])
     print(f"e0_ps = {errors[0] * 1e12:.2f}")
     print(f"e_last_ps = {errors[-1] * 1e12:.2f}")
+    return t_ref, errors
+
+
+def gain_fit(errors):
+    """The loop's own Kp and Ki, fitted to every error given, and the bandwidth and margin they give."""
+    kp, ki, zero, drift, rms = measure.loop_fit(errors)
+    bandwidth, margin = model.textbook_figures(kp, ki)
+    print(f"fit_cycles = {errors.size}")
+    print(f"fit_kp = {kp:.4f}")
+    print(f"fit_ki = {ki:.5f}")
+    print(f"fit_zero_ps = {zero * 1e12:.2f}")
+    print(f"fit_drift_ps = {drift * 1e12:.3f}")
+    print(f"fit_rms_ps = {rms * 1e12:.3f}")
+    print(f"fit_bw_mhz = {bandwidth / 1e6:.3f}")
+    print(f"fit_pm_deg = {margin:.2f}")
+
+
+def figures_of(bench, waves, t_loop, t_stop, t_ref, errors):
+    """Lock, path readings, settled window, spur, DJ and power of the whole run. Returns the window's mean."""
+    t, clk, ref, div, vint_wave, supply = waves
+    clk_edges = bench.edges(t, clk)
     runs.say_paths(print, *runs.path_readings(t, vint_wave, clk_edges, t_ref, errors, t_stop))
 
     # A run that has not settled prints no lock, spur, DJ or power, so their rows read unmeasured.
@@ -93,7 +129,7 @@ def figures_of(bench, waves, t_loop, t_stop):
         start, span = measure.settled_window(t_ref, errors, SETTLED_TOLERANCE, SETTLED_WINDOW)
     except measure.MeasureError as error:
         print(f"loop run: {error}", file=sys.stderr)
-        return errors, None
+        return None
     window = (t_ref[start], t_ref[-1])
     settled = float(errors[start:].mean())
     print(f"settled_from_ns = {(window[0] - t_loop) * 1e9:.2f}")
@@ -116,7 +152,7 @@ def figures_of(bench, waves, t_loop, t_stop):
     print(f"dj_pp_ps = {dj * 1e12:.3f}")
     print(f"dj_drift_ps = {drift * 1e12:.3f}")
     print(f"tie_pp_ps = {plain * 1e12:.3f}")
-    return errors, settled
+    return settled
 
 
 def comparison(folder, figures, setting, vint, errors, settled):
@@ -140,39 +176,82 @@ def comparison(folder, figures, setting, vint, errors, settled):
         print(f"static_error_ps = {abs(rest[-1] - settled) * 1e12:.3f}")
 
 
-def main():
-    bench = runs.Bench(spice.corner())
-    bench.settle_bias()
-
-    # Codes as the logic sets them. The open-loop run that places the close holds the pump
-    # idle, so it runs at the calibration code beside the rest of the blocks.
-    band, code, vint, whole_blocks = bench.logic_codes()
-    with futures.ThreadPoolExecutor(max_workers=1) as pool:
-        placed = pool.submit(bench.closing, band, code, vint, runs.CAL_CODE)
-        figures = whole_blocks()
-        shift, t_loop = placed.result()
-
-    # The ICP code is the logic's calibration rule, two Ki counts without and with the pump-up
-    # at code 8, run on the model of the blocks measured at this corner (pump units, CINT and
-    # its leak, the ring around the lock VINT). A whole-tile calibration gave the same codes
-    # at every corner and cost a sixth of the bench.
-    setting = model.calibrate(figures, N)
-    icp = setting.icp
-    print(f"band = {band}")
-    print(f"vpre_code = {code}")
-    print(f"vint_preset_v = {vint:.5f}")
-    print(f"icp_code = {icp}")
-
-    waves, t_stop = closed_loop(bench, band, code, vint, icp, shift, t_loop)
+def four_ghz(bench, band, code, vint, figures_of_blocks, placed):
+    """The 4 GHz run from the preset's phase step until it has settled, and every figure read on it."""
+    figures = figures_of_blocks()
+    shift, t_loop = placed.result()
+    setting = codes(figures, N, band, code, vint)
+    waves, t_stop = closed_loop(bench, band, code, vint, setting.icp, shift, t_loop)
     print(f"loop_cycles = {round((t_stop - t_loop - TREF / 4) / TREF - 0.5)}")
     print(f"loop_ns = {(t_stop - t_loop) * 1e9:.2f}")
 
     # A reading that fails prints none of its figures, so their rows read unmeasured.
     try:
-        errors, settled = figures_of(bench, waves, t_loop, t_stop)
+        t_ref, errors = run_errors(bench, waves, t_loop)
+    except measure.MeasureError as error:
+        print(f"loop run: {error}", file=sys.stderr)
+        return
+    fitted(errors)
+    try:
+        settled = figures_of(bench, waves, t_loop, t_stop, t_ref, errors)
         comparison(bench.folder, figures, setting, vint, errors, settled)
     except (measure.MeasureError, model.ModelError) as error:
         print(f"loop run: {error}", file=sys.stderr)
+
+
+def other_point(bench, band, code, vint, figures):
+    """The run closed on one REF edge as the logic closes it, and the gain fit from its second error.
+
+    The THCP's ramp has not run before the divider's release, so the first cycle has no
+    proportional kick and the fit starts one error later.
+    """
+    setting = codes(figures, bench.n, band, code, vint)
+    waves, t_release = restarted_loop(bench, band, code, vint, setting.icp)
+    try:
+        _, errors = run_errors(bench, waves, t_release)
+    except measure.MeasureError as error:
+        print(f"loop run: {error}", file=sys.stderr)
+        return
+    fitted(errors[1:FIT_CYCLES + 1])
+    kp, ki = model.gains(figures, bench.n, setting)
+    print(f"model_kp = {kp:.4f}")
+    print(f"model_ki = {ki:.5f}")
+
+
+def codes(figures, n, band, code, vint):
+    """The logic's codes at the point. The ICP code is the calibration rule's two Ki counts,
+    without and with the pump-up at code 8, run on the model of the blocks measured at this
+    corner (pump units, CINT and its leak, the ring around the lock VINT). A whole-tile
+    calibration gave the same codes at every corner and cost a sixth of the bench."""
+    setting = model.calibrate(figures, n)
+    print(f"band = {band}")
+    print(f"vpre_code = {code}")
+    print(f"vint_preset_v = {vint:.5f}")
+    print(f"icp_code = {setting.icp}")
+    return setting
+
+
+def fitted(errors):
+    try:
+        gain_fit(errors)
+    except (measure.MeasureError, model.ModelError) as error:
+        print(f"loop run, gain fit: {error}", file=sys.stderr)
+
+
+def main():
+    n = int(sys.argv[1]) if len(sys.argv) > 1 else N
+    bench = runs.Bench(spice.corner(), n)
+    bench.settle_bias()
+
+    # Codes as the logic sets them. The open-loop run that places the 4 GHz close holds the
+    # pump idle, so it runs at the calibration code beside the rest of the blocks.
+    band, code, vint, whole_blocks = bench.logic_codes()
+    if n == N:
+        with futures.ThreadPoolExecutor(max_workers=1) as pool:
+            placed = pool.submit(bench.closing, band, code, vint, runs.CAL_CODE)
+            four_ghz(bench, band, code, vint, whole_blocks, placed)
+    else:
+        other_point(bench, band, code, vint, whole_blocks())
 
     for name, seconds in bench.times.items():
         print(f"cpu_{name}_s = {seconds:.1f}")

@@ -8,8 +8,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tileclk.measure import (MeasureError, crossings, cycle_counts, dj_pp, frequency, lock_time, loop_gains,
-                             periodic_jitter, phase_errors, read_wave, settled_window, slope, spur_dbc, tail, tie)
+from tileclk.measure import (MeasureError, crossings, cycle_counts, dj_pp, dual_path, frequency, lock_time,
+                             loop_fit, loop_gains, periodic_jitter, phase_errors, read_wave, settled_window, slope, spur_dbc, tail, tie)
 
 F_CARRIER = 4e9
 F_REF = 250e6
@@ -474,3 +474,62 @@ def test_slope_sign_and_size():
         slope(np.ones(5), np.arange(5.0))
     with pytest.raises(MeasureError):
         slope(x, x[:-1])
+
+
+# The whole-loop fit runs the loop from e[0] with u[k] = u[k-1] + Ki (e[k] - z). The terms below
+# are those of the ss transistor run at 4 GHz, typed in to give a realistic start.
+def stepped(kp, ki, zero, drift, count=87):
+    """The sampled loop written out a cycle at a time, apart from dual_path."""
+    errors, held = [-92.7 * PS], drift
+    for _ in range(count - 1):
+        held += ki * (errors[-1] - zero)
+        errors.append((1 - kp) * (errors[-1] - zero) + zero - held)
+    return np.array(errors)
+
+
+def test_dual_path_follows_its_equations():
+    assert dual_path(-92.7 * PS, 0.099, 0.00996, 4 * PS, -3 * PS, 87) == pytest.approx(
+        stepped(0.099, 0.00996, 4 * PS, -3 * PS), abs=1e-18)
+
+
+@pytest.mark.parametrize("kp, ki, zero, drift", [(0.099, 0.00996, 4 * PS, -3 * PS), (0.155, 0.010, -6 * PS, 2 * PS),
+                                                 (0.183, 0.0060, 0.0, 0.0)])
+def test_loop_fit_recovers_the_terms(kp, ki, zero, drift):
+    fitted = loop_fit(stepped(kp, ki, zero, drift))
+    assert fitted[0] == pytest.approx(kp, rel=1e-4)
+    assert fitted[1] == pytest.approx(ki, rel=1e-4)
+    assert fitted[2] == pytest.approx(zero, abs=0.01 * PS)
+    assert fitted[3] == pytest.approx(drift, abs=0.01 * PS)
+    assert fitted[4] < 1e-3 * PS
+
+
+def test_loop_fit_with_edge_noise_catches_double_ki():
+    errors = stepped(0.099, 0.00996, 4 * PS, -3 * PS)
+    noisy = errors + np.random.default_rng(5).normal(0.0, 0.2 * PS, errors.size)
+    kp, ki, _, _, rms = loop_fit(noisy)
+    assert kp == pytest.approx(0.099, rel=0.03)
+    assert ki == pytest.approx(0.00996, rel=0.05)
+    assert 0.1 * PS < rms < 0.3 * PS
+    assert loop_fit(stepped(0.099, 2 * 0.00996, 4 * PS, -3 * PS))[1] == pytest.approx(2 * 0.00996, rel=1e-3)
+
+
+def test_loop_fit_sign_of_the_zero():
+    # REF minus DIV in place of DIV minus REF negates every error: the gains stay, the zero turns
+    late = loop_fit(stepped(0.12, 0.009, 5 * PS, 1 * PS))
+    early = loop_fit(-stepped(0.12, 0.009, 5 * PS, 1 * PS))
+    assert early[:2] == pytest.approx(late[:2], rel=1e-6)
+    assert early[2] == pytest.approx(-5 * PS, abs=0.01 * PS)
+
+
+def test_loop_fit_rejects_short_garbled_or_plain():
+    errors = stepped(0.099, 0.00996, 4 * PS, -3 * PS)
+    with pytest.raises(MeasureError):
+        loop_fit(errors[:11])
+    garbled = errors.copy()
+    garbled[30] = np.inf
+    with pytest.raises(MeasureError):
+        loop_fit(garbled)
+    with pytest.raises(MeasureError):
+        loop_fit(np.zeros(60))
+    with pytest.raises(MeasureError):
+        loop_fit(errors[:84].reshape(12, 7))

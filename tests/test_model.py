@@ -51,6 +51,31 @@ def test_bandwidth_and_margin_match_the_closed_form(setting):
     assert margin == pytest.approx(expected_margin, rel=0.02)
 
 
+def test_textbook_figures_match_a_step_through_the_loop():
+    # the same loop's phase-step response, run a cycle at a time and read as the model's own
+    kp, ki, step = 0.099, 0.00996, 1e-12
+    errors, held = [step], 0.0
+    for _ in range(2999):
+        held += ki * errors[-1]
+        errors.append((1 - kp) * errors[-1] - held)
+    bandwidth, margin = model.textbook_figures(kp, ki)
+    assert (bandwidth, margin) == pytest.approx(model.bandwidth_and_margin(np.array(errors), step), rel=0.005)
+    assert bandwidth == pytest.approx(7.67e6, rel=0.01)
+    assert margin == pytest.approx(49.8, abs=0.1)
+
+
+def test_textbook_margin_falls_as_ki_rises():
+    low = model.textbook_figures(0.099, 0.0085)
+    high = model.textbook_figures(0.099, 2 * 0.0085)
+    assert low[1] > 52.5
+    assert high[1] < low[1] - 8
+    assert high[0] > low[0]
+    with pytest.raises(model.ModelError):
+        model.textbook_figures(float("nan"), 0.01)
+    with pytest.raises(model.ModelError):
+        model.textbook_figures(-0.1, 0.01)
+
+
 def test_static_offset_leaves_the_response_alone(setting):
     shifted = replace(BLOCKS, thcp_offset=5e-12, pump_dn=1.05 * BLOCKS.pump_up, pump_offset=planted(3e-12))
     assert model.phase_step(shifted, N, setting, 0.0, 3000)[-1] != pytest.approx(0.0, abs=1e-12)

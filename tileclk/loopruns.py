@@ -110,10 +110,10 @@ def drive(name, level, changes, vdd):
     return [f"v{name} {name}_s 0 {source}", f"r{name} {name}_s {name} 1k"]
 
 
-def controls(vdd, band, icp, timing):
+def controls(vdd, band, icp, timing, n=N):
     """Control inputs and their start values. timing maps an input to (start level, changes)."""
     levels = dict(zip(["b3", "b2", "b1", "b0"], bits(band, 4)))
-    levels |= dict(zip(["m2", "m1", "m0"], bits(M_CODE, 3)))
+    levels |= dict(zip(["m2", "m1", "m0"], bits(n // 2 - 4, 3)))
     levels |= dict(zip(["icp3", "icp2", "icp1", "icp0"], bits(icp, 4)))
     levels["en_bias"] = 1
     lines, starts = [], {}
@@ -158,14 +158,14 @@ def deck(where, title, body, t_stop, saves, output, initial, step=STEP, top=True
     return "\n".join(lines) + "\n"
 
 
-def tile_body(where, band, vint, icp, timing, code=0):
+def tile_body(where, band, vint, icp, timing, code=0, n=N):
     """The transistor top level with its clock load, control inputs and preset code.
 
     VINT starts at vint. Where PRE starts high the DAC output starts there too, so vint must
     then be the code's own DAC voltage. Where PRE starts low the preset switch is off and
     VINT holds its start value on CINT, which is how a VINT between codes is set.
     """
-    control, starts = controls(where["vdd"], band, icp, timing)
+    control, starts = controls(where["vdd"], band, icp, timing, n)
     body = [f"xtile {TILE_PORTS} tileclk", "* clock tree load", "cload clk 0 30f", *control, *preset(code)]
     return body, {"vint": vint, "xtile.vpre": vint if starts["pre"] else 0.0} | starts
 
@@ -403,8 +403,9 @@ class Tally:
 class Bench:
     """One corner's runs, with the settled bias nodes and the CPU log they share."""
 
-    def __init__(self, where):
+    def __init__(self, where, n=N):
         self.where = where
+        self.n = n
         self.folder = where["dir"]
         self.vdd = where["vdd"]
         self.cpu = spice.CpuLog()
@@ -504,7 +505,7 @@ class Bench:
         self.ics = ics | pump_nodes(self.folder / "pump.raw")
 
     def logic_codes(self):
-        """The band and preset code that the logic's rule gives at 4 GHz, on blocks measured at the corner.
+        """The band and preset code that the logic's rule gives at the point, on blocks measured at the corner.
 
         The codes need only the DAC and ring runs, so they are returned while the THCP and pump
         runs of the characterisation go on in the background. Returns the band, the VPRE code,
@@ -521,19 +522,19 @@ class Bench:
 
         pool = futures.ThreadPoolExecutor(max_workers=1)
         characterised = pool.submit(blocks.characterise, self.where, self.folder / "blocks", tally,
-                                    points=(N,), levels=self.levels, on_rings=ringed)
+                                    points=(self.n,), levels=self.levels, on_rings=ringed)
         pool.shutdown(wait=False)
         futures.wait([rings, characterised], return_when=futures.FIRST_COMPLETED)
         if not rings.done():
             characterised.result()
             raise spice.SimulationError("the characterisation ended before its ring tables were complete")
-        setting = model.calibrate(rings.result(), N)
+        setting = model.calibrate(rings.result(), self.n)
         if setting is None:
-            raise spice.SimulationError("no band reaches 4 GHz at the upper inner preset")
+            raise spice.SimulationError(f"no band reaches {self.n / TREF / 1e9:g} GHz at the upper inner preset")
 
         def figures():
             whole, _ = characterised.result()
-            again = model.calibrate(whole, N)
+            again = model.calibrate(whole, self.n)
             if again is None or (again.band, again.vpre) != (setting.band, setting.vpre):
                 raise spice.SimulationError("the whole blocks give other codes than their ring tables")
             return whole
@@ -549,7 +550,7 @@ class Bench:
     def frequency(self, band, vint, icp=CAL_CODE, t_stop=3e-9, t_from=1.5e-9):
         """Open-loop ring frequency at a band and preset, from a short run of the whole tile."""
         timing = {"en_ring": (0, [T_ENABLE]), "div_rst": (1, []), "pre": (0, []), "pfd_clr": (1, [])}
-        body, initial = tile_body(self.where, band, vint, icp, timing)
+        body, initial = tile_body(self.where, band, vint, icp, timing, n=self.n)
         text = deck(self.where, f"ring characterisation band {band} vint {vint:.5f}", body, t_stop,
                     ["v(xtile.p0)"], "char.txt", initial | self.ics, solved=True)
         t, p0 = self.run(text, "char", "char.txt", t_stop)
@@ -568,7 +569,7 @@ class Bench:
         t_stop = T_COUNT + 2.25 * TREF + shift
         timing = {"en_ring": (0, [T_ENABLE + shift]), "div_rst": (1, [T_COUNT + shift]),
                   "pre": (0 if code is None else 1, []), "pfd_clr": (1, [])}
-        body, initial = tile_body(self.where, band, vint, icp, timing, code or 0)
+        body, initial = tile_body(self.where, band, vint, icp, timing, code or 0, n=self.n)
         text = deck(self.where, f"open loop band {band} vint {vint:.6f}", body, t_stop,
                     ["v(clk)", "v(ref)", "v(div)"], "open.txt", initial | self.ics, solved=True)
         t, clk, ref, div = self.run(text, "open", "open.txt", t_stop, nice=BACKGROUND)
@@ -591,7 +592,7 @@ class Bench:
         def calibration_run(pumped):
             changes = [t_up - TREF / 2, t_end] if pumped else []
             timing = {"en_ring": (0, [T_ENABLE]), "div_rst": (1, []), "pre": (0, []), "pfd_clr": (1, changes)}
-            body, initial = tile_body(self.where, band, vint, CAL_CODE, timing)
+            body, initial = tile_body(self.where, band, vint, CAL_CODE, timing, n=self.n)
             name = "pump" if pumped else "pump_idle"
             text = deck(self.where, f"pump-up calibration band {band} vint {vint:.6f}, "
                         f"{'pumped' if pumped else 'idle'}", body, t_stop, ["v(clk)", "v(vint)"],
@@ -656,7 +657,7 @@ class Bench:
         k_first = 3
         t_ref = ref_rise(k_first)
         t_loop = t_ref - TREF / 4
-        t_release = t_ref + ref_delay + error - 0.5 * N / f_preset - 10e-12
+        t_release = t_ref + ref_delay + error - 0.5 * self.n / f_preset - 10e-12
         params = ring | {"psi0": 0.5, "tstep": t_loop + t_settle}
         t_stop = t_loop + t_settle + t_after
         timing = {"en_ring": (0, [T_ENABLE]), "div_rst": (1, [t_release]), "pre": (1, [t_loop]),
@@ -679,7 +680,7 @@ class Bench:
         """The whole transistor deck with VINT held at vint on CINT until the loop closes at t_loop."""
         timing = {"en_ring": (0, [T_ENABLE + shift]), "div_rst": (1, [T_COUNT + shift]), "pre": (0, []),
                   "pfd_clr": (1, [t_loop]), "en_loop": (0, [t_loop])}
-        body, initial = tile_body(self.where, band, vint, icp, timing)
+        body, initial = tile_body(self.where, band, vint, icp, timing, n=self.n)
         return deck(self.where, f"transistor run started in lock, band {band}, icp {icp}", body, t_stop,
                     WHOLE_SAVES, "locked.txt", initial | self.ics, solved=True, streamed=streamed)
 
@@ -698,11 +699,20 @@ class Bench:
         t_ref = div_edges[1] + shift - error
         return shift, t_ref - TREF / 4
 
+    def restarted(self, band, code, vint, icp, t_release, t_stop, streamed=False):
+        """The whole transistor deck closed as the logic closes it: the preset, the counter's
+        reset and the PFD's clear all fall and EN_LOOP rises at t_release, one REF edge."""
+        timing = {"en_ring": (0, [T_ENABLE]), "div_rst": (1, [t_release]), "pre": (1, [t_release]),
+                  "pfd_clr": (1, [t_release]), "en_loop": (0, [t_release])}
+        body, initial = tile_body(self.where, band, vint, icp, timing, code, n=self.n)
+        return deck(self.where, f"whole transistor loop closed on one REF edge, band {band}, vpre {code}, icp {icp}",
+                    body, t_stop, WHOLE_SAVES, "loop.txt", initial | self.ics, solved=True, streamed=streamed)
+
     def whole(self, band, code, vint, icp, shift, t_loop, t_stop, step=STEP, streamed=False):
         """The whole transistor deck, preset at code until the loop closes at t_loop."""
         timing = {"en_ring": (0, [T_ENABLE + shift]), "div_rst": (1, [T_COUNT + shift]), "pre": (1, [t_loop]),
                   "pfd_clr": (1, [t_loop]), "en_loop": (0, [t_loop])}
-        body, initial = tile_body(self.where, band, vint, icp, timing, code)
+        body, initial = tile_body(self.where, band, vint, icp, timing, code, n=self.n)
         return deck(self.where, f"whole transistor loop, band {band}, vpre {code}, icp {icp}", body, t_stop,
                     WHOLE_SAVES, "loop.txt", initial | self.ics, step=step, solved=True, streamed=streamed)
 

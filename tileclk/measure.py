@@ -262,6 +262,77 @@ def loop_gains(errors, cycles=60):
     return float(1 - kept), float(ki), float(offset)
 
 
+def dual_path(start, kp, ki, zero, drift, count):
+    """e[k] of the sampled dual-path loop from e[0] = start, count errors in all.
+
+    e[k+1] = (1 - Kp)(e[k] - z) + z - u[k] and u[k] = u[k-1] + Ki (e[k] - z), with u[-1] = drift,
+    the DIV lag that the ring's frequency error adds in each cycle before the integral path moves.
+    """
+    errors = np.empty(count)
+    errors[0] = start
+    held = drift
+    for k in range(count - 1):
+        held += ki * (errors[k] - zero)
+        errors[k + 1] = (1 - kp) * (errors[k] - zero) + zero - held
+    return errors
+
+
+FIT_ITERATIONS = 200
+
+
+def loop_fit(errors):
+    """Kp, Ki, zero, drift and rms residual of the dual-path loop fitted to every error of a run.
+
+    The loop is run from the first error and its output fitted to the rest (output error), by
+    damped Gauss-Newton steps from the least-squares solve of the one-cycle equation. The
+    errors are handled in picoseconds so that the four terms are of similar size. Raises if
+    the errors are too few or too plain to part the four terms, or if the fit does not settle
+    within FIT_ITERATIONS steps.
+    """
+    errors = _series("phase errors", errors, 12) * 1e12
+    count = errors.size
+
+    # the one-cycle equation is linear in Kp, Ki, Kp z - u[-1] and Ki z
+    total = np.cumsum(errors)[:-1]
+    basis = np.column_stack([-errors[:-1], -total, np.ones(count - 1), np.arange(1, count, dtype=float)])
+    if np.linalg.matrix_rank(basis) < 4:
+        raise MeasureError("phase errors too plain to fit Kp, Ki, the zero and the drift")
+    (kp, ki, offset, lift), *_ = np.linalg.lstsq(basis, np.diff(errors), rcond=None)
+    zero = lift / ki if ki != 0 else 0.0
+    terms = np.array([kp, ki, zero, kp * zero - offset])
+
+    def residual(values):
+        return dual_path(errors[0], *values, count)[1:] - errors[1:]
+
+    scale = np.array([1e-4, 1e-5, 1e-3, 1e-3])
+    damping = 1e-3
+    now = residual(terms)
+    cost = float(now @ now)
+    for _ in range(FIT_ITERATIONS):
+        jacobian = np.column_stack([(residual(terms + np.eye(4)[i] * scale[i]) - now) / scale[i] for i in range(4)])
+        normal = jacobian.T @ jacobian
+        gradient = jacobian.T @ now
+        step = np.linalg.solve(normal + damping * np.diag(np.diag(normal)), -gradient)
+        trial = residual(terms + step)
+        trial_cost = float(trial @ trial)
+        if np.isfinite(trial_cost) and trial_cost <= cost:
+            done = cost - trial_cost <= 1e-12 * max(cost, 1e-12)
+            terms, now, cost = terms + step, trial, trial_cost
+            damping = max(damping / 10, 1e-9)
+            if done:
+                break
+        else:
+            damping *= 10
+            if damping > 1e9:
+                break
+    else:
+        raise MeasureError(f"the loop fit did not settle in {FIT_ITERATIONS} steps")
+    kp, ki, zero, drift = terms
+    if not (0 < kp < 2 and ki > 0):
+        raise MeasureError(f"the loop fit gave Kp = {kp:.4g} and Ki = {ki:.4g}, no loop")
+    return float(kp), float(ki), float(zero * 1e-12), float(drift * 1e-12), float(np.sqrt(cost / (count - 1)) * 1e-12)
+
+
 def settled_window(t_ref, errors, tolerance=1e-12, length=40e-9):
     """Start index and span of the settled window: the earliest tail of the errors whose every
     error lies within tolerance of the tail's own mean, which must span at least length.

@@ -609,10 +609,23 @@ def response(error, step, frequencies):
     return 1 - error_transfer, 1 / error_transfer - 1
 
 
+FREQUENCIES = np.geomspace(1e4, 0.5 / TREF, 4000)
+
+
 def bandwidth_and_margin(error, step):
     """Closed-loop -3 dB bandwidth (Hz) and phase margin (degrees) from e[k] of a phase step."""
-    frequencies = np.geomspace(1e4, 0.5 / TREF, 4000)
-    closed, open_loop = response(error, step, frequencies)
+    return response_figures(FREQUENCIES, *response(error, step, FREQUENCIES))
+
+
+def textbook_figures(kp, ki):
+    """Bandwidth (Hz) and phase margin (degrees) of the dual-path sampled loop with gains Kp and Ki."""
+    if not (math.isfinite(kp) and math.isfinite(ki)) or kp <= 0 or ki < 0:
+        raise ModelError(f"no loop at Kp = {kp} and Ki = {ki}")
+    return response_figures(FREQUENCIES, *closed_form(kp, ki, FREQUENCIES))
+
+
+def response_figures(frequencies, closed, open_loop):
+    """The -3 dB point of the closed loop and the phase margin at the open loop's unity gain."""
     magnitude = np.abs(closed)
     below = np.nonzero(magnitude < 1 / math.sqrt(2))[0]
     if below.size == 0 or below[0] == 0:
