@@ -23,10 +23,12 @@ CYCLES = 60
 MOST_CYCLES = 100
 STATIC_CYCLES = 1000
 # A run at another point closes as the logic closes it, on REF rise RELEASE_REF and a
-# clock-to-output delay after it, and the gain fit reads FIT_CYCLES errors after the first.
+# clock-to-output delay after it, with its first DIV edge FIRST_ERROR late, and the gain fit
+# reads FIT_CYCLES errors after the first.
 FIT_CYCLES = 60
 RELEASE_REF = 3
 CLOCK_TO_Q = 100e-12
+FIRST_ERROR = 40e-12
 
 
 def settled_by(ref_edges, div_edges, t_end):
@@ -88,7 +90,9 @@ def restarted_loop(bench, band, code, vint, icp):
     first DIV edge. Returns its waves and the release time."""
     t_release = runs.ref_rise(RELEASE_REF) + CLOCK_TO_Q
     t_stop = runs.ref_rise(RELEASE_REF + FIT_CYCLES + 2) + TREF / 2
-    text = bench.restarted(band, code, vint, icp, t_release, t_stop, streamed=True)
+    shift = bench.restart_shift(band, code, vint, icp, t_release, FIRST_ERROR)
+    print(f"ring_start_shift_ps = {shift * 1e12:.1f}")
+    text = bench.restarted(band, code, vint, icp, t_release, t_stop, shift, streamed=True)
     waves, _ = bench.stream(text, "loop", "loop.raw", runs.WHOLE_SAVES, t_stop, lambda waves: None)
     return waves, t_release
 

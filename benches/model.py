@@ -56,6 +56,7 @@ def report_blocks(figures, extra):
         print(f"n{n}_pump_offset_ps = {zero['offset'] * 1e12:.2f}")
         print(f"n{n}_pump_offset_icp = {zero['icp']}")
         print(f"n{n}_pump_offset_vint_v = {zero['vint']:.4f}")
+        print(f"n{n}_pump_gain_ua = {zero['gain'] * 1e6:.4f}")
     print(f"pump_offset_cpu_s = {sum(zero['cpu'] for zero in extra['pump_zeros'].values()):.1f}")
     for n in model.POINTS:
         band, vint, iramp = extra["operating"][n]

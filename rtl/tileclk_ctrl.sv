@@ -506,9 +506,9 @@ module tileclk_ctrl #(
                   store_ok[point] <= 1'b0;
                   state <= S_NEXT;
                 end else begin
-                  // icp = floor(0.32 * c0 / step + 1/2) as (64 c0 + 100 step) / (200 step)
-                  remainder <= 21'(64 * 21'(count_c0)) + 21'(100 * 21'(window_count - count_c0));
-                  divisor <= 21'(200 * 21'(window_count - count_c0));
+                  // icp = floor(0.256 * c0 / step + 1/2) as (64 c0 + 125 step) / (250 step)
+                  remainder <= 21'(64 * 21'(count_c0)) + 21'(125 * 21'(window_count - count_c0));
+                  divisor <= 21'(250 * 21'(window_count - count_c0));
                   quotient <= '0;
                   state <= S_DIVIDE;
                 end

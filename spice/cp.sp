@@ -10,24 +10,28 @@
 * separate instances, because mismatch comes as one threshold shift an instance
 * whatever its size and 15 mV on a bottom device moves its leg by 21 to 28%. A top
 * moves its leg by 6 to 7% and a switch by 0.1%, so tops and switches are not repeated.
-* The reference, mirror and diode legs keep their 11 fins as five units and a
-* one-fin half unit, so their stand-in switches see the bits' current density.
+* The mirror and diode legs keep their 11 fins as five units and a one-fin half unit,
+* and the reference leg its 12 fins as six units, so their stand-in switches see the
+* bits' current density.
 
 * reference leg, half the bias unit into the local PMOS diode
+* Six units set the unit to 5/6 uA at tt. In lock the PFD stretches its pulses near the
+* zero, so a code gives 10 to 23% more charge a picosecond than this DC unit, and at the
+* top code of the 4 GHz point at ss the loop's Ki must stay under 0.0093 for 50 deg.
 nref pbias VBN VSS VSS nmos_lvt l=40n nfin=2 $ 5 uA
-nrpt pbias pbias pref_mid VDD pmos_lvt l=40n nfin=44
-nrpb0 pref_mid pbias pref_sw VDD pmos_lvt l=40n nfin=2 $ 5.5 units, 0.91 uA a unit, shifts up and down alike
+nrpt pbias pbias pref_mid VDD pmos_lvt l=40n nfin=48
+nrpb0 pref_mid pbias pref_sw VDD pmos_lvt l=40n nfin=2 $ 6 units, 0.83 uA a unit, shifts up and down alike
 nrpb1 pref_mid pbias pref_sw VDD pmos_lvt l=40n nfin=2
 nrpb2 pref_mid pbias pref_sw VDD pmos_lvt l=40n nfin=2
 nrpb3 pref_mid pbias pref_sw VDD pmos_lvt l=40n nfin=2
 nrpb4 pref_mid pbias pref_sw VDD pmos_lvt l=40n nfin=2
-nrpb5 pref_mid pbias pref_sw VDD pmos_lvt l=40n nfin=1 $ half unit
-nrps pref_sw VSS pref_tee VDD pmos_lvt l=20n nfin=5 $ stands in for the two UP switch halves, 5 and 6 fins for 5.5 units
+nrpb5 pref_mid pbias pref_sw VDD pmos_lvt l=40n nfin=2
+nrps pref_sw VSS pref_tee VDD pmos_lvt l=20n nfin=6 $ stands in for the two UP switch halves, 6 and 6 fins for 6 units
 nrpc pref_code VSS VDD VDD pmos_lvt l=20n nfin=11 $ stands in for the code switch
 
 * mirror leg, 5 uA into the local NMOS diode
 nmpt nbias pbias pmir_mid VDD pmos_lvt l=40n nfin=44
-nmpb0 pmir_mid pbias pmir_sw VDD pmos_lvt l=40n nfin=2 $ 5.5 units, in every down current
+nmpb0 pmir_mid pbias pmir_sw VDD pmos_lvt l=40n nfin=2 $ 5.5 units, 4.6 uA at tt, in every down current
 nmpb1 pmir_mid pbias pmir_sw VDD pmos_lvt l=40n nfin=2
 nmpb2 pmir_mid pbias pmir_sw VDD pmos_lvt l=40n nfin=2
 nmpb3 pmir_mid pbias pmir_sw VDD pmos_lvt l=40n nfin=2

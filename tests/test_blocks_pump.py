@@ -16,14 +16,17 @@ UP = 9e-6
 DOWN = 9.5e-6
 
 
-def pump_charge(error, offset):
-    """Charge of a pump whose zero sits at offset, with UP's slope for a late DIV and DN's for an early one."""
+def pump_charge(error, offset, stretch=1.0):
+    """Charge of a pump whose zero sits at offset, with UP's slope for a late DIV and DN's for an early one.
+
+    Within 20 ps of the zero the charge grows stretch times as fast, as the PFD's pulses do there.
+    """
     slope = UP if error >= 0 else DOWN
     held = UP if offset >= 0 else DOWN
-    return slope * error - held * offset
+    return slope * error - held * offset + (stretch - 1) * held * min(max(error - offset, -20e-12), 20e-12)
 
 
-def waves(errors_ps, offset, drop_div=None, sign=1.0, kick=0.0):
+def waves(errors_ps, offset, drop_div=None, sign=1.0, kick=0.0, stretch=1.0):
     """REF, DIV, RST and I(vsense) as the deck would write them."""
     vdd = WHERE["vdd"]
     cycles = len(errors_ps)
@@ -41,7 +44,7 @@ def waves(errors_ps, offset, drop_div=None, sign=1.0, kick=0.0):
         ref[span(t_ref, t_ref + blocks.TREF / 2)] = vdd
         if k != drop_div:
             div[span(t_ref + error, t_ref + error + blocks.TREF / 8)] = vdd
-        current[span(t_ref + 0.1e-9, t_ref + 0.2e-9)] = sign * pump_charge(error, offset) / 0.1e-9
+        current[span(t_ref + 0.1e-9, t_ref + 0.2e-9)] = sign * pump_charge(error, offset, stretch) / 0.1e-9
     # the pump's nodes settle from the operating point in the first cycle
     current[span(START + 0.3e-9, START + 0.4e-9)] += kick / 0.1e-9
     return t, ref, div, rst, current
@@ -55,10 +58,10 @@ def div_errors(deck):
     return [round((rise - START - k * blocks.TREF) * 1e12) for k, rise in enumerate(rises)]
 
 
-def fake_run(found, offset=0.0, drop_div=None, sign=1.0, kick=0.0):
+def fake_run(found, offset=0.0, drop_div=None, sign=1.0, kick=0.0, stretch=1.0):
     def run(deck, name, folder, outputs=(), tstop=None, nice=0):
         found.setdefault("decks", []).append(deck)
-        columns = waves(div_errors(deck), offset, drop_div, sign, kick)
+        columns = waves(div_errors(deck), offset, drop_div, sign, kick, stretch)
         table = np.column_stack([column for wave in columns[1:] for column in (columns[0], wave)])
         np.savetxt(Path(folder) / outputs[0], table)
         return "", 1.0
@@ -132,4 +135,30 @@ def test_each_point_runs_at_its_own_code_and_lock_vint(monkeypatch, tmp_path):
         assert zeros[n]["icp"] == setting.icp
         assert zeros[n]["vint"] == pytest.approx(vint)
         assert zeros[n]["offset"] == pytest.approx(4e-12, abs=0.05e-12)
+        assert zeros[n]["gain"] == pytest.approx((UP + DOWN) / 2 / setting.icp, rel=0.01)
         assert (f"{vint:.4f}", str(setting.icp)) in titles
+
+
+@pytest.mark.parametrize("stretch", [1.0, 1.2])
+def test_gain_near_the_zero_is_the_chord_over_twenty_picoseconds(monkeypatch, tmp_path, stretch):
+    found = {}
+    monkeypatch.setattr(blocks, "run", fake_run(found, 0.0, stretch=stretch))
+    offset, gain, _ = blocks.pump_zero(WHERE, tmp_path, spice.CpuLog(), "zero", 12, 0.38, 0.32, 0.35, gain=True)
+    assert div_errors(found["decks"][0]) == [-40, -40, 0, 40, -20, 20]
+    assert offset == pytest.approx(0.0, abs=0.05e-12)
+    # a late DIV takes UP's slope and an early one DN's, each stretched near the zero
+    assert gain == pytest.approx(((stretch - 1) * UP + (UP + DOWN) / 2) / 12, rel=0.01)
+
+
+def test_gain_leaves_the_zero_alone(monkeypatch, tmp_path):
+    monkeypatch.setattr(blocks, "run", fake_run({}, 6e-12, stretch=1.2))
+    plain, _ = blocks.pump_zero(WHERE, tmp_path, spice.CpuLog(), "zero", 12, 0.38, 0.32, 0.35)
+    offset, _, _ = blocks.pump_zero(WHERE, tmp_path, spice.CpuLog(), "zero", 12, 0.38, 0.32, 0.35, gain=True)
+    # the line through 0 and 40 ps reads the stretched zero 0.37 ps late, with or without the gain cycles
+    assert offset == plain == pytest.approx(6e-12, abs=0.5e-12)
+
+
+def test_gain_of_a_swapped_pump_is_refused(monkeypatch, tmp_path):
+    monkeypatch.setattr(blocks, "run", fake_run({}, 0.0, sign=-1.0))
+    with pytest.raises(SimulationError):
+        blocks.pump_zero(WHERE, tmp_path, spice.CpuLog(), "zero", 12, 0.38, 0.32, 0.35, gain=True)

@@ -23,10 +23,12 @@ def test_bit_bottoms_are_units(bit, leg):
     assert len({(d[1], d[3]) for d in bottoms}) == 1
 
 
-@pytest.mark.parametrize("prefix", ["nrpb", "nmpb", "nrnb"])
-def test_shared_legs_keep_eleven_fins(prefix):
+@pytest.mark.parametrize("prefix, fins", [("nrpb", [2, 2, 2, 2, 2, 2]), ("nmpb", [1, 2, 2, 2, 2, 2]),
+                                           ("nrnb", [1, 2, 2, 2, 2, 2])])
+def test_shared_legs_are_units(prefix, fins):
+    # six units in the reference leg against five and a half in the mirror and diode legs
     bottoms = [d for name, d in devices().items() if re.fullmatch(rf"{prefix}\d+", name)]
-    assert sorted(int(d[7]) for d in bottoms) == [1, 2, 2, 2, 2, 2]
+    assert sorted(int(d[7]) for d in bottoms) == fins
     assert all(d[6] == "40n" for d in bottoms)
 
 

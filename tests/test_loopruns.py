@@ -21,10 +21,11 @@ RING = {"f0": 4e9, "kvi": 2.7e11, "i0": 14.7e-3, "n": 16, "vhalf": 0.35}
 # ICP calibration rule
 
 def test_icp_code_rule():
-    # Ki = 0.010 at code 8 needs f1 - f0 = 32 * 0.010 * f0 / 8 * 8
-    assert loopruns.icp_code(4e9, 4e9 * 1.04) == 8
-    assert loopruns.icp_code(4e9, 4e9 * 1.08) == 4
-    assert loopruns.icp_code(4e9, 4e9 * 1.02) == 15
+    # Ki = 0.008 at code 8 needs f1 - f0 = 32 * 0.008 * f0 / 8 * 8
+    assert loopruns.icp_code(4e9, 4e9 * 1.032) == 8
+    assert loopruns.icp_code(4e9, 4e9 * 1.064) == 4
+    assert loopruns.icp_code(4e9, 4e9 * 1.02) == 13
+    assert loopruns.icp_code(4e9, 4e9 * 1.016) == 15
     assert loopruns.icp_code(4e9, 4e9 * 1.001) == 15
     assert loopruns.icp_code(4e9, 4e9 * 2.0) == 1
 
@@ -73,7 +74,7 @@ def test_pump_up_reads_both_runs_over_one_window(tmp_path):
     assert f0 == pytest.approx(4e9, rel=2e-4)
     assert f1 == pytest.approx(4.14e9, rel=2e-4)
     assert step == pytest.approx(0.010, rel=1e-6)
-    assert loopruns.icp_code(f0, f1) == 9
+    assert loopruns.icp_code(f0, f1) == 7
 
 
 # Settling top level
@@ -172,6 +173,49 @@ def test_whole_deck_holds_the_preset_until_the_close(tmp_path):
     assert "v(xtile.vpre)=0.398000" in text
     assert re.search(r"^\.tran 0\.5p 2e-07 0 4e-12$", text, re.M) and " uic" not in text
     assert "wrdata loop.txt v(clk) v(ref) v(div) v(vint) i(vdd)" in text
+
+def test_restart_shift_lands_the_first_div_edge_the_error_after_ref(tmp_path):
+    bench = loopruns.Bench(WHERE | {"dir": tmp_path}, n=14)
+    decks = []
+
+    def run(text, name, output, t_stop, nice=0):
+        decks.append(text)
+        t = np.arange(0, t_stop, 1e-12)
+        ref = np.where((t % loopruns.TREF > 1.03e-9) & (t % loopruns.TREF < 3.03e-9), 0.7, 0.0)
+        div = np.where((t > 16.69e-9) & (t < 17.2e-9), 0.7, 0.0)
+        return t, ref, div
+
+    bench.run = run
+    shift = bench.restart_shift(1, 45, 0.355, 12, 13.1e-9, 40e-12)
+    assert 16.69e-9 + shift - 17.03e-9 == pytest.approx(40e-12, abs=2e-12)
+    # the open run releases the counter alone
+    assert "vdiv_rst div_rst_s 0 pwl(0 0.7 1.31e-08 0.7 1.312e-08 0)" in decks[0]
+    assert "vpfd_clr pfd_clr_s 0 0.7\n" in decks[0] and "ven_loop en_loop_s 0 0\n" in decks[0]
+    assert "wrdata open.txt v(ref) v(div)" in decks[0]
+    # M = 7 for N = 14
+    assert "vm2 m2_s 0 0\n" in decks[0] and "vm1 m1_s 0 0.7\n" in decks[0] and "vm0 m0_s 0 0.7\n" in decks[0]
+
+
+def test_restart_shift_refuses_a_missing_or_far_div_edge(tmp_path):
+    bench = loopruns.Bench(WHERE | {"dir": tmp_path}, n=14)
+    t = np.arange(0, 20e-9, 1e-12)
+    ref = np.where((t % loopruns.TREF > 1.03e-9) & (t % loopruns.TREF < 3.03e-9), 0.7, 0.0)
+    bench.run = lambda *args, **kwargs: (t, ref, np.zeros_like(t))
+    with pytest.raises(SimulationError):
+        bench.restart_shift(1, 45, 0.355, 12, 13.1e-9, 40e-12)
+    bench.run = lambda *args, **kwargs: (t, ref, np.where(t > 14.5e-9, 0.7, 0.0))
+    with pytest.raises(SimulationError):
+        bench.restart_shift(1, 45, 0.355, 12, 13.1e-9, 40e-12)
+
+
+def test_restarted_deck_closes_on_one_edge(tmp_path):
+    bench = loopruns.Bench(WHERE | {"dir": tmp_path}, n=14)
+    text = bench.restarted(1, 45, 0.355, 12, 13.1e-9, 260e-9, 0.25e-9)
+    for name, level in (("div_rst", 0.7), ("pre", 0.7), ("pfd_clr", 0.7), ("en_loop", 0.0)):
+        assert f"v{name} {name}_s 0 pwl(0 {level:g} 1.31e-08 {level:g} 1.312e-08 {0.7 - level:g})" in text
+    assert "ven_ring en_ring_s 0 pwl(0 0 5.5e-10 0 5.7e-10 0.7)" in text
+    assert "wrdata open.txt v(clk) v(ref) v(div) v(vint) i(vdd)" in text
+
 
 def test_settling_deck_includes_behavioural_ring():
     body, initial = loopruns.settling_body(WHERE, 5, 0.36, 9, {}, RING)

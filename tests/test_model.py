@@ -76,6 +76,30 @@ def test_textbook_margin_falls_as_ki_rises():
         model.textbook_figures(-0.1, 0.01)
 
 
+def test_pump_gain_near_the_zero_sets_the_small_signal_ki(setting):
+    from tileclk import measure
+    dc = replace(BLOCKS, pump_gain={})
+    same = replace(BLOCKS, pump_gain={n: BLOCKS.pump_up for n in model.POINTS})
+    assert np.array_equal(model.phase_step(dc, N, setting, 5e-12, 200), model.phase_step(same, N, setting, 5e-12, 200))
+
+    def fitted(blocks, step):
+        rest = model.phase_step(blocks, N, setting, 0.0, 200)
+        return measure.loop_fit(model.phase_step(blocks, N, setting, step, 200) - rest)[1]
+
+    # a small step stays inside the span and sees the gain, a large one mostly the DC units
+    assert fitted(BLOCKS, 5e-12) == pytest.approx(1.15 * fitted(dc, 5e-12), rel=0.02)
+    assert fitted(BLOCKS, 400e-12) < 1.1 * fitted(dc, 400e-12)
+    assert model.gains(BLOCKS, N, setting)[1] == pytest.approx(1.15 * model.gains(dc, N, setting)[1])
+
+
+def test_garbled_pump_gain_is_refused():
+    for gain in (float("nan"), -2e-6, 20e-6):
+        with pytest.raises(model.ModelError):
+            replace(BLOCKS, pump_gain={16: gain})
+    with pytest.raises(model.ModelError):
+        replace(BLOCKS, pump_gain={15: 2e-6})
+
+
 def test_static_offset_leaves_the_response_alone(setting):
     shifted = replace(BLOCKS, thcp_offset=5e-12, pump_dn=1.05 * BLOCKS.pump_up, pump_offset=planted(3e-12))
     assert model.phase_step(shifted, N, setting, 0.0, 3000)[-1] != pytest.approx(0.0, abs=1e-12)
@@ -179,7 +203,8 @@ def test_transient_after_a_restart_loses_only_the_first_proportional_kick(settin
 
 
 def test_icp_rule():
-    assert model.icp_code(1024, 1024 + 33) == 10
+    assert model.icp_code(1024, 1024 + 33) == 8
+    assert model.icp_code(1024, 1024 + 26) == 10
     assert model.icp_code(1024, 1024 + 3) == model.ICP_MAX
     assert model.icp_code(1024, 1024 + 600) == 1
     assert model.icp_code(1024, 1024) is None
@@ -187,10 +212,16 @@ def test_icp_rule():
 
 
 def test_calibration_sets_ki_near_target_at_every_point():
+    # the DC count lands within half a code of the target, and the PFD's gain near its zero lifts the loop's Ki
+    dc = replace(BLOCKS, pump_gain={})
     for n in model.POINTS:
         setting = model.calibrate(BLOCKS, n)
-        _, ki = model.gains(BLOCKS, n, setting)
-        assert 0.008 <= ki <= 0.012
+        assert setting == model.calibrate(dc, n)
+        _, ki = model.gains(dc, n, setting)
+        assert abs(ki / model.KI_TARGET - 1) <= 0.5 / setting.icp + 0.02
+        _, lifted = model.gains(BLOCKS, n, setting)
+        assert lifted == pytest.approx(1.15 * ki)
+        assert 0.008 <= lifted <= 0.012
         assert abs(model.ring_frequency(BLOCKS, setting.band, BLOCKS.dac[setting.vpre]) * model.TREF / n - 1) < 0.01
 
 

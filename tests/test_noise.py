@@ -66,7 +66,8 @@ def test_transfers_follow_the_closed_form(setting, transfers):
     z = np.exp(2j * np.pi * f * model.TREF)
     closed, open_loop = model.closed_form(kp, ki, f)
     proportional = np.abs(kp / (z - 1) / (1 + open_loop)) ** 2
-    integral = np.abs(ki * z / (z - 1) ** 2 / (1 + open_loop)) ** 2 / (setting.icp * BLOCKS.pump_up) ** 2
+    # Ki holds the pump's charge per second of error near its zero, so a charge on CINT is Ki over that
+    integral = np.abs(ki * z / (z - 1) ** 2 / (1 + open_loop)) ** 2 / (setting.icp * BLOCKS.pump_gain[N]) ** 2
     for found, expected in ((transfers.reference, np.abs(closed) ** 2), (transfers.ring, np.abs(1 - closed) ** 2),
                             (transfers.proportional, proportional), (transfers.integral, integral)):
         assert np.allclose(found, expected, rtol=0.01)

@@ -26,6 +26,10 @@ THCP_LEADS = {16: 0.5e-9, 8: 1.0e-9}
 THCP_ZERO_ERRORS_PS = (-50, 50)
 PFD_ERRORS_PS = (-40, 40)
 ZERO_ERRORS_PS = (-40, 0, 40)
+# Around its zero the PFD's reset moves with the two edges' separation, so the pump's charge
+# grows 10 to 23% faster with the error than its DC current gives. The loop's integral gain
+# in lock is the chord over these errors, run after the zero's cycles.
+GAIN_ERRORS_PS = (-round(model.PUMP_SPAN * 1e12), round(model.PUMP_SPAN * 1e12))
 
 # CINT leak, VINT held at each level until the pump's off legs have settled
 # The nodes behind the pump's off switches move on picoamps and take microseconds to settle.
@@ -424,16 +428,17 @@ def pump(where, folder, cpu, vint, vbn, vbp):
     return {"pump_up": up, "pump_dn": dn, "t_reset": float(np.mean(delays)), "pump_offset": offset}
 
 
-def pump_zero(where, folder, cpu, name, code, vint, vbn, vbp):
+def pump_zero(where, folder, cpu, name, code, vint, vbn, vbp, gain=False):
     """Zero offset of the PFD and pump at one ICP code and VINT (s), and the run's CPU seconds.
 
     The charge is piecewise linear with its kink where UP and DN swap, so a cycle at zero
     error lets the zero be read between two points on one side of the kink. Only the first
     cycle after the operating point is left out. A repeat of each later cycle moved the zero
-    by 0.03 ps at most (ss and ff, N = 16).
+    by 0.03 ps at most (ss and ff, N = 16). With gain, the deck runs on through the cycles of
+    GAIN_ERRORS_PS, and their chord per ICP code unit (A) is returned before the CPU seconds.
     """
     vdd = where["vdd"]
-    ref, div, errors = error_cycles(ZERO_ERRORS_PS[:1] + ZERO_ERRORS_PS)
+    ref, div, errors = error_cycles(ZERO_ERRORS_PS[:1] + ZERO_ERRORS_PS + (GAIN_ERRORS_PS if gain else ()))
     tstop = 2e-9 + len(errors) * TREF
     output = f"{name}.txt"
     deck = pump_deck(where, f"pump zero at vint {vint:.4f}, code {code}", code, vint, vbn, vbp, ref, div, tstop,
@@ -445,18 +450,27 @@ def pump_zero(where, folder, cpu, name, code, vint, vbn, vbp):
     div_rise = measure.crossings(t, div_wave, vdd / 2)
     if len(ref_rise) != len(errors) or len(div_rise) != len(errors):
         raise SimulationError(f"{name}: {len(ref_rise)} REF and {len(div_rise)} DIV edges for {len(errors)} cycles")
-    measured, charge = cycle_charges(t, ref_rise, div_rise, current, range(1, len(errors)))
+    zeroed = 1 + len(ZERO_ERRORS_PS)
+    measured, charge = cycle_charges(t, ref_rise, div_rise, current, range(1, zeroed))
     try:
-        return measure.zero_crossing(np.array(measured) * 1e12, charge) * 1e-12, seconds
+        offset = measure.zero_crossing(np.array(measured) * 1e12, charge) * 1e-12
     except measure.MeasureError as error:
         raise SimulationError(f"{name}: {error}") from None
+    if not gain:
+        return offset, seconds
+    (early, late), (q_early, q_late) = cycle_charges(t, ref_rise, div_rise, current, range(zeroed, len(errors)))
+    chord = (q_late - q_early) / (late - early) / code
+    if not chord > 0:
+        raise SimulationError(f"{name}: the charge falls from {early * 1e12:.1f} to {late * 1e12:.1f} ps")
+    return offset, float(chord), seconds
 
 
 def pump_zeros(where, folder, cpu, placed, points, vbn, vbp):
-    """Pump zero offset at each point's ICP code and lock VINT, two runs side by side.
+    """Pump zero offset and gain near it at each point's ICP code and lock VINT, two runs side by side.
 
     placed carries the measured pump currents, which the calibration rule needs to set the code.
-    Returns, for each N, the code, the VINT, the offset and the run's CPU seconds.
+    Returns, for each N, the code, the VINT, the offset, the gain per code unit and the run's
+    CPU seconds.
     """
     found = {}
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -466,8 +480,8 @@ def pump_zeros(where, folder, cpu, placed, points, vbn, vbp):
                 raise SimulationError(f"calibration fails at N = {n}")
             vint = model.vint_for(placed, setting.band, n / TREF)
             found[n] = (setting.icp, vint, pool.submit(pump_zero, where, folder, cpu, f"pump_zero_n{n}", setting.icp,
-                                                       vint, vbn, vbp))
-        return {n: dict(zip(("icp", "vint", "offset", "cpu"), (icp, vint, *future.result())))
+                                                       vint, vbn, vbp, gain=True))
+        return {n: dict(zip(("icp", "vint", "offset", "gain", "cpu"), (icp, vint, *future.result())))
                 for n, (icp, vint, future) in found.items()}
 
 
@@ -921,6 +935,7 @@ def characterise(where, folder, cpu, points=model.POINTS, levels=None, all_bands
 
     # pump zero at every point's own code, once the unit currents have placed the points
     zeros = pump_zeros(where, folder, cpu, blocks, points, vbn, levels["vbp"])
-    blocks = replace(blocks, pump_offset={n: zero["offset"] for n, zero in zeros.items()})
+    blocks = replace(blocks, pump_offset={n: zero["offset"] for n, zero in zeros.items()},
+                     pump_gain={n: zero["gain"] for n, zero in zeros.items()})
     return blocks, {"k_prop": k_prop, "operating": operating, "pump_offset": figures["pump_offset"],
                     "pump_zeros": zeros, "thcp_offsets": offsets, **levels}

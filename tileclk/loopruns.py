@@ -699,14 +699,41 @@ class Bench:
         t_ref = div_edges[1] + shift - error
         return shift, t_ref - TREF / 4
 
-    def restarted(self, band, code, vint, icp, t_release, t_stop, streamed=False):
+    def restart_shift(self, band, code, vint, icp, t_release, error):
+        """Shift of the ring start that puts the first DIV edge after the counter's release error
+        after its REF edge.
+
+        The open run is the deck up to that edge with the loop left open. The counter starts on
+        the first DIV2 edge after its release, so the first DIV edge moves with the ring's start,
+        and a target a little after REF puts the DIV2 edge that the counter takes well clear of
+        the release.
+        """
+        t_stop = t_release + TREF + 0.6e-9
+        text = self.restarted(band, code, vint, icp, t_release, t_stop, closed=False)
+        t, ref, div = self.run(text, "open", "open.txt", t_stop, nice=BACKGROUND)
+        ref_edges, div_edges = self.edges(t, ref, t_release), self.edges(t, div, t_release)
+        if len(ref_edges) < 1 or len(div_edges) < 1:
+            raise spice.SimulationError("the divider gave no DIV edge after its release")
+        shift = ref_edges[0] + error - div_edges[0]
+        if not -T_ENABLE < shift < TREF / 2:
+            raise spice.SimulationError(f"the first DIV edge after the release came {div_edges[0] - ref_edges[0]:.4g} s "
+                                        "from its REF edge, beyond what the ring's start can move")
+        return shift
+
+    def restarted(self, band, code, vint, icp, t_release, t_stop, shift=0.0, closed=True, streamed=False):
         """The whole transistor deck closed as the logic closes it: the preset, the counter's
-        reset and the PFD's clear all fall and EN_LOOP rises at t_release, one REF edge."""
-        timing = {"en_ring": (0, [T_ENABLE]), "div_rst": (1, [t_release]), "pre": (1, [t_release]),
-                  "pfd_clr": (1, [t_release]), "en_loop": (0, [t_release])}
+        reset and the PFD's clear all fall and EN_LOOP rises at t_release, one REF edge. With
+        closed off, the counter alone is released and the deck writes REF and DIV to open.txt."""
+        timing = {"en_ring": (0, [T_ENABLE + shift]), "div_rst": (1, [t_release])}
+        if closed:
+            timing |= {"pre": (1, [t_release]), "pfd_clr": (1, [t_release]), "en_loop": (0, [t_release])}
+        else:
+            timing |= {"pre": (1, []), "pfd_clr": (1, []), "en_loop": (0, [])}
         body, initial = tile_body(self.where, band, vint, icp, timing, code, n=self.n)
-        return deck(self.where, f"whole transistor loop closed on one REF edge, band {band}, vpre {code}, icp {icp}",
-                    body, t_stop, WHOLE_SAVES, "loop.txt", initial | self.ics, solved=True, streamed=streamed)
+        title = f"whole transistor loop {'closed' if closed else 'open'} on one REF edge, band {band}, vpre {code}"
+        saves = WHOLE_SAVES if closed else ["v(ref)", "v(div)"]
+        return deck(self.where, f"{title}, icp {icp}", body, t_stop, saves, "open.txt", initial | self.ics,
+                    solved=True, streamed=streamed)
 
     def whole(self, band, code, vint, icp, shift, t_loop, t_stop, step=STEP, streamed=False):
         """The whole transistor deck, preset at code until the loop closes at t_loop."""

@@ -13,7 +13,11 @@ BANDS = 16
 DAC_CODES = 64
 
 # calibration rule shared with the control logic
-KI_TARGET = 0.010
+# Ki that the calibration's DC count aims at. The PFD's gain near its zero puts the loop's
+# own Ki 10 to 23% above it, so the loop lands near 0.009 with room under 0.012.
+KI_TARGET = 0.008
+# errors either side of the pump's zero over which its charge grows at the measured pump gain
+PUMP_SPAN = 20e-12
 ICP_CAL = 8
 M_CAL = 4
 ICP_MAX = 15
@@ -66,6 +70,9 @@ class Blocks:
     cint_leak: float = 0.0        # A drawn out of CINT while the preset is off and the PFD cleared
     # N -> s, error at which a PFD cycle leaves no charge on CINT, at the point's ICP code and lock VINT
     pump_offset: dict = field(default_factory=lambda: {n: 0.0 for n in POINTS})
+    # N -> A per ICP code unit, the PFD and pump's charge per second of error within PUMP_SPAN of
+    # the zero, at the point's ICP code and lock VINT. A point without one takes the DC units.
+    pump_gain: dict = field(default_factory=dict)
     corner: str = "nominal"
 
     def __post_init__(self):
@@ -93,6 +100,7 @@ class Blocks:
             cint=10e-12,
             dac=0.2 + np.arange(DAC_CODES) * 0.25 / (DAC_CODES - 1),
             dac_tau=5e-9,
+            pump_gain={n: 1.15 * 2e-6 for n in POINTS},
         )
 
 
@@ -133,6 +141,12 @@ def check(blocks):
         # a nanosecond or more is a unit slip, not a pump
         if abs(offset) >= 1e-9:
             raise ModelError(f"pump offset {offset:.3g} s at N = {n} is implausible")
+    for n, gain in blocks.pump_gain.items():
+        if n not in POINTS or not isinstance(gain, (int, float)) or not math.isfinite(gain) or gain <= 0:
+            raise ModelError(f"pump gain {gain!r} at N = {n!r} is garbled")
+        # the PFD can stretch its pulses near the zero, not double them
+        if not 0.5 < gain / blocks.pump_up < 2:
+            raise ModelError(f"pump gain {gain:.3g} A at N = {n} is implausible against the {blocks.pump_up:.3g} A unit")
     leak = blocks.cint_leak
     if not isinstance(leak, (int, float)) or not math.isfinite(leak):
         raise ModelError(f"cint_leak = {leak!r} is missing or not finite")
@@ -291,6 +305,20 @@ class Tile:
     def _charge(self, start, end, current):
         self.vint += self.icp * current * (end - start) / self.blocks.cint
 
+    def _near_zero(self, error):
+        """Charge per ICP code that the PFD adds to a cycle of the given error near the zero.
+
+        Within PUMP_SPAN of the zero the charge grows at the measured pump gain, and beyond it
+        at the DC units, so the charge stays continuous.
+        """
+        blocks = self.blocks
+        gain = blocks.pump_gain.get(self.n)
+        if gain is None:
+            return 0.0
+        zero = blocks.pump_offset[self.n]
+        slope = blocks.pump_up if zero >= 0 else blocks.pump_dn
+        return (gain - slope) * min(max(error - zero, -PUMP_SPAN), PUMP_SPAN)
+
     def _zero_trim(self):
         """Charge per ICP code that a whole PFD cycle adds, so that the pump's zero sits at its measured offset.
 
@@ -349,7 +377,8 @@ class Tile:
             self.pfd = 0
         elif self.pfd == -1:
             end = blocks.t_reset
-            charge = blocks.pump_up * end - blocks.pump_dn * (end - self.pulse_start) + self._zero_trim()
+            charge = (blocks.pump_up * end - blocks.pump_dn * (end - self.pulse_start) + self._zero_trim()
+                      + self._near_zero(self.early_error))
             events.append((end, "charge", self.icp * charge))
             pair(self.early_error, end, self.early_void)
             self.pfd = 0
@@ -382,7 +411,8 @@ class Tile:
                     if self.pfd == 1:
                         end = time + blocks.t_reset
                         charge = blocks.pump_up * (end - self.pulse_start) - blocks.pump_dn * blocks.t_reset
-                        events.append((end, "charge", self.icp * (charge + self._zero_trim())))
+                        error = time - self.pulse_start + self.pulse_age * TREF
+                        events.append((end, "charge", self.icp * (charge + self._zero_trim() + self._near_zero(error))))
                         pair(time - self.pulse_start + self.pulse_age * TREF, end, void)
                         self.pfd = 0
                     elif self.pfd == 0:
@@ -520,13 +550,14 @@ def calibrate(blocks, n, freq_scale=1.0):
 # loop figures
 
 def gains(blocks, n, setting):
-    """Kp and Ki at lock from the block figures, with the ICP code of the setting."""
+    """Kp and Ki at lock from the block figures, with the ICP code of the setting and the pump's gain near its zero."""
     target = n / TREF
     vint = vint_for(blocks, setting.band, target)
     df_di, df_dv = ring_slopes(blocks, setting.band, vint)
     pulse = blocks.ref_high - blocks.t_reset
     kp = share(blocks, setting.band) * df_di * blocks.thcp_gain[n] * pulse / target
-    ki = TREF * setting.icp * blocks.pump_up * df_dv / (blocks.cint * target)
+    pump = blocks.pump_gain.get(n, blocks.pump_up)
+    ki = TREF * setting.icp * pump * df_dv / (blocks.cint * target)
     return kp, ki
 
 

@@ -61,16 +61,23 @@ out of c1 − c0. What is left is the change of the leak with VINT over the pump
 ss, 11.7 mV at tt), about 5% of the droop. The earlier sequence counted c0 with the preset on,
 so the droop entered c1 alone and read the step about 12% low at ss.
 
-The ICP code is `clamp(floor(0.32·c0/(c1 − c0) + 1/2), 1, 15)`. The constant follows from the
+The ICP code is `clamp(floor(0.256·c0/(c1 − c0) + 1/2), 1, 15)`. The constant follows from the
 sampled loop, where one code gives Ki = TREF·IUP·KV/(CINT·f) with IUP the pump unit, KV the
 ring's gain on VINT and f the locked frequency. The pulse moves VINT by 8·IUP·4·TREF/CINT, so
-d = c1 − c0 is c0·32·TREF·IUP·KV/(CINT·f), that is 32·c0 times the Ki of one code. Ki = 0.010
-then needs ICP = 0.010·32·c0/d = 0.32·c0/d. The constant holds because both windows are 1024
-cycles long and the pulse is 4 TREF at code 8. c0 stands for the locked frequency, which it
+d = c1 − c0 is c0·32·TREF·IUP·KV/(CINT·f), that is 32·c0 times the Ki of one code. A DC Ki of
+0.008 then needs ICP = 0.008·32·c0/d = 0.256·c0/d. The constant holds because both windows are
+1024 cycles long and the pulse is 4 TREF at code 8. c0 stands for the locked frequency, which it
 misses by less than half a percent (half a VPRE code and the droop). For example, c0 = 1024
-and c1 = 1059 give 9.36, so ICP = 9.
+and c1 = 1059 give 7.49, so ICP = 7.
 
-The logic computes the code as (64·c0 + 100·d)/(200·d) by repeated subtraction, stopping at 15.
+The count sees the pump's DC unit, while in lock the PFD's cycles sit within a few picoseconds
+of its zero, where the reset moves with the two edges' separation and a code gives 7 to 23% more
+charge a picosecond than the DC unit. The loop's own Ki therefore lands near 0.009 where the
+count aims at 0.008, which leaves room under the 0.012 ceiling at every corner and keeps Ki/Kp²
+low enough at ss, where Kp is about 0.10, for a phase margin of 50° or more. The model reads
+that gain from each point's pump-zero deck.
+
+The logic computes the code as (64·c0 + 125·d)/(250·d) by repeated subtraction, stopping at 15.
 A step d of zero or less fails the point. The loop model's `calibrate` runs the same two counts
 (`ki_count`) and the same rule (`icp_code`), and the loop bench's pump-up calibration reads the
 ring over one window after the pulse in two transistor runs, one without and one with it. The
@@ -311,14 +318,16 @@ schematic, the preset DAC's curve and the CINT leak (3.41 nA) included, before t
 moved to the measured drift and before the band moved in two steps. In the CI run named in the
 README the bench ran 20 cases, the two-step band case among them, with no failure outside the
 listed misses, two listed misses that failed (`loss_reruns_search` and `drift_between_extremes`),
-no unknown output bit and 1246 s of CPU.
+no unknown output bit and 1246 s of CPU. The stored codes and the Ki of the leak case come from
+a later run of the same command, with the calibration constant at 0.256, the pump unit at 5/6 µA
+and the model's pump gain near its zero, whose 20 cases passed outside the two listed misses.
 
 | Figure | Value |
 |---|---|
 | cases | 19, none failed outside the listed misses |
 | listed misses that failed | 1 (`loss_reruns_search`, see below; the drift case still ran at 3%) |
 | unknown output bits in the reset test | 0 |
-| codes stored at start-up (band, VPRE, ICP) for N = 8, 10, 12, 14, 16 | 9, 53, 9 / 6, 53, 9 / 4, 55, 9 / 2, 53, 9 / 0, 50, 10 |
+| codes stored at start-up (band, VPRE, ICP) for N = 8, 10, 12, 14, 16 | 9, 53, 8 / 6, 53, 8 / 4, 55, 8 / 2, 53, 8 / 0, 50, 8 |
 | loop closed after reset | 37085 REF cycles (148 µs) |
 | CLK during start-up calibration | 0.909 to 4.231 GHz |
 | lock lost after a 0.7% slip begins | 564 REF cycles |
@@ -329,7 +338,7 @@ no unknown output bit and 1246 s of CPU.
 | longest settling to 100 ppm over all 20 hops | 0.232 µs (hop 3.0 to 3.5 GHz) |
 | overdriven divider | 36 DIV edges lost, point 4 refused, points 0 to 3 stored right |
 | VINT held through a 3% drift, every point | 0.392 to 0.425 V |
-| Ki stored with ten times the leak (34.1 nA), N = 8 to 16 | 0.0101, 0.0101, 0.0097, 0.0096, 0.0094 |
+| Ki stored with ten times the leak (1.8 nA), N = 8 to 16 | 0.0094, 0.0093, 0.0089, 0.0089, 0.0087 |
 | bench CPU time | 846 s |
 
 `loss_reruns_search` fails, and it is listed in `benches/logic/misses.txt` and in
