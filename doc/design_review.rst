@@ -455,3 +455,28 @@ found between the parts. The fixes and their runs came after.
        zero offset and drains the idle leak only while the PFD is cleared.
      - ``vpre`` bench row ``vint_leak`` (unmet, in ``signoff/pending``) and its printed
        ``vint_leak_idle_na``; the model test that keeps the leak out of the locked loop.
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-41
+     - ss, N = 14 and 16: the whole loop's fitted Ki sat 12 to 17% above the model's, margin
+       50.3° at best.
+     - margin under 50° possible
+     - Pump unit 5/6 µA, calibration aimed at DC Ki 0.008, model reads the PFD's gain near its
+       zero.
+     - ``loop_phase_margin`` and ``loop_phase_margin_n14``
+   * - DR-42
+     - ss, 0 °C: the range rows read 4 GHz at an ideal 0.45 V, but the DAC stops at 0.423 V.
+     - documents overstated
+     - Datasheet and README say the 4 GHz point fails calibration there.
+     - ``crossing_ss_cold_osc`` in ``signoff/pending``

@@ -165,67 +165,72 @@ by it.
 The PFD and pump are measured twice. A run at code 8 and the 4 GHz point's VINT gives the unit
 currents and the reset delay, which the calibration rule needs to set each point's ICP code.
 Once the points are placed, a short deck at each point's own ICP code and lock VINT gives the
-zero offset of the PFD and pump, the error at which a PFD cycle leaves no charge on CINT. It
-runs one settling cycle and then one cycle each with DIV 40 ps early, on time and 40 ps late,
-and the zero is read on the line between the two cycles that bracket it, so the line never
-crosses the kink where UP and DN swap roles. The five decks run two at a time, and in the runs
-below they took 71.5, 77.7 and 78.4 s of CPU at tt, ss and ff, of the bench's 401.5, 423.9 and
-445.0 s (`pump_offset_cpu_s` and `cpu_s`, beside other jobs). In the model,
-every PFD cycle that ends in a reset adds a fixed charge to CINT, so that the integral path's
-zero sits at the point's offset. The reset overlap of unequal UP and DN currents would put it
-at t_reset·(I_dn/I_up − 1) (0.54, 0.65 and 0.76 ps at tt, ss and ff), and the measured offset
+zero offset of the PFD and pump, the error at which a PFD cycle leaves no charge on CINT, and
+the pump's gain near that zero. It runs one settling cycle and then one cycle each with DIV
+40 ps early, on time and 40 ps late, and the zero is read on the line between the two cycles
+that bracket it, so the line never crosses the kink where UP and DN swap roles. Two more
+cycles, 20 ps early and late, give the gain as their chord per code. Near its zero the PFD's
+reset moves with the separation of the two edges, so UP widens while DN narrows, and the gain
+is 12 to 26% above the DC unit. The five decks run two at a time and took 122.1, 115.6 and
+125.8 s of CPU at tt, ss and ff in the runs below. In the model, every PFD cycle that ends in
+a reset adds a fixed charge to CINT, so that the integral path's zero sits at the point's
+offset, and within 20 ps of that zero the charge grows at the measured gain, beyond it at the
+DC units. Ki is read at that gain, as the locked loop sees it. The reset overlap of unequal UP
+and DN currents alone would put the zero at t_reset·(I_dn/I_up − 1), and the measured offset
 replaces that figure because it already holds the overlap.
 
-These figures come from the model bench of the CI run of commit aa7d084, before the V2I base's
-noise filter (section Random jitter), at each corner beside the other benches.
-The block figures are schematic figures and the loop figures are model figures on them.
+These figures come from `signoff sim signoff/tileclk.toml model --corner X` on commit 25fd461,
+beside other jobs (bench CPU 594.7, 612.9 and 603.3 s at tt, ss and ff). The pump gains at ss
+were read from that run's pump-zero decks by the same chord, because its bench did not yet
+print them. The block figures are schematic figures and the loop figures are model figures on
+them.
 
 | Block figure | tt | ss | ff |
 |---|---|---|---|
 | VBN of the bias cell (V) | 0.3227 | 0.3605 | 0.2926 |
 | REF high time at the THCP (ns) | 2.0010 | 2.0015 | 2.0006 |
 | PFD reset delay (ps) | 34.36 | 43.39 | 29.14 |
-| pump unit, up (µA) | 0.9160 | 1.3509 | 0.6252 |
-| pump unit, down (µA) | 0.9305 | 1.3710 | 0.6415 |
-| PFD and pump zero offset at code 8 and the 4 GHz point's VINT, line through ±40 ps (ps) | −0.09 | 10.51 | −4.19 |
+| pump unit, up (µA) | 0.8434 | 1.2473 | 0.5749 |
+| pump unit, down (µA) | 0.8569 | 1.2658 | 0.5900 |
+| PFD and pump zero offset at code 8 and the 4 GHz point's VINT, line through ±40 ps (ps) | −0.50 | 9.91 | −4.86 |
 | CINT (pF) | 10.000 | 12.000 | 8.000 |
-| CINT leak with the preset off (nA) | 0.183 | 0.243 | 0.341 |
-| THCP output limit (µA) | 16.33 | 13.89 | 14.46 |
+| CINT leak with the preset off (nA) | 0.185 | 0.244 | 0.345 |
+| THCP output limit (µA) | 16.33 | 13.89 | 14.45 |
 | THCP zero offset at N = 16, no mismatch (ps) | 1.15 | −12.42 | 8.64 |
 | THCP zero offset at N = 8, no mismatch (ps) | 1.33 | −13.67 | 8.27 |
 
-| N | Band | VPRE code | ICP code | IPROP share | Kp | Ki | Bandwidth (MHz) | Phase margin (deg) | Lock VINT (V) | Pump zero offset (ps) | Static error (ps) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 8 | 9 | 53 | 9 | 4.661 | 0.1707 | 0.01011 | 10.051 | 67.42 | 0.4094 | 1.50 | 1.50 |
-| tt, 10 | 6 | 53 | 9 | 4.778 | 0.1696 | 0.01010 | 10.004 | 67.28 | 0.4111 | 1.45 | 1.45 |
-| tt, 12 | 4 | 55 | 9 | 4.431 | 0.1653 | 0.00969 | 9.727 | 66.02 | 0.4177 | 1.63 | 1.63 |
-| tt, 14 | 2 | 53 | 10 | 4.818 | 0.1592 | 0.01068 | 9.752 | 64.73 | 0.4112 | 1.33 | 1.33 |
-| tt, 16 | 0 | 50 | 10 | 4.429 | 0.1490 | 0.01047 | 9.336 | 63.08 | 0.3976 | 1.21 | 1.21 |
-| ss, 8 | 8 | 54 | 15 | 3.401 | 0.1200 | 0.01024 | 8.385 | 57.67 | 0.3894 | 4.71 | 4.71 |
-| ss, 10 | 5 | 48 | 14 | 3.738 | 0.1241 | 0.01083 | 8.551 | 55.59 | 0.3675 | 4.10 | 4.10 |
-| ss, 12 | 3 | 48 | 14 | 3.560 | 0.1169 | 0.01080 | 8.608 | 55.23 | 0.3661 | 4.03 | 4.03 |
-| ss, 14 | 1 | 45 | 14 | 3.333 | 0.1111 | 0.01035 | 8.157 | 53.16 | 0.3533 | 3.43 | 3.43 |
-| ss, 16 | 0 | 55 | 15 | 2.443 | 0.0961 | 0.00849 | 7.111 | 52.99 | 0.3922 | 4.88 | 4.88 |
-| ff, 8 | 11 | 53 | 8 | 5.437 | 0.1652 | 0.01021 | 9.871 | 66.53 | 0.4315 | −2.58 | −2.58 |
-| ff, 10 | 7 | 52 | 8 | 5.288 | 0.1645 | 0.01033 | 9.875 | 66.24 | 0.4288 | −2.60 | −2.60 |
-| ff, 12 | 4 | 51 | 8 | 5.649 | 0.1617 | 0.01040 | 9.784 | 65.67 | 0.4233 | −2.66 | −2.66 |
-| ff, 14 | 2 | 51 | 8 | 5.479 | 0.1581 | 0.01017 | 9.598 | 65.39 | 0.4232 | −2.67 | −2.67 |
-| ff, 16 | 1 | 54 | 9 | 4.386 | 0.1543 | 0.01063 | 9.570 | 63.97 | 0.4368 | −2.26 | −2.26 |
+| N | Band | VPRE code | ICP code | IPROP share | Pump gain (µA a code) | Kp | Ki | Bandwidth (MHz) | Phase margin (deg) | Lock VINT (V) | Pump zero offset (ps) | Static error (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 8 | 9 | 53 | 8 | 4.665 | 0.9534 | 0.1707 | 0.00937 | 9.877 | 68.52 | 0.4091 | 0.79 | 0.79 |
+| tt, 10 | 6 | 53 | 8 | 4.169 | 0.9537 | 0.1693 | 0.00935 | 9.817 | 68.35 | 0.4108 | 0.92 | 0.92 |
+| tt, 12 | 4 | 55 | 8 | 5.162 | 0.9533 | 0.1645 | 0.00891 | 9.575 | 70.07 | 0.4175 | 0.91 | 0.91 |
+| tt, 14 | 2 | 53 | 8 | 3.998 | 0.9534 | 0.1588 | 0.00889 | 9.308 | 67.50 | 0.4110 | 0.81 | 0.81 |
+| tt, 16 | 0 | 50 | 8 | 4.425 | 0.9536 | 0.1490 | 0.00872 | 8.904 | 66.09 | 0.3973 | 0.65 | 0.65 |
+| ss, 8 | 8 | 54 | 14 | 4.084 | 1.4357 | 0.1200 | 0.01015 | 8.377 | 61.17 | 0.3891 | 5.00 | 5.00 |
+| ss, 10 | 5 | 48 | 12 | 3.733 | 1.4024 | 0.1240 | 0.00964 | 8.459 | 58.92 | 0.3672 | 4.61 | 4.61 |
+| ss, 12 | 3 | 48 | 12 | 3.558 | 1.4025 | 0.1170 | 0.00961 | 8.366 | 57.82 | 0.3658 | 4.52 | 4.52 |
+| ss, 14 | 1 | 45 | 12 | 2.305 | 1.4030 | 0.1108 | 0.00921 | 7.828 | 55.34 | 0.3531 | 3.74 | 3.74 |
+| ss, 16 | 0 | 55 | 15 | 3.633 | 1.4656 | 0.0961 | 0.00920 | 7.162 | 58.48 | 0.3919 | 4.54 | 4.54 |
+| ff, 8 | 11 | 53 | 7 | 5.431 | 0.7270 | 0.1651 | 0.01038 | 9.860 | 66.58 | 0.4313 | −2.26 | −2.26 |
+| ff, 10 | 7 | 52 | 7 | 5.796 | 0.7270 | 0.1645 | 0.01051 | 9.868 | 66.30 | 0.4286 | −2.29 | −2.29 |
+| ff, 12 | 4 | 51 | 7 | 5.089 | 0.7270 | 0.1614 | 0.01058 | 9.769 | 65.69 | 0.4230 | −2.33 | −2.33 |
+| ff, 14 | 2 | 51 | 7 | 4.831 | 0.7270 | 0.1578 | 0.01035 | 9.579 | 65.40 | 0.4230 | −2.35 | −2.35 |
+| ff, 16 | 1 | 54 | 8 | 5.193 | 0.6979 | 0.1543 | 0.01055 | 9.493 | 64.44 | 0.4366 | −3.16 | −3.16 |
 
 The static error is DIV minus REF where the model settles in lock. The model holds the leak in
 lock through the pump's zero offset alone (Preset DAC, below), so the static error is that
 offset. The THCP then drives a pulse of Kp times the distance between its zero and the
-pump's in every cycle, and that pulse sets the spur. At 4 GHz the distance is 0.06 ps at tt,
-17.30 ps at ss and −10.90 ps at ff, where the model used to hold −0.61, 13.07 and −7.88 ps.
+pump's in every cycle, and that pulse sets the spur. At 4 GHz the distance is 0.50 ps at tt,
+16.96 ps at ss and −11.80 ps at ff.
 
 The offset falls as the code rises, because part of it is a charge that does not scale with
-the code: at ss the 4 GHz point reads 10.51 ps at code 8 and 4.88 ps at its
+the code: at ss the 4 GHz point reads 9.91 ps at code 8 and 4.54 ps at its
 own code 15, both near 0.39 V. The code-8 figure also comes from a line through ±40 ps, which
 crosses the kink. Because the pump's gain is about 7% higher for a late DIV than for an early
 one, that line reads 1.1 to 1.4 ps low. In the first runs of the per-point decks (commit
 dcc9788, two cycles at each error, same command), the 4 GHz point read −0.12 ps at tt and 3.73 ps
 at ss from the ±40 ps cycles alone, against 1.24 and 4.87 ps with the cycle on time. Across the
-five points at ss (codes 14 and 15, 0.353 to 0.392 V) the offset spans 3.43 to 4.88 ps.
+five points at ss (codes 12 to 15, 0.353 to 0.392 V) the offset spans 3.74 to 5.00 ps.
 
 The model applies the THCP's zero offset at N = 16 at every point, in the same way, as the
 error at which the OTA's output is zero. The one at N = 8, read at that point's own DIV2 lead
@@ -234,18 +239,20 @@ of the 17.3 ps between the zeros of the two paths, or about 0.6 dB of spur, so t
 one THCP figure a corner.
 
 The ICP code is set by the calibration rule, which counts c0 and c1 on one timeline with the
-preset open, so the leak drops out of their difference and the code follows the corner. At ss
-and N = 8 and 16 it reaches the top of the 4-bit code, and Ki at ss and 4 GHz is 0.0085, 7%
-inside its window. Kp at ss falls under its window at every N (0.0961 to 0.1241), lowest at
-N = 16, where the ring's share of IPROP falls to 2.4 near the top of band 0. The share is the
+preset open, so the leak drops out of their difference and the code follows the corner. The
+count sees the pump's DC unit and aims at a Ki of 0.008, so the pump's gain near its zero puts
+the model's Ki at 0.0087 to 0.0106. At ss and N = 16 the code reaches the top of the 4-bit
+code, 15. Kp at ss falls under its window at every N (0.0961 to 0.1240), lowest at N = 16,
+near the top of band 0, which is why Ki at ss must stay near 0.009 for a phase margin of 50°
+on the whole loop (section Gains of the whole transistor loop). The share is the
 pulled run's frequency change over the ring table's slope at the lock VINT. Read from the ring
 current of that run instead, it put Kp 0.01 to 0.02 higher at ss (0.1077 at N = 16), but a THCP
 kick into the transistor ring at ss gave 0.0934 (`doc/failures/loop-ss-model-agreement.md`).
 
 The model's hop is swept over the divider's restart phase from one DIV2 period early to half a
-period late and over ±½ preset code, and the rows take the worst case: settling in 0.360, 0.388
-and 0.284 µs and a shortest period of 97.17%, 97.86% and 97.18% at tt, ss and ff, in each case
-with the restart a whole DIV2 period early or half a period late and the preset half a code off.
+period late and over ±½ preset code, and the rows take the worst case: settling in 0.316, 0.420
+and 0.308 µs and a shortest period of 97.895%, 98.293% and 97.446% at tt, ss and ff, in each
+case with the preset half a code off.
 The hop bench shows the first DIV edge after the release at most 0.22 of a DIV2 period late on
 transistors.
 
@@ -291,6 +298,39 @@ In the loop, the model bench of the CI runs of commits 66ef50c and 92c096f reads
 offset at N = 16 as 1.15 ps at tt, −12.42 ps at ss and 8.64 ps at ff, against 3.92, 1.0 and
 13.34 ps before (section "Loop gains at every point").
 
+## Gains of the whole transistor loop
+
+The phase margin of this loop follows Ki/Kp², so the loop benches also read the gains off the
+whole transistor loop itself. Each fits the sampled dual-path loop,
+e[k+1] = (1 − Kp)(e[k] − z) + z − u[k] with u[k] = u[k−1] + Ki·(e[k] − z), to the run's DIV minus
+REF errors, with the zero z and the first frequency error u[−1] free (`measure.loop_fit`: the
+loop run from the first error and fitted to the rest). The bandwidth and phase margin are those
+of the fitted gains in the textbook sampled loop (`model.textbook_figures`). At 4 GHz the fit
+takes every error of the loop bench's run. At 3.5 GHz, where the model's margin at ss is least,
+the `loop_n14` bench closes the whole tile as the logic's closing state does (preset, counter
+reset and PFD clear released and the loop enabled 100 ps after one REF edge), with the ring's
+start placed by an open run so that the first DIV edge lands 40 ps after its REF edge. The THCP
+has no ramp before the counter's release, so the fit starts at the second error and runs over
+60 of them.
+
+From `signoff sim signoff/tileclk.toml loop` and `loop_n14` at each corner on commit 25fd461,
+schematic, wire_scale 1, beside other jobs:
+
+| Corner, point | ICP code | First error (ps) | Fitted Kp | Fitted Ki | Model's Kp, Ki | Fit rms (ps) | Bandwidth (MHz) | Phase margin (deg) |
+|---|---|---|---|---|---|---|---|---|
+| tt, 16 | 8 | 99.73 | 0.1465 | 0.00837 | 0.1490, 0.00872 | 0.203 | 8.725 | 66.28 |
+| tt, 14 | 8 | 39.59 | 0.1415 | 0.00845 | 0.1593, 0.00889 | 0.065 | 8.567 | 65.14 |
+| ss, 16 | 15 | 99.68 | 0.1006 | 0.00928 | 0.0961, 0.00920 | 0.139 | 7.522 | 51.79 |
+| ss, 14 | 12 | 39.69 | 0.1089 | 0.00927 | 0.1093, 0.00921 | 0.258 | 7.749 | 54.72 |
+| ff, 16 | 8 | 99.62 | 0.1664 | 0.01287 | 0.1543, 0.01055 | 0.192 | 10.520 | 62.94 |
+| ff, 14 | 7 | 39.13 | 0.1554 | 0.00945 | 0.1569, 0.01035 | 0.217 | 9.323 | 66.00 |
+
+At ff and 4 GHz the fitted Ki lies above the window's 0.012 and 22% above the model's, and it
+stands in `signoff/pending` (`loop_ki_ff`). Before the pump unit and the calibration constant
+changed (commit b47740b, same commands), ss read 50.42° at N = 16 (Ki 0.00994 at code 15) and
+50.26° at N = 14 (Ki 0.01177 at code 14), and a run at N = 14 whose ring was started anywhere,
+so that it closed 345 ps early, read 48.46° (`doc/failures/loop-phase-margin-ss.md`).
+
 ## Loop at 4 GHz
 
 The loop bench (`benches/loop.py`) runs the whole top level on transistors at 4 GHz, started
@@ -323,6 +363,7 @@ Every figure is read on that one run:
 | power | supply current times VDD, averaged over the settled window |
 | model error | the model from the code's VINT and the run's own first error (`model.transient`, with the THCP's first kick, because the loop closes on the second DIV edge after the divider's release), against the run's first 60 cycles, as a share of that first error |
 | static error | the model's settled error, 1000 cycles after a start in lock with no step (`model.phase_step`), against the run's mean error over its settled window |
+| loop gains | Kp and Ki of the sampled dual-path loop fitted to every error of the run, and the bandwidth and phase margin they give (section Gains of the whole transistor loop) |
 
 The count of ring cycles in each DIV period and the sign of each path's correction are read
 on the same run. The integral path is the VINT change over each cycle against that cycle's
@@ -564,8 +605,9 @@ spurs of −60.2, −56.2 and −44.6 dBc and 0.59, 0.71 and 1.56 ps of DJ.
 
 Mismatch is drawn as one threshold shift an instance, whatever its size, and 15 mV on a bottom
 device moves its leg by 21 to 28%, so every current-setting bottom device of the pump is built
-from one unit, bit 0's 2-fin device. Bit k holds 2^k units in each direction, and the reference,
-mirror and NMOS diode legs each hold five units and a one-fin half unit. The cascode tops, the
+from one unit, bit 0's 2-fin device. Bit k holds 2^k units in each direction, the reference leg
+six units and the mirror and NMOS diode legs five units and a one-fin half unit each, so the unit
+is 5/6 of the reference leg's 5 µA at tt (section Gains of the whole transistor loop). The cascode tops, the
 switches and the code devices stay one instance a leg. Each UP and DN switch is split in two
 halves whose middle is pulled to the far rail while the switch is off, which stops the leak on
 CINT of an idle pump (see Preset DAC). In lock an unused leg's switch still follows UP or DN, and
@@ -574,7 +616,8 @@ the leak at code 1 is 2.3 to 44.6 nA in size at the ends of the VINT window. The
 of the pump alone, because source stepping through the whole tile did not find them
 (`doc/failures/cp-cells-bias-lines-held.md`, `cp-leg-holds-vint.md`).
 
-The pump bench (`signoff sim signoff/tileclk.toml pump --corner X`, schematic, outside CI) reads
+The figures below predate the six-unit reference leg, whose unit is 8% smaller, and the pump
+bench was not run again after it. The pump bench (`signoff sim signoff/tileclk.toml pump --corner X`, schematic, outside CI) reads
 the PFD-and-pump zero offset at code 8 and VINT 0.325 V from a short PFD-driven run with errors of
 −150 to +150 ps. Mismatch is `delvtrand` on every transistor of cp (seed k) and pfd (seed 100 + k),
 normal with 15 mV sigma, seeds 1 to 10. The rows as built are from commit 8e33ee1, with the dummies
