@@ -43,7 +43,7 @@ signoff:
 
 # every row bench of CI and the block benches at doubled wire loads, then doc/margins.md
 # -j 4 leaves half the machine to other jobs; the loop and hop benches take about 25 CPU minutes a corner
-MARGIN_BENCHES = loop hop pump model mismatch logic osc vpre bias thcp enable divider buffers
+MARGIN_BENCHES = loop loop_n14 hop pump model mismatch logic osc vpre bias thcp enable divider buffers
 MARGINS = build/margins
 margins:
 	@mkdir -p build

@@ -54,47 +54,47 @@ only.
 | band_overlap | ≥ 10 % | ss, 100 °C | schematic | 0.15 fF a net | 78.06 % | 68.06 | 78.21 % (68.21), make margins on 3c0638a | osc bench |
 | band_overlap | ≥ 10 % | ff, 0 °C | schematic | 0.15 fF a net | 95.03 % | 85.03 | 95.16 % (85.16), make margins on 3c0638a | osc bench |
 | band_overlap | ≥ 10 % | ff, 100 °C | schematic | 0.15 fF a net | 92.89 % | 82.89 | not run at this temperature | osc bench |
-| lock_typical | ≤ 300 ns | tt | schematic | 0.15 fF a net | 145.0 ns | 155.0 | 149.00 ns (151.00), make margins on 3c0638a | loop bench, whole transistor loop |
-| lock | ≤ 300 ns | tt | schematic | 0.15 fF a net | 145.0 ns | 155.0 | 149.00 ns (151.00), make margins on 3c0638a | loop bench, whole transistor loop |
-| lock | ≤ 300 ns | ss | schematic | 0.15 fF a net | 149.0 ns | 151.0 | no value: loop bench: no band reaches 4 GHz at the upper inner preset, make margins on 3c0638a | loop bench, whole transistor loop |
-| lock | ≤ 300 ns | ff | schematic | 0.15 fF a net | 61.0 ns | 239.0 | 173.00 ns (127.00), make margins on 3c0638a | loop bench, whole transistor loop |
-| spur | ≤ -35 dBc | tt | schematic | 0.15 fF a net | −56.52 dBc | 21.52 | −50.73 dBc (15.73), make margins on 3c0638a | loop bench, whole transistor loop |
-| spur | ≤ -35 dBc | ss | schematic | 0.15 fF a net | −45.93 dBc | 10.93 | no value: loop bench: no band reaches 4 GHz at the upper inner preset, make margins on 3c0638a | loop bench, whole transistor loop |
-| spur | ≤ -35 dBc | ff | schematic | 0.15 fF a net | −49.2 dBc | 14.2 | −53.81 dBc (18.81), make margins on 3c0638a | loop bench, whole transistor loop |
-| spur_stretch (stretch) | ≤ -40 dBc | tt | schematic | 0.15 fF a net | −56.52 dBc | 16.52 | −50.73 dBc (10.73), make margins on 3c0638a | loop bench, whole transistor loop |
-| spur_stretch (stretch) | ≤ -40 dBc | ss | schematic | 0.15 fF a net | −45.93 dBc | 5.93 | no value: loop bench: no band reaches 4 GHz at the upper inner preset, make margins on 3c0638a | loop bench, whole transistor loop |
-| spur_stretch (stretch) | ≤ -40 dBc | ff | schematic | 0.15 fF a net | −49.2 dBc | 9.2 | −53.81 dBc (13.81), make margins on 3c0638a | loop bench, whole transistor loop |
-| dj | ≤ 6 ps | tt | schematic | 0.15 fF a net | 0.271 ps | 5.729 | 0.530 ps (5.470), make margins on 3c0638a | loop bench, whole transistor loop |
-| dj | ≤ 6 ps | ss | schematic | 0.15 fF a net | 0.856 ps | 5.144 | no value: loop bench: no band reaches 4 GHz at the upper inner preset, make margins on 3c0638a | loop bench, whole transistor loop |
-| dj | ≤ 6 ps | ff | schematic | 0.15 fF a net | 0.69 ps | 5.31 | 0.421 ps (5.579), make margins on 3c0638a | loop bench, whole transistor loop |
-| power | ≤ 12 mW | tt | schematic | 0.15 fF a net | 2.4499 mW | 9.5501 | 2.4754 mW (9.5246), make margins on 3c0638a | loop bench, whole transistor loop |
-| model_agreement | ≤ 20 % | tt | model against schematic | 0.15 fF a net | 8.28 % | 11.72 | 7.93 % (12.07), make margins on 3c0638a | loop bench |
-| model_agreement | ≤ 20 % | ss | model against schematic | 0.15 fF a net | 44.73 % | −24.73 | no value: loop bench: no band reaches 4 GHz at the upper inner preset, make margins on 3c0638a | loop bench |
-| model_agreement | ≤ 20 % | ff | model against schematic | 0.15 fF a net | 2.99 % | 17.01 | 9.08 % (10.92), make margins on 3c0638a | loop bench |
-| rj | ≤ 5 ps | tt | model | 0.15 fF a net | 3.3723 ps | 1.6277 | 3.3838 ps (1.6162), 01179b2 | model bench |
-| rj | ≤ 5 ps | ss | model | 0.15 fF a net | 2.7576 ps | 2.2424 | no value: model bench failed: no band reaches 4 GHz at the upper inner preset, make margins on 3c0638a | model bench |
-| rj | ≤ 5 ps | ff | model | 0.15 fF a net | 3.3894 ps | 1.6106 | 3.4332 ps (1.5668), 01179b2 | model bench |
-| bw_low | ≥ 5 MHz | tt | model | 0.15 fF a net | 9.338 MHz | 4.338 | 9.131 MHz (4.131), 01179b2 | model bench |
-| bw_low | ≥ 5 MHz | ss | model | 0.15 fF a net | 6.969 MHz | 1.969 | no value: model bench failed: no band reaches 4 GHz at the upper inner preset, make margins on 3c0638a | model bench |
-| bw_low | ≥ 5 MHz | ff | model | 0.15 fF a net | 9.572 MHz | 4.572 | 9.059 MHz (4.059), 01179b2 | model bench |
-| bw_high | ≤ 12 MHz | tt | model | 0.15 fF a net | 10.053 MHz | 1.947 | 9.829 MHz (2.171), 01179b2 | model bench |
-| bw_high | ≤ 12 MHz | ss | model | 0.15 fF a net | 8.791 MHz | 3.209 | no value: model bench failed: no band reaches 4 GHz at the upper inner preset, make margins on 3c0638a | model bench |
-| bw_high | ≤ 12 MHz | ff | model | 0.15 fF a net | 9.876 MHz | 2.124 | 9.643 MHz (2.357), 01179b2 | model bench |
-| phase_margin | ≥ 50 deg | tt | model | 0.15 fF a net | 63.09 deg | 13.09 | 62.19 deg (12.19), 01179b2 | model bench |
-| phase_margin | ≥ 50 deg | ss | model | 0.15 fF a net | 53.08 deg | 3.08 | no value: model bench failed: no band reaches 4 GHz at the upper inner preset, make margins on 3c0638a | model bench |
-| phase_margin | ≥ 50 deg | ff | model | 0.15 fF a net | 63.98 deg | 13.98 | 64.35 deg (14.35), 01179b2 | model bench |
-| hop_settle | ≤ 2 us | tt | model | 0.15 fF a net | 0.328 us | 1.672 | 0.292 us (1.708), 01179b2 | model bench |
-| hop_settle | ≤ 2 us | ss | model | 0.15 fF a net | 0.396 us | 1.604 | no value: model bench failed: no band reaches 4 GHz at the upper inner preset, make margins on 3c0638a | model bench |
-| hop_settle | ≤ 2 us | ff | model | 0.15 fF a net | 0.296 us | 1.704 | 0.348 us (1.652), 01179b2 | model bench |
-| hop_period | ≥ 95 % | tt | model | 0.15 fF a net | 97.876 % | 2.876 | 97.443 % (2.443), 01179b2 | model bench |
-| hop_period | ≥ 95 % | ss | model | 0.15 fF a net | 98.278 % | 3.278 | no value: model bench failed: no band reaches 4 GHz at the upper inner preset, make margins on 3c0638a | model bench |
-| hop_period | ≥ 95 % | ff | model | 0.15 fF a net | 97.431 % | 2.431 | 97.539 % (2.539), 01179b2 | model bench |
-| spur_mismatch | ≤ -35 dBc | tt | model on schematic offsets | 0.15 fF a net | −44.9 dBc | 9.9 | −43.71 dBc (8.71), make margins on 3c0638a | mismatch bench, ten seeds |
-| spur_mismatch | ≤ -35 dBc | ss | model on schematic offsets | 0.15 fF a net | −35.53 dBc | 0.53 | no value: mismatch bench failed: no band reaches 4 GHz at the upper inner preset, make margins on 3c0638a | mismatch bench, ten seeds |
-| spur_mismatch | ≤ -35 dBc | ff | model on schematic offsets | 0.15 fF a net | −41.86 dBc | 6.86 | −42.34 dBc (7.34), make margins on 3c0638a | mismatch bench, ten seeds |
-| dj_mismatch | ≤ 6 ps | tt | model on schematic offsets | 0.15 fF a net | 1.024 ps | 4.976 | 1.168 ps (4.832), make margins on 3c0638a | mismatch bench, ten seeds |
-| dj_mismatch | ≤ 6 ps | ss | model on schematic offsets | 0.15 fF a net | 2.981 ps | 3.019 | no value: mismatch bench failed: no band reaches 4 GHz at the upper inner preset, make margins on 3c0638a | mismatch bench, ten seeds |
-| dj_mismatch | ≤ 6 ps | ff | model on schematic offsets | 0.15 fF a net | 1.466 ps | 4.534 | 1.382 ps (4.618), make margins on 3c0638a | mismatch bench, ten seeds |
+| lock_typical | ≤ 300 ns | tt | schematic | 0.15 fF a net | 173.0 ns | 127.0 | 149.00 ns (151.00), make margins on 3c0638a | loop bench, whole transistor loop |
+| lock | ≤ 300 ns | tt | schematic | 0.15 fF a net | 173.0 ns | 127.0 | 149.00 ns (151.00), make margins on 3c0638a | loop bench, whole transistor loop |
+| lock | ≤ 300 ns | ss | schematic | 0.15 fF a net | 153.0 ns | 147.0 | no value: loop bench: no band reaches 4 GHz at the upper inner preset, make margins on 3c0638a | loop bench, whole transistor loop |
+| lock | ≤ 300 ns | ff | schematic | 0.15 fF a net | 69.0 ns | 231.0 | 173.00 ns (127.00), make margins on 3c0638a | loop bench, whole transistor loop |
+| spur | ≤ -35 dBc | tt | schematic | 0.15 fF a net | −59.94 dBc | 24.94 | −50.73 dBc (15.73), make margins on 3c0638a | loop bench, whole transistor loop |
+| spur | ≤ -35 dBc | ss | schematic | 0.15 fF a net | −46.44 dBc | 11.44 | no value: loop bench: no band reaches 4 GHz at the upper inner preset, make margins on 3c0638a | loop bench, whole transistor loop |
+| spur | ≤ -35 dBc | ff | schematic | 0.15 fF a net | −48.15 dBc | 13.15 | −53.81 dBc (18.81), make margins on 3c0638a | loop bench, whole transistor loop |
+| spur_stretch (stretch) | ≤ -40 dBc | tt | schematic | 0.15 fF a net | −59.94 dBc | 19.94 | −50.73 dBc (10.73), make margins on 3c0638a | loop bench, whole transistor loop |
+| spur_stretch (stretch) | ≤ -40 dBc | ss | schematic | 0.15 fF a net | −46.44 dBc | 6.44 | no value: loop bench: no band reaches 4 GHz at the upper inner preset, make margins on 3c0638a | loop bench, whole transistor loop |
+| spur_stretch (stretch) | ≤ -40 dBc | ff | schematic | 0.15 fF a net | −48.15 dBc | 8.15 | −53.81 dBc (13.81), make margins on 3c0638a | loop bench, whole transistor loop |
+| dj | ≤ 6 ps | tt | schematic | 0.15 fF a net | 0.16 ps | 5.84 | 0.530 ps (5.470), make margins on 3c0638a | loop bench, whole transistor loop |
+| dj | ≤ 6 ps | ss | schematic | 0.15 fF a net | 0.823 ps | 5.177 | no value: loop bench: no band reaches 4 GHz at the upper inner preset, make margins on 3c0638a | loop bench, whole transistor loop |
+| dj | ≤ 6 ps | ff | schematic | 0.15 fF a net | 0.762 ps | 5.238 | 0.421 ps (5.579), make margins on 3c0638a | loop bench, whole transistor loop |
+| power | ≤ 12 mW | tt | schematic | 0.15 fF a net | 2.4495 mW | 9.5505 | 2.4754 mW (9.5246), make margins on 3c0638a | loop bench, whole transistor loop |
+| model_agreement | ≤ 20 % | tt | model against schematic | 0.15 fF a net | 9.45 % | 10.55 | 7.93 % (12.07), make margins on 3c0638a | loop bench |
+| model_agreement | ≤ 20 % | ss | model against schematic | 0.15 fF a net | 45.8 % | −25.8 | no value: loop bench: no band reaches 4 GHz at the upper inner preset, make margins on 3c0638a | loop bench |
+| model_agreement | ≤ 20 % | ff | model against schematic | 0.15 fF a net | 3.05 % | 16.95 | 9.08 % (10.92), make margins on 3c0638a | loop bench |
+| rj | ≤ 5 ps | tt | model | 0.15 fF a net | 3.382 ps | 1.618 | 3.3838 ps (1.6162), 01179b2 | model bench |
+| rj | ≤ 5 ps | ss | model | 0.15 fF a net | 2.752 ps | 2.248 | no value: model bench failed: no band reaches 4 GHz at the upper inner preset, make margins on 3c0638a | model bench |
+| rj | ≤ 5 ps | ff | model | 0.15 fF a net | 3.3888 ps | 1.6112 | 3.4332 ps (1.5668), 01179b2 | model bench |
+| bw_low | ≥ 5 MHz | tt | model | 0.15 fF a net | 8.904 MHz | 3.904 | 9.131 MHz (4.131), 01179b2 | model bench |
+| bw_low | ≥ 5 MHz | ss | model | 0.15 fF a net | 7.162 MHz | 2.162 | no value: model bench failed: no band reaches 4 GHz at the upper inner preset, make margins on 3c0638a | model bench |
+| bw_low | ≥ 5 MHz | ff | model | 0.15 fF a net | 9.493 MHz | 4.493 | 9.059 MHz (4.059), 01179b2 | model bench |
+| bw_high | ≤ 12 MHz | tt | model | 0.15 fF a net | 9.877 MHz | 2.123 | 9.829 MHz (2.171), 01179b2 | model bench |
+| bw_high | ≤ 12 MHz | ss | model | 0.15 fF a net | 8.459 MHz | 3.541 | no value: model bench failed: no band reaches 4 GHz at the upper inner preset, make margins on 3c0638a | model bench |
+| bw_high | ≤ 12 MHz | ff | model | 0.15 fF a net | 9.868 MHz | 2.132 | 9.643 MHz (2.357), 01179b2 | model bench |
+| phase_margin | ≥ 50 deg | tt | model | 0.15 fF a net | 66.09 deg | 16.09 | 62.19 deg (12.19), 01179b2 | model bench |
+| phase_margin | ≥ 50 deg | ss | model | 0.15 fF a net | 55.34 deg | 5.34 | no value: model bench failed: no band reaches 4 GHz at the upper inner preset, make margins on 3c0638a | model bench |
+| phase_margin | ≥ 50 deg | ff | model | 0.15 fF a net | 64.44 deg | 14.44 | 64.35 deg (14.35), 01179b2 | model bench |
+| hop_settle | ≤ 2 us | tt | model | 0.15 fF a net | 0.316 us | 1.684 | 0.292 us (1.708), 01179b2 | model bench |
+| hop_settle | ≤ 2 us | ss | model | 0.15 fF a net | 0.42 us | 1.58 | no value: model bench failed: no band reaches 4 GHz at the upper inner preset, make margins on 3c0638a | model bench |
+| hop_settle | ≤ 2 us | ff | model | 0.15 fF a net | 0.308 us | 1.692 | 0.348 us (1.652), 01179b2 | model bench |
+| hop_period | ≥ 95 % | tt | model | 0.15 fF a net | 97.895 % | 2.895 | 97.443 % (2.443), 01179b2 | model bench |
+| hop_period | ≥ 95 % | ss | model | 0.15 fF a net | 98.293 % | 3.293 | no value: model bench failed: no band reaches 4 GHz at the upper inner preset, make margins on 3c0638a | model bench |
+| hop_period | ≥ 95 % | ff | model | 0.15 fF a net | 97.446 % | 2.446 | 97.539 % (2.539), 01179b2 | model bench |
+| spur_mismatch | ≤ -35 dBc | tt | model on schematic offsets | 0.15 fF a net | −44.98 dBc | 9.98 | −43.71 dBc (8.71), make margins on 3c0638a | mismatch bench, ten seeds |
+| spur_mismatch | ≤ -35 dBc | ss | model on schematic offsets | 0.15 fF a net | −35.58 dBc | 0.58 | no value: mismatch bench failed: no band reaches 4 GHz at the upper inner preset, make margins on 3c0638a | mismatch bench, ten seeds |
+| spur_mismatch | ≤ -35 dBc | ff | model on schematic offsets | 0.15 fF a net | −40.98 dBc | 5.98 | −42.34 dBc (7.34), make margins on 3c0638a | mismatch bench, ten seeds |
+| dj_mismatch | ≤ 6 ps | tt | model on schematic offsets | 0.15 fF a net | 1.015 ps | 4.985 | 1.168 ps (4.832), make margins on 3c0638a | mismatch bench, ten seeds |
+| dj_mismatch | ≤ 6 ps | ss | model on schematic offsets | 0.15 fF a net | 2.964 ps | 3.036 | no value: mismatch bench failed: no band reaches 4 GHz at the upper inner preset, make margins on 3c0638a | mismatch bench, ten seeds |
+| dj_mismatch | ≤ 6 ps | ff | model on schematic offsets | 0.15 fF a net | 1.621 ps | 4.379 | 1.382 ps (4.618), make margins on 3c0638a | mismatch bench, ten seeds |
 | bias_start | ≤ 3000 ns | tt | schematic | 0.15 fF a net | 372.9 ns | 2627.1 | 372.8 ns (2627.2), make margins on 3c0638a | bias bench |
 | bias_start | ≤ 3000 ns | ss | schematic | 0.15 fF a net | 510.7 ns | 2489.3 | 510.6 ns (2489.4), make margins on 3c0638a | bias bench |
 | bias_start | ≤ 3000 ns | ff | schematic | 0.15 fF a net | 255.7 ns | 2744.3 | 255.7 ns (2744.3), make margins on 3c0638a | bias bench |
@@ -102,49 +102,67 @@ only.
 | logic_cases | ≥ 8 | none, RTL | RTL and model | 0.15 fF a net in the blocks | 20.0 | 12.0 | 20 (12), make margins on 3c0638a | logic bench, RTL around the model |
 | reset_test | ≤ 0 | none, RTL | RTL and model | 0.15 fF a net in the blocks | 0.0 | 0.0 | 0 (0), make margins on 3c0638a | logic bench, RTL around the model |
 | route_clean | ≤ 0 | the flow's slow and fast libraries | routed logic | the router's own parasitics | 0.0 | 0.0 | the layout is unchanged by wire loads | flow bench, stock OpenROAD flow on the RTL, routed and extracted |
-| setup_slow | ≥ 0 ns | the flow's slow and fast libraries | routed logic | the router's own parasitics | 0.6209 ns | 0.6209 | 0.5801 ns (0.5801), make flow-2x on 9d50bfa | flow bench, stock OpenROAD flow on the RTL, routed and extracted |
-| hold_slow | ≥ 0 ns | the flow's slow and fast libraries | routed logic | the router's own parasitics | 0.0503 ns | 0.0503 | 0.0506 ns (0.0506), make flow-2x on 9d50bfa | flow bench, stock OpenROAD flow on the RTL, routed and extracted |
-| setup_fast | ≥ 0 ns | the flow's slow and fast libraries | routed logic | the router's own parasitics | 1.0472 ns | 1.0472 | 1.0352 ns (1.0352), make flow-2x on 9d50bfa | flow bench, stock OpenROAD flow on the RTL, routed and extracted |
-| hold_fast | ≥ 0 ns | the flow's slow and fast libraries | routed logic | the router's own parasitics | 0.0219 ns | 0.0219 | 0.0217 ns (0.0217), make flow-2x on 9d50bfa | flow bench, stock OpenROAD flow on the RTL, routed and extracted |
+| setup_slow | ≥ 0 ns | the flow's slow and fast libraries | routed logic | the router's own parasitics | 0.6261 ns | 0.6261 | 0.5801 ns (0.5801), make flow-2x on 9d50bfa | flow bench, stock OpenROAD flow on the RTL, routed and extracted |
+| hold_slow | ≥ 0 ns | the flow's slow and fast libraries | routed logic | the router's own parasitics | 0.0489 ns | 0.0489 | 0.0506 ns (0.0506), make flow-2x on 9d50bfa | flow bench, stock OpenROAD flow on the RTL, routed and extracted |
+| setup_fast | ≥ 0 ns | the flow's slow and fast libraries | routed logic | the router's own parasitics | 1.0464 ns | 1.0464 | 1.0352 ns (1.0352), make flow-2x on 9d50bfa | flow bench, stock OpenROAD flow on the RTL, routed and extracted |
+| hold_fast | ≥ 0 ns | the flow's slow and fast libraries | routed logic | the router's own parasitics | 0.0206 ns | 0.0206 | 0.0217 ns (0.0217), make flow-2x on 9d50bfa | flow bench, stock OpenROAD flow on the RTL, routed and extracted |
 | latch_recovery | ≤ 5 ns | tt | schematic | 0.15 fF a net | 1.7041 ns | 3.2959 | 1.6461 ns (3.3539), make margins on 3c0638a | osc bench |
 | latch_recovery | ≤ 5 ns | ss | schematic | 0.15 fF a net | 1.3818 ns | 3.6182 | 1.3495 ns (3.6505), make margins on 3c0638a | osc bench |
 | latch_recovery | ≤ 5 ns | ff | schematic | 0.15 fF a net | 2.1945 ns | 2.8055 | 2.1127 ns (2.8873), make margins on 3c0638a | osc bench |
-| reach_high | ≥ 4.2 GHz | tt | schematic | 0.15 fF a net | 4.2495 GHz | 0.0495 | 4.2098 GHz (0.0098), make margins on 3c0638a | osc bench |
+| reach_high | ≥ 4.2 GHz | tt | schematic | 0.15 fF a net | 4.2497 GHz | 0.0497 | 4.2098 GHz (0.0098), make margins on 3c0638a | osc bench |
 | reach_high | ≥ 4.2 GHz | ss | schematic | 0.15 fF a net | 4.0002 GHz | −0.1998 | 3.9625 GHz (−0.2375), make margins on 3c0638a | osc bench |
-| reach_high | ≥ 4.2 GHz | ff | schematic | 0.15 fF a net | 4.4214 GHz | 0.2214 | 4.3801 GHz (0.1801), make margins on 3c0638a | osc bench |
+| reach_high | ≥ 4.2 GHz | ff | schematic | 0.15 fF a net | 4.4216 GHz | 0.2216 | 4.3801 GHz (0.1801), make margins on 3c0638a | osc bench |
 | reach_low | ≤ 1.9 GHz | tt | schematic | 0.15 fF a net | 0.7816 GHz | 1.1184 | 0.7807 GHz (1.1193), make margins on 3c0638a | osc bench |
 | reach_low | ≤ 1.9 GHz | ss | schematic | 0.15 fF a net | 0.9352 GHz | 0.9648 | 0.9341 GHz (0.9659), make margins on 3c0638a | osc bench |
 | reach_low | ≤ 1.9 GHz | ff | schematic | 0.15 fF a net | 0.6422 GHz | 1.2578 | 0.6408 GHz (1.2592), make margins on 3c0638a | osc bench |
 | div2_tracking | ≤ 0.5 % | tt | schematic | 0.15 fF a net | 0.107 % | 0.393 | 0.086 % (0.414), make margins on 3c0638a | osc bench |
 | div2_tracking | ≤ 0.5 % | ss | schematic | 0.15 fF a net | 0.039 % | 0.461 | 0.035 % (0.465), make margins on 3c0638a | osc bench |
 | div2_tracking | ≤ 0.5 % | ff | schematic | 0.15 fF a net | 0.039 % | 0.461 | 0.031 % (0.469), make margins on 3c0638a | osc bench |
-| vpre_settling | ≤ 0.5 LSB | tt | schematic | 0.15 fF a net | 0.0189 LSB | 0.4811 | 0.0197 LSB (0.4803), make margins on 3c0638a | vpre bench |
+| vpre_settling | ≤ 0.5 LSB | tt | schematic | 0.15 fF a net | 0.0191 LSB | 0.4809 | 0.0197 LSB (0.4803), make margins on 3c0638a | vpre bench |
 | vpre_settling | ≤ 0.5 LSB | ss | schematic | 0.15 fF a net | 0.3302 LSB | 0.1698 | 0.3313 LSB (0.1687), make margins on 3c0638a | vpre bench |
-| vpre_settling | ≤ 0.5 LSB | ff | schematic | 0.15 fF a net | 0.0015 LSB | 0.4985 | 0.0018 LSB (0.4982), make margins on 3c0638a | vpre bench |
+| vpre_settling | ≤ 0.5 LSB | ff | schematic | 0.15 fF a net | 0.0016 LSB | 0.4984 | 0.0018 LSB (0.4982), make margins on 3c0638a | vpre bench |
 | vpre_monotonic | ≥ 0.5 LSB | tt | schematic | 0.15 fF a net | 0.9947 LSB | 0.4947 | 0.9947 LSB (0.4947), make margins on 3c0638a | vpre bench |
 | vpre_monotonic | ≥ 0.5 LSB | ss | schematic | 0.15 fF a net | 0.9955 LSB | 0.4955 | 0.9955 LSB (0.4955), make margins on 3c0638a | vpre bench |
 | vpre_monotonic | ≥ 0.5 LSB | ff | schematic | 0.15 fF a net | 0.9938 LSB | 0.4938 | 0.9938 LSB (0.4938), make margins on 3c0638a | vpre bench |
-| vint_leak | ≤ 1 nA | tt | schematic | 0.15 fF a net | 16.596 nA | −15.596 | 17.008 nA (−16.008), make margins on 3c0638a | vpre bench |
-| vint_leak | ≤ 1 nA | ss | schematic | 0.15 fF a net | 44.636 nA | −43.636 | 69.068 nA (−68.068), make margins on 3c0638a | vpre bench |
-| vint_leak | ≤ 1 nA | ff | schematic | 0.15 fF a net | 8.392 nA | −7.392 | 8.628 nA (−7.628), make margins on 3c0638a | vpre bench |
+| vint_leak | ≤ 1 nA | tt | schematic | 0.15 fF a net | 14.468 nA | −13.468 | 17.008 nA (−16.008), make margins on 3c0638a | vpre bench |
+| vint_leak | ≤ 1 nA | ss | schematic | 0.15 fF a net | 44.331 nA | −43.331 | 69.068 nA (−68.068), make margins on 3c0638a | vpre bench |
+| vint_leak | ≤ 1 nA | ff | schematic | 0.15 fF a net | 7.495 nA | −6.495 | 8.628 nA (−7.628), make margins on 3c0638a | vpre bench |
 | kp_low | ≥ 0.127 | tt | model | 0.15 fF a net | 0.149 | 0.022 | 0.1439 (0.0169), 01179b2 | model bench |
 | kp_low | ≥ 0.127 | ss | model | 0.15 fF a net | 0.0961 | −0.0309 | no value: model bench failed: no band reaches 4 GHz at the upper inner preset, make margins on 3c0638a | model bench |
 | kp_low | ≥ 0.127 | ff | model | 0.15 fF a net | 0.1543 | 0.0273 | 0.1486 (0.0216), 01179b2 | model bench |
 | kp_high | ≤ 0.183 | tt | model | 0.15 fF a net | 0.1707 | 0.0123 | 0.1653 (0.0177), 01179b2 | model bench |
 | kp_high | ≤ 0.183 | ss | model | 0.15 fF a net | 0.124 | 0.059 | no value: model bench failed: no band reaches 4 GHz at the upper inner preset, make margins on 3c0638a | model bench |
 | kp_high | ≤ 0.183 | ff | model | 0.15 fF a net | 0.1651 | 0.0179 | 0.1591 (0.0239), 01179b2 | model bench |
-| ki_low | ≥ 0.008 | tt | model | 0.15 fF a net | 0.00963 | 0.00163 | 0.00951 (0.00151), 01179b2 | model bench |
-| ki_low | ≥ 0.008 | ss | model | 0.15 fF a net | 0.00848 | 0.00048 | no value: model bench failed: no band reaches 4 GHz at the upper inner preset, make margins on 3c0638a | model bench |
-| ki_low | ≥ 0.008 | ff | model | 0.15 fF a net | 0.01017 | 0.00217 | 0.00938 (0.00138), 01179b2 | model bench |
-| ki_high | ≤ 0.012 | tt | model | 0.15 fF a net | 0.01068 | 0.00132 | 0.01057 (0.00143), 01179b2 | model bench |
-| ki_high | ≤ 0.012 | ss | model | 0.15 fF a net | 0.01083 | 0.00117 | no value: model bench failed: no band reaches 4 GHz at the upper inner preset, make margins on 3c0638a | model bench |
-| ki_high | ≤ 0.012 | ff | model | 0.15 fF a net | 0.01063 | 0.00137 | 0.01034 (0.00166), 01179b2 | model bench |
-| static_error | ≤ 2 ps | tt | model against schematic | 0.15 fF a net | 1.35 ps | 0.65 | 2.592 ps (−0.592), make margins on 3c0638a | loop bench |
-| static_error | ≤ 2 ps | ss | model against schematic | 0.15 fF a net | 1.852 ps | 0.148 | no value: loop bench: no band reaches 4 GHz at the upper inner preset, make margins on 3c0638a | loop bench |
-| static_error | ≤ 2 ps | ff | model against schematic | 0.15 fF a net | 1.412 ps | 0.588 | 3.635 ps (−1.635), make margins on 3c0638a | loop bench |
-| hop_period_transistor | ≥ 95 % | tt | schematic | 0.15 fF a net | 99.847 % | 4.847 | 99.369 % (4.369), make margins on 3c0638a | hop bench, whole tile through the hops |
-| hop_period_transistor | ≥ 95 % | ss | schematic | 0.15 fF a net | 99.37 % | 4.37 | no value: hop bench failed: no band reaches 4 GHz at the upper inner preset, make margins on 3c0638a | hop bench, whole tile through the hops |
-| hop_period_transistor | ≥ 95 % | ff | schematic | 0.15 fF a net | 99.686 % | 4.686 | 99.478 % (4.478), make margins on 3c0638a | hop bench, whole tile through the hops |
+| ki_low | ≥ 0.008 | tt | model | 0.15 fF a net | 0.00872 | 0.00072 | 0.00951 (0.00151), 01179b2 | model bench |
+| ki_low | ≥ 0.008 | ss | model | 0.15 fF a net | 0.0092 | 0.0012 | no value: model bench failed: no band reaches 4 GHz at the upper inner preset, make margins on 3c0638a | model bench |
+| ki_low | ≥ 0.008 | ff | model | 0.15 fF a net | 0.01035 | 0.00235 | 0.00938 (0.00138), 01179b2 | model bench |
+| ki_high | ≤ 0.012 | tt | model | 0.15 fF a net | 0.00937 | 0.00263 | 0.01057 (0.00143), 01179b2 | model bench |
+| ki_high | ≤ 0.012 | ss | model | 0.15 fF a net | 0.01015 | 0.00185 | no value: model bench failed: no band reaches 4 GHz at the upper inner preset, make margins on 3c0638a | model bench |
+| ki_high | ≤ 0.012 | ff | model | 0.15 fF a net | 0.01058 | 0.00142 | 0.01034 (0.00166), 01179b2 | model bench |
+| loop_bw_low | ≥ 5 MHz | tt | fit to schematic | 0.15 fF a net | 8.725 MHz | 3.725 | no value | loop bench, sampled loop with the gains fitted to the whole transistor loop |
+| loop_bw_low | ≥ 5 MHz | ss | fit to schematic | 0.15 fF a net | 7.522 MHz | 2.522 | no value | loop bench, sampled loop with the gains fitted to the whole transistor loop |
+| loop_bw_low | ≥ 5 MHz | ff | fit to schematic | 0.15 fF a net | 10.52 MHz | 5.52 | no value | loop bench, sampled loop with the gains fitted to the whole transistor loop |
+| loop_bw_high | ≤ 12 MHz | tt | fit to schematic | 0.15 fF a net | 8.725 MHz | 3.275 | no value | loop bench, sampled loop with the gains fitted to the whole transistor loop |
+| loop_bw_high | ≤ 12 MHz | ss | fit to schematic | 0.15 fF a net | 7.522 MHz | 4.478 | no value | loop bench, sampled loop with the gains fitted to the whole transistor loop |
+| loop_bw_high | ≤ 12 MHz | ff | fit to schematic | 0.15 fF a net | 10.52 MHz | 1.48 | no value | loop bench, sampled loop with the gains fitted to the whole transistor loop |
+| loop_phase_margin | ≥ 50 deg | tt | fit to schematic | 0.15 fF a net | 66.28 deg | 16.28 | no value | loop bench, sampled loop with the gains fitted to the whole transistor loop |
+| loop_phase_margin | ≥ 50 deg | ss | fit to schematic | 0.15 fF a net | 51.79 deg | 1.79 | no value | loop bench, sampled loop with the gains fitted to the whole transistor loop |
+| loop_phase_margin | ≥ 50 deg | ff | fit to schematic | 0.15 fF a net | 62.94 deg | 12.94 | no value | loop bench, sampled loop with the gains fitted to the whole transistor loop |
+| loop_bw_low_n14 | ≥ 5 MHz | tt | fit to schematic | 0.15 fF a net | 8.567 MHz | 3.567 | no value | loop_n14 bench, sampled loop with the gains fitted to the whole transistor loop at 3.5 GHz |
+| loop_bw_low_n14 | ≥ 5 MHz | ss | fit to schematic | 0.15 fF a net | 7.749 MHz | 2.749 | no value | loop_n14 bench, sampled loop with the gains fitted to the whole transistor loop at 3.5 GHz |
+| loop_bw_low_n14 | ≥ 5 MHz | ff | fit to schematic | 0.15 fF a net | 9.323 MHz | 4.323 | no value | loop_n14 bench, sampled loop with the gains fitted to the whole transistor loop at 3.5 GHz |
+| loop_bw_high_n14 | ≤ 12 MHz | tt | fit to schematic | 0.15 fF a net | 8.567 MHz | 3.433 | no value | loop_n14 bench, sampled loop with the gains fitted to the whole transistor loop at 3.5 GHz |
+| loop_bw_high_n14 | ≤ 12 MHz | ss | fit to schematic | 0.15 fF a net | 7.749 MHz | 4.251 | no value | loop_n14 bench, sampled loop with the gains fitted to the whole transistor loop at 3.5 GHz |
+| loop_bw_high_n14 | ≤ 12 MHz | ff | fit to schematic | 0.15 fF a net | 9.323 MHz | 2.677 | no value | loop_n14 bench, sampled loop with the gains fitted to the whole transistor loop at 3.5 GHz |
+| loop_phase_margin_n14 | ≥ 50 deg | tt | fit to schematic | 0.15 fF a net | 65.14 deg | 15.14 | no value | loop_n14 bench, sampled loop with the gains fitted to the whole transistor loop at 3.5 GHz |
+| loop_phase_margin_n14 | ≥ 50 deg | ss | fit to schematic | 0.15 fF a net | 54.72 deg | 4.72 | no value | loop_n14 bench, sampled loop with the gains fitted to the whole transistor loop at 3.5 GHz |
+| loop_phase_margin_n14 | ≥ 50 deg | ff | fit to schematic | 0.15 fF a net | 66.0 deg | 16.0 | no value | loop_n14 bench, sampled loop with the gains fitted to the whole transistor loop at 3.5 GHz |
+| static_error | ≤ 2 ps | tt | model against schematic | 0.15 fF a net | 0.079 ps | 1.921 | 2.592 ps (−0.592), make margins on 3c0638a | loop bench |
+| static_error | ≤ 2 ps | ss | model against schematic | 0.15 fF a net | 1.304 ps | 0.696 | no value: loop bench: no band reaches 4 GHz at the upper inner preset, make margins on 3c0638a | loop bench |
+| static_error | ≤ 2 ps | ff | model against schematic | 0.15 fF a net | 1.447 ps | 0.553 | 3.635 ps (−1.635), make margins on 3c0638a | loop bench |
+| hop_period_transistor | ≥ 95 % | tt | schematic | 0.15 fF a net | 99.851 % | 4.851 | 99.369 % (4.369), make margins on 3c0638a | hop bench, whole tile through the hops |
+| hop_period_transistor | ≥ 95 % | ss | schematic | 0.15 fF a net | 99.373 % | 4.373 | no value: hop bench failed: no band reaches 4 GHz at the upper inner preset, make margins on 3c0638a | hop bench, whole tile through the hops |
+| hop_period_transistor | ≥ 95 % | ff | schematic | 0.15 fF a net | 99.687 % | 4.687 | 99.478 % (4.478), make margins on 3c0638a | hop bench, whole tile through the hops |
 | hop_restart_window | ≤ 0.5 DIV2 periods | tt | schematic | 0.15 fF a net | 0.219 DIV2 periods | 0.281 | 0.193 DIV2 periods (0.307), make margins on 3c0638a | hop bench, whole tile through the hops |
 | hop_restart_window | ≤ 0.5 DIV2 periods | ss | schematic | 0.15 fF a net | 0.198 DIV2 periods | 0.302 | no value: hop bench failed: no band reaches 4 GHz at the upper inner preset, make margins on 3c0638a | hop bench, whole tile through the hops |
 | hop_restart_window | ≤ 0.5 DIV2 periods | ff | schematic | 0.15 fF a net | 0.174 DIV2 periods | 0.326 | 0.225 DIV2 periods (0.275), make margins on 3c0638a | hop bench, whole tile through the hops |

@@ -74,3 +74,13 @@ the band-bit fault now reruns the osc bench at both temperatures of every corner
 fault runs the whole flow again. An earlier run of commit f0b7002 took 40 min 39 s and 289 CPU
 minutes, and failed only because the CRAMP slip's model bench at ff stopped in its THCP noise
 deck (note "THCP noise deck without a unique operating point").
+
+## The run of commit 996f7ec
+The `loop_n14` bench joined, the whole transistor loop at 3.5 GHz for the phase margin of the
+loop's own gains, and the calibration's lower Ki made the 4 GHz run at tt settle later (69 REF
+cycles). `.ci/run` on a clean clone of commit 996f7ec, alone on the machine with an empty HOME,
+ended `SIGNOFF OPEN` in 59 min 4 s (rows 45.5 minutes, faults 12.6) and 392 CPU minutes of user
+time. By the benches' `cpu_s` the rows took 310 CPU minutes: loop 73 (1403 to 1522 s a corner,
+tt over its 25 minutes), loop_n14 66 (1314 to 1339 s), hop 55, model 29, mismatch 27, osc 25,
+flow 13, logic 10, vpre 8 and bias 4. The two whole-loop benches of a corner run side by side
+with the hop bench, so the rows' wall time grew by about 13 minutes.

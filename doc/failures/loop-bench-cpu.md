@@ -82,3 +82,9 @@ and 1500 s at tt, ss and ff, so ss may stay over 1500 s in a CI run as busy as t
 d5e1ab3. The open-loop run cannot end much earlier, because its second DIV edge comes at
 11.9 ns of its 13 ns. The figures above come from a busy machine, and CI's figure a corner
 must come from a CI run.
+
+## After the calibration's lower Ki
+With the calibration aiming at a DC Ki of 0.008 (note "Phase margin at ss on the whole loop's
+own gains"), the 4 GHz run at tt settles after 69 REF cycles and locks in 173 ns, against 60
+cycles and 145 ns before, and the bench took 1522.0 s at tt in the CI run of commit 996f7ec,
+22 s over its 25 minutes (1426.0 s at ss and 1402.8 s at ff). No attempt on it yet.
