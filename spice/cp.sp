@@ -16,7 +16,7 @@
 
 * reference leg, half the bias unit into the local PMOS diode
 * Six units set the unit to 5/6 uA at tt. In lock the PFD stretches its pulses near the
-* zero, so a code gives 10 to 23% more charge a picosecond than this DC unit, and at the
+* zero, so a code gives 12 to 26% more charge a picosecond than this DC unit, and at the
 * top code of the 4 GHz point at ss the loop's Ki must stay under 0.0093 for 50 deg.
 nref pbias VBN VSS VSS nmos_lvt l=40n nfin=2 $ 5 uA
 nrpt pbias pbias pref_mid VDD pmos_lvt l=40n nfin=48

@@ -27,7 +27,7 @@ THCP_ZERO_ERRORS_PS = (-50, 50)
 PFD_ERRORS_PS = (-40, 40)
 ZERO_ERRORS_PS = (-40, 0, 40)
 # Around its zero the PFD's reset moves with the two edges' separation, so the pump's charge
-# grows 10 to 23% faster with the error than its DC current gives. The loop's integral gain
+# grows 12 to 26% faster with the error than its DC current gives. The loop's integral gain
 # in lock is the chord over these errors, run after the zero's cycles.
 GAIN_ERRORS_PS = (-round(model.PUMP_SPAN * 1e12), round(model.PUMP_SPAN * 1e12))
 

@@ -14,7 +14,7 @@ DAC_CODES = 64
 
 # calibration rule shared with the control logic
 # Ki that the calibration's DC count aims at. The PFD's gain near its zero puts the loop's
-# own Ki 10 to 23% above it, so the loop lands near 0.009 with room under 0.012.
+# own Ki 12 to 26% above it, and the model's Ki at 0.0087 to 0.0106.
 KI_TARGET = 0.008
 # errors either side of the pump's zero over which its charge grows at the measured pump gain
 PUMP_SPAN = 20e-12

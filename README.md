@@ -183,8 +183,8 @@ code for each of the five points by counting DIV against REF, and sets the integ
 of each point by calibration: it counts DIV twice over 1024 REF cycles with the preset open,
 the second time after four REF periods of pumping at code 8, and picks the code that gives
 Ki = 0.008 from the difference. The count sees the pump's DC current, while in lock the PFD's
-pulses near its zero carry 7 to 23% more charge a picosecond, so the loop's own Ki lands near
-0.009, which holds the phase margin at ss, where Kp is about 0.10. The code follows the corner
+pulses near its zero carry 12 to 26% more charge a picosecond, so the loop's own Ki at ss lands
+near 0.0093, which holds the phase margin there, where Kp is about 0.10. The code follows the corner
 without the logic knowing it, and a leak on CINT drops out of the difference. It then watches lock and hops between points
 (`doc/control.md`). `tileclk/model.py` is the loop sampled once a REF cycle, written as its
 equations read, with its parameters measured on the blocks at each corner. The model bench

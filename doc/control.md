@@ -71,10 +71,11 @@ misses by less than half a percent (half a VPRE code and the droop). For example
 and c1 = 1059 give 7.49, so ICP = 7.
 
 The count sees the pump's DC unit, while in lock the PFD's cycles sit within a few picoseconds
-of its zero, where the reset moves with the two edges' separation and a code gives 7 to 23% more
-charge a picosecond than the DC unit. The loop's own Ki therefore lands near 0.009 where the
-count aims at 0.008, which leaves room under the 0.012 ceiling at every corner and keeps Ki/Kp²
-low enough at ss, where Kp is about 0.10, for a phase margin of 50° or more. The model reads
+of its zero, where the reset moves with the two edges' separation and a code gives 12 to 26% more
+charge a picosecond than the DC unit. The model's Ki therefore lands at 0.0087 to 0.0106 where
+the count aims at 0.008, and Ki/Kp² stays low enough at ss, where Kp is about 0.10, for a phase
+margin of 50° or more on the whole loop. The whole loop's own Ki at ff and 4 GHz fits 0.0129,
+over the window's 0.012 (`loop_ki_ff` in `signoff/pending`). The model reads
 that gain from each point's pump-zero deck.
 
 The logic computes the code as (64·c0 + 125·d)/(250·d) by repeated subtraction, stopping at 15.
