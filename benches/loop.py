@@ -109,9 +109,16 @@ def run_errors(bench, waves, t_loop):
 
 
 def gain_fit(errors):
-    """The loop's own Kp and Ki, fitted to every error given, and the bandwidth and margin they give."""
-    kp, ki, zero, drift, rms = measure.loop_fit(errors)
-    bandwidth, margin = model.textbook_figures(kp, ki)
+    """The loop's own Kp and Ki, fitted to every error given, and the bandwidth and margin they give.
+
+    A fit that fails prints none of its figures, so their rows read unmeasured.
+    """
+    try:
+        kp, ki, zero, drift, rms = measure.loop_fit(errors)
+        bandwidth, margin = model.textbook_figures(kp, ki)
+    except (measure.MeasureError, model.ModelError) as error:
+        print(f"loop run, gain fit: {error}", file=sys.stderr)
+        return
     print(f"fit_cycles = {errors.size}")
     print(f"fit_kp = {kp:.4f}")
     print(f"fit_ki = {ki:.5f}")
@@ -195,7 +202,7 @@ def four_ghz(bench, band, code, vint, figures_of_blocks, placed):
     except measure.MeasureError as error:
         print(f"loop run: {error}", file=sys.stderr)
         return
-    fitted(errors)
+    gain_fit(errors)
     try:
         settled = figures_of(bench, waves, t_loop, t_stop, t_ref, errors)
         comparison(bench.folder, figures, setting, vint, errors, settled)
@@ -216,7 +223,7 @@ def other_point(bench, band, code, vint, figures):
     except measure.MeasureError as error:
         print(f"loop run: {error}", file=sys.stderr)
         return
-    fitted(errors[1:FIT_CYCLES + 1])
+    gain_fit(errors[1:FIT_CYCLES + 1])
     kp, ki = model.gains(figures, bench.n, setting)
     print(f"model_kp = {kp:.4f}")
     print(f"model_ki = {ki:.5f}")
@@ -233,13 +240,6 @@ def codes(figures, n, band, code, vint):
     print(f"vint_preset_v = {vint:.5f}")
     print(f"icp_code = {setting.icp}")
     return setting
-
-
-def fitted(errors):
-    try:
-        gain_fit(errors)
-    except (measure.MeasureError, model.ModelError) as error:
-        print(f"loop run, gain fit: {error}", file=sys.stderr)
 
 
 def main():

@@ -16,7 +16,6 @@ from . import blocks, measure, model, spice
 TARGET = 4e9
 TREF = 4e-9
 N = 16
-M_CODE = N // 2 - 4
 BIAS_SETTLE = blocks.BIAS_SETTLE
 STEP = 2e-12
 PHASE_STEP = 100e-12

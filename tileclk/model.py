@@ -413,7 +413,7 @@ class Tile:
                         charge = blocks.pump_up * (end - self.pulse_start) - blocks.pump_dn * blocks.t_reset
                         error = time - self.pulse_start + self.pulse_age * TREF
                         events.append((end, "charge", self.icp * (charge + self._zero_trim() + self._near_zero(error))))
-                        pair(time - self.pulse_start + self.pulse_age * TREF, end, void)
+                        pair(error, end, void)
                         self.pfd = 0
                     elif self.pfd == 0:
                         self.pfd, self.pulse_start, self.early_error = -1, time, time - TREF
